@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Closed loop at a corner: block tables, then the settling run and the ten-cycle transistor run."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE / "cosim"))
+import buffers  # noqa: E402
+import edges  # noqa: E402
+import line  # noqa: E402
+import loop_behavioural  # noqa: E402
+import pd_aperture  # noqa: E402
+import plumbing  # noqa: E402
+import yqsbench  # noqa: E402
+
+ROOT = yqsbench.ROOT
+FINE_TOP = 63
+START_NS = 4.0
+EDGE_PS = 50.0
+PRESET_CLOCK_PS = 100
+# reference cycles of the transistor run
+CYCLES = 12
+# the transistor run starts this far early of the lock point, so its one
+# decision is clear of the detector's own uncertainty
+TEN_CYCLE_OFFSET_PS = -20.0
+# divider count before the first reference edge: the hold flop then takes a
+# decision at edge 1, clk_logic rises after edge 2 and the window loads the
+# new code at edges 7 and 8
+DIVIDER_START = 5
+LANE_LOAD_FF = 20.0
+# held updates after the flag rises that count as holding lock
+HOLD_UPDATES = 8
+
+# The logic samples a decision that is steady for nanoseconds around its clock
+# edge and its outputs settle 2 ns later, so an event that the Icarus shim moves
+# by less than one maximum time step cannot change what the loop does.
+REVERSAL_LIMIT_S = 20e-12
+
+
+def segment_table(line_table):
+    """Per-segment delay table in ps (12 x 64) from segment delays in s at fine 0 and 63 of each coarse code.
+
+    The fine loads are binary weighted, so the table between the two ends is taken as a
+    straight line; the logic's own calibration will measure r on the real line later."""
+    table = np.zeros((12, 64))
+    for coarse in range(12):
+        try:
+            low, high = line_table[(coarse, 0)], line_table[(coarse, FINE_TOP)]
+        except KeyError as error:
+            raise yqsbench.BenchError(f"line table lacks code {error}") from error
+        if not low < high:
+            raise yqsbench.BenchError(f"coarse {coarse}: fine range is not positive")
+        table[coarse] = np.linspace(low, high, 64) * 1e12
+    return loop_behavioural.check_table(table)
+
+
+def register_ic(codes, vline):
+    """.ic lines that start each segment's code register at its preset code, its clock gate shut."""
+    lines = []
+    for segment, (coarse, fine) in enumerate(codes):
+        bits = {f"th{j}": int(coarse >= j) for j in range(1, 12)}
+        bits.update({f"f{b}": (fine >> b) & 1 for b in range(6)})
+        base = f"xtop.xseg{segment}.xreg"
+        for name, bit in bits.items():
+            high, low = (vline, 0.0) if bit else (0.0, vline)
+            lines.append(f".ic v({base}.xb_{name}.sb)={low:.3f} v({base}.xb_{name}.qf)={low:.3f} "
+                         f"v(xtop.xseg{segment}.{name})={high:.3f}")
+        gate = f"{base}.xgate"
+        lines.append(f".ic v({gate}.clkb)={vline:.3f} v({gate}.l)=0 v({gate}.lb)={vline:.3f} v({gate}.en)=0 "
+                     f"v({gate}.gn)={vline:.3f} v({base}.gclk)=0 v({base}.gclkb)={vline:.3f}")
+    return "\n".join(lines)
+
+
+def divider_ic(count, vdd):
+    """.ic lines that start the ripple divider at a count."""
+    bits = [(count >> k) & 1 for k in range(3)]
+    lines = []
+    for k, bit in enumerate(bits, start=1):
+        high, low = (vdd, 0.0) if bit else (0.0, vdd)
+        lines.append(f".ic v(xtop.xdiv.b{k})={high:.3f} v(xtop.xdiv.b{k}n)={low:.3f}")
+    return "\n".join(lines)
+
+
+def clocking_ic(vdd, vline):
+    """.ic lines for a still reference: ref_buf at rest and every retime flop holding 0.
+
+    The transistor run starts from these values without an operating point (which did not
+    converge in minutes with the logic's bridges in the deck), so every node that could
+    otherwise start a false clock edge is set."""
+    lines = [f".ic v(xtop.xref.rxb)={vdd} v(xtop.xref.rx)=0 v(xtop.xref.dvb)={vdd} v(xtop.ckdiv)=0",
+             f".ic v(xtop.xref.xout0.mid)={vline:.3f} v(xtop.xref.xoutpd.mid)={vline:.3f} v(xtop.ck0)=0 v(xtop.ckpd)=0"]
+    flops = {"xrclk": ("clk_logic", True), "xrhold": ("xtop.hold_en", True), "xrwin": ("win", True),
+             "xhold": ("decision", False)}
+    for flop, (output, enabled) in flops.items():
+        base = f"xtop.{flop}"
+        enb = 0.0 if enabled else vdd
+        lines.append(f".ic v({base}.ckb)={vdd} v({base}.enb)={enb} v({base}.m)={vdd} v({base}.mb)=0 "
+                     f"v({base}.s)=0 v({base}.sb)={vdd} v({output})=0")
+    return "\n".join(lines)
+
+
+def code_ports():
+    names = []
+    for segment in range(4):
+        names += [f"th{segment}_{j}" for j in range(1, 12)]
+        names += [f"f{segment}_{b}" for b in range(6)]
+    return names
+
+
+LANES = [f"l{lane}c{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
+SAVED = ["v(xtop.ck0)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(win)", "v(decision)",
+         "v(preset_ok_dac)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
+        [f"v(th{s}_{j})" for s in range(4) for j in range(1, 12)]
+
+
+def build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps):
+    vdd = settings["vdd"]
+    vline_guess = vdd - 0.025
+    ports = " ".join(code_ports())
+    lanes = " ".join(LANES)
+    lane_loads = "\n".join(f"cl_{n} {n} vss {LANE_LOAD_FF:g}f" for n in LANES)
+    return f"""yucquadspine ten reference cycles on transistors, logic in co-simulation
+.include {header}
+.include {cells}
+{yqsbench.parents()}
+.include kit_cells.spice
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vdd}
+vvss vss 0 0
+
+* reference, still while the logic takes its preset, then real edges through 50 ohm
+vref ref_source 0 pulse(0 {vdd} {START_NS}n {EDGE_PS}p {EDGE_PS}p {period_ps / 2 - EDGE_PS}p {period_ps}p)
+rref ref_source ref_in 50
+vrst rst_n 0 {vdd}
+
+xtop ref_in rst_n clk_logic decision ref_ok win
++ {ports}
++ {lanes}
++ vddl vdd vss yqs_top
+{lane_loads}
+
+{buffers.cosim_lines(vvp="loop.vvp", vdd=vdd)}
+* start in lock: registers at their codes, filter and vref charged, divider at a known count, clocks at rest
+{register_ic(codes, vline_guess)}
+{divider_ic(DIVIDER_START, vdd)}
+{clocking_ic(vdd, vline_guess)}
+.ic v(xtop.xbias.hold)={vdd} v(xtop.vline)={vline_guess:.3f} v(xtop.vref)={vdd / 2:.3f}
+
+.save {" ".join(SAVED)}
+.tran 1p {stop_ns}n 0 {tmax_ps}p uic
+
+.control
+set filetype=binary
+run
+write loop.raw {" ".join(SAVED)}
+rusage time
+rusage tranpoints
+.endc
+.end
+"""
+
+
+def compile_logic(folder, registers):
+    sources = [ROOT / "benches/cosim/yqs_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    defines = [f"-DYQS_{name}=16'd{value}" for name, value in registers.items()]
+    defines.append(f"-DYQS_PRESET_PERIOD_PS={PRESET_CLOCK_PS}")
+    command = ["iverilog", "-g2012", "-s", "yqs_cosim", "-o", "loop.vvp"]
+    result = subprocess.run(command + defines + [str(s) for s in sources], cwd=folder,
+                            capture_output=True, text=True)
+    (Path(folder) / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise yqsbench.BenchError("iverilog failed:\n" + result.stderr[-2000:])
+
+
+def codes_at(waves, index, threshold):
+    """Per-segment (coarse, fine) on the register inputs at sample index."""
+    codes = []
+    for s in range(4):
+        coarse = sum(int(waves[f"v(th{s}_{j})"][index] > threshold) for j in range(1, 12))
+        fine = sum(int(waves[f"v(f{s}_{b})"][index] > threshold) << b for b in range(6))
+        codes.append((coarse, fine))
+    return codes
+
+
+def ten_cycle_figures(waves, period_s, aperture_s, step_s):
+    """Count and correction of the transistor run.
+
+    count_ok: clk_logic rises once, the window opens four reference cycles later
+    and stays open for two. correction_ps: the 360 deg tap's error after the load
+    minus before it. sign_ok: the correction has the sign that the tap's error
+    against the detector's flip point asked for, and is at least a third of the
+    update that the logic made."""
+    time_s = waves["time"]
+    vdd = float(np.max(waves["v(clk_logic)"]))
+    vline = float(np.median(waves["v(xtop.vline)"]))
+    start = START_NS * 1e-9
+    clock = edges.crossings(time_s, waves["v(clk_logic)"], vdd / 2)
+    clock = clock[clock > start]
+    window_up = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=True)
+    window_down = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=False)
+    window_up, window_down = window_up[window_up > start], window_down[window_down > start]
+    if clock.size < 1 or window_up.size < 1 or window_down.size < 1:
+        raise yqsbench.BenchError(f"clk_logic rose {clock.size} times, the window {window_up.size} times")
+    opens = (window_up[0] - clock[0]) / period_s
+    width = (window_down[window_down > window_up[0]][0] - window_up[0]) / period_s \
+        if np.any(window_down > window_up[0]) else 0.0
+    count_ok = abs(opens - 4) < 0.3 and abs(width - 2) < 0.1
+
+    reference = edges.crossings(time_s, waves["v(xtop.ck0)"], vline / 2)
+    tap = edges.crossings(time_s, waves["v(xtop.tap360)"], vline / 2)
+    reference = reference[reference > start + period_s]
+    times, errors = edges.phase_errors(reference, tap, period_s)
+    before = errors[times < clock[0]]
+    after = errors[times > window_down[0] + period_s / 2]
+    if before.size < 1 or after.size < 1:
+        raise yqsbench.BenchError(f"{before.size} tap edges before the update and {after.size} after it")
+    correction = float(np.mean(after) - np.mean(before))
+
+    index_before = int(np.searchsorted(time_s, clock[0]))
+    index_after = len(time_s) - 1
+    threshold = vdd / 2
+    old, new = codes_at(waves, index_before, threshold), codes_at(waves, index_after, threshold)
+    moved = sum(c1 * 64 + f1 - c0 * 64 - f0 for (c0, f0), (c1, f1) in zip(old, new))
+    handover = any(c1 != c0 for (c0, _), (c1, _) in zip(old, new))
+    early = float(np.mean(before)) < aperture_s
+    wanted = 1 if early else -1
+    sign_ok = (np.sign(correction) == wanted and (np.sign(moved) == wanted or handover)
+               and abs(correction) > abs(step_s) / 3)
+    return dict(count_ok=int(count_ok), window_opens_cycles=opens, window_cycles=width,
+                correction_ps=correction * 1e12, before_ps=float(np.mean(before)) * 1e12,
+                after_ps=float(np.mean(after)) * 1e12, sign_ok=int(sign_ok), early=int(early),
+                codes_before=old, codes_after=new)
+
+
+def rusage(log):
+    """Transient time points and analysis seconds reported by ngspice."""
+    points = re.search(r"[Tt]ransient (?:time ?points|timepoints)\s*=\s*(\d+)", log)
+    seconds = re.search(r"[Tt]otal analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
+    return (int(points.group(1)) if points else None, float(seconds.group(1)) if seconds else None)
+
+
+def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, lsb_ps, tmax_ps):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = yqsbench.header(folder, settings)
+    cells = yqsbench.netlist(folder)
+    buffers.kit_cells(folder)
+    compile_logic(folder, registers)
+    stop_ns = START_NS + CYCLES * period_ps / 1000
+    deck = folder / "loop.sp"
+    deck.write_text(build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps))
+    raw = folder / "loop.raw"
+    raw.unlink(missing_ok=True)
+    began = time.monotonic()
+    log, reversals = plumbing.run_cosim(deck, folder, reversal_limit=REVERSAL_LIMIT_S, timeout=4 * 3600)
+    wall = time.monotonic() - began
+    waves = plumbing.read_raw(raw)
+    raw.unlink()
+    missing = [n for n in ["time"] + SAVED if n not in waves]
+    if missing:
+        raise yqsbench.BenchError(f"raw file lacks {', '.join(missing)}")
+    if waves["v(preset_ok_dac)"][-1] < 0.9:
+        raise yqsbench.BenchError("the logic's preset did not complete")
+    points, _ = rusage(log)
+    step_s = registers["K"] * lsb_ps * 1e-12
+    found = ten_cycle_figures(waves, period_ps * 1e-12, aperture_ps * 1e-12, step_s)
+    found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=len(reversals),
+                 ms_per_point=1000 * wall / points if points else None)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
+    parser.add_argument("--period-ps", type=float, default=2000.0)
+    parser.add_argument("--offset-ps", type=float, default=-100.0, help="settling run: preset delay minus lock")
+    parser.add_argument("--updates", type=int, default=60, help="settling run length in logic cycles")
+    parser.add_argument("--tmax-ps", type=float, default=20.0)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+
+    settings = yqsbench.corner(args.corner)
+    folder = Path(args.folder) if args.folder else yqsbench.workdir("loop")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        # block tables at this corner, line and detector side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            line_job = pool.submit(line.segment_table, settings, folder / "table")
+            aperture_job = pool.submit(pd_aperture.measure_aperture, args.corner, folder / "aperture")
+            table = segment_table(line_job.result())
+            aperture = aperture_job.result()["aperture_ps"]
+        np.savetxt(folder / "segment_table_ps.txt", table, fmt="%.2f")
+        lsb, _ = loop_behavioural.line_steps(table)
+
+        # ten cycles on transistors, started at the lock codes
+        registers, preset = loop_behavioural.preset_registers(
+            table, args.period_ps + aperture, TEN_CYCLE_OFFSET_PS)
+        registers["REF_PS"] = int(round(args.period_ps))
+        print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in preset)
+              + f", R {registers['R'] / 4:g}, fine step {registers['FINE_STEP'] / 256:.3g} ps,"
+              f" K {registers['K']}, flip point {aperture:.2f} ps", file=sys.stderr)
+
+        # settling run (behavioural line, divider and detector fitted to the tables) beside it
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            ten_job = pool.submit(run_ten_cycles, settings, folder / "transistors", registers, preset,
+                                  args.period_ps, aperture, lsb, args.tmax_ps)
+            settling_job = pool.submit(loop_behavioural.run, table, args.period_ps, args.offset_ps,
+                                       args.updates, 2.0, folder / "settling", aperture_ps=aperture)
+            settling = settling_job.result()
+            ten = ten_job.result()
+    except (yqsbench.BenchError, edges.EdgeError, OSError, subprocess.SubprocessError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    print(f"settling run (behavioural line and divider fitted at this corner, transistor flip point): "
+          f"locked {settling['locked']}, lock time {settling['lock_time_ns']} ns", file=sys.stderr)
+    print(f"transistor run: {ten['stop_ns']:.0f} ns in {ten['wall_s']:.0f} s, {ten['points']} points, "
+          f"codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
+          f"{ten['after_ps']:.1f} ps, window opens {ten['window_opens_cycles']:.2f} cycles after "
+          f"clk_logic for {ten['window_cycles']:.2f}", file=sys.stderr)
+    locked = int(settling["locked"] == 1 and ten["count_ok"] == 1 and ten["sign_ok"] == 1)
+    yqsbench.emit("locked", locked)
+    yqsbench.emit("static_phase_error_ps", settling["static_phase_error_ps"])
+    yqsbench.emit("settling_locked", settling["locked"])
+    if settling["lock_time_ns"] is not None:
+        yqsbench.emit("settling_lock_time_ns", settling["lock_time_ns"])
+    yqsbench.emit("aperture_ps", aperture)
+    yqsbench.emit("transistor_count_ok", ten["count_ok"])
+    yqsbench.emit("transistor_sign_ok", ten["sign_ok"])
+    yqsbench.emit("transistor_correction_ps", ten["correction_ps"])
+    yqsbench.emit("transistor_run_s", ten["wall_s"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+"""Tests of the co-simulation deck lines: port order, buffers and kit cells."""
+
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cosim"))
+import buffers  # noqa: E402
+import yqsbench  # noqa: E402
+
+KIT_SAMPLE = """* sample
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X a VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def test_output_order():
+    nodes = buffers.output_nodes()
+    assert len(nodes) == 22 + 22 + 24 + 3
+    assert nodes[0] == "th0_11" and nodes[10] == "th0_1" and nodes[11] == "th1_11"
+    assert nodes[44] == "f0_5" and nodes[49] == "f0_0" and nodes[67] == "f3_0"
+    assert nodes[-3:] == ["locked", "preset_done", "preset_ok"]
+    assert len(buffers.code_nodes()) == 68
+
+
+def test_lines_buffer_only_listed_nodes():
+    text = buffers.cosim_lines(buffered=["f0_0", "th2_5"], vdd=1.71)
+    assert text.count(buffers.BUFFER) == 2
+    assert "xbuf_f0_0 f0_0_dac vss vss vdd vdd f0_0 sky130_fd_sc_hd__buf_2" in text
+    assert "in_low=0.855 in_high=0.855" in text and "out_high=1.71" in text
+    assert "[clk_logic rst_n decision ref_ok]" in text
+    assert "+ [th0_11_d th0_10_d" in text
+    assert buffers.cosim_lines().count(buffers.BUFFER) == 68
+
+
+def test_unknown_buffer_fails():
+    try:
+        buffers.cosim_lines(buffered=["th4_1"])
+    except yqsbench.BenchError:
+        return
+    raise AssertionError("th4_1 accepted")
+
+
+def test_kit_cells_copied_and_missing_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        source = Path(folder) / "kit.spice"
+        source.write_text(KIT_SAMPLE)
+        text = buffers.kit_cells(folder, source=source).read_text()
+        assert text.startswith(".subckt sky130_fd_sc_hd__buf_2") and text.rstrip().endswith(".ends")
+        assert "inv_1" not in text
+        try:
+            buffers.kit_cells(folder, ["sky130_fd_sc_hd__buf_16"], source=source)
+        except yqsbench.BenchError:
+            return
+        raise AssertionError("missing cell accepted")
+
+
+if __name__ == "__main__":
+    failed = 0
+    for name, function in sorted(globals().items()):
+        if name.startswith("test_") and callable(function):
+            try:
+                function()
+                print(f"pass {name}")
+            except Exception as error:  # noqa: BLE001
+                failed += 1
+                print(f"FAIL {name}: {error!r}")
+    sys.exit(1 if failed else 0)

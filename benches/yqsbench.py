@@ -1,0 +1,146 @@
+"""Shared plumbing for the yucquadspine bench scripts."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+# leaf blocks, in the order the netlist lists them
+LEAVES = [
+    "delay_pair", "tap_mux", "fine_load", "seg_register", "out_stage",
+    "ref_buf", "pd_strongarm", "retime_dff", "div8_tspc", "bias_ref", "spine_rep",
+]
+
+# levels above the leaves, included by the decks after the netlist
+PARENTS = ["segment", "spine", "yqs_top"]
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.80, temp=25, res="nom", cap="nom", rescap="res_typical__cap_typical"),
+    "ss": dict(process="ss", vdd=1.71, temp=125, res="high", cap="high", rescap="res_high__cap_high"),
+    "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", rescap="res_low__cap_low"),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner(name=None):
+    """Corner settings from signoff's environment, else from the named corner (default tt)."""
+    if os.environ.get("SIGNOFF_CORNER") and name is None:
+        name = os.environ["SIGNOFF_CORNER"]
+        settings = dict(CORNERS[name])
+        settings["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        settings["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    else:
+        name = name or "tt"
+        if name not in CORNERS:
+            raise BenchError(f"unknown corner {name}")
+        settings = dict(CORNERS[name])
+    settings["name"] = name
+    return settings
+
+
+def workdir(label):
+    path = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "bench" / label
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header(folder, settings):
+    """signoff's header where it gave one, else the same model list written for the corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    process, res, cap = settings["process"], settings["res"], settings["cap"]
+    lines = [f"* {settings['name']} temp={settings['temp']}"]
+    lines += [f".param {p}=0" for p in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {p}=1" for p in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    for part in (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f".include {COMBINED}/continuous/{part}.spice")
+    lines.append(f".include {COMBINED}/corners/{process}.spice")
+    lines.append(f".include {COMBINED}/corners/{process}/specialized_cells.spice")
+    lines.append(f".include {COMBINED}/rescap/{settings['rescap']}.spice")
+    lines.append(f".include {COMBINED}/rescap/{settings['rescap']}__lin.spice")
+    lines += [".option seed=1", f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlist(folder):
+    """signoff's cell netlist where it gave one, else the leaves from ip/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    parts = []
+    for cell in LEAVES:
+        source = ROOT / "ip" / f"{cell}.spice"
+        if source.exists():
+            parts.append(source.read_text())
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def parents(names=PARENTS):
+    """.include lines for the levels above the leaves that exist."""
+    return "\n".join(f".include {ROOT / 'ip' / (n + '.spice')}" for n in names
+                     if (ROOT / "ip" / f"{n}.spice").exists())
+
+
+# The kit's transistors are subcircuits that carry every size bin as a model
+# card, and ngspice's default mode copies all of them for each instance, so a
+# netlist of a few thousand devices takes many minutes to parse. The HSPICE
+# compatible mode drops the unused bins.
+SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
+
+
+def spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+
+
+def run_ngspice(deck, cwd, timeout=3600):
+    """Run one deck in batch mode; any ngspice error is fatal to the bench."""
+    deck = Path(deck)
+    spiceinit(cwd)
+    name = deck.name if deck.resolve().parent == Path(cwd).resolve() else str(deck.resolve())
+    result = subprocess.run(["ngspice", "-b", name], cwd=cwd, capture_output=True,
+                            text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (Path(cwd) / (deck.stem + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}")
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "measure" in low and "failed" in low:
+            raise BenchError(f"{deck.name}: {line.strip()}")
+    return log
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def figures(text, names):
+    """The named 'name = number' values of a log; a missing or garbled one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"garbled figure line: {line!r}") from error
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def emit(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()

@@ -1,0 +1,151 @@
+Design notes
+============
+
+These notes keep each design failure met while building the first loop, with its cause and the fix
+taken. Figures are from the block testbenches at tt unless a corner is named, and from schematics
+(no layout exists yet).
+
+Line
+----
+
+Fine range ten times larger on one edge
+   The first fine load was an nfet switch in series with a pfet capacitor on vline. It gave 610 ps of
+   fine range on the rising edge and 62 ps on the falling edge, because the nfet switch passes only up
+   to about vline minus a threshold, so the pfet capacitor stayed depleted through the falling edge.
+   An nfet gate capacitor gives 154 ps rising and 116 ps falling.
+
+Slow 3:1 tristate stage
+   The second mux stage, a tristate inverter into the loaded fine node, took 253 ps. Idle groups are
+   now held high by a small pfet and the second stage is a NAND3, which takes 81 ps at tt.
+
+Switch drain load on the fine node
+   Switches scaled one for one with their capacitors put 26 um of drain on the fine node and raised
+   the lowest delay. Above bit 1 the switches now scale at half the capacitor's rate (13.4 um in all).
+
+Coarse step and ss minimum
+   Near-minimum pairs took 99 ps at tt, against 60 to 80 ps. Pairs of 0.96/1.92 then 1.6/3.2 um give
+   67 ps. With 0.84/1.68 um first-stage tristates the ss 125 C segment took 420 ps at its lowest
+   code, over the 400 ps budget; 1.26/2.52 um brings it to 385 ps.
+
+Falling edge slower than the rising one
+   Each segment's falling edge is about 66 ps later than its rising edge at tt (345 against 279 ps),
+   because of the three-high nfet stack in the NAND3 stage. This costs duty cycle at the lane taps
+   and is not fixed yet.
+
+Code register
+-------------
+
+Slow clock to output
+   With the first gated-clock buffer, gclk took 125 ps into about 80 fF and th bits settled 344 ps
+   after clk (f5 530 ps). The NAND and buffers are now twice as wide; th4 settles in 248 ps and f5 in
+   344 ps at tt.
+
+Keeper fighting the slave gate
+   A full-strength keeper fought the slave transmission gate while gclk and gclkb overlapped, so the
+   slave could not fall until gclkb fell. Both keepers are now weak (L = 0.5 um).
+
+Slow NOR output into the fine switch
+   A NOR with series pfets took 270 ps into 30 fF. The output is now an inverter from the slave node,
+   with the reset moved to a pfet on that node and to the master NAND, one transistor a bit fewer.
+
+Clocking
+--------
+
+Shorted slave latch
+   Two nodes of the retime flop were both named ``sb``, which shorted its slave latch: the flop
+   toggled once and stuck. The enable-select nodes were renamed.
+
+Slow, lopsided clock to output
+   The slave gate's pfet opened two inverters after the edge and fought the clocked feedback, so the
+   retime flop took 230 ps with 47 ps between its edges. The gates now take ``ck`` and a local ``ckb``
+   directly, with wider gates and inverters: 150 ps with under 5 ps between edges.
+
+Window too late
+   A delayed-clock chain ahead of the window flop gave 305 ps at tt and 404 ps at ss after the falling
+   edge, too close to the next quadrature edge at 550 MHz. The window flop is now clocked directly
+   from ckdiv, so its delay is its own clock to output into 40 fF: 229 ps at tt, 293 to 304 ps at ss,
+   179 to 183 ps at ff, within 130 ps of the middle between quadrature edges at every corner and band
+   end.
+
+Detector
+--------
+
+Flip point late of the 0 degree tap
+   The detector's flip point against the 0 degree tap is +18.3 ps at tt, +33.2 ps at ss and +10.2 ps
+   at ff (``make pd-aperture``), against a 5 ps budget. The StrongARM decides from the discharge of its
+   input pair's drains after the tail turns on. The 360 degree tap swings rail to rail while vref sits
+   at vdd/2, so a data edge that arrives after the clock's midpoint can still overtake the vref side
+   before regeneration commits, and the flip point follows the integration time. Removing the
+   drain precharge moved it from +61 to +41 ps, an lvt tail to +28 ps, and a wider tail (5 um) and
+   input pair (4 um) to +15 ps at tt. The branch skew between ck0 and ckpd is under 0.6 ps. This
+   miss stays listed. Still to try: a lighter load on the regeneration nodes and a shorter integration.
+
+Bias and spine
+--------------
+
+MOS capacitor a hundred times too small
+   A capacitor probe had the gate on the drain pin (the kit's port order is d g s b), so a 100 by
+   20 um nfet read 61 fF. Corrected, it gives 7.9 fF/um2.
+
+Spine rise and fall drifting apart
+   The first spine repeater loaded its input stage with large second stages, so the slow edge turned
+   each corner's switching-threshold shift into 38 ps of skew at ss and 43 ps at ff. Smaller repeater
+   (1.3/3.0 um) and tap buffer (1.0/2.3 um) stages with a trimmed p/n ratio hold it to -6 to +5 ps.
+
+Filter drop at ss
+   The line-supply filter's poly resistor is 25.4 ohm at ss and 125 C, so the drop at 1.2 mA is
+   30.5 mV against a 24 mV budget. A smaller resistor would put the ff corner above 8 MHz. The line
+   bench carries the real drop.
+
+Logic
+-----
+
+Four handovers in one update
+   Handing over a segment only when its own fine code passes 63 still let all four segments hand over
+   in the same update, because round-robin dealing keeps their fine codes within one LSB. With k = 4
+   this happened at every handover, so the error of r was multiplied by four after all. An update is
+   now cut short just before the step that would start a second handover, so at most one segment
+   hands over per update. The cost is a shorter update while the other segments take their turns.
+
+Variable index into a packed array
+   Icarus rejected a variable index on the left of an assignment into a two-dimensional packed array
+   in ``always_comb``; the thermometer decode is a generate block.
+
+Co-simulation
+-------------
+
+Ports over 32 bits dropped
+   The Icarus shim stores each port in a 32-bit word, so a 44-bit port never changed. The wrapper's
+   outputs are four vectors of at most 32 bits.
+
+One Icarus instance a deck
+   The shim keeps one static context, so two d_cosim instances cannot share a deck. The behavioural
+   blocks and the logic's wrapper share one top module.
+
+Time reversal in the shim
+   The shim reports a time reversal when ngspice rejects a step after the Verilog side has moved past
+   it. A reversal moves an event by at most one time step. The behavioural loop accepts reversals under
+   1 ps, with a 2 ps maximum step. The transistor run accepts them up to 10 ps with a 5 ps maximum
+   step, because the logic samples a decision that is steady for nanoseconds around its clock edge and
+   its outputs settle 2 ns later.
+
+Simulation cost
+---------------
+
+Minutes to parse a few thousand devices
+   The kit's transistors are subcircuits that carry every size bin as a model card, and ngspice's
+   default mode copies all of them for each instance. A chain of 2,000 devices took 107 s to parse and
+   the four-segment line (about 2,500 devices) four to five minutes; the cost grew faster than the
+   device count. ngspice's HSPICE-compatible mode (``set ngbehavior=hs`` in ``.spiceinit``) drops the
+   unused bins: the same chain parses in about 11 s. Its transient is about 45% slower per point, which
+   is the better trade for every bench here. The bench plumbing writes that ``.spiceinit`` into each
+   run folder.
+
+Cost of the closed transistor loop
+   The transient costs about 25 to 35 us per device and time point with the kit's models, and the
+   whole loop (about 3,500 devices with the kit buffers and the spine) ran at about 0.3 s a point on a
+   loaded machine. Settling from 100 ps off lock takes about 30 updates (500 ns), which at 2 to 5 ps
+   steps projects to several hours a corner, against 30 minutes. The loop bench therefore uses the
+   two-run form: a settling run with the line, divider and detector behavioural and fitted to the
+   corner's own line table and flip point, and a short run of the whole loop on transistors started at
+   the lock codes.

@@ -1,0 +1,105 @@
+* seg_register: segment code register with latch-based clock gate, on vline
+*
+* Preset state for .ic, with b the bit (vline for 1, 0 for 0) and <bit> one of th1 .. th11, f0 .. f5:
+* xb_<bit>.m = b, xb_<bit>.mb = not b, xb_<bit>.sb = not b, and the output net itself = b.
+* From a segment deck these read v(xseg.xreg.xb_th3.sb) and so on. xgate.l = 0 leaves the flops
+* unclocked until the window opens.
+
+.subckt seg_register_bit d q ck ckb rst_n vline vss
+
+* master, transparent while ck low (min: drives one gate)
+xtm_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtm_p d ck m vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master NAND, rst_n low forces mb high (the stored 0)
+* 2x min: charges the output inverter's gate through the slave TG
+xmb_p1 mb m vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb_p2 mb rst_n vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb_n1 mb m mbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb_n2 mbx rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* master keeper, closed while ck high
+* L = 0.5 um: weak, so the input TG wins during the gclk/gclkb overlap
+xmf_p mf mb vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf_n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtk_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtk_p mf ckb m vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, transparent while ck high (min)
+xts_n mb ck sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts_p mb ckb sb vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output inverter (4x/2x: a 30 fF fine_load gate within 0.1 ns)
+xq_p q sb vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xq_n q sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slave keeper, closed while ck low (L = 0.5 um: weak, loses to the slave TG and to the reset pfet)
+xqf_p qf q vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqf_n qf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtq_n qf ckb sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtq_p qf ck sb vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave reset: pulls sb high against the weak keeper while ck is low; the master NAND does it
+* through the slave TG while ck is high (2x min)
+xrs sb rst_n vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends seg_register_bit
+
+.subckt seg_register_gate clk win gclk gclkb vline vss
+
+* clk complement (min: keeps the tap load small)
+xcb_p clkb clk vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcb_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* enable latch, transparent while clk low (min)
+xtl_n win clkb l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtl_p win clk l vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlb_p lb l vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlb_n lb l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_p en lb vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_n en lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtf_n en clk l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtf_p en clkb l vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clk and en (4x min: drives the 7.6 um buffer)
+xg_p1 gn clk vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg_p2 gn en vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg_n1 gn clk gx vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg_n2 gx en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* gated clock pair (6x/12x: 17 flops of four TG gates and the wire, about 70 fF a phase)
+xgk_p gclk gn vline vline sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xgk_n gclk gn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgb_p gclkb gclk vline vline sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xgb_n gclkb gclk vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
+* wire estimate: 17 flops along a 40 um run
+cgk gclk vss 10f
+cgb gclkb vss 10f
+.ends seg_register_gate
+
+.subckt seg_register clk win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11
++ df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 f0 f1 f2 f3 f4 f5 vline vss
+
+xgate clk win gclk gclkb vline vss seg_register_gate
+
+* coarse thermometer
+xb_th1 dth1 th1 gclk gclkb rst_n vline vss seg_register_bit
+xb_th2 dth2 th2 gclk gclkb rst_n vline vss seg_register_bit
+xb_th3 dth3 th3 gclk gclkb rst_n vline vss seg_register_bit
+xb_th4 dth4 th4 gclk gclkb rst_n vline vss seg_register_bit
+xb_th5 dth5 th5 gclk gclkb rst_n vline vss seg_register_bit
+xb_th6 dth6 th6 gclk gclkb rst_n vline vss seg_register_bit
+xb_th7 dth7 th7 gclk gclkb rst_n vline vss seg_register_bit
+xb_th8 dth8 th8 gclk gclkb rst_n vline vss seg_register_bit
+xb_th9 dth9 th9 gclk gclkb rst_n vline vss seg_register_bit
+xb_th10 dth10 th10 gclk gclkb rst_n vline vss seg_register_bit
+xb_th11 dth11 th11 gclk gclkb rst_n vline vss seg_register_bit
+
+* fine code
+xb_f0 df0 f0 gclk gclkb rst_n vline vss seg_register_bit
+xb_f1 df1 f1 gclk gclkb rst_n vline vss seg_register_bit
+xb_f2 df2 f2 gclk gclkb rst_n vline vss seg_register_bit
+xb_f3 df3 f3 gclk gclkb rst_n vline vss seg_register_bit
+xb_f4 df4 f4 gclk gclkb rst_n vline vss seg_register_bit
+xb_f5 df5 f5 gclk gclkb rst_n vline vss seg_register_bit
+.ends seg_register
