@@ -7,18 +7,26 @@ CORNERS := tt ss ff
 CONFIG := signoff/yucquadspine.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all lock test unit blocks pd-aperture segment-load loop-behavioural \
+.PHONY: all lock plots test unit blocks pd-aperture segment-load loop-behavioural \
         signoff pending logic-figures clean
 
 all: logic-synth
 
 -include rtl/logic.mk
 
-# main job: the closed transistor loop at the typical corner
+# main job: the loop at the typical corner (settling run and ten-cycle transistor run)
 lock:
-	$(PYTHON) benches/loop.py --corner tt
+	$(PYTHON) benches/loop.py --corner tt --folder build/bench/loop_tt
 
-test: unit logic-figures blocks pd-aperture segment-load loop-behavioural signoff pending
+# typical lock transient, from the settling run of `make lock`
+plots:
+	$(PYTHON) benches/plot_lock.py build/bench/loop_tt/settling doc/plots/lock_tt.png \
+	  --title "tt settling run: line and divider behavioural, fitted to the tt line table"
+
+# Unit tests and the logic go first; the slow benches then share the cores.
+test: unit logic-figures blocks
+	$(MAKE) -j4 pd-aperture segment-load loop-behavioural signoff
+	$(MAKE) -s pending
 
 unit:
 	@set -e; for t in benches/tests/test_*.py; do echo "== $$t"; $(PYTHON) $$t; done
@@ -26,11 +34,13 @@ unit:
 blocks:
 	$(PYTHON) benches/run_blocks.py
 
-pd-aperture:
-	@set -e; for c in $(CORNERS); do $(PYTHON) benches/pd_aperture.py --corner $$c; done
+pd-aperture: $(addprefix pd-aperture-,$(CORNERS))
+pd-aperture-%:
+	$(PYTHON) benches/pd_aperture.py --corner $*
 
-segment-load:
-	@set -e; for c in $(CORNERS); do $(PYTHON) benches/segment_load.py --corner $$c; done
+segment-load: $(addprefix segment-load-,$(CORNERS))
+segment-load-%:
+	$(PYTHON) benches/segment_load.py --corner $*
 
 loop-behavioural:
 	$(PYTHON) benches/loop_behavioural.py

@@ -38,6 +38,10 @@ LOADED_DROP_V = 0.025
 # has about the same line delay and so the same length.
 TABLE_RUNS = [[(r, 0), (r, 63), (11 - r, 0), (11 - r, 63)] for r in range(6)]
 
+# Codes of the two supply runs. They bracket a 0.5 ns segment (2 ns line) at every corner,
+# so the supply runs need not wait for the table.
+SUPPLY_CODES = [(1, 0), (3, 0), (5, 0), (7, 0)]
+
 
 def crossings(time_s, volts, level, rising=True):
     """Interpolated times at which volts crosses level in the given direction."""
@@ -256,7 +260,10 @@ def build_deck(settings, folder, codes, vddl, stop_ns):
     lines.append("")
 
     saved = " ".join(f"v({node})" for node in TAPS + ["vline"])
-    lines += [".control", "set num_threads=1", "option noinit", "option klu", f"save {saved}",
+    # trtol=1 shortens the steps on edges. At the default of 7 the crossings of equal
+    # segments scattered by 5 to 40 ps; at 1 they agree within 2 ps.
+    lines += [".control", "set num_threads=1", "option noinit", "option klu", "option trtol=1",
+              f"save {saved}",
               f"tran {STEP_PS}p {stop_ns:.3f}n", f"wrdata waves.txt {saved}",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -320,26 +327,31 @@ def segment_table(settings, folder):
             raise
 
 
+def supply_sensitivity(table, low, high):
+    """Line delay change in s per V of vddl at the supply code nearest a 2 ns line.
+
+    low and high are the supply runs' segment delays, SUPPLY_STEP_MV apart.
+    """
+    near = nearest_code({code: table[code] for code in SUPPLY_CODES}, TARGET_NS * 1e-9 / SEGMENTS)
+    k = SUPPLY_CODES.index(near)
+    return near, SEGMENTS * (low[k] - high[k]) / (SUPPLY_STEP_MV * 1e-3)
+
+
 def measure_line(settings, folder):
-    """Every run of the bench, at most WORKERS ngspice processes at a time."""
+    """Every run of the bench, at most WORKERS ngspice processes at a time, longest first."""
     folder = Path(folder)
     vdd = settings["vdd"]
     step = SUPPLY_STEP_MV / 2e3
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
+            longest = pool.submit(run_line, settings, folder / "line_11_63", [(11, 63)] * SEGMENTS, vdd)
             table_jobs = submit_table(pool, settings, folder / "table")
-            ends = {code: pool.submit(run_line, settings, folder / f"line_{code[0]}_{code[1]}",
-                                      [code] * SEGMENTS, vdd)
-                    for code in ((0, 0), (11, 63))}
-            table = collect_table(table_jobs)
-
-            # supply steps at the code nearest the nominal line delay
-            near = nearest_code(table, TARGET_NS * 1e-9 / SEGMENTS)
-            supply = [pool.submit(run_line, settings, folder / f"supply{k}", [near] * SEGMENTS, vddl)
+            supply = [pool.submit(run_line, settings, folder / f"supply{k}", SUPPLY_CODES, vddl)
                       for k, vddl in enumerate((vdd - step, vdd + step))]
-            return dict(table=table, table_runs=[job.result() for job in table_jobs],
-                        ends={code: job.result() for code, job in ends.items()},
-                        near=near, supply=[job.result() for job in supply])
+            shortest = pool.submit(run_line, settings, folder / "line_0_0", [(0, 0)] * SEGMENTS, vdd)
+            return dict(table=collect_table(table_jobs), table_runs=[job.result() for job in table_jobs],
+                        ends={(0, 0): shortest.result(), (11, 63): longest.result()},
+                        supply=[job.result() for job in supply])
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
@@ -369,10 +381,11 @@ def main(argv=None):
         print(f"line {code[0]} {code[1]} {run['line'] * 1e9:.4f} segments "
               + " ".join(f"{d * 1e9:.4f}" for d in run["segments"]))
 
-    low, high = found["supply"]
-    sensitivity = (low["line"] - high["line"]) * 1e12 / SUPPLY_STEP_MV
-    print(f"supply_code {found['near'][0]} {found['near'][1]} line {low['line'] * 1e9:.4f} ns "
-          f"at -{SUPPLY_STEP_MV / 2:g} mV, {high['line'] * 1e9:.4f} ns at +{SUPPLY_STEP_MV / 2:g} mV")
+    low, high = (run["segments"] for run in found["supply"])
+    near, sensitivity = supply_sensitivity(table, low, high)
+    print(f"supply_code {near[0]} {near[1]} segment {low[SUPPLY_CODES.index(near)] * 1e9:.4f} ns "
+          f"at -{SUPPLY_STEP_MV / 2:g} mV, {high[SUPPLY_CODES.index(near)] * 1e9:.4f} ns "
+          f"at +{SUPPLY_STEP_MV / 2:g} mV")
 
     # vline starts LOADED_DROP_V low and relaxes toward its loaded value with the filter's
     # time constant (about 25 ns at tt), several times the table runs' measured span, so
@@ -390,7 +403,7 @@ def main(argv=None):
     yqsbench.emit("max_delay_ns", found["ends"][(11, 63)]["line"] * 1e9)
     yqsbench.emit("fine_per_coarse", fine_per_coarse(table))
     yqsbench.emit("band_overlap_pct", band_overlap_pct(table))
-    yqsbench.emit("supply_sensitivity_ps_per_mv", sensitivity)
+    yqsbench.emit("supply_sensitivity_ps_per_mv", sensitivity * 1e12 / 1e3)
     yqsbench.emit("filter_drop_mv", 1e3 * drop)
     print(f"runtime_s {time.time() - started:.0f}")
     return 0

@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -38,8 +37,6 @@ TEN_CYCLE_OFFSET_PS = -20.0
 # new code at edges 7 and 8
 DIVIDER_START = 5
 LANE_LOAD_FF = 20.0
-# held updates after the flag rises that count as holding lock
-HOLD_UPDATES = 8
 
 # The logic samples a decision that is steady for nanoseconds around its clock
 # edge and its outputs settle 2 ns later, so an event that the Icarus shim moves

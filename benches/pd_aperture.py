@@ -39,6 +39,10 @@ cdum4 dum4 0 2f
 """
 
 
+# flip point against the 0 deg tap, the static phase error budget's share
+APERTURE_BUDGET_PS = 5.0
+
+
 def have(cell):
     return (yqsbench.ROOT / "ip" / f"{cell}.spice").exists()
 
@@ -285,6 +289,10 @@ def main():
         return 1
     for name in ("aperture_ps", "decision_ps", "branch_skew_ps"):
         yqsbench.emit(name, result[name])
+    # A miss of the flip-point budget is a listed miss: it is printed and does not stop the tests.
+    if abs(result["aperture_ps"]) > APERTURE_BUDGET_PS:
+        print(f"listed miss: flip point {result['aperture_ps']:+.1f} ps is outside the "
+              f"{APERTURE_BUDGET_PS:g} ps budget")
     return 0
 
 

@@ -1,9 +1,12 @@
 """Shared plumbing for the yucquadspine bench scripts."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +103,42 @@ def parents(names=PARENTS):
 SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 
 
+def default_slots():
+    """ngspice runs allowed at once on this machine: one a core, about 3 GB each."""
+    try:
+        pages = os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
+    except (ValueError, OSError):
+        pages = 8 << 30
+    return max(1, min(os.cpu_count() or 1, int(pages / (3 << 30))))
+
+
+@contextlib.contextmanager
+def ngspice_slot():
+    """Hold one of the machine's ngspice slots for the duration of a run.
+
+    The benches start runs from several processes at once (signoff's corners, the
+    benches' own pools), and a deck of the whole line needs over 2 GB, so a file
+    lock per slot keeps the total within the cores and the memory."""
+    folder = Path(os.environ.get("YQS_SLOT_DIR", "/tmp/yqs_ngspice_slots"))
+    folder.mkdir(parents=True, exist_ok=True)
+    count = int(os.environ.get("YQS_NGSPICE_SLOTS", default_slots()))
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except OSError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(2)
+
+
 def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
@@ -109,8 +148,9 @@ def run_ngspice(deck, cwd, timeout=3600):
     deck = Path(deck)
     spiceinit(cwd)
     name = deck.name if deck.resolve().parent == Path(cwd).resolve() else str(deck.resolve())
-    result = subprocess.run(["ngspice", "-b", name], cwd=cwd, capture_output=True,
-                            text=True, timeout=timeout)
+    with ngspice_slot():
+        result = subprocess.run(["ngspice", "-b", name], cwd=cwd, capture_output=True,
+                                text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (Path(cwd) / (deck.stem + ".log")).write_text(log)
     if result.returncode != 0:

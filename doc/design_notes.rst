@@ -125,9 +125,19 @@ One Icarus instance a deck
 Time reversal in the shim
    The shim reports a time reversal when ngspice rejects a step after the Verilog side has moved past
    it. A reversal moves an event by at most one time step. The behavioural loop accepts reversals under
-   1 ps, with a 2 ps maximum step. The transistor run accepts them up to 10 ps with a 5 ps maximum
+   1 ps, with a 2 ps maximum step. The transistor run accepts them up to 20 ps with a 20 ps maximum
    step, because the logic samples a decision that is steady for nanoseconds around its clock edge and
-   its outputs settle 2 ns later.
+   its outputs settle 2 ns later. Within an edge ngspice's own step control keeps the step far shorter.
+
+No operating point for the whole loop
+   With the registers, divider and filter set by ``.ic``, the operating point of the whole loop
+   (about 3,500 devices and the logic's bridges) had not converged after several minutes of gmin
+   stepping. The transistor run now starts from initial conditions without an operating point
+   (``uic``). Every node that could start a false clock edge is set: the reference buffer at rest, each
+   retime flop holding 0, each register's clock gate shut and its slave latch at the preset code, the
+   divider at a known count, and the filter, vref and activity detector charged. Inverter chains that
+   start at 0 V settle during the first 4 ns, before the reference starts, while the load window is
+   shut.
 
 Simulation cost
 ---------------

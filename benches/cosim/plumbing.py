@@ -97,8 +97,9 @@ def run_cosim(deck, cwd, reversal_limit=1e-12, timeout=3600):
     """
     deck = Path(deck)
     yqsbench.spiceinit(cwd)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=cwd, capture_output=True,
-                            text=True, timeout=timeout)
+    with yqsbench.ngspice_slot():
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=cwd, capture_output=True,
+                                text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (Path(cwd) / (deck.stem + ".log")).write_text(log)
     if result.returncode != 0:

@@ -185,6 +185,29 @@ def test_collect_table_keeps_segment_order():
     expect_failure(lambda: line.collect_table(jobs[:5]))
 
 
+def test_supply_sensitivity_known():
+    # 4 ps a segment over 20 mV at the code nearest 0.5 ns: a 2 ns line moves 0.8 ps/mV
+    table = uniform_table(70, 126, 300)
+    assert line.nearest_code({c: table[c] for c in line.SUPPLY_CODES}, 0.5e-9) == (3, 0)
+    low = [300e-12, 440e-12 + 4e-12, 580e-12, 720e-12]
+    high = [300e-12, 440e-12, 580e-12, 720e-12 + 9e-12]
+    near, sensitivity = line.supply_sensitivity(table, low, high)
+    assert near == (3, 0)
+    assert abs(sensitivity * 1e12 / 1e3 - 0.8) < 1e-9
+    # supplies swapped: the sign turns
+    assert abs(line.supply_sensitivity(table, high, low)[1] * 1e12 / 1e3 + 0.8) < 1e-9
+
+
+def test_supply_codes_follow_the_table():
+    # a slow corner: 0.5 ns falls at coarse 1, and the unequal step at coarse 7 is ignored
+    table = uniform_table(70, 126, 430)
+    low = [500e-12, 640e-12, 780e-12, 920e-12 + 50e-12]
+    high = [500e-12 - 2e-12, 640e-12, 780e-12, 920e-12]
+    near, sensitivity = line.supply_sensitivity(table, low, high)
+    assert near == (1, 0)
+    assert abs(sensitivity * 1e12 / 1e3 - 0.4) < 1e-9
+
+
 def test_register_ic_code():
     # coarse 3, fine 5: th1 to th3 and f0, f2 set; sb holds the complement
     lines = line.register_ic(2, 3, 5, 1.775)

@@ -1,0 +1,115 @@
+"""Tests of the loop bench's preset tables, start state and ten-cycle figures."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cosim"))
+import edges  # noqa: E402
+import loop  # noqa: E402
+import yqsbench  # noqa: E402
+
+PERIOD = 2e-9
+
+
+def expect_error(function, *args, errors=(yqsbench.BenchError, edges.EdgeError)):
+    try:
+        function(*args)
+    except errors:
+        return
+    raise AssertionError(f"{function.__name__} did not fail")
+
+
+def square(time, delay, period=PERIOD, high=1.8, edge=40e-12):
+    phase = np.mod(time - delay, period)
+    return high * (np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1))
+
+
+def pulse(time, start, stop, high=1.8, edge=40e-12):
+    return high * (np.clip((time - start) / edge, 0, 1) - np.clip((time - stop) / edge, 0, 1))
+
+
+def waves(error_before, error_after, code_step, clock_at=9.1e-9, window=(17.2e-9, 21.2e-9)):
+    """A ten-cycle run: the 360 deg tap moves from one error to another after the window."""
+    time = np.arange(0, 28e-9, 2e-12)
+    start = loop.START_NS * 1e-9
+    reference = np.where(time > start, square(time, start + 0.2e-9), 0.0)
+    change = window[1] + 0.1e-9
+    tap = np.where(time < change, square(time, start + 0.2e-9 + error_before),
+                   square(time, start + 0.2e-9 + error_after))
+    result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.tap360)": tap,
+              "v(xtop.vline)": np.full_like(time, 1.775),
+              "v(clk_logic)": pulse(time, clock_at, clock_at + 8e-9),
+              "v(win)": pulse(time, *window)}
+    for s in range(4):
+        for b in range(6):
+            before = (20 >> b) & 1
+            after = ((20 + code_step) >> b) & 1
+            result[f"v(f{s}_{b})"] = np.where(time < change, before, after) * 1.8
+        for j in range(1, 12):
+            result[f"v(th{s}_{j})"] = np.full_like(time, 1.8 if j <= 2 else 0.0)
+    return result
+
+
+def test_correction_right_sign_when_early():
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 15e-12, 9e-12)
+    assert found["count_ok"] == 1
+    assert abs(found["correction_ps"] - 9.0) < 0.5
+    assert found["early"] == 1 and found["sign_ok"] == 1
+
+
+def test_correction_wrong_sign_fails():
+    found = loop.ten_cycle_figures(waves(-20e-12, -29e-12, -1), PERIOD, 15e-12, 9e-12)
+    assert found["early"] == 1 and found["sign_ok"] == 0
+    # late of the flip point, the same move is right
+    found = loop.ten_cycle_figures(waves(30e-12, 21e-12, -1), PERIOD, 15e-12, 9e-12)
+    assert found["early"] == 0 and found["sign_ok"] == 1
+
+
+def test_correction_too_small_fails():
+    found = loop.ten_cycle_figures(waves(-20e-12, -19e-12, 1), PERIOD, 15e-12, 9e-12)
+    assert found["sign_ok"] == 0
+
+
+def test_window_count_checked():
+    assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, window=(17.2e-9, 23.2e-9)),
+                                  PERIOD, 15e-12, 9e-12)["count_ok"] == 0
+    assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, clock_at=11.1e-9),
+                                  PERIOD, 15e-12, 9e-12)["count_ok"] == 0
+
+
+def test_missing_edges_fail():
+    broken = waves(-20e-12, -11e-12, 1)
+    broken["v(clk_logic)"] = np.zeros_like(broken["time"])
+    expect_error(loop.ten_cycle_figures, broken, PERIOD, 15e-12, 9e-12)
+
+
+def test_segment_table_and_start_state():
+    line_table = {(c, f): (300 + 70 * c + (150 if f else 0)) * 1e-12 for c in range(12) for f in (0, 63)}
+    table = loop.segment_table(line_table)
+    assert table.shape == (12, 64)
+    assert abs(table[3, 0] - 510) < 1e-6 and abs(table[3, 63] - 660) < 1e-6
+    del line_table[(5, 63)]
+    expect_error(loop.segment_table, line_table)
+    text = loop.register_ic([(3, 5), (0, 0), (0, 0), (11, 63)], 1.775)
+    assert "v(xtop.xseg0.th3)=1.775" in text and "v(xtop.xseg0.th4)=0.000" in text
+    assert "v(xtop.xseg0.f0)=1.775" in text and "v(xtop.xseg0.f1)=0.000" in text
+    assert "v(xtop.xseg3.f5)=1.775" in text
+    divider = loop.divider_ic(5, 1.8)
+    assert "v(xtop.xdiv.b1)=1.800" in divider and "v(xtop.xdiv.b2)=0.000" in divider
+    assert "v(xtop.xdiv.b3)=1.800" in divider
+
+
+if __name__ == "__main__":
+    failed = 0
+    for name, test in sorted(globals().items()):
+        if name.startswith("test_") and callable(test):
+            try:
+                test()
+                print(f"pass {name}")
+            except Exception as error:  # report every failure, then exit non-zero
+                failed += 1
+                print(f"FAIL {name}: {error}")
+    sys.exit(1 if failed else 0)
