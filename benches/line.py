@@ -368,7 +368,7 @@ def main(argv=None):
     if args.temp is not None:
         settings["temp"] = args.temp
     label = f"line_{settings['name']}_{settings['temp']:g}"
-    folder = Path(args.folder) if args.folder else yqsbench.workdir(label)
+    folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir(label)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 

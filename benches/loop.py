@@ -289,7 +289,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     settings = yqsbench.corner(args.corner)
-    folder = Path(args.folder) if args.folder else yqsbench.workdir("loop")
+    folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir("loop")
     folder.mkdir(parents=True, exist_ok=True)
     try:
         # block tables at this corner, line and detector side by side

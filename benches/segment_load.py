@@ -430,7 +430,7 @@ def main(argv=None):
     if not 1 <= args.jobs <= JOBS or args.phases < 1:
         raise LoadError("--jobs must be 1 to 3 and --phases at least 1")
     settings = yqsbench.corner(args.corner)
-    folder = Path(args.folder) if args.folder else yqsbench.workdir(f"segment_load_{settings['name']}")
+    folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir(f"segment_load_{settings['name']}")
     folder.mkdir(parents=True, exist_ok=True)
     files = (yqsbench.header(folder, settings), yqsbench.netlist(folder))
     segment = yqsbench.ROOT / "ip" / "segment.spice"

@@ -32,6 +32,21 @@ Falling edge slower than the rising one
    because of the three-high nfet stack in the NAND3 stage. This costs duty cycle at the lane taps
    and is not fixed yet.
 
+Line bench
+----------
+
+Segment delays scattered by the time-step control
+   At ngspice's default truncation-error tolerance (trtol 7), segments set to the same code scattered by
+   5 to 40 ps over several periods, and the first line bench read 5.19 ns at the highest codes where
+   the tightened run reads 5.005 ns. The line bench now runs with ``trtol=1`` and KLU, and measures each
+   segment tap to tap on the second rising edge.
+
+Four .ic nodes a bit made every run slow
+   Presetting all four storage nodes of every register bit made the operating point take about 125 s
+   a run, because ngspice rescans the matrix for every ``.ic`` node on each iteration. The line bench
+   sets only the slave node of each bit and holds the window shut with the data pins at the same code,
+   so the master and the output follow (about 15 s).
+
 Code register
 -------------
 
@@ -47,6 +62,12 @@ Keeper fighting the slave gate
 Slow NOR output into the fine switch
    A NOR with series pfets took 270 ps into 30 fF. The output is now an inverter from the slave node,
    with the reset moved to a pfet on that node and to the master NAND, one transistor a bit fewer.
+
+Two boundaries at power-up
+   A register that powers up with two thermometer boundaries turns on two taps that fight. In the
+   segment load bench (taps 3 and 8) the output kept toggling but was high for 1.47 of 2 ns at tt, so
+   the segment registers reset asynchronously from rst_n to code 0. A 3 ns pulse clears them with the
+   reference running.
 
 Clocking
 --------

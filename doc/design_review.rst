@@ -45,13 +45,15 @@ First review
      - corrupts the lane clocks
      - A load window, two reference cycles wide, four cycles after the logic's edge, and a latch-based
        clock gate in each segment's own domain.
-     - ``make segment-load``: a code loaded at 16 phases of the window at tt, ss and ff.
+     - ``make segment-load``: a code loaded at 16 phases of the window at tt, ss and ff (no failure at
+       any corner). The ten-cycle transistor run of the loop bench shows all four registers taking the
+       new code in one window.
    * - DR5
      - A multi-step coarse change, or a binary select decoded after the register, adds an edge.
      - adds an edge on the lane clocks
      - Thermometer select held in the register. Coarse moves by at most one per update in every mode.
-     - ``make segment-load``: one-step coarse changes swept across the cycle. Logic bench assertion in
-       every mode.
+     - ``make segment-load``: one-step coarse changes at coarse 0, 3 and 7 with fine 0 and 63, swept
+       across the cycle at tt, ss and ff (no extra or missing edge). Logic bench assertion in every mode.
    * - DR6
      - The short transistor run tracked with the reset value of k, so model and transistors could not agree.
      - breaks model agreement
@@ -131,7 +133,10 @@ Second review
        the segment stops and never clocks its register again.
      - kills the IP at power-up
      - Every segment register resets asynchronously to code zero from rst_n, independent of its clock.
-     - seg_register block bench: reset with the clock stopped.
+     - seg_register block bench: reset with the clock stopped. ``make segment-load``: a segment that
+       powers up with two boundaries (taps 3 and 8 both on) at tt, ss and ff. Its output kept toggling,
+       badly skewed (high for 1.47 of 2 ns at tt); a 3 ns rst_n pulse cleared the register to code 0
+       with the reference running, after which the first window loaded a new code.
    * - R4
      - An all-segment handover by round(4r) multiplies the error of r by four, so an update that
        includes a handover can move the tap by 0 to 16 ps.
