@@ -7,7 +7,7 @@ CORNERS := tt ss ff
 CONFIG := signoff/yucquadspine.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all lock plots test unit blocks pd-aperture segment-load loop-behavioural \
+.PHONY: all lock lock-whole plots test unit blocks pd-aperture segment-load loop-behavioural \
         signoff pending logic-figures clean
 
 all: logic-synth
@@ -17,6 +17,12 @@ all: logic-synth
 # main job: the loop at the typical corner (settling run and ten-cycle transistor run)
 lock:
 	$(PYTHON) benches/loop.py --corner tt --folder build/bench/loop_tt
+
+# the whole loop on transistors at tt from 100 ps off lock, about ten hours; its result is
+# recorded in the design notes
+lock-whole:
+	mkdir -p build
+	$(PYTHON) benches/loop.py --corner tt --whole 40 --folder build/bench/loop_whole_tt | tee build/lock_whole_tt.txt
 
 # typical lock transient, from the settling run of `make lock`
 plots:

@@ -116,7 +116,7 @@ def code_ports():
 
 LANES = [f"l{lane}c{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
 SAVED = ["v(xtop.ck0)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(win)", "v(decision)",
-         "v(preset_ok_dac)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
+         "v(preset_ok_dac)", "v(locked_dac)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
         [f"v(th{s}_{j})" for s in range(4) for j in range(1, 12)]
 
 
@@ -248,14 +248,34 @@ def rusage(log):
     return (int(points.group(1)) if points else None, float(seconds.group(1)) if seconds else None)
 
 
-def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, lsb_ps, tmax_ps):
+def whole_run_figures(waves, period_s, update_s):
+    """locked and static phase error of the whole transistor loop.
+
+    locked: the lock flag rose and stayed high for the last four updates. The static
+    error is the mean of the 360 deg tap against the 0 deg tap after the flag rose."""
+    time_s = waves["time"]
+    vline = float(np.median(waves["v(xtop.vline)"]))
+    flag = waves["v(locked_dac)"]
+    rises = edges.crossings(time_s, flag, 0.9, rising=True)
+    end = time_s[-1]
+    locked = bool(flag[-1] > 0.9 and rises.size > 0 and end - rises[-1] >= 4 * update_s)
+    reference = edges.crossings(time_s, waves["v(xtop.ck0)"], vline / 2)
+    tap = edges.crossings(time_s, waves["v(xtop.tap360)"], vline / 2)
+    start = rises[-1] if locked else end - 4 * update_s
+    _, errors = edges.phase_errors(reference[reference > start], tap, period_s)
+    return dict(locked=int(locked), static_phase_error_ps=float(np.mean(errors) * 1e12),
+                lock_time_ns=float((rises[-1] - START_NS * 1e-9) * 1e9) if rises.size else None)
+
+
+def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, lsb_ps, tmax_ps,
+                   cycles=CYCLES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = yqsbench.header(folder, settings)
     cells = yqsbench.netlist(folder)
     buffers.kit_cells(folder)
     compile_logic(folder, registers)
-    stop_ns = START_NS + CYCLES * period_ps / 1000
+    stop_ns = START_NS + cycles * period_ps / 1000
     deck = folder / "loop.sp"
     deck.write_text(build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps))
     raw = folder / "loop.raw"
@@ -272,10 +292,29 @@ def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, l
         raise yqsbench.BenchError("the logic's preset did not complete")
     points, _ = rusage(log)
     step_s = registers["K"] * lsb_ps * 1e-12
-    found = ten_cycle_figures(waves, period_ps * 1e-12, aperture_ps * 1e-12, step_s)
+    if cycles > CYCLES:
+        found = whole_run_figures(waves, period_ps * 1e-12, 8 * period_ps * 1e-12)
+    else:
+        found = ten_cycle_figures(waves, period_ps * 1e-12, aperture_ps * 1e-12, step_s)
     found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=len(reversals),
                  ms_per_point=1000 * wall / points if points else None)
     return found
+
+
+def whole_run(settings, folder, table, aperture, lsb, args):
+    """The closed loop on transistors from the settling preset, printed as its own run."""
+    registers, preset = loop_behavioural.preset_registers(table, args.period_ps + aperture, args.offset_ps)
+    registers["REF_PS"] = int(round(args.period_ps))
+    found = run_ten_cycles(settings, folder / "whole", registers, preset, args.period_ps, aperture, lsb,
+                           args.tmax_ps, cycles=8 * args.whole + 2)
+    print(f"whole transistor run: {found['stop_ns']:.0f} ns in {found['wall_s']:.0f} s, "
+          f"{found['points']} points, preset {preset}", file=sys.stderr)
+    yqsbench.emit("whole_locked", found["locked"])
+    yqsbench.emit("whole_static_phase_error_ps", found["static_phase_error_ps"])
+    if found["lock_time_ns"] is not None:
+        yqsbench.emit("whole_lock_time_ns", found["lock_time_ns"])
+    yqsbench.emit("whole_run_s", found["wall_s"])
+    return 0
 
 
 def main(argv=None):
@@ -286,6 +325,9 @@ def main(argv=None):
     parser.add_argument("--updates", type=int, default=60, help="settling run length in logic cycles")
     parser.add_argument("--tmax-ps", type=float, default=20.0)
     parser.add_argument("--folder")
+    parser.add_argument("--whole", type=int, metavar="UPDATES",
+                        help="instead of the two-run form, run the whole loop on transistors for this "
+                             "many updates from the settling preset (hours a corner)")
     args = parser.parse_args(argv)
 
     settings = yqsbench.corner(args.corner)
@@ -300,6 +342,9 @@ def main(argv=None):
             aperture = aperture_job.result()["aperture_ps"]
         np.savetxt(folder / "segment_table_ps.txt", table, fmt="%.2f")
         lsb, _ = loop_behavioural.line_steps(table)
+
+        if args.whole:
+            return whole_run(settings, folder, table, aperture, lsb, args)
 
         # ten cycles on transistors, started at the lock codes
         registers, preset = loop_behavioural.preset_registers(

@@ -35,8 +35,11 @@ def main(argv=None):
     coarse = [sum(int(row[f"coarse{s}"]) for s in range(4)) for row in rows]
     locked = [int(row["locked"]) for row in rows]
 
+    # Until the first load window the registers hold their reset code, some 900 ps short;
+    # those edges are left out so the scale shows the settling.
+    shown = errors[np.abs(errors[:, 1]) < 250e-12]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=100)
-    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".", markersize=2)
+    top.plot(shown[:, 0] * 1e9, shown[:, 1] * 1e12, ".", markersize=2)
     top.axhline(0, color="gray", linewidth=0.5)
     top.set_ylabel("360 deg tap error (ps)")
     top.set_title(args.title, fontsize=9)

@@ -180,3 +180,13 @@ Cost of the closed transistor loop
    two-run form: a settling run with the line, divider and detector behavioural and fitted to the
    corner's own line table and flip point, and a short run of the whole loop on transistors started at
    the lock codes.
+
+   Measured on the loop bench at tt (``make lock``): the ten-cycle transistor run (28 ns, twelve
+   reference cycles after a 4 ns preset) took 3,487 time points in 1,016 s, 0.29 s a point, with the
+   machine shared by other runs. At that rate the 1 us settling run would take about 10 hours. The
+   settling run itself takes about 50 s a simulated microsecond, and the whole loop bench about
+   29 minutes a corner, most of it the transistor run and the flip-point bisection.
+
+   The whole run stays available as ``make lock-whole`` (tt, 40 updates from the settling preset,
+   about 640 ns). It has not been run for this release: at the measured rate it takes about six hours,
+   so its result is not recorded yet.

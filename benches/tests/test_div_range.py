@@ -101,13 +101,5 @@ def test_load_reads_columns_in_order():
 
 
 if __name__ == "__main__":
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"ok   {name}")
-            except Exception as error:  # noqa: BLE001
-                failed += 1
-                print(f"FAIL {name}: {error!r}")
-    sys.exit(1 if failed else 0)
+    from testrun import run_tests
+    sys.exit(run_tests(globals()))

@@ -71,13 +71,5 @@ def test_garbled_waveforms_fail():
 
 
 if __name__ == "__main__":
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"pass {name}")
-            except Exception as error:  # report every failure, then exit non-zero
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    sys.exit(1 if failed else 0)
+    from testrun import run_tests
+    sys.exit(run_tests(globals()))

@@ -315,18 +315,6 @@ def test_waveform_file_failures():
         expect_failure(lambda: line.read_waves(path, 2))
 
 
-def main():
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"pass {name}")
-            except Exception as error:  # report every failure, then exit non-zero
-                failed += 1
-                print(f"FAIL {name}: {error!r}")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    from testrun import run_tests
+    sys.exit(run_tests(globals()))

@@ -86,6 +86,22 @@ def test_missing_edges_fail():
     expect_error(loop.ten_cycle_figures, broken, PERIOD, 15e-12, 9e-12)
 
 
+def test_whole_run_lock_and_error():
+    time = np.arange(0, 200e-9, 2e-12)
+    start = loop.START_NS * 1e-9
+    result = {"time": time, "v(xtop.ck0)": np.where(time > start, square(time, start + 0.2e-9), 0.0),
+              "v(xtop.tap360)": np.where(time < 100e-9, square(time, start + 0.2e-9 - 60e-12),
+                                         square(time, start + 0.2e-9 + 15e-12)),
+              "v(xtop.vline)": np.full_like(time, 1.775),
+              "v(locked_dac)": pulse(time, 120e-9, 300e-9)}
+    found = loop.whole_run_figures(result, PERIOD, 16e-9)
+    assert found["locked"] == 1 and abs(found["static_phase_error_ps"] - 15) < 0.5
+    assert abs(found["lock_time_ns"] - (120 - loop.START_NS)) < 0.1
+    # a flag that falls again before the end is no lock
+    result["v(locked_dac)"] = pulse(time, 120e-9, 190e-9)
+    assert loop.whole_run_figures(result, PERIOD, 16e-9)["locked"] == 0
+
+
 def test_segment_table_and_start_state():
     line_table = {(c, f): (300 + 70 * c + (150 if f else 0)) * 1e-12 for c in range(12) for f in (0, 63)}
     table = loop.segment_table(line_table)
@@ -103,13 +119,5 @@ def test_segment_table_and_start_state():
 
 
 if __name__ == "__main__":
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"pass {name}")
-            except Exception as error:  # report every failure, then exit non-zero
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    sys.exit(1 if failed else 0)
+    from testrun import run_tests
+    sys.exit(run_tests(globals()))

@@ -157,13 +157,5 @@ def test_main_fails_on_missing_table():
 
 
 if __name__ == "__main__":
-    failed = 0
-    for name, function in sorted(globals().items()):
-        if name.startswith("test_") and callable(function):
-            try:
-                function()
-                print(f"pass {name}")
-            except Exception as error:  # noqa: BLE001
-                failed += 1
-                print(f"FAIL {name}: {error!r}")
-    sys.exit(1 if failed else 0)
+    from testrun import run_tests
+    sys.exit(run_tests(globals()))

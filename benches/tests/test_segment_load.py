@@ -340,13 +340,5 @@ def test_evaluate_power_up():
         assert result["startup"]["failures"] == [] and [i for i, _ in result["load"]] == [1]
 
 if __name__ == "__main__":
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"pass {name}")
-            except Exception as error:  # noqa: BLE001
-                failed += 1
-                print(f"FAIL {name}: {error!r}")
-    sys.exit(1 if failed else 0)
+    from testrun import run_tests
+    sys.exit(run_tests(globals()))

@@ -53,7 +53,9 @@ make lock     # the main job: closed loop at the typical corner (two-run form)
 make test     # every test: unit tests, logic bench, block benches, then signoff run
 ```
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. `make lock-whole` runs the whole loop on
+transistors at tt from 100 ps off lock (about six hours); `make plots` redraws the lock transient from
+the settling run of `make lock`.
 
 ## Layout of the repository
 
