@@ -29,9 +29,10 @@ plots:
 	$(PYTHON) benches/plot_lock.py build/bench/loop_tt/settling doc/plots/lock_tt.png \
 	  --title "tt settling run: line and divider behavioural, fitted to the tt line table"
 
-# Unit tests and the logic go first; the slow benches then share the cores.
+# Unit tests and the logic go first; the slow benches then share the cores. The detector's
+# flip point is measured at every corner by the loop bench inside the signoff run.
 test: unit logic-figures blocks
-	$(MAKE) -j4 pd-aperture segment-load loop-behavioural signoff
+	$(MAKE) -j4 segment-load loop-behavioural signoff
 	$(MAKE) -s pending
 
 unit:

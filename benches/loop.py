@@ -37,6 +37,12 @@ TEN_CYCLE_OFFSET_PS = -20.0
 # new code at edges 7 and 8
 DIVIDER_START = 5
 LANE_LOAD_FF = 20.0
+# the supply probe runs this many reference cycles with vline held, to find the
+# whole loop's load on the line-supply filter
+PROBE_CYCLES = 3
+# CONTROL register's enable bit: clear, the preset still ramps to its codes, and the
+# logic then holds them in tracking without updates
+ENABLE = 1
 
 # The logic samples a decision that is steady for nanoseconds around its clock
 # edge and its outputs settle 2 ns later, so an event that the Icarus shim moves
@@ -118,11 +124,15 @@ LANES = [f"l{lane}c{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
 SAVED = ["v(xtop.ck0)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(win)", "v(decision)",
          "v(preset_ok_dac)", "v(locked_dac)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
         [f"v(th{s}_{j})" for s in range(4) for j in range(1, 12)]
+PROBE_SAVED = ["i(vvddl)", "i(vprobe)"]
 
 
-def build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps):
+def build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, probe=False):
+    """The whole loop on transistors, vline started at vline; with probe, a source holds vline there."""
     vdd = settings["vdd"]
-    vline_guess = vdd - 0.025
+    vline_guess = vline
+    saved = SAVED + (PROBE_SAVED if probe else [])
+    probe_line = f"vprobe xtop.vline 0 {vline:.4f}" if probe else ""
     ports = " ".join(code_ports())
     lanes = " ".join(LANES)
     lane_loads = "\n".join(f"cl_{n} {n} vss {LANE_LOAD_FF:g}f" for n in LANES)
@@ -147,6 +157,7 @@ xtop ref_in rst_n clk_logic decision ref_ok win
 + {lanes}
 + vddl vdd vss yqs_top
 {lane_loads}
+{probe_line}
 
 {buffers.cosim_lines(vvp="loop.vvp", vdd=vdd)}
 * start in lock: registers at their codes, filter and vref charged, divider at a known count, clocks at rest
@@ -155,13 +166,13 @@ xtop ref_in rst_n clk_logic decision ref_ok win
 {clocking_ic(vdd, vline_guess)}
 .ic v(xtop.xbias.hold)={vdd} v(xtop.vline)={vline_guess:.3f} v(xtop.vref)={vdd / 2:.3f}
 
-.save {" ".join(SAVED)}
+.save {" ".join(saved)}
 .tran 1p {stop_ns}n 0 {tmax_ps}p uic
 
 .control
 set filetype=binary
 run
-write loop.raw {" ".join(SAVED)}
+write loop.raw {" ".join(saved)}
 rusage time
 rusage tranpoints
 .endc
@@ -191,17 +202,32 @@ def codes_at(waves, index, threshold):
     return codes
 
 
-def ten_cycle_figures(waves, period_s, aperture_s, step_s):
+def tap_errors(waves, period_s):
+    """Times and errors of the 360 deg tap against the 0 deg tap, from the second line traversal on.
+
+    The first edge through the line leaves the line's rest state and is left out."""
+    time_s = waves["time"]
+    vline = float(np.median(waves["v(xtop.vline)"]))
+    start = START_NS * 1e-9
+    reference = edges.crossings(time_s, waves["v(xtop.ck0)"], vline / 2)
+    tap = edges.crossings(time_s, waves["v(xtop.tap360)"], vline / 2)
+    reference = reference[reference > start + 2 * period_s]
+    return edges.phase_errors(reference, tap, period_s)
+
+
+def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
     """Count and correction of the transistor run.
 
     count_ok: clk_logic rises once, the window opens four reference cycles later
-    and stays open for two. correction_ps: the 360 deg tap's error after the load
-    minus before it. sign_ok: the correction has the sign that the tap's error
-    against the detector's flip point asked for, and is at least a third of the
-    update that the logic made."""
+    and stays open for two. The tap's error is taken from the second line traversal
+    to the window's opening (the registers keep the preset codes until then), and
+    after the load. correction_ps: the change between the two, less the change over
+    the same edges in the control run (the same deck with the logic's enable bit
+    clear, so the window loads unchanged codes), which holds whatever drifts on its own.
+    sign_ok: the correction has the sign that the tap's error against the detector's
+    flip point asked for, and is at least a third of the update that the logic made."""
     time_s = waves["time"]
     vdd = float(np.max(waves["v(clk_logic)"]))
-    vline = float(np.median(waves["v(xtop.vline)"]))
     start = START_NS * 1e-9
     clock = edges.crossings(time_s, waves["v(clk_logic)"], vdd / 2)
     clock = clock[clock > start]
@@ -215,29 +241,38 @@ def ten_cycle_figures(waves, period_s, aperture_s, step_s):
         if np.any(window_down > window_up[0]) else 0.0
     count_ok = abs(opens - 4) < 0.3 and abs(width - 2) < 0.1
 
-    reference = edges.crossings(time_s, waves["v(xtop.ck0)"], vline / 2)
-    tap = edges.crossings(time_s, waves["v(xtop.tap360)"], vline / 2)
-    reference = reference[reference > start + period_s]
-    times, errors = edges.phase_errors(reference, tap, period_s)
-    before = errors[times < clock[0]]
-    after = errors[times > window_down[0] + period_s / 2]
-    if before.size < 1 or after.size < 1:
-        raise yqsbench.BenchError(f"{before.size} tap edges before the update and {after.size} after it")
-    correction = float(np.mean(after) - np.mean(before))
+    def change(run):
+        times, errors = tap_errors(run, period_s)
+        before = errors[times < window_up[0]]
+        after = errors[times > window_down[0] + period_s / 2]
+        if before.size < 1 or after.size < 1:
+            raise yqsbench.BenchError(f"{before.size} tap edges before the update and {after.size} after it")
+        return float(np.mean(before)), float(np.mean(after))
+
+    before, after = change(waves)
+    drift = 0.0
+    threshold = vdd / 2
+    if control is not None:
+        control_before, control_after = change(control)
+        drift = control_after - control_before
+        first = int(np.searchsorted(control["time"], clock[0]))
+        held = codes_at(control, first, threshold), codes_at(control, len(control["time"]) - 1, threshold)
+        if held[0] != held[1]:
+            raise yqsbench.BenchError(f"the control run's codes moved: {held[0]} -> {held[1]}")
+    correction = after - before - drift
 
     index_before = int(np.searchsorted(time_s, clock[0]))
     index_after = len(time_s) - 1
-    threshold = vdd / 2
     old, new = codes_at(waves, index_before, threshold), codes_at(waves, index_after, threshold)
     moved = sum(c1 * 64 + f1 - c0 * 64 - f0 for (c0, f0), (c1, f1) in zip(old, new))
     handover = any(c1 != c0 for (c0, _), (c1, _) in zip(old, new))
-    early = float(np.mean(before)) < aperture_s
+    early = before < aperture_s
     wanted = 1 if early else -1
     sign_ok = (np.sign(correction) == wanted and (np.sign(moved) == wanted or handover)
                and abs(correction) > abs(step_s) / 3)
     return dict(count_ok=int(count_ok), window_opens_cycles=opens, window_cycles=width,
-                correction_ps=correction * 1e12, before_ps=float(np.mean(before)) * 1e12,
-                after_ps=float(np.mean(after)) * 1e12, sign_ok=int(sign_ok), early=int(early),
+                correction_ps=correction * 1e12, before_ps=before * 1e12, after_ps=after * 1e12,
+                drift_ps=drift * 1e12, sign_ok=int(sign_ok), early=int(early),
                 codes_before=old, codes_after=new)
 
 
@@ -267,17 +302,16 @@ def whole_run_figures(waves, period_s, update_s):
                 lock_time_ns=float((rises[-1] - START_NS * 1e-9) * 1e9) if rises.size else None)
 
 
-def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, lsb_ps, tmax_ps,
-                   cycles=CYCLES):
+def simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, vline, probe=False):
+    """One transient of the whole loop: its waves, wall time in s and time points."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = yqsbench.header(folder, settings)
     cells = yqsbench.netlist(folder)
     buffers.kit_cells(folder)
     compile_logic(folder, registers)
-    stop_ns = START_NS + cycles * period_ps / 1000
     deck = folder / "loop.sp"
-    deck.write_text(build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps))
+    deck.write_text(build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, probe))
     raw = folder / "loop.raw"
     raw.unlink(missing_ok=True)
     began = time.monotonic()
@@ -285,18 +319,81 @@ def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, l
     wall = time.monotonic() - began
     waves = plumbing.read_raw(raw)
     raw.unlink()
-    missing = [n for n in ["time"] + SAVED if n not in waves]
+    missing = [n for n in ["time"] + SAVED + (PROBE_SAVED if probe else []) if n not in waves]
     if missing:
         raise yqsbench.BenchError(f"raw file lacks {', '.join(missing)}")
     if waves["v(preset_ok_dac)"][-1] < 0.9:
         raise yqsbench.BenchError("the logic's preset did not complete")
     points, _ = rusage(log)
+    return waves, wall, points, len(reversals)
+
+
+def loaded_vline(waves, vdd, hold_v, period_s):
+    """vline that the whole loop's load settles the filter at, from a run that held vline at hold_v.
+
+    Over the last two reference cycles the filter resistor carries I_R = -i(vvddl) and the
+    probe source supplies the rest of the load, I_P = -i(vprobe). The resistor is then
+    (vdd - hold_v) / I_R, and with the filter alone the load I_R + I_P settles vline at
+    vdd - R (I_R + I_P). Returns that vline, R in ohm and the load in A."""
+    for name in ("time", "i(vvddl)", "i(vprobe)"):
+        if name not in waves:
+            raise yqsbench.BenchError(f"probe run lacks {name}")
+    time_s = np.asarray(waves["time"], dtype=float)
+    window = time_s >= time_s[-1] - 2 * period_s
+    if np.count_nonzero(window) < 10 or time_s[-1] - time_s[0] < 2 * period_s:
+        raise yqsbench.BenchError("probe run shorter than two reference cycles")
+    span = time_s[window][-1] - time_s[window][0]
+    resistor_a = -np.trapezoid(waves["i(vvddl)"][window], time_s[window]) / span
+    probe_a = -np.trapezoid(waves["i(vprobe)"][window], time_s[window]) / span
+    if not resistor_a > 0 or not vdd > hold_v:
+        raise yqsbench.BenchError(f"filter resistor carries {resistor_a * 1e3:.3g} mA at vline {hold_v} V")
+    ohms = (vdd - hold_v) / resistor_a
+    load = resistor_a + probe_a
+    if not load > 0:
+        raise yqsbench.BenchError(f"the loop draws {load * 1e3:.3g} mA from vline")
+    return vdd - ohms * load, ohms, load
+
+
+def probe_supply(settings, folder, registers, codes, period_ps, tmax_ps):
+    """The whole loop run PROBE_CYCLES cycles with vline held near its loaded value: the loaded vline."""
+    vdd = settings["vdd"]
+    hold = vdd - line.LOADED_DROP_V
+    stop_ns = START_NS + PROBE_CYCLES * period_ps / 1000
+    waves, wall, _, _ = simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, hold,
+                                 probe=True)
+    vline, ohms, load = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
+    print(f"supply probe: vline held at {hold:.4f} V, filter {ohms:.1f} ohm, whole loop draws "
+          f"{load * 1e3:.3f} mA, loaded vline {vline:.4f} V ({wall:.0f} s)", file=sys.stderr)
+    return vline
+
+
+def trim_error(settings, folder, table, codes, vline):
+    """Line delay at codes on transistors, at the loop's loaded vline, less the table's, in ps."""
+    found = line.run_line(settings, folder, codes, vline + line.LOADED_DROP_V)
+    tabled = sum(table[c][f] for c, f in codes)
+    return found["line"] * 1e12 - tabled, found["vline"]
+
+
+def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, lsb_ps, tmax_ps, vline,
+                   cycles=CYCLES):
+    stop_ns = START_NS + cycles * period_ps / 1000
     step_s = registers["K"] * lsb_ps * 1e-12
     if cycles > CYCLES:
+        waves, wall, points, reversals = simulate(settings, folder, registers, codes, period_ps, stop_ns,
+                                                  tmax_ps, vline)
         found = whole_run_figures(waves, period_ps * 1e-12, 8 * period_ps * 1e-12)
     else:
-        found = ten_cycle_figures(waves, period_ps * 1e-12, aperture_ps * 1e-12, step_s)
-    found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=len(reversals),
+        # the control run: the logic, not enabled, holds the preset codes
+        holding = dict(registers, CONTROL=registers["CONTROL"] & ~ENABLE)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            loop_job = pool.submit(simulate, settings, folder, registers, codes, period_ps, stop_ns,
+                                   tmax_ps, vline)
+            control_job = pool.submit(simulate, settings, Path(folder).with_name(Path(folder).name + "_control"),
+                                      holding, codes, period_ps, stop_ns, tmax_ps, vline)
+            waves, wall, points, reversals = loop_job.result()
+            control = control_job.result()[0]
+        found = ten_cycle_figures(waves, period_ps * 1e-12, aperture_ps * 1e-12, step_s, control)
+    found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals,
                  ms_per_point=1000 * wall / points if points else None)
     return found
 
@@ -305,8 +402,9 @@ def whole_run(settings, folder, table, aperture, lsb, args):
     """The closed loop on transistors from the settling preset, printed as its own run."""
     registers, preset = loop_behavioural.preset_registers(table, args.period_ps + aperture, args.offset_ps)
     registers["REF_PS"] = int(round(args.period_ps))
+    vline = probe_supply(settings, folder / "probe", registers, preset, args.period_ps, args.tmax_ps)
     found = run_ten_cycles(settings, folder / "whole", registers, preset, args.period_ps, aperture, lsb,
-                           args.tmax_ps, cycles=8 * args.whole + 2)
+                           args.tmax_ps, vline, cycles=8 * args.whole + 2)
     print(f"whole transistor run: {found['stop_ns']:.0f} ns in {found['wall_s']:.0f} s, "
           f"{found['points']} points, preset {preset}", file=sys.stderr)
     yqsbench.emit("whole_locked", found["locked"])
@@ -315,6 +413,27 @@ def whole_run(settings, folder, table, aperture, lsb, args):
         yqsbench.emit("whole_lock_time_ns", found["lock_time_ns"])
     yqsbench.emit("whole_run_s", found["wall_s"])
     return 0
+
+
+def transistor_run(settings, folder, table, aperture, lsb, args):
+    """Ten cycles on transistors, started at the lock codes with vline at its loaded value.
+
+    The preset from the table is trimmed by one line run at its codes and at the loaded vline,
+    because the table is a straight line between fine 0 and 63 and the fine loads are not binary."""
+    target = args.period_ps + aperture
+    registers, preset = loop_behavioural.preset_registers(table, target, TEN_CYCLE_OFFSET_PS)
+    registers["REF_PS"] = int(round(args.period_ps))
+    vline = probe_supply(settings, folder / "probe", registers, preset, args.period_ps, args.tmax_ps)
+    error, trim_vline = trim_error(settings, folder / "trim", table, preset, vline)
+    registers, trimmed = loop_behavioural.preset_registers(table, target, TEN_CYCLE_OFFSET_PS - error)
+    registers["REF_PS"] = int(round(args.period_ps))
+    print("trim run: line at " + " ".join(f"{c}.{f}" for c, f in preset) + f" is {error:+.1f} ps "
+          f"against the table at vline {trim_vline:.4f} V", file=sys.stderr)
+    print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in trimmed)
+          + f", R {registers['R'] / 4:g}, fine step {registers['FINE_STEP'] / 256:.3g} ps,"
+          f" K {registers['K']}, flip point {aperture:.2f} ps, vline {vline:.4f} V", file=sys.stderr)
+    return run_ten_cycles(settings, folder / "transistors", registers, trimmed, args.period_ps, aperture,
+                          lsb, args.tmax_ps, vline)
 
 
 def main(argv=None):
@@ -346,22 +465,13 @@ def main(argv=None):
         if args.whole:
             return whole_run(settings, folder, table, aperture, lsb, args)
 
-        # ten cycles on transistors, started at the lock codes
-        registers, preset = loop_behavioural.preset_registers(
-            table, args.period_ps + aperture, TEN_CYCLE_OFFSET_PS)
-        registers["REF_PS"] = int(round(args.period_ps))
-        print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in preset)
-              + f", R {registers['R'] / 4:g}, fine step {registers['FINE_STEP'] / 256:.3g} ps,"
-              f" K {registers['K']}, flip point {aperture:.2f} ps", file=sys.stderr)
-
-        # settling run (behavioural line, divider and detector fitted to the tables) beside it
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            ten_job = pool.submit(run_ten_cycles, settings, folder / "transistors", registers, preset,
-                                  args.period_ps, aperture, lsb, args.tmax_ps)
+        # settling run (behavioural line, divider and detector fitted to the tables) beside the
+        # transistor runs
+        with ThreadPoolExecutor(max_workers=1) as pool:
             settling_job = pool.submit(loop_behavioural.run, table, args.period_ps, args.offset_ps,
                                        args.updates, 2.0, folder / "settling", aperture_ps=aperture)
+            ten = transistor_run(settings, folder, table, aperture, lsb, args)
             settling = settling_job.result()
-            ten = ten_job.result()
     except (yqsbench.BenchError, edges.EdgeError, OSError, subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -370,8 +480,9 @@ def main(argv=None):
           f"locked {settling['locked']}, lock time {settling['lock_time_ns']} ns", file=sys.stderr)
     print(f"transistor run: {ten['stop_ns']:.0f} ns in {ten['wall_s']:.0f} s, {ten['points']} points, "
           f"codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
-          f"{ten['after_ps']:.1f} ps, window opens {ten['window_opens_cycles']:.2f} cycles after "
-          f"clk_logic for {ten['window_cycles']:.2f}", file=sys.stderr)
+          f"{ten['after_ps']:.1f} ps, control run drift {ten['drift_ps']:+.1f} ps, window opens "
+          f"{ten['window_opens_cycles']:.2f} cycles after clk_logic for {ten['window_cycles']:.2f}",
+          file=sys.stderr)
     locked = int(settling["locked"] == 1 and ten["count_ok"] == 1 and ten["sign_ok"] == 1)
     yqsbench.emit("locked", locked)
     yqsbench.emit("static_phase_error_ps", settling["static_phase_error_ps"])
@@ -379,9 +490,13 @@ def main(argv=None):
     if settling["lock_time_ns"] is not None:
         yqsbench.emit("settling_lock_time_ns", settling["lock_time_ns"])
     yqsbench.emit("aperture_ps", aperture)
+    if abs(aperture) > pd_aperture.APERTURE_BUDGET_PS:
+        print(f"listed miss: flip point {aperture:+.1f} ps is outside the "
+              f"{pd_aperture.APERTURE_BUDGET_PS:g} ps budget")
     yqsbench.emit("transistor_count_ok", ten["count_ok"])
     yqsbench.emit("transistor_sign_ok", ten["sign_ok"])
     yqsbench.emit("transistor_correction_ps", ten["correction_ps"])
+    yqsbench.emit("transistor_control_drift_ps", ten["drift_ps"])
     yqsbench.emit("transistor_run_s", ten["wall_s"])
     return 0
 

@@ -107,8 +107,9 @@ Notes on the figures:
 * The closed-loop rows come from the loop bench in its two-run form. The settling run has the line,
   divider and detector behavioural, fitted to the corner's own transistor line table and detector flip
   point, and starts 100 ps short of lock. The ten-cycle run has every block on transistors with the
-  logic in co-simulation, starts at the lock codes 20 ps short of lock, and shows the divider's count
-  and one correction of the right sign. ``locked`` needs both.
+  logic in co-simulation, starts at the lock codes 20 ps short of lock (trimmed on a line run at those
+  codes) with vline at the loop's loaded value, and shows the divider's count and one correction of
+  the right sign, taken against a control run that holds its codes. ``locked`` needs both.
 * The static phase error is dominated by the detector's flip point against the 0° tap, which is
   +18 ps at tt, +33 ps at ss and +10 ps at ff on the flip-point bench.
 * Random jitter is not stated: the estimator is not built yet.

@@ -160,6 +160,44 @@ No operating point for the whole loop
    start at 0 V settle during the first 4 ns, before the reference starts, while the load window is
    shut.
 
+Loop bench
+----------
+
+Ten-cycle run at ss neither started in lock nor showed its step
+   In the second CI run's loop bench at ss (125 C, 1.71 V), the ten-cycle transistor run started with
+   the 360 degree tap 59 ps late of the reference, against the intended 20 ps early of the 33 ps flip
+   point, and the one update (six fine counts down) changed the error by only -1.1 ps, under a third
+   of the 8 ps update, so ``locked`` was 0 at ss; tt and ff gave 1. Rerunning the same decks with the
+   segment taps saved showed three causes.
+
+   The preset came from a table that is a straight line between fine 0 and fine 63 of each coarse
+   code. The fine loads are not binary: at ss and coarse 0, line runs gave 3.9, 5.3, 10.8, 22.6, 47.1
+   and 97.3 ps for the six bits, and fine 42 is 5 to 8 ps a segment longer than the straight line, so
+   the preset was about 40 ps long. The first tap edge, which leaves the line's rest state, read 15 ps
+   later again and was counted in the error before the update.
+
+   vline started at ``.ic`` 25 mV under the supply, but the whole loop loads the filter more than the
+   line alone, and vline fell 8 mV over the 24 ns run, lengthening the line by about 1.7 ps a
+   reference cycle at ss. The tt run drifted too: its tap error rose 5.7 ps over the five cycles
+   before the window, so part of its +10.9 ps correction was drift.
+
+   Fix, in the loop bench: a probe run of the whole loop holds vline with a source for three cycles
+   and reads the load (1.52 mA at tt), from which vline starts at its loaded value (1.7695 V at tt);
+   one line run at the preset codes and that vline trims the preset (+3.1 ps at tt); the error
+   before the update is taken from the second traversal to the window's opening; and a control run,
+   the same deck with the logic's enable bit clear so that the window loads unchanged codes, runs
+   beside the ten-cycle run, and its change over the same edges is taken off the correction.
+   Measured with the fixed bench (``python3 benches/loop.py``, one corner a run): at tt the control
+   run drifted +4.3 ps with vline at its loaded value, so a slow node other than vline still moves
+   the line (not found yet), and the correction less that drift is +8.0 ps for an update of three
+   fine counts (2.53 ps each), with the right sign. At ss vline starts at 1.6711 V (1.534 mA through
+   25.4 ohm) and the trim moved the preset by 56 ps; the steady error before the update was 20.8 ps,
+   early of the 33.1 ps flip point, yet the logic stepped the line 8.2 ps shorter. Its first
+   decision is taken on the first tap edge through the line, which reads about 15 ps later than the
+   steady edges, so at ss it read late. ``locked`` stays 0 at ss and the row is pending; the next
+   step is to start the divider one count later, so that the first decision falls on a steady edge,
+   with one more reference cycle in the run.
+
 Simulation cost
 ---------------
 
@@ -186,6 +224,11 @@ Cost of the closed transistor loop
    machine shared by other runs. At that rate the 1 us settling run would take about 10 hours. The
    settling run itself takes about 50 s a simulated microsecond, and the whole loop bench about
    29 minutes a corner, most of it the transistor run and the flip-point bisection.
+
+   The blocks were not swapped into the behavioural loop one at a time with a settling run at each
+   swap: any deck with the transistor line in it costs about the same per time point, so each swap
+   would have been a run of hours. The behavioural loop and the ten-cycle run of the whole transistor
+   loop were run instead.
 
    The whole run stays available as ``make lock-whole`` (tt, 40 updates from the settling preset,
    about 640 ns). It has not been run for this release: at the measured rate it takes about six hours,

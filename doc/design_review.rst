@@ -31,8 +31,9 @@ First review
      - breaks static phase error and quadrature
      - No gate in the sampling path. The detector fires on every edge from a ref_buf branch that copies
        the 0 degree branch and its load; a hold flop after the decision picks one edge in eight.
-     - ``make pd-aperture``: flip point against the 0 degree tap at tt, ss and ff, against a 5 ps budget.
-       The loop bench's ``static_phase_error`` row.
+     - The loop bench measures the flip point against the 0 degree tap at tt, ss and ff in every signoff
+       run (``aperture_ps``, a listed miss beyond 5 ps): +18.3, +33.1 and +9.9 ps, so the budget is
+       missed. ``make pd-aperture`` runs the same measurement alone. The ``static_phase_error`` row.
    * - DR3
      - A flat 16:1 tristate mux made the lowest-code line 2.5 ns at ss, so the search could lock at two
        periods.

@@ -60,6 +60,64 @@ def test_correction_right_sign_when_early():
     assert found["early"] == 1 and found["sign_ok"] == 1
 
 
+def test_first_traversal_left_out():
+    # the first edge through the line reads 15 ps late; the error before is the steady one
+    run = waves(-20e-12, -11e-12, 1)
+    time = run["time"]
+    first = (time > 5.9e-9) & (time < 6.6e-9)
+    start = loop.START_NS * 1e-9
+    run["v(xtop.tap360)"] = np.where(first, square(time, start + 0.2e-9 - 5e-12), run["v(xtop.tap360)"])
+    found = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12)
+    assert abs(found["before_ps"] + 20) < 0.5 and abs(found["correction_ps"] - 9.0) < 0.5
+
+
+def drifting(run, ps_per_ns):
+    """The same run with the tap drifting later by ps_per_ns after the reference starts."""
+    time = run["time"]
+    start = loop.START_NS * 1e-9
+    shifted = np.interp(time - np.clip(time - start, 0, None) * ps_per_ns * 1e-3, time, run["v(xtop.tap360)"])
+    return dict(run, **{"v(xtop.tap360)": shifted})
+
+
+def test_control_run_removes_drift():
+    # a drift of 0.5 ps/ns alone reads as about +6 ps; the control run, which holds its codes
+    # and drifts the same, takes it out again
+    run = drifting(waves(-20e-12, -11e-12, 1), 0.5)
+    control = drifting(waves(-20e-12, -20e-12, 0), 0.5)
+    alone = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12)
+    assert alone["correction_ps"] > 12
+    found = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12, control)
+    assert abs(found["correction_ps"] - 9.0) < 0.6 and abs(found["drift_ps"] - alone["correction_ps"] + 9.0) < 0.6
+    # a drift that does all of the work is no correction
+    run = drifting(waves(-20e-12, -20e-12, 1), 0.5)
+    assert loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12, control)["sign_ok"] == 0
+    # a control run whose codes moved is no control
+    expect_error(loop.ten_cycle_figures, run, PERIOD, 15e-12, 9e-12, waves(-20e-12, -11e-12, 1))
+
+
+def probe_waves(resistor_ma, probe_ma, span=10e-9):
+    time = np.arange(0, span, 2e-12)
+    ripple = 0.3e-3 * np.sin(2 * np.pi * time / PERIOD)
+    return {"time": time, "i(vvddl)": -(resistor_ma * 1e-3 + ripple), "i(vprobe)": -(probe_ma * 1e-3 - ripple)}
+
+
+def test_loaded_vline_known_answer():
+    # held 25 mV under 1.8 V with 1.25 mA in the resistor: 20 ohm; a 1.6 mA load settles at 1.768 V
+    vline, ohms, load = loop.loaded_vline(probe_waves(1.25, 0.35), 1.8, 1.775, PERIOD)
+    assert abs(ohms - 20) < 0.05 and abs(load - 1.6e-3) < 1e-6 and abs(vline - 1.768) < 1e-4
+    # the probe sinking current (load under the resistor's) puts vline above the held value
+    vline, _, load = loop.loaded_vline(probe_waves(1.25, -0.35), 1.8, 1.775, PERIOD)
+    assert abs(load - 0.9e-3) < 1e-6 and abs(vline - 1.782) < 1e-4
+
+
+def test_loaded_vline_bad_input_fails():
+    run = probe_waves(1.25, 0.35)
+    del run["i(vprobe)"]
+    expect_error(loop.loaded_vline, run, 1.8, 1.775, PERIOD)
+    expect_error(loop.loaded_vline, probe_waves(-1.25, 0.35), 1.8, 1.775, PERIOD)
+    expect_error(loop.loaded_vline, probe_waves(1.25, 0.35, span=3e-9), 1.8, 1.775, PERIOD)
+
+
 def test_correction_wrong_sign_fails():
     found = loop.ten_cycle_figures(waves(-20e-12, -29e-12, -1), PERIOD, 15e-12, 9e-12)
     assert found["early"] == 1 and found["sign_ok"] == 0

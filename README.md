@@ -24,14 +24,15 @@ signoff run writes them to `spec/table.md`. Rows not met yet are listed in `sign
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Closed loop locks at tt | locked = 1 | RESULT_LOCK | `loop` bench, tt: settling run and ten-cycle transistor run | settling run: behavioural line and divider fitted to the tt line table, detector flip point from transistors; ten-cycle run: transistors |
-| Static phase error at tt | ±30 ps | RESULT_SPE | `loop` bench, tt, settling run | behavioural line fitted to transistors, transistor flip point |
-| Correction of the ten-cycle run at tt | right sign | RESULT_CORR | `loop` bench, tt, ten-cycle run | transistors |
-| Line delay at the lowest codes | ≤ 1.818 ns at every corner | RESULT_MIN | `line` bench | transistors |
-| Line delay at the highest codes | ≥ 2.223 ns at every corner | RESULT_MAX | `line` bench | transistors |
-| Fine range | ≥ 1.3 coarse steps | RESULT_FINE | `line` bench | transistors |
-| Band overlap | ≥ 30% of the fine range | RESULT_OVERLAP | `line` bench | transistors |
-| Detector flip point against the 0° tap | ±5 ps budget | +18.3 (tt), +33.2 (ss), +10.2 ps (ff) | `make pd-aperture` | transistors |
+| Closed loop locks at tt | locked = 1 | 1: settling run locked in 383 ns; ten-cycle run's count and correction right | `loop` bench, tt: settling run and ten-cycle transistor run | settling run: behavioural line and divider fitted to the tt line table, detector flip point from transistors; ten-cycle run: transistors |
+| Static phase error at tt | ±30 ps | +17.3 ps | `loop` bench, tt, settling run | behavioural line fitted to transistors, transistor flip point |
+| Correction of the ten-cycle run at tt | right sign, over a third of the update | +8.0 ps for an update of three fine counts, less +4.3 ps of drift in the control run | `loop` bench, tt, ten-cycle run | transistors |
+| Closed loop locks at ss and ff | locked = 1 | RESULT_CORNERS | `loop` bench, ss and ff, as at tt | as at tt |
+| Line delay at the lowest codes | ≤ 1.818 ns at every corner | 1.546 ns worst (ss, 125 °C); 0.828 ns at ff, −40 °C | `line` bench at tt, ss and ff, −40 and 125 °C | transistors |
+| Line delay at the highest codes | ≥ 2.223 ns at every corner | 3.953 ns worst (ff, −40 °C); 6.515 ns at ss, 125 °C | `line` bench at tt, ss and ff, −40 and 125 °C | transistors |
+| Fine range | ≥ 1.3 coarse steps | 1.58 worst (ss, 125 °C); 2.24 at ff, 125 °C | `line` bench at tt, ss and ff, −40 and 125 °C | transistors |
+| Band overlap | ≥ 30% of the fine range | 36.7% worst (ss, 125 °C) | `line` bench at tt, ss and ff, −40 and 125 °C | transistors |
+| Detector flip point against the 0° tap | ±5 ps budget | +18.3 (tt), +33.1 (ss), +9.9 ps (ff): missed, listed | `loop` bench, flip-point bisection at each corner | transistors |
 | Logic bench failures | 0 | 0 | `logic` bench | RTL (Verilator) |
 | Unknown outputs after reset | 0 | 0 | `logic` bench | RTL (Icarus) |
 
