@@ -97,10 +97,183 @@ Performance
 -----------
 
 The table gives the rows of the specification as measured by the signoff run
-(``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``). Every figure is from schematics;
-no block is drawn yet. Rows not yet measured are listed in ``signoff/pending``.
+(``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run`` on a clean clone
+of commit 9cfe07d, which ended SIGNOFF OPEN. Every figure is from schematics; no block is drawn yet.
+The rows missed or not yet measured are listed in ``signoff/pending``: lock at every corner is 0 at
+ss, where the ten-cycle run's first decision is taken on the first tap edge through the line.
 
-DATASHEET_TABLE
+.. list-table:: Signoff run of this release (spec/table.md, copied into this page)
+   :header-rows: 1
+   :widths: 40 14 8 6 12 8 8 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Line delay at the lowest codes, 550 MHz covered (transistors)
+     - at most 1.818
+     - 1.546
+     - ns
+     - ss temp=125
+     - 0.8283
+     - 1.546
+     - met on the schematic
+   * - Line delay at the highest codes, 450 MHz covered (transistors)
+     - at least 2.223
+     - 3.953
+     - ns
+     - ff temp=-40
+     - 3.953
+     - 6.515
+     - met on the schematic
+   * - Fine range in coarse steps, least over the bands (transistors)
+     - at least 1.3
+     - 1.58
+     - steps
+     - ss temp=125
+     - 1.58
+     - 2.24
+     - met on the schematic
+   * - Overlap of adjacent coarse bands, share of the fine range, least over the bands (transistors)
+     - at least 30
+     - 36.7
+     - %
+     - ss temp=125
+     - 36.7
+     - 55.36
+     - met on the schematic
+   * - Quadrature spacing error at the far lane tap, worst of four, untrimmed (transistors; the segment extracted once drawn)
+     - at least -25, at most 25
+     - 
+     - ps
+     - 
+     - 
+     - 
+     - not measured
+   * - Closed loop reaches and holds lock from preset codes with a phase error (transistors, typical)
+     - at least 1
+     - 1
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - Closed loop reaches and holds lock from preset codes with a phase error (transistors, every corner)
+     - at least 1
+     - 0
+     - 
+     - ss
+     - 0
+     - 1
+     - missed on the schematic
+   * - Static phase error of the 360 degree tap against the reference, mean in lock, untrimmed (transistors)
+     - at least -30, at most 30
+     - 28.79
+     - ps
+     - ss
+     - 6.815
+     - 28.79
+     - met on the schematic
+   * - Model against transistors, time to recover within one correction step after a 100 ps step
+     - at most 20
+     - 
+     - %
+     - 
+     - 
+     - 
+     - not measured
+   * - Correction per update at the 360 degree tap after calibration (model)
+     - at least 4, at most 12
+     - 
+     - ps
+     - 
+     - 
+     - 
+     - not measured
+   * - Reset to lock flag (model)
+     - at most 10
+     - 
+     - us
+     - 
+     - 
+     - 
+     - not measured
+   * - Random jitter at the far lane tap, rms (ISF estimate from simulated waveforms and device noise)
+     - at most 4
+     - 
+     - ps
+     - 
+     - 
+     - 
+     - not measured
+   * - 360 degree tap movement for 20 mV peak-to-peak at 10 MHz on the line supply (transistors)
+     - at most 35
+     - 
+     - ps
+     - 
+     - 
+     - 
+     - not measured
+   * - Power of line, detector, divider and logic, spine excluded, 500 MHz (transistors and synthesised logic)
+     - at most 4
+     - 
+     - mW
+     - 
+     - 
+     - 
+     - not measured
+   * - Duty cycle error at the lane taps, worst, against 50% (transistors)
+     - at least -3, at most 3
+     - 
+     - %
+     - 
+     - 
+     - 
+     - not measured (stretch)
+   * - Failed checks of the logic's self-checking bench, loops closed around the model
+     - at most 0
+     - 0
+     - 
+     - tt
+     - 0
+     - 0
+     - met
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - 
+     - tt
+     - 0
+     - 0
+     - met
+   * - Worst setup slack of the routed logic, slow and fast corners, 5% derate
+     - at least 0
+     - 
+     - ns
+     - 
+     - 
+     - 
+     - not measured
+   * - Worst hold slack of the routed logic, slow and fast corners, 5% derate
+     - at least 0
+     - 
+     - ns
+     - 
+     - 
+     - 
+     - not measured
+   * - Violations left after detailed routing of the logic
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - 
+     - not measured
 
 Notes on the figures:
 

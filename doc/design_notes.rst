@@ -196,7 +196,12 @@ Ten-cycle run at ss neither started in lock nor showed its step
    decision is taken on the first tap edge through the line, which reads about 15 ps later than the
    steady edges, so at ss it read late. ``locked`` stays 0 at ss and the row is pending; the next
    step is to start the divider one count later, so that the first decision falls on a steady edge,
-   with one more reference cycle in the run.
+   with one more reference cycle in the run. The bench's count of the codes the logic moved is read
+   at the end of the run, after a second update has reached the logic's outputs but not the
+   registers; at tt both updates went the same way, and the sign test should read the codes at the
+   window instead. In the CI run of commit 9cfe07d the loop bench gave the same figures at tt and ss; at ff it read
+   vline at 1.8643 V (16.5 ohm), trimmed the preset by -7.2 ps and gave a +11.2 ps correction after
+   +2.9 ps of control drift, so ``locked`` is 1 at ff.
 
 Simulation cost
 ---------------
@@ -233,3 +238,10 @@ Cost of the closed transistor loop
    The whole run stays available as ``make lock-whole`` (tt, 40 updates from the settling preset,
    about 640 ns). It has not been run for this release: at the measured rate it takes about six hours,
    so its result is not recorded yet.
+
+Time of CI
+   ``.ci/run`` on a clean clone of commit 9cfe07d (8 cores, run on 2026-12-20 and 21) took 8,512 s
+   and ended SIGNOFF OPEN; the signoff run itself took 6,760 s of it. The ngspice slots are taken in
+   no fixed order, so a run can wait long behind others: one line-table run at tt and -40 C had its
+   folder written at 00:29 and was not yet running at 01:03 (from the folders' times and the processes
+   seen). The bench time-outs are 180 minutes for the line bench and 240 for the loop bench.
