@@ -130,7 +130,6 @@ PROBE_SAVED = ["i(vvddl)", "i(vprobe)"]
 def build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, probe=False):
     """The whole loop on transistors, vline started at vline; with probe, a source holds vline there."""
     vdd = settings["vdd"]
-    vline_guess = vline
     saved = SAVED + (PROBE_SAVED if probe else [])
     probe_line = f"vprobe xtop.vline 0 {vline:.4f}" if probe else ""
     ports = " ".join(code_ports())
@@ -161,10 +160,10 @@ xtop ref_in rst_n clk_logic decision ref_ok win
 
 {buffers.cosim_lines(vvp="loop.vvp", vdd=vdd)}
 * start in lock: registers at their codes, filter and vref charged, divider at a known count, clocks at rest
-{register_ic(codes, vline_guess)}
+{register_ic(codes, vline)}
 {divider_ic(DIVIDER_START, vdd)}
-{clocking_ic(vdd, vline_guess)}
-.ic v(xtop.xbias.hold)={vdd} v(xtop.vline)={vline_guess:.3f} v(xtop.vref)={vdd / 2:.3f}
+{clocking_ic(vdd, vline)}
+.ic v(xtop.xbias.hold)={vdd} v(xtop.vline)={vline:.3f} v(xtop.vref)={vdd / 2:.3f}
 
 .save {" ".join(saved)}
 .tran 1p {stop_ns}n 0 {tmax_ps}p uic
@@ -339,12 +338,11 @@ def loaded_vline(waves, vdd, hold_v, period_s):
         if name not in waves:
             raise yqsbench.BenchError(f"probe run lacks {name}")
     time_s = np.asarray(waves["time"], dtype=float)
-    window = time_s >= time_s[-1] - 2 * period_s
-    if np.count_nonzero(window) < 10 or time_s[-1] - time_s[0] < 2 * period_s:
+    if time_s[-1] - time_s[0] < 2 * period_s:
         raise yqsbench.BenchError("probe run shorter than two reference cycles")
-    span = time_s[window][-1] - time_s[window][0]
-    resistor_a = -np.trapezoid(waves["i(vvddl)"][window], time_s[window]) / span
-    probe_a = -np.trapezoid(waves["i(vprobe)"][window], time_s[window]) / span
+    stop = time_s[-1]
+    resistor_a = -line.mean_over(time_s, waves["i(vvddl)"], stop - 2 * period_s, stop)
+    probe_a = -line.mean_over(time_s, waves["i(vprobe)"], stop - 2 * period_s, stop)
     if not resistor_a > 0 or not vdd > hold_v:
         raise yqsbench.BenchError(f"filter resistor carries {resistor_a * 1e3:.3g} mA at vline {hold_v} V")
     ohms = (vdd - hold_v) / resistor_a
