@@ -284,5 +284,6 @@ Notes on the figures:
   codes) with vline at the loop's loaded value, and shows the divider's count and one correction of
   the right sign, taken against a control run that holds its codes. ``locked`` needs both.
 * The static phase error is dominated by the detector's flip point against the 0° tap, which is
-  +18 ps at tt, +33 ps at ss and +10 ps at ff on the flip-point bench.
+  +18.3 ps at tt, +33.1 ps at ss and +9.9 ps at ff (flip-point bisection inside the loop bench of the
+  same signoff run, schematic).
 * Random jitter is not stated: the estimator is not built yet.

@@ -239,6 +239,14 @@ Cost of the closed transistor loop
    about 640 ns). It has not been run for this release: at the measured rate it takes about six hours,
    so its result is not recorded yet.
 
+Line bench timed out in CI
+   The CI run of commit 7e51ebe failed: the line bench at tt and 125 C had not finished after its
+   60-minute time-out. Six line benches and three loop benches, each with several runs, share seven
+   ngspice slots that are taken in no fixed order, so a bench's runs can wait long behind the others
+   (seen in the next CI run, below). Fix: the
+   time-outs are 180 minutes for the line bench and 240 for the loop bench, which now also runs a
+   probe, a trim and a control run. Taking the slots in order of request was not done.
+
 Time of CI
    ``.ci/run`` on a clean clone of commit 9cfe07d (8 cores, run on 2026-12-20 and 21) took 8,512 s
    and ended SIGNOFF OPEN; the signoff run itself took 6,760 s of it. The ngspice slots are taken in
