@@ -29,10 +29,11 @@ plots:
 	$(PYTHON) benches/plot_lock.py build/bench/loop_tt/settling doc/plots/lock_tt.png \
 	  --title "tt settling run: line and divider behavioural, fitted to the tt line table"
 
-# Unit tests and the logic go first; the slow benches then share the cores. The detector's
-# flip point is measured at every corner by the loop bench inside the signoff run.
-test: unit logic-figures blocks
-	$(MAKE) -j4 segment-load loop-behavioural signoff
+# Unit tests and the logic go first; the benches then share the cores, with the ngspice
+# runs queued for slots (benches/yqsbench.py). The detector's flip point is measured at
+# every corner by the loop bench inside the signoff run.
+test: unit logic-figures
+	$(MAKE) -j6 --output-sync=target blocks segment-load loop-behavioural signoff
 	$(MAKE) -s pending
 
 unit:

@@ -209,18 +209,17 @@ def code_bits(coarse, fine):
     return bits
 
 
-def register_ic(segment, coarse, fine, vline):
-    """.ic lines that start a segment's code register at its code.
+def register_start(segment, coarse, fine, vline):
+    """Clamps that start a segment's code register at its code.
 
     The window stays low, so the register never clocks and keeps this state. Only the slave
-    node sb is preset, because ngspice scans the whole matrix for every .ic node on every
-    operating-point iteration (all four storage nodes a bit cost two minutes a run). The
-    output follows sb, and the transparent master follows its data pin, which carries the
-    same code.
+    node sb is set. The output follows sb, and the transparent master follows its data pin,
+    which carries the same code.
     """
     base = f"xseg{segment}.xreg"
-    return [f".ic v({base}.xb_{name}.sb)={0.0 if bit else vline:.4f}"
-            for name, bit in code_bits(coarse, fine).items()]
+    return yqsbench.start_clamps(
+        [(f"{base}.xb_{name}.sb", 0.0 if bit else vline) for name, bit in code_bits(coarse, fine).items()],
+        tag=f"seg{segment}_")
 
 
 def build_deck(settings, folder, codes, vddl, stop_ns):
@@ -255,7 +254,7 @@ def build_deck(settings, folder, codes, vddl, stop_ns):
 
     lines.append("* codes and the loaded line supply")
     for k, (coarse, fine) in enumerate(codes):
-        lines += register_ic(k, coarse, fine, vline)
+        lines += register_start(k, coarse, fine, vline)
     lines.append(f".ic v(vline)={vline:.4f}")
     lines.append("")
 

@@ -28,18 +28,19 @@ START_NS = 4.0
 EDGE_PS = 50.0
 PRESET_CLOCK_PS = 100
 # reference cycles of the transistor run
-CYCLES = 12
+CYCLES = 13
 # the transistor run starts this far early of the lock point, so its one
 # decision is clear of the detector's own uncertainty
 TEN_CYCLE_OFFSET_PS = -20.0
 # divider count before the first reference edge: the hold flop then takes a
-# decision at edge 1, clk_logic rises after edge 2 and the window loads the
-# new code at edges 7 and 8
-DIVIDER_START = 5
+# decision at edge 2, clk_logic rises after edge 3 and the window loads the
+# new code at edges 8 and 9. At edge 1 the detector would see the first edge
+# through the line, which leaves the line's rest state and comes late.
+DIVIDER_START = 4
 LANE_LOAD_FF = 20.0
 # the supply probe runs this many reference cycles with vline held, to find the
 # whole loop's load on the line-supply filter
-PROBE_CYCLES = 3
+PROBE_CYCLES = 4
 # CONTROL register's enable bit: clear, the preset still ramps to its codes, and the
 # logic then holds them in tracking without updates
 ENABLE = 1
@@ -84,14 +85,32 @@ def register_ic(codes, vline):
     return "\n".join(lines)
 
 
-def divider_ic(count, vdd):
-    """.ic lines that start the ripple divider at a count."""
+def divider_levels(count, vdd):
+    """Start levels of the ripple divider's nodes for a count.
+
+    Each toggle stage's dynamic nodes go with its output. While the stage's clock is low,
+    x is the output's inverse and y is precharged high. While it is high (the stage has
+    toggled), x has been pulled low and y holds the output's inverse."""
     bits = [(count >> k) & 1 for k in range(3)]
-    lines = []
-    for k, bit in enumerate(bits, start=1):
+    # ckdiv starts low; stage k + 1 is clocked by the inverse of bit k
+    clocks = [0] + [1 - bit for bit in bits[:2]]
+    levels = []
+    for k, (bit, clock) in enumerate(zip(bits, clocks), start=1):
         high, low = (vdd, 0.0) if bit else (0.0, vdd)
-        lines.append(f".ic v(xtop.xdiv.b{k})={high:.3f} v(xtop.xdiv.b{k}n)={low:.3f}")
-    return "\n".join(lines)
+        stage = f"xtop.xdiv.xt{k}"
+        levels += [(f"xtop.xdiv.b{k}", high), (f"xtop.xdiv.b{k}n", low),
+                   (f"{stage}.x", 0.0 if clock else low), (f"{stage}.y", low if clock else vdd)]
+    return levels
+
+
+def divider_start(count, vdd):
+    """Clamps that hold the divider at a count until half a nanosecond before the first
+    reference edge.
+
+    The run starts without an operating point, and in its first steps the nodes left at
+    0 V pull the divider's dynamic nodes: with .ic alone, a start count of 4 became 6 or 7."""
+    hold_s = (START_NS - 0.5) * 1e-9
+    return "\n".join(yqsbench.start_clamps(divider_levels(count, vdd), tag="div", hold_s=hold_s))
 
 
 def clocking_ic(vdd, vline):
@@ -161,7 +180,7 @@ xtop ref_in rst_n clk_logic decision ref_ok win
 {buffers.cosim_lines(vvp="loop.vvp", vdd=vdd)}
 * start in lock: registers at their codes, filter and vref charged, divider at a known count, clocks at rest
 {register_ic(codes, vline)}
-{divider_ic(DIVIDER_START, vdd)}
+{divider_start(DIVIDER_START, vdd)}
 {clocking_ic(vdd, vline)}
 .ic v(xtop.xbias.hold)={vdd} v(xtop.vline)={vline:.3f} v(xtop.vref)={vdd / 2:.3f}
 
@@ -217,8 +236,9 @@ def tap_errors(waves, period_s):
 def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
     """Count and correction of the transistor run.
 
-    count_ok: clk_logic rises once, the window opens four reference cycles later
-    and stays open for two. The tap's error is taken from the second line traversal
+    count_ok: clk_logic first rises half a cycle after the reference edge that the
+    divider's start count sets, and the window opens four reference cycles later and
+    stays open for two. The tap's error is taken from the second line traversal
     to the window's opening (the registers keep the preset codes until then), and
     after the load. correction_ps: the change between the two, less the change over
     the same edges in the control run (the same deck with the logic's enable bit
@@ -232,13 +252,29 @@ def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
     clock = clock[clock > start]
     window_up = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=True)
     window_down = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=False)
-    window_up, window_down = window_up[window_up > start], window_down[window_down > start]
-    if clock.size < 1 or window_up.size < 1 or window_down.size < 1:
-        raise yqsbench.BenchError(f"clk_logic rose {clock.size} times, the window {window_up.size} times")
+    # the window that loads the update; one opened over the first traversal (count 5 at the
+    # first edge) only reloads the preset codes
+    if clock.size < 1:
+        raise yqsbench.BenchError("clk_logic never rose")
+    window_up = window_up[window_up > clock[0]]
+    if window_up.size < 1:
+        raise yqsbench.BenchError("no window opened after clk_logic")
+    window_down = window_down[window_down > window_up[0]]
+    if window_down.size < 1:
+        raise yqsbench.BenchError("the window did not close")
     opens = (window_up[0] - clock[0]) / period_s
-    width = (window_down[window_down > window_up[0]][0] - window_up[0]) / period_s \
-        if np.any(window_down > window_up[0]) else 0.0
-    count_ok = abs(opens - 4) < 0.3 and abs(width - 2) < 0.1
+    width = (window_down[0] - window_up[0]) / period_s
+    # the divider's start count puts clk_logic on the falling edge after reference edge
+    # 7 - DIVIDER_START, counted from 0
+    vline = float(np.median(waves["v(xtop.vline)"]))
+    reference = edges.crossings(time_s, waves["v(xtop.ck0)"], vline / 2)
+    reference = reference[reference > start]
+    if reference.size < 1:
+        raise yqsbench.BenchError("no reference edge after the preset")
+    clock_cycles = (clock[0] - reference[0]) / period_s
+    first_update = 7 - DIVIDER_START
+    count_ok = (abs(opens - 4) < 0.3 and abs(width - 2) < 0.1
+                and first_update + 0.5 < clock_cycles < first_update + 1)
 
     def change(run):
         times, errors = tap_errors(run, period_s)
@@ -260,8 +296,9 @@ def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
             raise yqsbench.BenchError(f"the control run's codes moved: {held[0]} -> {held[1]}")
     correction = after - before - drift
 
+    # codes the window loads; a second update may reach the logic's outputs before the end
     index_before = int(np.searchsorted(time_s, clock[0]))
-    index_after = len(time_s) - 1
+    index_after = int(np.searchsorted(time_s, window_up[0]))
     old, new = codes_at(waves, index_before, threshold), codes_at(waves, index_after, threshold)
     moved = sum(c1 * 64 + f1 - c0 * 64 - f0 for (c0, f0), (c1, f1) in zip(old, new))
     handover = any(c1 != c0 for (c0, _), (c1, _) in zip(old, new))
@@ -270,6 +307,7 @@ def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
     sign_ok = (np.sign(correction) == wanted and (np.sign(moved) == wanted or handover)
                and abs(correction) > abs(step_s) / 3)
     return dict(count_ok=int(count_ok), window_opens_cycles=opens, window_cycles=width,
+                clock_cycles=clock_cycles,
                 correction_ps=correction * 1e12, before_ps=before * 1e12, after_ps=after * 1e12,
                 drift_ps=drift * 1e12, sign_ok=int(sign_ok), early=int(early),
                 codes_before=old, codes_after=new)
@@ -448,6 +486,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     settings = yqsbench.corner(args.corner)
+    yqsbench.priority = yqsbench.PRIORITY_LOOP
     folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir("loop")
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -478,7 +517,8 @@ def main(argv=None):
           f"locked {settling['locked']}, lock time {settling['lock_time_ns']} ns", file=sys.stderr)
     print(f"transistor run: {ten['stop_ns']:.0f} ns in {ten['wall_s']:.0f} s, {ten['points']} points, "
           f"codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
-          f"{ten['after_ps']:.1f} ps, control run drift {ten['drift_ps']:+.1f} ps, window opens "
+          f"{ten['after_ps']:.1f} ps, control run drift {ten['drift_ps']:+.1f} ps, clk_logic "
+          f"{ten['clock_cycles']:.2f} cycles after the first reference edge, window opens "
           f"{ten['window_opens_cycles']:.2f} cycles after clk_logic for {ten['window_cycles']:.2f}",
           file=sys.stderr)
     locked = int(settling["locked"] == 1 and ten["count_ok"] == 1 and ten["sign_ok"] == 1)

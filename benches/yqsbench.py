@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -99,8 +100,15 @@ def parents(names=PARENTS):
 # The kit's transistors are subcircuits that carry every size bin as a model
 # card, and ngspice's default mode copies all of them for each instance, so a
 # netlist of a few thousand devices takes many minutes to parse. The HSPICE
-# compatible mode drops the unused bins.
-SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
+# compatible mode drops the unused bins. ngspice's default solver is Sparse 1.3;
+# KLU runs the whole loop about twice as fast.
+SPICEINIT = "set ngbehavior=hs\nset num_threads=1\noption klu\n"
+
+# Runs of the loop bench wait ahead of every other run, because its runs follow one
+# another while the others are independent and can fill the gaps.
+PRIORITY_LOOP = 0
+PRIORITY_DEFAULT = 1
+priority = PRIORITY_DEFAULT
 
 
 def default_slots():
@@ -112,31 +120,94 @@ def default_slots():
     return max(1, min(os.cpu_count() or 1, int(pages / (3 << 30))))
 
 
+def _waiter_alive(ticket):
+    try:
+        os.kill(int(ticket.name.split("-")[2]), 0)
+    except (IndexError, ValueError):
+        return False
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _take_free(folder, count):
+    """Every slot that is free now, locked; the caller keeps one and releases the rest."""
+    taken = []
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError:
+            handle.close()
+            continue
+        taken.append((index, handle))
+    return taken
+
+
+def _release(handle):
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
 @contextlib.contextmanager
-def ngspice_slot():
+def ngspice_slot(rank=None):
     """Hold one of the machine's ngspice slots for the duration of a run.
 
     The benches start runs from several processes at once (signoff's corners, the
     benches' own pools), and a deck of the whole line needs over 2 GB, so a file
-    lock per slot keeps the total within the cores and the memory."""
+    lock per slot keeps the total within the cores and the memory. Waiters queue
+    as ticket files named by priority and arrival, and a waiter takes a free slot
+    only when fewer waiters stand ahead of it than there are free slots. A ticket
+    whose process has died is removed."""
     folder = Path(os.environ.get("YQS_SLOT_DIR", "/tmp/yqs_ngspice_slots"))
-    folder.mkdir(parents=True, exist_ok=True)
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     count = int(os.environ.get("YQS_NGSPICE_SLOTS", default_slots()))
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except OSError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(2)
+    rank = priority if rank is None else rank
+    ticket = queue / f"{rank}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    try:
+        while True:
+            ahead = []
+            for other in queue.iterdir():
+                if other.name >= ticket.name:
+                    continue
+                if _waiter_alive(other):
+                    ahead.append(other)
+                else:
+                    other.unlink(missing_ok=True)
+            taken = _take_free(folder, count)
+            if len(ahead) < len(taken):
+                index, handle = taken.pop(0)
+                for _, other in taken:
+                    _release(other)
+                ticket.unlink(missing_ok=True)
+                try:
+                    yield index
+                finally:
+                    _release(handle)
+                return
+            for _, other in taken:
+                _release(other)
+            time.sleep(0.5)
+    finally:
+        ticket.unlink(missing_ok=True)
+
+
+def start_clamps(levels, tag="start", hold_s=0.0):
+    """Behavioural clamps that hold each node at its level until hold_s and let go over 10 ps.
+
+    With hold_s = 0 they stand in for .ic in a deck that solves an operating point:
+    ngspice scans the matrix for every .ic node on every iteration of it, which cost 35 s
+    a run on the line at tt and about 340 s at ff and -40 C, against 8 s and 40 s for
+    these. At 10 mS a clamp overrides a latch's small devices. A deck that starts without
+    an operating point holds its dynamic nodes with hold_s, through the first steps, in
+    which nodes left at 0 V settle and couple into them."""
+    fade = f"max(0,min(1,({hold_s:.4g}+10e-12-time)/10e-12))"
+    return [f"B{tag}{k} {node} 0 I=0.01*(v({node})-{volts:.4f})*{fade}"
+            for k, (node, volts) in enumerate(levels)]
 
 
 def spiceinit(folder):

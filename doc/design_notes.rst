@@ -45,7 +45,14 @@ Four .ic nodes a bit made every run slow
    Presetting all four storage nodes of every register bit made the operating point take about 125 s
    a run, because ngspice rescans the matrix for every ``.ic`` node on each iteration. The line bench
    sets only the slave node of each bit and holds the window shut with the data pins at the same code,
-   so the master and the output follow (about 15 s).
+   so the master and the output follow.
+
+   The 68 slave nodes still cost 35 s of a 107 s run at tt and 125 C, and at ff and -40 C the
+   operating point took 1,800 iterations and 345 s of a 460 s run (timed with ngspice's ``rusage``).
+   The line bench now starts each slave node with a behavioural clamp, a 10 mS conductance to its
+   level that fades out over the first 10 ps (``start_clamps`` in ``benches/yqsbench.py``). The
+   operating point then takes 8 s at tt and 56 s at ff and -40 C, and the segment delays of both runs
+   agree with the ``.ic`` runs within 0.1 ps. Only vline keeps its ``.ic``.
 
 Code register
 -------------
@@ -203,6 +210,39 @@ Ten-cycle run at ss neither started in lock nor showed its step
    vline at 1.8643 V (16.5 ohm), trimmed the preset by -7.2 ps and gave a +11.2 ps correction after
    +2.9 ps of control drift, so ``locked`` is 1 at ff.
 
+   Fix: the divider starts at count 4 instead of 5, so the hold flop takes the detector's decision
+   at the second reference edge, whose tap edge is the second traversal; the run has 13 reference
+   cycles, and the codes the logic moved are read when the window opens. Getting the divider to
+   start at 4 took the two fixes below. With them (``python3 benches/loop.py --corner C``, one run a
+   corner, schematic) every corner locks: at ss the error before the update was +23.6 ps, early of
+   the 33.1 ps flip point, and the logic moved three segments up one fine count, +4.1 ps after
+   +1.7 ps of control drift (37 to 38 swaps the 3.9 ps bit for the 5.3 ps one, so a count is worth
+   1.4 ps there); at tt +7.9 ps for three counts after +3.2 ps of drift; at ff +10.9 ps for three
+   counts after +2.6 ps.
+
+Divider started at the wrong count
+   With the start count at 4, both tt and ss stepped the line shorter although the tap was early
+   of the flip point (+1.5 ps against 18.3 ps at tt). The detector's output in that run was right at
+   every edge, but the hold enable came at the eighth reference edge, after the logic's first clock,
+   so the logic took the hold flop's start value (0, late). The run has no operating point, and the
+   bench set only each divider bit and its inverse by ``.ic``. In the first steps the nodes left at
+   0 V pulled the toggle stages' dynamic nodes, and 4 started as 6 or 7. Count 5 escaped only because
+   in its one stage with a high clock the nodes left at 0 V are the right levels. Setting the stages'
+   x and y nodes by ``.ic`` as well was not enough: the count still moved within the first 50 ps.
+   Fix: clamps hold every divider node at its level (for a stage whose clock is low, x is the bit's
+   inverse and y is precharged high; for one whose clock is high, x is low and y is the bit's
+   inverse) until 3.5 ns, half a nanosecond before the reference starts. A 9 ns run at ss then
+   held 4 until the first reference edge, counted 5 and 6 at the first two, and raised the hold
+   enable on the falling edge after the second. ``count_ok`` now
+   also needs clk_logic to rise half a cycle after the reference edge that the start count sets,
+   which the wrong start would have failed.
+
+   Count 4 becomes 5 at the first reference edge, and 5 opens the load window for one cycle over the
+   first traversal, where the registers reload the preset codes. The bench judges the window that
+   follows clk_logic, and the supply probe runs four cycles instead of three, so that the two it
+   averages come after that first window (with three, the registers' clocking in it raised the
+   probe's load at tt from 1.53 to 1.70 mA).
+
 Simulation cost
 ---------------
 
@@ -242,14 +282,26 @@ Cost of the closed transistor loop
 Line bench timed out in CI
    The CI run of commit 7e51ebe failed: the line bench at tt and 125 C had not finished after its
    60-minute time-out. Six line benches and three loop benches, each with several runs, share seven
-   ngspice slots that are taken in no fixed order, so a bench's runs can wait long behind the others
-   (seen in the next CI run, below). Fix: the
-   time-outs are 180 minutes for the line bench and 240 for the loop bench, which now also runs a
-   probe, a trim and a control run. Taking the slots in order of request was not done.
+   ngspice slots, so a bench's runs can wait long behind the others. Fix: the time-outs are 180
+   minutes for the line bench and 240 for the loop bench.
 
-Time of CI
-   ``.ci/run`` on a clean clone of commit 9cfe07d (8 cores, run on 2026-12-20 and 21) took 8,512 s
-   and ended SIGNOFF OPEN; the signoff run itself took 6,760 s of it. The ngspice slots are taken in
-   no fixed order, so a run can wait long behind others: one line-table run at tt and -40 C had its
-   folder written at 00:29 and was not yet running at 01:03 (from the folders' times and the processes
-   seen). The bench time-outs are 180 minutes for the line bench and 240 for the loop bench.
+CI stopped at its two-hour limit
+   The CI run of commit bdd6eb5 was stopped at its limit of 7,200 s, inside the signoff run; on this
+   machine (8 cores) the same tree had taken 8,512 s, 6,760 s of it in the signoff run. Timing single
+   runs with ngspice's ``rusage`` and reading the run folders' times showed three causes.
+
+   - The operating point of every line run, which the line bench and the loop bench's table and trim
+     runs all pay: 345 s of a 460 s run at ff and -40 C (see the line bench's .ic nodes above).
+   - ngspice's default solver, Sparse 1.3. The three-cycle probe of the whole loop at ff took 480 s
+     of analysis, 119 s of it factoring; with KLU it took 196 s, with the same 1,505 time points and
+     the same waveform. A 40 ns segment-load run and a detector run were each about 30% faster.
+   - The order in which runs got a slot. A bench thread that finished a run took the freed slot for
+     its next run before any other waiter polled, so a few benches kept their slots while others
+     waited: one flip-point run at tt waited about 57 minutes, and the loop bench, whose runs follow one
+     another, finished last, 45 minutes after the line benches.
+
+   Fixes: the start clamps; ``option klu`` in the ``.spiceinit`` of every run; and a queue for the
+   slots, in which a waiter takes a free slot only when fewer waiters stand ahead of it than there
+   are free slots, ordered by priority and then arrival. The loop bench's runs go first. signoff
+   starts benches in the order of the configuration, so the loop bench is listed first, and the
+   block benches now run beside the other benches rather than before them.

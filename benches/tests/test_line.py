@@ -208,16 +208,22 @@ def test_supply_codes_follow_the_table():
     assert abs(sensitivity * 1e12 / 1e3 - 0.4) < 1e-9
 
 
-def test_register_ic_code():
+def test_register_start_code():
     # coarse 3, fine 5: th1 to th3 and f0, f2 set; sb holds the complement
-    lines = line.register_ic(2, 3, 5, 1.775)
+    lines = line.register_start(2, 3, 5, 1.775)
     assert len(lines) == 17
-    assert ".ic v(xseg2.xreg.xb_th3.sb)=0.0000" in lines
-    assert ".ic v(xseg2.xreg.xb_th4.sb)=1.7750" in lines
-    assert ".ic v(xseg2.xreg.xb_f0.sb)=0.0000" in lines
-    assert ".ic v(xseg2.xreg.xb_f1.sb)=1.7750" in lines
-    assert ".ic v(xseg2.xreg.xb_f2.sb)=0.0000" in lines
-    assert ".ic v(xseg2.xreg.xb_f5.sb)=1.7750" in lines
+    levels = {}
+    for text in lines:
+        name, node, ground, current = text.split(maxsplit=3)
+        assert name.startswith("Bseg2_") and ground == "0"
+        levels[node] = float(current.split("-")[1].split(")")[0])
+    assert len(set(name.split()[0] for name in lines)) == 17
+    assert levels["xseg2.xreg.xb_th3.sb"] == 0.0
+    assert levels["xseg2.xreg.xb_th4.sb"] == 1.775
+    assert levels["xseg2.xreg.xb_f0.sb"] == 0.0
+    assert levels["xseg2.xreg.xb_f1.sb"] == 1.775
+    assert levels["xseg2.xreg.xb_f2.sb"] == 0.0
+    assert levels["xseg2.xreg.xb_f5.sb"] == 1.775
 
 
 def test_code_bits_thermometer():

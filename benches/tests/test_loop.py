@@ -31,23 +31,25 @@ def pulse(time, start, stop, high=1.8, edge=40e-12):
     return high * (np.clip((time - start) / edge, 0, 1) - np.clip((time - stop) / edge, 0, 1))
 
 
-def waves(error_before, error_after, code_step, clock_at=9.1e-9, window=(17.2e-9, 21.2e-9)):
-    """A ten-cycle run: the 360 deg tap moves from one error to another after the window."""
-    time = np.arange(0, 28e-9, 2e-12)
+def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-9, 23.4e-9),
+          second_step=0, first_window=(5.4e-9, 7.4e-9)):
+    """A ten-cycle run: the logic's codes move 2 ns after clk_logic (and by second_step more
+    after the window), and the 360 deg tap moves from one error to another after the window."""
+    time = np.arange(0, 30e-9, 2e-12)
     start = loop.START_NS * 1e-9
     reference = np.where(time > start, square(time, start + 0.2e-9), 0.0)
     change = window[1] + 0.1e-9
     tap = np.where(time < change, square(time, start + 0.2e-9 + error_before),
                    square(time, start + 0.2e-9 + error_after))
+    fine = np.where(time < clock_at + 2e-9, 20, 20 + code_step)
+    fine = np.where(time < window[1] + 2e-9, fine, fine + second_step)
     result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.tap360)": tap,
               "v(xtop.vline)": np.full_like(time, 1.775),
               "v(clk_logic)": pulse(time, clock_at, clock_at + 8e-9),
-              "v(win)": pulse(time, *window)}
+              "v(win)": pulse(time, *window) + (pulse(time, *first_window) if first_window else 0)}
     for s in range(4):
         for b in range(6):
-            before = (20 >> b) & 1
-            after = ((20 + code_step) >> b) & 1
-            result[f"v(f{s}_{b})"] = np.where(time < change, before, after) * 1.8
+            result[f"v(f{s}_{b})"] = ((fine >> b) & 1) * 1.8
         for j in range(1, 12):
             result[f"v(th{s}_{j})"] = np.full_like(time, 1.8 if j <= 2 else 0.0)
     return result
@@ -58,6 +60,26 @@ def test_correction_right_sign_when_early():
     assert found["count_ok"] == 1
     assert abs(found["correction_ps"] - 9.0) < 0.5
     assert found["early"] == 1 and found["sign_ok"] == 1
+
+
+def test_first_window_passed_over():
+    # the window over the first traversal reloads the preset; the update's window follows clk_logic
+    with_first = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 15e-12, 9e-12)
+    without = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, first_window=None), PERIOD, 15e-12, 9e-12)
+    for found in (with_first, without):
+        assert found["count_ok"] == 1 and abs(found["window_opens_cycles"] - 4.05) < 0.01
+        assert abs(found["correction_ps"] - 9.0) < 0.5
+    broken = waves(-20e-12, -11e-12, 1)
+    broken["v(win)"] = np.where(broken["time"] > 19e-9, 1.8, broken["v(win)"])
+    expect_error(loop.ten_cycle_figures, broken, PERIOD, 15e-12, 9e-12)
+
+
+def test_codes_read_at_the_window():
+    # a second update that reaches the logic's outputs after the window is not counted
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, second_step=-2), PERIOD, 15e-12, 9e-12)
+    assert found["codes_after"] == [(2, 21)] * 4 and found["sign_ok"] == 1
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, -1, second_step=2), PERIOD, 15e-12, 9e-12)
+    assert found["codes_after"] == [(2, 19)] * 4 and found["sign_ok"] == 0
 
 
 def test_first_traversal_left_out():
@@ -132,10 +154,14 @@ def test_correction_too_small_fails():
 
 
 def test_window_count_checked():
-    assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, window=(17.2e-9, 23.2e-9)),
+    # a window three cycles wide
+    assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, window=(19.4e-9, 25.4e-9)),
                                   PERIOD, 15e-12, 9e-12)["count_ok"] == 0
-    assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, clock_at=11.1e-9),
-                                  PERIOD, 15e-12, 9e-12)["count_ok"] == 0
+    # the whole sequence one reference cycle early, as from a divider that started at a
+    # wrong count: the first decision would be the hold flop's start value
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, clock_at=9.3e-9, window=(17.4e-9, 21.4e-9)),
+                                   PERIOD, 15e-12, 9e-12)
+    assert found["count_ok"] == 0 and abs(found["clock_cycles"] - 2.55) < 0.01
 
 
 def test_missing_edges_fail():
@@ -171,9 +197,20 @@ def test_segment_table_and_start_state():
     assert "v(xtop.xseg0.th3)=1.775" in text and "v(xtop.xseg0.th4)=0.000" in text
     assert "v(xtop.xseg0.f0)=1.775" in text and "v(xtop.xseg0.f1)=0.000" in text
     assert "v(xtop.xseg3.f5)=1.775" in text
-    divider = loop.divider_ic(5, 1.8)
-    assert "v(xtop.xdiv.b1)=1.800" in divider and "v(xtop.xdiv.b2)=0.000" in divider
-    assert "v(xtop.xdiv.b3)=1.800" in divider
+    levels = dict(loop.divider_levels(5, 1.8))
+    assert levels["xtop.xdiv.b1"] == 1.8 and levels["xtop.xdiv.b2"] == 0.0 and levels["xtop.xdiv.b3"] == 1.8
+    # stage 3 is clocked by b2's inverse, high here: y holds b3's inverse
+    assert levels["xtop.xdiv.xt3.y"] == 0.0 and levels["xtop.xdiv.xt3.x"] == 0.0
+    assert levels["xtop.xdiv.xt2.y"] == 1.8 and levels["xtop.xdiv.xt2.x"] == 1.8
+    levels = dict(loop.divider_levels(4, 1.8))
+    assert levels["xtop.xdiv.b1"] == 0.0 and levels["xtop.xdiv.b1n"] == 1.8 and levels["xtop.xdiv.b3"] == 1.8
+    assert levels["xtop.xdiv.xt1.y"] == 1.8 and levels["xtop.xdiv.xt1.x"] == 1.8
+    assert levels["xtop.xdiv.xt2.y"] == 1.8 and levels["xtop.xdiv.xt2.x"] == 0.0
+    assert levels["xtop.xdiv.xt3.y"] == 0.0 and levels["xtop.xdiv.xt3.x"] == 0.0
+    levels = dict(loop.divider_levels(2, 1.8))
+    assert levels["xtop.xdiv.xt2.y"] == 0.0 and levels["xtop.xdiv.xt3.y"] == 1.8
+    clamps = loop.divider_start(4, 1.8).splitlines()
+    assert len(clamps) == 12 and all("(3.5e-09+10e-12-time)" in text for text in clamps)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,11 @@
 """Tests of the shared bench plumbing: figure parsing and corner headers."""
 
+import math
 import os
 import sys
 import tempfile
+import threading
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -44,6 +47,90 @@ def test_header_corners_differ():
         finally:
             os.environ.update(saved)
     expect_error(yqsbench.corner, "nokit")
+
+
+def test_start_clamp_holds_then_lets_go():
+    # 1 V through 10 kohm into 100 pF, clamped at 0.3 V: the operating point sits where
+    # the 10 mS clamp and the 0.1 mS resistor balance, 0.3069 V (a reversed clamp gives
+    # 0.2929 V, a doubled one 0.3035 V); then the node relaxes with tau = 1 us toward 1 V
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "clamp.sp"
+        clamp = yqsbench.start_clamps([("n", 0.3)])
+        assert len(clamp) == 1 and clamp[0].startswith("Bstart0 n 0 ")
+        deck.write_text("\n".join([
+            "* clamp", "V1 a 0 1", "R1 a n 10k", "C1 n 0 100p", *clamp,
+            ".control", "op", "print v(n)", "tran 10n 1u", "print v(n)[length(v(n))-1]",
+            "quit", ".endc", ".end", ""]))
+        log = yqsbench.run_ngspice(deck, folder)
+    values = [float(line.split("=")[1]) for line in log.splitlines()
+              if line.strip().startswith("v(n)") and "=" in line]
+    assert len(values) == 2, log
+    held, later = values
+    balance = (1e-4 + 0.01 * 0.3) / (1e-4 + 0.01)
+    assert abs(held - balance) < 1e-3
+    assert abs(later - (1 - (1 - balance) * math.exp(-1))) < 5e-3
+
+
+def test_start_clamp_holds_until_its_time():
+    # the same node held at 0.3 V until 0.5 us: still there at 0.45 us, and 1 us after the
+    # release it has relaxed by 1 - 1/e of the way to 1 V
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "clamp.sp"
+        clamp = yqsbench.start_clamps([("n", 0.3)], tag="div", hold_s=0.5e-6)
+        assert clamp[0].startswith("Bdiv0 n 0 ")
+        deck.write_text("\n".join([
+            "* clamp held", "V1 a 0 1", "R1 a n 10k", "C1 n 0 100p", *clamp,
+            ".control", "tran 5n 1.5u", "meas tran held find v(n) at=0.45u",
+            "meas tran later find v(n) at=1.5u", "quit", ".endc", ".end", ""]))
+        log = yqsbench.run_ngspice(deck, folder)
+    found = yqsbench.figures(log, ["held", "later"])
+    balance = (1e-4 + 0.01 * 0.3) / (1e-4 + 0.01)
+    assert abs(found["held"] - balance) < 1e-3
+    assert abs(found["later"] - (1 - (1 - balance) * math.exp(-1))) < 5e-3
+
+
+def slot_order(ranks, stale=False):
+    """Order in which waiters of the given ranks, queued in turn, get a single slot."""
+    with tempfile.TemporaryDirectory() as folder:
+        saved = {k: os.environ.get(k) for k in ("YQS_SLOT_DIR", "YQS_NGSPICE_SLOTS")}
+        os.environ.update(YQS_SLOT_DIR=folder, YQS_NGSPICE_SLOTS="1")
+        try:
+            if stale:
+                (Path(folder) / "queue").mkdir()
+                (Path(folder) / "queue" / "0-00000000000000000001-999999999-1").touch()
+            order, lock = [], threading.Lock()
+
+            def wait(label, rank):
+                with yqsbench.ngspice_slot(rank):
+                    with lock:
+                        order.append(label)
+
+            with yqsbench.ngspice_slot(1):
+                threads = []
+                for label, rank in enumerate(ranks):
+                    thread = threading.Thread(target=wait, args=(label, rank))
+                    thread.start()
+                    threads.append(thread)
+                    time.sleep(0.2)
+            for thread in threads:
+                thread.join(timeout=30)
+                assert not thread.is_alive(), "a waiter never got the slot"
+            return order
+        finally:
+            for key, value in saved.items():
+                if value is None:
+                    os.environ.pop(key, None)
+                else:
+                    os.environ[key] = value
+
+
+def test_slot_priority_then_arrival():
+    assert slot_order([1, 0, 1, 0]) == [1, 3, 0, 2]
+    assert slot_order([0, 1, 0, 1]) == [0, 2, 1, 3]
+
+
+def test_slot_dead_waiter_skipped():
+    assert slot_order([1], stale=True) == [0]
 
 
 if __name__ == "__main__":

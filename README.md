@@ -52,7 +52,7 @@ that failed is on `signoff/pending`.
 
 ```
 make lock     # the main job: closed loop at the typical corner (two-run form)
-make test     # every test: unit tests, logic bench, block benches, then signoff run
+make test     # every test: unit tests and logic bench, then block benches and signoff run side by side
 ```
 
 `.ci/run` installs what is missing and calls `make test`. `make lock-whole` runs the whole loop on
