@@ -98,9 +98,8 @@ Performance
 
 The table gives the rows of the specification as measured by the signoff run
 (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run`` on a clean clone
-of commit 9cfe07d, which ended SIGNOFF OPEN. Every figure is from schematics; no block is drawn yet.
-The rows missed or not yet measured are listed in ``signoff/pending``: lock at every corner is 0 at
-ss, where the ten-cycle run's first decision is taken on the first tap edge through the line.
+of commit 349986f, which ended SIGNOFF OPEN. Every figure is from schematics; no block is drawn yet.
+The rows not yet measured are listed in ``signoff/pending``.
 
 .. list-table:: Signoff run of this release (spec/table.md, copied into this page)
    :header-rows: 1
@@ -164,12 +163,12 @@ ss, where the ten-cycle run's first decision is taken on the first tap edge thro
      - met on the schematic
    * - Closed loop reaches and holds lock from preset codes with a phase error (transistors, every corner)
      - at least 1
-     - 0
-     - 
-     - ss
-     - 0
      - 1
-     - missed on the schematic
+     - 
+     - tt
+     - 1
+     - 1
+     - met on the schematic
    * - Static phase error of the 360 degree tap against the reference, mean in lock, untrimmed (transistors)
      - at least -30, at most 30
      - 28.79
@@ -282,7 +281,10 @@ Notes on the figures:
   point, and starts 100 ps short of lock. The ten-cycle run has every block on transistors with the
   logic in co-simulation, starts at the lock codes 20 ps short of lock (trimmed on a line run at those
   codes) with vline at the loop's loaded value, and shows the divider's count and one correction of
-  the right sign, taken against a control run that holds its codes. ``locked`` needs both.
+  the right sign, taken against a control run that holds its codes. ``locked`` needs both. In the
+  signoff run the corrections were +7.9 ps at tt, +4.1 ps at ss and +10.9 ps at ff, each for three
+  fine counts, after control drifts of +3.2, +1.7 and +2.6 ps (schematic). At ss the three counts
+  step fine code 37 to 38, where the non-binary fine loads give 1.4 ps a count.
 * The static phase error is dominated by the detector's flip point against the 0° tap, which is
   +18.3 ps at tt, +33.1 ps at ss and +9.9 ps at ff (flip-point bisection inside the loop bench of the
   same signoff run, schematic).

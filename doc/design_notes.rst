@@ -302,6 +302,16 @@ CI stopped at its two-hour limit
 
    Fixes: the start clamps; ``option klu`` in the ``.spiceinit`` of every run; and a queue for the
    slots, in which a waiter takes a free slot only when fewer waiters stand ahead of it than there
-   are free slots, ordered by priority and then arrival. The loop bench's runs go first. signoff
-   starts benches in the order of the configuration, so the loop bench is listed first, and the
-   block benches now run beside the other benches rather than before them.
+   are free slots, ordered by priority and then arrival. The loop bench's runs go first, because
+   they follow one another. The block benches now run beside the other benches rather than before
+   them. signoff starts six line corners and two loop corners at once and the third loop corner
+   when a line corner ends, whatever the order of the benches in the configuration.
+
+   ``.ci/run`` on a clean clone of commit 349986f (8 cores, 2026-12-21) then took 3,608 s and ended
+   SIGNOFF OPEN; the signoff run took 3,485 s of it. The loop benches at tt and ss ended after about
+   30 minutes and the one at ff, started when they ended, 30 minutes later; the six line benches ran
+   3,100 to 3,300 s each, because their runs waited behind the segment-load and block runs that had
+   queued first. The ten-cycle run at tt took 505 s for 3,700 points (0.14 s a point, against
+   0.29 s with Sparse). That is still twice the 30-minute aim. Giving the line runs the second
+   priority and taking a bench's runs in the order the benches started would let the third loop
+   corner start sooner; neither is done yet.

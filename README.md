@@ -21,14 +21,14 @@ time, so a coarse change never moves the line by more than one update.
 
 The figures below are from schematics (no block is drawn yet). Each names the run that made it; the
 signoff run writes them to `spec/table.md`; those quoted here are from the signoff run in `.ci/run`
-on a clean clone of commit 9cfe07d, which ended SIGNOFF OPEN. Rows not met yet are listed in `signoff/pending`.
+on a clean clone of commit 349986f, which ended SIGNOFF OPEN. Rows not measured yet are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
 | Closed loop locks at tt | locked = 1 | 1: settling run locked in 383 ns; ten-cycle run's count and correction right | `loop` bench, tt: settling run and ten-cycle transistor run | settling run: behavioural line and divider fitted to the tt line table, detector flip point from transistors; ten-cycle run: transistors |
 | Static phase error | ±30 ps | +17.3 ps at tt, +28.8 ps at ss (worst), +6.8 ps at ff | `loop` bench, settling run at each corner | behavioural line fitted to transistors, transistor flip point |
-| Correction of the ten-cycle run at tt | right sign, over a third of the update | +8.0 ps for an update of three fine counts, after the control run's +4.3 ps drift is taken off | `loop` bench, tt, ten-cycle run | transistors |
-| Closed loop locks at ss and ff | locked = 1 | ss 0, listed in `signoff/pending` (the first decision falls on the first tap edge, which reads late); ff 1 (+11.2 ps correction after +2.9 ps of control drift is taken off) | `loop` bench, ss and ff, as at tt | as at tt |
+| Correction of the ten-cycle run at tt | right sign, over a third of the update | +7.9 ps for an update of three fine counts, after the control run's +3.2 ps drift is taken off | `loop` bench, tt, ten-cycle run | transistors |
+| Closed loop locks at ss and ff | locked = 1 | 1 at both: settling runs locked in 371 and 369 ns; corrections +4.1 ps at ss and +10.9 ps at ff for three fine counts, after +1.7 and +2.6 ps of control drift | `loop` bench, ss and ff, as at tt | as at tt |
 | Line delay at the lowest codes | ≤ 1.818 ns at every corner | 1.546 ns worst (ss, 125 °C); 0.828 ns at ff, −40 °C | `line` bench at tt, ss and ff, −40 and 125 °C | transistors |
 | Line delay at the highest codes | ≥ 2.223 ns at every corner | 3.953 ns worst (ff, −40 °C); 6.515 ns at ss, 125 °C | `line` bench at tt, ss and ff, −40 and 125 °C | transistors |
 | Fine range | ≥ 1.3 coarse steps | 1.58 worst (ss, 125 °C); 2.24 at ff, 125 °C | `line` bench at tt, ss and ff, −40 and 125 °C | transistors |
