@@ -200,9 +200,9 @@ def start_clamps(levels, tag="start", hold_s=0.0):
     """Behavioural clamps that hold each node at its level until hold_s and let go over 10 ps.
 
     With hold_s = 0 they stand in for .ic in a deck that solves an operating point:
-    ngspice scans the matrix for every .ic node on every iteration of it, which cost 35 s
-    a run on the line at tt and about 340 s at ff and -40 C, against 8 s and 40 s for
-    these. At 10 mS a clamp overrides a latch's small devices. A deck that starts without
+    ngspice scans the matrix for every .ic node on every iteration of it, so the line's
+    operating point took 35 s at tt and about 345 s at ff and -40 C with .ic, and about
+    10 s and 50 s with these. At 10 mS a clamp overrides a latch's small devices. A deck that starts without
     an operating point holds its dynamic nodes with hold_s, through the first steps, in
     which nodes left at 0 V settle and couple into them."""
     fade = f"max(0,min(1,({hold_s:.4g}+10e-12-time)/10e-12))"
