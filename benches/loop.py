@@ -220,17 +220,19 @@ def codes_at(waves, index, threshold):
     return codes
 
 
+def rising_edges(waves, node):
+    """Rising crossings of a line-supplied node at half the run's median vline."""
+    vline = float(np.median(waves["v(xtop.vline)"]))
+    return edges.crossings(waves["time"], waves[f"v({node})"], vline / 2)
+
+
 def tap_errors(waves, period_s):
     """Times and errors of the 360 deg tap against the 0 deg tap, from the second line traversal on.
 
     The first edge through the line leaves the line's rest state and is left out."""
-    time_s = waves["time"]
-    vline = float(np.median(waves["v(xtop.vline)"]))
-    start = START_NS * 1e-9
-    reference = edges.crossings(time_s, waves["v(xtop.ck0)"], vline / 2)
-    tap = edges.crossings(time_s, waves["v(xtop.tap360)"], vline / 2)
-    reference = reference[reference > start + 2 * period_s]
-    return edges.phase_errors(reference, tap, period_s)
+    reference = rising_edges(waves, "xtop.ck0")
+    reference = reference[reference > START_NS * 1e-9 + 2 * period_s]
+    return edges.phase_errors(reference, rising_edges(waves, "xtop.tap360"), period_s)
 
 
 def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
@@ -266,8 +268,7 @@ def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
     width = (window_down[0] - window_up[0]) / period_s
     # the divider's start count puts clk_logic on the falling edge after reference edge
     # 7 - DIVIDER_START, counted from 0
-    vline = float(np.median(waves["v(xtop.vline)"]))
-    reference = edges.crossings(time_s, waves["v(xtop.ck0)"], vline / 2)
+    reference = rising_edges(waves, "xtop.ck0")
     reference = reference[reference > start]
     if reference.size < 1:
         raise yqsbench.BenchError("no reference edge after the preset")

@@ -123,12 +123,10 @@ def default_slots():
 def _waiter_alive(ticket):
     try:
         os.kill(int(ticket.name.split("-")[2]), 0)
-    except (IndexError, ValueError):
-        return False
-    except ProcessLookupError:
-        return False
     except PermissionError:
         return True
+    except (IndexError, ValueError, ProcessLookupError):
+        return False
     return True
 
 
@@ -202,9 +200,9 @@ def start_clamps(levels, tag="start", hold_s=0.0):
     With hold_s = 0 they stand in for .ic in a deck that solves an operating point:
     ngspice scans the matrix for every .ic node on every iteration of it, so the line's
     operating point took 35 s at tt and about 345 s at ff and -40 C with .ic, and about
-    10 s and 50 s with these. At 10 mS a clamp overrides a latch's small devices. A deck that starts without
-    an operating point holds its dynamic nodes with hold_s, through the first steps, in
-    which nodes left at 0 V settle and couple into them."""
+    10 s and 50 s with these. At 10 mS a clamp overrides a latch's small devices. A deck
+    that starts without an operating point holds its dynamic nodes with hold_s, through
+    the first steps, in which nodes left at 0 V settle and couple into them."""
     fade = f"max(0,min(1,({hold_s:.4g}+10e-12-time)/10e-12))"
     return [f"B{tag}{k} {node} 0 I=0.01*(v({node})-{volts:.4f})*{fade}"
             for k, (node, volts) in enumerate(levels)]

@@ -51,8 +51,8 @@ Four .ic nodes a bit made every run slow
    operating point took 1,800 iterations and 345 s of a 460 s run (timed with ngspice's ``rusage``).
    The line bench now starts each slave node with a behavioural clamp, a 10 mS conductance to its
    level that fades out over the first 10 ps (``start_clamps`` in ``benches/yqsbench.py``). The
-   operating point then takes about 10 s at tt and 50 s at ff and -40 C, and the segment delays of both runs
-   agree with the ``.ic`` runs within 0.1 ps. Only vline keeps its ``.ic``.
+   operating point then takes about 10 s at tt and 50 s at ff and -40 C, and the segment delays of
+   both runs agree with the ``.ic`` runs within 0.1 ps. Only vline keeps its ``.ic``.
 
 Code register
 -------------
