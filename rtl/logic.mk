@@ -1,7 +1,6 @@
 # Tracking logic: Verilator bench, Icarus reset test, Yosys synthesis
 
-LOGIC_RTL   := rtl/yqs_reset_sync.sv rtl/yqs_step_deal.sv rtl/yqs_segment_step.sv \
-               rtl/yqs_lock_detect.sv rtl/yqs_logic.sv
+LOGIC_RTL   := $(sort $(wildcard rtl/*.sv))
 LOGIC_BUILD := build/logic
 
 .PHONY: logic-bench logic-reset logic-synth
