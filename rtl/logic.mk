@@ -1,18 +1,52 @@
-# Tracking logic: Verilator bench, Icarus reset test, Yosys synthesis
+# Tracking logic: model, logic bench, Icarus reset test, Yosys synthesis
 
-LOGIC_RTL   := $(sort $(wildcard rtl/*.sv))
+LOGIC_RTL   ?= $(sort $(wildcard rtl/*.sv))
 LOGIC_BUILD := build/logic
+MODEL_BUILD := model/build
+MODEL_CASES := tests/cases
+VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)/include
 
-.PHONY: logic-bench logic-reset logic-synth
+MODEL_CXX      := g++
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Imodel -isystem $(MODEL_BUILD)/logic -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd
+MODEL_LIBS     := $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a $(MODEL_BUILD)/logic/libverilated.a -pthread
+MODEL_SOURCES  := model/corner.cpp model/loop.cpp model/runs.cpp
+MODEL_HEADERS  := $(wildcard model/*.hpp)
 
+.PHONY: model model-test logic-bench logic-reset logic-synth
+
+# the logic, Verilated once for the model, its tests and the logic bench
+$(MODEL_BUILD)/logic/Vyqs_logic__ALL.a: $(LOGIC_RTL)
+	@mkdir -p $(MODEL_BUILD)
+	@verilator --cc --build -j 2 -O3 -Wno-fatal -Wno-lint -Wno-style --top-module yqs_logic \
+	  -Mdir $(MODEL_BUILD)/logic $(LOGIC_RTL) > $(MODEL_BUILD)/verilate.log 2>&1 \
+	  || { cat $(MODEL_BUILD)/verilate.log; exit 1; }
+
+$(MODEL_BUILD)/yqs_model: model/main.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ model/main.cpp $(MODEL_SOURCES) $(MODEL_LIBS)
+
+$(MODEL_BUILD)/test_model: model/test_model.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ model/test_model.cpp $(MODEL_SOURCES) $(MODEL_LIBS)
+
+$(MODEL_BUILD)/logic_bench: tests/logic/logic_bench.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ tests/logic/logic_bench.cpp $(MODEL_SOURCES) $(MODEL_LIBS)
+
+model: $(MODEL_BUILD)/yqs_model
+
+# the model's own tests, then its exit on inputs that are missing or broken
+model-test: $(MODEL_BUILD)/test_model $(MODEL_BUILD)/yqs_model
+	@$(MODEL_BUILD)/test_model $(MODEL_CASES)
+	@status=0; for input in $(MODEL_CASES)/no_such_file.txt $(wildcard $(MODEL_CASES)/bad_*.txt); do \
+	  if $(MODEL_BUILD)/yqs_model $$input > /dev/null 2>&1; then \
+	    echo "FAIL yqs_model exits 0 on $$input"; status=1; \
+	  else echo "ok   yqs_model refuses $$input"; fi; done; exit $$status
+
+# Closed loops around the model. The bench exits non-zero only when it cannot run; its failures
+# are counted in its last line.
 logic-bench:
-	@mkdir -p $(LOGIC_BUILD)
-	@verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --build-jobs 1 \
-	  --top-module tb_logic -Mdir $(LOGIC_BUILD)/bench -o tb_logic \
-	  $(LOGIC_RTL) tests/logic/line_model.sv tests/logic/tb_logic.sv > $(LOGIC_BUILD)/bench.log 2>&1
-	@# the runtime prints its own line after $$finish, so we drop it to keep failures last
-	@$(LOGIC_BUILD)/bench/tb_logic +verilator+quiet > $(LOGIC_BUILD)/bench.out; status=$$?; \
-	  grep -v '^- ' $(LOGIC_BUILD)/bench.out; exit $$status
+	@mkdir -p $(MODEL_BUILD)
+	@$(MAKE) -s $(MODEL_BUILD)/logic_bench > $(MODEL_BUILD)/bench-build.log 2>&1 \
+	  || { cat $(MODEL_BUILD)/bench-build.log; exit 1; }
+	@$(MODEL_BUILD)/logic_bench $(MODEL_CASES)
 
 logic-reset:
 	@mkdir -p $(LOGIC_BUILD)

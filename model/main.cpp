@@ -1,0 +1,207 @@
+// yqs_model: cold starts, update step, lock time and recovery of the loop at one corner
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <string>
+#include <vector>
+
+#include "corner.hpp"
+#include "loop.hpp"
+#include "runs.hpp"
+
+using namespace yqs;
+
+namespace {
+
+constexpr double kLockLimitPs = 30e6;
+constexpr double kSettlePs = 2e6;
+constexpr double kRampPsPerUs = 50.0;
+constexpr double kRecoverRunPs = 10e6;
+constexpr size_t kRecoverHoldEdges = 64;   // 8 updates of clk_logic
+constexpr double kBandLowMhz = 450.0;
+constexpr double kBandHighMhz = 550.0;
+constexpr int kLockPoints = 11;
+
+double period_of(double mhz) { return 1e6 / mhz; }
+
+struct Options {
+  std::string input;
+  enum { kFigures, kPreset, kRecover } mode = kFigures;
+  double period_ps = NAN;
+  double offset_ps = NAN;
+};
+
+[[noreturn]] void usage(const std::string& why) {
+  std::fprintf(stderr, "yqs_model: %s\n", why.c_str());
+  std::fprintf(stderr, "usage: yqs_model INPUT [--preset|--recover --period-ps P --offset-ps O]\n");
+  std::exit(2);
+}
+
+double number_option(int& i, int argc, char** argv) {
+  if (i + 1 >= argc) usage(std::string(argv[i]) + " needs a value");
+  char* end = nullptr;
+  double v = std::strtod(argv[++i], &end);
+  if (end == argv[i] || *end != '\0' || !std::isfinite(v)) usage(std::string("'") + argv[i] + "' is not a number");
+  return v;
+}
+
+Options parse(int argc, char** argv) {
+  Options o;
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a == "--preset") o.mode = Options::kPreset;
+    else if (a == "--recover") o.mode = Options::kRecover;
+    else if (a == "--period-ps") o.period_ps = number_option(i, argc, argv);
+    else if (a == "--offset-ps") o.offset_ps = number_option(i, argc, argv);
+    else if (a.rfind("--", 0) == 0) usage("unknown option " + a);
+    else if (o.input.empty()) o.input = a;
+    else usage("more than one input file");
+  }
+  if (o.input.empty()) usage("no input file");
+  if (o.mode != Options::kFigures) {
+    if (std::isnan(o.period_ps) || std::isnan(o.offset_ps)) usage("--preset and --recover need --period-ps and --offset-ps");
+    if (o.period_ps < 1000.0 || o.period_ps > 5000.0) usage("--period-ps out of 1000 to 5000");
+  }
+  return o;
+}
+
+void print_calibration(Loop& loop) {
+  std::printf("  calibrated: r %.2f, fine step %.3f ps, k %d, offset code %d, lowest %.2f coarse steps\n",
+              loop.read(kRatio) / 4.0, loop.read(kFineStep) / 256.0, loop.read(kStepK), loop.read(kOffset) & 0x1f,
+              loop.read(kLowest) / 16.0);
+}
+
+// cold start, tracking, then a slow ramp to the far end of the band
+int figures(const Corner& corner) {
+  std::vector<double> smallest, largest, lock_times;
+  long exchanges = 0;
+  bool failed = false;
+
+  for (int i = 0; i < kLockPoints; ++i) {
+    double mhz = kBandLowMhz + i * (kBandHighMhz - kBandLowMhz) / (kLockPoints - 1);
+    Loop loop(corner, period_of(mhz));
+    StepRecorder steps(loop);
+    loop.on_update = [&](const Update& u) { steps.take(u); };
+
+    ColdStart start = cold_start(loop, kLockLimitPs);
+    if (!start.locked) {
+      std::printf("run %.0f MHz: no lock flag within %.0f us, state %d, codes %s\n", mhz, kLockLimitPs * 1e-6,
+                  loop.state(), loop.outputs().text().c_str());
+      failed = true;
+      continue;
+    }
+    std::printf("run %.0f MHz: lock flag %.3f us after reset, codes %s, line %.1f ps against %.1f ps\n", mhz,
+                start.lock_time_ps * 1e-6, start.codes.text().c_str(), loop.line_ps(start.codes),
+                loop.lock_line_ps(start.codes.offset));
+    print_calibration(loop);
+    if (i == 0 || 2 * i == kLockPoints - 1 || i == kLockPoints - 1) lock_times.push_back(start.lock_time_ps * 1e-6);
+
+    loop.run_for(kSettlePs);
+    double far_mhz = mhz - kBandLowMhz > kBandHighMhz - mhz ? kBandLowMhz : kBandHighMhz;
+    loop.ramp_period(kRampPsPerUs, period_of(far_mhz));
+    loop.run_until([&] { return !loop.ramping(); }, 40e6);
+    loop.run_for(kSettlePs);
+
+    if (steps.stats.updates == 0) {
+      std::printf("  no update in tracking\n");
+      failed = true;
+      continue;
+    }
+    std::printf("  tracking and ramp to %.0f MHz: steps %.2f to %.2f ps over %ld updates, %ld with an exchange%s\n",
+                far_mhz, steps.stats.smallest, steps.stats.largest, steps.stats.updates, steps.stats.exchanges,
+                loop.locked() ? "" : ", lock flag low at the end");
+    smallest.push_back(steps.stats.smallest);
+    largest.push_back(steps.stats.largest);
+    exchanges += steps.stats.exchanges;
+  }
+
+  if (!smallest.empty()) {
+    std::printf("update_step_ps = %.3f\n", smallest_of(smallest));
+    std::printf("update_step_ps = %.3f\n", largest_of(largest));
+  }
+  if (lock_times.size() == 3) std::printf("lock_time_us = %.3f\n", largest_of(lock_times));
+
+  if (exchanges == 0) {
+    std::printf("no ramp crossed an exchange\n");
+    failed = true;
+  }
+  return failed ? 1 : 0;
+}
+
+bool calibrated_preset(const Corner& corner, const Options& o, Preset& preset, Codes& lock_codes) {
+  Loop loop(corner, o.period_ps);
+  ColdStart start = cold_start(loop, kLockLimitPs);
+  if (!start.locked) {
+    std::fprintf(stderr, "yqs_model: no lock flag within %.0f us at %.1f ps\n", kLockLimitPs * 1e-6, o.period_ps);
+    return false;
+  }
+  loop.run_for(kSettlePs);
+  lock_codes = loop.outputs();
+  preset = make_preset(loop, o.offset_ps);
+  std::printf("preset codes %s: line %.1f ps against %.1f ps asked for\n", preset.codes.text().c_str(), preset.line_ps,
+              preset.target_ps);
+  return true;
+}
+
+int preset(const Corner& corner, const Options& o) {
+  Preset p;
+  Codes lock_codes;
+  if (!calibrated_preset(corner, o, p, lock_codes)) return 1;
+  std::printf("preset CONTROL = %u\n", p.control);
+  std::printf("preset REF_PS = %u\n", p.ref_ps);
+  std::printf("preset R = %u\n", p.ratio);
+  std::printf("preset FINE_STEP = %u\n", p.fine_step);
+  std::printf("preset K = %u\n", p.step_k);
+  std::printf("preset OFFSET = %u\n", p.offset);
+  for (int s = 0; s < kSegments; ++s) std::printf("preset CODE%d = %u\n", s, p.code[s]);
+  return 0;
+}
+
+int recover(const Corner& corner, const Options& o) {
+  Preset p;
+  Codes lock_codes;
+  if (!calibrated_preset(corner, o, p, lock_codes)) return 1;
+
+  Loop loop(corner, o.period_ps);
+  std::vector<std::pair<double, double>> errors;
+  double first_edge = -1.0;
+  loop.on_tap = [&](long, double t, double error) { errors.emplace_back(t, error); };
+  loop.on_trace = [&](const char* signal, double t, int) {
+    if (first_edge < 0.0 && std::strcmp(signal, "ref") == 0) first_edge = t;
+  };
+  if (!preset_before_reference(loop, p)) {
+    std::fprintf(stderr, "yqs_model: the preset did not reach tracking\n");
+    return 1;
+  }
+  loop.run_for(kRecoverRunPs);
+
+  double bound = p.step_k * mean_fine_lsb(corner, lock_codes);
+  double at = recovery_ps(errors, bound, kRecoverHoldEdges);
+  std::printf("recovery bound %.2f ps (k %u, mean count %.3f ps), first error %.1f ps\n", bound, p.step_k,
+              mean_fine_lsb(corner, lock_codes), errors.empty() ? NAN : errors.front().second);
+  if (at < 0.0 || first_edge < 0.0) {
+    std::fprintf(stderr, "yqs_model: no recovery within %.0f us\n", kRecoverRunPs * 1e-6);
+    return 1;
+  }
+  std::printf("recovery_ns = %.2f\n", (at - first_edge) * 1e-3);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  Options o = parse(argc, argv);
+  Corner corner;
+  try {
+    corner = read_corner(o.input);
+  } catch (const InputError& e) {
+    std::fprintf(stderr, "yqs_model: %s\n", e.what());
+    return 2;
+  }
+  switch (o.mode) {
+    case Options::kPreset: return preset(corner, o);
+    case Options::kRecover: return recover(corner, o);
+    default: return figures(corner);
+  }
+}

@@ -1,0 +1,152 @@
+#include "runs.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace yqs {
+
+void StepStats::add(double step_ps, bool exchange) {
+  if (updates == 0 || step_ps < smallest) smallest = step_ps;
+  if (updates == 0 || step_ps > largest) largest = step_ps;
+  ++updates;
+  if (exchange) ++exchanges;
+}
+
+void StepRecorder::take(const Update& u) {
+  if (!enabled || u.state_before != kTrack || u.state != kTrack || u.after == u.before) return;
+  double step = std::fabs(loop_.tap_error_ps(u.after) - loop_.tap_error_ps(u.before));
+  bool exchange = false;
+  for (int s = 0; s < kSegments; ++s) exchange |= u.after.coarse(s) != u.before.coarse(s);
+  stats.add(step, exchange);
+}
+
+void release_reset(Loop& loop) {
+  loop.set_reset(true);
+  loop.run_for(kResetHoldPs);
+  loop.set_reset(false);
+
+  uint16_t control = loop.read(kControl);
+  if (!(control & 1)) loop.write(kControl, control | 1);
+  loop.write(kRefPs, static_cast<uint16_t>(std::lround(loop.period())));
+}
+
+ColdStart cold_start(Loop& loop, double limit_ps) {
+  ColdStart run;
+  release_reset(loop);
+  run.release_ps = loop.now();
+  run.locked = loop.run_until([&] { return loop.locked(); }, limit_ps);
+  run.lock_time_ps = loop.now() - run.release_ps;
+  run.codes = loop.outputs();
+  return run;
+}
+
+uint16_t code_register(const Codes& codes, int segment) {
+  return static_cast<uint16_t>(codes.coarse(segment) | codes.fine[segment] << 8);
+}
+
+// total fine count F dealt so that the four codes differ by at most one
+Codes deal(const std::array<int, kSegments>& coarse, int total_fine, int offset) {
+  Codes codes;
+  total_fine = std::clamp(total_fine, 0, kSegments * (kFineCodes - 1));
+  for (int s = 0; s < kSegments; ++s) {
+    codes.therm[s] = thermometer(coarse[s]);
+    codes.fine[s] = total_fine / kSegments + (s < total_fine % kSegments ? 1 : 0);
+  }
+  codes.offset = offset;
+  return codes;
+}
+
+// The codes of the calibrated loop, moved so that the line is offset_ps off the lock line: the
+// locked coarse codes, or one segment a coarse step away, with the F that comes closest.
+Preset make_preset(Loop& loop, double offset_ps) {
+  Preset p;
+  p.control = loop.read(kControl);
+  p.ref_ps = loop.read(kRefPs);
+  p.ratio = loop.read(kRatio);
+  p.fine_step = loop.read(kFineStep);
+  p.step_k = loop.read(kStepK);
+  p.offset = loop.read(kOffset) & 0x1f;
+  p.target_ps = loop.lock_line_ps(p.offset) + offset_ps;
+
+  const Codes& locked = loop.outputs();
+  std::array<int, kSegments> base{};
+  for (int s = 0; s < kSegments; ++s) base[s] = locked.coarse(s);
+
+  std::vector<std::array<int, kSegments>> candidates{base};
+  for (int s = 0; s < kSegments; ++s)
+    for (int move : {-1, 1}) {
+      auto c = base;
+      c[s] += move;
+      if (c[s] >= 0 && c[s] <= kCoarseTop) candidates.push_back(c);
+    }
+
+  double best = INFINITY;
+  for (const auto& coarse : candidates)
+    for (int f = 0; f <= kSegments * (kFineCodes - 1); ++f) {
+      Codes codes = deal(coarse, f, p.offset);
+      double error = std::fabs(loop.line_ps(codes) - p.target_ps);
+      if (error < best) {
+        best = error;
+        p.codes = codes;
+      }
+    }
+  p.line_ps = loop.line_ps(p.codes);
+  for (int s = 0; s < kSegments; ++s) p.code[s] = code_register(p.codes, s);
+  return p;
+}
+
+void write_preset(Loop& loop, const Preset& p) {
+  loop.write(kControl, p.control);
+  loop.write(kRefPs, p.ref_ps);
+  loop.write(kRatio, p.ratio);
+  loop.write(kFineStep, p.fine_step);
+  loop.write(kStepK, p.step_k);
+  loop.write(kOffset, p.offset);
+  for (int s = 0; s < kSegments; ++s) loop.write(kCode0 + s, p.code[s]);
+  loop.write(kPreset, 1);
+}
+
+// as the transistor run starts: the logic reset and preset on its own clock, then the registers
+// holding its codes when the reference starts
+bool preset_before_reference(Loop& loop, const Preset& p) {
+  loop.stop_reference();
+  loop.set_reset(true);
+  loop.clock_alone(2);
+  loop.set_reset(false);
+  loop.clock_alone(2);
+  write_preset(loop, p);
+  while (loop.writes_pending()) loop.clock_alone(1);
+  for (int i = 0; i < 32 && loop.state() != kTrack; ++i) loop.clock_alone(1);
+  bool tracking = loop.state() == kTrack;
+  loop.load_registers_from_logic();
+  loop.start_reference();
+  return tracking;
+}
+
+double mean_fine_lsb(const Corner& corner, const Codes& codes) {
+  double sum = 0.0;
+  for (int s = 0; s < kSegments; ++s) sum += corner.fine_lsb(codes.coarse(s));
+  return sum / kSegments;
+}
+
+double recovery_ps(const std::vector<std::pair<double, double>>& errors, double bound_ps, size_t hold) {
+  size_t inside = 0;
+  for (size_t i = 0; i < errors.size(); ++i) {
+    inside = std::fabs(errors[i].second) < bound_ps ? inside + 1 : 0;
+    if (inside == hold) return errors[i + 1 - hold].first;
+  }
+  return -1.0;
+}
+
+double largest_of(const std::vector<double>& values) {
+  if (values.empty()) throw std::runtime_error("no values to pick the largest from");
+  return *std::max_element(values.begin(), values.end());
+}
+
+double smallest_of(const std::vector<double>& values) {
+  if (values.empty()) throw std::runtime_error("no values to pick the smallest from");
+  return *std::min_element(values.begin(), values.end());
+}
+
+}  // namespace yqs

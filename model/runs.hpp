@@ -1,0 +1,69 @@
+// Runs shared by the model program and the logic bench
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+
+namespace yqs {
+
+constexpr double kResetHoldPs = 100000.0;
+
+// correction of the 360 deg tap by each update in tracking
+struct StepStats {
+  double smallest = 0.0;
+  double largest = 0.0;
+  long updates = 0;
+  long exchanges = 0;
+  void add(double step_ps, bool exchange);
+};
+
+struct ColdStart {
+  bool locked = false;
+  double release_ps = 0.0;
+  double lock_time_ps = 0.0;   // reset release to the lock flag
+  Codes codes;                 // at the lock flag
+};
+
+// register values of a calibrated loop, with codes moved off lock
+struct Preset {
+  uint16_t control = 0, ref_ps = 0, ratio = 0, fine_step = 0, step_k = 0, offset = 0;
+  std::array<uint16_t, kSegments> code{};
+  Codes codes;
+  double line_ps = 0.0;        // of the preset codes
+  double target_ps = 0.0;      // lock line plus the offset asked for
+};
+
+// a run's rising clk_logic edges, taken in tracking only
+class StepRecorder {
+ public:
+  explicit StepRecorder(Loop& loop) : loop_(loop) {}
+  void take(const Update& u);
+  StepStats stats;
+  bool enabled = true;
+
+ private:
+  Loop& loop_;
+};
+
+void release_reset(Loop& loop);
+ColdStart cold_start(Loop& loop, double limit_ps);
+uint16_t code_register(const Codes& codes, int segment);
+Codes deal(const std::array<int, kSegments>& coarse, int total_fine, int offset);
+Preset make_preset(Loop& loop, double offset_ps);
+void write_preset(Loop& loop, const Preset& preset);
+bool preset_before_reference(Loop& loop, const Preset& preset);
+double mean_fine_lsb(const Corner& corner, const Codes& codes);
+
+// the time from the first edge to the first edge from which |error| stays under the bound for
+// `hold` edges; negative when it never does
+double recovery_ps(const std::vector<std::pair<double, double>>& errors, double bound_ps, size_t hold);
+
+// the worst of several values, picked one way or the other
+double largest_of(const std::vector<double>& values);
+double smallest_of(const std::vector<double>& values);
+
+}  // namespace yqs
