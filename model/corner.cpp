@@ -75,6 +75,10 @@ class Reader {
       ++at;
       if (at >= lines_.size()) fail(0, key + " table ends after " + std::to_string(r) + " of " + std::to_string(rows) + " rows");
       const Line& line = lines_[at];
+      char* end = nullptr;
+      std::strtod(line.words[0].c_str(), &end);
+      if (*end != '\0')
+        fail(line.number, key + " table ends after " + std::to_string(r) + " of " + std::to_string(rows) + " rows");
       if (static_cast<int>(line.words.size()) != columns)
         fail(line.number, key + " row " + std::to_string(r) + " has " + std::to_string(line.words.size()) +
                               " values, expected " + std::to_string(columns));

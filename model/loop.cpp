@@ -113,7 +113,7 @@ void Loop::announce(long n) {
     }
   }
 
-  edge_.push_back({t, period_, kNan});
+  edge_.push_back({t, period_, kNan, kNan});
   while (edge_.size() > kEdgesKept) {
     edge_.pop_front();
     ++edge_base_;
@@ -224,8 +224,18 @@ void Loop::segment_out(const Event& e) {
   }
   Edge* ref = edge_at(e.edge);
   if (ref) ref->arrival = now_;
+  report_tap(e.edge + 1);
   tap360_.push_back({now_, 0.5 * (ref ? ref->period : period_)});
   if (tap360_.size() > kPulsesKept) tap360_.pop_front();
+}
+
+// The 360 deg tap edge of reference edge n - 1 against the sampling instant of edge n, reported
+// once both are known; the tap edge arrives on either side of the instant in lock.
+void Loop::report_tap(long edge) {
+  Edge* before = edge_at(edge - 1);
+  Edge* ref = edge_at(edge);
+  if (!on_tap || !before || !ref || std::isnan(before->arrival) || std::isnan(ref->sample)) return;
+  if (ref->time - before->time < 1.5 * before->period) on_tap(edge, ref->sample, before->arrival - ref->sample);
 }
 
 // A tap reads high when it rose less than half its period before the sampling instant.
@@ -363,13 +373,15 @@ void Loop::handle(const Event& e) {
 
     case kSampleMain: {
       pd_q_ = high_at(tap360_, now_);
-      Edge* before = edge_at(e.edge - 1);
-      Edge* ref = edge_at(e.edge);
-      if (on_tap && before && ref && !std::isnan(before->arrival) && ref->time - before->time < 1.5 * before->period)
-        on_tap(e.edge, now_, before->arrival - now_);
+      if (on_trace) on_trace("pd", now_, pd_q_);
+      if (Edge* ref = edge_at(e.edge)) ref->sample = now_;
+      report_tap(e.edge);
       break;
     }
-    case kSampleZero: pd0_q_ = high_at(ck0_, now_); break;
+    case kSampleZero:
+      pd0_q_ = high_at(ck0_, now_);
+      if (on_trace) on_trace("pd0", now_, pd0_q_);
+      break;
 
     case kCodesOut:
       code_bus_ = e.codes;

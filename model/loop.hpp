@@ -147,6 +147,7 @@ class Loop {
   void reference_fall(const Event& e);
   void segment_in(int segment, long edge, double time);
   void segment_out(const Event& e);
+  void report_tap(long edge);
   void retime(const Event& e);
   void clock_edge(bool level);
   void settle();
@@ -173,6 +174,7 @@ class Loop {
     double time;
     double period;
     double arrival;   // of its 360 deg tap edge
+    double sample;    // its main detector's sampling instant
   };
   std::deque<Edge> edge_;   // by edge number, from edge_base_
   long edge_base_ = 0;

@@ -34,13 +34,13 @@ def fine_units(code):
 FULL_UNITS = fine_units(FINE_CODES - 1)
 
 
-def segment_table(lowest, coarse, fine_range, coarse_bend=0.02):
+def segment_table(lowest, coarse, fine_range):
     """Delay of one segment at (coarse, fine), ps."""
     rows = []
     for c in range(COARSE_CODES):
-        # each pair a little slower up the chain, and a fine load worth a little more behind it
-        base = lowest + c * coarse * (1.0 + coarse_bend * math.sin(1.3 * c))
-        span = fine_range * coarse * (1.0 + 0.01 * c)
+        # coarse steps a few percent apart, and a fine load worth a little more behind more pairs
+        base = lowest + coarse * (c + 0.02 * math.sin(1.3 * c))
+        span = fine_range * coarse * (1.0 + 0.005 * c)
         rows.append([base + span * fine_units(f) / FULL_UNITS for f in range(FINE_CODES)])
     return rows
 
