@@ -129,7 +129,7 @@ int figures(const Corner& corner) {
   return failed ? 1 : 0;
 }
 
-bool calibrated_preset(const Corner& corner, const Options& o, Preset& preset, Codes& lock_codes) {
+bool calibrated_preset(const Corner& corner, const Options& o, Preset& preset) {
   Loop loop(corner, o.period_ps);
   ColdStart start = cold_start(loop, kLockLimitPs);
   if (!start.locked) {
@@ -137,17 +137,15 @@ bool calibrated_preset(const Corner& corner, const Options& o, Preset& preset, C
     return false;
   }
   loop.run_for(kSettlePs);
-  lock_codes = loop.outputs();
   preset = make_preset(loop, o.offset_ps);
-  std::printf("preset codes %s: line %.1f ps against %.1f ps asked for\n", preset.codes.text().c_str(), preset.line_ps,
-              preset.target_ps);
+  std::printf("preset codes %s: line %.1f ps against %.1f ps asked for\n", preset.codes.text().c_str(),
+              preset.line_ps, preset.target_ps);
   return true;
 }
 
 int preset(const Corner& corner, const Options& o) {
   Preset p;
-  Codes lock_codes;
-  if (!calibrated_preset(corner, o, p, lock_codes)) return 1;
+  if (!calibrated_preset(corner, o, p)) return 1;
   std::printf("preset CONTROL = %u\n", p.control);
   std::printf("preset REF_PS = %u\n", p.ref_ps);
   std::printf("preset R = %u\n", p.ratio);
@@ -160,8 +158,7 @@ int preset(const Corner& corner, const Options& o) {
 
 int recover(const Corner& corner, const Options& o) {
   Preset p;
-  Codes lock_codes;
-  if (!calibrated_preset(corner, o, p, lock_codes)) return 1;
+  if (!calibrated_preset(corner, o, p)) return 1;
 
   Loop loop(corner, o.period_ps);
   std::vector<std::pair<double, double>> errors;
@@ -174,12 +171,22 @@ int recover(const Corner& corner, const Options& o) {
     std::fprintf(stderr, "yqs_model: the preset did not reach tracking\n");
     return 1;
   }
-  loop.run_for(kRecoverRunPs);
-
-  double bound = p.step_k * mean_fine_lsb(corner, lock_codes);
+  // The bound is the largest correction of the settled run. A two-level limit cycle around the flip
+  // point then lies inside it, while k times a mean count can sit just under its early level.
+  StepRecorder steps(loop);
+  steps.enabled = false;
+  loop.on_update = [&](const Update& u) { steps.take(u); };
+  loop.run_for(kRecoverRunPs - kSettlePs);
+  steps.enabled = true;
+  loop.run_for(kSettlePs);
+  if (steps.stats.updates == 0) {
+    std::fprintf(stderr, "yqs_model: no update in the settled run\n");
+    return 1;
+  }
+  double bound = steps.stats.largest;
   double at = recovery_ps(errors, bound, kRecoverHoldEdges);
-  std::printf("recovery bound %.2f ps (k %u, mean count %.3f ps), first error %.1f ps\n", bound, p.step_k,
-              mean_fine_lsb(corner, lock_codes), errors.empty() ? NAN : errors.front().second);
+  std::printf("first error %.1f ps, recovery bound %.2f ps (k %u, largest correction settled)\n",
+              errors.empty() ? NAN : errors.front().second, bound, p.step_k);
   if (at < 0.0 || first_edge < 0.0) {
     std::fprintf(stderr, "yqs_model: no recovery within %.0f us\n", kRecoverRunPs * 1e-6);
     return 1;

@@ -10,6 +10,7 @@ void StepStats::add(double step_ps, bool exchange) {
   if (updates == 0 || step_ps < smallest) smallest = step_ps;
   if (updates == 0 || step_ps > largest) largest = step_ps;
   ++updates;
+  total += step_ps;
   if (exchange) ++exchanges;
 }
 
@@ -124,9 +125,15 @@ bool preset_before_reference(Loop& loop, const Preset& p) {
   return tracking;
 }
 
+// fine count at each segment's own code, a central difference inside the range
 double mean_fine_lsb(const Corner& corner, const Codes& codes) {
   double sum = 0.0;
-  for (int s = 0; s < kSegments; ++s) sum += corner.fine_lsb(codes.coarse(s));
+  for (int s = 0; s < kSegments; ++s) {
+    int c = codes.coarse(s);
+    int low = std::max(codes.fine[s] - 1, 0);
+    int high = std::min(codes.fine[s] + 1, kFineCodes - 1);
+    sum += (corner.segment(c, high) - corner.segment(c, low)) / (high - low);
+  }
   return sum / kSegments;
 }
 

@@ -16,9 +16,11 @@ constexpr double kResetHoldPs = 100000.0;
 struct StepStats {
   double smallest = 0.0;
   double largest = 0.0;
+  double total = 0.0;
   long updates = 0;
   long exchanges = 0;
   void add(double step_ps, bool exchange);
+  double mean() const { return updates ? total / updates : 0.0; }
 };
 
 struct ColdStart {

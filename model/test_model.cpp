@@ -51,6 +51,10 @@ void test_inputs() {
                                  near(c.flip_main_ps, 18.0, 0) && near(c.logic_delay_ps, 2000.0, 0),
         fmt("segment(3, 10) %.3f ps", c.segment(3, 10)));
   check("fine count of the straight line", near(c.fine_lsb(5), 2.0, 1e-9), fmt("%.4f ps", c.fine_lsb(5)));
+  Codes ends = deal({2, 3, 4, 5}, 0, 0);
+  ends.fine = {0, 63, 10, 31};
+  check("count at the codes of the straight line", near(mean_fine_lsb(c, ends), 2.0, 1e-9),
+        fmt("%.4f ps", mean_fine_lsb(c, ends)));
 
   auto refused = [](const std::string& file, const std::string& must_say) {
     try {
