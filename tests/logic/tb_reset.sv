@@ -5,6 +5,7 @@ module tb_reset;
   logic             clk = 1'b0;
   logic             rst_n = 1'b1;
   logic             decision = 1'b1;
+  logic             decision0 = 1'b1;
   logic             ref_ok = 1'b1;
   logic [3:0]       reg_addr = 4'd0;
   logic [15:0]      reg_wdata = 16'h5a5a;
@@ -12,6 +13,7 @@ module tb_reset;
   logic [15:0]      reg_rdata;
   logic [3:0][10:0] coarse_therm;
   logic [3:0][5:0]  fine;
+  logic [4:0]       offset;
   logic             locked;
 
   yqs_logic dut (.*);
@@ -36,6 +38,7 @@ module tb_reset;
     end
     found += unknown_bits(64'(coarse_therm), 44);
     found += unknown_bits(64'(fine), 24);
+    found += unknown_bits(64'(offset), 5);
     found += unknown_bits(64'(locked), 1);
     $display("%s: %0d unknown output bits", when, found);
     unknown += found;

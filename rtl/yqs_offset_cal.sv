@@ -1,0 +1,49 @@
+// Detector offset calibration: successive approximation of the offset DAC code on decision0
+module yqs_offset_cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       step,
+  input  logic       early,
+  input  logic       load,
+  input  logic [4:0] preset,
+  output logic [4:0] offset,
+  output logic       done,
+  output logic       at_end
+);
+
+  logic [4:0] trial_bit;   // bit under test, one-hot
+  logic       first;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      offset    <= '0;
+      trial_bit <= '0;
+      first     <= 1'b0;
+      done      <= 1'b0;
+    end else if (load) begin
+      offset    <= preset;
+      trial_bit <= '0;
+      first     <= 1'b0;
+      done      <= 1'b1;
+    end else if (start) begin
+      offset    <= '0;
+      trial_bit <= '0;
+      first     <= 1'b1;
+      done      <= 1'b0;
+    end else if (step && !done) begin
+      // the first decision after the start shows codes from before it, so it only sets the MSB
+      if (first) begin
+        first     <= 1'b0;
+        trial_bit <= 5'b10000;
+        offset    <= 5'b10000;
+      end else begin
+        trial_bit <= trial_bit >> 1;
+        offset    <= (early ? offset : offset & ~trial_bit) | (trial_bit >> 1);
+        done      <= trial_bit[0];
+      end
+    end
+
+  assign at_end = done && (offset == 5'd0 || offset == 5'd31);
+
+endmodule

@@ -1,0 +1,140 @@
+// Register file and read mux of the sequencer
+module yqs_registers (
+  input  logic             clk,
+  input  logic             rst_n,
+
+  input  logic [3:0]       reg_addr,
+  input  logic [15:0]      reg_wdata,
+  input  logic             reg_we,
+  output logic [15:0]      reg_rdata,
+
+  // control
+  output logic             enable,
+  output logic             manual,
+  output logic [3:0]       window_sel,
+  output logic [3:0]       run_sel,
+  output logic [2:0]       threshold,
+  output logic [15:0]      ref_ps,
+  output logic [15:0]      lowest,
+  output logic             preset_write,
+
+  // calibrated values, written by software or by the calibration
+  input  logic             cal_load,
+  input  logic [7:0]       cal_ratio,
+  input  logic [15:0]      cal_fine_step,
+  input  logic [3:0]       cal_step_k,
+  output logic [7:0]       ratio,
+  output logic [3:0]       step_k,
+
+  // targets for preset and manual
+  output logic [3:0][3:0]  target_coarse,
+  output logic [3:0][5:0]  target_fine,
+  output logic [4:0]       target_offset,
+
+  // status and present codes
+  input  logic [3:0]       state,
+  input  logic             locked,
+  input  logic             lost,
+  input  logic             cal_failed,
+  input  logic [2:0]       fail_cause,
+  input  logic             offset_end,
+  input  logic             ref_stopped,
+  input  logic [3:0][3:0]  coarse,
+  input  logic [3:0][5:0]  fine,
+  input  logic [4:0]       offset
+);
+
+  localparam logic [3:0] ADDR_CONTROL   = 4'd0;
+  localparam logic [3:0] ADDR_REF_PS    = 4'd1;
+  localparam logic [3:0] ADDR_STATUS    = 4'd2;
+  localparam logic [3:0] ADDR_R         = 4'd3;
+  localparam logic [3:0] ADDR_FINE_STEP = 4'd4;
+  localparam logic [3:0] ADDR_K         = 4'd5;
+  localparam logic [3:0] ADDR_CODE0     = 4'd6;
+  localparam logic [3:0] ADDR_CODE3     = 4'd9;
+  localparam logic [3:0] ADDR_PRESET    = 4'd10;
+  localparam logic [3:0] ADDR_OFFSET    = 4'd11;
+  localparam logic [3:0] ADDR_LOWEST    = 4'd12;
+
+  localparam logic [3:0] COARSE_TOP = 4'd11;
+
+  logic [15:0] fine_step;
+  logic [3:0]  loss_count;
+  logic       code_access;
+  logic [1:0] code_index;
+
+  assign preset_write = reg_we && reg_addr == ADDR_PRESET;
+  assign code_access  = reg_addr >= ADDR_CODE0 && reg_addr <= ADDR_CODE3;
+  assign code_index   = 2'(reg_addr - ADDR_CODE0);
+
+  // writes
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      enable        <= 1'b1;
+      manual        <= 1'b0;
+      window_sel    <= 4'd1;
+      run_sel       <= 4'd3;
+      threshold     <= 3'd4;
+      ref_ps        <= 16'd2000;
+      ratio         <= 8'd140;
+      fine_step     <= 16'd512;
+      step_k        <= 4'd4;
+      target_coarse <= '0;
+      target_fine   <= '0;
+      target_offset <= '0;
+      lowest        <= 16'd256;
+      loss_count    <= '0;
+    end else begin
+      if (cal_load) begin
+        ratio     <= cal_ratio;
+        fine_step <= cal_fine_step;
+        step_k    <= cal_step_k;
+      end
+
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CONTROL: begin
+            enable     <= reg_wdata[0];
+            manual     <= reg_wdata[1];
+            window_sel <= reg_wdata[5:2];
+            run_sel    <= reg_wdata[9:6];
+            threshold  <= (reg_wdata[12:10] == 3'd0) ? 3'd1 : reg_wdata[12:10];
+          end
+          ADDR_REF_PS:    ref_ps        <= reg_wdata;
+          ADDR_R:         ratio         <= reg_wdata[7:0];
+          ADDR_FINE_STEP: fine_step     <= reg_wdata;
+          // k = 0 would stop the loop without any sign of it, so it is stored as 1
+          ADDR_K:         step_k        <= (reg_wdata[3:0] == 4'd0) ? 4'd1 : reg_wdata[3:0];
+          ADDR_OFFSET:    target_offset <= reg_wdata[4:0];
+          ADDR_LOWEST:    lowest        <= reg_wdata;
+          default: ;
+        endcase
+
+        if (code_access) begin
+          target_coarse[code_index] <= (reg_wdata[3:0] > COARSE_TOP) ? COARSE_TOP : reg_wdata[3:0];
+          target_fine[code_index]   <= reg_wdata[13:8];
+        end
+      end
+
+      if (lost && loss_count != 4'hf)
+        loss_count <= loss_count + 4'd1;
+    end
+
+  // reads
+  always_comb
+    if (code_access)
+      reg_rdata = {2'd0, fine[code_index], 4'd0, coarse[code_index]};
+    else case (reg_addr)
+      ADDR_CONTROL:   reg_rdata = {3'd0, threshold, run_sel, window_sel, manual, enable};
+      ADDR_REF_PS:    reg_rdata = ref_ps;
+      ADDR_STATUS:    reg_rdata = {1'b0, ref_stopped, offset_end, fail_cause, cal_failed,
+                                   loss_count, locked, state};
+      ADDR_R:         reg_rdata = {8'd0, ratio};
+      ADDR_FINE_STEP: reg_rdata = fine_step;
+      ADDR_K:         reg_rdata = {12'd0, step_k};
+      ADDR_OFFSET:    reg_rdata = {11'd0, offset};
+      ADDR_LOWEST:    reg_rdata = lowest;
+      default:        reg_rdata = 16'd0;
+    endcase
+
+endmodule

@@ -1,0 +1,76 @@
+// One tracking update: k fine counts dealt round-robin, with at most one exchange.
+// An up update gives counts to the segments at pointer, pointer+1, ... and a down update takes
+// them from pointer-1, pointer-2, ... . The segment left closest to a fine end, once within k
+// counts of it, also exchanges one coarse step for round(r) fine counts, which leaves the line
+// delay unchanged. The update keeps its k counts, so the error of r enters once per exchange.
+module yqs_track_step (
+  input  logic            up,
+  input  logic [1:0]      pointer,
+  input  logic [3:0]      step_k,
+  input  logic [6:0]      exchange_counts,   // round(r)
+  input  logic [3:0][3:0] coarse,
+  input  logic [3:0][5:0] fine,
+  output logic [3:0][3:0] coarse_next,
+  output logic [3:0][5:0] fine_next,
+  output logic [1:0]      pointer_next,
+  output logic            saturated
+);
+
+  localparam logic [3:0] COARSE_TOP = 4'd11;
+
+  logic signed [7:0] moved [4];   // fine code after the counts, before any exchange
+  logic signed [7:0] room [4];    // counts left to the end in the update's direction
+  logic [3:0]        candidate;
+  logic [1:0]        chosen;
+  logic              exchange;
+
+  // deal and price
+  always_comb
+    for (int s = 0; s < 4; s++) begin
+      logic [1:0] distance;
+      logic [2:0] count;
+      distance     = up ? 2'(s) - pointer : pointer - 2'd1 - 2'(s);
+      count        = 3'((5'(step_k) + 5'd3 - 5'(distance)) >> 2);
+      moved[s]     = up ? 8'(fine[s]) + 8'(count) : 8'(fine[s]) - 8'(count);
+      room[s]      = up ? 8'sd63 - moved[s] : moved[s];
+      candidate[s] = room[s] < $signed({4'd0, step_k})
+                     && (up ? coarse[s] != COARSE_TOP : coarse[s] != 4'd0);
+    end
+
+  // pick the candidate nearest its end
+  always_comb begin
+    exchange = 1'b0;
+    chosen   = 2'd0;
+    for (int s = 0; s < 4; s++)
+      if (candidate[s] && (!exchange || room[s] < room[chosen])) begin
+        exchange = 1'b1;
+        chosen   = 2'(s);
+      end
+  end
+
+  // exchange and clamp
+  always_comb begin
+    saturated = 1'b0;
+    for (int s = 0; s < 4; s++) begin
+      logic signed [7:0] code;
+      code           = moved[s];
+      coarse_next[s] = coarse[s];
+      if (exchange && chosen == 2'(s)) begin
+        coarse_next[s] = up ? coarse[s] + 4'd1 : coarse[s] - 4'd1;
+        code           = up ? moved[s] - 8'(exchange_counts) : moved[s] + 8'(exchange_counts);
+      end else if (moved[s] > 8'sd63 || moved[s] < 8'sd0) begin
+        saturated = saturated | (up ? coarse[s] == COARSE_TOP : coarse[s] == 4'd0);
+      end
+
+      if (code > 8'sd63)
+        fine_next[s] = 6'd63;
+      else if (code < 8'sd0)
+        fine_next[s] = 6'd0;
+      else
+        fine_next[s] = code[5:0];
+    end
+  end
+
+  assign pointer_next = up ? pointer + step_k[1:0] : pointer - step_k[1:0];
+
+endmodule
