@@ -47,13 +47,21 @@ std::string Codes::text() const {
   return out.str();
 }
 
+int Loop::random_seed_ = 0;
+
 Loop::Loop(const Corner& corner, double period_ps)
     : corner_(corner), context_(new VerilatedContext), period_(period_ps), count_(kDividerStart) {
+  if (random_seed_) {
+    context_->randReset(2);
+    context_->randSeed(random_seed_++);
+  }
   logic_.reset(new Vyqs_logic(context_.get(), "yqs_logic"));
   lead_ps_ = 1.0 + std::max(0.0, -std::min({corner_.flip_main_ps, corner_.flip_zero_ps, corner_.ck0_skew_ps}));
 
+  // rst_n falls after a first evaluation, because the logic's asynchronous resets act on an edge in
+  // simulation while the flops are held for as long as the pin is low
   logic_->clk = 0;
-  logic_->rst_n = 0;
+  logic_->rst_n = 1;
   logic_->decision = 0;
   logic_->decision0 = 0;
   logic_->ref_ok = 1;
@@ -61,6 +69,7 @@ Loop::Loop(const Corner& corner, double period_ps)
   logic_->reg_wdata = 0;
   logic_->reg_we = 0;
   logic_->eval();
+  logic_->rst_n = 0;
   settle();
   code_bus_ = logic_out_;
   line_ = logic_out_;

@@ -65,6 +65,9 @@ class Loop {
   Loop(const Loop&) = delete;
   Loop& operator=(const Loop&) = delete;
 
+  // Registers the logic leaves unreset start random instead of 0 in every loop made after this.
+  static void randomize_initial_state(int seed) { random_seed_ = seed; }
+
   const Corner& corner() const { return corner_; }
   double now() const { return now_; }
 
@@ -153,6 +156,7 @@ class Loop {
   void settle();
   static bool high_at(const std::deque<Pulse>& pulses, double t);
 
+  static int random_seed_;
   Corner corner_;
   std::unique_ptr<VerilatedContext> context_;
   std::unique_ptr<Vyqs_logic> logic_;

@@ -17,7 +17,7 @@ MODEL_HEADERS  := $(wildcard model/*.hpp)
 # the logic, Verilated once for the model, its tests and the logic bench
 $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a: $(LOGIC_RTL)
 	@mkdir -p $(MODEL_BUILD)
-	@verilator --cc --build -j 2 -O3 -Wno-fatal -Wno-lint -Wno-style --top-module yqs_logic \
+	@verilator --cc --build -j 2 -O3 --x-assign unique --x-initial unique -Wno-fatal -Wno-lint -Wno-style --top-module yqs_logic \
 	  -Mdir $(MODEL_BUILD)/logic $(LOGIC_RTL) > $(MODEL_BUILD)/verilate.log 2>&1 \
 	  || { cat $(MODEL_BUILD)/verilate.log; exit 1; }
 

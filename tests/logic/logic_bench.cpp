@@ -1,0 +1,528 @@
+// Self-checking bench of yqs_logic, its loops closed around the loop model at each corner
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <cstring>
+#include <functional>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "corner.hpp"
+#include "loop.hpp"
+#include "runs.hpp"
+
+using namespace yqs;
+
+namespace {
+
+constexpr double kUs = 1e6;
+constexpr double kLockLimitPs = 10 * kUs;   // the specification's reset-to-lock limit
+constexpr double kStepLowPs = 4.0;
+constexpr double kStepHighPs = 12.0;
+constexpr double kRippleHz = 10e6;
+constexpr double kRipplePs = 20.0;          // peak, at the 360 deg tap
+constexpr int kSeed = 7;
+
+std::string cases_folder;
+std::map<std::string, Corner> corners;
+int failures = 0;
+
+double period_of(double mhz) { return 1e6 / mhz; }
+
+std::string format(const char* f, ...) {
+  char text[400];
+  va_list args;
+  va_start(args, f);
+  std::vsnprintf(text, sizeof text, f, args);
+  va_end(args);
+  return text;
+}
+
+const Corner& corner(const std::string& name) {
+  auto it = corners.find(name);
+  if (it == corners.end()) it = corners.emplace(name, read_corner(cases_folder + "/model_" + name + ".txt")).first;
+  return it->second;
+}
+
+// One closed loop with the checks that hold in every case. A check that fails counts once in its
+// case; its first failure is printed with its time and later ones are only counted.
+class Case {
+ public:
+  Case(const std::string& name, const std::string& corner_name, double mhz)
+      : name_(name + " " + corner_name + format(" %.0f MHz", mhz)), loop(corner(corner_name), period_of(mhz)),
+        steps(loop) {
+    loop.on_update = [this](const Update& u) {
+      steps.take(u);
+      always(u);
+      if (on_update) on_update(u);
+    };
+    loop.on_fault = [this](double t, const std::string& what) { fail("line register", t, what); };
+    loop.on_locked = [this](double t, bool locked) {
+      if (locked && first_lock_ < 0.0) first_lock_ = t;
+      if (on_locked) on_locked(t, locked);
+    };
+  }
+
+  ~Case() {
+    std::string extra;
+    for (auto& [check, count] : seen_)
+      if (count > 1) extra += format(", %s failed %d times", check.c_str(), count);
+    std::printf("case %s: %s%s%s\n", name_.c_str(), seen_.empty() ? "ok" : format("%zu failed", seen_.size()).c_str(),
+                note_.empty() ? "" : (", " + note_).c_str(), extra.c_str());
+  }
+
+  void fail(const std::string& check, double time_ps, const std::string& what) {
+    if (seen_[check]++ == 0) {
+      ++failures;
+      std::printf("FAIL %s at %.3f us: %s: %s\n", name_.c_str(), time_ps * 1e-6, check.c_str(), what.c_str());
+    }
+  }
+  void expect(bool ok, const std::string& check, const std::string& what) {
+    if (!ok) fail(check, loop.now(), what);
+  }
+  void note(const std::string& text) { note_ += (note_.empty() ? "" : ", ") + text; }
+
+  // cold start to the lock flag, within the specification's limit
+  bool start() {
+    ColdStart run = cold_start(loop, kLockLimitPs);
+    release_ps = run.release_ps;
+    expect(run.locked, "lock", format("no lock flag within 10 us, state %d, codes %s", loop.state(),
+                                      loop.outputs().text().c_str()));
+    if (run.locked) note(format("lock %.2f us", run.lock_time_ps * 1e-6));
+    return run.locked;
+  }
+
+  // run until the lock flag is up again after a disturbance
+  bool relock(const std::string& after, double limit_ps = kLockLimitPs) {
+    double from = loop.now();
+    bool locked = loop.run_until([&] { return loop.locked(); }, limit_ps);
+    expect(locked, "relock", format("no lock flag within %.0f us after %s, state %d", limit_ps * 1e-6, after.c_str(),
+                                    loop.state()));
+    if (locked) note(format("relock %.2f us after %s", (loop.now() - from) * 1e-6, after.c_str()));
+    return locked;
+  }
+
+  // the mean line over a tracking run, against one period plus the flip point
+  void check_lock_point(double duration_ps) {
+    double sum = 0.0;
+    long count = 0;
+    auto previous = on_update;
+    on_update = [&](const Update& u) {
+      if (previous) previous(u);
+      if (u.state == kTrack) {
+        sum += loop.line_ps(u.after);
+        ++count;
+      }
+    };
+    loop.run_for(duration_ps);
+    on_update = previous;
+    double target = loop.lock_line_ps(loop.outputs().offset);
+    double bound = steps.stats.updates ? steps.stats.largest : kStepHighPs;
+    expect(count > 0 && std::fabs(sum / count - target) <= bound, "lock at one period",
+           format("mean line %.1f ps against %.1f ps, bound %.1f ps", count ? sum / count : NAN, target, bound));
+  }
+
+  void check_steps() {
+    expect(steps.stats.updates > 0, "update step", "no update in tracking");
+    if (!steps.stats.updates) return;
+    expect(steps.stats.smallest >= kStepLowPs && steps.stats.largest <= kStepHighPs, "update step",
+           format("%.2f to %.2f ps over %ld updates, outside 4 to 12 ps", steps.stats.smallest, steps.stats.largest,
+                  steps.stats.updates));
+    note(format("steps %.1f to %.1f ps", steps.stats.smallest, steps.stats.largest));
+  }
+
+  std::string name_;
+  Loop loop;
+  StepRecorder steps;
+  double release_ps = 0.0;
+  std::function<void(const Update&)> on_update;
+  std::function<void(double, bool)> on_locked;
+
+ private:
+  void always(const Update& u) {
+    double t = u.time_ps;
+    for (int s = 0; s < kSegments; ++s) {
+      if (!u.after.valid(s))
+        fail("code range", t, format("segment %d thermometer 0x%03x fine %d", s, u.after.therm[s], u.after.fine[s]));
+      // Codes may go anywhere in reset. Verilator resets a flop on the edge of its reset, so flops
+      // whose synchronised reset starts low only clear at the first clock.
+      int moved = std::abs(u.after.coarse(s) - u.before.coarse(s));
+      if (moved > 1 && !loop.in_reset())
+        fail("coarse step", t, format("segment %d coarse %d to %d in one update (state %d)", s, u.before.coarse(s),
+                                      u.after.coarse(s), u.state_before));
+      uint16_t code = loop.read(kCode0 + s);
+      if ((code & 0xf) != u.after.coarse(s) || (code >> 8 & 0x3f) != u.after.fine[s] || (code & 0xc0f0))
+        fail("code readback", t, format("CODE%d reads 0x%04x against %s", s, code, u.after.text().c_str()));
+    }
+    if ((loop.read(kOffset) & 0x1f) != u.after.offset)
+      fail("code readback", t, format("OFFSET reads %d against %d", loop.read(kOffset) & 0x1f, u.after.offset));
+
+    if (u.state_before == kTrack && u.state == kTrack) {
+      int exchanged = 0;
+      for (int s = 0; s < kSegments; ++s) exchanged += u.after.coarse(s) != u.before.coarse(s);
+      if (exchanged > 1) fail("one exchange an update", t, format("%d segments changed coarse code", exchanged));
+    }
+
+    if (u.state > kFail) fail("state", t, format("STATUS state %d", u.state));
+    if (((u.status >> 4) & 1) != u.locked) fail("status lock bit", t, format("STATUS 0x%04x, flag %d", u.status, u.locked));
+    double longest = std::max(loop.line_ps(u.after), loop.line_now_ps());
+    if (u.locked && longest > 1.5 * loop.period())
+      fail("lock near two periods", t, format("flag up with the line at %.0f ps, period %.0f ps", longest, loop.period()));
+  }
+
+  std::map<std::string, int> seen_;
+  std::string note_;
+  double first_lock_ = -1.0;
+};
+
+// cold start
+
+void cold_start_case(const std::string& c, double mhz) {
+  Case k("cold start", c, mhz);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+
+  uint16_t status = loop.read(kStatus);
+  k.expect((status & 0xf) == kTrack && (status >> 4 & 1) && !(status >> 9 & 1), "status in lock",
+           format("STATUS 0x%04x", status));
+
+  // offset: the largest code still early of the second detector's flip point
+  const Corner& corner = loop.corner();
+  int offset = loop.outputs().offset;
+  bool below = corner.ck0_skew_ps + corner.offset_dac_ps[offset] < corner.flip_zero_ps;
+  bool next_above = offset == kOffsetCodes - 1 || corner.ck0_skew_ps + corner.offset_dac_ps[offset + 1] >= corner.flip_zero_ps;
+  k.expect(below && next_above, "offset calibration",
+           format("code %d: %.1f ps against a flip point of %.1f ps", offset,
+                  corner.ck0_skew_ps + corner.offset_dac_ps[offset], corner.flip_zero_ps));
+
+  // r and k against the table at the lock codes
+  Codes codes = loop.outputs();
+  int c0 = codes.coarse(0);
+  int other = c0 > 0 ? c0 - 1 : c0 + 1;
+  double lsb = mean_fine_lsb(corner, codes);
+  double r_true = std::fabs(corner.segment(c0, codes.fine[0]) - corner.segment(other, codes.fine[0])) / corner.fine_lsb(c0);
+  double r = loop.read(kRatio) / 4.0;
+  k.expect(std::fabs(r - r_true) < 0.1 * r_true, "calibrated r", format("r %.2f against %.2f from the table", r, r_true));
+  int k_true = std::clamp(static_cast<int>(std::lround(8.0 / lsb)), 1, 15);
+  int step_k = loop.read(kStepK);
+  k.expect(std::abs(step_k - k_true) <= 1, "calibrated k",
+           format("k %d against %d from a %.3f ps count", step_k, k_true, lsb));
+
+  bool dropped = false;
+  k.on_locked = [&](double, bool locked) { dropped |= !locked; };
+  k.check_lock_point(3 * kUs);
+  k.expect(!dropped, "flag stays up", "lock flag fell in steady tracking");
+  k.check_steps();
+}
+
+// DR1: at ss and 550 MHz the search ends at coarse 0, so calibration must step segment 0 up
+void search_at_coarse_zero_case() {
+  Case k("search ends at coarse 0", "ss", 550);
+  int search_end = -1, calibrate_coarse = -1;
+  k.on_update = [&](const Update& u) {
+    if (u.state_before == kSearch && u.state == kAcquire) search_end = u.after.coarse(1);
+    if (u.state == kCalibrate && u.after.coarse(0) != u.after.coarse(1)) calibrate_coarse = u.after.coarse(0);
+  };
+  bool locked = k.start();
+  k.expect(search_end == 0, "search end", format("search ended at shared coarse %d, the case needs 0", search_end));
+  k.expect(calibrate_coarse == 1, "calibration steps up", format("segment 0 went to coarse %d in calibration", calibrate_coarse));
+  if (locked) k.check_steps();
+}
+
+// calibration that cannot succeed: FAIL with its cause, the flag low throughout
+void calibration_failure_case(const std::string& table, double mhz, int cause) {
+  Case k("calibration fails", table, mhz);
+  bool flag = false;
+  k.on_locked = [&](double, bool locked) { flag |= locked; };
+  release_reset(k.loop);
+  k.loop.run_until([&] { return k.loop.state() == kFail; }, 20 * kUs);
+  k.loop.run_for(2 * kUs);
+  uint16_t status = k.loop.read(kStatus);
+  k.expect((status & 0xf) == kFail, "ends in FAIL", format("STATUS 0x%04x", status));
+  k.expect(status >> 9 & 1, "failure bit", format("STATUS 0x%04x", status));
+  k.expect((status >> 10 & 7) == cause, "failure cause", format("cause %d, expected %d", status >> 10 & 7, cause));
+  k.expect(!flag && !k.loop.locked(), "flag low", "lock flag rose");
+  k.note(format("STATUS 0x%04x", status));
+}
+
+// a line whose highest codes reach two periods still locks at one
+void two_periods_case(double mhz) {
+  Case k("line reaching two periods", "two_periods", mhz);
+  const Corner& c = k.loop.corner();
+  Codes top = deal({kCoarseTop, kCoarseTop, kCoarseTop, kCoarseTop}, 4 * (kFineCodes - 1), 0);
+  k.expect(k.loop.line_ps(top) > 2 * period_of(mhz), "case table", format("highest line %.0f ps", k.loop.line_ps(top)));
+  (void)c;
+  if (!k.start()) return;
+  k.check_lock_point(2 * kUs);
+}
+
+// flip point past the DAC's last code: code 31, STATUS[13], and the loop still locks
+void offset_range_case() {
+  Case k("offset beyond the DAC", "offset_range", 500);
+  bool locked = k.start();
+  uint16_t status = k.loop.read(kStatus);
+  k.expect(k.loop.outputs().offset == 31, "offset at its end", format("offset code %d", k.loop.outputs().offset));
+  k.expect(status >> 13 & 1, "offset end bit", format("STATUS 0x%04x", status));
+  if (locked) k.check_lock_point(2 * kUs);
+}
+
+// RV6: decisions that follow 10 MHz ripple in lock must not move the line
+void ripple_case(const std::string& c, double mhz) {
+  Case k("ripple", c, mhz);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(2 * kUs);
+
+  double low = INFINITY, high = -INFINITY;
+  k.on_update = [&](const Update& u) {
+    low = std::min(low, loop.line_ps(u.after));
+    high = std::max(high, loop.line_ps(u.after));
+  };
+  loop.run_for(4 * kUs);
+  double quiet = high - low;
+
+  // the ripple lengthens the line when its sine is positive, so the tap then reads late
+  long agree = 0, compared = 0;
+  const double period = loop.period();
+  loop.on_trace = [&](const char* signal, double t, int value) {
+    if (std::strcmp(signal, "pd")) return;
+    double phase = std::sin(2 * M_PI * kRippleHz * (t - period) * 1e-12);
+    if (std::fabs(phase) < 0.5) return;
+    ++compared;
+    agree += (phase < 0) == (value != 0);
+  };
+  low = INFINITY;
+  high = -INFINITY;
+  loop.set_ripple(kRipplePs, kRippleHz);
+  loop.run_for(6 * kUs);
+  loop.set_ripple(0.0, 0.0);
+  loop.on_trace = nullptr;
+
+  double largest = k.steps.stats.updates ? k.steps.stats.largest : kStepHighPs;
+  k.expect(compared > 0 && agree > 0.8 * compared, "decisions follow the ripple",
+           format("%ld of %ld samples follow it", agree, compared));
+  k.expect(high - low <= quiet + largest + 0.5, "line still under ripple",
+           format("line moved %.1f ps peak to peak under ripple, %.1f ps without", high - low, quiet));
+  k.note(format("line %.1f ps pp quiet, %.1f ps under ripple", quiet, high - low));
+}
+
+// RV7: band crossings in tracking, every update in band and at most one exchange in it
+void band_crossing_case(const std::string& c) {
+  Case k("band crossing", c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  double worst = 0.0;
+  k.on_update = [&](const Update& u) {
+    if (u.state == kTrack) worst = std::max(worst, std::fabs(loop.tap_error_ps(u.after)));
+  };
+  for (double mhz : {450.0, 550.0, 500.0}) {
+    loop.ramp_period(50.0, period_of(mhz));
+    loop.run_until([&] { return !loop.ramping(); }, 30 * kUs);
+    loop.run_for(kUs);
+  }
+  k.expect(k.steps.stats.exchanges > 0, "exchange seen", "no exchange over the ramps");
+  k.expect(worst <= 3 * kStepHighPs, "tracking error", format("tap error reached %.1f ps in the ramps", worst));
+  k.check_steps();
+  k.note(format("%ld exchanges", k.steps.stats.exchanges));
+}
+
+// DR14: reference stop and return, at the same period or another
+void reference_stop_case(const std::string& c, double return_mhz) {
+  Case k("reference stop", c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+
+  bool fell = false;
+  loop.on_ref_ok = [&](double t, bool ok) {
+    if (!ok) {
+      fell = true;
+      if (loop.locked()) k.fail("flag at the stop", t, "lock flag still up when ref_ok fell");
+    }
+  };
+  loop.stop_reference();
+  loop.run_for(0.2 * kUs);
+  Codes held = loop.outputs();
+  uint16_t status = loop.read(kStatus);
+  k.expect(fell && !loop.ref_ok(), "ref_ok", "ref_ok did not fall");
+  k.expect(status >> 14 & 1, "stop bit", format("STATUS 0x%04x with the reference stopped", status));
+  k.expect(!loop.locked(), "flag at the stop", "lock flag up with the reference stopped");
+  loop.run_for(2 * kUs);
+  k.expect(loop.outputs() == held, "codes held", format("codes moved from %s to %s", held.text().c_str(),
+                                                         loop.outputs().text().c_str()));
+
+  loop.set_period(period_of(return_mhz));
+  loop.start_reference();
+  loop.run_for(0.2 * kUs);
+  k.expect(!(loop.read(kStatus) >> 14 & 1), "stop bit", "STATUS[14] still set after the return");
+  if (k.relock("the return")) k.check_lock_point(2 * kUs);
+}
+
+// A step of some percent moves the lock point by tens of updates, so the flag may fall; it must be
+// up again within the reset-to-lock limit, at the new period.
+void period_step_case(const std::string& c, double to_mhz) {
+  Case k("period step", c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  double step_at = -1.0, fell_at = -1.0, rose_at = -1.0;
+  k.on_locked = [&](double t, bool locked) {
+    if (step_at < 0.0) return;
+    if (!locked && fell_at < 0.0) fell_at = t;
+    if (locked && fell_at >= 0.0 && rose_at < 0.0) rose_at = t;
+  };
+  loop.set_period(period_of(to_mhz));
+  step_at = loop.now();
+  loop.run_until([&] { return rose_at >= 0.0; }, kLockLimitPs);
+  k.expect(loop.locked(), "relock", format("lock flag low 10 us after the step to %.0f MHz", to_mhz));
+  if (fell_at >= 0.0)
+    k.note(format("flag fell %.2f us after the step, up %.2f us after it", (fell_at - step_at) * 1e-6,
+                  rose_at < 0.0 ? NAN : (rose_at - step_at) * 1e-6));
+  else
+    k.note("flag stayed up");
+  k.check_lock_point(2 * kUs);
+}
+
+void reset_in_lock_case(const std::string& c) {
+  Case k("reset in lock", c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  loop.set_reset(true);
+  k.expect(!loop.locked(), "flag at reset", "lock flag up with rst_n low");
+  loop.run_for(0.2 * kUs);
+  k.expect(loop.outputs() == Codes{}, "codes at reset", "codes " + loop.outputs().text());
+  loop.set_reset(false);
+  if (k.relock("reset")) k.check_lock_point(2 * kUs);
+}
+
+// PRESET: register values as written, a ramp of one coarse step an update, then tracking
+void preset_case(const std::string& c, double offset_ps, int coarse_shift) {
+  Case k(coarse_shift ? format("preset %+d coarse", coarse_shift) : format("preset %+.0f ps", offset_ps), c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  Preset p = make_preset(loop, offset_ps);
+  p.ratio = static_cast<uint16_t>(p.ratio + 4);   // a value calibration did not give, to see it taken
+  if (coarse_shift) {
+    p.codes = loop.outputs();
+    for (int s = 0; s < kSegments; ++s) {
+      p.codes.therm[s] = thermometer(std::clamp(p.codes.coarse(s) + coarse_shift, 0, kCoarseTop));
+      p.code[s] = code_register(p.codes, s);
+    }
+  }
+
+  write_preset(loop, p);
+  bool ramped = false, cleared = false;
+  k.on_update = [&](const Update& u) {
+    ramped |= u.state == kRamp;
+    if (u.state == kRamp || u.state_before == kRamp) cleared |= !u.locked;
+  };
+  loop.run_until([&] { return !loop.writes_pending(); }, kUs);
+  bool tracking = loop.run_until([&] { return loop.state() == kTrack; }, 2 * kUs);
+  k.expect(ramped && tracking, "preset ramp", format("RAMP seen %d, TRACK reached %d", ramped, tracking));
+  k.expect(cleared, "lock cleared by the preset", "lock flag stayed up through the preset");
+  k.expect(loop.outputs().coarse(0) == p.codes.coarse(0) && loop.outputs().coarse(3) == p.codes.coarse(3),
+           "preset codes", "codes " + loop.outputs().text() + " against " + p.codes.text());
+  k.expect(loop.read(kRatio) == p.ratio && loop.read(kFineStep) == p.fine_step && loop.read(kStepK) == p.step_k &&
+               (loop.read(kOffset) & 0x1f) == p.offset,
+           "preset registers",
+           format("R %d/%d FINE_STEP %d/%d K %d/%d", loop.read(kRatio), p.ratio, loop.read(kFineStep), p.fine_step,
+                  loop.read(kStepK), p.step_k));
+  k.relock("the preset");
+}
+
+// manual codes far from lock and back: ramps of one coarse step an update, codes held, then tracking
+void manual_case(const std::string& c) {
+  Case k("manual codes", c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  uint16_t control = loop.read(kControl);
+  Codes lock = loop.outputs();
+  Codes far = lock;
+  for (int s = 0; s < kSegments; ++s) far.therm[s] = thermometer(std::min(far.coarse(s) + 6, kCoarseTop));
+
+  for (const Codes* target : {&far, &lock}) {
+    for (int s = 0; s < kSegments; ++s) loop.write(kCode0 + s, code_register(*target, s));
+    loop.write(kControl, control | 2);
+    loop.run_for(2 * kUs);
+    k.expect(loop.outputs().therm == target->therm && loop.outputs().fine == target->fine, "manual codes",
+             "codes " + loop.outputs().text() + " against " + target->text());
+    k.expect(!loop.locked(), "flag in manual", "lock flag up in manual");
+    Codes held = loop.outputs();
+    loop.run_for(kUs);
+    k.expect(loop.outputs() == held, "manual holds", "codes moved in manual");
+  }
+  loop.write(kControl, control);
+  k.relock("manual mode");
+}
+
+// register reset values and stored forms
+void registers_case() {
+  Case k("registers", "tt", 500);
+  Loop& loop = k.loop;
+  release_reset(loop);
+  loop.run_for(0.1 * kUs);
+  uint16_t control = loop.read(kControl);
+  k.expect((control >> 10 & 7) == 4, "threshold reset", format("CONTROL 0x%04x, N %d", control, control >> 10 & 7));
+  k.expect(control & 1, "enable reset", format("CONTROL 0x%04x", control));
+  k.expect(loop.read(kRefPs) == 2000, "REF_PS written", format("REF_PS %d", loop.read(kRefPs)));
+  int lowest = loop.read(kLowest);
+  k.expect(lowest >= 14 * 16 && lowest <= 18 * 16, "LOWEST reset", format("LOWEST %d", lowest));
+  loop.write(kStepK, 0);
+  loop.run_for(0.1 * kUs);
+  k.expect(loop.read(kStepK) == 1, "K of 0", format("K reads %d after writing 0", loop.read(kStepK)));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 2) {
+    std::fprintf(stderr, "usage: logic_bench CASES_FOLDER\n");
+    return 2;
+  }
+  cases_folder = argv[1];
+  Loop::randomize_initial_state(kSeed);
+
+  try {
+    for (const char* c : {"tt", "ss", "ff"}) corner(c);
+    for (const char* t : {"no_calibration", "ratio_out_of_range", "short_line", "two_periods", "offset_range"}) corner(t);
+  } catch (const InputError& e) {
+    std::fprintf(stderr, "logic_bench: %s\n", e.what());
+    return 2;
+  }
+
+  const char* all[] = {"tt", "ss", "ff"};
+  for (const char* c : all)
+    for (double mhz : {450.0, 500.0, 550.0}) cold_start_case(c, mhz);
+  search_at_coarse_zero_case();
+  calibration_failure_case("no_calibration", 550, 2);
+  calibration_failure_case("ratio_out_of_range", 500, 3);
+  calibration_failure_case("short_line", 450, 1);
+  for (double mhz : {450.0, 550.0}) two_periods_case(mhz);
+  offset_range_case();
+  for (const char* c : all)
+    for (double mhz : {450.0, 500.0, 550.0}) ripple_case(c, mhz);
+  for (const char* c : all) band_crossing_case(c);
+  for (const char* c : all) {
+    reference_stop_case(c, 500);
+    reference_stop_case(c, 470);
+  }
+  for (const char* c : all) {
+    period_step_case(c, 480);
+    period_step_case(c, 520);
+  }
+  for (const char* c : all) reset_in_lock_case(c);
+  for (const char* c : all) {
+    preset_case(c, -100, 0);
+    preset_case(c, 0, 2);
+  }
+  for (const char* c : all) manual_case(c);
+  registers_case();
+
+  std::printf("failures = %d\n", failures);
+  return 0;
+}
