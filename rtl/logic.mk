@@ -2,7 +2,7 @@
 
 LOGIC_RTL   ?= $(sort $(wildcard rtl/*.sv))
 LOGIC_BUILD := build/logic
-MODEL_BUILD := model/build
+MODEL_BUILD ?= model/build
 MODEL_CASES := tests/cases
 VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)/include
 

@@ -358,7 +358,9 @@ void reference_stop_case(const std::string& c, double return_mhz) {
   loop.start_reference();
   loop.run_for(0.2 * kUs);
   k.expect(!(loop.read(kStatus) >> 14 & 1), "stop bit", "STATUS[14] still set after the return");
-  if (k.relock("the return")) k.check_lock_point(2 * kUs);
+  if (!k.relock("the return")) return;
+  loop.run_for(kUs);
+  k.check_lock_point(2 * kUs);
 }
 
 // A step of some percent moves the lock point by tens of updates, so the flag may fall; it must be
