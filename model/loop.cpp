@@ -380,6 +380,9 @@ void Loop::handle(const Event& e) {
     case kSegmentOut: segment_out(e); break;
     case kRetime: retime(e); break;
 
+    // main detector: early when ck0_skew + offset_dac[code] + D - T < flip_main, read here as the
+    // 360 deg tap high at ckpd + flip_main; second detector: early when ck0_skew + offset_dac[code]
+    // < flip_zero, the 0 deg tap high at ckpd + flip_zero
     case kSampleMain: {
       pd_q_ = high_at(tap360_, now_);
       if (on_trace) on_trace("pd", now_, pd_q_);
