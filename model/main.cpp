@@ -108,8 +108,9 @@ int figures(const Corner& corner) {
       failed = true;
       continue;
     }
-    std::printf("  tracking and ramp to %.0f MHz: steps %.2f to %.2f ps over %ld updates, %ld with an exchange%s\n",
-                far_mhz, steps.stats.smallest, steps.stats.largest, steps.stats.updates, steps.stats.exchanges,
+    std::printf("  tracking and ramp to %.0f MHz: steps %.2f%s to %.2f%s ps over %ld updates, %ld with an exchange%s\n",
+                far_mhz, steps.stats.smallest, steps.stats.smallest_exchange ? " (exchange)" : "", steps.stats.largest,
+                steps.stats.largest_exchange ? " (exchange)" : "", steps.stats.updates, steps.stats.exchanges,
                 loop.locked() ? "" : ", lock flag low at the end");
     smallest.push_back(steps.stats.smallest);
     largest.push_back(steps.stats.largest);

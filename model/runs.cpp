@@ -7,8 +7,14 @@
 namespace yqs {
 
 void StepStats::add(double step_ps, bool exchange) {
-  if (updates == 0 || step_ps < smallest) smallest = step_ps;
-  if (updates == 0 || step_ps > largest) largest = step_ps;
+  if (updates == 0 || step_ps < smallest) {
+    smallest = step_ps;
+    smallest_exchange = exchange;
+  }
+  if (updates == 0 || step_ps > largest) {
+    largest = step_ps;
+    largest_exchange = exchange;
+  }
   ++updates;
   total += step_ps;
   if (exchange) ++exchanges;

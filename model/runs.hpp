@@ -16,6 +16,8 @@ constexpr double kResetHoldPs = 100000.0;
 struct StepStats {
   double smallest = 0.0;
   double largest = 0.0;
+  bool smallest_exchange = false;
+  bool largest_exchange = false;
   double total = 0.0;
   long updates = 0;
   long exchanges = 0;
