@@ -365,6 +365,38 @@ void reference_stop_case(const std::string& c, double return_mhz) {
 
 // A step of some percent moves the lock point by tens of updates, so the flag may fall; it must be
 // up again within the reset-to-lock limit, at the new period.
+// a stop in the start-up sequence: the logic resumes from the held codes and still locks
+void stop_in_start_case(const std::string& c, int state) {
+  Case k(format("reference stop in state %d", state), c, 500);
+  Loop& loop = k.loop;
+  release_reset(loop);
+  bool reached = loop.run_until([&] { return loop.state() == state; }, 10 * kUs);
+  k.expect(reached, "case state", format("state %d not reached", state));
+  loop.run_for(0.05 * kUs);
+  loop.stop_reference();
+  loop.run_for(kUs);
+  k.expect(!loop.locked(), "flag at the stop", "lock flag up with the reference stopped");
+  loop.start_reference();
+  if (!k.relock("the return", 15 * kUs)) return;
+  loop.run_for(kUs);
+  k.check_lock_point(2 * kUs);
+}
+
+// a period beyond the line's reach: the codes saturate at the bottom and the flag stays low
+void saturation_case() {
+  Case k("saturation", "ss", 550);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.set_period(1400.0);
+  loop.run_for(10 * kUs);
+  bool rose = false;
+  k.on_locked = [&](double, bool locked) { rose |= locked; };
+  loop.run_for(5 * kUs);
+  Codes bottom = deal({0, 0, 0, 0}, 0, loop.outputs().offset);
+  k.expect(loop.outputs() == bottom, "saturated codes", "codes " + loop.outputs().text());
+  k.expect(!rose && !loop.locked(), "flag low in saturation", "lock flag up with the codes saturated");
+}
+
 void period_step_case(const std::string& c, double to_mhz) {
   Case k("period step", c, 500);
   if (!k.start()) return;
@@ -513,6 +545,9 @@ int main(int argc, char** argv) {
     reference_stop_case(c, 500);
     reference_stop_case(c, 470);
   }
+  for (const char* c : all)
+    for (int state : {kSearch, kAcquire, kCalibrate}) stop_in_start_case(c, state);
+  saturation_case();
   for (const char* c : all) {
     period_step_case(c, 480);
     period_step_case(c, 520);
