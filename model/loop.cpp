@@ -56,7 +56,7 @@ Loop::Loop(const Corner& corner, double period_ps)
     context_->randSeed(random_seed_++);
   }
   logic_.reset(new Vyqs_logic(context_.get(), "yqs_logic"));
-  lead_ps_ = 1.0 + std::max(0.0, -std::min({corner_.flip_main_ps, corner_.flip_zero_ps, corner_.ck0_skew_ps}));
+  ahead_ps_ = 1.0 + std::max(0.0, -std::min({corner_.flip_main_ps, corner_.flip_zero_ps, corner_.ck0_skew_ps}));
 
   // rst_n falls after a first evaluation, because the logic's asynchronous resets act on an edge in
   // simulation while the flops are held for as long as the pin is low
@@ -112,7 +112,7 @@ void Loop::announce(long n) {
   announce_pending_ = false;
   if (stopped_) return;
 
-  double t = now_ + lead_ps_;
+  double t = now_ + ahead_ps_;
   if (ramp_rate_ != 0.0) {
     period_ += ramp_rate_ * (t - ramp_clock_);
     ramp_clock_ = t;
@@ -138,7 +138,7 @@ void Loop::announce(long n) {
 
   next_edge_ = n + 1;
   announce_pending_ = true;
-  schedule({t + period_ - lead_ps_, 0, kAnnounce, 0, n + 1, {}, {}});
+  schedule({t + period_ - ahead_ps_, 0, kAnnounce, 0, n + 1, {}, {}});
 }
 
 void Loop::reference_rise(const Event& e) {

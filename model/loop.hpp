@@ -173,7 +173,7 @@ class Loop {
   bool announce_pending_ = false;
   long next_edge_ = 0;
   long edge_count_ = 0;
-  double lead_ps_ = 0.0;
+  double ahead_ps_ = 0.0;
   struct Edge {
     double time;
     double period;
