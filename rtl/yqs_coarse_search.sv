@@ -31,14 +31,16 @@ module yqs_coarse_search (
   logic [3:0] coarse;
   logic       seen_early, seen_early_next;
 
+  // written once per pass, as in the fine count, because the sequencer reads coarse_next
   always_comb begin
+    logic [3:0] coarse_value;
     phase_next      = phase;
-    coarse_next     = coarse;
+    coarse_value    = coarse;
     seen_early_next = seen_early;
 
     if (start) begin
       phase_next      = PHASE_FIRST;
-      coarse_next     = '0;
+      coarse_value    = '0;
       seen_early_next = 1'b0;
     end else if (step)
       case (phase)
@@ -48,12 +50,12 @@ module yqs_coarse_search (
 
         PHASE_RISE:
           if (seen_early && !early) begin
-            coarse_next = coarse - 4'd1;
-            phase_next  = PHASE_CONFIRM;
+            coarse_value = coarse - 4'd1;
+            phase_next   = PHASE_CONFIRM;
           end else if (coarse == COARSE_TOP) begin
             phase_next = PHASE_RAN_OFF;
           end else begin
-            coarse_next     = coarse + 4'd1;
+            coarse_value    = coarse + 4'd1;
             seen_early_next = seen_early | early;
           end
 
@@ -62,11 +64,12 @@ module yqs_coarse_search (
             if (early || coarse == 4'd0)
               phase_next = PHASE_FOUND;
             else
-              coarse_next = coarse - 4'd1;
+              coarse_value = coarse - 4'd1;
           end
 
         default: ;
       endcase
+    coarse_next = coarse_value;
   end
 
   always_ff @(posedge clk or negedge rst_n)

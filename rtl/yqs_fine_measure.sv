@@ -23,10 +23,13 @@ module yqs_fine_measure (
   logic [11:0] sum_next;
   logic        clamped_next;
   logic        done_next;
-  logic [7:0]  kept;
 
+  // total_next feeds the sequencer's next-state logic and is written once per pass. Written twice,
+  // Icarus wakes the two blocks on each other's intermediate values and never leaves the time step.
   always_comb begin
-    total_next     = total;
+    logic [7:0] kept;
+    logic [7:0] total_value;
+    total_value    = total;
     trial_bit_next = trial_bit;
     updates_next   = updates;
     sum_next       = sum;
@@ -35,7 +38,7 @@ module yqs_fine_measure (
     kept           = total;
 
     if (start) begin
-      total_next     = 8'd128;
+      total_value    = 8'd128;
       trial_bit_next = 8'd128;
       updates_next   = '0;
       sum_next       = '0;
@@ -46,19 +49,20 @@ module yqs_fine_measure (
         // a trial above 252 is never put out, so its bit simply stays clear
         kept           = early ? total : total & ~trial_bit;
         trial_bit_next = trial_bit >> 1;
-        total_next     = ((kept | trial_bit_next) <= TOTAL_TOP) ? kept | trial_bit_next : kept;
+        total_value    = ((kept | trial_bit_next) <= TOTAL_TOP) ? kept | trial_bit_next : kept;
       end else begin
         if (early && total != TOTAL_TOP)
-          total_next = total + 8'd1;
+          total_value = total + 8'd1;
         else if (!early && total != 8'd0)
-          total_next = total - 8'd1;
+          total_value = total - 8'd1;
         else
           clamped_next = 1'b1;
-        sum_next     = sum + 12'(total_next);
+        sum_next     = sum + 12'(total_value);
         updates_next = updates + 4'd1;
         done_next    = updates == 4'd15;
       end
     end
+    total_next = total_value;
   end
 
   always_ff @(posedge clk or negedge rst_n)

@@ -1,9 +1,8 @@
 // Start-up sequence and code registers of the quadrature DLL.
-// From reset we search the shared coarse code with the detector offset calibration beside it,
-// find the total fine count F, then step segment 0 by one coarse code and find F again to measure
-// r, the fine counts per coarse step. From r and the locked codes we derive the fine step and the
-// update step k, and track with an up/down decision counter. Preset and manual writes ramp the
-// codes to their targets one coarse step per update; a stopped reference freezes everything.
+// From reset we search the shared coarse code with the detector offset calibration beside it, and
+// find the total fine count F. Segment 0 then steps by one coarse code and F is found again, which
+// gives r, the fine counts per coarse step, and from r and the locked codes the fine step and k.
+// Tracking follows, filtered by an up/down decision counter.
 module yqs_sequencer (
   input  logic             clk,
   input  logic             rst_n,
@@ -63,7 +62,7 @@ module yqs_sequencer (
   localparam logic [9:0] UP_HEADROOM  = 10'd40;
 
   state_t          state, state_next;
-  logic            measuring, measuring_next;   // calibration: second F, else arithmetic
+  logic            measuring, measuring_next;   // calibration finding F_b, not yet dividing
   logic [3:0][3:0] coarse_next;
   logic [3:0][5:0] fine_next;
   logic [1:0]      pointer, pointer_next;
@@ -276,22 +275,22 @@ module yqs_sequencer (
             coarse_next = {4{search_coarse_next}};
           end
 
-        STATE_ACQUIRE:
+        STATE_ACQUIRE: begin
+          fine_next = deal(total_next);
           if (total_done) begin
-            // first F kept, then segment 0 steps down, or up from coarse 0
+            // keep F_a, then step segment 0 down, or up from coarse 0
             state_next     = STATE_CALIBRATE;
             measuring_next = 1'b1;
             total_a_next   = total_mean;
             clamped_a_next = total_clamped;
             measure_start  = 1'b1;
             coarse_next[0] = step_down ? coarse[0] - 4'd1 : coarse[0] + 4'd1;
-            fine_next      = deal(total_next);
-          end else begin
-            fine_next = deal(total_next);
           end
+        end
 
         STATE_CALIBRATE:
           if (measuring) begin
+            fine_next = deal(total_next);
             if (total_done) begin
               // restore segment 0 and F_a whatever the outcome
               coarse_next[0] = coarse[1];
@@ -309,8 +308,6 @@ module yqs_sequencer (
               end else begin
                 arithmetic_start = 1'b1;
               end
-            end else begin
-              fine_next = deal(total_next);
             end
           end else if (arithmetic_done) begin
             state_next   = STATE_TRACK;

@@ -38,29 +38,41 @@ module yqs_track_step (
     end
 
   // pick the candidate nearest its end
+  // The running choice is kept in block variables and the outputs are written once, as in the
+  // fine count, because Icarus wakes readers on intermediate values.
   always_comb begin
-    exchange = 1'b0;
-    chosen   = 2'd0;
+    logic              found;
+    logic [1:0]        best;
+    logic signed [7:0] best_room;
+    found     = 1'b0;
+    best      = 2'd0;
+    best_room = 8'sd0;
     for (int s = 0; s < 4; s++)
-      if (candidate[s] && (!exchange || room[s] < room[chosen])) begin
-        exchange = 1'b1;
-        chosen   = 2'(s);
+      if (candidate[s] && (!found || room[s] < best_room)) begin
+        found     = 1'b1;
+        best      = 2'(s);
+        best_room = room[s];
       end
+    exchange = found;
+    chosen   = best;
   end
 
   // exchange and clamp
   always_comb begin
-    saturated = 1'b0;
+    logic [3:0] stuck;
     for (int s = 0; s < 4; s++) begin
       logic signed [7:0] code;
-      code           = moved[s];
-      coarse_next[s] = coarse[s];
-      if (exchange && chosen == 2'(s)) begin
+      code     = moved[s];
+      stuck[s] = 1'b0;
+      if (exchange && chosen == 2'(s))
+        code = up ? moved[s] - 8'(exchange_counts) : moved[s] + 8'(exchange_counts);
+      else if (moved[s] > 8'sd63 || moved[s] < 8'sd0)
+        stuck[s] = up ? coarse[s] == COARSE_TOP : coarse[s] == 4'd0;
+
+      if (exchange && chosen == 2'(s))
         coarse_next[s] = up ? coarse[s] + 4'd1 : coarse[s] - 4'd1;
-        code           = up ? moved[s] - 8'(exchange_counts) : moved[s] + 8'(exchange_counts);
-      end else if (moved[s] > 8'sd63 || moved[s] < 8'sd0) begin
-        saturated = saturated | (up ? coarse[s] == COARSE_TOP : coarse[s] == 4'd0);
-      end
+      else
+        coarse_next[s] = coarse[s];
 
       if (code > 8'sd63)
         fine_next[s] = 6'd63;
@@ -69,6 +81,7 @@ module yqs_track_step (
       else
         fine_next[s] = code[5:0];
     end
+    saturated = |stuck;
   end
 
   assign pointer_next = up ? pointer + step_k[1:0] : pointer - step_k[1:0];
