@@ -227,13 +227,15 @@ module yqs_sequencer (
     update           = 1'b0;
     saturated        = 1'b0;
 
-    if (!active) begin
-      // frozen while the reference is away
-    end else if (preset_write) begin
+    // A preset is taken even before the reference synchroniser has released, so that a write
+    // straight after reset is not lost. Everything else is frozen while the reference is away.
+    if (preset_write) begin
       state_next   = STATE_RAMP;
       pointer_next = 2'd0;
       votes_next   = '0;
       offset_load  = 1'b1;
+    end else if (!active) begin
+      state_next = state;
     end else if (manual || state == STATE_RAMP) begin
       // one coarse step per update towards the targets, fine codes at once
       state_next   = STATE_RAMP;
