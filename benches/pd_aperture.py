@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Detector flip point against the 0 deg tap, decision time and branch skew."""
+"""Detector flip points, offset DAC steps and the offset calibration on transistors."""
 
 import argparse
+import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,108 +17,174 @@ PERIOD = 2e-9
 CYCLES = 3
 USED_FROM = 1          # cycles before this one are start-up and are not judged
 STEPS = 9
-EARLY_END = -50e-12    # data edge search range from the reference edge
-LATE_END = 200e-12
 REF_START = 1.0e-9
 LINE_DROP = 0.03       # vline below vdd, the line filter's drop
+TMAX = "5p"
 OVERDRIVE = 50e-12     # data edge distance from the flip point for the decision time
-SIGNALS = ["ck0", "ckpd", "tap360", "q"]
-
-# ckpd dummy. Four vline inverters on 2 fF each, with the StrongARM clock and 10 fF of wire,
-# give ckpd the delay of ck0 under its real tap load (within 0.5 ps at tt); the top level copies it.
-PD_DUMMY = """\
-xdumn1 dum1 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdump1 dum1 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-cdum1 dum1 0 2f
-xdumn2 dum2 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdump2 dum2 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-cdum2 dum2 0 2f
-xdumn3 dum3 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdump3 dum3 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-cdum3 dum3 0 2f
-xdumn4 dum4 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdump4 dum4 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-cdum4 dum4 0 2f
-"""
-
+CODES = 32
+BITS = 5
+EARLY_SPAN = -5e-12    # flip search range from the detector clock edge
+LATE_SPAN = 50e-12
+COARSE_POINTS = 12     # sweep points a run
+FINE_POINTS = 12
+CAL_SPAN = 3e-12       # bisection range around the flip point at code 0
+CAL_STEPS = 4
+DRIFT_LIMIT = 0.5e-12  # code 0 at the start and the end of a stepped run
+SIGNALS = ["ck0", "ckpd", "tap360", "q", "ck0b", "q0"]
 
 # flip point against the 0 deg tap, the static phase error budget's share
 APERTURE_BUDGET_PS = 5.0
+CALIBRATED_BUDGET_PS = 3.0
+DAC_RANGE_PS = 40.0
+TOP = yqsbench.ROOT / "ip" / "yqs_top.spice"
 
 
-def have(cell):
-    return (yqsbench.ROOT / "ip" / f"{cell}.spice").exists()
+def ckpd_dummies(node, tag, top=TOP):
+    """The top level's ckpd dummies, renamed onto node; a top without them is an error."""
+    top = Path(top)
+    if not top.exists():
+        raise yqsbench.BenchError(f"no top level {top}")
+    lines = [line for line in top.read_text().splitlines() if re.match(r"^(xdpd|cdpd|cwpd)\w*\s", line)]
+    if not any(line.startswith("xdpd") for line in lines) or not any(line.startswith("cwpd") for line in lines):
+        raise yqsbench.BenchError(f"{top.name}: no ckpd dummies")
+    renamed = []
+    for line in lines:
+        fields = line.split()
+        fields[0] = f"{fields[0]}_{tag}"
+        fields[1:] = [node if f == "ckpd" else "0" if f == "vss" else f"{f}_{tag}" if re.fullmatch(r"dpd\d+", f)
+                      else f for f in fields[1:]]
+        renamed.append(" ".join(fields))
+    return "\n".join(renamed)
 
 
 def tap_load(node, tag):
-    """The load every tap carries: next segment input, register clock, spine input, wire."""
-    lines = [f"* tap load on {node}"]
-    if have("delay_pair"):
-        lines.append(f"xnext_{tag} {node} nx_{tag} vline 0 delay_pair")
-    else:
-        lines += [f"xnextn_{tag} nx_{tag} {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
-                  f"xnextp_{tag} nx_{tag} {node} vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18"]
-    lines.append(f"cnx_{tag} nx_{tag} 0 4f")
-    if have("tap_mux"):
-        # t0 selected, as at the lowest coarse code
-        rest = " ".join(["0"] * 22)
-        lines.append(f"xmux_{tag} {node} {rest} mx_{tag} vline 0 tap_mux")
-    else:
-        lines += [f"xmuxn_{tag} mx_{tag} {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
-                  f"xmuxp_{tag} mx_{tag} {node} vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18"]
-    lines.append(f"cmx_{tag} mx_{tag} 0 4f")
-    if have("seg_register"):
-        data = " ".join(["0"] * 17)
-        outputs = " ".join(f"rg{k}_{tag}" for k in range(17))
-        lines.append(f"xreg_{tag} {node} 0 vline {data} {outputs} vline 0 seg_register")
-    else:
-        lines += [f"xregn_{tag} rg_{tag} {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
-                  f"xregp_{tag} rg_{tag} {node} vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18",
-                  f"crg_{tag} rg_{tag} 0 2f"]
-    if have("spine_rep"):
-        lines += [f"xsp_{tag} {node} sp_{tag} st_{tag} vdd 0 spine_rep",
-                  f"csp_{tag} sp_{tag} 0 30f", f"cst_{tag} st_{tag} 0 20f"]
-    else:
-        lines += [f"xspn_{tag} sp_{tag} {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
-                  f"xspp_{tag} sp_{tag} {node} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
-                  f"csp_{tag} sp_{tag} 0 4f"]
-    lines.append(f"* wire, about 10 fF\ncw_{tag} {node} 0 10f")
+    """The load of a line tap at the top level: next segment input, mux, spine repeater, wires."""
+    rest = " ".join(["0"] * 22)
+    return f"""\
+xpair_{tag} {node} pair_{tag} vline 0 delay_pair
+cpair_{tag} pair_{tag} 0 2f
+cin_{tag} {node} 0 2f
+xmux_{tag} {node} {rest} mux_{tag} vline 0 tap_mux
+xsp_{tag} {node} sp_{tag} lane_{tag} vdd 0 spine_rep
+csp_{tag} sp_{tag} 0 8f
+clane_{tag} lane_{tag} 0 20f
+cw_{tag} {node} 0 10f"""
+
+
+def register_gate(node, tag):
+    """A code register's clock gate, shut: segment 0's dummy on ck0, segment 3's own on tap360."""
+    return f"xgate_{tag} {node} 0 gk_{tag} gkb_{tag} vline 0 seg_register_gate"
+
+
+def code_sources(tag, codes, period=PERIOD):
+    """Code lines through 1 kohm; with a list, code k holds for reference edge k."""
+    codes = list(codes)
+    if any(not 0 <= c < CODES for c in codes):
+        raise yqsbench.BenchError(f"offset code out of range in {codes}")
+    lines = []
+    for bit in range(BITS):
+        levels = [(c >> bit) & 1 for c in codes]
+        if len(set(levels)) == 1:
+            lines.append(f"v{tag}{bit} {tag}s{bit} 0 {{{levels[0]}*vdd}}")
+        else:
+            # change half a period before the edge, after ck0's falling edge has passed
+            points = [(0.0, levels[0])]
+            for k in range(1, len(levels)):
+                if levels[k] != levels[k - 1]:
+                    at = REF_START + k * period - period / 4
+                    points += [(at, levels[k - 1]), (at + 100e-12, levels[k])]
+            pwl = " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points)
+            lines.append(f"v{tag}{bit} {tag}s{bit} 0 pwl({pwl})")
+        lines.append(f"r{tag}{bit} {tag}s{bit} {tag}{bit} 1k")
     return "\n".join(lines)
 
 
-def deck(header, cells, data_delay, data_period, waves):
-    """One transient: ref_buf with its loads, the detector and a data path making the 360 deg tap."""
-    width = data_period / 2
-    stop = REF_START + CYCLES * PERIOD
+def edges_pwl(delays, edge, high, period=PERIOD):
+    """A clock of real edges, one rising edge a period, each at its own delay from the reference
+    edge; the high phase is half a period."""
+    points = [(0.0, 0.0)]
+    for k, delay in enumerate(delays):
+        rise = REF_START + k * period + delay
+        fall = rise + period / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, 1.0), (fall - edge / 2, 1.0), (fall + edge / 2, 0.0)]
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise yqsbench.BenchError("edge delays overlap")
+    return "pwl(" + " ".join(f"{t:.6e} {{{v:g}*{high}}}" for t, v in points) + ")"
+
+
+def per_cycle(value, count):
+    """A setting as one value a cycle; a single value holds for every cycle."""
+    if isinstance(value, (int, float)):
+        return [value] * count
+    value = list(value)
+    if len(value) != count:
+        raise yqsbench.BenchError(f"{len(value)} settings for {count} cycles")
+    return value
+
+
+def deck(header, cells, waves, data_delay, data_period=PERIOD, delay_b=0.0, code_a=0, code_b=0,
+         cycles=CYCLES, temp=None, top=TOP):
+    """Two reference buffers, A giving ckpd and the 0 deg tap, B giving a 0 deg tap delayed by
+    delay_b for the second detector, and a data path making the 360 deg tap. Delays and codes
+    are one value, or one a cycle."""
+    count = max([cycles] + [len(x) for x in (data_delay, delay_b, code_a, code_b)
+                            if not isinstance(x, (int, float))])
+    stop = REF_START + count * PERIOD
+    temp_line = f".temp {temp}" if temp is not None else ""
+    if data_period == PERIOD:
+        data = edges_pwl(per_cycle(data_delay, count), 50e-12, f"(vdd-{LINE_DROP})")
+    else:
+        width = data_period / 2
+        data = (f"pulse(0 {{vdd-{LINE_DROP}}} {REF_START + data_delay - 25e-12:.6e} 50p 50p "
+                f"{width - 50e-12:.6e} {data_period:.6e})")
+
+    def reference(tag, delay):
+        return f"""\
+vsrc_{tag} src_{tag} 0 {edges_pwl(per_cycle(delay, count), 80e-12, "vdd")}
+rsrc_{tag} src_{tag} ref_{tag} 50
+xref_{tag} ref_{tag} ck0_{tag} ckpd_{tag} ckdiv_{tag} trim0_{tag} trimpd_{tag} vline vdd 0 ref_buf
+xdac_{tag} trim0_{tag} o{tag}0 o{tag}1 o{tag}2 o{tag}3 o{tag}4 vline 0 offset_dac
+xdacpd_{tag} trimpd_{tag} 0 0 0 0 0 vline 0 offset_dac
+xdivn_{tag} dv_{tag} ckdiv_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xdivp_{tag} dv_{tag} ckdiv_{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+cdv_{tag} dv_{tag} 0 2f
+cwdiv_{tag} ckdiv_{tag} 0 16f
+{tap_load(f"ck0_{tag}", f"c0{tag}")}
+{register_gate(f"ck0_{tag}", f"c0{tag}")}
+{ckpd_dummies(f"ckpd_{tag}", tag, top)}"""
+
     return f"""\
-* pd_aperture: detector flip point against ck0
+* pd_aperture: detector flip points and the offset DAC
 .include {header}
 .include {cells}
+{temp_line}
 
 vvdd vdd 0 {{vdd}}
 vvline vline 0 {{vdd-{LINE_DROP}}}
 
-* reference, 80 ps edges through 50 ohm
-vref_src refsrc 0 pulse(0 {{vdd}} {REF_START - 40e-12:.6e} 80p 80p {PERIOD / 2 - 80e-12:.6e} {PERIOD:.6e})
-rref refsrc ref_in 50
-xrefbuf ref_in ck0 ckpd ckdiv vline vdd 0 ref_buf
-{tap_load("ck0", "c0")}
+* reference A: ckpd, the main detector, the 0 deg tap at code_a
+{reference("a", 0.0)}
+{code_sources("oa", per_cycle(code_a, count))}
+xpd ckpd_a tap360 vrefn q qb vdd 0 pd_strongarm
+xpd0 ckpd_a ck0_b vrefn q0 q0b vdd 0 pd_strongarm
+xhold q vdd ckdiv_a hq vdd 0 retime_dff
+xhold0 q0 vdd ckdiv_a hq0 vdd 0 retime_dff
 
-* detector clock
-xpd ckpd tap360 vrefn q qb vdd 0 pd_strongarm
-{PD_DUMMY}cwpd ckpd 0 10f
-
-* divider clock, about 20 fF
-xdivn dv ckdiv 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdivp dv ckdiv vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-cdv dv 0 2f
-cwdiv ckdiv 0 16f
+* reference B, delay_b later: a 0 deg tap at code_b for the second detector
+* B's 0 deg tap feeds a copy of the second detector on B's clock, so ck0_a and ck0_b carry
+* the same load, and B's ckpd carries A's.
+{reference("b", delay_b)}
+{code_sources("ob", per_cycle(code_b, count))}
+xpdb0 ckpd_b ck0_a vrefn qb0 qb0b vdd 0 pd_strongarm
+xpdb1 ckpd_b vrefn vrefn qb1 qb1b vdd 0 pd_strongarm
 
 * 360 deg tap, 50 ps edges through 100 ohm into an out_stage
-vdat_src datsrc 0 pulse(0 {{vdd-{LINE_DROP}}} {data_delay - 25e-12:.6e} 50p 50p {width - 50e-12:.6e} {data_period:.6e})
+vdat_src datsrc 0 {data}
 rdat datsrc datin 100
 xdat datin tap360 vline 0 out_stage
 {tap_load("tap360", "c360")}
+{register_gate("tap360", "c360")}
 
 * vref, kit poly divider and MOS decoupling
 xrtop vdd vrefn 0 sky130_fd_pr__res_high_po w=0.35 l=10
@@ -127,14 +196,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5p {stop:.6e}
-wrdata {waves} v(vline) v(vdd) {" ".join(f"v({s})" for s in SIGNALS)}
+tran 5p {stop:.6e} 0 {TMAX}
+wrdata {waves} v(vline) v(vdd) v(ck0_a) v(ckpd_a) v(tap360) v(q) v(ck0_b) v(q0)
 .endc
 .end
 """
 
 
-def read_waves(path):
+def read_waves(path, signals=SIGNALS):
     """Columns of a wrdata file by name; a missing, short or garbled file is an error."""
     path = Path(path)
     if not path.exists():
@@ -149,8 +218,12 @@ def read_waves(path):
         raise yqsbench.BenchError(f"{path.name}: garbled row") from error
     if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise yqsbench.BenchError(f"{path.name}: ragged or non-finite rows")
-    waves = {name.replace("v(", "").replace(")", ""): data[:, k] for k, name in enumerate(names)}
-    for name in ["time", "vline", "vdd"] + SIGNALS:
+    waves = {}
+    for k, name in enumerate(names):
+        name = name.replace("v(", "").replace(")", "")
+        name = {"ck0_a": "ck0", "ckpd_a": "ckpd", "ck0_b": "ck0b"}.get(name, name)
+        waves[name] = data[:, k]
+    for name in ["time", "vline", "vdd"] + list(signals):
         if name not in waves:
             raise yqsbench.BenchError(f"{path.name}: no column {name}")
     if np.any(np.diff(waves["time"]) <= 0):
@@ -170,37 +243,43 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def cycles(waves, period=PERIOD):
-    """Per reference edge: data offset from ck0, ckpd skew, detector decision (True = early)."""
+def nearest_edge(edges, at, period, name):
+    near = edges[np.abs(edges - at) < period / 4]
+    if len(near) != 1:
+        raise yqsbench.BenchError(f"no single {name} edge near the ckpd edge at {at:.4e}")
+    return float(near[0])
+
+
+def detector_cycles(waves, period=PERIOD):
+    """Per judged ckpd edge: tap360, ck0 and ck0b minus ckpd, and both decisions (True = early)."""
     time = waves["time"]
     half_line = float(np.median(waves["vline"])) / 2
     half_vdd = float(np.median(waves["vdd"])) / 2
-    clocks = crossings(time, waves["ck0"], half_line)
-    detector = crossings(time, waves["ckpd"], half_line)
-    data = crossings(time, waves["tap360"], half_line)
+    clocks = crossings(time, waves["ckpd"], half_line)
     if len(clocks) < USED_FROM + 2:
-        raise yqsbench.BenchError(f"only {len(clocks)} ck0 edges")
+        raise yqsbench.BenchError(f"only {len(clocks)} ckpd edges")
+    edges = {name: crossings(time, waves[name], half_line) for name in ("tap360", "ck0", "ck0b")}
     result = []
     for edge in clocks[USED_FROM:]:
         if edge + period / 2 > time[-1]:
             break
-        near = detector[np.abs(detector - edge) < period / 4]
-        if len(near) != 1:
-            raise yqsbench.BenchError(f"no single ckpd edge near ck0 edge at {edge:.4e}")
-        nearest = data[np.argmin(np.abs(data - edge))] if len(data) else np.nan
-        sample = np.interp(edge + period / 2, time, waves["q"])
-        result.append(dict(offset=nearest - edge, skew=near[0] - edge, early=bool(sample > half_vdd)))
+        found = {name: nearest_edge(edges[name], edge, period, name) - edge for name in ("ck0", "ck0b")}
+        data = edges["tap360"]
+        found["tap360"] = float(data[np.argmin(np.abs(data - edge))] - edge) if len(data) else np.nan
+        found["early"] = bool(np.interp(edge + period / 2, time, waves["q"]) > half_vdd)
+        found["early0"] = bool(np.interp(edge + period / 2, time, waves["q0"]) > half_vdd)
+        result.append(found)
     if len(result) < 2:
         raise yqsbench.BenchError("too few judged cycles")
     return result
 
 
-def steady_decision(judged):
+def steady_decision(judged, key="early"):
     """The decision of the last cycle, which every judged cycle must share."""
-    decisions = {c["early"] for c in judged}
+    decisions = {c[key] for c in judged}
     if len(decisions) != 1:
         raise yqsbench.BenchError("decision changes from cycle to cycle at one data setting")
-    return judged[-1]["early"]
+    return judged[-1][key]
 
 
 def bisect(decide, early_end, late_end, steps=STEPS):
@@ -216,6 +295,37 @@ def bisect(decide, early_end, late_end, steps=STEPS):
         else:
             late_end = middle
     return early_end, late_end
+
+
+def joint_bisect(decide_many, early_ends, late_ends, steps=STEPS):
+    """Several bisections sharing runs: decide_many takes a list of settings (one value per
+    search) and returns, for each, one decision per search. The two ends run together."""
+    early, late = list(early_ends), list(late_ends)
+    first, last = decide_many([early, late])
+    for k in range(len(early)):
+        if not first[k]:
+            raise yqsbench.BenchError(f"search {k}: not early at {early[k]:.4e}")
+        if last[k]:
+            raise yqsbench.BenchError(f"search {k}: not late at {late[k]:.4e}")
+    for _ in range(steps):
+        middle = [(a + b) / 2 for a, b in zip(early, late)]
+        (decided,) = decide_many([middle])
+        for k, is_early in enumerate(decided):
+            if is_early:
+                early[k] = middle[k]
+            else:
+                late[k] = middle[k]
+    return early, late
+
+
+def successive_approximation(early_at, bits=BITS):
+    """MSB first: set the bit and keep it while the detector still calls the trial code early."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if early_at(trial):
+            code = trial
+    return code
 
 
 def decision_times(waves, period=PERIOD):
@@ -239,60 +349,252 @@ def decision_times(waves, period=PERIOD):
     return max(delays)
 
 
-def measure_aperture(corner=None, folder=None):
-    """Flip point (data minus ck0, ps), decision time (ps) and ckpd minus ck0 (ps) at a corner."""
-    settings = yqsbench.corner(corner)
-    folder = Path(folder) if folder else yqsbench.workdir(f"pd_aperture_{settings['name']}")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = yqsbench.header(folder, settings)
-    cells = yqsbench.netlist(folder)
-    runs = {"count": 0}
+def dac_steps(stepped_runs):
+    """Added ck0 delay per code from stepped runs, each (codes, ck0 minus ckpd a cycle) with
+    code 0 at its start and end. Every code must be seen, and code 0 must not drift in a run.
+    Returns the table and each run's mean delay at code 0."""
+    steps = {}
+    base = []
+    for codes, delays in stepped_runs:
+        if len(codes) != len(delays):
+            raise yqsbench.BenchError(f"{len(codes)} codes against {len(delays)} judged cycles")
+        zero = [d for code, d in zip(codes, delays) if code == 0]
+        if len(zero) < 2 or codes[-1] != 0:
+            raise yqsbench.BenchError("a stepped run needs code 0 at its start and end")
+        if max(zero) - min(zero) > DRIFT_LIMIT:
+            raise yqsbench.BenchError(f"code 0 drifts {(max(zero) - min(zero)) * 1e12:.2f} ps in a run")
+        reference = float(np.mean(zero))
+        base.append(reference)
+        for code, d in zip(codes, delays):
+            if code:
+                steps.setdefault(code, []).append(d - reference)
+    missing = [c for c in range(1, CODES) if c not in steps]
+    if missing:
+        raise yqsbench.BenchError(f"no cycle at codes {missing}")
+    return [0.0] + [float(np.mean(steps[c])) for c in range(1, CODES)], base
 
-    def simulate(data_delay, data_period=PERIOD):
-        runs["count"] += 1
-        name = f"aperture_{runs['count']:02d}"
-        waves = folder / f"{name}.txt"
+
+def dac_figures(offsets):
+    """Range and the largest and smallest step of a DAC table."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (CODES,) or offsets[0] != 0.0 or not np.all(np.isfinite(offsets)):
+        raise yqsbench.BenchError("an offset DAC table is 32 finite delays from code 0 = 0")
+    steps = np.diff(offsets)
+    return dict(range=float(offsets[-1]), step_max=float(steps.max()), step_min=float(steps.min()))
+
+
+def expected_code(ck0_skew, offsets, flip_zero):
+    """Largest code whose ck0 still arrives before the second detector's flip point."""
+    early = [code for code, added in enumerate(offsets) if ck0_skew + added < flip_zero]
+    return max(early) if early else 0
+
+
+class Bench:
+    """One corner's run folder and its ngspice runs, two at a time."""
+
+    def __init__(self, corner=None, folder=None, temp=None, label="pd_offset"):
+        self.settings = yqsbench.corner(corner)
+        self.temp = temp
+        tag = self.settings["name"] + ("" if temp is None else f"_{temp:g}C")
+        self.folder = Path(folder) if folder else yqsbench.workdir(f"{label}_{tag}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if temp is not None:
+            self.settings["temp"] = temp
+        self.header = yqsbench.header(self.folder, self.settings)
+        self.cells = self.netlist()
+        self.count = 0
+        self.lock = threading.Lock()
+        self.pool = ThreadPoolExecutor(max_workers=2)
+
+    def netlist(self):
+        """The cell netlist, with the offset DAC added where it lacks one."""
+        cells = yqsbench.netlist(self.folder)
+        text = Path(cells).read_text()
+        if re.search(r"^\s*\.subckt\s+offset_dac\s", text, re.I | re.M):
+            return cells
+        source = yqsbench.ROOT / "ip" / "offset_dac.spice"
+        if not source.exists():
+            raise yqsbench.BenchError(f"no {source}")
+        path = self.folder / "cells_offset.spice"
+        path.write_text(f".include {Path(cells).resolve()}\n.include {source}\n")
+        return path
+
+    def simulate(self, **settings):
+        with self.lock:
+            self.count += 1
+            name = f"run_{self.count:02d}"
+        waves = self.folder / f"{name}.txt"
         if waves.exists():
             waves.unlink()
-        text = deck(header, cells, data_delay, data_period, waves.name)
-        (folder / f"{name}.sp").write_text(text)
-        yqsbench.run_ngspice(folder / f"{name}.sp", folder)
+        text = deck(self.header, self.cells, waves.name, temp=self.temp, **settings)
+        (self.folder / f"{name}.sp").write_text(text)
+        yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
         return read_waves(waves)
 
-    seen = {}
+    def parallel(self, jobs):
+        """Run a list of deck settings side by side; results in order."""
+        futures = [self.pool.submit(self.simulate, **job) for job in jobs]
+        return [future.result() for future in futures]
 
-    def decide(data_delay):
-        judged = cycles(simulate(data_delay))
-        seen[data_delay] = judged
-        return steady_decision(judged)
 
-    early_end, late_end = bisect(decide, REF_START + EARLY_END, REF_START + LATE_END)
-    flip = np.mean([seen[early_end][-1]["offset"], seen[late_end][-1]["offset"]])
-    skew = np.mean([c["skew"] for c in seen[late_end]])
+def stepped_codes(codes):
+    """A stepped run's code list: code 0 for the start-up cycle and the first judged one, then
+    the codes, then code 0 again."""
+    return [0] * (USED_FROM + 1) + list(codes) + [0]
 
-    # data period 2T: early by the overdrive on one edge, late by it on the next
-    middle = (early_end + late_end) / 2
-    waves = simulate(middle - OVERDRIVE, 2 * PERIOD)
-    decision = decision_times(waves)
+
+def flip_from_sweep(settings, measured, decisions):
+    """The early-to-late change of a sweep: settings and measured offsets a cycle, decisions
+    True = early. Early must hold below the change and late above it, with both seen.
+    Returns (setting, measured) of the last early cycle and of the first late one."""
+    if not len(settings) == len(measured) == len(decisions):
+        raise yqsbench.BenchError("a sweep needs one setting, one offset and one decision a cycle")
+    order = np.argsort(settings)
+    decided = [bool(decisions[k]) for k in order]
+    if True not in decided or False not in decided:
+        raise yqsbench.BenchError("a sweep did not reach both decisions")
+    change = decided.index(False)
+    if any(decided[change:]) or not all(decided[:change]):
+        raise yqsbench.BenchError("decisions are not early below one change and late above it")
+    early, late = order[change - 1], order[change]
+    return (settings[early], measured[early]), (settings[late], measured[late])
+
+
+def sweep(bench, searches, steps, extra=None):
+    """Sweep the tap360 delay (search "tap360", decision early) and B's delay (search "ck0b",
+    decision early0) over one run each, from their given (low, high) settings."""
+    count = USED_FROM + steps
+    jobs = dict(extra or {})
+    grids = {}
+    for name, (low, high) in searches.items():
+        grid = list(np.linspace(low, high, steps))
+        grids[name] = grid
+        jobs["data_delay" if name == "tap360" else "delay_b"] = [grid[0]] * USED_FROM + grid
+    waves = bench.simulate(cycles=count, **jobs)
+    judged = detector_cycles(waves)
+    if len(judged) != steps:
+        raise yqsbench.BenchError(f"{len(judged)} judged cycles for a {steps}-point sweep")
+    found = {}
+    for name, grid in grids.items():
+        key = "early" if name == "tap360" else "early0"
+        found[name] = flip_from_sweep(grid, [c[name] for c in judged], [c[key] for c in judged])
+    return found, judged
+
+
+def coarse_fine(bench, searches, extra=None):
+    """A coarse sweep, then a fine one across its bracket: flip offsets in s, within a quarter
+    of the fine grid."""
+    found, _ = sweep(bench, searches, COARSE_POINTS, extra)
+    fine = {}
+    for name, ((early_setting, _), (late_setting, _)) in found.items():
+        pad = (late_setting - early_setting) / (FINE_POINTS - 1)
+        fine[name] = (early_setting - pad, late_setting + pad)
+    found, _ = sweep(bench, fine, FINE_POINTS, extra)
+    return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
+
+
+def measure_offset(corner=None, folder=None, temp=None):
+    """Flip points, the offset DAC table and the offset calibration at a corner (times in ps)."""
+    bench = Bench(corner, folder, temp)
+
+    # DAC table, codes stepped in one run through both buffers (A's 0 deg tap against ckpd, and
+    # B's, in step with A); beside it the flip points at code 0, found by sweeps of tap360
+    # (main detector) and of B's ck0 (second detector)
+    codes_a, codes_b = stepped_codes(range(1, 16)) + [0], stepped_codes(range(16, CODES))
+    table_job = bench.pool.submit(bench.simulate, data_delay=0.0, code_a=codes_a, code_b=codes_b)
+    probe = detector_cycles(bench.simulate(data_delay=0.0))
+    tap_zero = float(np.mean([c["tap360"] for c in probe]))
+    skew_zero = float(np.mean([c["ck0b"] for c in probe]))
+    searches = {"tap360": (EARLY_SPAN - tap_zero, LATE_SPAN - tap_zero),
+                "ck0b": (EARLY_SPAN - skew_zero, LATE_SPAN - skew_zero)}
+    flips, brackets = coarse_fine(bench, searches)
+    flip_main, flip_zero = flips["tap360"], flips["ck0b"]
+    table = detector_cycles(table_job.result())
+    offsets, base = dac_steps([(codes_a[USED_FROM:], [c["ck0"] for c in table]),
+                               (codes_b[USED_FROM:], [c["ck0b"] for c in table])])
+    ck0_skew = base[0]
+
+    # successive approximation on the second detector, B's 0 deg tap at the trial code and in
+    # step with A. tap360 stays at the main flip point, as in lock: its edge kicks ckpd through
+    # the main detector, by about 0.7 ps between a rising and a falling tap edge at tt.
+    (early_tap, _), (late_tap, _) = brackets["tap360"]
+    middle = (early_tap + late_tap) / 2
+    decision_job = bench.pool.submit(bench.simulate, data_delay=middle - OVERDRIVE, data_period=2 * PERIOD)
+
+    def early_at(code):
+        return steady_decision(detector_cycles(bench.simulate(data_delay=middle, code_b=code)), "early0")
+
+    code = successive_approximation(early_at)
+    decision = decision_times(decision_job.result())
+
+    # main detector against the 0 deg tap at that code; ckpd and tap360 do not move with it
+    cal_seen = {}
+
+    def decide_cal(settings):
+        jobs = [dict(data_delay=s[0], code_a=code) for s in settings]
+        out = []
+        for (data_delay,), waves in zip(settings, bench.parallel(jobs)):
+            judged = detector_cycles(waves)
+            cal_seen[data_delay] = judged
+            out.append([steady_decision(judged, "early")])
+        return out
+
+    early_cal, late_cal = joint_bisect(decide_cal, [middle - CAL_SPAN], [middle + CAL_SPAN], CAL_STEPS)
+    after = [cal_seen[x][-1]["tap360"] - cal_seen[x][-1]["ck0"] for x in (early_cal[0], late_cal[0])]
+    bench.pool.shutdown()
+    return dict(flip_main_ps=flip_main * 1e12, flip_zero_ps=flip_zero * 1e12, ck0_skew_ps=ck0_skew * 1e12,
+                offset_dac_ps=[x * 1e12 for x in offsets], code=code,
+                flip_after_cal_ps=float(np.mean(after)) * 1e12,
+                expected_code=expected_code(ck0_skew, offsets, flip_zero),
+                decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count)
+
+
+def measure_aperture(corner=None, folder=None):
+    """Flip point (data minus ck0, ps), decision time (ps) and ckpd minus ck0 (ps) at code 0."""
+    bench = Bench(corner, folder, label="pd_aperture")
+    probe = detector_cycles(bench.simulate(data_delay=0.0))
+    tap_zero = float(np.mean([c["tap360"] for c in probe]))
+    skew = -float(np.mean([c["ck0"] for c in probe]))
+    _, brackets = coarse_fine(bench, {"tap360": (EARLY_SPAN - tap_zero, LATE_SPAN - tap_zero)})
+    (early_tap, _), (late_tap, _) = brackets["tap360"]
+    flip = np.mean([x[1] for x in brackets["tap360"]]) + skew
+    middle = (early_tap + late_tap) / 2
+    decision = decision_times(bench.simulate(data_delay=middle - OVERDRIVE, data_period=2 * PERIOD))
+    bench.pool.shutdown()
     return dict(aperture_ps=flip * 1e12, decision_ps=decision * 1e12, branch_skew_ps=skew * 1e12,
-                runs=runs["count"])
+                runs=bench.count)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS), default=None)
+    parser.add_argument("--temp", type=float, default=None, help="temperature instead of the corner's, C")
+    parser.add_argument("--aperture", action="store_true", help="only the flip point at code 0")
     args = parser.parse_args()
     try:
-        result = measure_aperture(args.corner)
+        if args.aperture:
+            result = measure_aperture(args.corner)
+            for name in ("aperture_ps", "decision_ps", "branch_skew_ps"):
+                yqsbench.emit(name, result[name])
+            return 0
+        result = measure_offset(args.corner, temp=args.temp)
     except (yqsbench.BenchError, OSError) as error:
         print(f"pd_aperture: {error}", file=sys.stderr)
         return 1
-    for name in ("aperture_ps", "decision_ps", "branch_skew_ps"):
+    for name in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "flip_after_cal_ps",
+                 "decision_ps", "branch_skew_ps", "runs"):
         yqsbench.emit(name, result[name])
-    # A miss of the flip-point budget is a listed miss: it is printed and does not stop the tests.
-    if abs(result["aperture_ps"]) > APERTURE_BUDGET_PS:
-        print(f"listed miss: flip point {result['aperture_ps']:+.1f} ps is outside the "
-              f"{APERTURE_BUDGET_PS:g} ps budget")
+    print("offset_dac_ps = " + " ".join(f"{x:.2f}" for x in result["offset_dac_ps"]))
+    table = dac_figures(result["offset_dac_ps"])
+    yqsbench.emit("dac_range_ps", table["range"])
+    yqsbench.emit("dac_step_max_ps", table["step_max"])
+    yqsbench.emit("dac_step_min_ps", table["step_min"])
+    # misses are printed as listed misses and do not stop the tests
+    if abs(result["flip_after_cal_ps"]) > CALIBRATED_BUDGET_PS:
+        print(f"listed miss: flip point after calibration {result['flip_after_cal_ps']:+.1f} ps is outside "
+              f"+-{CALIBRATED_BUDGET_PS:g} ps")
+    if table["range"] < DAC_RANGE_PS:
+        print(f"listed miss: offset DAC range {table['range']:.1f} ps is under {DAC_RANGE_PS:g} ps")
     return 0
 
 

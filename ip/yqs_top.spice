@@ -1,5 +1,5 @@
 * yucquadspine top level: reference buffer, line, detector, clocking, bias and spine
-.subckt yqs_top ref_in rst_n clk_logic decision ref_ok win
+.subckt yqs_top ref_in rst_n clk_logic decision decision0 ref_ok win
 + th0_1 th0_2 th0_3 th0_4 th0_5 th0_6 th0_7 th0_8 th0_9 th0_10 th0_11
 + f0_0 f0_1 f0_2 f0_3 f0_4 f0_5
 + th1_1 th1_2 th1_3 th1_4 th1_5 th1_6 th1_7 th1_8 th1_9 th1_10 th1_11
@@ -8,14 +8,18 @@
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5
 + th3_1 th3_2 th3_3 th3_4 th3_5 th3_6 th3_7 th3_8 th3_9 th3_10 th3_11
 + f3_0 f3_1 f3_2 f3_3 f3_4 f3_5
++ o0 o1 o2 o3 o4
 + l0c0 l0c90 l0c180 l0c270 l1c0 l1c90 l1c180 l1c270 l2c0 l2c90 l2c180 l2c270 l3c0 l3c90 l3c180 l3c270
 + vddl vdd vss
 
 * bias, line-supply filter, reference activity
 xbias vdd vddl vline vref ckdiv ref_ok vss bias_ref
 
-* reference buffer
-xref ref_in ck0 ckpd ckdiv vline vdd vss ref_buf
+* reference buffer and offset DAC
+* The detector branch carries a DAC at code 0, so the two branches match there.
+xref ref_in ck0 ckpd ckdiv trim0 trimpd vline vdd vss ref_buf
+xdac trim0 o0 o1 o2 o3 o4 vline vss offset_dac
+xdacpd trimpd vss vss vss vss vss vline vss offset_dac
 
 * line
 xseg0 ck0 tap90
@@ -45,18 +49,20 @@ cw360 tap360 vss 10f
 * 0 deg tap: dummy register clock gate, since ck0 clocks no register of its own
 xdgate0 ck0 vss dgate0_clk dgate0_clkb vline vss seg_register_gate
 
-* 360 deg tap: dummies for the next segment's input, register clock and spine repeater
+* 360 deg tap: dummies for the next segment's input and its wire, and the spine repeater
+* Segment 3's own register is clocked from tap360, so it needs no register dummy.
 xdpair360 tap360 dpair360 vline vss delay_pair
 cdpair360 dpair360 vss 2f
+cdin360 tap360 vss 2f
 xdmux360 tap360 vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss
 + dmux360 vline vss tap_mux
-xdgate360 tap360 vss dgate360_clk dgate360_clkb vline vss seg_register_gate
 xdspine360 tap360 dspine360 dlane360 vdd vss spine_rep
 cdspine360 dspine360 vss 8f
 cdlane360 dlane360 vss 20f
 
-* detector clock: dummies so ckpd carries ck0's load (segment input, clock gate, spine repeater)
+* detector clock: ckpd drives both detectors' clocks where ck0 drives the second detector's
+* input, segment 0, a register clock gate and the spine. These inverters make up the rest.
 xdpdn0 dpd0 ckpd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xdpdp0 dpd0 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cdpd0 dpd0 vss 2f
@@ -66,13 +72,15 @@ cdpd1 dpd1 vss 2f
 xdpdn2 dpd2 ckpd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xdpdp2 dpd2 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cdpd2 dpd2 vss 2f
-xdpdn3 dpd3 ckpd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdpdp3 dpd3 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* smaller last one: trims ckpd to ck0 at code 0 (within 0.3 ps at tt)
+xdpdn3 dpd3 ckpd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdpdp3 dpd3 ckpd vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cdpd3 dpd3 vss 2f
 cwpd ckpd vss 10f
 
-* detector
+* detectors: 360 deg tap, and 0 deg tap for the offset calibration
 xpd ckpd tap360 vref pd_q pd_qb vdd vss pd_strongarm
+xpd0 ckpd ck0 vref pd0_q pd0_qb vdd vss pd_strongarm
 
 * clocking: divider, retiming on the falling reference edge, decision hold flop
 xdiv ckdiv dclk dhold dwin vdd vss div8_tspc
@@ -80,6 +88,7 @@ xrclk dclk vdd ckdiv clk_logic vdd vss retime_dff
 xrhold dhold vdd ckdiv hold_en vdd vss retime_dff
 xrwin dwin vdd ckdiv win vdd vss retime_dff
 xhold pd_q hold_en ckdiv decision vdd vss retime_dff
+xhold0 pd0_q hold_en ckdiv decision0 vdd vss retime_dff
 * window net to four registers, estimate
 cwin win vss 15f
 

@@ -1,9 +1,10 @@
-ref_buf testbench: branch skew with the real tap loads, delays and power, tt
+ref_buf testbench: branch skew at offset code 0 with the real tap loads, delays and power, tt
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vline=1.77
 .temp 25
 .include ../../ip/ref_buf.spice
+.include ../../ip/offset_dac.spice
 .include ../../ip/out_stage.spice
 .include ../../ip/pd_strongarm.spice
 .include ../../ip/delay_pair.spice
@@ -20,37 +21,45 @@ vdut_line vline_rb 0 {vline}
 * reference: 500 MHz, 80 ps edges through 50 ohm
 vsrc src 0 pulse(0 {vdd} 0.96n 80p 80p 920p 2n)
 rsrc src ref_in 50
-xdut ref_in ck0 ckpd ckdiv vline_rb vdd_rb 0 ref_buf
+xdut ref_in ck0 ckpd ckdiv trim0 trimpd vline_rb vdd_rb 0 ref_buf
+xdac trim0 0 0 0 0 0 vline 0 offset_dac
+xdacpd trimpd 0 0 0 0 0 vline 0 offset_dac
 
-* ck0 tap load: next segment input, register clock gate, spine repeater, wire
+* ck0 tap load: segment 0's input, register clock gate, spine repeater, wires
 xnext ck0 nx vline 0 delay_pair
 cnx nx 0 4f
 xmux ck0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mx vline 0 tap_mux
 cmx mx 0 4f
-xreg ck0 0 vline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 vline 0 seg_register
+xgate ck0 0 gk gkb vline 0 seg_register_gate
+cin ck0 0 2f
 xsp ck0 sp st vdd 0 spine_rep
 csp sp 0 30f
 cst st 0 20f
 * wire, about 10 fF
 cw0 ck0 0 10f
 
-* ckpd load: the detector clock, dummy gates standing in for the rest of the tap load, wire
-xpd ckpd inp vref q qb vdd 0 pd_strongarm
-vinp inp 0 0
-vvref vref 0 0.9
+* vref: kit poly divider and MOS decoupling
+xrtop vdd vref 0 sky130_fd_pr__res_high_po w=0.35 l=10
+xrbot vref 0 0 sky130_fd_pr__res_high_po w=0.35 l=10
+xcref 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* the second detector samples ck0
+xpd0 ckpd ck0 vref q0 q0b vdd 0 pd_strongarm
+
+* ckpd load: both detector clocks, the top level's dummies, wire
+xpd ckpd vref vref q qb vdd 0 pd_strongarm
+xdumn0 dum0 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xdump0 dum0 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+cdum0 dum0 0 2f
 xdumn1 dum1 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xdump1 dum1 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cdum1 dum1 0 2f
 xdumn2 dum2 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xdump2 dum2 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cdum2 dum2 0 2f
-xdumn3 dum3 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdump3 dum3 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdumn3 dum3 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdump3 dum3 ckpd vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cdum3 dum3 0 2f
-xdumn4 dum4 ckpd 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdump4 dum4 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-cdum4 dum4 0 2f
 cwpd ckpd 0 10f
 
 * ckdiv load, about 20 fF: divider clock input and retime flop clocks as one gate and wire

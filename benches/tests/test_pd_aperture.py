@@ -1,5 +1,6 @@
-"""Short tests of the flip-point bench's measurement code."""
+"""Short tests of the flip-point and offset bench's measurement code."""
 
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -27,13 +28,15 @@ def clock(time, first, low=0.0, high=1.77, edge=40e-12, count=6):
     return value
 
 
-def synthetic(data_offset, skew, early, vline=1.77, vdd=1.8):
+def synthetic(data_offset, ck0_offset, early, ck0b_offset=0.0, early0=False, vline=1.77, vdd=1.8):
+    """Waves with every edge a fixed offset from ckpd, and steady decisions."""
     time = np.arange(0, 1.0e-9 + pd_aperture.CYCLES * PERIOD, 1e-12)
     first = 1.1e-9
-    q = np.full_like(time, vdd if early else 0.0)
     return dict(time=time, vline=np.full_like(time, vline), vdd=np.full_like(time, vdd),
-                ck0=clock(time, first, high=vline), ckpd=clock(time, first + skew, high=vline),
-                tap360=clock(time, first + data_offset, high=vline), q=q)
+                ckpd=clock(time, first, high=vline), ck0=clock(time, first + ck0_offset, high=vline),
+                tap360=clock(time, first + data_offset, high=vline),
+                ck0b=clock(time, first + ck0b_offset, high=vline),
+                q=np.full_like(time, vdd if early else 0.0), q0=np.full_like(time, vdd if early0 else 0.0))
 
 
 def write_waves(path, waves, names=None):
@@ -60,42 +63,227 @@ def test_crossings_rising_and_falling():
     assert np.allclose(falling, [0.775e-9], atol=1e-15)
 
 
-def test_cycles_sign_of_offset_and_skew():
-    judged = pd_aperture.cycles(synthetic(12e-12, -3e-12, True))
-    assert all(abs(c["offset"] - 12e-12) < 0.05e-12 for c in judged)
-    assert all(abs(c["skew"] + 3e-12) < 0.05e-12 for c in judged)
-    assert all(c["early"] for c in judged)
-    judged = pd_aperture.cycles(synthetic(-12e-12, 3e-12, False))
-    assert all(abs(c["offset"] + 12e-12) < 0.05e-12 for c in judged)
-    assert all(abs(c["skew"] - 3e-12) < 0.05e-12 for c in judged)
-    assert not any(c["early"] for c in judged)
+def test_detector_cycles_signs_and_decisions():
+    judged = pd_aperture.detector_cycles(synthetic(12e-12, -3e-12, True, 7e-12, False))
+    assert len(judged) >= 2
+    for c in judged:
+        assert abs(c["tap360"] - 12e-12) < 0.05e-12
+        assert abs(c["ck0"] + 3e-12) < 0.05e-12
+        assert abs(c["ck0b"] - 7e-12) < 0.05e-12
+        assert c["early"] and not c["early0"]
+    judged = pd_aperture.detector_cycles(synthetic(-12e-12, 3e-12, False, -7e-12, True))
+    for c in judged:
+        assert abs(c["tap360"] + 12e-12) < 0.05e-12
+        assert abs(c["ck0"] - 3e-12) < 0.05e-12
+        assert abs(c["ck0b"] + 7e-12) < 0.05e-12
+        assert not c["early"] and c["early0"]
+
+
+def test_detector_cycles_rejects_a_missing_clock():
+    waves = synthetic(0, 0, True)
+    waves["ck0b"] = np.zeros_like(waves["time"])
+    expect_error(lambda: pd_aperture.detector_cycles(waves))
+    waves = synthetic(0, 0, True)
+    waves["ckpd"] = np.zeros_like(waves["time"])
+    expect_error(lambda: pd_aperture.detector_cycles(waves))
 
 
 def test_steady_decision_rejects_a_change():
     assert pd_aperture.steady_decision([dict(early=True)] * 3)
     assert not pd_aperture.steady_decision([dict(early=False)] * 3)
+    assert pd_aperture.steady_decision([dict(early=False, early0=True)] * 3, "early0")
     expect_error(lambda: pd_aperture.steady_decision([dict(early=True), dict(early=False)]))
     expect_error(lambda: pd_aperture.steady_decision([dict(early=False), dict(early=True)]))
 
 
 def test_bisection_finds_known_flip():
     flip = 17.3e-12
-
-    def detector(delay):
-        return delay < flip
-
-    early_end, late_end = pd_aperture.bisect(detector, -200e-12, 200e-12, steps=12)
+    early_end, late_end = pd_aperture.bisect(lambda delay: delay < flip, -200e-12, 200e-12, steps=12)
     assert early_end < flip <= late_end
     assert late_end - early_end < 0.5e-12
 
 
 def test_bisection_rejects_swapped_ends():
-    def detector(delay):
-        return delay < 0
-
-    expect_error(lambda: pd_aperture.bisect(detector, 100e-12, -100e-12, steps=4))
+    expect_error(lambda: pd_aperture.bisect(lambda delay: delay < 0, 100e-12, -100e-12, steps=4))
     expect_error(lambda: pd_aperture.bisect(lambda delay: True, -100e-12, 100e-12, steps=4))
     expect_error(lambda: pd_aperture.bisect(lambda delay: False, -100e-12, 100e-12, steps=4))
+
+
+def test_joint_bisection_keeps_searches_apart():
+    flips = [12.6e-12, -4.1e-12]
+    calls = []
+
+    def decide_many(settings):
+        calls.append(len(settings))
+        return [[s[0] < flips[0], s[1] < flips[1]] for s in settings]
+
+    early, late = pd_aperture.joint_bisect(decide_many, [-20e-12, -20e-12], [40e-12, 40e-12], steps=10)
+    for k in range(2):
+        assert early[k] < flips[k] <= late[k]
+        assert late[k] - early[k] < 0.1e-12
+    assert calls == [2] + [1] * 10
+    expect_error(lambda: pd_aperture.joint_bisect(decide_many, [40e-12, -20e-12], [-20e-12, 40e-12], steps=2))
+    expect_error(lambda: pd_aperture.joint_bisect(decide_many, [-20e-12, 0], [40e-12, 1e-12], steps=2))
+
+
+def test_successive_approximation_known_codes():
+    for threshold in (0, 1, 13, 16, 17, 31, 32):
+        trials = []
+
+        def early_at(code):
+            trials.append(code)
+            return code < threshold
+
+        code = pd_aperture.successive_approximation(early_at)
+        assert code == max(threshold - 1, 0) if threshold else code == 0
+        assert trials[0] == 16
+        assert len(trials) == 5
+    assert pd_aperture.successive_approximation(lambda code: True) == 31
+    assert pd_aperture.successive_approximation(lambda code: False) == 0
+
+
+def test_flip_from_sweep_in_both_orders():
+    settings = [0.0, 5.0, 10.0, 15.0, 20.0]
+    measured = [s + 100.0 for s in settings]
+    decisions = [s < 12 for s in settings]
+    early, late = pd_aperture.flip_from_sweep(settings, measured, decisions)
+    assert early == (10.0, 110.0) and late == (15.0, 115.0)
+    early, late = pd_aperture.flip_from_sweep(settings[::-1], measured[::-1], decisions[::-1])
+    assert early == (10.0, 110.0) and late == (15.0, 115.0)
+
+
+def test_flip_from_sweep_failures():
+    settings = [0.0, 5.0, 10.0, 15.0]
+    expect_error(lambda: pd_aperture.flip_from_sweep(settings, settings, [True] * 4))
+    expect_error(lambda: pd_aperture.flip_from_sweep(settings, settings, [False] * 4))
+    expect_error(lambda: pd_aperture.flip_from_sweep(settings, settings, [True, False, True, False]))
+    expect_error(lambda: pd_aperture.flip_from_sweep(settings, settings, [False, False, True, True]))
+    expect_error(lambda: pd_aperture.flip_from_sweep(settings, settings[:3], [True, True, False, False]))
+
+
+def stepped(offsets, skew=1e-12, drift=0.0):
+    """Judged cycles of a stepped run through every code, code 0 at both ends."""
+    codes = pd_aperture.stepped_codes(range(1, pd_aperture.CODES))[pd_aperture.USED_FROM:]
+    delays = [skew + offsets[c] for c in codes]
+    delays[-1] += drift
+    return codes, delays
+
+
+def test_dac_steps_known_table():
+    offsets = [k * 1.9e-12 + (0.2e-12 if k % 2 else 0.0) for k in range(pd_aperture.CODES)]
+    offsets[0] = 0.0
+    table, base = pd_aperture.dac_steps([stepped(offsets, skew=1.5e-12)])
+    assert np.allclose(table, offsets, atol=1e-16)
+    assert abs(base[0] - 1.5e-12) < 1e-16
+
+
+def test_dac_steps_from_two_runs():
+    offsets = [k * 2.1e-12 for k in range(pd_aperture.CODES)]
+    low = pd_aperture.stepped_codes(range(1, 16))[pd_aperture.USED_FROM:]
+    high = pd_aperture.stepped_codes(range(16, pd_aperture.CODES))[pd_aperture.USED_FROM:]
+    runs = [(low, [1e-12 + offsets[c] for c in low]), (high, [-3e-12 + offsets[c] for c in high])]
+    table, base = pd_aperture.dac_steps(runs)
+    assert np.allclose(table, offsets, atol=1e-16)
+    assert np.allclose(base, [1e-12, -3e-12], atol=1e-16)
+    expect_error(lambda: pd_aperture.dac_steps(runs[:1]))
+
+
+def test_dac_steps_failures():
+    offsets = [k * 2e-12 for k in range(pd_aperture.CODES)]
+    expect_error(lambda: pd_aperture.dac_steps([stepped(offsets, drift=1e-12)]))
+    codes, delays = stepped(offsets)
+    expect_error(lambda: pd_aperture.dac_steps([(codes, delays[:-1])]))
+    short = [c for c in codes if c != 17]
+    expect_error(lambda: pd_aperture.dac_steps([(short, [offsets[c] for c in short])]))
+    expect_error(lambda: pd_aperture.dac_steps([(codes[:-1], delays[:-1])]))
+
+
+def test_dac_figures_range_and_steps_both_orders():
+    offsets = [0.0] + [2.0 * k for k in range(1, pd_aperture.CODES)]
+    offsets[5] += 0.5
+    figures = pd_aperture.dac_figures(offsets)
+    assert figures["range"] == 62.0
+    assert abs(figures["step_max"] - 2.5) < 1e-12 and abs(figures["step_min"] - 1.5) < 1e-12
+    offsets = [0.0] + [2.0 * k for k in range(1, pd_aperture.CODES)]
+    offsets[5] -= 0.5
+    figures = pd_aperture.dac_figures(offsets)
+    assert abs(figures["step_max"] - 2.5) < 1e-12 and abs(figures["step_min"] - 1.5) < 1e-12
+    expect_error(lambda: pd_aperture.dac_figures(offsets[:-1]))
+    expect_error(lambda: pd_aperture.dac_figures([1.0] + offsets[1:]))
+    expect_error(lambda: pd_aperture.dac_figures(offsets[:-1] + [float("nan")]))
+
+
+def test_expected_code():
+    offsets = [2.0 * k for k in range(pd_aperture.CODES)]
+    assert pd_aperture.expected_code(1.0, offsets, 20.0) == 9
+    assert pd_aperture.expected_code(1.0, offsets, 0.5) == 0
+    assert pd_aperture.expected_code(-100.0, offsets, 20.0) == 31
+
+
+def test_code_sources_bits_and_range():
+    text = pd_aperture.code_sources("oa", [5])
+    levels = dict(re.findall(r"^voa(\d) \S+ 0 \{(\d)\*vdd\}", text, re.M))
+    assert levels == {"0": "1", "1": "0", "2": "1", "3": "0", "4": "0"}
+    stepped = pd_aperture.code_sources("oa", [0, 1, 0])
+    assert "pwl(" in stepped.splitlines()[0]
+    assert stepped.count("pwl(") == 1
+    expect_error(lambda: pd_aperture.code_sources("oa", [32]))
+    expect_error(lambda: pd_aperture.code_sources("oa", [-1]))
+
+
+def pwl_crossings(text, level):
+    pairs = re.findall(r"([-+0-9.e]+) \{([0-9.]+)\*", text)
+    times = np.array([float(t) for t, _ in pairs])
+    values = np.array([float(v) for _, v in pairs])
+    fine = np.linspace(times[0], times[-1], 200001)
+    return pd_aperture.crossings(fine, np.interp(fine, times, values), level)
+
+
+def test_edges_pwl_places_each_edge():
+    delays = [0.0, 10e-12, -20e-12]
+    found = pwl_crossings(pd_aperture.edges_pwl(delays, 80e-12, "vdd"), 0.5)
+    expected = [pd_aperture.REF_START + k * PERIOD + d for k, d in enumerate(delays)]
+    assert np.allclose(found, expected, atol=0.2e-12)
+    expect_error(lambda: pd_aperture.edges_pwl([0.0, -1.9e-9], 80e-12, "vdd"))
+    expect_error(lambda: pd_aperture.per_cycle([0.0, 1.0], 3))
+    assert pd_aperture.per_cycle(2.0, 3) == [2.0, 2.0, 2.0]
+
+
+def test_ckpd_dummies_follow_the_top_level():
+    with tempfile.TemporaryDirectory() as folder:
+        top = Path(folder) / "top.spice"
+        top.write_text("xdpdn0 dpd0 ckpd vss vss nfet w=1\ncdpd0 dpd0 vss 2f\ncwpd ckpd vss 10f\n"
+                       "xpd ckpd tap360 vref q qb vdd vss pd_strongarm\n")
+        text = pd_aperture.ckpd_dummies("ckpd_a", "a", top)
+        assert text.splitlines() == ["xdpdn0_a dpd0_a ckpd_a 0 0 nfet w=1", "cdpd0_a dpd0_a 0 2f",
+                                     "cwpd_a ckpd_a 0 10f"]
+        top.write_text("xpd ckpd tap360 vref q qb vdd vss pd_strongarm\n")
+        expect_error(lambda: pd_aperture.ckpd_dummies("ckpd_a", "a", top))
+        expect_error(lambda: pd_aperture.ckpd_dummies("ckpd_a", "a", Path(folder) / "missing.spice"))
+
+
+def test_read_waves_round_trip_and_failures():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "waves.txt"
+        write_waves(path, synthetic(5e-12, 1e-12, True, 2e-12, True))
+        waves = pd_aperture.read_waves(path)
+        judged = pd_aperture.detector_cycles(waves)
+        assert abs(judged[-1]["tap360"] - 5e-12) < 0.05e-12
+        assert abs(judged[-1]["ck0b"] - 2e-12) < 0.05e-12
+
+        expect_error(lambda: pd_aperture.read_waves(Path(folder) / "missing.txt"))
+
+        garbled = path.read_text().splitlines()
+        garbled[20] = garbled[20].replace("e", "x", 1)
+        path.write_text("\n".join(garbled))
+        expect_error(lambda: pd_aperture.read_waves(path))
+
+        names = ["time", "vline", "vdd", "ck0", "ckpd", "tap360", "q", "ck0b"]
+        write_waves(path, synthetic(5e-12, 1e-12, True), names=names)
+        expect_error(lambda: pd_aperture.read_waves(path))
+
+        path.write_text("time v(q)\n")
+        expect_error(lambda: pd_aperture.read_waves(path))
 
 
 def test_decision_time_takes_the_worst():
@@ -105,7 +293,7 @@ def test_decision_time_takes_the_worst():
     for slow_rise in (True, False):
         q = np.zeros_like(time)
         level = 0.0
-        for k, edge in enumerate(edges):
+        for edge in edges:
             level = 1.8 - level
             rising = level > 0
             delay = 150e-12 if rising == slow_rise else 90e-12
@@ -117,34 +305,6 @@ def test_decision_time_takes_the_worst():
 
 def test_decision_time_needs_q_to_move():
     expect_error(lambda: pd_aperture.decision_times(synthetic(0, 0, True)))
-
-
-def test_read_waves_round_trip_and_failures():
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "waves.txt"
-        write_waves(path, synthetic(5e-12, 1e-12, True))
-        waves = pd_aperture.read_waves(path)
-        judged = pd_aperture.cycles(waves)
-        assert abs(judged[-1]["offset"] - 5e-12) < 0.05e-12
-
-        expect_error(lambda: pd_aperture.read_waves(Path(folder) / "missing.txt"))
-
-        garbled = path.read_text().splitlines()
-        garbled[20] = garbled[20].replace("e", "x", 1)
-        path.write_text("\n".join(garbled))
-        expect_error(lambda: pd_aperture.read_waves(path))
-
-        write_waves(path, synthetic(5e-12, 1e-12, True), names=["time", "vline", "vdd", "ck0", "ckpd", "q"])
-        expect_error(lambda: pd_aperture.read_waves(path))
-
-        path.write_text("time v(q)\n")
-        expect_error(lambda: pd_aperture.read_waves(path))
-
-
-def test_cycles_rejects_a_missing_clock():
-    waves = synthetic(0, 0, True)
-    waves["ck0"] = np.zeros_like(waves["time"])
-    expect_error(lambda: pd_aperture.cycles(waves))
 
 
 if __name__ == "__main__":
