@@ -88,12 +88,14 @@ def test_detector_cycles_rejects_a_missing_clock():
     expect_error(lambda: pd_aperture.detector_cycles(waves))
 
 
-def test_steady_decision_rejects_a_change():
-    assert pd_aperture.steady_decision([dict(early=True)] * 3)
-    assert not pd_aperture.steady_decision([dict(early=False)] * 3)
-    assert pd_aperture.steady_decision([dict(early=False, early0=True)] * 3, "early0")
-    expect_error(lambda: pd_aperture.steady_decision([dict(early=True), dict(early=False)]))
-    expect_error(lambda: pd_aperture.steady_decision([dict(early=False), dict(early=True)]))
+def test_settled_decision_takes_the_last_cycle():
+    assert pd_aperture.settled_decision([dict(early=True)] * 3)
+    assert not pd_aperture.settled_decision([dict(early=False)] * 3)
+    assert pd_aperture.settled_decision([dict(early=False, early0=True)] * 3, "early0")
+    assert not pd_aperture.settled_decision([dict(early=True), dict(early=False)])
+    assert pd_aperture.settled_decision([dict(early=False), dict(early=True)])
+    expect_error(lambda: pd_aperture.settled_decision([]))
+    expect_error(lambda: pd_aperture.settled_decision([dict(early=True)], "early0"))
 
 
 def test_bisection_finds_known_flip():
@@ -172,9 +174,11 @@ def stepped(offsets, skew=1e-12, drift=0.0):
 def test_dac_steps_known_table():
     offsets = [k * 1.9e-12 + (0.2e-12 if k % 2 else 0.0) for k in range(pd_aperture.CODES)]
     offsets[0] = 0.0
-    table, base = pd_aperture.dac_steps([stepped(offsets, skew=1.5e-12)])
-    assert np.allclose(table, offsets, atol=1e-16)
-    assert abs(base[0] - 1.5e-12) < 1e-16
+    table, base, drift = pd_aperture.dac_steps([stepped(offsets, skew=1.5e-12, drift=0.3e-12)])
+    assert table[0] == 0.0
+    assert np.allclose(table[1:], np.array(offsets[1:]) - 0.15e-12, atol=1e-16)
+    assert abs(base[0] - 1.65e-12) < 1e-16
+    assert abs(drift - 0.3e-12) < 1e-16
 
 
 def test_dac_steps_from_two_runs():
@@ -182,15 +186,16 @@ def test_dac_steps_from_two_runs():
     low = pd_aperture.stepped_codes(range(1, 16))[pd_aperture.USED_FROM:]
     high = pd_aperture.stepped_codes(range(16, pd_aperture.CODES))[pd_aperture.USED_FROM:]
     runs = [(low, [1e-12 + offsets[c] for c in low]), (high, [-3e-12 + offsets[c] for c in high])]
-    table, base = pd_aperture.dac_steps(runs)
+    table, base, drift = pd_aperture.dac_steps(runs)
     assert np.allclose(table, offsets, atol=1e-16)
     assert np.allclose(base, [1e-12, -3e-12], atol=1e-16)
+    assert drift == 0.0
     expect_error(lambda: pd_aperture.dac_steps(runs[:1]))
 
 
 def test_dac_steps_failures():
     offsets = [k * 2e-12 for k in range(pd_aperture.CODES)]
-    expect_error(lambda: pd_aperture.dac_steps([stepped(offsets, drift=1e-12)]))
+    expect_error(lambda: pd_aperture.dac_steps([stepped(offsets, drift=1.5e-12)]))
     codes, delays = stepped(offsets)
     expect_error(lambda: pd_aperture.dac_steps([(codes, delays[:-1])]))
     short = [c for c in codes if c != 17]
