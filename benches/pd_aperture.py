@@ -583,7 +583,7 @@ def main():
     except (yqsbench.BenchError, OSError) as error:
         print(f"pd_aperture: {error}", file=sys.stderr)
         return 1
-    for name in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "flip_after_cal_ps",
+    for name in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "expected_code", "flip_after_cal_ps",
                  "decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs"):
         yqsbench.emit(name, result[name])
     print("offset_dac_ps = " + " ".join(f"{x:.2f}" for x in result["offset_dac_ps"]))

@@ -72,7 +72,7 @@ cdpd1 dpd1 vss 2f
 xdpdn2 dpd2 ckpd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xdpdp2 dpd2 ckpd vline vline sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cdpd2 dpd2 vss 2f
-* smaller last one: trims ckpd to ck0 at code 0 (within 0.3 ps at tt)
+* smaller last one: trims ckpd to ck0 at code 0 (ck0 - ckpd 0.1 ps at tt, -0.5 to +1.1 ps over corners)
 xdpdn3 dpd3 ckpd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdpdp3 dpd3 ckpd vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cdpd3 dpd3 vss 2f
