@@ -76,6 +76,7 @@ alter vf4 dc=0
 alter vf5 dc=0
 tran 10p 10.5n
 meas tran dmin trig v(in) val=0.9 rise=2 td=4.9n targ v(out) val=0.9 rise=2 td=4.9n
+meas tran dminf trig v(in) val=0.9 fall=2 td=4.9n targ v(out) val=0.9 fall=2 td=4.9n
 alter vth1 dc=0
 alter vth2 dc=0
 alter vth3 dc=0
@@ -133,11 +134,14 @@ alter vf4 dc=1.8
 alter vf5 dc=1.8
 tran 10p 10.5n
 meas tran dmax trig v(in) val=0.9 rise=2 td=4.9n targ v(out) val=0.9 rise=2 td=4.9n
+meas tran dmaxf trig v(in) val=0.9 fall=2 td=4.9n targ v(out) val=0.9 fall=2 td=4.9n
 let min_delay_ps = tran1.dmin*1e12
 let max_delay_ps = dmax*1e12
 let coarse_step_ps = (tran3.dstep-tran1.dmin)*1e12
 let fine_range_ps = (tran2.dfine-tran1.dmin)*1e12
 let fine_per_coarse = (tran2.dfine-tran1.dmin)/(tran3.dstep-tran1.dmin)
-print min_delay_ps max_delay_ps coarse_step_ps fine_range_ps fine_per_coarse
+let fall_minus_rise_min_ps = (tran1.dminf-tran1.dmin)*1e12
+let fall_minus_rise_max_ps = (dmaxf-dmax)*1e12
+print min_delay_ps max_delay_ps coarse_step_ps fine_range_ps fine_per_coarse fall_minus_rise_min_ps fall_minus_rise_max_ps
 .endc
 .end
