@@ -160,11 +160,13 @@ Xhold2 grp2 th8 vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * NAND3 second stage, faster than a 3:1 tristate stage on the loaded fine node
 * pfets 3: one device lifts the fine node and up to 90 fF of fine load
-* nfets 2 in a stack of three: the falling edge only sets the duty cycle
+* nfets 2 in a stack of three, lvt: the stack under the fine loads made the falling edge
+* about 60 ps later than the rising one at tt; lvt devices cut that by about 20 ps and
+* leave the gate load on the group nodes as it was
 Xbp0 out grp0 vline vline sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xbp1 out grp1 vline vline sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xbp2 out grp2 vline vline sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbn0 out grp0 bx0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn1 bx0 grp1 bx1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn2 bx1 grp2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn0 out grp0 bx0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn1 bx0 grp1 bx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn2 bx1 grp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tap_mux
