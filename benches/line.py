@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Line bench: four segments in series, delay against coarse and fine code."""
+"""Line bench: delay against coarse and fine code, from one segment stepped through its codes."""
 
 import argparse
 import csv
@@ -12,18 +12,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import segtable  # noqa: E402
 import yqsbench  # noqa: E402
+from segtable import crossings, mean_over, read_waves, tap_load  # noqa: E402,F401
 from yqsbench import BenchError  # noqa: E402
 
 COARSE = range(12)
 FINE_ENDS = (0, 63)
+COUNT_COARSE = (0, 11)
 PERIOD_NS = 2.0
 SUPPLY_STEP_MV = 20.0
 TARGET_NS = 2.0
 SEGMENTS = 4
 WORKERS = 3
 
-# reference train from rest; the second rising edge is the one measured
+# four-segment line runs: reference train from rest; the second rising edge is the one measured
 LAUNCH_NS = 0.2
 EDGE_NS = 0.05
 MEASURED_EDGE = 2
@@ -34,29 +37,10 @@ TAPS = [f"tap{k}" for k in range(SEGMENTS + 1)]
 # near its loaded value at 500 MHz, rather than at vddl.
 LOADED_DROP_V = 0.025
 
-# Four codes a run, one per segment. Each run pairs coarse r with 11 - r so that every run
-# has about the same line delay and so the same length.
-TABLE_RUNS = [[(r, 0), (r, 63), (11 - r, 0), (11 - r, 63)] for r in range(6)]
-
-# Codes of the two supply runs. They bracket a 0.5 ns segment (2 ns line) at every corner,
-# so the supply runs need not wait for the table.
-SUPPLY_CODES = [(1, 0), (3, 0), (5, 0), (7, 0)]
-
-
-def crossings(time_s, volts, level, rising=True):
-    """Interpolated times at which volts crosses level in the given direction."""
-    time_s = np.asarray(time_s, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time_s.size < 2 or time_s.shape != volts.shape:
-        raise BenchError("waveform too short or misshapen")
-    above = volts > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = volts[index], volts[index + 1]
-    t0, t1 = time_s[index], time_s[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+# Codes of the supply run, one above the other, at vddl raised by SUPPLY_STEP_MV. They bracket
+# a 0.5 ns segment (2 ns line) at every corner and temperature, and the table holds each of them
+# at the nominal vddl.
+SUPPLY_CODES = [(c, 0) for c in range(1, 6)]
 
 
 def tap_delays(time_s, taps, level, edge=MEASURED_EDGE):
@@ -77,29 +61,6 @@ def tap_delays(time_s, taps, level, edge=MEASURED_EDGE):
     if (delays <= 0).any():
         raise BenchError(f"an output edge leads its input edge: {delays}")
     return [float(d) for d in delays]
-
-
-def read_waves(path, columns):
-    """wrdata output: pairs of (time, value) columns; returns time and the values."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"no waveform file {path}")
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"garbled waveform file {path}") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns or not np.isfinite(data).all():
-        raise BenchError(f"waveform file {path} has shape {data.shape}")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
-
-def mean_over(time_s, volts, start, stop):
-    window = (time_s >= start) & (time_s <= stop)
-    if window.sum() < 10:
-        raise BenchError(f"too few points between {start:.3g} and {stop:.3g} s")
-    return np.trapezoid(volts[window], time_s[window]) / np.ptp(time_s[window])
 
 
 def measure_run(path, launch_s, period_s=PERIOD_NS * 1e-9):
@@ -185,23 +146,6 @@ def read_table(path):
 
 
 # deck
-
-def tap_load(node, name, dummy_register, dummy_segment):
-    """Load every tap carries besides its own segment: spine_rep, wire, dummies it lacks."""
-    lines = [f"* {name} tap load"]
-    lines.append(f"Xrep_{name} {node} rep_{name} reptap_{name} vdd vss spine_rep")
-    lines.append(f"Cwire_{name} {node} vss 10f")
-    if dummy_register:
-        zeros = " ".join(["vss"] * 17)
-        outputs = " ".join(f"dq_{name}_{k}" for k in range(17))
-        lines.append(f"Xdreg_{name} {node} vss vline {zeros} {outputs} vline vss seg_register")
-    if dummy_segment:
-        lines.append(f"Xdpair_{name} {node} dpair_{name} vline vss delay_pair")
-        lines.append(f"Xdmux_{name} {node} {' '.join(['vss'] * 11)} {' '.join(['vline'] * 11)} "
-                     f"dmux_{name} vline vss tap_mux")
-        lines.append(f"Cdwire_{name} {node} vss 2.0f")
-    return lines
-
 
 def code_bits(coarse, fine):
     bits = {f"th{j}": int(coarse >= j) for j in range(1, 12)}
@@ -300,60 +244,93 @@ def run_line(settings, folder, codes, vddl):
     return found
 
 
-def submit_table(pool, settings, folder):
-    return [pool.submit(run_line, settings, Path(folder) / f"table{r}", codes, settings["vdd"])
-            for r, codes in enumerate(TABLE_RUNS)]
+def table_codes():
+    """Every code the bench measures, in an order that moves coarse one step at a time: the
+    fine sweep at coarse 0, the band ends of coarse 1 to 10, the fine sweep at coarse 11."""
+    codes = segtable.fine_sweep(0)
+    for c in range(1, 11):
+        codes += [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
+    return codes + segtable.fine_sweep(11, 63, 0)
 
 
-def collect_table(jobs):
-    table = {}
-    for codes, job in zip(TABLE_RUNS, jobs):
-        table.update(zip(codes, job.result()["segments"]))
-    missing = [(c, f) for c in COARSE for f in FINE_ENDS if (c, f) not in table]
-    if missing:
-        raise BenchError(f"table lacks codes {missing}")
-    return table
+def balanced_split(codes, parts, tail):
+    """Contiguous pieces of codes such that the last piece with tail more periods (a run that
+    shares its slot) is as long as each of the others."""
+    overhead = segtable.WARMUP + 1
+    size = round((len(codes) + tail + overhead) / parts)
+    if parts < 2 or size * (parts - 1) >= len(codes):
+        raise BenchError(f"cannot split {len(codes)} codes into {parts} runs")
+    pieces = [codes[k * size:(k + 1) * size] for k in range(parts - 1)]
+    return pieces + [codes[size * (parts - 1):]]
 
 
 def segment_table(settings, folder):
-    """Delay in seconds of one segment at each (coarse, fine) of COARSE x FINE_ENDS."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = submit_table(pool, settings, folder)
-        try:
-            return collect_table(jobs)
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
-
-
-def supply_sensitivity(table, low, high):
-    """Line delay change in s per V of vddl at the supply code nearest a 2 ns line.
-
-    low and high are the supply runs' segment delays, SUPPLY_STEP_MV apart.
-    """
-    near = nearest_code({code: table[code] for code in SUPPLY_CODES}, TARGET_NS * 1e-9 / SEGMENTS)
-    k = SUPPLY_CODES.index(near)
-    return near, SEGMENTS * (low[k] - high[k]) / (SUPPLY_STEP_MV * 1e-3)
+    """Rising delay in seconds of one segment at each (coarse, fine) of COARSE x FINE_ENDS."""
+    codes = [code for code in table_codes() if code[1] in FINE_ENDS]
+    table, _ = segtable.measure(settings, folder, segtable.split(codes, 2))
+    return {code: rise for code, (rise, _) in table.items()}
 
 
 def measure_line(settings, folder):
-    """Every run of the bench, at most WORKERS ngspice processes at a time, longest first."""
+    """The table runs and the supply run, at most WORKERS ngspice processes, the supply run last."""
     folder = Path(folder)
-    vdd = settings["vdd"]
-    step = SUPPLY_STEP_MV / 2e3
+    supply_periods = len(SUPPLY_CODES) + segtable.WARMUP + 1
+    pieces = balanced_split(table_codes(), WORKERS, supply_periods)
+    high = settings["vdd"] + SUPPLY_STEP_MV * 1e-3
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            longest = pool.submit(run_line, settings, folder / "line_11_63", [(11, 63)] * SEGMENTS, vdd)
-            table_jobs = submit_table(pool, settings, folder / "table")
-            supply = [pool.submit(run_line, settings, folder / f"supply{k}", SUPPLY_CODES, vddl)
-                      for k, vddl in enumerate((vdd - step, vdd + step))]
-            shortest = pool.submit(run_line, settings, folder / "line_0_0", [(0, 0)] * SEGMENTS, vdd)
-            return dict(table=collect_table(table_jobs), table_runs=[job.result() for job in table_jobs],
-                        ends={(0, 0): shortest.result(), (11, 63): longest.result()},
-                        supply=[job.result() for job in supply])
+            jobs = [pool.submit(segtable.run_sweep, settings, folder / f"table{k}", codes)
+                    for k, codes in enumerate(pieces)]
+            supply = pool.submit(segtable.run_sweep, settings, folder / "supply", SUPPLY_CODES, high)
+            runs = [job.result() for job in jobs]
+            return dict(table=segtable.merge(runs), runs=runs, supply=supply.result())
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
+
+
+# figures
+
+def rising(table):
+    return {code: pair[0] for code, pair in table.items()}
+
+
+def require(table, codes):
+    missing = [code for code in codes if code not in table]
+    if missing:
+        raise BenchError(f"table lacks codes {missing[:6]}{' ...' if len(missing) > 6 else ''}")
+
+
+def fine_count_ratios(table, coarse_codes=COUNT_COARSE):
+    """Smallest and largest fine count (delay from f to f + 1) over the mean count of its coarse code."""
+    ratios = []
+    for c in coarse_codes:
+        require(table, [(c, f) for f in range(64)])
+        mean = (table[(c, 63)] - table[(c, 0)]) / 63
+        if mean <= 0:
+            raise BenchError(f"fine range at coarse {c} is not positive")
+        ratios += [(table[(c, f + 1)] - table[(c, f)]) / mean for f in range(63)]
+    return min(ratios), max(ratios)
+
+
+def edge_balance(table):
+    """Worst |falling - rising| delay over the table's codes."""
+    if not table:
+        raise BenchError("empty table")
+    return max(abs(fall - rise) for rise, fall in table.values())
+
+
+def supply_sensitivity(table, supply):
+    """Line delay change in s per V of vddl at the supply code nearest a 2 ns line.
+
+    table holds the nominal rising delays, supply the run at vddl raised by SUPPLY_STEP_MV
+    (codes and rising delays). Positive when a higher supply shortens the line."""
+    require(table, SUPPLY_CODES)
+    if list(supply["codes"]) != SUPPLY_CODES or len(supply["rise"]) != len(SUPPLY_CODES):
+        raise BenchError("supply run does not hold the supply codes")
+    near = nearest_code({code: table[code] for code in SUPPLY_CODES}, TARGET_NS * 1e-9 / SEGMENTS)
+    raised = supply["rise"][SUPPLY_CODES.index(near)]
+    return near, SEGMENTS * (table[near] - raised) / (SUPPLY_STEP_MV * 1e-3)
 
 
 def main(argv=None):
@@ -372,36 +349,31 @@ def main(argv=None):
     started = time.time()
 
     found = measure_line(settings, folder)
-    table = found["table"]
+    both = found["table"]
+    table = rising(both)
     write_table(folder / "segment_table.csv", table)
-    for (c, f), delay in sorted(table.items()):
-        print(f"segment {c} {f} {delay * 1e9:.4f}")
-    for code, run in sorted(found["ends"].items()):
-        print(f"line {code[0]} {code[1]} {run['line'] * 1e9:.4f} segments "
-              + " ".join(f"{d * 1e9:.4f}" for d in run["segments"]))
+    for (c, f), (rise, fall) in sorted(both.items()):
+        print(f"segment {c} {f} rise {rise * 1e12:.2f} fall {fall * 1e12:.2f} ps")
+    for k, run in enumerate(found["runs"] + [found["supply"]]):
+        print(f"run {k}: {len(run['codes'])} codes, vline {run['vline']:.4f} V, drift "
+              f"{run['drift'] * 1e3:+.2f} mV, settle margin {run['margin'] * 1e12:.0f} ps, "
+              f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
 
-    low, high = (run["segments"] for run in found["supply"])
-    near, sensitivity = supply_sensitivity(table, low, high)
-    print(f"supply_code {near[0]} {near[1]} segment {low[SUPPLY_CODES.index(near)] * 1e9:.4f} ns "
-          f"at -{SUPPLY_STEP_MV / 2:g} mV, {high[SUPPLY_CODES.index(near)] * 1e9:.4f} ns "
-          f"at +{SUPPLY_STEP_MV / 2:g} mV")
+    # Four times one segment stands for the line. The segment is driven and loaded as a tap in
+    # the line is, and at tt both agree with a four-segment run within the 1% the figures need.
+    near, sensitivity = supply_sensitivity(table, found["supply"])
+    print(f"supply_code {near[0]} {near[1]} segment {table[near] * 1e9:.4f} ns nominal")
+    smallest, largest = fine_count_ratios(table)
+    runs = found["runs"]
+    drop = settings["vdd"] - sum(run["vline"] for run in runs) / len(runs)
 
-    # vline starts LOADED_DROP_V low and relaxes toward its loaded value with the filter's
-    # time constant (about 25 ns at tt), several times the table runs' measured span, so
-    # the reported drop keeps about 0.8 of the starting error. For an exponential, the mean
-    # over a span S lies drift * tau / S above the steady vline, where drift is the fall of
-    # vline across S; that estimate of the steady drop is printed beside the figure.
-    tau = 25e-9
-    runs = found["table_runs"]
-    drop = sum(settings["vdd"] - run["vline"] for run in runs) / len(runs)
-    steady = drop + sum(run["drift"] * tau / run["span"] for run in runs) / len(runs)
-    print(f"filter drift {1e3 * sum(run['drift'] for run in runs) / len(runs):.2f} mV over "
-          f"{1e9 * runs[0]['span']:.2f} ns, steady drop about {1e3 * steady:.1f} mV")
-
-    yqsbench.emit("min_delay_ns", found["ends"][(0, 0)]["line"] * 1e9)
-    yqsbench.emit("max_delay_ns", found["ends"][(11, 63)]["line"] * 1e9)
+    yqsbench.emit("min_delay_ns", SEGMENTS * table[(0, 0)] * 1e9)
+    yqsbench.emit("max_delay_ns", SEGMENTS * table[(11, 63)] * 1e9)
     yqsbench.emit("fine_per_coarse", fine_per_coarse(table))
     yqsbench.emit("band_overlap_pct", band_overlap_pct(table))
+    yqsbench.emit("fine_count_ratio", smallest)
+    yqsbench.emit("fine_count_ratio", largest)
+    yqsbench.emit("edge_balance_ps", edge_balance(both) * 1e12)
     yqsbench.emit("supply_sensitivity_ps_per_mv", sensitivity * 1e12 / 1e3)
     yqsbench.emit("filter_drop_mv", 1e3 * drop)
     print(f"runtime_s {time.time() - started:.0f}")

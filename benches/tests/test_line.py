@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import line  # noqa: E402
+import segtable  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
 PS = 1e-12
@@ -160,52 +161,107 @@ def test_measure_run_file_failures():
 
 # runs and codes
 
-def test_table_runs_cover_every_code_once():
-    codes = [code for run in line.TABLE_RUNS for code in run]
-    assert len(codes) == 24 and len(set(codes)) == 24
-    assert set(codes) == {(c, f) for c in line.COARSE for f in line.FINE_ENDS}
-    assert all(len(run) == line.SEGMENTS for run in line.TABLE_RUNS)
+def test_table_codes_cover_and_step_once():
+    codes = line.table_codes()
+    assert len(codes) == len(set(codes)) == 64 + 64 + 20
+    assert {(c, f) for c in line.COARSE for f in line.FINE_ENDS} <= set(codes)
+    assert {(c, f) for c in line.COUNT_COARSE for f in range(64)} <= set(codes)
+    segtable.check_sequence(codes)
+    for piece in line.balanced_split(codes, 3, 8):
+        segtable.check_sequence(piece)
 
 
-class Done:
-    def __init__(self, segments):
-        self.segments = segments
-
-    def result(self):
-        return dict(segments=self.segments)
-
-
-def test_collect_table_keeps_segment_order():
-    jobs = [Done([(1000 * r + 10 * k) * PS for k in range(4)]) for r in range(6)]
-    table = line.collect_table(jobs)
-    assert abs(table[(2, 0)] - 2000 * PS) < 1e-15
-    assert abs(table[(2, 63)] - 2010 * PS) < 1e-15
-    assert abs(table[(9, 0)] - 2020 * PS) < 1e-15
-    assert abs(table[(9, 63)] - 2030 * PS) < 1e-15
-    expect_failure(lambda: line.collect_table(jobs[:5]))
+def test_balanced_split_sizes():
+    codes = line.table_codes()
+    pieces = line.balanced_split(codes, 3, 8)
+    assert sum(pieces, []) == codes
+    # 148 codes, 3 periods of overhead a run, 8 periods after the last: 53, 53, 42
+    assert [len(p) for p in pieces] == [53, 53, 42]
+    expect_failure(lambda: line.balanced_split(codes[:3], 3, 8))
 
 
 def test_supply_sensitivity_known():
     # 4 ps a segment over 20 mV at the code nearest 0.5 ns: a 2 ns line moves 0.8 ps/mV
     table = uniform_table(70, 126, 300)
-    assert line.nearest_code({c: table[c] for c in line.SUPPLY_CODES}, 0.5e-9) == (3, 0)
-    low = [300e-12, 440e-12 + 4e-12, 580e-12, 720e-12]
-    high = [300e-12, 440e-12, 580e-12, 720e-12 + 9e-12]
-    near, sensitivity = line.supply_sensitivity(table, low, high)
+    raised = [table[code] for code in line.SUPPLY_CODES]
+    raised[2] -= 4e-12
+    near, sensitivity = line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES, rise=raised))
     assert near == (3, 0)
     assert abs(sensitivity * 1e12 / 1e3 - 0.8) < 1e-9
-    # supplies swapped: the sign turns
-    assert abs(line.supply_sensitivity(table, high, low)[1] * 1e12 / 1e3 + 0.8) < 1e-9
+    # a longer delay at the higher supply turns the sign
+    raised[2] += 8e-12
+    assert abs(line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES, rise=raised))[1] * 1e9 + 0.8) < 1e-9
 
 
-def test_supply_codes_follow_the_table():
-    # a slow corner: 0.5 ns falls at coarse 1, and the unequal step at coarse 7 is ignored
+def test_supply_code_follows_the_table():
+    # a slow corner: 0.5 ns falls at coarse 1, and a change at coarse 5 is ignored
     table = uniform_table(70, 126, 430)
-    low = [500e-12, 640e-12, 780e-12, 920e-12 + 50e-12]
-    high = [500e-12 - 2e-12, 640e-12, 780e-12, 920e-12]
-    near, sensitivity = line.supply_sensitivity(table, low, high)
+    raised = [table[code] for code in line.SUPPLY_CODES]
+    raised[0] -= 2e-12
+    raised[4] -= 50e-12
+    near, sensitivity = line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES, rise=raised))
     assert near == (1, 0)
     assert abs(sensitivity * 1e12 / 1e3 - 0.4) < 1e-9
+
+
+def test_supply_run_missing_or_wrong_fails():
+    table = uniform_table(70, 126, 300)
+    raised = [table[code] for code in line.SUPPLY_CODES]
+    expect_failure(lambda: line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES, rise=raised[:-1])))
+    expect_failure(lambda: line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES[::-1], rise=raised)))
+    del table[(3, 0)]
+    expect_failure(lambda: line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES, rise=raised)))
+
+
+def count_table(counts0, counts11):
+    """Rising delays at coarse 0 and 11 built from the given fine counts in ps."""
+    table = {}
+    for c, counts in ((0, counts0), (11, counts11)):
+        delay = 300.0 + 800.0 * (c == 11)
+        table[(c, 0)] = delay * PS
+        for f, count in enumerate(counts):
+            delay += count
+            table[(c, f + 1)] = delay * PS
+    return table
+
+
+def test_fine_count_ratios_known():
+    counts = [2.0] * 63
+    counts[0], counts[31] = 1.0, 4.0
+    # mean count (2 * 61 + 5) / 63
+    mean = 127 / 63
+    low, high = line.fine_count_ratios(count_table(counts, [2.0] * 63))
+    assert abs(low - 1.0 / mean) < 1e-9 and abs(high - 4.0 / mean) < 1e-9
+
+
+def test_fine_count_ratios_both_orders():
+    narrow = [2.0] * 63
+    narrow[7] = 1.2
+    wide = [2.0] * 63
+    wide[55] = 3.1
+    for first, second in ((narrow, wide), (wide, narrow)):
+        low, high = line.fine_count_ratios(count_table(first, second))
+        assert abs(low - 1.2 / ((62 * 2.0 + 1.2) / 63)) < 1e-9, low
+        assert abs(high - 3.1 / ((62 * 2.0 + 3.1) / 63)) < 1e-9, high
+
+
+def test_fine_count_ratios_failures():
+    table = count_table([2.0] * 63, [2.0] * 63)
+    del table[(11, 40)]
+    expect_failure(lambda: line.fine_count_ratios(table))
+    expect_failure(lambda: line.fine_count_ratios(count_table([2.0] * 63, [-1.0] * 63)))
+
+
+def test_edge_balance_both_signs():
+    late = {(0, 0): (300 * PS, 310 * PS), (11, 63): (1200 * PS, 1166 * PS)}
+    assert abs(line.edge_balance(late) - 34 * PS) < 1e-15
+    early = {(0, 0): (300 * PS, 366 * PS), (11, 63): (1200 * PS, 1190 * PS)}
+    assert abs(line.edge_balance(early) - 66 * PS) < 1e-15
+    expect_failure(lambda: line.edge_balance({}))
+
+
+def test_rising_picks_the_rising_delay():
+    assert line.rising({(2, 5): (1 * PS, 2 * PS)}) == {(2, 5): 1 * PS}
 
 
 def test_register_start_code():

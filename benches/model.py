@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the model's input file, then the C++ loop model."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pd_aperture  # noqa: E402
+import segtable  # noqa: E402
+import yqsbench  # noqa: E402
+from yqsbench import BenchError  # noqa: E402
+
+WORKERS = 3
+COARSE_CODES = 12
+FINE_CODES = 64
+PROFILE_COARSE = (0, 11)
+
+# The built table is checked against codes measured directly at a middle coarse code. The
+# fine codes sit at the binary carries and inside the unary cells.
+CHECK_COARSE = 5
+CHECK_FINE = (56, 40, 32, 31, 24, 8, 7)
+CHECK_LIMIT_PS = 1.0
+
+# The co-simulation's logic output delay (benches/cosim/buffers.py), which stands for the
+# synthesised logic's clock to output.
+LOGIC_DELAY_PS = 2000.0
+
+MODEL = yqsbench.ROOT / "model" / "build" / "yqs_model"
+MODEL_FIGURES = ("update_step_ps", "lock_time_us")
+OFFSET_CODES = 32
+DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps")
+
+# segment table
+
+def table_codes():
+    """Codes of the table runs: the fine sweep at coarse 0, the band ends of coarse 1 to 10 with
+    the check codes inside coarse CHECK_COARSE, and the fine sweep at coarse 11."""
+    codes = segtable.fine_sweep(0)
+    for c in range(1, 11):
+        ends = [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
+        middle = [(c, f) for f in CHECK_FINE] if c == CHECK_COARSE else []
+        if middle and ends[0][1] == 0:
+            middle.reverse()
+        codes += [ends[0]] + middle + [ends[1]]
+    return codes + segtable.fine_sweep(11, 63, 0)
+
+
+def fine_profile(rise, coarse):
+    """Fine delay at coarse as a share of its fine range, one value a fine code."""
+    missing = [(coarse, f) for f in range(FINE_CODES) if (coarse, f) not in rise]
+    if missing:
+        raise BenchError(f"segment table lacks codes {missing[:4]}")
+    delays = np.array([rise[(coarse, f)] for f in range(FINE_CODES)])
+    span = delays[-1] - delays[0]
+    if not span > 0:
+        raise BenchError(f"fine range at coarse {coarse} is not positive")
+    return (delays - delays[0]) / span
+
+
+def build_table(rise):
+    """12 x 64 rising delays from the fine ends of every coarse code and the full fine sweeps
+    at coarse 0 and 11; the fine profile between them is interpolated over the coarse code."""
+    low, high = (fine_profile(rise, c) for c in PROFILE_COARSE)
+    table = np.zeros((COARSE_CODES, FINE_CODES))
+    for c in range(COARSE_CODES):
+        for f in (0, FINE_CODES - 1):
+            if (c, f) not in rise:
+                raise BenchError(f"segment table lacks code ({c}, {f})")
+        weight = (c - PROFILE_COARSE[0]) / (PROFILE_COARSE[1] - PROFILE_COARSE[0])
+        profile = low + (high - low) * weight
+        table[c] = rise[(c, 0)] + (rise[(c, FINE_CODES - 1)] - rise[(c, 0)]) * profile
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise BenchError("built segment table holds a non-positive delay")
+    return table
+
+
+def table_error(table, rise, coarse=CHECK_COARSE, fines=CHECK_FINE):
+    """Worst |built - measured| at the directly measured codes."""
+    missing = [(coarse, f) for f in fines if (coarse, f) not in rise]
+    if missing:
+        raise BenchError(f"check codes not measured: {missing}")
+    return max(abs(table[coarse][f] - rise[(coarse, f)]) for f in fines)
+
+
+def lowest_steps(table):
+    """Lowest line delay in mean coarse steps: 4 d(0, 0) over (d(11, 0) - d(0, 0)) / 11."""
+    step = (table[11][0] - table[0][0]) / 11
+    if not step > 0:
+        raise BenchError("mean coarse step is not positive")
+    return 4 * table[0][0] / step
+
+
+# window
+
+def window_deck(settings, folder, period):
+    """ref_buf's divider branch clocking the window flop, loaded as in the top level."""
+    head = yqsbench.header(folder, settings)
+    cells = yqsbench.netlist(folder)
+    vdd = settings["vdd"]
+    start = 1.0e-9
+    # d rises before the second falling edge and falls before the fourth
+    d_changes = [(start + 1.0 * period, 1), (start + 3.0 * period, 0)]
+    points = "0 0 " + " ".join(f"{t * 1e9 - 0.03:.4f}n {(1 - level) * vdd:.4f} {t * 1e9 + 0.03:.4f}n "
+                               f"{level * vdd:.4f}" for t, level in d_changes)
+    stop = start + 4.5 * period
+    lines = ["* yucquadspine load window", f".include {head}", f".include {cells}", "",
+             "* supplies, line filter at the loop's load",
+             f"Vdd vdd 0 {vdd:.4f}", f"Vddl vddl 0 {vdd:.4f}", "Vss vss 0 0",
+             "Xbias vdd vddl vline vref ckdiv ref_ok vss bias_ref",
+             f"Isink vline vss {segtable.LOOP_LOAD_A:.5g}", "",
+             "* reference, 80 ps edges through 50 ohm",
+             f"Vref src 0 pulse(0 {vdd:.4f} {start - 40e-12:.6e} 80p 80p {period / 2 - 80e-12:.6e} {period:.6e})",
+             "Rref src ref_in 50",
+             "Xref ref_in ck0 ckpd ckdiv vline vdd vss ref_buf",
+             "Cwck0 ck0 vss 30f", "Cwckpd ckpd vss 30f", "",
+             "* divider clock loads: divider, the other three retime flops",
+             "Xdiv ckdiv dclk dhold dwin vdd vss div8_tspc",
+             "Xrclk vss vdd ckdiv clk_logic vdd vss retime_dff",
+             "Xrhold vss vdd ckdiv hold_en vdd vss retime_dff",
+             "Xhold vss vdd ckdiv decision vdd vss retime_dff", "",
+             "* window flop, d from the divider side through 100 ohm",
+             f"Vd dsrc 0 pwl({points})", "Rd dsrc dwin_in 100",
+             "Xwin dwin_in vdd ckdiv win vdd vss retime_dff", "",
+             "* window net: four register clock gates, transparent, and its wire",
+             *[f"Xgate{k} vss win gclk{k} gclkb{k} vline vss seg_register_gate" for k in range(4)],
+             "Cwin win vss 15f", "",
+             ".control", "set num_threads=1", "option klu", "save v(ckpd) v(ckdiv) v(win) v(vline)",
+             f"tran 5p {stop:.6e}", "wrdata window.txt v(ckpd) v(ckdiv) v(win) v(vline)",
+             "quit", ".endc", ".end", ""]
+    return "\n".join(lines), start
+
+
+def window_delays(time_s, ckpd, ckdiv, win, vdd, vline, start, period):
+    """Window opening after ckpd's falling edge, and the flop's own clock to q (rising q)."""
+    # the flop takes its first state at the first falling edge
+    settled = start + period
+    opened = segtable.crossings(time_s, win, vdd / 2)
+    opened = opened[opened > settled]
+    if opened.size != 1:
+        raise BenchError(f"window rose {opened.size} times, once expected")
+    closed = segtable.crossings(time_s, win, vdd / 2, rising=False)
+    closed = closed[closed > settled]
+    if closed.size != 1 or not closed[0] > opened[0]:
+        raise BenchError("window did not close once after it opened")
+    # d rose between the first and second falling edges, so the second opens the window
+    edge = start + 1.5 * period
+    reference = segtable.crossings(time_s, ckpd, vline / 2, rising=False)
+    clock = segtable.crossings(time_s, ckdiv, vdd / 2, rising=False)
+    reference = reference[(reference > edge - period / 4) & (reference < edge + period / 4)]
+    clock = clock[(clock > edge - period / 4) & (clock < edge + period / 4)]
+    if reference.size != 1 or clock.size != 1:
+        raise BenchError("no single falling clock edge before the window")
+    if not opened[0] > clock[0]:
+        raise BenchError("window opened before its clock edge")
+    return opened[0] - reference[0], opened[0] - clock[0]
+
+
+def measure_window(settings, folder, period=2e-9):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    text, start = window_deck(settings, folder, period)
+    deck = folder / "window.sp"
+    deck.write_text(text)
+    waves = folder / "window.txt"
+    waves.unlink(missing_ok=True)
+    yqsbench.run_ngspice(deck, folder)
+    time_s, (ckpd, ckdiv, win, v_line) = segtable.read_waves(waves, 4)
+    vline = float(np.median(v_line))
+    return window_delays(time_s, ckpd, ckdiv, win, settings["vdd"], vline, start, period)
+
+
+# detectors
+
+def measure_detector(settings, folder):
+    """Both detectors' flip points, the branch skew and the offset DAC, through pd_aperture."""
+    measure = getattr(pd_aperture, "measure_offset", None)
+    if measure is None:
+        raise BenchError("pd_aperture has no measure_offset: the second detector and the offset "
+                         "DAC can't be measured")
+    # signoff's corner settings reach pd_aperture through the environment
+    found = measure(None if os.environ.get("SIGNOFF_CORNER") else settings["name"], folder)
+    missing = [key for key in DETECTOR_KEYS if key not in found]
+    if missing:
+        raise BenchError(f"detector measurement lacks {', '.join(missing)}")
+    return {key: found[key] for key in DETECTOR_KEYS}
+
+
+# model input
+
+def format_number(value):
+    return f"{value:.3f}"
+
+
+def write_model_input(path, settings, values):
+    """The model's input file; a missing, misshapen, non-finite or non-positive value is refused."""
+    required = ["segment_ps", "offset_dac_ps", "flip_main_ps", "flip_zero_ps", "ck0_skew_ps",
+                "window_delay_ps", "logic_delay_ps"]
+    missing = [key for key in required if values.get(key) is None]
+    if missing:
+        raise BenchError(f"model input lacks {', '.join(missing)}")
+    segment = np.asarray(values["segment_ps"], dtype=float)
+    if segment.shape != (COARSE_CODES, FINE_CODES):
+        raise BenchError(f"segment table has shape {segment.shape}")
+    if not np.all(np.isfinite(segment)) or np.any(segment <= 0):
+        raise BenchError("segment table holds a non-positive or non-finite delay")
+    offset = np.asarray(values["offset_dac_ps"], dtype=float)
+    if offset.shape != (OFFSET_CODES,) or not np.all(np.isfinite(offset)):
+        raise BenchError(f"offset DAC table has shape {offset.shape} or a non-finite value")
+    if offset[0] != 0:
+        raise BenchError("offset DAC table must start at 0 ps")
+    for key in required[2:]:
+        if not math.isfinite(float(values[key])):
+            raise BenchError(f"{key} is not finite")
+    for key in ("window_delay_ps", "logic_delay_ps"):
+        if not float(values[key]) > 0:
+            raise BenchError(f"{key} is not positive")
+
+    lines = ["# yucquadspine model input, written by benches/model.py from block runs at this corner",
+             f"corner {settings['name']}", f"vdd {settings['vdd']:g}", f"temp {settings['temp']:g}",
+             f"segment_ps {COARSE_CODES} {FINE_CODES}"]
+    lines += [" ".join(format_number(d) for d in row) for row in segment]
+    lines += [f"offset_dac_ps {OFFSET_CODES}", " ".join(format_number(d) for d in offset)]
+    lines += [f"{key} {format_number(float(values[key]))}" for key in required[2:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+# blocks
+
+def split_for_slots(codes, parts, lead_periods):
+    """Table pieces for parts runs side by side, the first sharing its slot with runs that
+    cost lead_periods table periods, so that every slot carries about the same load."""
+    overhead = segtable.WARMUP + 1
+    per_slot = (len(codes) + parts * overhead + lead_periods) / parts
+    first = max(round(per_slot - lead_periods - overhead), 8)
+    if parts < 2 or first + parts - 1 > len(codes):
+        raise BenchError(f"cannot split {len(codes)} codes into {parts} runs")
+    return [codes[:first]] + segtable.split(codes[first:], parts - 1)
+
+
+# The detector runs cost about this many table periods at tt; the window run about three.
+DETECTOR_PERIODS = 40
+WINDOW_PERIODS = 3
+
+
+def measure_blocks(settings, folder):
+    """Measure the blocks at the corner and write the model's input file.
+
+    settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
+    (rising and falling delay of one segment, segtable), both detectors with the offset DAC
+    (pd_aperture.measure_offset) and the load window (a retime_dff run), at most WORKERS ngspice
+    processes at once.
+
+    Returns (path of model_input.txt, values), values holding every key of the file, all in ps:
+    segment_ps (12 x 64 list, rising delay at coarse, fine), offset_dac_ps (32), flip_main_ps,
+    flip_zero_ps, ck0_skew_ps, window_delay_ps, logic_delay_ps; and beside them measured_ps
+    ({(coarse, fine): (rise, fall)} of the measured codes), table_error_ps (worst built against
+    measured at coarse CHECK_COARSE), lowest_steps (L = 4 d(0, 0) over the mean coarse step),
+    clock_to_q_ps (the window flop's own clock to q), vline (mean of the table runs, V) and
+    runs (the table runs' results)."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = table_codes()
+    pieces = split_for_slots(codes, WORKERS, DETECTOR_PERIODS + WINDOW_PERIODS)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            detector = pool.submit(measure_detector, settings, folder / "detector")
+            tables = [pool.submit(segtable.run_sweep, settings, folder / f"table{k}", piece)
+                      for k, piece in enumerate(pieces[1:], start=1)]
+            window = pool.submit(measure_window, settings, folder / "window")
+            tables.insert(0, pool.submit(segtable.run_sweep, settings, folder / "table0", pieces[0]))
+            runs = [job.result() for job in tables]
+            detected = detector.result()
+            window_ps, clock_ps = (delay * 1e12 for delay in window.result())
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    measured = segtable.merge(runs)
+    rise = {code: pair[0] for code, pair in measured.items()}
+    table = build_table(rise)
+    values = dict(segment_ps=(table * 1e12).tolist(), window_delay_ps=window_ps,
+                  logic_delay_ps=LOGIC_DELAY_PS, **detected)
+    values.update(measured_ps={code: (r * 1e12, f * 1e12) for code, (r, f) in measured.items()},
+                  table_error_ps=table_error(table, rise) * 1e12, lowest_steps=lowest_steps(table),
+                  clock_to_q_ps=clock_ps, vline=sum(run["vline"] for run in runs) / len(runs), runs=runs)
+    path = write_model_input(folder / "model_input.txt", settings, values)
+    return path, values
+
+
+# model
+
+def run_model(path, folder):
+    """Build the model, run it on path, and return its figures and its output."""
+    build = subprocess.run(["make", "-s", "model"], cwd=yqsbench.ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"make model failed: {(build.stderr or build.stdout).strip()[-400:]}")
+    if not MODEL.exists():
+        raise BenchError(f"no model program {MODEL}")
+    result = subprocess.run([str(MODEL), str(path)], capture_output=True, text=True, timeout=1800)
+    (Path(folder) / "model_output.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"model exited {result.returncode}")
+    return model_figures(result.stdout)
+
+
+def model_figures(text):
+    """update_step_ps twice (smallest, largest) and lock_time_us once, from the model's output."""
+    found = {name: [] for name in MODEL_FIGURES}
+    for line in text.splitlines():
+        match = yqsbench.FIGURE.match(line)
+        if match and match.group(1) in found:
+            found[match.group(1)].append(float(match.group(2)))
+    if len(found["update_step_ps"]) != 2 or len(found["lock_time_us"]) != 1:
+        raise BenchError("model output lacks update_step_ps twice and lock_time_us once")
+    low, high = found["update_step_ps"]
+    if low > high:
+        raise BenchError("model printed the largest update step first")
+    return dict(update_step_ps=(low, high), lock_time_us=found["lock_time_us"][0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
+    parser.add_argument("--folder", help="run folder (default: signoff's, else build/bench/model)")
+    args = parser.parse_args(argv)
+    settings = yqsbench.corner(args.corner)
+    folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir(f"model_{settings['name']}")
+    started = time.time()
+
+    path, values = measure_blocks(settings, folder)
+    for run in values["runs"]:
+        print(f"table run: {len(run['codes'])} codes, vline {run['vline']:.4f} V, "
+              f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
+    print(f"window {values['window_delay_ps']:.1f} ps after ckpd falls, clock to q "
+          f"{values['clock_to_q_ps']:.1f} ps")
+    print(f"model input {path}")
+    yqsbench.emit("table_error_ps", values["table_error_ps"])
+    yqsbench.emit("lowest_delay_steps", values["lowest_steps"])
+    if values["table_error_ps"] > CHECK_LIMIT_PS:
+        raise BenchError(f"built table misses a measured code by {values['table_error_ps']:.2f} ps, "
+                         f"over {CHECK_LIMIT_PS:g} ps")
+
+    figures = run_model(path, folder)
+    yqsbench.emit("update_step_ps", figures["update_step_ps"][0])
+    yqsbench.emit("update_step_ps", figures["update_step_ps"][1])
+    yqsbench.emit("lock_time_us", figures["lock_time_us"])
+    print(f"runtime_s {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,459 @@
+#!/usr/bin/env python3
+"""One segment's rising and falling delay at many codes, loaded through its own register in one run."""
+
+import argparse
+import re
+import sys
+import time
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import yqsbench  # noqa: E402
+from yqsbench import BenchError  # noqa: E402
+
+BITS = [f"th{j}" for j in range(1, 12)] + [f"f{b}" for b in range(6)]
+PINS = [f"d{name}" for name in BITS]
+
+# Reference period per process. Half a period must cover the register's clock to output, the
+# fine stage and the output stage, so that a new code has settled before the falling edge reaches
+# the mux, and a whole period must exceed the slowest segment with the setup of the next code.
+# The run checks both at every code.
+PERIOD_NS = {"tt": 2.5, "ff": 2.5, "ss": 3.0}
+LAUNCH_NS = 0.5
+EDGE_NS = 0.05
+DATA_LEAD_NS = 0.25
+DATA_EDGE_NS = 0.06
+WARMUP = 2
+STEP_PS = 40
+TRTOL = 1
+WORKERS = 3
+
+# The whole loop draws about 1.5 mA from the line filter at 500 MHz (1.52 mA at tt and 1.53 mA
+# at ss in the loop bench's supply probe). A sink carries that load less this deck's own mean
+# draw, so vline sits at the loop's drop. The deck takes about 0.7 pC from vline a period (0.28 mA
+# at tt and 0.26 mA at ss, 2.5 ns period, mean of i(vddl) less the sink). The sink starts at the
+# full load, so that the operating point puts vline at the loaded value, and steps down by the
+# deck's draw when the reference starts.
+LOOP_LOAD_A = 1.5e-3
+DECK_CHARGE_C = 1.0e-12
+
+
+
+# waveforms
+
+def crossings(time_s, volts, level, rising=True):
+    """Interpolated times at which volts crosses level in the given direction."""
+    time_s = np.asarray(time_s, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time_s.size < 2 or time_s.shape != volts.shape:
+        raise BenchError("waveform too short or misshapen")
+    above = volts > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = volts[index], volts[index + 1]
+    t0, t1 = time_s[index], time_s[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_waves(path, columns):
+    """wrdata output: pairs of (time, value) columns; returns time and the values."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"no waveform file {path}")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"garbled waveform file {path}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns or not np.isfinite(data).all():
+        raise BenchError(f"waveform file {path} has shape {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def mean_over(time_s, volts, start, stop):
+    window = (time_s >= start) & (time_s <= stop)
+    if window.sum() < 10:
+        raise BenchError(f"too few points between {start:.3g} and {stop:.3g} s")
+    return np.trapezoid(volts[window], time_s[window]) / np.ptp(time_s[window])
+
+
+# codes
+
+def code_bits(coarse, fine):
+    """Register bits th1..th11, f0..f5 of a code."""
+    if not (0 <= coarse <= 11 and 0 <= fine <= 63):
+        raise BenchError(f"code ({coarse}, {fine}) out of range")
+    return [int(coarse >= j) for j in range(1, 12)] + [(fine >> b) & 1 for b in range(6)]
+
+
+def decode(bits):
+    """(coarse, fine) of register bits; coarse is None when the thermometer is broken."""
+    therm, fine_bits = list(bits[:11]), list(bits[11:])
+    ones = sum(therm)
+    coarse = ones if therm == [1] * ones + [0] * (11 - ones) else None
+    return coarse, sum(bit << k for k, bit in enumerate(fine_bits))
+
+
+def check_sequence(codes):
+    """A sequence may move the coarse code by at most one between neighbours."""
+    if not codes:
+        raise BenchError("empty code sequence")
+    for code in codes:
+        code_bits(*code)
+    for before, after in zip(codes, codes[1:]):
+        if abs(after[0] - before[0]) > 1:
+            raise BenchError(f"coarse step of more than one from {before} to {after}")
+
+
+def fine_sweep(coarse, start=0, stop=63):
+    step = 1 if stop >= start else -1
+    return [(coarse, f) for f in range(start, stop + step, step)]
+
+
+def band_ends(first, last):
+    """(c, 0) and (c, 63) for c from first to last, ordered so that coarse moves one step at a time."""
+    codes = []
+    step = 1 if last >= first else -1
+    for k, c in enumerate(range(first, last + step, step)):
+        codes += [(c, 0), (c, 63)] if k % 2 == 0 else [(c, 63), (c, 0)]
+    return codes
+
+
+def split(codes, parts):
+    """Contiguous pieces of nearly equal length, each a sequence of its own."""
+    if parts < 1 or len(codes) < parts:
+        raise BenchError(f"cannot split {len(codes)} codes into {parts}")
+    bounds = [round(len(codes) * k / parts) for k in range(parts + 1)]
+    return [codes[a:b] for a, b in zip(bounds, bounds[1:])]
+
+
+# timing
+
+def period_s(settings):
+    return PERIOD_NS[settings["process"]] * 1e-9
+
+
+def reference_edges(count, period):
+    return LAUNCH_NS * 1e-9 + period * np.arange(count)
+
+
+def period_codes(codes):
+    """Code on the data pins in each reference period: warm-up at the first code, one a code, and
+    one more period so that the last code's rising edge comes through."""
+    return [codes[0]] * WARMUP + list(codes) + [codes[-1]]
+
+
+# deck
+
+def tap_load(node, name, dummy_register, dummy_segment):
+    """Load every tap carries besides its own segment: spine_rep, wire, dummies it lacks."""
+    lines = [f"* {name} tap load"]
+    lines.append(f"Xrep_{name} {node} rep_{name} reptap_{name} vdd vss spine_rep")
+    lines.append(f"Cwire_{name} {node} vss 10f")
+    if dummy_register:
+        lines.append(f"Xdgate_{name} {node} vss dgclk_{name} dgclkb_{name} vline vss seg_register_gate")
+    if dummy_segment:
+        lines.append(f"Xdpair_{name} {node} dpair_{name} vline vss delay_pair")
+        lines.append(f"Xdmux_{name} {node} {' '.join(['vss'] * 11)} {' '.join(['vline'] * 11)} "
+                     f"dmux_{name} vline vss tap_mux")
+        lines.append(f"Cdwire_{name} {node} vss 2.0f")
+    return lines
+
+
+def pwl(points, high, edge):
+    """PWL text for a level sequence [(time, 0 or 1)] with the given edge time."""
+    out = [(0.0, points[0][1])]
+    for moment, level in points[1:]:
+        if level != out[-1][1]:
+            out += [(moment, out[-1][1]), (moment + edge, level)]
+    tokens = [f"{t * 1e9:.4f}n {high if v else 0}" for t, v in out]
+    return "pwl(" + " ".join(tokens) + ")"
+
+
+def register_start(codes, vline):
+    """Clamps that start the register's slave nodes at the first code (sb holds the bit inverted)."""
+    levels = [(f"xseg.xreg.xb_{name}.sb", 0.0 if bit else vline)
+              for name, bit in zip(BITS, code_bits(*codes[0]))]
+    return yqsbench.start_clamps(levels, tag="reg")
+
+
+# coarse chain taps inside the segment, tap 0 being its input
+TAPS = ["in"] + [f"xseg.t{k}" for k in range(1, 12)]
+
+
+def saved_nodes():
+    return (["v(in)", "v(out)", "v(vline)", "i(vddl)"] + [f"v(xseg.{name})" for name in BITS]
+            + [f"v({tap})" for tap in TAPS[1:]])
+
+
+def build_deck(settings, folder, codes, vddl, period):
+    """Deck of one segment stepped through codes, one code a reference period."""
+    folder = Path(folder)
+    head = yqsbench.header(folder, settings)
+    cells = yqsbench.netlist(folder)
+    high = settings["vdd"]
+    per_period = period_codes(codes)
+    edges = reference_edges(len(per_period), period)
+    stop = edges[-1] + 0.9 * period
+    vline_guess = vddl - 0.03
+
+    lines = ["* yucquadspine segment table", f".include {head}", f".include {cells}",
+             yqsbench.parents(["segment"]), ""]
+    lines += ["* supplies and the line filter, loaded as by the whole loop",
+              f"Vddl vddl 0 {vddl:.4f}", f"Vdd vdd 0 {high:.4f}", "Vss vss 0 0",
+              "Xbias vdd vddl vline vref vss ref_ok vss bias_ref",
+              f"Isink vline vss pwl(0 {LOOP_LOAD_A:.5g} {LAUNCH_NS}n {LOOP_LOAD_A:.5g} "
+              f"{LAUNCH_NS + 0.1:.3f}n {LOOP_LOAD_A - DECK_CHARGE_C / period:.5g})", ""]
+
+    lines += ["* reference through 100 ohm into an out_stage, as the 0 deg tap",
+              f"Vref src 0 pulse(0 {high:.4f} {LAUNCH_NS}n {EDGE_NS}n {EDGE_NS}n "
+              f"{period * 1e9 / 2 - EDGE_NS:.4f}n {period * 1e9:.4f}n)",
+              "Rsrc src drv 100", "Xdrive drv in vline vss out_stage"]
+    lines += tap_load("in", "in", dummy_register=True, dummy_segment=False)
+    lines.append("")
+
+    lines += ["* segment, window open, reset released",
+              f"Xseg in out {' '.join(PINS)} vdd vdd vline vss segment"]
+    lines += tap_load("out", "out", dummy_register=False, dummy_segment=True)
+    lines.append("")
+
+    # Each pin changes DATA_LEAD_NS before a reference edge, after the output edge that loaded
+    # the last code and before the one that loads this code.
+    lines.append("* code pins, 60 ps edges through 100 ohm")
+    bits = [code_bits(*code) for code in per_period]
+    for k, pin in enumerate(PINS):
+        history = [(0.0, bits[0][k])]
+        history += [(edge - DATA_LEAD_NS * 1e-9, b[k]) for edge, b in zip(edges[1:], bits[1:])]
+        lines += [f"V{pin} {pin}_x 0 {pwl(history, high, DATA_EDGE_NS * 1e-9)}",
+                  f"R{pin} {pin}_x {pin} 100"]
+    lines.append("")
+
+    lines.append("* register at the first code")
+    lines += register_start(codes, vline_guess)
+    lines.append("")
+
+    saved = " ".join(saved_nodes())
+    # trtol=1 as in the line bench: crossings of equal stages agree within 2 ps
+    lines += [".control", "set num_threads=1", "option noinit", "option klu", f"option trtol={TRTOL}",
+              f"save {saved}", f"tran {STEP_PS}p {stop * 1e9:.4f}n", f"wrdata waves.txt {saved}",
+              "rusage time traniter tranpoints", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# measurement
+
+def pair_edges(inputs, outputs, period):
+    """Output edge for each input edge: the one after it and before the next input edge.
+
+    The last input edge's span ends a period after it, and output edges after that span are
+    not judged. An extra or a missing output edge in a span fails, and so does an output edge
+    before the first input edge."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size == 0:
+        raise BenchError("no input edges")
+    bounds = np.append(inputs, inputs[-1] + period)
+    if np.any(np.diff(bounds) <= 0):
+        raise BenchError("input edges out of order")
+    early = outputs[outputs <= inputs[0]]
+    if early.size:
+        raise BenchError(f"output edge at {early[0] * 1e9:.3f} ns before the first input edge")
+    paired = []
+    for start, stop in zip(bounds, bounds[1:]):
+        inside = outputs[(outputs > start) & (outputs < stop)]
+        if inside.size != 1:
+            raise BenchError(f"{inside.size} output edges after the input edge at {start * 1e9:.3f} ns")
+        paired.append(inside[0])
+    return np.array(paired) - inputs
+
+
+def period_edges(crossing_times, edges, period, offset):
+    """The one crossing in each period's half that starts offset after its reference edge."""
+    found = []
+    for edge in edges:
+        start = edge + offset
+        inside = crossing_times[(crossing_times >= start) & (crossing_times < start + period / 2)]
+        if inside.size != 1:
+            raise BenchError(f"{inside.size} input edges in the half period from {start * 1e9:.3f} ns")
+        found.append(inside[0])
+    return np.array(found)
+
+
+def check_codes(time_s, bit_waves, vline, moments, expected):
+    """Every register bit must sit settled at its code's level at each moment.
+
+    Settled means beyond 20% or 80% of vline; a bit on the way reads as a failure."""
+    bit_waves = np.asarray(bit_waves, dtype=float)
+    if bit_waves.shape != (len(BITS), np.size(time_s)):
+        raise BenchError("expected one waveform per register bit")
+    for moment, code in zip(moments, expected):
+        k = int(np.searchsorted(time_s, moment))
+        if k >= np.size(time_s):
+            raise BenchError(f"run ends before {moment * 1e9:.3f} ns")
+        volts = np.array([np.interp(moment, time_s, wave) for wave in bit_waves])
+        if np.any((volts > 0.2 * vline) & (volts < 0.8 * vline)):
+            raise BenchError(f"register not settled at {moment * 1e9:.3f} ns for {code}")
+        seen = decode([int(v > vline / 2) for v in volts])
+        if seen != tuple(code):
+            raise BenchError(f"register holds {seen} at {moment * 1e9:.3f} ns, {tuple(code)} intended")
+
+
+def settle_margin(time_s, bit_waves, vline, starts, moments):
+    """Least time from a register bit's last sample between 20% and 80% of vline to the moment
+    it was checked at, over the spans from starts to moments."""
+    time_s = np.asarray(time_s, dtype=float)
+    moving = np.zeros(time_s.size, dtype=bool)
+    for wave in bit_waves:
+        wave = np.asarray(wave, dtype=float)
+        moving |= (wave > 0.2 * vline) & (wave < 0.8 * vline)
+    margins = []
+    for start, moment in zip(starts, moments):
+        inside = moving & (time_s >= start) & (time_s <= moment)
+        if inside.any():
+            margins.append(moment - time_s[inside][-1])
+    return min(margins) if margins else float("inf")
+
+
+def measure_waves(path, codes, period):
+    """Rising and falling delay of each code in a run's waveform file, with the run's checks.
+
+    Code k (after the warm-up) is loaded on the rising output edge of its own period; that
+    period's falling edge and the next period's rising edge carry it."""
+    time_s, columns = read_waves(path, len(saved_nodes()))
+    vin, vout, v_line, supply = columns[:4]
+    per_period = period_codes(codes)
+    edges = reference_edges(len(per_period), period)
+    if time_s[-1] < edges[-1] + period / 2:
+        raise BenchError(f"{path} ends at {time_s[-1] * 1e9:.3f} ns, before its last period")
+    vline = mean_over(time_s, v_line, edges[0], time_s[-1])
+    level = vline / 2
+
+    rise_in = period_edges(crossings(time_s, vin, level), edges, period, 0.0)
+    fall_in = period_edges(crossings(time_s, vin, level, rising=False), edges[:-1], period, period / 2)
+    rise = pair_edges(rise_in, crossings(time_s, vout, level), period)
+    fall = pair_edges(fall_in, crossings(time_s, vout, level, rising=False), period)
+
+    # a new code must have settled before the falling edge reaches the mux on its tap
+    bit_waves = columns[4:4 + len(BITS)]
+    taps = [vin] + columns[4 + len(BITS):]
+    arrivals = [period_edges(crossings(time_s, taps[code[0]], level, rising=False), [start], period, 0.0)[0]
+                for code, start in zip(per_period, fall_in)]
+    check_codes(time_s, bit_waves, vline, arrivals, per_period)
+    margin = settle_margin(time_s, bit_waves, vline, rise_in, arrivals)
+
+    first = WARMUP
+    drift = (mean_over(time_s, v_line, edges[first], edges[first] + period)
+             - mean_over(time_s, v_line, edges[-1], edges[-1] + period / 2))
+    found = dict(codes=list(codes), rise=list(rise[first + 1:first + 1 + len(codes)]),
+                 fall=list(fall[first:first + len(codes)]), vline=vline,
+                 load=-mean_over(time_s, supply, edges[first], time_s[-1]),
+                 span=time_s[-1] - edges[first], margin=margin, drift=drift, repeat=rise[first] - rise[first - 1])
+    if len(found["rise"]) != len(codes):
+        raise BenchError(f"{path}: {len(found['rise'])} rising delays for {len(codes)} codes")
+    return found
+
+
+RUSAGE = {"analysis_s": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+          "points": r"Transient timepoints = ([0-9]+)",
+          "iterations": r"Transient iterations = ([0-9]+)"}
+
+
+def run_cost(log):
+    """ngspice's own count of the run: analysis seconds, time points, iterations."""
+    cost = {}
+    for name, pattern in RUSAGE.items():
+        match = re.search(pattern, log)
+        if not match:
+            raise BenchError(f"ngspice log lacks {name}")
+        cost[name] = float(match.group(1))
+    return cost
+
+
+def run_sweep(settings, folder, codes, vddl=None, period=None):
+    """One run through codes; rise and fall in s per code, vline, load and cost."""
+    check_sequence(codes)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vddl = settings["vdd"] if vddl is None else vddl
+    period = period_s(settings) if period is None else period
+    deck = folder / "segtable.sp"
+    deck.write_text(build_deck(settings, folder, codes, vddl, period))
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    started = time.time()
+    log = yqsbench.run_ngspice(deck, folder)
+    found = measure_waves(waves, codes, period)
+    found.update(run_cost(log), wall_s=time.time() - started)
+    return found
+
+
+def merge(runs):
+    """{code: (rise, fall)} over runs; a code measured twice must agree within 0.5 ps."""
+    table = {}
+    for run in runs:
+        for code, rise, fall in zip(run["codes"], run["rise"], run["fall"]):
+            if code in table and abs(table[code][0] - rise) > 0.5e-12:
+                raise BenchError(f"code {code} measured {table[code][0] * 1e12:.2f} and "
+                                 f"{rise * 1e12:.2f} ps")
+            table[code] = (rise, fall)
+    return table
+
+
+def measure(settings, folder, sequences, vddl=None, workers=WORKERS):
+    """Runs of the sequences side by side; the merged table and the runs."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl)
+                for k, codes in enumerate(sequences)]
+        try:
+            runs = [job.result() for job in jobs]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return merge(runs), runs
+
+
+def cost_text(runs):
+    return ", ".join(f"{run['analysis_s']:.0f} s {run['points']:.0f} points "
+                     f"{run['span'] * 1e9:.0f} ns" for run in runs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--coarse", type=int, nargs="+", default=[0])
+    parser.add_argument("--runs", type=int, default=1)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    settings = yqsbench.corner(args.corner)
+    if args.temp is not None:
+        settings["temp"] = args.temp
+    folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir(
+        f"segtable_{settings['name']}_{settings['temp']:g}")
+    codes = []
+    for k, coarse in enumerate(args.coarse):
+        codes += fine_sweep(coarse) if k % 2 == 0 else fine_sweep(coarse, 63, 0)
+    table, runs = measure(settings, folder, split(codes, args.runs))
+    for code, (rise, fall) in sorted(table.items()):
+        print(f"segment {code[0]} {code[1]} rise {rise * 1e12:.2f} fall {fall * 1e12:.2f} ps")
+    for run in runs:
+        print(f"run vline {run['vline']:.4f} V, load {run['load'] * 1e3:.3f} mA, "
+              f"warm-up repeat {run['repeat'] * 1e12:+.2f} ps, {run['analysis_s']:.0f} s analysis, "
+              f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"segment table failed: {error}", file=sys.stderr)
+        sys.exit(1)

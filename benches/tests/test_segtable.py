@@ -1,0 +1,236 @@
+"""Tests of the segment table's edge pairing, code check and run parsing on known waveforms."""
+
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import segtable  # noqa: E402
+from yqsbench import BenchError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+VLINE = 1.77
+PERIOD = 2.5 * NS
+EDGE = 40 * PS
+
+
+def expect_failure(action):
+    try:
+        action()
+    except BenchError:
+        return
+    raise AssertionError("expected a BenchError")
+
+
+def levels(time_s, changes, start):
+    """A wave from start (0 or 1) that moves to each (time, level) over EDGE."""
+    points_t, points_v = [0.0], [start * VLINE]
+    for moment, level in sorted(changes):
+        points_t += [moment - EDGE / 2, moment + EDGE / 2]
+        points_v += [points_v[-1], level * VLINE]
+    return np.interp(time_s, points_t, points_v)
+
+
+# Codes with distinct delays, so that a code read from the wrong period shows.
+CODES = [(0, 0), (0, 1), (1, 1), (1, 63), (2, 63)]
+RISE = {(0, 0): 300, (0, 1): 303, (1, 1): 370, (1, 63): 520, (2, 63): 590}
+FALL = {(0, 0): 340, (0, 1): 344, (1, 1): 405, (1, 63): 560, (2, 63): 640}
+
+
+def synthetic(codes=CODES, rise=RISE, fall=FALL, load_late=0.0, tap_step=70 * PS, skip_rise=None):
+    """Saved columns of a run in which each period's rising output edge loads that period's code."""
+    per_period = segtable.period_codes(codes)
+    edges = segtable.reference_edges(len(per_period), PERIOD)
+    stop = edges[-1] + 0.9 * PERIOD
+    time_s = np.arange(0, stop, 2 * PS)
+    in_rise = edges + 60 * PS
+    in_fall = edges + PERIOD / 2 + 60 * PS
+    held = [per_period[0]] + per_period[:-1]
+    out_rise = [t + rise[code] * PS for t, code in zip(in_rise, held)]
+    out_fall = [t + fall[code] * PS for t, code in zip(in_fall, per_period)]
+    if skip_rise is not None:
+        del out_rise[skip_rise]
+    changes_in = [(t, 1) for t in in_rise] + [(t, 0) for t in in_fall]
+    changes_out = [(t, 1) for t in out_rise] + [(t, 0) for t in out_fall if t < stop]
+    vin = levels(time_s, changes_in, 0)
+    vout = levels(time_s, changes_out, 0)
+    bits = []
+    for k in range(len(segtable.BITS)):
+        history = [(t + 80 * PS + load_late, segtable.code_bits(*code)[k])
+                   for t, code in zip(out_rise, per_period)]
+        bits.append(levels(time_s, history, segtable.code_bits(*per_period[0])[k]))
+    taps = [levels(time_s, [(t + c * tap_step, 1) for t in in_rise] + [(t + c * tap_step, 0) for t in in_fall], 0)
+            for c in range(1, 12)]
+    supply = -1.5e-3 * np.ones_like(time_s)
+    columns = [vin, vout, VLINE * np.ones_like(time_s), supply] + bits + taps
+    return time_s, columns
+
+
+def write(path, time_s, columns):
+    np.savetxt(path, np.column_stack([c for column in columns for c in (time_s, column)]))
+
+
+def run_file(folder, **options):
+    path = Path(folder) / "waves.txt"
+    time_s, columns = synthetic(**options)
+    write(path, time_s, columns)
+    return path
+
+
+# pairing
+
+def test_pair_edges_known():
+    inputs = np.array([1.0, 3.5, 6.0]) * NS
+    outputs = inputs + np.array([0.3, 1.2, 2.4]) * NS
+    assert np.allclose(segtable.pair_edges(inputs, outputs, PERIOD), [0.3e-9, 1.2e-9, 2.4e-9])
+
+
+def test_pair_edges_extra_missing_or_early_fails():
+    inputs = np.array([1.0, 3.5, 6.0]) * NS
+    outputs = inputs + 0.3 * NS
+    expect_failure(lambda: segtable.pair_edges(inputs, np.append(outputs, 2.0 * NS), PERIOD))
+    expect_failure(lambda: segtable.pair_edges(inputs, outputs[[0, 2]], PERIOD))
+    expect_failure(lambda: segtable.pair_edges(inputs, np.append(outputs, 0.5 * NS), PERIOD))
+    expect_failure(lambda: segtable.pair_edges(np.array([]), outputs, PERIOD))
+
+
+def test_period_edges_one_each():
+    edges = np.array([0.5, 3.0]) * NS
+    found = segtable.period_edges(np.array([0.56, 1.81, 3.06]) * NS, edges, PERIOD, 0.0)
+    assert np.allclose(found, [0.56e-9, 3.06e-9])
+    expect_failure(lambda: segtable.period_edges(np.array([0.56, 0.9, 3.06]) * NS, edges, PERIOD, 0.0))
+    expect_failure(lambda: segtable.period_edges(np.array([0.56]) * NS, edges, PERIOD, 0.0))
+
+
+# codes
+
+def test_code_bits_and_decode():
+    assert segtable.decode(segtable.code_bits(7, 45)) == (7, 45)
+    assert segtable.code_bits(3, 5) == [1, 1, 1] + [0] * 8 + [1, 0, 1, 0, 0, 0]
+    broken = segtable.code_bits(3, 5)
+    broken[5] = 1
+    assert segtable.decode(broken) == (None, 5)
+    expect_failure(lambda: segtable.code_bits(12, 0))
+    expect_failure(lambda: segtable.code_bits(0, 64))
+
+
+def test_sequences():
+    segtable.check_sequence([(0, 0), (0, 63), (1, 0), (0, 31), (1, 32)])
+    expect_failure(lambda: segtable.check_sequence([(0, 63), (2, 0)]))
+    expect_failure(lambda: segtable.check_sequence([]))
+    assert segtable.fine_sweep(11, 63, 61) == [(11, 63), (11, 62), (11, 61)]
+    assert segtable.band_ends(1, 3) == [(1, 0), (1, 63), (2, 63), (2, 0), (3, 0), (3, 63)]
+    assert [len(p) for p in segtable.split(list(range(10)), 3)] == [3, 4, 3]
+    expect_failure(lambda: segtable.split([1], 2))
+
+
+def test_check_codes():
+    time_s = np.linspace(0, 1 * NS, 101)
+    code = (4, 9)
+    waves = [np.full_like(time_s, VLINE * bit) for bit in segtable.code_bits(*code)]
+    segtable.check_codes(time_s, waves, VLINE, [0.5 * NS], [code])
+    expect_failure(lambda: segtable.check_codes(time_s, waves, VLINE, [0.5 * NS], [(5, 9)]))
+    expect_failure(lambda: segtable.check_codes(time_s, waves, VLINE, [0.5 * NS], [(4, 8)]))
+    expect_failure(lambda: segtable.check_codes(time_s, waves[:-1], VLINE, [0.5 * NS], [code]))
+    expect_failure(lambda: segtable.check_codes(time_s, waves, VLINE, [2 * NS], [code]))
+    halfway = list(waves)
+    halfway[12] = np.full_like(time_s, 0.5 * VLINE)
+    expect_failure(lambda: segtable.check_codes(time_s, halfway, VLINE, [0.5 * NS], [code]))
+
+
+# whole run files
+
+def test_measure_waves_pairs_each_code():
+    with tempfile.TemporaryDirectory() as folder:
+        found = segtable.measure_waves(run_file(folder), CODES, PERIOD)
+    assert found["codes"] == CODES
+    # rising delay from the period after the load, falling from the load's own period
+    assert np.allclose(np.array(found["rise"]) / PS, [RISE[c] for c in CODES], atol=0.5), found["rise"]
+    assert np.allclose(np.array(found["fall"]) / PS, [FALL[c] for c in CODES], atol=0.5), found["fall"]
+    assert abs(found["vline"] - VLINE) < 1e-9
+    assert abs(found["load"] - 1.5e-3) < 1e-9
+    assert abs(found["repeat"]) < 0.5 * PS
+    assert found["margin"] > 0
+
+
+def test_measure_waves_late_code_fails():
+    # the code reaches the register after the falling edge has passed its tap
+    with tempfile.TemporaryDirectory() as folder:
+        path = run_file(folder, load_late=1.0 * NS)
+        expect_failure(lambda: segtable.measure_waves(path, CODES, PERIOD))
+
+
+def test_measure_waves_wrong_code_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        path = run_file(folder)
+        wrong = list(CODES)
+        wrong[2] = (1, 2)
+        expect_failure(lambda: segtable.measure_waves(path, wrong, PERIOD))
+
+
+def test_measure_waves_missing_edge_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        path = run_file(folder, skip_rise=4)
+        expect_failure(lambda: segtable.measure_waves(path, CODES, PERIOD))
+
+
+def test_measure_waves_file_failures():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "waves.txt"
+        expect_failure(lambda: segtable.measure_waves(path, CODES, PERIOD))
+        time_s, columns = synthetic()
+        write(path, time_s, columns[:-1])
+        expect_failure(lambda: segtable.measure_waves(path, CODES, PERIOD))
+        write(path, time_s, columns)
+        text = path.read_text().splitlines()
+        text[300] = text[300].replace("e", "q", 1)
+        path.write_text("\n".join(text) + "\n")
+        expect_failure(lambda: segtable.measure_waves(path, CODES, PERIOD))
+        short = time_s < 8 * NS
+        write(path, time_s[short], [c[short] for c in columns])
+        expect_failure(lambda: segtable.measure_waves(path, CODES, PERIOD))
+
+
+def test_merge_repeats():
+    first = dict(codes=[(0, 0), (0, 1)], rise=[300 * PS, 303 * PS], fall=[340 * PS, 344 * PS])
+    second = dict(codes=[(0, 1), (1, 1)], rise=[303.3 * PS, 370 * PS], fall=[344 * PS, 405 * PS])
+    table = segtable.merge([first, second])
+    assert abs(table[(1, 1)][0] - 370 * PS) < 1e-16 and abs(table[(0, 0)][1] - 340 * PS) < 1e-16
+    second["rise"][0] = 304 * PS
+    expect_failure(lambda: segtable.merge([first, second]))
+
+
+def test_run_cost():
+    log = ("Total analysis time (seconds) = 71.3\n\nTransient iterations = 10827\n\n"
+           "Transient timepoints = 2759\n")
+    cost = segtable.run_cost(log)
+    assert cost == dict(analysis_s=71.3, points=2759, iterations=10827)
+    expect_failure(lambda: segtable.run_cost(log.replace("timepoints", "points")))
+
+
+def test_deck_codes_and_sink():
+    settings = dict(name="tt", process="tt", vdd=1.8, temp=25, res="nom", cap="nom",
+                    rescap="res_typical__cap_typical")
+    with tempfile.TemporaryDirectory() as folder:
+        deck = segtable.build_deck(settings, folder, [(0, 0), (1, 5)], 1.8, PERIOD)
+    lines = deck.splitlines()
+    # th1 rises for the second code: before the reference edge of period WARMUP + 1
+    th1 = next(text for text in lines if text.startswith("Vdth1 "))
+    change = segtable.LAUNCH_NS + (segtable.WARMUP + 1) * 2.5 - segtable.DATA_LEAD_NS
+    assert f"{change:.4f}n 0 {change + segtable.DATA_EDGE_NS:.4f}n 1.8" in th1, th1
+    f0 = next(text for text in lines if text.startswith("Vdf0 "))
+    assert f"{change + segtable.DATA_EDGE_NS:.4f}n 1.8" in f0
+    assert next(text for text in lines if text.startswith("Vdf1 ")).endswith("pwl(0.0000n 0)")
+    sink = next(text for text in lines if text.startswith("Isink "))
+    assert f"{1.5e-3 - segtable.DECK_CHARGE_C / PERIOD:.5g})" in sink
+    assert "set num_threads=1" in lines
+    clamps = [text for text in lines if text.startswith("Breg")]
+    assert len(clamps) == 17 and all("-1.7700)" in text for text in clamps)
+
+
+if __name__ == "__main__":
+    from testrun import run_tests
+    sys.exit(run_tests(globals()))
