@@ -5,7 +5,6 @@ import argparse
 import csv
 import sys
 import time
-import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -229,7 +228,7 @@ def launch_s():
 
 def run_line(settings, folder, codes, vddl):
     """One transient of the line with segment k at codes[k]; see measure_run."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     stop_ns = launch_s() * 1e9 + max(sum(segment_bound(settings, c, f) for c, f in codes) + 0.3,
                                      PERIOD_NS + 0.1)
@@ -247,10 +246,7 @@ def run_line(settings, folder, codes, vddl):
 def table_codes():
     """Every code the bench measures, in an order that moves coarse one step at a time: the
     fine sweep at coarse 0, the band ends of coarse 1 to 10, the fine sweep at coarse 11."""
-    codes = segtable.fine_sweep(0)
-    for c in range(1, 11):
-        codes += [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
-    return codes + segtable.fine_sweep(11, 63, 0)
+    return segtable.fine_sweep(0) + segtable.band_ends(1, 10) + segtable.fine_sweep(11)
 
 
 def balanced_split(codes, parts, tail):
@@ -360,7 +356,10 @@ def main(argv=None):
               f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
 
     # Four times one segment stands for the line. The segment is driven and loaded as a tap in
-    # the line is, and at tt both agree with a four-segment run within the 1% the figures need.
+    # the line is. At tt and 125 C four-segment runs (run_line) read 1191.9 ps at (0, 0) and
+    # 5258.1 ps at (11, 63) with vline at 1.775 V. Four segments read 1204.1 and 5307.6 ps at
+    # 1.7666 V, which the supply run's sensitivity moves to 1195.3 and 5267.2 ps at 1.775 V:
+    # within 0.3%.
     near, sensitivity = supply_sensitivity(table, found["supply"])
     print(f"supply_code {near[0]} {near[1]} segment {table[near] * 1e9:.4f} ns nominal")
     smallest, largest = fine_count_ratios(table)

@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -186,7 +187,10 @@ def measure_detector(settings, folder):
         raise BenchError("pd_aperture has no measure_offset: the second detector and the offset "
                          "DAC can't be measured")
     # signoff's corner settings reach pd_aperture through the environment
-    found = measure(None if os.environ.get("SIGNOFF_CORNER") else settings["name"], folder)
+    if os.environ.get("SIGNOFF_CORNER"):
+        found = measure(None, folder)
+    else:
+        found = measure(settings["name"], folder, temp=settings["temp"])
     missing = [key for key in DETECTOR_KEYS if key not in found]
     if missing:
         raise BenchError(f"detector measurement lacks {', '.join(missing)}")
@@ -235,18 +239,25 @@ def write_model_input(path, settings, values):
 
 # blocks
 
-def split_for_slots(codes, parts, lead_periods):
-    """Table pieces for parts runs side by side, the first sharing its slot with runs that
-    cost lead_periods table periods, so that every slot carries about the same load."""
+def split_for_slots(codes, lead_periods):
+    """Four table pieces for three slots, in table periods of run time.
+
+    The detector takes two slots for lead_periods. Pieces 0 and 1 follow one another in the
+    third slot; piece 2 follows the detector and the window run, piece 3 starts when the
+    detector ends. Every slot then ends at about the same time."""
     overhead = segtable.WARMUP + 1
-    per_slot = (len(codes) + parts * overhead + lead_periods) / parts
-    first = max(round(per_slot - lead_periods - overhead), 8)
-    if parts < 2 or first + parts - 1 > len(codes):
-        raise BenchError(f"cannot split {len(codes)} codes into {parts} runs")
-    return [codes[:first]] + segtable.split(codes[first:], parts - 1)
+    end = (len(codes) + 2 * lead_periods + WINDOW_PERIODS + 4 * overhead) / 3
+    sizes = [max(round(end - lead_periods - WINDOW_PERIODS - overhead), 8),
+             max(round(end - lead_periods - overhead), 8)]
+    rest = len(codes) - sum(sizes)
+    if rest < 2:
+        raise BenchError(f"cannot split {len(codes)} codes for a {lead_periods}-period detector")
+    first = rest // 2
+    return [codes[:first], codes[first:rest], codes[rest:rest + sizes[0]], codes[rest + sizes[0]:]]
 
 
-# The detector runs cost about this many table periods at tt; the window run about three.
+# The detector runs (two at a time) cost about this many table periods at tt, the window run
+# about three.
 DETECTOR_PERIODS = 40
 WINDOW_PERIODS = 3
 
@@ -256,8 +267,8 @@ def measure_blocks(settings, folder):
 
     settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
     (rising and falling delay of one segment, segtable), both detectors with the offset DAC
-    (pd_aperture.measure_offset) and the load window (a retime_dff run), at most WORKERS ngspice
-    processes at once.
+    (pd_aperture.measure_offset, two runs at a time) and the load window (a retime_dff run), at
+    most WORKERS ngspice processes at once.
 
     Returns (path of model_input.txt, values), values holding every key of the file, all in ps:
     segment_ps (12 x 64 list, rising delay at coarse, fine), offset_dac_ps (32), flip_main_ps,
@@ -269,20 +280,35 @@ def measure_blocks(settings, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     codes = table_codes()
-    pieces = split_for_slots(codes, WORKERS, DETECTOR_PERIODS + WINDOW_PERIODS)
+    pieces = split_for_slots(codes, DETECTOR_PERIODS)
+    folders = [folder / f"table{k}" for k in range(len(pieces))]
+    detector_done = threading.Event()
+
+    def detector_chain():
+        try:
+            found = measure_detector(settings, folder / "detector")
+        finally:
+            detector_done.set()
+        window = measure_window(settings, folder / "window")
+        return found, window, segtable.run_sweep(settings, folders[2], pieces[2])
+
+    def table_chain():
+        return [segtable.run_sweep(settings, folders[k], pieces[k]) for k in (0, 1)]
+
+    def after_detector():
+        detector_done.wait()
+        return segtable.run_sweep(settings, folders[3], pieces[3])
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            detector = pool.submit(measure_detector, settings, folder / "detector")
-            tables = [pool.submit(segtable.run_sweep, settings, folder / f"table{k}", piece)
-                      for k, piece in enumerate(pieces[1:], start=1)]
-            window = pool.submit(measure_window, settings, folder / "window")
-            tables.insert(0, pool.submit(segtable.run_sweep, settings, folder / "table0", pieces[0]))
-            runs = [job.result() for job in tables]
-            detected = detector.result()
-            window_ps, clock_ps = (delay * 1e12 for delay in window.result())
+            jobs = [pool.submit(detector_chain), pool.submit(table_chain), pool.submit(after_detector)]
+            detected, window, third = jobs[0].result()
+            runs = jobs[1].result() + [third, jobs[2].result()]
         except BaseException:
+            detector_done.set()
             pool.shutdown(cancel_futures=True)
             raise
+    window_ps, clock_ps = (delay * 1e12 for delay in window)
 
     measured = segtable.merge(runs)
     rise = {code: pair[0] for code, pair in measured.items()}

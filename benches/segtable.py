@@ -34,12 +34,13 @@ WORKERS = 3
 
 # The whole loop draws about 1.5 mA from the line filter at 500 MHz (1.52 mA at tt and 1.53 mA
 # at ss in the loop bench's supply probe). A sink carries that load less this deck's own mean
-# draw, so vline sits at the loop's drop. The deck takes about 0.7 pC from vline a period (0.28 mA
-# at tt and 0.26 mA at ss, 2.5 ns period, mean of i(vddl) less the sink). The sink starts at the
-# full load, so that the operating point puts vline at the loaded value, and steps down by the
-# deck's draw when the reference starts.
+# draw, so that vline sits at the loop's drop. The sink starts at the full load, so that the
+# operating point puts vline at the loaded value, and steps down by the deck's draw when the
+# reference starts. The deck takes about 1.1 pC from vline a period (register clocked every
+# period, window open). That was set from tt runs at 125 C: with 1.0 pC vline still fell 0.8 mV
+# over a 140 ns run, which is 0.1 pC a period through the 20 ohm filter.
 LOOP_LOAD_A = 1.5e-3
-DECK_CHARGE_C = 1.0e-12
+DECK_CHARGE_C = 1.1e-12
 
 
 
@@ -418,11 +419,6 @@ def measure(settings, folder, sequences, vddl=None, workers=WORKERS):
             pool.shutdown(cancel_futures=True)
             raise
     return merge(runs), runs
-
-
-def cost_text(runs):
-    return ", ".join(f"{run['analysis_s']:.0f} s {run['points']:.0f} points "
-                     f"{run['span'] * 1e9:.0f} ns" for run in runs)
 
 
 def main(argv=None):

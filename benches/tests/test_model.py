@@ -94,10 +94,15 @@ def test_table_codes_step_once_and_hold_the_checks():
     segtable.check_sequence(codes)
     assert len(codes) == len(set(codes)) == 64 + 64 + 20 + len(model.CHECK_FINE)
     assert set(measured_subset(known_rise())) == set(codes)
-    pieces = model.split_for_slots(codes, 3, 43)
-    assert sum(pieces, []) == codes and len(pieces) == 3
-    # the first run shares its slot with 43 periods of other runs
-    assert len(pieces[0]) + 43 < len(pieces[1]) + 3
+    pieces = model.split_for_slots(codes, 40)
+    assert sum(pieces, []) == codes and len(pieces) == 4
+    # 155 codes, 12 periods of warm-up, a 40-period detector and a 3-period window: each slot
+    # carries 80 periods
+    overhead = segtable.WARMUP + 1
+    slots = [len(pieces[0]) + len(pieces[1]) + 2 * overhead, 40 + 3 + len(pieces[2]) + overhead,
+             40 + len(pieces[3]) + overhead]
+    assert max(slots) - min(slots) <= 2, slots
+    expect_failure(lambda: model.split_for_slots(codes[:12], 40))
 
 
 def values():
