@@ -256,8 +256,9 @@ def split_for_slots(codes, lead_periods):
     return [codes[:first], codes[first:rest], codes[rest:rest + sizes[0]], codes[rest + sizes[0]:]]
 
 
-# The detector runs (two at a time) cost about this many table periods at tt, the window run
-# about three.
+# Run time of the detector's runs, which go two at a time, in table periods. The flip-point
+# search of measure_aperture (twelve runs one after another) took about 80 table periods at tt,
+# so the same work two at a time holds two slots for about 40. The window run takes about three.
 DETECTOR_PERIODS = 40
 WINDOW_PERIODS = 3
 
@@ -283,10 +284,14 @@ def measure_blocks(settings, folder):
     pieces = split_for_slots(codes, DETECTOR_PERIODS)
     folders = [folder / f"table{k}" for k in range(len(pieces))]
     detector_done = threading.Event()
+    failed = []
 
     def detector_chain():
         try:
             found = measure_detector(settings, folder / "detector")
+        except BaseException:
+            failed.append(True)
+            raise
         finally:
             detector_done.set()
         window = measure_window(settings, folder / "window")
@@ -297,6 +302,8 @@ def measure_blocks(settings, folder):
 
     def after_detector():
         detector_done.wait()
+        if failed:
+            raise BenchError("detector runs failed")
         return segtable.run_sweep(settings, folders[3], pieces[3])
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -305,6 +312,7 @@ def measure_blocks(settings, folder):
             detected, window, third = jobs[0].result()
             runs = jobs[1].result() + [third, jobs[2].result()]
         except BaseException:
+            failed.append(True)
             detector_done.set()
             pool.shutdown(cancel_futures=True)
             raise

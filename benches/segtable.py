@@ -43,7 +43,6 @@ LOOP_LOAD_A = 1.5e-3
 DECK_CHARGE_C = 1.1e-12
 
 
-
 # waveforms
 
 def crossings(time_s, volts, level, rising=True):

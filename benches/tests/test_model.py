@@ -2,6 +2,8 @@
 
 import sys
 import tempfile
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -197,6 +199,74 @@ def test_window_delays_known():
     never = np.zeros_like(time_s)
     expect_failure(lambda: model.window_delays(time_s, ckpd, ckdiv, never, vdd, 1.77, start, period))
     expect_failure(lambda: model.window_delays(time_s, ckpd, ckdiv, vdd - win, vdd, 1.77, start, period))
+
+
+class FakeRuns:
+    """Stand-ins for the block runs: known delays, a count of runs going at once."""
+
+    def __init__(self, detector_fails=False):
+        self.rise = known_rise()
+        self.busy = 0
+        self.most = 0
+        self.started = []
+        self.detector_fails = detector_fails
+        self.lock = threading.Lock()
+
+    def hold(self, weight, name):
+        with self.lock:
+            self.busy += weight
+            self.most = max(self.most, self.busy)
+            self.started.append(name)
+        time.sleep(0.05)
+        with self.lock:
+            self.busy -= weight
+
+    def run_sweep(self, settings, folder, codes, vddl=None, period=None):
+        self.hold(1, "table")
+        return dict(codes=list(codes), rise=[self.rise[c] for c in codes],
+                    fall=[self.rise[c] + 20 * PS for c in codes], vline=1.77)
+
+    def detector(self, settings, folder):
+        self.hold(2, "detector")
+        if self.detector_fails:
+            raise BenchError("no detector")
+        return dict(flip_main_ps=12.5, flip_zero_ps=-3.0, ck0_skew_ps=1.5,
+                    offset_dac_ps=[1.25 * k for k in range(32)])
+
+    def window(self, settings, folder):
+        self.hold(1, "window")
+        return 190e-12, 195e-12
+
+
+def with_fakes(fakes, action):
+    saved = (segtable.run_sweep, model.measure_detector, model.measure_window)
+    segtable.run_sweep, model.measure_detector, model.measure_window = (
+        fakes.run_sweep, fakes.detector, fakes.window)
+    try:
+        return action()
+    finally:
+        segtable.run_sweep, model.measure_detector, model.measure_window = saved
+
+
+def test_measure_blocks_assembles_the_input():
+    fakes = FakeRuns()
+    with tempfile.TemporaryDirectory() as folder:
+        path, found = with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder))
+        text = Path(path).read_text()
+    assert "flip_main_ps 12.500" in text and "window_delay_ps 190.000" in text
+    assert found["table_error_ps"] < 1e-6 and abs(found["clock_to_q_ps"] - 195) < 1e-9
+    assert abs(found["segment_ps"][7][40] - known_rise()[(7, 40)] / PS) < 1e-6
+    assert found["measured_ps"][(0, 0)] == (300.0, 320.0)
+    assert fakes.most <= model.WORKERS and fakes.started.count("table") == 4
+
+
+def test_measure_blocks_detector_failure_stops():
+    fakes = FakeRuns(detector_fails=True)
+    with tempfile.TemporaryDirectory() as folder:
+        expect_failure(lambda: with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder)))
+        assert not (Path(folder) / "model_input.txt").exists()
+    # the piece that waits for the detector never starts
+    assert fakes.started.count("table") <= 2 and "window" not in fakes.started
 
 
 if __name__ == "__main__":
