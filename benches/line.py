@@ -352,8 +352,9 @@ def main(argv=None):
         print(f"segment {c} {f} rise {rise * 1e12:.2f} fall {fall * 1e12:.2f} ps")
     for k, run in enumerate(found["runs"] + [found["supply"]]):
         print(f"run {k}: {len(run['codes'])} codes, vline {run['vline']:.4f} V, drift "
-              f"{run['drift'] * 1e3:+.2f} mV, warm-up repeat {run['repeat'] * 1e12:+.2f} ps, settle margin {run['margin'] * 1e12:.0f} ps, "
-              f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
+              f"{run['drift'] * 1e3:+.2f} mV, warm-up repeat {run['repeat'] * 1e12:+.2f} ps, "
+              f"settle margin {run['margin'] * 1e12:.0f} ps, {run['analysis_s']:.0f} s analysis, "
+              f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
 
     # Four times one segment stands for the line. The segment is driven and loaded as a tap in
     # the line is. At tt and 125 C four-segment runs (run_line) read 1191.9 ps at (0, 0) and
