@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -101,10 +102,29 @@ def lowest_steps(table):
 
 # window
 
-def window_deck(settings, folder, period):
-    """ref_buf's divider branch clocking the window flop, loaded as in the top level."""
-    head = yqsbench.header(folder, settings)
+def cell_netlist(folder):
+    """The cell netlist, with the offset DAC added where it lacks one."""
     cells = yqsbench.netlist(folder)
+    if re.search(r"^\s*\.subckt\s+offset_dac\s", Path(cells).read_text(), re.I | re.M):
+        return cells
+    source = yqsbench.ROOT / "ip" / "offset_dac.spice"
+    if not source.exists():
+        raise BenchError(f"no {source}")
+    path = Path(folder) / "cells_window.spice"
+    path.write_text(f".include {Path(cells).resolve()}\n.include {source}\n")
+    return path
+
+
+def junctions(width):
+    """Drain and source areas and perimeters of a single-finger device, 0.29 um diffusion."""
+    return (f"ad={width * 0.29:.4g} as={width * 0.29:.4g} "
+            f"pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
+
+
+def window_deck(settings, folder, period):
+    """ref_buf's divider branch clocking the window flop, with the top level's loads."""
+    head = yqsbench.header(folder, settings)
+    cells = cell_netlist(folder)
     vdd = settings["vdd"]
     start = 1.0e-9
     # d rises before the second falling edge and falls before the fourth
@@ -112,21 +132,31 @@ def window_deck(settings, folder, period):
     points = "0 0 " + " ".join(f"{t * 1e9 - 0.03:.4f}n {(1 - level) * vdd:.4f} {t * 1e9 + 0.03:.4f}n "
                                f"{level * vdd:.4f}" for t, level in d_changes)
     stop = start + 4.5 * period
+    dummies = []
+    for k, (n, p) in enumerate([(0.65, 1.3)] * 3 + [(0.42, 0.84)]):
+        dummies += [f"Xdpdn{k} dpd{k} ckpd vss vss sky130_fd_pr__nfet_01v8 w={n} l=0.15 {junctions(n)}",
+                    f"Xdpdp{k} dpd{k} ckpd vline vline sky130_fd_pr__pfet_01v8 w={p} l=0.15 {junctions(p)}",
+                    f"Cdpd{k} dpd{k} vss 2f"]
     lines = ["* yucquadspine load window", f".include {head}", f".include {cells}", "",
              "* supplies, line filter at the loop's load",
              f"Vdd vdd 0 {vdd:.4f}", f"Vddl vddl 0 {vdd:.4f}", "Vss vss 0 0",
              "Xbias vdd vddl vline vref ckdiv ref_ok vss bias_ref",
              f"Isink vline vss {segtable.LOOP_LOAD_A:.5g}", "",
-             "* reference, 80 ps edges through 50 ohm",
+             "* reference, 80 ps edges through 50 ohm, into ref_buf with both DACs at code 0",
              f"Vref src 0 pulse(0 {vdd:.4f} {start - 40e-12:.6e} 80p 80p {period / 2 - 80e-12:.6e} {period:.6e})",
              "Rref src ref_in 50",
-             "Xref ref_in ck0 ckpd ckdiv vline vdd vss ref_buf",
-             "Cwck0 ck0 vss 30f", "Cwckpd ckpd vss 30f", "",
-             "* divider clock loads: divider, the other three retime flops",
+             "Xref ref_in ck0 ckpd ckdiv trim0 trimpd vline vdd vss ref_buf",
+             "Xdac trim0 vss vss vss vss vss vline vss offset_dac",
+             "Xdacpd trimpd vss vss vss vss vss vline vss offset_dac", "",
+             "* detector clock and its loads as at the top level; ck0 carries the second detector",
+             "* and about 30 fF for segment 0, its clock gate, the spine and wire",
+             "Xpd ckpd ck0 vref pdq pdqb vdd vss pd_strongarm",
+             "Xpd0 ckpd ck0 vref pd0q pd0qb vdd vss pd_strongarm",
+             *dummies, "Cwpd ckpd vss 10f", "Cck0 ck0 vss 30f", "",
+             "* divider clock loads: divider, the other four retime flops",
              "Xdiv ckdiv dclk dhold dwin vdd vss div8_tspc",
-             "Xrclk vss vdd ckdiv clk_logic vdd vss retime_dff",
-             "Xrhold vss vdd ckdiv hold_en vdd vss retime_dff",
-             "Xhold vss vdd ckdiv decision vdd vss retime_dff", "",
+             *[f"Xr{name} vss vdd ckdiv {name} vdd vss retime_dff"
+               for name in ("clk_logic", "hold_en", "decision", "decision0")], "",
              "* window flop, d from the divider side through 100 ohm",
              f"Vd dsrc 0 pwl({points})", "Rd dsrc dwin_in 100",
              "Xwin dwin_in vdd ckdiv win vdd vss retime_dff", "",

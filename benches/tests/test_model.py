@@ -201,6 +201,23 @@ def test_window_delays_known():
     expect_failure(lambda: model.window_delays(time_s, ckpd, ckdiv, vdd - win, vdd, 1.77, start, period))
 
 
+def test_window_deck_loads():
+    settings = dict(name="tt", process="tt", vdd=1.8, temp=25, res="nom", cap="nom",
+                    rescap="res_typical__cap_typical")
+    with tempfile.TemporaryDirectory() as folder:
+        text, start = model.window_deck(settings, folder, 2e-9)
+    lines = text.splitlines()
+    assert "set num_threads=1" in lines and start == 1e-9
+    assert sum(line.endswith("seg_register_gate") for line in lines) == 4
+    assert sum(line.endswith("offset_dac") for line in lines) == 2
+    assert sum(" ckdiv " in line and line.endswith("retime_dff") for line in lines) == 5
+    # every transistor written here carries its junctions
+    assert all("ad=" in line for line in lines if "sky130_fd_pr__" in line)
+    # d rises 2 ns after start and falls 4 ns later, each over 60 ps
+    source = next(line for line in lines if line.startswith("Vd "))
+    assert "2.9700n 0.0000 3.0300n 1.8000" in source and "6.9700n 1.8000 7.0300n 0.0000" in source
+
+
 class FakeRuns:
     """Stand-ins for the block runs: known delays, a count of runs going at once."""
 
