@@ -29,7 +29,10 @@ DATA_LEAD_NS = 0.25
 DATA_EDGE_NS = 0.06
 WARMUP = 2
 STEP_PS = 40
-TRTOL = 1
+
+# At trtol 1, the line bench's value, one code read four times in a run at ss scattered by up to
+# 0.6 ps, a fifth of a fine count. At 0.5 the scatter is under 0.1 ps for a quarter more time points.
+TRTOL = 0.5
 WORKERS = 3
 
 # The whole loop draws about 1.5 mA from the line filter at 500 MHz (1.52 mA at tt and 1.53 mA
@@ -240,7 +243,6 @@ def build_deck(settings, folder, codes, vddl, period):
     lines.append("")
 
     saved = " ".join(saved_nodes())
-    # trtol=1 as in the line bench: crossings of equal stages agree within 2 ps
     lines += [".control", "set num_threads=1", "option noinit", "option klu", f"option trtol={TRTOL}",
               f"save {saved}", f"tran {STEP_PS}p {stop * 1e9:.4f}n", f"wrdata waves.txt {saved}",
               "rusage time traniter tranpoints", "quit", ".endc", ".end", ""]
