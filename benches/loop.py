@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop at a corner: block tables, then the settling run and the ten-cycle transistor run."""
+"""Closed loop at a corner: block runs, the model, the settling run and the ten-cycle transistor run."""
 
 import argparse
 import re
@@ -18,17 +18,19 @@ import buffers  # noqa: E402
 import edges  # noqa: E402
 import line  # noqa: E402
 import loop_behavioural  # noqa: E402
-import pd_aperture  # noqa: E402
 import plumbing  # noqa: E402
 import yqsbench  # noqa: E402
 
 ROOT = yqsbench.ROOT
-FINE_TOP = 63
+MODEL = ROOT / "model" / "build" / "yqs_model"
 START_NS = 4.0
 EDGE_PS = 50.0
 PRESET_CLOCK_PS = 100
 # reference cycles of the transistor run
 CYCLES = 13
+# the settling run starts this far off lock, as the model's recovery does
+SETTLING_OFFSET_PS = -100.0
+SETTLING_UPDATES = 160
 # the transistor run starts this far early of the lock point, so its one
 # decision is clear of the detector's own uncertainty
 TEN_CYCLE_OFFSET_PS = -20.0
@@ -41,9 +43,13 @@ LANE_LOAD_FF = 20.0
 # the supply probe runs this many reference cycles with vline held, to find the
 # whole loop's load on the line-supply filter
 PROBE_CYCLES = 4
-# CONTROL register's enable bit: clear, the preset still ramps to its codes, and the
-# logic then holds them in tracking without updates
-ENABLE = 1
+# CONTROL[12:10], the decision count that makes an update in tracking. The transistor
+# run updates on every decision; its control run holds its codes, because two
+# decisions never reach the largest count.
+THRESHOLD_SHIFT = 10
+THRESHOLD_MASK = 7 << THRESHOLD_SHIFT
+THRESHOLD_UPDATE = 1
+THRESHOLD_HOLD = 7
 
 # The logic samples a decision that is steady for nanoseconds around its clock
 # edge and its outputs settle 2 ns later, so an event that the Icarus shim moves
@@ -51,22 +57,42 @@ ENABLE = 1
 REVERSAL_LIMIT_S = 20e-12
 
 
-def segment_table(line_table):
-    """Per-segment delay table in ps (12 x 64) from segment delays in s at fine 0 and 63 of each coarse code.
+def with_threshold(control, count):
+    return (control & ~THRESHOLD_MASK) | (count << THRESHOLD_SHIFT)
 
-    The fine loads are binary weighted, so the table between the two ends is taken as a
-    straight line; the logic's own calibration will measure r on the real line later."""
-    table = np.zeros((12, 64))
-    for coarse in range(12):
-        try:
-            low, high = line_table[(coarse, 0)], line_table[(coarse, FINE_TOP)]
-        except KeyError as error:
-            raise yqsbench.BenchError(f"line table lacks code {error}") from error
-        if not low < high:
-            raise yqsbench.BenchError(f"coarse {coarse}: fine range is not positive")
-        table[coarse] = np.linspace(low, high, 64) * 1e12
-    return loop_behavioural.check_table(table)
 
+# model
+
+def run_model(blocks_file, mode, period_ps, offset_ps, folder):
+    """Output of yqs_model in --preset or --recover mode; a failed run is an error."""
+    if not MODEL.exists():
+        raise yqsbench.BenchError(f"no model program at {MODEL}")
+    command = [str(MODEL), str(blocks_file), f"--{mode}", "--period-ps", f"{period_ps:g}",
+               "--offset-ps", f"{offset_ps:g}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+    name = f"model_{mode}_{offset_ps:+g}".replace("+", "p").replace("-", "m")
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise yqsbench.BenchError(f"yqs_model --{mode} exited {result.returncode}: {result.stderr[-500:]}")
+    return result.stdout
+
+
+def model_recovery_ns(text):
+    return yqsbench.figures(text, ["recovery_ns"])["recovery_ns"]
+
+
+def mismatch_pct(model_ns, settling_ns):
+    if not settling_ns > 0 or not model_ns > 0:
+        raise yqsbench.BenchError(f"recovery times {model_ns} and {settling_ns} ns")
+    return 100.0 * abs(model_ns - settling_ns) / settling_ns
+
+
+def model_correction_ps(table, before, after):
+    """Change of the line delay in the table between two sets of codes."""
+    return loop_behavioural.line_delay(table, after) - loop_behavioural.line_delay(table, before)
+
+
+# transistor deck
 
 def register_ic(codes, vline):
     """.ic lines that start each segment's code register at its preset code, its clock gate shut."""
@@ -122,7 +148,7 @@ def clocking_ic(vdd, vline):
     lines = [f".ic v(xtop.xref.rxb)={vdd} v(xtop.xref.rx)=0 v(xtop.xref.dvb)={vdd} v(xtop.ckdiv)=0",
              f".ic v(xtop.xref.xout0.mid)={vline:.3f} v(xtop.xref.xoutpd.mid)={vline:.3f} v(xtop.ck0)=0 v(xtop.ckpd)=0"]
     flops = {"xrclk": ("clk_logic", True), "xrhold": ("xtop.hold_en", True), "xrwin": ("win", True),
-             "xhold": ("decision", False)}
+             "xhold": ("decision", False), "xhold0": ("decision0", False)}
     for flop, (output, enabled) in flops.items():
         base = f"xtop.{flop}"
         enb = 0.0 if enabled else vdd
@@ -139,15 +165,17 @@ def code_ports():
     return names
 
 
+OFFSET_PORTS = [f"o{b}" for b in range(5)]
 LANES = [f"l{lane}c{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
 SAVED = ["v(xtop.ck0)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(win)", "v(decision)",
          "v(preset_ok_dac)", "v(locked_dac)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
-        [f"v(th{s}_{j})" for s in range(4) for j in range(1, 12)]
+        [f"v(th{s}_{j})" for s in range(4) for j in range(1, 12)] + [f"v({o})" for o in OFFSET_PORTS]
 PROBE_SAVED = ["i(vvddl)", "i(vprobe)"]
 
 
-def build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, probe=False):
-    """The whole loop on transistors, vline started at vline; with probe, a source holds vline there."""
+def build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, settled, probe=False):
+    """The whole loop on transistors, vline started at vline and the floating nodes at settled;
+    with probe, a source holds vline there."""
     vdd = settings["vdd"]
     saved = SAVED + (PROBE_SAVED if probe else [])
     probe_line = f"vprobe xtop.vline 0 {vline:.4f}" if probe else ""
@@ -170,8 +198,9 @@ vref ref_source 0 pulse(0 {vdd} {START_NS}n {EDGE_PS}p {EDGE_PS}p {period_ps / 2
 rref ref_source ref_in 50
 vrst rst_n 0 {vdd}
 
-xtop ref_in rst_n clk_logic decision ref_ok win
+xtop ref_in rst_n clk_logic decision decision0 ref_ok win
 + {ports}
++ {" ".join(OFFSET_PORTS)}
 + {lanes}
 + vddl vdd vss yqs_top
 {lane_loads}
@@ -183,6 +212,7 @@ xtop ref_in rst_n clk_logic decision ref_ok win
 {divider_start(DIVIDER_START, vdd)}
 {clocking_ic(vdd, vline)}
 .ic v(xtop.xbias.hold)={vdd} v(xtop.vline)={vline:.3f} v(xtop.vref)={vdd / 2:.3f}
+{settled}
 
 .save {" ".join(saved)}
 .tran 1p {stop_ns}n 0 {tmax_ps}p uic
@@ -210,6 +240,8 @@ def compile_logic(folder, registers):
         raise yqsbench.BenchError("iverilog failed:\n" + result.stderr[-2000:])
 
 
+# figures of the transistor runs
+
 def codes_at(waves, index, threshold):
     """Per-segment (coarse, fine) on the register inputs at sample index."""
     codes = []
@@ -235,7 +267,7 @@ def tap_errors(waves, period_s):
     return edges.phase_errors(reference, rising_edges(waves, "xtop.tap360"), period_s)
 
 
-def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
+def ten_cycle_figures(waves, period_s, lock_error_s, step_s, control=None):
     """Count and correction of the transistor run.
 
     count_ok: clk_logic first rises half a cycle after the reference edge that the
@@ -243,10 +275,10 @@ def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
     stays open for two. The tap's error is taken from the second line traversal
     to the window's opening (the registers keep the preset codes until then), and
     after the load. correction_ps: the change between the two, less the change over
-    the same edges in the control run (the same deck with the logic's enable bit
-    clear, so the window loads unchanged codes), which holds whatever drifts on its own.
-    sign_ok: the correction has the sign that the tap's error against the detector's
-    flip point asked for, and is at least a third of the update that the logic made."""
+    the same edges in the control run (the same deck with codes held), which holds
+    whatever drifts on its own. sign_ok: the correction has the sign that the tap's
+    error against the main detector's flip point (lock_error_s, in tap error terms) asked
+    for, and is at least a third of the update that the logic made."""
     time_s = waves["time"]
     vdd = float(np.max(waves["v(clk_logic)"]))
     start = START_NS * 1e-9
@@ -303,7 +335,7 @@ def ten_cycle_figures(waves, period_s, aperture_s, step_s, control=None):
     old, new = codes_at(waves, index_before, threshold), codes_at(waves, index_after, threshold)
     moved = sum(c1 * 64 + f1 - c0 * 64 - f0 for (c0, f0), (c1, f1) in zip(old, new))
     handover = any(c1 != c0 for (c0, _), (c1, _) in zip(old, new))
-    early = before < aperture_s
+    early = before < lock_error_s
     wanted = 1 if early else -1
     sign_ok = (np.sign(correction) == wanted and (np.sign(moved) == wanted or handover)
                and abs(correction) > abs(step_s) / 3)
@@ -340,7 +372,7 @@ def whole_run_figures(waves, period_s, update_s):
                 lock_time_ns=float((rises[-1] - START_NS * 1e-9) * 1e9) if rises.size else None)
 
 
-def simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, vline, probe=False):
+def simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, vline, settled, probe=False):
     """One transient of the whole loop: its waves, wall time in s and time points."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -349,7 +381,8 @@ def simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, vl
     buffers.kit_cells(folder)
     compile_logic(folder, registers)
     deck = folder / "loop.sp"
-    deck.write_text(build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, probe))
+    deck.write_text(build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, settled,
+                               probe))
     raw = folder / "loop.raw"
     raw.unlink(missing_ok=True)
     began = time.monotonic()
@@ -363,6 +396,7 @@ def simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, vl
     if waves["v(preset_ok_dac)"][-1] < 0.9:
         raise yqsbench.BenchError("the logic's preset did not complete")
     points, _ = rusage(log)
+    print(f"run {folder.name}: {stop_ns:.0f} ns in {wall:.0f} s, {points} time points", file=sys.stderr)
     return waves, wall, points, len(reversals)
 
 
@@ -391,59 +425,65 @@ def loaded_vline(waves, vdd, hold_v, period_s):
     return vdd - ohms * load, ohms, load
 
 
-def probe_supply(settings, folder, registers, codes, period_ps, tmax_ps):
+def probe_supply(settings, folder, registers, codes, period_ps, tmax_ps, settled):
     """The whole loop run PROBE_CYCLES cycles with vline held near its loaded value: the loaded vline."""
     vdd = settings["vdd"]
     hold = vdd - line.LOADED_DROP_V
     stop_ns = START_NS + PROBE_CYCLES * period_ps / 1000
-    waves, wall, _, _ = simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, hold,
-                                 probe=True)
+    waves, wall, points, _ = simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, hold,
+                                      settled, probe=True)
     vline, ohms, load = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
     print(f"supply probe: vline held at {hold:.4f} V, filter {ohms:.1f} ohm, whole loop draws "
-          f"{load * 1e3:.3f} mA, loaded vline {vline:.4f} V ({wall:.0f} s)", file=sys.stderr)
-    return vline
+          f"{load * 1e3:.3f} mA, loaded vline {vline:.4f} V", file=sys.stderr)
+    return vline, wall, points
 
 
-def trim_error(settings, folder, table, codes, vline):
-    """Line delay at codes on transistors, at the loop's loaded vline, less the table's, in ps."""
-    found = line.run_line(settings, folder, codes, vline + line.LOADED_DROP_V)
-    tabled = sum(table[c][f] for c, f in codes)
-    return found["line"] * 1e12 - tabled, found["vline"]
-
-
-def run_ten_cycles(settings, folder, registers, codes, period_ps, aperture_ps, lsb_ps, tmax_ps, vline,
-                   cycles=CYCLES):
+def run_ten_cycles(settings, folder, registers, codes, period_ps, lock_error_ps, step_ps, tmax_ps, vline,
+                   settled, cycles=CYCLES):
     stop_ns = START_NS + cycles * period_ps / 1000
-    step_s = registers["K"] * lsb_ps * 1e-12
     if cycles > CYCLES:
         waves, wall, points, reversals = simulate(settings, folder, registers, codes, period_ps, stop_ns,
-                                                  tmax_ps, vline)
+                                                  tmax_ps, vline, settled)
         found = whole_run_figures(waves, period_ps * 1e-12, 8 * period_ps * 1e-12)
-    else:
-        # the control run: the logic, not enabled, holds the preset codes
-        holding = dict(registers, CONTROL=registers["CONTROL"] & ~ENABLE)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            loop_job = pool.submit(simulate, settings, folder, registers, codes, period_ps, stop_ns,
-                                   tmax_ps, vline)
-            control_job = pool.submit(simulate, settings, Path(folder).with_name(Path(folder).name + "_control"),
-                                      holding, codes, period_ps, stop_ns, tmax_ps, vline)
-            waves, wall, points, reversals = loop_job.result()
-            control = control_job.result()[0]
-        found = ten_cycle_figures(waves, period_ps * 1e-12, aperture_ps * 1e-12, step_s, control)
+        found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals)
+        return found
+    updating = dict(registers, CONTROL=with_threshold(registers["CONTROL"], THRESHOLD_UPDATE))
+    holding = dict(registers, CONTROL=with_threshold(registers["CONTROL"], THRESHOLD_HOLD))
+    control_folder = Path(folder).with_name(Path(folder).name + "_control")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        loop_job = pool.submit(simulate, settings, folder, updating, codes, period_ps, stop_ns, tmax_ps,
+                               vline, settled)
+        control_job = pool.submit(simulate, settings, control_folder, holding, codes, period_ps, stop_ns,
+                                  tmax_ps, vline, settled)
+        waves, wall, points, reversals = loop_job.result()
+        control, control_wall, control_points, _ = control_job.result()
+    found = ten_cycle_figures(waves, period_ps * 1e-12, lock_error_ps * 1e-12, step_ps * 1e-12, control)
     found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals,
-                 ms_per_point=1000 * wall / points if points else None)
+                 control_wall_s=control_wall, control_points=control_points)
     return found
 
 
-def whole_run(settings, folder, table, aperture, lsb, args):
+def lock_error_ps(blocks, offset_code):
+    """360 deg tap minus 0 deg tap, one period on, at which the main detector flips."""
+    return blocks["flip_main_ps"] - blocks["ck0_skew_ps"] - blocks["offset_dac_ps"][offset_code]
+
+
+def transistor_registers(blocks_file, period_ps, offset_ps, folder):
+    registers = loop_behavioural.parse_preset(run_model(blocks_file, "preset", period_ps, offset_ps, folder))
+    return registers, loop_behavioural.preset_codes(registers)
+
+
+def whole_run(settings, folder, blocks_file, blocks, args):
     """The closed loop on transistors from the settling preset, printed as its own run."""
-    registers, preset = loop_behavioural.preset_registers(table, args.period_ps + aperture, args.offset_ps)
-    registers["REF_PS"] = int(round(args.period_ps))
-    vline = probe_supply(settings, folder / "probe", registers, preset, args.period_ps, args.tmax_ps)
-    found = run_ten_cycles(settings, folder / "whole", registers, preset, args.period_ps, aperture, lsb,
-                           args.tmax_ps, vline, cycles=8 * args.whole + 2)
+    registers, codes = transistor_registers(blocks_file, args.period_ps, SETTLING_OFFSET_PS, folder)
+    settled = settled_ic(settings, folder / "settle", codes)
+    vline, _, _ = probe_supply(settings, folder / "probe", registers, codes, args.period_ps, args.tmax_ps,
+                               settled)
+    found = run_ten_cycles(settings, folder / "whole", registers, codes, args.period_ps,
+                           lock_error_ps(blocks, registers["OFFSET"]), 0.0, args.tmax_ps, vline, settled,
+                           cycles=8 * args.whole + 2)
     print(f"whole transistor run: {found['stop_ns']:.0f} ns in {found['wall_s']:.0f} s, "
-          f"{found['points']} points, preset {preset}", file=sys.stderr)
+          f"{found['points']} points, preset {codes}", file=sys.stderr)
     yqsbench.emit("whole_locked", found["locked"])
     yqsbench.emit("whole_static_phase_error_ps", found["static_phase_error_ps"])
     if found["lock_time_ns"] is not None:
@@ -452,33 +492,40 @@ def whole_run(settings, folder, table, aperture, lsb, args):
     return 0
 
 
-def transistor_run(settings, folder, table, aperture, lsb, args):
-    """Ten cycles on transistors, started at the lock codes with vline at its loaded value.
+def settled_ic(settings, folder, codes):
+    return ""
 
-    The preset from the table is trimmed by one line run at its codes and at the loaded vline,
-    because the table is a straight line between fine 0 and 63 and the fine loads are not binary."""
-    target = args.period_ps + aperture
-    registers, preset = loop_behavioural.preset_registers(table, target, TEN_CYCLE_OFFSET_PS)
-    registers["REF_PS"] = int(round(args.period_ps))
-    vline = probe_supply(settings, folder / "probe", registers, preset, args.period_ps, args.tmax_ps)
-    error, trim_vline = trim_error(settings, folder / "trim", table, preset, vline)
-    registers, trimmed = loop_behavioural.preset_registers(table, target, TEN_CYCLE_OFFSET_PS - error)
-    registers["REF_PS"] = int(round(args.period_ps))
-    print("trim run: line at " + " ".join(f"{c}.{f}" for c, f in preset) + f" is {error:+.1f} ps "
-          f"against the table at vline {trim_vline:.4f} V", file=sys.stderr)
-    print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in trimmed)
-          + f", R {registers['R'] / 4:g}, fine step {registers['FINE_STEP'] / 256:.3g} ps,"
-          f" K {registers['K']}, flip point {aperture:.2f} ps, vline {vline:.4f} V", file=sys.stderr)
-    return run_ten_cycles(settings, folder / "transistors", registers, trimmed, args.period_ps, aperture,
-                          lsb, args.tmax_ps, vline)
+
+def transistor_run(settings, folder, blocks_file, blocks, args):
+    """Ten cycles on transistors from the model's preset, codes a little short of lock, vline at
+    its loaded value."""
+    registers, codes = transistor_registers(blocks_file, args.period_ps, TEN_CYCLE_OFFSET_PS, folder)
+    table = blocks["segment_ps"]
+    step_ps = registers["K"] * loop_behavioural.mean_fine_step(table, codes)
+    settled = settled_ic(settings, folder / "settle", codes)
+    vline, probe_wall, probe_points = probe_supply(settings, folder / "probe", registers, codes,
+                                                   args.period_ps, args.tmax_ps, settled)
+    target = lock_error_ps(blocks, registers["OFFSET"])
+    print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in codes)
+          + f", offset code {registers['OFFSET']}, K {registers['K']}, lock point {target:+.2f} ps, "
+          f"vline {vline:.4f} V", file=sys.stderr)
+    found = run_ten_cycles(settings, folder / "transistors", registers, codes, args.period_ps, target,
+                           step_ps, args.tmax_ps, vline, settled)
+    found.update(probe_wall_s=probe_wall, probe_points=probe_points, lock_error_ps=target,
+                 model_correction_ps=model_correction_ps(table, found["codes_before"], found["codes_after"]))
+    return found
+
+
+def measure_blocks(settings, folder):
+    import model  # noqa: E402
+    return Path(model.measure_blocks(settings, folder))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
     parser.add_argument("--period-ps", type=float, default=2000.0)
-    parser.add_argument("--offset-ps", type=float, default=-100.0, help="settling run: preset delay minus lock")
-    parser.add_argument("--updates", type=int, default=60, help="settling run length in logic cycles")
+    parser.add_argument("--updates", type=int, default=SETTLING_UPDATES, help="settling run length in updates")
     parser.add_argument("--tmax-ps", type=float, default=20.0)
     parser.add_argument("--folder")
     parser.add_argument("--whole", type=int, metavar="UPDATES",
@@ -490,53 +537,62 @@ def main(argv=None):
     yqsbench.priority = yqsbench.PRIORITY_LOOP
     folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir("loop")
     folder.mkdir(parents=True, exist_ok=True)
+    began = time.monotonic()
     try:
-        # block tables at this corner, line and detector side by side
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            line_job = pool.submit(line.segment_table, settings, folder / "table")
-            aperture_job = pool.submit(pd_aperture.measure_aperture, args.corner, folder / "aperture")
-            table = segment_table(line_job.result())
-            aperture = aperture_job.result()["aperture_ps"]
-        np.savetxt(folder / "segment_table_ps.txt", table, fmt="%.2f")
-        lsb, _ = loop_behavioural.line_steps(table)
-
+        blocks_file = measure_blocks(settings, folder / "blocks")
+        blocks = loop_behavioural.read_model_input(blocks_file)
+        print(f"block runs: {time.monotonic() - began:.0f} s", file=sys.stderr)
         if args.whole:
-            return whole_run(settings, folder, table, aperture, lsb, args)
+            return whole_run(settings, folder, blocks_file, blocks, args)
 
-        # settling run (behavioural line, divider and detector fitted to the tables) beside the
-        # transistor runs
+        settling_registers = loop_behavioural.parse_preset(
+            run_model(blocks_file, "preset", args.period_ps, SETTLING_OFFSET_PS, folder))
+        model_ns = model_recovery_ns(run_model(blocks_file, "recover", args.period_ps, SETTLING_OFFSET_PS, folder))
+
+        # settling run beside the transistor runs
         with ThreadPoolExecutor(max_workers=1) as pool:
-            settling_job = pool.submit(loop_behavioural.run, table, args.period_ps, args.offset_ps,
-                                       args.updates, 2.0, folder / "settling", aperture_ps=aperture)
-            ten = transistor_run(settings, folder, table, aperture, lsb, args)
+            settling_job = pool.submit(loop_behavioural.run, blocks, settling_registers, args.period_ps,
+                                       args.updates, folder / "settling")
+            ten = transistor_run(settings, folder, blocks_file, blocks, args)
             settling = settling_job.result()
+        if settling["recovery_ns"] is None:
+            raise yqsbench.BenchError("the settling run did not recover within the run")
+        if settling["static_phase_error_ps"] is None:
+            raise yqsbench.BenchError("the settling run's lock flag was low at the end")
+        mismatch = mismatch_pct(model_ns, settling["recovery_ns"])
     except (yqsbench.BenchError, edges.EdgeError, OSError, subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    print(f"settling run (behavioural line and divider fitted at this corner, transistor flip point): "
-          f"locked {settling['locked']}, lock time {settling['lock_time_ns']} ns", file=sys.stderr)
-    print(f"transistor run: {ten['stop_ns']:.0f} ns in {ten['wall_s']:.0f} s, {ten['points']} points, "
-          f"codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
-          f"{ten['after_ps']:.1f} ps, control run drift {ten['drift_ps']:+.1f} ps, clk_logic "
-          f"{ten['clock_cycles']:.2f} cycles after the first reference edge, window opens "
-          f"{ten['window_opens_cycles']:.2f} cycles after clk_logic for {ten['window_cycles']:.2f}",
+    print(f"settling run (behavioural line, offset DAC, divider and detectors fitted at this corner): "
+          f"{settling['stop_ns']:.0f} ns in {settling['wall_s']:.0f} s, {settling['points']} time points, "
+          f"preset {settling['codes']} offset {settling['offset']}, final codes {settling['final_codes']}, "
+          f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['step_ps']:.2f} ps",
           file=sys.stderr)
+    print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
+          f"{ten['after_ps']:.1f} ps against a lock point of {ten['lock_error_ps']:+.1f} ps, control run drift "
+          f"{ten['drift_ps']:+.2f} ps, clk_logic {ten['clock_cycles']:.2f} cycles after the first reference "
+          f"edge, window opens {ten['window_opens_cycles']:.2f} cycles after clk_logic for "
+          f"{ten['window_cycles']:.2f}", file=sys.stderr)
+    print(f"run times: probe {ten['probe_wall_s']:.0f} s ({ten['probe_points']} points), ten-cycle "
+          f"{ten['wall_s']:.0f} s ({ten['points']} points), control {ten['control_wall_s']:.0f} s "
+          f"({ten['control_points']} points), settling {settling['wall_s']:.0f} s ({settling['points']} points), "
+          f"bench {time.monotonic() - began:.0f} s", file=sys.stderr)
     locked = int(settling["locked"] == 1 and ten["count_ok"] == 1 and ten["sign_ok"] == 1)
     yqsbench.emit("locked", locked)
     yqsbench.emit("static_phase_error_ps", settling["static_phase_error_ps"])
+    yqsbench.emit("recovery_mismatch_pct", mismatch)
+    yqsbench.emit("settling_recovery_ns", settling["recovery_ns"])
+    yqsbench.emit("model_recovery_ns", model_ns)
     yqsbench.emit("settling_locked", settling["locked"])
-    if settling["lock_time_ns"] is not None:
-        yqsbench.emit("settling_lock_time_ns", settling["lock_time_ns"])
-    yqsbench.emit("aperture_ps", aperture)
-    if abs(aperture) > pd_aperture.APERTURE_BUDGET_PS:
-        print(f"listed miss: flip point {aperture:+.1f} ps is outside the "
-              f"{pd_aperture.APERTURE_BUDGET_PS:g} ps budget")
     yqsbench.emit("transistor_count_ok", ten["count_ok"])
     yqsbench.emit("transistor_sign_ok", ten["sign_ok"])
     yqsbench.emit("transistor_correction_ps", ten["correction_ps"])
+    yqsbench.emit("model_correction_ps", ten["model_correction_ps"])
     yqsbench.emit("transistor_control_drift_ps", ten["drift_ps"])
+    yqsbench.emit("settling_run_s", settling["wall_s"])
     yqsbench.emit("transistor_run_s", ten["wall_s"])
+    yqsbench.emit("loop_bench_s", time.monotonic() - began)
     return 0
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on behavioural line, divider and detector around the logic, in ngspice."""
+"""Settling run: behavioural line, divider and detectors fitted to a corner, around the logic."""
 
 import argparse
 import re
@@ -13,183 +13,212 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cosim"))
-import yqsbench  # noqa: E402
+import edges  # noqa: E402
 import plumbing  # noqa: E402
+import yqsbench  # noqa: E402
 
 ROOT = yqsbench.ROOT
 COARSE_CODES = 12
 FINE_CODES = 64
-THRESHOLD = 0.9
+OFFSET_CODES = 32
+VDD = 1.8
+THRESHOLD = VDD / 2
+UPDATE_CYCLES = 8
+# recovery must hold this many updates
+RECOVERY_HOLD_UPDATES = 8
+# the reference stays still this long while the wrapper writes the preset
+START_NS = 20.0
 
-# segment delay model per corner: lowest code, coarse step, fine step (ps)
-LINEAR = {
-    "tt": (250.0, 70.0, 2.0),
-    "ss": (330.0, 95.0, 2.6),
-    "ff": (200.0, 55.0, 1.6),
-}
-
-
-def linear_table(d0, step, lsb):
-    coarse = np.arange(COARSE_CODES)[:, None]
-    fine = np.arange(FINE_CODES)[None, :]
-    return d0 + coarse * step + fine * lsb
-
-
-def read_table(path):
-    """Segment delay in ps, 12 rows (coarse) of 64 values (fine); '#' starts a comment."""
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        line = line.split("#", 1)[0].strip()
-        if line:
-            try:
-                rows.append([float(v) for v in line.split()])
-            except ValueError as error:
-                raise yqsbench.BenchError(f"{path}: garbled row {line[:40]!r}") from error
-    return check_table(np.array(rows, dtype=float) if rows else np.zeros((0, 0)))
+# model input file: key, then how many numbers follow on its line or lines
+SCALARS = ["vdd", "temp", "flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps"]
+POSITIVE = ["window_delay_ps", "logic_delay_ps"]
+PRESET_NAMES = ["CONTROL", "REF_PS", "R", "FINE_STEP", "K", "OFFSET", "CODE0", "CODE1", "CODE2", "CODE3"]
+PRESET_OPTIONAL = ["LOWEST"]
 
 
-def check_table(table):
-    table = np.asarray(table, dtype=float)
-    if table.shape != (COARSE_CODES, FINE_CODES):
-        raise yqsbench.BenchError(f"line table is {table.shape}, expected (12, 64)")
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise yqsbench.BenchError("line table has a value that is not a positive number")
-    return table
+def _numbers(words, path, key):
+    try:
+        values = [float(w) for w in words]
+    except ValueError as error:
+        raise yqsbench.BenchError(f"{path}: garbled value under {key}") from error
+    if not np.all(np.isfinite(values)):
+        raise yqsbench.BenchError(f"{path}: a value under {key} is not finite")
+    return values
 
 
-def line_steps(table):
-    """Mean fine LSB and mean coarse step of a segment, in ps."""
-    lsb = float(np.mean(table[:, -1] - table[:, 0]) / (FINE_CODES - 1))
-    step = float(np.mean(table[1:, :] - table[:-1, :]))
-    if lsb <= 0 or step <= 0:
-        raise yqsbench.BenchError(f"line table not increasing (lsb {lsb:.3g} ps, step {step:.3g} ps)")
-    return lsb, step
+def read_model_input(path):
+    """The corner's model input file as a dict; a missing key, a short or garbled table or a
+    delay that is not positive is an error."""
+    path = Path(path)
+    if not path.exists():
+        raise yqsbench.BenchError(f"no model input file {path}")
+    lines = []
+    for text in path.read_text().splitlines():
+        words = text.split("#", 1)[0].split()
+        if words:
+            lines.append(words)
+
+    found = {}
+    index = 0
+    while index < len(lines):
+        key, rest = lines[index][0], lines[index][1:]
+        index += 1
+        if key == "corner":
+            if len(rest) != 1:
+                raise yqsbench.BenchError(f"{path}: garbled corner line")
+            found["corner"] = rest[0]
+        elif key in SCALARS:
+            if len(rest) != 1:
+                raise yqsbench.BenchError(f"{path}: {key} takes one value")
+            found[key] = _numbers(rest, path, key)[0]
+        elif key == "segment_ps":
+            if [w for w in rest] != [str(COARSE_CODES), str(FINE_CODES)]:
+                raise yqsbench.BenchError(f"{path}: segment_ps must be 12 64, not {' '.join(rest)}")
+            rows = lines[index:index + COARSE_CODES]
+            index += COARSE_CODES
+            if len(rows) != COARSE_CODES or any(len(row) != FINE_CODES for row in rows):
+                raise yqsbench.BenchError(f"{path}: segment table short of 12 rows of 64")
+            found["segment_ps"] = np.array([_numbers(row, path, key) for row in rows])
+        elif key == "offset_dac_ps":
+            if rest != [str(OFFSET_CODES)]:
+                raise yqsbench.BenchError(f"{path}: offset_dac_ps must be 32, not {' '.join(rest)}")
+            if index >= len(lines) or len(lines[index]) != OFFSET_CODES:
+                raise yqsbench.BenchError(f"{path}: offset table is not one line of 32")
+            found["offset_dac_ps"] = np.array(_numbers(lines[index], path, key))
+            index += 1
+        else:
+            raise yqsbench.BenchError(f"{path}: unknown key {key}")
+
+    missing = [k for k in ["corner", "segment_ps", "offset_dac_ps"] + SCALARS if k not in found]
+    if missing:
+        raise yqsbench.BenchError(f"{path}: missing {', '.join(missing)}")
+    if np.any(found["segment_ps"] <= 0):
+        raise yqsbench.BenchError(f"{path}: a segment delay is not positive")
+    if found["offset_dac_ps"][0] != 0 or np.any(found["offset_dac_ps"] < 0):
+        raise yqsbench.BenchError(f"{path}: the offset table must start at 0 and never go negative")
+    for key in POSITIVE:
+        if not found[key] > 0:
+            raise yqsbench.BenchError(f"{path}: {key} is not positive")
+    return found
 
 
-def preset_codes(table, target_ps):
-    """(coarse, fine) per segment giving a total delay near target_ps.
+PRESET_LINE = re.compile(r"^\s*preset\s+([A-Z_0-9]+)\s*=\s*(\S+)\s*$")
 
-    Each segment takes the rest of the target over the segments left, and among
-    the coarse codes that reach it picks the one whose fine code sits nearest
-    mid-range, to leave tracking room both ways.
-    """
-    table = check_table(table)
+
+def parse_preset(text):
+    """Register values from the model's --preset lines; every register but LOWEST is required."""
+    registers = {}
+    for line in text.splitlines():
+        match = PRESET_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name not in PRESET_NAMES + PRESET_OPTIONAL:
+            raise yqsbench.BenchError(f"unknown preset register {name}")
+        if not re.fullmatch(r"\d+", value) or int(value) > 0xFFFF:
+            raise yqsbench.BenchError(f"garbled preset line: {line.strip()!r}")
+        registers[name] = int(value)
+    missing = [n for n in PRESET_NAMES if n not in registers]
+    if missing:
+        raise yqsbench.BenchError(f"the model's preset lacks {', '.join(missing)}")
+    return registers
+
+
+def preset_codes(registers):
+    """(coarse, fine) of each segment from CODE0..3."""
     codes = []
-    remaining = float(target_ps)
     for segment in range(4):
-        goal = remaining / (4 - segment)
-        best = None
-        for coarse in range(COARSE_CODES):
-            fine = int(np.argmin(np.abs(table[coarse] - goal)))
-            miss = abs(table[coarse, fine] - goal)
-            score = (miss > table[coarse, -1] - table[coarse, -2], abs(fine - FINE_CODES // 2))
-            if best is None or score < best[0]:
-                best = (score, coarse, fine)
-        _, coarse, fine = best
+        value = registers[f"CODE{segment}"]
+        coarse, fine = value & 0xF, (value >> 8) & 0x3F
+        if coarse >= COARSE_CODES:
+            raise yqsbench.BenchError(f"CODE{segment} has coarse code {coarse}")
         codes.append((coarse, fine))
-        remaining -= table[coarse, fine]
     return codes
 
 
-def preset_registers(table, period_ps, offset_ps):
-    """Register values of the preset write: codes offset_ps off lock, r, fine step and k."""
-    table = check_table(table)
-    lsb, step = line_steps(table)
-    codes = preset_codes(table, period_ps + offset_ps)
-    ratio = int(round(4 * step / lsb))
-    if not 1 <= ratio <= 255:
-        raise yqsbench.BenchError(f"fine codes per coarse step {step / lsb:.3g} out of the register's range")
-    registers = {
-        # enable, lock window 8, loss run 16
-        "CONTROL": 1 | (1 << 2) | (3 << 6),
-        "REF_PS": int(round(period_ps)),
-        "R": ratio,
-        "FINE_STEP": int(round(lsb * 256)),
-        "K": int(min(15, max(1, round(8.0 / lsb)))),
-    }
-    for segment, (coarse, fine) in enumerate(codes):
-        registers[f"CODE{segment}"] = (fine << 8) | coarse
-    return registers, codes
+def line_delay(table, codes):
+    return float(sum(table[c][f] for c, f in codes))
 
 
-def table_hex(table):
-    """The line table in fs, one hex value a line, index coarse * 64 + fine."""
-    return "".join(f"{int(round(v * 1000)):x}\n" for v in check_table(table).ravel())
+def mean_fine_step(table, codes):
+    """Mean fine step in ps of the coarse codes in use: each row's fine range over 63, averaged."""
+    return float(np.mean([(table[c][-1] - table[c][0]) / (FINE_CODES - 1) for c, _ in codes]))
 
 
-def loop_figures(time_s, reference, tap, locked, start_s, period_s):
-    """locked, static_phase_error_ps and lock_time_ns from the deck's waveforms.
-
-    Each rising crossing of the 360 deg tap is set against the nearest rising
-    reference crossing, which is the edge the detector compares it with.
-    """
-    time_s = np.asarray(time_s, dtype=float)
-    ref_edges = plumbing.crossings(time_s, reference, THRESHOLD)
-    tap_edges = plumbing.crossings(time_s, tap, THRESHOLD)
-    ref_edges = ref_edges[ref_edges > start_s]
-    if len(ref_edges) < 32 or len(tap_edges) < 32:
-        raise yqsbench.BenchError(f"too few edges: {len(ref_edges)} reference, {len(tap_edges)} tap")
-    if not np.all(np.abs(np.diff(ref_edges) - period_s) < 0.05 * period_s):
-        raise yqsbench.BenchError("reference edges not periodic")
-
-    rises = plumbing.crossings(time_s, locked, THRESHOLD)
-    end = time_s[-1]
-    is_locked = bool(locked[-1] > THRESHOLD and len(rises) > 0)
-    if is_locked:
-        window_start = rises[-1]
-        lock_time_ns = float((rises[-1] - ref_edges[0]) * 1e9)
-    else:
-        window_start = end - 0.25 * (end - ref_edges[0])
-        lock_time_ns = None
-
-    chosen = tap_edges[(tap_edges > window_start) & (tap_edges < ref_edges[-1])]
-    if len(chosen) < 16:
-        raise yqsbench.BenchError(f"only {len(chosen)} tap edges in the locked part of the run")
-    index = np.clip(np.searchsorted(ref_edges, chosen), 1, len(ref_edges) - 1)
-    nearest = ref_edges[index]
-    before = ref_edges[index - 1]
-    nearest = np.where(np.abs(chosen - before) < np.abs(chosen - nearest), before, nearest)
-    error_ps = float(np.mean(chosen - nearest) * 1e12)
-    return {"locked": int(is_locked), "static_phase_error_ps": error_ps, "lock_time_ns": lock_time_ns,
-            "edges": len(chosen)}
+def hex_fs(values):
+    """Delays in ps as fs, one hex value a line."""
+    return "".join(f"{int(round(v * 1000)):x}\n" for v in np.ravel(values))
 
 
-UPDATE = re.compile(r"update t_ns=([0-9.]+) decision=(\d) locked=(\d) codes=((?:\d+\.\d+ ?){4})")
+def tap_errors(time_s, ck0, tap, start_s, period_s):
+    """Times and errors of the 360 deg tap against the nearest 0 deg edge after start_s."""
+    reference = edges.crossings(time_s, ck0, THRESHOLD)
+    reference = reference[reference > start_s]
+    return edges.phase_errors(reference, edges.crossings(time_s, tap, THRESHOLD), period_s)
+
+
+def recovery_time(times, errors, lock_error, threshold, hold_s, start_s):
+    """Time from start_s to the first edge from which |error - lock_error| stays under threshold
+    for hold_s; None if the run never holds that long."""
+    times = np.asarray(times, dtype=float)
+    inside = np.abs(np.asarray(errors, dtype=float) - lock_error) < threshold
+    if times.size == 0:
+        raise yqsbench.BenchError("no tap errors")
+    if np.any(np.diff(times) <= 0):
+        raise yqsbench.BenchError("tap error times not increasing")
+    last_out = -1
+    for index in range(times.size):
+        if not inside[index]:
+            last_out = index
+            continue
+        first = last_out + 1
+        if times[index] - times[first] >= hold_s:
+            return float(times[first] - start_s)
+    return None
+
+
+def lock_figures(time_s, locked, times, errors):
+    """locked (the flag rose and is high at the end) and the mean tap error after its last rise."""
+    rises = edges.crossings(time_s, locked, THRESHOLD)
+    is_locked = bool(np.asarray(locked)[-1] > THRESHOLD and rises.size > 0)
+    if not is_locked:
+        return 0, None
+    chosen = np.asarray(errors)[np.asarray(times) > rises[-1]]
+    if chosen.size < 16:
+        raise yqsbench.BenchError(f"only {chosen.size} tap edges after the lock flag rose")
+    return 1, float(np.mean(chosen))
+
+
+UPDATE = re.compile(r"update t_ns=([0-9.]+) decision=(\d) locked=(\d) offset=(\d+) codes=((?:\d+\.\d+ ?){4})")
 
 
 def updates(log):
-    """(time ns, decision, locked, line code in fine LSBs) for each logic update in a run log."""
+    """(time ns, decision, locked, offset, codes) for each logic update in a run log."""
     rows = []
     for match in UPDATE.finditer(log):
-        codes = [tuple(int(v) for v in code.split(".")) for code in match.group(4).split()]
-        rows.append((float(match.group(1)), int(match.group(2)), int(match.group(3)), codes))
+        codes = [tuple(int(v) for v in code.split(".")) for code in match.group(5).split()]
+        rows.append((float(match.group(1)), int(match.group(2)), int(match.group(3)), int(match.group(4)), codes))
     if not rows:
         raise yqsbench.BenchError("the run log has no update lines")
     return rows
 
 
-def save_traces(folder, waves, log, period_s, start_s):
-    """phase_error.csv (tap edge time, error) and updates.csv (time, decision, locked, codes)."""
-    ref_edges = plumbing.crossings(waves["time"], waves["v(ref)"], THRESHOLD)
-    tap_edges = plumbing.crossings(waves["time"], waves["v(tap360)"], THRESHOLD)
-    ref_edges = ref_edges[ref_edges > start_s]
-    index = np.clip(np.searchsorted(ref_edges, tap_edges), 1, len(ref_edges) - 1)
-    nearest = np.where(np.abs(tap_edges - ref_edges[index - 1]) < np.abs(tap_edges - ref_edges[index]),
-                       ref_edges[index - 1], ref_edges[index])
-    keep = np.abs(tap_edges - nearest) < period_s / 2
-    np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([tap_edges[keep], tap_edges[keep] - nearest[keep]]),
+def save_traces(folder, times, errors, rows):
+    """phase_error.csv (tap edge time, error) and updates.csv (time, decision, locked, offset, codes)."""
+    np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([times, errors]),
                delimiter=",", header="time_s,error_s", comments="")
-    lines = ["time_ns,decision,locked," + ",".join(f"coarse{s},fine{s}" for s in range(4))]
-    for t, decision, locked, codes in updates(log):
-        lines.append(f"{t},{decision},{locked}," + ",".join(f"{c},{f}" for c, f in codes))
+    lines = ["time_ns,decision,locked,offset," + ",".join(f"coarse{s},fine{s}" for s in range(4))]
+    for t, decision, locked, offset, codes in rows:
+        lines.append(f"{t},{decision},{locked},{offset}," + ",".join(f"{c},{f}" for c, f in codes))
     (Path(folder) / "updates.csv").write_text("\n".join(lines) + "\n")
 
 
-def compile_logic(folder, registers, aperture_ps=0.0):
+def compile_logic(folder, registers, blocks):
     sources = [ROOT / "benches/cosim/yqs_cosim.sv", ROOT / "benches/cosim/loop_behavioural.sv"]
     sources += sorted((ROOT / "rtl").glob("*.sv"))
     defines = [f"-DYQS_{name}=16'd{value}" for name, value in registers.items()]
-    defines.append(f"-DYQS_APERTURE_PS={aperture_ps:.3f}")
+    for key in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps"):
+        defines.append(f"-DYQS_{key.upper()}={blocks[key]:.4f}")
     command = ["iverilog", "-g2012", "-s", "yqs_loop_behavioural", "-o", "loop_behavioural.vvp"]
     result = subprocess.run(command + defines + [str(s) for s in sources], cwd=folder,
                             capture_output=True, text=True)
@@ -198,73 +227,95 @@ def compile_logic(folder, registers, aperture_ps=0.0):
         raise yqsbench.BenchError("iverilog failed:\n" + result.stderr[-2000:])
 
 
-def run(table, period_ps=2000.0, offset_ps=-100.0, updates=120, tmax_ps=2.0, folder=None, aperture_ps=0.0):
-    """Run the loop in folder; returns the figures and the run's wall time."""
-    folder = Path(folder) if folder else yqsbench.workdir("loop_behavioural")
+def run(blocks, registers, period_ps, updates_count, folder, tmax_ps=2.0):
+    """The settling run from the preset registers; its figures, wall time and time points."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    registers, codes = preset_registers(table, period_ps + aperture_ps, offset_ps)
-    registers["REF_PS"] = int(round(period_ps))
+    table = blocks["segment_ps"]
+    codes = preset_codes(registers)
+    (folder / "segment_table.hex").write_text(hex_fs(table))
+    (folder / "offset_table.hex").write_text(hex_fs(blocks["offset_dac_ps"]))
+    compile_logic(folder, registers, blocks)
 
-    (folder / "line_table.hex").write_text(table_hex(table))
-    compile_logic(folder, registers, aperture_ps)
-    start_ns = 20.0
-    stop_ns = start_ns + updates * 8 * period_ps / 1000
+    stop_ns = START_NS + updates_count * UPDATE_CYCLES * period_ps / 1000
     (folder / "loop_params.spice").write_text(
-        f".param tref={period_ps}p tedge=40p tstart={start_ns}n tstop={stop_ns}n tmax={tmax_ps}p\n")
+        f".param tref={period_ps}p tedge=40p tstart={START_NS}n tstop={stop_ns}n tmax={tmax_ps}p\n")
     shutil.copy(ROOT / "benches/loop_behavioural.sp", folder / "loop_behavioural.sp")
     raw = folder / "loop_behavioural.raw"
-    if raw.exists():
-        raw.unlink()
+    raw.unlink(missing_ok=True)
 
     began = time.monotonic()
     log, reversals = plumbing.run_cosim(folder / "loop_behavioural.sp", folder)
     wall = time.monotonic() - began
-
     waves = plumbing.read_raw(raw)
     raw.unlink()
-    for name in ("time", "v(ref)", "v(tap360)", "v(locked)", "v(preset_ok)"):
+    for name in ("time", "v(ref)", "v(ck0)", "v(tap360)", "v(locked)", "v(preset_ok)"):
         if name not in waves:
             raise yqsbench.BenchError(f"raw file lacks {name}")
     if waves["v(preset_ok)"][-1] < THRESHOLD:
         raise yqsbench.BenchError("the logic's preset did not complete")
-    found = loop_figures(waves["time"], waves["v(ref)"], waves["v(tap360)"], waves["v(locked)"],
-                         start_ns * 1e-9, period_ps * 1e-12)
-    save_traces(folder, waves, log, period_ps * 1e-12, start_ns * 1e-9)
-    found["updates"] = log.count("update t_ns=")
-    found["runtime_s_per_us"] = wall / (stop_ns / 1000)
-    found["shim_reversals"] = len(reversals)
-    found["codes"] = codes
-    return found
+
+    period_s = period_ps * 1e-12
+    first_edge = edges.crossings(waves["time"], waves["v(ref)"], THRESHOLD)
+    first_edge = first_edge[first_edge > START_NS * 1e-9 - period_s / 4]
+    if first_edge.size < 1:
+        raise yqsbench.BenchError("the reference never started")
+    start_s = float(first_edge[0])
+    times, errors = tap_errors(waves["time"], waves["v(ck0)"], waves["v(tap360)"], start_s, period_s)
+    rows = updates(log)
+    save_traces(folder, times, errors, rows)
+
+    # The loop dithers about the main detector's flip point, which the 360 deg tap meets
+    # ck0_skew + offset later than ck0 and one period on.
+    offset_ps = blocks["offset_dac_ps"][registers["OFFSET"]]
+    lock_error_ps = blocks["flip_main_ps"] - blocks["ck0_skew_ps"] - offset_ps
+    final_codes = rows[-1][4]
+    step_ps = registers["K"] * mean_fine_step(table, final_codes)
+    recovery = recovery_time(times, errors, lock_error_ps * 1e-12, step_ps * 1e-12,
+                             RECOVERY_HOLD_UPDATES * UPDATE_CYCLES * period_s, start_s)
+    locked, static_error = lock_figures(waves["time"], waves["v(locked)"], times, errors)
+    points, _ = rusage(log)
+    return dict(locked=locked, static_phase_error_ps=None if static_error is None else static_error * 1e12,
+                recovery_ns=None if recovery is None else recovery * 1e9, lock_error_ps=lock_error_ps,
+                step_ps=step_ps, codes=codes, final_codes=final_codes, offset=registers["OFFSET"],
+                updates=len(rows), wall_s=wall, points=points, stop_ns=stop_ns,
+                shim_reversals=len(reversals))
+
+
+def rusage(log):
+    """Transient time points and analysis seconds reported by ngspice."""
+    points = re.search(r"[Tt]ransient (?:time ?points|timepoints)\s*=\s*(\d+)", log)
+    seconds = re.search(r"[Tt]otal analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
+    return (int(points.group(1)) if points else None, float(seconds.group(1)) if seconds else None)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(LINEAR), default="tt", help="linear line model")
-    parser.add_argument("--table", help="measured segment delays, 12 rows of 64 values in ps")
+    parser.add_argument("input", help="model input file of the corner")
+    parser.add_argument("preset", help="the model's --preset output")
     parser.add_argument("--period-ps", type=float, default=2000.0)
-    parser.add_argument("--offset-ps", type=float, default=-100.0, help="preset delay minus lock")
-    parser.add_argument("--updates", type=int, default=120)
+    parser.add_argument("--updates", type=int, default=160)
     parser.add_argument("--tmax-ps", type=float, default=2.0)
+    parser.add_argument("--folder")
     args = parser.parse_args(argv)
 
+    folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir("loop_behavioural")
     try:
-        table = read_table(args.table) if args.table else linear_table(*LINEAR[args.corner])
-        found = run(table, args.period_ps, args.offset_ps, args.updates, args.tmax_ps)
-    except (yqsbench.BenchError, OSError, subprocess.SubprocessError) as error:
+        blocks = read_model_input(args.input)
+        registers = parse_preset(Path(args.preset).read_text())
+        found = run(blocks, registers, args.period_ps, args.updates, folder, args.tmax_ps)
+    except (yqsbench.BenchError, edges.EdgeError, OSError, subprocess.SubprocessError) as error:
         print(f"loop_behavioural: {error}", file=sys.stderr)
         return 1
 
-    print("preset codes " + " ".join(f"{c}.{f}" for c, f in found["codes"]), file=sys.stderr)
-    print(f"{found['updates']} updates, {found['edges']} tap edges averaged, "
-          f"{found['shim_reversals']} shim reversals under 1 ps", file=sys.stderr)
+    print(f"preset codes {found['codes']}, offset {found['offset']}, {found['updates']} updates, "
+          f"{found['points']} points in {found['wall_s']:.0f} s", file=sys.stderr)
     yqsbench.emit("locked", found["locked"])
-    yqsbench.emit("static_phase_error_ps", found["static_phase_error_ps"])
-    yqsbench.emit("runtime_s_per_us", found["runtime_s_per_us"])
-    if found["lock_time_ns"] is None:
-        print("loop_behavioural: the lock flag was low at the end of the run", file=sys.stderr)
-        return 1
-    yqsbench.emit("lock_time_ns", found["lock_time_ns"])
-    return 0
+    if found["static_phase_error_ps"] is not None:
+        yqsbench.emit("static_phase_error_ps", found["static_phase_error_ps"])
+    if found["recovery_ns"] is not None:
+        yqsbench.emit("recovery_ns", found["recovery_ns"])
+    return 0 if found["locked"] and found["recovery_ns"] is not None else 1
 
 
 if __name__ == "__main__":

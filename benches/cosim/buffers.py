@@ -8,7 +8,7 @@ import yqsbench
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
-INPUTS = ["clk_logic", "rst_n", "decision", "ref_ok"]
+INPUTS = ["clk_logic", "rst_n", "decision", "decision0", "ref_ok"]
 STATUS = ["locked", "preset_done", "preset_ok"]
 
 
@@ -16,7 +16,8 @@ def output_nodes():
     """yqs_cosim's outputs in the d_cosim port order (each port MSB first)."""
     coarse = [f"th{s}_{j}" for s in range(4) for j in range(11, 0, -1)]
     fine = [f"f{s}_{b}" for s in range(4) for b in range(5, -1, -1)]
-    return coarse + fine + STATUS
+    offset = [f"o{b}" for b in range(4, -1, -1)]
+    return coarse + fine + offset + STATUS
 
 
 def code_nodes():

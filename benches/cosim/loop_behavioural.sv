@@ -1,23 +1,36 @@
-// Behavioural line, divider and detector around yqs_cosim, for benches/loop_behavioural.sp.
+// Behavioural line, divider and detectors around yqs_cosim, for benches/loop_behavioural.sp.
 //
 // Deck nodes, MSB first:
-//   inputs   [ref tap360 rst_n ref_ok]
-//   outputs  [tap90 tap180 tap270 tap360 clk_logic win decision locked preset_ok]
+//   inputs   [ref rst_n ref_ok]
+//   outputs  [ck0 tap90 tap180 tap270 tap360 clk_logic win decision decision0 locked preset_ok]
 //
-// The 360 deg tap leaves through a dac_bridge and comes back through an
-// adc_bridge, so the detector compares the two analog crossings, as the
-// StrongARM does, and the static phase error holds no bridge delay.
+// Every delay comes from the corner's model input file, through the defines and
+// the two tables that benches/loop_behavioural.py writes. Both detectors sample
+// inside this module, so the bridges' delays reach ck0 and tap360 alike and
+// drop out of the measured error.
 
 `timescale 1ps/1fs
 
-`ifndef YQS_LINE_TABLE
-`define YQS_LINE_TABLE "line_table.hex"
+`ifndef YQS_SEGMENT_TABLE
+`define YQS_SEGMENT_TABLE "segment_table.hex"
 `endif
-`ifndef YQS_APERTURE_PS
-`define YQS_APERTURE_PS 0
+`ifndef YQS_OFFSET_TABLE
+`define YQS_OFFSET_TABLE "offset_table.hex"
 `endif
-`ifndef YQS_WIN_DELAY_PS
-`define YQS_WIN_DELAY_PS 250
+`ifndef YQS_FLIP_MAIN_PS
+`define YQS_FLIP_MAIN_PS 0.0
+`endif
+`ifndef YQS_FLIP_ZERO_PS
+`define YQS_FLIP_ZERO_PS 0.0
+`endif
+`ifndef YQS_CK0_SKEW_PS
+`define YQS_CK0_SKEW_PS 0.0
+`endif
+`ifndef YQS_WINDOW_DELAY_PS
+`define YQS_WINDOW_DELAY_PS 250.0
+`endif
+`ifndef YQS_LOGIC_DELAY_PS
+`define YQS_LOGIC_DELAY_PS 2000.0
 `endif
 
 module yqs_behavioural_segment (
@@ -37,10 +50,10 @@ module yqs_behavioural_segment (
 
   initial begin
     out = 1'b0;
-    $readmemh(`YQS_LINE_TABLE, table_fs);
+    $readmemh(`YQS_SEGMENT_TABLE, table_fs);
     for (int i = 0; i < 768; i++)
       if ($isunknown(table_fs[i]) || table_fs[i] == 0) begin
-        $display("ERROR: line table %s entry %0d missing or zero", `YQS_LINE_TABLE, i);
+        $display("ERROR: segment table %s entry %0d missing or zero", `YQS_SEGMENT_TABLE, i);
         $finish;
       end
   end
@@ -62,63 +75,115 @@ module yqs_behavioural_segment (
 
 endmodule
 
-module yqs_loop_behavioural (
-  input  logic [3:0] in_bits,
-  output logic [8:0] out_bits
+// One StrongARM: early when data is already high at the clock edge plus the
+// flip point. A positive flip point delays the clock, a negative one the data.
+module yqs_behavioural_detector #(
+  parameter real FLIP_PS = 0.0
+) (
+  input  logic clk,
+  input  logic data,
+  output logic early
 );
 
-  logic ref_clk, tap_sense, rst_n, ref_ok;
-  assign {ref_clk, tap_sense, rst_n, ref_ok} = in_bits;
+  logic clk_seen = 1'b0;
+  logic data_seen = 1'b0;
+  initial early = 1'b0;
 
-  // divider and detector
-  // cycle n starts at rising reference edge n; the first edge after the start is cycle 0
+  always @(clk) clk_seen <= #(FLIP_PS > 0 ? FLIP_PS : 0.0) clk;
+  always @(data) data_seen <= #(FLIP_PS < 0 ? -FLIP_PS : 0.0) data;
+  always @(posedge clk_seen) early <= data_seen;
+
+endmodule
+
+module yqs_loop_behavioural (
+  input  logic [2:0]  in_bits,
+  output logic [10:0] out_bits
+);
+
+  localparam real CK0_SKEW_PS = `YQS_CK0_SKEW_PS;
+  localparam real WINDOW_DELAY_PS = `YQS_WINDOW_DELAY_PS;
+  localparam real LOGIC_DELAY_PS = `YQS_LOGIC_DELAY_PS;
+  // common delay of both reference branches, so that a negative skew stays causal
+  localparam real BRANCH_PS = 100.0 + (CK0_SKEW_PS < 0 ? -CK0_SKEW_PS : 0.0);
+
+  logic ref_clk, rst_n, ref_ok;
+  assign {ref_clk, rst_n, ref_ok} = in_bits;
+
+  // offset DAC, in fs a code
+  logic [31:0] offset_fs [0:31];
+  initial begin
+    $readmemh(`YQS_OFFSET_TABLE, offset_fs);
+    for (int i = 0; i < 32; i++)
+      if ($isunknown(offset_fs[i])) begin
+        $display("ERROR: offset table %s entry %0d missing", `YQS_OFFSET_TABLE, i);
+        $finish;
+      end
+  end
+
+  // reference branches
+  logic ckpd = 1'b0;
+  logic ck0 = 1'b0;
+  logic [4:0] offset_now;
+  real ck0_delay_ps;
+  always_comb ck0_delay_ps = BRANCH_PS + CK0_SKEW_PS + offset_fs[offset_now] / 1000.0;
+  always @(ref_clk) ckpd <= #(BRANCH_PS) ref_clk;
+  always @(ref_clk) ck0 <= #(ck0_delay_ps) ref_clk;
+
+  // divider, window and hold flops
+  // cycle n starts at rising detector-clock edge n; the first edge after the start is cycle 0
   logic [2:0] cycle = 3'd7;
-  logic       early = 1'b0;
   logic       decision = 1'b0;
+  logic       decision0 = 1'b0;
   logic       clk_logic = 1'b0;
   logic       win = 1'b0;
+  logic       early, early0;
 
-  // The transistor detector flips when the tap crosses at the reference edge
-  // plus its measured flip point, so the tap is sampled that much later here
-  // (or, for a negative flip point, delayed by as much before sampling).
-  localparam real APERTURE_PS = `YQS_APERTURE_PS;
-  logic tap_seen = 1'b0;
-  always @(tap_sense) tap_seen <= #(APERTURE_PS < 0 ? -APERTURE_PS : 0.0) tap_sense;
+  always @(posedge ckpd) cycle <= cycle + 3'd1;
 
-  always @(posedge ref_clk) begin
-    cycle <= cycle + 3'd1;
-    if (APERTURE_PS > 0) #(APERTURE_PS) early = tap_seen;
-    else early = tap_seen;
-  end
-
-  always @(negedge ref_clk) begin
+  always @(negedge ckpd) begin
     if (cycle == 3'd0) clk_logic <= 1'b1;
     if (cycle == 3'd4) clk_logic <= 1'b0;
-    if (cycle == 3'd4) win <= #(`YQS_WIN_DELAY_PS) 1'b1;
-    if (cycle == 3'd6) win <= #(`YQS_WIN_DELAY_PS) 1'b0;
-    if (cycle == 3'd7) decision <= early;
+    if (cycle == 3'd4) win <= #(WINDOW_DELAY_PS) 1'b1;
+    if (cycle == 3'd6) win <= #(WINDOW_DELAY_PS) 1'b0;
+    if (cycle == 3'd7) begin
+      decision <= early;
+      decision0 <= early0;
+    end
   end
+
+  // detectors
+  logic [4:0] chain;
+
+  yqs_behavioural_detector #(.FLIP_PS(`YQS_FLIP_MAIN_PS)) detector (
+    .clk(ckpd), .data(chain[4]), .early(early));
+
+  yqs_behavioural_detector #(.FLIP_PS(`YQS_FLIP_ZERO_PS)) detector0 (
+    .clk(ckpd), .data(ck0), .early(early0));
 
   // logic
   logic [21:0] coarse_01, coarse_23;
   logic [23:0] fine_all;
+  logic [4:0]  offset_code;
   logic [2:0]  status;
 
   yqs_cosim logic_side (
-    .in_bits({clk_logic, rst_n, decision, ref_ok}),
+    .in_bits({clk_logic, rst_n, decision, decision0, ref_ok}),
     .coarse_01(coarse_01),
     .coarse_23(coarse_23),
     .fine_all(fine_all),
+    .offset_code(offset_code),
     .status(status)
   );
 
-  // line
-  logic [4:0] chain;
+  // logic outputs at the registers and the DAC
   logic [3:0][10:0] therm;
   logic [3:0][5:0]  fine;
-  assign therm = {coarse_01, coarse_23};
-  assign fine = fine_all;
-  assign chain[0] = ref_clk;
+  assign #(LOGIC_DELAY_PS) therm = {coarse_01, coarse_23};
+  assign #(LOGIC_DELAY_PS) fine = fine_all;
+  assign #(LOGIC_DELAY_PS) offset_now = offset_code;
+
+  // line
+  assign chain[0] = ck0;
 
   for (genvar s = 0; s < 4; s++) begin : g_segment
     yqs_behavioural_segment segment (
@@ -131,12 +196,13 @@ module yqs_loop_behavioural (
     );
   end
 
-  assign out_bits = {chain[1], chain[2], chain[3], chain[4], clk_logic, win, decision, status[2], status[0]};
+  assign out_bits = {ck0, chain[1], chain[2], chain[3], chain[4], clk_logic, win, decision, decision0,
+                     status[2], status[0]};
 
   // update log
   always @(posedge clk_logic)
-    $display("update t_ns=%0.3f decision=%0d locked=%0d codes=%0d.%0d %0d.%0d %0d.%0d %0d.%0d",
-             $realtime / 1000.0, decision, status[2],
+    $display("update t_ns=%0.3f decision=%0d locked=%0d offset=%0d codes=%0d.%0d %0d.%0d %0d.%0d %0d.%0d",
+             $realtime / 1000.0, decision, status[2], offset_now,
              $countones(therm[3]), fine[3], $countones(therm[2]), fine[2],
              $countones(therm[1]), fine[1], $countones(therm[0]), fine[0]);
 

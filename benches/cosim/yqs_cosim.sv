@@ -1,24 +1,23 @@
 // yqs_logic as seen from an ngspice d_cosim instance (Icarus, simulation="ivlng").
 //
-// The Icarus shim carries at most 32 bits in one port, so the outputs are
-// grouped into four vectors of up to 32 bits, and the shim keeps the port
-// order as declared here. Nodes are listed in the deck port by port, each
-// port from its MSB down:
+// The Icarus shim carries at most 32 bits in one port and keeps the port order
+// declared here. The deck lists the nodes port by port, each port from its MSB
+// down (benches/cosim/buffers.py writes these lists):
 //
-//   inputs   [clk_logic rst_n decision ref_ok]
+//   inputs   [clk_logic rst_n decision decision0 ref_ok]
 //   outputs  [th0_11 .. th0_1  th1_11 .. th1_1]        coarse_01 = {seg 0, seg 1}
 //            [th2_11 .. th2_1  th3_11 .. th3_1]        coarse_23 = {seg 2, seg 3}
 //            [f0_5 .. f0_0  f1_5 .. f1_0  f2_5 .. f2_0  f3_5 .. f3_0]
+//            [o4 .. o0]
 //            [locked preset_done preset_ok]
 //
-// thS_J is coarse_therm[S][J-1] (segment S, coarse code >= J) and fS_B is
-// fine[S][B]. benches/cosim/buffers.py writes these lists.
+// thS_J is coarse_therm[S][J-1] (segment S, coarse code >= J), fS_B is
+// fine[S][B] and oB is offset[B].
 //
 // Before the reference starts, the wrapper runs its own clock to reset the
-// logic and write the preset (CONTROL, REF_PS, R, FINE_STEP, K, CODE0..3,
-// PRESET), then keeps clocking until STATUS reads TRACK. It then stops its
-// clock low and hands the logic's clock to clk_logic once that is low. The
-// deck keeps the reference still until then (about 20 ns).
+// logic and write the preset, then keeps clocking until STATUS reads TRACK.
+// It then stops its clock low and hands the logic's clock to clk_logic once
+// that is low. The deck keeps the reference still until then.
 
 `timescale 1ps/1fs
 
@@ -37,6 +36,9 @@
 `ifndef YQS_K
 `define YQS_K 16'd4
 `endif
+`ifndef YQS_OFFSET
+`define YQS_OFFSET 16'd0
+`endif
 `ifndef YQS_CODE0
 `define YQS_CODE0 16'h0000
 `endif
@@ -54,33 +56,47 @@
 `endif
 
 module yqs_cosim (
-  input  logic [3:0]  in_bits,
+  input  logic [4:0]  in_bits,
   output logic [21:0] coarse_01,
   output logic [21:0] coarse_23,
   output logic [23:0] fine_all,
+  output logic [4:0]  offset_code,
   output logic [2:0]  status
 );
 
-  localparam int STATE_TRACK = 2;
-  localparam int RAMP_LIMIT = 32;
+  localparam logic [3:0] STATE_TRACK = 4'd4;
+  localparam int RAMP_LIMIT = 40;
+  localparam int WRITES_MAX = 12;
 
-  logic clk_logic, rst_n, decision, ref_ok;
-  assign {clk_logic, rst_n, decision, ref_ok} = in_bits;
+  logic clk_logic, rst_n, decision, decision0, ref_ok;
+  assign {clk_logic, rst_n, decision, decision0, ref_ok} = in_bits;
 
   // preset sequence
-  logic [15:0] writes_addr [0:9];
-  logic [15:0] writes_data [0:9];
+  logic [3:0]  writes_addr [0:WRITES_MAX-1];
+  logic [15:0] writes_data [0:WRITES_MAX-1];
+  int          writes = 0;
+
+  task automatic add_write(input logic [3:0] addr, input logic [15:0] data);
+    writes_addr[writes] = addr;
+    writes_data[writes] = data;
+    writes++;
+  endtask
+
   initial begin
-    writes_addr[0] = 0;  writes_data[0] = `YQS_CONTROL;
-    writes_addr[1] = 1;  writes_data[1] = `YQS_REF_PS;
-    writes_addr[2] = 3;  writes_data[2] = `YQS_R;
-    writes_addr[3] = 4;  writes_data[3] = `YQS_FINE_STEP;
-    writes_addr[4] = 5;  writes_data[4] = `YQS_K;
-    writes_addr[5] = 6;  writes_data[5] = `YQS_CODE0;
-    writes_addr[6] = 7;  writes_data[6] = `YQS_CODE1;
-    writes_addr[7] = 8;  writes_data[7] = `YQS_CODE2;
-    writes_addr[8] = 9;  writes_data[8] = `YQS_CODE3;
-    writes_addr[9] = 10; writes_data[9] = 16'd1;
+    add_write(4'd0, `YQS_CONTROL);
+    add_write(4'd1, `YQS_REF_PS);
+    add_write(4'd3, `YQS_R);
+    add_write(4'd4, `YQS_FINE_STEP);
+    add_write(4'd5, `YQS_K);
+    add_write(4'd11, `YQS_OFFSET);
+`ifdef YQS_LOWEST
+    add_write(4'd12, `YQS_LOWEST);
+`endif
+    add_write(4'd6, `YQS_CODE0);
+    add_write(4'd7, `YQS_CODE1);
+    add_write(4'd8, `YQS_CODE2);
+    add_write(4'd9, `YQS_CODE3);
+    add_write(4'd10, 16'd1);
   end
 
   logic        preset_clk = 1'b0;
@@ -106,8 +122,8 @@ module yqs_cosim (
     preset_rst_n = 1'b1;
     repeat (2) preset_cycle();
 
-    for (i = 0; i < 10; i++) begin
-      reg_addr = writes_addr[i][3:0];
+    for (i = 0; i < writes; i++) begin
+      reg_addr = writes_addr[i];
       reg_wdata = writes_data[i];
       reg_we = 1'b1;
       preset_cycle();
@@ -116,9 +132,9 @@ module yqs_cosim (
     reg_addr = 4'd2;
 
     // ramp until STATUS shows TRACK
-    for (i = 0; i < RAMP_LIMIT && reg_rdata[2:0] != STATE_TRACK; i++)
+    for (i = 0; i < RAMP_LIMIT && reg_rdata[3:0] != STATE_TRACK; i++)
       preset_cycle();
-    preset_ok = (reg_rdata[2:0] == STATE_TRACK);
+    preset_ok = (reg_rdata[3:0] == STATE_TRACK);
     if (!preset_ok)
       $display("ERROR: yqs_cosim preset did not reach TRACK, STATUS = %h", reg_rdata);
     // hand over while clk_logic is low, so the logic sees no false edge
@@ -130,6 +146,7 @@ module yqs_cosim (
   logic clk, logic_rst_n, logic_ref_ok;
   logic [3:0][10:0] coarse_therm;
   logic [3:0][5:0]  fine;
+  logic [4:0]       offset;
   logic             locked;
 
   assign clk = preset_done ? clk_logic : preset_clk;
@@ -142,6 +159,7 @@ module yqs_cosim (
     .clk(clk),
     .rst_n(logic_rst_n),
     .decision(decision),
+    .decision0(decision0),
     .ref_ok(logic_ref_ok),
     .reg_addr(reg_addr),
     .reg_wdata(reg_wdata),
@@ -149,6 +167,7 @@ module yqs_cosim (
     .reg_rdata(reg_rdata),
     .coarse_therm(coarse_therm),
     .fine(fine),
+    .offset(offset),
     .locked(locked)
   );
 
@@ -156,6 +175,7 @@ module yqs_cosim (
   assign coarse_01 = {coarse_therm[0], coarse_therm[1]};
   assign coarse_23 = {coarse_therm[2], coarse_therm[3]};
   assign fine_all = {fine[0], fine[1], fine[2], fine[3]};
+  assign offset_code = offset;
   assign status = {locked, preset_done, preset_ok};
 
 endmodule

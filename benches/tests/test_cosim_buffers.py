@@ -21,11 +21,12 @@ X0 X a VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 
 def test_output_order():
     nodes = buffers.output_nodes()
-    assert len(nodes) == 22 + 22 + 24 + 3
+    assert len(nodes) == 22 + 22 + 24 + 5 + 3
     assert nodes[0] == "th0_11" and nodes[10] == "th0_1" and nodes[11] == "th1_11"
     assert nodes[44] == "f0_5" and nodes[49] == "f0_0" and nodes[67] == "f3_0"
+    assert nodes[68:73] == ["o4", "o3", "o2", "o1", "o0"]
     assert nodes[-3:] == ["locked", "preset_done", "preset_ok"]
-    assert len(buffers.code_nodes()) == 68
+    assert len(buffers.code_nodes()) == 73
 
 
 def test_lines_buffer_only_listed_nodes():
@@ -33,9 +34,11 @@ def test_lines_buffer_only_listed_nodes():
     assert text.count(buffers.BUFFER) == 2
     assert "xbuf_f0_0 f0_0_dac vss vss vdd vdd f0_0 sky130_fd_sc_hd__buf_2" in text
     assert "in_low=0.855 in_high=0.855" in text and "out_high=1.71" in text
-    assert "[clk_logic rst_n decision ref_ok]" in text
-    assert "+ [th0_11_d th0_10_d" in text
-    assert buffers.cosim_lines().count(buffers.BUFFER) == 68
+    assert "[clk_logic rst_n decision decision0 ref_ok]" in text
+    assert "+ [th0_11_d th0_10_d" in text and "f3_0_d o4_d o3_d o2_d o1_d o0_d locked_d" in text
+    full = buffers.cosim_lines()
+    assert full.count(buffers.BUFFER) == 73
+    assert "xbuf_o4 o4_dac vss vss vdd vdd o4 sky130_fd_sc_hd__buf_2" in full
 
 
 def test_unknown_buffer_fails():

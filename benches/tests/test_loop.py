@@ -186,13 +186,7 @@ def test_whole_run_lock_and_error():
     assert loop.whole_run_figures(result, PERIOD, 16e-9)["locked"] == 0
 
 
-def test_segment_table_and_start_state():
-    line_table = {(c, f): (300 + 70 * c + (150 if f else 0)) * 1e-12 for c in range(12) for f in (0, 63)}
-    table = loop.segment_table(line_table)
-    assert table.shape == (12, 64)
-    assert abs(table[3, 0] - 510) < 1e-6 and abs(table[3, 63] - 660) < 1e-6
-    del line_table[(5, 63)]
-    expect_error(loop.segment_table, line_table)
+def test_start_state():
     text = loop.register_ic([(3, 5), (0, 0), (0, 0), (11, 63)], 1.775)
     assert "v(xtop.xseg0.th3)=1.775" in text and "v(xtop.xseg0.th4)=0.000" in text
     assert "v(xtop.xseg0.f0)=1.775" in text and "v(xtop.xseg0.f1)=0.000" in text
@@ -211,6 +205,45 @@ def test_segment_table_and_start_state():
     assert levels["xtop.xdiv.xt2.y"] == 0.0 and levels["xtop.xdiv.xt3.y"] == 1.8
     clamps = loop.divider_start(4, 1.8).splitlines()
     assert len(clamps) == 12 and all("(3.5e-09+10e-12-time)" in text for text in clamps)
+    clocking = loop.clocking_ic(1.8, 1.77)
+    assert "v(xtop.xhold0.s)=0" in clocking and "v(decision0)=0" in clocking
+
+
+def test_threshold_field():
+    # CONTROL 4293: enable, window 1, loss run 3, N = 4
+    assert loop.with_threshold(4293, 1) == 4293 - (3 << 10)
+    assert loop.with_threshold(4293, 7) == 4293 + (3 << 10)
+    assert loop.with_threshold(1, 7) == 1 | (7 << 10)
+
+
+def test_recovery_mismatch():
+    assert abs(loop.mismatch_pct(660.0, 600.0) - 10.0) < 1e-9
+    assert abs(loop.mismatch_pct(540.0, 600.0) - 10.0) < 1e-9
+    assert abs(loop.mismatch_pct(600.0, 300.0) - 100.0) < 1e-9
+    expect_error(loop.mismatch_pct, 600.0, 0.0)
+    assert loop.model_recovery_ns("update_step_ps = 6\nrecovery_ns = 712.5\n") == 712.5
+    expect_error(loop.model_recovery_ns, "recovery = 712.5\n")
+    expect_error(loop.model_recovery_ns, "")
+
+
+def test_model_correction_from_table():
+    table = 250 + 70 * np.arange(12)[:, None] + 2.0 * np.arange(64)[None, :]
+    table[2, 21] += 1.0
+    before = [(2, 20)] * 4
+    assert abs(loop.model_correction_ps(table, before, [(2, 21), (2, 20), (2, 20), (2, 20)]) - 3.0) < 1e-9
+    assert abs(loop.model_correction_ps(table, before, [(2, 19)] * 4) + 8.0) < 1e-9
+    assert abs(loop.model_correction_ps(table, before, [(3, 0)] + before[1:]) - 30.0) < 1e-9
+
+
+def test_deck_ports_in_order():
+    settings = dict(vdd=1.8)
+    deck = loop.build_deck(settings, "header.spice", "cells.spice", [(2, 20)] * 4, 2000.0, 30.0, 20.0,
+                           1.77, "* settled nodes")
+    top = deck[deck.index("xtop "):deck.index(" yqs_top\n")]
+    words = top.replace("+", " ").split()
+    assert words[1:8] == ["ref_in", "rst_n", "clk_logic", "decision", "decision0", "ref_ok", "win"]
+    assert words[8] == "th0_1" and words[8 + 68] == "o0" and words[8 + 72] == "o4" and words[8 + 73] == "l0c0"
+    assert "* settled nodes" in deck and "uic" in deck and "vprobe" not in deck
 
 
 if __name__ == "__main__":

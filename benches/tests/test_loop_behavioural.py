@@ -1,4 +1,4 @@
-"""Tests of the behavioural loop driver: preset derivation, raw files and loop figures."""
+"""Tests of the settling run: model input file, preset lines, raw files and loop figures."""
 
 import sys
 import tempfile
@@ -8,77 +8,148 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cosim"))
+import edges  # noqa: E402
 import loop_behavioural as loop  # noqa: E402
 import plumbing  # noqa: E402
 import yqsbench  # noqa: E402
+
+PERIOD = 2e-9
 
 
 def expect_error(function, *args):
     try:
         function(*args)
-    except yqsbench.BenchError:
+    except (yqsbench.BenchError, edges.EdgeError):
         return
     raise AssertionError(f"{function.__name__} did not fail")
 
 
-def total_delay(table, codes):
-    return sum(table[c, f] for c, f in codes)
+# model input file
+
+def table(d0=250.0, step=70.0, lsb=2.0):
+    return d0 + step * np.arange(12)[:, None] + lsb * np.arange(64)[None, :]
 
 
-# preset derivation
-
-def test_preset_registers_linear_tt():
-    table = loop.linear_table(250.0, 70.0, 2.0)
-    registers, codes = loop.preset_registers(table, 2000.0, -100.0)
-    assert registers["R"] == 140
-    assert registers["FINE_STEP"] == 512
-    assert registers["K"] == 4
-    assert registers["REF_PS"] == 2000
-    assert registers["CONTROL"] == 197
-    assert abs(total_delay(table, codes) - 1900.0) <= 2.0
-    for segment, (coarse, fine) in enumerate(codes):
-        assert registers[f"CODE{segment}"] == (fine << 8) | coarse
-        assert 16 <= fine <= 48
-
-
-def test_preset_offset_sign():
-    table = loop.linear_table(250.0, 70.0, 2.0)
-    _, short = loop.preset_registers(table, 2000.0, -100.0)
-    _, long = loop.preset_registers(table, 2000.0, 100.0)
-    assert abs(total_delay(table, short) - 1900.0) <= 2.0
-    assert abs(total_delay(table, long) - 2100.0) <= 2.0
+def input_text(segment=None, offset=None, drop=None, **scalars):
+    segment = table() if segment is None else segment
+    offset = [2.0 * k for k in range(32)] if offset is None else offset
+    values = dict(vdd=1.8, temp=25, flip_main_ps=18.5, flip_zero_ps=17.0, ck0_skew_ps=-0.4,
+                  window_delay_ps=229.0, logic_delay_ps=2000)
+    values.update(scalars)
+    lines = ["# yucquadspine model input, test", "corner tt", f"vdd {values['vdd']}", f"temp {values['temp']}",
+             "segment_ps 12 64"]
+    lines += [" ".join(f"{v:.2f}" for v in row) for row in segment]
+    lines += ["offset_dac_ps 32", " ".join(f"{v:.2f}" for v in offset)]
+    lines += [f"{k} {values[k]}  # comment" for k in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps",
+                                                      "window_delay_ps", "logic_delay_ps")]
+    return "\n".join(line for line in lines if drop is None or not line.startswith(drop)) + "\n"
 
 
-def test_preset_k_and_ratio_follow_lsb():
-    registers, _ = loop.preset_registers(loop.linear_table(250.0, 50.0, 1.0), 2000.0, 0.0)
-    assert registers["K"] == 8 and registers["R"] == 200 and registers["FINE_STEP"] == 256
-    expect_error(loop.preset_registers, loop.linear_table(250.0, 70.0, 1.0), 2000.0, 0.0)
-    registers, _ = loop.preset_registers(loop.linear_table(250.0, 84.0, 3.0), 2000.0, 0.0)
-    assert registers["K"] == 3 and registers["R"] == 112 and registers["FINE_STEP"] == 768
-
-
-def test_bad_tables_fail():
-    expect_error(loop.check_table, np.ones((11, 64)))
-    bad = loop.linear_table(250.0, 70.0, 2.0)
-    bad[3, 5] = -1.0
-    expect_error(loop.check_table, bad)
-    expect_error(loop.preset_registers, loop.linear_table(250.0, 70.0, -2.0), 2000.0, 0.0)
+def read_text(text):
     with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "table.txt"
-        path.write_text("250 252 x\n")
-        expect_error(loop.read_table, path)
-        path.write_text("")
-        expect_error(loop.read_table, path)
+        path = Path(folder) / "input.txt"
+        path.write_text(text)
+        return loop.read_model_input(path)
 
 
-def test_table_hex_in_fs():
-    text = loop.table_hex(loop.linear_table(250.0, 70.0, 2.0))
-    values = [int(v, 16) for v in text.split()]
-    assert len(values) == 768
-    assert values[0] == 250000 and values[1] == 252000 and values[64] == 320000
+def test_model_input_read():
+    found = read_text(input_text())
+    assert found["corner"] == "tt" and found["segment_ps"].shape == (12, 64)
+    assert found["segment_ps"][3, 5] == 250 + 210 + 10 and found["segment_ps"][11, 63] == 250 + 770 + 126
+    assert found["offset_dac_ps"][31] == 62.0 and found["flip_main_ps"] == 18.5
+    assert found["ck0_skew_ps"] == -0.4 and found["window_delay_ps"] == 229.0
 
 
-# loop figures
+def test_model_input_bad_fails():
+    for key in ("flip_zero_ps", "window_delay_ps", "offset_dac_ps", "corner"):
+        expect_error(read_text, input_text(drop=key))
+    expect_error(read_text, input_text(drop="corner").replace("segment_ps 12 64\n", ""))
+    short = input_text().splitlines()
+    del short[10]
+    expect_error(read_text, "\n".join(short))
+    expect_error(read_text, input_text().replace("segment_ps 12 64", "segment_ps 12 63"))
+    expect_error(read_text, input_text().replace("460.00", "46O.00"))
+    bad = table()
+    bad[4, 7] = 0.0
+    expect_error(read_text, input_text(segment=bad))
+    expect_error(read_text, input_text(offset=[1.0] + [2.0] * 31))
+    expect_error(read_text, input_text(offset=[2.0 * k for k in range(31)]))
+    expect_error(read_text, input_text(window_delay_ps=-5))
+    expect_error(read_text, input_text() + "unknown_key 3\n")
+    expect_error(loop.read_model_input, Path("/nonexistent/input.txt"))
+
+
+# preset lines
+
+PRESET = """cold start at 2000 ps: locked after 4.1 us
+preset CONTROL = 4293
+preset REF_PS = 2000
+preset R = 140
+preset FINE_STEP = 512
+preset K = 4
+preset OFFSET = 9
+preset CODE0 = 10754
+preset CODE1 = 11010
+preset CODE2 = 3
+preset CODE3 = 16139
+"""
+
+
+def test_preset_parsed():
+    registers = loop.parse_preset(PRESET)
+    assert registers["CONTROL"] == 4293 and registers["OFFSET"] == 9 and "LOWEST" not in registers
+    assert loop.preset_codes(registers) == [(2, 42), (2, 43), (3, 0), (11, 63)]
+    registers = loop.parse_preset(PRESET + "preset LOWEST = 256\n")
+    assert registers["LOWEST"] == 256
+
+
+def test_preset_bad_fails():
+    expect_error(loop.parse_preset, PRESET.replace("preset OFFSET = 9\n", ""))
+    expect_error(loop.parse_preset, PRESET.replace("preset K = 4", "preset K = 4.5"))
+    expect_error(loop.parse_preset, PRESET.replace("preset K = 4", "preset K = -4"))
+    expect_error(loop.parse_preset, PRESET.replace("preset R = 140", "preset R = 70000"))
+    expect_error(loop.parse_preset, PRESET + "preset BOGUS = 1\n")
+    expect_error(loop.parse_preset, "")
+    expect_error(loop.preset_codes, loop.parse_preset(PRESET.replace("CODE2 = 3", "CODE2 = 12")))
+
+
+def test_hex_in_fs():
+    values = [int(v, 16) for v in loop.hex_fs(table()).split()]
+    assert len(values) == 768 and values[0] == 250000 and values[1] == 252000 and values[64] == 320000
+
+
+def test_fine_step_and_line_delay():
+    steps = table(lsb=2.0)
+    steps[5] = 250 + 350 + 3.0 * np.arange(64)
+    assert abs(loop.mean_fine_step(steps, [(2, 10), (2, 11), (5, 0), (5, 63)]) - 2.5) < 1e-9
+    assert abs(loop.line_delay(steps, [(0, 0), (1, 1), (5, 2), (11, 63)]) - (250 + 322 + 606 + 1146)) < 1e-9
+
+
+# recovery and lock figures
+
+def test_recovery_known_trace():
+    # error falls 4 ps a cycle from -100 ps to the lock point of +10 ps, then dithers by 2 ps
+    times = 20e-9 + PERIOD * np.arange(300)
+    cycles = np.arange(300)
+    errors = np.where(cycles < 28, -100 + 4.0 * cycles, 10 + 2 * (-1) ** cycles) * 1e-12
+    hold = 64 * PERIOD
+    # inside 8 ps of the lock point from an error of +3 ps on: cycle 26 (4 * 26 = 104)
+    found = loop.recovery_time(times, errors, 10e-12, 8e-12, hold, 20e-9)
+    assert abs(found - 26 * PERIOD) < 1e-15
+    # against a lock point of zero the same trace never comes within 8 ps
+    assert loop.recovery_time(times, errors, 0.0, 8e-12, hold, 20e-9) is None
+    # from the other side, and a brief visit that does not hold is passed over
+    mirrored = 20e-12 - errors
+    found = loop.recovery_time(times, mirrored, 10e-12, 8e-12, hold, 20e-9)
+    assert abs(found - 26 * PERIOD) < 1e-15
+    visited = errors.copy()
+    visited[5:9] = 10e-12
+    assert abs(loop.recovery_time(times, visited, 10e-12, 8e-12, hold, 20e-9) - 26 * PERIOD) < 1e-15
+    # a run that ends before the band has held 64 cycles has not recovered
+    assert loop.recovery_time(times[:80], errors[:80], 10e-12, 8e-12, hold, 20e-9) is None
+    expect_error(loop.recovery_time, times[::-1], errors, 10e-12, 8e-12, hold, 20e-9)
+    expect_error(loop.recovery_time, [], [], 10e-12, 8e-12, hold, 20e-9)
+
 
 def square(time_s, edges_s, rise_s=40e-12):
     """A 1.8 V clock whose rising crossings sit at edges_s, high for half the spacing."""
@@ -92,45 +163,50 @@ def square(time_s, edges_s, rise_s=40e-12):
 
 
 def synthetic(error_ps, lock_at_ns=300.0, end_high=True):
-    period = 2e-9
     time_s = np.arange(0, 1000e-9, 2e-12)
-    ref_edges = 20e-9 + period * np.arange(490)
-    tap_edges = ref_edges[:-1] + period + error_ps * 1e-12
+    ck0_edges = 20.1e-9 + PERIOD * np.arange(490)
+    tap_edges = ck0_edges[:-1] + PERIOD + error_ps * 1e-12
     locked = np.where(time_s > lock_at_ns * 1e-9, 1.8, 0.0)
     if not end_high:
         locked[time_s > 900e-9] = 0.0
-    return time_s, square(time_s, ref_edges), square(time_s, tap_edges), locked, period
+    return time_s, square(time_s, ck0_edges), square(time_s, tap_edges), locked
 
 
-def test_figures_known_answer_both_signs():
+def test_lock_figures_both_signs():
     for error in (7.0, -7.0, 23.0):
-        time_s, ref, tap, locked, period = synthetic(error)
-        found = loop.loop_figures(time_s, ref, tap, locked, 19e-9, period)
-        assert found["locked"] == 1
-        assert abs(found["static_phase_error_ps"] - error) < 0.2
-        assert abs(found["lock_time_ns"] - 280.0) < 0.1
+        time_s, ck0, tap, locked = synthetic(error)
+        times, errors = loop.tap_errors(time_s, ck0, tap, 20e-9, PERIOD)
+        assert abs(np.mean(errors) - error * 1e-12) < 0.2e-12
+        found, mean = loop.lock_figures(time_s, locked, times, errors)
+        assert found == 1 and abs(mean - error * 1e-12) < 0.2e-12
+    time_s, ck0, tap, locked = synthetic(5.0, end_high=False)
+    times, errors = loop.tap_errors(time_s, ck0, tap, 20e-9, PERIOD)
+    assert loop.lock_figures(time_s, locked, times, errors) == (0, None)
 
 
-def test_figures_flag_low_at_end():
-    time_s, ref, tap, locked, period = synthetic(5.0, end_high=False)
-    found = loop.loop_figures(time_s, ref, tap, locked, 19e-9, period)
-    assert found["locked"] == 0 and found["lock_time_ns"] is None
-    assert abs(found["static_phase_error_ps"] - 5.0) < 0.2
+def test_lock_figures_missing_edges_fail():
+    time_s, ck0, tap, locked = synthetic(5.0)
+    expect_error(loop.tap_errors, time_s, ck0, np.zeros_like(tap), 20e-9, PERIOD)
+    times, errors = loop.tap_errors(time_s, ck0, tap, 20e-9, PERIOD)
+    late = np.where(time_s > 995e-9, 1.8, 0.0)
+    expect_error(loop.lock_figures, time_s, late, times, errors)
 
 
-def test_figures_missing_edges_fail():
-    time_s, ref, tap, locked, period = synthetic(5.0)
-    expect_error(loop.loop_figures, time_s, ref, np.zeros_like(tap), locked, 20e-9, period)
-    expect_error(loop.loop_figures, time_s, ref, tap, locked, 20e-9, 2 * period)
+def test_update_lines():
+    log = ("update t_ns=36.100 decision=1 locked=0 offset=9 codes=2.42 2.43 2.42 2.43\n"
+           "update t_ns=52.100 decision=0 locked=1 offset=9 codes=2.46 2.47 2.46 11.0\n")
+    rows = loop.updates(log)
+    assert len(rows) == 2 and rows[1][2] == 1 and rows[1][3] == 9 and rows[1][4][3] == (11, 0)
+    expect_error(loop.updates, "no updates here")
 
 
 # raw files
 
 def test_raw_round_trip_and_garbled():
-    time_s, ref, tap, locked, _ = synthetic(3.0)
+    time_s, ck0, tap, _ = synthetic(3.0)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "loop.raw"
-        plumbing.write_raw(path, {"time": time_s, "v(ref)": ref, "v(tap360)": tap})
+        plumbing.write_raw(path, {"time": time_s, "v(ck0)": ck0, "v(tap360)": tap})
         waves = plumbing.read_raw(path)
         assert np.array_equal(waves["v(tap360)"], tap) and np.array_equal(waves["time"], time_s)
 
@@ -152,8 +228,8 @@ def test_shim_reversals_parsed():
     assert abs(sizes[0] - 0.2748e-12) < 1e-15 and abs(sizes[1] - 1e-9) < 1e-15
 
 
-def test_main_fails_on_missing_table():
-    assert loop.main(["--table", "/nonexistent/line_table.txt"]) != 0
+def test_main_fails_on_missing_input():
+    assert loop.main(["/nonexistent/input.txt", "/nonexistent/preset.txt"]) != 0
 
 
 if __name__ == "__main__":
