@@ -41,8 +41,13 @@ TEN_CYCLE_OFFSET_PS = -20.0
 DIVIDER_START = 4
 LANE_LOAD_FF = 20.0
 # the supply probe runs this many reference cycles with vline held, to find the
-# whole loop's load on the line-supply filter
+# whole loop's load on the line-supply filter, then one more in which vline ramps
+# up by PROBE_RAMP_V, to find the filter's capacitance
 PROBE_CYCLES = 4
+PROBE_RAMP_V = 0.010
+# vline must reach its loaded value by the end of the first window, which opens over
+# the first traversal
+SETTLED_CYCLES = 2
 # CONTROL[12:10], the decision count that makes an update in tracking. The transistor
 # run updates on every decision; its control run holds its codes, because two
 # decisions never reach the largest count.
@@ -94,21 +99,21 @@ def model_correction_ps(table, before, after):
 
 # transistor deck
 
-def register_ic(codes, vline):
-    """.ic lines that start each segment's code register at its preset code, its clock gate shut."""
-    lines = []
+def register_levels(codes, vline):
+    """Each segment's code register at its preset code, its clock gate shut."""
+    levels = []
     for segment, (coarse, fine) in enumerate(codes):
         bits = {f"th{j}": int(coarse >= j) for j in range(1, 12)}
         bits.update({f"f{b}": (fine >> b) & 1 for b in range(6)})
         base = f"xtop.xseg{segment}.xreg"
         for name, bit in bits.items():
             high, low = (vline, 0.0) if bit else (0.0, vline)
-            lines.append(f".ic v({base}.xb_{name}.sb)={low:.3f} v({base}.xb_{name}.qf)={low:.3f} "
-                         f"v(xtop.xseg{segment}.{name})={high:.3f}")
+            levels += [(f"{base}.xb_{name}.sb", low), (f"{base}.xb_{name}.qf", low),
+                       (f"xtop.xseg{segment}.{name}", high)]
         gate = f"{base}.xgate"
-        lines.append(f".ic v({gate}.clkb)={vline:.3f} v({gate}.l)=0 v({gate}.lb)={vline:.3f} v({gate}.en)=0 "
-                     f"v({gate}.gn)={vline:.3f} v({base}.gclk)=0 v({base}.gclkb)={vline:.3f}")
-    return "\n".join(lines)
+        levels += [(f"{gate}.clkb", vline), (f"{gate}.l", 0.0), (f"{gate}.lb", vline), (f"{gate}.en", 0.0),
+                   (f"{gate}.gn", vline), (f"{base}.gclk", 0.0), (f"{base}.gclkb", vline)]
+    return levels
 
 
 def divider_levels(count, vdd):
@@ -139,22 +144,123 @@ def divider_start(count, vdd):
     return "\n".join(yqsbench.start_clamps(divider_levels(count, vdd), tag="div", hold_s=hold_s))
 
 
-def clocking_ic(vdd, vline):
-    """.ic lines for a still reference: ref_buf at rest and every retime flop holding 0.
-
-    The transistor run starts from these values without an operating point (which did not
-    converge in minutes with the logic's bridges in the deck), so every node that could
-    otherwise start a false clock edge is set."""
-    lines = [f".ic v(xtop.xref.rxb)={vdd} v(xtop.xref.rx)=0 v(xtop.xref.dvb)={vdd} v(xtop.ckdiv)=0",
-             f".ic v(xtop.xref.xout0.mid)={vline:.3f} v(xtop.xref.xoutpd.mid)={vline:.3f} v(xtop.ck0)=0 v(xtop.ckpd)=0"]
+def clocking_levels(vdd):
+    """Every retime flop holding 0 and the reference-activity detector charged."""
+    levels = [("xtop.xbias.hold", vdd)]
     flops = {"xrclk": ("clk_logic", True), "xrhold": ("xtop.hold_en", True), "xrwin": ("win", True),
              "xhold": ("decision", False), "xhold0": ("decision0", False)}
     for flop, (output, enabled) in flops.items():
         base = f"xtop.{flop}"
-        enb = 0.0 if enabled else vdd
-        lines.append(f".ic v({base}.ckb)={vdd} v({base}.enb)={enb} v({base}.m)={vdd} v({base}.mb)=0 "
-                     f"v({base}.s)=0 v({base}.sb)={vdd} v({output})=0")
+        levels += [(f"{base}.ckb", vdd), (f"{base}.enb", 0.0 if enabled else vdd), (f"{base}.m", vdd),
+                   (f"{base}.mb", 0.0), (f"{base}.s", 0.0), (f"{base}.sb", vdd), (output, 0.0)]
+    return levels
+
+
+def code_levels(codes, offset_code, vdd):
+    """Logic outputs at the preset: (node, volts) for every code and offset bit."""
+    levels = []
+    for segment, (coarse, fine) in enumerate(codes):
+        levels += [(f"th{segment}_{j}", vdd * (coarse >= j)) for j in range(1, 12)]
+        levels += [(f"f{segment}_{b}", vdd * ((fine >> b) & 1)) for b in range(6)]
+    levels += [(f"o{b}", vdd * ((offset_code >> b) & 1)) for b in range(5)]
+    return levels
+
+
+def rest_deck(settings, header, cells, codes, offset_code, vline):
+    """Operating point of the whole loop with the reference still and vline held.
+
+    Clamps hold every register, flop and divider node at its preset level (at time 0 the
+    start clamps are fully on), and sources drive the kit buffers at the preset codes."""
+    vdd = settings["vdd"]
+    ports = " ".join(code_ports())
+    lanes = " ".join(LANES)
+    lane_loads = "\n".join(f"cl_{n} {n} vss {LANE_LOAD_FF:g}f" for n in LANES)
+    drives = "\n".join(f"vd_{n} {n}_dac 0 {volts:g}\nxbuf_{n} {n}_dac vss vss vdd vdd {n} {buffers.BUFFER}"
+                       for n, volts in code_levels(codes, offset_code, vdd))
+    clamps = "\n".join(yqsbench.start_clamps(register_levels(codes, vline) + clocking_levels(vdd)
+                                             + divider_levels(DIVIDER_START, vdd), tag="rest"))
+    return f"""yucquadspine whole loop at rest, reference still
+.include {header}
+.include {cells}
+{yqsbench.parents()}
+.include kit_cells.spice
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vdd}
+vvss vss 0 0
+vref ref_in 0 0
+vrst rst_n 0 {vdd}
+vhold xtop.vline 0 {vline:.4f}
+
+xtop ref_in rst_n clk_logic decision decision0 ref_ok win
++ {ports}
++ {" ".join(OFFSET_PORTS)}
++ {lanes}
++ vddl vdd vss yqs_top
+{lane_loads}
+
+* logic outputs at the preset
+{drives}
+
+* registers, flops and divider at their start levels
+{clamps}
+
+.control
+set filetype=binary
+op
+write rest.raw all
+rusage time
+.endc
+.end
+"""
+
+
+def rest_levels(waves):
+    """Node voltages of the rest point, by node name, less branch currents and device nodes."""
+    levels = {}
+    for name, values in waves.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node.startswith("i(") or node in ("time", "0"):
+            continue
+        levels[node] = float(values[0])
+    if "xtop.vline" not in levels or "xtop.ck0" not in levels:
+        raise yqsbench.BenchError("the rest point lacks xtop.vline or xtop.ck0")
+    return levels
+
+
+# nodes that a source or a bridge drives in the transient
+DRIVEN = re.compile(r"^(vdd|vddl|vss|ref_in|ref_source|rst_n|.*_dac|.*_d)$")
+
+
+def rest_ic(levels, vline):
+    """.ic lines that start every node at the rest point, vline at its own start value."""
+    pairs = [(node, volts) for node, volts in sorted(levels.items())
+             if node != "xtop.vline" and not DRIVEN.match(node)]
+    pairs.append(("xtop.vline", vline))
+    lines = []
+    for index in range(0, len(pairs), 8):
+        lines.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in pairs[index:index + 8]))
     return "\n".join(lines)
+
+
+def rest_point(settings, folder, codes, offset_code, vline):
+    """Run the rest point and return its node voltages."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = yqsbench.header(folder, settings)
+    cells = yqsbench.netlist(folder)
+    buffers.kit_cells(folder)
+    deck = folder / "rest.sp"
+    deck.write_text(rest_deck(settings, header, cells, codes, offset_code, vline))
+    raw = folder / "rest.raw"
+    raw.unlink(missing_ok=True)
+    began = time.monotonic()
+    yqsbench.run_ngspice(deck, folder, timeout=3600)
+    wall = time.monotonic() - began
+    levels = rest_levels(plumbing.read_raw(raw))
+    raw.unlink()
+    print(f"rest point: {len(levels)} nodes in {wall:.0f} s", file=sys.stderr)
+    return levels, wall
 
 
 def code_ports():
@@ -173,12 +279,14 @@ SAVED = ["v(xtop.ck0)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(wi
 PROBE_SAVED = ["i(vvddl)", "i(vprobe)"]
 
 
-def build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, settled, probe=False):
-    """The whole loop on transistors, vline started at vline and the floating nodes at settled;
-    with probe, a source holds vline there."""
+def build_deck(settings, header, cells, period_ps, stop_ns, tmax_ps, vline, rest, probe=False):
+    """The whole loop on transistors, every node started at the rest point and vline at vline;
+    with probe, a source holds vline there and then ramps it."""
     vdd = settings["vdd"]
     saved = SAVED + (PROBE_SAVED if probe else [])
-    probe_line = f"vprobe xtop.vline 0 {vline:.4f}" if probe else ""
+    ramp_ns = START_NS + PROBE_CYCLES * period_ps / 1000
+    probe_line = (f"vprobe xtop.vline 0 pwl(0 {vline:.4f} {ramp_ns:.4f}n {vline:.4f} "
+                  f"{ramp_ns + period_ps / 1000:.4f}n {vline + PROBE_RAMP_V:.4f})") if probe else ""
     ports = " ".join(code_ports())
     lanes = " ".join(LANES)
     lane_loads = "\n".join(f"cl_{n} {n} vss {LANE_LOAD_FF:g}f" for n in LANES)
@@ -207,12 +315,9 @@ xtop ref_in rst_n clk_logic decision decision0 ref_ok win
 {probe_line}
 
 {buffers.cosim_lines(vvp="loop.vvp", vdd=vdd)}
-* start in lock: registers at their codes, filter and vref charged, divider at a known count, clocks at rest
-{register_ic(codes, vline)}
+* start in lock: every node at the rest point with the preset codes, the divider held
 {divider_start(DIVIDER_START, vdd)}
-{clocking_ic(vdd, vline)}
-.ic v(xtop.xbias.hold)={vdd} v(xtop.vline)={vline:.3f} v(xtop.vref)={vdd / 2:.3f}
-{settled}
+{rest_ic(rest, vline)}
 
 .save {" ".join(saved)}
 .tran 1p {stop_ns}n 0 {tmax_ps}p uic
@@ -272,9 +377,9 @@ def ten_cycle_figures(waves, period_s, lock_error_s, step_s, control=None):
 
     count_ok: clk_logic first rises half a cycle after the reference edge that the
     divider's start count sets, and the window opens four reference cycles later and
-    stays open for two. The tap's error is taken from the second line traversal
-    to the window's opening (the registers keep the preset codes until then), and
-    after the load. correction_ps: the change between the two, less the change over
+    stays open for two. The tap's error is taken over the traversals between the
+    first window and the update's window (the registers keep the preset codes until
+    then), and over those after the update's window. correction_ps: the change between the two, less the change over
     the same edges in the control run (the same deck with codes held), which holds
     whatever drifts on its own. sign_ok: the correction has the sign that the tap's
     error against the main detector's flip point (lock_error_s, in tap error terms) asked
@@ -309,10 +414,23 @@ def ten_cycle_figures(waves, period_s, lock_error_s, step_s, control=None):
     count_ok = (abs(opens - 4) < 0.3 and abs(width - 2) < 0.1
                 and first_update + 0.5 < clock_cycles < first_update + 1)
 
+    # A register clock gate that the window enables loads its segment's output, so a
+    # traversal that overlaps any window reads a few ps late. Only clean traversals count.
+    every_up = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=True)
+    every_down = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=False)
+    windows = []
+    for up in every_up:
+        downs = every_down[every_down > up]
+        windows.append((up, downs[0] if downs.size else time_s[-1]))
+
+    def clean(times):
+        return np.array([all(down < t - period_s or up > t for up, down in windows) for t in times], dtype=bool)
+
     def change(run):
         times, errors = tap_errors(run, period_s)
-        before = errors[times < window_up[0]]
-        after = errors[times > window_down[0] + period_s / 2]
+        keep = clean(times)
+        before = errors[keep & (times < window_up[0])]
+        after = errors[keep & (times > window_down[0])]
         if before.size < 1 or after.size < 1:
             raise yqsbench.BenchError(f"{before.size} tap edges before the update and {after.size} after it")
         return float(np.mean(before)), float(np.mean(after))
@@ -372,17 +490,16 @@ def whole_run_figures(waves, period_s, update_s):
                 lock_time_ns=float((rises[-1] - START_NS * 1e-9) * 1e9) if rises.size else None)
 
 
-def simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, vline, settled, probe=False):
+def simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, vline, rest, probe=False):
     """One transient of the whole loop: its waves, wall time in s and time points."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = yqsbench.header(folder, settings)
     cells = yqsbench.netlist(folder)
     buffers.kit_cells(folder)
     compile_logic(folder, registers)
     deck = folder / "loop.sp"
-    deck.write_text(build_deck(settings, header, cells, codes, period_ps, stop_ns, tmax_ps, vline, settled,
-                               probe))
+    deck.write_text(build_deck(settings, header, cells, period_ps, stop_ns, tmax_ps, vline, rest, probe))
     raw = folder / "loop.raw"
     raw.unlink(missing_ok=True)
     began = time.monotonic()
@@ -401,49 +518,76 @@ def simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, vl
 
 
 def loaded_vline(waves, vdd, hold_v, period_s):
-    """vline that the whole loop's load settles the filter at, from a run that held vline at hold_v.
+    """Start value of vline for a free run, from a probe run that held vline at hold_v.
 
-    Over the last two reference cycles the filter resistor carries I_R = -i(vvddl) and the
-    probe source supplies the rest of the load, I_P = -i(vprobe). The resistor is then
-    (vdd - hold_v) / I_R, and with the filter alone the load I_R + I_P settles vline at
-    vdd - R (I_R + I_P). Returns that vline, R in ohm and the load in A."""
+    The probe run holds vline for PROBE_CYCLES reference cycles after the start and then
+    ramps it up by PROBE_RAMP_V over one more. The filter resistor carries I_R = -i(vvddl)
+    and the probe supplies I_P = -i(vprobe). Over the two cycles before the ramp, the
+    resistor is (vdd - hold_v) / I_R, and the load I_R + I_P settles a free vline at
+    V = vdd - R (I_R + I_P). Over the ramp, I_R + I_P grows by C PROBE_RAMP_V / T, which
+    gives the filter's capacitance C.
+
+    While the reference is still the line draws almost nothing and the resistor charges
+    vline. Over the first SETTLED_CYCLES cycles after the start the charge into C is
+    Q = -integral(I_P) less integral(v - hold_v) / R, with v rising from v0 = V - u to V
+    while the reference is still (S) and about V after, so u C = Q_P - t (V - hold_v) / R
+    + u S / (2 R). Returns v0, V, R in ohm, the load in A and C in F."""
     for name in ("time", "i(vvddl)", "i(vprobe)"):
         if name not in waves:
             raise yqsbench.BenchError(f"probe run lacks {name}")
     time_s = np.asarray(waves["time"], dtype=float)
-    if time_s[-1] - time_s[0] < 2 * period_s:
-        raise yqsbench.BenchError("probe run shorter than two reference cycles")
-    stop = time_s[-1]
-    resistor_a = -line.mean_over(time_s, waves["i(vvddl)"], stop - 2 * period_s, stop)
-    probe_a = -line.mean_over(time_s, waves["i(vprobe)"], stop - 2 * period_s, stop)
+    resistor = -np.asarray(waves["i(vvddl)"], dtype=float)
+    supplied = -np.asarray(waves["i(vprobe)"], dtype=float)
+    still_s = START_NS * 1e-9
+    ramp_s = still_s + PROBE_CYCLES * period_s
+    if time_s[0] > 1e-12 or time_s[-1] < ramp_s + period_s * 0.999:
+        raise yqsbench.BenchError(f"probe run spans {time_s[0]:.3g} to {time_s[-1]:.3g} s, "
+                                  f"not 0 to {ramp_s + period_s:.3g} s")
+    resistor_a = line.mean_over(time_s, resistor, ramp_s - 2 * period_s, ramp_s)
+    supplied_a = line.mean_over(time_s, supplied, ramp_s - 2 * period_s, ramp_s)
     if not resistor_a > 0 or not vdd > hold_v:
         raise yqsbench.BenchError(f"filter resistor carries {resistor_a * 1e3:.3g} mA at vline {hold_v} V")
     ohms = (vdd - hold_v) / resistor_a
-    load = resistor_a + probe_a
+    load = resistor_a + supplied_a
     if not load > 0:
         raise yqsbench.BenchError(f"the loop draws {load * 1e3:.3g} mA from vline")
-    return vdd - ohms * load, ohms, load
+    loaded = vdd - ohms * load
+
+    total = resistor + supplied
+    before = line.mean_over(time_s, total, ramp_s - period_s, ramp_s)
+    during = line.mean_over(time_s, total, ramp_s, ramp_s + period_s)
+    farads = (during - before) * period_s / PROBE_RAMP_V
+    # the filter holds about a nanofarad; far less means the ramp never reached vline
+    if not farads > 0.1e-9:
+        raise yqsbench.BenchError(f"filter capacitance from the ramp is {farads:.3g} F")
+
+    settle_s = still_s + SETTLED_CYCLES * period_s
+    window = time_s <= settle_s
+    charge = -np.trapezoid(supplied[window], time_s[window]) - settle_s * (loaded - hold_v) / ohms
+    rise = charge / (farads - still_s / (2 * ohms))
+    return loaded - rise, loaded, ohms, load, farads
 
 
-def probe_supply(settings, folder, registers, codes, period_ps, tmax_ps, settled):
-    """The whole loop run PROBE_CYCLES cycles with vline held near its loaded value: the loaded vline."""
+def probe_supply(settings, folder, registers, period_ps, tmax_ps, rest):
+    """The whole loop with vline held, then ramped: the start value of vline for the free runs."""
     vdd = settings["vdd"]
     hold = vdd - line.LOADED_DROP_V
-    stop_ns = START_NS + PROBE_CYCLES * period_ps / 1000
-    waves, wall, points, _ = simulate(settings, folder, registers, codes, period_ps, stop_ns, tmax_ps, hold,
-                                      settled, probe=True)
-    vline, ohms, load = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
-    print(f"supply probe: vline held at {hold:.4f} V, filter {ohms:.1f} ohm, whole loop draws "
-          f"{load * 1e3:.3f} mA, loaded vline {vline:.4f} V", file=sys.stderr)
-    return vline, wall, points
+    stop_ns = START_NS + (PROBE_CYCLES + 1) * period_ps / 1000
+    waves, wall, points, _ = simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, hold, rest,
+                                      probe=True)
+    start, loaded, ohms, load, farads = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
+    print(f"supply probe: vline held at {hold:.4f} V, filter {ohms:.2f} ohm and {farads * 1e9:.3f} nF, "
+          f"whole loop draws {load * 1e3:.3f} mA, loaded vline {loaded:.4f} V, start at {start:.4f} V",
+          file=sys.stderr)
+    return start, wall, points
 
 
-def run_ten_cycles(settings, folder, registers, codes, period_ps, lock_error_ps, step_ps, tmax_ps, vline,
-                   settled, cycles=CYCLES):
+def run_ten_cycles(settings, folder, registers, period_ps, lock_error_ps, step_ps, tmax_ps, vline, rest,
+                   cycles=CYCLES):
     stop_ns = START_NS + cycles * period_ps / 1000
     if cycles > CYCLES:
-        waves, wall, points, reversals = simulate(settings, folder, registers, codes, period_ps, stop_ns,
-                                                  tmax_ps, vline, settled)
+        waves, wall, points, reversals = simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps,
+                                                  vline, rest)
         found = whole_run_figures(waves, period_ps * 1e-12, 8 * period_ps * 1e-12)
         found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals)
         return found
@@ -451,10 +595,9 @@ def run_ten_cycles(settings, folder, registers, codes, period_ps, lock_error_ps,
     holding = dict(registers, CONTROL=with_threshold(registers["CONTROL"], THRESHOLD_HOLD))
     control_folder = Path(folder).with_name(Path(folder).name + "_control")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        loop_job = pool.submit(simulate, settings, folder, updating, codes, period_ps, stop_ns, tmax_ps,
-                               vline, settled)
-        control_job = pool.submit(simulate, settings, control_folder, holding, codes, period_ps, stop_ns,
-                                  tmax_ps, vline, settled)
+        loop_job = pool.submit(simulate, settings, folder, updating, period_ps, stop_ns, tmax_ps, vline, rest)
+        control_job = pool.submit(simulate, settings, control_folder, holding, period_ps, stop_ns, tmax_ps,
+                                  vline, rest)
         waves, wall, points, reversals = loop_job.result()
         control, control_wall, control_points, _ = control_job.result()
     found = ten_cycle_figures(waves, period_ps * 1e-12, lock_error_ps * 1e-12, step_ps * 1e-12, control)
@@ -476,11 +619,11 @@ def transistor_registers(blocks_file, period_ps, offset_ps, folder):
 def whole_run(settings, folder, blocks_file, blocks, args):
     """The closed loop on transistors from the settling preset, printed as its own run."""
     registers, codes = transistor_registers(blocks_file, args.period_ps, SETTLING_OFFSET_PS, folder)
-    settled = settled_ic(settings, folder / "settle", codes)
-    vline, _, _ = probe_supply(settings, folder / "probe", registers, codes, args.period_ps, args.tmax_ps,
-                               settled)
-    found = run_ten_cycles(settings, folder / "whole", registers, codes, args.period_ps,
-                           lock_error_ps(blocks, registers["OFFSET"]), 0.0, args.tmax_ps, vline, settled,
+    hold = settings["vdd"] - line.LOADED_DROP_V
+    rest, _ = rest_point(settings, folder / "rest", codes, registers["OFFSET"], hold)
+    vline, _, _ = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)
+    found = run_ten_cycles(settings, folder / "whole", registers, args.period_ps,
+                           lock_error_ps(blocks, registers["OFFSET"]), 0.0, args.tmax_ps, vline, rest,
                            cycles=8 * args.whole + 2)
     print(f"whole transistor run: {found['stop_ns']:.0f} ns in {found['wall_s']:.0f} s, "
           f"{found['points']} points, preset {codes}", file=sys.stderr)
@@ -492,26 +635,23 @@ def whole_run(settings, folder, blocks_file, blocks, args):
     return 0
 
 
-def settled_ic(settings, folder, codes):
-    return ""
-
-
 def transistor_run(settings, folder, blocks_file, blocks, args):
-    """Ten cycles on transistors from the model's preset, codes a little short of lock, vline at
-    its loaded value."""
+    """Ten cycles on transistors from the model's preset, codes a little short of lock, every
+    node at rest and vline where the loop's load will hold it."""
     registers, codes = transistor_registers(blocks_file, args.period_ps, TEN_CYCLE_OFFSET_PS, folder)
     table = blocks["segment_ps"]
     step_ps = registers["K"] * loop_behavioural.mean_fine_step(table, codes)
-    settled = settled_ic(settings, folder / "settle", codes)
-    vline, probe_wall, probe_points = probe_supply(settings, folder / "probe", registers, codes,
-                                                   args.period_ps, args.tmax_ps, settled)
+    hold = settings["vdd"] - line.LOADED_DROP_V
+    rest, rest_wall = rest_point(settings, folder / "rest", codes, registers["OFFSET"], hold)
+    vline, probe_wall, probe_points = probe_supply(settings, folder / "probe", registers, args.period_ps,
+                                                   args.tmax_ps, rest)
     target = lock_error_ps(blocks, registers["OFFSET"])
     print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in codes)
           + f", offset code {registers['OFFSET']}, K {registers['K']}, lock point {target:+.2f} ps, "
           f"vline {vline:.4f} V", file=sys.stderr)
-    found = run_ten_cycles(settings, folder / "transistors", registers, codes, args.period_ps, target,
-                           step_ps, args.tmax_ps, vline, settled)
-    found.update(probe_wall_s=probe_wall, probe_points=probe_points, lock_error_ps=target,
+    found = run_ten_cycles(settings, folder / "transistors", registers, args.period_ps, target, step_ps,
+                           args.tmax_ps, vline, rest)
+    found.update(rest_wall_s=rest_wall, probe_wall_s=probe_wall, probe_points=probe_points, lock_error_ps=target,
                  model_correction_ps=model_correction_ps(table, found["codes_before"], found["codes_after"]))
     return found
 
@@ -567,14 +707,14 @@ def main(argv=None):
     print(f"settling run (behavioural line, offset DAC, divider and detectors fitted at this corner): "
           f"{settling['stop_ns']:.0f} ns in {settling['wall_s']:.0f} s, {settling['points']} time points, "
           f"preset {settling['codes']} offset {settling['offset']}, final codes {settling['final_codes']}, "
-          f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['step_ps']:.2f} ps",
+          f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['band_ps']:.2f} ps",
           file=sys.stderr)
     print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
           f"{ten['after_ps']:.1f} ps against a lock point of {ten['lock_error_ps']:+.1f} ps, control run drift "
           f"{ten['drift_ps']:+.2f} ps, clk_logic {ten['clock_cycles']:.2f} cycles after the first reference "
           f"edge, window opens {ten['window_opens_cycles']:.2f} cycles after clk_logic for "
           f"{ten['window_cycles']:.2f}", file=sys.stderr)
-    print(f"run times: probe {ten['probe_wall_s']:.0f} s ({ten['probe_points']} points), ten-cycle "
+    print(f"run times: rest point {ten['rest_wall_s']:.0f} s, probe {ten['probe_wall_s']:.0f} s ({ten['probe_points']} points), ten-cycle "
           f"{ten['wall_s']:.0f} s ({ten['points']} points), control {ten['control_wall_s']:.0f} s "
           f"({ten['control_points']} points), settling {settling['wall_s']:.0f} s ({settling['points']} points), "
           f"bench {time.monotonic() - began:.0f} s", file=sys.stderr)

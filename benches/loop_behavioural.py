@@ -157,24 +157,30 @@ def tap_errors(time_s, ck0, tap, start_s, period_s):
     return edges.phase_errors(reference, edges.crossings(time_s, tap, THRESHOLD), period_s)
 
 
-def recovery_time(times, errors, lock_error, threshold, hold_s, start_s):
-    """Time from start_s to the first edge from which |error - lock_error| stays under threshold
-    for hold_s; None if the run never holds that long."""
+def recovery_time(times, errors, lock_error, bound, hold, start_s):
+    """Time from start_s to the first of hold successive tap edges whose |error - lock_error| is
+    under bound; None if no such run of edges."""
     times = np.asarray(times, dtype=float)
-    inside = np.abs(np.asarray(errors, dtype=float) - lock_error) < threshold
-    if times.size == 0:
-        raise yqsbench.BenchError("no tap errors")
+    errors = np.asarray(errors, dtype=float)
+    if times.size == 0 or times.shape != errors.shape:
+        raise yqsbench.BenchError("no tap errors, or times and errors of different lengths")
     if np.any(np.diff(times) <= 0):
         raise yqsbench.BenchError("tap error times not increasing")
-    last_out = -1
+    inside = 0
     for index in range(times.size):
-        if not inside[index]:
-            last_out = index
-            continue
-        first = last_out + 1
-        if times[index] - times[first] >= hold_s:
-            return float(times[first] - start_s)
+        inside = inside + 1 if abs(errors[index] - lock_error) < bound else 0
+        if inside == hold:
+            return float(times[index + 1 - hold] - start_s)
     return None
+
+
+def settled_correction(table, rows, since_ns):
+    """Largest change of the line delay between successive updates after since_ns, in ps."""
+    steps = [abs(line_delay(table, after[4]) - line_delay(table, before[4]))
+             for before, after in zip(rows, rows[1:]) if before[0] > since_ns and after[4] != before[4]]
+    if not steps:
+        raise yqsbench.BenchError(f"no update moved the codes after {since_ns:.0f} ns")
+    return max(steps)
 
 
 def lock_figures(time_s, locked, times, errors):
@@ -266,18 +272,22 @@ def run(blocks, registers, period_ps, updates_count, folder, tmax_ps=2.0):
     save_traces(folder, times, errors, rows)
 
     # The loop dithers about the main detector's flip point, which the 360 deg tap meets
-    # ck0_skew + offset later than ck0 and one period on.
+    # ck0_skew + offset later than ck0 and one period on. As in the model, the recovery band is
+    # the largest correction once settled (here, after the lock flag's last rise), and recovery
+    # needs 64 successive tap edges (eight updates) inside it.
     offset_ps = blocks["offset_dac_ps"][registers["OFFSET"]]
     lock_error_ps = blocks["flip_main_ps"] - blocks["ck0_skew_ps"] - offset_ps
-    final_codes = rows[-1][4]
-    step_ps = registers["K"] * mean_fine_step(table, final_codes)
-    recovery = recovery_time(times, errors, lock_error_ps * 1e-12, step_ps * 1e-12,
-                             RECOVERY_HOLD_UPDATES * UPDATE_CYCLES * period_s, start_s)
     locked, static_error = lock_figures(waves["time"], waves["v(locked)"], times, errors)
+    recovery = band_ps = None
+    if locked:
+        rises = edges.crossings(waves["time"], waves["v(locked)"], THRESHOLD)
+        band_ps = settled_correction(table, rows, rises[-1] * 1e9)
+        recovery = recovery_time(times, errors, lock_error_ps * 1e-12, band_ps * 1e-12,
+                                 RECOVERY_HOLD_UPDATES * UPDATE_CYCLES, start_s)
     points, _ = rusage(log)
     return dict(locked=locked, static_phase_error_ps=None if static_error is None else static_error * 1e12,
                 recovery_ns=None if recovery is None else recovery * 1e9, lock_error_ps=lock_error_ps,
-                step_ps=step_ps, codes=codes, final_codes=final_codes, offset=registers["OFFSET"],
+                band_ps=band_ps, codes=codes, final_codes=rows[-1][4], offset=registers["OFFSET"],
                 updates=len(rows), wall_s=wall, points=points, stop_ns=stop_ns,
                 shim_reversals=len(reversals))
 

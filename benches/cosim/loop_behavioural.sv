@@ -33,7 +33,9 @@
 `define YQS_LOGIC_DELAY_PS 2000.0
 `endif
 
-module yqs_behavioural_segment (
+module yqs_behavioural_segment #(
+  parameter logic [15:0] START_CODE = 16'd0
+) (
   input  logic        in,
   input  logic        win,
   input  logic        rst_n,
@@ -44,8 +46,9 @@ module yqs_behavioural_segment (
 
   // delay per code in fs, index coarse * 64 + fine
   logic [31:0] table_fs [0:767];
-  int coarse_code = 0;
-  int fine_code = 0;
+  // the registers start at the preset codes, as the transistor run's .ic lines set them
+  int coarse_code = START_CODE[3:0];
+  int fine_code = START_CODE[13:8];
   real delay_ps;
 
   initial begin
@@ -186,7 +189,9 @@ module yqs_loop_behavioural (
   assign chain[0] = ck0;
 
   for (genvar s = 0; s < 4; s++) begin : g_segment
-    yqs_behavioural_segment segment (
+    yqs_behavioural_segment #(
+      .START_CODE(s == 0 ? `YQS_CODE0 : s == 1 ? `YQS_CODE1 : s == 2 ? `YQS_CODE2 : `YQS_CODE3)
+    ) segment (
       .in(chain[s]),
       .win(win),
       .rst_n(rst_n),

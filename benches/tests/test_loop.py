@@ -117,27 +117,63 @@ def test_control_run_removes_drift():
     expect_error(loop.ten_cycle_figures, run, PERIOD, 15e-12, 9e-12, waves(-20e-12, -11e-12, 1))
 
 
-def probe_waves(resistor_ma, probe_ma, span=10e-9):
-    time = np.arange(0, span, 2e-12)
-    ripple = 0.3e-3 * np.sin(2 * np.pi * time / PERIOD)
-    return {"time": time, "i(vvddl)": -(resistor_ma * 1e-3 + ripple), "i(vprobe)": -(probe_ma * 1e-3 - ripple)}
+OHMS = 20.0
+FARADS = 1.2e-9
+
+
+def load_a(time):
+    """A loop that draws 0.1 mA while the reference is still and 1.6 mA (with ripple) after."""
+    running = time > loop.START_NS * 1e-9
+    return np.where(running, 1.6e-3 + 0.3e-3 * np.sin(2 * np.pi * time / PERIOD), 0.1e-3)
+
+
+def probe_waves(hold=1.775, vdd=1.8, span=None, step=1e-12):
+    """The probe run: vline held at hold, then ramped by PROBE_RAMP_V over one period."""
+    ramp = (loop.START_NS + loop.PROBE_CYCLES * PERIOD * 1e9) * 1e-9
+    span = ramp + PERIOD if span is None else span
+    time = np.arange(0, span + step / 2, step)
+    vline = hold + loop.PROBE_RAMP_V * np.clip((time - ramp) / PERIOD, 0, 1)
+    slope = np.where((time > ramp) & (time < ramp + PERIOD), loop.PROBE_RAMP_V / PERIOD, 0.0)
+    resistor = (vdd - vline) / OHMS
+    supplied = load_a(time) + FARADS * slope - resistor
+    return {"time": time, "i(vvddl)": -resistor, "i(vprobe)": -supplied}
+
+
+def free_vline(start, vdd=1.8, stop=None, step=1e-12):
+    """vline of a free run from start with the same load, by forward Euler."""
+    stop = (loop.START_NS * 1e-9 + loop.SETTLED_CYCLES * PERIOD) if stop is None else stop
+    volts = start
+    for time in np.arange(0, stop, step):
+        volts += step * ((vdd - volts) / OHMS - load_a(time)) / FARADS
+    return volts
 
 
 def test_loaded_vline_known_answer():
-    # held 25 mV under 1.8 V with 1.25 mA in the resistor: 20 ohm; a 1.6 mA load settles at 1.768 V
-    vline, ohms, load = loop.loaded_vline(probe_waves(1.25, 0.35), 1.8, 1.775, PERIOD)
-    assert abs(ohms - 20) < 0.05 and abs(load - 1.6e-3) < 1e-6 and abs(vline - 1.768) < 1e-4
-    # the probe sinking current (load under the resistor's) puts vline above the held value
-    vline, _, load = loop.loaded_vline(probe_waves(1.25, -0.35), 1.8, 1.775, PERIOD)
-    assert abs(load - 0.9e-3) < 1e-6 and abs(vline - 1.782) < 1e-4
+    # 1.25 mA through 20 ohm at 1.775 V; a 1.6 mA load settles at 1.768 V
+    start, loaded, ohms, load, farads = loop.loaded_vline(probe_waves(), 1.8, 1.775, PERIOD)
+    assert abs(ohms - OHMS) < 0.05 and abs(load - 1.6e-3) < 2e-6 and abs(loaded - 1.768) < 1e-4
+    assert abs(farads - FARADS) < 0.02e-9
+    # the resistor charges vline while the reference is still, so the run starts lower and
+    # reaches the loaded value when the first window has closed
+    assert 1.760 < start < 1.765
+    assert abs(free_vline(start) - loaded) < 0.2e-3
+    # held above the loaded value, the same answers
+    start_high, loaded_high, _, _, _ = loop.loaded_vline(probe_waves(hold=1.79), 1.8, 1.79, PERIOD)
+    assert abs(loaded_high - loaded) < 1e-4 and abs(start_high - start) < 0.3e-3
 
 
 def test_loaded_vline_bad_input_fails():
-    run = probe_waves(1.25, 0.35)
+    run = probe_waves()
     del run["i(vprobe)"]
     expect_error(loop.loaded_vline, run, 1.8, 1.775, PERIOD)
-    expect_error(loop.loaded_vline, probe_waves(-1.25, 0.35), 1.8, 1.775, PERIOD)
-    expect_error(loop.loaded_vline, probe_waves(1.25, 0.35, span=3e-9), 1.8, 1.775, PERIOD)
+    flipped = probe_waves()
+    flipped["i(vvddl)"] = -flipped["i(vvddl)"]
+    expect_error(loop.loaded_vline, flipped, 1.8, 1.775, PERIOD)
+    expect_error(loop.loaded_vline, probe_waves(span=10e-9), 1.8, 1.775, PERIOD)
+    # a ramp that draws no extra current gives no capacitance
+    flat = probe_waves()
+    flat["i(vprobe)"] = -(load_a(flat["time"]) + flat["i(vvddl)"])
+    expect_error(loop.loaded_vline, flat, 1.8, 1.775, PERIOD)
 
 
 def test_correction_wrong_sign_fails():
@@ -187,10 +223,14 @@ def test_whole_run_lock_and_error():
 
 
 def test_start_state():
-    text = loop.register_ic([(3, 5), (0, 0), (0, 0), (11, 63)], 1.775)
-    assert "v(xtop.xseg0.th3)=1.775" in text and "v(xtop.xseg0.th4)=0.000" in text
-    assert "v(xtop.xseg0.f0)=1.775" in text and "v(xtop.xseg0.f1)=0.000" in text
-    assert "v(xtop.xseg3.f5)=1.775" in text
+    levels = dict(loop.register_levels([(3, 5), (0, 0), (0, 0), (11, 63)], 1.775))
+    assert levels["xtop.xseg0.th3"] == 1.775 and levels["xtop.xseg0.th4"] == 0.0
+    assert levels["xtop.xseg0.xreg.xb_th4.sb"] == 1.775 and levels["xtop.xseg0.xreg.xb_th3.sb"] == 0.0
+    assert levels["xtop.xseg0.f0"] == 1.775 and levels["xtop.xseg0.f1"] == 0.0 and levels["xtop.xseg0.f2"] == 1.775
+    assert levels["xtop.xseg3.f5"] == 1.775 and levels["xtop.xseg3.xreg.gclk"] == 0.0
+    drives = dict(loop.code_levels([(3, 5), (0, 0), (0, 0), (11, 63)], 19, 1.8))
+    assert drives["th0_3"] == 1.8 and drives["th0_4"] == 0.0 and drives["f0_2"] == 1.8 and drives["f0_1"] == 0.0
+    assert [drives[f"o{b}"] for b in range(5)] == [1.8, 1.8, 0.0, 0.0, 1.8] and len(drives) == 73
     levels = dict(loop.divider_levels(5, 1.8))
     assert levels["xtop.xdiv.b1"] == 1.8 and levels["xtop.xdiv.b2"] == 0.0 and levels["xtop.xdiv.b3"] == 1.8
     # stage 3 is clocked by b2's inverse, high here: y holds b3's inverse
@@ -205,8 +245,24 @@ def test_start_state():
     assert levels["xtop.xdiv.xt2.y"] == 0.0 and levels["xtop.xdiv.xt3.y"] == 1.8
     clamps = loop.divider_start(4, 1.8).splitlines()
     assert len(clamps) == 12 and all("(3.5e-09+10e-12-time)" in text for text in clamps)
-    clocking = loop.clocking_ic(1.8, 1.77)
-    assert "v(xtop.xhold0.s)=0" in clocking and "v(decision0)=0" in clocking
+    clocking = dict(loop.clocking_levels(1.8))
+    assert clocking["xtop.xhold0.s"] == 0.0 and clocking["decision0"] == 0.0 and clocking["xtop.xhold0.enb"] == 1.8
+    assert clocking["xtop.xrwin.enb"] == 0.0 and clocking["xtop.xbias.hold"] == 1.8
+
+
+def test_rest_point_to_ic():
+    waves = {"time": [0.0], "v(xtop.vline)": [1.775], "v(xtop.ck0)": [0.0], "v(xtop.xseg0.xfine.c1)": [0.1234],
+             "xtop.xref.rxb": [1.8], "i(vvdd)": [-1e-6], "vvdd#branch": [-1e-6], "v(th0_1_dac)": [1.8],
+             "v(vdd)": [1.8], "xtop.xseg0.xpair1.xn.msky130_fd_pr__nfet_01v8#dbody": [0.0]}
+    levels = loop.rest_levels({k: np.array(v) for k, v in waves.items()})
+    assert levels["xtop.xseg0.xfine.c1"] == 0.1234 and levels["xtop.xref.rxb"] == 1.8
+    assert not any("#" in node for node in levels) and "i(vvdd)" not in levels
+    text = loop.rest_ic(levels, 1.7612)
+    assert "v(xtop.xseg0.xfine.c1)=0.1234" in text and "v(xtop.vline)=1.7612" in text
+    assert "v(xtop.vline)=1.7750" not in text and "th0_1_dac" not in text and "v(vdd)" not in text
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+    del waves["v(xtop.ck0)"]
+    expect_error(loop.rest_levels, {k: np.array(v) for k, v in waves.items()})
 
 
 def test_threshold_field():
@@ -237,13 +293,21 @@ def test_model_correction_from_table():
 
 def test_deck_ports_in_order():
     settings = dict(vdd=1.8)
-    deck = loop.build_deck(settings, "header.spice", "cells.spice", [(2, 20)] * 4, 2000.0, 30.0, 20.0,
-                           1.77, "* settled nodes")
+    rest = {"xtop.vline": 1.775, "xtop.ck0": 0.0, "xtop.xseg0.xfine.c1": 0.2}
+    deck = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 30.0, 20.0, 1.77, rest)
     top = deck[deck.index("xtop "):deck.index(" yqs_top\n")]
     words = top.replace("+", " ").split()
     assert words[1:8] == ["ref_in", "rst_n", "clk_logic", "decision", "decision0", "ref_ok", "win"]
     assert words[8] == "th0_1" and words[8 + 68] == "o0" and words[8 + 72] == "o4" and words[8 + 73] == "l0c0"
-    assert "* settled nodes" in deck and "uic" in deck and "vprobe" not in deck
+    assert "v(xtop.xseg0.xfine.c1)=0.2000" in deck and "v(xtop.vline)=1.7700" in deck
+    assert "uic" in deck and "vprobe" not in deck
+    probe = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 16.0, 20.0, 1.775, rest, probe=True)
+    assert "vprobe xtop.vline 0 pwl(0 1.7750 12.0000n 1.7750 14.0000n 1.7850)" in probe
+    rest_text = loop.rest_deck(settings, "header.spice", "cells.spice", [(2, 20)] * 4, 19, 1.775)
+    top = rest_text[rest_text.index("xtop "):rest_text.index(" yqs_top\n")].replace("+", " ").split()
+    assert top == deck[deck.index("xtop "):deck.index(" yqs_top\n")].replace("+", " ").split()
+    assert "vd_o4 o4_dac 0 1.8" in rest_text and "vd_o1 o1_dac 0 1.8" in rest_text and "vd_o2 o2_dac 0 0" in rest_text
+    assert "vhold xtop.vline 0 1.7750" in rest_text and "\nop\n" in rest_text
 
 
 if __name__ == "__main__":
