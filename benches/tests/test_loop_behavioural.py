@@ -132,7 +132,7 @@ def test_recovery_known_trace():
     times = 20e-9 + PERIOD * np.arange(300)
     cycles = np.arange(300)
     errors = np.where(cycles < 28, -100 + 4.0 * cycles, 10 + 2 * (-1) ** cycles) * 1e-12
-    hold = 64 * PERIOD
+    hold = 64
     # inside 8 ps of the lock point from an error of +3 ps on: cycle 26 (4 * 26 = 104)
     found = loop.recovery_time(times, errors, 10e-12, 8e-12, hold, 20e-9)
     assert abs(found - 26 * PERIOD) < 1e-15
@@ -149,6 +149,18 @@ def test_recovery_known_trace():
     assert loop.recovery_time(times[:80], errors[:80], 10e-12, 8e-12, hold, 20e-9) is None
     expect_error(loop.recovery_time, times[::-1], errors, 10e-12, 8e-12, hold, 20e-9)
     expect_error(loop.recovery_time, [], [], 10e-12, 8e-12, hold, 20e-9)
+    expect_error(loop.recovery_time, times, errors[:-1], 10e-12, 8e-12, hold, 20e-9)
+
+
+def test_settled_correction():
+    steps = table()
+    steps[2, 21] += 1.5
+    rows = [(100.0 + 16 * k, 1, 0, 9, codes) for k, codes in enumerate([
+        [(2, 20)] * 4, [(2, 24)] * 4, [(2, 24)] * 4, [(2, 20), (2, 21), (2, 20), (2, 20)], [(2, 20)] * 4])]
+    # after 110 ns: 24 -> 24 (no move), 24 -> 20/21 (28.5 ps), 20/21 -> 20 (3.5 ps)
+    assert abs(loop.settled_correction(steps, rows, 110.0) - 28.5) < 1e-9
+    assert abs(loop.settled_correction(steps, rows, 140.0) - 3.5) < 1e-9
+    expect_error(loop.settled_correction, steps, rows, 170.0)
 
 
 def square(time_s, edges_s, rise_s=40e-12):
