@@ -18,6 +18,7 @@ import buffers  # noqa: E402
 import edges  # noqa: E402
 import line  # noqa: E402
 import loop_behavioural  # noqa: E402
+import model  # noqa: E402
 import plumbing  # noqa: E402
 import yqsbench  # noqa: E402
 
@@ -43,7 +44,7 @@ LANE_LOAD_FF = 20.0
 # the supply probe runs this many reference cycles with vline held, to find the
 # whole loop's load on the line-supply filter, then one more in which vline ramps
 # up by PROBE_RAMP_V, to find the filter's capacitance
-PROBE_CYCLES = 4
+PROBE_CYCLES = 3
 PROBE_RAMP_V = 0.010
 # vline must reach its loaded value by the end of the first window, which opens over
 # the first traversal
@@ -522,7 +523,7 @@ def loaded_vline(waves, vdd, hold_v, period_s):
 
     The probe run holds vline for PROBE_CYCLES reference cycles after the start and then
     ramps it up by PROBE_RAMP_V over one more. The filter resistor carries I_R = -i(vvddl)
-    and the probe supplies I_P = -i(vprobe). Over the two cycles before the ramp, the
+    and the probe supplies I_P = -i(vprobe). Over the cycle before the ramp, the
     resistor is (vdd - hold_v) / I_R, and the load I_R + I_P settles a free vline at
     V = vdd - R (I_R + I_P). Over the ramp, I_R + I_P grows by C PROBE_RAMP_V / T, which
     gives the filter's capacitance C.
@@ -543,8 +544,8 @@ def loaded_vline(waves, vdd, hold_v, period_s):
     if time_s[0] > 1e-12 or time_s[-1] < ramp_s + period_s * 0.999:
         raise yqsbench.BenchError(f"probe run spans {time_s[0]:.3g} to {time_s[-1]:.3g} s, "
                                   f"not 0 to {ramp_s + period_s:.3g} s")
-    resistor_a = line.mean_over(time_s, resistor, ramp_s - 2 * period_s, ramp_s)
-    supplied_a = line.mean_over(time_s, supplied, ramp_s - 2 * period_s, ramp_s)
+    resistor_a = line.mean_over(time_s, resistor, ramp_s - period_s, ramp_s)
+    supplied_a = line.mean_over(time_s, supplied, ramp_s - period_s, ramp_s)
     if not resistor_a > 0 or not vdd > hold_v:
         raise yqsbench.BenchError(f"filter resistor carries {resistor_a * 1e3:.3g} mA at vline {hold_v} V")
     ohms = (vdd - hold_v) / resistor_a
@@ -656,11 +657,6 @@ def transistor_run(settings, folder, blocks_file, blocks, args):
     return found
 
 
-def measure_blocks(settings, folder):
-    import model  # noqa: E402
-    return Path(model.measure_blocks(settings, folder))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
@@ -679,7 +675,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     try:
-        blocks_file = measure_blocks(settings, folder / "blocks")
+        blocks_file, _ = model.measure_blocks(settings, folder / "blocks")
         blocks = loop_behavioural.read_model_input(blocks_file)
         print(f"block runs: {time.monotonic() - began:.0f} s", file=sys.stderr)
         if args.whole:

@@ -302,7 +302,7 @@ def test_deck_ports_in_order():
     assert "v(xtop.xseg0.xfine.c1)=0.2000" in deck and "v(xtop.vline)=1.7700" in deck
     assert "uic" in deck and "vprobe" not in deck
     probe = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 16.0, 20.0, 1.775, rest, probe=True)
-    assert "vprobe xtop.vline 0 pwl(0 1.7750 12.0000n 1.7750 14.0000n 1.7850)" in probe
+    assert "vprobe xtop.vline 0 pwl(0 1.7750 10.0000n 1.7750 12.0000n 1.7850)" in probe
     rest_text = loop.rest_deck(settings, "header.spice", "cells.spice", [(2, 20)] * 4, 19, 1.775)
     top = rest_text[rest_text.index("xtop "):rest_text.index(" yqs_top\n")].replace("+", " ").split()
     assert top == deck[deck.index("xtop "):deck.index(" yqs_top\n")].replace("+", " ").split()
