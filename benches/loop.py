@@ -23,7 +23,6 @@ import plumbing  # noqa: E402
 import yqsbench  # noqa: E402
 
 ROOT = yqsbench.ROOT
-MODEL = ROOT / "model" / "build" / "yqs_model"
 START_NS = 4.0
 EDGE_PS = 50.0
 PRESET_CLOCK_PS = 100
@@ -68,20 +67,6 @@ def with_threshold(control, count):
 
 
 # model
-
-def run_model(blocks_file, mode, period_ps, offset_ps, folder):
-    """Output of yqs_model in --preset or --recover mode; a failed run is an error."""
-    if not MODEL.exists():
-        raise yqsbench.BenchError(f"no model program at {MODEL}")
-    command = [str(MODEL), str(blocks_file), f"--{mode}", "--period-ps", f"{period_ps:g}",
-               "--offset-ps", f"{offset_ps:g}"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
-    name = f"model_{mode}_{offset_ps:+g}".replace("+", "p").replace("-", "m")
-    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise yqsbench.BenchError(f"yqs_model --{mode} exited {result.returncode}: {result.stderr[-500:]}")
-    return result.stdout
-
 
 def model_recovery_ns(text):
     return yqsbench.figures(text, ["recovery_ns"])["recovery_ns"]
@@ -613,7 +598,8 @@ def lock_error_ps(blocks, offset_code):
 
 
 def transistor_registers(blocks_file, period_ps, offset_ps, folder):
-    registers = loop_behavioural.parse_preset(run_model(blocks_file, "preset", period_ps, offset_ps, folder))
+    text = loop_behavioural.run_model(blocks_file, "preset", period_ps, offset_ps, folder)
+    registers = loop_behavioural.parse_preset(text)
     return registers, loop_behavioural.preset_codes(registers)
 
 
@@ -681,6 +667,7 @@ def main(argv=None):
         if args.whole:
             return whole_run(settings, folder, blocks_file, blocks, args)
 
+        run_model = loop_behavioural.run_model
         settling_registers = loop_behavioural.parse_preset(
             run_model(blocks_file, "preset", args.period_ps, SETTLING_OFFSET_PS, folder))
         model_ns = model_recovery_ns(run_model(blocks_file, "recover", args.period_ps, SETTLING_OFFSET_PS, folder))

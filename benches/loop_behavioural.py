@@ -18,6 +18,7 @@ import plumbing  # noqa: E402
 import yqsbench  # noqa: E402
 
 ROOT = yqsbench.ROOT
+MODEL = ROOT / "model" / "build" / "yqs_model"
 COARSE_CODES = 12
 FINE_CODES = 64
 OFFSET_CODES = 32
@@ -122,6 +123,20 @@ def parse_preset(text):
     if missing:
         raise yqsbench.BenchError(f"the model's preset lacks {', '.join(missing)}")
     return registers
+
+
+def run_model(blocks_file, mode, period_ps, offset_ps, folder):
+    """Output of yqs_model in --preset or --recover mode; a failed run is an error."""
+    if not MODEL.exists():
+        raise yqsbench.BenchError(f"no model program at {MODEL}")
+    command = [str(MODEL), str(blocks_file), f"--{mode}", "--period-ps", f"{period_ps:g}",
+               "--offset-ps", f"{offset_ps:g}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+    name = f"model_{mode}_{offset_ps:+g}".replace("+", "p").replace("-", "m")
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise yqsbench.BenchError(f"yqs_model --{mode} exited {result.returncode}: {result.stderr[-500:]}")
+    return result.stdout
 
 
 def preset_codes(registers):
@@ -301,18 +316,25 @@ def rusage(log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("input", help="model input file of the corner")
-    parser.add_argument("preset", help="the model's --preset output")
+    parser.add_argument("input", nargs="?", default=str(ROOT / "tests/cases/model_tt.txt"),
+                        help="model input file of the corner")
+    parser.add_argument("--preset", help="the model's --preset output (default: run the model)")
     parser.add_argument("--period-ps", type=float, default=2000.0)
+    parser.add_argument("--offset-ps", type=float, default=-100.0)
     parser.add_argument("--updates", type=int, default=160)
     parser.add_argument("--tmax-ps", type=float, default=2.0)
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir("loop_behavioural")
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         blocks = read_model_input(args.input)
-        registers = parse_preset(Path(args.preset).read_text())
+        if args.preset:
+            text = Path(args.preset).read_text()
+        else:
+            text = run_model(args.input, "preset", args.period_ps, args.offset_ps, folder)
+        registers = parse_preset(text)
         found = run(blocks, registers, args.period_ps, args.updates, folder, args.tmax_ps)
     except (yqsbench.BenchError, edges.EdgeError, OSError, subprocess.SubprocessError) as error:
         print(f"loop_behavioural: {error}", file=sys.stderr)

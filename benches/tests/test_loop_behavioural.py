@@ -241,7 +241,12 @@ def test_shim_reversals_parsed():
 
 
 def test_main_fails_on_missing_input():
-    assert loop.main(["/nonexistent/input.txt", "/nonexistent/preset.txt"]) != 0
+    with tempfile.TemporaryDirectory() as folder:
+        assert loop.main(["/nonexistent/input.txt", "--preset", "/nonexistent/preset.txt",
+                          "--folder", folder]) != 0
+        path = Path(folder) / "input.txt"
+        path.write_text(input_text())
+        assert loop.main([str(path), "--preset", "/nonexistent/preset.txt", "--folder", folder]) != 0
 
 
 if __name__ == "__main__":
