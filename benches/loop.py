@@ -40,14 +40,17 @@ TEN_CYCLE_OFFSET_PS = -20.0
 # through the line, which leaves the line's rest state and comes late.
 DIVIDER_START = 4
 LANE_LOAD_FF = 20.0
-# the supply probe runs this many reference cycles with vline held, to find the
-# whole loop's load on the line-supply filter, then one more in which vline ramps
-# up by PROBE_RAMP_V, to find the filter's capacitance
-PROBE_CYCLES = 3
+# The supply probe holds vline for PROBE_CYCLES reference cycles and then ramps it up by
+# PROBE_RAMP_V over one more. Its divider starts at PROBE_DIVIDER_START, so that a whole
+# load window falls on steady cycles (PROBE_WINDOW_CYCLES after the start).
+PROBE_CYCLES = 6
 PROBE_RAMP_V = 0.010
-# vline must reach its loaded value by the end of the first window, which opens over
-# the first traversal
+PROBE_DIVIDER_START = 1
+PROBE_WINDOW_CYCLES = (2, 5)
+# vline must be on its locked course once the first window, over the first traversal,
+# has closed
 SETTLED_CYCLES = 2
+UPDATE_CYCLES = 8
 # CONTROL[12:10], the decision count that makes an update in tracking. The transistor
 # run updates on every decision; its control run holds its codes, because two
 # decisions never reach the largest count.
@@ -302,7 +305,7 @@ xtop ref_in rst_n clk_logic decision decision0 ref_ok win
 
 {buffers.cosim_lines(vvp="loop.vvp", vdd=vdd)}
 * start in lock: every node at the rest point with the preset codes, the divider held
-{divider_start(DIVIDER_START, vdd)}
+{divider_start(PROBE_DIVIDER_START if probe else DIVIDER_START, vdd)}
 {rest_ic(rest, vline)}
 
 .save {" ".join(saved)}
@@ -506,18 +509,20 @@ def simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, vline, re
 def loaded_vline(waves, vdd, hold_v, period_s):
     """Start value of vline for a free run, from a probe run that held vline at hold_v.
 
-    The probe run holds vline for PROBE_CYCLES reference cycles after the start and then
-    ramps it up by PROBE_RAMP_V over one more. The filter resistor carries I_R = -i(vvddl)
-    and the probe supplies I_P = -i(vprobe). Over the cycle before the ramp, the
-    resistor is (vdd - hold_v) / I_R, and the load I_R + I_P settles a free vline at
-    V = vdd - R (I_R + I_P). Over the ramp, I_R + I_P grows by C PROBE_RAMP_V / T, which
-    gives the filter's capacitance C.
+    The filter resistor carries I_R = -i(vvddl) and the probe supplies I_P = -i(vprobe), so
+    the loop draws I_R + I_P. Over the cycle before the ramp the resistor is
+    (vdd - hold_v) / I_R, and the load settles a free vline at V = vdd - R (I_R + I_P). Over
+    the ramp the draw grows by C PROBE_RAMP_V / T, which gives the filter's capacitance C.
+    The window's register reload draws Q_w beyond the steady load.
 
-    While the reference is still the line draws almost nothing and the resistor charges
-    vline. Over the first SETTLED_CYCLES cycles after the start the charge into C is
-    Q = -integral(I_P) less integral(v - hold_v) / R, with v rising from v0 = V - u to V
-    while the reference is still (S) and about V after, so u C = Q_P - t (V - hold_v) / R
-    + u S / (2 R). Returns v0, V, R in ohm, the load in A and C in F."""
+    In lock a window every update takes Q_w from the filter, so vline runs a sawtooth
+    below V. Just after a window it is D = (Q_w / C) / (1 - a) low, a = exp(-8 T / RC), and
+    that is where the run must be once its first window has closed (at settle, t). That
+    window covers one cycle, so it draws Q_w / 2. While the reference is still (S) the line
+    draws almost nothing and the resistor charges vline, which therefore starts u lower:
+    u (C - S / (2 R)) = Q_P - Q_w / 2 - t (V - D - hold_v) / R, with Q_P the charge that the
+    probe did not supply up to t. Returns the start, V, R in ohm, the steady load in A, C in F
+    and Q_w in C."""
     for name in ("time", "i(vvddl)", "i(vprobe)"):
         if name not in waves:
             raise yqsbench.BenchError(f"probe run lacks {name}")
@@ -540,18 +545,25 @@ def loaded_vline(waves, vdd, hold_v, period_s):
     loaded = vdd - ohms * load
 
     total = resistor + supplied
-    before = line.mean_over(time_s, total, ramp_s - period_s, ramp_s)
     during = line.mean_over(time_s, total, ramp_s, ramp_s + period_s)
-    farads = (during - before) * period_s / PROBE_RAMP_V
+    farads = (during - load) * period_s / PROBE_RAMP_V
     # the filter holds about a nanofarad; far less means the ramp never reached vline
     if not farads > 0.1e-9:
         raise yqsbench.BenchError(f"filter capacitance from the ramp is {farads:.3g} F")
 
+    first, last = (still_s + k * period_s for k in PROBE_WINDOW_CYCLES)
+    reload = (line.mean_over(time_s, total, first, last) - load) * (last - first)
+    if reload < 0:
+        raise yqsbench.BenchError(f"the window draws {reload * 1e12:.3g} pC")
+    orbit = reload / farads / (1 - np.exp(-UPDATE_CYCLES * period_s / (ohms * farads)))
+
     settle_s = still_s + SETTLED_CYCLES * period_s
     window = time_s <= settle_s
-    charge = -np.trapezoid(supplied[window], time_s[window]) - settle_s * (loaded - hold_v) / ohms
+    target = loaded - orbit
+    charge = (-np.trapezoid(supplied[window], time_s[window]) - reload / 2
+              - settle_s * (target - hold_v) / ohms)
     rise = charge / (farads - still_s / (2 * ohms))
-    return loaded - rise, loaded, ohms, load, farads
+    return target - rise, loaded, ohms, load, farads, reload
 
 
 def probe_supply(settings, folder, registers, period_ps, tmax_ps, rest):
@@ -561,10 +573,10 @@ def probe_supply(settings, folder, registers, period_ps, tmax_ps, rest):
     stop_ns = START_NS + (PROBE_CYCLES + 1) * period_ps / 1000
     waves, wall, points, _ = simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, hold, rest,
                                       probe=True)
-    start, loaded, ohms, load, farads = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
+    start, loaded, ohms, load, farads, reload = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
     print(f"supply probe: vline held at {hold:.4f} V, filter {ohms:.2f} ohm and {farads * 1e9:.3f} nF, "
-          f"whole loop draws {load * 1e3:.3f} mA, loaded vline {loaded:.4f} V, start at {start:.4f} V",
-          file=sys.stderr)
+          f"whole loop draws {load * 1e3:.3f} mA and {reload * 1e12:.2f} pC a window, vline settles at "
+          f"{loaded:.4f} V between windows, start at {start:.4f} V", file=sys.stderr)
     return start, wall, points
 
 

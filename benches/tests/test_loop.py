@@ -119,12 +119,21 @@ def test_control_run_removes_drift():
 
 OHMS = 20.0
 FARADS = 1.2e-9
+RELOAD = 1.6e-12
 
 
-def load_a(time):
-    """A loop that draws 0.1 mA while the reference is still and 1.6 mA (with ripple) after."""
+def load_a(time, windows):
+    """A loop that draws 0.1 mA while the reference is still, 1.6 mA (with ripple) after, and
+    RELOAD per two-cycle window (windows: list of (start, stop, share of RELOAD))."""
     running = time > loop.START_NS * 1e-9
-    return np.where(running, 1.6e-3 + 0.3e-3 * np.sin(2 * np.pi * time / PERIOD), 0.1e-3)
+    current = np.where(running, 1.6e-3 + 0.3e-3 * np.sin(2 * np.pi * time / PERIOD), 0.1e-3)
+    for first, last, share in windows:
+        current = current + np.where((time > first) & (time < last), share * RELOAD / (last - first), 0.0)
+    return current
+
+
+PROBE_WINDOWS = [(9.4e-9, 13.4e-9, 1.0)]
+RUN_WINDOWS = [(5.4e-9, 7.4e-9, 0.5), (19.4e-9, 23.4e-9, 1.0)]
 
 
 def probe_waves(hold=1.775, vdd=1.8, span=None, step=1e-12):
@@ -135,31 +144,44 @@ def probe_waves(hold=1.775, vdd=1.8, span=None, step=1e-12):
     vline = hold + loop.PROBE_RAMP_V * np.clip((time - ramp) / PERIOD, 0, 1)
     slope = np.where((time > ramp) & (time < ramp + PERIOD), loop.PROBE_RAMP_V / PERIOD, 0.0)
     resistor = (vdd - vline) / OHMS
-    supplied = load_a(time) + FARADS * slope - resistor
+    supplied = load_a(time, PROBE_WINDOWS) + FARADS * slope - resistor
     return {"time": time, "i(vvddl)": -resistor, "i(vprobe)": -supplied}
 
 
-def free_vline(start, vdd=1.8, stop=None, step=1e-12):
-    """vline of a free run from start with the same load, by forward Euler."""
-    stop = (loop.START_NS * 1e-9 + loop.SETTLED_CYCLES * PERIOD) if stop is None else stop
-    volts = start
-    for time in np.arange(0, stop, step):
-        volts += step * ((vdd - volts) / OHMS - load_a(time)) / FARADS
-    return volts
+def free_vline(start, vdd=1.8, stop=30e-9, step=2e-12):
+    """vline of a free run from start with the run's load, by forward Euler."""
+    time = np.arange(0, stop, step)
+    volts = np.empty_like(time)
+    value = start
+    load = load_a(time, RUN_WINDOWS)
+    for index in range(time.size):
+        volts[index] = value
+        value += step * ((vdd - value) / OHMS - load[index]) / FARADS
+    return time, volts
+
+
+def traversal_mean(time, volts, ends):
+    return np.mean([np.mean(volts[(time > end - PERIOD) & (time <= end)]) for end in ends])
 
 
 def test_loaded_vline_known_answer():
-    # 1.25 mA through 20 ohm at 1.775 V; a 1.6 mA load settles at 1.768 V
-    start, loaded, ohms, load, farads = loop.loaded_vline(probe_waves(), 1.8, 1.775, PERIOD)
+    # 1.25 mA through 20 ohm at 1.775 V; a 1.6 mA load settles at 1.768 V between windows
+    start, loaded, ohms, load, farads, reload = loop.loaded_vline(probe_waves(), 1.8, 1.775, PERIOD)
     assert abs(ohms - OHMS) < 0.05 and abs(load - 1.6e-3) < 2e-6 and abs(loaded - 1.768) < 1e-4
-    assert abs(farads - FARADS) < 0.02e-9
-    # the resistor charges vline while the reference is still, so the run starts lower and
-    # reaches the loaded value when the first window has closed
-    assert 1.760 < start < 1.765
-    assert abs(free_vline(start) - loaded) < 0.2e-3
+    assert abs(farads - FARADS) < 0.02e-9 and abs(reload - RELOAD) < 0.02e-12
+    # just after a window in lock, vline sits (Q / C) / (1 - exp(-16 / 24)) = 2.75 mV low
+    orbit = RELOAD / FARADS / (1 - np.exp(-16 / 24))
+    time, volts = free_vline(start)
+    assert abs(np.interp(8e-9, time, volts) - (loaded - orbit)) < 0.2e-3
+    # on that course the traversals before and after the update's window see the same vline
+    # within a quarter of a millivolt; started at the steady value, they would not
+    before, after = [10.2e-9 + 2e-9 * k for k in range(5)], [26.2e-9, 28.2e-9]
+    assert abs(traversal_mean(time, volts, after) - traversal_mean(time, volts, before)) < 0.25e-3
+    time, naive = free_vline(loaded)
+    assert abs(traversal_mean(time, naive, after) - traversal_mean(time, naive, before)) > 1e-3
     # held above the loaded value, the same answers
-    start_high, loaded_high, _, _, _ = loop.loaded_vline(probe_waves(hold=1.79), 1.8, 1.79, PERIOD)
-    assert abs(loaded_high - loaded) < 1e-4 and abs(start_high - start) < 0.3e-3
+    high = loop.loaded_vline(probe_waves(hold=1.79), 1.8, 1.79, PERIOD)
+    assert abs(high[1] - loaded) < 1e-4 and abs(high[0] - start) < 0.3e-3
 
 
 def test_loaded_vline_bad_input_fails():
@@ -169,10 +191,10 @@ def test_loaded_vline_bad_input_fails():
     flipped = probe_waves()
     flipped["i(vvddl)"] = -flipped["i(vvddl)"]
     expect_error(loop.loaded_vline, flipped, 1.8, 1.775, PERIOD)
-    expect_error(loop.loaded_vline, probe_waves(span=10e-9), 1.8, 1.775, PERIOD)
+    expect_error(loop.loaded_vline, probe_waves(span=12e-9), 1.8, 1.775, PERIOD)
     # a ramp that draws no extra current gives no capacitance
     flat = probe_waves()
-    flat["i(vprobe)"] = -(load_a(flat["time"]) + flat["i(vvddl)"])
+    flat["i(vprobe)"] = -(load_a(flat["time"], PROBE_WINDOWS) + flat["i(vvddl)"])
     expect_error(loop.loaded_vline, flat, 1.8, 1.775, PERIOD)
 
 
@@ -302,7 +324,8 @@ def test_deck_ports_in_order():
     assert "v(xtop.xseg0.xfine.c1)=0.2000" in deck and "v(xtop.vline)=1.7700" in deck
     assert "uic" in deck and "vprobe" not in deck
     probe = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 16.0, 20.0, 1.775, rest, probe=True)
-    assert "vprobe xtop.vline 0 pwl(0 1.7750 10.0000n 1.7750 12.0000n 1.7850)" in probe
+    assert "vprobe xtop.vline 0 pwl(0 1.7750 16.0000n 1.7750 18.0000n 1.7850)" in probe
+    assert "(3.5e-09+10e-12-time)" in probe and deck.count("xtop.xdiv.b1 ") == probe.count("xtop.xdiv.b1 ")
     rest_text = loop.rest_deck(settings, "header.spice", "cells.spice", [(2, 20)] * 4, 19, 1.775)
     top = rest_text[rest_text.index("xtop "):rest_text.index(" yqs_top\n")].replace("+", " ").split()
     assert top == deck[deck.index("xtop "):deck.index(" yqs_top\n")].replace("+", " ").split()
