@@ -262,7 +262,7 @@ def code_ports():
 
 OFFSET_PORTS = [f"o{b}" for b in range(5)]
 LANES = [f"l{lane}c{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
-SAVED = ["v(xtop.ck0)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(win)", "v(decision)",
+SAVED = ["v(xtop.ck0)", "v(xtop.ckpd)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(win)", "v(decision)",
          "v(preset_ok_dac)", "v(locked_dac)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
         [f"v(th{s}_{j})" for s in range(4) for j in range(1, 12)] + [f"v({o})" for o in OFFSET_PORTS]
 PROBE_SAVED = ["i(vvddl)", "i(vprobe)"]
@@ -361,7 +361,7 @@ def tap_errors(waves, period_s):
     return edges.phase_errors(reference, rising_edges(waves, "xtop.tap360"), period_s)
 
 
-def ten_cycle_figures(waves, period_s, lock_error_s, step_s, control=None):
+def ten_cycle_figures(waves, period_s, flip_main_s, step_s, control=None):
     """Count and correction of the transistor run.
 
     count_ok: clk_logic first rises half a cycle after the reference edge that the
@@ -371,8 +371,10 @@ def ten_cycle_figures(waves, period_s, lock_error_s, step_s, control=None):
     then), and over those after the update's window. correction_ps: the change between the two, less the change over
     the same edges in the control run (the same deck with codes held), which holds
     whatever drifts on its own. sign_ok: the correction has the sign that the tap's
-    error against the main detector's flip point (lock_error_s, in tap error terms) asked
-    for, and is at least a third of the update that the logic made."""
+    error against the main detector's flip point asked for, and is at least a third of
+    the update that the logic made. The flip point is flip_main_s after the detector's
+    clock, and the run's own ck0 to ckpd skew, offset DAC included, puts it in tap error
+    terms."""
     time_s = waves["time"]
     vdd = float(np.max(waves["v(clk_logic)"]))
     start = START_NS * 1e-9
@@ -442,6 +444,9 @@ def ten_cycle_figures(waves, period_s, lock_error_s, step_s, control=None):
     old, new = codes_at(waves, index_before, threshold), codes_at(waves, index_after, threshold)
     moved = sum(c1 * 64 + f1 - c0 * 64 - f0 for (c0, f0), (c1, f1) in zip(old, new))
     handover = any(c1 != c0 for (c0, _), (c1, _) in zip(old, new))
+    clean_times, _ = tap_errors(waves, period_s)
+    skew = ck0_skew(waves, period_s, clean_times[clean(clean_times) & (clean_times < window_up[0])])
+    lock_error_s = flip_main_s - skew
     early = before < lock_error_s
     wanted = 1 if early else -1
     sign_ok = (np.sign(correction) == wanted and (np.sign(moved) == wanted or handover)
@@ -450,7 +455,20 @@ def ten_cycle_figures(waves, period_s, lock_error_s, step_s, control=None):
                 clock_cycles=clock_cycles,
                 correction_ps=correction * 1e12, before_ps=before * 1e12, after_ps=after * 1e12,
                 drift_ps=drift * 1e12, sign_ok=int(sign_ok), early=int(early),
+                skew_ps=skew * 1e12, run_lock_error_ps=lock_error_s * 1e12,
                 codes_before=old, codes_after=new)
+
+
+def ck0_skew(waves, period_s, times):
+    """Mean of ck0 minus the nearest ckpd rising edge at the given ck0 edges."""
+    if len(times) < 1:
+        raise yqsbench.BenchError("no clean ck0 edge to read the ckpd skew at")
+    ckpd = rising_edges(waves, "xtop.ckpd")
+    chosen = [offset for edge, offset in zip(*edges.phase_errors(ckpd, rising_edges(waves, "xtop.ck0"), period_s))
+              if np.min(np.abs(np.asarray(times) - (edge + offset))) < period_s / 4]
+    if not chosen:
+        raise yqsbench.BenchError("no ckpd edge beside the clean ck0 edges")
+    return float(np.mean(chosen))
 
 
 def rusage(log):
@@ -580,7 +598,7 @@ def probe_supply(settings, folder, registers, period_ps, tmax_ps, rest):
     return start, wall, points
 
 
-def run_ten_cycles(settings, folder, registers, period_ps, lock_error_ps, step_ps, tmax_ps, vline, rest,
+def run_ten_cycles(settings, folder, registers, period_ps, flip_main_ps, step_ps, tmax_ps, vline, rest,
                    cycles=CYCLES):
     stop_ns = START_NS + cycles * period_ps / 1000
     if cycles > CYCLES:
@@ -598,7 +616,7 @@ def run_ten_cycles(settings, folder, registers, period_ps, lock_error_ps, step_p
                                   vline, rest)
         waves, wall, points, reversals = loop_job.result()
         control, control_wall, control_points, _ = control_job.result()
-    found = ten_cycle_figures(waves, period_ps * 1e-12, lock_error_ps * 1e-12, step_ps * 1e-12, control)
+    found = ten_cycle_figures(waves, period_ps * 1e-12, flip_main_ps * 1e-12, step_ps * 1e-12, control)
     found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals,
                  control_wall_s=control_wall, control_points=control_points)
     return found
@@ -622,8 +640,7 @@ def whole_run(settings, folder, blocks_file, blocks, args):
     rest, _ = rest_point(settings, folder / "rest", codes, registers["OFFSET"], hold)
     vline, _, _ = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)
     found = run_ten_cycles(settings, folder / "whole", registers, args.period_ps,
-                           lock_error_ps(blocks, registers["OFFSET"]), 0.0, args.tmax_ps, vline, rest,
-                           cycles=8 * args.whole + 2)
+                           blocks["flip_main_ps"], 0.0, args.tmax_ps, vline, rest, cycles=8 * args.whole + 2)
     print(f"whole transistor run: {found['stop_ns']:.0f} ns in {found['wall_s']:.0f} s, "
           f"{found['points']} points, preset {codes}", file=sys.stderr)
     yqsbench.emit("whole_locked", found["locked"])
@@ -648,8 +665,8 @@ def transistor_run(settings, folder, blocks_file, blocks, args):
     print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in codes)
           + f", offset code {registers['OFFSET']}, K {registers['K']}, lock point {target:+.2f} ps, "
           f"vline {vline:.4f} V", file=sys.stderr)
-    found = run_ten_cycles(settings, folder / "transistors", registers, args.period_ps, target, step_ps,
-                           args.tmax_ps, vline, rest)
+    found = run_ten_cycles(settings, folder / "transistors", registers, args.period_ps, blocks["flip_main_ps"],
+                           step_ps, args.tmax_ps, vline, rest)
     found.update(rest_wall_s=rest_wall, probe_wall_s=probe_wall, probe_points=probe_points, lock_error_ps=target,
                  model_correction_ps=model_correction_ps(table, found["codes_before"], found["codes_after"]))
     return found
@@ -705,7 +722,9 @@ def main(argv=None):
           f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['band_ps']:.2f} ps",
           file=sys.stderr)
     print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
-          f"{ten['after_ps']:.1f} ps against a lock point of {ten['lock_error_ps']:+.1f} ps, control run drift "
+          f"{ten['after_ps']:.1f} ps against a lock point of {ten['run_lock_error_ps']:+.1f} ps (ck0 "
+          f"{ten['skew_ps']:+.1f} ps after ckpd in the run, {ten['lock_error_ps']:+.1f} ps from the block "
+          f"runs), control run drift "
           f"{ten['drift_ps']:+.2f} ps, clk_logic {ten['clock_cycles']:.2f} cycles after the first reference "
           f"edge, window opens {ten['window_opens_cycles']:.2f} cycles after clk_logic for "
           f"{ten['window_cycles']:.2f}", file=sys.stderr)
@@ -725,6 +744,7 @@ def main(argv=None):
     yqsbench.emit("transistor_correction_ps", ten["correction_ps"])
     yqsbench.emit("model_correction_ps", ten["model_correction_ps"])
     yqsbench.emit("transistor_control_drift_ps", ten["drift_ps"])
+    yqsbench.emit("transistor_ck0_skew_ps", ten["skew_ps"])
     yqsbench.emit("settling_run_s", settling["wall_s"])
     yqsbench.emit("transistor_run_s", ten["wall_s"])
     yqsbench.emit("loop_bench_s", time.monotonic() - began)

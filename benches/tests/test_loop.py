@@ -32,7 +32,7 @@ def pulse(time, start, stop, high=1.8, edge=40e-12):
 
 
 def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-9, 23.4e-9),
-          second_step=0, first_window=(5.4e-9, 7.4e-9)):
+          second_step=0, first_window=(5.4e-9, 7.4e-9), skew=5e-12):
     """A ten-cycle run: the logic's codes move 2 ns after clk_logic (and by second_step more
     after the window), and the 360 deg tap moves from one error to another after the window."""
     time = np.arange(0, 30e-9, 2e-12)
@@ -43,7 +43,8 @@ def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-
                    square(time, start + 0.2e-9 + error_after))
     fine = np.where(time < clock_at + 2e-9, 20, 20 + code_step)
     fine = np.where(time < window[1] + 2e-9, fine, fine + second_step)
-    result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.tap360)": tap,
+    detector_clock = np.where(time > start, square(time, start + 0.2e-9 - skew), 0.0)
+    result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.ckpd)": detector_clock, "v(xtop.tap360)": tap,
               "v(xtop.vline)": np.full_like(time, 1.775),
               "v(clk_logic)": pulse(time, clock_at, clock_at + 8e-9),
               "v(win)": pulse(time, *window) + (pulse(time, *first_window) if first_window else 0)}
@@ -56,7 +57,7 @@ def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-
 
 
 def test_correction_right_sign_when_early():
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
     assert found["count_ok"] == 1
     assert abs(found["correction_ps"] - 9.0) < 0.5
     assert found["early"] == 1 and found["sign_ok"] == 1
@@ -64,21 +65,21 @@ def test_correction_right_sign_when_early():
 
 def test_first_window_passed_over():
     # the window over the first traversal reloads the preset; the update's window follows clk_logic
-    with_first = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 15e-12, 9e-12)
-    without = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, first_window=None), PERIOD, 15e-12, 9e-12)
+    with_first = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
+    without = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, first_window=None), PERIOD, 20e-12, 9e-12)
     for found in (with_first, without):
         assert found["count_ok"] == 1 and abs(found["window_opens_cycles"] - 4.05) < 0.01
         assert abs(found["correction_ps"] - 9.0) < 0.5
     broken = waves(-20e-12, -11e-12, 1)
     broken["v(win)"] = np.where(broken["time"] > 19e-9, 1.8, broken["v(win)"])
-    expect_error(loop.ten_cycle_figures, broken, PERIOD, 15e-12, 9e-12)
+    expect_error(loop.ten_cycle_figures, broken, PERIOD, 20e-12, 9e-12)
 
 
 def test_codes_read_at_the_window():
     # a second update that reaches the logic's outputs after the window is not counted
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, second_step=-2), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, second_step=-2), PERIOD, 20e-12, 9e-12)
     assert found["codes_after"] == [(2, 21)] * 4 and found["sign_ok"] == 1
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, -1, second_step=2), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, -1, second_step=2), PERIOD, 20e-12, 9e-12)
     assert found["codes_after"] == [(2, 19)] * 4 and found["sign_ok"] == 0
 
 
@@ -89,7 +90,7 @@ def test_first_traversal_left_out():
     first = (time > 5.9e-9) & (time < 6.6e-9)
     start = loop.START_NS * 1e-9
     run["v(xtop.tap360)"] = np.where(first, square(time, start + 0.2e-9 - 5e-12), run["v(xtop.tap360)"])
-    found = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12)
     assert abs(found["before_ps"] + 20) < 0.5 and abs(found["correction_ps"] - 9.0) < 0.5
 
 
@@ -106,15 +107,15 @@ def test_control_run_removes_drift():
     # and drifts the same, takes it out again
     run = drifting(waves(-20e-12, -11e-12, 1), 0.5)
     control = drifting(waves(-20e-12, -20e-12, 0), 0.5)
-    alone = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12)
+    alone = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12)
     assert alone["correction_ps"] > 12
-    found = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12, control)
+    found = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12, control)
     assert abs(found["correction_ps"] - 9.0) < 0.6 and abs(found["drift_ps"] - alone["correction_ps"] + 9.0) < 0.6
     # a drift that does all of the work is no correction
     run = drifting(waves(-20e-12, -20e-12, 1), 0.5)
-    assert loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12, control)["sign_ok"] == 0
+    assert loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12, control)["sign_ok"] == 0
     # a control run whose codes moved is no control
-    expect_error(loop.ten_cycle_figures, run, PERIOD, 15e-12, 9e-12, waves(-20e-12, -11e-12, 1))
+    expect_error(loop.ten_cycle_figures, run, PERIOD, 20e-12, 9e-12, waves(-20e-12, -11e-12, 1))
 
 
 OHMS = 20.0
@@ -199,33 +200,46 @@ def test_loaded_vline_bad_input_fails():
 
 
 def test_correction_wrong_sign_fails():
-    found = loop.ten_cycle_figures(waves(-20e-12, -29e-12, -1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -29e-12, -1), PERIOD, 20e-12, 9e-12)
     assert found["early"] == 1 and found["sign_ok"] == 0
     # late of the flip point, the same move is right
-    found = loop.ten_cycle_figures(waves(30e-12, 21e-12, -1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(30e-12, 21e-12, -1), PERIOD, 20e-12, 9e-12)
     assert found["early"] == 0 and found["sign_ok"] == 1
 
 
+def test_flip_point_from_the_run_skew():
+    # ck0 5 ps after ckpd and a 20 ps flip point put the lock point at +15 ps, so -20 ps is early
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
+    assert abs(found["skew_ps"] - 5.0) < 0.1 and abs(found["run_lock_error_ps"] - 15.0) < 0.1
+    assert found["early"] == 1
+    # with ck0 45 ps after ckpd the lock point is -25 ps: the same tap is late, the move wrong
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, skew=45e-12), PERIOD, 20e-12, 9e-12)
+    assert abs(found["skew_ps"] - 45.0) < 0.1 and found["early"] == 0 and found["sign_ok"] == 0
+    # ckpd 45 ps after ck0
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, skew=-45e-12), PERIOD, 20e-12, 9e-12)
+    assert abs(found["skew_ps"] + 45.0) < 0.1 and found["early"] == 1
+
+
 def test_correction_too_small_fails():
-    found = loop.ten_cycle_figures(waves(-20e-12, -19e-12, 1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -19e-12, 1), PERIOD, 20e-12, 9e-12)
     assert found["sign_ok"] == 0
 
 
 def test_window_count_checked():
     # a window three cycles wide
     assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, window=(19.4e-9, 25.4e-9)),
-                                  PERIOD, 15e-12, 9e-12)["count_ok"] == 0
+                                  PERIOD, 20e-12, 9e-12)["count_ok"] == 0
     # the whole sequence one reference cycle early, as from a divider that started at a
     # wrong count: the first decision would be the hold flop's start value
     found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, clock_at=9.3e-9, window=(17.4e-9, 21.4e-9)),
-                                   PERIOD, 15e-12, 9e-12)
+                                   PERIOD, 20e-12, 9e-12)
     assert found["count_ok"] == 0 and abs(found["clock_cycles"] - 2.55) < 0.01
 
 
 def test_missing_edges_fail():
     broken = waves(-20e-12, -11e-12, 1)
     broken["v(clk_logic)"] = np.zeros_like(broken["time"])
-    expect_error(loop.ten_cycle_figures, broken, PERIOD, 15e-12, 9e-12)
+    expect_error(loop.ten_cycle_figures, broken, PERIOD, 20e-12, 9e-12)
 
 
 def test_whole_run_lock_and_error():
