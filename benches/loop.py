@@ -444,6 +444,11 @@ def ten_cycle_figures(waves, period_s, flip_main_s, step_s, control=None):
     old, new = codes_at(waves, index_before, threshold), codes_at(waves, index_after, threshold)
     moved = sum(c1 * 64 + f1 - c0 * 64 - f0 for (c0, f0), (c1, f1) in zip(old, new))
     handover = any(c1 != c0 for (c0, _), (c1, _) in zip(old, new))
+    # the error of the tap edge on which the hold flop took the first decision, edge 2,
+    # whose traversal overlaps the first window
+    every_time, every_error = edges.phase_errors(reference, rising_edges(waves, "xtop.tap360"), period_s)
+    decided_at = reference[0] + (first_update - 1) * period_s
+    decided = float(every_error[np.argmin(np.abs(every_time - decided_at))])
     clean_times, _ = tap_errors(waves, period_s)
     skew = ck0_skew(waves, period_s, clean_times[clean(clean_times) & (clean_times < window_up[0])])
     lock_error_s = flip_main_s - skew
@@ -455,7 +460,7 @@ def ten_cycle_figures(waves, period_s, flip_main_s, step_s, control=None):
                 clock_cycles=clock_cycles,
                 correction_ps=correction * 1e12, before_ps=before * 1e12, after_ps=after * 1e12,
                 drift_ps=drift * 1e12, sign_ok=int(sign_ok), early=int(early),
-                skew_ps=skew * 1e12, run_lock_error_ps=lock_error_s * 1e12,
+                skew_ps=skew * 1e12, run_lock_error_ps=lock_error_s * 1e12, decided_ps=decided * 1e12,
                 codes_before=old, codes_after=new)
 
 
@@ -724,7 +729,7 @@ def main(argv=None):
     print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
           f"{ten['after_ps']:.1f} ps against a lock point of {ten['run_lock_error_ps']:+.1f} ps (ck0 "
           f"{ten['skew_ps']:+.1f} ps after ckpd in the run, {ten['lock_error_ps']:+.1f} ps from the block "
-          f"runs), control run drift "
+          f"runs), {ten['decided_ps']:.1f} ps at the first decision's edge, control run drift "
           f"{ten['drift_ps']:+.2f} ps, clk_logic {ten['clock_cycles']:.2f} cycles after the first reference "
           f"edge, window opens {ten['window_opens_cycles']:.2f} cycles after clk_logic for "
           f"{ten['window_cycles']:.2f}", file=sys.stderr)

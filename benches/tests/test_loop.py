@@ -211,7 +211,7 @@ def test_flip_point_from_the_run_skew():
     # ck0 5 ps after ckpd and a 20 ps flip point put the lock point at +15 ps, so -20 ps is early
     found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
     assert abs(found["skew_ps"] - 5.0) < 0.1 and abs(found["run_lock_error_ps"] - 15.0) < 0.1
-    assert found["early"] == 1
+    assert found["early"] == 1 and abs(found["decided_ps"] + 20.0) < 0.5
     # with ck0 45 ps after ckpd the lock point is -25 ps: the same tap is late, the move wrong
     found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, skew=45e-12), PERIOD, 20e-12, 9e-12)
     assert abs(found["skew_ps"] - 45.0) < 0.1 and found["early"] == 0 and found["sign_ok"] == 0
