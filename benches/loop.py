@@ -704,7 +704,8 @@ def main(argv=None):
         run_model = loop_behavioural.run_model
         settling_registers = loop_behavioural.parse_preset(
             run_model(blocks_file, "preset", args.period_ps, SETTLING_OFFSET_PS, folder))
-        model_ns = model_recovery_ns(run_model(blocks_file, "recover", args.period_ps, SETTLING_OFFSET_PS, folder))
+        recovered = run_model(blocks_file, "recover", args.period_ps, SETTLING_OFFSET_PS, folder)
+        model_ns = model_recovery_ns(recovered)
 
         # settling run beside the transistor runs
         with ThreadPoolExecutor(max_workers=1) as pool:
@@ -726,15 +727,15 @@ def main(argv=None):
           f"preset {settling['codes']} offset {settling['offset']}, final codes {settling['final_codes']}, "
           f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['band_ps']:.2f} ps",
           file=sys.stderr)
-    print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error {ten['before_ps']:.1f} -> "
-          f"{ten['after_ps']:.1f} ps against a lock point of {ten['run_lock_error_ps']:+.1f} ps (ck0 "
+    print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error "
+          f"{ten['before_ps']:.1f} -> {ten['after_ps']:.1f} ps against a lock point of {ten['run_lock_error_ps']:+.1f} ps (ck0 "
           f"{ten['skew_ps']:+.1f} ps after ckpd in the run, {ten['lock_error_ps']:+.1f} ps from the block "
           f"runs), {ten['decided_ps']:.1f} ps at the first decision's edge, control run drift "
           f"{ten['drift_ps']:+.2f} ps, clk_logic {ten['clock_cycles']:.2f} cycles after the first reference "
           f"edge, window opens {ten['window_opens_cycles']:.2f} cycles after clk_logic for "
           f"{ten['window_cycles']:.2f}", file=sys.stderr)
-    print(f"run times: rest point {ten['rest_wall_s']:.0f} s, probe {ten['probe_wall_s']:.0f} s ({ten['probe_points']} points), ten-cycle "
-          f"{ten['wall_s']:.0f} s ({ten['points']} points), control {ten['control_wall_s']:.0f} s "
+    print(f"run times: rest point {ten['rest_wall_s']:.0f} s, probe {ten['probe_wall_s']:.0f} s "
+          f"({ten['probe_points']} points), ten-cycle {ten['wall_s']:.0f} s ({ten['points']} points), control {ten['control_wall_s']:.0f} s "
           f"({ten['control_points']} points), settling {settling['wall_s']:.0f} s ({settling['points']} points), "
           f"bench {time.monotonic() - began:.0f} s", file=sys.stderr)
     locked = int(settling["locked"] == 1 and ten["count_ok"] == 1 and ten["sign_ok"] == 1)
