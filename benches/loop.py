@@ -713,11 +713,6 @@ def main(argv=None):
                                        args.updates, folder / "settling")
             ten = transistor_run(settings, folder, blocks_file, blocks, args)
             settling = settling_job.result()
-        if settling["recovery_ns"] is None:
-            raise yqsbench.BenchError("the settling run did not recover within the run")
-        if settling["static_phase_error_ps"] is None:
-            raise yqsbench.BenchError("the settling run's lock flag was low at the end")
-        mismatch = mismatch_pct(model_ns, settling["recovery_ns"])
     except (yqsbench.BenchError, edges.EdgeError, OSError, subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -725,7 +720,7 @@ def main(argv=None):
     print(f"settling run (behavioural line, offset DAC, divider and detectors fitted at this corner): "
           f"{settling['stop_ns']:.0f} ns in {settling['wall_s']:.0f} s, {settling['points']} time points, "
           f"preset {settling['codes']} offset {settling['offset']}, final codes {settling['final_codes']}, "
-          f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['band_ps']:.2f} ps",
+          f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['band_ps']} ps",
           file=sys.stderr)
     print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error "
           f"{ten['before_ps']:.1f} -> {ten['after_ps']:.1f} ps against a lock point of {ten['run_lock_error_ps']:+.1f} ps (ck0 "
@@ -738,6 +733,18 @@ def main(argv=None):
           f"({ten['probe_points']} points), ten-cycle {ten['wall_s']:.0f} s ({ten['points']} points), control {ten['control_wall_s']:.0f} s "
           f"({ten['control_points']} points), settling {settling['wall_s']:.0f} s ({settling['points']} points), "
           f"bench {time.monotonic() - began:.0f} s", file=sys.stderr)
+    # the transistor run's report comes first, so that a settling run that failed still shows it
+    if settling["static_phase_error_ps"] is None:
+        print("loop: the settling run's lock flag was low at the end", file=sys.stderr)
+        return 1
+    if settling["recovery_ns"] is None:
+        print("loop: the settling run did not recover within the run", file=sys.stderr)
+        return 1
+    try:
+        mismatch = mismatch_pct(model_ns, settling["recovery_ns"])
+    except yqsbench.BenchError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
     locked = int(settling["locked"] == 1 and ten["count_ok"] == 1 and ten["sign_ok"] == 1)
     yqsbench.emit("locked", locked)
     yqsbench.emit("static_phase_error_ps", settling["static_phase_error_ps"])
