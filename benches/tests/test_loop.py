@@ -32,7 +32,7 @@ def pulse(time, start, stop, high=1.8, edge=40e-12):
 
 
 def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-9, 23.4e-9),
-          second_step=0, first_window=(5.4e-9, 7.4e-9)):
+          second_step=0, first_window=(5.4e-9, 7.4e-9), skew=5e-12):
     """A ten-cycle run: the logic's codes move 2 ns after clk_logic (and by second_step more
     after the window), and the 360 deg tap moves from one error to another after the window."""
     time = np.arange(0, 30e-9, 2e-12)
@@ -43,7 +43,8 @@ def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-
                    square(time, start + 0.2e-9 + error_after))
     fine = np.where(time < clock_at + 2e-9, 20, 20 + code_step)
     fine = np.where(time < window[1] + 2e-9, fine, fine + second_step)
-    result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.tap360)": tap,
+    detector_clock = np.where(time > start, square(time, start + 0.2e-9 - skew), 0.0)
+    result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.ckpd)": detector_clock, "v(xtop.tap360)": tap,
               "v(xtop.vline)": np.full_like(time, 1.775),
               "v(clk_logic)": pulse(time, clock_at, clock_at + 8e-9),
               "v(win)": pulse(time, *window) + (pulse(time, *first_window) if first_window else 0)}
@@ -56,7 +57,7 @@ def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-
 
 
 def test_correction_right_sign_when_early():
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
     assert found["count_ok"] == 1
     assert abs(found["correction_ps"] - 9.0) < 0.5
     assert found["early"] == 1 and found["sign_ok"] == 1
@@ -64,21 +65,21 @@ def test_correction_right_sign_when_early():
 
 def test_first_window_passed_over():
     # the window over the first traversal reloads the preset; the update's window follows clk_logic
-    with_first = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 15e-12, 9e-12)
-    without = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, first_window=None), PERIOD, 15e-12, 9e-12)
+    with_first = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
+    without = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, first_window=None), PERIOD, 20e-12, 9e-12)
     for found in (with_first, without):
         assert found["count_ok"] == 1 and abs(found["window_opens_cycles"] - 4.05) < 0.01
         assert abs(found["correction_ps"] - 9.0) < 0.5
     broken = waves(-20e-12, -11e-12, 1)
     broken["v(win)"] = np.where(broken["time"] > 19e-9, 1.8, broken["v(win)"])
-    expect_error(loop.ten_cycle_figures, broken, PERIOD, 15e-12, 9e-12)
+    expect_error(loop.ten_cycle_figures, broken, PERIOD, 20e-12, 9e-12)
 
 
 def test_codes_read_at_the_window():
     # a second update that reaches the logic's outputs after the window is not counted
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, second_step=-2), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, second_step=-2), PERIOD, 20e-12, 9e-12)
     assert found["codes_after"] == [(2, 21)] * 4 and found["sign_ok"] == 1
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, -1, second_step=2), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, -1, second_step=2), PERIOD, 20e-12, 9e-12)
     assert found["codes_after"] == [(2, 19)] * 4 and found["sign_ok"] == 0
 
 
@@ -89,7 +90,7 @@ def test_first_traversal_left_out():
     first = (time > 5.9e-9) & (time < 6.6e-9)
     start = loop.START_NS * 1e-9
     run["v(xtop.tap360)"] = np.where(first, square(time, start + 0.2e-9 - 5e-12), run["v(xtop.tap360)"])
-    found = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12)
     assert abs(found["before_ps"] + 20) < 0.5 and abs(found["correction_ps"] - 9.0) < 0.5
 
 
@@ -106,68 +107,139 @@ def test_control_run_removes_drift():
     # and drifts the same, takes it out again
     run = drifting(waves(-20e-12, -11e-12, 1), 0.5)
     control = drifting(waves(-20e-12, -20e-12, 0), 0.5)
-    alone = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12)
+    alone = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12)
     assert alone["correction_ps"] > 12
-    found = loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12, control)
+    found = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12, control)
     assert abs(found["correction_ps"] - 9.0) < 0.6 and abs(found["drift_ps"] - alone["correction_ps"] + 9.0) < 0.6
     # a drift that does all of the work is no correction
     run = drifting(waves(-20e-12, -20e-12, 1), 0.5)
-    assert loop.ten_cycle_figures(run, PERIOD, 15e-12, 9e-12, control)["sign_ok"] == 0
+    assert loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12, control)["sign_ok"] == 0
     # a control run whose codes moved is no control
-    expect_error(loop.ten_cycle_figures, run, PERIOD, 15e-12, 9e-12, waves(-20e-12, -11e-12, 1))
+    expect_error(loop.ten_cycle_figures, run, PERIOD, 20e-12, 9e-12, waves(-20e-12, -11e-12, 1))
 
 
-def probe_waves(resistor_ma, probe_ma, span=10e-9):
-    time = np.arange(0, span, 2e-12)
-    ripple = 0.3e-3 * np.sin(2 * np.pi * time / PERIOD)
-    return {"time": time, "i(vvddl)": -(resistor_ma * 1e-3 + ripple), "i(vprobe)": -(probe_ma * 1e-3 - ripple)}
+OHMS = 20.0
+FARADS = 1.2e-9
+RELOAD = 1.6e-12
+
+
+def load_a(time, windows):
+    """A loop that draws 0.1 mA while the reference is still, 1.6 mA (with ripple) after, and
+    RELOAD per two-cycle window (windows: list of (start, stop, share of RELOAD))."""
+    running = time > loop.START_NS * 1e-9
+    current = np.where(running, 1.6e-3 + 0.3e-3 * np.sin(2 * np.pi * time / PERIOD), 0.1e-3)
+    for first, last, share in windows:
+        current = current + np.where((time > first) & (time < last), share * RELOAD / (last - first), 0.0)
+    return current
+
+
+PROBE_WINDOWS = [(9.4e-9, 13.4e-9, 1.0)]
+RUN_WINDOWS = [(5.4e-9, 7.4e-9, 0.5), (19.4e-9, 23.4e-9, 1.0)]
+
+
+def probe_waves(hold=1.775, vdd=1.8, span=None, step=1e-12):
+    """The probe run: vline held at hold, then ramped by PROBE_RAMP_V over one period."""
+    ramp = (loop.START_NS + loop.PROBE_CYCLES * PERIOD * 1e9) * 1e-9
+    span = ramp + PERIOD if span is None else span
+    time = np.arange(0, span + step / 2, step)
+    vline = hold + loop.PROBE_RAMP_V * np.clip((time - ramp) / PERIOD, 0, 1)
+    slope = np.where((time > ramp) & (time < ramp + PERIOD), loop.PROBE_RAMP_V / PERIOD, 0.0)
+    resistor = (vdd - vline) / OHMS
+    supplied = load_a(time, PROBE_WINDOWS) + FARADS * slope - resistor
+    return {"time": time, "i(vvddl)": -resistor, "i(vprobe)": -supplied}
+
+
+def free_vline(start, vdd=1.8, stop=30e-9, step=2e-12):
+    """vline of a free run from start with the run's load, by forward Euler."""
+    time = np.arange(0, stop, step)
+    volts = np.empty_like(time)
+    value = start
+    load = load_a(time, RUN_WINDOWS)
+    for index in range(time.size):
+        volts[index] = value
+        value += step * ((vdd - value) / OHMS - load[index]) / FARADS
+    return time, volts
+
+
+def traversal_mean(time, volts, ends):
+    return np.mean([np.mean(volts[(time > end - PERIOD) & (time <= end)]) for end in ends])
 
 
 def test_loaded_vline_known_answer():
-    # held 25 mV under 1.8 V with 1.25 mA in the resistor: 20 ohm; a 1.6 mA load settles at 1.768 V
-    vline, ohms, load = loop.loaded_vline(probe_waves(1.25, 0.35), 1.8, 1.775, PERIOD)
-    assert abs(ohms - 20) < 0.05 and abs(load - 1.6e-3) < 1e-6 and abs(vline - 1.768) < 1e-4
-    # the probe sinking current (load under the resistor's) puts vline above the held value
-    vline, _, load = loop.loaded_vline(probe_waves(1.25, -0.35), 1.8, 1.775, PERIOD)
-    assert abs(load - 0.9e-3) < 1e-6 and abs(vline - 1.782) < 1e-4
+    # 1.25 mA through 20 ohm at 1.775 V; a 1.6 mA load settles at 1.768 V between windows
+    start, loaded, ohms, load, farads, reload = loop.loaded_vline(probe_waves(), 1.8, 1.775, PERIOD)
+    assert abs(ohms - OHMS) < 0.05 and abs(load - 1.6e-3) < 2e-6 and abs(loaded - 1.768) < 1e-4
+    assert abs(farads - FARADS) < 0.02e-9 and abs(reload - RELOAD) < 0.02e-12
+    # just after a window in lock, vline sits (Q / C) / (1 - exp(-16 / 24)) = 2.75 mV low
+    orbit = RELOAD / FARADS / (1 - np.exp(-16 / 24))
+    time, volts = free_vline(start)
+    assert abs(np.interp(8e-9, time, volts) - (loaded - orbit)) < 0.2e-3
+    # on that course the traversals before and after the update's window see the same vline
+    # within a quarter of a millivolt; started at the steady value, they would not
+    before, after = [10.2e-9 + 2e-9 * k for k in range(5)], [26.2e-9, 28.2e-9]
+    assert abs(traversal_mean(time, volts, after) - traversal_mean(time, volts, before)) < 0.25e-3
+    time, naive = free_vline(loaded)
+    assert abs(traversal_mean(time, naive, after) - traversal_mean(time, naive, before)) > 1e-3
+    # held above the loaded value, the same answers
+    high = loop.loaded_vline(probe_waves(hold=1.79), 1.8, 1.79, PERIOD)
+    assert abs(high[1] - loaded) < 1e-4 and abs(high[0] - start) < 0.3e-3
 
 
 def test_loaded_vline_bad_input_fails():
-    run = probe_waves(1.25, 0.35)
+    run = probe_waves()
     del run["i(vprobe)"]
     expect_error(loop.loaded_vline, run, 1.8, 1.775, PERIOD)
-    expect_error(loop.loaded_vline, probe_waves(-1.25, 0.35), 1.8, 1.775, PERIOD)
-    expect_error(loop.loaded_vline, probe_waves(1.25, 0.35, span=3e-9), 1.8, 1.775, PERIOD)
+    flipped = probe_waves()
+    flipped["i(vvddl)"] = -flipped["i(vvddl)"]
+    expect_error(loop.loaded_vline, flipped, 1.8, 1.775, PERIOD)
+    expect_error(loop.loaded_vline, probe_waves(span=12e-9), 1.8, 1.775, PERIOD)
+    # a ramp that draws no extra current gives no capacitance
+    flat = probe_waves()
+    flat["i(vprobe)"] = -(load_a(flat["time"], PROBE_WINDOWS) + flat["i(vvddl)"])
+    expect_error(loop.loaded_vline, flat, 1.8, 1.775, PERIOD)
 
 
 def test_correction_wrong_sign_fails():
-    found = loop.ten_cycle_figures(waves(-20e-12, -29e-12, -1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -29e-12, -1), PERIOD, 20e-12, 9e-12)
     assert found["early"] == 1 and found["sign_ok"] == 0
     # late of the flip point, the same move is right
-    found = loop.ten_cycle_figures(waves(30e-12, 21e-12, -1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(30e-12, 21e-12, -1), PERIOD, 20e-12, 9e-12)
     assert found["early"] == 0 and found["sign_ok"] == 1
 
 
+def test_flip_point_from_the_run_skew():
+    # ck0 5 ps after ckpd and a 20 ps flip point put the lock point at +15 ps, so -20 ps is early
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
+    assert abs(found["skew_ps"] - 5.0) < 0.1 and abs(found["run_lock_error_ps"] - 15.0) < 0.1
+    assert found["early"] == 1 and abs(found["decided_ps"] + 20.0) < 0.5
+    # with ck0 45 ps after ckpd the lock point is -25 ps: the same tap is late, the move wrong
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, skew=45e-12), PERIOD, 20e-12, 9e-12)
+    assert abs(found["skew_ps"] - 45.0) < 0.1 and found["early"] == 0 and found["sign_ok"] == 0
+    # ckpd 45 ps after ck0
+    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, skew=-45e-12), PERIOD, 20e-12, 9e-12)
+    assert abs(found["skew_ps"] + 45.0) < 0.1 and found["early"] == 1
+
+
 def test_correction_too_small_fails():
-    found = loop.ten_cycle_figures(waves(-20e-12, -19e-12, 1), PERIOD, 15e-12, 9e-12)
+    found = loop.ten_cycle_figures(waves(-20e-12, -19e-12, 1), PERIOD, 20e-12, 9e-12)
     assert found["sign_ok"] == 0
 
 
 def test_window_count_checked():
     # a window three cycles wide
     assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, window=(19.4e-9, 25.4e-9)),
-                                  PERIOD, 15e-12, 9e-12)["count_ok"] == 0
+                                  PERIOD, 20e-12, 9e-12)["count_ok"] == 0
     # the whole sequence one reference cycle early, as from a divider that started at a
     # wrong count: the first decision would be the hold flop's start value
     found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, clock_at=9.3e-9, window=(17.4e-9, 21.4e-9)),
-                                   PERIOD, 15e-12, 9e-12)
+                                   PERIOD, 20e-12, 9e-12)
     assert found["count_ok"] == 0 and abs(found["clock_cycles"] - 2.55) < 0.01
 
 
 def test_missing_edges_fail():
     broken = waves(-20e-12, -11e-12, 1)
     broken["v(clk_logic)"] = np.zeros_like(broken["time"])
-    expect_error(loop.ten_cycle_figures, broken, PERIOD, 15e-12, 9e-12)
+    expect_error(loop.ten_cycle_figures, broken, PERIOD, 20e-12, 9e-12)
 
 
 def test_whole_run_lock_and_error():
@@ -186,17 +258,15 @@ def test_whole_run_lock_and_error():
     assert loop.whole_run_figures(result, PERIOD, 16e-9)["locked"] == 0
 
 
-def test_segment_table_and_start_state():
-    line_table = {(c, f): (300 + 70 * c + (150 if f else 0)) * 1e-12 for c in range(12) for f in (0, 63)}
-    table = loop.segment_table(line_table)
-    assert table.shape == (12, 64)
-    assert abs(table[3, 0] - 510) < 1e-6 and abs(table[3, 63] - 660) < 1e-6
-    del line_table[(5, 63)]
-    expect_error(loop.segment_table, line_table)
-    text = loop.register_ic([(3, 5), (0, 0), (0, 0), (11, 63)], 1.775)
-    assert "v(xtop.xseg0.th3)=1.775" in text and "v(xtop.xseg0.th4)=0.000" in text
-    assert "v(xtop.xseg0.f0)=1.775" in text and "v(xtop.xseg0.f1)=0.000" in text
-    assert "v(xtop.xseg3.f5)=1.775" in text
+def test_start_state():
+    levels = dict(loop.register_levels([(3, 5), (0, 0), (0, 0), (11, 63)], 1.775))
+    assert levels["xtop.xseg0.th3"] == 1.775 and levels["xtop.xseg0.th4"] == 0.0
+    assert levels["xtop.xseg0.xreg.xb_th4.sb"] == 1.775 and levels["xtop.xseg0.xreg.xb_th3.sb"] == 0.0
+    assert levels["xtop.xseg0.f0"] == 1.775 and levels["xtop.xseg0.f1"] == 0.0 and levels["xtop.xseg0.f2"] == 1.775
+    assert levels["xtop.xseg3.f5"] == 1.775 and levels["xtop.xseg3.xreg.gclk"] == 0.0
+    drives = dict(loop.code_levels([(3, 5), (0, 0), (0, 0), (11, 63)], 19, 1.8))
+    assert drives["th0_3"] == 1.8 and drives["th0_4"] == 0.0 and drives["f0_2"] == 1.8 and drives["f0_1"] == 0.0
+    assert [drives[f"o{b}"] for b in range(5)] == [1.8, 1.8, 0.0, 0.0, 1.8] and len(drives) == 73
     levels = dict(loop.divider_levels(5, 1.8))
     assert levels["xtop.xdiv.b1"] == 1.8 and levels["xtop.xdiv.b2"] == 0.0 and levels["xtop.xdiv.b3"] == 1.8
     # stage 3 is clocked by b2's inverse, high here: y holds b3's inverse
@@ -211,6 +281,70 @@ def test_segment_table_and_start_state():
     assert levels["xtop.xdiv.xt2.y"] == 0.0 and levels["xtop.xdiv.xt3.y"] == 1.8
     clamps = loop.divider_start(4, 1.8).splitlines()
     assert len(clamps) == 12 and all("(3.5e-09+10e-12-time)" in text for text in clamps)
+    clocking = dict(loop.clocking_levels(1.8))
+    assert clocking["xtop.xhold0.s"] == 0.0 and clocking["decision0"] == 0.0 and clocking["xtop.xhold0.enb"] == 1.8
+    assert clocking["xtop.xrwin.enb"] == 0.0 and clocking["xtop.xbias.hold"] == 1.8
+
+
+def test_rest_point_to_ic():
+    waves = {"time": [0.0], "v(xtop.vline)": [1.775], "v(xtop.ck0)": [0.0], "v(xtop.xseg0.xfine.c1)": [0.1234],
+             "xtop.xref.rxb": [1.8], "i(vvdd)": [-1e-6], "vvdd#branch": [-1e-6], "v(th0_1_dac)": [1.8],
+             "v(vdd)": [1.8], "xtop.xseg0.xpair1.xn.msky130_fd_pr__nfet_01v8#dbody": [0.0]}
+    levels = loop.rest_levels({k: np.array(v) for k, v in waves.items()})
+    assert levels["xtop.xseg0.xfine.c1"] == 0.1234 and levels["xtop.xref.rxb"] == 1.8
+    assert not any("#" in node for node in levels) and "i(vvdd)" not in levels
+    text = loop.rest_ic(levels, 1.7612)
+    assert "v(xtop.xseg0.xfine.c1)=0.1234" in text and "v(xtop.vline)=1.7612" in text
+    assert "v(xtop.vline)=1.7750" not in text and "th0_1_dac" not in text and "v(vdd)" not in text
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+    del waves["v(xtop.ck0)"]
+    expect_error(loop.rest_levels, {k: np.array(v) for k, v in waves.items()})
+
+
+def test_threshold_field():
+    # CONTROL 4293: enable, window 1, loss run 3, N = 4
+    assert loop.with_threshold(4293, 1) == 4293 - (3 << 10)
+    assert loop.with_threshold(4293, 7) == 4293 + (3 << 10)
+    assert loop.with_threshold(1, 7) == 1 | (7 << 10)
+
+
+def test_recovery_mismatch():
+    assert abs(loop.mismatch_pct(660.0, 600.0) - 10.0) < 1e-9
+    assert abs(loop.mismatch_pct(540.0, 600.0) - 10.0) < 1e-9
+    assert abs(loop.mismatch_pct(600.0, 300.0) - 100.0) < 1e-9
+    expect_error(loop.mismatch_pct, 600.0, 0.0)
+    assert loop.model_recovery_ns("update_step_ps = 6\nrecovery_ns = 712.5\n") == 712.5
+    expect_error(loop.model_recovery_ns, "recovery = 712.5\n")
+    expect_error(loop.model_recovery_ns, "")
+
+
+def test_model_correction_from_table():
+    table = 250 + 70 * np.arange(12)[:, None] + 2.0 * np.arange(64)[None, :]
+    table[2, 21] += 1.0
+    before = [(2, 20)] * 4
+    assert abs(loop.model_correction_ps(table, before, [(2, 21), (2, 20), (2, 20), (2, 20)]) - 3.0) < 1e-9
+    assert abs(loop.model_correction_ps(table, before, [(2, 19)] * 4) + 8.0) < 1e-9
+    assert abs(loop.model_correction_ps(table, before, [(3, 0)] + before[1:]) - 30.0) < 1e-9
+
+
+def test_deck_ports_in_order():
+    settings = dict(vdd=1.8)
+    rest = {"xtop.vline": 1.775, "xtop.ck0": 0.0, "xtop.xseg0.xfine.c1": 0.2}
+    deck = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 30.0, 20.0, 1.77, rest)
+    top = deck[deck.index("xtop "):deck.index(" yqs_top\n")]
+    words = top.replace("+", " ").split()
+    assert words[1:8] == ["ref_in", "rst_n", "clk_logic", "decision", "decision0", "ref_ok", "win"]
+    assert words[8] == "th0_1" and words[8 + 68] == "o0" and words[8 + 72] == "o4" and words[8 + 73] == "l0c0"
+    assert "v(xtop.xseg0.xfine.c1)=0.2000" in deck and "v(xtop.vline)=1.7700" in deck
+    assert "uic" in deck and "vprobe" not in deck
+    probe = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 16.0, 20.0, 1.775, rest, probe=True)
+    assert "vprobe xtop.vline 0 pwl(0 1.7750 16.0000n 1.7750 18.0000n 1.7850)" in probe
+    assert "(3.5e-09+10e-12-time)" in probe and deck.count("xtop.xdiv.b1 ") == probe.count("xtop.xdiv.b1 ")
+    rest_text = loop.rest_deck(settings, "header.spice", "cells.spice", [(2, 20)] * 4, 19, 1.775)
+    top = rest_text[rest_text.index("xtop "):rest_text.index(" yqs_top\n")].replace("+", " ").split()
+    assert top == deck[deck.index("xtop "):deck.index(" yqs_top\n")].replace("+", " ").split()
+    assert "vd_o4 o4_dac 0 1.8" in rest_text and "vd_o1 o1_dac 0 1.8" in rest_text and "vd_o2 o2_dac 0 0" in rest_text
+    assert "vhold xtop.vline 0 1.7750" in rest_text and "\nop\n" in rest_text
 
 
 if __name__ == "__main__":
