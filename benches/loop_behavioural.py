@@ -288,8 +288,10 @@ def run(blocks, registers, period_ps, updates_count, folder, tmax_ps=2.0):
 
     # The loop dithers about the main detector's flip point, which the 360 deg tap meets
     # ck0_skew + offset later than ck0 and one period on. As in the model, the recovery band is
-    # the largest correction once settled (here, after the lock flag's last rise), and recovery
-    # needs 64 successive tap edges (eight updates) inside it.
+    # the largest correction once settled (here, after the lock flag's last rise), centred on the
+    # settled mean error, and recovery needs 64 successive tap edges (eight updates) inside it.
+    # Centring on the flip point instead failed at ff, where the limit cycle sat at -0.4 and
+    # -7.3 ps with a 6.8 ps band: the behavioural detector reads a few tenths of a ps late.
     offset_ps = blocks["offset_dac_ps"][registers["OFFSET"]]
     lock_error_ps = blocks["flip_main_ps"] - blocks["ck0_skew_ps"] - offset_ps
     locked, static_error = lock_figures(waves["time"], waves["v(locked)"], times, errors)
@@ -297,7 +299,7 @@ def run(blocks, registers, period_ps, updates_count, folder, tmax_ps=2.0):
     if locked:
         rises = edges.crossings(waves["time"], waves["v(locked)"], THRESHOLD)
         band_ps = settled_correction(table, rows, rises[-1] * 1e9)
-        recovery = recovery_time(times, errors, lock_error_ps * 1e-12, band_ps * 1e-12,
+        recovery = recovery_time(times, errors, static_error, band_ps * 1e-12,
                                  RECOVERY_HOLD_UPDATES * UPDATE_CYCLES, start_s)
     points, _ = rusage(log)
     return dict(locked=locked, static_phase_error_ps=None if static_error is None else static_error * 1e12,

@@ -172,22 +172,27 @@ int recover(const Corner& corner, const Options& o) {
     std::fprintf(stderr, "yqs_model: the preset did not reach tracking\n");
     return 1;
   }
-  // The bound is the largest correction of the settled run. A two-level limit cycle around the flip
-  // point then lies inside it, while k times a mean count can sit just under its early level.
+  // The band is the largest correction of the settled run, centred on the settled mean error. A
+  // two-level limit cycle then lies inside it wherever it sits against the flip point, while k times
+  // a mean count can sit just under its early level.
   StepRecorder steps(loop);
   steps.enabled = false;
   loop.on_update = [&](const Update& u) { steps.take(u); };
   loop.run_for(kRecoverRunPs - kSettlePs);
+  size_t settled_from = errors.size();
   steps.enabled = true;
   loop.run_for(kSettlePs);
-  if (steps.stats.updates == 0) {
-    std::fprintf(stderr, "yqs_model: no update in the settled run\n");
+  if (steps.stats.updates == 0 || errors.size() == settled_from) {
+    std::fprintf(stderr, "yqs_model: no update or no tap edge in the settled run\n");
     return 1;
   }
+  double center = 0.0;
+  for (size_t i = settled_from; i < errors.size(); ++i) center += errors[i].second;
+  center /= static_cast<double>(errors.size() - settled_from);
   double bound = steps.stats.largest;
-  double at = recovery_ps(errors, bound, kRecoverHoldEdges);
-  std::printf("first error %.1f ps, recovery bound %.2f ps (k %u, largest correction settled)\n",
-              errors.empty() ? NAN : errors.front().second, bound, p.step_k);
+  double at = recovery_ps(errors, center, bound, kRecoverHoldEdges);
+  std::printf("first error %.1f ps, settled mean error %.2f ps, recovery band %.2f ps (k %u, largest "
+              "correction settled)\n", errors.empty() ? NAN : errors.front().second, center, bound, p.step_k);
   if (at < 0.0 || first_edge < 0.0) {
     std::fprintf(stderr, "yqs_model: no recovery within %.0f us\n", kRecoverRunPs * 1e-6);
     return 1;

@@ -143,10 +143,11 @@ double mean_fine_lsb(const Corner& corner, const Codes& codes) {
   return sum / kSegments;
 }
 
-double recovery_ps(const std::vector<std::pair<double, double>>& errors, double bound_ps, size_t hold) {
+double recovery_ps(const std::vector<std::pair<double, double>>& errors, double center_ps, double bound_ps,
+                   size_t hold) {
   size_t inside = 0;
   for (size_t i = 0; i < errors.size(); ++i) {
-    inside = std::fabs(errors[i].second) < bound_ps ? inside + 1 : 0;
+    inside = std::fabs(errors[i].second - center_ps) < bound_ps ? inside + 1 : 0;
     if (inside == hold) return errors[i + 1 - hold].first;
   }
   return -1.0;

@@ -62,9 +62,10 @@ void write_preset(Loop& loop, const Preset& preset);
 bool preset_before_reference(Loop& loop, const Preset& preset);
 double mean_fine_lsb(const Corner& corner, const Codes& codes);
 
-// the time from the first edge to the first edge from which |error| stays under the bound for
-// `hold` edges; negative when it never does
-double recovery_ps(const std::vector<std::pair<double, double>>& errors, double bound_ps, size_t hold);
+// the time of the first edge from which |error - center| stays under the bound for `hold` edges;
+// negative when it never does
+double recovery_ps(const std::vector<std::pair<double, double>>& errors, double center_ps, double bound_ps,
+                   size_t hold);
 
 // the worst of several values, picked one way or the other
 double largest_of(const std::vector<double>& values);

@@ -255,7 +255,7 @@ void test_linear_lock() {
   again.on_tap = [&](long, double time, double error) { errors.emplace_back(time, error); };
   bool tracking = preset_before_reference(again, p);
   again.run_for(4e6);
-  double at = recovery_ps(errors, 4 * 2.0, 64);
+  double at = recovery_ps(errors, 0.0, 4 * 2.0, 64);
   check("preset reaches tracking", tracking);
   check("preset 100 ps short", !errors.empty() && near(errors.front().second, -100.0, 2.0),
         fmt("first error %.2f ps", errors.empty() ? NAN : errors.front().second));
@@ -276,10 +276,19 @@ void test_picking() {
   check("no values to pick from fails", threw);
 
   std::vector<std::pair<double, double>> errors = {{0, -100}, {1, -50}, {2, -5}, {3, 20}, {4, 3}, {5, -2}, {6, 1}, {7, 2}};
-  check("recovery at the first of three edges inside", recovery_ps(errors, 10.0, 3) == 4.0,
-        fmt("%.0f", recovery_ps(errors, 10.0, 3)));
-  check("no recovery when it never holds", recovery_ps(errors, 10.0, 5) == -1.0);
-  check("recovery bound is strict", recovery_ps({{0, 10.0}, {1, -10.0}}, 10.0, 1) == -1.0);
+  check("recovery at the first of three edges inside", recovery_ps(errors, 0.0, 10.0, 3) == 4.0,
+        fmt("%.0f", recovery_ps(errors, 0.0, 10.0, 3)));
+  check("no recovery when it never holds", recovery_ps(errors, 0.0, 10.0, 5) == -1.0);
+  check("recovery bound is strict", recovery_ps({{0, 10.0}, {1, -10.0}}, 0.0, 10.0, 1) == -1.0);
+  // a limit cycle at -0.4 and -7.2 ps: outside a 6.8 ps band about zero, inside it about its mean
+  std::vector<std::pair<double, double>> offset_cycle = {{0, -60}, {1, -30}, {2, -0.4}, {3, -7.2}, {4, -0.4},
+                                                         {5, -7.2}};
+  check("band about zero misses a limit cycle off the flip point",
+        recovery_ps(offset_cycle, 0.0, 6.8, 4) == -1.0);
+  check("band about the settled mean finds it", recovery_ps(offset_cycle, -3.8, 6.8, 4) == 2.0,
+        fmt("%.0f", recovery_ps(offset_cycle, -3.8, 6.8, 4)));
+  check("band about a mean on the other side finds it too",
+        recovery_ps({{0, 60}, {1, 30}, {2, 0.4}, {3, 7.2}, {4, 0.4}, {5, 7.2}}, 3.8, 6.8, 4) == 2.0);
 
   StepStats s;
   s.add(9.0, false);
