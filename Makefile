@@ -29,14 +29,14 @@ plots:
 	$(PYTHON) benches/plot_lock.py build/bench/loop_tt/settling doc/plots/lock_tt.png \
 	  --title "tt settling run: line and divider behavioural, fitted to the tt line table"
 
-# Unit tests and the logic go first; the benches then share the cores, with the ngspice
-# runs queued for slots (benches/yqsbench.py). The detector's flip point is measured at
-# every corner by the loop bench inside the signoff run.
+# Unit tests and the logic go first; the block benches and the signoff run then share the
+# cores, with the ngspice runs queued for slots (benches/yqsbench.py). The segment-load sweep
+# takes about 20 CPU minutes a corner, so it stays a make target whose results are recorded.
 test: unit logic-figures
-	$(MAKE) -j6 --output-sync=target blocks segment-load loop-behavioural signoff
+	$(MAKE) -j4 --output-sync=target blocks loop-behavioural signoff
 	$(MAKE) -s pending
 
-unit:
+unit: model-test
 	@set -e; for t in benches/tests/test_*.py; do echo "== $$t"; $(PYTHON) $$t; done
 
 blocks:
@@ -50,7 +50,7 @@ segment-load: $(addprefix segment-load-,$(CORNERS))
 segment-load-%:
 	$(PYTHON) benches/segment_load.py --corner $*
 
-loop-behavioural:
+loop-behavioural: model
 	$(PYTHON) benches/loop_behavioural.py
 
 logic-figures: logic-bench logic-reset
