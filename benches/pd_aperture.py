@@ -5,6 +5,7 @@ import argparse
 import re
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,7 +20,11 @@ USED_FROM = 1          # cycles before this one are start-up and are not judged
 STEPS = 9
 REF_START = 1.0e-9
 LINE_DROP = 0.03       # vline below vdd, the line filter's drop
-TMAX = "5p"
+# Transient step settings. The full form caps the step at 5 ps everywhere; the CI form
+# lets ngspice's truncation-error control set the step, tightened so that the flip points
+# stay within 0.3 ps of the full form's.
+FULL_STEP = dict(options="", tmax="5p")
+CI_STEP = dict(options="trtol=0.5", tmax="50p")
 OVERDRIVE = 50e-12     # data edge distance from the flip point for the decision time
 CODES = 32
 BITS = 5
@@ -30,6 +35,9 @@ FINE_POINTS = 12
 CAL_SPAN = 3e-12       # bisection range around the flip point at code 0
 CAL_STEPS = 4
 DRIFT_LIMIT = 1.0e-12  # code 0 at the start and the end of a stepped run
+PROBE_CYCLES = 2       # start-up and one judged cycle
+CHECK_POINTS = 10      # tap360 settings in the check run, half at the code and half at the next
+CHECK_STEP = 0.25e-12
 SIGNALS = ["ck0", "ckpd", "tap360", "q", "ck0b", "q0"]
 
 # flip point against the 0 deg tap, the static phase error budget's share
@@ -124,7 +132,7 @@ def per_cycle(value, count):
 
 
 def deck(header, cells, waves, data_delay, data_period=PERIOD, delay_b=0.0, code_a=0, code_b=0,
-         cycles=CYCLES, temp=None, top=TOP):
+         cycles=CYCLES, temp=None, top=TOP, step=FULL_STEP):
     """Two reference buffers, A giving ckpd and the 0 deg tap, B giving a 0 deg tap delayed by
     delay_b for the second detector, and a data path making the 360 deg tap. Delays and codes
     are one value, or one a cycle."""
@@ -132,6 +140,7 @@ def deck(header, cells, waves, data_delay, data_period=PERIOD, delay_b=0.0, code
                             if not isinstance(x, (int, float))])
     stop = REF_START + count * PERIOD
     temp_line = f".temp {temp}" if temp is not None else ""
+    options = f"option {step['options']}\n" if step["options"] else ""
     if data_period == PERIOD:
         data = edges_pwl(per_cycle(data_delay, count), 50e-12, f"(vdd-{LINE_DROP})")
     else:
@@ -196,8 +205,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5p {stop:.6e} 0 {TMAX}
+{options}tran 5p {stop:.6e} 0 {step["tmax"]}
 wrdata {waves} v(vline) v(vdd) v(ck0_a) v(ckpd_a) v(tap360) v(q) v(ck0_b) v(q0)
+rusage all
 .endc
 .end
 """
@@ -238,9 +248,20 @@ def crossings(time, value, level, rising=True):
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    found = []
+    for k in index:
+        span = time[k + 1] - time[k]
+        where = (level - value[k]) / (value[k + 1] - value[k])
+        # A cubic through the two points either side follows the edge better than a straight
+        # line where the solver took long steps; it falls back to the line when it bends back.
+        if 1 <= k < len(time) - 2:
+            x = (time[k - 1:k + 3] - time[k]) / span
+            roots = np.roots(np.polyfit(x, value[k - 1:k + 3] - level, 3))
+            inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+            if len(inside) == 1:
+                where = inside[0]
+        found.append(time[k] + where * span)
+    return np.array(found)
 
 
 def nearest_edge(edges, at, period, name):
@@ -250,13 +271,13 @@ def nearest_edge(edges, at, period, name):
     return float(near[0])
 
 
-def detector_cycles(waves, period=PERIOD):
+def detector_cycles(waves, period=PERIOD, minimum=2):
     """Per judged ckpd edge: tap360, ck0 and ck0b minus ckpd, and both decisions (True = early)."""
     time = waves["time"]
     half_line = float(np.median(waves["vline"])) / 2
     half_vdd = float(np.median(waves["vdd"])) / 2
     clocks = crossings(time, waves["ckpd"], half_line)
-    if len(clocks) < USED_FROM + 2:
+    if len(clocks) < USED_FROM + minimum:
         raise yqsbench.BenchError(f"only {len(clocks)} ckpd edges")
     edges = {name: crossings(time, waves[name], half_line) for name in ("tap360", "ck0", "ck0b")}
     result = []
@@ -269,7 +290,7 @@ def detector_cycles(waves, period=PERIOD):
         found["early"] = bool(np.interp(edge + period / 2, time, waves["q"]) > half_vdd)
         found["early0"] = bool(np.interp(edge + period / 2, time, waves["q0"]) > half_vdd)
         result.append(found)
-    if len(result) < 2:
+    if len(result) < minimum:
         raise yqsbench.BenchError("too few judged cycles")
     return result
 
@@ -391,10 +412,36 @@ def expected_code(ck0_skew, offsets, flip_zero):
     return max(early) if early else 0
 
 
+COST_LINES = {"points": r"Accepted timepoints = (\d+)", "rejected": r"Rejected timepoints = (\d+)",
+              "cpu_s": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+              "elapsed_s": r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)"}
+
+
+def run_cost(log):
+    """Time points and seconds of one run from ngspice's rusage report; a missing line is an error."""
+    cost = {}
+    for name, pattern in COST_LINES.items():
+        found = re.findall(pattern, log)
+        if len(found) != 1:
+            raise yqsbench.BenchError(f"no single rusage line for {name}")
+        cost[name] = float(found[0])
+    return cost
+
+
+def cost_figures(costs):
+    """Runs, accepted time points and ngspice CPU seconds summed over a measurement."""
+    if not costs:
+        raise yqsbench.BenchError("no runs")
+    return dict(runs=len(costs), points=int(sum(c["points"] for c in costs)),
+                cpu_s=sum(c["cpu_s"] for c in costs))
+
+
 class Bench:
     """One corner's run folder and its ngspice runs, two at a time."""
 
-    def __init__(self, corner=None, folder=None, temp=None, label="pd_offset"):
+    def __init__(self, corner=None, folder=None, temp=None, label="pd_offset", step=FULL_STEP):
+        self.step = step
+        self.costs = []
         self.settings = yqsbench.corner(corner)
         self.temp = temp
         tag = self.settings["name"] + ("" if temp is None else f"_{temp:g}C")
@@ -428,9 +475,13 @@ class Bench:
         waves = self.folder / f"{name}.txt"
         if waves.exists():
             waves.unlink()
-        text = deck(self.header, self.cells, waves.name, temp=self.temp, **settings)
+        text = deck(self.header, self.cells, waves.name, temp=self.temp, step=self.step, **settings)
         (self.folder / f"{name}.sp").write_text(text)
-        yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
+        log = yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
+        cost = run_cost(log)
+        cost["run"] = name
+        with self.lock:
+            self.costs.append(cost)
         return read_waves(waves)
 
     def parallel(self, jobs):
@@ -495,9 +546,118 @@ def coarse_fine(bench, searches, extra=None):
     return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
 
 
-def measure_offset(corner=None, folder=None, temp=None):
-    """Flip points, the offset DAC table and the offset calibration at a corner (times in ps)."""
+def check_codes(code, points=CHECK_POINTS):
+    """B's code a cycle in the check run: the code for the start-up cycle and the first half of
+    the judged ones, then the next code (the top code holds throughout)."""
+    if not 0 <= code < CODES:
+        raise yqsbench.BenchError(f"offset code {code} out of range")
+    half = points // 2
+    following = min(code + 1, CODES - 1)
+    return [code] * (USED_FROM + half) + [following] * (points - half)
+
+
+def check_settings(middle, points=CHECK_POINTS, step=CHECK_STEP):
+    """tap360 settings a judged cycle, rising in equal steps across middle."""
+    return [middle + (k - (points - 1) / 2) * step for k in range(points)]
+
+
+def check_reading(judged, codes, settings, code):
+    """The check run's figures: the main detector's flip against ck0 (tap360 minus ck0 between
+    the last early and the first late tap360 setting) and the main flip against ckpd, both in
+    s. The second detector's decision is read in the last cycle at the code and in the last at
+    the next code, and the run fails unless a successive approximation would stop at the code
+    (early there, late at the next; code 0 needs no early and the top code no late)."""
+    codes = list(codes)[USED_FROM:]
+    if not len(judged) == len(codes) == len(settings):
+        raise yqsbench.BenchError(f"{len(judged)} judged cycles for {len(settings)} check settings")
+    found = flip_from_sweep(settings, [c["tap360"] - c["ck0"] for c in judged], [c["early"] for c in judged])
+    after = (found[0][1] + found[1][1]) / 2
+    found = flip_from_sweep(settings, [c["tap360"] for c in judged], [c["early"] for c in judged])
+    main = (found[0][1] + found[1][1]) / 2
+
+    def last_at(value):
+        seen = [c["early0"] for c, k in zip(judged, codes) if k == value]
+        if not seen:
+            raise yqsbench.BenchError(f"the check run has no judged cycle at code {value}")
+        return bool(seen[-1])
+
+    early_here = last_at(code)
+    early_next = last_at(code + 1) if code + 1 < CODES else False
+    if code > 0 and not early_here:
+        raise yqsbench.BenchError(f"the second detector is late at code {code}: a successive approximation "
+                                  f"would stop below it")
+    if early_next:
+        raise yqsbench.BenchError(f"the second detector is early at code {code + 1}: a successive "
+                                  f"approximation would stop above {code}")
+    return dict(flip_after_cal=after, flip_main_at_code=main, early_at_code=early_here,
+                early_at_next=early_next)
+
+
+def measure_offset(corner=None, folder=None, temp=None, full=False):
+    """Flip points, the offset DAC table and the offset code at a corner (times in ps). The
+    default is the CI form; full=True runs the transistor successive approximation and the
+    bisection after it."""
+    if full:
+        return measure_offset_full(corner, folder, temp)
+    return measure_offset_ci(corner, folder, temp)
+
+
+def measure_offset_ci(corner=None, folder=None, temp=None):
+    """The CI form, six runs with the CI step control.
+
+    run 1  DAC table: offset_dac_ps, ck0_skew_ps (code 0 cycles), dac_zero_drift_ps
+    run 2  probe: tap360 and B's 0 deg tap against ckpd at setting 0, to place the sweeps
+    run 3  coarse sweeps of tap360 and B's 0 deg tap
+    run 4  fine sweeps: flip_main_ps, flip_zero_ps
+    run 5  decision_ps, 50 ps either side of the main flip
+    run 6  check at the code: flip_after_cal_ps, and the second detector's decision at the
+           code and the next
+    The code is the successive approximation done on the numbers of runs 1 and 4."""
+    bench = Bench(corner, folder, temp, step=CI_STEP)
+    started = time.monotonic()
+
+    codes_a, codes_b = stepped_codes(range(1, 16)) + [0], stepped_codes(range(16, CODES))
+    table_job = bench.pool.submit(bench.simulate, data_delay=0.0, code_a=codes_a, code_b=codes_b)
+
+    probe = detector_cycles(bench.simulate(data_delay=0.0, cycles=PROBE_CYCLES), minimum=1)
+    tap_zero, skew_zero = probe[-1]["tap360"], probe[-1]["ck0b"]
+    searches = {"tap360": (EARLY_SPAN - tap_zero, LATE_SPAN - tap_zero),
+                "ck0b": (EARLY_SPAN - skew_zero, LATE_SPAN - skew_zero)}
+    flips, brackets = coarse_fine(bench, searches)
+    flip_main, flip_zero = flips["tap360"], flips["ck0b"]
+    (early_tap, _), (late_tap, _) = brackets["tap360"]
+    middle = (early_tap + late_tap) / 2
+    decision_job = bench.pool.submit(bench.simulate, data_delay=middle - OVERDRIVE, data_period=2 * PERIOD)
+
+    table = detector_cycles(table_job.result())
+    offsets, base, drift = dac_steps([(codes_a[USED_FROM:], [c["ck0"] for c in table]),
+                                      (codes_b[USED_FROM:], [c["ck0b"] for c in table])])
+    ck0_skew = base[0]
+    code = expected_code(ck0_skew, offsets, flip_zero)
+
+    # A's 0 deg tap at the code against the main detector, B's at the code and the next
+    # against the second detector, both in step with ckpd
+    settings = check_settings(middle)
+    codes = check_codes(code)
+    waves = bench.simulate(data_delay=[settings[0]] * USED_FROM + settings, code_a=code, code_b=codes,
+                           cycles=USED_FROM + len(settings))
+    check = check_reading(detector_cycles(waves), codes, settings, code)
+    decision = decision_times(decision_job.result())
+    bench.pool.shutdown()
+    cost = cost_figures(bench.costs)
+    return dict(flip_main_ps=flip_main * 1e12, flip_zero_ps=flip_zero * 1e12, ck0_skew_ps=ck0_skew * 1e12,
+                offset_dac_ps=[x * 1e12 for x in offsets], dac_zero_drift_ps=drift * 1e12, code=code,
+                flip_after_cal_ps=check["flip_after_cal"] * 1e12, expected_code=code,
+                flip_main_at_code_ps=check["flip_main_at_code"] * 1e12,
+                decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count,
+                time_points=cost["points"], cpu_s=cost["cpu_s"], wall_s=time.monotonic() - started)
+
+
+def measure_offset_full(corner=None, folder=None, temp=None):
+    """Flip points, the offset DAC table and the offset calibration at a corner (times in ps),
+    with the successive approximation and the flip after it found on transistors."""
     bench = Bench(corner, folder, temp)
+    started = time.monotonic()
 
     # DAC table, codes stepped in one run through both buffers (A's 0 deg tap against ckpd, and
     # B's, in step with A); beside it the flip points at code 0, found by sweeps of tap360
@@ -544,11 +704,13 @@ def measure_offset(corner=None, folder=None, temp=None):
     early_cal, late_cal = joint_bisect(decide_cal, [middle - CAL_SPAN], [middle + CAL_SPAN], CAL_STEPS)
     after = [cal_seen[x][-1]["tap360"] - cal_seen[x][-1]["ck0"] for x in (early_cal[0], late_cal[0])]
     bench.pool.shutdown()
+    cost = cost_figures(bench.costs)
     return dict(flip_main_ps=flip_main * 1e12, flip_zero_ps=flip_zero * 1e12, ck0_skew_ps=ck0_skew * 1e12,
                 offset_dac_ps=[x * 1e12 for x in offsets], dac_zero_drift_ps=drift * 1e12, code=code,
                 flip_after_cal_ps=float(np.mean(after)) * 1e12,
                 expected_code=expected_code(ck0_skew, offsets, flip_zero),
-                decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count)
+                decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count,
+                time_points=cost["points"], cpu_s=cost["cpu_s"], wall_s=time.monotonic() - started)
 
 
 def measure_aperture(corner=None, folder=None):
@@ -572,6 +734,9 @@ def main():
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS), default=None)
     parser.add_argument("--temp", type=float, default=None, help="temperature instead of the corner's, C")
     parser.add_argument("--aperture", action="store_true", help="only the flip point at code 0")
+    parser.add_argument("--full", action="store_true",
+                        help="successive approximation and bisection on transistors instead of the CI form")
+    parser.add_argument("--folder", type=Path, default=None, help="run folder")
     args = parser.parse_args()
     try:
         if args.aperture:
@@ -579,12 +744,15 @@ def main():
             for name in ("aperture_ps", "decision_ps", "branch_skew_ps"):
                 yqsbench.emit(name, result[name])
             return 0
-        result = measure_offset(args.corner, temp=args.temp)
+        result = measure_offset(args.corner, args.folder, temp=args.temp, full=args.full)
     except (yqsbench.BenchError, OSError) as error:
         print(f"pd_aperture: {error}", file=sys.stderr)
         return 1
-    for name in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "expected_code", "flip_after_cal_ps",
-                 "decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs"):
+    names = ["flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "expected_code", "flip_after_cal_ps"]
+    if not args.full:
+        names.append("flip_main_at_code_ps")
+    names += ["decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs", "time_points", "cpu_s", "wall_s"]
+    for name in names:
         yqsbench.emit(name, result[name])
     print("offset_dac_ps = " + " ".join(f"{x:.2f}" for x in result["offset_dac_ps"]))
     table = dac_figures(result["offset_dac_ps"])

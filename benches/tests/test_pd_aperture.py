@@ -312,6 +312,147 @@ def test_decision_time_needs_q_to_move():
     expect_error(lambda: pd_aperture.decision_times(synthetic(0, 0, True)))
 
 
+def test_crossings_follow_a_curved_edge_between_long_steps():
+    tau, middle = 20e-12, 1.0137e-9
+    time = np.arange(0.9e-9, 1.1e-9, 9e-12)
+    for sign, rising in ((1, True), (-1, False)):
+        value = 0.9 + 0.9 * np.tanh(sign * (time - middle) / tau)
+        found = pd_aperture.crossings(time, value, 1.17, rising=rising)
+        exact = middle + sign * tau * np.arctanh(0.3)
+        assert len(found) == 1 and abs(found[0] - exact) < 0.1e-12
+
+
+def test_expected_code_both_sides_of_a_step():
+    offsets = [0.0] + [1.9 * k + (0.3 if k % 3 else 0.0) for k in range(1, pd_aperture.CODES)]
+    for skew in (-0.7, 0.4):
+        for code in (0, 1, 12, 30):
+            edge = skew + offsets[code]
+            assert pd_aperture.expected_code(skew, offsets, edge + 0.05) == code
+            assert pd_aperture.expected_code(skew, offsets, edge - 0.05) == max(code - 1, 0)
+    assert pd_aperture.expected_code(0.0, offsets, offsets[-1] + 0.05) == 31
+
+
+def test_check_codes_and_settings():
+    assert pd_aperture.check_codes(10, points=4) == [10] * (pd_aperture.USED_FROM + 2) + [11, 11]
+    assert pd_aperture.check_codes(31, points=4) == [31] * (pd_aperture.USED_FROM + 4)
+    expect_error(lambda: pd_aperture.check_codes(32))
+    expect_error(lambda: pd_aperture.check_codes(-1))
+    settings = pd_aperture.check_settings(100e-12, points=4, step=0.5e-12)
+    assert np.allclose(settings, [99.25e-12, 99.75e-12, 100.25e-12, 100.75e-12], atol=1e-18)
+
+
+def check_cycles(flip, ck0, offsets, early_here, early_next, codes):
+    """Judged cycles of a check run: tap360 at each offset from ckpd, early below flip."""
+    cycles = []
+    for k, offset in enumerate(offsets):
+        here = codes[pd_aperture.USED_FROM + k] == codes[0]
+        cycles.append(dict(tap360=offset, ck0=ck0, ck0b=0.0, early=offset < flip,
+                           early0=early_here if here else early_next))
+    return cycles
+
+
+def test_check_reading_known_sequence():
+    code = 12
+    codes = pd_aperture.check_codes(code, points=6)
+    settings = [100e-12, 101e-12, 102e-12, 103e-12, 104e-12, 105e-12]
+    offsets = [s - 80e-12 for s in settings]
+    judged = check_cycles(22.4e-12, 20.5e-12, offsets, True, False, codes)
+    found = pd_aperture.check_reading(judged, codes, settings, code)
+    assert abs(found["flip_after_cal"] - 2.0e-12) < 1e-18
+    assert abs(found["flip_main_at_code"] - 22.5e-12) < 1e-18
+    assert found["early_at_code"] and not found["early_at_next"]
+
+    order = [3, 0, 5, 1, 4, 2]
+    found = pd_aperture.check_reading([judged[k] for k in order], codes[:pd_aperture.USED_FROM]
+                                      + [codes[pd_aperture.USED_FROM + k] for k in order],
+                                      [settings[k] for k in order], code)
+    assert abs(found["flip_after_cal"] - 2.0e-12) < 1e-18
+
+
+def test_check_reading_fails_where_the_code_would_not_stop():
+    settings = [100e-12, 101e-12, 102e-12, 103e-12]
+    offsets = [s - 80e-12 for s in settings]
+    codes = pd_aperture.check_codes(7, points=4)
+    late_here = check_cycles(21.5e-12, 0.0, offsets, False, False, codes)
+    expect_error(lambda: pd_aperture.check_reading(late_here, codes, settings, 7))
+    early_next = check_cycles(21.5e-12, 0.0, offsets, True, True, codes)
+    expect_error(lambda: pd_aperture.check_reading(early_next, codes, settings, 7))
+    expect_error(lambda: pd_aperture.check_reading(late_here[:-1], codes, settings, 7))
+    never_late = check_cycles(50e-12, 0.0, offsets, True, False, codes)
+    expect_error(lambda: pd_aperture.check_reading(never_late, codes, settings, 7))
+
+    codes = pd_aperture.check_codes(0, points=4)
+    found = pd_aperture.check_reading(check_cycles(21.5e-12, 0.0, offsets, False, False, codes), codes, settings, 0)
+    assert not found["early_at_code"]
+    codes = pd_aperture.check_codes(31, points=4)
+    found = pd_aperture.check_reading(check_cycles(21.5e-12, 0.0, offsets, True, True, codes), codes, settings, 31)
+    assert found["early_at_code"] and not found["early_at_next"]
+
+
+def check_waves(flip, offsets, early0):
+    """Waves of a check run: tap360 stepping through offsets from ckpd, q from the flip."""
+    count = len(offsets)
+    time = np.arange(0, 1.0e-9 + count * PERIOD, 1e-12)
+    first = 1.1e-9
+    vline, vdd = 1.77, 1.8
+    waves = dict(time=time, vline=np.full_like(time, vline), vdd=np.full_like(time, vdd),
+                 ckpd=clock(time, first, high=vline, count=count), ck0=clock(time, first, high=vline, count=count),
+                 ck0b=clock(time, first, high=vline, count=count), tap360=np.zeros_like(time),
+                 q=np.zeros_like(time), q0=np.zeros_like(time))
+    for k, offset in enumerate(offsets):
+        edge = first + k * PERIOD
+        window = (time >= edge - PERIOD / 4) & (time < edge + 3 * PERIOD / 4)
+        waves["tap360"] += np.where(window, clock(time, edge + offset, high=vline, count=1), 0.0)
+        after = (time >= edge + 100e-12) & (time < edge + PERIOD + 100e-12)
+        waves["q"][after] = vdd if offset < flip else 0.0
+        waves["q0"][after] = vdd if early0[k] else 0.0
+    return waves
+
+
+def test_check_run_from_waves():
+    code = 5
+    codes = pd_aperture.check_codes(code, points=6)
+    offsets = [-40e-12, 16e-12, 17e-12, 18e-12, 19e-12, 20e-12, 21e-12]
+    early0 = [True, True, True, True, False, False, False]
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "check.txt"
+        write_waves(path, check_waves(18.4e-12, offsets, early0))
+        judged = pd_aperture.detector_cycles(pd_aperture.read_waves(path))
+        settings = [o + 50e-12 for o in offsets[1:]]
+        found = pd_aperture.check_reading(judged, codes, settings, code)
+        assert abs(found["flip_after_cal"] - 18.5e-12) < 0.05e-12
+
+        write_waves(path, check_waves(18.4e-12, offsets, [True] * 7))
+        judged = pd_aperture.detector_cycles(pd_aperture.read_waves(path))
+        expect_error(lambda: pd_aperture.check_reading(judged, codes, settings, code))
+
+        rows = path.read_text().splitlines()
+        path.write_text("\n".join(rows[:len(rows) // 3]))
+        expect_error(lambda: pd_aperture.check_reading(
+            pd_aperture.detector_cycles(pd_aperture.read_waves(path)), codes, settings, code))
+
+
+def test_run_cost_reads_rusage():
+    log = ("Total elapsed time (seconds) = 40.169 \nTransient timepoints = 1601\nAccepted timepoints = 1342\n"
+           "Rejected timepoints = 259\nTotal analysis time (seconds) = 36.8472\n")
+    cost = pd_aperture.run_cost(log)
+    assert cost == dict(points=1342.0, rejected=259.0, cpu_s=36.8472, elapsed_s=40.169)
+    expect_error(lambda: pd_aperture.run_cost(log.replace("Accepted", "Taken")))
+    expect_error(lambda: pd_aperture.run_cost(log + "Accepted timepoints = 12\n"))
+    total = pd_aperture.cost_figures([cost, dict(cost, points=100.0, cpu_s=3.0)])
+    assert total == dict(runs=2, points=1442, cpu_s=39.8472)
+    expect_error(lambda: pd_aperture.cost_figures([]))
+
+
+def test_probe_reads_one_judged_cycle():
+    waves = synthetic(4e-12, 0, True)
+    keep = waves["time"] < 1.1e-9 + 1.6 * PERIOD
+    waves = {name: value[keep] for name, value in waves.items()}
+    expect_error(lambda: pd_aperture.detector_cycles(waves))
+    judged = pd_aperture.detector_cycles(waves, minimum=1)
+    assert abs(judged[-1]["tap360"] - 4e-12) < 0.05e-12
+
+
 if __name__ == "__main__":
     from testrun import run_tests
     sys.exit(run_tests(globals()))
