@@ -20,11 +20,12 @@ USED_FROM = 1          # cycles before this one are start-up and are not judged
 STEPS = 9
 REF_START = 1.0e-9
 LINE_DROP = 0.03       # vline below vdd, the line filter's drop
-# Transient step settings. The full form caps the step at 5 ps everywhere; the CI form
-# lets ngspice's truncation-error control set the step, tightened so that the flip points
-# stay within 0.3 ps of the full form's.
+# Transient step settings. A 5 ps ceiling puts an edge within 0.05 ps of a 2 ps ceiling's.
+# The looser setting lets the truncation-error control take long steps between the edges; it
+# moves edges and flip points by up to 0.4 ps, so the CI form uses it only where a bracket of
+# a few ps or a delay of about 200 ps is wanted.
 FULL_STEP = dict(options="", tmax="5p")
-CI_STEP = dict(options="trtol=0.5", tmax="50p")
+LOOSE_STEP = dict(options="trtol=0.5", tmax="50p")
 OVERDRIVE = 50e-12     # data edge distance from the flip point for the decision time
 CODES = 32
 BITS = 5
@@ -36,7 +37,7 @@ CAL_SPAN = 3e-12       # bisection range around the flip point at code 0
 CAL_STEPS = 4
 DRIFT_LIMIT = 1.0e-12  # code 0 at the start and the end of a stepped run
 PROBE_CYCLES = 2       # start-up and one judged cycle
-CHECK_POINTS = 10      # tap360 settings in the check run, half at the code and half at the next
+CHECK_POINTS = 8       # tap360 settings in the check run, half at the code and half at the next
 CHECK_STEP = 0.25e-12
 SIGNALS = ["ck0", "ckpd", "tap360", "q", "ck0b", "q0"]
 
@@ -468,14 +469,14 @@ class Bench:
         path.write_text(f".include {Path(cells).resolve()}\n.include {source}\n")
         return path
 
-    def simulate(self, **settings):
+    def simulate(self, step=None, **settings):
         with self.lock:
             self.count += 1
             name = f"run_{self.count:02d}"
         waves = self.folder / f"{name}.txt"
         if waves.exists():
             waves.unlink()
-        text = deck(self.header, self.cells, waves.name, temp=self.temp, step=self.step, **settings)
+        text = deck(self.header, self.cells, waves.name, temp=self.temp, step=step or self.step, **settings)
         (self.folder / f"{name}.sp").write_text(text)
         log = yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
         cost = run_cost(log)
@@ -534,15 +535,20 @@ def sweep(bench, searches, steps, extra=None):
     return found, judged
 
 
-def coarse_fine(bench, searches, extra=None):
-    """A coarse sweep, then a fine one across its bracket: flip offsets in s, within a quarter
-    of the fine grid."""
-    found, _ = sweep(bench, searches, COARSE_POINTS, extra)
+def fine_ranges(found):
+    """Fine sweep ranges: each coarse bracket widened by one fine step either side."""
     fine = {}
     for name, ((early_setting, _), (late_setting, _)) in found.items():
         pad = (late_setting - early_setting) / (FINE_POINTS - 1)
         fine[name] = (early_setting - pad, late_setting + pad)
-    found, _ = sweep(bench, fine, FINE_POINTS, extra)
+    return fine
+
+
+def coarse_fine(bench, searches, extra=None, fine_extra=None):
+    """A coarse sweep, then a fine one across its bracket: flip offsets in s, within a quarter
+    of the fine grid."""
+    found, _ = sweep(bench, searches, COARSE_POINTS, extra)
+    found, _ = sweep(bench, fine_ranges(found), FINE_POINTS, fine_extra or extra)
     return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
 
 
@@ -603,17 +609,17 @@ def measure_offset(corner=None, folder=None, temp=None, full=False):
 
 
 def measure_offset_ci(corner=None, folder=None, temp=None):
-    """The CI form, six runs with the CI step control.
+    """The CI form, six runs.
 
     run 1  DAC table: offset_dac_ps, ck0_skew_ps (code 0 cycles), dac_zero_drift_ps
     run 2  probe: tap360 and B's 0 deg tap against ckpd at setting 0, to place the sweeps
     run 3  coarse sweeps of tap360 and B's 0 deg tap
-    run 4  fine sweeps: flip_main_ps, flip_zero_ps
+    run 4  fine sweeps, 5 ps step: flip_main_ps, flip_zero_ps
     run 5  decision_ps, 50 ps either side of the main flip
-    run 6  check at the code: flip_after_cal_ps, and the second detector's decision at the
-           code and the next
+    run 6  check at the code, 5 ps step: flip_after_cal_ps, flip_main_at_code_ps, and the
+           second detector's decision at the code and the next
     The code is the successive approximation done on the numbers of runs 1 and 4."""
-    bench = Bench(corner, folder, temp, step=CI_STEP)
+    bench = Bench(corner, folder, temp, step=LOOSE_STEP)
     started = time.monotonic()
 
     codes_a, codes_b = stepped_codes(range(1, 16)) + [0], stepped_codes(range(16, CODES))
@@ -623,7 +629,7 @@ def measure_offset_ci(corner=None, folder=None, temp=None):
     tap_zero, skew_zero = probe[-1]["tap360"], probe[-1]["ck0b"]
     searches = {"tap360": (EARLY_SPAN - tap_zero, LATE_SPAN - tap_zero),
                 "ck0b": (EARLY_SPAN - skew_zero, LATE_SPAN - skew_zero)}
-    flips, brackets = coarse_fine(bench, searches)
+    flips, brackets = coarse_fine(bench, searches, fine_extra=dict(step=FULL_STEP))
     flip_main, flip_zero = flips["tap360"], flips["ck0b"]
     (early_tap, _), (late_tap, _) = brackets["tap360"]
     middle = (early_tap + late_tap) / 2
@@ -640,7 +646,7 @@ def measure_offset_ci(corner=None, folder=None, temp=None):
     settings = check_settings(middle)
     codes = check_codes(code)
     waves = bench.simulate(data_delay=[settings[0]] * USED_FROM + settings, code_a=code, code_b=codes,
-                           cycles=USED_FROM + len(settings))
+                           cycles=USED_FROM + len(settings), step=FULL_STEP)
     check = check_reading(detector_cycles(waves), codes, settings, code)
     decision = decision_times(decision_job.result())
     bench.pool.shutdown()
