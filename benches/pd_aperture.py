@@ -39,6 +39,7 @@ DRIFT_LIMIT = 1.0e-12  # code 0 at the start and the end of a stepped run
 PROBE_CYCLES = 2       # start-up and one judged cycle
 CHECK_POINTS = 8       # tap360 settings in the check run, half at the code and half at the next
 CHECK_STEP = 0.25e-12
+LOOSE_MARGIN = 0.6e-12  # fine sweep beyond a bracket from loose-step runs
 SIGNALS = ["ck0", "ckpd", "tap360", "q", "ck0b", "q0"]
 
 # flip point against the 0 deg tap, the static phase error budget's share
@@ -66,18 +67,92 @@ def ckpd_dummies(node, tag, top=TOP):
     return "\n".join(renamed)
 
 
-def tap_load(node, tag):
-    """The load of a line tap at the top level: next segment input, mux, spine repeater, wires."""
-    rest = " ".join(["0"] * 22)
+def tap_load(node, tag, mux="tap_mux"):
+    """The load of a line tap at the top level: next segment input, mux, spine repeater, wires.
+    mux names the reduced mux of mux_load() in place of the whole one."""
+    rest = "" if mux != "tap_mux" else " " + " ".join(["0"] * 22)
     return f"""\
 xpair_{tag} {node} pair_{tag} vline 0 delay_pair
 cpair_{tag} pair_{tag} 0 2f
 cin_{tag} {node} 0 2f
-xmux_{tag} {node} {rest} mux_{tag} vline 0 tap_mux
+xmux_{tag} {node}{rest} mux_{tag} vline 0 {mux}
 xsp_{tag} {node} sp_{tag} lane_{tag} vdd 0 spine_rep
 csp_{tag} sp_{tag} 0 8f
 clane_{tag} lane_{tag} 0 20f
 cw_{tag} {node} 0 10f"""
+
+
+# Nets of the tap mux that coarse code 0 holds, with taps 1 to 11 low, and their levels
+MUX_HELD_LOW = re.compile(r"(t[1-9]\d*|th\d+|en\d+|gen\d+)$")
+MUX_HELD_HIGH = re.compile(r"(thb\d+|enb\d+|genb\d+|grp[12]|a[1-9]\d*_p)$")
+MUX_LOAD = "tap_mux_load"
+
+
+def subckt_lines(text, name):
+    """Ports and element lines of one subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    start = [k for k, line in enumerate(joined) if re.match(rf"\s*\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise yqsbench.BenchError(f"no single subcircuit {name}")
+    body = []
+    for line in joined[start[0] + 1:]:
+        if re.match(r"\s*\.ends", line, re.I):
+            return joined[start[0]].split()[2:], body
+        if line.strip() and not line.lstrip().startswith("*"):
+            body.append(line.split())
+    raise yqsbench.BenchError(f"subcircuit {name} has no .ends")
+
+
+def mux_load(text):
+    """The tap mux cut down to what tap 0 drives at coarse code 0: every device and capacitor
+    reached from t0 through nets that move, with the held nets tied to their rails. The held
+    devices only draw load time in ngspice, and they are most of the mux."""
+    ports, body = subckt_lines(text, "tap_mux")
+    if ports[0] != "t0" or ports[-3:] != ["out", "vline", "vss"]:
+        raise yqsbench.BenchError(f"tap_mux ports {ports[0]} .. {ports[-3:]} are not t0 .. out vline vss")
+    rails = {"vline", "vss"}
+
+    def level(net):
+        if net in rails:
+            return net
+        if MUX_HELD_LOW.fullmatch(net):
+            return "vss"
+        if MUX_HELD_HIGH.fullmatch(net):
+            return "vline"
+        return None
+
+    elements = []
+    for fields in body:
+        kind = fields[0][0].lower()
+        if kind == "x" and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__"):
+            elements.append((fields, 4))
+        elif kind == "c" and len(fields) >= 4:
+            elements.append((fields, 2))
+        else:
+            raise yqsbench.BenchError(f"tap_mux: no rule for {' '.join(fields[:3])}")
+    moving, kept = {"t0"}, set()
+    grown = True
+    while grown:
+        grown = False
+        for index, (fields, count) in enumerate(elements):
+            nets = fields[1:1 + count]
+            if index in kept or not moving.intersection(nets):
+                continue
+            kept.add(index)
+            grown = True
+            moving.update(net for net in nets if level(net) is None)
+    lines = [f".subckt {MUX_LOAD} t0 out vline vss"]
+    for index in sorted(kept):
+        fields, count = elements[index]
+        nets = [level(net) or net for net in fields[1:1 + count]]
+        lines.append(" ".join([fields[0]] + nets + fields[1 + count:]))
+    lines.append(f".ends {MUX_LOAD}")
+    return "\n".join(lines) + "\n", len(kept), len(elements)
 
 
 def register_gate(node, tag):
@@ -133,7 +208,7 @@ def per_cycle(value, count):
 
 
 def deck(header, cells, waves, data_delay, data_period=PERIOD, delay_b=0.0, code_a=0, code_b=0,
-         cycles=CYCLES, temp=None, top=TOP, step=FULL_STEP):
+         cycles=CYCLES, temp=None, top=TOP, step=FULL_STEP, mux="tap_mux"):
     """Two reference buffers, A giving ckpd and the 0 deg tap, B giving a 0 deg tap delayed by
     delay_b for the second detector, and a data path making the 360 deg tap. Delays and codes
     are one value, or one a cycle."""
@@ -160,7 +235,7 @@ xdivn_{tag} dv_{tag} ckdiv_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.
 xdivp_{tag} dv_{tag} ckdiv_{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cdv_{tag} dv_{tag} 0 2f
 cwdiv_{tag} ckdiv_{tag} 0 16f
-{tap_load(f"ck0_{tag}", f"c0{tag}")}
+{tap_load(f"ck0_{tag}", f"c0{tag}", mux)}
 {register_gate(f"ck0_{tag}", f"c0{tag}")}
 {ckpd_dummies(f"ckpd_{tag}", tag, top)}"""
 
@@ -193,7 +268,7 @@ xpdb1 ckpd_b vrefn vrefn qb1 qb1b vdd 0 pd_strongarm
 vdat_src datsrc 0 {data}
 rdat datsrc datin 100
 xdat datin tap360 vline 0 out_stage
-{tap_load("tap360", "c360")}
+{tap_load("tap360", "c360", mux)}
 {register_gate("tap360", "c360")}
 
 * vref, kit poly divider and MOS decoupling
@@ -440,8 +515,9 @@ def cost_figures(costs):
 class Bench:
     """One corner's run folder and its ngspice runs, two at a time."""
 
-    def __init__(self, corner=None, folder=None, temp=None, label="pd_offset", step=FULL_STEP):
+    def __init__(self, corner=None, folder=None, temp=None, label="pd_offset", step=FULL_STEP, reduced=False):
         self.step = step
+        self.mux = MUX_LOAD if reduced else "tap_mux"
         self.costs = []
         self.settings = yqsbench.corner(corner)
         self.temp = temp
@@ -460,13 +536,18 @@ class Bench:
         """The cell netlist, with the offset DAC added where it lacks one."""
         cells = yqsbench.netlist(self.folder)
         text = Path(cells).read_text()
-        if re.search(r"^\s*\.subckt\s+offset_dac\s", text, re.I | re.M):
+        lines = [f".include {Path(cells).resolve()}"]
+        if not re.search(r"^\s*\.subckt\s+offset_dac\s", text, re.I | re.M):
+            source = yqsbench.ROOT / "ip" / "offset_dac.spice"
+            if not source.exists():
+                raise yqsbench.BenchError(f"no {source}")
+            lines.append(f".include {source}")
+        if self.mux != "tap_mux":
+            lines.append(mux_load(text)[0])
+        if len(lines) == 1:
             return cells
-        source = yqsbench.ROOT / "ip" / "offset_dac.spice"
-        if not source.exists():
-            raise yqsbench.BenchError(f"no {source}")
         path = self.folder / "cells_offset.spice"
-        path.write_text(f".include {Path(cells).resolve()}\n.include {source}\n")
+        path.write_text("\n".join(lines) + "\n")
         return path
 
     def simulate(self, step=None, **settings):
@@ -476,7 +557,8 @@ class Bench:
         waves = self.folder / f"{name}.txt"
         if waves.exists():
             waves.unlink()
-        text = deck(self.header, self.cells, waves.name, temp=self.temp, step=step or self.step, **settings)
+        text = deck(self.header, self.cells, waves.name, temp=self.temp, step=step or self.step,
+                    mux=self.mux, **settings)
         (self.folder / f"{name}.sp").write_text(text)
         log = yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
         cost = run_cost(log)
@@ -535,20 +617,21 @@ def sweep(bench, searches, steps, extra=None):
     return found, judged
 
 
-def fine_ranges(found):
-    """Fine sweep ranges: each coarse bracket widened by one fine step either side."""
+def fine_ranges(found, margin=0.0):
+    """Fine sweep ranges: each coarse bracket widened by one fine step, or margin where that
+    is more, either side."""
     fine = {}
     for name, ((early_setting, _), (late_setting, _)) in found.items():
-        pad = (late_setting - early_setting) / (FINE_POINTS - 1)
+        pad = max((late_setting - early_setting) / (FINE_POINTS - 1), margin)
         fine[name] = (early_setting - pad, late_setting + pad)
     return fine
 
 
-def coarse_fine(bench, searches, extra=None, fine_extra=None):
+def coarse_fine(bench, searches, extra=None, fine_extra=None, margin=0.0):
     """A coarse sweep, then a fine one across its bracket: flip offsets in s, within a quarter
     of the fine grid."""
     found, _ = sweep(bench, searches, COARSE_POINTS, extra)
-    found, _ = sweep(bench, fine_ranges(found), FINE_POINTS, fine_extra or extra)
+    found, _ = sweep(bench, fine_ranges(found, margin), FINE_POINTS, fine_extra or extra)
     return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
 
 
@@ -619,7 +702,7 @@ def measure_offset_ci(corner=None, folder=None, temp=None):
     run 6  check at the code, 5 ps step: flip_after_cal_ps, flip_main_at_code_ps, and the
            second detector's decision at the code and the next
     The code is the successive approximation done on the numbers of runs 1 and 4."""
-    bench = Bench(corner, folder, temp, step=LOOSE_STEP)
+    bench = Bench(corner, folder, temp, step=LOOSE_STEP, reduced=True)
     started = time.monotonic()
 
     codes_a, codes_b = stepped_codes(range(1, 16)) + [0], stepped_codes(range(16, CODES))
@@ -629,7 +712,8 @@ def measure_offset_ci(corner=None, folder=None, temp=None):
     tap_zero, skew_zero = probe[-1]["tap360"], probe[-1]["ck0b"]
     searches = {"tap360": (EARLY_SPAN - tap_zero, LATE_SPAN - tap_zero),
                 "ck0b": (EARLY_SPAN - skew_zero, LATE_SPAN - skew_zero)}
-    flips, brackets = coarse_fine(bench, searches, fine_extra=dict(step=FULL_STEP))
+    # the coarse bracket comes from the loose step, which can move a flip by 0.4 ps
+    flips, brackets = coarse_fine(bench, searches, fine_extra=dict(step=FULL_STEP), margin=LOOSE_MARGIN)
     flip_main, flip_zero = flips["tap360"], flips["ck0b"]
     (early_tap, _), (late_tap, _) = brackets["tap360"]
     middle = (early_tap + late_tap) / 2
