@@ -692,16 +692,18 @@ def measure_offset(corner=None, folder=None, temp=None, full=False):
 
 
 def measure_offset_ci(corner=None, folder=None, temp=None):
-    """The CI form, six runs.
+    """The CI form, six runs with the cut tap mux load. Which run gives which figure:
 
-    run 1  DAC table: offset_dac_ps, ck0_skew_ps (code 0 cycles), dac_zero_drift_ps
-    run 2  probe: tap360 and B's 0 deg tap against ckpd at setting 0, to place the sweeps
-    run 3  coarse sweeps of tap360 and B's 0 deg tap
-    run 4  fine sweeps, 5 ps step: flip_main_ps, flip_zero_ps
-    run 5  decision_ps, 50 ps either side of the main flip
-    run 6  check at the code, 5 ps step: flip_after_cal_ps, flip_main_at_code_ps, and the
-           second detector's decision at the code and the next
-    The code is the successive approximation done on the numbers of runs 1 and 4."""
+    DAC table (loose step)   offset_dac_ps, ck0_skew_ps from its code 0 cycles, dac_zero_drift_ps
+    probe (loose)            nothing kept, it places the sweeps
+    coarse sweeps (loose)    nothing kept, they bracket both flips
+    fine sweeps (5 ps)       flip_main_ps, flip_zero_ps
+    decision (loose)         decision_ps, 50 ps either side of the main flip
+    check (5 ps)             flip_after_cal_ps and flip_main_at_code_ps from tap360 stepped
+                             across the flip at the code, and the second detector's decision
+                             at the code and the next
+
+    code is the successive approximation done on the DAC table and the fine sweeps."""
     bench = Bench(corner, folder, temp, step=LOOSE_STEP, reduced=True)
     started = time.monotonic()
 

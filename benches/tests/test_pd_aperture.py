@@ -453,6 +453,59 @@ def test_probe_reads_one_judged_cycle():
     assert abs(judged[-1]["tap360"] - 4e-12) < 0.05e-12
 
 
+SMALL_MUX = """\
+* a two-tap mux
+.subckt tap_mux t0 t1 th1 out vline vss
+Xthb1n thb1 th1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xa0pd a0_p t0 vline vline sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+Xa0pe grp0 th1 a0_p vline sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+Xa1pd a1_p t1 vline vline sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+Xa1pe grp0 enb1 a1_p vline sky130_fd_pr__pfet_01v8 w=2.52
++ l=0.15
+Cgrp0 grp0 vss 2.0f
+Xbp0 out grp0 vline vline sky130_fd_pr__pfet_01v8 w=3 l=0.15
+Xbn1 bx0 grp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends tap_mux
+"""
+
+
+def test_mux_load_keeps_what_tap_zero_drives():
+    text, kept, total = pd_aperture.mux_load(SMALL_MUX)
+    lines = text.splitlines()
+    assert (kept, total) == (5, 8)
+    assert lines[0] == ".subckt tap_mux_load t0 out vline vss" and lines[-1] == ".ends tap_mux_load"
+    assert "Xa0pe grp0 vss a0_p vline sky130_fd_pr__pfet_01v8 w=2.52 l=0.15" in lines
+    assert "Xa1pe grp0 vline vline vline sky130_fd_pr__pfet_01v8 w=2.52 l=0.15" in lines
+    assert "Cgrp0 grp0 vss 2.0f" in lines
+    assert not any(line.startswith(("Xthb1n", "Xa1pd", "Xbn1")) for line in lines)
+
+
+def test_mux_load_of_the_design():
+    text, kept, total = pd_aperture.mux_load((yqsbench.ROOT / "ip" / "tap_mux.spice").read_text())
+    body = [line.split() for line in text.splitlines()[1:-1]]
+    assert len(body) == kept and kept < total / 3
+    nets = {net for fields in body for net in fields[1:5 if fields[0][0] == "X" else 3]}
+    assert "t0" in nets and "out" in nets
+    assert not [net for net in nets if pd_aperture.MUX_HELD_LOW.fullmatch(net)
+                or pd_aperture.MUX_HELD_HIGH.fullmatch(net)]
+
+
+def test_mux_load_failures():
+    expect_error(lambda: pd_aperture.mux_load(SMALL_MUX.replace(".subckt tap_mux", ".subckt other_mux")))
+    expect_error(lambda: pd_aperture.mux_load(SMALL_MUX.replace(".ends tap_mux", "")))
+    expect_error(lambda: pd_aperture.mux_load(SMALL_MUX.replace("Cgrp0 grp0 vss 2.0f", "Rgrp0 grp0 vss 1k")))
+    expect_error(lambda: pd_aperture.mux_load(SMALL_MUX.replace("t0 t1 th1 out", "t1 t0 th1 out")))
+    expect_error(lambda: pd_aperture.mux_load(SMALL_MUX + SMALL_MUX))
+
+
+def test_tap_load_with_the_cut_mux():
+    whole = [line for line in pd_aperture.tap_load("ck0_a", "c0a").splitlines() if line.startswith("xmux")]
+    cut = [line for line in pd_aperture.tap_load("ck0_a", "c0a", pd_aperture.MUX_LOAD).splitlines()
+           if line.startswith("xmux")]
+    assert len(whole[0].split()) == 28 and whole[0].endswith(" tap_mux")
+    assert cut == ["xmux_c0a ck0_a mux_c0a vline 0 tap_mux_load"]
+
+
 if __name__ == "__main__":
     from testrun import run_tests
     sys.exit(run_tests(globals()))
