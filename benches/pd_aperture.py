@@ -33,6 +33,8 @@ EARLY_SPAN = -5e-12    # flip search range from the detector clock edge
 LATE_SPAN = 50e-12
 COARSE_POINTS = 12     # sweep points a run
 FINE_POINTS = 12
+MEDIUM_POINTS = 8      # CI form: a loose-step sweep between the coarse and the fine one
+CI_FINE_POINTS = 10
 CAL_SPAN = 3e-12       # bisection range around the flip point at code 0
 CAL_STEPS = 4
 DRIFT_LIMIT = 1.0e-12  # code 0 at the start and the end of a stepped run
@@ -617,21 +619,31 @@ def sweep(bench, searches, steps, extra=None):
     return found, judged
 
 
-def fine_ranges(found, margin=0.0):
-    """Fine sweep ranges: each coarse bracket widened by one fine step, or margin where that
-    is more, either side."""
+def fine_ranges(found, points=FINE_POINTS, margin=0.0):
+    """Ranges of the next sweep: each bracket widened by one step of that sweep, or margin
+    where that is more, either side."""
     fine = {}
     for name, ((early_setting, _), (late_setting, _)) in found.items():
-        pad = max((late_setting - early_setting) / (FINE_POINTS - 1), margin)
+        pad = max((late_setting - early_setting) / (points - 1), margin)
         fine[name] = (early_setting - pad, late_setting + pad)
     return fine
 
 
-def coarse_fine(bench, searches, extra=None, fine_extra=None, margin=0.0):
+def coarse_fine(bench, searches, extra=None):
     """A coarse sweep, then a fine one across its bracket: flip offsets in s, within a quarter
     of the fine grid."""
     found, _ = sweep(bench, searches, COARSE_POINTS, extra)
-    found, _ = sweep(bench, fine_ranges(found, margin), FINE_POINTS, fine_extra or extra)
+    found, _ = sweep(bench, fine_ranges(found), FINE_POINTS, extra)
+    return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
+
+
+def coarse_medium_fine(bench, searches):
+    """The CI form's search: coarse and medium sweeps with the loose step, then a fine sweep
+    with the 5 ps step across a range wide enough for the loose step's shift."""
+    found, _ = sweep(bench, searches, COARSE_POINTS)
+    found, _ = sweep(bench, fine_ranges(found, MEDIUM_POINTS), MEDIUM_POINTS)
+    found, _ = sweep(bench, fine_ranges(found, CI_FINE_POINTS, LOOSE_MARGIN), CI_FINE_POINTS,
+                     dict(step=FULL_STEP))
     return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
 
 
@@ -692,11 +704,12 @@ def measure_offset(corner=None, folder=None, temp=None, full=False):
 
 
 def measure_offset_ci(corner=None, folder=None, temp=None):
-    """The CI form, six runs with the cut tap mux load. Which run gives which figure:
+    """The CI form, seven runs with the cut tap mux load. Which run gives which figure:
 
     DAC table (loose step)   offset_dac_ps, ck0_skew_ps from its code 0 cycles, dac_zero_drift_ps
     probe (loose)            nothing kept, it places the sweeps
-    coarse sweeps (loose)    nothing kept, they bracket both flips
+    coarse and medium sweeps nothing kept, they bracket both flips to about 1 ps
+    (loose)
     fine sweeps (5 ps)       flip_main_ps, flip_zero_ps
     decision (loose)         decision_ps, 50 ps either side of the main flip
     check (5 ps)             flip_after_cal_ps and flip_main_at_code_ps from tap360 stepped
@@ -714,8 +727,7 @@ def measure_offset_ci(corner=None, folder=None, temp=None):
     tap_zero, skew_zero = probe[-1]["tap360"], probe[-1]["ck0b"]
     searches = {"tap360": (EARLY_SPAN - tap_zero, LATE_SPAN - tap_zero),
                 "ck0b": (EARLY_SPAN - skew_zero, LATE_SPAN - skew_zero)}
-    # the coarse bracket comes from the loose step, which can move a flip by 0.4 ps
-    flips, brackets = coarse_fine(bench, searches, fine_extra=dict(step=FULL_STEP), margin=LOOSE_MARGIN)
+    flips, brackets = coarse_medium_fine(bench, searches)
     flip_main, flip_zero = flips["tap360"], flips["ck0b"]
     (early_tap, _), (late_tap, _) = brackets["tap360"]
     middle = (early_tap + late_tap) / 2

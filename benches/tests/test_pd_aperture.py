@@ -506,6 +506,16 @@ def test_tap_load_with_the_cut_mux():
     assert cut == ["xmux_c0a ck0_a mux_c0a vline 0 tap_mux_load"]
 
 
+def test_fine_ranges_step_or_margin():
+    found = {"tap360": ((10e-12, 110e-12), (15e-12, 116e-12)), "ck0b": ((-2e-12, 3e-12), (-1e-12, 4e-12))}
+    ranges = pd_aperture.fine_ranges(found, points=6)
+    assert np.allclose(ranges["tap360"], (9e-12, 16e-12), atol=1e-18)
+    assert np.allclose(ranges["ck0b"], (-2.2e-12, -0.8e-12), atol=1e-18)
+    ranges = pd_aperture.fine_ranges(found, points=6, margin=0.6e-12)
+    assert np.allclose(ranges["tap360"], (9e-12, 16e-12), atol=1e-18)
+    assert np.allclose(ranges["ck0b"], (-2.6e-12, -0.4e-12), atol=1e-18)
+
+
 if __name__ == "__main__":
     from testrun import run_tests
     sys.exit(run_tests(globals()))
