@@ -20,7 +20,7 @@ USED_FROM = 1          # cycles before this one are start-up and are not judged
 STEPS = 9
 REF_START = 1.0e-9
 LINE_DROP = 0.03       # vline below vdd, the line filter's drop
-# Transient step settings. A 5 ps ceiling puts an edge within 0.05 ps of a 2 ps ceiling's.
+# Transient step settings. A 5 ps ceiling puts an edge within about 0.06 ps of a 2 ps ceiling's.
 # The looser setting lets the truncation-error control take long steps between the edges; it
 # moves edges and flip points by up to 0.4 ps, so the CI form uses it only where a bracket of
 # a few ps or a delay of about 200 ps is wanted.
@@ -535,7 +535,8 @@ class Bench:
         self.pool = ThreadPoolExecutor(max_workers=2)
 
     def netlist(self):
-        """The cell netlist, with the offset DAC added where it lacks one."""
+        """The cell netlist, with the offset DAC added where it lacks one and the cut tap mux
+        where the bench uses it."""
         cells = yqsbench.netlist(self.folder)
         text = Path(cells).read_text()
         lines = [f".include {Path(cells).resolve()}"]
