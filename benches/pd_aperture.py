@@ -282,7 +282,8 @@ xcref 0 vrefn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since seven print the 1 fs steps after a breakpoint as equal times
+option numdgt=10
 {options}tran 5p {stop:.6e} 0 {step["tmax"]}
 wrdata {waves} v(vline) v(vdd) v(ck0_a) v(ckpd_a) v(tap360) v(q) v(ck0_b) v(q0)
 rusage all
