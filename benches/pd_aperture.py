@@ -508,11 +508,12 @@ def run_cost(log):
 
 
 def cost_figures(costs):
-    """Runs, accepted time points and ngspice CPU seconds summed over a measurement."""
+    """Runs, accepted time points, and ngspice's analysis CPU seconds and whole-run seconds
+    (with the netlist parse), summed over a measurement."""
     if not costs:
         raise yqsbench.BenchError("no runs")
     return dict(runs=len(costs), points=int(sum(c["points"] for c in costs)),
-                cpu_s=sum(c["cpu_s"] for c in costs))
+                cpu_s=sum(c["cpu_s"] for c in costs), ngspice_s=sum(c["elapsed_s"] for c in costs))
 
 
 class Bench:
@@ -756,7 +757,8 @@ def measure_offset_ci(corner=None, folder=None, temp=None):
                 flip_after_cal_ps=check["flip_after_cal"] * 1e12, expected_code=code,
                 flip_main_at_code_ps=check["flip_main_at_code"] * 1e12,
                 decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count,
-                time_points=cost["points"], cpu_s=cost["cpu_s"], wall_s=time.monotonic() - started)
+                time_points=cost["points"], cpu_s=cost["cpu_s"], ngspice_s=cost["ngspice_s"],
+                wall_s=time.monotonic() - started)
 
 
 def measure_offset_full(corner=None, folder=None, temp=None):
@@ -816,7 +818,8 @@ def measure_offset_full(corner=None, folder=None, temp=None):
                 flip_after_cal_ps=float(np.mean(after)) * 1e12,
                 expected_code=expected_code(ck0_skew, offsets, flip_zero),
                 decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count,
-                time_points=cost["points"], cpu_s=cost["cpu_s"], wall_s=time.monotonic() - started)
+                time_points=cost["points"], cpu_s=cost["cpu_s"], ngspice_s=cost["ngspice_s"],
+                wall_s=time.monotonic() - started)
 
 
 def measure_aperture(corner=None, folder=None):
@@ -857,7 +860,7 @@ def main():
     names = ["flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "expected_code", "flip_after_cal_ps"]
     if not args.full:
         names.append("flip_main_at_code_ps")
-    names += ["decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs", "time_points", "cpu_s", "wall_s"]
+    names += ["decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs", "time_points", "cpu_s", "ngspice_s", "wall_s"]
     for name in names:
         yqsbench.emit(name, result[name])
     print("offset_dac_ps = " + " ".join(f"{x:.2f}" for x in result["offset_dac_ps"]))

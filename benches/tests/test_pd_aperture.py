@@ -440,7 +440,8 @@ def test_run_cost_reads_rusage():
     expect_error(lambda: pd_aperture.run_cost(log.replace("Accepted", "Taken")))
     expect_error(lambda: pd_aperture.run_cost(log + "Accepted timepoints = 12\n"))
     total = pd_aperture.cost_figures([cost, dict(cost, points=100.0, cpu_s=3.0)])
-    assert total == dict(runs=2, points=1442, cpu_s=39.8472)
+    assert total["runs"] == 2 and total["points"] == 1442
+    assert abs(total["cpu_s"] - 39.8472) < 1e-9 and abs(total["ngspice_s"] - 80.338) < 1e-9
     expect_error(lambda: pd_aperture.cost_figures([]))
 
 
