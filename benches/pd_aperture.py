@@ -860,7 +860,8 @@ def main():
     names = ["flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "expected_code", "flip_after_cal_ps"]
     if not args.full:
         names.append("flip_main_at_code_ps")
-    names += ["decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs", "time_points", "cpu_s", "ngspice_s", "wall_s"]
+    names += ["decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs", "time_points", "cpu_s", "ngspice_s",
+              "wall_s"]
     for name in names:
         yqsbench.emit(name, result[name])
     print("offset_dac_ps = " + " ".join(f"{x:.2f}" for x in result["offset_dac_ps"]))

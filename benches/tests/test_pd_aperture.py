@@ -382,7 +382,8 @@ def test_check_reading_fails_where_the_code_would_not_stop():
     expect_error(lambda: pd_aperture.check_reading(never_late, codes, settings, 7))
 
     codes = pd_aperture.check_codes(0, points=4)
-    found = pd_aperture.check_reading(check_cycles(21.5e-12, 0.0, offsets, False, False, codes), codes, settings, 0)
+    judged = check_cycles(21.5e-12, 0.0, offsets, False, False, codes)
+    found = pd_aperture.check_reading(judged, codes, settings, 0)
     assert not found["early_at_code"]
     codes = pd_aperture.check_codes(31, points=4)
     found = pd_aperture.check_reading(check_cycles(21.5e-12, 0.0, offsets, True, True, codes), codes, settings, 31)
