@@ -26,6 +26,8 @@ LINE_DROP = 0.03       # vline below vdd, the line filter's drop
 # a few ps or a delay of about 200 ps is wanted.
 FULL_STEP = dict(options="", tmax="5p")
 LOOSE_STEP = dict(options="trtol=0.5", tmax="50p")
+# The DAC table with the loose step came out up to 0.29 ps short at ss, at the top codes.
+TABLE_STEP = dict(options="trtol=0.25", tmax="50p")
 OVERDRIVE = 50e-12     # data edge distance from the flip point for the decision time
 CODES = 32
 BITS = 5
@@ -709,7 +711,7 @@ def measure_offset(corner=None, folder=None, temp=None, full=False):
 def measure_offset_ci(corner=None, folder=None, temp=None):
     """The CI form, seven runs with the cut tap mux load. Which run gives which figure:
 
-    DAC table (loose step)   offset_dac_ps, ck0_skew_ps from its code 0 cycles, dac_zero_drift_ps
+    DAC table (table step)   offset_dac_ps, ck0_skew_ps from its code 0 cycles, dac_zero_drift_ps
     probe (loose)            nothing kept, it places the sweeps
     coarse and medium sweeps nothing kept, they bracket both flips to about 1 ps
     (loose)
@@ -724,7 +726,8 @@ def measure_offset_ci(corner=None, folder=None, temp=None):
     started = time.monotonic()
 
     codes_a, codes_b = stepped_codes(range(1, 16)) + [0], stepped_codes(range(16, CODES))
-    table_job = bench.pool.submit(bench.simulate, data_delay=0.0, code_a=codes_a, code_b=codes_b)
+    table_job = bench.pool.submit(bench.simulate, data_delay=0.0, code_a=codes_a, code_b=codes_b,
+                                  step=TABLE_STEP)
 
     probe = detector_cycles(bench.simulate(data_delay=0.0, cycles=PROBE_CYCLES), minimum=1)
     tap_zero, skew_zero = probe[-1]["tap360"], probe[-1]["ck0b"]
