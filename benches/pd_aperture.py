@@ -5,6 +5,7 @@ import argparse
 import re
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,7 +20,14 @@ USED_FROM = 1          # cycles before this one are start-up and are not judged
 STEPS = 9
 REF_START = 1.0e-9
 LINE_DROP = 0.03       # vline below vdd, the line filter's drop
-TMAX = "5p"
+# Transient step settings. A 5 ps ceiling puts an edge within about 0.06 ps of a 2 ps ceiling's.
+# The looser setting lets the truncation-error control take long steps between the edges; it
+# moves edges and flip points by up to 0.4 ps, so the CI form uses it only where a bracket of
+# a few ps or a delay of about 200 ps is wanted.
+FULL_STEP = dict(options="", tmax="5p")
+LOOSE_STEP = dict(options="trtol=0.5", tmax="50p")
+# The DAC table with the loose step came out up to 0.29 ps short at ss, at the top codes.
+TABLE_STEP = dict(options="trtol=0.25", tmax="50p")
 OVERDRIVE = 50e-12     # data edge distance from the flip point for the decision time
 CODES = 32
 BITS = 5
@@ -27,9 +35,15 @@ EARLY_SPAN = -5e-12    # flip search range from the detector clock edge
 LATE_SPAN = 50e-12
 COARSE_POINTS = 12     # sweep points a run
 FINE_POINTS = 12
+MEDIUM_POINTS = 8      # CI form: a loose-step sweep between the coarse and the fine one
+CI_FINE_POINTS = 10
 CAL_SPAN = 3e-12       # bisection range around the flip point at code 0
 CAL_STEPS = 4
 DRIFT_LIMIT = 1.0e-12  # code 0 at the start and the end of a stepped run
+PROBE_CYCLES = 2       # start-up and one judged cycle
+CHECK_POINTS = 8       # tap360 settings in the check run, half at the code and half at the next
+CHECK_STEP = 0.25e-12
+LOOSE_MARGIN = 0.6e-12  # fine sweep beyond a bracket from loose-step runs
 SIGNALS = ["ck0", "ckpd", "tap360", "q", "ck0b", "q0"]
 
 # flip point against the 0 deg tap, the static phase error budget's share
@@ -57,18 +71,92 @@ def ckpd_dummies(node, tag, top=TOP):
     return "\n".join(renamed)
 
 
-def tap_load(node, tag):
-    """The load of a line tap at the top level: next segment input, mux, spine repeater, wires."""
-    rest = " ".join(["0"] * 22)
+def tap_load(node, tag, mux="tap_mux"):
+    """The load of a line tap at the top level: next segment input, mux, spine repeater, wires.
+    mux names the reduced mux of mux_load() in place of the whole one."""
+    rest = "" if mux != "tap_mux" else " " + " ".join(["0"] * 22)
     return f"""\
 xpair_{tag} {node} pair_{tag} vline 0 delay_pair
 cpair_{tag} pair_{tag} 0 2f
 cin_{tag} {node} 0 2f
-xmux_{tag} {node} {rest} mux_{tag} vline 0 tap_mux
+xmux_{tag} {node}{rest} mux_{tag} vline 0 {mux}
 xsp_{tag} {node} sp_{tag} lane_{tag} vdd 0 spine_rep
 csp_{tag} sp_{tag} 0 8f
 clane_{tag} lane_{tag} 0 20f
 cw_{tag} {node} 0 10f"""
+
+
+# Nets of the tap mux that coarse code 0 holds, with taps 1 to 11 low, and their levels
+MUX_HELD_LOW = re.compile(r"(t[1-9]\d*|th\d+|en\d+|gen\d+)$")
+MUX_HELD_HIGH = re.compile(r"(thb\d+|enb\d+|genb\d+|grp[12]|a[1-9]\d*_p)$")
+MUX_LOAD = "tap_mux_load"
+
+
+def subckt_lines(text, name):
+    """Ports and element lines of one subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    start = [k for k, line in enumerate(joined) if re.match(rf"\s*\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise yqsbench.BenchError(f"no single subcircuit {name}")
+    body = []
+    for line in joined[start[0] + 1:]:
+        if re.match(r"\s*\.ends", line, re.I):
+            return joined[start[0]].split()[2:], body
+        if line.strip() and not line.lstrip().startswith("*"):
+            body.append(line.split())
+    raise yqsbench.BenchError(f"subcircuit {name} has no .ends")
+
+
+def mux_load(text):
+    """The tap mux cut down to what tap 0 drives at coarse code 0: every device and capacitor
+    reached from t0 through nets that move, with the held nets tied to their rails. The held
+    devices only draw load time in ngspice, and they are most of the mux."""
+    ports, body = subckt_lines(text, "tap_mux")
+    if ports[0] != "t0" or ports[-3:] != ["out", "vline", "vss"]:
+        raise yqsbench.BenchError(f"tap_mux ports {ports[0]} .. {ports[-3:]} are not t0 .. out vline vss")
+    rails = {"vline", "vss"}
+
+    def level(net):
+        if net in rails:
+            return net
+        if MUX_HELD_LOW.fullmatch(net):
+            return "vss"
+        if MUX_HELD_HIGH.fullmatch(net):
+            return "vline"
+        return None
+
+    elements = []
+    for fields in body:
+        kind = fields[0][0].lower()
+        if kind == "x" and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__"):
+            elements.append((fields, 4))
+        elif kind == "c" and len(fields) >= 4:
+            elements.append((fields, 2))
+        else:
+            raise yqsbench.BenchError(f"tap_mux: no rule for {' '.join(fields[:3])}")
+    moving, kept = {"t0"}, set()
+    grown = True
+    while grown:
+        grown = False
+        for index, (fields, count) in enumerate(elements):
+            nets = fields[1:1 + count]
+            if index in kept or not moving.intersection(nets):
+                continue
+            kept.add(index)
+            grown = True
+            moving.update(net for net in nets if level(net) is None)
+    lines = [f".subckt {MUX_LOAD} t0 out vline vss"]
+    for index in sorted(kept):
+        fields, count = elements[index]
+        nets = [level(net) or net for net in fields[1:1 + count]]
+        lines.append(" ".join([fields[0]] + nets + fields[1 + count:]))
+    lines.append(f".ends {MUX_LOAD}")
+    return "\n".join(lines) + "\n", len(kept), len(elements)
 
 
 def register_gate(node, tag):
@@ -124,7 +212,7 @@ def per_cycle(value, count):
 
 
 def deck(header, cells, waves, data_delay, data_period=PERIOD, delay_b=0.0, code_a=0, code_b=0,
-         cycles=CYCLES, temp=None, top=TOP):
+         cycles=CYCLES, temp=None, top=TOP, step=FULL_STEP, mux="tap_mux"):
     """Two reference buffers, A giving ckpd and the 0 deg tap, B giving a 0 deg tap delayed by
     delay_b for the second detector, and a data path making the 360 deg tap. Delays and codes
     are one value, or one a cycle."""
@@ -132,6 +220,7 @@ def deck(header, cells, waves, data_delay, data_period=PERIOD, delay_b=0.0, code
                             if not isinstance(x, (int, float))])
     stop = REF_START + count * PERIOD
     temp_line = f".temp {temp}" if temp is not None else ""
+    options = f"option {step['options']}\n" if step["options"] else ""
     if data_period == PERIOD:
         data = edges_pwl(per_cycle(data_delay, count), 50e-12, f"(vdd-{LINE_DROP})")
     else:
@@ -150,7 +239,7 @@ xdivn_{tag} dv_{tag} ckdiv_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.
 xdivp_{tag} dv_{tag} ckdiv_{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 cdv_{tag} dv_{tag} 0 2f
 cwdiv_{tag} ckdiv_{tag} 0 16f
-{tap_load(f"ck0_{tag}", f"c0{tag}")}
+{tap_load(f"ck0_{tag}", f"c0{tag}", mux)}
 {register_gate(f"ck0_{tag}", f"c0{tag}")}
 {ckpd_dummies(f"ckpd_{tag}", tag, top)}"""
 
@@ -183,7 +272,7 @@ xpdb1 ckpd_b vrefn vrefn qb1 qb1b vdd 0 pd_strongarm
 vdat_src datsrc 0 {data}
 rdat datsrc datin 100
 xdat datin tap360 vline 0 out_stage
-{tap_load("tap360", "c360")}
+{tap_load("tap360", "c360", mux)}
 {register_gate("tap360", "c360")}
 
 * vref, kit poly divider and MOS decoupling
@@ -195,9 +284,11 @@ xcref 0 vrefn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-tran 5p {stop:.6e} 0 {TMAX}
+* ten digits, since seven print the 1 fs steps after a breakpoint as equal times
+option numdgt=10
+{options}tran 5p {stop:.6e} 0 {step["tmax"]}
 wrdata {waves} v(vline) v(vdd) v(ck0_a) v(ckpd_a) v(tap360) v(q) v(ck0_b) v(q0)
+rusage all
 .endc
 .end
 """
@@ -238,9 +329,20 @@ def crossings(time, value, level, rising=True):
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    found = []
+    for k in index:
+        span = time[k + 1] - time[k]
+        where = (level - value[k]) / (value[k + 1] - value[k])
+        # A cubic through the two points either side follows the edge better than a straight
+        # line where the solver took long steps; it falls back to the line when it bends back.
+        if 1 <= k < len(time) - 2:
+            x = (time[k - 1:k + 3] - time[k]) / span
+            roots = np.roots(np.polyfit(x, value[k - 1:k + 3] - level, 3))
+            inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+            if len(inside) == 1:
+                where = inside[0]
+        found.append(time[k] + where * span)
+    return np.array(found)
 
 
 def nearest_edge(edges, at, period, name):
@@ -250,13 +352,13 @@ def nearest_edge(edges, at, period, name):
     return float(near[0])
 
 
-def detector_cycles(waves, period=PERIOD):
+def detector_cycles(waves, period=PERIOD, minimum=2):
     """Per judged ckpd edge: tap360, ck0 and ck0b minus ckpd, and both decisions (True = early)."""
     time = waves["time"]
     half_line = float(np.median(waves["vline"])) / 2
     half_vdd = float(np.median(waves["vdd"])) / 2
     clocks = crossings(time, waves["ckpd"], half_line)
-    if len(clocks) < USED_FROM + 2:
+    if len(clocks) < USED_FROM + minimum:
         raise yqsbench.BenchError(f"only {len(clocks)} ckpd edges")
     edges = {name: crossings(time, waves[name], half_line) for name in ("tap360", "ck0", "ck0b")}
     result = []
@@ -269,7 +371,7 @@ def detector_cycles(waves, period=PERIOD):
         found["early"] = bool(np.interp(edge + period / 2, time, waves["q"]) > half_vdd)
         found["early0"] = bool(np.interp(edge + period / 2, time, waves["q0"]) > half_vdd)
         result.append(found)
-    if len(result) < 2:
+    if len(result) < minimum:
         raise yqsbench.BenchError("too few judged cycles")
     return result
 
@@ -391,10 +493,38 @@ def expected_code(ck0_skew, offsets, flip_zero):
     return max(early) if early else 0
 
 
+COST_LINES = {"points": r"Accepted timepoints = (\d+)", "rejected": r"Rejected timepoints = (\d+)",
+              "cpu_s": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+              "elapsed_s": r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)"}
+
+
+def run_cost(log):
+    """Time points and seconds of one run from ngspice's rusage report; a missing line is an error."""
+    cost = {}
+    for name, pattern in COST_LINES.items():
+        found = re.findall(pattern, log)
+        if len(found) != 1:
+            raise yqsbench.BenchError(f"no single rusage line for {name}")
+        cost[name] = float(found[0])
+    return cost
+
+
+def cost_figures(costs):
+    """Runs, accepted time points, and ngspice's analysis CPU seconds and whole-run seconds
+    (with the netlist parse), summed over a measurement."""
+    if not costs:
+        raise yqsbench.BenchError("no runs")
+    return dict(runs=len(costs), points=int(sum(c["points"] for c in costs)),
+                cpu_s=sum(c["cpu_s"] for c in costs), ngspice_s=sum(c["elapsed_s"] for c in costs))
+
+
 class Bench:
     """One corner's run folder and its ngspice runs, two at a time."""
 
-    def __init__(self, corner=None, folder=None, temp=None, label="pd_offset"):
+    def __init__(self, corner=None, folder=None, temp=None, label="pd_offset", step=FULL_STEP, reduced=False):
+        self.step = step
+        self.mux = MUX_LOAD if reduced else "tap_mux"
+        self.costs = []
         self.settings = yqsbench.corner(corner)
         self.temp = temp
         tag = self.settings["name"] + ("" if temp is None else f"_{temp:g}C")
@@ -409,28 +539,39 @@ class Bench:
         self.pool = ThreadPoolExecutor(max_workers=2)
 
     def netlist(self):
-        """The cell netlist, with the offset DAC added where it lacks one."""
+        """The cell netlist, with the offset DAC added where it lacks one and the cut tap mux
+        where the bench uses it."""
         cells = yqsbench.netlist(self.folder)
         text = Path(cells).read_text()
-        if re.search(r"^\s*\.subckt\s+offset_dac\s", text, re.I | re.M):
+        lines = [f".include {Path(cells).resolve()}"]
+        if not re.search(r"^\s*\.subckt\s+offset_dac\s", text, re.I | re.M):
+            source = yqsbench.ROOT / "ip" / "offset_dac.spice"
+            if not source.exists():
+                raise yqsbench.BenchError(f"no {source}")
+            lines.append(f".include {source}")
+        if self.mux != "tap_mux":
+            lines.append(mux_load(text)[0])
+        if len(lines) == 1:
             return cells
-        source = yqsbench.ROOT / "ip" / "offset_dac.spice"
-        if not source.exists():
-            raise yqsbench.BenchError(f"no {source}")
         path = self.folder / "cells_offset.spice"
-        path.write_text(f".include {Path(cells).resolve()}\n.include {source}\n")
+        path.write_text("\n".join(lines) + "\n")
         return path
 
-    def simulate(self, **settings):
+    def simulate(self, step=None, **settings):
         with self.lock:
             self.count += 1
             name = f"run_{self.count:02d}"
         waves = self.folder / f"{name}.txt"
         if waves.exists():
             waves.unlink()
-        text = deck(self.header, self.cells, waves.name, temp=self.temp, **settings)
+        text = deck(self.header, self.cells, waves.name, temp=self.temp, step=step or self.step,
+                    mux=self.mux, **settings)
         (self.folder / f"{name}.sp").write_text(text)
-        yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
+        log = yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
+        cost = run_cost(log)
+        cost["run"] = name
+        with self.lock:
+            self.costs.append(cost)
         return read_waves(waves)
 
     def parallel(self, jobs):
@@ -483,21 +624,151 @@ def sweep(bench, searches, steps, extra=None):
     return found, judged
 
 
+def fine_ranges(found, points=FINE_POINTS, margin=0.0):
+    """Ranges of the next sweep: each bracket widened by one step of that sweep, or margin
+    where that is more, either side."""
+    fine = {}
+    for name, ((early_setting, _), (late_setting, _)) in found.items():
+        pad = max((late_setting - early_setting) / (points - 1), margin)
+        fine[name] = (early_setting - pad, late_setting + pad)
+    return fine
+
+
 def coarse_fine(bench, searches, extra=None):
     """A coarse sweep, then a fine one across its bracket: flip offsets in s, within a quarter
     of the fine grid."""
     found, _ = sweep(bench, searches, COARSE_POINTS, extra)
-    fine = {}
-    for name, ((early_setting, _), (late_setting, _)) in found.items():
-        pad = (late_setting - early_setting) / (FINE_POINTS - 1)
-        fine[name] = (early_setting - pad, late_setting + pad)
-    found, _ = sweep(bench, fine, FINE_POINTS, extra)
+    found, _ = sweep(bench, fine_ranges(found), FINE_POINTS, extra)
     return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
 
 
-def measure_offset(corner=None, folder=None, temp=None):
-    """Flip points, the offset DAC table and the offset calibration at a corner (times in ps)."""
+def coarse_medium_fine(bench, searches):
+    """The CI form's search: coarse and medium sweeps with the loose step, then a fine sweep
+    with the 5 ps step across a range wide enough for the loose step's shift."""
+    found, _ = sweep(bench, searches, COARSE_POINTS)
+    found, _ = sweep(bench, fine_ranges(found, MEDIUM_POINTS), MEDIUM_POINTS)
+    found, _ = sweep(bench, fine_ranges(found, CI_FINE_POINTS, LOOSE_MARGIN), CI_FINE_POINTS,
+                     dict(step=FULL_STEP))
+    return {name: (early[1] + late[1]) / 2 for name, (early, late) in found.items()}, found
+
+
+def check_codes(code, points=CHECK_POINTS):
+    """B's code a cycle in the check run: the code for the start-up cycle and the first half of
+    the judged ones, then the next code (the top code holds throughout)."""
+    if not 0 <= code < CODES:
+        raise yqsbench.BenchError(f"offset code {code} out of range")
+    half = points // 2
+    following = min(code + 1, CODES - 1)
+    return [code] * (USED_FROM + half) + [following] * (points - half)
+
+
+def check_settings(middle, points=CHECK_POINTS, step=CHECK_STEP):
+    """tap360 settings a judged cycle, rising in equal steps across middle."""
+    return [middle + (k - (points - 1) / 2) * step for k in range(points)]
+
+
+def check_reading(judged, codes, settings, code):
+    """The check run's figures: the main detector's flip against ck0 (tap360 minus ck0 between
+    the last early and the first late tap360 setting) and the main flip against ckpd, both in
+    s. The second detector's decision is read in the last cycle at the code and in the last at
+    the next code, and the run fails unless a successive approximation would stop at the code
+    (early there, late at the next; code 0 needs no early and the top code no late)."""
+    codes = list(codes)[USED_FROM:]
+    if not len(judged) == len(codes) == len(settings):
+        raise yqsbench.BenchError(f"{len(judged)} judged cycles for {len(settings)} check settings")
+    found = flip_from_sweep(settings, [c["tap360"] - c["ck0"] for c in judged], [c["early"] for c in judged])
+    after = (found[0][1] + found[1][1]) / 2
+    found = flip_from_sweep(settings, [c["tap360"] for c in judged], [c["early"] for c in judged])
+    main = (found[0][1] + found[1][1]) / 2
+
+    def last_at(value):
+        seen = [c["early0"] for c, k in zip(judged, codes) if k == value]
+        if not seen:
+            raise yqsbench.BenchError(f"the check run has no judged cycle at code {value}")
+        return bool(seen[-1])
+
+    early_here = last_at(code)
+    early_next = last_at(code + 1) if code + 1 < CODES else False
+    if code > 0 and not early_here:
+        raise yqsbench.BenchError(f"the second detector is late at code {code}: a successive approximation "
+                                  f"would stop below it")
+    if early_next:
+        raise yqsbench.BenchError(f"the second detector is early at code {code + 1}: a successive "
+                                  f"approximation would stop above {code}")
+    return dict(flip_after_cal=after, flip_main_at_code=main, early_at_code=early_here,
+                early_at_next=early_next)
+
+
+def measure_offset(corner=None, folder=None, temp=None, full=False):
+    """Flip points, the offset DAC table and the offset code at a corner (times in ps). The
+    default is the CI form; full=True runs the transistor successive approximation and the
+    bisection after it."""
+    if full:
+        return measure_offset_full(corner, folder, temp)
+    return measure_offset_ci(corner, folder, temp)
+
+
+def measure_offset_ci(corner=None, folder=None, temp=None):
+    """The CI form, seven runs with the cut tap mux load. Which run gives which figure:
+
+    DAC table (table step)   offset_dac_ps, ck0_skew_ps from its code 0 cycles, dac_zero_drift_ps
+    probe (loose)            nothing kept, it places the sweeps
+    coarse and medium sweeps nothing kept, they bracket both flips to about 1 ps
+    (loose)
+    fine sweeps (5 ps)       flip_main_ps, flip_zero_ps
+    decision (loose)         decision_ps, 50 ps either side of the main flip
+    check (5 ps)             flip_after_cal_ps and flip_main_at_code_ps from tap360 stepped
+                             across the flip at the code, and the second detector's decision
+                             at the code and the next
+
+    code is the successive approximation done on the DAC table and the fine sweeps."""
+    bench = Bench(corner, folder, temp, step=LOOSE_STEP, reduced=True)
+    started = time.monotonic()
+
+    codes_a, codes_b = stepped_codes(range(1, 16)) + [0], stepped_codes(range(16, CODES))
+    table_job = bench.pool.submit(bench.simulate, data_delay=0.0, code_a=codes_a, code_b=codes_b,
+                                  step=TABLE_STEP)
+
+    probe = detector_cycles(bench.simulate(data_delay=0.0, cycles=PROBE_CYCLES), minimum=1)
+    tap_zero, skew_zero = probe[-1]["tap360"], probe[-1]["ck0b"]
+    searches = {"tap360": (EARLY_SPAN - tap_zero, LATE_SPAN - tap_zero),
+                "ck0b": (EARLY_SPAN - skew_zero, LATE_SPAN - skew_zero)}
+    flips, brackets = coarse_medium_fine(bench, searches)
+    flip_main, flip_zero = flips["tap360"], flips["ck0b"]
+    (early_tap, _), (late_tap, _) = brackets["tap360"]
+    middle = (early_tap + late_tap) / 2
+    decision_job = bench.pool.submit(bench.simulate, data_delay=middle - OVERDRIVE, data_period=2 * PERIOD)
+
+    table = detector_cycles(table_job.result())
+    offsets, base, drift = dac_steps([(codes_a[USED_FROM:], [c["ck0"] for c in table]),
+                                      (codes_b[USED_FROM:], [c["ck0b"] for c in table])])
+    ck0_skew = base[0]
+    code = expected_code(ck0_skew, offsets, flip_zero)
+
+    # A's 0 deg tap at the code against the main detector, B's at the code and the next
+    # against the second detector, both in step with ckpd
+    settings = check_settings(middle)
+    codes = check_codes(code)
+    waves = bench.simulate(data_delay=[settings[0]] * USED_FROM + settings, code_a=code, code_b=codes,
+                           cycles=USED_FROM + len(settings), step=FULL_STEP)
+    check = check_reading(detector_cycles(waves), codes, settings, code)
+    decision = decision_times(decision_job.result())
+    bench.pool.shutdown()
+    cost = cost_figures(bench.costs)
+    return dict(flip_main_ps=flip_main * 1e12, flip_zero_ps=flip_zero * 1e12, ck0_skew_ps=ck0_skew * 1e12,
+                offset_dac_ps=[x * 1e12 for x in offsets], dac_zero_drift_ps=drift * 1e12, code=code,
+                flip_after_cal_ps=check["flip_after_cal"] * 1e12, expected_code=code,
+                flip_main_at_code_ps=check["flip_main_at_code"] * 1e12,
+                decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count,
+                time_points=cost["points"], cpu_s=cost["cpu_s"], ngspice_s=cost["ngspice_s"],
+                wall_s=time.monotonic() - started)
+
+
+def measure_offset_full(corner=None, folder=None, temp=None):
+    """Flip points, the offset DAC table and the offset calibration at a corner (times in ps),
+    with the successive approximation and the flip after it found on transistors."""
     bench = Bench(corner, folder, temp)
+    started = time.monotonic()
 
     # DAC table, codes stepped in one run through both buffers (A's 0 deg tap against ckpd, and
     # B's, in step with A); beside it the flip points at code 0, found by sweeps of tap360
@@ -544,11 +815,14 @@ def measure_offset(corner=None, folder=None, temp=None):
     early_cal, late_cal = joint_bisect(decide_cal, [middle - CAL_SPAN], [middle + CAL_SPAN], CAL_STEPS)
     after = [cal_seen[x][-1]["tap360"] - cal_seen[x][-1]["ck0"] for x in (early_cal[0], late_cal[0])]
     bench.pool.shutdown()
+    cost = cost_figures(bench.costs)
     return dict(flip_main_ps=flip_main * 1e12, flip_zero_ps=flip_zero * 1e12, ck0_skew_ps=ck0_skew * 1e12,
                 offset_dac_ps=[x * 1e12 for x in offsets], dac_zero_drift_ps=drift * 1e12, code=code,
                 flip_after_cal_ps=float(np.mean(after)) * 1e12,
                 expected_code=expected_code(ck0_skew, offsets, flip_zero),
-                decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count)
+                decision_ps=decision * 1e12, branch_skew_ps=-ck0_skew * 1e12, runs=bench.count,
+                time_points=cost["points"], cpu_s=cost["cpu_s"], ngspice_s=cost["ngspice_s"],
+                wall_s=time.monotonic() - started)
 
 
 def measure_aperture(corner=None, folder=None):
@@ -572,6 +846,9 @@ def main():
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS), default=None)
     parser.add_argument("--temp", type=float, default=None, help="temperature instead of the corner's, C")
     parser.add_argument("--aperture", action="store_true", help="only the flip point at code 0")
+    parser.add_argument("--full", action="store_true",
+                        help="successive approximation and bisection on transistors instead of the CI form")
+    parser.add_argument("--folder", type=Path, default=None, help="run folder")
     args = parser.parse_args()
     try:
         if args.aperture:
@@ -579,12 +856,16 @@ def main():
             for name in ("aperture_ps", "decision_ps", "branch_skew_ps"):
                 yqsbench.emit(name, result[name])
             return 0
-        result = measure_offset(args.corner, temp=args.temp)
+        result = measure_offset(args.corner, args.folder, temp=args.temp, full=args.full)
     except (yqsbench.BenchError, OSError) as error:
         print(f"pd_aperture: {error}", file=sys.stderr)
         return 1
-    for name in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "expected_code", "flip_after_cal_ps",
-                 "decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs"):
+    names = ["flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "expected_code", "flip_after_cal_ps"]
+    if not args.full:
+        names.append("flip_main_at_code_ps")
+    names += ["decision_ps", "branch_skew_ps", "dac_zero_drift_ps", "runs", "time_points", "cpu_s", "ngspice_s",
+              "wall_s"]
+    for name in names:
         yqsbench.emit(name, result[name])
     print("offset_dac_ps = " + " ".join(f"{x:.2f}" for x in result["offset_dac_ps"]))
     table = dac_figures(result["offset_dac_ps"])
