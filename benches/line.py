@@ -19,11 +19,16 @@ from yqsbench import BenchError  # noqa: E402
 COARSE = range(12)
 FINE_ENDS = (0, 63)
 COUNT_COARSE = (0, 11)
+
+# Counts judged at COUNT_COARSE: the low binary bits and every unary crossing 8u - 1 to 8u,
+# each against the mean count from fine 0 to 63
+COUNTS = [(0, 1), (1, 2), (2, 3), (3, 4)] + [(8 * u - 1, 8 * u) for u in range(1, 8)]
+COUNT_FINE = sorted({f for pair in COUNTS for f in pair} | set(FINE_ENDS))
 PERIOD_NS = 2.0
 SUPPLY_STEP_MV = 20.0
 TARGET_NS = 2.0
 SEGMENTS = 4
-WORKERS = 3
+WORKERS = 2
 
 # four-segment line runs: reference train from rest; the second rising edge is the one measured
 LAUNCH_NS = 0.2
@@ -245,8 +250,9 @@ def run_line(settings, folder, codes, vddl):
 
 def table_codes():
     """Every code the bench measures, in an order that moves coarse one step at a time: the
-    fine sweep at coarse 0, the band ends of coarse 1 to 10, the fine sweep at coarse 11."""
-    return segtable.fine_sweep(0) + segtable.band_ends(1, 10) + segtable.fine_sweep(11)
+    count codes at coarse 0, the band ends of coarse 1 to 10, the count codes at coarse 11."""
+    return ([(0, f) for f in COUNT_FINE] + segtable.band_ends(1, 10)
+            + [(11, f) for f in COUNT_FINE])
 
 
 def balanced_split(codes, parts, tail):
@@ -268,7 +274,9 @@ def segment_table(settings, folder):
 
 
 def measure_line(settings, folder):
-    """The table runs and the supply run, at most WORKERS ngspice processes, the supply run last."""
+    """The table runs and the supply run, at most WORKERS ngspice processes, the supply run last.
+
+    Every run takes the period that its own codes need (segtable.period_s)."""
     folder = Path(folder)
     supply_periods = len(SUPPLY_CODES) + segtable.WARMUP + 1
     pieces = balanced_split(table_codes(), WORKERS, supply_periods)
@@ -297,15 +305,22 @@ def require(table, codes):
         raise BenchError(f"table lacks codes {missing[:6]}{' ...' if len(missing) > 6 else ''}")
 
 
-def fine_count_ratios(table, coarse_codes=COUNT_COARSE):
-    """Smallest and largest fine count (delay from f to f + 1) over the mean count of its coarse code."""
-    ratios = []
+def count_ratios(table, coarse_codes=COUNT_COARSE, counts=COUNTS):
+    """{(coarse, low, high): delay from low to high over the mean count at that coarse code}."""
+    ratios = {}
     for c in coarse_codes:
-        require(table, [(c, f) for f in range(64)])
+        require(table, [(c, f) for f in sorted({f for pair in counts for f in pair} | set(FINE_ENDS))])
         mean = (table[(c, 63)] - table[(c, 0)]) / 63
         if mean <= 0:
             raise BenchError(f"fine range at coarse {c} is not positive")
-        ratios += [(table[(c, f + 1)] - table[(c, f)]) / mean for f in range(63)]
+        for low, high in counts:
+            ratios[(c, low, high)] = (table[(c, high)] - table[(c, low)]) / mean
+    return ratios
+
+
+def fine_count_ratios(table, coarse_codes=COUNT_COARSE, counts=COUNTS):
+    """Smallest and largest judged count over the mean count of its coarse code."""
+    ratios = count_ratios(table, coarse_codes, counts).values()
     return min(ratios), max(ratios)
 
 
@@ -353,7 +368,8 @@ def main(argv=None):
     for k, run in enumerate(found["runs"] + [found["supply"]]):
         print(f"run {k}: {len(run['codes'])} codes, vline {run['vline']:.4f} V, drift "
               f"{run['drift'] * 1e3:+.2f} mV, warm-up repeat {run['repeat'] * 1e12:+.2f} ps, "
-              f"settle margin {run['margin'] * 1e12:.0f} ps, {run['analysis_s']:.0f} s analysis, "
+              f"settle margin {run['margin'] * 1e12:.0f} ps, period {run['period'] * 1e9:.1f} ns, "
+              f"clearance {run['clearance'] * 1e12:.0f} ps, {run['analysis_s']:.0f} s analysis, "
               f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
 
     # Four times one segment stands for the line. The segment is driven and loaded as a tap in
@@ -363,7 +379,13 @@ def main(argv=None):
     # within 0.3%.
     near, sensitivity = supply_sensitivity(table, found["supply"])
     print(f"supply_code {near[0]} {near[1]} segment {table[near] * 1e9:.4f} ns nominal")
-    smallest, largest = fine_count_ratios(table)
+    ratios = count_ratios(table)
+    for (c, low, high), ratio in sorted(ratios.items()):
+        print(f"count {c} {low}->{high} {ratio:.3f} of the mean")
+    smallest, largest = min(ratios.values()), max(ratios.values())
+    runs_all = found["runs"] + [found["supply"]]
+    print(f"cost {sum(run['analysis_s'] for run in runs_all):.0f} s analysis, "
+          f"{sum(run['points'] for run in runs_all):.0f} points")
     runs = found["runs"]
     drop = settings["vdd"] - sum(run["vline"] for run in runs) / len(runs)
 

@@ -23,7 +23,6 @@ from yqsbench import BenchError  # noqa: E402
 WORKERS = 3
 COARSE_CODES = 12
 FINE_CODES = 64
-PROFILE_COARSE = (0, 11)
 
 # The built table is checked against codes measured directly at a middle coarse code. The
 # fine codes sit at the binary carries and inside the unary cells.
@@ -42,9 +41,17 @@ DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps")
 
 # segment table
 
+# At coarse 11 the table is built by superposition of the fine cells (three binary bits, seven
+# unary cells of eight units): d(8u + b) = d(8u) + d(b) - d(0). The unary crossings 8u - 1 and
+# fine 63 are measured as well and checked against the built values.
+SUPERPOSED_COARSE = 11
+BASIS_FINE = tuple(range(9)) + tuple(8 * u for u in range(2, 8))
+CROSSING_FINE = tuple(8 * u - 1 for u in range(2, 8)) + (63,)
+
+
 def table_codes():
     """Codes of the table runs: the fine sweep at coarse 0, the band ends of coarse 1 to 10 with
-    the check codes inside coarse CHECK_COARSE, and the fine sweep at coarse 11."""
+    the check codes inside coarse CHECK_COARSE, and the basis and crossing codes at coarse 11."""
     codes = segtable.fine_sweep(0)
     for c in range(1, 11):
         ends = [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
@@ -52,44 +59,65 @@ def table_codes():
         if middle and ends[0][1] == 0:
             middle.reverse()
         codes += [ends[0]] + middle + [ends[1]]
-    return codes + segtable.fine_sweep(11, 63, 0)
+    fines = sorted(set(BASIS_FINE) | set(CROSSING_FINE), reverse=codes[-1][1] == 63)
+    return codes + [(SUPERPOSED_COARSE, f) for f in fines]
 
 
-def fine_profile(rise, coarse):
-    """Fine delay at coarse as a share of its fine range, one value a fine code."""
-    missing = [(coarse, f) for f in range(FINE_CODES) if (coarse, f) not in rise]
+def require(rise, codes):
+    missing = [code for code in codes if code not in rise]
     if missing:
         raise BenchError(f"segment table lacks codes {missing[:4]}")
-    delays = np.array([rise[(coarse, f)] for f in range(FINE_CODES)])
+
+
+def superpose(rise, coarse=SUPERPOSED_COARSE):
+    """All 64 fine delays at coarse from the basis codes, d(8u + b) = d(8u) + d(b) - d(0)."""
+    require(rise, [(coarse, f) for f in BASIS_FINE])
+    return np.array([rise[(coarse, 8 * (f // 8))] + rise[(coarse, f % 8)] - rise[(coarse, 0)]
+                     for f in range(FINE_CODES)])
+
+
+def profile(delays):
+    """Fine delays as a share of their fine range."""
+    delays = np.asarray(delays, dtype=float)
     span = delays[-1] - delays[0]
     if not span > 0:
-        raise BenchError(f"fine range at coarse {coarse} is not positive")
+        raise BenchError("fine range is not positive")
     return (delays - delays[0]) / span
 
 
 def build_table(rise):
-    """12 x 64 rising delays from the fine ends of every coarse code and the full fine sweeps
-    at coarse 0 and 11; the fine profile between them is interpolated over the coarse code."""
-    low, high = (fine_profile(rise, c) for c in PROFILE_COARSE)
+    """12 x 64 rising delays: the measured fine sweep at coarse 0, the superposed row at coarse
+    11, and between them the fine ends of each coarse code with the fine profile interpolated
+    over the coarse code."""
+    require(rise, [(0, f) for f in range(FINE_CODES)])
+    require(rise, [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_CODES - 1)])
+    high_row = superpose(rise)
+    low = profile([rise[(0, f)] for f in range(FINE_CODES)])
+    high = profile(high_row)
     table = np.zeros((COARSE_CODES, FINE_CODES))
     for c in range(COARSE_CODES):
-        for f in (0, FINE_CODES - 1):
-            if (c, f) not in rise:
-                raise BenchError(f"segment table lacks code ({c}, {f})")
-        weight = (c - PROFILE_COARSE[0]) / (PROFILE_COARSE[1] - PROFILE_COARSE[0])
-        profile = low + (high - low) * weight
-        table[c] = rise[(c, 0)] + (rise[(c, FINE_CODES - 1)] - rise[(c, 0)]) * profile
+        weight = c / SUPERPOSED_COARSE
+        shares = low + (high - low) * weight
+        table[c] = rise[(c, 0)] + (rise[(c, FINE_CODES - 1)] - rise[(c, 0)]) * shares
+    table[SUPERPOSED_COARSE] = high_row
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise BenchError("built segment table holds a non-positive delay")
     return table
 
 
-def table_error(table, rise, coarse=CHECK_COARSE, fines=CHECK_FINE):
-    """Worst |built - measured| at the directly measured codes."""
-    missing = [(coarse, f) for f in fines if (coarse, f) not in rise]
+def check_codes():
+    return ([(CHECK_COARSE, f) for f in CHECK_FINE]
+            + [(SUPERPOSED_COARSE, f) for f in CROSSING_FINE])
+
+
+def table_error(table, rise, codes=None):
+    """Worst |built - measured| at the check codes: inside CHECK_COARSE and the crossings at
+    coarse 11."""
+    codes = check_codes() if codes is None else codes
+    missing = [code for code in codes if code not in rise]
     if missing:
         raise BenchError(f"check codes not measured: {missing}")
-    return max(abs(table[coarse][f] - rise[(coarse, f)]) for f in fines)
+    return max(abs(table[c][f] - rise[(c, f)]) for c, f in codes)
 
 
 def lowest_steps(table):
@@ -270,20 +298,18 @@ def write_model_input(path, settings, values):
 # blocks
 
 def split_for_slots(codes, lead_periods):
-    """Four table pieces for three slots, in table periods of run time.
+    """Three table pieces for three slots, in table periods of run time.
 
-    The detector takes two slots for lead_periods. Pieces 0 and 1 follow one another in the
-    third slot; piece 2 follows the detector and the window run, piece 3 starts when the
-    detector ends. Every slot then ends at about the same time."""
+    The detector takes two slots for lead_periods. Piece 0 starts at once in the third slot,
+    piece 1 when the detector ends, and piece 2 after the window run that follows the detector.
+    Every slot then ends at about the same time."""
     overhead = segtable.WARMUP + 1
-    end = (len(codes) + 2 * lead_periods + WINDOW_PERIODS + 4 * overhead) / 3
-    sizes = [max(round(end - lead_periods - WINDOW_PERIODS - overhead), 8),
-             max(round(end - lead_periods - overhead), 8)]
-    rest = len(codes) - sum(sizes)
-    if rest < 2:
+    end = (len(codes) + 2 * lead_periods + WINDOW_PERIODS + 3 * overhead) / 3
+    first = round(end - overhead)
+    second = round(end - lead_periods - overhead)
+    if min(first, second, len(codes) - first - second) < 8:
         raise BenchError(f"cannot split {len(codes)} codes for a {lead_periods}-period detector")
-    first = rest // 2
-    return [codes[:first], codes[first:rest], codes[rest:rest + sizes[0]], codes[rest + sizes[0]:]]
+    return [codes[:first], codes[first:first + second], codes[first + second:]]
 
 
 # Run time of the detector's runs, which go two at a time, in table periods. The flip-point
@@ -327,20 +353,19 @@ def measure_blocks(settings, folder):
         window = measure_window(settings, folder / "window")
         return found, window, segtable.run_sweep(settings, folders[2], pieces[2])
 
-    def table_chain():
-        return [segtable.run_sweep(settings, folders[k], pieces[k]) for k in (0, 1)]
-
     def after_detector():
         detector_done.wait()
         if failed:
             raise BenchError("detector runs failed")
-        return segtable.run_sweep(settings, folders[3], pieces[3])
+        return segtable.run_sweep(settings, folders[1], pieces[1])
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            jobs = [pool.submit(detector_chain), pool.submit(table_chain), pool.submit(after_detector)]
-            detected, window, third = jobs[0].result()
-            runs = jobs[1].result() + [third, jobs[2].result()]
+            jobs = [pool.submit(detector_chain),
+                    pool.submit(segtable.run_sweep, settings, folders[0], pieces[0]),
+                    pool.submit(after_detector)]
+            detected, window, last = jobs[0].result()
+            runs = [jobs[1].result(), jobs[2].result(), last]
         except BaseException:
             failed.append(True)
             detector_done.set()
@@ -402,10 +427,13 @@ def main(argv=None):
 
     path, values = measure_blocks(settings, folder)
     for run in values["runs"]:
-        print(f"table run: {len(run['codes'])} codes, vline {run['vline']:.4f} V, "
+        print(f"table run: {len(run['codes'])} codes, period {run['period'] * 1e9:.1f} ns, "
+              f"vline {run['vline']:.4f} V, "
               f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
     print(f"window {values['window_delay_ps']:.1f} ps after ckpd falls, clock to q "
           f"{values['clock_to_q_ps']:.1f} ps")
+    print(f"table cost {sum(run['analysis_s'] for run in values['runs']):.0f} s analysis, "
+          f"{sum(run['points'] for run in values['runs']):.0f} points")
     print(f"model input {path}")
     yqsbench.emit("table_error_ps", values["table_error_ps"])
     yqsbench.emit("lowest_delay_steps", values["lowest_steps"])

@@ -2,6 +2,7 @@
 """One segment's rising and falling delay at many codes, loaded through its own register in one run."""
 
 import argparse
+import math
 import re
 import sys
 import time
@@ -18,11 +19,21 @@ from yqsbench import BenchError  # noqa: E402
 BITS = [f"th{j}" for j in range(1, 12)] + [f"f{b}" for b in range(6)]
 PINS = [f"d{name}" for name in BITS]
 
-# Reference period per process. Half a period must cover the register's clock to output, the
-# fine stage and the output stage, so that a new code has settled before the falling edge reaches
-# the mux, and a whole period must exceed the slowest segment with the setup of the next code.
-# The run checks both at every code.
+# Shortest reference period per process. Half a period must cover the register's clock to
+# output, the fine stage and the output stage, so that a new code has settled before the falling
+# edge reaches the mux, and a whole period must exceed the slowest segment with the setup of the
+# next code. The run checks both at every code.
 PERIOD_NS = {"tt": 2.5, "ff": 2.5, "ss": 3.0}
+
+# A run's period also keeps the falling input edge CLEAR_NS behind the slowest rising output
+# edge. At ss and coarse 11 the segment takes 1.47 to 1.66 ns, longer than half of 3 ns: the
+# falling edge then entered while the rising one was still in the output stage, and the counts
+# there spread from 0.80 to 1.32 times the mean. The estimate is an upper bound per process of
+# the delay at (0, 0), the coarse step and the fine range, in ns, and the run fails when a
+# measured code leaves less than CLEAR_MIN_NS.
+SLOWEST_NS = {"ss": (0.42, 0.10, 0.20), "tt": (0.33, 0.08, 0.18), "ff": (0.28, 0.07, 0.17)}
+CLEAR_NS = 0.4
+CLEAR_MIN_NS = 0.25
 LAUNCH_NS = 0.5
 EDGE_NS = 0.05
 DATA_LEAD_NS = 0.25
@@ -139,8 +150,18 @@ def split(codes, parts):
 
 # timing
 
-def period_s(settings):
-    return PERIOD_NS[settings["process"]] * 1e-9
+def slowest_s(settings, codes):
+    lowest, step, span = SLOWEST_NS[settings["process"]]
+    return max(lowest + step * c + span * f / 63 for c, f in codes) * 1e-9
+
+
+def period_s(settings, codes=None):
+    """Reference period of a run through codes, in steps of 0.1 ns."""
+    shortest = PERIOD_NS[settings["process"]]
+    if not codes:
+        return shortest * 1e-9
+    needed = 2 * (slowest_s(settings, codes) * 1e9 + CLEAR_NS)
+    return max(shortest, math.ceil(round(needed * 10, 6)) / 10) * 1e-9
 
 
 def reference_edges(count, period):
@@ -350,13 +371,19 @@ def measure_waves(path, codes, period):
     check_codes(time_s, bit_waves, vline, arrivals, per_period)
     margin = settle_margin(time_s, bit_waves, vline, rise_in, arrivals)
 
+    every_fall = period_edges(crossings(time_s, vin, level, rising=False), edges, period, period / 2)
+    clearance = float(np.min(every_fall - rise_in - rise))
+    if clearance < CLEAR_MIN_NS * 1e-9:
+        raise BenchError(f"{path}: falling input edge {clearance * 1e12:.0f} ps after a rising "
+                         f"output edge, under {CLEAR_MIN_NS * 1e3:.0f} ps")
+
     first = WARMUP
     drift = (mean_over(time_s, v_line, edges[first], edges[first] + period)
              - mean_over(time_s, v_line, edges[-1], edges[-1] + period / 2))
     found = dict(codes=list(codes), rise=list(rise[first + 1:first + 1 + len(codes)]),
                  fall=list(fall[first:first + len(codes)]), vline=vline,
                  load=-mean_over(time_s, supply, edges[first], time_s[-1]),
-                 span=time_s[-1] - edges[first], margin=margin, drift=drift, repeat=rise[first] - rise[first - 1])
+                 span=time_s[-1] - edges[first], margin=margin, clearance=clearance, drift=drift, repeat=rise[first] - rise[first - 1])
     if len(found["rise"]) != len(codes):
         raise BenchError(f"{path}: {len(found['rise'])} rising delays for {len(codes)} codes")
     return found
@@ -384,7 +411,7 @@ def run_sweep(settings, folder, codes, vddl=None, period=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vddl = settings["vdd"] if vddl is None else vddl
-    period = period_s(settings) if period is None else period
+    period = period_s(settings, codes) if period is None else period
     deck = folder / "segtable.sp"
     deck.write_text(build_deck(settings, folder, codes, vddl, period))
     waves = folder / "waves.txt"
@@ -392,7 +419,7 @@ def run_sweep(settings, folder, codes, vddl=None, period=None):
     started = time.time()
     log = yqsbench.run_ngspice(deck, folder)
     found = measure_waves(waves, codes, period)
-    found.update(run_cost(log), wall_s=time.time() - started)
+    found.update(run_cost(log), period=period, wall_s=time.time() - started)
     return found
 
 
@@ -408,11 +435,11 @@ def merge(runs):
     return table
 
 
-def measure(settings, folder, sequences, vddl=None, workers=WORKERS):
+def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None):
     """Runs of the sequences side by side; the merged table and the runs."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl)
+        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl, period)
                 for k, codes in enumerate(sequences)]
         try:
             runs = [job.result() for job in jobs]
@@ -427,7 +454,9 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--coarse", type=int, nargs="+", default=[0])
+    parser.add_argument("--fine", type=int, nargs="+", default=list(range(64)))
     parser.add_argument("--runs", type=int, default=1)
+    parser.add_argument("--period", type=float, help="reference period in ns")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     settings = yqsbench.corner(args.corner)
@@ -437,13 +466,16 @@ def main(argv=None):
         f"segtable_{settings['name']}_{settings['temp']:g}")
     codes = []
     for k, coarse in enumerate(args.coarse):
-        codes += fine_sweep(coarse) if k % 2 == 0 else fine_sweep(coarse, 63, 0)
-    table, runs = measure(settings, folder, split(codes, args.runs))
+        fines = sorted(args.fine) if k % 2 == 0 else sorted(args.fine, reverse=True)
+        codes += [(coarse, f) for f in fines]
+    period = None if args.period is None else args.period * 1e-9
+    table, runs = measure(settings, folder, split(codes, args.runs), period=period)
     for code, (rise, fall) in sorted(table.items()):
         print(f"segment {code[0]} {code[1]} rise {rise * 1e12:.2f} fall {fall * 1e12:.2f} ps")
     for run in runs:
         print(f"run vline {run['vline']:.4f} V, load {run['load'] * 1e3:.3f} mA, "
-              f"warm-up repeat {run['repeat'] * 1e12:+.2f} ps, {run['analysis_s']:.0f} s analysis, "
+              f"warm-up repeat {run['repeat'] * 1e12:+.2f} ps, clearance {run['clearance'] * 1e12:.0f} ps, "
+              f"{run['analysis_s']:.0f} s analysis, "
               f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
     return 0
 

@@ -163,21 +163,31 @@ def test_measure_run_file_failures():
 
 def test_table_codes_cover_and_step_once():
     codes = line.table_codes()
-    assert len(codes) == len(set(codes)) == 64 + 64 + 20
+    assert len(codes) == len(set(codes)) == 20 + 20 + 20
     assert {(c, f) for c in line.COARSE for f in line.FINE_ENDS} <= set(codes)
-    assert {(c, f) for c in line.COUNT_COARSE for f in range(64)} <= set(codes)
+    assert set(line.SUPPLY_CODES) <= set(codes)
     segtable.check_sequence(codes)
-    for piece in line.balanced_split(codes, 3, 8):
+    for piece in line.balanced_split(codes, 2, 8):
         segtable.check_sequence(piece)
+
+
+def test_count_codes_cover_the_named_counts():
+    named = [(0, 1), (1, 2), (2, 3), (3, 4), (7, 8), (15, 16), (23, 24), (31, 32), (39, 40),
+             (47, 48), (55, 56)]
+    assert sorted(line.COUNTS) == named
+    needed = {f for pair in named for f in pair} | {0, 63}
+    assert set(line.COUNT_FINE) == needed
+    codes = set(line.table_codes())
+    assert {(c, f) for c in line.COUNT_COARSE for f in needed} <= codes
 
 
 def test_balanced_split_sizes():
     codes = line.table_codes()
-    pieces = line.balanced_split(codes, 3, 8)
+    pieces = line.balanced_split(codes, 2, 8)
     assert sum(pieces, []) == codes
-    # 148 codes, 3 periods of overhead a run, 8 periods after the last: 53, 53, 42
-    assert [len(p) for p in pieces] == [53, 53, 42]
-    expect_failure(lambda: line.balanced_split(codes[:3], 3, 8))
+    # 60 codes, 3 periods of overhead a run, 8 periods after the last: 36 and 24
+    assert [len(p) for p in pieces] == [36, 24]
+    expect_failure(lambda: line.balanced_split(codes[:1], 2, 8))
 
 
 def test_supply_sensitivity_known():
@@ -243,6 +253,21 @@ def test_fine_count_ratios_both_orders():
         low, high = line.fine_count_ratios(count_table(first, second))
         assert abs(low - 1.2 / ((62 * 2.0 + 1.2) / 63)) < 1e-9, low
         assert abs(high - 3.1 / ((62 * 2.0 + 3.1) / 63)) < 1e-9, high
+
+
+def test_fine_count_ratios_judge_only_the_named_counts():
+    # 19->20 is no named count: its 5 ps count is left out, while 39->40 at 3 ps is judged
+    counts = [2.0] * 63
+    counts[19], counts[39] = 5.0, 3.0
+    mean = (61 * 2.0 + 8.0) / 63
+    full = count_table(counts, [2.0] * 63)
+    low, high = line.fine_count_ratios(full)
+    assert abs(high - 3.0 / mean) < 1e-9 and abs(low - 2.0 / mean) < 1e-9
+    # the measured code set alone gives the same answer
+    measured = {code: full[code] for code in line.table_codes() if code in full}
+    assert line.fine_count_ratios(measured) == (low, high)
+    ratios = line.count_ratios(measured)
+    assert len(ratios) == 2 * len(line.COUNTS) and abs(ratios[(0, 39, 40)] - 3.0 / mean) < 1e-9
 
 
 def test_fine_count_ratios_failures():

@@ -25,61 +25,91 @@ def expect_failure(action):
     raise AssertionError("expected a BenchError")
 
 
-def known_rise(bend=0.2):
-    """Rising delays with the coarse-0 fine profile straight and the coarse-11 one bent, the
-    fine ranges growing with coarse: the profile at coarse c is bent by bend * c / 11."""
+# fine cells at coarse 11: three binary bits and seven unary cells, none of them exact
+BINARY_PS = [0.0, 2.6, 4.9, 7.8, 10.1, 12.9, 15.2, 18.1]
+UNARY_PS = [0.0, 21.0, 41.5, 62.9, 83.0, 104.4, 125.1, 146.6]
+
+
+def cells(f):
+    return BINARY_PS[f % 8] + UNARY_PS[f // 8]
+
+
+def known_rise():
+    """Rising delays with a straight fine profile at coarse 0 and the cell profile at coarse 11,
+    the fine ranges growing with coarse; the profile at coarse c is interpolated by c / 11."""
+    full = cells(63)
     rise = {}
     for c in range(12):
         low, span = 300 + 70 * c, 130 + 2 * c
         for f in range(64):
-            x = f / 63
-            share = x + bend * (c / 11) * x * (1 - x)
+            share = (1 - c / 11) * f / 63 + (c / 11) * cells(f) / full
             rise[(c, f)] = (low + span * share) * PS
     return rise
 
 
 def measured_subset(rise):
-    keep = {(c, f) for c in (0, 11) for f in range(64)}
-    keep |= {(c, f) for c in range(12) for f in (0, 63)}
-    keep |= {(model.CHECK_COARSE, f) for f in model.CHECK_FINE}
-    return {code: rise[code] for code in keep}
+    return {code: rise[code] for code in model.table_codes()}
 
 
-def test_build_table_matches_interpolated_profile():
+def test_superpose_known_cells():
+    rise = known_rise()
+    row = model.superpose(measured_subset(rise))
+    worst = max(abs(row[f] - rise[(11, f)]) for f in range(64))
+    assert worst < 1e-6 * PS, worst
+    # a wrong pairing of cells (8u + b read as 8b + u) misses by tens of ps
+    swapped = [rise[(11, 8 * (f % 8))] + rise[(11, f // 8)] - rise[(11, 0)] for f in range(64)]
+    assert max(abs(a - b) for a, b in zip(swapped, row)) > 50 * PS
+
+
+def test_build_table_matches_the_known_table():
     rise = known_rise()
     table = model.build_table(measured_subset(rise))
     assert table.shape == (12, 64)
-    # every code of the known table is the interpolated profile, so the built one is exact
     worst = max(abs(table[c][f] - rise[(c, f)]) for c in range(12) for f in range(64))
     assert worst < 1e-6 * PS, worst
-    assert model.table_error(table, rise) < 1e-6 * PS
+    assert model.table_error(table, measured_subset(rise)) < 1e-6 * PS
 
 
-def test_build_table_error_shows_a_miss():
-    rise = known_rise()
-    measured = measured_subset(rise)
-    # the middle coarse code bends the other way: 1.1 ps at mid-range is missed
-    for f in model.CHECK_FINE:
-        x = f / 63
-        measured[(model.CHECK_COARSE, f)] -= 2 * 0.2 * (5 / 11) * x * (1 - x) * 135 * PS * 0.1
-    table = model.build_table(measured)
-    error = model.table_error(table, measured) / PS
-    expected = max(2 * 0.2 * (5 / 11) * (f / 63) * (1 - f / 63) * 135 * 0.1 for f in model.CHECK_FINE)
-    assert abs(error - expected) < 1e-6, (error, expected)
+def test_table_codes_hold_basis_checks_and_ends():
+    codes = model.table_codes()
+    segtable.check_sequence(codes)
+    assert len(codes) == len(set(codes)) == 64 + 22 + 20 + len(model.CHECK_FINE)
+    eleven = {f for c, f in codes if c == 11}
+    assert eleven == set(range(9)) | {8 * u for u in range(1, 8)} | {8 * u - 1 for u in range(1, 8)} | {63}
+    assert {(c, f) for c in range(12) for f in (0, 63)} <= set(codes)
+    assert {(0, f) for f in range(64)} <= set(codes)
+
+
+def test_table_error_finds_a_miss_either_side():
+    # a crossing at coarse 11 measured 1.3 ps above its sum, or a middle code 0.7 ps below
+    # the interpolated profile: the worst is the larger, in both orders
+    for crossing_ps, middle_ps in ((1.3, 0.7), (0.7, 1.3)):
+        measured = measured_subset(known_rise())
+        measured[(11, 39)] += crossing_ps * PS
+        measured[(model.CHECK_COARSE, 31)] -= middle_ps * PS
+        table = model.build_table(measured)
+        error = model.table_error(table, measured) / PS
+        assert abs(error - max(crossing_ps, middle_ps)) < 1e-6, error
+    # a miss at the last unary crossing, fine 63, is seen too
+    measured = measured_subset(known_rise())
+    measured[(11, 63)] -= 2.0 * PS
+    assert abs(model.table_error(model.build_table(measured), measured) / PS - 2.0) < 1e-6
 
 
 def test_build_table_failures():
     rise = measured_subset(known_rise())
-    missing = dict(rise)
-    del missing[(11, 17)]
-    expect_failure(lambda: model.build_table(missing))
-    missing = dict(rise)
-    del missing[(6, 63)]
-    expect_failure(lambda: model.build_table(missing))
+    for code in ((11, 16), (11, 5), (0, 17), (6, 63)):
+        missing = dict(rise)
+        del missing[code]
+        expect_failure(lambda: model.build_table(missing))
     flat = dict(rise)
     flat[(0, 63)] = flat[(0, 0)]
     expect_failure(lambda: model.build_table(flat))
-    expect_failure(lambda: model.table_error(model.build_table(rise), {}))
+    table = model.build_table(rise)
+    expect_failure(lambda: model.table_error(table, {}))
+    missing = dict(rise)
+    del missing[(11, 55)]
+    expect_failure(lambda: model.table_error(table, missing))
 
 
 def test_lowest_steps():
@@ -91,18 +121,17 @@ def test_lowest_steps():
     expect_failure(lambda: model.lowest_steps(flat))
 
 
-def test_table_codes_step_once_and_hold_the_checks():
+def test_split_for_slots_balances_three_slots():
     codes = model.table_codes()
-    segtable.check_sequence(codes)
-    assert len(codes) == len(set(codes)) == 64 + 64 + 20 + len(model.CHECK_FINE)
-    assert set(measured_subset(known_rise())) == set(codes)
     pieces = model.split_for_slots(codes, 40)
-    assert sum(pieces, []) == codes and len(pieces) == 4
-    # 155 codes, 12 periods of warm-up, a 40-period detector and a 3-period window: each slot
-    # carries 80 periods
+    assert sum(pieces, []) == codes and len(pieces) == 3
+    for piece in pieces:
+        segtable.check_sequence(piece)
+    # 113 codes, 9 periods of warm-up, a 40-period detector and a 3-period window: each slot
+    # carries 68 periods
     overhead = segtable.WARMUP + 1
-    slots = [len(pieces[0]) + len(pieces[1]) + 2 * overhead, 40 + 3 + len(pieces[2]) + overhead,
-             40 + len(pieces[3]) + overhead]
+    slots = [len(pieces[0]) + overhead, 40 + len(pieces[1]) + overhead,
+             40 + 3 + len(pieces[2]) + overhead]
     assert max(slots) - min(slots) <= 2, slots
     expect_failure(lambda: model.split_for_slots(codes[:12], 40))
 
@@ -274,7 +303,7 @@ def test_measure_blocks_assembles_the_input():
     assert found["table_error_ps"] < 1e-6 and abs(found["clock_to_q_ps"] - 195) < 1e-9
     assert abs(found["segment_ps"][7][40] - known_rise()[(7, 40)] / PS) < 1e-6
     assert found["measured_ps"][(0, 0)] == (300.0, 320.0)
-    assert fakes.most <= model.WORKERS and fakes.started.count("table") == 4
+    assert fakes.most <= model.WORKERS and fakes.started.count("table") == 3
 
 
 def test_measure_blocks_detector_failure_stops():
@@ -283,7 +312,7 @@ def test_measure_blocks_detector_failure_stops():
         expect_failure(lambda: with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder)))
         assert not (Path(folder) / "model_input.txt").exists()
     # the piece that waits for the detector never starts
-    assert fakes.started.count("table") <= 2 and "window" not in fakes.started
+    assert fakes.started.count("table") <= 1 and "window" not in fakes.started
 
 
 if __name__ == "__main__":

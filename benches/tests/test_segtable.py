@@ -203,6 +203,27 @@ def test_merge_repeats():
     expect_failure(lambda: segtable.merge([first, second]))
 
 
+def test_period_covers_the_slowest_code():
+    ss = dict(process="ss")
+    # 0.42 + 1.1 + 0.2 ns with 0.4 ns clear doubles to 4.24 ns, rounded up to 4.3
+    assert abs(segtable.period_s(ss, [(0, 0), (11, 63)]) - 4.3 * NS) < 1e-15
+    assert abs(segtable.period_s(ss, [(11, 63), (0, 0)]) - 4.3 * NS) < 1e-15
+    # short codes keep the process's own period
+    assert abs(segtable.period_s(ss, [(0, 0), (1, 63)]) - 3.0 * NS) < 1e-15
+    assert abs(segtable.period_s(ss) - 3.0 * NS) < 1e-15
+    assert abs(segtable.period_s(dict(process="tt"), [(11, 63)]) - 3.6 * NS) < 1e-15
+
+
+def test_measure_waves_late_rising_edge_fails():
+    # (2, 63) leaves 150 ps between its rising output edge and the falling input edge
+    slow = dict(RISE)
+    slow[(2, 63)] = 1100
+    with tempfile.TemporaryDirectory() as folder:
+        found = segtable.measure_waves(run_file(folder), CODES, PERIOD)
+        assert abs(found["clearance"] - (1250 - 590) * PS) < 5 * PS
+        expect_failure(lambda: segtable.measure_waves(run_file(folder, rise=slow), CODES, PERIOD))
+
+
 def test_run_cost():
     log = ("Total analysis time (seconds) = 71.3\n\nTransient iterations = 10827\n\n"
            "Transient timepoints = 2759\n")
