@@ -312,10 +312,10 @@ def split_for_slots(codes, lead_periods):
     return [codes[:first], codes[first:first + second], codes[first + second:]]
 
 
-# Run time of the detector's runs, which go two at a time, in table periods. The flip-point
-# search of measure_aperture (twelve runs one after another) took about 80 table periods at tt,
-# so the same work two at a time holds two slots for about 40. The window run takes about three.
-DETECTOR_PERIODS = 40
+# Run time of the detector's runs, which go two at a time, in table periods. The offset bench's
+# CI form takes about 240 CPU s at ss, so it holds two slots for about 120 s, some 20 table
+# periods at ss. The window run takes about three.
+DETECTOR_PERIODS = 20
 WINDOW_PERIODS = 3
 
 

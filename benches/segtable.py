@@ -217,9 +217,10 @@ def saved_nodes():
             + [f"v({tap})" for tap in TAPS[1:]])
 
 
-def build_deck(settings, folder, codes, vddl, period):
+def build_deck(settings, folder, codes, vddl, period, trtol=None):
     """Deck of one segment stepped through codes, one code a reference period."""
     folder = Path(folder)
+    trtol = TRTOL if trtol is None else trtol
     head = yqsbench.header(folder, settings)
     cells = yqsbench.netlist(folder)
     high = settings["vdd"]
@@ -264,7 +265,7 @@ def build_deck(settings, folder, codes, vddl, period):
     lines.append("")
 
     saved = " ".join(saved_nodes())
-    lines += [".control", "set num_threads=1", "option noinit", "option klu", f"option trtol={TRTOL}",
+    lines += [".control", "set num_threads=1", "option noinit", "option klu", f"option trtol={trtol}",
               f"save {saved}", f"tran {STEP_PS}p {stop * 1e9:.4f}n", f"wrdata waves.txt {saved}",
               "rusage time traniter tranpoints", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -405,7 +406,7 @@ def run_cost(log):
     return cost
 
 
-def run_sweep(settings, folder, codes, vddl=None, period=None):
+def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None):
     """One run through codes; rise and fall in s per code, vline, load and cost."""
     check_sequence(codes)
     folder = Path(folder).resolve()
@@ -413,7 +414,7 @@ def run_sweep(settings, folder, codes, vddl=None, period=None):
     vddl = settings["vdd"] if vddl is None else vddl
     period = period_s(settings, codes) if period is None else period
     deck = folder / "segtable.sp"
-    deck.write_text(build_deck(settings, folder, codes, vddl, period))
+    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
@@ -435,11 +436,11 @@ def merge(runs):
     return table
 
 
-def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None):
+def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None, trtol=None):
     """Runs of the sequences side by side; the merged table and the runs."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl, period)
+        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl, period, trtol)
                 for k, codes in enumerate(sequences)]
         try:
             runs = [job.result() for job in jobs]
@@ -457,6 +458,7 @@ def main(argv=None):
     parser.add_argument("--fine", type=int, nargs="+", default=list(range(64)))
     parser.add_argument("--runs", type=int, default=1)
     parser.add_argument("--period", type=float, help="reference period in ns")
+    parser.add_argument("--trtol", type=float, default=TRTOL)
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     settings = yqsbench.corner(args.corner)
@@ -469,7 +471,7 @@ def main(argv=None):
         fines = sorted(args.fine) if k % 2 == 0 else sorted(args.fine, reverse=True)
         codes += [(coarse, f) for f in fines]
     period = None if args.period is None else args.period * 1e-9
-    table, runs = measure(settings, folder, split(codes, args.runs), period=period)
+    table, runs = measure(settings, folder, split(codes, args.runs), period=period, trtol=args.trtol)
     for code, (rise, fall) in sorted(table.items()):
         print(f"segment {code[0]} {code[1]} rise {rise * 1e12:.2f} fall {fall * 1e12:.2f} ps")
     for run in runs:

@@ -123,17 +123,18 @@ def test_lowest_steps():
 
 def test_split_for_slots_balances_three_slots():
     codes = model.table_codes()
-    pieces = model.split_for_slots(codes, 40)
+    pieces = model.split_for_slots(codes, 20)
     assert sum(pieces, []) == codes and len(pieces) == 3
     for piece in pieces:
         segtable.check_sequence(piece)
-    # 113 codes, 9 periods of warm-up, a 40-period detector and a 3-period window: each slot
-    # carries 68 periods
+    # 113 codes, 9 periods of warm-up, a 20-period detector and a 3-period window: each slot
+    # carries 55 periods
     overhead = segtable.WARMUP + 1
-    slots = [len(pieces[0]) + overhead, 40 + len(pieces[1]) + overhead,
-             40 + 3 + len(pieces[2]) + overhead]
+    slots = [len(pieces[0]) + overhead, 20 + len(pieces[1]) + overhead,
+             20 + 3 + len(pieces[2]) + overhead]
+    assert abs(slots[0] - 55) <= 1, slots
     assert max(slots) - min(slots) <= 2, slots
-    expect_failure(lambda: model.split_for_slots(codes[:12], 40))
+    expect_failure(lambda: model.split_for_slots(codes[:12], 20))
 
 
 def values():
