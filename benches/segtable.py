@@ -26,11 +26,11 @@ PINS = [f"d{name}" for name in BITS]
 PERIOD_NS = {"tt": 2.5, "ff": 2.5, "ss": 3.0}
 
 # A run's period also keeps the falling input edge CLEAR_NS behind the slowest rising output
-# edge. At ss and coarse 11 the segment takes 1.47 to 1.66 ns, longer than half of 3 ns: the
-# falling edge then entered while the rising one was still in the output stage, and the counts
-# there spread from 0.80 to 1.32 times the mean. The estimate is an upper bound per process of
-# the delay at (0, 0), the coarse step and the fine range, in ns, and the run fails when a
-# measured code leaves less than CLEAR_MIN_NS.
+# edge. At ss and coarse 11 a segment takes 1.47 to 1.66 ns, more than half of 3 ns, so the
+# falling edge entered up to 130 ps before the rising one reached the output, and the counts
+# at coarse 11 spread from 0.80 to 1.32 times the mean. With 4.3 ns they spread from 0.87 to
+# 1.09. The estimate below is an upper bound per process of the delay at (0, 0), the coarse
+# step and the fine range in ns, and a run fails when a code leaves less than CLEAR_MIN_NS.
 SLOWEST_NS = {"ss": (0.42, 0.10, 0.20), "tt": (0.33, 0.08, 0.18), "ff": (0.28, 0.07, 0.17)}
 CLEAR_NS = 0.4
 CLEAR_MIN_NS = 0.25
@@ -42,7 +42,10 @@ WARMUP = 2
 STEP_PS = 40
 
 # At trtol 1, the line bench's value, one code read four times in a run at ss scattered by up to
-# 0.6 ps, a fifth of a fine count. At 0.5 the scatter is under 0.1 ps for a quarter more time points.
+# 0.6 ps, a fifth of a fine count. The count codes at coarse 11, swept up and then down at ss and
+# 125 C, gave counts that differ by 0.47 ps rms at trtol 1, 0.24 ps at 0.5 and 0.15 ps at 0.25,
+# which costs 35% more time points than 0.5. Part of what is left follows vline, which lags the
+# code's draw by several periods (1.5 ps a mV at coarse 11).
 TRTOL = 0.5
 WORKERS = 3
 
