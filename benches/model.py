@@ -313,9 +313,9 @@ def split_for_slots(codes, lead_periods):
 
 
 # Run time of the detector's runs, which go two at a time, in table periods. The offset bench's
-# CI form takes about 240 CPU s at ss, so it holds two slots for about 120 s, some 20 table
+# CI form took 186 s of analysis at ss (six runs), about 95 s a slot, which is some 14 table
 # periods at ss. The window run takes about three.
-DETECTOR_PERIODS = 20
+DETECTOR_PERIODS = 14
 WINDOW_PERIODS = 3
 
 
@@ -331,7 +331,7 @@ def measure_blocks(settings, folder):
     segment_ps (12 x 64 list, rising delay at coarse, fine), offset_dac_ps (32), flip_main_ps,
     flip_zero_ps, ck0_skew_ps, window_delay_ps, logic_delay_ps; and beside them measured_ps
     ({(coarse, fine): (rise, fall)} of the measured codes), table_error_ps (worst built against
-    measured at coarse CHECK_COARSE), lowest_steps (L = 4 d(0, 0) over the mean coarse step),
+    measured at the check codes), lowest_steps (L = 4 d(0, 0) over the mean coarse step),
     clock_to_q_ps (the window flop's own clock to q), vline (mean of the table runs, V) and
     runs (the table runs' results)."""
     folder = Path(folder).resolve()

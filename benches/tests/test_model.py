@@ -123,18 +123,18 @@ def test_lowest_steps():
 
 def test_split_for_slots_balances_three_slots():
     codes = model.table_codes()
-    pieces = model.split_for_slots(codes, 20)
+    pieces = model.split_for_slots(codes, 14)
     assert sum(pieces, []) == codes and len(pieces) == 3
     for piece in pieces:
         segtable.check_sequence(piece)
-    # 113 codes, 9 periods of warm-up, a 20-period detector and a 3-period window: each slot
-    # carries 55 periods
+    # 113 codes, 9 periods of warm-up, a 14-period detector and a 3-period window: each slot
+    # carries 51 periods
     overhead = segtable.WARMUP + 1
-    slots = [len(pieces[0]) + overhead, 20 + len(pieces[1]) + overhead,
-             20 + 3 + len(pieces[2]) + overhead]
-    assert abs(slots[0] - 55) <= 1, slots
+    slots = [len(pieces[0]) + overhead, 14 + len(pieces[1]) + overhead,
+             14 + 3 + len(pieces[2]) + overhead]
+    assert abs(slots[0] - 51) <= 1, slots
     assert max(slots) - min(slots) <= 2, slots
-    expect_failure(lambda: model.split_for_slots(codes[:12], 20))
+    expect_failure(lambda: model.split_for_slots(codes[:12], 14))
 
 
 def values():
