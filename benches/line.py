@@ -287,7 +287,8 @@ def measure_line(settings, folder):
                     for k, codes in enumerate(pieces)]
             supply = pool.submit(segtable.run_sweep, settings, folder / "supply", SUPPLY_CODES, high)
             runs = [job.result() for job in jobs]
-            return dict(table=segtable.merge(runs), runs=runs, supply=supply.result())
+            table = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
+            return dict(table=table, runs=runs, supply=supply.result())
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise

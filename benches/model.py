@@ -373,7 +373,7 @@ def measure_blocks(settings, folder):
             raise
     window_ps, clock_ps = (delay * 1e12 for delay in window)
 
-    measured = segtable.merge(runs)
+    measured = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
     rise = {code: pair[0] for code, pair in measured.items()}
     table = build_table(rise)
     values = dict(segment_ps=(table * 1e12).tolist(), window_delay_ps=window_ps,

@@ -49,6 +49,13 @@ STEP_PS = 40
 TRTOL = 0.5
 WORKERS = 3
 
+# vline lags the deck's draw, which changes with the code, so it wanders by up to 0.5 mV over a
+# run, and a segment at coarse 11 and ss moves 1.5 ps a mV. Every delay is therefore scaled to
+# the mean vline of the runs that are merged, by this relative sensitivity per volt. The ss value
+# is the fit of an upward and a downward sweep at coarse 11 and 125 C; tt and ff follow the
+# line bench's supply runs, which read 0.9 to 1.1 at tt and 0.8 at ff, scaled as at ss.
+VLINE_SENSITIVITY = {"ss": 1.2, "tt": 1.1, "ff": 0.9}
+
 # The whole loop draws about 1.5 mA from the line filter at 500 MHz (1.52 mA at tt and 1.53 mA
 # at ss in the loop bench's supply probe). A sink carries that load less this deck's own mean
 # draw, so that vline sits at the loop's drop. The sink starts at the full load, so that the
@@ -384,8 +391,14 @@ def measure_waves(path, codes, period):
     first = WARMUP
     drift = (mean_over(time_s, v_line, edges[first], edges[first] + period)
              - mean_over(time_s, v_line, edges[-1], edges[-1] + period / 2))
+    # vline while each measured edge runs through the segment
+    rise_vline = [mean_over(time_s, v_line, start, start + delay)
+                  for start, delay in zip(rise_in[first + 1:], rise[first + 1:])]
+    fall_vline = [mean_over(time_s, v_line, start, start + delay)
+                  for start, delay in zip(fall_in[first:], fall[first:])]
     found = dict(codes=list(codes), rise=list(rise[first + 1:first + 1 + len(codes)]),
                  fall=list(fall[first:first + len(codes)]), vline=vline,
+                 rise_vline=rise_vline[:len(codes)], fall_vline=fall_vline[:len(codes)],
                  load=-mean_over(time_s, supply, edges[first], time_s[-1]),
                  span=time_s[-1] - edges[first], margin=margin, clearance=clearance, drift=drift, repeat=rise[first] - rise[first - 1])
     if len(found["rise"]) != len(codes):
@@ -427,8 +440,25 @@ def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None):
     return found
 
 
-def merge(runs):
-    """{code: (rise, fall)} over runs; a code measured twice must agree within 0.5 ps."""
+def normalise(runs, sensitivity, reference=None):
+    """Rise and fall of each run scaled to the reference vline (default: the runs' mean)."""
+    if reference is None:
+        reference = sum(run["vline"] for run in runs) / len(runs)
+    scaled = []
+    for run in runs:
+        if len(run.get("rise_vline", [])) != len(run["rise"]) or len(run.get("fall_vline", [])) != len(run["fall"]):
+            raise BenchError("a run lacks vline at its edges")
+        scaled.append(dict(run, vline=reference,
+                           rise=[d * (1 + sensitivity * (v - reference)) for d, v in zip(run["rise"], run["rise_vline"])],
+                           fall=[d * (1 + sensitivity * (v - reference)) for d, v in zip(run["fall"], run["fall_vline"])]))
+    return scaled
+
+
+def merge(runs, sensitivity=None):
+    """{code: (rise, fall)} over runs, scaled to their mean vline when sensitivity is given; a
+    code measured twice must agree within 0.5 ps."""
+    if sensitivity is not None:
+        runs = normalise(runs, sensitivity)
     table = {}
     for run in runs:
         for code, rise, fall in zip(run["codes"], run["rise"], run["fall"]):
@@ -450,7 +480,7 @@ def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    return merge(runs), runs
+    return merge(runs, VLINE_SENSITIVITY[settings["process"]]), runs
 
 
 def main(argv=None):

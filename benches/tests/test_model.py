@@ -14,7 +14,7 @@ import segtable  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
 PS = 1e-12
-SETTINGS = dict(name="tt", vdd=1.8, temp=25)
+SETTINGS = dict(name="tt", process="tt", vdd=1.8, temp=25)
 
 
 def expect_failure(action):
@@ -271,7 +271,8 @@ class FakeRuns:
     def run_sweep(self, settings, folder, codes, vddl=None, period=None):
         self.hold(1, "table")
         return dict(codes=list(codes), rise=[self.rise[c] for c in codes],
-                    fall=[self.rise[c] + 20 * PS for c in codes], vline=1.77)
+                    fall=[self.rise[c] + 20 * PS for c in codes], vline=1.77,
+                    rise_vline=[1.77] * len(codes), fall_vline=[1.77] * len(codes))
 
     def detector(self, settings, folder):
         self.hold(2, "detector")
@@ -303,7 +304,7 @@ def test_measure_blocks_assembles_the_input():
     assert "flip_main_ps 12.500" in text and "window_delay_ps 190.000" in text
     assert found["table_error_ps"] < 1e-6 and abs(found["clock_to_q_ps"] - 195) < 1e-9
     assert abs(found["segment_ps"][7][40] - known_rise()[(7, 40)] / PS) < 1e-6
-    assert found["measured_ps"][(0, 0)] == (300.0, 320.0)
+    assert np.allclose(found["measured_ps"][(0, 0)], (300.0, 320.0), atol=1e-9)
     assert fakes.most <= model.WORKERS and fakes.started.count("table") == 3
 
 

@@ -220,8 +220,26 @@ def test_measure_waves_late_rising_edge_fails():
     slow[(2, 63)] = 1100
     with tempfile.TemporaryDirectory() as folder:
         found = segtable.measure_waves(run_file(folder), CODES, PERIOD)
+        assert np.allclose(found["rise_vline"], VLINE) and len(found["fall_vline"]) == len(CODES)
         assert abs(found["clearance"] - (1250 - 590) * PS) < 5 * PS
         expect_failure(lambda: segtable.measure_waves(run_file(folder, rise=slow), CODES, PERIOD))
+
+
+def test_merge_scales_to_the_mean_vline():
+    # one run 0.5 mV above and one 0.5 mV below their mean, each with a code 0.2 mV off its own
+    high = dict(codes=[(11, 0), (11, 1)], rise=[1500 * PS, 1503 * PS], fall=[1480 * PS, 1483 * PS],
+                vline=1.6725, rise_vline=[1.6725, 1.6727], fall_vline=[1.6725, 1.6725])
+    low = dict(codes=[(11, 2), (11, 3)], rise=[1506 * PS, 1509 * PS], fall=[1486 * PS, 1489 * PS],
+               vline=1.6715, rise_vline=[1.6715, 1.6713], fall_vline=[1.6715, 1.6715])
+    for runs in ([high, low], [low, high]):
+        table = segtable.merge(runs, 1.2)
+        # 1.2 per volt: 0.7 mV above the mean lengthens 1503 ps by 1.26 ps, 0.7 mV below
+        # shortens 1509 ps by 1.27 ps
+        assert abs(table[(11, 1)][0] - 1503 * PS * (1 + 1.2 * 0.7e-3)) < 1e-16
+        assert abs(table[(11, 3)][0] - 1509 * PS * (1 - 1.2 * 0.7e-3)) < 1e-16
+        assert abs(table[(11, 0)][1] - 1480 * PS * (1 + 1.2 * 0.5e-3)) < 1e-16
+    assert segtable.merge([high, low])[(11, 1)][0] == 1503 * PS
+    expect_failure(lambda: segtable.merge([high, dict(low, rise_vline=[1.6715])], 1.2))
 
 
 def test_run_cost():
