@@ -2,6 +2,7 @@
 """One segment's rising and falling delay at many codes, loaded through its own register in one run."""
 
 import argparse
+import math
 import re
 import sys
 import time
@@ -18,11 +19,21 @@ from yqsbench import BenchError  # noqa: E402
 BITS = [f"th{j}" for j in range(1, 12)] + [f"f{b}" for b in range(6)]
 PINS = [f"d{name}" for name in BITS]
 
-# Reference period per process. Half a period must cover the register's clock to output, the
-# fine stage and the output stage, so that a new code has settled before the falling edge reaches
-# the mux, and a whole period must exceed the slowest segment with the setup of the next code.
-# The run checks both at every code.
+# Shortest reference period per process. Half a period must cover the register's clock to
+# output, the fine stage and the output stage, so that a new code has settled before the falling
+# edge reaches the mux, and a whole period must exceed the slowest segment with the setup of the
+# next code. The run checks both at every code.
 PERIOD_NS = {"tt": 2.5, "ff": 2.5, "ss": 3.0}
+
+# A run's period also keeps the falling input edge CLEAR_NS behind the slowest rising output
+# edge. At ss and coarse 11 a segment takes 1.47 to 1.66 ns, more than half of 3 ns, so the
+# falling edge entered up to 130 ps before the rising one reached the output, and the counts
+# at coarse 11 spread from 0.80 to 1.32 times the mean. With 4.3 ns they spread from 0.87 to
+# 1.09. The estimate below is an upper bound per process of the delay at (0, 0), the coarse
+# step and the fine range in ns, and a run fails when a code leaves less than CLEAR_MIN_NS.
+SLOWEST_NS = {"ss": (0.42, 0.10, 0.20), "tt": (0.33, 0.08, 0.18), "ff": (0.28, 0.07, 0.17)}
+CLEAR_NS = 0.4
+CLEAR_MIN_NS = 0.25
 LAUNCH_NS = 0.5
 EDGE_NS = 0.05
 DATA_LEAD_NS = 0.25
@@ -31,9 +42,19 @@ WARMUP = 2
 STEP_PS = 40
 
 # At trtol 1, the line bench's value, one code read four times in a run at ss scattered by up to
-# 0.6 ps, a fifth of a fine count. At 0.5 the scatter is under 0.1 ps for a quarter more time points.
+# 0.6 ps, a fifth of a fine count. The count codes at coarse 11, swept up and then down at ss and
+# 125 C, gave counts that differ by 0.47 ps rms at trtol 1, 0.24 ps at 0.5 and 0.15 ps at 0.25,
+# which costs 35% more time points than 0.5. Part of what is left follows vline, which lags the
+# code's draw by several periods (1.5 ps a mV at coarse 11).
 TRTOL = 0.5
 WORKERS = 3
+
+# vline lags the deck's draw, which changes with the code, so it wanders by up to 0.5 mV over a
+# run, and a segment at coarse 11 and ss moves 1.5 ps a mV. Every delay is therefore scaled to
+# the mean vline of the runs that are merged, by this relative sensitivity per volt. The ss value
+# is the fit of an upward and a downward sweep at coarse 11 and 125 C; tt and ff follow the
+# line bench's supply runs, which read 0.9 to 1.1 at tt and 0.8 at ff, scaled as at ss.
+VLINE_SENSITIVITY = {"ss": 1.2, "tt": 1.1, "ff": 0.9}
 
 # The whole loop draws about 1.5 mA from the line filter at 500 MHz (1.52 mA at tt and 1.53 mA
 # at ss in the loop bench's supply probe). A sink carries that load less this deck's own mean
@@ -139,8 +160,18 @@ def split(codes, parts):
 
 # timing
 
-def period_s(settings):
-    return PERIOD_NS[settings["process"]] * 1e-9
+def slowest_s(settings, codes):
+    lowest, step, span = SLOWEST_NS[settings["process"]]
+    return max(lowest + step * c + span * f / 63 for c, f in codes) * 1e-9
+
+
+def period_s(settings, codes=None):
+    """Reference period of a run through codes, in steps of 0.1 ns."""
+    shortest = PERIOD_NS[settings["process"]]
+    if not codes:
+        return shortest * 1e-9
+    needed = 2 * (slowest_s(settings, codes) * 1e9 + CLEAR_NS)
+    return max(shortest, math.ceil(round(needed * 10, 6)) / 10) * 1e-9
 
 
 def reference_edges(count, period):
@@ -196,9 +227,10 @@ def saved_nodes():
             + [f"v({tap})" for tap in TAPS[1:]])
 
 
-def build_deck(settings, folder, codes, vddl, period):
+def build_deck(settings, folder, codes, vddl, period, trtol=None):
     """Deck of one segment stepped through codes, one code a reference period."""
     folder = Path(folder)
+    trtol = TRTOL if trtol is None else trtol
     head = yqsbench.header(folder, settings)
     cells = yqsbench.netlist(folder)
     high = settings["vdd"]
@@ -243,7 +275,7 @@ def build_deck(settings, folder, codes, vddl, period):
     lines.append("")
 
     saved = " ".join(saved_nodes())
-    lines += [".control", "set num_threads=1", "option noinit", "option klu", f"option trtol={TRTOL}",
+    lines += [".control", "set num_threads=1", "option noinit", "option klu", f"option trtol={trtol}",
               f"save {saved}", f"tran {STEP_PS}p {stop * 1e9:.4f}n", f"wrdata waves.txt {saved}",
               "rusage time traniter tranpoints", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -350,13 +382,25 @@ def measure_waves(path, codes, period):
     check_codes(time_s, bit_waves, vline, arrivals, per_period)
     margin = settle_margin(time_s, bit_waves, vline, rise_in, arrivals)
 
+    every_fall = period_edges(crossings(time_s, vin, level, rising=False), edges, period, period / 2)
+    clearance = float(np.min(every_fall - rise_in - rise))
+    if clearance < CLEAR_MIN_NS * 1e-9:
+        raise BenchError(f"{path}: falling input edge {clearance * 1e12:.0f} ps after a rising "
+                         f"output edge, under {CLEAR_MIN_NS * 1e3:.0f} ps")
+
     first = WARMUP
     drift = (mean_over(time_s, v_line, edges[first], edges[first] + period)
              - mean_over(time_s, v_line, edges[-1], edges[-1] + period / 2))
+    # vline while each measured edge runs through the segment
+    rise_vline = [mean_over(time_s, v_line, start, start + delay)
+                  for start, delay in zip(rise_in[first + 1:], rise[first + 1:])]
+    fall_vline = [mean_over(time_s, v_line, start, start + delay)
+                  for start, delay in zip(fall_in[first:], fall[first:])]
     found = dict(codes=list(codes), rise=list(rise[first + 1:first + 1 + len(codes)]),
                  fall=list(fall[first:first + len(codes)]), vline=vline,
+                 rise_vline=rise_vline[:len(codes)], fall_vline=fall_vline[:len(codes)],
                  load=-mean_over(time_s, supply, edges[first], time_s[-1]),
-                 span=time_s[-1] - edges[first], margin=margin, drift=drift, repeat=rise[first] - rise[first - 1])
+                 span=time_s[-1] - edges[first], margin=margin, clearance=clearance, drift=drift, repeat=rise[first] - rise[first - 1])
     if len(found["rise"]) != len(codes):
         raise BenchError(f"{path}: {len(found['rise'])} rising delays for {len(codes)} codes")
     return found
@@ -378,26 +422,43 @@ def run_cost(log):
     return cost
 
 
-def run_sweep(settings, folder, codes, vddl=None, period=None):
+def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None):
     """One run through codes; rise and fall in s per code, vline, load and cost."""
     check_sequence(codes)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vddl = settings["vdd"] if vddl is None else vddl
-    period = period_s(settings) if period is None else period
+    period = period_s(settings, codes) if period is None else period
     deck = folder / "segtable.sp"
-    deck.write_text(build_deck(settings, folder, codes, vddl, period))
+    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
     log = yqsbench.run_ngspice(deck, folder)
     found = measure_waves(waves, codes, period)
-    found.update(run_cost(log), wall_s=time.time() - started)
+    found.update(run_cost(log), period=period, wall_s=time.time() - started)
     return found
 
 
-def merge(runs):
-    """{code: (rise, fall)} over runs; a code measured twice must agree within 0.5 ps."""
+def normalise(runs, sensitivity, reference=None):
+    """Rise and fall of each run scaled to the reference vline (default: the runs' mean)."""
+    if reference is None:
+        reference = sum(run["vline"] for run in runs) / len(runs)
+    scaled = []
+    for run in runs:
+        if len(run.get("rise_vline", [])) != len(run["rise"]) or len(run.get("fall_vline", [])) != len(run["fall"]):
+            raise BenchError("a run lacks vline at its edges")
+        scaled.append(dict(run, vline=reference,
+                           rise=[d * (1 + sensitivity * (v - reference)) for d, v in zip(run["rise"], run["rise_vline"])],
+                           fall=[d * (1 + sensitivity * (v - reference)) for d, v in zip(run["fall"], run["fall_vline"])]))
+    return scaled
+
+
+def merge(runs, sensitivity=None):
+    """{code: (rise, fall)} over runs, scaled to their mean vline when sensitivity is given; a
+    code measured twice must agree within 0.5 ps."""
+    if sensitivity is not None:
+        runs = normalise(runs, sensitivity)
     table = {}
     for run in runs:
         for code, rise, fall in zip(run["codes"], run["rise"], run["fall"]):
@@ -408,18 +469,18 @@ def merge(runs):
     return table
 
 
-def measure(settings, folder, sequences, vddl=None, workers=WORKERS):
+def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None, trtol=None):
     """Runs of the sequences side by side; the merged table and the runs."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl)
+        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl, period, trtol)
                 for k, codes in enumerate(sequences)]
         try:
             runs = [job.result() for job in jobs]
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    return merge(runs), runs
+    return merge(runs, VLINE_SENSITIVITY[settings["process"]]), runs
 
 
 def main(argv=None):
@@ -427,7 +488,10 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--coarse", type=int, nargs="+", default=[0])
+    parser.add_argument("--fine", type=int, nargs="+", default=list(range(64)))
     parser.add_argument("--runs", type=int, default=1)
+    parser.add_argument("--period", type=float, help="reference period in ns")
+    parser.add_argument("--trtol", type=float, default=TRTOL)
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     settings = yqsbench.corner(args.corner)
@@ -437,13 +501,16 @@ def main(argv=None):
         f"segtable_{settings['name']}_{settings['temp']:g}")
     codes = []
     for k, coarse in enumerate(args.coarse):
-        codes += fine_sweep(coarse) if k % 2 == 0 else fine_sweep(coarse, 63, 0)
-    table, runs = measure(settings, folder, split(codes, args.runs))
+        fines = sorted(args.fine) if k % 2 == 0 else sorted(args.fine, reverse=True)
+        codes += [(coarse, f) for f in fines]
+    period = None if args.period is None else args.period * 1e-9
+    table, runs = measure(settings, folder, split(codes, args.runs), period=period, trtol=args.trtol)
     for code, (rise, fall) in sorted(table.items()):
         print(f"segment {code[0]} {code[1]} rise {rise * 1e12:.2f} fall {fall * 1e12:.2f} ps")
     for run in runs:
         print(f"run vline {run['vline']:.4f} V, load {run['load'] * 1e3:.3f} mA, "
-              f"warm-up repeat {run['repeat'] * 1e12:+.2f} ps, {run['analysis_s']:.0f} s analysis, "
+              f"warm-up repeat {run['repeat'] * 1e12:+.2f} ps, clearance {run['clearance'] * 1e12:.0f} ps, "
+              f"{run['analysis_s']:.0f} s analysis, "
               f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
     return 0
 
