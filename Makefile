@@ -44,7 +44,7 @@ blocks:
 
 pd-aperture: $(addprefix pd-aperture-,$(CORNERS))
 pd-aperture-%:
-	$(PYTHON) benches/pd_aperture.py --corner $*
+	$(PYTHON) benches/pd_aperture.py --corner $* --full
 
 segment-load: $(addprefix segment-load-,$(CORNERS))
 segment-load-%:

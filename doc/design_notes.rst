@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first loop, with its cause and the fix
+These notes keep each design failure met while building the loop, with its cause and the fix
 taken. Figures are from the block testbenches at tt unless a corner is named, and from schematics
 (no layout exists yet).
 
@@ -28,9 +28,78 @@ Coarse step and ss minimum
    code, over the 400 ps budget; 1.26/2.52 um brings it to 385 ps.
 
 Falling edge slower than the rising one
-   Each segment's falling edge is about 66 ps later than its rising edge at tt (345 against 279 ps),
+   Each segment's falling edge was about 66 ps later than its rising edge at tt (345 against 279 ps),
    because of the three-high nfet stack in the NAND3 stage. This costs duty cycle at the lane taps
-   and is not fixed yet.
+   and is still not fixed; the attempts are below, under "Falling edge behind the rising one".
+
+Counts of the binary fine loads far from equal
+   The first fine loads were six binary bits. At tt and coarse 0 a check run gave 3.22 ps for the
+   count 0 to 1, 1.25 ps for 1 to 2 and 3.94 ps for 31 to 32 against a mean of 2.47 ps, and at ss
+   the bits measured 3.9, 5.3, 10.8, 22.6, 47.1 and 97.3 ps. An update of k counts falls on k
+   segments at the same code, so k = 3 gave 3.75 ps at one code and 22.8 ps at another. The fine
+   loads are now built from one repeated unit capacitor with the upper three bits decoded to seven
+   unary cells inside fine_load, and the line bench prints the smallest and largest count against
+   the mean at coarse 0 and 11.
+
+Switch larger than a unit
+   Our first unit-cell cut (a 0.42 x 0.40 um gate behind a minimum switch, bit 2 as two cells and
+   each unary cell of eight units behind one wide switch) gave 1.28 for the count 0 to 1 and 0.54
+   for 1 to 2 at tt. An on minimum switch adds about 1.9 ps by itself, 1.4 of those units. The unit
+   is now a 0.42 x 0.15 um gate, so a switch weighs about two units, bit 0 about three and the
+   four-unit bit 1 cell about six, and every higher weight is built from copies of the bit 1 cell.
+   Each count into bit 1 or above then adds one bit 1 cell less bit 0 whatever the corner does to
+   the switch. The binary counts came to 0.95 to 1.00 of the mean at tt.
+
+One wide unary switch drifts over corners
+   With one wide switch a unary cell, the count 7 to 8 was 1.52 of the mean at ss and 125 C, 1.20
+   at tt and 1.12 at ff and -40 C, because the minimum switches of the low bits are weaker at ss
+   than a wide one. Every switch is now minimum size (32 of 0.42 um, 13.44 um of drain on the fine
+   node, the first cut's total), and the unary cells are four bit 1 cells each.
+
+Decoder drive changed a cell's weight
+   Unary cells driven from single-pfet gates weighed 21.5 ps against 19.7 ps for those driven from
+   series-pfet gates at tt. An on switch couples the fine node into its gate, and a gate that follows
+   the fine node lets the cell count less. Every unary cell now has its own 3.36/1.68 um inverter.
+   The decoder settles about 110 ps after f3 at ss and 125 C, most of it the switch's channel charge.
+
+Cells load the falling edge less
+   An nfet switch passes the high level only to about a threshold below vline, so a cell gives up its
+   charge on the falling edge only once the fine node has dropped below that level. With nfet_01v8
+   switches the falling fine range was 0.67 of the rising one at tt. nfet_01v8_lvt switches bring it
+   to about 0.8, and are used.
+
+First falling edge after a load
+   A cell connected during the high phase has not reached its top level by the next fall, so the
+   falling counts of the loading period came out -1.4 to +0.1 of the mean at the unary crossings at
+   ss. This happens once per update. The tables take their falling delays from a settled period.
+
+Falling edge behind the rising one
+   The target is every segment's falling delay within 10 ps of its rising delay at every corner and
+   temperature. It is not met after two recorded attempts. The committed circuit (the first
+   attempt's) gives fall minus rise of -24.6 to +46.3 ps at tt, -46.6 to +44.3 ps at ss and 125 C,
+   -16.1 to +82.9 ps at ss and -40 C, and -19.5 to +46.7 ps at ff and -40 C (one segment, codes swept
+   in one run). Three causes each take more than the 20 ps window: the cells load the falling edge
+   less (the falling fine range is 0.68 to 0.70 of the rising one, so fall minus rise moves by about
+   -50 ps across the fine range); the NAND3's stack shifts it by -18 ps at tt and -30 to -34 ps at ss
+   from tap group 0 to group 2; and the tristate first stage pulls its group node up more slowly
+   than down, +14 ps at ss and 125 C but +78 ps at ss and -40 C.
+
+   The first attempt tried a transmission-gate first stage (balanced edges at tt, but a first coarse
+   step of 110 ps at tt and 147 ps at ss, which left band 0 with 1.1 coarse steps of fine range),
+   wider first-stage pfets (fall -30 ps, rise +18 ps), a 3.5 um NAND3 stack (rise +14 ps and the
+   falling fine range halved), and an lvt NAND3 stack at 2 um (fall -23 ps at code 0, rise unchanged,
+   kept). pfet_01v8_lvt has no model at L = 0.15 um.
+
+   The second attempt tried five more variants against eleven codes at tt and at ss at both ends:
+   the NAND3 pull-down as three two-high lvt branches with static group selects (rise 18 to 26 ps
+   slower from the selects' drains, falling fine range halved); a lower out_stage threshold (1.5/1.5
+   um first inverter, offset grows by 40 to 50 ps and band 3 at ss falls to 1.49 steps; 2/1 um, offset
+   +134 ps); shared diffusion in the NAND3 stack (under 3 ps); every fine switch a transmission gate
+   (26.88 um of switch drain, rise +22.6 ps, and the edges tip the other way with a falling fine range
+   1.34 of the rising one); and 5.04 um first-stage enable pfets (rise 33 to 54 ps slower, fall barely
+   moves). Each fix costs rising delay at the lowest code, where ss and 125 C has 2.5 ps a segment left
+   against the 1.546 ns the line must keep, or switch drain. Still to weigh are segments that invert,
+   so that each one's error cancels the one before, and a duty corrector in the spine.
 
 Line bench
 ----------
@@ -53,6 +122,44 @@ Four .ic nodes a bit made every run slow
    level that fades out over the first 10 ps (``start_clamps`` in ``benches/yqsbench.py``). The
    operating point then takes about 10 s at tt and 50 s at ff and -40 C, and the segment delays of
    both runs agree with the ``.ic`` runs within 0.1 ps. Only vline keeps its ``.ic``.
+
+Ten four-segment runs a corner were too dear
+   The line bench made ten runs of the four-segment line at each of six corner-temperatures, about
+   6.6 s of CPU per simulated ns at tt. It now measures one segment stepped through its own register
+   (``benches/segtable.py``): the window is held open and the data pins change 0.25 ns before each
+   reference edge, so every output edge loads the next code, with only one-step coarse changes
+   between codes. The segment is driven by an out_stage from 100 ohm and loaded as a line tap, and
+   vline comes through bias_ref's filter with a DC sink that makes the filter carry the whole loop's
+   1.5 mA. The line bench measures 60 codes in two runs side by side (the named counts at coarse 0
+   and 11 and both fine ends of coarse 1 to 10), about 28,000 time points and 600 CPU seconds at ss
+   and 125 C. The lowest and highest line delays are four times one segment's, which agreed with a
+   four-segment run within 0.3% at tt and 125 C once both were taken at the same vline.
+
+Register check at half a period failed at ss
+   The first sweep checked the register's new code half a period after the reference edge. At coarse
+   11 the output edge, and so the load, comes after that. The check now samples when the falling
+   edge reaches the selected tap, which is the real condition, with 390 to 510 ps of margin at ss.
+
+vline drifting through a sweep
+   With the sink set to the whole loop's load from the start, vline drifted 1.8 mV over 30 ns at a
+   constant code, because the filter's time constant is about 25 ns. The sink now steps down by the
+   deck's own draw when the reference starts. A residual wander of up to 0.5 mV with the code's own
+   current moved codes measured far apart by up to 1.5 ps at coarse 11 and ss, so the superposition
+   check missed by 1.12 ps. Each delay is now scaled to the runs' mean vline with the relative
+   sensitivity of the line (1.2 per volt at ss, fitted from an up and a down sweep; 1.1 at tt and 0.9
+   at ff from the supply run).
+
+Time-step noise in the counts
+   At trtol 1 one ss code read four times scattered by up to 0.6 ps, a fifth of a fine count. At 0.5
+   it scatters under 0.1 ps for 25% more time points, which the table runs use.
+
+Counts at coarse 11 spread at ss
+   At ss a coarse-11 segment takes 1.47 to 1.66 ns, more than half the 3 ns period, so the falling
+   edge entered the segment before the rising one had left it, and the coarse-11 counts spread from
+   0.80 to 1.32 of the mean. Each run's period now keeps the falling input edge 0.4 ns behind the
+   slowest rising output edge (4.3 ns for coarse 11 at ss), and a run fails if a code leaves less
+   than 0.25 ns. An up and a down sweep of the same codes then agree within 0.14 ps rms (worst
+   0.40 ps), against 0.1 ps aimed for; trtol 0.25 reaches 0.08 ps rms for 35% more time points.
 
 Code register
 -------------
@@ -106,7 +213,67 @@ Flip point late of the 0 degree tap
    before regeneration commits, and the flip point follows the integration time. Removing the
    drain precharge moved it from +61 to +41 ps, an lvt tail to +28 ps, and a wider tail (5 um) and
    input pair (4 um) to +15 ps at tt. The branch skew between ck0 and ckpd is under 0.6 ps. This
-   miss stays listed. Still to try: a lighter load on the regeneration nodes and a shorter integration.
+   flip point is now calibrated out at every start instead (below).
+
+Offset calibration
+   A second, identical StrongARM samples the 0 degree tap on the detector's clock, and a five-bit
+   switched-load DAC (``offset_dac``, the fine loads' unit cell) in the 0 degree branch is set by
+   successive approximation until it balances. ref_buf is split at its input so that the DAC hangs on
+   the node that drives the 0 degree out_stage alone (trim0), with a copy at code 0 on the detector
+   branch. After calibration the main detector's flip point against the 0 degree tap is +0.17 to
+   +1.67 ps at tt, ss and ff at their own temperatures and at -40 and 125 C, with DAC steps of 1.46 to
+   2.21 ps and a range of 48.8 to 63.2 ps (``python3 benches/pd_aperture.py --full``, schematic).
+   The residual is always positive, because the search keeps the last code that is still early.
+
+DAC codes out of order on a falling node
+   The first DAC hung on the receiver's output, whose falling edge makes ck0 rise. Code 8 gave 6.7 ps
+   and code 7 gave 10.0 ps at tt. With that node high the unit capacitors charge only to a threshold
+   below vline, and the next stage crosses just below that level, so little of each capacitor's
+   charge is used and the result depends on the code before. The DAC now hangs on a node that rises
+   with ck0, where the switch passes the first half of the swing at full strength.
+
+Larger DAC bits worth more a unit
+   At ss bit 0 gave 1.8 ps a unit and bit 4 2.34 ps a unit, so the step from 15 to 16 was 6.3 ps.
+   The switch channels kick their shared gate line on every edge, and one minimum inverter holding
+   sixteen gates let the kick turn those switches on harder. Each bit's driver is now 0.42 um for
+   every switch it drives.
+
+Second detector's decision changing from cycle to cycle
+   In the first transistor search the main detector saw a tap at twice the period, and at code 11 the
+   second detector disagreed between two cycles: the tap edge kicks ckpd through the main detector by
+   about 0.7 ps. The search runs now keep tap360 at the main flip point, as in lock.
+
+Decisions on the first judged cycle
+   At ff the last bisection steps read early in one cycle and late in the next, because the first
+   judged cycle after the start is still settling by a few tenths of a ps. Decisions are taken from
+   the last judged cycle.
+
+Offset DAC at code 0 after code 31
+   Off units leave their capacitor nodes at whatever charge the last code left, so code 0 after code
+   31 differs from code 0 at the start by up to 0.53 ps (ss and -40 C). The bench prints this drift
+   and allows 1 ps. A pull-down per unit would hold the node low; it was not added.
+
+Decision time at ss
+   The detector decides in 299 ps at ss and 324 ps at ss and -40 C, against the plan's 250 ps. The slow
+   edge is q falling through the latch's two-high minimum stack into the hold flop's input. The hold
+   flop samples about 1 ns after the edge, so the loop is unaffected; the latch was not widened
+   because that moves the flip points.
+
+Detector measurement too dear for CI
+   The full measurement makes 16 transistor runs a corner (flip sweeps, the DAC table, a successive
+   approximation of five runs and a four-step bisection), about 30 minutes with two processes on a
+   loaded machine, and the model and loop benches each need it at three corners. The form they use
+   now makes seven runs: the DAC table, three sweeps that narrow both flip points to about 0.24 ps,
+   a decision-time run and one check run at the code that a successive approximation on the measured
+   numbers picks. The check run steps tap360 across the flip point at that code and reads the second
+   detector at the code and the next, and fails unless it is early at the first and late at the
+   second. Figure runs keep a fixed 5 ps step, because a looser step control moved flip_zero by
+   0.36 ps at tt. The tap mux on ck0 and tap360 is cut to the 21 elements that tap 0 drives at code 0
+   (the whole mux was 435 of the deck's 1,050 transistors; the cut copy gave the same edges within
+   0.001 ps). At tt, ss and ff the short form agrees with the full one within 0.26 ps and picks the
+   same code; it costs about 250 CPU seconds a corner. The full form stays as ``make pd-aperture``.
+   Waveforms are written with ten digits, because a 1 fs step after a breakpoint printed two equal
+   times with seven.
 
 Bias and spine
 --------------
@@ -138,6 +305,55 @@ Four handovers in one update
 Variable index into a packed array
    Icarus rejected a variable index on the left of an assignment into a two-dimensional packed array
    in ``always_comb``; the thermometer decode is a generate block.
+
+Preset lost straight after reset
+   A PRESET written on the first clock that takes writes after reset was dropped, because the
+   sequencer ignored everything until its reference synchroniser released, one clock after the
+   register file. A preset is now taken whatever the reference state; the ramp still waits for the
+   reference.
+
+Icarus never left a time step
+   The sequencer's next-state block and the fine count's next-state block each set defaults and then
+   overrode them. Icarus woke each block on the other's intermediate values and never left the time
+   step at which acquisition starts; Verilator was unaffected. Every next-state output that another
+   block reads is now written once per pass, from block variables.
+
+Reference stop missed by the sequencer
+   The logic's clock stops with the reference before ref_ok falls, so a plain two-flop synchroniser
+   on ref_ok never saw the stop. The sequencer has its own synchroniser, cleared asynchronously by
+   ref_ok, and the lock flag is cleared by a reset taken from ref_ok.
+
+Offset moving under the search
+   The offset calibration moves the 0 degree tap while the coarse search climbs, so the last early
+   code can read late at the final offset. The search confirms that code once the offset is final
+   and steps down while it reads late.
+
+Fine-step arithmetic size
+   A combinational 17 x 8 multiplier made the fine-step calculation 1,518 cells. Shift-and-add cuts
+   it to 1,107 for eight more clocks. The whole logic is 4,049 Yosys generic cells.
+
+Model
+-----
+
+Tap errors lost in lock
+   At lock the 360 degree tap's edge arrives at the sampling instant itself, so the model first
+   recorded an error only when the edge came before the sample, about half the edges. Each error is
+   now recorded once both the arrival and the sample are known.
+
+Flops unreset at the start
+   Verilator resets a flop on the edge of its asynchronous reset, not while the pin is low, so with
+   random initial values the codes were random until the first clock. The model starts with a
+   falling edge on rst_n.
+
+Recovery band
+   "Within one correction step" was first k times the mean fine count at the lock codes. At ss and
+   500 MHz the loop settles into a limit cycle between -7.46 and +0.22 ps, one 7.68 ps update, against
+   a band of 7.34 ps, so it never counted as recovered. The band became the largest correction of the
+   settled run. The settling run at ff then failed the other way: its limit cycle sat at -0.43 and
+   -7.25 ps against a 6.82 ps band centred on the flip point, because the behavioural detector there
+   reads a few tenths of a ps late. In the model and in the settling run the band is now the largest
+   settled correction centred on the settled mean error, and recovery needs 64 successive tap edges
+   (eight updates) inside it.
 
 Co-simulation
 -------------
@@ -242,6 +458,30 @@ Divider started at the wrong count
    follows clk_logic, and the supply probe runs four cycles instead of three, so that the two it
    averages come after that first window (with three, the registers' clocking in it raised the
    probe's load at tt from 1.53 to 1.70 mA).
+
+Control run drifting by a few ps
+   The ten-cycle run's control run (the same deck with updates held) drifted +1.7 to +3.2 ps over
+   thirteen cycles. The node is vline. The deck holds the reference still for 4 ns while the logic
+   takes its preset, the line draws almost nothing then, and the filter charges vline by 3 to 6 mV,
+   which falls back with the filter's 25 ns time constant through the run. With vline held by a
+   source the drift at tt was -0.5 ps; free it was +3.66 ps, and the off fine-load switch nodes stayed
+   at 0 V, so they are not the cause. Every node now starts from an operating point of the whole loop
+   at rest (the preset codes driving the kit buffers from sources, clamps on registers, flops,
+   divider and activity detector, vline held; about 20 s for 1,570 nodes), which also replaces the
+   hand-named .ic lines. A supply probe measures the filter capacitance and the charge each load
+   window's reload takes (about 1 pC), and vline starts low by the still phase's charge. The control
+   drift is +0.04 ps at tt and -0.23 ps at ss.
+
+Traversals in a window read late
+   A traversal that overlaps a load window reads 2 to 4 ps late, because the enabled clock gate loads
+   the segment output. Only traversals clear of every window count now; the earlier bench counted one
+   in its error before the update.
+
+Block table against the loop's line
+   The model's preset aims 20 ps early of lock, but the transistor loop's line came out 29 ps longer
+   than the table at tt and 71 ps longer at ss. The loop's vline sits lower than the table runs', and
+   each window's reload dips it by about 1 mV. The ten-cycle run judges its correction against the
+   flip point placed by its own ck0 to ckpd skew, and its decisions stay clear of the flip point.
 
 Simulation cost
 ---------------

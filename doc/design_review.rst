@@ -23,17 +23,17 @@ First review
      - breaks lock at ss
      - Calibration steps down only from coarse 1 or more, else up, and fails only when neither fits. The
        ss lowest delay is budgeted at 1.60 ns so that stepping up has room.
-     - Not covered yet: search and calibration are not built. Range budget held by the line bench
-       (``range_min_delay`` at both temperature ends).
+     - Logic bench: the search ends at coarse 0 at ss and 550 MHz and calibration steps up, and one
+       table for each failure cause ends in FAIL with the flag low. Model cold starts at 450, 500 and
+       550 MHz at every corner (``lock_time``). Line bench ``range_min_delay`` at both temperature ends.
    * - DR2
      - A gate and the sense amplifier's aperture in the detector's clock path made the loop lock late
        by 50 to 390 ps.
      - breaks static phase error and quadrature
      - No gate in the sampling path. The detector fires on every edge from a ref_buf branch that copies
        the 0 degree branch and its load; a hold flop after the decision picks one edge in eight.
-     - The loop bench measures the flip point against the 0 degree tap at tt, ss and ff in every signoff
-       run (``aperture_ps``, a listed miss beyond 5 ps): +18.3, +33.1 and +9.9 ps, so the budget is
-       missed. ``make pd-aperture`` runs the same measurement alone. The ``static_phase_error`` row.
+     - The remaining flip point is calibrated out at every start (RV3 and RV10 below): the model bench's
+       ``flip_after_calibration`` row and the ``static_phase_error`` rows.
    * - DR3
      - A flat 16:1 tristate mux made the lowest-code line 2.5 ns at ss, so the search could lock at two
        periods.
@@ -46,26 +46,30 @@ First review
      - corrupts the lane clocks
      - A load window, two reference cycles wide, four cycles after the logic's edge, and a latch-based
        clock gate in each segment's own domain.
-     - ``make segment-load``: a code loaded at 16 phases of the window at tt, ss and ff (no failure at
-       any corner). The ten-cycle transistor run of the loop bench shows all four registers taking the
-       new code in one window.
+     - ``make segment-load``: a code loaded at 16 phases of the window at tt, ss and ff, rerun on the
+       unit-cell fine loads with no failure at any corner (recorded in the design notes; the sweep takes
+       about 20 CPU minutes a corner, so it is not part of ``make test``). The ten-cycle transistor run
+       of the loop bench shows all four registers taking the new code in one window.
    * - DR5
      - A multi-step coarse change, or a binary select decoded after the register, adds an edge.
      - adds an edge on the lane clocks
      - Thermometer select held in the register. Coarse moves by at most one per update in every mode.
      - ``make segment-load``: one-step coarse changes at coarse 0, 3 and 7 with fine 0 and 63, swept
-       across the cycle at tt, ss and ff (no extra or missing edge). Logic bench assertion in every mode.
+       across the cycle at tt, ss and ff (no extra or missing edge, rerun on the new segment). The
+       logic bench checks every update of every case for a coarse move of more than one.
    * - DR6
      - The short transistor run tracked with the reset value of k, so model and transistors could not agree.
      - breaks model agreement
      - The preset write loads r, the fine step and k with the codes.
-     - Preset built in the logic and used by the loop bench. ``model_agreement`` waits for the model.
+     - The preset also loads the offset code, and the loop bench takes r, the fine step, k and the
+       offset from the model's calibrated loop at that corner. ``model_agreement`` at every corner.
    * - DR7
      - r taken from two dithering values of F, multiplied by four at the handover, gave 9 to 52 ps jumps.
      - costs margin
-     - Handover moves one segment at a time by round(r) (see R4 below), so the error of r is not
-       multiplied.
-     - Logic bench: handover jump case. The model run across a handover waits for the model.
+     - Each F is a successive approximation followed by the mean of 16 updates with two fractional
+       bits, and an exchange moves one segment by round(r) (RV7 below).
+     - Logic bench band-crossing cases at every corner (every update within 4 to 12 ps). The model's
+       ``update_step`` includes the updates that carry an exchange.
    * - DR8
      - The 0 degree tap lacked the register clock load of the other taps.
      - costs quadrature margin
@@ -100,7 +104,9 @@ First review
      - A stopped reference freezes the logic with the lock flag high.
      - wrong flag
      - A reference-activity detector in bias_ref clears the lock flag and holds the logic in reset.
-     - bias_ref block bench with the reference stopped high and low. Logic bench case.
+     - bias_ref block bench with the reference stopped high and low. Logic bench cases: stops in
+       tracking and in the search, acquisition and calibration, with the flag dropping at once, the
+       codes held and no coarse move over one after the return.
 
 Second review
 -------------
@@ -126,9 +132,10 @@ Second review
      - With ripple at 10 MHz the tracking loop's corrections arrive late and add to it, about 45 ps
        against 35 ps, while the ripple bench held the codes fixed.
      - breaks the ripple row
-     - Measure the ripple row with tracking running. Once locked, base each update on a vote over at
-       least one ripple period.
-     - Not covered yet: the ripple bench and the vote are not built.
+     - Measure the ripple row with tracking running. The vote became an up/down decision counter to
+       plus or minus N (RV6 below).
+     - Logic bench ripple case (decisions that follow 10 MHz ripple leave the line where it was). The
+       ripple bench is not built yet.
    * - R3
      - A code register with no reset can power up with two thermometer boundaries, so two taps fight,
        the segment stops and never clocks its register again.
@@ -143,5 +150,86 @@ Second review
        includes a handover can move the tap by 0 to 16 ps.
      - breaks the update-step row
      - Hand over one segment at a time by round(r). Calibrate with k = 1.
-     - Logic bench handover case. Calibration and the update-step row wait for the sequencer and the
-       model.
+     - Replaced by the exchange beside a full update (RV7). Logic bench band-crossing cases; the model's
+       ``update_step`` at every corner.
+
+Review of the first loop
+------------------------
+
+The first loop (every block a first-cut transistor circuit, locked at tt, ss and ff in the two-run
+form) was reviewed by reading its netlists, benches, notes and CI figures, and the revised plan was
+then reviewed once more for faults between its parts. Apart from one check run of the fine counts at
+tt, the figures below were worked from the notes or by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Binary fine loads gave counts of 0.51 to 1.60 times the mean at tt, so k = 3 made 3.75 ps at one
+       code and over 12 ps at another; the settling run's straight-line table hid it.
+     - breaks the update-step row
+     - Fine loads from one repeated unit capacitor, upper bits unary; the model's table carries every
+       count at coarse 0.
+     - Line bench ``fine_count_ratio`` (own row, 0.65 to 1.25) at every corner and both temperature
+       ends. Model ``update_step`` over 11 lock points at every corner.
+   * - RV2
+     - Each segment's falling edge 66 ps behind its rising one at tt.
+     - costs the duty row
+     - Falling within 10 ps of rising per segment.
+     - Line bench ``edge_balance`` (own row). Not met after two attempts (design notes); listed in
+       ``signoff/pending``. The quad bench's duty figure is not built yet.
+   * - RV3
+     - Flip point +18.3, +33.1 and +9.9 ps (tt, ss, ff), 3/4 of it in the 270 to 360 degree interval.
+     - breaks quadrature
+     - Offset calibration at every start (RV10).
+     - Model bench ``flip_after_calibration`` (own row, 3 ps) at every corner; the full bench at both
+       temperature ends, recorded in the design notes. ``static_phase_error_budget`` (own row, 15 ps).
+   * - RV4
+     - The ten-cycle run's control drifted +1.7 to +3.2 ps from a node not found.
+     - blurs the ten-cycle figures
+     - The node is vline, charged during the still phase; the run starts from an operating point of
+       the loop at rest with vline set for the loaded filter.
+     - Loop bench ``transistor_control_drift_ps`` at every corner.
+   * - RV5
+     - ``.ci/run`` took 3,746 s with two of nine benches built.
+     - breaks CI
+     - One segment stepped through its register for the tables, a short detector form, segment-load
+       as a recorded make target.
+     - CI time recorded in the design notes.
+   * - RV6
+     - A vote over 16 reference cycles ties in lock and beats against 10 MHz ripple.
+     - breaks the ripple row
+     - Up/down decision counter to plus or minus N (N = 4 in tracking, 1 before).
+     - Logic bench ripple case. The ripple bench is not built yet.
+   * - RV7
+     - Round-robin dealing brings all four fine codes to 63 together, and cutting the update there
+       nets 1.3 to 4.5 ps.
+     - breaks the update-step row
+     - A delay-neutral exchange of one segment beside the full k counts, at most one an update.
+     - Logic bench band-crossing cases; model ``update_step`` with exchanges.
+   * - RV8
+     - Counts within 0.5 to 1.5 of the mean still let k = 3 make 13.4 ps at ss.
+     - breaks the update-step row
+     - Every count within 0.65 to 1.25 of the mean, k nearest 8 ps.
+     - As RV1.
+   * - RV9
+     - One switch a unit capacitor doubles the fine node's drain, about +25 ps a segment at ss, and
+       calibration can no longer step up at 550 MHz.
+     - breaks lock at ss
+     - 32 minimum switches, 13.44 um of drain as in the first cut; the lowest ss line stays near its
+       first-cut 1.546 ns.
+     - Line bench ``range_min_delay``; model cold start at ss and 550 MHz. The extracted line waits for
+       the drawn segment.
+   * - RV10
+     - A gate-delay replica misses the flip point by 6 ps over the corners.
+     - breaks quadrature at ss
+     - A second StrongARM on the 0 degree tap and a switched-load DAC in the 0 degree branch, set by
+       successive approximation.
+     - Model bench ``flip_after_calibration``; logic bench case with an offset beyond the DAC's range.
+       The quad row waits for the quad bench.
