@@ -29,11 +29,12 @@ plots:
 	$(PYTHON) benches/plot_lock.py build/bench/loop_tt/settling doc/plots/lock_tt.png \
 	  --title "tt settling run: line and divider behavioural, fitted to the tt line table"
 
-# Unit tests and the logic go first; the block benches and the signoff run then share the
-# cores, with the ngspice runs queued for slots (benches/yqsbench.py). The segment-load sweep
-# takes about 20 CPU minutes a corner, so it stays a make target whose results are recorded.
-test: unit logic-figures
-	$(MAKE) -j4 --output-sync=target blocks loop-behavioural signoff
+# The model and the logic bench are built first, so that no two jobs build them at once. The
+# tests, the block benches and the signoff run then share the cores, with the ngspice runs queued
+# for slots (benches/yqsbench.py). The segment-load sweep takes about 20 CPU minutes a corner, so
+# it stays a make target whose results are recorded.
+test: model $(MODEL_BUILD)/test_model $(MODEL_BUILD)/logic_bench
+	$(MAKE) -j5 --output-sync=target unit logic-figures blocks loop-behavioural signoff
 	$(MAKE) -s pending
 
 unit: model-test

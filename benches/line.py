@@ -18,7 +18,7 @@ from yqsbench import BenchError  # noqa: E402
 
 COARSE = range(12)
 FINE_ENDS = (0, 63)
-COUNT_COARSE = (0, 11)
+COUNT_COARSE = (0,)
 
 # Counts judged at COUNT_COARSE: the low binary bits and every unary crossing 8u - 1 to 8u,
 # each against the mean count from fine 0 to 63
@@ -250,9 +250,14 @@ def run_line(settings, folder, codes, vddl):
 
 def table_codes():
     """Every code the bench measures, in an order that moves coarse one step at a time: the
-    count codes at coarse 0, the band ends of coarse 1 to 10, the count codes at coarse 11."""
-    return ([(0, f) for f in COUNT_FINE] + segtable.band_ends(1, 10)
-            + [(11, f) for f in COUNT_FINE])
+    count codes at coarse 0, then the band ends of coarse 1 to 11.
+
+    The counts are judged at coarse 0 alone. The fine cells sit after the mux, so the coarse code
+    moves their counts little: in the signoff run of commit 121f339, which measured both, they
+    were 0.866 to 1.120 of the mean at coarse 0 and 0.855 to 1.135 at coarse 11 over the six
+    corner-temperatures. The count codes at coarse 11 took a third of the bench at ss, where
+    they need a 4.3 ns period."""
+    return [(0, f) for f in COUNT_FINE] + segtable.band_ends(1, 11)
 
 
 def balanced_split(codes, parts, tail):

@@ -24,10 +24,9 @@ WORKERS = 3
 COARSE_CODES = 12
 FINE_CODES = 64
 
-# The built table is checked against codes measured directly at a middle coarse code. The
-# fine codes sit at the binary carries and inside the unary cells.
-CHECK_COARSE = 5
-CHECK_FINE = (56, 40, 32, 31, 24, 8, 7)
+# The built table is checked against codes measured directly at a middle and at the top coarse
+# code, at a binary carry and across the middle unary crossing.
+CHECK_CODES = {5: (32, 31, 8), 11: (56, 32, 31)}
 CHECK_LIMIT_PS = 1.0
 
 # The co-simulation's logic output delay (benches/cosim/buffers.py), which stands for the
@@ -37,43 +36,44 @@ LOGIC_DELAY_PS = 2000.0
 MODEL = yqsbench.ROOT / "model" / "build" / "yqs_model"
 MODEL_FIGURES = ("update_step_ps", "lock_time_us")
 OFFSET_CODES = 32
-DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps")
+DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps", "code", "flip_after_cal_ps")
 
 # segment table
 
-# At coarse 11 the table is built by superposition of the fine cells (three binary bits, seven
-# unary cells of eight units): d(8u + b) = d(8u) + d(b) - d(0). The unary crossings 8u - 1 and
-# fine 63 are measured as well and checked against the built values.
-SUPERPOSED_COARSE = 11
-BASIS_FINE = tuple(range(9)) + tuple(8 * u for u in range(2, 8))
-CROSSING_FINE = tuple(8 * u - 1 for u in range(2, 8)) + (63,)
+# The fine cells sit after the mux, so every coarse code shares the fine profile measured at
+# coarse 0; each coarse code's own fine ends scale it. The profile from a superposition of the
+# cells at coarse 11 agreed with the coarse-0 one within 0.7 ps at tt, ss and ff, and measuring
+# that row cost a third of the table at ss, where its codes need a 4.3 ns period.
 
 
-def table_codes():
-    """Codes of the table runs: the fine sweep at coarse 0, the band ends of coarse 1 to 10 with
-    the check codes inside coarse CHECK_COARSE, and the basis and crossing codes at coarse 11."""
-    codes = segtable.fine_sweep(0)
-    for c in range(1, 11):
+# The loop bench compares the model with the settling run on the same table, so it measures
+# coarse 0 only at the cells' basis codes and builds the other counts by superposition,
+# d(8u + b) = d(8u) + d(b) - d(0), checked at two unary crossings. Against every count measured
+# at coarse 0 in the signoff run of commit 121f339, that row was within 0.5 ps at tt, ss and ff.
+BASIS_FINE = tuple(range(9)) + tuple(8 * u for u in range(2, 8)) + (63,)
+BASIS_CHECKS = ((0, 31), (0, 55))
+
+
+def table_codes(every_count=True):
+    """Codes of the table runs: every fine code at coarse 0 (or its basis and check codes),
+    then the band ends of coarse 1 to 11 with the check codes inside coarse 5 and 11."""
+    if every_count:
+        codes = segtable.fine_sweep(0)
+    else:
+        codes = sorted([(0, f) for f in BASIS_FINE] + list(BASIS_CHECKS))
+    for c in range(1, 12):
         ends = [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
-        middle = [(c, f) for f in CHECK_FINE] if c == CHECK_COARSE else []
+        middle = [(c, f) for f in CHECK_CODES.get(c, ())]
         if middle and ends[0][1] == 0:
             middle.reverse()
         codes += [ends[0]] + middle + [ends[1]]
-    fines = sorted(set(BASIS_FINE) | set(CROSSING_FINE), reverse=codes[-1][1] == 63)
-    return codes + [(SUPERPOSED_COARSE, f) for f in fines]
+    return codes
 
 
 def require(rise, codes):
     missing = [code for code in codes if code not in rise]
     if missing:
         raise BenchError(f"segment table lacks codes {missing[:4]}")
-
-
-def superpose(rise, coarse=SUPERPOSED_COARSE):
-    """All 64 fine delays at coarse from the basis codes, d(8u + b) = d(8u) + d(b) - d(0)."""
-    require(rise, [(coarse, f) for f in BASIS_FINE])
-    return np.array([rise[(coarse, 8 * (f // 8))] + rise[(coarse, f % 8)] - rise[(coarse, 0)]
-                     for f in range(FINE_CODES)])
 
 
 def profile(delays):
@@ -85,34 +85,36 @@ def profile(delays):
     return (delays - delays[0]) / span
 
 
-def build_table(rise):
-    """12 x 64 rising delays: the measured fine sweep at coarse 0, the superposed row at coarse
-    11, and between them the fine ends of each coarse code with the fine profile interpolated
-    over the coarse code."""
-    require(rise, [(0, f) for f in range(FINE_CODES)])
+def superpose(rise):
+    """The 64 fine delays at coarse 0 from the basis codes, d(8u + b) = d(8u) + d(b) - d(0)."""
+    require(rise, [(0, f) for f in BASIS_FINE])
+    return [rise[(0, 8 * (f // 8))] + rise[(0, f % 8)] - rise[(0, 0)] for f in range(FINE_CODES)]
+
+
+def build_table(rise, every_count=True):
+    """12 x 64 rising delays: the fine profile at coarse 0 (measured, or superposed from the
+    cells), and at every coarse code its own fine ends with that profile between them."""
     require(rise, [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_CODES - 1)])
-    high_row = superpose(rise)
-    low = profile([rise[(0, f)] for f in range(FINE_CODES)])
-    high = profile(high_row)
+    if every_count:
+        require(rise, [(0, f) for f in range(FINE_CODES)])
+        shares = profile([rise[(0, f)] for f in range(FINE_CODES)])
+    else:
+        shares = profile(superpose(rise))
     table = np.zeros((COARSE_CODES, FINE_CODES))
     for c in range(COARSE_CODES):
-        weight = c / SUPERPOSED_COARSE
-        shares = low + (high - low) * weight
         table[c] = rise[(c, 0)] + (rise[(c, FINE_CODES - 1)] - rise[(c, 0)]) * shares
-    table[SUPERPOSED_COARSE] = high_row
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise BenchError("built segment table holds a non-positive delay")
     return table
 
 
-def check_codes():
-    return ([(CHECK_COARSE, f) for f in CHECK_FINE]
-            + [(SUPERPOSED_COARSE, f) for f in CROSSING_FINE])
+def check_codes(every_count=True):
+    codes = [(c, f) for c, fines in CHECK_CODES.items() for f in fines]
+    return codes if every_count else list(BASIS_CHECKS) + codes
 
 
 def table_error(table, rise, codes=None):
-    """Worst |built - measured| at the check codes: inside CHECK_COARSE and the crossings at
-    coarse 11."""
+    """Worst |built - measured| at the check codes (by default those inside coarse 5 and 11)."""
     codes = check_codes() if codes is None else codes
     missing = [code for code in codes if code not in rise]
     if missing:
@@ -319,11 +321,12 @@ DETECTOR_PERIODS = 14
 WINDOW_PERIODS = 3
 
 
-def measure_blocks(settings, folder):
+def measure_blocks(settings, folder, every_count=True):
     """Measure the blocks at the corner and write the model's input file.
 
     settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
-    (rising and falling delay of one segment, segtable), both detectors with the offset DAC
+    (rising and falling delay of one segment, segtable; every fine code at coarse 0, or with
+    every_count False its cells' basis codes), both detectors with the offset DAC
     (pd_aperture.measure_offset, two runs at a time) and the load window (a retime_dff run), at
     most WORKERS ngspice processes at once.
 
@@ -336,7 +339,7 @@ def measure_blocks(settings, folder):
     runs (the table runs' results)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    codes = table_codes()
+    codes = table_codes(every_count)
     pieces = split_for_slots(codes, DETECTOR_PERIODS)
     folders = [folder / f"table{k}" for k in range(len(pieces))]
     detector_done = threading.Event()
@@ -375,11 +378,11 @@ def measure_blocks(settings, folder):
 
     measured = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
     rise = {code: pair[0] for code, pair in measured.items()}
-    table = build_table(rise)
+    table = build_table(rise, every_count)
     values = dict(segment_ps=(table * 1e12).tolist(), window_delay_ps=window_ps,
                   logic_delay_ps=LOGIC_DELAY_PS, **detected)
     values.update(measured_ps={code: (r * 1e12, f * 1e12) for code, (r, f) in measured.items()},
-                  table_error_ps=table_error(table, rise) * 1e12, lowest_steps=lowest_steps(table),
+                  table_error_ps=table_error(table, rise, check_codes(every_count)) * 1e12, lowest_steps=lowest_steps(table),
                   clock_to_q_ps=clock_ps, vline=sum(run["vline"] for run in runs) / len(runs), runs=runs)
     path = write_model_input(folder / "model_input.txt", settings, values)
     return path, values
@@ -437,6 +440,10 @@ def main(argv=None):
     print(f"model input {path}")
     yqsbench.emit("table_error_ps", values["table_error_ps"])
     yqsbench.emit("lowest_delay_steps", values["lowest_steps"])
+    yqsbench.emit("flip_main_ps", values["flip_main_ps"])
+    yqsbench.emit("flip_zero_ps", values["flip_zero_ps"])
+    yqsbench.emit("offset_code", values["code"])
+    yqsbench.emit("flip_after_cal_ps", values["flip_after_cal_ps"])
     if values["table_error_ps"] > CHECK_LIMIT_PS:
         raise BenchError(f"built table misses a measured code by {values['table_error_ps']:.2f} ps, "
                          f"over {CHECK_LIMIT_PS:g} ps")

@@ -112,12 +112,15 @@ priority = PRIORITY_DEFAULT
 
 
 def default_slots():
-    """ngspice runs allowed at once on this machine: one a core, about 3 GB each."""
+    """ngspice runs allowed at once on this machine: one a core, 2.5 GB each.
+
+    A one-segment table run held about 0.85 GB in a signoff run; the whole loop's deck is the
+    largest."""
     try:
         pages = os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
     except (ValueError, OSError):
         pages = 8 << 30
-    return max(1, min(os.cpu_count() or 1, int(pages / (3 << 30))))
+    return max(1, min(os.cpu_count() or 1, int(pages / (2.5 * (1 << 30)))))
 
 
 def _waiter_alive(ticket):

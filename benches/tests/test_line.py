@@ -163,7 +163,7 @@ def test_measure_run_file_failures():
 
 def test_table_codes_cover_and_step_once():
     codes = line.table_codes()
-    assert len(codes) == len(set(codes)) == 20 + 20 + 20
+    assert len(codes) == len(set(codes)) == 20 + 22
     assert {(c, f) for c in line.COARSE for f in line.FINE_ENDS} <= set(codes)
     assert set(line.SUPPLY_CODES) <= set(codes)
     segtable.check_sequence(codes)
@@ -185,8 +185,8 @@ def test_balanced_split_sizes():
     codes = line.table_codes()
     pieces = line.balanced_split(codes, 2, 8)
     assert sum(pieces, []) == codes
-    # 60 codes, 3 periods of overhead a run, 8 periods after the last: 36 and 24
-    assert [len(p) for p in pieces] == [36, 24]
+    # 42 codes, 3 periods of overhead a run, 8 periods after the last: 26 and 16
+    assert [len(p) for p in pieces] == [26, 16]
     expect_failure(lambda: line.balanced_split(codes[:1], 2, 8))
 
 
@@ -223,15 +223,14 @@ def test_supply_run_missing_or_wrong_fails():
     expect_failure(lambda: line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES, rise=raised)))
 
 
-def count_table(counts0, counts11):
-    """Rising delays at coarse 0 and 11 built from the given fine counts in ps."""
+def count_table(counts):
+    """Rising delays at coarse 0 built from the given fine counts in ps."""
     table = {}
-    for c, counts in ((0, counts0), (11, counts11)):
-        delay = 300.0 + 800.0 * (c == 11)
-        table[(c, 0)] = delay * PS
-        for f, count in enumerate(counts):
-            delay += count
-            table[(c, f + 1)] = delay * PS
+    delay = 300.0
+    table[(0, 0)] = delay * PS
+    for f, count in enumerate(counts):
+        delay += count
+        table[(0, f + 1)] = delay * PS
     return table
 
 
@@ -240,19 +239,19 @@ def test_fine_count_ratios_known():
     counts[0], counts[31] = 1.0, 4.0
     # mean count (2 * 61 + 5) / 63
     mean = 127 / 63
-    low, high = line.fine_count_ratios(count_table(counts, [2.0] * 63))
+    low, high = line.fine_count_ratios(count_table(counts))
     assert abs(low - 1.0 / mean) < 1e-9 and abs(high - 4.0 / mean) < 1e-9
 
 
 def test_fine_count_ratios_both_orders():
-    narrow = [2.0] * 63
-    narrow[7] = 1.2
-    wide = [2.0] * 63
-    wide[55] = 3.1
-    for first, second in ((narrow, wide), (wide, narrow)):
-        low, high = line.fine_count_ratios(count_table(first, second))
-        assert abs(low - 1.2 / ((62 * 2.0 + 1.2) / 63)) < 1e-9, low
-        assert abs(high - 3.1 / ((62 * 2.0 + 3.1) / 63)) < 1e-9, high
+    # a narrow 7->8 and a wide 55->56 count, then the same two values the other way round
+    mean = (61 * 2.0 + 1.2 + 3.1) / 63
+    for narrow_at, wide_at in ((7, 55), (55, 7)):
+        counts = [2.0] * 63
+        counts[narrow_at], counts[wide_at] = 1.2, 3.1
+        low, high = line.fine_count_ratios(count_table(counts))
+        assert abs(low - 1.2 / mean) < 1e-9, low
+        assert abs(high - 3.1 / mean) < 1e-9, high
 
 
 def test_fine_count_ratios_judge_only_the_named_counts():
@@ -260,21 +259,21 @@ def test_fine_count_ratios_judge_only_the_named_counts():
     counts = [2.0] * 63
     counts[19], counts[39] = 5.0, 3.0
     mean = (61 * 2.0 + 8.0) / 63
-    full = count_table(counts, [2.0] * 63)
+    full = count_table(counts)
     low, high = line.fine_count_ratios(full)
     assert abs(high - 3.0 / mean) < 1e-9 and abs(low - 2.0 / mean) < 1e-9
     # the measured code set alone gives the same answer
     measured = {code: full[code] for code in line.table_codes() if code in full}
     assert line.fine_count_ratios(measured) == (low, high)
     ratios = line.count_ratios(measured)
-    assert len(ratios) == 2 * len(line.COUNTS) and abs(ratios[(0, 39, 40)] - 3.0 / mean) < 1e-9
+    assert len(ratios) == len(line.COUNTS) and abs(ratios[(0, 39, 40)] - 3.0 / mean) < 1e-9
 
 
 def test_fine_count_ratios_failures():
-    table = count_table([2.0] * 63, [2.0] * 63)
-    del table[(11, 40)]
+    table = count_table([2.0] * 63)
+    del table[(0, 40)]
     expect_failure(lambda: line.fine_count_ratios(table))
-    expect_failure(lambda: line.fine_count_ratios(count_table([2.0] * 63, [-1.0] * 63)))
+    expect_failure(lambda: line.fine_count_ratios(count_table([-1.0] * 63)))
 
 
 def test_edge_balance_both_signs():

@@ -25,7 +25,7 @@ def expect_failure(action):
     raise AssertionError("expected a BenchError")
 
 
-# fine cells at coarse 11: three binary bits and seven unary cells, none of them exact
+# fine cells: three binary bits and seven unary cells, none of them exact
 BINARY_PS = [0.0, 2.6, 4.9, 7.8, 10.1, 12.9, 15.2, 18.1]
 UNARY_PS = [0.0, 21.0, 41.5, 62.9, 83.0, 104.4, 125.1, 146.6]
 
@@ -35,30 +35,19 @@ def cells(f):
 
 
 def known_rise():
-    """Rising delays with a straight fine profile at coarse 0 and the cell profile at coarse 11,
-    the fine ranges growing with coarse; the profile at coarse c is interpolated by c / 11."""
+    """Rising delays with the cell profile at every coarse code, the fine ranges growing with
+    coarse."""
     full = cells(63)
     rise = {}
     for c in range(12):
         low, span = 300 + 70 * c, 130 + 2 * c
         for f in range(64):
-            share = (1 - c / 11) * f / 63 + (c / 11) * cells(f) / full
-            rise[(c, f)] = (low + span * share) * PS
+            rise[(c, f)] = (low + span * cells(f) / full) * PS
     return rise
 
 
 def measured_subset(rise):
     return {code: rise[code] for code in model.table_codes()}
-
-
-def test_superpose_known_cells():
-    rise = known_rise()
-    row = model.superpose(measured_subset(rise))
-    worst = max(abs(row[f] - rise[(11, f)]) for f in range(64))
-    assert worst < 1e-6 * PS, worst
-    # a wrong pairing of cells (8u + b read as 8b + u) misses by tens of ps
-    swapped = [rise[(11, 8 * (f % 8))] + rise[(11, f // 8)] - rise[(11, 0)] for f in range(64)]
-    assert max(abs(a - b) for a, b in zip(swapped, row)) > 50 * PS
 
 
 def test_build_table_matches_the_known_table():
@@ -68,37 +57,36 @@ def test_build_table_matches_the_known_table():
     worst = max(abs(table[c][f] - rise[(c, f)]) for c in range(12) for f in range(64))
     assert worst < 1e-6 * PS, worst
     assert model.table_error(table, measured_subset(rise)) < 1e-6 * PS
+    # coarse 11 scaled by coarse 0's fine range instead of its own would miss by 22 ps at the top
+    assert abs((rise[(11, 63)] - rise[(11, 0)]) - (rise[(0, 63)] - rise[(0, 0)]) - 22 * PS) < 1e-6 * PS
+    assert abs(table[11][63] - rise[(11, 63)]) < 1e-6 * PS
 
 
-def test_table_codes_hold_basis_checks_and_ends():
+def test_table_codes_hold_the_sweep_checks_and_ends():
     codes = model.table_codes()
     segtable.check_sequence(codes)
-    assert len(codes) == len(set(codes)) == 64 + 22 + 20 + len(model.CHECK_FINE)
-    eleven = {f for c, f in codes if c == 11}
-    assert eleven == set(range(9)) | {8 * u for u in range(1, 8)} | {8 * u - 1 for u in range(1, 8)} | {63}
+    assert len(codes) == len(set(codes)) == 64 + 22 + 6
     assert {(c, f) for c in range(12) for f in (0, 63)} <= set(codes)
     assert {(0, f) for f in range(64)} <= set(codes)
+    assert set(model.check_codes()) <= set(codes)
+    assert {c for c, _ in model.check_codes()} == {5, 11}
 
 
 def test_table_error_finds_a_miss_either_side():
-    # a crossing at coarse 11 measured 1.3 ps above its sum, or a middle code 0.7 ps below
-    # the interpolated profile: the worst is the larger, in both orders
-    for crossing_ps, middle_ps in ((1.3, 0.7), (0.7, 1.3)):
+    # a code at coarse 11 measured 1.3 ps above the built value, or one at coarse 5 0.7 ps
+    # below it: the worst is the larger, in both orders
+    for top_ps, middle_ps in ((1.3, 0.7), (0.7, 1.3)):
         measured = measured_subset(known_rise())
-        measured[(11, 39)] += crossing_ps * PS
-        measured[(model.CHECK_COARSE, 31)] -= middle_ps * PS
+        measured[(11, 32)] += top_ps * PS
+        measured[(5, 31)] -= middle_ps * PS
         table = model.build_table(measured)
         error = model.table_error(table, measured) / PS
-        assert abs(error - max(crossing_ps, middle_ps)) < 1e-6, error
-    # a miss at the last unary crossing, fine 63, is seen too
-    measured = measured_subset(known_rise())
-    measured[(11, 63)] -= 2.0 * PS
-    assert abs(model.table_error(model.build_table(measured), measured) / PS - 2.0) < 1e-6
+        assert abs(error - max(top_ps, middle_ps)) < 1e-6, error
 
 
 def test_build_table_failures():
     rise = measured_subset(known_rise())
-    for code in ((11, 16), (11, 5), (0, 17), (6, 63)):
+    for code in ((0, 17), (6, 63), (11, 0)):
         missing = dict(rise)
         del missing[code]
         expect_failure(lambda: model.build_table(missing))
@@ -108,7 +96,7 @@ def test_build_table_failures():
     table = model.build_table(rise)
     expect_failure(lambda: model.table_error(table, {}))
     missing = dict(rise)
-    del missing[(11, 55)]
+    del missing[(11, 56)]
     expect_failure(lambda: model.table_error(table, missing))
 
 
@@ -127,14 +115,33 @@ def test_split_for_slots_balances_three_slots():
     assert sum(pieces, []) == codes and len(pieces) == 3
     for piece in pieces:
         segtable.check_sequence(piece)
-    # 113 codes, 9 periods of warm-up, a 14-period detector and a 3-period window: each slot
-    # carries 51 periods
+    # 92 codes, 9 periods of warm-up, a 14-period detector and a 3-period window: each slot
+    # carries 44 periods
     overhead = segtable.WARMUP + 1
     slots = [len(pieces[0]) + overhead, 14 + len(pieces[1]) + overhead,
              14 + 3 + len(pieces[2]) + overhead]
-    assert abs(slots[0] - 51) <= 1, slots
+    assert abs(slots[0] - 44) <= 1, slots
     assert max(slots) - min(slots) <= 2, slots
     expect_failure(lambda: model.split_for_slots(codes[:12], 14))
+
+
+def test_superposed_table_from_the_cells():
+    # the cell table superposes exactly; a pairing read the wrong way (8b + u) misses by tens of ps
+    rise = known_rise()
+    measured = {code: rise[code] for code in model.table_codes(every_count=False)}
+    assert len(measured) == 46 and (0, 17) not in measured
+    row = model.superpose(measured)
+    assert max(abs(row[f] - rise[(0, f)]) for f in range(64)) < 1e-6 * PS
+    swapped = [rise[(0, 8 * (f % 8))] + rise[(0, f // 8)] - rise[(0, 0)] for f in range(64)]
+    assert max(abs(a - b) for a, b in zip(swapped, row)) > 50 * PS
+    table = model.build_table(measured, every_count=False)
+    assert max(abs(table[c][f] - rise[(c, f)]) for c in range(12) for f in range(64)) < 1e-6 * PS
+    checks = model.check_codes(every_count=False)
+    assert (0, 31) in checks and (11, 56) in checks
+    measured[(0, 31)] += 1.5 * PS
+    assert abs(model.table_error(table, measured, checks) / PS - 1.5) < 1e-6
+    del measured[(0, 40)]
+    expect_failure(lambda: model.build_table(measured, every_count=False))
 
 
 def values():
