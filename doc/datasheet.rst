@@ -68,30 +68,56 @@ Registers
    * - 0
      - CONTROL
      - [0] enable, [1] manual codes, [5:2] lock window W = 4(n+1) updates, [9:6] loss run
-       L = 4(n+1) one-sided decisions
+       L = 4(n+1) one-sided decisions, [12:10] decision threshold N in tracking (0 reads as 1; reset 4)
    * - 1
      - REF_PS
-     - reference period in ps
+     - reference period in ps (reset 2000)
    * - 2
      - STATUS
-     - [2:0] state (idle, ramp, track), [3] locked, [7:4] loss-of-lock count, [8] calibration
-       failed, [11:9] cause
+     - [3:0] state (0 idle, 1 search, 2 acquire, 3 calibrate, 4 track, 5 ramp, 6 fail), [4] locked,
+       [8:5] loss-of-lock count, [9] calibration failed, [12:10] cause (1 search ran off the top,
+       2 neither calibration direction fits, 3 r out of range), [13] offset at a DAC end,
+       [14] reference stopped
    * - 3
      - R
-     - fine codes per coarse step, two fractional bits
+     - fine counts per coarse step r, two fractional bits
    * - 4
      - FINE_STEP
      - fine step in ps, eight fractional bits
    * - 5
      - K
-     - update step in fine codes
+     - update step in fine counts
    * - 6 to 9
      - CODE0 to CODE3
      - [3:0] coarse, [13:8] fine: target when written, present code when read
    * - 10
      - PRESET
-     - a write loads the targets, R, FINE_STEP and K and starts tracking; coarse codes ramp by one
-       per update
+     - a write loads R, FINE_STEP, K and OFFSET, ramps the codes to their targets one coarse step
+       per update and starts tracking
+   * - 11
+     - OFFSET
+     - [4:0] offset DAC code: present code when read, preset value when written
+   * - 12
+     - LOWEST
+     - lowest line delay in coarse steps, four fractional bits (reset 16.0), used for the fine step
+
+Start-up and calibration
+------------------------
+
+After reset the logic runs its own start-up, about 125 logic clocks (2.2 us at 450 MHz in the
+model). The coarse search steps the shared coarse code up from zero until the detector has read
+early and then late, which is the crossing at one period, and steps back to the last early code.
+Beside it the offset DAC is set by successive approximation on the second detector, which samples
+the 0 degree tap on the detector's clock. The total fine count F is then found by successive
+approximation and averaged over 16 updates, one segment's coarse code is stepped (down from code 1
+or more, else up) to measure r, the counts per coarse step, and the fine step follows from REF_PS,
+LOWEST and the codes:
+
+  fine step = REF_PS / (r (LOWEST + sum of the coarse codes) + F)
+
+k is the whole number nearest 8 ps / fine step. In tracking an up/down counter of decisions moves
+the line by k counts only at plus or minus N, and a segment that comes within k counts of a fine end
+exchanges one coarse step for round(r) counts beside the update.
 
 Performance
 -----------

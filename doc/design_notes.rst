@@ -355,6 +355,14 @@ Recovery band
    settled correction centred on the settled mean error, and recovery needs 64 successive tap edges
    (eight updates) inside it.
 
+Logic bench on the measured tables
+   The logic bench first ran on synthetic corner tables. On the tables that the model bench measured
+   in the signoff run of commit 121f339 it failed one check at ff and 500 MHz: calibrated r 24.0
+   against 27.3 from the table. The check took the coarse step at the codes where the loop ended up,
+   while calibration had stepped segment 0 between two other coarse codes, and the measured coarse
+   steps differ by up to 13% at the tap group crossings. The check now takes the step that
+   calibration took, and the bench runs on the measured tables (0 failures).
+
 Co-simulation
 -------------
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Synthetic model inputs shaped like the present line, until benches/model.py writes measured ones."""
+"""Synthetic model inputs for the logic bench's special cases and the model's tests.
+
+The corner inputs model_tt.txt, model_ss.txt and model_ff.txt are measured ones, written by
+benches/model.py in a signoff run; this script does not write them."""
 import math
 import pathlib
 import sys
@@ -106,10 +109,7 @@ def broken_cases():
 
 
 def main():
-    for corner in CORNERS:
-        corner_case(f"model_{corner}.txt", corner, f"shape of the present line at {corner}")
-
-    # special tables for the logic bench
+    # special tables for the logic bench, each from a synthetic corner
     corner_case("model_no_calibration.txt", "ss",
                 "ss line 1.78 ns at the lowest codes, so at 550 MHz neither calibration direction fits",
                 lowest=445.0)

@@ -182,7 +182,19 @@ class Case {
 
 void cold_start_case(const std::string& c, double mhz) {
   Case k("cold start", c, mhz);
+
+  // the coarse step that calibration takes, and the codes it takes it from
+  int cal_from = -1, cal_to = -1;
+  Codes cal_codes;
+  k.on_update = [&](const Update& u) {
+    if (u.state == kCalibrate && cal_from < 0 && u.after.coarse(0) != u.before.coarse(0)) {
+      cal_from = u.before.coarse(0);
+      cal_to = u.after.coarse(0);
+      cal_codes = u.before;
+    }
+  };
   if (!k.start()) return;
+  k.on_update = nullptr;
   Loop& loop = k.loop;
 
   uint16_t status = loop.read(kStatus);
@@ -198,14 +210,19 @@ void cold_start_case(const std::string& c, double mhz) {
            format("code %d: %.1f ps against a flip point of %.1f ps", offset,
                   corner.ck0_skew_ps + corner.offset_dac_ps[offset], corner.flip_zero_ps));
 
-  // r and k against the table at the lock codes
+  // r against the coarse step that calibration took, over the mean fine count at its codes: coarse
+  // steps differ by up to 13% at the tap group crossings, so the step at the lock codes can be
+  // another one
   Codes codes = loop.outputs();
-  int c0 = codes.coarse(0);
-  int other = c0 > 0 ? c0 - 1 : c0 + 1;
   double lsb = mean_fine_lsb(corner, codes);
-  double r_true = std::fabs(corner.segment(c0, codes.fine[0]) - corner.segment(other, codes.fine[0])) / corner.fine_lsb(c0);
   double r = loop.read(kRatio) / 4.0;
-  k.expect(std::fabs(r - r_true) < 0.1 * r_true, "calibrated r", format("r %.2f against %.2f from the table", r, r_true));
+  k.expect(cal_from >= 0, "calibration step", "no coarse step of segment 0 seen in calibration");
+  if (cal_from >= 0) {
+    double r_true = std::fabs(corner.segment(cal_from, cal_codes.fine[0]) - corner.segment(cal_to, cal_codes.fine[0])) /
+                    mean_fine_lsb(corner, cal_codes);
+    k.expect(std::fabs(r - r_true) < 0.1 * r_true, "calibrated r",
+             format("r %.2f against %.2f from the table (coarse %d to %d)", r, r_true, cal_from, cal_to));
+  }
   int k_true = std::clamp(static_cast<int>(std::lround(8.0 / lsb)), 1, 15);
   int step_k = loop.read(kStepK);
   k.expect(std::abs(step_k - k_true) <= 1, "calibrated k",
