@@ -122,10 +122,12 @@ exchanges one coarse step for round(r) counts beside the update.
 Performance
 -----------
 
-The table gives the rows of the specification as measured by the signoff run
-(``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run`` on a clean clone
-of commit 349986f, which ended SIGNOFF OPEN. Every figure is from schematics; no block is drawn yet.
-The rows not yet measured are listed in ``signoff/pending``.
+The table gives the rows of the specification and of the project's own configuration as measured by
+the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
+on a clean clone of commit f49bf57, which ended SIGNOFF OPEN. Every transistor figure is from
+schematics, since no block is drawn yet; the update step and the lock time are from the C++ model on
+the tables that the same run measured. The rows not yet measured, and the one missed, are listed in
+``signoff/pending``.
 
 .. list-table:: Signoff run of this release (spec/table.md, copied into this page)
    :header-rows: 1
@@ -141,35 +143,35 @@ The rows not yet measured are listed in ``signoff/pending``.
      - Status
    * - Line delay at the lowest codes, 550 MHz covered (transistors)
      - at most 1.818
-     - 1.546
+     - 1.551
      - ns
      - ss temp=125
-     - 0.8283
-     - 1.546
+     - 0.8193
+     - 1.551
      - met on the schematic
    * - Line delay at the highest codes, 450 MHz covered (transistors)
      - at least 2.223
-     - 3.953
+     - 3.955
      - ns
      - ff temp=-40
-     - 3.953
-     - 6.515
+     - 3.955
+     - 6.539
      - met on the schematic
    * - Fine range in coarse steps, least over the bands (transistors)
      - at least 1.3
-     - 1.58
+     - 1.577
      - steps
      - ss temp=125
-     - 1.58
-     - 2.24
+     - 1.577
+     - 2.308
      - met on the schematic
    * - Overlap of adjacent coarse bands, share of the fine range, least over the bands (transistors)
      - at least 30
-     - 36.7
+     - 36.59
      - %
      - ss temp=125
-     - 36.7
-     - 55.36
+     - 36.59
+     - 56.67
      - met on the schematic
    * - Quadrature spacing error at the far lane tap, worst of four, untrimmed (transistors; the segment extracted once drawn)
      - at least -25, at most 25
@@ -197,36 +199,36 @@ The rows not yet measured are listed in ``signoff/pending``.
      - met on the schematic
    * - Static phase error of the 360 degree tap against the reference, mean in lock, untrimmed (transistors)
      - at least -30, at most 30
-     - 28.79
+     - 5.22
      - ps
      - ss
-     - 6.815
-     - 28.79
+     - 1.42
+     - 5.22
      - met on the schematic
    * - Model against transistors, time to recover within one correction step after a 100 ps step
      - at most 20
-     - 
+     - 3.898
      - %
-     - 
-     - 
-     - 
-     - not measured
+     - ff
+     - 3.029
+     - 3.898
+     - met on the schematic
    * - Correction per update at the 360 degree tap after calibration (model)
      - at least 4, at most 12
-     - 
+     - 5.166
      - ps
-     - 
-     - 
-     - 
-     - not measured
+     - ss
+     - 5.166
+     - 10.63
+     - met on the schematic
    * - Reset to lock flag (model)
      - at most 10
-     - 
+     - 2.326
      - us
-     - 
-     - 
-     - 
-     - not measured
+     - ff
+     - 2.255
+     - 2.326
+     - met on the schematic
    * - Random jitter at the far lane tap, rms (ISF estimate from simulated waveforms and device noise)
      - at most 4
      - 
@@ -299,19 +301,55 @@ The rows not yet measured are listed in ``signoff/pending``.
      - 
      - 
      - not measured
+   * - Smallest and largest fine count against the mean count, low bits and unary crossings at coarse 0 (transistors)
+     - at least 0.65, at most 1.25
+     - 1.109
+     - 
+     - ff temp=125
+     - 0.8299
+     - 1.109
+     - met on the schematic
+   * - Falling minus rising delay of one segment, largest magnitude over the measured codes (transistors)
+     - at most 10
+     - 83.2
+     - ps
+     - ss temp=-40
+     - 28.57
+     - 83.2
+     - missed on the schematic
+   * - Main detector's flip point against the 0 degree tap at the calibrated offset code (transistors)
+     - at least -3, at most 3
+     - 1.549
+     - ps
+     - ss
+     - 0.4291
+     - 1.549
+     - met on the schematic
+   * - Static phase error after the offset calibration, the plan's budget (settling run)
+     - at least -15, at most 15
+     - 5.22
+     - ps
+     - ss
+     - 1.42
+     - 5.22
+     - met on the schematic
 
 Notes on the figures:
 
 * The closed-loop rows come from the loop bench in its two-run form. The settling run has the line,
-  divider and detector behavioural, fitted to the corner's own transistor line table and detector flip
-  point, and starts 100 ps short of lock. The ten-cycle run has every block on transistors with the
-  logic in co-simulation, starts at the lock codes 20 ps short of lock (trimmed on a line run at those
-  codes) with vline at the loop's loaded value, and shows the divider's count and one correction of
-  the right sign, taken against a control run that holds its codes. ``locked`` needs both. In the
-  signoff run the corrections were +7.9 ps at tt, +4.1 ps at ss and +10.9 ps at ff, each for three
-  fine counts, after control drifts of +3.2, +1.7 and +2.6 ps (schematic). At ss the three counts
-  step fine code 37 to 38, where the non-binary fine loads give 1.4 ps a count.
-* The static phase error is dominated by the detector's flip point against the 0° tap, which is
-  +18.3 ps at tt, +33.1 ps at ss and +9.9 ps at ff (flip-point bisection inside the loop bench of the
-  same signoff run, schematic).
+  divider and detectors behavioural, fitted to the corner's own transistor tables and flip points,
+  with the offset DAC at the code that calibration chose, and starts 100 ps short of lock. The
+  ten-cycle run has every block on transistors with the logic in co-simulation, starts from an
+  operating point of the whole loop at rest at the lock codes, and must show the divider's count and
+  one correction of the right sign against a control run that holds its codes. ``locked`` needs both.
+  The corrections were +7.6 ps at tt, +9.1 ps at ss and +10.2 ps at ff, after control drifts of +0.37,
+  -0.88 and -0.06 ps; the model gives +7.8, +8.3 and +9.3 ps for the same codes.
+* Before calibration the main detector's flip point is +19.3 ps (tt), +34.8 ps (ss) and +10.0 ps (ff)
+  against the 0 degree tap. The offset DAC settled at codes 10, 16 and 6, leaving +0.54, +1.55 and
+  +0.43 ps (model bench, short detector form, transistors).
+* The update step is the smallest and largest correction at the 360 degree tap over eleven lock
+  points from 450 to 550 MHz after calibration, exchanges included; the lock time is the worst of a
+  cold start at 450, 500 and 550 MHz. Both come from the model on the corner's own tables.
+* The fine-count ratio takes the counts 0 to 4 and every unary crossing at coarse 0, and the edge
+  balance every measured code of one segment (line bench).
 * Random jitter is not stated: the estimator is not built yet.

@@ -39,7 +39,7 @@ Counts of the binary fine loads far from equal
    segments at the same code, so k = 3 gave 3.75 ps at one code and 22.8 ps at another. The fine
    loads are now built from one repeated unit capacitor with the upper three bits decoded to seven
    unary cells inside fine_load, and the line bench prints the smallest and largest count against
-   the mean at coarse 0 and 11.
+   the mean (counts 0 to 4 and every unary crossing, at coarse 0).
 
 Switch larger than a unit
    Our first unit-cell cut (a 0.42 x 0.40 um gate behind a minimum switch, bit 2 as two cells and
@@ -55,6 +55,19 @@ One wide unary switch drifts over corners
    at tt and 1.12 at ff and -40 C, because the minimum switches of the low bits are weaker at ss
    than a wide one. Every switch is now minimum size (32 of 0.42 um, 13.44 um of drain on the fine
    node, the first cut's total), and the unary cells are four bit 1 cells each.
+
+Lowest delay after the unit-cell loads
+   With 32 minimum lvt switches (13.44 um of drain, the first cut's total) the lowest-code line at
+   ss and 125 C reads 1.551 ns in the signoff run of commit f49bf57, 5 ps over the first cut's
+   1.546 ns, so the aim of staying at or under it is missed by 5 ps; the 1.818 ns limit is met with
+   267 ps to spare. The 5 ps has not been traced to a device. Calibration still steps up where it
+   must, in the logic bench's case that ends its search at coarse 0 at ss and 550 MHz.
+
+Code loads across the window with the new fine loads
+   ``make segment-load`` (a code loaded at 16 phases of the window, and one-step coarse changes at
+   coarse 0, 3 and 7 with fine 0 and 63 swept across the cycle) was rerun on the unit-cell fine
+   loads with no failure at tt, ss or ff, in 1,440, 1,192 and 2,386 CPU seconds (schematic). It is
+   not part of ``make test`` because of that cost.
 
 Decoder drive changed a cell's weight
    Unary cells driven from single-pfet gates weighed 21.5 ps against 19.7 ps for those driven from
@@ -563,3 +576,57 @@ CI stopped at its two-hour limit
    0.29 s with Sparse). That is still twice the 30-minute aim. Giving the line runs the second
    priority and taking a bench's runs in the order the benches started would let the third loop
    corner start sooner; neither is done yet.
+
+CI over 45 minutes
+   ``.ci/run`` on a clean clone of commit 121f339, with the model, loop, line and logic benches and
+   both faults in, took over 62 minutes. The line bench spent a third of its time at ss on the count
+   codes at coarse 11, the model and loop benches each measured every fine count at coarse 0, and
+   the ngspice slots were sized at 3 GB each, which gave seven on this machine. The cuts, each
+   compared with the full form's figures from that run:
+
+   - The line bench judges its counts at coarse 0 only. Over the six corner-temperatures the counts
+     spanned 0.866 to 1.120 of the mean at coarse 0 and 0.855 to 1.135 at coarse 11.
+   - Every coarse code takes the fine profile measured at coarse 0, scaled to its own band ends. A
+     profile from coarse 11 agreed with it within 0.7 ps at tt, ss and ff.
+   - The loop bench measures coarse 0 only at the fine cells' basis codes and builds the other
+     counts by superposition, within 0.5 ps of the measured row at tt, ss and ff.
+   - A one-segment table run held about 0.85 GB, so the slots are sized at 2.5 GB, eight on this
+     machine.
+   - The unit tests, the logic bench, the block benches, the behavioural loop and the signoff run
+     start together.
+
+   ``.ci/run`` on a clean clone of commit f49bf57 (8 cores, empty HOME) then took 2,541 s and ended
+   SIGNOFF OPEN. The wall times inside it, read from the run folders, are below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Wall time
+        - Started
+      * - line, each of six corner-temperatures
+        - 687 to 774 s
+        - with the signoff run
+      * - loop, tt and ss
+        - 1,157 s and 996 s
+        - with the signoff run
+      * - loop, ff
+        - 1,383 s
+        - when the first line bench ended, 688 s in
+      * - model, tt, ss and ff
+        - 966 s, 930 s and 1,005 s
+        - as line benches ended
+      * - logic
+        - 1 s
+        - as a line bench ended
+      * - spec check of the signoff run, in all
+        - 2,071 s
+        -
+      * - faults, two, each at tt, ss and ff
+        - 431 s
+        - after the spec check
+
+   The ten-cycle transistor runs inside the loop benches took 447 s (tt), 340 s (ss) and 548 s (ff).
+   The critical path is the loop bench at ff, which waits for a slot behind the line benches, and
+   then the fault runs. The 30-minute aim is not met. Starting the third loop corner ahead of the
+   line benches would save about ten minutes.

@@ -201,7 +201,8 @@ tt, the figures below were worked from the notes or by hand.
      - breaks CI
      - One segment stepped through its register for the tables, a short detector form, segment-load
        as a recorded make target.
-     - CI time recorded in the design notes.
+     - ``.ci/run`` on a clean clone of commit f49bf57 took 2,541 s; each bench's wall time is in the
+       design notes ("CI over 45 minutes"). The 30-minute aim is not met.
    * - RV6
      - A vote over 16 reference cycles ties in lock and beats against 10 MHz ripple.
      - breaks the ripple row
@@ -224,8 +225,9 @@ tt, the figures below were worked from the notes or by hand.
      - breaks lock at ss
      - 32 minimum switches, 13.44 um of drain as in the first cut; the lowest ss line stays near its
        first-cut 1.546 ns.
-     - Line bench ``range_min_delay``; model cold start at ss and 550 MHz. The extracted line waits for
-       the drawn segment.
+     - Line bench ``range_min_delay``: 1.551 ns at ss and 125 C in the signoff run of commit f49bf57,
+       5 ps over the first cut. Logic bench search ending at coarse 0 at ss and 550 MHz. The extracted
+       line waits for the drawn segment.
    * - RV10
      - A gate-delay replica misses the flip point by 6 ps over the corners.
      - breaks quadrature at ss
