@@ -71,10 +71,6 @@ xgk_p gclk gn vline vline sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4
 xgk_n gclk gn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xgb_p gclkb gclk vline vline sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xgb_n gclkb gclk vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-
-* wire estimate: 17 flops along a 40 um run
-cgk gclk vss 10f
-cgb gclkb vss 10f
 .ends seg_register_gate
 
 .subckt seg_register clk win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11

@@ -17,25 +17,9 @@ Xpair11 t10 t11 vline vss delay_pair
 * dummy pair: tap 11 sees the same load as the others
 Xpair_dummy t11 dummy vline vss delay_pair
 
-* tap wires, about 10 um of met1 to the mux
-Ct0 in vss 2.0f
-Ct1 t1 vss 2.0f
-Ct2 t2 vss 2.0f
-Ct3 t3 vss 2.0f
-Ct4 t4 vss 2.0f
-Ct5 t5 vss 2.0f
-Ct6 t6 vss 2.0f
-Ct7 t7 vss 2.0f
-Ct8 t8 vss 2.0f
-Ct9 t9 vss 2.0f
-Ct10 t10 vss 2.0f
-Ct11 t11 vss 2.0f
-
 * tap select and fine loads
 Xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 fine vline vss tap_mux
 Xfine fine f0 f1 f2 f3 f4 f5 vline vss fine_load
-* fine node wire, about 15 um of met1
-Cfine fine vss 3.0f
 
 * output and code register
 Xout fine out vline vss out_stage

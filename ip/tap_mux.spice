@@ -148,10 +148,6 @@ Xa11pe grp2 thb11 a11_p vline sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as
 Xa11ne grp2 th11 a11_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xa11nd a11_n t11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* group nodes, about 10 um of met1 each
-Cgrp0 grp0 vss 2.0f
-Cgrp1 grp1 vss 2.0f
-Cgrp2 grp2 vss 2.0f
 
 * idle groups held high, so the 3:1 stage can be a NAND3 (min: static hold only)
 Xhold0 grp0 thb4 vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
