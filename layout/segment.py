@@ -112,7 +112,8 @@ def mos(cell, wiring, x, device, lower):
     length = 0.5 if "long" in device[4:] else 0.15
     row = wiring.row
     gx = x + (LOWER_GATE if lower else UPPER_GATE)
-    y0 = row.yn if lower else row.yp - w
+    # every diffusion sits against the band, so signal straps stay short
+    y0 = row.yn + row.wn - w if lower else row.yp - row.wp
     half = length / 2 + 0.285
     box(cell, DIFF, gx - half, y0, gx + half, y0 + w)
     yc = y0 - 0.42 if lower else y0 + w + 0.42
@@ -328,6 +329,126 @@ class Routes:
             raise ValueError("\n".join(bad))
 
 
+def tie(cell, y, x0, x1):
+    """vss rail on a substrate tap."""
+    box(cell, MET1, x0, y, x1, y + RAIL)
+    box(cell, TAP, x0 + 0.1, y + 0.035, x1 - 0.1, y + 0.445)
+    box(cell, PSDM, x0 - 0.025, y - 0.09, x1 + 0.025, y + 0.57)
+    box(cell, LI, x0 + 0.1, y + 0.075, x1 - 0.1, y + 0.405)
+    x = x0 + 0.4
+    while x < x1 - 0.4:
+        square(cell, LICON, x, y + 0.24, 0.085)
+        square(cell, MCON, x, y + 0.24, 0.085)
+        x += 0.51
+
+
+def cap_strip(cell, x, y, fingers, pad):
+    """Unit gate capacitors over the vss rail above; the gate bar's contact sits at pad."""
+    centres = [x + 0.43 * (i - (fingers - 1) / 2) for i in range(fingers)]
+    box(cell, DIFF, centres[0] - 0.435, y, centres[-1] + 0.435, y + 0.42)
+    for c in centres:
+        box(cell, POLY, c - 0.075, y - 0.33, c + 0.075, y + 0.55)
+    box(cell, POLY, min(centres[0] - 0.075, pad - 0.135), y - 0.33,
+        max(centres[-1] + 0.075, pad + 0.135), y - 0.13)
+    yc = y - 0.42
+    box(cell, POLY, pad - 0.135, yc - 0.165, pad + 0.135, yc + 0.165)
+    square(cell, LICON, pad, yc, 0.085)
+    square(cell, NPC, pad, yc, 0.185)
+    box(cell, LI, pad - 0.085, yc - 0.165, pad + 0.085, yc + 0.165)
+    for cx in [c - 0.215 for c in centres] + [centres[-1] + 0.215]:
+        square(cell, LICON, cx, y + 0.21, 0.085)
+        box(cell, LI, cx - 0.085, y + 0.045, cx + 0.085, y + 1.43)
+    return yc
+
+
+class FineRow:
+    """The fine loads: 16 switch pairs on one diffusion strip, each pair sharing its fine
+    node contact, with two rows of unit capacitors above. The fine node is one metal 1 bus
+    along the strip, so its wire stays near 40 um with nothing beside it."""
+
+    PITCH = 2.45        # a 4-unit capacitor strip (2.16 um) and diffusion spacing
+    YS = 3.2            # switch diffusion; the staggered gate contacts and two control tracks below
+
+    def __init__(self, lib, controls):
+        self.cell = lib.new_cell("fine_load")
+        self.index, self.segments, self.y = {"fine": None}, {}, 0.0
+        ys = self.YS
+        y1, yr1 = ys + 1.6, ys + 2.79
+        y2 = yr1 + 1.65
+        yr2 = y2 + 0.77 + 0.42
+        self.height = yr2 + RAIL
+        self.ybus = ys + 0.21
+        self.tracks = (1.2, 1.7)
+        cell = self.cell
+        count = len(controls) // 2
+        for i in range(count):
+            x = self.PITCH * i
+            ca, node, cb = x + 0.145, x + 0.575, x + 1.005
+            box(cell, DIFF, x, ys, x + 1.15, ys + 0.42)
+            for cx in (ca, node, cb):
+                square(cell, LICON, cx, ys + 0.21, 0.085)
+                box(cell, LI, cx - 0.085, ys + 0.045, cx + 0.085, ys + 0.375)
+            square(cell, MCON, node, ys + 0.21, 0.085)
+            # gate contacts staggered by 0.5 um: side by side they break poly spacing
+            for gx, drop, ctl in ((x + 0.36, 0.42, controls[2 * i]), (x + 0.79, 0.92, controls[2 * i + 1])):
+                yc = ys - drop
+                box(cell, POLY, gx - 0.075, yc, gx + 0.075, ys + 0.55)
+                gate_contact(cell, gx, yc)
+                index = 1 if ctl == "f1" else 0
+                ty = self.tracks[index]
+                box(cell, MET1, gx - 0.085, ty, gx + 0.085, yc)
+                square(cell, VIA1, gx, ty, 0.075)
+                box(cell, MET1, gx - 0.13, ty - 0.16, gx + 0.13, ty + 0.16)
+                box(cell, MET2, gx - 0.16, ty - 0.13, gx + 0.16, ty + 0.13)
+                self.index[ctl] = index
+                self.segments.setdefault((index, ctl), []).append(gx)
+            box(cell, NPC, x + 0.175, ys - 1.105, x + 0.975, ys - 0.235)
+            # lower capacitors: local interconnect straight up from the switch
+            yc1 = cap_strip(cell, node, y1, 1 if controls[2 * i] == "f0" else 4, ca)
+            box(cell, LI, ca - 0.085, ys + 0.045, ca + 0.085, yc1)
+            # upper capacitors: metal 1, metal 2 over the middle rail, metal 1 again
+            box(cell, LI, cb - 0.085, ys + 0.045, cb + 0.085, ys + 1.065)
+            square(cell, LI, cb, ys + 0.9, 0.165)
+            square(cell, MCON, cb, ys + 0.9, 0.085)
+            box(cell, MET1, cb - 0.13, ys + 0.725, cb + 0.13, yr1 - 0.19)
+            yc2 = cap_strip(cell, node, y2, 4, cb)
+            square(cell, MCON, cb, yc2, 0.085)
+            box(cell, LI, cb - 0.085, yc2 - 0.165, cb + 0.085, yc2 + 0.165)
+            for yv in (yr1 - 0.35, yr1 + 0.83):
+                square(cell, VIA1, cb, yv, 0.075)
+            box(cell, MET2, cb - 0.13, yr1 - 0.51, cb + 0.13, yr1 + 0.99)
+            box(cell, MET1, cb - 0.13, yr1 + 0.67, cb + 0.13, yc2 + 0.175)
+        x1 = self.PITCH * (count - 1) + 1.15
+        box(cell, MET1, 0.575 - 0.2, self.ybus - 0.115, x1 - 0.575 + 0.2, self.ybus + 0.115)
+        box(cell, NSDM, -0.7, ys - 0.125, x1 + 0.7, ys + 0.545)
+        box(cell, LVTN, -0.3, ys - 0.18, x1 + 0.3, ys + 0.6)
+        for y in (y1, y2):
+            box(cell, NSDM, -0.7, y - 0.125, x1 + 0.7, y + 0.545)
+        self.x1 = x1 + 1.0
+        for y in (0.0, yr1, yr2):
+            tie(cell, y, XL, self.x1)
+            box(cell, MET1, XL - 1.2, y, XL, y + RAIL)
+
+    def put(self, net, index, xs):
+        if net == "fine":
+            for x in xs:
+                square(self.cell, VIA1, x, self.ybus, 0.075)
+                box(self.cell, MET1, x - 0.16, self.ybus - 0.13, x + 0.16, self.ybus + 0.13)
+                box(self.cell, MET2, x - 0.16, self.ybus - 0.13, x + 0.16, self.ybus + 0.13)
+            return
+        self.segments.setdefault((index, net), []).extend(xs)
+
+    def track_y(self, net, index=None):
+        if net == "fine":
+            return self.y + self.ybus
+        return self.y + self.tracks[self.index[net] if index is None else index]
+
+    def finish(self):
+        for (index, net), xs in self.segments.items():
+            ty = self.tracks[index]
+            box(self.cell, MET2, min(xs) - 0.16, ty - 0.13, max(xs) + 0.16, ty + 0.13)
+
+
 def n(w, s, g, d, *flags):
     return (w, s, g, d) + flags
 
@@ -362,14 +483,6 @@ def build():
         (n(0.42, "vss", "enb", "en"), p(0.42, "vline", "enb", "en")),
     ], {"th": 0, "thb": 1, "x": 2, "enb": 3, "thbn": 4, "en": 5}, ["x"])
     decode_index = {"th": 0, "thb": 1, "x": 2, "enb": 3, "thbn": 4, "en": 5}
-
-    # fine cells: a minimum lvt switch below, its unit capacitors above
-    fine_row = Row("nn", 0.42, 0.42, 3)
-    fine_index = {"node": 0, "c": 1, "ctl": 2}
-    cell4 = Unit(lib, "fine_cell", fine_row, [(n(0.42, "node", "ctl", "c", "lvt"), ("cap", 4, "c"))],
-                 fine_index, ["c"], {"ctl": [1.7]})
-    cell1 = Unit(lib, "fine_cell_unit", fine_row, [(n(0.42, "node", "ctl", "c", "lvt"), ("cap", 1, "c"))],
-                 fine_index, ["c"], {"ctl": [1.7]})
 
     # code register bit; 0.5 um keepers
     reg_row = Row("np", 0.84, 1.68, 8)
@@ -429,14 +542,8 @@ def build():
     fd = rows["fd"] = RowCell(lib, "fine_decode", fd_row, fd_index, 62.0)
     fd.add_slots(fd_slots, 0.0)
 
-    fine_groups = [["f0"], ["f1"], ["f2"] * 2, ["u1"] * 4, ["u2"] * 4, ["u3"] * 4,
-                   ["u4"] * 4, ["u5"] * 4, ["u6"] * 4, ["u7"] * 4]
-    controls = [net for group in fine_groups for net in group]
-    for name, cells in (("fine_low", controls[16:]), ("fine_high", controls[:16])):
-        row = rows[name] = RowCell(lib, name, fine_row, dict(fine_index, **{c: 2 for c in controls}), 42.0)
-        for i, ctl in enumerate(cells):
-            row.add_unit(cell1 if ctl == "f0" else cell4, SLOT * i, {"node": "fine", "ctl": ctl})
-        row.index["fine"] = 0
+    controls = ["f0", "f1", "f2", "f2"] + [f"u{k}" for k in range(1, 8) for _ in range(4)]
+    rows["fine"] = FineRow(lib, controls)
 
     # pair k drives tap k; its out via sits under mux element k's t landing
     chain = rows["chain"] = RowCell(lib, "chain", chain_row, {}, 84.0)
@@ -526,15 +633,15 @@ def build():
 def assemble():
     lib, rows, registers = build()
     top = lib.new_cell("segment")
-    order = ["fd", "fine_low", "fine_high", "chain", "mux", "decode_low", "decode_high"] + \
+    order = ["fd", "chain", "fine", "mux", "decode_low", "decode_high"] + \
             [f"register{r}" for r in range(1, 7)]
     y = 0.0
     for name in order:
         rows[name].y = y
-        y += rows[name].row.height + 0.6
+        y += (rows[name].height if name == "fine" else rows[name].row.height) + 0.6
     height = y - 0.6
     routes = Routes(top)
-    fd, low, high = rows["fd"], rows["fine_low"], rows["fine_high"]
+    fd, fine = rows["fd"], rows["fine"]
     chain, mux, d1, d2 = rows["chain"], rows["mux"], rows["decode_low"], rows["decode_high"]
     taps = ["in"] + [f"t{k}" for k in range(1, 12)]
 
@@ -547,8 +654,9 @@ def assemble():
             routes.connect(f"en{k}", [(mux, x + 3.95), (row, x + 3.95)])
             routes.connect(f"enb{k}", [(mux, x + 4.7), (row, x + 4.7)])
     routes.connect("thb1", [(mux, 24.35), (d1, 24.35)])
-    for grp, x in (("grp1", 48.4), ("grp2", 68.8)):
-        routes.connect(grp, [((mux, grp), x), ((mux, grp + "#l"), x)])
+    # groups 1 and 2 reach the NAND3 over metal 4, away from grp0
+    for grp, x, left, lane in (("grp1", 48.4, 14.9, 13.5), ("grp2", 68.8, 12.3, 14.2)):
+        routes.connect(grp, [((mux, grp), x), ((mux, grp + "#l"), left)], mux.y + lane)
     routes.connect("thb11", [(mux, 81.2), (d1, 81.2)])
 
     # next-tap inverse between the two decode rows
@@ -557,7 +665,7 @@ def assemble():
         routes.connect(f"thb{k + 1}", [(d1 if k % 2 else d2, x), (d2 if k % 2 else d1, x)])
 
     # fine node: one riser from the NAND3 output through both fine rows
-    routes.connect("fine", [(mux, 15.9), (high, 15.9), (low, 15.9)])
+    routes.connect("fine", [(mux, 15.9), (fine, 15.9)])
 
     # register outputs over the lowest register row; q risers step 0.75 um a row
     reg = {q: (row, x + 18.6 + 0.75 * r) for row, q, x, r in registers}
@@ -580,13 +688,12 @@ def assemble():
 
     # fine controls over the fine decode; fine code bits come down the right side
     lane = fd.y + 6.0
-    ends = {"u1": 10.55, "u2": 18.2, "u3": 28.4, "u4": 33.5, "u5": 43.7, "u6": 51.35, "u7": 61.55}
-    cells = {"u1": (high, 11.9), "u2": (high, 22.1), "u3": (high, 32.3), "u4": (low, 2.6),
-             "u5": (low, 12.9), "u6": (low, 23.1), "u7": (low, 33.3)}
+    ends = {"u1": 10.55, "u2": 16.7, "u3": 28.4, "u4": 33.5, "u5": 43.7, "u6": 51.35, "u7": 61.55}
+    cells = {f"u{k}": (fine, 2.45 * (2 * k + 1) + 1.6) for k in range(1, 8)}
     for u in ends:
         routes.connect(u, [(fd, ends[u]), cells[u]], lane)
         lane += 0.7
-    bottom = {"f0": (high, 1.7), "f1": (high, 4.25), "f2": (high, 6.8),
+    bottom = {"f0": (fine, -0.5), "f1": (fine, 1.6), "f2": (fine, 4.05),
               "f3": (fd, 62.3), "f4": (fd, 63.0), "f5": (fd, 63.7)}
     for i, f in enumerate(bottom):
         x = 86.0 + 0.7 * i
