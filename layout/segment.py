@@ -116,7 +116,8 @@ def mos(cell, wiring, x, device, lower):
     y0 = row.yn + row.wn - w if lower else row.yp - row.wp
     half = length / 2 + 0.285
     box(cell, DIFF, gx - half, y0, gx + half, y0 + w)
-    yc = y0 - 0.42 if lower else y0 + w + 0.42
+    # gate contact on the band side: the gate strap never runs over the device
+    yc = y0 + w + 0.42 if lower else y0 - 0.42
     box(cell, POLY, gx - length / 2, min(yc, y0 - 0.13), gx + length / 2, max(yc, y0 + w + 0.13))
     gate_contact(cell, gx, yc)
     if "lvt" in device[4:]:
@@ -611,22 +612,26 @@ def build():
       + [(n(0.84, "vss", "gclk", "gclkb"), p(1.68, "vline", "gclk", "gclkb"))] * 3
     gate_index = {"gclk": 0, "gclkb": 1, "rst_n": 2, "out": 3, "clkb": 4, "gn": 4, "win": 5, "glb": 5,
                   "gx": 5, "gl": 6, "gen": 7}
-    order = [["th1", "th2", None], ["th3", "th4", "th5"], ["th6", "th7", "th8"], ["th9", "th10", "th11"],
+    order = [["th1", "th2"], ["th3", "th4", "th5"], ["th6", "th7", "th8"], ["th9", "th10", "th11"],
              ["f0", "f1", "f2"], ["f3", "f4", "f5"]]
     registers = []
     for r, names in enumerate(order):
         row = rows[f"register{r + 1}"] = RowCell(lib, f"register{r + 1}", reg_row, dict(reg_index), 90.0)
         row.index.update({"gclk": 0, "gclkb": 1})
+        # the clock gate at the left of the lowest row, straight above the output stage
+        start = 0.0
         if r == 0:
             row.index.update(gate_index)
-            row.add_slots(gate_slots, 51.0)
+            row.add_slots(gate_slots, 0.0)
+            start = SLOT * len(gate_slots)
         for i, q in enumerate(names):
             if q is None:
                 continue
             d = "d" + q
-            row.add_unit(bit, 25.5 * i, {"d": d, "q": q, "ck": "gclk", "ckb": "gclkb"})
+            x = start + 25.5 * i
+            row.add_unit(bit, x, {"d": d, "q": q, "ck": "gclk", "ckb": "gclkb"})
             row.index.update({d: 3, q: 6})
-            registers.append((row, q, 25.5 * i, r))
+            registers.append((row, q, x, r))
     return lib, rows, registers
 
 
@@ -678,7 +683,7 @@ def assemble():
         landing = (d1, 72.5) if k == 11 else (d1 if k % 2 else d2, 17.55 + 5.1 * k)
         routes.connect(q, [reg[q], landing] + extra.get(q, []), lane)
         lane += 0.7
-    routes.connect("out", [(mux, 7.9), (rows["register1"], 54.0)], lane)
+    routes.connect("out", [(mux, 7.9), (rows["register1"], 7.9)])
 
     # hold gates and the group select, over the lower decode row
     lane = d1.y + 1.0
@@ -727,7 +732,7 @@ def assemble():
     label(top, MET3, 7.9, mux.track_y("out"), "out")
     label(top, MET3, -2.6, regs[0].track_y("rst_n"), "rst_n")
     r1 = rows["register1"]
-    label(top, MET2, 51.0 + 2.55 + 1.9 + 0.22, r1.track_y("win"), "win")
+    label(top, MET2, 2.55 + 1.9 + 0.22, r1.track_y("win"), "win")
     for row, q, x, r in registers:
         label(top, MET2, x + 0.4, row.track_y("d" + q), "d" + q)
     return lib
