@@ -472,7 +472,7 @@ def build():
     element = Unit(lib, "mux_element", mux_row, [
         (n(1.26, "vss", "t", "an"), p(2.52, "vline", "t", "ap")),
         (n(1.26, "an", "en", "grp"), p(2.52, "ap", "enb", "grp")),
-    ], {"t": 0, "an": 1, "ap": 2, "en": 1, "enb": 2, "grp": 3}, ["an", "ap"],
+    ], {"t": 0, "an": 1, "ap": 2, "en": 1, "enb": 2, "grp": 4}, ["an", "ap"],
         {"t": [1.26], "en": [3.95], "enb": [4.7]})
 
     # enable decode, one unit a tap: thb, enb = nand(th, next thb), en
@@ -555,9 +555,9 @@ def build():
     chain.index["dummy"] = 0
 
     # tap select: output stage and NAND3 at the left so that grp0 and fine stay short
-    # groups 1 and 2 run to the NAND3 on tracks of their own
-    mux_index = {"fine": 0, "omid": 1, "bx1": 1, "bx0": 1, "th8": 1, "thb4": 1, "out": 2, "gen1": 2,
-                 "grp0": 3, "grp1": 3, "grp2": 3, "grp1#l": 4, "grp2#l": 5}
+    # one empty track on each side of the fine node and of the group nodes
+    mux_index = {"fine": 0, "th8": 1, "thb4": 1, "omid": 2, "bx1": 2, "bx0": 2, "gen1": 2, "out": 3,
+                 "grp0": 4, "grp1": 4, "grp2": 4, "grp1#l": 4, "grp2#l": 5}
     mux = rows["mux"] = RowCell(lib, "mux", mux_row, mux_index, 84.0)
     mux.add_slots([
         (None, p(0.42, "vline", "th8", "grp2#l")),
