@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""The segment alone, drawn or schematic, at both ends of every coarse band."""
+
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import segtable  # noqa: E402
+import yqsbench  # noqa: E402
+from yqsbench import BenchError  # noqa: E402
+
+# blocks around the segment in the table deck: its driver, the line filter and the tap loads
+FIXTURE = ["delay_pair", "tap_mux", "fine_load", "seg_register", "out_stage", "bias_ref", "spine_rep"]
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def defined(text):
+    return {name.lower() for name in SUBCKT.findall(text)}
+
+
+def fixture_netlist(folder, given=None):
+    """One netlist: signoff's (the segment, drawn or not) and, from ip/, every block it lacks.
+
+    The tap loads and the driver stay schematic, so a drawn segment is judged alone."""
+    given = os.environ.get("SIGNOFF_NETLIST") if given is None else given
+    parts = []
+    if given:
+        path = Path(given)
+        if not path.is_file():
+            raise BenchError(f"netlist {path} is missing")
+        parts.append(path.read_text())
+    have = defined("\n".join(parts))
+    for cell in FIXTURE + ["segment"]:
+        if cell not in have:
+            source = yqsbench.ROOT / "ip" / f"{cell}.spice"
+            if not source.is_file():
+                raise BenchError(f"{source} is missing")
+            parts.append(source.read_text())
+            have |= defined(parts[-1])
+    out = Path(folder) / "segment_cells.spice"
+    out.write_text("\n".join(parts) + "\n")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
+    parser.add_argument("--temp", type=float, help="temperature in C, outside signoff")
+    parser.add_argument("--folder", help="run folder (default: signoff's, else build/bench/segment)")
+    args = parser.parse_args(argv)
+
+    settings = yqsbench.corner(args.corner)
+    if args.temp is not None:
+        settings["temp"] = args.temp
+    folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir(
+        f"segment_{settings['name']}_{settings['temp']:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    cells = fixture_netlist(folder)
+    codes = segtable.band_ends(0, 11)
+    both, runs = segtable.measure(settings, folder, segtable.split(codes, 2), cells=cells)
+    line.require(both, codes)
+    table = line.rising(both)
+    for (c, f), (rise, fall) in sorted(both.items()):
+        print(f"segment {c} {f} rise {rise * 1e12:.2f} fall {fall * 1e12:.2f} ps")
+    for k, run in enumerate(runs):
+        print(f"run {k}: {len(run['codes'])} codes, vline {run['vline']:.4f} V, "
+              f"period {run['period'] * 1e9:.1f} ns, {run['analysis_s']:.0f} s analysis, "
+              f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
+    for c in range(11):
+        print(f"band {c}: coarse step {line.coarse_step(table, c) * 1e12:.2f} ps, "
+              f"fine range {line.fine_range(table, c) * 1e12:.2f} ps")
+
+    yqsbench.emit("fine_per_coarse", line.fine_per_coarse(table))
+    yqsbench.emit("lowest_delay_ps", table[(0, 0)] * 1e12)
+    yqsbench.emit("highest_delay_ps", table[(11, 63)] * 1e12)
+    print(f"runtime_s {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"segment bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
