@@ -164,9 +164,9 @@ def register_start(segment, coarse, fine, vline):
     node sb is set. The output follows sb, and the transparent master follows its data pin,
     which carries the same code.
     """
-    base = f"xseg{segment}.xreg"
     return yqsbench.start_clamps(
-        [(f"{base}.xb_{name}.sb", 0.0 if bit else vline) for name, bit in code_bits(coarse, fine).items()],
+        [(yqsbench.segment_net(f"xseg{segment}", f"xreg.xb_{name}.sb"), 0.0 if bit else vline)
+         for name, bit in code_bits(coarse, fine).items()],
         tag=f"seg{segment}_")
 
 

@@ -94,14 +94,18 @@ def register_levels(codes, vline):
     for segment, (coarse, fine) in enumerate(codes):
         bits = {f"th{j}": int(coarse >= j) for j in range(1, 12)}
         bits.update({f"f{b}": (fine >> b) & 1 for b in range(6)})
-        base = f"xtop.xseg{segment}.xreg"
+        instance = f"xtop.xseg{segment}"
+
+        def net(path):
+            return yqsbench.segment_net(instance, path)
+
         for name, bit in bits.items():
             high, low = (vline, 0.0) if bit else (0.0, vline)
-            levels += [(f"{base}.xb_{name}.sb", low), (f"{base}.xb_{name}.qf", low),
-                       (f"xtop.xseg{segment}.{name}", high)]
-        gate = f"{base}.xgate"
-        levels += [(f"{gate}.clkb", vline), (f"{gate}.l", 0.0), (f"{gate}.lb", vline), (f"{gate}.en", 0.0),
-                   (f"{gate}.gn", vline), (f"{base}.gclk", 0.0), (f"{base}.gclkb", vline)]
+            levels += [(net(f"xreg.xb_{name}.sb"), low), (net(f"xreg.xb_{name}.qf"), low),
+                       (f"{instance}.{name}", high)]
+        levels += [(net("xreg.xgate.clkb"), vline), (net("xreg.xgate.l"), 0.0), (net("xreg.xgate.lb"), vline),
+                   (net("xreg.xgate.en"), 0.0), (net("xreg.xgate.gn"), vline), (net("xreg.gclk"), 0.0),
+                   (net("xreg.gclkb"), vline)]
     return levels
 
 

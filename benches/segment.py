@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""The segment alone, drawn or schematic, at both ends of every coarse band."""
+"""The segment alone, drawn or schematic, at both ends of every coarse band.
+
+The driver, the line filter and the tap loads around it stay schematic (benches/segtable.py).
+"""
 
 import argparse
-import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -13,38 +14,6 @@ import line  # noqa: E402
 import segtable  # noqa: E402
 import yqsbench  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
-
-# blocks around the segment in the table deck: its driver, the line filter and the tap loads
-FIXTURE = ["delay_pair", "tap_mux", "fine_load", "seg_register", "out_stage", "bias_ref", "spine_rep"]
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-def defined(text):
-    return {name.lower() for name in SUBCKT.findall(text)}
-
-
-def fixture_netlist(folder, given=None):
-    """One netlist: signoff's (the segment, drawn or not) and, from ip/, every block it lacks.
-
-    The tap loads and the driver stay schematic, so a drawn segment is judged alone."""
-    given = os.environ.get("SIGNOFF_NETLIST") if given is None else given
-    parts = []
-    if given:
-        path = Path(given)
-        if not path.is_file():
-            raise BenchError(f"netlist {path} is missing")
-        parts.append(path.read_text())
-    have = defined("\n".join(parts))
-    for cell in FIXTURE + ["segment"]:
-        if cell not in have:
-            source = yqsbench.ROOT / "ip" / f"{cell}.spice"
-            if not source.is_file():
-                raise BenchError(f"{source} is missing")
-            parts.append(source.read_text())
-            have |= defined(parts[-1])
-    out = Path(folder) / "segment_cells.spice"
-    out.write_text("\n".join(parts) + "\n")
-    return out
 
 
 def main(argv=None):
@@ -62,9 +31,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    cells = fixture_netlist(folder)
     codes = segtable.band_ends(0, 11)
-    both, runs = segtable.measure(settings, folder, segtable.split(codes, 2), cells=cells)
+    both, runs = segtable.measure(settings, folder, segtable.split(codes, 2))
     line.require(both, codes)
     table = line.rising(both)
     for (c, f), (rise, fall) in sorted(both.items()):

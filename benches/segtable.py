@@ -39,7 +39,6 @@ EDGE_NS = 0.05
 DATA_LEAD_NS = 0.25
 DATA_EDGE_NS = 0.06
 WARMUP = 2
-RESET_RELEASE_NS = 0.2
 STEP_PS = 40
 
 # At trtol 1, the line bench's value, one code read four times in a run at ss scattered by up to
@@ -214,7 +213,7 @@ def pwl(points, high, edge):
 
 def register_start(codes, vline):
     """Clamps that start the register's slave nodes at the first code (sb holds the bit inverted)."""
-    levels = [(f"xseg.xreg.xb_{name}.sb", 0.0 if bit else vline)
+    levels = [(yqsbench.segment_net("xseg", f"xreg.xb_{name}.sb"), 0.0 if bit else vline)
               for name, bit in zip(BITS, code_bits(*codes[0]))]
     return yqsbench.start_clamps(levels, tag="reg")
 
@@ -228,17 +227,12 @@ def saved_nodes():
             + [f"v({tap})" for tap in TAPS[1:]])
 
 
-def build_deck(settings, folder, codes, vddl, period, trtol=None, cells=None):
-    """Deck of one segment stepped through codes, one code a reference period.
-
-    cells, where given, is one netlist with the segment and every block around it. The register
-    then starts from a reset pulse rather than from clamps on its inner nodes, because a drawn
-    segment's inner nets carry extracted names."""
+def build_deck(settings, folder, codes, vddl, period, trtol=None):
+    """Deck of one segment stepped through codes, one code a reference period."""
     folder = Path(folder)
     trtol = TRTOL if trtol is None else trtol
     head = yqsbench.header(folder, settings)
-    drawn = cells is not None
-    cells = yqsbench.netlist(folder) if cells is None else cells
+    cells = yqsbench.netlist(folder)
     high = settings["vdd"]
     per_period = period_codes(codes)
     edges = reference_edges(len(per_period), period)
@@ -246,7 +240,7 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, cells=None):
     vline_guess = vddl - 0.03
 
     lines = ["* yucquadspine segment table", f".include {head}", f".include {cells}",
-             "" if drawn else yqsbench.parents(["segment"]), ""]
+             yqsbench.parents(["segment"]), ""]
     lines += ["* supplies and the line filter, loaded as by the whole loop",
               f"Vddl vddl 0 {vddl:.4f}", f"Vdd vdd 0 {high:.4f}", "Vss vss 0 0",
               "Xbias vdd vddl vline vref vss ref_ok vss bias_ref",
@@ -260,9 +254,8 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, cells=None):
     lines += tap_load("in", "in", dummy_register=True, dummy_segment=False)
     lines.append("")
 
-    reset = "rst_n" if drawn else "vdd"
     lines += ["* segment, window open, reset released",
-              f"Xseg in out {' '.join(PINS)} vdd {reset} vline vss segment"]
+              f"Xseg in out {' '.join(PINS)} vdd vdd vline vss segment"]
     lines += tap_load("out", "out", dummy_register=False, dummy_segment=True)
     lines.append("")
 
@@ -277,13 +270,8 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, cells=None):
                   f"R{pin} {pin}_x {pin} 100"]
     lines.append("")
 
-    if drawn:
-        lines += ["* register reset to code 0, released ahead of the first reference edge",
-                  f"Vrst rst_n_x 0 pwl(0 0 {RESET_RELEASE_NS:.3f}n 0 {RESET_RELEASE_NS + DATA_EDGE_NS:.3f}n {high:.4f})",
-                  "Rrst rst_n_x rst_n 100"]
-    else:
-        lines.append("* register at the first code")
-        lines += register_start(codes, vline_guess)
+    lines.append("* register at the first code")
+    lines += register_start(codes, vline_guess)
     lines.append("")
 
     saved = " ".join(saved_nodes())
@@ -434,7 +422,7 @@ def run_cost(log):
     return cost
 
 
-def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None, cells=None):
+def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None):
     """One run through codes; rise and fall in s per code, vline, load and cost."""
     check_sequence(codes)
     folder = Path(folder).resolve()
@@ -442,7 +430,7 @@ def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None, cells
     vddl = settings["vdd"] if vddl is None else vddl
     period = period_s(settings, codes) if period is None else period
     deck = folder / "segtable.sp"
-    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol, cells))
+    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
@@ -481,11 +469,11 @@ def merge(runs, sensitivity=None):
     return table
 
 
-def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None, trtol=None, cells=None):
+def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None, trtol=None):
     """Runs of the sequences side by side; the merged table and the runs."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl, period, trtol, cells)
+        jobs = [pool.submit(run_sweep, settings, folder / f"run{k}", codes, vddl, period, trtol)
                 for k, codes in enumerate(sequences)]
         try:
             runs = [job.result() for job in jobs]

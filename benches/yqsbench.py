@@ -2,6 +2,7 @@
 
 import contextlib
 import fcntl
+import functools
 import os
 import re
 import subprocess
@@ -77,24 +78,70 @@ def header(folder, settings):
     return path
 
 
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def given_netlist():
+    """Text of signoff's cell netlist, or None outside signoff."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if not given:
+        return None
+    path = Path(given)
+    if not path.is_file():
+        raise BenchError(f"netlist {path} is missing")
+    return path.read_text()
+
+
+def defined(text):
+    return {name.lower() for name in SUBCKT.findall(text or "")}
+
+
 def netlist(folder):
-    """signoff's cell netlist where it gave one, else the leaves from ip/."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"])
-    parts = []
+    """signoff's cell netlist, with every leaf from ip/ that it lacks.
+
+    Once the segment is drawn, signoff gives its extraction in place of its children, and the
+    blocks outside the segment that reuse those children (the 360 degree tap's dummies) take
+    them from ip/."""
+    text = given_netlist()
+    parts = [text] if text is not None else []
+    have = defined(text)
     for cell in LEAVES:
         source = ROOT / "ip" / f"{cell}.spice"
-        if source.exists():
+        if cell not in have and source.exists():
             parts.append(source.read_text())
+            have |= defined(parts[-1])
     path = Path(folder) / "cells.spice"
-    path.write_text("\n".join(parts))
+    path.write_text("\n".join(parts) + "\n")
     return path
 
 
 def parents(names=PARENTS):
-    """.include lines for the levels above the leaves that exist."""
+    """.include lines for the levels above the leaves that exist and that signoff did not give."""
+    have = defined(given_netlist())
     return "\n".join(f".include {ROOT / 'ip' / (n + '.spice')}" for n in names
-                     if (ROOT / "ip" / f"{n}.spice").exists())
+                     if n not in have and (ROOT / "ip" / f"{n}.spice").exists())
+
+
+@functools.lru_cache(maxsize=4)
+def _flat_nets(text):
+    return {token.lower() for token in re.findall(r"[\w]+", text)}
+
+
+def segment_drawn():
+    """True where signoff gives the segment as one flat extraction rather than its children."""
+    have = defined(given_netlist())
+    return "segment" in have and "seg_register" not in have
+
+
+def segment_net(instance, path):
+    """Name of a net inside a segment instance: instance.xreg.xb_th1.sb on the schematic, and
+    instance.xreg_xb_th1_sb in a drawn segment's flat extraction, which must hold that net."""
+    if not segment_drawn():
+        return f"{instance}.{path}"
+    flat = path.replace(".", "_").lower()
+    if flat not in _flat_nets(given_netlist()):
+        raise BenchError(f"the drawn segment has no net {flat}")
+    return f"{instance}.{flat}"
 
 
 # The kit's transistors are subcircuits that carry every size bin as a model

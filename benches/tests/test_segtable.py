@@ -270,23 +270,6 @@ def test_deck_codes_and_sink():
     assert len(clamps) == 17 and all("-1.7700)" in text for text in clamps)
 
 
-def test_deck_with_given_cells_resets_the_register():
-    settings = dict(name="tt", process="tt", vdd=1.8, temp=25, res="nom", cap="nom",
-                    rescap="res_typical__cap_typical")
-    with tempfile.TemporaryDirectory() as folder:
-        deck = segtable.build_deck(settings, folder, [(0, 0), (1, 5)], 1.8, PERIOD, cells="drawn.spice")
-    lines = deck.splitlines()
-    assert ".include drawn.spice" in lines
-    assert not any(text.startswith(".include") and text.endswith("segment.spice") for text in lines)
-    assert not any(text.startswith("Breg") for text in lines)
-    xseg = next(text for text in lines if text.startswith("Xseg "))
-    assert xseg.split()[-5:] == ["vdd", "rst_n", "vline", "vss", "segment"], xseg
-    reset = next(text for text in lines if text.startswith("Vrst "))
-    release = segtable.RESET_RELEASE_NS
-    assert release < segtable.LAUNCH_NS
-    assert f"{release:.3f}n 0 {release + segtable.DATA_EDGE_NS:.3f}n 1.8000)" in reset, reset
-
-
 if __name__ == "__main__":
     from testrun import run_tests
     sys.exit(run_tests(globals()))

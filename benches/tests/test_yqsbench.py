@@ -133,6 +133,72 @@ def test_slot_dead_waiter_skipped():
     assert slot_order([1], stale=True) == [0]
 
 
+FLAT_SEGMENT = """* drawn segment
+.subckt segment in out vline vss
+X0 xreg_xb_th1_mb xreg_xb_th1_m xreg_xb_th1_mbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X1 xreg_xb_th1_sb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+
+def with_netlist(text, action):
+    """Run action with SIGNOFF_NETLIST set to a file holding text (unset for None)."""
+    saved = os.environ.pop("SIGNOFF_NETLIST", None)
+    with tempfile.TemporaryDirectory() as folder:
+        try:
+            if text is not None:
+                path = Path(folder) / "given.spice"
+                path.write_text(text)
+                os.environ["SIGNOFF_NETLIST"] = str(path)
+            return action(folder)
+        finally:
+            os.environ.pop("SIGNOFF_NETLIST", None)
+            if saved is not None:
+                os.environ["SIGNOFF_NETLIST"] = saved
+
+
+def test_segment_net_schematic_and_drawn():
+    assert with_netlist(None, lambda _: yqsbench.segment_net("xseg", "xreg.xb_th1.sb")) == "xseg.xreg.xb_th1.sb"
+    drawn = with_netlist(FLAT_SEGMENT, lambda _: yqsbench.segment_net("xtop.xseg2", "xreg.xb_th1.sb"))
+    assert drawn == "xtop.xseg2.xreg_xb_th1_sb", drawn
+    # a hierarchical schematic that also gives the children is not drawn
+    hierarchical = FLAT_SEGMENT + ".subckt seg_register clk\n.ends\n"
+    assert with_netlist(hierarchical, lambda _: yqsbench.segment_net("xseg", "xreg.xb_th1.sb")) == "xseg.xreg.xb_th1.sb"
+
+
+def test_segment_net_missing_fails():
+    def missing(_):
+        yqsbench.segment_net("xseg", "xreg.xb_th2.sb")
+    expect_error(lambda: with_netlist(FLAT_SEGMENT, missing))
+    expect_error(lambda: with_netlist(FLAT_SEGMENT.replace("xb_th1_sb", "xb_th1_sbx"),
+                                        lambda _: yqsbench.segment_net("xseg", "xreg.xb_th1.sb")))
+
+
+def test_netlist_adds_missing_leaves_and_parents_skip_given():
+    def build(folder):
+        return yqsbench.netlist(folder).read_text(), yqsbench.parents()
+    text, parents = with_netlist(FLAT_SEGMENT, build)
+    have = yqsbench.defined(text)
+    assert set(yqsbench.LEAVES) <= have and "segment" in have
+    assert text.lower().count(".subckt segment ") == 1
+    assert "segment.spice" not in parents and "spine.spice" in parents
+    text, parents = with_netlist(None, build)
+    assert "segment.spice" in parents and "segment" not in yqsbench.defined(text)
+
+
+def test_netlist_missing_file_fails():
+    saved = os.environ.get("SIGNOFF_NETLIST")
+    os.environ["SIGNOFF_NETLIST"] = "/nonexistent/given.spice"
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            expect_error(lambda: yqsbench.netlist(folder))
+    finally:
+        if saved is None:
+            os.environ.pop("SIGNOFF_NETLIST")
+        else:
+            os.environ["SIGNOFF_NETLIST"] = saved
+
+
 if __name__ == "__main__":
     from testrun import run_tests
     sys.exit(run_tests(globals()))
