@@ -213,7 +213,7 @@ def pwl(points, high, edge):
 
 def register_start(codes, vline):
     """Clamps that start the register's slave nodes at the first code (sb holds the bit inverted)."""
-    levels = [(f"xseg.xreg.xb_{name}.sb", 0.0 if bit else vline)
+    levels = [(yqsbench.segment_net("xseg", f"xreg.xb_{name}.sb"), 0.0 if bit else vline)
               for name, bit in zip(BITS, code_bits(*codes[0]))]
     return yqsbench.start_clamps(levels, tag="reg")
 
