@@ -2,7 +2,6 @@
 """Layout of one yucquadspine segment (ip/segment.spice), written to build/layout/segment.gds."""
 
 import os
-import sys
 
 import gdstk
 
@@ -38,20 +37,16 @@ def licon_rows(y0, w):
 
 
 class Row:
-    """Geometry of one row: lower devices, a band of metal 2 tracks, upper devices.
+    """Geometry of one row: nfets below, a band of metal 2 tracks, pfets above in the well."""
 
-    kind "np": nfets below, pfets above in the well.  kind "nn": nfets on both sides
-    (the fine loads), with vss rails top and bottom."""
-
-    def __init__(self, kind, wn, wp, tracks):
-        self.kind = kind
+    def __init__(self, wn, wp, tracks):
         self.wn, self.wp, self.tracks = wn, wp, tracks
         self.yn = 1.25
         self.yband = self.yn + wn + 0.75
         self.yp = self.yband + TRACK * (tracks - 1) + 0.75 + wp
         self.ytop = self.yp + 0.77
         self.height = self.ytop + RAIL
-        self.upper_rail = "vline" if kind == "np" else "vss"
+        self.upper_rail = "vline"
 
     def track_y(self, index):
         assert 0 <= index < self.tracks, index
@@ -129,34 +124,13 @@ def mos(cell, wiring, x, device, lower):
     wiring.strap(cell, gx, yc, gate, lower)
 
 
-def cap_fingers(cell, wiring, x, fingers, gate):
-    """Unit gate capacitors on the upper side of an nn row: source and drain on the vss rail."""
-    row = wiring.row
-    gx = x + UPPER_GATE
-    y0 = row.yp - 0.42
-    centres = [gx + 0.43 * (i - (fingers - 1) / 2) for i in range(fingers)]
-    box(cell, DIFF, centres[0] - 0.435, y0, centres[-1] + 0.435, row.yp)
-    for c in centres:
-        box(cell, POLY, c - 0.075, y0 - 0.33, c + 0.075, row.yp + 0.13)
-    box(cell, POLY, centres[0] - 0.075, y0 - 0.33, centres[-1] + 0.075, y0 - 0.13)
-    yc = y0 - 0.42
-    gate_contact(cell, gx, yc)
-    for cx in [c - 0.215 for c in centres] + [centres[-1] + 0.215]:
-        square(cell, LICON, cx, y0 + 0.21, 0.085)
-        box(cell, LI, cx - 0.085, y0 + 0.045, cx + 0.085, row.ytop + 0.24)
-    wiring.strap(cell, gx, yc, gate, False)
-
-
 def draw_slots(cell, wiring, slots, x0=0.0):
     for i, (lower, upper) in enumerate(slots):
         x = x0 + SLOT * i
         if lower:
             mos(cell, wiring, x, lower, True)
         if upper:
-            if upper[0] == "cap":
-                cap_fingers(cell, wiring, x, upper[1], upper[2])
-            else:
-                mos(cell, wiring, x, upper, False)
+            mos(cell, wiring, x, upper, False)
 
 
 def draw_tracks(cell, wiring, nets, extra=None):
@@ -180,7 +154,7 @@ def rails(cell, row, x0, x1):
     """Rails with their substrate or well ties, implants and well along x0..x1."""
     box(cell, MET1, x0, 0, x1, RAIL)
     box(cell, MET1, x0, row.ytop, x1, row.ytop + RAIL)
-    for yb, implant in ((0.0, PSDM), (row.ytop, PSDM if row.kind == "nn" else NSDM)):
+    for yb, implant in ((0.0, PSDM), (row.ytop, NSDM)):
         box(cell, TAP, x0 + 0.1, yb + 0.035, x1 - 0.1, yb + 0.445)
         box(cell, implant, x0 - 0.025, yb - 0.09, x1 + 0.025, yb + 0.57)
         box(cell, LI, x0 + 0.1, yb + 0.075, x1 - 0.1, yb + 0.405)
@@ -190,10 +164,8 @@ def rails(cell, row, x0, x1):
             square(cell, MCON, x, yb + 0.24, 0.085)
             x += 0.51
     box(cell, NSDM, x0 - 0.025, row.yn - 0.125, x1 + 0.025, row.yn + row.wn + 0.125)
-    upper = NSDM if row.kind == "nn" else PSDM
-    box(cell, upper, x0 - 0.025, row.yp - row.wp - 0.125, x1 + 0.025, row.yp + 0.125)
-    if row.kind == "np":
-        box(cell, NWELL, x0 - 0.3, row.yp - row.wp - 0.4, x1 + 0.3, row.height + 0.3)
+    box(cell, PSDM, x0 - 0.025, row.yp - row.wp - 0.125, x1 + 0.025, row.yp + 0.125)
+    box(cell, NWELL, x0 - 0.3, row.yp - row.wp - 0.4, x1 + 0.3, row.height + 0.3)
 
 
 def label(cell, layer, x, y, net):
@@ -255,11 +227,7 @@ class RowCell:
         rails(self.cell, self.row, XL, self.x1)
         # rails run out to the supply straps at both sides
         box(self.cell, MET1, XL - 1.2, 0, XL, RAIL)
-        upper = self.row.upper_rail
-        if upper == "vss":
-            box(self.cell, MET1, XL - 1.2, self.row.ytop, XL, self.row.ytop + RAIL)
-        else:
-            box(self.cell, MET1, self.x1, self.row.ytop, XR + 1.2, self.row.ytop + RAIL)
+        box(self.cell, MET1, self.x1, self.row.ytop, XR + 1.2, self.row.ytop + RAIL)
 
 
 XL, XR = -6.0, 92.0
@@ -461,14 +429,14 @@ def build():
     lib = gdstk.Library("yucquadspine")
 
     # delay chain: 1.6/3.2 um second inverter sets the n and p diffusion heights
-    chain_row = Row("np", 1.6, 3.2, 2)
+    chain_row = Row(1.6, 3.2, 2)
     pair = Unit(lib, "delay_pair", chain_row, [
         (n(0.96, "vss", "in", "mid"), p(1.92, "vline", "in", "mid")),
         (n(1.6, "vss", "mid", "out"), p(3.2, "vline", "mid", "out")),
     ], {"in": 0, "out": 0, "mid": 1}, ["mid"])
 
     # tap select: 6 um output pfet sets the height; t, an/en, ap/enb and the three groups
-    mux_row = Row("np", 3.0, 6.0, 6)
+    mux_row = Row(3.0, 6.0, 6)
     element = Unit(lib, "mux_element", mux_row, [
         (n(1.26, "vss", "t", "an"), p(2.52, "vline", "t", "ap")),
         (n(1.26, "an", "en", "grp"), p(2.52, "ap", "enb", "grp")),
@@ -476,7 +444,7 @@ def build():
         {"t": [1.26], "en": [3.95], "enb": [4.7]})
 
     # enable decode, one unit a tap: thb, enb = nand(th, next thb), en
-    decode_row = Row("np", 0.42, 0.42, 6)
+    decode_row = Row(0.42, 0.42, 6)
     decode = Unit(lib, "decode_unit", decode_row, [
         (n(0.42, "vss", "th", "thb"), p(0.42, "vline", "th", "thb")),
         (n(0.42, "x", "th", "enb"), p(0.42, "vline", "th", "enb")),
@@ -486,8 +454,10 @@ def build():
     decode_index = {"th": 0, "thb": 1, "x": 2, "enb": 3, "thbn": 4, "en": 5}
 
     # code register bit; 0.5 um keepers
-    reg_row = Row("np", 0.84, 1.68, 8)
-    reg_index = {"ck": 0, "ckb": 1, "rst_n": 2, "d": 3, "mbx": 3, "qf": 3, "m": 4, "mb": 5,
+    reg_row = Row(0.84, 1.68, 8)
+    # the clock phases and the reset run the length of every register row, so they lie
+    # two tracks apart with short local nets between
+    reg_index = {"ck": 0, "d": 1, "mbx": 1, "qf": 1, "rst_n": 2, "m": 3, "ckb": 4, "mb": 5,
                  "mf": 6, "q": 6, "sb": 7}
     bit = Unit(lib, "register_bit", reg_row, [
         (n(0.42, "d", "ckb", "m"), p(0.42, "d", "ck", "m")),
@@ -503,7 +473,7 @@ def build():
     ], reg_index, ["mbx", "qf", "m", "mb", "mf", "sb"])
 
     # fine decode: 3.36/1.68 drivers set the heights
-    fd_row = Row("np", 2.52, 3.36, 7)
+    fd_row = Row(2.52, 3.36, 7)
     fd_index = {"f3": 0, "f4": 1, "f5": 2, "u1": 6, "u2": 6, "u3": 6, "u4": 6, "u5": 6, "u6": 6, "u7": 6}
     for k in range(1, 8):
         fd_index[f"ub{k}"] = 3
@@ -610,14 +580,15 @@ def build():
         (n(0.84, "vss", "gen", "gx"), None),
     ] + [(n(0.84, "vss", "gn", "gclk"), p(1.68, "vline", "gn", "gclk"))] * 3 \
       + [(n(0.84, "vss", "gclk", "gclkb"), p(1.68, "vline", "gclk", "gclkb"))] * 3
-    gate_index = {"gclk": 0, "gclkb": 1, "rst_n": 2, "out": 3, "clkb": 4, "gn": 4, "win": 5, "glb": 5,
+    gate_index = {"gclk": 0, "clkb": 1, "gn": 1, "rst_n": 2, "out": 3, "gclkb": 4, "win": 5, "glb": 5,
                   "gx": 5, "gl": 6, "gen": 7}
-    order = [["th1", "th2"], ["th3", "th4", "th5"], ["th6", "th7", "th8"], ["th9", "th10", "th11"],
-             ["f0", "f1", "f2"], ["f3", "f4", "f5"]]
+    # the fine code bits that drive the decode sit at the left, next to their risers
+    order = [["th1", "th2"], ["f3", "f0", "f1"], ["f4", "f2", "th3"], ["f5", "th4", "th5"],
+             ["th6", "th7", "th8"], ["th9", "th10", "th11"]]
     registers = []
     for r, names in enumerate(order):
         row = rows[f"register{r + 1}"] = RowCell(lib, f"register{r + 1}", reg_row, dict(reg_index), 90.0)
-        row.index.update({"gclk": 0, "gclkb": 1})
+        row.index.update({"gclk": 0, "gclkb": 4})
         # the clock gate at the left of the lowest row, straight above the output stage
         start = 0.0
         if r == 0:
@@ -630,7 +601,7 @@ def build():
             d = "d" + q
             x = start + 25.5 * i
             row.add_unit(bit, x, {"d": d, "q": q, "ck": "gclk", "ckb": "gclkb"})
-            row.index.update({d: 3, q: 6})
+            row.index.update({d: 1, q: 6})
             registers.append((row, q, x, r))
     return lib, rows, registers
 
@@ -666,7 +637,7 @@ def assemble():
 
     # next-tap inverse between the two decode rows
     for k in range(1, 11):
-        x = 20.4 + 5.1 * k - 5.85 + 6.8 if k < 10 else 74.0
+        x = 20.4 + 5.1 * k - 5.85 + 6.8 if k < 10 else 74.6
         routes.connect(f"thb{k + 1}", [(d1 if k % 2 else d2, x), (d2 if k % 2 else d1, x)])
 
     # fine node: one riser from the NAND3 output through both fine rows
@@ -674,13 +645,13 @@ def assemble():
 
     # register outputs over the lowest register row; q risers step 0.75 um a row
     reg = {q: (row, x + 18.6 + 0.75 * r) for row, q, x, r in registers}
-    reg["th11"] = (reg["th11"][0], 72.5)
+    reg["th11"] = (reg["th11"][0], 73.35)
     lane = rows["register1"].y + 0.8
     extra = {"th1": [(mux, 25.1)], "th4": [((d2, "th4#g"), 14.0)], "th8": [(mux, 2.0)],
              "th11": [(mux, 80.45)]}
     for k in range(1, 12):
         q = f"th{k}"
-        landing = (d1, 72.5) if k == 11 else (d1 if k % 2 else d2, 17.55 + 5.1 * k)
+        landing = (d1, 73.35) if k == 11 else (d1 if k % 2 else d2, 17.55 + 5.1 * k)
         routes.connect(q, [reg[q], landing] + extra.get(q, []), lane)
         lane += 0.7
     routes.connect("out", [(mux, 7.9), (rows["register1"], 7.9)])
@@ -699,22 +670,22 @@ def assemble():
         routes.connect(u, [(fd, ends[u]), cells[u]], lane)
         lane += 0.7
     bottom = {"f0": (fine, -0.5), "f1": (fine, 1.6), "f2": (fine, 4.05),
-              "f3": (fd, 62.3), "f4": (fd, 63.0), "f5": (fd, 63.7)}
+              "f3": (fd, 0.55), "f4": (fd, 2.8), "f5": (fd, 5.3)}
+    upper = rows["register2"].y + 0.8
     for i, f in enumerate(bottom):
-        x = 86.0 + 0.7 * i
-        upper = rows["register5" if i < 3 else "register6"].y + 1.0 + 0.7 * (i % 3)
+        # 1.4 um apart: the six bits switch together at a code load
+        x = -3.6 - 1.4 * i
         routes.connect(f, [bottom[f]], lane, reach=[x])
         routes.connect(f, [reg[f]], upper, reach=[x])
         routes.jog(f, x, lane, upper)
         lane += 0.7
+        upper += 0.7
 
     # clock and reset of the register rows at the left
     regs = [rows[f"register{r}"] for r in range(1, 7)]
-    for net, x in (("gclk", -1.0), ("gclkb", -1.8), ("rst_n", -2.6)):
+    for net, x in (("gclk", -1.0), ("rst_n", -1.8), ("gclkb", -2.6)):
         routes.connect(net, [(row, x) for row in regs])
     routes.check()
-    for name in order:
-        print(f"{name:12s} y {rows[name].y:7.2f}", file=sys.stderr)
 
     for name in order:
         row = rows[name]
@@ -730,7 +701,7 @@ def assemble():
     # ports
     label(top, MET3, 21.66, chain.track_y("in"), "in")
     label(top, MET3, 7.9, mux.track_y("out"), "out")
-    label(top, MET3, -2.6, regs[0].track_y("rst_n"), "rst_n")
+    label(top, MET3, -1.8, regs[0].track_y("rst_n"), "rst_n")
     r1 = rows["register1"]
     label(top, MET2, 2.55 + 1.9 + 0.22, r1.track_y("win"), "win")
     for row, q, x, r in registers:
