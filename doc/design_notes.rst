@@ -630,3 +630,176 @@ CI over 45 minutes
    The critical path is the loop bench at ff, which waits for a slot behind the line benches, and
    then the fault runs. The 30-minute aim is not met. Starting the third loop corner ahead of the
    line benches would save about ten minutes.
+
+Layout
+------
+
+One segment is drawn by ``layout/segment.py`` (gdstk), which writes
+``build/layout/segment.gds``. It is signed off on its own in ``signoff/yqs_segment.toml``, which
+takes the schematic from the segment's six files in ``ip/`` and extracts capacitance only. The
+estimated wire capacitors of the segment's cells (tap wires, fine node, group nodes, the pair's
+middle node and the register's clock phases) are gone from ``ip/``, so every bench that uses the
+schematic now runs without them.
+
+The segment is 104 x 129 um (13,400 um²). It holds 753 drawn devices, which netgen merges to the
+schematic's 743: the clock gate's 1.68 um nfets and its 2.52/5.04 um drivers are split into 0.84 and
+1.68 um fingers that fit the register rows. The rows are, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - fine decode
+     - the unary decode of f5..f3 and the seven cell drivers
+   * - delay chain
+     - the twelve pairs at 5.1 um, each tap's via under its mux input
+   * - fine loads
+     - 16 switch pairs on one lvt diffusion strip, two rows of unit capacitors above
+   * - tap select
+     - output stage, NAND3 and holds at the left, then the twelve mux inputs at 5.1 um
+   * - decode, two rows
+     - the enable decode for odd and even taps, and the group select
+   * - register, six rows
+     - the clock gate, then the 17 bits at 25.5 um
+
+Every row except the fine loads uses one template. A slot is 2.55 um wide and holds an nfet
+below and a pfet above, each drawn alone with its gate contact on the band side and its source
+and drain taken out in local interconnect to strap columns 0.425 um apart. Metal 1 straps run to
+horizontal metal 2 tracks in the band between the devices, or to the rails. Nets between rows go
+up metal 3 risers and across metal 4 lanes, all at coordinates chosen in the script, which checks
+that no two risers or lanes of different nets come within 0.7 um. Sub-cells (delay pair, mux
+input, decode unit, register bit) are drawn once and referenced. ``layout/plot_segment.py`` draws
+``doc/plots/segment_layout.png`` from the GDS.
+
+.. image:: plots/segment_layout.png
+   :width: 60%
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff extract signoff/yqs_segment.toml`` (Magic, C only), summed over every capacitor on
+the net, ground and coupling alike:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimate it replaces
+   * - in (tap 0)
+     - 4.1 fF
+     - 2.0 fF
+   * - t1..t3
+     - 5.3 to 5.4 fF
+     - 2.0 fF
+   * - t4..t11
+     - 4.8 to 4.9 fF
+     - 2.0 fF
+   * - grp0, grp1, grp2
+     - 10.2, 17.8, 20.2 fF
+     - 2.0 fF each
+   * - fine
+     - 12.5 fF
+     - 3.0 fF
+   * - out, out stage middle node
+     - 13.2, 3.0 fF
+     - none
+   * - gclk, gclkb
+     - 126, 136 fF
+     - 10 fF each
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+Unit capacitors tied to vss only through the substrate
+   The first fine cells had their capacitors' sources and drains on a second vss rail above the
+   row. LVS failed: the rail met the other vss only through the substrate, which signoff refuses.
+   Every vss rail now runs out to a metal 1 strap at the left edge, and every vline rail to one at
+   the right.
+
+Enable nets in two pieces
+   The decode unit drew its enb track inside the unit, while the riser from the mux landed on a
+   piece of the same track drawn by the row. The two did not touch, and LVS found 13 nets too
+   many. The enb track is now a port track, which the row draws from the unit's vias to the riser.
+
+Groups 1 and 2 cut off from the NAND3
+   The mux input is drawn once, so all twelve put their group drain on the same track, and only
+   group 0 ran on to the NAND3. Groups 1 and 2 now each rise from their own inputs to a metal 4 lane
+   and come down at the NAND3 at the left, which also keeps them off the tracks beside grp0.
+
+Metal 3 notches and small pads
+   Magic found 20 met3.2 and 5 met3.6 errors, KLayout 3 m3.2 and 1 m3.6. The risers were 0.3 um
+   wide under 0.38 um via pads, which left notches, and one riser was only 0.12 um long. Risers are
+   now as wide as the via pad and at least 0.7 um long. Two risers of one net 0.65 um apart gave the
+   last spacing error, so the script's check now also refuses such near misses within a net.
+
+Fine node contacts at the ends of the bus
+   The metal 1 bus ended 0.045 um past the first and last node contacts (m1.5 wants 0.06 um on one
+   side). It now runs 0.07 um further.
+
+Extracted segment far slower than the schematic
+   The first clean layout put each fine cell in a 2.55 um slot with its own node strap, which gave
+   the fine node 82 um of metal 2 and 32.6 fF, and ran grp0 beside grp1 with every gate strap over
+   its device (17 fF). In the block testbench at ss, 1.71 V and 125 C, the lowest code took 548 ps
+   rising and 612 ps falling against 311 and 341 ps from the schematic with its estimates, and
+   280 and 306 ps from the extracted devices with no wiring at all. The line allows the extracted
+   segment 17% over the schematic (1.818 against 1.551 ns for four segments). Three changes
+   followed, each measured in the same testbench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - fine
+        - grp0
+        - Rise
+        - Fall
+      * - first clean layout
+        - 32.6 fF
+        - 17.0 fF
+        - 548 ps
+        - 612 ps
+      * - fine loads as one switch strip: pairs share a node contact, one metal 1 bus
+        - 13.6 fF
+        - 11.9 fF
+        - 443 ps
+        - 491 ps
+      * - gate contacts on the band side, clock gate straight above the output stage
+        - 12.6 fF
+        - 10.6 fF
+        - 414 ps
+        - 458 ps
+      * - an empty track on each side of the fine node and the group nodes
+        - 12.5 fF
+        - 10.2 fF
+        - 411 ps
+        - 455 ps
+
+   The last row is still 32% and 33% over the schematic, against the 17% the line allows. With
+   about 5 ps/fF on grp0 and 3.5 ps/fF on the fine node at ss (10 fF added to each in the
+   schematic), the rest lies in grp0's 24 um run across four mux inputs and in the fine bus, which
+   is as long as 16 capacitor strips. Meeting the budget will take a denser mux input and fine
+   cell than this slot template gives; this is not done.
+
+Register outputs late in the segment bench
+   The segment bench stopped at ss with "register not settled at 11.497 ns for (0, 63)", at 125 C
+   and at −40 C alike, and at ff, −40 C for (1, 0). At ss and 125 C the code outputs start to move
+   0.7 ns after the output edge, and f5 is at 1.06 V of 1.67 V a further 0.3 ns on. The clock phases carry 126 and 136 fF of wire against the
+   10 fF estimated: a register bit takes ten slots (25.5 um), so the 17 bits spread over six rows
+   of 77 um, and the clock tracks first ran beside each other and the reset over all of them
+   (45 fF to the reset alone). The phases now lie two tracks apart, and the fine code bits that feed
+   the decode sit at the left of the register rows with their risers 1.4 um apart, which brought f3
+   to f5 from 48 to 61 fF down to 34 to 42 fF. The failure at ss remained after both, at both
+   temperatures, so the bench gives no fine_per_coarse for the drawn segment yet. A register bit of
+   about half the width, or clock drivers sized for the drawn load, is needed.
+
+What was run
+~~~~~~~~~~~~
+
+``signoff run signoff/yqs_segment.toml --only drc,lvs`` passes: no violation in Magic's full
+rules or the kit's KLayout deck, and 743 devices and 23 ports match in netgen. The planted fault
+``tests/faults/layout_fine_contact.patch`` leaves out the fine node contact of one switch pair;
+``--only faults`` catches it in LVS. The block testbench figures above are one-off runs of
+``benches/blocks/segment_tb.sp`` at ss and 125 C with the extracted netlist in place of the
+schematic; they are not part of any bench.
