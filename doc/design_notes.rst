@@ -790,16 +790,25 @@ Register outputs late in the segment bench
    of 77 um, and the clock tracks first ran beside each other and the reset over all of them
    (45 fF to the reset alone). The phases now lie two tracks apart, and the fine code bits that feed
    the decode sit at the left of the register rows with their risers 1.4 um apart, which brought f3
-   to f5 from 48 to 61 fF down to 34 to 42 fF. The failure at ss remained after both, at both
-   temperatures, so the bench gives no fine_per_coarse for the drawn segment yet. A register bit of
-   about half the width, or clock drivers sized for the drawn load, is needed.
+   to f5 from 48 to 61 fF down to 34 to 42 fF. The failures remained after both, at every corner
+   and temperature: at tt the register does not take (1, 0) at all ("register holds (1, 63) at
+   15.570 ns"), so the bench gives no fine_per_coarse for the drawn segment yet.
+
+   Two causes show in a one-off run at tt and 125 C. With the capacitors on the two clock phases
+   taken out of the extracted netlist, the register takes (1, 0) and the bench goes on to 37.5 ns,
+   where f5 is still falling (0.38 V) 0.7 ns after the edge: f3 to f5 cross the whole segment to
+   the fine decode at the bottom. A register bit of about half the width (shorter clock tracks),
+   the fine decode beside the register, or clock gate and output drivers sized for the drawn load,
+   is needed. None of these is done.
 
 What was run
 ~~~~~~~~~~~~
 
-``signoff run signoff/yqs_segment.toml --only drc,lvs`` passes: no violation in Magic's full
-rules or the kit's KLayout deck, and 743 devices and 23 ports match in netgen. The planted fault
-``tests/faults/layout_fine_contact.patch`` leaves out the fine node contact of one switch pair;
-``--only faults`` catches it in LVS. The block testbench figures above are one-off runs of
+The whole ``signoff run signoff/yqs_segment.toml`` ends SIGNOFF FAIL on the spec check alone.
+DRC finds no violation in Magic's full rules or the kit's KLayout deck, netgen matches 743 devices
+and 23 ports, and pex gives 1,785 fF of wiring. The planted fault
+``tests/faults/layout_fine_contact.patch`` leaves out the fine node contact of one switch pair, and
+LVS catches it. The segment_fine_range row has no value: the segment bench stopped on the register
+check at all six corner-temperatures, as above. The block testbench figures above are one-off runs of
 ``benches/blocks/segment_tb.sp`` at ss and 125 C with the extracted netlist in place of the
 schematic; they are not part of any bench.
