@@ -797,7 +797,9 @@ Register outputs late in the segment bench
    Two causes show in a one-off run at tt and 125 C. With the capacitors on the two clock phases
    taken out of the extracted netlist, the register takes (1, 0) and the bench goes on to 37.5 ns,
    where f5 is still falling (0.38 V) 0.7 ns after the edge: f3 to f5 cross the whole segment to
-   the fine decode at the bottom. A register bit of about half the width (shorter clock tracks),
+   the fine decode at the bottom. With half the clock capacitance left in, the register takes
+   (1, 0), but its outputs start 0.5 ns after the edge and f5 is at 0.9 V at the check, 0.75 ns
+   after it. A register bit of about half the width (shorter clock tracks),
    the fine decode beside the register, or clock gate and output drivers sized for the drawn load,
    is needed. None of these is done.
 
