@@ -2,13 +2,14 @@
 SHELL := /bin/bash
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNERS := tt ss ff
 CONFIG := signoff/yucquadspine.toml
 export TMPDIR ?= /tmp
 
 .PHONY: all lock lock-whole plots test unit blocks pd-aperture segment-load loop-behavioural \
-        signoff pending logic-figures clean
+        signoff signoff-segment layout layout-plot pending logic-figures clean
 
 all: logic-synth
 
@@ -33,8 +34,8 @@ plots:
 # tests, the block benches and the signoff run then share the cores, with the ngspice runs queued
 # for slots (benches/yqsbench.py). The segment-load sweep takes about 20 CPU minutes a corner, so
 # it stays a make target whose results are recorded.
-test: model $(MODEL_BUILD)/test_model $(MODEL_BUILD)/logic_bench
-	$(MAKE) -j5 --output-sync=target unit logic-figures blocks loop-behavioural signoff
+test: model $(MODEL_BUILD)/test_model $(MODEL_BUILD)/logic_bench layout
+	$(MAKE) -j6 --output-sync=target unit logic-figures blocks loop-behavioural signoff signoff-segment
 	$(MAKE) -s pending
 
 unit: model-test
@@ -60,6 +61,19 @@ signoff:
 	mkdir -p build
 	set -o pipefail; $(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@! grep -q '^SIGNOFF \(FAIL\|ERROR\)' build/signoff.log
+
+# the drawn segment and its schematic less the wire estimates, for its own sign-off
+layout:
+	$(PYTHON) layout/segment.py
+	$(PYTHON) layout/lvs_schematic.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_segment.py
+
+signoff-segment: layout
+	mkdir -p build
+	set -o pipefail; $(SIGNOFF) run signoff/yqs_segment.toml | tee build/signoff_segment.log
+	@! grep -q '^SIGNOFF \(FAIL\|ERROR\)' build/signoff_segment.log
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
