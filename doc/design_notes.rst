@@ -88,7 +88,7 @@ First falling edge after a load
 
 Falling edge behind the rising one
    The target is every segment's falling delay within 10 ps of its rising delay at every corner and
-   temperature. It is not met after two recorded attempts. The committed circuit (the first
+   temperature. It is not met after three recorded attempts. The committed circuit (the first
    attempt's) gives fall minus rise of -24.6 to +46.3 ps at tt, -46.6 to +44.3 ps at ss and 125 C,
    -16.1 to +82.9 ps at ss and -40 C, and -19.5 to +46.7 ps at ff and -40 C (one segment, codes swept
    in one run). Three causes each take more than the 20 ps window: the cells load the falling edge
@@ -113,6 +113,42 @@ Falling edge behind the rising one
    moves). Each fix costs rising delay at the lowest code, where ss and 125 C has 2.5 ps a segment left
    against the 1.546 ns the line must keep, or switch drain. Still to weigh are segments that invert,
    so that each one's error cancels the one before, and a duty corrector in the spine.
+
+   The third attempt measured one segment stepped through its own register over the line bench's
+   codes (``benches/segtable.py`` with the line bench's figures), at tt and -40 C, at ss at both
+   ends and at ff and -40 C; nothing from it is kept. On that bench the committed circuit reads
+   -13.8 to +56.9 ps at tt and -40 C, -5.7 to +83.4 ps at ss and -40 C, and 387.8 ps at the lowest
+   code at ss and 125 C.
+
+   We first put every other fine cell, in turn-on order, on the out_stage's inner node, so that at
+   any code the cells loading each input edge differ by at most one. A cell on the inner node loads
+   the rising input edge only between its switch's top level and the output inverter's threshold,
+   so it weighs 0.3 to 0.7 of a fine-node cell there, and the count 1 to 2 fell to 0.48 of the mean
+   at tt and 0.23 at ss and 125 C. Splitting bit 1 into a bit 0 cell on each node gave 0.60 to 1.20
+   at tt but still 0.26 to 1.40 at ss and 125 C, and fall minus rise still moved by +16 ps (tt,
+   -40 C) to +50 ps (ss, 125 C) across the fine range.
+
+   A NAND3 with 4 um pfets over a 1.6 um lvt stack and 1/3 and 4.5/6 um output inverters keeps
+   every cell on the fine node and takes the fine code out of fall minus rise at every point
+   measured (+5, -5, +10 and -3 ps across the fine range at tt -40 C, ss 125 C, ss -40 C and
+   ff -40 C, counts 0.84 to 1.12). It moves the falling edge later, though: +54 to +75 ps at tt and
+   -40 C, +28 to +62 ps at ss and 125 C, +74 to +117 ps at ss and -40 C and +40 to +53 ps at ff and
+   -40 C, with the fine range at ss and 125 C down to 1.25 coarse steps and 20% overlap. Wider
+   first-stage driver pfets (3.2 instead of 2.52 um) shift fall minus rise by -24 to -28 ps at ss
+   for 3.9 ps more lowest delay; the best ss and 125 C figure (-18.6 to +39.8 ps, 382.4 ps lowest)
+   still read +30 to +95 ps at ss and -40 C.
+
+   With the fine dependence gone, what is left spreads over coarse code and temperature. The coarse
+   pairs shift fall minus rise by -2.1 ps a pair at ss and 125 C, -1.4 at ss and -40 C, -0.2 at tt
+   and -40 C and +1.6 at ff and -40 C, which is -23 to +17 ps over eleven pairs, and the steps into
+   tap groups 1 and 2 add -2 to -13 ps. Code 0 reads 44 ps more at ss and -40 C than at 125 C,
+   because from 125 to -40 C the rising path gets 30 to 35 ps faster while the falling path, through
+   the first stage's two series pfets, gets 9 to 11 ps slower. Across the four points fall minus
+   rise spans +28 to +117 ps, so even a falling edge made faster at no cost would leave about
+   plus or minus 44 ps against the 10 ps target. A 9 um hvt output pfet did not narrow the
+   temperature gap (+64 and +105 ps at code 0). The row stays listed after these three attempts;
+   what is left to weigh is a first stage whose group node rises through a single device, and
+   segments that invert.
 
 Line bench
 ----------

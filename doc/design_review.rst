@@ -182,7 +182,7 @@ tt, the figures below were worked from the notes or by hand.
      - Each segment's falling edge 66 ps behind its rising one at tt.
      - costs the duty row
      - Falling within 10 ps of rising per segment.
-     - Line bench ``edge_balance`` (own row). Not met after two attempts (design notes); listed in
+     - Line bench ``edge_balance`` (own row). Not met after three attempts (design notes); listed in
        ``signoff/pending``. The quad bench's duty figure is not built yet.
    * - RV3
      - Flip point +18.3, +33.1 and +9.9 ps (tt, ss, ff), 3/4 of it in the 270 to 360 degree interval.
