@@ -200,7 +200,7 @@ def _release(handle):
 
 
 @contextlib.contextmanager
-def ngspice_slot(rank=None):
+def ngspice_slot(rank=None, weight=1):
     """Hold one of the machine's ngspice slots for the duration of a run.
 
     The benches start runs from several processes at once (signoff's corners, the
@@ -208,7 +208,8 @@ def ngspice_slot(rank=None):
     lock per slot keeps the total within the cores and the memory. Waiters queue
     as ticket files named by priority and arrival, and a waiter takes a free slot
     only when fewer waiters stand ahead of it than there are free slots. A ticket
-    whose process has died is removed."""
+    whose process has died is removed. A run of weight 2 holds two slots, for a deck
+    that needs more memory than one slot is sized for."""
     folder = Path(os.environ.get("YQS_SLOT_DIR", "/tmp/yqs_ngspice_slots"))
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
@@ -227,15 +228,16 @@ def ngspice_slot(rank=None):
                 else:
                     other.unlink(missing_ok=True)
             taken = _take_free(folder, count)
-            if len(ahead) < len(taken):
-                index, handle = taken.pop(0)
+            if len(ahead) + weight <= len(taken):
+                kept, taken = taken[:weight], taken[weight:]
                 for _, other in taken:
                     _release(other)
                 ticket.unlink(missing_ok=True)
                 try:
-                    yield index
+                    yield kept[0][0]
                 finally:
-                    _release(handle)
+                    for _, handle in kept:
+                        _release(handle)
                 return
             for _, other in taken:
                 _release(other)
@@ -262,12 +264,12 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
 
-def run_ngspice(deck, cwd, timeout=3600):
+def run_ngspice(deck, cwd, timeout=3600, weight=1):
     """Run one deck in batch mode; any ngspice error is fatal to the bench."""
     deck = Path(deck)
     spiceinit(cwd)
     name = deck.name if deck.resolve().parent == Path(cwd).resolve() else str(deck.resolve())
-    with ngspice_slot():
+    with ngspice_slot(weight=weight):
         result = subprocess.run(["ngspice", "-b", name], cwd=cwd, capture_output=True,
                                 text=True, timeout=timeout)
     log = result.stdout + result.stderr

@@ -133,6 +133,37 @@ def test_slot_dead_waiter_skipped():
     assert slot_order([1], stale=True) == [0]
 
 
+def test_slot_weight_two_holds_two():
+    """With three slots, a run of weight 2 leaves one: a third run gets it, a fourth waits."""
+    with tempfile.TemporaryDirectory() as folder:
+        saved = {k: os.environ.get(k) for k in ("YQS_SLOT_DIR", "YQS_NGSPICE_SLOTS")}
+        os.environ.update(YQS_SLOT_DIR=folder, YQS_NGSPICE_SLOTS="3")
+        got = []
+        try:
+            def single(label):
+                with yqsbench.ngspice_slot():
+                    got.append(label)
+                    time.sleep(1.0)
+
+            with yqsbench.ngspice_slot(weight=2):
+                first = threading.Thread(target=single, args=("first",))
+                first.start()
+                time.sleep(0.3)
+                second = threading.Thread(target=single, args=("second",))
+                second.start()
+                time.sleep(0.5)
+                assert got == ["first"], got
+            second.join(timeout=10)
+            first.join(timeout=10)
+            assert got == ["first", "second"], got
+        finally:
+            for key, value in saved.items():
+                if value is None:
+                    os.environ.pop(key, None)
+                else:
+                    os.environ[key] = value
+
+
 FLAT_SEGMENT = """* drawn segment
 .subckt segment in out vline vss
 X0 xreg_xb_th1_mb xreg_xb_th1_m xreg_xb_th1_mbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
