@@ -158,16 +158,33 @@ PRIORITY_DEFAULT = 1
 priority = PRIORITY_DEFAULT
 
 
+GB = 1 << 30
+SLOT_BYTES = 2.5 * GB
+
+# A heavy run (the quad bench's top-level deck under mismatch, about 2.9 GB) needs more than a
+# slot is sized for; HEAVY_EXTRA_BYTES a run over the slots' memory bounds how many run at once.
+HEAVY_EXTRA_BYTES = 0.75 * GB
+
+
+def _memory():
+    try:
+        return os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
+    except (ValueError, OSError):
+        return 8 * GB
+
+
 def default_slots():
     """ngspice runs allowed at once on this machine: one a core, 2.5 GB each.
 
     A one-segment table run held about 0.85 GB in a signoff run; the whole loop's deck is the
-    largest."""
-    try:
-        pages = os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
-    except (ValueError, OSError):
-        pages = 8 << 30
-    return max(1, min(os.cpu_count() or 1, int(pages / (2.5 * (1 << 30)))))
+    largest of the corner-only decks."""
+    return max(1, min(os.cpu_count() or 1, int(_memory() / SLOT_BYTES)))
+
+
+def heavy_slots(slots=None):
+    """Heavy runs allowed at once beside the others: what memory is left over the slots."""
+    slots = default_slots() if slots is None else slots
+    return max(1, min(slots, int((_memory() - slots * SLOT_BYTES) / HEAVY_EXTRA_BYTES)))
 
 
 def _waiter_alive(ticket):
@@ -200,7 +217,7 @@ def _release(handle):
 
 
 @contextlib.contextmanager
-def ngspice_slot(rank=None, weight=1):
+def ngspice_slot(rank=None, heavy=False):
     """Hold one of the machine's ngspice slots for the duration of a run.
 
     The benches start runs from several processes at once (signoff's corners, the
@@ -208,12 +225,29 @@ def ngspice_slot(rank=None, weight=1):
     lock per slot keeps the total within the cores and the memory. Waiters queue
     as ticket files named by priority and arrival, and a waiter takes a free slot
     only when fewer waiters stand ahead of it than there are free slots. A ticket
-    whose process has died is removed. A run of weight 2 holds two slots, for a deck
-    that needs more memory than one slot is sized for."""
+    whose process has died is removed. A heavy run first takes one of the heavy tokens,
+    so that only as many heavy runs as memory allows hold slots at once."""
     folder = Path(os.environ.get("YQS_SLOT_DIR", "/tmp/yqs_ngspice_slots"))
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     count = int(os.environ.get("YQS_NGSPICE_SLOTS", default_slots()))
+    if heavy:
+        tokens = folder / "heavy"
+        tokens.mkdir(exist_ok=True)
+        limit = int(os.environ.get("YQS_HEAVY_SLOTS", heavy_slots(count)))
+        while True:
+            held = _take_free(tokens, limit)
+            if held:
+                break
+            time.sleep(0.5)
+        for _, other in held[1:]:
+            _release(other)
+        try:
+            with ngspice_slot(rank) as index:
+                yield index
+        finally:
+            _release(held[0][1])
+        return
     rank = priority if rank is None else rank
     ticket = queue / f"{rank}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
     ticket.touch()
@@ -228,16 +262,15 @@ def ngspice_slot(rank=None, weight=1):
                 else:
                     other.unlink(missing_ok=True)
             taken = _take_free(folder, count)
-            if len(ahead) + weight <= len(taken):
-                kept, taken = taken[:weight], taken[weight:]
+            if len(ahead) < len(taken):
+                index, handle = taken.pop(0)
                 for _, other in taken:
                     _release(other)
                 ticket.unlink(missing_ok=True)
                 try:
-                    yield kept[0][0]
+                    yield index
                 finally:
-                    for _, handle in kept:
-                        _release(handle)
+                    _release(handle)
                 return
             for _, other in taken:
                 _release(other)
@@ -264,12 +297,12 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
 
-def run_ngspice(deck, cwd, timeout=3600, weight=1):
+def run_ngspice(deck, cwd, timeout=3600, heavy=False):
     """Run one deck in batch mode; any ngspice error is fatal to the bench."""
     deck = Path(deck)
     spiceinit(cwd)
     name = deck.name if deck.resolve().parent == Path(cwd).resolve() else str(deck.resolve())
-    with ngspice_slot(weight=weight):
+    with ngspice_slot(heavy=heavy):
         result = subprocess.run(["ngspice", "-b", name], cwd=cwd, capture_output=True,
                                 text=True, timeout=timeout)
     log = result.stdout + result.stderr

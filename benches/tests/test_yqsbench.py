@@ -133,29 +133,32 @@ def test_slot_dead_waiter_skipped():
     assert slot_order([1], stale=True) == [0]
 
 
-def test_slot_weight_two_holds_two():
-    """With three slots, a run of weight 2 leaves one: a third run gets it, a fourth waits."""
+def test_heavy_runs_limited_beside_others():
+    """Three slots and one heavy token: the second heavy run waits, a plain run does not."""
     with tempfile.TemporaryDirectory() as folder:
-        saved = {k: os.environ.get(k) for k in ("YQS_SLOT_DIR", "YQS_NGSPICE_SLOTS")}
-        os.environ.update(YQS_SLOT_DIR=folder, YQS_NGSPICE_SLOTS="3")
-        got = []
+        keys = ("YQS_SLOT_DIR", "YQS_NGSPICE_SLOTS", "YQS_HEAVY_SLOTS")
+        saved = {k: os.environ.get(k) for k in keys}
+        os.environ.update(YQS_SLOT_DIR=folder, YQS_NGSPICE_SLOTS="3", YQS_HEAVY_SLOTS="1")
+        got, lock = [], threading.Lock()
         try:
-            def single(label):
-                with yqsbench.ngspice_slot():
-                    got.append(label)
-                    time.sleep(1.0)
+            def run(label, heavy):
+                with yqsbench.ngspice_slot(heavy=heavy):
+                    with lock:
+                        got.append(label)
+                    time.sleep(0.8)
 
-            with yqsbench.ngspice_slot(weight=2):
-                first = threading.Thread(target=single, args=("first",))
-                first.start()
-                time.sleep(0.3)
-                second = threading.Thread(target=single, args=("second",))
-                second.start()
+            with yqsbench.ngspice_slot(heavy=True):
+                threads = [threading.Thread(target=run, args=("heavy", True)),
+                           threading.Thread(target=run, args=("plain", False))]
+                for thread in threads:
+                    thread.start()
+                    time.sleep(0.3)
                 time.sleep(0.5)
-                assert got == ["first"], got
-            second.join(timeout=10)
-            first.join(timeout=10)
-            assert got == ["first", "second"], got
+                assert got == ["plain"], got
+            for thread in threads:
+                thread.join(timeout=10)
+            assert got == ["plain", "heavy"], got
+            assert yqsbench.heavy_slots(8) >= 1
         finally:
             for key, value in saved.items():
                 if value is None:
