@@ -27,26 +27,28 @@ LANES = range(4)
 FAR_LANE = 3
 LANE_LOAD_FF = 20.0
 
-# Sweep centre (shared coarse code, total fine count F) at each corner. At ss it is the code
-# that the search and the fine acquisition reach at 500 MHz, coarse 1 and F near 20, found on
-# the model bench's ss table and moved to where this deck locks without mismatch. At tt and ff
-# the search ends with F near 0, where the loop soon exchanges a coarse step; the sweep is
-# centred one band lower there, with F near the middle, so that it never leaves the band.
-START = {"ss": (1, 18), "tt": (2, 116), "ff": (4, 101)}
-# one update, k nearest 8 ps at 2.4 to 2.8 ps a count
+# Sweep centre (shared coarse code, total fine count F) at each corner, where this deck locks
+# without mismatch. At ss that is the band that the search reaches at 500 MHz (coarse 1, F near
+# 20 on the model bench's ss table). At tt and ff the search ends with F near 0, where the loop
+# soon exchanges a coarse step, so the sweep sits one band lower with F near the middle.
+START = {"ss": (1, 18), "tt": (2, 116), "ff": (4, 98)}
+# One update is 3 counts, 8 to 10 ps at the 360 degree tap in this deck. Mismatch moved the
+# line's lock by -15 and +33 ps in the first two samples at ss, so the sweep there spans six
+# updates either side; tt and ff run without mismatch.
 UPDATE_COUNTS = 3
-SWEEP_UPDATES = 3
+SWEEP_UPDATES = {"ss": 6, "tt": 3, "ff": 3}
 # offset calibration codes at 500 MHz, from the flip points before calibration
 OFFSET_CODE = {"ss": 16, "tt": 10, "ff": 6}
 
 # Timing of a code step. Code 0 is the start code, held by the start clamps, and runs WARMUP
-# cycles before its own two judged cycles. Every later code changes the data pins half a cycle
-# before its load cycle, the window opens BUFFER_NS + T/8 after that cycle's reference edge, where
-# ck0 has risen and tap90 not yet, and closes one cycle later. Each segment's register then takes
-# the code on exactly one of its own output edges, and the two cycles after the load are judged
-# with the window shut, since an open window loads every tap.
+# cycles before its judged cycle. Every later code changes the data pins half a cycle before its
+# load cycle, the window opens BUFFER_NS + T/8 after that cycle's reference edge, where ck0 has
+# risen and tap90 not yet, and closes one cycle later. Each segment's register then takes the
+# code on exactly one of its own output edges. The cycle after the load is judged: its rising
+# edges pass with the window shut, since an open window loads every tap, and so do its falling
+# edges, because each register's clock gate holds the window it saw before its clock rose.
 WARMUP = 2
-JUDGED = 2
+JUDGED = 1
 BUFFER_NS = 0.2
 DATA_EDGE_NS = 0.06
 TRTOL = 0.5
@@ -54,9 +56,9 @@ STEP_PS = 40
 
 # The deck holds every load on vline that the whole loop has, and reloads the registers more
 # often. A sink draws the deck's mean load at the operating point, which starts vline near its
-# loaded value, and lets go when the reference starts. With 1.5 mA vline fell by 2.1 mV (ss) and
-# 3.6 mV (tt) over the sweep, the filter's 25 ns settling from a start about 0.1 mA light.
-DECK_LOAD_A = {"ss": 1.63e-3, "tt": 1.70e-3, "ff": 1.65e-3}
+# loaded value, and lets go when the reference starts. With 1.5 mA at every corner vline fell by
+# 2.1 to 3.6 mV over the sweep, so the start was light by about 0.1 to 0.2 mA.
+DECK_LOAD_A = {"ss": 1.63e-3, "tt": 1.70e-3, "ff": 1.72e-3}
 
 # window flop of the top level, whose output the bench drives instead
 WINDOW_FLOP = re.compile(r"^(xrwin\s+\S+\s+\S+\s+\S+\s+)win(\s+vdd\s+vss\s+retime_dff\s*)$", re.M)
@@ -71,7 +73,7 @@ def deal(total):
     return [total // SEGMENTS + int(s < total % SEGMENTS) for s in range(SEGMENTS)]
 
 
-def sweep_counts(centre, updates=SWEEP_UPDATES, step=UPDATE_COUNTS):
+def sweep_counts(centre, updates, step=UPDATE_COUNTS):
     """Total fine counts of the sweep, rising: centre and updates updates either side."""
     counts = [centre + k * step for k in range(-updates, updates + 1)]
     for count in counts:
@@ -184,8 +186,9 @@ def register_start(coarse, total, vline):
 
 
 def stop_s(codes, period):
-    """End of the run: the last judged traversal and its lane edges, with the next cycle's rising edge."""
-    return source_edge(cycle_count(codes), period) + 0.75 * period
+    """End of the run: the last judged cycle's lane edges and the next cycle's rising edges at the
+    lane taps, which close its pulses."""
+    return source_edge(cycle_count(codes), period) + 1.5 * period
 
 
 def build_deck(settings, folder, coarse, codes, period, offset_code, trtol=TRTOL):
@@ -315,7 +318,7 @@ def duty_error_pct(rise, fall_edges, rise_edges, period):
     return 100.0 * ((fall - rise) / span - 0.5)
 
 
-def choose_code(errors, tolerance=0.0):
+def choose_code(errors):
     """Index of the code whose 360 degree error is smallest in magnitude.
 
     Errors are in sweep order and must rise with the code. The choice must lie within half
@@ -327,9 +330,9 @@ def choose_code(errors, tolerance=0.0):
     if np.any(steps <= 0):
         raise BenchError(f"360 degree errors do not rise with the code: {errors}")
     best = min(range(len(errors)), key=lambda k: abs(errors[k]))
-    neighbour = steps[best - 1] if best == len(errors) - 1 else steps[best] if best == 0 else \
-        steps[best] if errors[best] < 0 else steps[best - 1]
-    if abs(errors[best]) > neighbour / 2 + tolerance:
+    toward_lock = best if errors[best] < 0 else best - 1
+    neighbour = steps[min(max(toward_lock, 0), len(steps) - 1)]
+    if abs(errors[best]) > neighbour / 2:
         raise BenchError(f"nearest 360 degree error {errors[best] * 1e12:+.2f} ps is over half an "
                          f"update ({neighbour * 1e12:.2f} ps): the sweep does not bracket the lock")
     return best
@@ -449,7 +452,7 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
     parser.add_argument("--start", type=int, nargs=2, metavar=("COARSE", "COUNT"),
                         help="sweep centre: shared coarse code and total fine count")
-    parser.add_argument("--updates", type=int, default=SWEEP_UPDATES, help="updates either side of the centre")
+    parser.add_argument("--updates", type=int, help="updates either side of the centre")
     parser.add_argument("--trtol", type=float, default=TRTOL)
     parser.add_argument("--folder")
     parser.add_argument("--keep-waves", action="store_true", help="keep the run's raw file")
@@ -457,7 +460,7 @@ def main(argv=None):
 
     settings = yqsbench.corner(args.corner)
     coarse, centre = args.start if args.start else START[settings["process"]]
-    codes = sweep_counts(centre, args.updates)
+    codes = sweep_counts(centre, args.updates or SWEEP_UPDATES[settings["process"]])
     folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir(f"quad_{settings['name']}")
     began = time.time()
     found = run(settings, folder, coarse, codes, OFFSET_CODE[settings["process"]], trtol=args.trtol,
@@ -471,8 +474,7 @@ def main(argv=None):
     code = codes[found["best"]]
     print(f"chosen code: coarse {coarse}, total fine count {code}, segment fine codes "
           f"{' '.join(map(str, deal(code)))}")
-    print(f"360 degree error at the chosen code: {chosen['error'] * 1e12:+.2f} ps "
-          f"(spread over its cycles {chosen['error_spread'] * 1e12:.2f} ps)")
+    print(f"360 degree error at the chosen code: {chosen['error'] * 1e12:+.2f} ps")
     for name, value in zip(("0->90", "90->180", "180->270", "270->360"), chosen["spacing"]):
         print(f"far lane interval {name}: {(PERIOD_NS * 1e-9 / 4 + value) * 1e12:.2f} ps, "
               f"error {value * 1e12:+.2f} ps")

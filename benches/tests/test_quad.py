@@ -168,13 +168,14 @@ def test_deal_round_robin():
 
 
 def test_schedule():
-    codes = quad.sweep_counts(20)
+    codes = quad.sweep_counts(20, 3)
     assert codes == [11, 14, 17, 20, 23, 26, 29]
+    expect_failure(lambda: quad.sweep_counts(2, 3))
     loads = quad.load_cycles(codes)
     judged = quad.judged_cycles(codes)
-    assert loads[0] is None and judged[0] == [quad.WARMUP, quad.WARMUP + 1]
+    assert loads[0] is None and judged[0] == list(range(quad.WARMUP, quad.WARMUP + quad.JUDGED))
     for load, cycles in zip(loads[1:], judged[1:]):
-        assert cycles == [load + 1, load + 2]
+        assert cycles == list(range(load + 1, load + 1 + quad.JUDGED))
     assert loads[2] - loads[1] == quad.JUDGED + 1
 
 
@@ -188,7 +189,7 @@ def test_derived_top_cuts_the_window_flop():
 
 def test_window_clear_of_every_tap_edge():
     """The window opens after ck0 and before tap90 of its load cycle, and closes one cycle later."""
-    codes = quad.sweep_counts(20)
+    codes = quad.sweep_counts(20, 3)
     line = next(text for text in quad.window_source(codes, PERIOD, VDD) if text.startswith("Vwin"))
     load = quad.load_cycles(codes)[1]
     opens = quad.source_edge(load, PERIOD) + quad.BUFFER_NS * NS + PERIOD / 8
@@ -202,7 +203,7 @@ def synthetic_run(errors_ps, coarse=1, centre=20, duty_skew_ps=(0, 6, -4, 10)):
 
     The line's segments share each code's extra delay unequally, the spine adds SPINE, and tap p's
     pulses are duty_skew_ps[p] longer than half a period."""
-    codes = quad.sweep_counts(centre)
+    codes = quad.sweep_counts(centre, 3)
     loads = [-10 ** 6] + quad.load_cycles(codes)[1:]
     count = quad.cycle_count(codes)
     stop = quad.stop_s(codes, PERIOD)
