@@ -350,18 +350,18 @@ def code_figures(edges, cycles, period):
     line_times = [traversal(taps, s, period)[:4] + [next_edge(taps[0], s + period / 2, period, "0 degree")]
                   for s in starts]
     line_spacing = np.array([spacing_errors(t, period) for t in line_times]).mean(axis=0)
-    spacings = np.array([spacing_errors(lane_traversal(taps, edges["lane_rise"][FAR_LANE], s, period), period)
-                         for s in starts])
+    lane_spacing = {lane: np.array([spacing_errors(lane_traversal(taps, edges["lane_rise"][lane], s, period),
+                                                   period) for s in starts]).mean(axis=0)
+                    for lane in LANES}
     duty = {}
     for lane in LANES:
         times = lane_traversal(taps, edges["lane_rise"][lane], starts[0], period)
-        for phase, rise in zip(PHASES, times[:4]):
-            duty[(lane, phase)] = duty_error_pct(rise, edges["lane_fall"][lane][PHASES.index(phase)],
-                                                 edges["lane_rise"][lane][PHASES.index(phase)], period)
-    return dict(error=float(np.mean(errors)), error_spread=float(np.ptp(errors)),
-                line_spacing=[float(v) for v in line_spacing],
-                spacing=[float(v) for v in spacings.mean(axis=0)],
-                spacing_spread=float(np.max(np.ptp(spacings, axis=0))), duty=duty)
+        for k, (phase, rise) in enumerate(zip(PHASES, times[:4])):
+            duty[(lane, phase)] = duty_error_pct(rise, edges["lane_fall"][lane][k], edges["lane_rise"][lane][k],
+                                                 period)
+    return dict(error=float(np.mean(errors)), line_spacing=[float(v) for v in line_spacing],
+                lane_spacing={lane: [float(v) for v in values] for lane, values in lane_spacing.items()},
+                spacing=[float(v) for v in lane_spacing[FAR_LANE]], duty=duty)
 
 
 def find_edges(waves, period, count):
@@ -372,7 +372,7 @@ def find_edges(waves, period, count):
         raise BenchError(f"waveforms lack {', '.join(missing[:5])}")
     time_s = np.asarray(waves["time"], dtype=float)
     vline = segtable.mean_over(time_s, np.asarray(waves["v(xtop.vline)"]), LAUNCH_NS * 1e-9, time_s[-1])
-    lane_level = lane_threshold(waves, time_s)
+    lane_level = lane_threshold(waves)
     taps = [rising_edges(time_s, waves[f"v({node})"], vline / 2) for node in TAP_NODES]
     lane_rise = [[rising_edges(time_s, waves[f"v(l{lane}c{phase})"], lane_level) for phase in PHASES]
                  for lane in LANES]
@@ -386,7 +386,7 @@ def find_edges(waves, period, count):
                 vline=vline, time=time_s)
 
 
-def lane_threshold(waves, time_s):
+def lane_threshold(waves):
     """Half the lane taps' swing: they run from vdd."""
     top = max(float(np.max(waves[f"v({node})"])) for node in LANE_NODES)
     bottom = min(float(np.min(waves[f"v({node})"])) for node in LANE_NODES)
@@ -424,9 +424,6 @@ def measure(waves, coarse, codes, period):
              - segtable.mean_over(time_s, vline, first, first + period))
     load = -segtable.mean_over(time_s, np.asarray(waves["i(vvddl)"]), first, last + period)
     return dict(per_code=per_code, best=best, vline=edges["vline"], drift=drift, load=load)
-
-
-RUSAGE = segtable.RUSAGE
 
 
 def run(settings, folder, coarse, codes, offset_code, period=PERIOD_NS * 1e-9, trtol=TRTOL, keep=False):
@@ -480,6 +477,9 @@ def main(argv=None):
               f"error {value * 1e12:+.2f} ps")
     print("line tap intervals against a quarter period at the chosen code: "
           + " ".join(f"{v * 1e12:+.2f}" for v in chosen["line_spacing"]) + " ps")
+    for lane in LANES:
+        print(f"lane {lane} intervals against a quarter period: "
+              + " ".join(f"{v * 1e12:+.2f}" for v in chosen["lane_spacing"][lane]) + " ps")
     for lane in LANES:
         print(f"lane {lane} duty error " + " ".join(
             f"{phase}:{chosen['duty'][(lane, phase)]:+.2f}" for phase in PHASES) + " %")

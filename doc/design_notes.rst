@@ -630,3 +630,35 @@ CI over 45 minutes
    The critical path is the loop bench at ff, which waits for a slot behind the line benches, and
    then the fault runs. The 30-minute aim is not met. Starting the third loop corner ahead of the
    line benches would save about ten minutes.
+
+Quad bench
+----------
+
+Register read before segment 3 had loaded
+   The first sweep read every segment's register at the 0 degree edge of the judged cycle.
+   Segment 3 loads on the 360 degree edge, which arrives together with that edge, so its slave
+   latch still held the previous code there and the run failed. Each register is now read when the
+   judged edge enters its own segment.
+
+vline falling through the sweep
+   The sink that sets vline at the operating point first drew 1.5 mA, the whole loop's load in the
+   loop bench. The deck loads vline by about 0.1 to 0.2 mA more, and vline fell by 2.1 mV at ss,
+   3.6 mV at tt and 3.4 mV at ff over the sweep, which lengthens the line by a few ps from the
+   first code to the last. The sink now draws 1.63 mA at ss, 1.70 mA at tt and 1.72 mA at ff. With
+   1.63 mA the ss run without mismatch drifted by -0.16 mV, and the mismatch samples by -1.9 mV.
+
+Sweep too narrow under mismatch
+   A sweep of three updates either side of the lock without mismatch (F from 9 to 27 at coarse 1)
+   found the lock in the first sample at ss, but mismatch moved the second sample's 360 degree tap
+   by about 33 ps, past the end of the sweep, and the run failed. The ss sweep now spans six updates
+   either side (F from 0 to 36), and each code is judged on one cycle instead of two to pay for it.
+   The two cycles had agreed within 0.7 ps. A sample whose lock lies below F = 0 at coarse 1 would
+   need the loop's exchange to coarse 0, which the sweep does not make, so such a sample fails
+   rather than reads.
+
+Cost per sample
+   One sample at ss takes about 7,800 time points and 570 to 630 CPU seconds of analysis, which
+   was 583 to 595 s of wall time with three runs side by side and up to 1,240 s when the machine was
+   fully loaded. A run holds 3.0 GB, more than the 2.5 GB that a slot is sized for. The tt and ff
+   runs (three updates either side, no mismatch) were timed only with the earlier 22-cycle sweep,
+   676 s and 915 s.
