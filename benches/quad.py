@@ -486,7 +486,7 @@ def main(argv=None):
     print(f"vline {found['vline']:.4f} V, drift {found['drift'] * 1e3:+.2f} mV over the sweep, "
           f"line supply draw {found['load'] * 1e3:.3f} mA")
     print(f"cost {found['analysis_s']:.0f} s analysis, {found['points']:.0f} time points, "
-          f"{found['wall_s']:.0f} s ngspice wall, {time.time() - began:.0f} s bench")
+          f"{found['wall_s']:.0f} s for ngspice and its wait for a slot, {time.time() - began:.0f} s bench")
 
     yqsbench.emit("spacing_error_ps", worst(chosen["spacing"]) * 1e12)
     yqsbench.emit("duty_error_pct", worst(chosen["duty"].values()))

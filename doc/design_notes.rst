@@ -657,8 +657,8 @@ Sweep too narrow under mismatch
    rather than reads.
 
 Cost per sample
-   One sample at ss takes about 7,800 time points and 570 to 630 CPU seconds of analysis, which
-   was 583 to 595 s of wall time with three runs side by side and up to 1,240 s when the machine was
-   fully loaded. A run holds 3.0 GB, more than the 2.5 GB that a slot is sized for. The tt and ff
+   One sample at ss takes about 7,800 time points and 570 to 660 CPU seconds of analysis, and about
+   600 s of wall time with three runs side by side on this machine. A run holds 2.9 GB, more than
+   the 2.5 GB that a slot is sized for, so eight of them at once would fill the machine's 23 GB. The tt and ff
    runs (three updates either side, no mismatch) were timed only with the earlier 22-cycle sweep,
    676 s and 915 s.
