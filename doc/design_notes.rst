@@ -645,7 +645,10 @@ vline falling through the sweep
    loop bench. The deck loads vline by about 0.1 to 0.2 mA more, and vline fell by 2.1 mV at ss,
    3.6 mV at tt and 3.4 mV at ff over the sweep, which lengthens the line by a few ps from the
    first code to the last. The sink now draws 1.63 mA at ss, 1.70 mA at tt and 1.72 mA at ff. With
-   1.63 mA the ss run without mismatch drifted by -0.16 mV, and the mismatch samples by -1.9 mV.
+   1.63 mA the ss run without mismatch drifted by -0.16 mV. The final sweep reloads the registers
+   every second cycle instead of every third, and every ss run of it, with or without mismatch,
+   drifted by -1.9 mV. That is about 0.4 ps of line delay from one code to the next, and each code's
+   error is read at its own vline, so the sink was left at 1.63 mA.
 
 Sweep too narrow under mismatch
    A sweep of three updates either side of the lock without mismatch (F from 9 to 27 at coarse 1)
