@@ -25,6 +25,7 @@ SEGMENTS = 4
 PHASES = (0, 90, 180, 270)
 LANES = range(4)
 FAR_LANE = 3
+# lane clock load, as the spine's tap buffer is sized for
 LANE_LOAD_FF = 20.0
 
 # Sweep centre (shared coarse code, total fine count F) at each corner, where this deck locks
