@@ -662,6 +662,6 @@ Sweep too narrow under mismatch
 Cost per sample
    One sample at ss takes about 7,800 time points and 570 to 660 CPU seconds of analysis, and about
    600 s of wall time with three runs side by side on this machine. A run holds 2.9 GB, more than
-   the 2.5 GB that a slot is sized for, so eight of them at once would fill the machine's 23 GB. The tt and ff
-   runs (three updates either side, no mismatch) take 6,051 and 7,809 time points, 474 and 665 CPU
-   seconds.
+   the 2.5 GB that a slot is sized for, so eight of them at once would fill the machine's 23 GB.
+   The tt and ff runs (three updates either side, no mismatch) take 6,051 and 7,809 time points,
+   474 and 665 CPU seconds.
