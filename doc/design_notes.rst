@@ -851,3 +851,51 @@ LVS catches it. The segment_fine_range row has no value: the segment bench stopp
 check at all six corner-temperatures, as above. The block testbench figures above are one-off runs of
 ``benches/blocks/segment_tb.sp`` at ss and 125 C with the extracted netlist in place of the
 schematic; they are not part of any bench.
+
+Quad bench
+----------
+
+Register read before segment 3 had loaded
+   The first sweep read every segment's register at the 0 degree edge of the judged cycle.
+   Segment 3 loads on the 360 degree edge, which arrives together with that edge, so its slave
+   latch still held the previous code there and the run failed. Each register is now read when the
+   judged edge enters its own segment.
+
+vline falling through the sweep
+   The sink that sets vline at the operating point first drew 1.5 mA, the whole loop's load in the
+   loop bench. The deck loads vline by about 0.1 to 0.2 mA more, and vline fell by 2.1 mV at ss,
+   3.6 mV at tt and 3.4 mV at ff over the sweep, which lengthens the line by a few ps from the
+   first code to the last. The sink now draws 1.63 mA at ss, 1.70 mA at tt and 1.72 mA at ff. With
+   1.63 mA the ss run without mismatch drifted by -0.16 mV. The final sweep reloads the registers
+   every second cycle instead of every third, and every ss run of it, with or without mismatch,
+   drifted by -1.9 mV. That is about 0.4 ps of line delay from one code to the next, and each code's
+   error is read at its own vline, so the sink was left at 1.63 mA.
+
+Sweep too narrow under mismatch
+   A sweep of three updates either side of the lock without mismatch (F from 9 to 27 at coarse 1)
+   found the lock in the first sample at ss, but mismatch moved the second sample's 360 degree tap
+   by about 33 ps, past the end of the sweep, and the run failed. The ss sweep now spans six updates
+   either side (F from 0 to 36), and each code is judged on one cycle instead of two to pay for it.
+   The two cycles had agreed within 0.7 ps. A sample whose lock lies below F = 0 at coarse 1 would
+   need the loop's exchange to coarse 0, which the sweep does not make, so such a sample fails
+   rather than reads.
+
+Cost per sample
+   One sample at ss takes about 7,800 time points and 570 to 660 CPU seconds of analysis, and about
+   600 s of wall time with three runs side by side on this machine. A run holds 2.9 GB, more than
+   the 2.5 GB that a slot is sized for, so eight of them at once would fill the machine's 23 GB.
+   A quad run therefore also takes one of the heavy tokens in ``benches/yqsbench.py``, as many as
+   the memory over the slots allows (four here).
+   The tt and ff runs (three updates either side, no mismatch) take 6,051 and 7,809 time points,
+   474 and 665 CPU seconds.
+
+Quadrature missed under mismatch
+   Ten mismatch samples at ss (``signoff sim signoff/yucquadspine.toml quad --corner ss --samples
+   10``, schematic) gave spacing errors at the far lane tap of -30.8 to +53.4 ps, six of them
+   outside 25 ps; without mismatch ss reads +8.0 ps. The line's own taps stay within 16.6 ps in
+   every sample, so the spine takes most of it. In the worst sample the 0 to 90 degree error grows
+   from +15.7 ps at lane 1 to +45.6 ps at lane 2, about 28 ps across one spine stage against the
+   plan's 7 ps (3 sigma) for the whole spine. The repeater's small input stage (0.65/1.4 um in
+   ``ip/spine_rep.spice``) is the first suspect; it has not been checked yet. The lane duty cycle
+   reads 4.3 to 6.9% off 50% in every run, worst at 270 degrees, which is the segments' falling
+   edge lagging their rising one (see "Falling edge behind the rising one").
