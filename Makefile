@@ -9,7 +9,7 @@ CONFIG := signoff/yucquadspine.toml
 export TMPDIR ?= /tmp
 
 .PHONY: all lock lock-whole plots test unit blocks pd-aperture segment-load loop-behavioural \
-        signoff signoff-segment layout layout-plot pending logic-figures clean
+        signoff signoff-segment layout layout-plot quad pending logic-figures clean
 
 all: logic-synth
 
@@ -61,6 +61,11 @@ signoff:
 	mkdir -p build
 	set -o pipefail; $(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@! grep -q '^SIGNOFF \(FAIL\|ERROR\)' build/signoff.log
+
+# ten mismatch samples of line and spine at ss, each re-locked in its own run (about 600 CPU s
+# and 2.9 GB a sample); not yet in the signoff configuration
+quad:
+	$(SIGNOFF) sim signoff/quad.toml quad --corner ss --samples 10
 
 # the drawn segment and its schematic less the wire estimates, for its own sign-off
 layout:

@@ -899,3 +899,14 @@ Quadrature missed under mismatch
    ``ip/spine_rep.spice``) is the first suspect; it has not been checked yet. The lane duty cycle
    reads 4.3 to 6.9% off 50% in every run, worst at 270 degrees, which is the segments' falling
    edge lagging their rising one (see "Falling edge behind the rising one").
+
+Quad samples ahead of the loop benches in CI
+   With the quad bench in the signoff configuration, ``.ci/run`` on a clean clone of commit d5968a2
+   had not started a loop bench after 21 minutes. signoff starts its commands in the order of the
+   rows in the locked limits, eight at a time, so the thirteen quad runs (ten samples and the three
+   corners of the duty row) came before the loop benches, and with four heavy tokens only four of
+   the eight quad commands ran while the others waited. The run was stopped; at that rate CI would
+   have taken about 75 minutes. The quad bench now has its own configuration,
+   ``signoff/quad.toml``, run by ``make quad``, and its rows stay listed until a sample costs less
+   (the whole top level with mismatch is what makes it 2.9 GB).
+

@@ -74,7 +74,7 @@ First review
      - The 0 degree tap lacked the register clock load of the other taps.
      - costs quadrature margin
      - Every tap drives the same load, with dummies where a tap lacks one.
-     - Top-level netlist. The quad bench is not built yet.
+     - Top-level netlist; the quad bench simulates the whole top level with the window driven.
    * - DR9
      - The line's supply sensitivity makes 20 mV of 10 MHz ripple worth 34 to 41 ps.
      - breaks the ripple row
@@ -99,7 +99,8 @@ First review
      - Quadrature closed only as a root-sum-square with each sample re-locked.
      - costs quadrature margin
      - The quad bench re-locks each mismatch sample in its own run.
-     - The quad bench is not built yet.
+     - Quad bench ``quadrature`` at ss, ten samples, each re-locked by a code sweep in its own run.
+       The row is missed (design notes, "Quadrature missed under mismatch").
    * - DR14
      - A stopped reference freezes the logic with the lock flag high.
      - wrong flag
@@ -183,7 +184,7 @@ tt, the figures below were worked from the notes or by hand.
      - costs the duty row
      - Falling within 10 ps of rising per segment.
      - Line bench ``edge_balance`` (own row). Not met after three attempts (design notes); listed in
-       ``signoff/pending``. The quad bench's duty figure is not built yet.
+       ``signoff/pending``. The quad bench's duty figure (stretch row) reads 4.3 to 6.9%.
    * - RV3
      - Flip point +18.3, +33.1 and +9.9 ps (tt, ss, ff), 3/4 of it in the 270 to 360 degree interval.
      - breaks quadrature
@@ -226,12 +227,13 @@ tt, the figures below were worked from the notes or by hand.
      - 32 minimum switches, 13.44 um of drain as in the first cut; the lowest ss line stays near its
        first-cut 1.546 ns.
      - Line bench ``range_min_delay``: 1.551 ns at ss and 125 C in the signoff run of commit f49bf57,
-       5 ps over the first cut. Logic bench search ending at coarse 0 at ss and 550 MHz. The extracted
-       line waits for the drawn segment.
+       5 ps over the first cut. Logic bench search ending at coarse 0 at ss and 550 MHz. The drawn
+       segment is about 32% slower than the schematic at its lowest code (block testbench, design
+       notes "Layout"), so the extracted line is not in the benches yet.
    * - RV10
      - A gate-delay replica misses the flip point by 6 ps over the corners.
      - breaks quadrature at ss
      - A second StrongARM on the 0 degree tap and a switched-load DAC in the 0 degree branch, set by
        successive approximation.
      - Model bench ``flip_after_calibration``; logic bench case with an offset beyond the DAC's range.
-       The quad row waits for the quad bench.
+       Quad bench ``quadrature`` (missed, by the spine's mismatch).
