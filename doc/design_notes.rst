@@ -838,7 +838,21 @@ Register outputs late in the segment bench
    (1, 0), but its outputs start 0.5 ns after the edge and f5 is at 0.9 V at the check, 0.75 ns
    after it. A register bit of about half the width (shorter clock tracks),
    the fine decode beside the register, or clock gate and output drivers sized for the drawn load,
-   is needed. None of these is done.
+   is needed.
+
+   A register sized for the drawn load was then tried on a branch, each step through layout, DRC,
+   LVS and the segment bench at ss and 125 C: the clock gate in a row of its own with a 3.36 um NAND
+   and 20.16/10.08 um drivers on each phase, gclkb from its own predriver, every bit's slave nfet
+   doubled, 5.04/2.52 um output inverters on f3 to f5, and low-threshold nfets in the NAND and in
+   every bit's slave gate and output inverter (the last step was the one that made f5 settle). The
+   register then settled at every code at ss and tt at both temperature ends, but the bench stopped
+   on its next check, the output edge's clearance: the extracted segment takes 2.05 to 2.10 ns at
+   coarse 11 at ss. Read from the same waveforms with that check lifted (not bench figures), the
+   extracted segment gave 516 ps at its lowest code and 1.19 coarse steps of fine range at ss and
+   125 C (481 ps and 1.34 at -40 C), against 388 ps and 1.58 on the schematic. Four such segments
+   make 2.07 ns against the line's 1.818 ns, so the drawn segment needs a denser mux, fine cell and
+   register before its register is worth changing; the trial was not adopted, because its larger
+   NAND doubles the clock gate's input load on every tap.
 
 What was run
 ~~~~~~~~~~~~
