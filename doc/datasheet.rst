@@ -21,6 +21,8 @@ Operating conditions
      - 450 to 550 MHz, 500 MHz nominal
    * - Logic clock (clk_logic)
      - reference / 8
+   * - Drawn segment
+     - 104 x 129 um (13,392 um2), one of four; the rest is not drawn yet
 
 Ports
 -----
@@ -124,12 +126,11 @@ Performance
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit f49bf57, which ended SIGNOFF OPEN. Every transistor figure is from
-schematics, since no block is drawn yet; the update step and the lock time are from the C++ model on
-the tables that the same run measured. The rows not yet measured, and the one missed, are listed in
-``signoff/pending``.
+on a clean clone of commit 335f3d9, which ended SIGNOFF OPEN. Every transistor figure is from
+schematics; the update step and the lock time are from the C++ model on the tables that the same run
+measured. The rows not yet met or measured are listed in ``signoff/pending``.
 
-.. list-table:: Signoff run of this release (spec/table.md, copied into this page)
+.. list-table:: Signoff run of the models configuration (spec/table.md, copied into this page)
    :header-rows: 1
    :widths: 40 14 8 6 12 8 8 14
 
@@ -333,6 +334,38 @@ the tables that the same run measured. The rows not yet measured, and the one mi
      - 1.42
      - 5.22
      - met on the schematic
+
+The drawn segment has its own configuration (``signoff run signoff/yqs_segment.toml``, in the same
+``.ci/run``). Its DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen, 743 devices
+and 23 ports) pass and its planted layout fault is caught; its one row has no value yet, because
+the extracted segment's code register misses the segment bench's settle check.
+
+.. list-table:: Signoff run of the drawn segment (spec/table.md, copied into this page)
+   :header-rows: 1
+   :widths: 40 14 8 6 12 8 8 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Fine range of one drawn segment in its own coarse steps, least over the bands (extracted)
+     - at least 1.3
+     - 
+     - steps
+     - 
+     - 
+     - 
+     - not measured
+
+The quadrature row and the duty stretch row are measured by the quad bench (``make quad``,
+``signoff/quad.toml``), which is not yet part of CI. Its ten-sample run at ss (schematic, each
+sample re-locked by a code sweep in its own run) gave spacing errors of -30.8 to +53.4 ps at the far
+lane tap, six of ten outside 25 ps, and duty-cycle errors of 4.3 to 6.9% over those samples and the
+corners without mismatch.
 
 Notes on the figures:
 

@@ -667,6 +667,16 @@ CI over 45 minutes
    then the fault runs. The 30-minute aim is not met. Starting the third loop corner ahead of the
    line benches would save about ten minutes.
 
+CI with the drawn segment's sign-off
+   ``.ci/run`` on a clean clone of commit 335f3d9 adds the layout and the drawn segment's own
+   signoff run beside the models configuration's, and took 2,523 s (both runs ended SIGNOFF OPEN).
+   The six segment benches of ``signoff/yqs_segment.toml`` ran 724 to 1,107 s each on the extracted
+   segment before each stopped on the register check, and took slots from the line benches, which
+   ran 1,050 to 1,185 s (687 to 774 s before). The loop benches ran 1,205 s (tt), 1,004 s (ss) and
+   1,191 s (ff, started at 1,042 s), the model benches 734 to 744 s, the models configuration's
+   spec check 2,195 s and its faults 290 s; the drawn segment's spec check took 1,117 s, its DRC,
+   LVS and pex under 30 s and its layout fault 7 s.
+
 Layout
 ------
 
@@ -857,8 +867,8 @@ Register outputs late in the segment bench
 What was run
 ~~~~~~~~~~~~
 
-The whole ``signoff run signoff/yqs_segment.toml`` ends SIGNOFF FAIL on the spec check alone.
-DRC finds no violation in Magic's full rules or the kit's KLayout deck, netgen matches 743 devices
+The whole ``signoff run signoff/yqs_segment.toml`` ends SIGNOFF OPEN, with the fine-range row
+listed in ``signoff/pending``. DRC finds no violation in Magic's full rules or the kit's KLayout deck, netgen matches 743 devices
 and 23 ports, and pex gives 1,785 fF of wiring. The planted fault
 ``tests/faults/layout_fine_contact.patch`` leaves out the fine node contact of one switch pair, and
 LVS catches it. The segment_fine_range row has no value: the segment bench stopped on the register

@@ -9,7 +9,9 @@ and seven unary cells). A StrongARM detector compares the 360° tap with the ref
 identical one on the 0° tap sets a small switched-load DAC at every start, so that the detector's own
 offset is calibrated out. The SystemVerilog sequencer searches the coarse code, acquires the fine
 count, measures the fine step and then tracks with an up/down decision counter, keeping the four
-segments within one fine step of each other.
+segments within one fine step of each other. One segment is drawn (`layout/segment.py`, gdstk) and
+is clean in DRC and LVS in its own sign-off configuration; its extraction is not yet in the loop's
+benches.
 
 ```
  ref_in ─► ref_buf ─┬─ 0° (offset_dac) ─► seg ─ 90° ─► seg ─ 180° ─► seg ─ 270° ─► seg ─ 360° ─► detector data
@@ -24,10 +26,13 @@ segments within one fine step of each other.
 
 ## Results
 
-Every figure below is from the signoff run inside `.ci/run` on a clean clone of commit f49bf57
-(`spec/table.md` of `signoff run signoff/yucquadspine.toml`), which ended SIGNOFF OPEN in 2,541 s.
-No block is drawn yet, so every transistor figure is from schematics. Rows not measured yet, and the
-one missed, are listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit 335f3d9, which took 2,523 s. The
+models configuration's signoff run (`signoff run signoff/yucquadspine.toml`, its `spec/table.md`)
+and the drawn segment's (`signoff run signoff/yqs_segment.toml`) both ended SIGNOFF OPEN. The
+benches of the models configuration still simulate the schematic, so every transistor figure there
+is from schematics. The quad figures are from the quad bench's ten-sample run at ss (`signoff sim`,
+schematic), which is not yet part of CI. Rows not met, and those not built yet, are listed in
+`signoff/pending`.
 
 | Figure | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -45,6 +50,10 @@ one missed, are listed in `signoff/pending`.
 | Falling minus rising delay of a segment | ≤ 10 ps | 83.2 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | transistors |
 | Logic bench failures (63 cases at the tt, ss and ff tables, calibration failures included) | 0 | 0 | `logic` | RTL (Verilator) around the C++ model |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
+| Drawn segment, DRC and LVS | no errors, a match | no errors in Magic's full rules and the kit's KLayout deck; 743 devices and 23 ports match in netgen | `signoff run signoff/yqs_segment.toml` | layout |
+| Fine range of the drawn segment | ≥ 1.3 coarse steps | not measured: the extracted register misses the segment bench's settle check, listed | `segment` bench of `yqs_segment` | extracted layout |
+| Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`) | schematic, mismatch |
+| Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% over the samples and corners: missed | quad bench | schematic |
 
 ![Line delay against code](doc/plots/tuning.png)
 
@@ -59,10 +68,16 @@ The lock transient is the tt settling run of the same signoff run: the 360° tap
 reference and the total fine count F, from a preset 100 ps short of lock (behavioural line fitted
 to the tt table, transistor flip points).
 
+![Drawn segment](doc/plots/segment_layout.png)
+
+The drawn segment is 104 x 129 um, with the register rows at the top, the tap select and fine loads
+in the middle and the delay chain and fine decode at the bottom (`layout/plot_segment.py` from the
+GDS that `layout/segment.py` writes).
+
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, Verilator, Yosys, g++, Python 3 with NumPy (and
-Matplotlib for the plots), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that
+The machine needs ngspice 45, Icarus Verilog, Verilator, Yosys, Magic, netgen, KLayout, g++,
+Python 3 with NumPy and gdstk (and Matplotlib for the plots), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that
 judges the project against its locked limits. Only a last line of `SIGNOFF PASS` from `signoff`
 means signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
@@ -71,7 +86,9 @@ make lock     # the main job: the closed loop at tt (settling run and ten-cycle 
 make test     # every test: model and logic bench, block benches, then the signoff run, side by side
 ```
 
-`.ci/run` installs what is missing and calls `make test`. `make model` builds the C++ loop model,
+`.ci/run` installs what is missing and calls `make test`, which also draws the segment (`make
+layout`) and runs its own sign-off (`signoff run signoff/yqs_segment.toml`). `make quad` runs the
+quad bench's ten mismatch samples at ss, about 600 CPU seconds and 2.9 GB each. `make model` builds the C++ loop model,
 `make pd-aperture` measures both detectors in their full form at every corner, `make segment-load`
 sweeps code loads across the window, and `make plots` redraws the lock transient from the settling
 run of `make lock`. `make lock-whole` runs the whole loop on transistors from 100 ps off lock, which
@@ -82,6 +99,7 @@ takes hours and has not been run for this release.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block; `segment`, `spine` and `yqs_top` are the levels above |
+| `layout/` | the drawn segment (gdstk), its LVS schematic and its picture |
 | `rtl/` | the sequencer and tracking logic (SystemVerilog) |
 | `model/` | the C++ loop model around the Verilated logic |
 | `benches/` | ngspice decks and bench scripts; `benches/blocks/` holds one tt testbench a block |
