@@ -677,6 +677,13 @@ CI with the drawn segment's sign-off
    spec check 2,195 s and its faults 290 s; the drawn segment's spec check took 1,117 s, its DRC,
    LVS and pex under 30 s and its layout fault 7 s.
 
+   ``.ci/run`` on a clean clone of commit ea4715e, which changed only documents and the pending
+   list's wording, took 1,467 s with the same figures: line benches 451 to 517 s, loop benches
+   694 s (tt), 544 s (ss) and 681 s (ff, started at 478 s), model benches 403 to 417 s, the models
+   configuration's spec check 1,132 s and faults 308 s, and the segment benches 309 to 455 s. The
+   same benches ran about 1.7 times slower in the run of 335f3d9 an hour earlier; nothing else of
+   ours ran on the machine for most of that run, and the cause was not found.
+
 Layout
 ------
 
