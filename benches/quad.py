@@ -180,8 +180,7 @@ def register_start(coarse, total, vline):
     """Clamps that start every segment's slave latch at the start code (sb holds the bit inverted)."""
     levels = []
     for segment, fine in enumerate(deal(total)):
-        base = f"xtop.xseg{segment}.xreg"
-        levels += [(f"{base}.xb_{name}.sb", 0.0 if bit else vline)
+        levels += [(yqsbench.segment_net(f"xtop.xseg{segment}", f"xreg.xb_{name}.sb"), 0.0 if bit else vline)
                    for name, bit in zip(BITS, segtable.code_bits(coarse, fine))]
     return yqsbench.start_clamps(levels, tag="reg")
 

@@ -20,7 +20,7 @@ def strip(text, name):
         if ESTIMATE.match(line):
             dropped += 1
             continue
-        if line.lstrip()[:1] in ("c", "C") and not line.lstrip().startswith("*"):
+        if line.lstrip()[:1] in ("c", "C"):
             raise SystemExit(f"{name}: capacitor line not understood: {line.strip()}")
         kept.append(line)
     return "\n".join(kept) + "\n", dropped
