@@ -684,6 +684,9 @@ CI with the drawn segment's sign-off
    same benches ran about 1.7 times slower in the run of 335f3d9 an hour earlier; nothing else of
    ours ran on the machine for most of that run, and the cause was not found.
 
+   The last ``.ci/run``, on a clean clone of commit 4352e5e (the quad bench's register clamps through
+   ``segment_net``), took 1,458 s with the same figures; both signoff runs ended SIGNOFF OPEN.
+
 Layout
 ------
 
