@@ -221,8 +221,11 @@ def rest_levels(waves):
     return levels
 
 
-# nodes that a source or a bridge drives in the transient
-DRIVEN = re.compile(r"^(vdd|vddl|vss|ref_in|ref_source|rst_n|.*_dac|.*_d)$")
+# nodes that a pulse or a bridge drives in the transient. The supplies and the reset are held by
+# DC sources at their rest values, and they keep their .ic: under uic a node with none starts a
+# capacitor at 0 V, and the drawn segment's coupling capacitor from rst_n to vline then stopped
+# the run at its first step
+DRIVEN = re.compile(r"^(ref_in|ref_source|.*_dac|.*_d)$")
 
 
 def rest_ic(levels, vline):

@@ -874,6 +874,104 @@ Register outputs late in the segment bench
    register before its register is worth changing; the trial was not adopted, because its larger
    NAND doubles the clock gate's input load on every tap.
 
+Whole path sized for the drawn wires (not adopted)
+   A third attempt at the extracted segment's speed sized the path for its wires instead of
+   drawing them shorter. The trials scaled device widths in the extracted netlist of the first
+   clean drawing and ran a copy of ``benches/blocks/segment_tb.sp`` with it (one-off runs, not a
+   bench): lowest code, fine range at coarse 0 and 10, and the coarse steps at 0, 5 and 10, at ss
+   and 125 C, ss and -40 C and ff and -40 C. "2x" is twice the first cut's widths.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial (extracted netlist, widths scaled)
+        - Lowest, ss 125 C
+        - Least fine range over the step at coarse 0, 5 and 10, ss 125 C
+        - Highest, ff -40 C
+      * - first clean drawing as it is
+        - 514 ps
+        - 1.42
+        - 1228 ps
+      * - pairs 2x
+        - 517 ps
+        - 1.78
+        - 1060 ps
+      * - pairs 2x; mux inputs, NAND3, output stage's first inverter and fine loads 1.5x
+        - 442 ps
+        - 1.56
+        - 1006 ps
+      * - pairs 2x; mux inputs, NAND3, first inverter and fine loads 2x, second inverter 1.5x
+        - 406 ps
+        - 1.48
+        - 993 ps
+      * - as above, fine capacitors and switches 2.4x
+        - 412 ps
+        - 1.73
+        - 1017 ps
+      * - as above, fine switches at the first cut's 0.42 um
+        - 391 ps
+        - 1.17
+        - 976 ps
+      * - as two rows up, mux input pfets 1.5x and first inverter's pfet 1.4x (edge balance)
+        - 413 ps
+        - 1.41
+        - 1055 ps
+
+   The fifth row was then drawn (branch ``regpick``: pairs 1.92/3.84 and 3.2/6.4 um, mux inputs
+   2.52/5.04 um, NAND3 4.0/6.0 um, output stage 2/4 and 4.5/9 um, switches 0.84 um, unit
+   capacitors 1.0 x 0.15 um, cell drivers 5.04/2.52 um) with the register sized for the drawn load
+   from branch ``regdrive``, clean in DRC and LVS (745 devices), 104 x 158 um. The drawn segment
+   read 426 ps at its lowest code in the same testbench, and the segment bench of
+   ``signoff/yqs_segment.toml`` (``signoff sim``, ss, before the hold and decode changes below) gave
+   a fine range of 1.611 coarse steps at 125 C and 1.834 at -40 C, with its register settled at
+   every code. With the extracted segment in all
+   four positions of the models configuration, the line bench at ss gave 1.640 ns at the lowest
+   codes (125 C) against 1.818, 1.552 coarse steps of fine range and 35.6% band overlap.
+
+   Three faults of the first cut's small devices showed only on the drawn load, and were fixed on
+   the branch:
+
+   - The group holds were minimum pfets. After a code load from group 1 to group 2, the drawn grp1
+     (20 fF and four wider mux inputs) took 2.4 ns to rise at ss and -40 C, and the next falling
+     edge left the segment 0.8 ns late (the line bench's edge balance read 842 ps). The holds went
+     to 1.68 um.
+   - The enable decode was minimum size into the wider enable gates. After the same load, en8
+     came 1.5 ns after the register, grp2 glitched as tap 8 fell, and the falling edge came
+     0.19 ns early at ss and 125 C. The decode went to twice minimum, with inverter pfets four
+     times.
+   - Under ``uic`` the loop bench started a node with no ``.ic`` at 0 V, the supplies and the
+     reset among them, so the drawn segment's 4.4 fF from rst_n to vline started with 1.7 V across
+     it and ngspice stopped at its first step ("trouble with node xtop.ckdiv"). The supplies and
+     the reset now keep their rest values as initial conditions (``benches/loop.py``); this fix
+     is on main.
+
+   With it, the loop bench at ss (``signoff sim``) locked with a static phase error of -1.35 ps and
+   2.8% between model and settling run, and the ten-cycle transistor run corrected -6.52 ps against
+   the model's -6.99 ps. It was still not adopted, for three reasons found in the models
+   configuration's benches at ss and tt (``signoff sim``, one corner each):
+
+   - Power. The loop bench's supply probe at ss read 3.71 mA on vline for the whole loop, against
+     1.53 mA with the first cut, and vline sat at 1.59 to 1.62 V between windows. The plan gives the
+     line and reference buffer 2.6 mW at tt, and the first cut's 1.70 mA at tt was already about
+     3.1 mW: twice the widths is twice the switched charge.
+   - The update step. The fine step grew to 2.66 to 3.35 ps at tt, and the model bench there read
+     5.39 to 12.04 ps against 4 to 12 ps (met with the first cut); the largest was an update with an
+     exchange at 460 MHz, and the plain updates reached 11.45 ps.
+   - The model bench's own check at ss: the table built from the coarse-0 profile missed the
+     measured (11, 31) by 1.02 ps against its 1 ps bound, because the profile's share there moved
+     from 0.4956 at coarse 0 to 0.4910 at coarse 11 on a larger fine range.
+
+   The line bench also showed where the fine range goes on the drawn segment: the coarse steps at
+   ss and 125 C were 98.5 to 102.5 ps inside a group, but 137.7 ps from tap 3 to tap 4 and
+   117.7 ps from 7 to 8. grp1 and grp2 carry 20.5 and 22.6 fF against grp0's 13.2 fF, because
+   they run over metal 4 lanes to the NAND3 at the left end of the row, and the least fine range
+   over the step is set at the group crossing. The edge balance read 65 to 123 ps at ss.
+
+   With the whole path at the first cut's widths (power) and the lowest code's stages at their
+   first-cut drive, what is left is the drawing itself: the group nodes must be short and equal (the
+   NAND3 between the groups rather than at one end), and the fine bus light. This is the next step;
+   it is not done.
+
 What was run
 ~~~~~~~~~~~~
 

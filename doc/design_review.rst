@@ -229,7 +229,9 @@ tt, the figures below were worked from the notes or by hand.
      - Line bench ``range_min_delay``: 1.551 ns at ss and 125 C in the signoff run of commit f49bf57,
        5 ps over the first cut. Logic bench search ending at coarse 0 at ss and 550 MHz. The drawn
        segment is about 32% slower than the schematic at its lowest code (block testbench, design
-       notes "Layout"), so the extracted line is not in the benches yet.
+       notes "Layout"), so the extracted line is not in the benches yet. The path sized twice for its
+       wires gave 1.640 ns on the extracted line at ss and 125 C, but doubled the line's current and
+       was not adopted (design notes, "Whole path sized for the drawn wires").
    * - RV10
      - A gate-delay replica misses the flip point by 6 ps over the corners.
      - breaks quadrature at ss

@@ -295,7 +295,7 @@ def test_rest_point_to_ic():
     assert not any("#" in node for node in levels) and "i(vvdd)" not in levels
     text = loop.rest_ic(levels, 1.7612)
     assert "v(xtop.xseg0.xfine.c1)=0.1234" in text and "v(xtop.vline)=1.7612" in text
-    assert "v(xtop.vline)=1.7750" not in text and "th0_1_dac" not in text and "v(vdd)" not in text
+    assert "v(xtop.vline)=1.7750" not in text and "th0_1_dac" not in text and "v(vdd)=1.8000" in text
     assert all(line.startswith(".ic ") for line in text.splitlines())
     del waves["v(xtop.ck0)"]
     expect_error(loop.rest_levels, {k: np.array(v) for k, v in waves.items()})

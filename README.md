@@ -52,7 +52,7 @@ schematic), which is not yet part of CI. Rows not met, and those not built yet, 
 | Logic bench failures (63 cases at the tt, ss and ff tables, calibration failures included) | 0 | 0 | `logic` | RTL (Verilator) around the C++ model |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
 | Drawn segment, DRC and LVS | no errors, a match | no errors in Magic's full rules and the kit's KLayout deck; 743 devices and 23 ports match in netgen | `signoff run signoff/yqs_segment.toml` | layout |
-| Fine range of the drawn segment | ≥ 1.3 coarse steps | not measured: the extracted register misses the segment bench's settle check, listed | `segment` bench of `yqs_segment` | extracted layout |
+| Fine range of the drawn segment | ≥ 1.3 coarse steps | not measured: the extracted register misses the segment bench's settle check, listed (with the whole path twice as wide, branch `regpick`, `signoff sim` read 1.611 at ss and 125 °C, but that design doubled the line's current and was not adopted) | `segment` bench of `yqs_segment` | extracted layout |
 | Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`) | schematic, mismatch |
 | Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% over the samples and corners: missed | quad bench | schematic |
 
