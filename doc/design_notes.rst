@@ -967,10 +967,36 @@ Whole path sized for the drawn wires (not adopted)
    they run over metal 4 lanes to the NAND3 at the left end of the row, and the least fine range
    over the step is set at the group crossing. The edge balance read 65 to 123 ps at ss.
 
-   With the whole path at the first cut's widths (power) and the lowest code's stages at their
-   first-cut drive, what is left is the drawing itself: the group nodes must be short and equal (the
-   NAND3 between the groups rather than at one end), and the fine bus light. This is the next step;
-   it is not done.
+   What the drawing alone could give was then read in the same testbench on the first clean
+   drawing at the first cut's widths, with the extracted capacitors on chosen nets scaled:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extracted capacitors scaled
+        - Lowest, ss 125 C
+        - Step tap 3 to 4
+        - Fine range over that step
+      * - none
+        - 514 ps
+        - 165 ps
+        - 1.03
+      * - grp1 and grp2 to 0.55, about grp0's
+        - 511 ps
+        - 113 ps
+        - 1.50
+      * - grp0, grp1, grp2 and fine to half
+        - 449 ps
+        - 143 ps
+        - 1.22
+
+   Equal group nodes (the NAND3 between the groups rather than at one end of the row) would cure
+   the fine range at the group crossings, but even half the wiring on the group nodes and the fine
+   bus leaves four segments at about 1.80 ns against 1.818 ns at ss. The lowest path is four
+   stages (mux input, NAND3 and the two output inverters) of about 110 ps each at ss on drawn
+   wires, and the plan's power for the line (2.6 mW with the reference buffer at tt, where the first
+   cut already draws about 3.1 mW) leaves no room to widen them. The structure of the lowest path
+   needs a review against the drawn loads; this is not done.
 
 What was run
 ~~~~~~~~~~~~
