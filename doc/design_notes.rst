@@ -996,7 +996,13 @@ Whole path sized for the drawn wires (not adopted)
    stages (mux input, NAND3 and the two output inverters) of about 110 ps each at ss on drawn
    wires, and the plan's power for the line (2.6 mW with the reference buffer at tt, where the first
    cut already draws about 3.1 mW) leaves no room to widen them. The structure of the lowest path
-   needs a review against the drawn loads; this is not done.
+   needs a review against the drawn loads; this is not done. One candidate was read in the same
+   testbench: the output stage as one 3/6 um inverter from the fine node, so that the segment
+   inverts (the lowest code, mean of both edges, took 455 ps against 514 ps at ss and 125 C; fine range
+   154 ps against 170 ps, as the inverter's gate loads the fine node). Inverting segments would
+   alternate their edges along the line, which also averages the falling edge's lag, but they
+   change the taps' phase order, the spine, the reference buffer's matching branch and every
+   bench.
 
 What was run
 ~~~~~~~~~~~~
