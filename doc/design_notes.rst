@@ -684,8 +684,14 @@ CI with the drawn segment's sign-off
    same benches ran about 1.7 times slower in the run of 335f3d9 an hour earlier; nothing else of
    ours ran on the machine for most of that run, and the cause was not found.
 
-   The last ``.ci/run``, on a clean clone of commit 4352e5e (the quad bench's register clamps through
-   ``segment_net``), took 1,458 s with the same figures; both signoff runs ended SIGNOFF OPEN.
+   The ``.ci/run`` on a clean clone of commit 4352e5e (the quad bench's register clamps through
+   ``segment_net``) took 1,458 s with the same figures; both signoff runs ended SIGNOFF OPEN.
+
+   The last ``.ci/run``, on a clean clone of commit d5e1dad (the loop bench's initial conditions for
+   the supplies and the reset, and these notes), took 1,232 s with the same figures, the loop
+   bench's included; both signoff runs ended SIGNOFF OPEN. Inside it the line benches ran 389 to
+   456 s, the loop benches 555 s (tt), 555 s (ss) and 604 s (ff), the model benches 331 to 347 s,
+   and the models configuration's faults 217 s.
 
 Layout
 ------
