@@ -1008,7 +1008,13 @@ Whole path sized for the drawn wires (not adopted)
    154 ps against 170 ps, as the inverter's gate loads the fine node). Inverting segments would
    alternate their edges along the line, which also averages the falling edge's lag, but they
    change the taps' phase order, the spine, the reference buffer's matching branch and every
-   bench.
+   bench. Read together with a floorplan (the extracted capacitors on grp1 and grp2 scaled to 0.55,
+   on grp0 and the fine node to 0.7) and fine loads 1.25 times as wide, the same testbench gave
+   425 ps at the lowest code (about 1.70 ns for the line, where alternate segments take alternate
+   edges), a fine range of 1.44 to 1.63 coarse steps at coarse 0, across tap 3 to 4 and across 7 to
+   8, and 1,168 ps at the highest code at ff and -40 C. The capacitor scaling there is an
+   assumption about a floorplan that is not drawn, and the update step and the power of that
+   variant were not read.
 
 What was run
 ~~~~~~~~~~~~
