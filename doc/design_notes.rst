@@ -687,11 +687,17 @@ CI with the drawn segment's sign-off
    The ``.ci/run`` on a clean clone of commit 4352e5e (the quad bench's register clamps through
    ``segment_net``) took 1,458 s with the same figures; both signoff runs ended SIGNOFF OPEN.
 
-   The last ``.ci/run``, on a clean clone of commit d5e1dad (the loop bench's initial conditions for
-   the supplies and the reset, and these notes), took 1,232 s with the same figures, the loop
+   The ``.ci/run`` on a clean clone of commit d5e1dad (the loop bench's initial conditions for
+   the supplies and the reset, and these notes) took 1,232 s with the same figures, the loop
    bench's included; both signoff runs ended SIGNOFF OPEN. Inside it the line benches ran 389 to
    456 s, the loop benches 555 s (tt), 555 s (ss) and 604 s (ff), the model benches 331 to 347 s,
    and the models configuration's faults 217 s.
+
+   The last ``.ci/run``, on a clean clone of commit a34d5aa (design notes only since d5e1dad), took
+   1,695 s with the same figures; both signoff runs ended SIGNOFF OPEN. The line benches ran 574 to
+   651 s, the loop benches 686 s (tt), 555 s (ss) and 841 s (ff), the model benches 439 to 480 s
+   and the faults 275 s: the machine was slower than half an hour earlier, with nothing else of
+   ours running.
 
 Layout
 ------
@@ -958,8 +964,9 @@ Whole path sized for the drawn wires (not adopted)
 
    - Power. The loop bench's supply probe at ss read 3.71 mA on vline for the whole loop, against
      1.53 mA with the first cut, and vline sat at 1.59 to 1.62 V between windows. The plan gives the
-     line and reference buffer 2.6 mW at tt, and the first cut's 1.70 mA at tt was already about
-     3.1 mW: twice the widths is twice the switched charge.
+     line and reference buffer 2.6 mW at tt, and the first cut already draws 1.58 mA there (the
+     same probe in the CI run of d5e1dad, about 2.8 mW from 1.8 V): twice the widths is twice the
+     switched charge.
    - The update step. The fine step grew to 2.66 to 3.35 ps at tt, and the model bench there read
      5.39 to 12.04 ps against 4 to 12 ps (met with the first cut); the largest was an update with an
      exchange at 460 MHz, and the plain updates reached 11.45 ps.
@@ -1001,7 +1008,7 @@ Whole path sized for the drawn wires (not adopted)
    bus leaves four segments at about 1.80 ns against 1.818 ns at ss. The lowest path is four
    stages (mux input, NAND3 and the two output inverters) of about 110 ps each at ss on drawn
    wires, and the plan's power for the line (2.6 mW with the reference buffer at tt, where the first
-   cut already draws about 3.1 mW) leaves no room to widen them. The structure of the lowest path
+   cut already draws about 2.8 mW) leaves no room to widen them. The structure of the lowest path
    needs a review against the drawn loads; this is not done. One candidate was read in the same
    testbench: the output stage as one 3/6 um inverter from the fine node, so that the segment
    inverts (the lowest code, mean of both edges, took 455 ps against 514 ps at ss and 125 C; fine range
