@@ -890,8 +890,9 @@ Whole path sized for the drawn wires (not adopted)
    A third attempt at the extracted segment's speed sized the path for its wires instead of
    drawing them shorter. The trials scaled device widths in the extracted netlist of the first
    clean drawing and ran a copy of ``benches/blocks/segment_tb.sp`` with it (one-off runs, not a
-   bench): lowest code, fine range at coarse 0 and 10, and the coarse steps at 0, 5 and 10, at ss
-   and 125 C, ss and -40 C and ff and -40 C. "2x" is twice the first cut's widths.
+   bench): lowest code, fine range and coarse step at coarse 0, 5 and 10, at ss and 125 C, ss and
+   -40 C and ff and -40 C; the table gives ss and 125 C, where each trial was worst, and the
+   highest code at ff and -40 C. "2x" is twice the first cut's widths.
 
    .. list-table::
       :header-rows: 1
@@ -924,12 +925,14 @@ Whole path sized for the drawn wires (not adopted)
         - 391 ps
         - 1.17
         - 976 ps
-      * - as two rows up, mux input pfets 1.5x and first inverter's pfet 1.4x (edge balance)
+      * - the fifth row drawn (below), mux input pfets 1.5x and first inverter's pfet 1.4x (edge
+          balance)
         - 413 ps
         - 1.41
         - 1055 ps
 
-   The fifth row was then drawn (branch ``regpick``: pairs 1.92/3.84 and 3.2/6.4 um, mux inputs
+   The fifth row, with the switches twice rather than 2.4 times as wide, was then drawn (branch
+   ``regpick``: pairs 1.92/3.84 and 3.2/6.4 um, mux inputs
    2.52/5.04 um, NAND3 4.0/6.0 um, output stage 2/4 and 4.5/9 um, switches 0.84 um, unit
    capacitors 1.0 x 0.15 um, cell drivers 5.04/2.52 um) with the register sized for the drawn load
    from branch ``regdrive``, clean in DRC and LVS (745 devices), 104 x 158 um. The drawn segment
@@ -940,16 +943,17 @@ Whole path sized for the drawn wires (not adopted)
    four positions of the models configuration, the line bench at ss gave 1.640 ns at the lowest
    codes (125 C) against 1.818, 1.552 coarse steps of fine range and 35.6% band overlap.
 
-   Three faults of the first cut's small devices showed only on the drawn load, and were fixed on
-   the branch:
+   Two faults of the first cut's small devices and one of the loop bench showed only on the drawn
+   segment, and were fixed on the branch:
 
    - The group holds were minimum pfets. After a code load from group 1 to group 2, the drawn grp1
      (20 fF and four wider mux inputs) took 2.4 ns to rise at ss and -40 C, and the next falling
      edge left the segment 0.8 ns late (the line bench's edge balance read 842 ps). The holds went
      to 1.68 um.
-   - The enable decode was minimum size into the wider enable gates. After the same load, en8
-     came 1.5 ns after the register, grp2 glitched as tap 8 fell, and the falling edge came
-     0.19 ns early at ss and 125 C. The decode went to twice minimum, with inverter pfets four
+   - The enable decode was minimum size into the wider enable gates. After the same load, grp2
+     first moved 1.5 ns after the code load, just as tap 8 fell, so it glitched instead of
+     following the tap, and the falling edge came 0.19 ns early at ss and 125 C (the enable itself
+     was not saved in that run). The decode went to twice minimum, with inverter pfets four
      times.
    - Under ``uic`` the loop bench started a node with no ``.ic`` at 0 V, the supplies and the
      reset among them, so the drawn segment's 4.4 fF from rst_n to vline started with 1.7 V across
