@@ -693,11 +693,16 @@ CI with the drawn segment's sign-off
    456 s, the loop benches 555 s (tt), 555 s (ss) and 604 s (ff), the model benches 331 to 347 s,
    and the models configuration's faults 217 s.
 
-   The last ``.ci/run``, on a clean clone of commit a34d5aa (design notes only since d5e1dad), took
+   The ``.ci/run`` on a clean clone of commit a34d5aa (design notes only since d5e1dad) took
    1,695 s with the same figures; both signoff runs ended SIGNOFF OPEN. The line benches ran 574 to
    651 s, the loop benches 686 s (tt), 555 s (ss) and 841 s (ff), the model benches 439 to 480 s
    and the faults 275 s: the machine was slower than half an hour earlier, with nothing else of
    ours running.
+
+   The last ``.ci/run``, on a clean clone of commit 8eb5abb (design notes' wording only since
+   a34d5aa), took 1,544 s with the same figures; both signoff runs ended SIGNOFF OPEN. The line
+   benches ran 548 to 584 s, the loop benches 658 s (tt), 574 s (ss) and 700 s (ff), the model
+   benches 343 to 365 s and the faults 270 s.
 
 Layout
 ------
