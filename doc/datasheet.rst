@@ -126,7 +126,7 @@ Performance
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit 335f3d9, which ended SIGNOFF OPEN (the run on commit d5e1dad gave the
+on a clean clone of commit 335f3d9, which ended SIGNOFF OPEN (the last run, on commit 8eb5abb, gave the
 same figures). Every transistor figure is from
 schematics; the update step and the lock time are from the C++ model on the tables that the same run
 measured. The rows not yet met or measured are listed in ``signoff/pending``.

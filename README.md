@@ -28,7 +28,7 @@ benches.
 
 The figures below come from `.ci/run` on a clean clone of commit 335f3d9, which took 2,523 s (a
 later run on commit ea4715e, with only documents changed, gave the same figures in 1,467 s, and the
-last, on commit d5e1dad, in 1,232 s). The
+last, on commit 8eb5abb, in 1,544 s). The
 models configuration's signoff run (`signoff run signoff/yucquadspine.toml`, its `spec/table.md`)
 and the drawn segment's (`signoff run signoff/yqs_segment.toml`) both ended SIGNOFF OPEN. The
 benches of the models configuration still simulate the schematic, so every transistor figure there
