@@ -16,9 +16,12 @@ import yqsbench  # noqa: E402
 from segtable import crossings, mean_over, read_waves, tap_load  # noqa: E402,F401
 from yqsbench import BenchError  # noqa: E402
 
-COARSE = range(12)
+COARSE = range(segtable.COARSE_TOP + 1)
 FINE_ENDS = (0, 63)
 COUNT_COARSE = (0,)
+
+# coarse step from tap 3, the last of group 0, to tap 4, the first of group 1
+GROUP_CROSSING = 3
 
 # Counts judged at COUNT_COARSE: the low binary bits and every unary crossing 8u - 1 to 8u,
 # each against the mean count from fine 0 to 63
@@ -97,7 +100,7 @@ def fine_range(table, c):
 
 def fine_per_coarse(table):
     ratios = []
-    for c in range(11):
+    for c in range(segtable.COARSE_TOP):
         step = coarse_step(table, c)
         if step <= 0:
             raise BenchError(f"coarse step {c} to {c + 1} is not positive")
@@ -105,9 +108,34 @@ def fine_per_coarse(table):
     return min(ratios)
 
 
+def coarse_steps(table):
+    """Rising delay from (c, 0) to (c + 1, 0) for every coarse code c below the top."""
+    require(table, [(c, 0) for c in COARSE])
+    steps = [coarse_step(table, c) for c in range(segtable.COARSE_TOP)]
+    for c, step in enumerate(steps):
+        if step <= 0:
+            raise BenchError(f"coarse step {c} to {c + 1} is not positive")
+    return steps
+
+
+def crossing_share(steps):
+    """The step from the last tap of group 0 to the first of group 1 over the mean of the others."""
+    inside = [step for c, step in enumerate(steps) if c != GROUP_CROSSING]
+    return steps[GROUP_CROSSING] / (sum(inside) / len(inside))
+
+
+def fine_over_largest_step(table):
+    """Fine range at coarse 0 over the largest coarse step."""
+    require(table, [(0, 63)])
+    span = fine_range(table, 0)
+    if span <= 0:
+        raise BenchError("fine range at coarse 0 is not positive")
+    return span / max(coarse_steps(table))
+
+
 def band_overlap_pct(table):
     overlaps = []
-    for c in range(11):
+    for c in range(segtable.COARSE_TOP):
         span = fine_range(table, c)
         if span <= 0:
             raise BenchError(f"fine range at coarse {c} is not positive")
@@ -152,7 +180,7 @@ def read_table(path):
 # deck
 
 def code_bits(coarse, fine):
-    bits = {f"th{j}": int(coarse >= j) for j in range(1, 12)}
+    bits = {f"th{j}": int(coarse >= j) for j in range(1, segtable.COARSE_TOP + 1)}
     bits.update({f"f{b}": (fine >> b) & 1 for b in range(6)})
     return bits
 
@@ -250,14 +278,14 @@ def run_line(settings, folder, codes, vddl):
 
 def table_codes():
     """Every code the bench measures, in an order that moves coarse one step at a time: the
-    count codes at coarse 0, then the band ends of coarse 1 to 11.
+    count codes at coarse 0, then the band ends of coarse 1 to 7.
 
     The counts are judged at coarse 0 alone. The fine cells sit after the mux, so the coarse code
     moves their counts little: in the signoff run of commit 121f339, which measured both, they
     were 0.866 to 1.120 of the mean at coarse 0 and 0.855 to 1.135 at coarse 11 over the six
     corner-temperatures. The count codes at coarse 11 took a third of the bench at ss, where
     they need a 4.3 ns period."""
-    return [(0, f) for f in COUNT_FINE] + segtable.band_ends(1, 11)
+    return [(0, f) for f in COUNT_FINE] + segtable.band_ends(1, segtable.COARSE_TOP)
 
 
 def balanced_split(codes, parts, tail):
@@ -385,6 +413,11 @@ def main(argv=None):
     # within 0.3%.
     near, sensitivity = supply_sensitivity(table, found["supply"])
     print(f"supply_code {near[0]} {near[1]} segment {table[near] * 1e9:.4f} ns nominal")
+    steps = coarse_steps(table)
+    for c, step in enumerate(steps):
+        print(f"coarse step {c}->{c + 1} {step * 1e12:.2f} ps")
+    print(f"group crossing {GROUP_CROSSING}->{GROUP_CROSSING + 1} {steps[GROUP_CROSSING] * 1e12:.2f} ps, "
+          f"{crossing_share(steps):.3f} of the mean step inside the groups")
     ratios = count_ratios(table)
     for (c, low, high), ratio in sorted(ratios.items()):
         print(f"count {c} {low}->{high} {ratio:.3f} of the mean")
@@ -396,9 +429,10 @@ def main(argv=None):
     drop = settings["vdd"] - sum(run["vline"] for run in runs) / len(runs)
 
     yqsbench.emit("min_delay_ns", SEGMENTS * table[(0, 0)] * 1e9)
-    yqsbench.emit("max_delay_ns", SEGMENTS * table[(11, 63)] * 1e9)
+    yqsbench.emit("max_delay_ns", SEGMENTS * table[(segtable.COARSE_TOP, 63)] * 1e9)
     yqsbench.emit("fine_per_coarse", fine_per_coarse(table))
     yqsbench.emit("band_overlap_pct", band_overlap_pct(table))
+    yqsbench.emit("fine_over_largest_step", fine_over_largest_step(table))
     yqsbench.emit("fine_count_ratio", smallest)
     yqsbench.emit("fine_count_ratio", largest)
     yqsbench.emit("edge_balance_ps", edge_balance(both) * 1e12)

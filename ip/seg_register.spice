@@ -1,6 +1,6 @@
 * seg_register: segment code register with latch-based clock gate, on vline
 *
-* Preset state for .ic, with b the bit (vline for 1, 0 for 0) and <bit> one of th1 .. th11, f0 .. f5:
+* Preset state for .ic, with b the bit (vline for 1, 0 for 0) and <bit> one of th1 .. th7, f0 .. f5:
 * xb_<bit>.m = b, xb_<bit>.mb = not b, xb_<bit>.sb = not b, and the output net itself = b.
 * From a segment deck these read v(xseg.xreg.xb_th3.sb) and so on. xgate.l = 0 leaves the flops
 * unclocked until the window opens.
@@ -60,25 +60,30 @@ xen_n en lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xtf_n en clk l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtf_p en clkb l vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clk and en (4x min: drives the 7.6 um buffer)
+* clk and en (4x min: drives the gclk driver and the gclkb predriver, 17.6 um of gate)
 xg_p1 gn clk vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xg_p2 gn en vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xg_n1 gn clk gx vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xg_n2 gx en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* gated clock pair (6x/12x: 17 flops of four TG gates and the wire, about 70 fF a phase)
-xgk_p gclk gn vline vline sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xgk_n gclk gn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgb_p gclkb gclk vline vline sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xgb_n gclkb gclk vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* gated clock pair, about 130 fF a phase with the wire and 13 bits' gates
+* 10.08/5.04: gclk rises 230 ps after the segment's output edge at ss and 125 C
+xgk_p gclk gn vline vline sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
+xgk_n gclk gn vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+* gclkb has its own predriver (4x/2x min). Driven from gclk it fell 520 ps after the output edge
+* at ss and 125 C, and the slave gate's pfet then held every rising sb back.
+xgp_p gnb gn vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgp_n gnb gn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgb_p gclkb gnb vline vline sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
+xgb_n gclkb gnb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 
-* wire estimate: 17 flops along a 40 um run
-cgk gclk vss 10f
-cgb gclkb vss 10f
+* clock wires: the first drawing's 126 and 136 fF along 17 bits, scaled to 13 bits
+cgk gclk vss 96f
+cgb gclkb vss 104f
 .ends seg_register_gate
 
-.subckt seg_register clk win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11
-+ df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 f0 f1 f2 f3 f4 f5 vline vss
+.subckt seg_register clk win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7
++ df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 f0 f1 f2 f3 f4 f5 vline vss
 
 xgate clk win gclk gclkb vline vss seg_register_gate
 
@@ -90,10 +95,6 @@ xb_th4 dth4 th4 gclk gclkb rst_n vline vss seg_register_bit
 xb_th5 dth5 th5 gclk gclkb rst_n vline vss seg_register_bit
 xb_th6 dth6 th6 gclk gclkb rst_n vline vss seg_register_bit
 xb_th7 dth7 th7 gclk gclkb rst_n vline vss seg_register_bit
-xb_th8 dth8 th8 gclk gclkb rst_n vline vss seg_register_bit
-xb_th9 dth9 th9 gclk gclkb rst_n vline vss seg_register_bit
-xb_th10 dth10 th10 gclk gclkb rst_n vline vss seg_register_bit
-xb_th11 dth11 th11 gclk gclkb rst_n vline vss seg_register_bit
 
 * fine code
 xb_f0 df0 f0 gclk gclkb rst_n vline vss seg_register_bit

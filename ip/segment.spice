@@ -1,43 +1,77 @@
 * yucquadspine segment: one quarter of the line
 
-.subckt segment in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11 df0 df1 df2 df3 df4 df5 win rst_n vline vss
+.subckt segment in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 win rst_n vline vss
 
-* coarse chain
-Xpair1 in t1 vline vss delay_pair
-Xpair2 t1 t2 vline vss delay_pair
-Xpair3 t2 t3 vline vss delay_pair
-Xpair4 t3 t4 vline vss delay_pair
-Xpair5 t4 t5 vline vss delay_pair
-Xpair6 t5 t6 vline vss delay_pair
-Xpair7 t6 t7 vline vss delay_pair
-Xpair8 t7 t8 vline vss delay_pair
-Xpair9 t8 t9 vline vss delay_pair
-Xpair10 t9 t10 vline vss delay_pair
-Xpair11 t10 t11 vline vss delay_pair
-* dummy pair: tap 11 sees the same load as the others
-Xpair_dummy t11 dummy vline vss delay_pair
+* coarse chain: tap 0 is the input, taps 1 to 7 follow the pairs
+* Pair k runs while th(k-1) is high. The pair after the selected tap therefore still loads it
+* as a running pair does, and every pair after that stops with its output low.
+Xpair1 in t1 vline vline vss delay_pair
+Xpair2 t1 t2 en2 vline vss delay_pair
+Xpair3 t2 t3 en3 vline vss delay_pair
+Xpair4 t3 t4 en4 vline vss delay_pair
+Xpair5 t4 t5 en5 vline vss delay_pair
+Xpair6 t5 t6 en6 vline vss delay_pair
+Xpair7 t6 t7 en7 vline vss delay_pair
+* dummy pair: tap 7 sees the same load as the others
+Xpair_dummy t7 dummy en8 vline vss delay_pair
 
-* tap wires, about 10 um of met1 to the mux
-Ct0 in vss 2.0f
-Ct1 t1 vss 2.0f
-Ct2 t2 vss 2.0f
-Ct3 t3 vss 2.0f
-Ct4 t4 vss 2.0f
-Ct5 t5 vss 2.0f
-Ct6 t6 vss 2.0f
-Ct7 t7 vss 2.0f
-Ct8 t8 vss 2.0f
-Ct9 t9 vss 2.0f
-Ct10 t10 vss 2.0f
-Ct11 t11 vss 2.0f
+* pair enables, th1 to th7 buffered
+* A pair's enable is 5.2 um of gate. Hung on the register outputs directly, it cost 65 ps of
+* the settle margin on downward code steps at ss and 125 C (157 against 222 ps).
+* first inverters at minimum, the only load they add to th; second 2x min for the enable gates
+Xenb2n enb2 th1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb2p enb2 th1 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen2n en2 enb2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen2p en2 enb2 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xenb3n enb3 th2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb3p enb3 th2 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen3n en3 enb3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen3p en3 enb3 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xenb4n enb4 th3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb4p enb4 th3 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen4n en4 enb4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen4p en4 enb4 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xenb5n enb5 th4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb5p enb5 th4 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen5n en5 enb5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen5p en5 enb5 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xenb6n enb6 th5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb6p enb6 th5 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen6n en6 enb6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen6p en6 enb6 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xenb7n enb7 th6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb7p enb7 th6 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen7n en7 enb7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen7p en7 enb7 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xenb8n enb8 th7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenb8p enb8 th7 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen8n en8 enb8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen8p en8 enb8 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Wire estimates from the first drawing's extraction, for a floorplan with the mux inputs at
+* 5.1 um under their taps and the NAND2 between the two groups.
+* tap 0: as extracted (4.1 fF)
+Ct0 in vss 4.1f
+* taps 1 to 7: the first drawing's t1 to t3 (5.3 to 5.4 fF), whose mux inputs had their group
+* node alongside, as both groups have here
+Ct1 t1 vss 5.4f
+Ct2 t2 vss 5.4f
+Ct3 t3 vss 5.4f
+Ct4 t4 vss 5.4f
+Ct5 t5 vss 5.4f
+Ct6 t6 vss 5.4f
+Ct7 t7 vss 5.4f
 
 * tap select and fine loads
-Xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 fine vline vss tap_mux
+Xmux in t1 t2 t3 t4 t5 t6 t7 th1 th2 th3 th4 th5 th6 th7 fine vline vss tap_mux
 Xfine fine f0 f1 f2 f3 f4 f5 vline vss fine_load
-* fine node wire, about 15 um of met1
-Cfine fine vss 3.0f
+* fine node: as extracted (12.5 fF); the bus still spans 16 switch pairs, with the NAND2 and
+* the output stage beside it
+Cfine fine vss 12.5f
 
 * output and code register
 Xout fine out vline vss out_stage
-Xreg out win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11 df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 f0 f1 f2 f3 f4 f5 vline vss seg_register
+* output node: as extracted (13.2 fF), from the output stage to the clock gate and the edge
+Cout out vss 13.2f
+Xreg out win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 f0 f1 f2 f3 f4 f5 vline vss seg_register
 .ends segment

@@ -11,16 +11,16 @@ vss vss 0 0
 * source: 500 MHz pulse through 100 ohm, shaped by one pair
 vck src 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
 rsrc src drv 100
-xshape drv a vline vss delay_pair
-ca a vss 2f
+xshape drv a vline vline vss delay_pair
+ca a vss 5.4f
 
 * device under test
-xdut a b vline vss delay_pair
-cb b vss 2f
+xdut a b vline vline vss delay_pair
+cb b vss 5.4f
 
-* load: next pair and one tap_mux input (tap 11 selected, so the output stays quiet)
-xnext b c vline vss delay_pair
-xmux b vss vss vss vss vss vss vss vss vss vss vss vline vline vline vline vline vline vline vline vline vline vline mux vline vss tap_mux
+* load: next pair and one tap_mux input (tap 7 selected, so the output stays quiet)
+xnext b c vline vline vss delay_pair
+xmux b vss vss vss vss vss vss vss vline vline vline vline vline vline vline mux vline vss tap_mux
 cc c vss 12f
 
 .control

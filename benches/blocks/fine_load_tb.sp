@@ -14,10 +14,10 @@ vss vss 0 0
 vck src 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
 rsrc src drv 100
 xdrive drv t0 vline vss out_stage
-xnext t0 t1 vline vss delay_pair
+xnext t0 t1 vline vline vss delay_pair
 
 * the mux on tap 0 drives the fine node
-xmux t0 t1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss fine vline vss tap_mux
+xmux t0 t1 vss vss vss vss vss vss vss vss vss vss vss vss vss fine vline vss tap_mux
 
 * code bits as the register drives them: an inverter on vline behind 100 ohm
 .subckt bit_driver in out vline vss
@@ -47,7 +47,7 @@ xf5 fr5 f5 vline vss bit_driver
 
 * device under test
 xdut fine f0 f1 f2 f3 f4 f5 vline vss fine_load
-cfine fine vss 3f
+cfine fine vss 12.5f
 
 * load: the output stage into a tap load
 xout fine out vline vss out_stage

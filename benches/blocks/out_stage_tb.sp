@@ -15,18 +15,20 @@ vss vss 0 0
 * source: 500 MHz pulse through 100 ohm, shaped by one pair like a mux output
 vck src 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
 rsrc src drv 100
-xshape drv a vline vss delay_pair
+xshape drv a vline vline vss delay_pair
 ca a vss 8f
 
 * device under test
 xdut a b vline vss out_stage
 
 * tap load: next segment input (pair and mux t0), a register clock pin, a spine_rep input, wire
-xpair b c vline vss delay_pair
-xmux b vss vss vss vss vss vss vss vss vss vss vss vline vline vline vline vline vline vline vline vline vline vline mux vline vss tap_mux
-xreg b vss vline vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 vline vss seg_register
+xpair b c vline vline vss delay_pair
+xmux b vss vss vss vss vss vss vss vline vline vline vline vline vline vline mux vline vss tap_mux
+xreg b vss vline vss vss vss vss vss vss vss vss vss vss vss vss vss q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vline vss seg_register
 xrep b rep reptap vdd vss spine_rep
 cb b vss 10f
+* output wire inside the segment
+cbw b vss 13.2f
 cc c vss 12f
 
 .control

@@ -73,10 +73,6 @@ vp001 p001 0 pwl(
 + 0n 1.8 2n 1.8 2.1n 1.8 12n 1.8 12.1n 1.8 28n 1.8
 + 28.1n 0
 + )
-vp000 p000 0 pwl(
-+ 0n 1.8 2n 1.8 2.1n 1.8 12n 1.8 12.1n 1.8 28n 1.8
-+ 28.1n 1.8
-+ )
 vp100 p100 0 pwl(
 + 0n 1.8 2n 1.8 2.1n 0 12n 0 12.1n 1.8 28n 1.8
 + 28.1n 1.8
@@ -99,14 +95,6 @@ rdth6 p001 sdth6 100
 xdth6 sdth6 dth6 vdd 0 tb_inv
 rdth7 p001 sdth7 100
 xdth7 sdth7 dth7 vdd 0 tb_inv
-rdth8 p000 sdth8 100
-xdth8 sdth8 dth8 vdd 0 tb_inv
-rdth9 p000 sdth9 100
-xdth9 sdth9 dth9 vdd 0 tb_inv
-rdth10 p000 sdth10 100
-xdth10 sdth10 dth10 vdd 0 tb_inv
-rdth11 p000 sdth11 100
-xdth11 sdth11 dth11 vdd 0 tb_inv
 rdf0 p100 sdf0 100
 xdf0 sdf0 df0 vdd 0 tb_inv
 rdf1 p101 sdf1 100
@@ -120,20 +108,17 @@ xdf4 sdf4 df4 vdd 0 tb_inv
 rdf5 p011 sdf5 100
 xdf5 sdf5 df5 vdd 0 tb_inv
 
-xreg clk win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11 df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 f0 f1 f2 f3 f4 f5 vreg 0 seg_register
+xreg clk win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 f0 f1 f2 f3 f4 f5 vreg 0 seg_register
 
-* tap_mux decode gates, fine_load switch gates halving from 30 fF on f5
-cth1 th1 0 3f
-cth2 th2 0 3f
-cth3 th3 0 3f
-cth4 th4 0 3f
-cth5 th5 0 3f
-cth6 th6 0 3f
-cth7 th7 0 3f
-cth8 th8 0 3f
-cth9 th9 0 3f
-cth10 th10 0 3f
-cth11 th11 0 3f
+* tap_mux decode and enable gates (th1 also drives tap 0's enable pfet, th4 a hold, th7 tap 7's
+* enable nfet), fine_load switch gates halving from 30 fF on f5
+cth1 th1 0 10f
+cth2 th2 0 6f
+cth3 th3 0 6f
+cth4 th4 0 8f
+cth5 th5 0 6f
+cth6 th6 0 6f
+cth7 th7 0 7f
 cf0 f0 0 2f
 cf1 f1 0 2f
 cf2 f2 0 4f
@@ -145,7 +130,7 @@ cf5 f5 0 30f
 set num_threads=1
 tran 20p 48n
 let vh = 0.885
-let tw = (v(th1) gt vh) + 2*(v(th2) gt vh) + 4*(v(th3) gt vh) + 8*(v(th4) gt vh) + 16*(v(th5) gt vh) + 32*(v(th6) gt vh) + 64*(v(th7) gt vh) + 128*(v(th8) gt vh) + 256*(v(th9) gt vh) + 512*(v(th10) gt vh) + 1024*(v(th11) gt vh)
+let tw = (v(th1) gt vh) + 2*(v(th2) gt vh) + 4*(v(th3) gt vh) + 8*(v(th4) gt vh) + 16*(v(th5) gt vh) + 32*(v(th6) gt vh) + 64*(v(th7) gt vh)
 let fw = (v(f0) gt vh) + 2*(v(f1) gt vh) + 4*(v(f2) gt vh) + 8*(v(f3) gt vh) + 16*(v(f4) gt vh) + 32*(v(f5) gt vh)
 
 * code read-back around every window and reset

@@ -23,7 +23,7 @@ rsrc src drv 100
 xdrive drv in vline vss out_stage
 
 * input tap load: a register clock pin, a spine_rep input, wire
-xdreg in vss vline vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 dq16 vline vss seg_register
+xdreg in vss vline vss vss vss vss vss vss vss vss vss vss vss vss vss dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 vline vss seg_register
 xrepin in repin reptapin vdd vss spine_rep
 cin in vss 10f
 
@@ -35,21 +35,17 @@ vth4 dth4 0 0
 vth5 dth5 0 0
 vth6 dth6 0 0
 vth7 dth7 0 0
-vth8 dth8 0 0
-vth9 dth9 0 0
-vth10 dth10 0 0
-vth11 dth11 0 0
 vf0 df0 0 0
 vf1 df1 0 0
 vf2 df2 0 0
 vf3 df3 0 0
 vf4 df4 0 0
 vf5 df5 0 0
-xdut in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11 df0 df1 df2 df3 df4 df5 vdd rst_n vline vss segment
+xdut in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 vdd rst_n vline vss segment
 
 * output tap load: next segment input (pair and mux t0), a spine_rep input, wire
-xpair out next vline vss delay_pair
-xmux out vss vss vss vss vss vss vss vss vss vss vss vline vline vline vline vline vline vline vline vline vline vline mux vline vss tap_mux
+xpair out next vline vline vss delay_pair
+xmux out vss vss vss vss vss vss vss vline vline vline vline vline vline vline mux vline vss tap_mux
 xrepout out repout reptapout vdd vss spine_rep
 cout out vss 10f
 cnext next vss 12f
@@ -64,10 +60,6 @@ alter vth4 dc=0
 alter vth5 dc=0
 alter vth6 dc=0
 alter vth7 dc=0
-alter vth8 dc=0
-alter vth9 dc=0
-alter vth10 dc=0
-alter vth11 dc=0
 alter vf0 dc=0
 alter vf1 dc=0
 alter vf2 dc=0
@@ -84,10 +76,6 @@ alter vth4 dc=0
 alter vth5 dc=0
 alter vth6 dc=0
 alter vth7 dc=0
-alter vth8 dc=0
-alter vth9 dc=0
-alter vth10 dc=0
-alter vth11 dc=0
 alter vf0 dc=1.8
 alter vf1 dc=1.8
 alter vf2 dc=1.8
@@ -103,10 +91,6 @@ alter vth4 dc=0
 alter vth5 dc=0
 alter vth6 dc=0
 alter vth7 dc=0
-alter vth8 dc=0
-alter vth9 dc=0
-alter vth10 dc=0
-alter vth11 dc=0
 alter vf0 dc=0
 alter vf1 dc=0
 alter vf2 dc=0
@@ -122,10 +106,6 @@ alter vth4 dc=1.8
 alter vth5 dc=1.8
 alter vth6 dc=1.8
 alter vth7 dc=1.8
-alter vth8 dc=1.8
-alter vth9 dc=1.8
-alter vth10 dc=1.8
-alter vth11 dc=1.8
 alter vf0 dc=1.8
 alter vf1 dc=1.8
 alter vf2 dc=1.8

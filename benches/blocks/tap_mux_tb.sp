@@ -15,19 +15,23 @@ vck src 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
 rsrc src drv 100
 xdrive drv t0 vline vss out_stage
 
-* the coarse chain gives each tap its real driver and load
-xp1 t0 t1 vline vss delay_pair
-xp2 t1 t2 vline vss delay_pair
-xp3 t2 t3 vline vss delay_pair
-xp4 t3 t4 vline vss delay_pair
-xp5 t4 t5 vline vss delay_pair
-xp6 t5 t6 vline vss delay_pair
-xp7 t6 t7 vline vss delay_pair
-xp8 t7 t8 vline vss delay_pair
-xp9 t8 t9 vline vss delay_pair
-xp10 t9 t10 vline vss delay_pair
-xp11 t10 t11 vline vss delay_pair
-xpd t11 dummy vline vss delay_pair
+* the coarse chain gives each tap its real driver and load, with the segment's tap wires
+xp1 t0 t1 vline vline vss delay_pair
+xp2 t1 t2 vline vline vss delay_pair
+xp3 t2 t3 vline vline vss delay_pair
+xp4 t3 t4 vline vline vss delay_pair
+xp5 t4 t5 vline vline vss delay_pair
+xp6 t5 t6 vline vline vss delay_pair
+xp7 t6 t7 vline vline vss delay_pair
+xpd t7 dummy vline vline vss delay_pair
+ct0 t0 vss 4.1f
+ct1 t1 vss 5.4f
+ct2 t2 vss 5.4f
+ct3 t3 vss 5.4f
+ct4 t4 vss 5.4f
+ct5 t5 vss 5.4f
+ct6 t6 vss 5.4f
+ct7 t7 vss 5.4f
 
 * device under test, code from static sources
 vth1 th1 0 0
@@ -37,15 +41,11 @@ vth4 th4 0 0
 vth5 th5 0 0
 vth6 th6 0 0
 vth7 th7 0 0
-vth8 th8 0 0
-vth9 th9 0 0
-vth10 th10 0 0
-vth11 th11 0 0
-xdut t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 fine vline vss tap_mux
+xdut t0 t1 t2 t3 t4 t5 t6 t7 th1 th2 th3 th4 th5 th6 th7 fine vline vss tap_mux
 
-* load: fine loads switched out, the output stage
+* load: fine loads switched out, the fine node's wire, the output stage
 xfine fine vss vss vss vss vss vss vline vss fine_load
-cfine fine vss 3f
+cfine fine vss 12.5f
 xout fine out vline vss out_stage
 cout out vss 30f
 
@@ -61,17 +61,13 @@ alter vth4 dc=1.8
 alter vth5 dc=1.8
 alter vth6 dc=1.8
 alter vth7 dc=1.8
-alter vth8 dc=1.8
-alter vth9 dc=1.8
-alter vth10 dc=1.8
-alter vth11 dc=1.8
 tran 10p 8n
-meas tran t11rise trig v(t11) val=0.9 rise=3 targ v(fine) val=0.9 rise=3
-meas tran t11fall trig v(t11) val=0.9 fall=3 targ v(fine) val=0.9 fall=3
+meas tran t7rise trig v(t7) val=0.9 rise=3 targ v(fine) val=0.9 rise=3
+meas tran t7fall trig v(t7) val=0.9 fall=3 targ v(fine) val=0.9 fall=3
 let tap0_rise_ps = tran1.t0rise*1e12
 let tap0_fall_ps = tran1.t0fall*1e12
-let tap11_rise_ps = t11rise*1e12
-let tap11_fall_ps = t11fall*1e12
-print tap0_rise_ps tap0_fall_ps tap11_rise_ps tap11_fall_ps
+let tap7_rise_ps = t7rise*1e12
+let tap7_fall_ps = t7fall*1e12
+print tap0_rise_ps tap0_fall_ps tap7_rise_ps tap7_fall_ps
 .endc
 .end

@@ -17,7 +17,7 @@ PS = 1e-12
 def uniform_table(step_ps=70.0, span_ps=126.0, lowest_ps=1000.0):
     """Table with a constant coarse step and fine range: ratio span/step, overlap known."""
     table = {}
-    for c in range(12):
+    for c in line.COARSE:
         table[(c, 0)] = (lowest_ps + c * step_ps) * PS
         table[(c, 63)] = (lowest_ps + c * step_ps + span_ps) * PS
     return table
@@ -163,7 +163,7 @@ def test_measure_run_file_failures():
 
 def test_table_codes_cover_and_step_once():
     codes = line.table_codes()
-    assert len(codes) == len(set(codes)) == 20 + 22
+    assert len(codes) == len(set(codes)) == 20 + 14
     assert {(c, f) for c in line.COARSE for f in line.FINE_ENDS} <= set(codes)
     assert set(line.SUPPLY_CODES) <= set(codes)
     segtable.check_sequence(codes)
@@ -185,8 +185,8 @@ def test_balanced_split_sizes():
     codes = line.table_codes()
     pieces = line.balanced_split(codes, 2, 8)
     assert sum(pieces, []) == codes
-    # 42 codes, 3 periods of overhead a run, 8 periods after the last: 26 and 16
-    assert [len(p) for p in pieces] == [26, 16]
+    # 34 codes, 3 periods of overhead a run, 8 periods after the last: 22 and 12
+    assert [len(p) for p in pieces] == [22, 12]
     expect_failure(lambda: line.balanced_split(codes[:1], 2, 8))
 
 
@@ -291,13 +291,13 @@ def test_rising_picks_the_rising_delay():
 def test_register_start_code():
     # coarse 3, fine 5: th1 to th3 and f0, f2 set; sb holds the complement
     lines = line.register_start(2, 3, 5, 1.775)
-    assert len(lines) == 17
+    assert len(lines) == 13
     levels = {}
     for text in lines:
         name, node, ground, current = text.split(maxsplit=3)
         assert name.startswith("Bseg2_") and ground == "0"
         levels[node] = float(current.split("-")[1].split(")")[0])
-    assert len(set(name.split()[0] for name in lines)) == 17
+    assert len(set(name.split()[0] for name in lines)) == 13
     assert levels["xseg2.xreg.xb_th3.sb"] == 0.0
     assert levels["xseg2.xreg.xb_th4.sb"] == 1.775
     assert levels["xseg2.xreg.xb_f0.sb"] == 0.0
@@ -307,8 +307,8 @@ def test_register_start_code():
 
 
 def test_code_bits_thermometer():
-    bits = line.code_bits(11, 63)
-    assert all(bits.values()) and len(bits) == 17
+    bits = line.code_bits(7, 63)
+    assert all(bits.values()) and len(bits) == 13
     bits = line.code_bits(0, 0)
     assert not any(bits.values())
     bits = line.code_bits(1, 32)
@@ -332,10 +332,10 @@ def test_band_overlap_negative_when_bands_gap():
 
 
 def test_worst_band_first_and_last():
-    for bad in (0, 10):
+    for bad in (0, 6):
         table = uniform_table(70, 126)
         # a longer step from coarse bad to bad + 1 shifts every code above it
-        for c in range(bad + 1, 12):
+        for c in range(bad + 1, 8):
             for f in (0, 63):
                 table[(c, f)] += 30 * PS
         ratio = line.fine_per_coarse(table)
@@ -345,11 +345,55 @@ def test_worst_band_first_and_last():
 
 
 def test_narrow_fine_range_first_and_last():
-    for bad in (0, 10):
+    for bad in (0, 6):
         table = uniform_table(70, 126)
         table[(bad, 63)] = table[(bad, 0)] + 84 * PS
         assert abs(line.fine_per_coarse(table) - 1.2) < 1e-9
         assert abs(line.band_overlap_pct(table) - 100 * 14 / 84) < 1e-9
+
+
+def test_coarse_steps_and_crossing_known():
+    table = uniform_table(70, 126)
+    steps = line.coarse_steps(table)
+    assert len(steps) == 7 and np.allclose(np.array(steps) / PS, 70)
+    # a crossing 7 ps longer than the six steps inside the groups
+    for c in range(line.GROUP_CROSSING + 1, 8):
+        for f in (0, 63):
+            table[(c, f)] += 7 * PS
+    steps = line.coarse_steps(table)
+    assert abs(steps[3] - 77 * PS) < 1e-15 and abs(steps[2] - 70 * PS) < 1e-15
+    assert abs(line.crossing_share(steps) - 1.1) < 1e-9
+
+
+def test_fine_over_largest_step_known():
+    # 126 ps at coarse 0 over 70 ps steps
+    assert abs(line.fine_over_largest_step(uniform_table(70, 126)) - 1.8) < 1e-9
+    assert abs(line.fine_over_largest_step(uniform_table(90, 126)) - 1.4) < 1e-9
+
+
+def test_fine_over_largest_step_both_orders():
+    # the largest step first, then last: 126 / 84 either way, not the first or the mean step
+    for bad in (0, 6):
+        table = uniform_table(70, 126)
+        for c in range(bad + 1, 8):
+            for f in (0, 63):
+                table[(c, f)] += 14 * PS
+        assert abs(line.fine_over_largest_step(table) - 1.5) < 1e-9, bad
+
+
+def test_fine_over_largest_step_failures():
+    table = uniform_table(70, 126)
+    del table[(5, 0)]
+    expect_failure(lambda: line.fine_over_largest_step(table))
+    table = uniform_table(70, 126)
+    del table[(0, 63)]
+    expect_failure(lambda: line.fine_over_largest_step(table))
+    table = uniform_table(70, 126)
+    table[(4, 0)], table[(5, 0)] = table[(5, 0)], table[(4, 0)]
+    expect_failure(lambda: line.fine_over_largest_step(table))
+    table = uniform_table(70, 126)
+    table[(0, 63)] = table[(0, 0)] - 1 * PS
+    expect_failure(lambda: line.fine_over_largest_step(table))
 
 
 def test_nonmonotonic_coarse_fails():

@@ -63,7 +63,7 @@ def synthetic(codes=CODES, rise=RISE, fall=FALL, load_late=0.0, tap_step=70 * PS
                    for t, code in zip(out_rise, per_period)]
         bits.append(levels(time_s, history, segtable.code_bits(*per_period[0])[k]))
     taps = [levels(time_s, [(t + c * tap_step, 1) for t in in_rise] + [(t + c * tap_step, 0) for t in in_fall], 0)
-            for c in range(1, 12)]
+            for c in range(1, segtable.COARSE_TOP + 1)]
     supply = -1.5e-3 * np.ones_like(time_s)
     columns = [vin, vout, VLINE * np.ones_like(time_s), supply] + bits + taps
     return time_s, columns
@@ -109,11 +109,12 @@ def test_period_edges_one_each():
 
 def test_code_bits_and_decode():
     assert segtable.decode(segtable.code_bits(7, 45)) == (7, 45)
-    assert segtable.code_bits(3, 5) == [1, 1, 1] + [0] * 8 + [1, 0, 1, 0, 0, 0]
+    assert segtable.code_bits(3, 5) == [1, 1, 1] + [0] * 4 + [1, 0, 1, 0, 0, 0]
     broken = segtable.code_bits(3, 5)
     broken[5] = 1
     assert segtable.decode(broken) == (None, 5)
-    expect_failure(lambda: segtable.code_bits(12, 0))
+    expect_failure(lambda: segtable.code_bits(8, 0))
+    expect_failure(lambda: segtable.code_bits(-1, 0))
     expect_failure(lambda: segtable.code_bits(0, 64))
 
 
@@ -121,7 +122,7 @@ def test_sequences():
     segtable.check_sequence([(0, 0), (0, 63), (1, 0), (0, 31), (1, 32)])
     expect_failure(lambda: segtable.check_sequence([(0, 63), (2, 0)]))
     expect_failure(lambda: segtable.check_sequence([]))
-    assert segtable.fine_sweep(11, 63, 61) == [(11, 63), (11, 62), (11, 61)]
+    assert segtable.fine_sweep(7, 63, 61) == [(7, 63), (7, 62), (7, 61)]
     assert segtable.band_ends(1, 3) == [(1, 0), (1, 63), (2, 63), (2, 0), (3, 0), (3, 63)]
     assert [len(p) for p in segtable.split(list(range(10)), 3)] == [3, 4, 3]
     expect_failure(lambda: segtable.split([1], 2))
@@ -205,13 +206,14 @@ def test_merge_repeats():
 
 def test_period_covers_the_slowest_code():
     ss = dict(process="ss")
-    # 0.42 + 1.1 + 0.2 ns with 0.4 ns clear doubles to 4.24 ns, rounded up to 4.3
-    assert abs(segtable.period_s(ss, [(0, 0), (11, 63)]) - 4.3 * NS) < 1e-15
-    assert abs(segtable.period_s(ss, [(11, 63), (0, 0)]) - 4.3 * NS) < 1e-15
+    # 0.42 + 7 x 0.125 + 0.21 ns with 0.4 ns clear doubles to 3.81 ns, rounded up to 3.9
+    assert abs(segtable.period_s(ss, [(0, 0), (7, 63)]) - 3.9 * NS) < 1e-15
+    assert abs(segtable.period_s(ss, [(7, 63), (0, 0)]) - 3.9 * NS) < 1e-15
     # short codes keep the process's own period
     assert abs(segtable.period_s(ss, [(0, 0), (1, 63)]) - 3.0 * NS) < 1e-15
     assert abs(segtable.period_s(ss) - 3.0 * NS) < 1e-15
-    assert abs(segtable.period_s(dict(process="tt"), [(11, 63)]) - 3.6 * NS) < 1e-15
+    # 0.33 + 0.70 + 0.19 + 0.4 ns doubles to 3.24 ns
+    assert abs(segtable.period_s(dict(process="tt"), [(7, 63)]) - 3.3 * NS) < 1e-15
 
 
 def test_measure_waves_late_rising_edge_fails():
@@ -227,18 +229,18 @@ def test_measure_waves_late_rising_edge_fails():
 
 def test_merge_scales_to_the_mean_vline():
     # one run 0.5 mV above and one 0.5 mV below their mean, each with a code 0.2 mV off its own
-    high = dict(codes=[(11, 0), (11, 1)], rise=[1500 * PS, 1503 * PS], fall=[1480 * PS, 1483 * PS],
+    high = dict(codes=[(7, 0), (7, 1)], rise=[1500 * PS, 1503 * PS], fall=[1480 * PS, 1483 * PS],
                 vline=1.6725, rise_vline=[1.6725, 1.6727], fall_vline=[1.6725, 1.6725])
-    low = dict(codes=[(11, 2), (11, 3)], rise=[1506 * PS, 1509 * PS], fall=[1486 * PS, 1489 * PS],
+    low = dict(codes=[(7, 2), (7, 3)], rise=[1506 * PS, 1509 * PS], fall=[1486 * PS, 1489 * PS],
                vline=1.6715, rise_vline=[1.6715, 1.6713], fall_vline=[1.6715, 1.6715])
     for runs in ([high, low], [low, high]):
         table = segtable.merge(runs, 1.2)
         # 1.2 per volt: 0.7 mV above the mean lengthens 1503 ps by 1.26 ps, 0.7 mV below
         # shortens 1509 ps by 1.27 ps
-        assert abs(table[(11, 1)][0] - 1503 * PS * (1 + 1.2 * 0.7e-3)) < 1e-16
-        assert abs(table[(11, 3)][0] - 1509 * PS * (1 - 1.2 * 0.7e-3)) < 1e-16
-        assert abs(table[(11, 0)][1] - 1480 * PS * (1 + 1.2 * 0.5e-3)) < 1e-16
-    assert segtable.merge([high, low])[(11, 1)][0] == 1503 * PS
+        assert abs(table[(7, 1)][0] - 1503 * PS * (1 + 1.2 * 0.7e-3)) < 1e-16
+        assert abs(table[(7, 3)][0] - 1509 * PS * (1 - 1.2 * 0.7e-3)) < 1e-16
+        assert abs(table[(7, 0)][1] - 1480 * PS * (1 + 1.2 * 0.5e-3)) < 1e-16
+    assert segtable.merge([high, low])[(7, 1)][0] == 1503 * PS
     expect_failure(lambda: segtable.merge([high, dict(low, rise_vline=[1.6715])], 1.2))
 
 
@@ -263,11 +265,14 @@ def test_deck_codes_and_sink():
     f0 = next(text for text in lines if text.startswith("Vdf0 "))
     assert f"{change + segtable.DATA_EDGE_NS:.4f}n 1.8" in f0
     assert next(text for text in lines if text.startswith("Vdf1 ")).endswith("pwl(0.0000n 0)")
+    # the sink starts at the whole loop's load and steps down by the deck's own draw
     sink = next(text for text in lines if text.startswith("Isink "))
-    assert f"{1.5e-3 - segtable.DECK_CHARGE_C / PERIOD:.5g})" in sink
+    load = segtable.loop_load_a(settings)
+    assert f"pwl(0 {load:.5g} " in sink, sink
+    assert f"{load - segtable.DECK_CHARGE_C / PERIOD:.5g})" in sink, sink
     assert "set num_threads=1" in lines
     clamps = [text for text in lines if text.startswith("Breg")]
-    assert len(clamps) == 17 and all("-1.7700)" in text for text in clamps)
+    assert len(clamps) == 13 and all("-1.7700)" in text for text in clamps)
 
 
 if __name__ == "__main__":
