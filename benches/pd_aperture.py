@@ -51,6 +51,7 @@ APERTURE_BUDGET_PS = 5.0
 CALIBRATED_BUDGET_PS = 3.0
 DAC_RANGE_PS = 40.0
 TOP = yqsbench.ROOT / "ip" / "yqs_top.spice"
+MUX_HELD_PINS = 14     # t1 to t7 and th1 to th7, low at coarse code 0
 
 
 def ckpd_dummies(node, tag, top=TOP):
@@ -74,9 +75,9 @@ def ckpd_dummies(node, tag, top=TOP):
 def tap_load(node, tag, mux="tap_mux"):
     """The load of a line tap at the top level: next segment input, mux, spine repeater, wires.
     mux names the reduced mux of mux_load() in place of the whole one."""
-    rest = "" if mux != "tap_mux" else " " + " ".join(["0"] * 22)
+    rest = "" if mux != "tap_mux" else " " + " ".join(["0"] * MUX_HELD_PINS)
     return f"""\
-xpair_{tag} {node} pair_{tag} vline 0 delay_pair
+xpair_{tag} {node} pair_{tag} vline vline 0 delay_pair
 cpair_{tag} pair_{tag} 0 2f
 cin_{tag} {node} 0 2f
 xmux_{tag} {node}{rest} mux_{tag} vline 0 {mux}
@@ -86,9 +87,9 @@ clane_{tag} lane_{tag} 0 20f
 cw_{tag} {node} 0 10f"""
 
 
-# Nets of the tap mux that coarse code 0 holds, with taps 1 to 11 low, and their levels
-MUX_HELD_LOW = re.compile(r"(t[1-9]\d*|th\d+|en\d+|gen\d+)$")
-MUX_HELD_HIGH = re.compile(r"(thb\d+|enb\d+|genb\d+|grp[12]|a[1-9]\d*_p)$")
+# Nets of the tap mux that coarse code 0 holds, with taps 1 to 7 low, and their levels
+MUX_HELD_LOW = re.compile(r"(t[1-7]|th[1-7]|en[1-6])$")
+MUX_HELD_HIGH = re.compile(r"(thb[1-7]|enb[1-6]|grp1|a[1-7]_p)$")
 MUX_LOAD = "tap_mux_load"
 
 
@@ -201,6 +202,50 @@ def edges_pwl(delays, edge, high, period=PERIOD):
     return "pwl(" + " ".join(f"{t:.6e} {{{v:g}*{high}}}" for t, v in points) + ")"
 
 
+def cal_loads(tag, enable="0", top=TOP):
+    """The top level's two calibration loads on a reference buffer's trim nodes, the detector
+    branch's switched by enable; a top without both, or with the 0 deg copy not held off, is an
+    error."""
+    top = Path(top)
+    if not top.exists():
+        raise yqsbench.BenchError(f"no top level {top}")
+    found = {}
+    for line in top.read_text().splitlines():
+        fields = line.split()
+        if fields and re.fullmatch(r"xcal\w*", fields[0]):
+            if len(fields) != 6 or fields[-1] != "cal_load":
+                raise yqsbench.BenchError(f"{top.name}: unexpected calibration load line {line!r}")
+            found[fields[1]] = fields
+    if set(found) != {"trimpd", "trim0"}:
+        raise yqsbench.BenchError(f"{top.name}: calibration loads on {sorted(found)}, not on trimpd and trim0")
+    if found["trimpd"][2:5] != ["cal_en", "vline", "vss"] or found["trim0"][2:5] != ["vss", "vline", "vss"]:
+        raise yqsbench.BenchError(f"{top.name}: the calibration loads are not switched by cal_en and held off")
+    names = {"trimpd": f"trimpd_{tag}", "trim0": f"trim0_{tag}", "cal_en": enable, "vss": "0"}
+    return "\n".join(" ".join([f"{fields[0]}_{tag}"] + [names.get(f, f) for f in fields[1:]])
+                     for fields in (found["trimpd"], found["trim0"]))
+
+
+def reference(tag, delays, top=TOP, mux="tap_mux", enable="0"):
+    """A reference source and ref_buf with the top level's loads: both offset DACs, both
+    calibration loads (the detector branch's switched by enable), the divider clock's, ck0's
+    tap load and register gate, and the ckpd dummies. delays is one edge delay a cycle; the
+    0 deg DAC takes code lines o<tag>0 to o<tag>4."""
+    return f"""\
+vsrc_{tag} src_{tag} 0 {edges_pwl(delays, 80e-12, "vdd")}
+rsrc_{tag} src_{tag} ref_{tag} 50
+xref_{tag} ref_{tag} ck0_{tag} ckpd_{tag} ckdiv_{tag} trim0_{tag} trimpd_{tag} vline vdd 0 ref_buf
+xdac_{tag} trim0_{tag} o{tag}0 o{tag}1 o{tag}2 o{tag}3 o{tag}4 vline 0 offset_dac
+xdacpd_{tag} trimpd_{tag} 0 0 0 0 0 vline 0 offset_dac
+{cal_loads(tag, enable, top)}
+xdivn_{tag} dv_{tag} ckdiv_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xdivp_{tag} dv_{tag} ckdiv_{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+cdv_{tag} dv_{tag} 0 2f
+cwdiv_{tag} ckdiv_{tag} 0 16f
+{tap_load(f"ck0_{tag}", f"c0{tag}", mux)}
+{register_gate(f"ck0_{tag}", f"c0{tag}")}
+{ckpd_dummies(f"ckpd_{tag}", tag, top)}"""
+
+
 def per_cycle(value, count):
     """A setting as one value a cycle; a single value holds for every cycle."""
     if isinstance(value, (int, float)):
@@ -228,21 +273,6 @@ def deck(header, cells, waves, data_delay, data_period=PERIOD, delay_b=0.0, code
         data = (f"pulse(0 {{vdd-{LINE_DROP}}} {REF_START + data_delay - 25e-12:.6e} 50p 50p "
                 f"{width - 50e-12:.6e} {data_period:.6e})")
 
-    def reference(tag, delay):
-        return f"""\
-vsrc_{tag} src_{tag} 0 {edges_pwl(per_cycle(delay, count), 80e-12, "vdd")}
-rsrc_{tag} src_{tag} ref_{tag} 50
-xref_{tag} ref_{tag} ck0_{tag} ckpd_{tag} ckdiv_{tag} trim0_{tag} trimpd_{tag} vline vdd 0 ref_buf
-xdac_{tag} trim0_{tag} o{tag}0 o{tag}1 o{tag}2 o{tag}3 o{tag}4 vline 0 offset_dac
-xdacpd_{tag} trimpd_{tag} 0 0 0 0 0 vline 0 offset_dac
-xdivn_{tag} dv_{tag} ckdiv_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdivp_{tag} dv_{tag} ckdiv_{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-cdv_{tag} dv_{tag} 0 2f
-cwdiv_{tag} ckdiv_{tag} 0 16f
-{tap_load(f"ck0_{tag}", f"c0{tag}", mux)}
-{register_gate(f"ck0_{tag}", f"c0{tag}")}
-{ckpd_dummies(f"ckpd_{tag}", tag, top)}"""
-
     return f"""\
 * pd_aperture: detector flip points and the offset DAC
 .include {header}
@@ -253,7 +283,7 @@ vvdd vdd 0 {{vdd}}
 vvline vline 0 {{vdd-{LINE_DROP}}}
 
 * reference A: ckpd, the main detector, the 0 deg tap at code_a
-{reference("a", 0.0)}
+{reference("a", per_cycle(0.0, count), top, mux)}
 {code_sources("oa", per_cycle(code_a, count))}
 xpd ckpd_a tap360 vrefn q qb vdd 0 pd_strongarm
 xpd0 ckpd_a ck0_b vrefn q0 q0b vdd 0 pd_strongarm
@@ -263,7 +293,7 @@ xhold0 q0 vdd ckdiv_a hq0 vdd 0 retime_dff
 * reference B, delay_b later: a 0 deg tap at code_b for the second detector
 * B's 0 deg tap feeds a copy of the second detector on B's clock, so ck0_a and ck0_b carry
 * the same load, and B's ckpd carries A's.
-{reference("b", delay_b)}
+{reference("b", per_cycle(delay_b, count), top, mux)}
 {code_sources("ob", per_cycle(code_b, count))}
 xpdb0 ckpd_b ck0_a vrefn qb0 qb0b vdd 0 pd_strongarm
 xpdb1 ckpd_b vrefn vrefn qb1 qb1b vdd 0 pd_strongarm

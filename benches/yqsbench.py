@@ -17,7 +17,7 @@ COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/com
 # leaf blocks, in the order the netlist lists them
 LEAVES = [
     "delay_pair", "tap_mux", "fine_load", "seg_register", "out_stage",
-    "ref_buf", "offset_dac", "pd_strongarm", "retime_dff", "div8_tspc", "bias_ref", "spine_rep",
+    "ref_buf", "offset_dac", "cal_load", "pd_strongarm", "retime_dff", "div8_tspc", "bias_ref", "spine_rep",
 ]
 
 # levels above the leaves, included by the decks after the netlist

@@ -5,6 +5,7 @@ offset_dac testbench: added ck0 delay at codes 0, 1, 15, 16, 30 and 31 in one ru
 .temp 25
 .include ../../ip/ref_buf.spice
 .include ../../ip/offset_dac.spice
+.include ../../ip/cal_load.spice
 .include ../../ip/out_stage.spice
 .include ../../ip/delay_pair.spice
 .include ../../ip/spine_rep.spice
@@ -18,6 +19,9 @@ rsrc src ref_in 50
 xdut ref_in ck0 ckpd ckdiv trim0 trimpd vline vdd 0 ref_buf
 xdac trim0 o0 o1 o2 o3 o4 vline 0 offset_dac
 xdacpd trimpd 0 0 0 0 0 vline 0 offset_dac
+* calibration loads, both off
+xcal trimpd 0 vline 0 cal_load
+xcal0 trim0 0 vline 0 cal_load
 
 * code lines through 1 kohm, one code a reference edge: 0 0 1 15 16 30 31 0
 * Each code changes half a period before its edge, after ck0's falling edge.
@@ -33,13 +37,13 @@ vo4 os4 0 pwl(0 0 8.5n {0*vdd} 8.6n {1*vdd} 14.5n {1*vdd} 14.6n {0*vdd})
 ro4 os4 o4 1k
 
 * ck0 and ckpd loads: a segment input, a spine repeater and wire each
-xnext ck0 nx vline 0 delay_pair
+xnext ck0 nx vline vline 0 delay_pair
 cnx nx 0 12f
 xsp ck0 sp st vdd 0 spine_rep
 csp sp 0 30f
 cst st 0 20f
 cw0 ck0 0 30f
-xnextpd ckpd nxpd vline 0 delay_pair
+xnextpd ckpd nxpd vline vline 0 delay_pair
 cnxpd nxpd 0 12f
 xsppd ckpd sppd stpd vdd 0 spine_rep
 csppd sppd 0 30f

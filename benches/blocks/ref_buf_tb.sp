@@ -5,6 +5,7 @@ ref_buf testbench: branch skew at offset code 0 with the real tap loads, delays 
 .temp 25
 .include ../../ip/ref_buf.spice
 .include ../../ip/offset_dac.spice
+.include ../../ip/cal_load.spice
 .include ../../ip/out_stage.spice
 .include ../../ip/pd_strongarm.spice
 .include ../../ip/delay_pair.spice
@@ -24,11 +25,14 @@ rsrc src ref_in 50
 xdut ref_in ck0 ckpd ckdiv trim0 trimpd vline_rb vdd_rb 0 ref_buf
 xdac trim0 0 0 0 0 0 vline 0 offset_dac
 xdacpd trimpd 0 0 0 0 0 vline 0 offset_dac
+* calibration loads, both off
+xcal trimpd 0 vline 0 cal_load
+xcal0 trim0 0 vline 0 cal_load
 
 * ck0 tap load: segment 0's input, register clock gate, spine repeater, wires
-xnext ck0 nx vline 0 delay_pair
+xnext ck0 nx vline vline 0 delay_pair
 cnx nx 0 4f
-xmux ck0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mx vline 0 tap_mux
+xmux ck0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mx vline 0 tap_mux
 cmx mx 0 4f
 xgate ck0 0 gk gkb vline 0 seg_register_gate
 cin ck0 0 2f

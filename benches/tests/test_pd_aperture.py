@@ -267,6 +267,35 @@ def test_ckpd_dummies_follow_the_top_level():
         expect_error(lambda: pd_aperture.ckpd_dummies("ckpd_a", "a", Path(folder) / "missing.spice"))
 
 
+TOP_CAL = ("xcal trimpd cal_en vline vss cal_load\nxcal0 trim0 vss vline vss cal_load\n"
+           "xdpdn0 dpd0 ckpd vss vss nfet w=1\ncwpd ckpd vss 10f\n")
+
+
+def test_cal_loads_follow_the_top_level():
+    with tempfile.TemporaryDirectory() as folder:
+        top = Path(folder) / "top.spice"
+        top.write_text(TOP_CAL)
+        assert pd_aperture.cal_loads("a", top=top).splitlines() == [
+            "xcal_a trimpd_a 0 vline 0 cal_load", "xcal0_a trim0_a 0 vline 0 cal_load"]
+        assert pd_aperture.cal_loads("b", "cal_en", top).splitlines()[0] == "xcal_b trimpd_b cal_en vline 0 cal_load"
+        top.write_text(TOP_CAL.replace("xcal0 trim0 vss", "xcal0 trim0 cal_en"))
+        expect_error(lambda: pd_aperture.cal_loads("a", top=top))
+        top.write_text(TOP_CAL.replace("xcal trimpd cal_en vline vss cal_load\n", ""))
+        expect_error(lambda: pd_aperture.cal_loads("a", top=top))
+        top.write_text(TOP_CAL.replace("xcal trimpd", "xcal trimpd extra"))
+        expect_error(lambda: pd_aperture.cal_loads("a", top=top))
+        expect_error(lambda: pd_aperture.cal_loads("a", top=Path(folder) / "missing.spice"))
+
+
+def test_deck_holds_both_calibration_loads_off():
+    text = pd_aperture.deck("header.spice", "cells.spice", "waves.txt", 0.0, mux=pd_aperture.MUX_LOAD)
+    loads = sorted(line for line in text.splitlines() if line.startswith("xcal"))
+    assert loads == ["xcal0_a trim0_a 0 vline 0 cal_load", "xcal0_b trim0_b 0 vline 0 cal_load",
+                     "xcal_a trimpd_a 0 vline 0 cal_load", "xcal_b trimpd_b 0 vline 0 cal_load"]
+    design = [line.split() for line in pd_aperture.TOP.read_text().splitlines() if line.startswith("xcal")]
+    assert sorted(fields[1] for fields in design) == ["trim0", "trimpd"]
+
+
 def test_read_waves_round_trip_and_failures():
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "waves.txt"
@@ -504,7 +533,9 @@ def test_tap_load_with_the_cut_mux():
     whole = [line for line in pd_aperture.tap_load("ck0_a", "c0a").splitlines() if line.startswith("xmux")]
     cut = [line for line in pd_aperture.tap_load("ck0_a", "c0a", pd_aperture.MUX_LOAD).splitlines()
            if line.startswith("xmux")]
-    assert len(whole[0].split()) == 28 and whole[0].endswith(" tap_mux")
+    assert len(whole[0].split()) == 20 and whole[0].endswith(" tap_mux")
+    ports, _ = pd_aperture.subckt_lines((yqsbench.ROOT / "ip" / "tap_mux.spice").read_text(), "tap_mux")
+    assert len(ports) == 1 + pd_aperture.MUX_HELD_PINS + 3
     assert cut == ["xmux_c0a ck0_a mux_c0a vline 0 tap_mux_load"]
 
 
