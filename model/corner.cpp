@@ -97,6 +97,7 @@ class Reader {
         {"ck0_skew_ps", &corner.ck0_skew_ps},
         {"window_delay_ps", &corner.window_delay_ps},
         {"logic_delay_ps", &corner.logic_delay_ps},
+        {"cal_load_ps", &corner.cal_load_ps},
     };
 
     for (size_t at = 0; at < lines_.size(); ++at) {
@@ -108,11 +109,11 @@ class Reader {
       if (key == "corner") {
         expect_words(line, 2);
         corner.name = line.words[1];
-      } else if (key == "segment_ps") {
+      } else if (key == "segment_ps" || key == "segment_fall_ps") {
         expect_words(line, 3);
         if (integer(line, 1) != kCoarseCodes || integer(line, 2) != kFineCodes)
-          fail(line.number, "segment_ps must be 12 64");
-        table(at, kCoarseCodes, kFineCodes, key, corner.segment_ps);
+          fail(line.number, key + " must be " + std::to_string(kCoarseCodes) + " " + std::to_string(kFineCodes));
+        table(at, kCoarseCodes, kFineCodes, key, key == "segment_ps" ? corner.segment_ps : corner.segment_fall_ps);
       } else if (key == "offset_dac_ps") {
         expect_words(line, 2);
         if (integer(line, 1) != kOffsetCodes) fail(line.number, "offset_dac_ps must be 32");
@@ -127,21 +128,23 @@ class Reader {
       }
     }
 
-    for (const char* key : {"corner", "vdd", "temp", "segment_ps", "offset_dac_ps", "flip_main_ps", "flip_zero_ps",
-                            "ck0_skew_ps", "window_delay_ps", "logic_delay_ps"})
+    for (const char* key : {"corner", "vdd", "temp", "segment_ps", "segment_fall_ps", "offset_dac_ps", "flip_main_ps",
+                            "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps", "cal_load_ps"})
       if (!seen.count(key)) fail(0, std::string("missing key ") + key);
 
     // sanity of the values
     for (int c = 0; c < kCoarseCodes; ++c)
-      for (int f = 0; f < kFineCodes; ++f)
-        if (!(corner.segment_ps[c][f] > 0.0))
-          fail(seen["segment_ps"], "segment delay at coarse " + std::to_string(c) + " fine " + std::to_string(f) +
-                                       " is not positive");
+      for (int f = 0; f < kFineCodes; ++f) {
+        std::string code = " at coarse " + std::to_string(c) + " fine " + std::to_string(f) + " is not positive";
+        if (!(corner.segment_ps[c][f] > 0.0)) fail(seen["segment_ps"], "segment delay" + code);
+        if (!(corner.segment_fall_ps[c][f] > 0.0)) fail(seen["segment_fall_ps"], "falling segment delay" + code);
+      }
     if (corner.offset_dac_ps[0] != 0.0) fail(seen["offset_dac_ps"], "offset DAC code 0 must add 0 ps");
     for (int code = 1; code < kOffsetCodes; ++code)
       if (corner.offset_dac_ps[code] < 0.0) fail(seen["offset_dac_ps"], "offset DAC delay below 0 at code " + std::to_string(code));
     if (!(corner.window_delay_ps >= 0.0)) fail(seen["window_delay_ps"], "window_delay_ps is negative");
     if (!(corner.logic_delay_ps > 0.0)) fail(seen["logic_delay_ps"], "logic_delay_ps must be positive");
+    if (!(corner.cal_load_ps > 0.0)) fail(seen["cal_load_ps"], "cal_load_ps must be positive");
     return corner;
   }
 

@@ -7,7 +7,7 @@
 
 namespace yqs {
 
-constexpr int kCoarseCodes = 12;
+constexpr int kCoarseCodes = 8;
 constexpr int kFineCodes = 64;
 constexpr int kOffsetCodes = 32;
 
@@ -20,14 +20,17 @@ struct Corner {
   double vdd = 0.0;
   double temp = 0.0;
   std::array<std::array<double, kFineCodes>, kCoarseCodes> segment_ps{};
+  std::array<std::array<double, kFineCodes>, kCoarseCodes> segment_fall_ps{};
   std::array<double, kOffsetCodes> offset_dac_ps{};
   double flip_main_ps = 0.0;
   double flip_zero_ps = 0.0;
   double ck0_skew_ps = 0.0;
   double window_delay_ps = 0.0;
   double logic_delay_ps = 0.0;
+  double cal_load_ps = 0.0;
 
   double segment(int coarse, int fine) const { return segment_ps.at(coarse).at(fine); }
+  double segment_fall(int coarse, int fine) const { return segment_fall_ps.at(coarse).at(fine); }
 
   // mean fine count of one segment at a coarse code
   double fine_lsb(int coarse) const {

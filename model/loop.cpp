@@ -26,12 +26,15 @@ constexpr int kDividerStart = 4;
 constexpr size_t kEdgesKept = 64;
 constexpr size_t kPulsesKept = 8;
 
+constexpr int kThermBits = kCoarseCodes - 1;
+constexpr uint16_t kThermMask = (1u << kThermBits) - 1;
+
 }  // namespace
 
-int thermometer_count(uint16_t therm) { return __builtin_popcount(therm & 0x7ff); }
+int thermometer_count(uint16_t therm) { return __builtin_popcount(therm & kThermMask); }
 
 bool thermometer_valid(uint16_t therm) {
-  if (therm >> 11) return false;
+  if (therm >> kThermBits) return false;
   return (therm & (therm + 1)) == 0;
 }
 
@@ -93,7 +96,10 @@ void Loop::ramp_period(double ps_per_us, double target_ps) {
 
 void Loop::stop_reference() { stopped_ = true; }
 
-void Loop::start_reference() {
+// The divider's dynamic nodes do not hold through a stop, so a caller can restart it at any count.
+// The retime flops are static and keep what they held.
+void Loop::start_reference(int divider_count) {
+  if (divider_count >= 0) count_ = (divider_count + 7) & 7;
   stopped_ = false;
   if (!announce_pending_) {
     announce_pending_ = true;
@@ -122,17 +128,18 @@ void Loop::announce(long n) {
     }
   }
 
-  edge_.push_back({t, period_, kNan, kNan});
+  edge_.push_back({t, period_, kNan, kNan, 0.0});
   while (edge_.size() > kEdgesKept) {
     edge_.pop_front();
     ++edge_base_;
   }
 
-  // ckpd at t; ck0 at t + ck0_skew + offset_dac[code]
+  // ckpd at t, or later by the calibration load; ck0 at t + ck0_skew + offset_dac[code]
+  double ckpd = t + (cal_load_on_ ? corner_.cal_load_ps : 0.0);
   double ck0 = t + corner_.ck0_skew_ps + corner_.offset_dac_ps[line_.offset];
   schedule({t, 0, kRefRise, 0, n, {}, {}});
-  schedule({t + corner_.flip_main_ps, 0, kSampleMain, 0, n, {}, {}});
-  schedule({t + corner_.flip_zero_ps, 0, kSampleZero, 0, n, {}, {}});
+  schedule({ckpd + corner_.flip_main_ps, 0, kSampleMain, 0, n, {}, {}});
+  schedule({ckpd + corner_.flip_zero_ps, 0, kSampleZero, 0, n, {}, {}});
   schedule({ck0, 0, kSegmentIn, 0, n, {}, {}});
   schedule({t + 0.5 * period_, 0, kRefFall, 0, n, {}, {}});
 
@@ -170,8 +177,10 @@ void Loop::reference_fall(const Event&) {
 
 void Loop::retime(const Event& e) {
   bool clk = e.flops[0];
+  bool toggled = e.flops[1] != win_q_;
   win_q_ = e.flops[1];
   hold_q_ = e.flops[2];
+  if (toggled && on_window) on_window(now_, win_q_);
   if (e.flops[3] != decision_q_ || e.flops[4] != decision0_q_) {
     decision_q_ = e.flops[3];
     decision0_q_ = e.flops[4];
@@ -198,17 +207,38 @@ void Loop::set_ripple(double amplitude_ps, double frequency_hz) {
   ripple_hz_ = frequency_hz;
 }
 
+void Loop::set_supply_scale(double scale) {
+  supply_scale_ = scale;
+  supply_rate_ = 0.0;
+}
+
+void Loop::ramp_supply_scale(double per_us, double target) {
+  supply_scale_ = supply_scale();
+  supply_clock_ = now_;
+  supply_rate_ = (target >= supply_scale_ ? 1.0 : -1.0) * std::fabs(per_us) * 1e-6;
+  supply_target_ = target;
+}
+
+double Loop::supply_scale() const {
+  if (supply_rate_ == 0.0) return supply_scale_;
+  double scale = supply_scale_ + supply_rate_ * (now_ - supply_clock_);
+  return supply_rate_ > 0.0 ? std::min(scale, supply_target_) : std::max(scale, supply_target_);
+}
+
+// Each segment adds its falling minus rising delay to the pulse's high time.
 void Loop::segment_in(int segment, long edge, double time) {
-  double delay = line_override_ps_ > 0.0 ? 0.25 * line_override_ps_
-                                          : corner_.segment(line_.coarse(segment), line_.fine[segment]);
+  int c = line_.coarse(segment), f = line_.fine[segment];
+  double scale = supply_scale();
+  double delay = line_override_ps_ > 0.0 ? 0.25 * line_override_ps_ : scale * corner_.segment(c, f);
   // supply ripple, shared equally by the four segments
   delay += 0.25 * ripple_amplitude_ps_ * std::sin(2.0 * kPi * ripple_hz_ * time * 1e-12);
 
+  Edge* ref = edge_at(edge);
   if (segment == 0) {
-    Edge* ref = edge_at(edge);
     ck0_.push_back({time, 0.5 * (ref ? ref->period : period_)});
     if (ck0_.size() > kPulsesKept) ck0_.pop_front();
   }
+  if (ref) ref->stretch += scale * (corner_.segment_fall(c, f) - corner_.segment(c, f));
   schedule({time + delay, 0, kSegmentOut, segment, edge, {}, {}});
 }
 
@@ -234,7 +264,7 @@ void Loop::segment_out(const Event& e) {
   Edge* ref = edge_at(e.edge);
   if (ref) ref->arrival = now_;
   report_tap(e.edge + 1);
-  tap360_.push_back({now_, 0.5 * (ref ? ref->period : period_)});
+  tap360_.push_back({now_, ref ? 0.5 * ref->period + ref->stretch : 0.5 * period_});
   if (tap360_.size() > kPulsesKept) tap360_.pop_front();
 }
 
@@ -247,7 +277,7 @@ void Loop::report_tap(long edge) {
   if (ref->time - before->time < 1.5 * before->period) on_tap(edge, ref->sample, before->arrival - ref->sample);
 }
 
-// A tap reads high when it rose less than half its period before the sampling instant.
+// A tap reads high when it rose less than its high time before the sampling instant.
 bool Loop::high_at(const std::deque<Pulse>& pulses, double t) {
   for (auto p = pulses.rbegin(); p != pulses.rend(); ++p)
     if (p->rise <= t) return t < p->rise + p->width;
@@ -257,10 +287,11 @@ bool Loop::high_at(const std::deque<Pulse>& pulses, double t) {
 double Loop::line_ps(const Codes& codes) const {
   double total = 0.0;
   for (int s = 0; s < kSegments; ++s) total += corner_.segment(codes.coarse(s), codes.fine[s]);
-  return total;
+  return supply_scale() * total;
 }
 
-// 360 deg tap against the main detector's sampling instant, late positive
+// 360 deg tap against the main detector's sampling instant, late positive, with the calibration
+// load off
 double Loop::tap_error_ps(const Codes& codes) const {
   return corner_.ck0_skew_ps + corner_.offset_dac_ps[codes.offset] + line_ps(codes) - period_ - corner_.flip_main_ps;
 }
@@ -299,13 +330,21 @@ void Loop::settle() {
   uint64_t therm = logic_->coarse_therm;
   uint32_t fine = logic_->fine;
   for (int s = 0; s < kSegments; ++s) {
-    out.therm[s] = static_cast<uint16_t>((therm >> (11 * s)) & 0x7ff);
+    out.therm[s] = static_cast<uint16_t>((therm >> (kThermBits * s)) & kThermMask);
     out.fine[s] = static_cast<int>((fine >> (6 * s)) & 0x3f);
   }
   out.offset = logic_->offset & 0x1f;
   if (out != logic_out_) {
     logic_out_ = out;
     Event e{now_ + corner_.logic_delay_ps, 0, kCodesOut, 0, 0, out, {}};
+    schedule(e);
+  }
+
+  bool cal_en = logic_->cal_en;
+  if (cal_en != cal_en_) {
+    cal_en_ = cal_en;
+    Event e{now_ + corner_.logic_delay_ps, 0, kCalLoad, 0, 0, {}, {}};
+    e.level = cal_en;
     schedule(e);
   }
 
@@ -349,6 +388,7 @@ void Loop::clock_edge(bool level) {
   u.status = read(kStatus);
   u.state = u.status & 0xf;
   u.locked = locked_;
+  u.cal_en = cal_en_;
   if (on_update) on_update(u);
 }
 
@@ -398,6 +438,11 @@ void Loop::handle(const Event& e) {
     case kCodesOut:
       code_bus_ = e.codes;
       line_.offset = e.codes.offset;
+      break;
+
+    case kCalLoad:
+      cal_load_on_ = e.level;
+      if (on_trace) on_trace("cal_load", now_, e.level);
       break;
 
     case kRefOkCheck:

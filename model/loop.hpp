@@ -25,7 +25,7 @@ enum Register {
 };
 
 constexpr int kSegments = 4;
-constexpr int kCoarseTop = 11;
+constexpr int kCoarseTop = kCoarseCodes - 1;
 
 // the logic's code outputs, or a segment's register
 struct Codes {
@@ -56,6 +56,7 @@ struct Update {
   int state = 0;
   uint16_t status = 0;
   bool locked = false;
+  bool cal_en = false;
 };
 
 class Loop {
@@ -77,7 +78,8 @@ class Loop {
   void ramp_period(double ps_per_us, double target_ps);
   bool ramping() const { return ramp_rate_ != 0.0; }
   void stop_reference();
-  void start_reference();
+  // a divider count of 0 to 7 restarts the divider so that the first edge takes that count
+  void start_reference(int divider_count = -1);
   bool reference_running() const { return !stopped_; }
   bool ref_ok() const { return ref_ok_; }
   long edges() const { return edge_count_; }
@@ -98,6 +100,10 @@ class Loop {
   // line disturbances
   void set_ripple(double amplitude_ps, double frequency_hz);
   void set_line_override(double line_ps) { line_override_ps_ = line_ps; }
+  // every segment delay, rising and falling, times a supply factor that can ramp
+  void set_supply_scale(double scale);
+  void ramp_supply_scale(double per_us, double target);
+  double supply_scale() const;
 
   void run_for(double duration_ps);
   bool run_until(const std::function<bool()>& done, double limit_ps);
@@ -106,6 +112,7 @@ class Loop {
   const Codes& outputs() const { return logic_out_; }
   const Codes& line_codes() const { return line_; }   // segment registers and the DAC's code
   bool locked() const;
+  bool cal_en() const { return cal_en_; }
   bool decision() const { return decision_q_; }
   bool decision0() const { return decision0_q_; }
   long updates() const { return update_count_; }
@@ -118,12 +125,13 @@ class Loop {
   std::function<void(long edge, double time_ps, double error_ps)> on_tap;
   std::function<void(double time_ps, bool locked)> on_locked;
   std::function<void(double time_ps, bool ref_ok)> on_ref_ok;
+  std::function<void(double time_ps, bool open)> on_window;
   std::function<void(double time_ps, const std::string& what)> on_fault;
   std::function<void(const char* signal, double time_ps, int value)> on_trace;
 
  private:
   enum Kind { kAnnounce, kRefRise, kRefFall, kSegmentIn, kSegmentOut, kSampleMain, kSampleZero,
-              kRetime, kCodesOut, kRefOkCheck };
+              kRetime, kCodesOut, kCalLoad, kRefOkCheck };
   struct Event {
     double time;
     long order;
@@ -132,6 +140,7 @@ class Loop {
     long edge;
     Codes codes;
     std::array<bool, 5> flops;
+    bool level = false;
   };
   struct Later {
     bool operator()(const Event& a, const Event& b) const {
@@ -179,6 +188,7 @@ class Loop {
     double period;
     double arrival;   // of its 360 deg tap edge
     double sample;    // its main detector's sampling instant
+    double stretch;   // falling minus rising delay of the segments passed so far
   };
   std::deque<Edge> edge_;   // by edge number, from edge_base_
   long edge_base_ = 0;
@@ -201,6 +211,8 @@ class Loop {
   std::deque<std::pair<int, uint16_t>> writes_;
   Codes logic_out_;
   bool locked_ = false;
+  bool cal_en_ = false;
+  bool cal_load_on_ = false;
   long update_count_ = 0;
 
   // line
@@ -209,6 +221,10 @@ class Loop {
   double ripple_amplitude_ps_ = 0.0;
   double ripple_hz_ = 0.0;
   double line_override_ps_ = -1.0;
+  double supply_scale_ = 1.0;
+  double supply_rate_ = 0.0;   // per ps
+  double supply_target_ = 1.0;
+  double supply_clock_ = 0.0;
 };
 
 }  // namespace yqs

@@ -108,7 +108,7 @@ int figures(const Corner& corner) {
       failed = true;
       continue;
     }
-    std::printf("  tracking and ramp to %.0f MHz: steps %.2f%s to %.2f%s ps over %ld updates, %ld with an exchange%s\n",
+    std::printf("  tracking and ramp to %.0f MHz: steps %+.2f%s to %+.2f%s ps over %ld updates, %ld with an exchange%s\n",
                 far_mhz, steps.stats.smallest, steps.stats.smallest_exchange ? " (exchange)" : "", steps.stats.largest,
                 steps.stats.largest_exchange ? " (exchange)" : "", steps.stats.updates, steps.stats.exchanges,
                 loop.locked() ? "" : ", lock flag low at the end");

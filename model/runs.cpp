@@ -20,9 +20,12 @@ void StepStats::add(double step_ps, bool exchange) {
   if (exchange) ++exchanges;
 }
 
+// An early decision asks for a longer line, so its correction counts positive when the tap moves
+// later, and a late decision's when it moves earlier. A wrong-way correction reads negative.
 void StepRecorder::take(const Update& u) {
   if (!enabled || u.state_before != kTrack || u.state != kTrack || u.after == u.before) return;
-  double step = std::fabs(loop_.tap_error_ps(u.after) - loop_.tap_error_ps(u.before));
+  double moved = loop_.tap_error_ps(u.after) - loop_.tap_error_ps(u.before);
+  double step = u.decision ? moved : -moved;
   bool exchange = false;
   for (int s = 0; s < kSegments; ++s) exchange |= u.after.coarse(s) != u.before.coarse(s);
   stats.add(step, exchange);

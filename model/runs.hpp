@@ -12,7 +12,7 @@ namespace yqs {
 
 constexpr double kResetHoldPs = 100000.0;
 
-// correction of the 360 deg tap by each update in tracking
+// correction of the 360 deg tap by each update in tracking, signed by the decision that made it
 struct StepStats {
   double smallest = 0.0;
   double largest = 0.0;

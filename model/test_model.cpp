@@ -1,10 +1,13 @@
-// Short tests of the loop model: known answers on a straight-line table, detector sign, clocking
-// sequence, figure picking and broken inputs
+// Short tests of the loop model: known answers on a straight-line table, detector sign, pulse
+// width and calibration load, clocking sequence, figure picking and broken inputs
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstring>
+#include <fstream>
 #include <map>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -50,6 +53,9 @@ void test_inputs() {
   check("linear table read", near(c.segment(3, 10), 250.0 + 3 * 64.0 + 10 * 2.0, 1e-9) && near(c.offset_dac_ps[31], 46.5, 1e-9) &&
                                  near(c.flip_main_ps, 18.0, 0) && near(c.logic_delay_ps, 2000.0, 0),
         fmt("segment(3, 10) %.3f ps", c.segment(3, 10)));
+  check("falling table and load read", near(c.segment_fall(7, 63), 250.0 + 7 * 64.0 + 63 * 2.0 + 25.0, 1e-9) &&
+                                          near(c.cal_load_ps, 130.0, 0),
+        fmt("segment_fall(7, 63) %.3f ps, load %.1f ps", c.segment_fall(7, 63), c.cal_load_ps));
   check("fine count of the straight line", near(c.fine_lsb(5), 2.0, 1e-9), fmt("%.4f ps", c.fine_lsb(5)));
   Codes ends = deal({2, 3, 4, 5}, 0, 0);
   ends.fine = {0, 63, 10, 31};
@@ -68,7 +74,8 @@ void test_inputs() {
   };
   refused(cases + "/no_such_file.txt", "cannot open");
   refused(cases + "/bad_missing_key.txt", "missing key flip_zero_ps");
-  refused(cases + "/bad_short_table.txt", "segment_ps table ends after 11 of 12 rows");
+  refused(cases + "/bad_short_table.txt", "segment_ps table ends after 7 of 8 rows");
+  refused(cases + "/bad_short_fall_table.txt", "segment_fall_ps table ends after 7 of 8 rows");
   refused(cases + "/bad_garbled_number.txt", "'4O2.0' is not a number");
   refused(cases + "/bad_negative_delay.txt", "not positive");
 
@@ -78,6 +85,25 @@ void test_inputs() {
   } catch (const InputError& e) {
     check("refuses a key with two values", std::string(e.what()).find("inline:2") != std::string::npos, e.what());
   }
+
+  // the straight-line input with one value changed
+  auto changed = [](const std::string& key, const std::string& value) {
+    std::ifstream in(cases + "/model_linear.txt");
+    std::ostringstream out;
+    for (std::string line; std::getline(in, line);)
+      out << (line.rfind(key + " ", 0) == 0 ? key + " " + value : line) << "\n";
+    return out.str();
+  };
+  for (const char* load : {"0", "-130"}) {
+    try {
+      parse_corner(changed("cal_load_ps", load), "inline");
+      check(std::string("refuses cal_load_ps ") + load, false, "read without an error");
+    } catch (const InputError& e) {
+      check(std::string("refuses cal_load_ps ") + load, std::string(e.what()).find("cal_load_ps must be positive") != std::string::npos,
+            e.what());
+    }
+  }
+  check("straight-line input rebuilt unchanged", near(parse_corner(changed("cal_load_ps", "130"), "inline").cal_load_ps, 130.0, 0));
 }
 
 // detector sign: the logic held in reset, the line forced to a delay
@@ -99,6 +125,15 @@ void test_detector() {
   check("line of 1.2 T reads late", !held_decision(c, 1.2 * t, false));
   check("line under T/2 reads late", !held_decision(c, 0.4 * t, false));
   check("line of 1.7 T reads early", held_decision(c, 1.7 * t, false));
+
+  // The tap is high for T/2 plus four falls 25 ps behind the rises, so the late window after one
+  // period ends at 1.5 T - 100 ps + flip_main.
+  double end = 1.5 * t - 100.0 + c.flip_main_ps;
+  check("line 10 ps short of 1.5 T - 82 ps reads late", !held_decision(c, end - 10.0, false));
+  check("line 10 ps past 1.5 T - 82 ps reads early", held_decision(c, end + 10.0, false));
+  Corner even = c;
+  even.segment_fall_ps = even.segment_ps;
+  check("with even edges 1.5 T - 72 ps reads late", !held_decision(even, end + 10.0, false));
 
   check("0 deg tap before the flip point reads early", held_decision(c, t, true));
   Corner late = c;
@@ -262,6 +297,75 @@ void test_linear_lock() {
   check("recovery by hand, 768 ns", at > 0.0 && near(at * 1e-3, 768.0, 70.0), fmt("%.1f ns", at * 1e-3));
 }
 
+// The calibration load: at 1100 ps the straight line locks at coarse 0 with F = 50.75, so
+// calibration steps segment 0 up. With the 130 ps load on, F goes to 50.75 + 65 counts, and r of
+// 32 counts comes out of the difference whatever the load.
+void test_calibration_load() {
+  Corner c = linear();
+  const double t = 1100.0;
+  Loop loop(c, t);
+  // F as the load goes on, and as segment 0 steps up
+  int unloaded = -1, loaded = -1;
+  bool on = false, outside = false;
+  loop.on_update = [&](const Update& u) {
+    if (u.cal_en && u.state != kCalibrate) outside = true;
+    if (u.cal_en && !on) unloaded = u.before.total_fine();
+    if (u.cal_en && u.after.coarse(0) > u.before.coarse(0)) loaded = u.before.total_fine();
+    on = u.cal_en;
+  };
+  ColdStart start = cold_start(loop, 20e6);
+  check("straight line locks at 1100 ps", start.locked, fmt("%.3f us", start.lock_time_ps * 1e-6));
+  check("lock at coarse 0", loop.outputs().coarse(0) == 0 && loop.outputs().coarse(3) == 0, loop.outputs().text());
+  check("F without the load, 50.75 counts by hand", std::abs(unloaded - 50.75) < 1.5, fmt("F %.0f", unloaded));
+  check("F with the load on, 115.75 counts by hand", std::abs(loaded - 115.75) < 1.5, fmt("F %.0f", loaded));
+  check("load off outside calibration", !outside);
+  int ratio = loop.read(kRatio);
+  check("r of the straight line through the load", std::abs(ratio - 128) <= 2, fmt("R %.0f, r %.2f", ratio, ratio / 4.0));
+}
+
+// signed correction, supply factor and divider restart
+void test_loop_controls() {
+  Corner c = linear();
+  Loop loop(c, 2000.0);
+  StepRecorder steps(loop);
+  Update u;
+  u.state_before = u.state = kTrack;
+  u.before = deal({3, 3, 3, 3}, 100, 11);
+  u.after = deal({3, 3, 3, 3}, 104, 11);
+  u.decision = true;
+  steps.take(u);
+  u.decision = false;
+  steps.take(u);
+  check("early decision lengthening the line reads +8 ps, late one -8 ps",
+        steps.stats.updates == 2 && near(steps.stats.largest, 8.0, 1e-9) && near(steps.stats.smallest, -8.0, 1e-9),
+        fmt("%.3f to %.3f ps", steps.stats.smallest, steps.stats.largest));
+
+  Codes codes = deal({3, 3, 3, 3}, 100, 11);
+  double line = loop.line_ps(codes);
+  loop.set_supply_scale(1.1);
+  check("supply factor scales the line", near(loop.line_ps(codes), 1.1 * line, 1e-9), fmt("%.2f ps", loop.line_ps(codes)));
+  loop.set_supply_scale(1.0);
+  loop.ramp_supply_scale(0.1, 1.05);
+  loop.run_for(0.25e6);
+  check("supply ramp of 0.1 a us, a quarter us in", near(loop.supply_scale(), 1.025, 1e-9), fmt("%.4f", loop.supply_scale()));
+  loop.run_for(1e6);
+  check("supply ramp stops at its target", near(loop.supply_scale(), 1.05, 1e-12), fmt("%.4f", loop.supply_scale()));
+
+  for (int count : {2, 6}) {
+    Loop again(c, 2000.0);
+    again.run_for(1e5);
+    again.stop_reference();
+    again.run_for(1e5);
+    int first = -1;
+    again.on_trace = [&](const char* signal, double, int value) {
+      if (first < 0 && !std::strcmp(signal, "ref")) first = value;
+    };
+    again.start_reference(count);
+    again.run_for(1e4);
+    check(fmt("divider restarts at count %.0f", count), first == count, fmt("first count %.0f", first));
+  }
+}
+
 // figure picking and the recovery search
 
 void test_picking() {
@@ -311,6 +415,8 @@ int main(int argc, char** argv) {
     test_clocking();
     test_window();
     test_linear_lock();
+    test_calibration_load();
+    test_loop_controls();
     test_picking();
   } catch (const std::exception& e) {
     std::printf("FAIL test run stopped: %s\n", e.what());

@@ -1,8 +1,9 @@
 // Sequencer and tracking logic of the quadrature DLL.
-// The sequencer calibrates the detector offset and searches the coarse band, finds the fine count
+// The sequencer calibrates the detector offset and searches the coarse codes, finds the fine count
 // at lock, measures the fine counts per coarse step and from them sets the update step k, then
 // tracks with k counts an update, dealt round-robin over the four segments. The lock detector
-// watches the tracking updates, and a stopped reference clears the flag at once and holds the codes.
+// watches the tracking updates. A stopped reference clears the flag at once and holds the codes,
+// and once it returns, or after a loss of lock, the sequence starts again from the search.
 module yqs_logic (
   input  logic              clk,
   input  logic              rst_n,
@@ -13,10 +14,11 @@ module yqs_logic (
   input  logic [15:0]       reg_wdata,
   input  logic              reg_we,
   output logic [15:0]       reg_rdata,
-  output logic [3:0][10:0]  coarse_therm,
+  output logic [3:0][6:0]   coarse_therm,
   output logic [3:0][5:0]   fine,
   output logic [4:0]        offset,
-  output logic              locked
+  output logic              locked,
+  output logic              cal_en
 );
 
   // resets
@@ -43,7 +45,7 @@ module yqs_logic (
   logic [3:0]       cal_step_k;
   logic [7:0]       ratio;
   logic [3:0]       step_k;
-  logic [3:0][3:0]  target_coarse;
+  logic [3:0][2:0]  target_coarse;
   logic [3:0][5:0]  target_fine;
   logic [4:0]       target_offset;
   logic [3:0]       state;
@@ -51,7 +53,7 @@ module yqs_logic (
   logic             cal_failed;
   logic [2:0]       fail_cause;
   logic             offset_end;
-  logic [3:0][3:0]  coarse;
+  logic [3:0][2:0]  coarse;
 
   yqs_registers u_registers (
     .clk           (clk),
@@ -102,6 +104,7 @@ module yqs_logic (
     .ref_ok        (ref_ok),
     .decision      (decision),
     .decision0     (decision0),
+    .lost          (lost),
     .enable        (enable),
     .manual        (manual),
     .threshold     (threshold),
@@ -117,6 +120,7 @@ module yqs_logic (
     .fine          (fine),
     .offset        (offset),
     .state_code    (state),
+    .cal_en        (cal_en),
     .cal_load      (cal_load),
     .cal_ratio     (cal_ratio),
     .cal_fine_step (cal_fine_step),
@@ -149,8 +153,8 @@ module yqs_logic (
 
   // coarse select as a thermometer
   for (genvar s = 0; s < 4; s++) begin : g_therm
-    for (genvar j = 1; j <= 11; j++) begin : g_bit
-      assign coarse_therm[s][j-1] = coarse[s] >= 4'(j);
+    for (genvar j = 1; j <= 7; j++) begin : g_bit
+      assign coarse_therm[s][j-1] = coarse[s] >= 3'(j);
     end
   end
 

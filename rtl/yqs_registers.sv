@@ -27,7 +27,7 @@ module yqs_registers (
   output logic [3:0]       step_k,
 
   // targets for preset and manual
-  output logic [3:0][3:0]  target_coarse,
+  output logic [3:0][2:0]  target_coarse,
   output logic [3:0][5:0]  target_fine,
   output logic [4:0]       target_offset,
 
@@ -39,7 +39,7 @@ module yqs_registers (
   input  logic [2:0]       fail_cause,
   input  logic             offset_end,
   input  logic             ref_stopped,
-  input  logic [3:0][3:0]  coarse,
+  input  logic [3:0][2:0]  coarse,
   input  logic [3:0][5:0]  fine,
   input  logic [4:0]       offset
 );
@@ -56,7 +56,7 @@ module yqs_registers (
   localparam logic [3:0] ADDR_OFFSET    = 4'd11;
   localparam logic [3:0] ADDR_LOWEST    = 4'd12;
 
-  localparam logic [3:0] COARSE_TOP = 4'd11;
+  localparam logic [3:0] COARSE_TOP = 4'd7;
 
   logic [15:0] fine_step;
   logic [3:0]  loss_count;
@@ -82,7 +82,8 @@ module yqs_registers (
       target_coarse <= '0;
       target_fine   <= '0;
       target_offset <= '0;
-      lowest        <= 16'd256;
+      // 12.5 steps: the model bench reads 12.2 to 12.9 for the eight-tap line over the corners
+      lowest        <= 16'd200;
       loss_count    <= '0;
     end else begin
       if (cal_load) begin
@@ -111,7 +112,8 @@ module yqs_registers (
         endcase
 
         if (code_access) begin
-          target_coarse[code_index] <= (reg_wdata[3:0] > COARSE_TOP) ? COARSE_TOP : reg_wdata[3:0];
+          target_coarse[code_index] <= (reg_wdata[3:0] > COARSE_TOP) ? 3'(COARSE_TOP)
+                                                                       : reg_wdata[2:0];
           target_fine[code_index]   <= reg_wdata[13:8];
         end
       end
@@ -123,7 +125,7 @@ module yqs_registers (
   // reads
   always_comb
     if (code_access)
-      reg_rdata = {2'd0, fine[code_index], 4'd0, coarse[code_index]};
+      reg_rdata = {2'd0, fine[code_index], 5'd0, coarse[code_index]};
     else case (reg_addr)
       ADDR_CONTROL:   reg_rdata = {3'd0, threshold, run_sel, window_sel, manual, enable};
       ADDR_REF_PS:    reg_rdata = ref_ps;

@@ -1,14 +1,17 @@
 // Start-up sequence and code registers of the quadrature DLL.
-// From reset we search the shared coarse code with the detector offset calibration beside it, and
-// find the total fine count F. Segment 0 then steps by one coarse code and F is found again, which
-// gives r, the fine counts per coarse step, and from r and the locked codes the fine step and k.
-// Tracking follows, filtered by an up/down decision counter.
+// From reset we search the coarse codes one segment at a time, with the detector offset
+// calibration beside it, and find the total fine count F. Segment 0 then steps by one coarse code
+// and F is found again, which gives r, the fine counts per coarse step, and from r and the locked
+// codes the fine step and k; a step up from coarse 0 takes both of its counts with the calibration
+// load on. Tracking follows, filtered by an up/down decision counter. A reference stop or a loss
+// of lock sends us back to the search, from the held offset code.
 module yqs_sequencer (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             ref_ok,
   input  logic             decision,
   input  logic             decision0,
+  input  logic             lost,
 
   input  logic             enable,
   input  logic             manual,
@@ -18,14 +21,15 @@ module yqs_sequencer (
   input  logic [15:0]      lowest,
   input  logic [7:0]       ratio,
   input  logic [3:0]       step_k,
-  input  logic [3:0][3:0]  target_coarse,
+  input  logic [3:0][2:0]  target_coarse,
   input  logic [3:0][5:0]  target_fine,
   input  logic [4:0]       target_offset,
 
-  output logic [3:0][3:0]  coarse,
+  output logic [3:0][2:0]  coarse,
   output logic [3:0][5:0]  fine,
   output logic [4:0]       offset,
   output logic [3:0]       state_code,
+  output logic             cal_en,
 
   output logic             cal_load,
   output logic [7:0]       cal_ratio,
@@ -52,6 +56,13 @@ module yqs_sequencer (
     STATE_FAIL      = 4'd6
   } state_t;
 
+  // calibration: F_a with the load (step up only), F_b after segment 0's step, then the arithmetic
+  typedef enum logic [1:0] {
+    CAL_LOADED  = 2'd0,
+    CAL_STEPPED = 2'd1,
+    CAL_ARITH   = 2'd2
+  } cal_phase_t;
+
   localparam logic [2:0] CAUSE_RAN_OFF  = 3'd1;
   localparam logic [2:0] CAUSE_NO_FIT   = 3'd2;
   localparam logic [2:0] CAUSE_RANGE    = 3'd3;
@@ -62,29 +73,35 @@ module yqs_sequencer (
   localparam logic [9:0] UP_HEADROOM  = 10'd40;
 
   state_t          state, state_next;
-  logic            measuring, measuring_next;   // calibration finding F_b, not yet dividing
-  logic [3:0][3:0] coarse_next;
+  cal_phase_t      cal_phase, cal_phase_next;
+  logic [3:0][2:0] coarse_next;
   logic [3:0][5:0] fine_next;
   logic [1:0]      pointer, pointer_next;
   logic signed [3:0] votes, votes_next, votes_sum;
   logic            active;
   logic            settled;
+  logic            ran, ran_next;             // active since the last restart or preset
   logic            step;
-  logic [9:0]      total_a, total_a_next;      // F_a, times 4
+  logic [9:0]      total_0, total_0_next;     // F at lock without the load, times 4
+  logic [9:0]      total_a, total_a_next;     // F before segment 0's step, times 4
   logic            clamped_a, clamped_a_next;
+  logic            cal_en_next;
   logic            cal_failed_next;
   logic [2:0]      fail_cause_next;
 
   // reference activity
   // The clock stops with the reference, usually before ref_ok falls, so the stop is caught by a
-  // synchroniser that ref_ok clears asynchronously. A stopped reference freezes every register
-  // here, and the first decision after it returns may be from before the stop, so it is not used.
+  // synchroniser that ref_ok clears asynchronously. active and settled clear with it, because the
+  // first clock edges after a return can come before any hold sample or load window.
+  logic ref_arst_n;
   logic ref_running;
 
-  yqs_reset_sync u_ref_sync (.clk(clk), .arst_n(rst_n & ref_ok), .rst_n(ref_running));
+  assign ref_arst_n = rst_n & ref_ok;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  yqs_reset_sync u_ref_sync (.clk(clk), .arst_n(ref_arst_n), .rst_n(ref_running));
+
+  always_ff @(posedge clk or negedge ref_arst_n)
+    if (!ref_arst_n) begin
       active  <= 1'b0;
       settled <= 1'b0;
     end else begin
@@ -113,18 +130,21 @@ module yqs_sequencer (
   );
 
   // coarse search
-  logic       search_start;
-  logic [3:0] search_coarse_next;
-  logic       search_found;
-  logic       search_ran_off;
+  logic            search_start;
+  logic            search_restart;
+  logic [3:0][2:0] search_coarse_next;
+  logic            search_found;
+  logic            search_ran_off;
 
   yqs_coarse_search u_search (
     .clk          (clk),
     .rst_n        (rst_n),
     .start        (search_start),
+    .restart      (search_restart),
     .step         (step && state == STATE_SEARCH),
     .early        (decision),
     .offset_ready (offset_done),
+    .coarse       (coarse),
     .coarse_next  (search_coarse_next),
     .found        (search_found),
     .ran_off      (search_ran_off)
@@ -132,17 +152,22 @@ module yqs_sequencer (
 
   // total fine count
   logic       measure_start;
+  logic [7:0] measure_from;
   logic [7:0] total_next;
   logic [9:0] total_mean;
   logic       total_clamped;
   logic       total_done;
+  logic       measuring;
+
+  assign measuring = state == STATE_ACQUIRE || (state == STATE_CALIBRATE && cal_phase != CAL_ARITH);
 
   yqs_fine_measure u_measure (
     .clk        (clk),
     .rst_n      (rst_n),
     .start      (measure_start),
-    .step       (step && (state == STATE_ACQUIRE || (state == STATE_CALIBRATE && measuring))),
+    .step       (step && measuring),
     .early      (decision),
+    .from       (measure_from),
     .total_next (total_next),
     .mean       (total_mean),
     .clamped    (total_clamped),
@@ -154,11 +179,13 @@ module yqs_sequencer (
   logic       arithmetic_done;
   logic [9:0] ratio_measured;
   logic [7:0] restored;
+  logic [7:0] mean_rounded;
   logic       step_down;
 
   assign ratio_measured = (total_mean > total_a) ? total_mean - total_a : total_a - total_mean;
-  assign restored       = 8'((total_a + 10'd2) >> 2);
-  assign step_down      = coarse[1] != 4'd0;
+  assign restored       = 8'((total_0 + 10'd2) >> 2);
+  assign mean_rounded   = 8'((total_mean + 10'd2) >> 2);
+  assign step_down      = coarse[1] != 3'd0;
   assign cal_ratio      = ratio_measured[7:0];
 
   yqs_fine_step_calc u_calc (
@@ -168,8 +195,8 @@ module yqs_sequencer (
     .ref_ps     (ref_ps),
     .lowest     (lowest),
     .ratio      (ratio_measured[7:0]),
-    .coarse_sum ({coarse[1], 2'b00}),
-    .total      (total_a),
+    .coarse_sum ({1'b0, coarse[1], 2'b00}),
+    .total      (total_0),
     .fine_step  (cal_fine_step),
     .step_k     (cal_step_k),
     .done       (arithmetic_done)
@@ -177,7 +204,7 @@ module yqs_sequencer (
 
   // tracking step
   logic            threshold_reached;
-  logic [3:0][3:0] track_coarse;
+  logic [3:0][2:0] track_coarse;
   logic [3:0][5:0] track_fine;
   logic [1:0]      track_pointer;
   logic            track_saturated;
@@ -208,19 +235,23 @@ module yqs_sequencer (
   // next state and codes
   always_comb begin
     state_next       = state;
-    measuring_next   = measuring;
+    cal_phase_next   = cal_phase;
     coarse_next      = coarse;
     fine_next        = fine;
     pointer_next     = pointer;
     votes_next       = votes;
+    ran_next         = ran | active;
+    total_0_next     = total_0;
     total_a_next     = total_a;
     clamped_a_next   = clamped_a;
     cal_failed_next  = cal_failed;
     fail_cause_next  = fail_cause;
     search_start     = 1'b0;
+    search_restart   = 1'b0;
     offset_start     = 1'b0;
     offset_load      = 1'b0;
     measure_start    = 1'b0;
+    measure_from     = 8'd0;
     arithmetic_start = 1'b0;
     cal_load         = 1'b0;
     decide           = 1'b0;
@@ -228,14 +259,21 @@ module yqs_sequencer (
     saturated        = 1'b0;
 
     // A preset is taken even before the reference synchroniser has released, so that a write
-    // straight after reset is not lost. Everything else is frozen while the reference is away.
+    // straight after reset is not lost. Everything else is frozen while the reference is away, and
+    // a stop seen after the sequence has run sends it back to the search with the codes held.
     if (preset_write) begin
       state_next   = STATE_RAMP;
       pointer_next = 2'd0;
       votes_next   = '0;
       offset_load  = 1'b1;
+      ran_next     = active;
     end else if (!active) begin
-      state_next = state;
+      if (ran && enable && !manual && state != STATE_IDLE && state != STATE_FAIL) begin
+        state_next     = STATE_SEARCH;
+        search_restart = 1'b1;
+        votes_next     = '0;
+        ran_next       = 1'b0;
+      end
     end else if (manual || state == STATE_RAMP) begin
       // one coarse step per update towards the targets, fine codes at once
       state_next   = STATE_RAMP;
@@ -248,9 +286,9 @@ module yqs_sequencer (
       end else begin
         for (int s = 0; s < 4; s++) begin
           if (coarse[s] < target_coarse[s])
-            coarse_next[s] = coarse[s] + 4'd1;
+            coarse_next[s] = coarse[s] + 3'd1;
           else if (coarse[s] > target_coarse[s])
-            coarse_next[s] = coarse[s] - 4'd1;
+            coarse_next[s] = coarse[s] - 3'd1;
         end
         fine_next = target_fine;
       end
@@ -273,53 +311,83 @@ module yqs_sequencer (
             state_next    = STATE_ACQUIRE;
             measure_start = 1'b1;
             fine_next     = deal(total_next);
-          end else begin
-            coarse_next = {4{search_coarse_next}};
+          end else if (step) begin
+            coarse_next = search_coarse_next;
+            fine_next   = '0;
           end
 
         STATE_ACQUIRE: begin
           fine_next = deal(total_next);
           if (total_done) begin
-            // keep F_a, then step segment 0 down, or up from coarse 0
+            // keep F_0, then step segment 0 down, or switch the load on to step it up from coarse 0
             state_next     = STATE_CALIBRATE;
-            measuring_next = 1'b1;
+            total_0_next   = total_mean;
             total_a_next   = total_mean;
             clamped_a_next = total_clamped;
             measure_start  = 1'b1;
-            coarse_next[0] = step_down ? coarse[0] - 4'd1 : coarse[0] + 4'd1;
+            measure_from   = mean_rounded;
+            if (step_down) begin
+              cal_phase_next = CAL_STEPPED;
+              coarse_next[0] = coarse[0] - 3'd1;
+            end else begin
+              cal_phase_next = CAL_LOADED;
+            end
           end
         end
 
         STATE_CALIBRATE:
-          if (measuring) begin
-            fine_next = deal(total_next);
-            if (total_done) begin
-              // restore segment 0 and F_a whatever the outcome
-              coarse_next[0] = coarse[1];
-              fine_next      = deal(restored);
-              measuring_next = 1'b0;
-              if (clamped_a || total_clamped
-                  || (!step_down && total_a < ratio_measured + UP_HEADROOM)) begin
-                state_next      = STATE_FAIL;
-                cal_failed_next = 1'b1;
-                fail_cause_next = CAUSE_NO_FIT;
-              end else if (ratio_measured < RATIO_LOW || ratio_measured > RATIO_HIGH) begin
-                state_next      = STATE_FAIL;
-                cal_failed_next = 1'b1;
-                fail_cause_next = CAUSE_RANGE;
-              end else begin
-                arithmetic_start = 1'b1;
+          case (cal_phase)
+            // F_a with the load, then segment 0 up, counted again from the bottom
+            CAL_LOADED: begin
+              fine_next = deal(total_next);
+              if (total_done) begin
+                cal_phase_next = CAL_STEPPED;
+                total_a_next   = total_mean;
+                clamped_a_next = clamped_a | total_clamped;
+                coarse_next[0] = coarse[0] + 3'd1;
+                measure_start  = 1'b1;
+                measure_from   = 8'd0;
               end
             end
-          end else if (arithmetic_done) begin
-            state_next   = STATE_TRACK;
-            cal_load     = 1'b1;
-            pointer_next = restored[1:0];
-            votes_next   = '0;
-          end
+
+            CAL_STEPPED: begin
+              fine_next = deal(total_next);
+              if (total_done) begin
+                // restore segment 0 and F_0 whatever the outcome
+                coarse_next[0] = coarse[1];
+                fine_next      = deal(restored);
+                cal_phase_next = CAL_ARITH;
+                if (clamped_a || total_clamped
+                    || (!step_down && total_a < ratio_measured + UP_HEADROOM)) begin
+                  state_next      = STATE_FAIL;
+                  cal_failed_next = 1'b1;
+                  fail_cause_next = CAUSE_NO_FIT;
+                end else if (ratio_measured < RATIO_LOW || ratio_measured > RATIO_HIGH) begin
+                  state_next      = STATE_FAIL;
+                  cal_failed_next = 1'b1;
+                  fail_cause_next = CAUSE_RANGE;
+                end else begin
+                  arithmetic_start = 1'b1;
+                end
+              end
+            end
+
+            default:
+              if (arithmetic_done) begin
+                state_next   = STATE_TRACK;
+                cal_load     = 1'b1;
+                pointer_next = restored[1:0];
+                votes_next   = '0;
+              end
+          endcase
 
         STATE_TRACK:
-          if (step) begin
+          if (lost) begin
+            // search again rather than walk a line that may sit past the late window
+            state_next     = STATE_SEARCH;
+            search_restart = 1'b1;
+            votes_next     = '0;
+          end else if (step) begin
             decide = 1'b1;
             if (threshold_reached) begin
               update       = 1'b1;
@@ -335,29 +403,39 @@ module yqs_sequencer (
 
         default: ;
       endcase
+
+    // the load is on for both counts of a step-up calibration and the step between them
+    cal_en_next = state_next == STATE_CALIBRATE && !step_down
+                  && (cal_phase_next == CAL_LOADED || cal_phase_next == CAL_STEPPED);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state      <= STATE_IDLE;
-      measuring  <= 1'b0;
+      cal_phase  <= CAL_ARITH;
       coarse     <= '0;
       fine       <= '0;
       pointer    <= 2'd0;
       votes      <= '0;
+      ran        <= 1'b0;
+      total_0    <= '0;
       total_a    <= '0;
       clamped_a  <= 1'b0;
+      cal_en     <= 1'b0;
       cal_failed <= 1'b0;
       fail_cause <= '0;
     end else begin
       state      <= state_next;
-      measuring  <= measuring_next;
+      cal_phase  <= cal_phase_next;
       coarse     <= coarse_next;
       fine       <= fine_next;
       pointer    <= pointer_next;
       votes      <= votes_next;
+      ran        <= ran_next;
+      total_0    <= total_0_next;
       total_a    <= total_a_next;
       clamped_a  <= clamped_a_next;
+      cal_en     <= cal_en_next;
       cal_failed <= cal_failed_next;
       fail_cause <= fail_cause_next;
     end

@@ -8,15 +8,15 @@ module yqs_track_step (
   input  logic [1:0]      pointer,
   input  logic [3:0]      step_k,
   input  logic [6:0]      exchange_counts,   // round(r)
-  input  logic [3:0][3:0] coarse,
+  input  logic [3:0][2:0] coarse,
   input  logic [3:0][5:0] fine,
-  output logic [3:0][3:0] coarse_next,
+  output logic [3:0][2:0] coarse_next,
   output logic [3:0][5:0] fine_next,
   output logic [1:0]      pointer_next,
   output logic            saturated
 );
 
-  localparam logic [3:0] COARSE_TOP = 4'd11;
+  localparam logic [2:0] COARSE_TOP = 3'd7;
 
   logic signed [7:0] moved [4];   // fine code after the counts, before any exchange
   logic signed [7:0] room [4];    // counts left to the end in the update's direction
@@ -34,7 +34,7 @@ module yqs_track_step (
       moved[s]     = up ? 8'(fine[s]) + 8'(count) : 8'(fine[s]) - 8'(count);
       room[s]      = up ? 8'sd63 - moved[s] : moved[s];
       candidate[s] = room[s] < $signed({4'd0, step_k})
-                     && (up ? coarse[s] != COARSE_TOP : coarse[s] != 4'd0);
+                     && (up ? coarse[s] != COARSE_TOP : coarse[s] != 3'd0);
     end
 
   // pick the candidate nearest its end
@@ -67,10 +67,10 @@ module yqs_track_step (
       if (exchange && chosen == 2'(s))
         code = up ? moved[s] - 8'(exchange_counts) : moved[s] + 8'(exchange_counts);
       else if (moved[s] > 8'sd63 || moved[s] < 8'sd0)
-        stuck[s] = up ? coarse[s] == COARSE_TOP : coarse[s] == 4'd0;
+        stuck[s] = up ? coarse[s] == COARSE_TOP : coarse[s] == 3'd0;
 
       if (exchange && chosen == 2'(s))
-        coarse_next[s] = up ? coarse[s] + 4'd1 : coarse[s] - 4'd1;
+        coarse_next[s] = up ? coarse[s] + 3'd1 : coarse[s] - 3'd1;
       else
         coarse_next[s] = coarse[s];
 

@@ -24,6 +24,9 @@ constexpr double kStepLowPs = 4.0;
 constexpr double kStepHighPs = 12.0;
 constexpr double kRippleHz = 10e6;
 constexpr double kRipplePs = 20.0;          // peak, at the 360 deg tap
+constexpr double kWideDeltaPs = 100.0;      // falling behind rising in each segment, 4 delta of 400 ps
+constexpr double kNarrowDeltaPs = 162.0;    // late window of 261 ps at 550 MHz
+constexpr double kSupplyPerUs = 0.01;       // supply factor drift
 constexpr int kSeed = 7;
 
 std::string cases_folder;
@@ -47,6 +50,8 @@ const Corner& corner(const std::string& name) {
   return it->second;
 }
 
+bool same_line(const Codes& a, const Codes& b) { return a.therm == b.therm && a.fine == b.fine; }
+
 // One closed loop with the checks that hold in every case. A check that fails counts once in its
 // case; its first failure is printed with its time and later ones are only counted.
 class Case {
@@ -54,6 +59,7 @@ class Case {
   Case(const std::string& name, const std::string& corner_name, double mhz)
       : name_(name + " " + corner_name + format(" %.0f MHz", mhz)), loop(corner(corner_name), period_of(mhz)),
         steps(loop) {
+    loaded_.fill(-1);
     loop.on_update = [this](const Update& u) {
       steps.take(u);
       always(u);
@@ -61,9 +67,9 @@ class Case {
     };
     loop.on_fault = [this](double t, const std::string& what) { fail("line register", t, what); };
     loop.on_locked = [this](double t, bool locked) {
-      if (locked && first_lock_ < 0.0) first_lock_ = t;
       if (on_locked) on_locked(t, locked);
     };
+    loop.on_window = [this](double t, bool open) { window(t, open); };
   }
 
   ~Case() {
@@ -120,18 +126,21 @@ class Case {
     loop.run_for(duration_ps);
     on_update = previous;
     double target = loop.lock_line_ps(loop.outputs().offset);
-    double bound = steps.stats.updates ? steps.stats.largest : kStepHighPs;
+    double bound = steps.stats.updates ? std::max(std::fabs(steps.stats.smallest), std::fabs(steps.stats.largest))
+                                       : kStepHighPs;
     expect(count > 0 && std::fabs(sum / count - target) <= bound, "lock at one period",
            format("mean line %.1f ps against %.1f ps, bound %.1f ps", count ? sum / count : NAN, target, bound));
   }
 
+  // every correction in tracking 4 to 12 ps in the direction its decision asked for
   void check_steps() {
     expect(steps.stats.updates > 0, "update step", "no update in tracking");
     if (!steps.stats.updates) return;
     expect(steps.stats.smallest >= kStepLowPs && steps.stats.largest <= kStepHighPs, "update step",
-           format("%.2f to %.2f ps over %ld updates, outside 4 to 12 ps", steps.stats.smallest, steps.stats.largest,
-                  steps.stats.updates));
-    note(format("steps %.1f to %.1f ps", steps.stats.smallest, steps.stats.largest));
+           format("%+.2f%s to %+.2f%s ps over %ld updates, outside +4 to +12 ps", steps.stats.smallest,
+                  steps.stats.smallest_exchange ? " (exchange)" : "", steps.stats.largest,
+                  steps.stats.largest_exchange ? " (exchange)" : "", steps.stats.updates));
+    note(format("steps %+.1f to %+.1f ps", steps.stats.smallest, steps.stats.largest));
   }
 
   std::string name_;
@@ -146,7 +155,7 @@ class Case {
     double t = u.time_ps;
     for (int s = 0; s < kSegments; ++s) {
       if (!u.after.valid(s))
-        fail("code range", t, format("segment %d thermometer 0x%03x fine %d", s, u.after.therm[s], u.after.fine[s]));
+        fail("code range", t, format("segment %d thermometer 0x%02x fine %d", s, u.after.therm[s], u.after.fine[s]));
       // Codes may go anywhere in reset. Verilator resets a flop on the edge of its reset, so flops
       // whose synchronised reset starts low only clear at the first clock.
       int moved = std::abs(u.after.coarse(s) - u.before.coarse(s));
@@ -168,15 +177,45 @@ class Case {
 
     if (u.state > kFail) fail("state", t, format("STATUS state %d", u.state));
     if (((u.status >> 4) & 1) != u.locked) fail("status lock bit", t, format("STATUS 0x%04x, flag %d", u.status, u.locked));
+    if (u.cal_en && u.state != kCalibrate) fail("load outside calibration", t, format("cal_en high in state %d", u.state));
     double longest = std::max(loop.line_ps(u.after), loop.line_now_ps());
     if (u.locked && longest > 1.5 * loop.period())
       fail("lock near two periods", t, format("flag up with the line at %.0f ps, period %.0f ps", longest, loop.period()));
+
+    if (!loop.in_reset() && loop.reference_running() && !same_line(u.after, u.before)) ++moves_since_window_;
+  }
+
+  // Each window loads the codes of at most one logic update, and moves no coarse code by more
+  // than one.
+  void window(double t, bool open) {
+    if (open) {
+      if (moves_since_window_ > 1)
+        fail("one update a window", t, format("the codes moved %d times since the last window", moves_since_window_));
+      moves_since_window_ = 0;
+      return;
+    }
+    const Codes& line = loop.line_codes();
+    for (int s = 0; s < kSegments; ++s) {
+      if (loop.in_reset()) {
+        loaded_[s] = -1;
+        continue;
+      }
+      if (loaded_[s] >= 0 && std::abs(line.coarse(s) - loaded_[s]) > 1)
+        fail("coarse step a window", t, format("segment %d loaded coarse %d after %d", s, line.coarse(s), loaded_[s]));
+      loaded_[s] = line.coarse(s);
+    }
   }
 
   std::map<std::string, int> seen_;
   std::string note_;
-  double first_lock_ = -1.0;
+  int moves_since_window_ = 0;
+  std::array<int, kSegments> loaded_{};
 };
+
+// the coarse step that calibration takes against the table, over the mean fine count at its codes
+double table_ratio(const Corner& corner, int from, int to, const Codes& codes) {
+  return std::fabs(corner.segment(from, codes.fine[0]) - corner.segment(to, codes.fine[0])) / mean_fine_lsb(corner, codes);
+}
 
 // cold start
 
@@ -210,16 +249,14 @@ void cold_start_case(const std::string& c, double mhz) {
            format("code %d: %.1f ps against a flip point of %.1f ps", offset,
                   corner.ck0_skew_ps + corner.offset_dac_ps[offset], corner.flip_zero_ps));
 
-  // r against the coarse step that calibration took, over the mean fine count at its codes: coarse
-  // steps differ by up to 13% at the tap group crossings, so the step at the lock codes can be
-  // another one
+  // r against the coarse step that calibration took: coarse steps differ at the tap group
+  // crossing, so the step at the lock codes can be another one
   Codes codes = loop.outputs();
   double lsb = mean_fine_lsb(corner, codes);
   double r = loop.read(kRatio) / 4.0;
   k.expect(cal_from >= 0, "calibration step", "no coarse step of segment 0 seen in calibration");
   if (cal_from >= 0) {
-    double r_true = std::fabs(corner.segment(cal_from, cal_codes.fine[0]) - corner.segment(cal_to, cal_codes.fine[0])) /
-                    mean_fine_lsb(corner, cal_codes);
+    double r_true = table_ratio(corner, cal_from, cal_to, cal_codes);
     k.expect(std::fabs(r - r_true) < 0.1 * r_true, "calibrated r",
              format("r %.2f against %.2f from the table (coarse %d to %d)", r, r_true, cal_from, cal_to));
   }
@@ -235,18 +272,60 @@ void cold_start_case(const std::string& c, double mhz) {
   k.check_steps();
 }
 
-// DR1: at ss and 550 MHz the search ends at coarse 0, so calibration must step segment 0 up
-void search_at_coarse_zero_case() {
-  Case k("search ends at coarse 0", "ss", 550);
-  int search_end = -1, calibrate_coarse = -1;
+// RV19: the search ends at coarse 0, so calibration steps segment 0 up with the load on for both
+// of its counts; the load's delay drops out of r
+void step_up_calibration_case(const std::string& c, double mhz) {
+  Case k("step-up calibration", c, mhz);
+  const Corner& corner = k.loop.corner();
+  int search_end = -1, rises = 0, falls = 0, steps_up = 0, unloaded_counts = 0;
+  bool rise_at_entry = false, fall_at_restore = false, was_on = false;
+  int f0 = -1, fa = -1;
+  Codes cal_codes;
   k.on_update = [&](const Update& u) {
     if (u.state_before == kSearch && u.state == kAcquire) search_end = u.after.coarse(1);
-    if (u.state == kCalibrate && u.after.coarse(0) != u.after.coarse(1)) calibrate_coarse = u.after.coarse(0);
+    if (u.cal_en && !was_on) {
+      ++rises;
+      rise_at_entry = u.state_before == kAcquire && u.state == kCalibrate;
+      f0 = u.before.total_fine();
+    }
+    if (!u.cal_en && was_on) {
+      ++falls;
+      fall_at_restore = u.before.coarse(0) == u.before.coarse(1) + 1 && u.after.coarse(0) == u.after.coarse(1);
+    }
+    if (u.cal_en && u.after.coarse(0) > u.before.coarse(0)) {
+      ++steps_up;
+      fa = u.before.total_fine();
+      cal_codes = u.before;
+    }
+    // every count of the calibration, before segment 0 goes back, with the load on
+    bool restore = u.before.coarse(0) != u.before.coarse(1) && u.after.coarse(0) == u.after.coarse(1);
+    if (u.state_before == kCalibrate && u.state == kCalibrate && !same_line(u.after, u.before) && !restore && !u.cal_en)
+      ++unloaded_counts;
+    was_on = u.cal_en;
   };
   bool locked = k.start();
+  k.on_update = nullptr;
   k.expect(search_end == 0, "search end", format("search ended at shared coarse %d, the case needs 0", search_end));
-  k.expect(calibrate_coarse == 1, "calibration steps up", format("segment 0 went to coarse %d in calibration", calibrate_coarse));
-  if (locked) k.check_steps();
+  k.expect(steps_up == 1, "calibration steps up", format("segment 0 stepped up %d times with the load on", steps_up));
+  k.expect(rises == 1 && falls == 1 && rise_at_entry && fall_at_restore, "load over both counts",
+           format("cal_en rose %d times (at the entry to calibration %d), fell %d times (at the restore %d)", rises,
+                  rise_at_entry, falls, fall_at_restore));
+  k.expect(unloaded_counts == 0, "load over both counts", format("%d calibration counts without the load", unloaded_counts));
+
+  Codes codes = k.loop.outputs();
+  double lsb = mean_fine_lsb(corner, codes);
+  double load_counts = corner.cal_load_ps / lsb;
+  k.expect(f0 >= 0 && fa >= 0 && std::fabs(fa - f0 - load_counts) <= 0.25 * load_counts + 2, "F with the load",
+           format("F %d without the load, %d with it, against %.1f counts of load", f0, fa, load_counts));
+  if (steps_up == 1) {
+    double r = k.loop.read(kRatio) / 4.0;
+    double r_true = table_ratio(corner, 0, 1, cal_codes);
+    k.expect(std::fabs(r - r_true) < 0.1 * r_true, "calibrated r", format("r %.2f against %.2f from the table", r, r_true));
+    k.note(format("F %d, %d with the load, r %.2f against %.2f", f0, fa, r, r_true));
+  }
+  if (!locked) return;
+  k.check_lock_point(2 * kUs);
+  k.check_steps();
 }
 
 // calibration that cannot succeed: FAIL with its cause, the flag low throughout
@@ -262,18 +341,27 @@ void calibration_failure_case(const std::string& table, double mhz, int cause) {
   k.expect(status >> 9 & 1, "failure bit", format("STATUS 0x%04x", status));
   k.expect((status >> 10 & 7) == cause, "failure cause", format("cause %d, expected %d", status >> 10 & 7, cause));
   k.expect(!flag && !k.loop.locked(), "flag low", "lock flag rose");
+  k.expect(!k.loop.cal_en(), "load off", "cal_en high in FAIL");
   k.note(format("STATUS 0x%04x", status));
 }
 
-// a line whose highest codes reach two periods still locks at one
+// a line whose highest codes reach two periods: the search ends short of one period and the loop
+// locks at one
 void two_periods_case(double mhz) {
   Case k("line reaching two periods", "two_periods", mhz);
-  const Corner& c = k.loop.corner();
   Codes top = deal({kCoarseTop, kCoarseTop, kCoarseTop, kCoarseTop}, 4 * (kFineCodes - 1), 0);
   k.expect(k.loop.line_ps(top) > 2 * period_of(mhz), "case table", format("highest line %.0f ps", k.loop.line_ps(top)));
-  (void)c;
-  if (!k.start()) return;
-  k.check_lock_point(2 * kUs);
+  double search_end = -1.0;
+  k.on_update = [&](const Update& u) {
+    if (u.state_before == kSearch && u.state == kAcquire) search_end = k.loop.line_ps(u.after);
+  };
+  bool locked = k.start();
+  k.on_update = nullptr;
+  double target = k.loop.lock_line_ps(k.loop.outputs().offset);
+  k.expect(search_end > 0.0 && search_end < target, "search ends short of one period",
+           search_end > 0.0 ? format("search ended at a %.0f ps line against %.0f ps", search_end, target)
+                            : format("no search end, state %d", k.loop.state()));
+  if (locked) k.check_lock_point(2 * kUs);
 }
 
 // flip point past the DAC's last code: code 31, STATUS[13], and the loop still locks
@@ -346,9 +434,47 @@ void band_crossing_case(const std::string& c) {
   k.note(format("%ld exchanges", k.steps.stats.exchanges));
 }
 
-// DR14: reference stop and return, at the same period or another
-void reference_stop_case(const std::string& c, double return_mhz) {
-  Case k("reference stop", c, 500);
+// RV20: a supply drift in tracking carries exchanges across the tap group crossing (coarse 3 to
+// 4) both ways. The reference sits where a segment's delay is midway between the bottom of band 4
+// and the top of band 3, and the supply factor is ramped until a segment needs the one, then the
+// other, then the first again, so every segment has to exchange across the crossing both ways.
+void supply_drift_case(const std::string& c) {
+  const Corner& table = corner(c);
+  double middle = std::sqrt(table.segment(4, 0) * table.segment(3, kFineCodes - 1));
+  double mhz = std::clamp(1e6 / (kSegments * middle), 450.0, 550.0);
+  Case k("supply drift across coarse 3 to 4", c, mhz);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  double needed = loop.lock_line_ps(loop.outputs().offset) / kSegments;
+
+  int up = 0, down = 0;
+  bool dropped = false;
+  k.on_update = [&](const Update& u) {
+    if (u.state_before != kTrack || u.state != kTrack) return;
+    for (int s = 0; s < kSegments; ++s) {
+      up += u.before.coarse(s) == 3 && u.after.coarse(s) == 4;
+      down += u.before.coarse(s) == 4 && u.after.coarse(s) == 3;
+    }
+  };
+  k.on_locked = [&](double, bool locked) { dropped |= !locked; };
+  const double targets[] = {table.segment(4, 0), table.segment(3, kFineCodes - 1), table.segment(4, 0)};
+  for (double target : targets) {
+    double scale = needed / target;
+    loop.ramp_supply_scale(kSupplyPerUs, scale);
+    loop.run_until([&] { return loop.supply_scale() == scale; }, 40 * kUs);
+    loop.run_for(2 * kUs);
+  }
+  k.expect(down > 0 && up > 0, "exchanges across the crossing", format("%d down and %d up", down, up));
+  k.expect(!dropped && loop.locked(), "flag stays up", "lock flag fell in the drift");
+  k.check_steps();
+  k.note(format("supply factor %.3f to %.3f, %d exchanges down and %d up across it", needed / targets[0],
+                needed / targets[1], down, up));
+}
+
+// DR14: reference stop and return in lock, at the same period or another; the logic searches again
+void reference_stop_case(const std::string& c, double mhz, double return_mhz) {
+  Case k(format("reference stop, return at %.0f MHz", return_mhz), c, mhz);
   if (!k.start()) return;
   Loop& loop = k.loop;
   loop.run_for(kUs);
@@ -371,69 +497,105 @@ void reference_stop_case(const std::string& c, double return_mhz) {
   k.expect(loop.outputs() == held, "codes held", format("codes moved from %s to %s", held.text().c_str(),
                                                          loop.outputs().text().c_str()));
 
+  bool searched = false;
+  k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
   loop.set_period(period_of(return_mhz));
   loop.start_reference();
   loop.run_for(0.2 * kUs);
   k.expect(!(loop.read(kStatus) >> 14 & 1), "stop bit", "STATUS[14] still set after the return");
   if (!k.relock("the return")) return;
+  k.expect(searched, "search after the return", "the logic did not search again");
+  k.expect((loop.read(kOffset) & 0x1f) == held.offset, "offset held", "offset code changed over the return");
   loop.run_for(kUs);
   k.check_lock_point(2 * kUs);
 }
 
-// A step of some percent moves the lock point by tens of updates, so the flag may fall; it must be
-// up again within the reset-to-lock limit, at the new period.
-// a stop in the start-up sequence: the logic resumes from the held codes and still locks
-void stop_in_start_case(const std::string& c, int state) {
-  Case k(format("reference stop in state %d", state), c, 500);
+// RV13: a stop right after the codes moved, in each state, and a return with the divider at each
+// count. The window checks of every case catch a stale decision or a second update in a window.
+void stop_return_case(const std::string& c, double mhz, int state, int count) {
+  Case k(format("stop in state %d, divider back at %d,", state, count), c, mhz);
   Loop& loop = k.loop;
-  release_reset(loop);
-  bool reached = loop.run_until([&] { return loop.state() == state; }, 10 * kUs);
-  k.expect(reached, "case state", format("state %d not reached", state));
-  loop.run_for(0.05 * kUs);
+  if (state == kRamp) {
+    if (!k.start()) return;
+    loop.run_for(kUs);
+    Preset p = make_preset(loop, 0.0);
+    p.codes = loop.outputs();
+    for (int s = 0; s < kSegments; ++s) {
+      p.codes.therm[s] = thermometer(std::min(p.codes.coarse(s) + 2, kCoarseTop));
+      p.code[s] = code_register(p.codes, s);
+    }
+    write_preset(loop, p);
+  } else {
+    release_reset(loop);
+  }
+
+  bool moved = false;
+  k.on_update = [&](const Update& u) { moved = u.state == state && u.state_before == state && !same_line(u.after, u.before); };
+  bool reached = loop.run_until([&] { return moved; }, 15 * kUs);
+  k.expect(reached, "case state", format("no move of the codes in state %d", state));
+  if (!reached) return;
   loop.stop_reference();
   loop.run_for(kUs);
   k.expect(!loop.locked(), "flag at the stop", "lock flag up with the reference stopped");
-  loop.start_reference();
+
+  bool searched = false;
+  k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
+  loop.start_reference(count);
   if (!k.relock("the return", 15 * kUs)) return;
+  k.expect(searched, "search after the return", "the logic did not search again");
   loop.run_for(kUs);
   k.check_lock_point(2 * kUs);
 }
 
-// a period beyond the line's reach: the codes saturate at the bottom and the flag stays low
+// A period that ramps beyond the top of the line: tracking follows it to the highest codes, the
+// flag falls there, and the search that follows runs off the top.
 void saturation_case() {
-  Case k("saturation", "ss", 550);
+  Case k("saturation at the top", "ff", 450);
   if (!k.start()) return;
   Loop& loop = k.loop;
-  loop.set_period(1400.0);
-  loop.run_for(10 * kUs);
-  bool rose = false;
-  k.on_locked = [&](double, bool locked) { rose |= locked; };
-  loop.run_for(5 * kUs);
-  Codes bottom = deal({0, 0, 0, 0}, 0, loop.outputs().offset);
-  k.expect(loop.outputs() == bottom, "saturated codes", "codes " + loop.outputs().text());
-  k.expect(!rose && !loop.locked(), "flag low in saturation", "lock flag up with the codes saturated");
+  const Codes top = deal({kCoarseTop, kCoarseTop, kCoarseTop, kCoarseTop}, kSegments * (kFineCodes - 1), 0);
+  bool searched = false, rose = false, fell_at_top = false;
+  k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
+  k.on_locked = [&](double, bool locked) {
+    rose |= locked;
+    if (!locked) fell_at_top = same_line(loop.outputs(), top);
+  };
+  loop.ramp_period(50.0, 3600.0);
+  loop.run_until([&] { return loop.state() == kFail; }, 40 * kUs);
+  loop.run_for(2 * kUs);
+  uint16_t status = loop.read(kStatus);
+  k.expect(fell_at_top, "flag falls at the top", "codes " + loop.outputs().text());
+  k.expect(searched && (status & 0xf) == kFail && (status >> 10 & 7) == 1, "search runs off the top",
+           format("searched %d, STATUS 0x%04x", searched, status));
+  k.expect(!rose && !loop.locked(), "flag low out of range", "lock flag up again beyond the line's reach");
 }
 
+// A step of some percent moves the lock point by tens of updates, so the flag may fall; once it
+// falls the logic searches again, and the flag must be up again within the reset-to-lock limit.
 void period_step_case(const std::string& c, double to_mhz) {
   Case k("period step", c, 500);
   if (!k.start()) return;
   Loop& loop = k.loop;
   loop.run_for(kUs);
   double step_at = -1.0, fell_at = -1.0, rose_at = -1.0;
+  bool searched = false;
   k.on_locked = [&](double t, bool locked) {
     if (step_at < 0.0) return;
     if (!locked && fell_at < 0.0) fell_at = t;
     if (locked && fell_at >= 0.0 && rose_at < 0.0) rose_at = t;
   };
+  k.on_update = [&](const Update& u) { searched |= fell_at >= 0.0 && u.state == kSearch; };
   loop.set_period(period_of(to_mhz));
   step_at = loop.now();
   loop.run_until([&] { return rose_at >= 0.0; }, kLockLimitPs);
   k.expect(loop.locked(), "relock", format("lock flag low 10 us after the step to %.0f MHz", to_mhz));
-  if (fell_at >= 0.0)
+  if (fell_at >= 0.0) {
+    k.expect(searched, "search after the loss", "the logic did not search again after the flag fell");
     k.note(format("flag fell %.2f us after the step, up %.2f us after it", (fell_at - step_at) * 1e-6,
                   rose_at < 0.0 ? NAN : (rose_at - step_at) * 1e-6));
-  else
+  } else {
     k.note("flag stayed up");
+  }
   k.check_lock_point(2 * kUs);
 }
 
@@ -522,10 +684,19 @@ void registers_case() {
   k.expect(control & 1, "enable reset", format("CONTROL 0x%04x", control));
   k.expect(loop.read(kRefPs) == 2000, "REF_PS written", format("REF_PS %d", loop.read(kRefPs)));
   int lowest = loop.read(kLowest);
-  k.expect(lowest >= 14 * 16 && lowest <= 18 * 16, "LOWEST reset", format("LOWEST %d", lowest));
+  k.expect(lowest >= 11 * 16 && lowest <= 14 * 16, "LOWEST reset", format("LOWEST %d", lowest));
   loop.write(kStepK, 0);
   loop.run_for(0.1 * kUs);
   k.expect(loop.read(kStepK) == 1, "K of 0", format("K reads %d after writing 0", loop.read(kStepK)));
+
+  // a coarse target above the top is stored as the top
+  loop.write(kCode0 + 2, 0x2a0f);
+  loop.run_for(0.1 * kUs);
+  uint16_t control_now = loop.read(kControl);
+  loop.write(kControl, control_now | 2);
+  loop.run_for(kUs);
+  k.expect(loop.outputs().coarse(2) == kCoarseTop && loop.outputs().fine[2] == 0x2a, "coarse target clamp",
+           "codes " + loop.outputs().text());
 }
 
 }  // namespace
@@ -538,18 +709,34 @@ int main(int argc, char** argv) {
   cases_folder = argv[1];
   Loop::randomize_initial_state(kSeed);
 
+  const char* tables[] = {"tt", "ss", "ff", "ss_cold"};
   try {
-    for (const char* c : {"tt", "ss", "ff"}) corner(c);
+    for (const char* c : tables) corner(c);
     for (const char* t : {"no_calibration", "ratio_out_of_range", "short_line", "two_periods", "offset_range"}) corner(t);
   } catch (const InputError& e) {
     std::fprintf(stderr, "logic_bench: %s\n", e.what());
     return 2;
   }
+  // RV12: the ss table with every fall behind its rise by 100 ps (4 delta of 400 ps), and by 162 ps,
+  // which leaves a late window of T/2 - 648 ps, about 260 ps at 550 MHz, the review's figure at ss
+  // and -40 C. A line held 400 ps past one period, as a stop at 450 MHz and a return at 550 MHz
+  // leave it, reads early in the narrower one.
+  for (auto [name, delta] : {std::pair<const char*, double>{"ss_delta_400", kWideDeltaPs}, {"ss_delta_648", kNarrowDeltaPs}}) {
+    Corner wide = corner("ss");
+    wide.name = name;
+    for (int c = 0; c < kCoarseCodes; ++c)
+      for (int f = 0; f < kFineCodes; ++f) wide.segment_fall_ps[c][f] = wide.segment_ps[c][f] + delta;
+    corners.emplace(wide.name, wide);
+  }
 
   const char* all[] = {"tt", "ss", "ff"};
-  for (const char* c : all)
-    for (double mhz : {450.0, 500.0, 550.0}) cold_start_case(c, mhz);
-  search_at_coarse_zero_case();
+  for (const char* c : tables)
+    for (int mhz = 450; mhz <= 550; mhz += 10) cold_start_case(c, mhz);
+  cold_start_case("ss_delta_400", 550);
+  for (int mhz = 450; mhz <= 550; mhz += 10) cold_start_case("ss_delta_648", mhz);
+  step_up_calibration_case("ss", 550);
+  step_up_calibration_case("ss_delta_400", 550);
+  step_up_calibration_case("ss_delta_648", 550);
   calibration_failure_case("no_calibration", 550, 2);
   calibration_failure_case("ratio_out_of_range", 500, 3);
   calibration_failure_case("short_line", 450, 1);
@@ -558,12 +745,18 @@ int main(int argc, char** argv) {
   for (const char* c : all)
     for (double mhz : {450.0, 500.0, 550.0}) ripple_case(c, mhz);
   for (const char* c : all) band_crossing_case(c);
+  // only ff reaches the crossing inside the band
+  supply_drift_case("ff");
   for (const char* c : all) {
-    reference_stop_case(c, 500);
-    reference_stop_case(c, 470);
+    reference_stop_case(c, 500, 500);
+    reference_stop_case(c, 500, 470);
   }
-  for (const char* c : all)
-    for (int state : {kSearch, kAcquire, kCalibrate}) stop_in_start_case(c, state);
+  for (const char* c : tables) reference_stop_case(c, 450, 550);
+  reference_stop_case("ss_delta_400", 450, 550);
+  reference_stop_case("ss_delta_648", 450, 550);
+  for (auto [c, mhz] : {std::pair<const char*, double>{"tt", 500}, {"ss", 550}, {"ff", 500}})
+    for (int state : {kSearch, kAcquire, kCalibrate, kTrack, kRamp})
+      for (int count = 0; count < 8; ++count) stop_return_case(c, mhz, state, count);
   saturation_case();
   for (const char* c : all) {
     period_step_case(c, 480);

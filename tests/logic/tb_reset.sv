@@ -11,10 +11,11 @@ module tb_reset;
   logic [15:0]      reg_wdata = 16'h5a5a;
   logic             reg_we = 1'b0;
   logic [15:0]      reg_rdata;
-  logic [3:0][10:0] coarse_therm;
+  logic [3:0][6:0]  coarse_therm;
   logic [3:0][5:0]  fine;
   logic [4:0]       offset;
   logic             locked;
+  logic             cal_en;
 
   yqs_logic dut (.*);
 
@@ -36,10 +37,11 @@ module tb_reset;
       reg_addr = 4'(address);
       #0.1 found += unknown_bits(64'(reg_rdata), 16);
     end
-    found += unknown_bits(64'(coarse_therm), 44);
+    found += unknown_bits(64'(coarse_therm), 28);
     found += unknown_bits(64'(fine), 24);
     found += unknown_bits(64'(offset), 5);
     found += unknown_bits(64'(locked), 1);
+    found += unknown_bits(64'(cal_en), 1);
     $display("%s: %0d unknown output bits", when, found);
     unknown += found;
   endtask
