@@ -20,6 +20,7 @@ import line  # noqa: E402
 import loop_behavioural  # noqa: E402
 import model  # noqa: E402
 import plumbing  # noqa: E402
+import segtable  # noqa: E402
 import yqsbench  # noqa: E402
 
 ROOT = yqsbench.ROOT
@@ -28,6 +29,12 @@ EDGE_PS = 50.0
 PRESET_CLOCK_PS = 100
 # reference cycles of the transistor run
 CYCLES = 13
+# Largest time step of the ten-cycle pair. On the same decks the tt pair read a correction of
+# 7.69 ps at 20 ps and 8.31 ps at 5 ps, and an ff pair 7.89 ps at 10 ps and 8.28 ps at 5 ps. At 20
+# and 10 ps one segment's delay scattered by up to 0.3 ps from edge to edge, at 5 ps by 0.03 ps.
+# 5 ps takes about 6200 time points a run, 1.5 to 2.4 times as many as 20 ps over the corners.
+# The supply probe reads currents and keeps the coarser step of --tmax-ps.
+TEN_CYCLE_TMAX_PS = 5.0
 # the settling run starts this far off lock, as the model's recovery does
 SETTLING_OFFSET_PS = -100.0
 SETTLING_UPDATES = 160
@@ -64,6 +71,8 @@ THRESHOLD_HOLD = 7
 # by less than one maximum time step cannot change what the loop does.
 REVERSAL_LIMIT_S = 20e-12
 
+THERMOMETER = range(1, segtable.COARSE_TOP + 1)
+
 
 def with_threshold(control, count):
     return (control & ~THRESHOLD_MASK) | (count << THRESHOLD_SHIFT)
@@ -86,13 +95,26 @@ def model_correction_ps(table, before, after):
     return loop_behavioural.line_delay(table, after) - loop_behavioural.line_delay(table, before)
 
 
+def correction_ratio(transistor_ps, model_ps):
+    """Transistor correction over the model's, both signed; a model correction of zero or of the
+    other sign gives no ratio."""
+    if not (np.isfinite(transistor_ps) and np.isfinite(model_ps)):
+        raise yqsbench.BenchError(f"corrections {transistor_ps} and {model_ps} ps")
+    if model_ps == 0:
+        raise yqsbench.BenchError("the model's correction for the run's codes is zero")
+    if transistor_ps * model_ps < 0:
+        raise yqsbench.BenchError(f"the transistor run corrected {transistor_ps:+.2f} ps where the model "
+                                  f"corrects {model_ps:+.2f} ps for the same codes")
+    return transistor_ps / model_ps
+
+
 # transistor deck
 
 def register_levels(codes, vline):
     """Each segment's code register at its preset code, its clock gate shut."""
     levels = []
     for segment, (coarse, fine) in enumerate(codes):
-        bits = {f"th{j}": int(coarse >= j) for j in range(1, 12)}
+        bits = {f"th{j}": int(coarse >= j) for j in THERMOMETER}
         bits.update({f"f{b}": (fine >> b) & 1 for b in range(6)})
         instance = f"xtop.xseg{segment}"
 
@@ -150,12 +172,13 @@ def clocking_levels(vdd):
 
 
 def code_levels(codes, offset_code, vdd):
-    """Logic outputs at the preset: (node, volts) for every code and offset bit."""
+    """Logic outputs at the preset: (node, volts) for every code and offset bit, and cal_en low."""
     levels = []
     for segment, (coarse, fine) in enumerate(codes):
-        levels += [(f"th{segment}_{j}", vdd * (coarse >= j)) for j in range(1, 12)]
+        levels += [(f"th{segment}_{j}", vdd * (coarse >= j)) for j in THERMOMETER]
         levels += [(f"f{segment}_{b}", vdd * ((fine >> b) & 1)) for b in range(6)]
     levels += [(f"o{b}", vdd * ((offset_code >> b) & 1)) for b in range(5)]
+    levels.append(("cal_en", 0.0))
     return levels
 
 
@@ -187,7 +210,7 @@ vhold xtop.vline 0 {vline:.4f}
 
 xtop ref_in rst_n clk_logic decision decision0 ref_ok win
 + {ports}
-+ {" ".join(OFFSET_PORTS)}
++ {" ".join(LOGIC_PORTS)}
 + {lanes}
 + vddl vdd vss yqs_top
 {lane_loads}
@@ -262,16 +285,18 @@ def rest_point(settings, folder, codes, offset_code, vline):
 def code_ports():
     names = []
     for segment in range(4):
-        names += [f"th{segment}_{j}" for j in range(1, 12)]
+        names += [f"th{segment}_{j}" for j in THERMOMETER]
         names += [f"f{segment}_{b}" for b in range(6)]
     return names
 
 
 OFFSET_PORTS = [f"o{b}" for b in range(5)]
+# the logic's ports after the codes: the offset code and the calibration load's enable
+LOGIC_PORTS = OFFSET_PORTS + ["cal_en"]
 LANES = [f"l{lane}c{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
 SAVED = ["v(xtop.ck0)", "v(xtop.ckpd)", "v(xtop.tap360)", "v(xtop.vline)", "v(clk_logic)", "v(win)", "v(decision)",
-         "v(preset_ok_dac)", "v(locked_dac)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
-        [f"v(th{s}_{j})" for s in range(4) for j in range(1, 12)] + [f"v({o})" for o in OFFSET_PORTS]
+         "v(preset_ok_dac)", "v(locked_dac)", "v(cal_en)"] + [f"v(f{s}_{b})" for s in range(4) for b in range(6)] + \
+        [f"v(th{s}_{j})" for s in range(4) for j in THERMOMETER] + [f"v({o})" for o in OFFSET_PORTS]
 PROBE_SAVED = ["i(vvddl)", "i(vprobe)"]
 
 
@@ -304,7 +329,7 @@ vrst rst_n 0 {vdd}
 
 xtop ref_in rst_n clk_logic decision decision0 ref_ok win
 + {ports}
-+ {" ".join(OFFSET_PORTS)}
++ {" ".join(LOGIC_PORTS)}
 + {lanes}
 + vddl vdd vss yqs_top
 {lane_loads}
@@ -347,7 +372,7 @@ def codes_at(waves, index, threshold):
     """Per-segment (coarse, fine) on the register inputs at sample index."""
     codes = []
     for s in range(4):
-        coarse = sum(int(waves[f"v(th{s}_{j})"][index] > threshold) for j in range(1, 12))
+        coarse = sum(int(waves[f"v(th{s}_{j})"][index] > threshold) for j in THERMOMETER)
         fine = sum(int(waves[f"v(f{s}_{b})"][index] > threshold) << b for b in range(6))
         codes.append((coarse, fine))
     return codes
@@ -381,7 +406,12 @@ def ten_cycle_figures(waves, period_s, flip_main_s, step_s, control=None):
     error against the main detector's flip point asked for, and is at least a third of
     the update that the logic made. The flip point is flip_main_s after the detector's
     clock, and the run's own ck0 to ckpd skew, offset DAC included, puts it in tap error
-    terms."""
+    terms.
+
+    Note that the main detector's input pair pulls the 360 deg tap while ckpd rises, by an
+    amount that follows the tap's place against ckpd. On the eight-tap schematic the ten-cycle
+    correction read 0.74, 0.23 and 0.07 ps more at ff, tt and ss than with the detector's input
+    fed from an ideal copy of the tap, which matched one segment's measured counts within 0.6%."""
     time_s = waves["time"]
     vdd = float(np.max(waves["v(clk_logic)"]))
     start = START_NS * 1e-9
@@ -536,6 +566,15 @@ def simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, vline, re
     return waves, wall, points, len(reversals)
 
 
+def check_load_off(waves, vdd):
+    """A tracking run keeps the calibration load off; on, it would delay the detector clock."""
+    if "v(cal_en)" not in waves:
+        raise yqsbench.BenchError("the run lacks v(cal_en)")
+    running = np.asarray(waves["time"]) > START_NS * 1e-9
+    if np.any(np.asarray(waves["v(cal_en)"])[running] > vdd / 2):
+        raise yqsbench.BenchError("cal_en rose in a tracking run")
+
+
 def loaded_vline(waves, vdd, hold_v, period_s):
     """Start value of vline for a free run, from a probe run that held vline at hold_v.
 
@@ -607,7 +646,7 @@ def probe_supply(settings, folder, registers, period_ps, tmax_ps, rest):
     print(f"supply probe: vline held at {hold:.4f} V, filter {ohms:.2f} ohm and {farads * 1e9:.3f} nF, "
           f"whole loop draws {load * 1e3:.3f} mA and {reload * 1e12:.2f} pC a window, vline settles at "
           f"{loaded:.4f} V between windows, start at {start:.4f} V", file=sys.stderr)
-    return start, wall, points
+    return dict(start=start, settled=loaded, load=load, wall_s=wall, points=points)
 
 
 def run_ten_cycles(settings, folder, registers, period_ps, flip_main_ps, step_ps, tmax_ps, vline, rest,
@@ -628,6 +667,8 @@ def run_ten_cycles(settings, folder, registers, period_ps, flip_main_ps, step_ps
                                   vline, rest)
         waves, wall, points, reversals = loop_job.result()
         control, control_wall, control_points, _ = control_job.result()
+    check_load_off(waves, settings["vdd"])
+    check_load_off(control, settings["vdd"])
     found = ten_cycle_figures(waves, period_ps * 1e-12, flip_main_ps * 1e-12, step_ps * 1e-12, control)
     found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals,
                  control_wall_s=control_wall, control_points=control_points)
@@ -650,7 +691,7 @@ def whole_run(settings, folder, blocks_file, blocks, args):
     registers, codes = transistor_registers(blocks_file, args.period_ps, SETTLING_OFFSET_PS, folder)
     hold = settings["vdd"] - line.LOADED_DROP_V
     rest, _ = rest_point(settings, folder / "rest", codes, registers["OFFSET"], hold)
-    vline, _, _ = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)
+    vline = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)["start"]
     found = run_ten_cycles(settings, folder / "whole", registers, args.period_ps,
                            blocks["flip_main_ps"], 0.0, args.tmax_ps, vline, rest, cycles=8 * args.whole + 2)
     print(f"whole transistor run: {found['stop_ns']:.0f} ns in {found['wall_s']:.0f} s, "
@@ -671,15 +712,16 @@ def transistor_run(settings, folder, blocks_file, blocks, args):
     step_ps = registers["K"] * loop_behavioural.mean_fine_step(table, codes)
     hold = settings["vdd"] - line.LOADED_DROP_V
     rest, rest_wall = rest_point(settings, folder / "rest", codes, registers["OFFSET"], hold)
-    vline, probe_wall, probe_points = probe_supply(settings, folder / "probe", registers, args.period_ps,
-                                                   args.tmax_ps, rest)
+    probe = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)
+    vline = probe["start"]
     target = lock_error_ps(blocks, registers["OFFSET"])
     print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in codes)
           + f", offset code {registers['OFFSET']}, K {registers['K']}, lock point {target:+.2f} ps, "
           f"vline {vline:.4f} V", file=sys.stderr)
     found = run_ten_cycles(settings, folder / "transistors", registers, args.period_ps, blocks["flip_main_ps"],
-                           step_ps, args.tmax_ps, vline, rest)
-    found.update(rest_wall_s=rest_wall, probe_wall_s=probe_wall, probe_points=probe_points, lock_error_ps=target,
+                           step_ps, TEN_CYCLE_TMAX_PS, vline, rest)
+    found.update(rest_wall_s=rest_wall, probe_wall_s=probe["wall_s"], probe_points=probe["points"],
+                 probe_vline=probe["settled"], probe_load=probe["load"], lock_error_ps=target,
                  model_correction_ps=model_correction_ps(table, found["codes_before"], found["codes_after"]))
     return found
 
@@ -689,7 +731,8 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
     parser.add_argument("--period-ps", type=float, default=2000.0)
     parser.add_argument("--updates", type=int, default=SETTLING_UPDATES, help="settling run length in updates")
-    parser.add_argument("--tmax-ps", type=float, default=20.0)
+    parser.add_argument("--tmax-ps", type=float, default=20.0, help="largest time step of the supply probe "
+                        "and of the whole run")
     parser.add_argument("--folder")
     parser.add_argument("--whole", type=int, metavar="UPDATES",
                         help="instead of the two-run form, run the whole loop on transistors for this "
@@ -702,7 +745,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     try:
-        blocks_file, _ = model.measure_blocks(settings, folder / "blocks", every_count=False)
+        blocks_file, block_values = model.measure_blocks(settings, folder / "blocks")
         blocks = loop_behavioural.read_model_input(blocks_file)
         print(f"block runs: {time.monotonic() - began:.0f} s", file=sys.stderr)
         if args.whole:
@@ -736,6 +779,10 @@ def main(argv=None):
           f"{ten['drift_ps']:+.2f} ps, clk_logic {ten['clock_cycles']:.2f} cycles after the first reference "
           f"edge, window opens {ten['window_opens_cycles']:.2f} cycles after clk_logic for "
           f"{ten['window_cycles']:.2f}", file=sys.stderr)
+    table_vline = block_values["vline"]
+    print(f"vline: table runs {table_vline:.4f} V (mean, sink {segtable.loop_load_a(settings) * 1e3:.3f} mA), "
+          f"supply probe settles at {ten['probe_vline']:.4f} V between windows with the whole loop drawing "
+          f"{ten['probe_load'] * 1e3:.3f} mA", file=sys.stderr)
     print(f"run times: rest point {ten['rest_wall_s']:.0f} s, probe {ten['probe_wall_s']:.0f} s "
           f"({ten['probe_points']} points), ten-cycle {ten['wall_s']:.0f} s ({ten['points']} points), control {ten['control_wall_s']:.0f} s "
           f"({ten['control_points']} points), settling {settling['wall_s']:.0f} s ({settling['points']} points), "
@@ -765,9 +812,17 @@ def main(argv=None):
     yqsbench.emit("model_correction_ps", ten["model_correction_ps"])
     yqsbench.emit("transistor_control_drift_ps", ten["drift_ps"])
     yqsbench.emit("transistor_ck0_skew_ps", ten["skew_ps"])
+    yqsbench.emit("table_vline_offset_mv", (table_vline - ten["probe_vline"]) * 1e3)
+    yqsbench.emit("loop_load_ma", ten["probe_load"] * 1e3)
     yqsbench.emit("settling_run_s", settling["wall_s"])
     yqsbench.emit("transistor_run_s", ten["wall_s"])
     yqsbench.emit("loop_bench_s", time.monotonic() - began)
+    try:
+        ratio = correction_ratio(ten["correction_ps"], ten["model_correction_ps"])
+    except yqsbench.BenchError as error:
+        print(f"loop: no correction ratio: {error}", file=sys.stderr)
+        return 1
+    yqsbench.emit("correction_ratio", ratio)
     return 0
 
 

@@ -15,11 +15,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cosim"))
 import edges  # noqa: E402
 import plumbing  # noqa: E402
+import segtable  # noqa: E402
 import yqsbench  # noqa: E402
 
 ROOT = yqsbench.ROOT
 MODEL = ROOT / "model" / "build" / "yqs_model"
-COARSE_CODES = 12
+COARSE_CODES = segtable.COARSE_TOP + 1
 FINE_CODES = 64
 OFFSET_CODES = 32
 VDD = 1.8
@@ -31,8 +32,10 @@ RECOVERY_HOLD_UPDATES = 8
 START_NS = 20.0
 
 # model input file: key, then how many numbers follow on its line or lines
-SCALARS = ["vdd", "temp", "flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps"]
-POSITIVE = ["window_delay_ps", "logic_delay_ps"]
+SCALARS = ["vdd", "temp", "flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps",
+           "cal_load_ps"]
+POSITIVE = ["window_delay_ps", "logic_delay_ps", "cal_load_ps"]
+TABLES = ["segment_ps", "segment_fall_ps"]
 PRESET_NAMES = ["CONTROL", "REF_PS", "R", "FINE_STEP", "K", "OFFSET", "CODE0", "CODE1", "CODE2", "CODE3"]
 PRESET_OPTIONAL = ["LOWEST"]
 
@@ -64,6 +67,8 @@ def read_model_input(path):
     while index < len(lines):
         key, rest = lines[index][0], lines[index][1:]
         index += 1
+        if key in found:
+            raise yqsbench.BenchError(f"{path}: {key} given twice")
         if key == "corner":
             if len(rest) != 1:
                 raise yqsbench.BenchError(f"{path}: garbled corner line")
@@ -72,14 +77,15 @@ def read_model_input(path):
             if len(rest) != 1:
                 raise yqsbench.BenchError(f"{path}: {key} takes one value")
             found[key] = _numbers(rest, path, key)[0]
-        elif key == "segment_ps":
-            if [w for w in rest] != [str(COARSE_CODES), str(FINE_CODES)]:
-                raise yqsbench.BenchError(f"{path}: segment_ps must be 12 64, not {' '.join(rest)}")
+        elif key in TABLES:
+            shape = f"{COARSE_CODES} {FINE_CODES}"
+            if " ".join(rest) != shape:
+                raise yqsbench.BenchError(f"{path}: {key} must be {shape}, not {' '.join(rest)}")
             rows = lines[index:index + COARSE_CODES]
             index += COARSE_CODES
             if len(rows) != COARSE_CODES or any(len(row) != FINE_CODES for row in rows):
-                raise yqsbench.BenchError(f"{path}: segment table short of 12 rows of 64")
-            found["segment_ps"] = np.array([_numbers(row, path, key) for row in rows])
+                raise yqsbench.BenchError(f"{path}: {key} short of {COARSE_CODES} rows of {FINE_CODES}")
+            found[key] = np.array([_numbers(row, path, key) for row in rows])
         elif key == "offset_dac_ps":
             if rest != [str(OFFSET_CODES)]:
                 raise yqsbench.BenchError(f"{path}: offset_dac_ps must be 32, not {' '.join(rest)}")
@@ -90,11 +96,12 @@ def read_model_input(path):
         else:
             raise yqsbench.BenchError(f"{path}: unknown key {key}")
 
-    missing = [k for k in ["corner", "segment_ps", "offset_dac_ps"] + SCALARS if k not in found]
+    missing = [k for k in ["corner", "offset_dac_ps"] + TABLES + SCALARS if k not in found]
     if missing:
         raise yqsbench.BenchError(f"{path}: missing {', '.join(missing)}")
-    if np.any(found["segment_ps"] <= 0):
-        raise yqsbench.BenchError(f"{path}: a segment delay is not positive")
+    for key in TABLES:
+        if np.any(found[key] <= 0):
+            raise yqsbench.BenchError(f"{path}: a delay under {key} is not positive")
     if found["offset_dac_ps"][0] != 0 or np.any(found["offset_dac_ps"] < 0):
         raise yqsbench.BenchError(f"{path}: the offset table must start at 0 and never go negative")
     for key in POSITIVE:
@@ -238,7 +245,7 @@ def compile_logic(folder, registers, blocks):
     sources = [ROOT / "benches/cosim/yqs_cosim.sv", ROOT / "benches/cosim/loop_behavioural.sv"]
     sources += sorted((ROOT / "rtl").glob("*.sv"))
     defines = [f"-DYQS_{name}=16'd{value}" for name, value in registers.items()]
-    for key in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps"):
+    for key in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps", "cal_load_ps"):
         defines.append(f"-DYQS_{key.upper()}={blocks[key]:.4f}")
     command = ["iverilog", "-g2012", "-s", "yqs_loop_behavioural", "-o", "loop_behavioural.vvp"]
     result = subprocess.run(command + defines + [str(s) for s in sources], cwd=folder,
@@ -255,6 +262,7 @@ def run(blocks, registers, period_ps, updates_count, folder, tmax_ps=2.0):
     table = blocks["segment_ps"]
     codes = preset_codes(registers)
     (folder / "segment_table.hex").write_text(hex_fs(table))
+    (folder / "segment_fall_table.hex").write_text(hex_fs(blocks["segment_fall_ps"]))
     (folder / "offset_table.hex").write_text(hex_fs(blocks["offset_dac_ps"]))
     compile_logic(folder, registers, blocks)
 

@@ -2,7 +2,7 @@ yucquadspine settling run: behavioural line, divider and detectors around the lo
 * This is the settling run of the specification's two-run form. Behavioural blocks stand
 * in for the line, the offset DAC, the divider and both detectors, by design, with every
 * delay fitted to the corner's block benches through the model input file.
-* benches/loop_behavioural.py writes loop_params.spice, the two tables and
+* benches/loop_behavioural.py writes loop_params.spice, the three tables and
 * loop_behavioural.vvp into the run folder and runs this deck there.
 
 .include loop_params.spice

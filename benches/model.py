@@ -21,13 +21,25 @@ import yqsbench  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
 WORKERS = 3
-COARSE_CODES = 12
+COARSE_CODES = segtable.COARSE_TOP + 1
 FINE_CODES = 64
 
-# The built table is checked against codes measured directly at a middle and at the top coarse
+# The built tables are checked against codes measured directly at a middle and at the top coarse
 # code, at a binary carry and across the middle unary crossing.
-CHECK_CODES = {5: (32, 31, 8), 11: (56, 32, 31)}
+CHECK_CODES = {5: (32, 31, 8), segtable.COARSE_TOP: (56, 32, 31)}
 CHECK_LIMIT_PS = 1.0
+# A falling delay sets only a tap's pulse width, which the search holds against a window of
+# hundreds of ps (T to 3T/2 - 4 fall-minus-rise). The falling profile also varies more with the
+# coarse code: at ss and -40 C the eight-tap schematic's falling table missed (7, 56) by 1.5 ps,
+# its rising table every check code by 0.45 ps or less.
+FALL_CHECK_LIMIT_PS = 3.0
+
+# On the first cut the segment's fall minus rise was about 40 ps larger at ss and -40 C than at
+# 125 C, which narrows the window in which the search reads late, so the model runs ss at both
+# temperature ends. The cold input takes its segment tables from runs at -40 C and every other
+# value from the corner's own runs.
+COLD_TEMP = {"ss": -40.0}
+COLD_WORKERS = 2
 
 # The co-simulation's logic output delay (benches/cosim/buffers.py), which stands for the
 # synthesised logic's clock to output.
@@ -41,27 +53,29 @@ DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps",
 # segment table
 
 # The fine cells sit after the mux, so every coarse code shares the fine profile measured at
-# coarse 0; each coarse code's own fine ends scale it. The profile from a superposition of the
-# cells at coarse 11 agreed with the coarse-0 one within 0.7 ps at tt, ss and ff, and measuring
-# that row cost a third of the table at ss, where its codes need a 4.3 ns period.
+# coarse 0; each coarse code's own fine ends scale it. On the twelve-tap segment the profile from a
+# superposition of the cells at coarse 11 agreed with the coarse-0 one within 0.7 ps at tt, ss and
+# ff. The falling table is built the same way from the falling delays.
 
 
-# The loop bench compares the model with the settling run on the same table, so it measures
-# coarse 0 only at the cells' basis codes and builds the other counts by superposition,
-# d(8u + b) = d(8u) + d(b) - d(0), checked at two unary crossings. Against every count measured
-# at coarse 0 in the signoff run of commit 121f339, that row was within 0.5 ps at tt, ss and ff.
+# A shorter table measures coarse 0 only at the cells' basis codes and builds the other counts by
+# superposition, d(8u + b) = d(8u) + d(b) - d(0), checked at two unary crossings. On the eight-tap
+# schematic this row missed the counts measured at coarse 0 by at most 0.85, 0.93 and 0.89 ps at
+# tt, ss and ff. It also reads the low counts too small at the higher unary codes, because a count
+# weighs more as the fine node slows: 33 to 34 at ff came out 2.44 ps against 2.66 ps measured.
+# Every table the model and the loop bench use therefore measures every count.
 BASIS_FINE = tuple(range(9)) + tuple(8 * u for u in range(2, 8)) + (63,)
 BASIS_CHECKS = ((0, 31), (0, 55))
 
 
 def table_codes(every_count=True):
     """Codes of the table runs: every fine code at coarse 0 (or its basis and check codes),
-    then the band ends of coarse 1 to 11 with the check codes inside coarse 5 and 11."""
+    then the band ends of coarse 1 to 7 with the check codes inside coarse 5 and 7."""
     if every_count:
         codes = segtable.fine_sweep(0)
     else:
         codes = sorted([(0, f) for f in BASIS_FINE] + list(BASIS_CHECKS))
-    for c in range(1, 12):
+    for c in range(1, COARSE_CODES):
         ends = [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
         middle = [(c, f) for f in CHECK_CODES.get(c, ())]
         if middle and ends[0][1] == 0:
@@ -91,18 +105,18 @@ def superpose(rise):
     return [rise[(0, 8 * (f // 8))] + rise[(0, f % 8)] - rise[(0, 0)] for f in range(FINE_CODES)]
 
 
-def build_table(rise, every_count=True):
-    """12 x 64 rising delays: the fine profile at coarse 0 (measured, or superposed from the
+def build_table(delays, every_count=True):
+    """8 x 64 delays of one edge: the fine profile at coarse 0 (measured, or superposed from the
     cells), and at every coarse code its own fine ends with that profile between them."""
-    require(rise, [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_CODES - 1)])
+    require(delays, [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_CODES - 1)])
     if every_count:
-        require(rise, [(0, f) for f in range(FINE_CODES)])
-        shares = profile([rise[(0, f)] for f in range(FINE_CODES)])
+        require(delays, [(0, f) for f in range(FINE_CODES)])
+        shares = profile([delays[(0, f)] for f in range(FINE_CODES)])
     else:
-        shares = profile(superpose(rise))
+        shares = profile(superpose(delays))
     table = np.zeros((COARSE_CODES, FINE_CODES))
     for c in range(COARSE_CODES):
-        table[c] = rise[(c, 0)] + (rise[(c, FINE_CODES - 1)] - rise[(c, 0)]) * shares
+        table[c] = delays[(c, 0)] + (delays[(c, FINE_CODES - 1)] - delays[(c, 0)]) * shares
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise BenchError("built segment table holds a non-positive delay")
     return table
@@ -113,18 +127,29 @@ def check_codes(every_count=True):
     return codes if every_count else list(BASIS_CHECKS) + codes
 
 
-def table_error(table, rise, codes=None):
-    """Worst |built - measured| at the check codes (by default those inside coarse 5 and 11)."""
+def table_error(table, delays, codes=None):
+    """Worst |built - measured| at the check codes (by default those inside coarse 5 and 7)."""
     codes = check_codes() if codes is None else codes
-    missing = [code for code in codes if code not in rise]
+    missing = [code for code in codes if code not in delays]
     if missing:
         raise BenchError(f"check codes not measured: {missing}")
-    return max(abs(table[c][f] - rise[(c, f)]) for c, f in codes)
+    return max(abs(table[c][f] - delays[(c, f)]) for c, f in codes)
+
+
+def edge_tables(measured, every_count=True):
+    """Rising and falling tables from {code: (rise, fall)}, and the worst check-code miss of
+    each, as (rising, falling, (rise miss, fall miss))."""
+    rise = {code: pair[0] for code, pair in measured.items()}
+    fall = {code: pair[1] for code, pair in measured.items()}
+    rising, falling = build_table(rise, every_count), build_table(fall, every_count)
+    checks = check_codes(every_count)
+    return rising, falling, (table_error(rising, rise, checks), table_error(falling, fall, checks))
 
 
 def lowest_steps(table):
-    """Lowest line delay in mean coarse steps: 4 d(0, 0) over (d(11, 0) - d(0, 0)) / 11."""
-    step = (table[11][0] - table[0][0]) / 11
+    """Lowest line delay in mean coarse steps: 4 d(0, 0) over (d(7, 0) - d(0, 0)) / 7."""
+    top = COARSE_CODES - 1
+    step = (table[top][0] - table[0][0]) / top
     if not step > 0:
         raise BenchError("mean coarse step is not positive")
     return 4 * table[0][0] / step
@@ -171,13 +196,16 @@ def window_deck(settings, folder, period):
              "* supplies, line filter at the loop's load",
              f"Vdd vdd 0 {vdd:.4f}", f"Vddl vddl 0 {vdd:.4f}", "Vss vss 0 0",
              "Xbias vdd vddl vline vref ckdiv ref_ok vss bias_ref",
-             f"Isink vline vss {segtable.LOOP_LOAD_A:.5g}", "",
+             f"Isink vline vss {segtable.loop_load_a(settings):.5g}", "",
              "* reference, 80 ps edges through 50 ohm, into ref_buf with both DACs at code 0",
+             "* and both calibration loads off",
              f"Vref src 0 pulse(0 {vdd:.4f} {start - 40e-12:.6e} 80p 80p {period / 2 - 80e-12:.6e} {period:.6e})",
              "Rref src ref_in 50",
              "Xref ref_in ck0 ckpd ckdiv trim0 trimpd vline vdd vss ref_buf",
              "Xdac trim0 vss vss vss vss vss vline vss offset_dac",
-             "Xdacpd trimpd vss vss vss vss vss vline vss offset_dac", "",
+             "Xdacpd trimpd vss vss vss vss vss vline vss offset_dac",
+             "Xcal trimpd vss vline vss cal_load",
+             "Xcal0 trim0 vss vline vss cal_load", "",
              "* detector clock and its loads as at the top level; ck0 carries the second detector",
              "* and about 30 fF for segment 0, its clock gate, the spine and wire",
              "Xpd ckpd ck0 vref pdq pdqb vdd vss pd_strongarm",
@@ -257,42 +285,65 @@ def measure_detector(settings, folder):
     return {key: found[key] for key in DETECTOR_KEYS}
 
 
+def measure_cal_load(settings, folder):
+    """The detector clock's extra delay with the calibration load on, from benches/cal_load.py."""
+    try:
+        import cal_load
+    except ModuleNotFoundError as error:
+        if error.name != "cal_load":
+            raise
+        raise BenchError("no benches/cal_load.py: the calibration load can't be measured") from error
+    found = cal_load.measure_cal_load(settings, folder)
+    value = found.get("cal_load_ps") if isinstance(found, dict) else None
+    if value is None or not math.isfinite(float(value)) or not float(value) > 0:
+        raise BenchError(f"calibration load measured {value} ps, not a positive delay")
+    return found
+
+
 # model input
 
 def format_number(value):
     return f"{value:.3f}"
 
 
-def write_model_input(path, settings, values):
+TABLE_KEYS = ("segment_ps", "segment_fall_ps")
+SCALAR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "window_delay_ps", "logic_delay_ps", "cal_load_ps")
+POSITIVE_KEYS = ("window_delay_ps", "logic_delay_ps", "cal_load_ps")
+
+
+def write_model_input(path, settings, values, note=None):
     """The model's input file; a missing, misshapen, non-finite or non-positive value is refused."""
-    required = ["segment_ps", "offset_dac_ps", "flip_main_ps", "flip_zero_ps", "ck0_skew_ps",
-                "window_delay_ps", "logic_delay_ps"]
-    missing = [key for key in required if values.get(key) is None]
+    missing = [key for key in TABLE_KEYS + ("offset_dac_ps",) + SCALAR_KEYS if values.get(key) is None]
     if missing:
         raise BenchError(f"model input lacks {', '.join(missing)}")
-    segment = np.asarray(values["segment_ps"], dtype=float)
-    if segment.shape != (COARSE_CODES, FINE_CODES):
-        raise BenchError(f"segment table has shape {segment.shape}")
-    if not np.all(np.isfinite(segment)) or np.any(segment <= 0):
-        raise BenchError("segment table holds a non-positive or non-finite delay")
+    tables = {}
+    for key in TABLE_KEYS:
+        table = np.asarray(values[key], dtype=float)
+        if table.shape != (COARSE_CODES, FINE_CODES):
+            raise BenchError(f"{key} has shape {table.shape}")
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise BenchError(f"{key} holds a non-positive or non-finite delay")
+        tables[key] = table
     offset = np.asarray(values["offset_dac_ps"], dtype=float)
     if offset.shape != (OFFSET_CODES,) or not np.all(np.isfinite(offset)):
         raise BenchError(f"offset DAC table has shape {offset.shape} or a non-finite value")
     if offset[0] != 0:
         raise BenchError("offset DAC table must start at 0 ps")
-    for key in required[2:]:
+    for key in SCALAR_KEYS:
         if not math.isfinite(float(values[key])):
             raise BenchError(f"{key} is not finite")
-    for key in ("window_delay_ps", "logic_delay_ps"):
+    for key in POSITIVE_KEYS:
         if not float(values[key]) > 0:
             raise BenchError(f"{key} is not positive")
 
-    lines = ["# yucquadspine model input, written by benches/model.py from block runs at this corner",
-             f"corner {settings['name']}", f"vdd {settings['vdd']:g}", f"temp {settings['temp']:g}",
-             f"segment_ps {COARSE_CODES} {FINE_CODES}"]
-    lines += [" ".join(format_number(d) for d in row) for row in segment]
+    lines = ["# yucquadspine model input, written by benches/model.py from block runs at this corner"]
+    lines += [f"# {note}"] if note else []
+    lines += [f"corner {settings['name']}", f"vdd {settings['vdd']:g}", f"temp {settings['temp']:g}"]
+    for key in TABLE_KEYS:
+        lines.append(f"{key} {COARSE_CODES} {FINE_CODES}")
+        lines += [" ".join(format_number(d) for d in row) for row in tables[key]]
     lines += [f"offset_dac_ps {OFFSET_CODES}", " ".join(format_number(d) for d in offset)]
-    lines += [f"{key} {format_number(float(values[key]))}" for key in required[2:]]
+    lines += [f"{key} {format_number(float(values[key]))}" for key in SCALAR_KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
@@ -303,22 +354,29 @@ def split_for_slots(codes, lead_periods):
     """Three table pieces for three slots, in table periods of run time.
 
     The detector takes two slots for lead_periods. Piece 0 starts at once in the third slot,
-    piece 1 when the detector ends, and piece 2 after the window run that follows the detector.
-    Every slot then ends at about the same time."""
+    piece 1 when the detector ends, and piece 2 after the window and calibration-load runs that
+    follow the detector. Every slot then ends at about the same time. Where that leaves piece 2
+    under MIN_PIECE codes, the detector's slot runs no table and pieces 0 and 1 end together."""
     overhead = segtable.WARMUP + 1
-    end = (len(codes) + 2 * lead_periods + WINDOW_PERIODS + 3 * overhead) / 3
+    end = (len(codes) + 2 * lead_periods + WINDOW_PERIODS + CAL_LOAD_PERIODS + 3 * overhead) / 3
     first = round(end - overhead)
     second = round(end - lead_periods - overhead)
-    if min(first, second, len(codes) - first - second) < 8:
+    if len(codes) - first - second < MIN_PIECE:
+        first = round((len(codes) + lead_periods) / 2)
+        second = len(codes) - first
+    if min(first, second) < MIN_PIECE:
         raise BenchError(f"cannot split {len(codes)} codes for a {lead_periods}-period detector")
     return [codes[:first], codes[first:first + second], codes[first + second:]]
 
 
 # Run time of the detector's runs, which go two at a time, in table periods. The offset bench's
 # CI form took 186 s of analysis at ss (six runs), about 95 s a slot, which is some 14 table
-# periods at ss. The window run takes about three.
+# periods at ss. The window run takes about three, and the calibration load's run, a ref_buf
+# deck of the same size, is taken as three until it has been timed.
 DETECTOR_PERIODS = 14
 WINDOW_PERIODS = 3
+CAL_LOAD_PERIODS = 3
+MIN_PIECE = 4
 
 
 def measure_blocks(settings, folder, every_count=True):
@@ -327,16 +385,18 @@ def measure_blocks(settings, folder, every_count=True):
     settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
     (rising and falling delay of one segment, segtable; every fine code at coarse 0, or with
     every_count False its cells' basis codes), both detectors with the offset DAC
-    (pd_aperture.measure_offset, two runs at a time) and the load window (a retime_dff run), at
-    most WORKERS ngspice processes at once.
+    (pd_aperture.measure_offset, two runs at a time), the load window (a retime_dff run) and the
+    calibration load (cal_load.measure_cal_load), at most WORKERS ngspice processes at once.
 
     Returns (path of model_input.txt, values), values holding every key of the file, all in ps:
-    segment_ps (12 x 64 list, rising delay at coarse, fine), offset_dac_ps (32), flip_main_ps,
-    flip_zero_ps, ck0_skew_ps, window_delay_ps, logic_delay_ps; and beside them measured_ps
-    ({(coarse, fine): (rise, fall)} of the measured codes), table_error_ps (worst built against
-    measured at the check codes), lowest_steps (L = 4 d(0, 0) over the mean coarse step),
-    clock_to_q_ps (the window flop's own clock to q), vline (mean of the table runs, V) and
-    runs (the table runs' results)."""
+    segment_ps and segment_fall_ps (8 x 64 lists, rising and falling delay at coarse, fine),
+    offset_dac_ps (32), flip_main_ps, flip_zero_ps, ck0_skew_ps, window_delay_ps, logic_delay_ps,
+    cal_load_ps; and beside them measured_ps ({(coarse, fine): (rise, fall)} of the measured
+    codes), table_error_ps and table_fall_error_ps (worst built against measured at the check
+    codes, rising and falling),
+    lowest_steps (L = 4 d(0, 0) over the mean coarse step), clock_to_q_ps (the window flop's own
+    clock to q), cal_off_skew_ps (the calibration load's skew while off), vline (mean of the
+    table runs, V) and runs (the table runs' results)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     codes = table_codes(every_count)
@@ -354,7 +414,9 @@ def measure_blocks(settings, folder, every_count=True):
         finally:
             detector_done.set()
         window = measure_window(settings, folder / "window")
-        return found, window, segtable.run_sweep(settings, folders[2], pieces[2])
+        loaded = measure_cal_load(settings, folder / "cal_load")
+        last = segtable.run_sweep(settings, folders[2], pieces[2]) if pieces[2] else None
+        return found, window, loaded, last
 
     def after_detector():
         detector_done.wait()
@@ -367,8 +429,8 @@ def measure_blocks(settings, folder, every_count=True):
             jobs = [pool.submit(detector_chain),
                     pool.submit(segtable.run_sweep, settings, folders[0], pieces[0]),
                     pool.submit(after_detector)]
-            detected, window, last = jobs[0].result()
-            runs = [jobs[1].result(), jobs[2].result(), last]
+            detected, window, loaded, last = jobs[0].result()
+            runs = [jobs[1].result(), jobs[2].result()] + ([last] if last else [])
         except BaseException:
             failed.append(True)
             detector_done.set()
@@ -377,20 +439,120 @@ def measure_blocks(settings, folder, every_count=True):
     window_ps, clock_ps = (delay * 1e12 for delay in window)
 
     measured = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
-    rise = {code: pair[0] for code, pair in measured.items()}
-    table = build_table(rise, every_count)
-    values = dict(segment_ps=(table * 1e12).tolist(), window_delay_ps=window_ps,
-                  logic_delay_ps=LOGIC_DELAY_PS, **detected)
+    rising, falling, errors = edge_tables(measured, every_count)
+    values = dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
+                  window_delay_ps=window_ps, logic_delay_ps=LOGIC_DELAY_PS,
+                  cal_load_ps=float(loaded["cal_load_ps"]), **detected)
     values.update(measured_ps={code: (r * 1e12, f * 1e12) for code, (r, f) in measured.items()},
-                  table_error_ps=table_error(table, rise, check_codes(every_count)) * 1e12, lowest_steps=lowest_steps(table),
-                  clock_to_q_ps=clock_ps, vline=sum(run["vline"] for run in runs) / len(runs), runs=runs)
+                  table_error_ps=errors[0] * 1e12, table_fall_error_ps=errors[1] * 1e12,
+                  lowest_steps=lowest_steps(rising),
+                  clock_to_q_ps=clock_ps, cal_off_skew_ps=loaded.get("off_skew_ps"),
+                  vline=sum(run["vline"] for run in runs) / len(runs), runs=runs)
     path = write_model_input(folder / "model_input.txt", settings, values)
     return path, values
 
 
+# segment table at the cold end
+
+TEMP_LINE = re.compile(r"^\s*\.temp\b", re.IGNORECASE)
+ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+def header_at(folder, settings):
+    """The corner's header at settings' temperature.
+
+    Under signoff its header is copied with its one .temp line rewritten; elsewhere the bench's
+    own header is written for settings. ngspice takes the last .temp of a deck, but the copy keeps
+    exactly one, so nothing rests on that order."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if not given:
+        return yqsbench.header(folder, settings)
+    lines = Path(given).read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if TEMP_LINE.match(line)]
+    if len(found) != 1:
+        raise BenchError(f"signoff's header holds {len(found)} .temp lines, one expected")
+    lines[found[0]] = f".temp {settings['temp']:g}"
+    path = Path(folder) / "header_cold.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep_at(settings, folder, codes):
+    """segtable.run_sweep at settings' own temperature, which may differ from the corner's."""
+    segtable.check_sequence(codes)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    period = segtable.period_s(settings, codes)
+    text = segtable.build_deck(settings, folder, codes, settings["vdd"], period)
+    header = header_at(folder, settings)
+    corner_line = f".include {yqsbench.header(folder, settings)}\n"
+    if text.count(corner_line) != 1:
+        raise BenchError("the table deck does not include the corner's header once")
+    deck = folder / "segtable.sp"
+    deck.write_text(text.replace(corner_line, f".include {header}\n"))
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    started = time.time()
+    log = yqsbench.run_ngspice(deck, folder)
+    check_temperature(log, settings["temp"])
+    found = segtable.measure_waves(waves, codes, period)
+    found.update(segtable.run_cost(log), period=period, wall_s=time.time() - started)
+    return found
+
+
+def check_temperature(log, temp):
+    """The run's log must show analysis at temp alone."""
+    seen = {float(value) for value in ANALYSIS_TEMP.findall(log)}
+    if not seen or any(abs(value - temp) > 0.01 for value in seen):
+        raise BenchError(f"the run was analysed at {sorted(seen) or 'no'} C, not {temp:g} C")
+
+
+def measure_cold(settings, folder):
+    """Rising and falling tables (ps) at settings' temperature, every count measured as at the
+    corner's own temperature, in COLD_WORKERS runs; also the worst check-code miss (ps) and the runs."""
+    codes = table_codes()
+    pieces = segtable.split(codes, COLD_WORKERS)
+    with ThreadPoolExecutor(max_workers=COLD_WORKERS) as pool:
+        jobs = [pool.submit(sweep_at, settings, Path(folder) / f"table{k}", piece)
+                for k, piece in enumerate(pieces)]
+        try:
+            runs = [job.result() for job in jobs]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    measured = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
+    rising, falling, errors = edge_tables(measured)
+    return dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
+                table_error_ps=errors[0] * 1e12, table_fall_error_ps=errors[1] * 1e12, runs=runs,
+                vline=sum(run["vline"] for run in runs) / len(runs))
+
+
+def measure_both_ends(settings, folder):
+    """measure_blocks at the corner and, where COLD_TEMP names a second temperature, the cold
+    tables beside it. Returns the inputs as [(temperature, path, values)], the corner's first."""
+    cold = COLD_TEMP.get(settings["process"])
+    if cold is None or abs(cold - settings["temp"]) < 0.01:
+        path, values = measure_blocks(settings, folder)
+        return [(settings["temp"], path, values)]
+    cold_settings = dict(settings, temp=cold)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        cold_job = pool.submit(measure_cold, cold_settings, Path(folder).resolve() / "cold")
+        try:
+            path, values = measure_blocks(settings, folder)
+        except BaseException:
+            cold_job.cancel()
+            raise
+        found = cold_job.result()
+    cold_values = dict(values, **found)
+    cold_path = write_model_input(Path(folder).resolve() / "model_input_cold.txt", cold_settings, cold_values,
+                                  note=f"segment tables at {cold:g} C, every other value from the runs at "
+                                       f"{settings['temp']:g} C")
+    return [(settings["temp"], path, values), (cold, cold_path, cold_values)]
+
+
 # model
 
-def run_model(path, folder):
+def run_model(path, folder, output="model_output.txt"):
     """Build the model, run it on path, and return its figures and its output."""
     build = subprocess.run(["make", "-s", "model"], cwd=yqsbench.ROOT, capture_output=True, text=True)
     if build.returncode != 0:
@@ -398,25 +560,53 @@ def run_model(path, folder):
     if not MODEL.exists():
         raise BenchError(f"no model program {MODEL}")
     result = subprocess.run([str(MODEL), str(path)], capture_output=True, text=True, timeout=1800)
-    (Path(folder) / "model_output.txt").write_text(result.stdout + result.stderr)
+    (Path(folder) / output).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"model exited {result.returncode}")
+        raise BenchError(f"model exited {result.returncode} on {Path(path).name}")
     return model_figures(result.stdout)
 
 
 def model_figures(text):
-    """update_step_ps twice (smallest, largest) and lock_time_us once, from the model's output."""
+    """update_step_ps twice (smallest, largest, each signed by the decision that made it) and
+    lock_time_us once, from the model's output."""
     found = {name: [] for name in MODEL_FIGURES}
     for line in text.splitlines():
         match = yqsbench.FIGURE.match(line)
         if match and match.group(1) in found:
-            found[match.group(1)].append(float(match.group(2)))
+            try:
+                found[match.group(1)].append(float(match.group(2)))
+            except ValueError as error:
+                raise BenchError(f"garbled model figure: {line.strip()!r}") from error
     if len(found["update_step_ps"]) != 2 or len(found["lock_time_us"]) != 1:
         raise BenchError("model output lacks update_step_ps twice and lock_time_us once")
     low, high = found["update_step_ps"]
     if low > high:
         raise BenchError("model printed the largest update step first")
     return dict(update_step_ps=(low, high), lock_time_us=found["lock_time_us"][0])
+
+
+def table_misses(inputs):
+    """Worst rising and falling check-code miss (ps) over the inputs [(temp, path, values)]."""
+    return (max(found["table_error_ps"] for _, _, found in inputs),
+            max(found["table_fall_error_ps"] for _, _, found in inputs))
+
+
+def check_misses(rise_ps, fall_ps):
+    if rise_ps > CHECK_LIMIT_PS:
+        raise BenchError(f"a built rising table misses a measured code by {rise_ps:.2f} ps, "
+                         f"over {CHECK_LIMIT_PS:g} ps")
+    if fall_ps > FALL_CHECK_LIMIT_PS:
+        raise BenchError(f"a built falling table misses a measured code by {fall_ps:.2f} ps, "
+                         f"over {FALL_CHECK_LIMIT_PS:g} ps")
+
+
+def worst_figures(figures):
+    """The worse of each figure over several inputs: the smallest step, the largest, the longest lock."""
+    if not figures:
+        raise BenchError("no model figures")
+    return dict(update_step_ps=(min(f["update_step_ps"][0] for f in figures),
+                                max(f["update_step_ps"][1] for f in figures)),
+                lock_time_us=max(f["lock_time_us"] for f in figures))
 
 
 def main(argv=None):
@@ -428,30 +618,45 @@ def main(argv=None):
     folder = Path(args.folder).resolve() if args.folder else yqsbench.workdir(f"model_{settings['name']}")
     started = time.time()
 
-    path, values = measure_blocks(settings, folder)
-    for run in values["runs"]:
-        print(f"table run: {len(run['codes'])} codes, period {run['period'] * 1e9:.1f} ns, "
-              f"vline {run['vline']:.4f} V, "
-              f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
+    inputs = measure_both_ends(settings, folder)
+    values = inputs[0][2]
+    for temp, path, found in inputs:
+        for run in found["runs"]:
+            print(f"table run at {temp:g} C: {len(run['codes'])} codes, period {run['period'] * 1e9:.1f} ns, "
+                  f"vline {run['vline']:.4f} V, "
+                  f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
+        balance = np.asarray(found["segment_fall_ps"]) - np.asarray(found["segment_ps"])
+        print(f"tables at {temp:g} C: fall minus rise {balance.min():+.1f} to {balance.max():+.1f} ps, "
+              f"worst check-code miss {found['table_error_ps']:.2f} ps rising and "
+              f"{found['table_fall_error_ps']:.2f} ps falling, model input {path}")
     print(f"window {values['window_delay_ps']:.1f} ps after ckpd falls, clock to q "
           f"{values['clock_to_q_ps']:.1f} ps")
-    print(f"table cost {sum(run['analysis_s'] for run in values['runs']):.0f} s analysis, "
-          f"{sum(run['points'] for run in values['runs']):.0f} points")
-    print(f"model input {path}")
-    yqsbench.emit("table_error_ps", values["table_error_ps"])
+    off_skew = values.get("cal_off_skew_ps")
+    print(f"calibration load {values['cal_load_ps']:.1f} ps on the detector clock"
+          + (f", {off_skew:+.2f} ps while off" if off_skew is not None else ""))
+    print(f"table cost {sum(run['analysis_s'] for _, _, found in inputs for run in found['runs']):.0f} s analysis, "
+          f"{sum(run['points'] for _, _, found in inputs for run in found['runs']):.0f} points")
+    worst_error, worst_fall_error = table_misses(inputs)
+    yqsbench.emit("table_error_ps", worst_error)
+    yqsbench.emit("table_fall_error_ps", worst_fall_error)
     yqsbench.emit("lowest_delay_steps", values["lowest_steps"])
     yqsbench.emit("flip_main_ps", values["flip_main_ps"])
     yqsbench.emit("flip_zero_ps", values["flip_zero_ps"])
     yqsbench.emit("offset_code", values["code"])
     yqsbench.emit("flip_after_cal_ps", values["flip_after_cal_ps"])
-    if values["table_error_ps"] > CHECK_LIMIT_PS:
-        raise BenchError(f"built table misses a measured code by {values['table_error_ps']:.2f} ps, "
-                         f"over {CHECK_LIMIT_PS:g} ps")
+    yqsbench.emit("cal_load_ps", values["cal_load_ps"])
+    check_misses(worst_error, worst_fall_error)
 
-    figures = run_model(path, folder)
-    yqsbench.emit("update_step_ps", figures["update_step_ps"][0])
-    yqsbench.emit("update_step_ps", figures["update_step_ps"][1])
-    yqsbench.emit("lock_time_us", figures["lock_time_us"])
+    figures = []
+    for k, (temp, path, _) in enumerate(inputs):
+        found = run_model(path, folder, "model_output.txt" if k == 0 else "model_output_cold.txt")
+        print(f"model at {temp:g} C: update step {found['update_step_ps'][0]:+.2f} to "
+              f"{found['update_step_ps'][1]:+.2f} ps, lock in {found['lock_time_us']:.2f} us")
+        figures.append(found)
+    worst = worst_figures(figures)
+    yqsbench.emit("update_step_ps", worst["update_step_ps"][0])
+    yqsbench.emit("update_step_ps", worst["update_step_ps"][1])
+    yqsbench.emit("lock_time_us", worst["lock_time_us"])
     print(f"runtime_s {time.time() - started:.0f}")
     return 0
 

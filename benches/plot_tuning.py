@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-COARSE_CODES = 12
+COARSE_CODES = 8
 FINE_CODES = 64
 SEGMENTS = 4
 LOWEST_LIMIT_NS = 1.818
@@ -15,7 +15,7 @@ HIGHEST_LIMIT_NS = 2.223
 
 
 def read_table(path):
-    """The corner name and the 12 x 64 segment table (ps) of a model input file."""
+    """The corner name and the 8 x 64 rising segment table (ps) of a model input file."""
     lines = [line.split("#", 1)[0].strip() for line in Path(path).read_text().splitlines()]
     lines = [line for line in lines if line]
     corner = None

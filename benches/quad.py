@@ -122,7 +122,7 @@ def derived_top(text):
 def code_ports():
     names = []
     for segment in range(SEGMENTS):
-        names += [f"th{segment}_{j}" for j in range(1, 12)]
+        names += [f"th{segment}_{j}" for j in range(1, segtable.COARSE_TOP + 1)]
         names += [f"f{segment}_{b}" for b in range(6)]
     return names
 
@@ -214,7 +214,7 @@ def build_deck(settings, folder, coarse, codes, period, offset_code, trtol=TRTOL
               "Rref ref_source ref_in 50", f"Vrst rst_n 0 {high:.4f}", ""]
     lines += ["* top level, window driven by the bench",
               "Xtop ref_in rst_n clk_logic decision decision0 ref_ok win",
-              f"+ {ports}", f"+ {offset}", f"+ {lanes}", "+ vddl vdd vss yqs_top_quad"]
+              f"+ {ports}", f"+ {offset} cal_en", f"+ {lanes}", "+ vddl vdd vss yqs_top_quad"]
     lines += [f"Cl_{node} {node} vss {LANE_LOAD_FF:g}f" for node in LANE_NODES]
     lines.append("")
 
@@ -222,9 +222,10 @@ def build_deck(settings, folder, coarse, codes, period, offset_code, trtol=TRTOL
     load = DECK_LOAD_A[settings["process"]]
     lines.append(f"Isink xtop.vline vss pwl(0 {load:.5g} {LAUNCH_NS}n {load:.5g} {LAUNCH_NS + 0.1:.3f}n 0)")
     lines.append("")
-    lines.append("* offset code")
+    lines.append("* offset code, calibration load off")
     for b in range(5):
         lines += [f"Vo{b} o{b}_x 0 {high * ((offset_code >> b) & 1):.4f}", f"Ro{b} o{b}_x o{b} 100"]
+    lines += ["Vcal_en cal_en_x 0 0", "Rcal_en cal_en_x cal_en 100"]
     lines.append("")
     lines.append("* code ports and window")
     lines += pin_sources(coarse, codes, period, high)

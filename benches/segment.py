@@ -31,7 +31,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    codes = segtable.band_ends(0, 11)
+    top = segtable.COARSE_TOP
+    codes = segtable.band_ends(0, top)
     both, runs = segtable.measure(settings, folder, segtable.split(codes, 2))
     line.require(both, codes)
     table = line.rising(both)
@@ -41,13 +42,13 @@ def main(argv=None):
         print(f"run {k}: {len(run['codes'])} codes, vline {run['vline']:.4f} V, "
               f"period {run['period'] * 1e9:.1f} ns, {run['analysis_s']:.0f} s analysis, "
               f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
-    for c in range(11):
+    for c in range(top):
         print(f"band {c}: coarse step {line.coarse_step(table, c) * 1e12:.2f} ps, "
               f"fine range {line.fine_range(table, c) * 1e12:.2f} ps")
 
     yqsbench.emit("fine_per_coarse", line.fine_per_coarse(table))
     yqsbench.emit("lowest_delay_ps", table[(0, 0)] * 1e12)
-    yqsbench.emit("highest_delay_ps", table[(11, 63)] * 1e12)
+    yqsbench.emit("highest_delay_ps", table[(top, 63)] * 1e12)
     print(f"runtime_s {time.time() - started:.0f}")
     return 0
 

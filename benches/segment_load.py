@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import yqsbench  # noqa: E402
+from segtable import COARSE_TOP  # noqa: E402
 
 PERIOD = 2e-9
 PHASES = 16
@@ -24,10 +25,16 @@ JOBS = 3
 RESET_AT = 17e-9
 RESET_WIDTH = 3e-9
 STARTUP_WINDOW = 30e-9
-# taps 3 and 8 both selected
-STARTUP_BITS = (1, 1, 1, 0, 0, 0, 0, 1, 0, 0, 0) + (0,) * 6
-BITS = [f"th{j}" for j in range(1, 12)] + [f"f{j}" for j in range(6)]
-INPUTS = [f"dth{j}" for j in range(1, 12)] + [f"df{j}" for j in range(6)]
+# taps 3 and 6 both selected, one in each group
+STARTUP_BITS = (1, 1, 1, 0, 0, 1, 0) + (0,) * 6
+BITS = [f"th{j}" for j in range(1, COARSE_TOP + 1)] + [f"f{j}" for j in range(6)]
+INPUTS = [f"dth{j}" for j in range(1, COARSE_TOP + 1)] + [f"df{j}" for j in range(6)]
+# one-step coarse cases: from the lowest code, across the groups (3 to 4) and to the top code
+STEP_COARSE = (0, 3, COARSE_TOP - 1)
+# The first window after the power-up reset moves the coarse code by one, as the logic's first
+# update can. A load of (3, 31) straight from the reset code stepped three taps at once, which the
+# logic never does, and with the chain stopped past tap 0 it cut a pulse from the output.
+AFTER_RESET = (1,) + (0,) * (COARSE_TOP - 1) + tuple((31 >> b) & 1 for b in range(6))
 
 
 class LoadError(yqsbench.BenchError):
@@ -37,17 +44,17 @@ class LoadError(yqsbench.BenchError):
 # codes
 
 def code_bits(coarse, fine):
-    """Register bits (th1..th11, f0..f5) for a coarse and a fine code."""
-    if not 0 <= coarse <= 11 or not 0 <= fine <= 63:
+    """Register bits (th1..th7, f0..f5) for a coarse and a fine code."""
+    if not 0 <= coarse <= COARSE_TOP or not 0 <= fine <= 63:
         raise LoadError(f"code out of range: {coarse}, {fine}")
-    return tuple([int(coarse >= j) for j in range(1, 12)] + [(fine >> b) & 1 for b in range(6)])
+    return tuple([int(coarse >= j) for j in range(1, COARSE_TOP + 1)] + [(fine >> b) & 1 for b in range(6)])
 
 
 def decode(bits):
     """(coarse, fine) of a bit tuple; coarse is None when the thermometer is not one."""
-    therm, fine_bits = list(bits[:11]), bits[11:]
+    therm, fine_bits = list(bits[:COARSE_TOP]), bits[COARSE_TOP:]
     ones = sum(therm)
-    coarse = ones if therm == [1] * ones + [0] * (11 - ones) else None
+    coarse = ones if therm == [1] * ones + [0] * (COARSE_TOP - ones) else None
     return coarse, sum(b << k for k, b in enumerate(fine_bits))
 
 
@@ -178,10 +185,13 @@ Case = namedtuple("Case", "section step phase code counted")
 def all_cases(phases):
     """Phase cases (fine 31 -> 32 with coarse 3 -> 4 and back), then one-step coarse cases.
 
-    Each step section starts with an uncounted setup load of its lower code."""
+    Each step section starts with an uncounted setup load of its lower code. The first run's reset
+    leaves code 0 and its first window loads AFTER_RESET, one coarse step up, as the logic's first
+    update can; two uncounted loads then walk up to the phase cases' lower code a step at a time."""
     low, high = code_bits(3, 31), code_bits(4, 32)
-    cases = [Case("phase", p, p, high if p % 2 == 0 else low, True) for p in range(phases)]
-    for coarse in (0, 3, 7):
+    cases = [Case((c, 31), "setup", 0, code_bits(c, 31), False) for c in (2, 3)]
+    cases += [Case("phase", p, p, high if p % 2 == 0 else low, True) for p in range(phases)]
+    for coarse in STEP_COARSE:
         for fine in (0, 63):
             lower, upper = code_bits(coarse, fine), code_bits(coarse + 1, fine)
             section = (coarse, fine)
@@ -226,9 +236,9 @@ def register_instance(segment_text):
 
 
 def register_outputs(segment_text):
-    """Segment nets on the register's th1..th11, f0..f5 outputs."""
+    """Segment nets on the register's th1..th7, f0..f5 outputs."""
     fields = register_line(segment_text)
-    # ports: clk win rst_n, 17 inputs, 17 outputs, vline vss
+    # ports: clk win rst_n, 13 inputs, 13 outputs, vline vss
     if len(fields) != 1 + 3 + 2 * len(BITS) + 2 + 1:
         raise LoadError(f"seg_register instance has {len(fields) - 2} ports")
     return [net.lower() for net in fields[4 + len(BITS):4 + 2 * len(BITS)]]
@@ -292,8 +302,8 @@ def deck(settings, files, windows, changes, instance, waves, startup=None):
              "* wire estimate: the input's 10 fF tap wire", "cin in 0 10f", "",
              "xseg in out " + " ".join(INPUTS) + " win rst_n vline 0 segment", "",
              "* tap load: the next segment's pair and mux input, a spine repeater, 10 fF of wire",
-             "xnext out next vline 0 delay_pair", "cnext next 0 5f",
-             "xmux out " + " ".join(["0"] * 11) + " " + " ".join(["0"] * 11) + " muxout vline 0 tap_mux",
+             "xnext out next vline vline 0 delay_pair", "cnext next 0 5f",
+             "xmux out " + " ".join(["0"] * 2 * COARSE_TOP) + " muxout vline 0 tap_mux",
              "cmux muxout 0 5f", "cout out 0 10f"]
     if ".subckt spine_rep" in Path(cells).read_text().lower():
         lines += ["xrep out repout reptap vdd 0 spine_rep", "crepout repout 0 32f", "creptap reptap 0 20f"]
@@ -446,7 +456,7 @@ def main(argv=None):
     cases = all_cases(args.phases)
     parts = split(cases, CHUNKS, head=round((STARTUP_WINDOW - FIRST_WINDOW) / SPACING))
     startup = startup_ic(instance, outputs, STARTUP_BITS, settings["vdd"] - 0.03)
-    runs, initial = [], code_bits(3, 31)
+    runs, initial = [], AFTER_RESET
     for number, part in enumerate(parts, start=1):
         runs.append(prepare(settings, files, folder, f"part{number}", initial, part, args.phases,
                             instance, startup if number == 1 else None))

@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import yqsbench  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
-BITS = [f"th{j}" for j in range(1, 12)] + [f"f{b}" for b in range(6)]
+COARSE_TOP = 7
+BITS = [f"th{j}" for j in range(1, COARSE_TOP + 1)] + [f"f{b}" for b in range(6)]
 PINS = [f"d{name}" for name in BITS]
 
 # Shortest reference period per process. Half a period must cover the register's clock to
@@ -31,7 +32,9 @@ PERIOD_NS = {"tt": 2.5, "ff": 2.5, "ss": 3.0}
 # at coarse 11 spread from 0.80 to 1.32 times the mean. With 4.3 ns they spread from 0.87 to
 # 1.09. The estimate below is an upper bound per process of the delay at (0, 0), the coarse
 # step and the fine range in ns, and a run fails when a code leaves less than CLEAR_MIN_NS.
-SLOWEST_NS = {"ss": (0.42, 0.10, 0.20), "tt": (0.33, 0.08, 0.18), "ff": (0.28, 0.07, 0.17)}
+# In the line bench the eight-tap segment read at most 386, 120.6 and 202 ps at ss, 302, 96.5 and
+# 181 ps at tt and 244, 78.3 and 169 ps at ff, over both temperature ends.
+SLOWEST_NS = {"ss": (0.42, 0.125, 0.21), "tt": (0.33, 0.10, 0.19), "ff": (0.28, 0.08, 0.18)}
 CLEAR_NS = 0.4
 CLEAR_MIN_NS = 0.25
 LAUNCH_NS = 0.5
@@ -56,15 +59,30 @@ WORKERS = 3
 # line bench's supply runs, which read 0.9 to 1.1 at tt and 0.8 at ff, scaled as at ss.
 VLINE_SENSITIVITY = {"ss": 1.2, "tt": 1.1, "ff": 0.9}
 
-# The whole loop draws about 1.5 mA from the line filter at 500 MHz (1.52 mA at tt and 1.53 mA
-# at ss in the loop bench's supply probe). A sink carries that load less this deck's own mean
-# draw, so that vline sits at the loop's drop. The sink starts at the full load, so that the
-# operating point puts vline at the loaded value, and steps down by the deck's draw when the
-# reference starts. The deck takes about 1.1 pC from vline a period (register clocked every
-# period, window open). That was set from tt runs at 125 C: with 1.0 pC vline still fell 0.8 mV
-# over a 140 ns run, which is 0.1 pC a period through the 20 ohm filter.
-LOOP_LOAD_A = 1.5e-3
+# The tables run at the vline that the whole loop settles to at the corner, so that the model's
+# corrections match the transistor loop's. A sink carries the whole loop's load on the line
+# filter at 500 MHz, as the loop bench's supply probe reads it ("whole loop draws X mA"), less
+# this deck's own mean draw; the loop bench prints the two vlines side by side. The loads below
+# were set from the loop bench at each corner on the eight-tap schematic (signoff sim, one corner
+# each) so that the two vlines agree within about half a millivolt.
+# The sink starts at the full load, so that the operating point puts vline at the loaded value,
+# and steps down by the deck's draw when the reference starts. The deck takes about 1.1 pC from
+# vline a period (register clocked every period, window open). That was set from tt runs at
+# 125 C: with 1.0 pC vline still fell 0.8 mV over a 140 ns run, which is 0.1 pC a period through
+# the 20 ohm filter.
+LOOP_LOAD_A = {
+    "tt": 1.380e-3,  # probe 1.396 mA; table vline 0.44 mV under the probe's
+    "ss": 1.230e-3,  # probe 1.255 mA; table vline 0.01 mV over
+    "ff": 1.461e-3,  # probe 1.518 mA; 1.575 mA left the table 1.88 mV under, 0.114 mA in 16.5 ohm
+}
 DECK_CHARGE_C = 1.1e-12
+
+
+def loop_load_a(settings):
+    """The whole loop's load on vline at the corner's process, in A."""
+    if settings["process"] not in LOOP_LOAD_A:
+        raise BenchError(f"no loop load for process {settings['process']}")
+    return LOOP_LOAD_A[settings["process"]]
 
 
 # waveforms
@@ -111,17 +129,17 @@ def mean_over(time_s, volts, start, stop):
 # codes
 
 def code_bits(coarse, fine):
-    """Register bits th1..th11, f0..f5 of a code."""
-    if not (0 <= coarse <= 11 and 0 <= fine <= 63):
+    """Register bits th1..th7, f0..f5 of a code."""
+    if not (0 <= coarse <= COARSE_TOP and 0 <= fine <= 63):
         raise BenchError(f"code ({coarse}, {fine}) out of range")
-    return [int(coarse >= j) for j in range(1, 12)] + [(fine >> b) & 1 for b in range(6)]
+    return [int(coarse >= j) for j in range(1, COARSE_TOP + 1)] + [(fine >> b) & 1 for b in range(6)]
 
 
 def decode(bits):
     """(coarse, fine) of register bits; coarse is None when the thermometer is broken."""
-    therm, fine_bits = list(bits[:11]), list(bits[11:])
+    therm, fine_bits = list(bits[:COARSE_TOP]), list(bits[COARSE_TOP:])
     ones = sum(therm)
-    coarse = ones if therm == [1] * ones + [0] * (11 - ones) else None
+    coarse = ones if therm == [1] * ones + [0] * (COARSE_TOP - ones) else None
     return coarse, sum(bit << k for k, bit in enumerate(fine_bits))
 
 
@@ -194,10 +212,10 @@ def tap_load(node, name, dummy_register, dummy_segment):
     if dummy_register:
         lines.append(f"Xdgate_{name} {node} vss dgclk_{name} dgclkb_{name} vline vss seg_register_gate")
     if dummy_segment:
-        lines.append(f"Xdpair_{name} {node} dpair_{name} vline vss delay_pair")
-        lines.append(f"Xdmux_{name} {node} {' '.join(['vss'] * 11)} {' '.join(['vline'] * 11)} "
+        lines.append(f"Xdpair_{name} {node} dpair_{name} vline vline vss delay_pair")
+        lines.append(f"Xdmux_{name} {node} {' '.join(['vss'] * COARSE_TOP)} {' '.join(['vline'] * COARSE_TOP)} "
                      f"dmux_{name} vline vss tap_mux")
-        lines.append(f"Cdwire_{name} {node} vss 2.0f")
+        lines.append(f"Cdwire_{name} {node} vss 4.1f")
     return lines
 
 
@@ -219,7 +237,7 @@ def register_start(codes, vline):
 
 
 # coarse chain taps inside the segment, tap 0 being its input
-TAPS = ["in"] + [f"xseg.t{k}" for k in range(1, 12)]
+TAPS = ["in"] + [f"xseg.t{k}" for k in range(1, COARSE_TOP + 1)]
 
 
 def saved_nodes():
@@ -244,8 +262,8 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None):
     lines += ["* supplies and the line filter, loaded as by the whole loop",
               f"Vddl vddl 0 {vddl:.4f}", f"Vdd vdd 0 {high:.4f}", "Vss vss 0 0",
               "Xbias vdd vddl vline vref vss ref_ok vss bias_ref",
-              f"Isink vline vss pwl(0 {LOOP_LOAD_A:.5g} {LAUNCH_NS}n {LOOP_LOAD_A:.5g} "
-              f"{LAUNCH_NS + 0.1:.3f}n {LOOP_LOAD_A - DECK_CHARGE_C / period:.5g})", ""]
+              f"Isink vline vss pwl(0 {loop_load_a(settings):.5g} {LAUNCH_NS}n {loop_load_a(settings):.5g} "
+              f"{LAUNCH_NS + 0.1:.3f}n {loop_load_a(settings) - DECK_CHARGE_C / period:.5g})", ""]
 
     lines += ["* reference through 100 ohm into an out_stage, as the 0 deg tap",
               f"Vref src 0 pulse(0 {high:.4f} {LAUNCH_NS}n {EDGE_NS}n {EDGE_NS}n "

@@ -4,17 +4,20 @@ import os
 from pathlib import Path
 
 import yqsbench
+from segtable import COARSE_TOP
 
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
 INPUTS = ["clk_logic", "rst_n", "decision", "decision0", "ref_ok"]
-STATUS = ["locked", "preset_done", "preset_ok"]
+STATUS = ["cal_en", "locked", "preset_done", "preset_ok"]
+# status outputs that reach transistor blocks, through a kit buffer like the codes
+DRIVING_STATUS = ["cal_en"]
 
 
 def output_nodes():
     """yqs_cosim's outputs in the d_cosim port order (each port MSB first)."""
-    coarse = [f"th{s}_{j}" for s in range(4) for j in range(11, 0, -1)]
+    coarse = [f"th{s}_{j}" for s in range(4) for j in range(COARSE_TOP, 0, -1)]
     fine = [f"f{s}_{b}" for s in range(4) for b in range(5, -1, -1)]
     offset = [f"o{b}" for b in range(4, -1, -1)]
     return coarse + fine + offset + STATUS
@@ -22,6 +25,11 @@ def output_nodes():
 
 def code_nodes():
     return [n for n in output_nodes() if n not in STATUS]
+
+
+def driving_nodes():
+    """Outputs that drive transistor blocks: the codes, the offset and cal_en."""
+    return code_nodes() + DRIVING_STATUS
 
 
 def kit_cells(folder, names=(BUFFER,), source=KIT_SPICE):
@@ -52,11 +60,11 @@ def cosim_lines(vvp="yqs_cosim.vvp", vdd=1.8, buffered=None, supply="vdd", groun
 
     Analog inputs are the nodes named in INPUTS. Every output X leaves the
     d_cosim as X_d, is made analog on X_dac by a dac_bridge, and, where listed
-    in buffered (default: every code bit), drives the deck node X through one
+    in buffered (default: every code bit and cal_en), drives the deck node X through one
     kit buffer on supply and ground. Unbuffered outputs stop at X_dac.
     """
     outputs = output_nodes()
-    buffered = code_nodes() if buffered is None else list(buffered)
+    buffered = driving_nodes() if buffered is None else list(buffered)
     unknown = [n for n in buffered if n not in outputs]
     if unknown:
         raise yqsbench.BenchError(f"not outputs of yqs_cosim: {', '.join(unknown)}")

@@ -5,7 +5,7 @@
 //   outputs  [ck0 tap90 tap180 tap270 tap360 clk_logic win decision decision0 locked preset_ok]
 //
 // Every delay comes from the corner's model input file, through the defines and
-// the two tables that benches/loop_behavioural.py writes. Both detectors sample
+// the three tables that benches/loop_behavioural.py writes. Both detectors sample
 // inside this module, so the bridges' delays reach ck0 and tap360 alike and
 // drop out of the measured error.
 
@@ -13,6 +13,9 @@
 
 `ifndef YQS_SEGMENT_TABLE
 `define YQS_SEGMENT_TABLE "segment_table.hex"
+`endif
+`ifndef YQS_SEGMENT_FALL_TABLE
+`define YQS_SEGMENT_FALL_TABLE "segment_fall_table.hex"
 `endif
 `ifndef YQS_OFFSET_TABLE
 `define YQS_OFFSET_TABLE "offset_table.hex"
@@ -32,6 +35,9 @@
 `ifndef YQS_LOGIC_DELAY_PS
 `define YQS_LOGIC_DELAY_PS 2000.0
 `endif
+`ifndef YQS_CAL_LOAD_PS
+`define YQS_CAL_LOAD_PS 0.0
+`endif
 
 module yqs_behavioural_segment #(
   parameter logic [15:0] START_CODE = 16'd0
@@ -39,24 +45,28 @@ module yqs_behavioural_segment #(
   input  logic        in,
   input  logic        win,
   input  logic        rst_n,
-  input  logic [10:0] therm,
+  input  logic [6:0]  therm,
   input  logic [5:0]  fine,
   output logic        out
 );
 
-  // delay per code in fs, index coarse * 64 + fine
-  logic [31:0] table_fs [0:767];
+  localparam int CODES = 8 * 64;
+
+  // rising and falling delay per code in fs, index coarse * 64 + fine
+  logic [31:0] rise_fs [0:CODES-1];
+  logic [31:0] fall_fs [0:CODES-1];
   // the registers start at the preset codes, as the transistor run's .ic lines set them
   int coarse_code = START_CODE[3:0];
   int fine_code = START_CODE[13:8];
-  real delay_ps;
+  real rise_ps, fall_ps;
 
   initial begin
     out = 1'b0;
-    $readmemh(`YQS_SEGMENT_TABLE, table_fs);
-    for (int i = 0; i < 768; i++)
-      if ($isunknown(table_fs[i]) || table_fs[i] == 0) begin
-        $display("ERROR: segment table %s entry %0d missing or zero", `YQS_SEGMENT_TABLE, i);
+    $readmemh(`YQS_SEGMENT_TABLE, rise_fs);
+    $readmemh(`YQS_SEGMENT_FALL_TABLE, fall_fs);
+    for (int i = 0; i < CODES; i++)
+      if ($isunknown(rise_fs[i]) || rise_fs[i] == 0 || $isunknown(fall_fs[i]) || fall_fs[i] == 0) begin
+        $display("ERROR: segment table entry %0d missing or zero", i);
         $finish;
       end
   end
@@ -71,10 +81,13 @@ module yqs_behavioural_segment #(
       fine_code <= fine;
     end
 
-  always_comb delay_ps = table_fs[coarse_code * 64 + fine_code] / 1000.0;
+  always_comb rise_ps = rise_fs[coarse_code * 64 + fine_code] / 1000.0;
+  always_comb fall_ps = fall_fs[coarse_code * 64 + fine_code] / 1000.0;
 
-  // transport delay, so that both edges of every cycle pass
-  always @(in) out <= #(delay_ps) in;
+  // Transport delay, one for each edge, so that every pulse carries the measured fall
+  // minus rise of its segment.
+  always @(posedge in) out <= #(rise_ps) 1'b1;
+  always @(negedge in) out <= #(fall_ps) 1'b0;
 
 endmodule
 
@@ -106,6 +119,7 @@ module yqs_loop_behavioural (
   localparam real CK0_SKEW_PS = `YQS_CK0_SKEW_PS;
   localparam real WINDOW_DELAY_PS = `YQS_WINDOW_DELAY_PS;
   localparam real LOGIC_DELAY_PS = `YQS_LOGIC_DELAY_PS;
+  localparam real CAL_LOAD_PS = `YQS_CAL_LOAD_PS;
   // common delay of both reference branches, so that a negative skew stays causal
   localparam real BRANCH_PS = 100.0 + (CK0_SKEW_PS < 0 ? -CK0_SKEW_PS : 0.0);
 
@@ -123,13 +137,18 @@ module yqs_loop_behavioural (
       end
   end
 
-  // reference branches
+  // reference branches; the calibration load delays the detectors' clock only, not the
+  // divider's, which has a branch of its own in ref_buf
   logic ckpd = 1'b0;
+  logic ckdet = 1'b0;
   logic ck0 = 1'b0;
   logic [4:0] offset_now;
-  real ck0_delay_ps;
+  logic cal_now;
+  real ck0_delay_ps, ckdet_delay_ps;
   always_comb ck0_delay_ps = BRANCH_PS + CK0_SKEW_PS + offset_fs[offset_now] / 1000.0;
+  always_comb ckdet_delay_ps = BRANCH_PS + (cal_now === 1'b1 ? CAL_LOAD_PS : 0.0);
   always @(ref_clk) ckpd <= #(BRANCH_PS) ref_clk;
+  always @(ref_clk) ckdet <= #(ckdet_delay_ps) ref_clk;
   always @(ref_clk) ck0 <= #(ck0_delay_ps) ref_clk;
 
   // divider, window and hold flops
@@ -158,16 +177,16 @@ module yqs_loop_behavioural (
   logic [4:0] chain;
 
   yqs_behavioural_detector #(.FLIP_PS(`YQS_FLIP_MAIN_PS)) detector (
-    .clk(ckpd), .data(chain[4]), .early(early));
+    .clk(ckdet), .data(chain[4]), .early(early));
 
   yqs_behavioural_detector #(.FLIP_PS(`YQS_FLIP_ZERO_PS)) detector0 (
-    .clk(ckpd), .data(ck0), .early(early0));
+    .clk(ckdet), .data(ck0), .early(early0));
 
   // logic
-  logic [21:0] coarse_01, coarse_23;
+  logic [13:0] coarse_01, coarse_23;
   logic [23:0] fine_all;
   logic [4:0]  offset_code;
-  logic [2:0]  status;
+  logic [3:0]  status;
 
   yqs_cosim logic_side (
     .in_bits({clk_logic, rst_n, decision, decision0, ref_ok}),
@@ -178,12 +197,13 @@ module yqs_loop_behavioural (
     .status(status)
   );
 
-  // logic outputs at the registers and the DAC
-  logic [3:0][10:0] therm;
-  logic [3:0][5:0]  fine;
+  // logic outputs at the registers, the DAC and the calibration load
+  logic [3:0][6:0] therm;
+  logic [3:0][5:0] fine;
   assign #(LOGIC_DELAY_PS) therm = {coarse_01, coarse_23};
   assign #(LOGIC_DELAY_PS) fine = fine_all;
   assign #(LOGIC_DELAY_PS) offset_now = offset_code;
+  assign #(LOGIC_DELAY_PS) cal_now = status[3];
 
   // line
   assign chain[0] = ck0;

@@ -5,11 +5,11 @@
 // down (benches/cosim/buffers.py writes these lists):
 //
 //   inputs   [clk_logic rst_n decision decision0 ref_ok]
-//   outputs  [th0_11 .. th0_1  th1_11 .. th1_1]        coarse_01 = {seg 0, seg 1}
-//            [th2_11 .. th2_1  th3_11 .. th3_1]        coarse_23 = {seg 2, seg 3}
+//   outputs  [th0_7 .. th0_1  th1_7 .. th1_1]          coarse_01 = {seg 0, seg 1}
+//            [th2_7 .. th2_1  th3_7 .. th3_1]          coarse_23 = {seg 2, seg 3}
 //            [f0_5 .. f0_0  f1_5 .. f1_0  f2_5 .. f2_0  f3_5 .. f3_0]
 //            [o4 .. o0]
-//            [locked preset_done preset_ok]
+//            [cal_en locked preset_done preset_ok]
 //
 // thS_J is coarse_therm[S][J-1] (segment S, coarse code >= J), fS_B is
 // fine[S][B] and oB is offset[B].
@@ -57,11 +57,11 @@
 
 module yqs_cosim (
   input  logic [4:0]  in_bits,
-  output logic [21:0] coarse_01,
-  output logic [21:0] coarse_23,
+  output logic [13:0] coarse_01,
+  output logic [13:0] coarse_23,
   output logic [23:0] fine_all,
   output logic [4:0]  offset_code,
-  output logic [2:0]  status
+  output logic [3:0]  status
 );
 
   localparam logic [3:0] STATE_TRACK = 4'd4;
@@ -144,10 +144,11 @@ module yqs_cosim (
 
   // logic under test
   logic clk, logic_rst_n, logic_ref_ok;
-  logic [3:0][10:0] coarse_therm;
-  logic [3:0][5:0]  fine;
-  logic [4:0]       offset;
-  logic             locked;
+  logic [3:0][6:0] coarse_therm;
+  logic [3:0][5:0] fine;
+  logic [4:0]      offset;
+  logic            locked;
+  logic            cal_en;
 
   assign clk = preset_done ? clk_logic : preset_clk;
   assign logic_rst_n = rst_n & preset_rst_n;
@@ -168,7 +169,8 @@ module yqs_cosim (
     .coarse_therm(coarse_therm),
     .fine(fine),
     .offset(offset),
-    .locked(locked)
+    .locked(locked),
+    .cal_en(cal_en)
   );
 
   // output vectors
@@ -176,6 +178,6 @@ module yqs_cosim (
   assign coarse_23 = {coarse_therm[2], coarse_therm[3]};
   assign fine_all = {fine[0], fine[1], fine[2], fine[3]};
   assign offset_code = offset;
-  assign status = {locked, preset_done, preset_ok};
+  assign status = {cal_en, locked, preset_done, preset_ok};
 
 endmodule

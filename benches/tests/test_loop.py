@@ -1,6 +1,8 @@
 """Tests of the loop bench's preset tables, start state and ten-cycle figures."""
 
+import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -51,7 +53,7 @@ def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-
     for s in range(4):
         for b in range(6):
             result[f"v(f{s}_{b})"] = ((fine >> b) & 1) * 1.8
-        for j in range(1, 12):
+        for j in range(1, 8):
             result[f"v(th{s}_{j})"] = np.full_like(time, 1.8 if j <= 2 else 0.0)
     return result
 
@@ -259,14 +261,17 @@ def test_whole_run_lock_and_error():
 
 
 def test_start_state():
-    levels = dict(loop.register_levels([(3, 5), (0, 0), (0, 0), (11, 63)], 1.775))
+    levels = dict(loop.register_levels([(3, 5), (0, 0), (0, 0), (7, 63)], 1.775))
     assert levels["xtop.xseg0.th3"] == 1.775 and levels["xtop.xseg0.th4"] == 0.0
     assert levels["xtop.xseg0.xreg.xb_th4.sb"] == 1.775 and levels["xtop.xseg0.xreg.xb_th3.sb"] == 0.0
     assert levels["xtop.xseg0.f0"] == 1.775 and levels["xtop.xseg0.f1"] == 0.0 and levels["xtop.xseg0.f2"] == 1.775
     assert levels["xtop.xseg3.f5"] == 1.775 and levels["xtop.xseg3.xreg.gclk"] == 0.0
-    drives = dict(loop.code_levels([(3, 5), (0, 0), (0, 0), (11, 63)], 19, 1.8))
+    assert levels["xtop.xseg3.th7"] == 1.775 and levels["xtop.xseg3.xreg.xb_th7.sb"] == 0.0
+    assert "xtop.xseg3.th8" not in levels and "xtop.xseg0.xreg.xb_th8.sb" not in levels
+    drives = dict(loop.code_levels([(3, 5), (0, 0), (0, 0), (7, 63)], 19, 1.8))
     assert drives["th0_3"] == 1.8 and drives["th0_4"] == 0.0 and drives["f0_2"] == 1.8 and drives["f0_1"] == 0.0
-    assert [drives[f"o{b}"] for b in range(5)] == [1.8, 1.8, 0.0, 0.0, 1.8] and len(drives) == 73
+    assert drives["th3_7"] == 1.8 and "th3_8" not in drives and drives["cal_en"] == 0.0
+    assert [drives[f"o{b}"] for b in range(5)] == [1.8, 1.8, 0.0, 0.0, 1.8] and len(drives) == 4 * 13 + 5 + 1
     levels = dict(loop.divider_levels(5, 1.8))
     assert levels["xtop.xdiv.b1"] == 1.8 and levels["xtop.xdiv.b2"] == 0.0 and levels["xtop.xdiv.b3"] == 1.8
     # stage 3 is clocked by b2's inverse, high here: y holds b3's inverse
@@ -319,7 +324,7 @@ def test_recovery_mismatch():
 
 
 def test_model_correction_from_table():
-    table = 250 + 70 * np.arange(12)[:, None] + 2.0 * np.arange(64)[None, :]
+    table = 250 + 70 * np.arange(8)[:, None] + 2.0 * np.arange(64)[None, :]
     table[2, 21] += 1.0
     before = [(2, 20)] * 4
     assert abs(loop.model_correction_ps(table, before, [(2, 21), (2, 20), (2, 20), (2, 20)]) - 3.0) < 1e-9
@@ -334,7 +339,11 @@ def test_deck_ports_in_order():
     top = deck[deck.index("xtop "):deck.index(" yqs_top\n")]
     words = top.replace("+", " ").split()
     assert words[1:8] == ["ref_in", "rst_n", "clk_logic", "decision", "decision0", "ref_ok", "win"]
-    assert words[8] == "th0_1" and words[8 + 68] == "o0" and words[8 + 72] == "o4" and words[8 + 73] == "l0c0"
+    # seven thermometer bits and six fine bits a segment, the offset code, then cal_en
+    assert words[8] == "th0_1" and words[14] == "th0_7" and words[15] == "f0_0" and words[8 + 13] == "th1_1"
+    assert words[8 + 52] == "o0" and words[8 + 56] == "o4" and words[8 + 57] == "cal_en"
+    assert words[8 + 58] == "l0c0" and words[-3:] == ["vddl", "vdd", "vss"] and len(words) == 1 + 84
+    assert "xbuf_cal_en cal_en_dac vss vss vdd vdd cal_en sky130_fd_sc_hd__buf_2" in deck
     assert "v(xtop.xseg0.xfine.c1)=0.2000" in deck and "v(xtop.vline)=1.7700" in deck
     assert "uic" in deck and "vprobe" not in deck
     probe = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 16.0, 20.0, 1.775, rest, probe=True)
@@ -344,7 +353,58 @@ def test_deck_ports_in_order():
     top = rest_text[rest_text.index("xtop "):rest_text.index(" yqs_top\n")].replace("+", " ").split()
     assert top == deck[deck.index("xtop "):deck.index(" yqs_top\n")].replace("+", " ").split()
     assert "vd_o4 o4_dac 0 1.8" in rest_text and "vd_o1 o1_dac 0 1.8" in rest_text and "vd_o2 o2_dac 0 0" in rest_text
+    assert "vd_cal_en cal_en_dac 0 0\nxbuf_cal_en cal_en_dac vss vss vdd vdd cal_en" in rest_text
     assert "vhold xtop.vline 0 1.7750" in rest_text and "\nop\n" in rest_text
+
+
+def test_deck_ports_follow_the_top_level():
+    text = re.sub(r"\n\+", " ", (loop.ROOT / "ip" / "yqs_top.spice").read_text())
+    ports = next(row for row in text.splitlines() if row.lower().startswith(".subckt yqs_top ")).split()[2:]
+    rest = {"xtop.vline": 1.775, "xtop.ck0": 0.0}
+    for deck in (loop.build_deck(dict(vdd=1.8), "header.spice", "cells.spice", 2000.0, 30.0, 20.0, 1.77, rest),
+                 loop.rest_deck(dict(vdd=1.8), "header.spice", "cells.spice", [(2, 20)] * 4, 19, 1.775)):
+        words = deck[deck.index("xtop "):deck.index(" yqs_top\n")].replace("+", " ").split()
+        assert words[1:] == ports
+
+
+def test_correction_ratio_signed():
+    # both ways round, and both signs
+    assert abs(loop.correction_ratio(8.8, 8.0) - 1.1) < 1e-12
+    assert abs(loop.correction_ratio(8.0, 8.8) - 1 / 1.1) < 1e-12
+    assert abs(loop.correction_ratio(-9.5, -10.0) - 0.95) < 1e-12
+    assert loop.correction_ratio(0.0, 7.0) == 0.0
+    # a model correction of zero or of the other sign gives no ratio
+    expect_error(loop.correction_ratio, 8.0, 0.0)
+    expect_error(loop.correction_ratio, 8.0, -8.0)
+    expect_error(loop.correction_ratio, -8.0, 8.0)
+    expect_error(loop.correction_ratio, float("nan"), 8.0)
+
+
+def test_table_measures_every_count():
+    # the ten-cycle comparison reads single counts, which the basis superposition misreads
+    asked = []
+
+    def measure_blocks(settings, folder, every_count=True):
+        asked.append(every_count)
+        raise yqsbench.BenchError("stopped after the table request")
+
+    original = loop.model.measure_blocks
+    loop.model.measure_blocks = measure_blocks
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            assert loop.main(["--corner", "tt", "--folder", folder]) == 1
+    finally:
+        loop.model.measure_blocks = original
+    assert asked == [True]
+
+
+def test_calibration_load_off_in_tracking():
+    time = np.arange(0, 30e-9, 10e-12)
+    quiet = {"time": time, "v(cal_en)": np.where(time < 1e-9, 0.3, 0.0)}
+    loop.check_load_off(quiet, 1.8)
+    raised = {"time": time, "v(cal_en)": pulse(time, 20e-9, 22e-9)}
+    expect_error(loop.check_load_off, raised, 1.8)
+    expect_error(loop.check_load_off, {"time": time}, 1.8)
 
 
 if __name__ == "__main__":

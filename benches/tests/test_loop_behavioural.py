@@ -27,21 +27,25 @@ def expect_error(function, *args):
 # model input file
 
 def table(d0=250.0, step=70.0, lsb=2.0):
-    return d0 + step * np.arange(12)[:, None] + lsb * np.arange(64)[None, :]
+    return d0 + step * np.arange(8)[:, None] + lsb * np.arange(64)[None, :]
 
 
-def input_text(segment=None, offset=None, drop=None, **scalars):
+def input_text(segment=None, fall=None, offset=None, drop=None, **scalars):
     segment = table() if segment is None else segment
+    # falling edges 30 ps behind the rising ones, 0.5 ps more each coarse step
+    fall = segment + 30 + 0.5 * np.arange(8)[:, None] if fall is None else fall
     offset = [2.0 * k for k in range(32)] if offset is None else offset
     values = dict(vdd=1.8, temp=25, flip_main_ps=18.5, flip_zero_ps=17.0, ck0_skew_ps=-0.4,
-                  window_delay_ps=229.0, logic_delay_ps=2000)
+                  window_delay_ps=229.0, logic_delay_ps=2000, cal_load_ps=131.5)
     values.update(scalars)
     lines = ["# yucquadspine model input, test", "corner tt", f"vdd {values['vdd']}", f"temp {values['temp']}",
-             "segment_ps 12 64"]
+             "segment_ps 8 64"]
     lines += [" ".join(f"{v:.2f}" for v in row) for row in segment]
+    lines += ["segment_fall_ps 8 64"]
+    lines += [" ".join(f"{v:.2f}" for v in row) for row in fall]
     lines += ["offset_dac_ps 32", " ".join(f"{v:.2f}" for v in offset)]
     lines += [f"{k} {values[k]}  # comment" for k in ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps",
-                                                      "window_delay_ps", "logic_delay_ps")]
+                                                      "window_delay_ps", "logic_delay_ps", "cal_load_ps")]
     return "\n".join(line for line in lines if drop is None or not line.startswith(drop)) + "\n"
 
 
@@ -54,24 +58,38 @@ def read_text(text):
 
 def test_model_input_read():
     found = read_text(input_text())
-    assert found["corner"] == "tt" and found["segment_ps"].shape == (12, 64)
-    assert found["segment_ps"][3, 5] == 250 + 210 + 10 and found["segment_ps"][11, 63] == 250 + 770 + 126
+    assert found["corner"] == "tt" and found["segment_ps"].shape == (8, 64)
+    assert found["segment_ps"][3, 5] == 250 + 210 + 10 and found["segment_ps"][7, 63] == 250 + 490 + 126
+    # the falling table is its own, not a copy of the rising one
+    assert found["segment_fall_ps"].shape == (8, 64)
+    assert abs(found["segment_fall_ps"][7, 63] - (250 + 490 + 126 + 33.5)) < 1e-9
+    assert abs(found["segment_fall_ps"][0, 0] - 280.0) < 1e-9
     assert found["offset_dac_ps"][31] == 62.0 and found["flip_main_ps"] == 18.5
     assert found["ck0_skew_ps"] == -0.4 and found["window_delay_ps"] == 229.0
+    assert found["cal_load_ps"] == 131.5
 
 
 def test_model_input_bad_fails():
-    for key in ("flip_zero_ps", "window_delay_ps", "offset_dac_ps", "corner"):
+    for key in ("flip_zero_ps", "window_delay_ps", "offset_dac_ps", "corner", "cal_load_ps"):
         expect_error(read_text, input_text(drop=key))
-    expect_error(read_text, input_text(drop="corner").replace("segment_ps 12 64\n", ""))
-    short = input_text().splitlines()
-    del short[10]
-    expect_error(read_text, "\n".join(short))
-    expect_error(read_text, input_text().replace("segment_ps 12 64", "segment_ps 12 63"))
+    expect_error(read_text, input_text(drop="corner").replace("segment_ps 8 64\n", ""))
+    # the falling table's heading gone, its rows then stand where keys belong
+    expect_error(read_text, input_text().replace("segment_fall_ps 8 64\n", ""))
+    for row in (10, 20):
+        short = input_text().splitlines()
+        del short[row]
+        expect_error(read_text, "\n".join(short))
+    # the twelve-tap shape is refused
+    expect_error(read_text, input_text().replace("segment_ps 8 64", "segment_ps 12 64"))
+    expect_error(read_text, input_text().replace("segment_fall_ps 8 64", "segment_fall_ps 8 63"))
     expect_error(read_text, input_text().replace("460.00", "46O.00"))
+    expect_error(read_text, input_text() + "cal_load_ps 120\n")
     bad = table()
     bad[4, 7] = 0.0
     expect_error(read_text, input_text(segment=bad))
+    expect_error(read_text, input_text(fall=bad))
+    expect_error(read_text, input_text(cal_load_ps=0))
+    expect_error(read_text, input_text(cal_load_ps=-12.5))
     expect_error(read_text, input_text(offset=[1.0] + [2.0] * 31))
     expect_error(read_text, input_text(offset=[2.0 * k for k in range(31)]))
     expect_error(read_text, input_text(window_delay_ps=-5))
@@ -91,14 +109,14 @@ preset OFFSET = 9
 preset CODE0 = 10754
 preset CODE1 = 11010
 preset CODE2 = 3
-preset CODE3 = 16139
+preset CODE3 = 16135
 """
 
 
 def test_preset_parsed():
     registers = loop.parse_preset(PRESET)
     assert registers["CONTROL"] == 4293 and registers["OFFSET"] == 9 and "LOWEST" not in registers
-    assert loop.preset_codes(registers) == [(2, 42), (2, 43), (3, 0), (11, 63)]
+    assert loop.preset_codes(registers) == [(2, 42), (2, 43), (3, 0), (7, 63)]
     registers = loop.parse_preset(PRESET + "preset LOWEST = 256\n")
     assert registers["LOWEST"] == 256
 
@@ -110,19 +128,19 @@ def test_preset_bad_fails():
     expect_error(loop.parse_preset, PRESET.replace("preset R = 140", "preset R = 70000"))
     expect_error(loop.parse_preset, PRESET + "preset BOGUS = 1\n")
     expect_error(loop.parse_preset, "")
-    expect_error(loop.preset_codes, loop.parse_preset(PRESET.replace("CODE2 = 3", "CODE2 = 12")))
+    expect_error(loop.preset_codes, loop.parse_preset(PRESET.replace("CODE2 = 3", "CODE2 = 8")))
 
 
 def test_hex_in_fs():
     values = [int(v, 16) for v in loop.hex_fs(table()).split()]
-    assert len(values) == 768 and values[0] == 250000 and values[1] == 252000 and values[64] == 320000
+    assert len(values) == 512 and values[0] == 250000 and values[1] == 252000 and values[64] == 320000
 
 
 def test_fine_step_and_line_delay():
     steps = table(lsb=2.0)
     steps[5] = 250 + 350 + 3.0 * np.arange(64)
     assert abs(loop.mean_fine_step(steps, [(2, 10), (2, 11), (5, 0), (5, 63)]) - 2.5) < 1e-9
-    assert abs(loop.line_delay(steps, [(0, 0), (1, 1), (5, 2), (11, 63)]) - (250 + 322 + 606 + 1146)) < 1e-9
+    assert abs(loop.line_delay(steps, [(0, 0), (1, 1), (5, 2), (7, 63)]) - (250 + 322 + 606 + 866)) < 1e-9
 
 
 # recovery and lock figures
@@ -210,6 +228,106 @@ def test_update_lines():
     rows = loop.updates(log)
     assert len(rows) == 2 and rows[1][2] == 1 and rows[1][3] == 9 and rows[1][4][3] == (11, 0)
     expect_error(loop.updates, "no updates here")
+
+
+# behavioural blocks, in Icarus
+
+SOURCE = Path(__file__).resolve().parent.parent / "cosim" / "loop_behavioural.sv"
+
+SEGMENT_BENCH = """`timescale 1ps/1fs
+module tb;
+  logic in = 0, win = 0, rst_n = 1;
+  logic [6:0] therm = 7'b0000111;
+  logic [5:0] fine = 6'd5;
+  logic out;
+  yqs_behavioural_segment #(.START_CODE(16'h0502)) dut (
+    .in(in), .win(win), .rst_n(rst_n), .therm(therm), .fine(fine), .out(out));
+  always @(in) $display("in %0d %0.3f", in, $realtime);
+  always @(out) $display("out %0d %0.3f", out, $realtime);
+  initial begin
+    #1000 in = 1; #1000 in = 0; win = 1; #1000 in = 1; #1000 in = 0; win = 0;
+    #1000 in = 1; #1000 in = 0; #2000 $finish;
+  end
+endmodule
+"""
+
+# a stand-in for the logic that raises cal_en at 20 ns and holds every code at 0
+LOAD_BENCH = """`timescale 1ps/1fs
+module yqs_cosim (
+  input  logic [4:0]  in_bits,
+  output logic [13:0] coarse_01,
+  output logic [13:0] coarse_23,
+  output logic [23:0] fine_all,
+  output logic [4:0]  offset_code,
+  output logic [3:0]  status
+);
+  logic cal_en = 1'b0;
+  initial #20000 cal_en = 1'b1;
+  assign coarse_01 = '0;
+  assign coarse_23 = '0;
+  assign fine_all = '0;
+  assign offset_code = '0;
+  assign status = {cal_en, 3'b011};
+endmodule
+
+module tb;
+  logic ref_clk = 0;
+  logic [10:0] out_bits;
+  yqs_loop_behavioural dut (.in_bits({ref_clk, 1'b1, 1'b1}), .out_bits(out_bits));
+  always #1000 ref_clk = ~ref_clk;
+  always @(posedge dut.ckpd) $display("ckpd 1 %0.3f", $realtime);
+  always @(posedge dut.ckdet) $display("ckdet 1 %0.3f", $realtime);
+  initial #30000 $finish;
+endmodule
+"""
+
+
+def icarus(bench, defines):
+    """Events (name, level, time ps) that a small bench prints around loop_behavioural.sv."""
+    import subprocess
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        # rising delays 300 ps + 40 ps a coarse step + 1 ps a fine count, falling ones 45 ps more
+        for name, base in (("rise.hex", 300.0), ("fall.hex", 345.0)):
+            delays = base + 40.0 * np.arange(8)[:, None] + np.arange(64)[None, :]
+            (folder / name).write_text(loop.hex_fs(delays))
+        (folder / "offset.hex").write_text(loop.hex_fs([0.0] * 32))
+        (folder / "tb.sv").write_text(bench)
+        flags = ['-DYQS_SEGMENT_TABLE="rise.hex"', '-DYQS_SEGMENT_FALL_TABLE="fall.hex"',
+                 '-DYQS_OFFSET_TABLE="offset.hex"'] + [f"-DYQS_CODE{s}=0" for s in range(4)] + defines
+        subprocess.run(["iverilog", "-g2012", "-s", "tb", "-o", "tb.vvp", *flags, "tb.sv", str(SOURCE)],
+                       cwd=folder, check=True, capture_output=True)
+        run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, check=True, capture_output=True, text=True)
+    events = []
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("in", "out", "ckpd", "ckdet"):
+            events.append((words[0], int(words[1]), float(words[2])))
+    return events
+
+
+def test_behavioural_segment_edges():
+    # coarse 2, fine 5 until the window loads coarse 3: the rising edge takes the rising table,
+    # the falling edge the falling one, each at the code in use
+    events = icarus(SEGMENT_BENCH, [])
+    inputs = [(level, moment) for name, level, moment in events if name == "in" and moment > 0]
+    outputs = [(level, moment) for name, level, moment in events if name == "out" and moment > 0]
+    assert len(inputs) == 6 and len(outputs) == 6, events
+    delays = [(level, round(after - before, 3)) for (level, before), (_, after) in zip(inputs, outputs)]
+    assert delays == [(1, 385.0), (0, 430.0), (1, 385.0), (0, 470.0), (1, 425.0), (0, 470.0)], delays
+
+
+def test_calibration_load_delays_the_detector_clock_only():
+    # cal_en rises at 20 ns and reaches the load 2 ns later: the detectors' clock runs
+    # 130.5 ps behind the divider's from the next reference edge on
+    events = icarus(LOAD_BENCH, ["-DYQS_CAL_LOAD_PS=130.5", "-DYQS_LOGIC_DELAY_PS=2000.0"])
+    divider = [moment for name, _, moment in events if name == "ckpd"]
+    detector = [moment for name, _, moment in events if name == "ckdet"]
+    assert len(divider) == len(detector) >= 14
+    lags = [round(after - before, 3) for before, after in zip(divider, detector)]
+    assert all(lag == 0 for lag, edge in zip(lags, divider) if edge < 22000), lags
+    assert all(lag == 130.5 for lag, edge in zip(lags, divider) if edge > 22200), lags
+    assert divider[1] - divider[0] == 2000.0 and divider[-1] - divider[-2] == 2000.0
 
 
 # raw files

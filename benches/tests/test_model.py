@@ -1,9 +1,11 @@
 """Tests of the model bench's table builder, input file and figure reading."""
 
+import os
 import sys
 import tempfile
 import threading
 import time
+import types
 from pathlib import Path
 
 import numpy as np
@@ -28,65 +30,112 @@ def expect_failure(action):
 # fine cells: three binary bits and seven unary cells, none of them exact
 BINARY_PS = [0.0, 2.6, 4.9, 7.8, 10.1, 12.9, 15.2, 18.1]
 UNARY_PS = [0.0, 21.0, 41.5, 62.9, 83.0, 104.4, 125.1, 146.6]
+# the falling edge's cells weigh differently, so a falling table built from the rising profile misses
+FALL_BINARY_PS = [0.0, 2.9, 5.1, 8.6, 10.4, 13.8, 15.9, 19.4]
+FALL_UNARY_PS = [0.0, 20.1, 42.7, 61.8, 84.9, 103.2, 127.0, 145.9]
+COARSE = 8
 
 
-def cells(f):
-    return BINARY_PS[f % 8] + UNARY_PS[f // 8]
+def cells(f, binary=BINARY_PS, unary=UNARY_PS):
+    return binary[f % 8] + unary[f // 8]
+
+
+def known_edge(low0, step, span0, binary, unary):
+    full = cells(63, binary, unary)
+    delays = {}
+    for c in range(COARSE):
+        low, span = low0 + step * c, span0 + 2 * c
+        for f in range(64):
+            delays[(c, f)] = (low + span * cells(f, binary, unary) / full) * PS
+    return delays
 
 
 def known_rise():
     """Rising delays with the cell profile at every coarse code, the fine ranges growing with
     coarse."""
-    full = cells(63)
-    rise = {}
-    for c in range(12):
-        low, span = 300 + 70 * c, 130 + 2 * c
-        for f in range(64):
-            rise[(c, f)] = (low + span * cells(f) / full) * PS
-    return rise
+    return known_edge(300, 70, 130, BINARY_PS, UNARY_PS)
 
 
-def measured_subset(rise):
-    return {code: rise[code] for code in model.table_codes()}
+def known_fall():
+    """Falling delays 42 ps behind at coarse 0, 1.5 ps more a coarse step, their own profile."""
+    return known_edge(342, 71.5, 127, FALL_BINARY_PS, FALL_UNARY_PS)
+
+
+def known_pairs():
+    rise, fall = known_rise(), known_fall()
+    return {code: (rise[code], fall[code]) for code in rise}
+
+
+def measured_subset(delays, every_count=True):
+    return {code: delays[code] for code in model.table_codes(every_count)}
 
 
 def test_build_table_matches_the_known_table():
     rise = known_rise()
     table = model.build_table(measured_subset(rise))
-    assert table.shape == (12, 64)
-    worst = max(abs(table[c][f] - rise[(c, f)]) for c in range(12) for f in range(64))
+    assert table.shape == (8, 64)
+    worst = max(abs(table[c][f] - rise[(c, f)]) for c in range(COARSE) for f in range(64))
     assert worst < 1e-6 * PS, worst
     assert model.table_error(table, measured_subset(rise)) < 1e-6 * PS
-    # coarse 11 scaled by coarse 0's fine range instead of its own would miss by 22 ps at the top
-    assert abs((rise[(11, 63)] - rise[(11, 0)]) - (rise[(0, 63)] - rise[(0, 0)]) - 22 * PS) < 1e-6 * PS
-    assert abs(table[11][63] - rise[(11, 63)]) < 1e-6 * PS
+    # coarse 7 scaled by coarse 0's fine range instead of its own would miss by 14 ps at the top
+    assert abs((rise[(7, 63)] - rise[(7, 0)]) - (rise[(0, 63)] - rise[(0, 0)]) - 14 * PS) < 1e-6 * PS
+    assert abs(table[7][63] - rise[(7, 63)]) < 1e-6 * PS
+
+
+def test_falling_table_from_the_falling_delays():
+    rising, falling, errors = model.edge_tables(measured_subset(known_pairs()))
+    fall, rise = known_fall(), known_rise()
+    assert falling.shape == (8, 64) and max(errors) < 1e-6 * PS
+    assert max(abs(falling[c][f] - fall[(c, f)]) for c in range(COARSE) for f in range(64)) < 1e-6 * PS
+    assert max(abs(rising[c][f] - rise[(c, f)]) for c in range(COARSE) for f in range(64)) < 1e-6 * PS
+    # fall minus rise: 42 ps at (0, 0), 52.5 ps at (7, 0)
+    assert abs((falling[0][0] - rising[0][0]) / PS - 42) < 1e-6
+    assert abs((falling[7][0] - rising[7][0]) / PS - 52.5) < 1e-6
+    # the falling ends with the rising profile between them miss the falling cells
+    borrowed = falling[0][0] + (falling[0][63] - falling[0][0]) * model.profile(rising[0])
+    assert max(abs(borrowed - falling[0])) > 1 * PS
+    # from the basis codes alone the same
+    rising, falling, errors = model.edge_tables(measured_subset(known_pairs(), False), every_count=False)
+    assert max(errors) < 1e-6 * PS and abs(falling[5][40] - fall[(5, 40)]) < 1e-6 * PS
 
 
 def test_table_codes_hold_the_sweep_checks_and_ends():
     codes = model.table_codes()
     segtable.check_sequence(codes)
-    assert len(codes) == len(set(codes)) == 64 + 22 + 6
-    assert {(c, f) for c in range(12) for f in (0, 63)} <= set(codes)
+    assert len(codes) == len(set(codes)) == 64 + 14 + 6
+    assert {(c, f) for c in range(COARSE) for f in (0, 63)} <= set(codes)
     assert {(0, f) for f in range(64)} <= set(codes)
     assert set(model.check_codes()) <= set(codes)
-    assert {c for c, _ in model.check_codes()} == {5, 11}
+    assert {c for c, _ in model.check_codes()} == {5, 7}
+    assert max(c for c, _ in codes) == 7
 
 
 def test_table_error_finds_a_miss_either_side():
-    # a code at coarse 11 measured 1.3 ps above the built value, or one at coarse 5 0.7 ps
+    # a code at coarse 7 measured 1.3 ps above the built value, or one at coarse 5 0.7 ps
     # below it: the worst is the larger, in both orders
     for top_ps, middle_ps in ((1.3, 0.7), (0.7, 1.3)):
         measured = measured_subset(known_rise())
-        measured[(11, 32)] += top_ps * PS
+        measured[(7, 32)] += top_ps * PS
         measured[(5, 31)] -= middle_ps * PS
         table = model.build_table(measured)
         error = model.table_error(table, measured) / PS
         assert abs(error - max(top_ps, middle_ps)) < 1e-6, error
 
 
+def test_edge_tables_keep_each_edge_miss():
+    # a rising miss of 0.4 ps and a falling one of 1.2 ps, then the other way round, each in its
+    # own edge's figure
+    for rise_ps, fall_ps in ((0.4, 1.2), (1.2, 0.4)):
+        measured = measured_subset(known_pairs())
+        rise, fall = measured[(7, 31)]
+        measured[(7, 31)] = (rise + rise_ps * PS, fall - fall_ps * PS)
+        _, _, errors = model.edge_tables(measured)
+        assert abs(errors[0] / PS - rise_ps) < 1e-6 and abs(errors[1] / PS - fall_ps) < 1e-6, errors
+
+
 def test_build_table_failures():
     rise = measured_subset(known_rise())
-    for code in ((0, 17), (6, 63), (11, 0)):
+    for code in ((0, 17), (6, 63), (7, 0)):
         missing = dict(rise)
         del missing[code]
         expect_failure(lambda: model.build_table(missing))
@@ -96,7 +145,7 @@ def test_build_table_failures():
     table = model.build_table(rise)
     expect_failure(lambda: model.table_error(table, {}))
     missing = dict(rise)
-    del missing[(11, 56)]
+    del missing[(7, 56)]
     expect_failure(lambda: model.table_error(table, missing))
 
 
@@ -105,7 +154,7 @@ def test_lowest_steps():
     # 4 x 300 ps over a 70 ps step
     assert abs(model.lowest_steps(table) - 1200 / 70) < 1e-9
     flat = table.copy()
-    flat[11][0] = flat[0][0]
+    flat[7][0] = flat[0][0]
     expect_failure(lambda: model.lowest_steps(flat))
 
 
@@ -115,13 +164,24 @@ def test_split_for_slots_balances_three_slots():
     assert sum(pieces, []) == codes and len(pieces) == 3
     for piece in pieces:
         segtable.check_sequence(piece)
-    # 92 codes, 9 periods of warm-up, a 14-period detector and a 3-period window: each slot
-    # carries 44 periods
+    # 84 codes, 9 periods of warm-up, a 14-period detector, a 3-period window and a 3-period
+    # calibration-load run: each slot carries about 42 periods
     overhead = segtable.WARMUP + 1
     slots = [len(pieces[0]) + overhead, 14 + len(pieces[1]) + overhead,
-             14 + 3 + len(pieces[2]) + overhead]
-    assert abs(slots[0] - 44) <= 1, slots
+             14 + 3 + 3 + len(pieces[2]) + overhead]
+    assert all(abs(slot - 127 / 3) <= 1 for slot in slots), slots
     assert max(slots) - min(slots) <= 2, slots
+    # the basis form: 38 codes, 81 periods in all
+    codes = model.table_codes(every_count=False)
+    pieces = model.split_for_slots(codes, 14)
+    assert sum(pieces, []) == codes and min(len(piece) for piece in pieces) >= model.MIN_PIECE
+    slots = [len(pieces[0]) + overhead, 14 + len(pieces[1]) + overhead,
+             14 + 3 + 3 + len(pieces[2]) + overhead]
+    assert max(slots) - min(slots) <= 2, slots
+    # too few codes for a third piece: the detector's slot runs no table
+    pieces = model.split_for_slots(codes[:33], 14)
+    assert pieces[2] == [] and sum(pieces, []) == codes[:33]
+    assert abs(len(pieces[0]) + overhead - (14 + len(pieces[1]) + overhead)) <= 1
     expect_failure(lambda: model.split_for_slots(codes[:12], 14))
 
 
@@ -129,15 +189,15 @@ def test_superposed_table_from_the_cells():
     # the cell table superposes exactly; a pairing read the wrong way (8b + u) misses by tens of ps
     rise = known_rise()
     measured = {code: rise[code] for code in model.table_codes(every_count=False)}
-    assert len(measured) == 46 and (0, 17) not in measured
+    assert len(measured) == 38 and (0, 17) not in measured
     row = model.superpose(measured)
     assert max(abs(row[f] - rise[(0, f)]) for f in range(64)) < 1e-6 * PS
     swapped = [rise[(0, 8 * (f % 8))] + rise[(0, f // 8)] - rise[(0, 0)] for f in range(64)]
     assert max(abs(a - b) for a, b in zip(swapped, row)) > 50 * PS
     table = model.build_table(measured, every_count=False)
-    assert max(abs(table[c][f] - rise[(c, f)]) for c in range(12) for f in range(64)) < 1e-6 * PS
+    assert max(abs(table[c][f] - rise[(c, f)]) for c in range(COARSE) for f in range(64)) < 1e-6 * PS
     checks = model.check_codes(every_count=False)
-    assert (0, 31) in checks and (11, 56) in checks
+    assert (0, 31) in checks and (7, 56) in checks
     measured[(0, 31)] += 1.5 * PS
     assert abs(model.table_error(table, measured, checks) / PS - 1.5) < 1e-6
     del measured[(0, 40)]
@@ -145,10 +205,11 @@ def test_superposed_table_from_the_cells():
 
 
 def values():
-    table = model.build_table(measured_subset(known_rise())) * 1e12
-    return dict(segment_ps=table.tolist(), offset_dac_ps=[1.25 * k for k in range(32)],
+    rising, falling, _ = model.edge_tables(measured_subset(known_pairs()))
+    return dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
+                offset_dac_ps=[1.25 * k for k in range(32)],
                 flip_main_ps=12.5, flip_zero_ps=-3.0, ck0_skew_ps=1.5,
-                window_delay_ps=245.0, logic_delay_ps=2000.0)
+                window_delay_ps=245.0, logic_delay_ps=2000.0, cal_load_ps=131.25)
 
 
 def test_write_model_input_layout():
@@ -156,31 +217,45 @@ def test_write_model_input_layout():
         path = model.write_model_input(Path(folder) / "model_input.txt", SETTINGS, values())
         lines = path.read_text().splitlines()
     assert lines[0].startswith("# yucquadspine model input")
-    assert lines[1:5] == ["corner tt", "vdd 1.8", "temp 25", "segment_ps 12 64"]
-    rows = [[float(x) for x in line.split()] for line in lines[5:17]]
+    assert lines[1:5] == ["corner tt", "vdd 1.8", "temp 25", "segment_ps 8 64"]
+    rows = [[float(x) for x in line.split()] for line in lines[5:13]]
     assert all(len(row) == 64 for row in rows)
-    assert abs(rows[0][0] - 300) < 1e-3 and abs(rows[11][63] - (300 + 770 + 152)) < 1e-3
-    assert lines[17] == "offset_dac_ps 32"
-    offset = [float(x) for x in lines[18].split()]
+    assert abs(rows[0][0] - 300) < 1e-3 and abs(rows[7][63] - (300 + 490 + 144)) < 1e-3
+    assert lines[13] == "segment_fall_ps 8 64"
+    falls = [[float(x) for x in line.split()] for line in lines[14:22]]
+    assert all(len(row) == 64 for row in falls)
+    assert abs(falls[0][0] - 342) < 1e-3 and abs(falls[7][63] - (342 + 500.5 + 141)) < 1e-3
+    assert lines[22] == "offset_dac_ps 32"
+    offset = [float(x) for x in lines[23].split()]
     assert len(offset) == 32 and offset[0] == 0 and abs(offset[31] - 38.75) < 1e-9
-    assert lines[19:] == ["flip_main_ps 12.500", "flip_zero_ps -3.000", "ck0_skew_ps 1.500",
-                          "window_delay_ps 245.000", "logic_delay_ps 2000.000"]
+    assert lines[24:] == ["flip_main_ps 12.500", "flip_zero_ps -3.000", "ck0_skew_ps 1.500",
+                          "window_delay_ps 245.000", "logic_delay_ps 2000.000", "cal_load_ps 131.250"]
+    with tempfile.TemporaryDirectory() as folder:
+        path = model.write_model_input(Path(folder) / "cold.txt", dict(SETTINGS, temp=-40), values(),
+                                       note="segment tables at -40 C")
+        lines = path.read_text().splitlines()
+    assert lines[1] == "# segment tables at -40 C" and lines[4] == "temp -40"
 
 
 def test_write_model_input_refusals():
     bad = []
-    for key in ("flip_zero_ps", "window_delay_ps", "segment_ps", "offset_dac_ps"):
+    for key in ("flip_zero_ps", "window_delay_ps", "segment_ps", "segment_fall_ps", "offset_dac_ps",
+                "cal_load_ps"):
         changed = values()
         del changed[key]
         bad.append(changed)
     changed = values()
     changed["window_delay_ps"] = None
     bad.append(changed)
+    for key in ("segment_ps", "segment_fall_ps"):
+        changed = values()
+        changed[key] = changed[key][:7]
+        bad.append(changed)
+        changed = values()
+        changed[key][4][9] = -1.0
+        bad.append(changed)
     changed = values()
-    changed["segment_ps"] = changed["segment_ps"][:11]
-    bad.append(changed)
-    changed = values()
-    changed["segment_ps"][4][9] = -1.0
+    changed["segment_fall_ps"] = [row + [400.0] * 64 for row in changed["segment_fall_ps"]]
     bad.append(changed)
     changed = values()
     changed["offset_dac_ps"] = changed["offset_dac_ps"][:31]
@@ -194,6 +269,10 @@ def test_write_model_input_refusals():
     changed = values()
     changed["logic_delay_ps"] = 0.0
     bad.append(changed)
+    for load in (0.0, -40.0, float("inf")):
+        changed = values()
+        changed["cal_load_ps"] = load
+        bad.append(changed)
     with tempfile.TemporaryDirectory() as folder:
         for changed in bad:
             path = Path(folder) / "model_input.txt"
@@ -206,11 +285,41 @@ def test_model_figures():
             "lock_time_us = 6.75\n")
     found = model.model_figures(text)
     assert found == dict(update_step_ps=(5.25, 9.5), lock_time_us=6.75)
+    # a wrong-way correction reads negative and comes first
+    found = model.model_figures("update_step_ps = -4.5\nupdate_step_ps = 9.5\nlock_time_us = 2.25\n")
+    assert found == dict(update_step_ps=(-4.5, 9.5), lock_time_us=2.25)
+    expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = -4.5\n"
+                                               "lock_time_us = 6.75\n"))
     expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = 5.25\n"
                                                "lock_time_us = 6.75\n"))
     expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nlock_time_us = 6.75\n"))
     expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"))
+    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"
+                                               "lock_time_us = 6.75\nlock_time_us = 7.0\n"))
+    expect_failure(lambda: model.model_figures("update_step_ps = 5.2.5\nupdate_step_ps = 9.5\n"
+                                               "lock_time_us = 6.75\n"))
     expect_failure(lambda: model.model_figures(""))
+
+
+def test_table_misses_both_ends_and_edges():
+    hot = (125, None, dict(table_error_ps=0.4, table_fall_error_ps=2.5))
+    cold = (-40, None, dict(table_error_ps=0.9, table_fall_error_ps=1.5))
+    for inputs in ([hot, cold], [cold, hot]):
+        assert model.table_misses(inputs) == (0.9, 2.5)
+    model.check_misses(0.9, 2.5)
+    # the rising bound is 1 ps, the falling one 3 ps
+    expect_failure(lambda: model.check_misses(1.2, 0.5))
+    expect_failure(lambda: model.check_misses(0.5, 3.2))
+
+
+def test_worst_figures_both_orders():
+    hot = dict(update_step_ps=(5.0, 9.0), lock_time_us=2.0)
+    cold = dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5)
+    for figures in ([hot, cold], [cold, hot]):
+        assert model.worst_figures(figures) == dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5)
+    mixed = dict(update_step_ps=(4.5, 8.0), lock_time_us=1.0)
+    assert model.worst_figures([hot, mixed]) == dict(update_step_ps=(4.5, 9.0), lock_time_us=2.0)
+    expect_failure(lambda: model.worst_figures([]))
 
 
 def test_window_delays_known():
@@ -247,6 +356,14 @@ def test_window_deck_loads():
     assert "set num_threads=1" in lines and start == 1e-9
     assert sum(line.endswith("seg_register_gate") for line in lines) == 4
     assert sum(line.endswith("offset_dac") for line in lines) == 2
+    # both calibration loads, off, as at the top level in tracking
+    assert "Xcal trimpd vss vline vss cal_load" in lines and "Xcal0 trim0 vss vline vss cal_load" in lines
+    assert f"Isink vline vss {segtable.LOOP_LOAD_A['tt']:.5g}" in lines
+    # the loop's load is per process, and a process without one is refused
+    for name in ("tt", "ss", "ff"):
+        load = segtable.loop_load_a(dict(process=name))
+        assert load == segtable.LOOP_LOAD_A[name] and 1e-3 < load < 3e-3, (name, load)
+    expect_failure(lambda: segtable.loop_load_a(dict(process="sf")))
     assert sum(" ckdiv " in line and line.endswith("retime_dff") for line in lines) == 5
     # every transistor written here carries its junctions
     assert all("ad=" in line for line in lines if "sky130_fd_pr__" in line)
@@ -258,12 +375,14 @@ def test_window_deck_loads():
 class FakeRuns:
     """Stand-ins for the block runs: known delays, a count of runs going at once."""
 
-    def __init__(self, detector_fails=False):
-        self.rise = known_rise()
+    def __init__(self, detector_fails=False, load_ps=131.25, cold_shift_ps=-60.0):
+        self.pairs = known_pairs()
         self.busy = 0
         self.most = 0
         self.started = []
         self.detector_fails = detector_fails
+        self.load_ps = load_ps
+        self.cold_shift = cold_shift_ps * PS
         self.lock = threading.Lock()
 
     def hold(self, weight, name):
@@ -275,32 +394,55 @@ class FakeRuns:
         with self.lock:
             self.busy -= weight
 
+    def run(self, codes, shift):
+        return dict(codes=list(codes), rise=[self.pairs[c][0] + shift for c in codes],
+                    fall=[self.pairs[c][1] + 2 * shift for c in codes], vline=1.77,
+                    rise_vline=[1.77] * len(codes), fall_vline=[1.77] * len(codes))
+
     def run_sweep(self, settings, folder, codes, vddl=None, period=None):
         self.hold(1, "table")
-        return dict(codes=list(codes), rise=[self.rise[c] for c in codes],
-                    fall=[self.rise[c] + 20 * PS for c in codes], vline=1.77,
-                    rise_vline=[1.77] * len(codes), fall_vline=[1.77] * len(codes))
+        return self.run(codes, 0.0)
+
+    def cold_sweep(self, settings, folder, codes):
+        assert settings["temp"] == -40.0
+        self.hold(1, "cold")
+        return self.run(codes, self.cold_shift)
 
     def detector(self, settings, folder):
         self.hold(2, "detector")
         if self.detector_fails:
             raise BenchError("no detector")
         return dict(flip_main_ps=12.5, flip_zero_ps=-3.0, ck0_skew_ps=1.5,
-                    offset_dac_ps=[1.25 * k for k in range(32)])
+                    offset_dac_ps=[1.25 * k for k in range(32)], code=9, flip_after_cal_ps=0.4)
 
     def window(self, settings, folder):
         self.hold(1, "window")
         return 190e-12, 195e-12
 
+    def measure_cal_load(self, settings, folder):
+        self.hold(1, "cal_load")
+        if self.load_ps is None:
+            raise BenchError("no calibration load")
+        return dict(cal_load_ps=self.load_ps, off_skew_ps=0.25)
+
 
 def with_fakes(fakes, action):
-    saved = (segtable.run_sweep, model.measure_detector, model.measure_window)
-    segtable.run_sweep, model.measure_detector, model.measure_window = (
-        fakes.run_sweep, fakes.detector, fakes.window)
+    # the calibration load's bench is a stand-in module of the same name
+    stand_in = types.ModuleType("cal_load")
+    stand_in.measure_cal_load = fakes.measure_cal_load
+    saved = (segtable.run_sweep, model.measure_detector, model.measure_window, model.sweep_at,
+             sys.modules.get("cal_load"))
+    segtable.run_sweep, model.measure_detector, model.measure_window, model.sweep_at = (
+        fakes.run_sweep, fakes.detector, fakes.window, fakes.cold_sweep)
+    sys.modules["cal_load"] = stand_in
     try:
         return action()
     finally:
-        segtable.run_sweep, model.measure_detector, model.measure_window = saved
+        segtable.run_sweep, model.measure_detector, model.measure_window, model.sweep_at = saved[:4]
+        if saved[4] is None:
+            del sys.modules["cal_load"]
+        else:
+            sys.modules["cal_load"] = saved[4]
 
 
 def test_measure_blocks_assembles_the_input():
@@ -309,10 +451,25 @@ def test_measure_blocks_assembles_the_input():
         path, found = with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder))
         text = Path(path).read_text()
     assert "flip_main_ps 12.500" in text and "window_delay_ps 190.000" in text
+    assert "cal_load_ps 131.250" in text and "segment_fall_ps 8 64" in text
     assert found["table_error_ps"] < 1e-6 and abs(found["clock_to_q_ps"] - 195) < 1e-9
     assert abs(found["segment_ps"][7][40] - known_rise()[(7, 40)] / PS) < 1e-6
-    assert np.allclose(found["measured_ps"][(0, 0)], (300.0, 320.0), atol=1e-9)
+    assert abs(found["segment_fall_ps"][7][40] - known_fall()[(7, 40)] / PS) < 1e-6
+    assert np.allclose(found["measured_ps"][(0, 0)], (300.0, 342.0), atol=1e-9)
+    assert found["cal_load_ps"] == 131.25 and found["cal_off_skew_ps"] == 0.25
     assert fakes.most <= model.WORKERS and fakes.started.count("table") == 3
+    # the window run, then the calibration load, then the last table piece, in one slot
+    assert fakes.started.index("window") < fakes.started.index("cal_load")
+
+
+def test_measure_blocks_basis_form():
+    # the loop bench's form: basis codes at coarse 0, three table runs, fall table built too
+    fakes = FakeRuns()
+    with tempfile.TemporaryDirectory() as folder:
+        path, found = with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder, every_count=False))
+    assert fakes.started.count("table") == 3 and len(found["measured_ps"]) == 38
+    assert found["table_error_ps"] < 1e-6 and found["table_fall_error_ps"] < 1e-6
+    assert abs(found["segment_fall_ps"][2][45] - known_fall()[(2, 45)] / PS) < 1e-6
 
 
 def test_measure_blocks_detector_failure_stops():
@@ -322,6 +479,96 @@ def test_measure_blocks_detector_failure_stops():
         assert not (Path(folder) / "model_input.txt").exists()
     # the piece that waits for the detector never starts
     assert fakes.started.count("table") <= 1 and "window" not in fakes.started
+
+
+def test_calibration_load_failures_stop():
+    # a failed run, a delay that is not positive, and a result without the delay
+    for load in (None, 0.0, -25.0, float("nan")):
+        fakes = FakeRuns(load_ps=load)
+        with tempfile.TemporaryDirectory() as folder:
+            expect_failure(lambda: with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder)))
+            assert not (Path(folder) / "model_input.txt").exists()
+    fakes = FakeRuns()
+    fakes.measure_cal_load = lambda settings, folder: dict(off_skew_ps=0.25)
+    with tempfile.TemporaryDirectory() as folder:
+        expect_failure(lambda: with_fakes(fakes, lambda: model.measure_cal_load(SETTINGS, folder)))
+
+
+def test_calibration_load_bench_missing_fails():
+    saved = sys.modules.get("cal_load")
+    sys.modules["cal_load"] = None
+    try:
+        expect_failure(lambda: model.measure_cal_load(SETTINGS, "/nonexistent"))
+    finally:
+        if saved is None:
+            del sys.modules["cal_load"]
+        else:
+            sys.modules["cal_load"] = saved
+
+
+SS = dict(name="ss", process="ss", vdd=1.71, temp=125, res="high", cap="high", rescap="res_high__cap_high")
+
+
+def test_both_ends_at_ss():
+    fakes = FakeRuns(cold_shift_ps=-60.0)
+    with tempfile.TemporaryDirectory() as folder:
+        inputs = with_fakes(fakes, lambda: model.measure_both_ends(SS, folder))
+        assert [(temp, path.name) for temp, path, _ in inputs] == [(125, "model_input.txt"),
+                                                                   (-40.0, "model_input_cold.txt")]
+        hot_text, cold_text = (path.read_text() for _, path, _ in inputs)
+    hot, cold = inputs[0][2], inputs[1][2]
+    assert "temp 125" in hot_text and "temp -40" in cold_text and "segment tables at -40 C" in cold_text
+    # the cold tables are the cold runs' (rise 60 ps, fall 120 ps shorter), the rest the corner's
+    assert abs(cold["segment_ps"][3][17] - (hot["segment_ps"][3][17] - 60)) < 1e-6
+    assert abs(cold["segment_fall_ps"][6][50] - (hot["segment_fall_ps"][6][50] - 120)) < 1e-6
+    assert cold["cal_load_ps"] == hot["cal_load_ps"] and cold["flip_main_ps"] == hot["flip_main_ps"]
+    assert "cal_load_ps 131.250" in cold_text and cold["table_error_ps"] < 1e-6
+    assert cold["table_fall_error_ps"] < 1e-6
+    # the cold runs take every count, as the corner's own table does, in their own pieces
+    assert fakes.started.count("cold") == model.COLD_WORKERS
+    cold_codes = sum((run["codes"] for run in cold["runs"]), [])
+    assert cold_codes == model.table_codes()
+
+
+def test_one_end_elsewhere():
+    fakes = FakeRuns()
+    with tempfile.TemporaryDirectory() as folder:
+        inputs = with_fakes(fakes, lambda: model.measure_both_ends(SETTINGS, folder))
+        assert not (Path(folder) / "model_input_cold.txt").exists()
+    assert len(inputs) == 1 and "cold" not in fakes.started
+    # ss already at -40 C needs no second table
+    with tempfile.TemporaryDirectory() as folder:
+        inputs = with_fakes(FakeRuns(), lambda: model.measure_both_ends(dict(SS, temp=-40.0), folder))
+    assert len(inputs) == 1
+
+
+def test_cold_header_rewrites_the_temperature():
+    header = ("* models\n.include /kit/models.spice\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
+    saved = os.environ.get("SIGNOFF_HEADER")
+    with tempfile.TemporaryDirectory() as folder:
+        given = Path(folder) / "given.spice"
+        try:
+            os.environ["SIGNOFF_HEADER"] = str(given)
+            given.write_text(header)
+            text = model.header_at(folder, dict(SS, temp=-40.0)).read_text()
+            assert text == header.replace(".temp 125", ".temp -40")
+            for broken in (header.replace(".temp 125\n", ""), header + ".TEMP 27\n"):
+                given.write_text(broken)
+                expect_failure(lambda: model.header_at(folder, dict(SS, temp=-40.0)))
+        finally:
+            if saved is None:
+                os.environ.pop("SIGNOFF_HEADER", None)
+            else:
+                os.environ["SIGNOFF_HEADER"] = saved
+
+
+def test_run_temperature_checked():
+    log = "Circuit: table\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    model.check_temperature(log, -40.0)
+    expect_failure(lambda: model.check_temperature(log, 125.0))
+    expect_failure(lambda: model.check_temperature(log.replace("-40.0", "125.0"), -40.0))
+    expect_failure(lambda: model.check_temperature(log + log.replace("-40.0", "125.0"), -40.0))
+    expect_failure(lambda: model.check_temperature("Circuit: table\n", -40.0))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Tests of the quad bench's edge pairing, spacing, duty and code choice on known waveforms."""
 
+import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -185,6 +187,29 @@ def test_derived_top_cuts_the_window_flop():
     assert "xrwin dwin vdd ckdiv win_flop vdd vss retime_dff" in derived
     assert ".subckt yqs_top_quad a b win" in derived and "cwin win vss 15f" in derived
     expect_failure(lambda: quad.derived_top(text.replace("xrwin", "xother")))
+
+
+def subckt_ports(text, name):
+    """Ports of a .subckt in a netlist text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    line = next(row for row in joined.splitlines() if row.lower().startswith(f".subckt {name} "))
+    return line.split()[2:]
+
+
+def test_deck_ports_follow_the_top_level():
+    settings = dict(name="tt", process="tt", vdd=1.8, temp=25, res="nom", cap="nom",
+                    rescap="res_typical__cap_typical")
+    codes = quad.sweep_counts(20, 3)
+    with tempfile.TemporaryDirectory() as folder:
+        deck = quad.build_deck(settings, folder, 2, codes, PERIOD, 10)
+    instance = re.sub(r"\n\+", " ", deck)
+    words = next(row for row in instance.splitlines() if row.startswith("Xtop ")).split()
+    ports = subckt_ports((quad.ROOT / "ip" / "yqs_top.spice").read_text(), "yqs_top")
+    assert words[-1] == "yqs_top_quad" and words[1:-1] == ports
+    assert words[1 + ports.index("cal_en")] == "cal_en" and ports.index("cal_en") == ports.index("o4") + 1
+    # seven thermometer bits a segment, and the calibration load held off
+    assert "th0_7" in words and "th0_8" not in words
+    assert "Vcal_en cal_en_x 0 0" in deck.splitlines() and "Rcal_en cal_en_x cal_en 100" in deck.splitlines()
 
 
 def test_window_clear_of_every_tap_edge():

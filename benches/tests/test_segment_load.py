@@ -1,3 +1,4 @@
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -89,28 +90,30 @@ def test_errors_before_start_are_left_out():
 
 def test_code_bits_and_decode():
     bits = bench.code_bits(4, 32)
-    assert bits[:11] == (1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0)
-    assert bits[11:] == (0, 0, 0, 0, 0, 1)
+    assert bits[:7] == (1, 1, 1, 1, 0, 0, 0)
+    assert bits[7:] == (0, 0, 0, 0, 0, 1)
     assert bench.decode(bits) == (4, 32)
     assert bench.decode(bench.code_bits(3, 31)) == (3, 31)
-    broken = (1, 0, 1) + (0,) * 8 + (0,) * 6
+    assert bench.decode(bench.code_bits(7, 63)) == (7, 63)
+    broken = (1, 0, 1) + (0,) * 4 + (0,) * 6
     assert bench.decode(broken) == (None, 0)
-    assert raises(bench.code_bits, 12, 0) and raises(bench.code_bits, 0, 64)
+    assert raises(bench.code_bits, 8, 0) and raises(bench.code_bits, 0, 64)
 
 
 def test_read_bits_inverts_the_slave_node():
-    state = np.full((17, 3), VLINE)
+    state = np.full((13, 3), VLINE)
     state[0, :] = 0.0
-    state[16, 2] = 0.1
+    state[12, 2] = 0.1
     bits = bench.read_bits(state, VLINE)
     assert bits[0].tolist() == [1, 1, 1] and bits[1].tolist() == [0, 0, 0]
-    assert bits[16].tolist() == [0, 0, 1]
-    assert raises(bench.read_bits, np.zeros((16, 3)), VLINE)
+    assert bits[12].tolist() == [0, 0, 1]
+    assert raises(bench.read_bits, np.zeros((12, 3)), VLINE)
+    assert raises(bench.read_bits, np.zeros((17, 3)), VLINE)
 
 
 def history(time, changes):
     """Bits over time from [(moment, code bits)], code 0 before the first."""
-    bits = np.zeros((17, time.size), dtype=int)
+    bits = np.zeros((len(bench.BITS), time.size), dtype=int)
     for moment, code in changes:
         bits[:, time >= moment] = np.array(code)[:, None]
     return bits
@@ -129,7 +132,7 @@ def test_window_checks():
     failures = bench.check_windows(time, missed, windows, 5e-9)
     assert [index for index, _ in failures] == [1]
     half = list(high)
-    half[16] = 0
+    half[12] = 0
     partial = history(time, [(0, low), (10.6e-9, tuple(half)), (22.6e-9, low)])
     failures = bench.check_windows(time, partial, windows, 5e-9)
     assert {index for index, _ in failures} == {0, 1}
@@ -169,15 +172,22 @@ def test_bad_waveform_shapes_fail():
 
 def test_all_cases():
     cases = bench.all_cases(16)
-    assert len(cases) == 16 + 6 * 33
+    assert len(cases) == 2 + 16 + 6 * 33
+    # the walk from the code after the reset up to the phase cases' lower code
+    assert bench.decode(bench.AFTER_RESET) == (1, 31)
+    assert [c.code for c in cases[:2]] == [bench.code_bits(2, 31), bench.code_bits(3, 31)]
+    assert not cases[0].counted and not cases[1].counted
     phase = [c for c in cases if c.section == "phase"]
     assert [c.phase for c in phase] == list(range(16))
     assert phase[0].code == bench.code_bits(4, 32) and phase[1].code == bench.code_bits(3, 31)
-    step = [c for c in cases if c.section == (7, 63)]
+    # from the lowest code, across the groups and into the top code
+    assert sorted({c.section for c in cases if c.section != "phase" and c.counted}) == [
+        (0, 0), (0, 63), (3, 0), (3, 63), (6, 0), (6, 63)]
+    step = [c for c in cases if c.section == (6, 63)]
     assert step[0].step == "setup" and not step[0].counted
-    assert step[1].code == bench.code_bits(8, 63) and step[2].code == bench.code_bits(7, 63)
+    assert step[1].code == bench.code_bits(7, 63) and step[2].code == bench.code_bits(6, 63)
     assert [c.phase for c in step[1:]] == [p for p in range(16) for _ in (0, 1)]
-    assert sum(not c.counted for c in cases) == 6
+    assert sum(not c.counted for c in cases) == 8
 
 
 def test_split_keeps_every_case_in_order():
@@ -215,6 +225,30 @@ SEGMENT = (".subckt segment in out\nXreg out win rst_n " + " ".join(bench.INPUTS
            + " ".join(f"q{b}" for b in bench.BITS) + " vline vss seg_register\n.ends\n")
 
 
+def test_deck_instances_match_the_subcircuits():
+    root = Path(bench.__file__).resolve().parent.parent / "ip"
+
+    def ports(name):
+        text = re.sub(r"\n\+", " ", (root / f"{name}.spice").read_text())
+        return next(row for row in text.splitlines() if row.lower().startswith(f".subckt {name} ")).split()[2:]
+
+    low, high = bench.code_bits(3, 31), bench.code_bits(4, 32)
+    windows, changes = bench.schedule(low, [(0, high)], 16)
+    settings = dict(name="tt", vdd=1.8)
+    with tempfile.TemporaryDirectory() as folder:
+        cells = Path(folder) / "cells.spice"
+        cells.write_text("* no cells\n")
+        text, _, count = bench.deck(settings, ("header.spice", cells), windows, changes, "xreg",
+                                    Path(folder) / "waves.txt")
+    lines = text.splitlines()
+    segment = next(line for line in lines if line.startswith("xseg ")).split()
+    mux = next(line for line in lines if line.startswith("xmux ")).split()
+    assert segment[-1] == "segment" and len(segment) - 2 == len(ports("segment"))
+    assert segment[3:3 + 13] == bench.INPUTS and "dth7" in segment and "dth8" not in segment
+    assert mux[-1] == "tap_mux" and len(mux) - 2 == len(ports("tap_mux")) and mux[1] == "out"
+    assert count == 3 + 13
+
+
 def test_register_outputs():
     assert bench.register_outputs(SEGMENT) == [f"q{b}" for b in bench.BITS]
     short = SEGMENT.replace(" qf5 ", " ")
@@ -225,10 +259,12 @@ def test_startup_ic():
     outputs = [f"q{b}" for b in bench.BITS]
     text = bench.startup_ic("xreg", outputs, bench.STARTUP_BITS, VLINE)
     lines = text.splitlines()
-    assert len(lines) == 4 * 17 + 1
+    assert len(lines) == 4 * 13 + 1
     assert ".ic v(xseg.xreg.xb_th3.m)=1.770" in lines and ".ic v(xseg.xreg.xb_th3.sb)=0.000" in lines
     assert ".ic v(xseg.xreg.xb_th4.m)=0.000" in lines and ".ic v(xseg.xreg.xb_th4.mb)=1.770" in lines
-    assert ".ic v(xseg.qth8)=1.770" in lines and ".ic v(xseg.qth9)=0.000" in lines
+    # taps 3 and 6 selected, one in each group
+    assert ".ic v(xseg.qth5)=0.000" in lines and ".ic v(xseg.qth6)=1.770" in lines
+    assert ".ic v(xseg.qth7)=0.000" in lines and not any("qth8" in line for line in lines)
     assert lines[-1] == ".ic v(xseg.xreg.xgate.l)=0.000"
     assert bench.decode(bench.STARTUP_BITS) == (None, 0)
     assert raises(bench.startup_ic, "xreg", outputs[:-1], bench.STARTUP_BITS, VLINE)
@@ -252,7 +288,7 @@ def recovery(cleared=True, gap=None):
     time, vin, vout = waves()
     if gap is not None:
         vout = np.where((time > gap) & (time < gap + 1.3e-9), 0.0, vout)
-    bits = np.ones((17, time.size), dtype=int)
+    bits = np.ones((len(bench.BITS), time.size), dtype=int)
     if cleared:
         bits[:, time >= 6e-9] = 0
     return bench.recovery_failures(time, vin, vout, bits, VLINE, 14e-9, 8e-9)
@@ -285,7 +321,7 @@ def write_run(folder, bits_of, windows):
     data = np.column_stack([x for column in columns for x in (time, column)])
     path = Path(folder) / "run.txt"
     np.savetxt(path, data)
-    return dict(waves=path, count=20, windows=windows, vline=VLINE, startup=False)
+    return dict(waves=path, count=3 + len(bench.BITS), windows=windows, vline=VLINE, startup=False)
 
 
 def test_evaluate_names_the_failing_case():
@@ -327,7 +363,8 @@ def test_evaluate_power_up():
         columns = [vin, vout, np.zeros_like(time)] + list(sb)
         path = Path(folder) / "run.txt"
         np.savetxt(path, np.column_stack([x for column in columns for x in (time, column)]))
-        return bench.evaluate(dict(waves=path, count=20, windows=windows, vline=VLINE, startup=True))
+        return bench.evaluate(dict(waves=path, count=3 + len(bench.BITS), windows=windows, vline=VLINE,
+                                   startup=True))
 
     with tempfile.TemporaryDirectory() as folder:
         result = run(folder, [(0, odd), (17.5e-9, zero), (30.5e-9, low), (opened + 0.5e-9, high)])
