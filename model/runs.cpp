@@ -31,20 +31,25 @@ void StepRecorder::take(const Update& u) {
   stats.add(step, exchange);
 }
 
-void release_reset(Loop& loop) {
+// The register file leaves reset through its synchroniser a few logic clocks after rst_n, and a
+// write before that is lost, so software waits for it. Returns the time rst_n was released.
+double release_reset(Loop& loop) {
   loop.set_reset(true);
   loop.run_for(kResetHoldPs);
   loop.set_reset(false);
+  double released = loop.now();
+  long from = loop.updates();
+  loop.run_until([&] { return loop.updates() >= from + kRegisterResetClocks; }, kResetHoldPs);
 
   uint16_t control = loop.read(kControl);
   if (!(control & 1)) loop.write(kControl, control | 1);
   loop.write(kRefPs, static_cast<uint16_t>(std::lround(loop.period())));
+  return released;
 }
 
 ColdStart cold_start(Loop& loop, double limit_ps) {
   ColdStart run;
-  release_reset(loop);
-  run.release_ps = loop.now();
+  run.release_ps = release_reset(loop);
   run.locked = loop.run_until([&] { return loop.locked(); }, limit_ps);
   run.lock_time_ps = loop.now() - run.release_ps;
   run.codes = loop.outputs();

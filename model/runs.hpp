@@ -11,6 +11,7 @@
 namespace yqs {
 
 constexpr double kResetHoldPs = 100000.0;
+constexpr long kRegisterResetClocks = 3;
 
 // correction of the 360 deg tap by each update in tracking, signed by the decision that made it
 struct StepStats {
@@ -53,7 +54,7 @@ class StepRecorder {
   Loop& loop_;
 };
 
-void release_reset(Loop& loop);
+double release_reset(Loop& loop);
 ColdStart cold_start(Loop& loop, double limit_ps);
 uint16_t code_register(const Codes& codes, int segment);
 Codes deal(const std::array<int, kSegments>& coarse, int total_fine, int offset);

@@ -414,16 +414,18 @@ void ripple_case(const std::string& c, double mhz) {
   k.note(format("line %.1f ps pp quiet, %.1f ps under ripple", quiet, high - low));
 }
 
-// RV7: band crossings in tracking, every update in band and at most one exchange in it
+// RV7: band crossings in tracking, every update in band and at most one exchange in it. The lock
+// starts at 450 MHz, because at ss one band holds the line from 450 to 550 MHz once the search has
+// ended at coarse 0, as it does at 500 MHz, and a start there would cross no band at all.
 void band_crossing_case(const std::string& c) {
-  Case k("band crossing", c, 500);
+  Case k("band crossing", c, 450);
   if (!k.start()) return;
   Loop& loop = k.loop;
   double worst = 0.0;
   k.on_update = [&](const Update& u) {
     if (u.state == kTrack) worst = std::max(worst, std::fabs(loop.tap_error_ps(u.after)));
   };
-  for (double mhz : {450.0, 550.0, 500.0}) {
+  for (double mhz : {550.0, 450.0, 500.0}) {
     loop.ramp_period(50.0, period_of(mhz));
     loop.run_until([&] { return !loop.ramping(); }, 30 * kUs);
     loop.run_for(kUs);
@@ -675,14 +677,14 @@ void manual_case(const std::string& c) {
 
 // register reset values and stored forms
 void registers_case() {
-  Case k("registers", "tt", 500);
+  Case k("registers", "tt", 470);
   Loop& loop = k.loop;
   release_reset(loop);
   loop.run_for(0.1 * kUs);
   uint16_t control = loop.read(kControl);
   k.expect((control >> 10 & 7) == 4, "threshold reset", format("CONTROL 0x%04x, N %d", control, control >> 10 & 7));
   k.expect(control & 1, "enable reset", format("CONTROL 0x%04x", control));
-  k.expect(loop.read(kRefPs) == 2000, "REF_PS written", format("REF_PS %d", loop.read(kRefPs)));
+  k.expect(loop.read(kRefPs) == 2128, "REF_PS written", format("REF_PS %d", loop.read(kRefPs)));
   int lowest = loop.read(kLowest);
   k.expect(lowest >= 11 * 16 && lowest <= 14 * 16, "LOWEST reset", format("LOWEST %d", lowest));
   loop.write(kStepK, 0);
