@@ -22,7 +22,7 @@ Operating conditions
    * - Logic clock (clk_logic)
      - reference / 8
    * - Drawn segment
-     - 104 x 129 um (13,392 um2), one of four; the rest is not drawn yet
+     - the twelve-tap first cut, 104 x 129 um (13,392 um2); the eight-tap segment is not drawn yet
 
 Ports
 -----
@@ -91,7 +91,8 @@ Registers
      - update step in fine counts
    * - 6 to 9
      - CODE0 to CODE3
-     - [3:0] coarse, [13:8] fine: target when written, present code when read
+     - [3:0] coarse (0 to 7; a larger value is stored as 7), [13:8] fine: target when written,
+       present code when read
    * - 10
      - PRESET
      - a write loads R, FINE_STEP, K and OFFSET, ramps the codes to their targets one coarse step
@@ -101,35 +102,41 @@ Registers
      - [4:0] offset DAC code: present code when read, preset value when written
    * - 12
      - LOWEST
-     - lowest line delay in coarse steps, four fractional bits (reset 16.0), used for the fine step
+     - lowest line delay in coarse steps, four fractional bits (reset 12.5), used for the fine step
 
 Start-up and calibration
 ------------------------
 
-After reset the logic runs its own start-up, about 125 logic clocks (2.2 us at 450 MHz in the
-model). The coarse search steps the shared coarse code up from zero until the detector has read
-early and then late, which is the crossing at one period, and steps back to the last early code.
-Beside it the offset DAC is set by successive approximation on the second detector, which samples
-the 0 degree tap on the detector's clock. The total fine count F is then found by successive
-approximation and averaged over 16 updates, one segment's coarse code is stepped (down from code 1
-or more, else up) to measure r, the counts per coarse step, and the fine step follows from REF_PS,
-LOWEST and the codes:
+After reset the logic runs its own start-up, about 2.6 to 3.0 us in the model (the worst of 450, 500
+and 550 MHz at each corner). The coarse search steps one segment's coarse code at a time from zero
+(segment 0, 1, 2, 3, then 0 again), about a hundred picoseconds a step, until the detector has read
+early and then late; that change is the crossing at one period, and every segment returns to the last
+code that all four shared and that read early. Beside it the offset DAC is set by successive
+approximation on the second detector, which samples the 0 degree tap on the detector's clock. The
+total fine count F is then counted up in steps of eight until it reads late, found inside the last
+step by successive approximation and averaged over 16 updates. One segment's coarse code is then
+stepped to measure r, the counts per coarse step: down from code 1 or more, else up. A step up
+switches on the calibration load in the detector's clock branch for both of its F measurements, so the
+loop locks later by the load's delay, F has room for the step, and the delay cancels out of r. The
+fine step follows from REF_PS, LOWEST and the codes at lock without the load:
 
   fine step = REF_PS / (r (LOWEST + sum of the coarse codes) + F)
 
 k is the whole number nearest 8 ps / fine step. In tracking an up/down counter of decisions moves
 the line by k counts only at plus or minus N, and a segment that comes within k counts of a fine end
-exchanges one coarse step for round(r) counts beside the update.
+exchanges one coarse step for round(r) counts beside the update. After a reference stop and return,
+or a loss of lock, the logic searches again from the held offset code.
 
 Performance
 -----------
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit 335f3d9, which ended SIGNOFF OPEN (the last run, on commit 8eb5abb, gave the
-same figures). Every transistor figure is from
-schematics; the update step and the lock time are from the C++ model on the tables that the same run
-measured. The rows not yet met or measured are listed in ``signoff/pending``.
+on a clean clone of commit 5031647, which ended SIGNOFF OPEN. Every transistor figure is from
+schematics with wire estimates taken from the first drawing's extraction; the update step and the
+lock time are from the C++ model on the tables that the same run measured (at ss both the 125 C and
+the -40 C tables, the worse of the two). The rows not yet met or measured are listed in
+``signoff/pending``.
 
 .. list-table:: Signoff run of the models configuration (spec/table.md, copied into this page)
    :header-rows: 1
@@ -145,35 +152,35 @@ measured. The rows not yet met or measured are listed in ``signoff/pending``.
      - Status
    * - Line delay at the lowest codes, 550 MHz covered (transistors)
      - at most 1.818
-     - 1.551
+     - 1.531
      - ns
      - ss temp=125
-     - 0.8193
-     - 1.551
+     - 0.8651
+     - 1.531
      - met on the schematic
    * - Line delay at the highest codes, 450 MHz covered (transistors)
      - at least 2.223
-     - 3.955
+     - 3.458
      - ns
      - ff temp=-40
-     - 3.955
-     - 6.539
+     - 3.458
+     - 5.631
      - met on the schematic
    * - Fine range in coarse steps, least over the bands (transistors)
      - at least 1.3
-     - 1.577
+     - 1.558
      - steps
      - ss temp=125
-     - 1.577
-     - 2.308
+     - 1.558
+     - 2.333
      - met on the schematic
    * - Overlap of adjacent coarse bands, share of the fine range, least over the bands (transistors)
      - at least 30
-     - 36.59
+     - 35.8
      - %
      - ss temp=125
-     - 36.59
-     - 56.67
+     - 35.8
+     - 57.13
      - met on the schematic
    * - Quadrature spacing error at the far lane tap, worst of four, untrimmed (transistors; the segment extracted once drawn)
      - at least -25, at most 25
@@ -201,35 +208,35 @@ measured. The rows not yet met or measured are listed in ``signoff/pending``.
      - met on the schematic
    * - Static phase error of the 360 degree tap against the reference, mean in lock, untrimmed (transistors)
      - at least -30, at most 30
-     - 5.22
+     - -2.027
      - ps
-     - ss
-     - 1.42
-     - 5.22
+     - ff
+     - -2.027
+     - 1.288
      - met on the schematic
    * - Model against transistors, time to recover within one correction step after a 100 ps step
      - at most 20
-     - 3.898
+     - 3.568
      - %
-     - ff
-     - 3.029
-     - 3.898
+     - ss
+     - 3.281
+     - 3.568
      - met on the schematic
    * - Correction per update at the 360 degree tap after calibration (model)
      - at least 4, at most 12
-     - 5.166
+     - 4.822
      - ps
-     - ss
-     - 5.166
-     - 10.63
+     - tt
+     - 4.822
+     - 10.96
      - met on the schematic
    * - Reset to lock flag (model)
      - at most 10
-     - 2.326
+     - 3.027
      - us
-     - ff
-     - 2.255
-     - 2.326
+     - ss
+     - 2.575
+     - 3.027
      - met on the schematic
    * - Random jitter at the far lane tap, rms (ISF estimate from simulated waveforms and device noise)
      - at most 4
@@ -305,41 +312,49 @@ measured. The rows not yet met or measured are listed in ``signoff/pending``.
      - not measured
    * - Smallest and largest fine count against the mean count, low bits and unary crossings at coarse 0 (transistors)
      - at least 0.65, at most 1.25
-     - 1.109
+     - 1.075
      - 
-     - ff temp=125
-     - 0.8299
-     - 1.109
+     - ff temp=-40
+     - 0.8637
+     - 1.075
      - met on the schematic
    * - Falling minus rising delay of one segment, largest magnitude over the measured codes (transistors)
      - at most 10
-     - 83.2
+     - 89.21
      - ps
      - ss temp=-40
-     - 28.57
-     - 83.2
+     - 58.9
+     - 89.21
      - missed on the schematic
    * - Main detector's flip point against the 0 degree tap at the calibrated offset code (transistors)
      - at least -3, at most 3
-     - 1.549
+     - 1.274
      - ps
-     - ss
-     - 0.4291
-     - 1.549
+     - tt
+     - 0.4744
+     - 1.274
+     - met on the schematic
+   * - Ten-cycle transistor correction over the model's for the same codes (transistors and model)
+     - at least 0.9, at most 1.1
+     - 1.06
+     - 
+     - ff
+     - 0.9855
+     - 1.06
      - met on the schematic
    * - Static phase error after the offset calibration, the plan's budget (settling run)
      - at least -15, at most 15
-     - 5.22
+     - -2.027
      - ps
-     - ss
-     - 1.42
-     - 5.22
+     - ff
+     - -2.027
+     - 1.288
      - met on the schematic
 
 The drawn segment has its own configuration (``signoff run signoff/yqs_segment.toml``, in the same
-``.ci/run``). Its DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen, 743 devices
-and 23 ports) pass and its planted layout fault is caught; its one row has no value yet, because
-the extracted segment's code register misses the segment bench's settle check.
+``.ci/run``). The drawing is still the twelve-tap first cut: its DRC passes in Magic's full rules and
+the kit's KLayout deck, but its LVS no longer matches the eight-tap schematic, its planted layout
+fault cannot show, and its one row has no value; all three are listed in ``signoff/pending``.
 
 .. list-table:: Signoff run of the drawn segment (spec/table.md, copied into this page)
    :header-rows: 1
@@ -363,27 +378,34 @@ the extracted segment's code register misses the segment bench's settle check.
      - not measured
 
 The quadrature row and the duty stretch row are measured by the quad bench (``make quad``,
-``signoff/quad.toml``), which is not yet part of CI. Its ten-sample run at ss (schematic, each
-sample re-locked by a code sweep in its own run) gave spacing errors of -30.8 to +53.4 ps at the far
-lane tap, six of ten outside 25 ps, and duty-cycle errors of 4.3 to 6.9% over those samples and the
-corners without mismatch.
+``signoff/quad.toml``), which is not yet part of CI. Its ten-sample run at ss on the twelve-tap
+schematic (each sample re-locked by a code sweep in its own run) gave spacing errors of -30.8 to
++53.4 ps at the far lane tap, six of ten outside 25 ps, and duty-cycle errors of 4.3 to 6.9%; on the
+eight-tap schematic it has run one sample at tt without mismatch (-2.4 ps, duty 5.5%).
 
 Notes on the figures:
 
 * The closed-loop rows come from the loop bench in its two-run form. The settling run has the line,
-  divider and detectors behavioural, fitted to the corner's own transistor tables and flip points,
-  with the offset DAC at the code that calibration chose, and starts 100 ps short of lock. The
-  ten-cycle run has every block on transistors with the logic in co-simulation, starts from an
-  operating point of the whole loop at rest at the lock codes, and must show the divider's count and
-  one correction of the right sign against a control run that holds its codes. ``locked`` needs both.
-  The corrections were +7.6 ps at tt, +9.1 ps at ss and +10.2 ps at ff, after control drifts of +0.37,
-  -0.88 and -0.06 ps; the model gives +7.8, +8.3 and +9.3 ps for the same codes.
-* Before calibration the main detector's flip point is +19.3 ps (tt), +34.8 ps (ss) and +10.0 ps (ff)
-  against the 0 degree tap. The offset DAC settled at codes 10, 16 and 6, leaving +0.54, +1.55 and
-  +0.43 ps (model bench, short detector form, transistors).
-* The update step is the smallest and largest correction at the 360 degree tap over eleven lock
-  points from 450 to 550 MHz after calibration, exchanges included; the lock time is the worst of a
-  cold start at 450, 500 and 550 MHz. Both come from the model on the corner's own tables.
+  divider and detectors behavioural, fitted to the corner's own transistor tables (rising and
+  falling) and flip points, with the offset DAC at the code that calibration chose, and starts 100 ps
+  short of lock. The ten-cycle run has every block on transistors with the logic in co-simulation,
+  starts from an operating point of the whole loop at rest at the lock codes, and must show the
+  divider's count and one correction of the right sign against a control run that holds its codes.
+  ``locked`` needs both. The corrections were -8.11 ps at tt, -8.53 ps at ss and -8.28 ps at ff; the
+  model gives -8.23, -8.61 and -7.81 ps for the same codes, the ratios in the correction-ratio row.
+  At ff about 0.08 of that ratio is the main detector's input pair pulling tap360, which the lanes do
+  not see.
+* Before calibration the main detector's flip point is +19.4 ps (tt), +34.6 ps (ss) and +10.6 ps (ff)
+  against the 0 degree tap. The offset DAC settled at codes 10, 17 and 6 (model bench, short detector
+  form, transistors).
+* The calibration load delays the detector clock by 176 ps at tt, 201 ps at ss and 149 ps at ff
+  (model bench, transistors), 1.7 to 2.1 coarse steps.
+* The update step is the smallest and largest correction at the 360 degree tap, signed by the
+  decision that made it, over eleven lock points from 450 to 550 MHz after calibration, exchanges
+  included; the lock time is the worst of a cold start at 450, 500 and 550 MHz. Both come from the
+  model on the corner's own tables.
 * The fine-count ratio takes the counts 0 to 4 and every unary crossing at coarse 0, and the edge
   balance every measured code of one segment (line bench).
+* The whole loop draws 1.388 mA from vline at tt and 500 MHz (the loop bench's supply probe). The power
+  row has no bench yet.
 * Random jitter is not stated: the estimator is not built yet.

@@ -8,6 +8,112 @@ unless they are marked as extracted (only the segment is drawn, under "Layout").
 Line
 ----
 
+The segment was first built with twelve taps; the entries from "Eight taps" on describe the eight-tap
+segment that replaced it, and the older ones are kept for their causes.
+
+Eight taps
+   On the first drawing the extracted segment took 514 ps at its lowest code at ss and 125 C, so four
+   of them exceeded one period at 550 MHz, and codes 8 to 11 never locked at any corner while all
+   their pairs toggled. The segment now has eight taps: the input and seven pairs, a dummy pair on
+   tap 7, two groups of four tristate inputs into a NAND2, and a register of seven thermometer and
+   six fine bits. The NAND2's pull-down is two half-width stacks in opposite order, so either group's
+   taps see one middle node; the steps into the two groups now agree within about 1% at every
+   corner, where the NAND3 made the step into the second group 10 to 13% longer.
+
+Wire estimates from the extraction
+   The interim eight-tap circuit read 403.6 ps at its lowest code at ss and 125 C with the old 2 to
+   3 fF estimates, and 523.4 ps once the estimates were taken from the first drawing's extraction
+   (below, "Extracted capacitance"), scaled for an eight-tap floorplan with the NAND2 between the
+   groups. Most of the difference was the first stage: a 1.26 um tristate stack into a 10.2 fF
+   group node took 178 ps from tap to group. The tristate nfets are now 2.0 um lvt and the tap
+   pull-down pfet 5.0 um (103 ps), the NAND2's pfets 3.5 um, and the output stage 1.5/3 and 4/8 um.
+   The lowest code then reads 386 ps at ss and 125 C (1.531 ns for the line in the signoff run of
+   commit 5031647).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Estimate
+        - From the first drawing
+      * - tap 0 (segment input)
+        - 4.1 fF
+        - as extracted
+      * - taps 1 to 7
+        - 5.4 fF
+        - t1 to t3, whose group node ran alongside as both groups' nodes now do
+      * - group nodes
+        - 10.2 fF each
+        - grp0, beside the NAND3 as both groups are beside the NAND2
+      * - fine node
+        - 12.5 fF
+        - as extracted; the bus still spans 16 switch pairs
+      * - output, output stage middle node
+        - 13.2 fF, 3.0 fF
+        - as extracted
+      * - register clock phases
+        - 96 and 104 fF
+        - 126 and 136 fF for 17 bits, scaled to 13
+
+Step to tap 7 short
+   The step from tap 6 to tap 7 was about 8% shorter than the others (99.4 against 108 to 109 ps
+   at ss with the new wires). The enable nets, driven by minimum decode gates, dipped through the
+   enable devices' gate-drain overlap as the group node switched, so the selected input lost
+   drive, while tap 7's enables come straight from the register. The decode gates are now 0.84 um
+   with 1.68 um inverter pfets; the steps agree within 0.6 to 1.2%, and the lowest code is 13 ps
+   faster.
+
+Register late on the scaled clock wires
+   With the clock-phase estimates, gclkb (driven from gclk) fell 523 ps after the output edge at ss
+   and 125 C, and f5 settled about 900 ps after it, which fails the table runs' settle check at a
+   3 ns period. The clock drivers are now 10.08/5.04 um and gclkb has its own predriver: gclk
+   switches 230 ps and gclkb 355 ps after the edge, and f5 crosses half its swing 639 ps after it,
+   against 936 ps allowed. The register's outputs f3 to f5 have no wire estimate yet (the first
+   drawing had 34 to 42 fF on them); with 38 fF added f5 crosses at 789 ps, still within the check.
+
+Falling edge late after a load across the groups
+   At ss and -40 C the falling fine range at coarse 4 read 131.7 ps against 94 ps elsewhere: the
+   minimum hold pfet had to lift the idle group node after a load from one group to the other. The
+   holds are 1.68 um.
+
+Fine range lost to the NAND2's pfets
+   NAND2 pfets of 4.5 um cut the fine range from 176 to 120 ps at ss, because their drains load the
+   fine node. At 3.5 um, with bit 0 of two units and bit 1 cells of six (instead of one and four,
+   the switch drain still 13.44 um in all), the rising fine range is 1.31 times larger and the
+   falling one 1.13 times. The least fine range is 1.558 coarse steps and the least band overlap
+   35.8% (line bench at ss and 125 C in the signoff run of commit 5031647).
+
+Chain stopped past the tap in use
+   With every pair toggling, one segment drew 0.335 mA from vline at tt and 2 ns with its window
+   shut and 0.617 mA with it open (code (0,0)), about 1.6 mA for four segments with the window open
+   two cycles in eight, against about 1.33 mA from the 1.8 V vddl for the 2.4 mW that line and
+   ref_buf have. The pairs took about 70% of the shut draw. Each pair's first stage is now a NAND2
+   with an enable: pair k runs while the selected tap is at least k - 1, so the pair after the
+   selected tap still loads it as a running pair does and every pair after that stops with its
+   output low. At (2,32) a segment now draws 0.257 mA shut and 0.539 mA open (0.367 and 0.649 mA
+   before). Three failures came with it:
+
+   - The enable nfet in the stack slowed every rising coarse step, 14% at ss and 125 C with
+     1.92 um, and the band overlap fell to 28.7%. The enable nfet is 4.8 um at the bottom of the
+     stack and the second stage 3.9/1.7 um (3.2/1.4 before).
+   - With the old second stage only the rise slowed, so each pair's fall minus rise moved by about
+     -13 ps. The same resizing keeps it within -2.9 to +3.4 ps at every corner.
+   - Hung on the register outputs, the enables (5.2 um of gate) cost 65 ps of settle margin on
+     downward steps at ss and 125 C. Each enable has a two-inverter buffer.
+
+   The loop bench's supply probe then reads 1.388 mA from vline for the whole loop at tt and
+   500 MHz (2.50 mW from the 1.8 V vddl; signoff run of commit 5031647), against 1.58 mA for the
+   twelve-tap loop and 1.81 to 1.85 mA for the eight-tap one before the stop. Everything on vline is
+   in that figure, the reference buffer's output stages and the detectors' clock loads included, but
+   ref_buf's receivers draw from vdd besides, so line and ref_buf stay over their 2.4 mW. About a fifth
+   of a segment's draw is now its register clocking in the two window cycles, on 200 fF of estimated
+   clock wire, which the drawing is to shorten; the power row itself has no bench yet.
+
+   A variant that also stops the pair after the selected tap saved another 0.11 mA and kept the
+   steps within 0.6 ps, but a stopped pair loads its tap a little differently from a running one,
+   and at code 0 that tap is the segment's input, so one segment's delay would then depend on the
+   next segment's code. It was not adopted.
+
 Fine range ten times larger on one edge
    The first fine load was an nfet switch in series with a pfet capacitor on vline. It gave 610 ps of
    fine range on the rising edge and 62 ps on the falling edge, because the nfet switch passes only up
@@ -62,6 +168,15 @@ Lowest delay after the unit-cell loads
    1.546 ns, so the aim of staying at or under it is missed by 5 ps; the 1.818 ns limit is met with
    267 ps to spare. The 5 ps has not been traced to a device. Calibration still steps up where it
    must, in the logic bench's case that ends its search at coarse 0 at ss and 550 MHz.
+
+Code loads on the eight-tap segment
+   ``make segment-load`` on the eight-tap segment read no load-phase failure, no edge error on a
+   one-step coarse change and no power-up recovery failure at tt, ss and ff, in 438, 451 and
+   615 CPU seconds (schematic). Its first run had loaded (3, 31) in the first window after the
+   power-up reset, three coarse steps at once from code 0, which the logic never does; with the chain
+   stopped past tap 0 the newly selected tap had not yet taken the input's level, and the output lost
+   a pulse. That window now loads (1, 31), as the logic's first update can, and two uncounted loads
+   walk up to the phase cases' code.
 
 Code loads across the window with the new fine loads
    ``make segment-load`` (a code loaded at 16 phases of the window, and one-step coarse changes at
@@ -149,6 +264,15 @@ Falling edge behind the rising one
    temperature gap (+64 and +105 ps at code 0). The row stays listed after these three attempts;
    what is left to weigh is a first stage whose group node rises through a single device, and
    segments that invert.
+
+   On the eight-tap segment each pair keeps its own fall within 3.4 ps of its rise, but the largest
+   fall minus rise over the measured codes is still 58.9 to 89.2 ps over the six corner-temperatures
+   (line bench in the signoff run of commit 5031647, schematic), worst at ss and -40 C. The fine cells now give a falling
+   range of about 0.46 of the rising one, because the larger cells' lvt switches top out further
+   below vline, which spreads fall minus rise by about 100 ps across the fine range; the series
+   pfets of the falling path add about 45 ps more at ss and -40 C than at 125 C. Inverting segments
+   were weighed in the review and rejected, since they turn this into quadrature error. The row
+   stays listed.
 
 Line bench
 ----------
@@ -324,6 +448,46 @@ Detector measurement too dear for CI
    Waveforms are written with ten digits, because a 1 fs step after a breakpoint printed two equal
    times with seven.
 
+Calibration load
+----------------
+
+Calibration at coarse 0 steps segment 0 up and needs F of at least r + 10 at lock. A switched load on
+the detector branch (``cal_load`` on trimpd, an identical copy held off on trim0) is on for both F
+measurements of such a calibration, so the loop locks later by the load's delay and F grows past
+r + 10; the delay cancels out of r. It is three cells of a 4 um lvt switch, a 4 x 2 um nfet gate
+capacitor and a clamp that holds the capacitor at 0 V while off. With the loads off, ck0 and ckpd
+agree within 0.3 ps at every corner once the ckpd wire estimate is 14 fF (``benches/cal_load.py``,
+schematic).
+
+Load too small and tracking poorly
+   The first cut (1 um svt switches) added 92 to 117 ps, 0.98 to 1.29 coarse steps, and its ratio to
+   the coarse step spread 1.32 times over the corners, because the switch hid the capacitor most at
+   ss. The 4 um lvt switches give 149 to 205 ps, 1.72 to 2.08 coarse steps, r + 27 to r + 30 fine
+   counts. A 10 um switch tracked better (1.18 spread) but added about 40 ps to both branches while off.
+
+Fast switch-on nearly glitched ckpd
+   Turned on at once while trimpd was high, the cells pulled trimpd down to about 1.0 V, close to
+   the out_stage's threshold; an ideal switch did put a second edge on ckpd. The switches' gate now
+   rises over about 0.3 ns, through a weak pull-down on enb and a gate-to-enb capacitor. cal_en
+   switched at eight phases of the cycle at every corner gave one ckpd edge a cycle. A weak pull-up
+   on the gate instead did not settle within a cycle.
+
+Charge left on the cells
+   Without the clamps, the cycles after a calibration moved by up to 6 ps at 125 C while the
+   capacitors discharged through the off switches' leakage. The clamps hold them at 0 V while off.
+
+Load against temperature
+   Any capacitive load on trimpd adds about 12% less delay at 125 C than at -40 C, while the
+   segment's coarse step grows with temperature. The nfet gate capacitor's threshold makes up part
+   of it. A MIM capacitor would not track the process either, since its high-capacitance corner is
+   paired with ss only in simulation.
+
+Branch skew with the new segment on ck0
+   The eight-tap segment loads ck0 more, and ck0 - ckpd read 2.5 to 4.2 ps with the loads off
+   against 2 ps. The loads were not the cause: removed, the skew was the same. The ckpd wire
+   estimate went from 10 to 14 fF, which brings it to -0.2 to +0.2 ps and leaves the load's delay
+   unchanged.
+
 Bias and spine
 --------------
 
@@ -381,6 +545,40 @@ Fine-step arithmetic size
    A combinational 17 x 8 multiplier made the fine-step calculation 1,518 cells. Shift-and-add cuts
    it to 1,107 for eight more clocks. The whole logic is 4,049 Yosys generic cells.
 
+Search, acquisition and return, against the late window
+   "Late" lasts only from T to 3T/2 - 4 delta, about 260 ps at ss and -40 C, where delta is a
+   segment's fall minus rise. The search now steps one segment's coarse code at a time and returns
+   every segment to the last shared code that read early; acquisition counts F up by 8 and then
+   halves inside the last step; a stop and return, or a loss of lock, starts the search again from
+   the held offset code, the codes walking down one step a segment an update. The logic bench's
+   cases with 4 delta of 400 ps and of 162 ps (a late window of 261 ps at 550 MHz) lock at one
+   period. Two mutants of the old search, a shared step of four and the old first trial of 128
+   counts, also passed every case. A segment register loads on its own output edge, so the pulse
+   that the detector samples after a jump still carries the previous codes, and a single jump past
+   the window reads late on its first decision and is stepped back. Only a line that stays past the
+   window, as a held line does after a return at another frequency, reads early; the mutant that
+   resumes tracking after a stop fails 115 cases.
+
+Lock at 2T after a restart out of band
+   With a restart on every loss of lock, a period below the line's reach (1,400 ps at ss) let the
+   new search start with the line already above T, so its first early-to-late change was the 2T
+   crossing. In the band the range row keeps the lowest line below T. The saturation case now ramps
+   ff past the top of its range: the flag falls at the top codes, the search runs off, and the logic
+   ends in FAIL with the run-off cause.
+
+Icarus and the new search
+   Icarus refused an enum assigned from a ternary, and a write at a variable index into the
+   two-dimensional packed coarse code; both are now written with constant indices. Icarus and
+   Verilator agree on 1,627 cycles of cold start, stop and return at another period, a stop in a
+   preset ramp and a step-up calibration.
+
+Update step over 12 ps at tt
+   On the eight-tap tables the model read 13.19 ps at tt and 450 MHz: calibration chose k = 4 from
+   a fine step of 2.23 ps, while the counts there are about 2.7 ps. The fine step is REF_PS over
+   r (LOWEST/16 + the coarse codes) + F, and LOWEST still reset to 16 coarse steps, the twelve-tap
+   line's; the eight-tap line's lowest code is 12.2 to 12.9 mean coarse steps (model bench). LOWEST
+   now resets to 12.5 steps, and the same table gives 4.82 to 10.23 ps.
+
 Model
 -----
 
@@ -411,6 +609,25 @@ Logic bench on the measured tables
    while calibration had stepped segment 0 between two other coarse codes, and the measured coarse
    steps differ by up to 13% at the tap group crossings. The check now takes the step that
    calibration took, and the bench runs on the measured tables (0 failures).
+
+REF_PS written while the register file was in reset
+   The model wrote REF_PS on the first logic clock after rst_n, while the register file's reset
+   synchroniser still held it, so every cold start calibrated with the reset value of 2000 ps. The
+   lock points at 450 and 550 MHz then had a fine step 10% off, which the margin of the update step
+   hid, and the logic bench's register case ran at 500 MHz, where the two agree. The model now waits
+   three logic clocks after rst_n before it writes, and the register case runs at 470 MHz.
+
+Falling table
+   The model and the settling run draw each tap's pulse with the measured fall minus rise, from a
+   falling table built as the rising one is (the coarse-0 fine profile scaled to each coarse code's
+   ends). The falling delays vary more with the coarse code: the built table missed the measured
+   ones by up to 2.07 ps at ss and -40 C (at (7, 56)), against about 1 ps for the rising table. The
+   falling table only sets pulse widths, so its check allows 3 ps (``table_fall_error_ps``).
+
+Table split with the calibration-load run
+   With the calibration-load run added to the model bench's pool, the loop bench's short table (38
+   codes) left under eight codes for its third run and the split refused it. A piece may now hold
+   four codes, with two runs where even that does not fit.
 
 Co-simulation
 -------------
@@ -539,6 +756,23 @@ Block table against the loop's line
    than the table at tt and 71 ps longer at ss. The loop's vline sits lower than the table runs', and
    each window's reload dips it by about 1 mV. The ten-cycle run judges its correction against the
    flip point placed by its own ck0 to ckpd skew, and its decisions stay clear of the flip point.
+
+Correction ratio 1.18 at ff
+   The ten-cycle transistor correction read 1.18 times the model's for the same codes at ff (0.94 at
+   tt, 1.04 at ss) on the eight-tap schematic, with the tables already at the loop's vline; the
+   twelve-tap loop had read 0.96, 1.05 and 1.15. Three causes were measured. The loop bench built its
+   table from the fine cells' basis codes, d(8u + b) = d(8u) + d(b) - d(0), which reads the low
+   counts too small at the higher unary codes, because a count weighs more as the fine node slows:
+   33 to 34 at ff came out 2.44 ps against 2.66 ps measured, about 7% of the correction. The
+   ten-cycle runs' 20 ps largest time step moved a segment by up to 0.3 ps from edge to edge (tt read
+   7.69 ps at 20 ps and 8.31 ps at 10 and 5 ps). And the main detector's input pair pulls tap360 while
+   ckpd rises, so segment 3 moved 3.35 ps a count against 2.63 to 2.66 ps for segments 1 and 2; fed
+   from an ideal copy of tap360 the detector leaves segment 3 like the others, and the corrections
+   agree with directly measured counts within 0.6%. The lanes never see this load, which is on
+   tap360 only. The loop bench now measures every count, as the model bench does, and runs the
+   ten-cycle pair at a 5 ps largest step; the ratios became 0.986, 0.991 and 1.060 (signoff sim, one
+   corner each), the detector's pull still in the ff figure (about 0.08). The model bench's -40 C
+   table at ss measures every count too.
 
 Simulation cost
 ---------------
@@ -703,6 +937,32 @@ CI with the drawn segment's sign-off
    a34d5aa), took 1,544 s with the same figures; both signoff runs ended SIGNOFF OPEN. The line
    benches ran 548 to 584 s, the loop benches 658 s (tt), 574 s (ss) and 700 s (ff), the model
    benches 343 to 365 s and the faults 270 s.
+
+CI with the eight-tap segment
+   ``.ci/run`` on a clean clone of commit 5031647 (eight taps, the calibration load, the new search
+   and the model bench's second ss table), with an empty HOME, took 1,178 s; both signoff runs ended
+   SIGNOFF OPEN. The wall times inside it, from the run folders:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Wall time
+      * - line, each of six corner-temperatures
+        - 238 to 271 s
+      * - model, tt, ss and ff (ss with its -40 C table)
+        - 509, 478 and 497 s
+      * - loop, tt, ss and ff
+        - 676, 630 and 695 s
+      * - logic bench (230 cases) and reset test
+        - about 2 s
+      * - spec check of the models configuration, in all
+        - 934 s
+      * - its two faults, each at tt, ss and ff
+        - 224 s
+
+   The eight-tap tables are a third shorter than the twelve-tap ones, which pays for the every-count
+   table and the 5 ps step in the loop bench and for the model bench's -40 C table at ss.
 
 Layout
 ------

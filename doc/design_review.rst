@@ -38,8 +38,10 @@ First review
      - A flat 16:1 tristate mux made the lowest-code line 2.5 ns at ss, so the search could lock at two
        periods.
      - breaks the minimum-delay row
-     - 12 taps, at most four tristates on a node, one mux path and one output stage at the lowest code.
-     - Line bench ``range_min_delay`` at -40 and 125 C at every corner.
+     - 12 taps, at most four tristates on a node, one mux path and one output stage at the lowest code
+       (eight taps since RV11).
+     - Line bench ``range_min_delay`` at -40 and 125 C at every corner: 1.531 ns at worst (ss and
+       125 C) in the signoff run of commit 5031647.
    * - DR4
      - Codes crossed into the segment registers with no timing relation, so a register could capture
        a half-changed code.
@@ -231,7 +233,8 @@ tt, the figures below were worked from the notes or by hand.
        segment is about 32% slower than the schematic at its lowest code (block testbench, design
        notes "Layout"), so the extracted line is not in the benches yet. The path sized twice for its
        wires gave 1.640 ns on the extracted line at ss and 125 C, but doubled the line's current and
-       was not adopted (design notes, "Whole path sized for the drawn wires").
+       was not adopted (design notes, "Whole path sized for the drawn wires"). Since RV19 calibration no
+       longer depends on the lowest delay; the eight-tap segment keeps the 13.44 um of switch drain.
    * - RV10
      - A gate-delay replica misses the flip point by 6 ps over the corners.
      - breaks quadrature at ss
@@ -239,3 +242,112 @@ tt, the figures below were worked from the notes or by hand.
        successive approximation.
      - Model bench ``flip_after_calibration``; logic bench case with an offset beyond the DAC's range.
        Quad bench ``quadrature`` (missed, by the spine's mismatch).
+
+Review of the calibrated loop and the drawn segment
+---------------------------------------------------
+
+The calibrated loop (search, offset and gain calibration, the model at tt, ss and ff) and the first
+drawing of one segment were reviewed by reading the netlists, the RTL, the model, the benches, the notes
+and the figures of a clean-clone ``.ci/run``, and by cold starts of the model at nine frequencies it had
+not been run at. A second review then read the revised plan. The plan was fixed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV11
+     - The drawn segment, extracted, takes 514 ps at its lowest code at ss and 125 C against 388 ps on
+       the schematic, so four segments exceed one period at 550 MHz; codes 8 to 11 never lock, yet all
+       their pairs toggle.
+     - breaks range and lock once extracted; power
+     - Eight taps in two groups of four with a NAND2 between them, seven pairs and a dummy, seven
+       thermometer bits; wire estimates from the first drawing's extraction.
+     - Line bench at tt, ss and ff, both temperature ends, on the schematic with wire estimates from
+       the first drawing's extraction (``range_min_delay``, ``range_max_delay``, ``fine_range``,
+       ``band_overlap``; every coarse step printed and the group crossing named). Not covered yet: the
+       redrawn segment, extracted, in all four positions, and its ``segment_fine_range``; the drawn
+       segment is still the twelve-tap first cut (listed in ``signoff/pending``).
+   * - RV12
+     - "Late" lasts only from T to 3T/2 - 4 delta. A shared step of four coarse codes, a first trial of
+       128 fine counts, or a held line after the reference returns at another frequency can jump past
+       it, and the loop locks at two periods.
+     - false lock at 2T
+     - The search steps one segment at a time and returns to the last shared code that read early.
+       Acquisition counts F up by at most 8. After a stop or a loss of lock the logic searches again.
+       The model and the settling run draw each tap's pulse with its measured fall minus rise.
+     - Logic bench: 4 delta of 400 ps at ss and 550 MHz, a 261 ps late window at ss, the measured
+       ss table at -40 C, cold starts at every 10 MHz from 450 to 550 MHz at each corner with the flag
+       never up near 2T, and a stop at 450 MHz with a return at 550 MHz. Model bench at ss on both
+       temperature ends. A single jump past the window is stepped back by the next decision in the
+       model, so the old search's mutants pass these cases (design notes).
+   * - RV13
+     - After a reference stop the first clk_logic edge acts on a decision from before the stop, so a
+       window can carry two updates.
+     - adds edges after a stop; a wrong r
+     - ``active`` and ``settled`` clear asynchronously with the reference synchroniser; the model
+       restarts the divider at a chosen count on a return.
+     - Logic bench: a stop and a return at each of the eight divider counts in search, acquisition,
+       calibration, tracking and a preset ramp at tt, ss and ff, with every window checked for at most
+       one update and no coarse move over one. A mutant with clocked ``active`` fails 30 of them.
+   * - RV14
+     - The update-step figure and check took the size of each correction, so a wrong-way exchange passed.
+     - a wrong-way correction passes
+     - Every correction is signed by the decision that made it.
+     - Model ``update_step`` (signed, smallest and largest) at every corner, and the logic bench's step
+       check, signed the same way.
+   * - RV15
+     - The model's correction was 1.05 and 1.15 times the transistor loop's at ss and ff, because the
+       tables ran at a fixed 1.5 mA sink on vline.
+     - thins the update-step margin unseen
+     - Tables at the vline the loop settles to; the ratio of the two corrections is a row, 0.9 to 1.1.
+     - Loop bench at every corner: ``correction_ratio`` (own row, 0.9 to 1.1) and
+       ``table_vline_offset_mv`` (table runs' vline against the loop's). Three causes were found on the
+       way, one of them the detector's pull on tap360 (design notes, "Correction ratio 1.18 at ff").
+   * - RV16
+     - The planted logic fault reset N to 1, a legal value, and was caught only by a restated constant.
+     - the fault proves nothing
+     - A behavioural fault that a behavioural case catches.
+     - ``tests/faults/search_forgets_early.patch``: the search never records that it saw early, so it
+       runs off the top; the logic bench's two-period cases fail, and the fault fails the
+       ``logic_bench`` row.
+   * - RV17
+     - Ten mismatch samples at ss put the far-lane spacing at -30.8 to +53.4 ps; most of it is in the
+       spine, and a sample costs 2.9 GB and 600 CPU s, so the quad bench is not in CI.
+     - breaks the quadrature row at ss
+     - spine_rep sized for matching; the spine's mismatch measured alone; a quad bench cheap enough for CI.
+     - Not covered yet. The quad bench has run ten samples on the twelve-tap schematic only, outside
+       CI (``make quad``); spine_rep is not resized. Listed in ``signoff/pending``.
+   * - RV18
+     - The line drew 1.58 mA from vline at tt (about 2.84 mW) against 2.6 mW for line and ref_buf.
+     - puts the power row at risk
+     - Eight taps; 2.4 mW for line and ref_buf at tt.
+     - Not covered yet: the power bench is not built. The loop bench's supply probe reads 1.388 mA
+       from vline at tt and 500 MHz on the schematic (2.50 mW from the 1.8 V vddl; signoff run of
+       commit 5031647), against 1.58 mA for the twelve-tap loop, after the chain stop; with ref_buf's
+       own share that is over the 2.4 mW budget (design notes, "Chain stopped past the tap in use").
+   * - RV19
+     - Calibration at coarse 0 needs F >= r + 10, which ties it to the lowest line delay; with the
+       extracted segment neither direction fits at ss and 550 MHz.
+     - breaks lock at ss
+     - A switched calibration load on the detector-clock branch for both F measurements of a step-up
+       calibration; its delay cancels out of r.
+     - Logic bench: a step-up calibration at ss and 550 MHz with the load, cal_en high exactly over
+       both F measurements and r within 10% of the table's; model cold starts at every corner with the
+       load's measured delay (``cal_load_ps`` in the model bench: 149, 176 and 201 ps at ff, tt and ss,
+       1.72 to 2.08 coarse steps over both temperature ends).
+       Not covered yet: the same on the extracted segment.
+   * - RV20
+     - With a NAND3 the taps of the group whose nfet sits low in the stack are about 10 ps slower, so one
+       r misprices the exchange at the group crossing and the crossing sets the band overlap.
+     - breaks update step at ff; thins overlap
+     - A symmetric NAND2 (two half-width stacks in opposite order); fine range at least 1.43 times the
+       largest coarse step.
+     - Line bench: every coarse step at every corner and both temperature ends, the step into the
+       second group within about 1% of the others; ``fine_over_largest_step`` printed beside
+       ``band_overlap``. Logic bench: a supply drift at ff carrying exchanges across coarse 3 to 4 both
+       ways, every signed step 4 to 12 ps.

@@ -3,66 +3,67 @@
 yucquadspine is a quadrature receive clock for a four-lane, 1 Gb/s half-rate serial receiver on
 SKY130 (1.8 V ±5%, −40 to 125 °C). A digital delay-locked loop locks a line of four equal segments to
 one period of a 450 to 550 MHz reference, so each segment is a quarter cycle, and a repeater spine
-carries 0°, 90°, 180° and 270° past the four lanes. Each segment is a coarse chain of inverter pairs
-with a 12-tap mux, followed by fine loads built from one repeated unit capacitor (three binary bits
-and seven unary cells). A StrongARM detector compares the 360° tap with the reference, and a second,
-identical one on the 0° tap sets a small switched-load DAC at every start, so that the detector's own
-offset is calibrated out. The SystemVerilog sequencer searches the coarse code, acquires the fine
-count, measures the fine step and then tracks with an up/down decision counter, keeping the four
-segments within one fine step of each other. One segment is drawn (`layout/segment.py`, gdstk) and
-is clean in DRC and LVS in its own sign-off configuration; its extraction is not yet in the loop's
-benches.
+carries 0°, 90°, 180° and 270° past the four lanes. Each segment has eight taps (its input and seven
+inverter pairs) into a two-group mux with a symmetric NAND2, and the pairs past the selected tap
+stop. Fine loads built from one repeated unit capacitor (three binary bits and seven unary cells)
+follow the mux. A StrongARM detector compares the 360° tap with the reference, and a second, identical
+one on the 0° tap sets a small switched-load DAC at every start, so that the detector's own offset is
+calibrated out. The SystemVerilog sequencer searches the coarse code one segment at a time, counts
+the fine code up, measures the fine step (under a switched calibration load in the detector's clock
+branch when it must step up from coarse 0) and then tracks with an up/down decision counter, keeping
+the four segments within one fine step of each other. The segment's first cut, with twelve taps, is
+drawn (`layout/segment.py`, gdstk); the eight-tap segment is not drawn yet.
 
 ```
  ref_in ─► ref_buf ─┬─ 0° (offset_dac) ─► seg ─ 90° ─► seg ─ 180° ─► seg ─ 270° ─► seg ─ 360° ─► detector data
-                    ├─ detector clock ─┬─► pd_strongarm (360° tap) ─► hold flop ─► decision ─► logic
-                    │                  └─► pd_strongarm (0° tap)   ─► hold flop ─► decision0 ─► logic
+                    ├─ detector clock (cal_load) ─┬─► pd_strongarm (360° tap) ─► hold flop ─► decision ─► logic
+                    │                             └─► pd_strongarm (0° tap)   ─► hold flop ─► decision0 ─► logic
                     └─ divider clock ─► div8_tspc ─► retime_dff (falling ref edge) ─► clk_logic, hold enable, load window
  logic ─► kit buffers ─► per-segment code registers (thermometer coarse, 6-bit fine; load window, own output edge)
- logic ─► offset code o0..o4 ─► offset_dac
+ logic ─► offset code o0..o4 ─► offset_dac;  logic ─► cal_en ─► cal_load
  0° 90° 180° 270° ─► spine: four repeater chains, a tap buffer at each of lanes 0 to 3
  bias_ref ─► vref to the detectors, filtered line supply (vline), reference-activity flag
 ```
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 335f3d9, which took 2,523 s (a
-later run on commit ea4715e, with only documents changed, gave the same figures in 1,467 s, and the
-last, on commit 8eb5abb, in 1,544 s). The
+The figures below come from `.ci/run` on a clean clone of commit 5031647, which took 1,178 s. Its
 models configuration's signoff run (`signoff run signoff/yucquadspine.toml`, its `spec/table.md`)
 and the drawn segment's (`signoff run signoff/yqs_segment.toml`) both ended SIGNOFF OPEN. The
-benches of the models configuration still simulate the schematic, so every transistor figure there
-is from schematics. The quad figures are from the quad bench's ten-sample run at ss (`signoff sim`,
-schematic), which is not yet part of CI. Rows not met, and those not built yet, are listed in
+benches simulate the schematic, with wire estimates taken from the first drawing's extraction, so
+every transistor figure is from schematics. Rows not met, and those not built yet, are listed in
 `signoff/pending`.
 
 | Figure | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner; ten-cycle corrections +7.6, +9.1 and +10.2 ps against the model's +7.8, +8.3 and +9.3 ps for the same codes | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; ten-cycle run: transistors |
-| Static phase error | ±30 ps (plan ±15 ps) | +4.2 (tt), +5.2 (ss, worst), +1.4 ps (ff) | `loop`, settling run | behavioural line fitted to transistor tables, transistor flip points |
-| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 3.0 (tt), 3.3 (ss), 3.9% (ff, worst) | `loop` | model and settling run |
-| Correction per update after calibration, 11 lock points 450 to 550 MHz | 4 to 12 ps | 6.97 to 10.63 (tt), 5.17 to 8.78 (ss), 6.37 to 10.44 ps (ff) | `model` | model on the corner's measured tables |
-| Reset to lock flag, worst of 450, 500 and 550 MHz | ≤ 10 us | 2.27 (tt), 2.26 (ss), 2.33 us (ff, worst) | `model` | model |
-| Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.54 (tt), +1.55 (ss), +0.43 ps (ff); +19.3, +34.8 and +10.0 ps before | `model` | transistors |
-| Line delay at the lowest codes | ≤ 1.818 ns | 1.551 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
-| Line delay at the highest codes | ≥ 2.223 ns | 3.955 ns worst (ff, −40 °C) | `line`, −40 and 125 °C | transistors |
-| Fine range | ≥ 1.3 coarse steps | 1.577 worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
-| Band overlap | ≥ 30% of the fine range | 36.6% worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
-| Each fine count against the mean count | 0.65 to 1.25 | 0.830 to 1.109 | `line`, −40 and 125 °C | transistors |
-| Falling minus rising delay of a segment | ≤ 10 ps | 83.2 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | transistors |
-| Logic bench failures (63 cases at the tt, ss and ff tables, calibration failures included) | 0 | 0 | `logic` | RTL (Verilator) around the C++ model |
+| Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; ten-cycle run: transistors |
+| Static phase error | ±30 ps (plan ±15 ps) | −1.9 (tt), +1.3 (ss), −2.0 ps (ff) | `loop`, settling run | behavioural line fitted to transistor tables, transistor flip points |
+| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 3.57 (tt), 3.57 (ss, worst), 3.28% (ff) | `loop` | model and settling run |
+| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.986 (tt), 0.991 (ss), 1.060 (ff) | `loop` | transistors and model |
+| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz | 4 to 12 ps | +4.82 to +10.23 (tt), +4.88 to +10.96 (ss, both temperature ends), +7.28 to +10.67 ps (ff) | `model` | model on the corner's measured tables |
+| Reset to lock flag, worst of 450, 500 and 550 MHz | ≤ 10 us | 2.58 (tt), 3.03 (ss, worst), 2.66 us (ff) | `model` | model |
+| Detector flip point against the 0° tap after offset calibration | ±3 ps | +1.27 (tt), +0.47 (ss), +1.04 ps (ff) | `model` | transistors |
+| Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 176 (tt), 201 (ss), 149 ps (ff) | `model` | transistors |
+| Line delay at the lowest codes | ≤ 1.818 ns | 1.531 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
+| Line delay at the highest codes | ≥ 2.223 ns | 3.458 ns worst (ff, −40 °C) | `line`, −40 and 125 °C | transistors |
+| Fine range | ≥ 1.3 coarse steps | 1.558 worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
+| Band overlap | ≥ 30% of the fine range | 35.8% worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
+| Each fine count against the mean count | 0.65 to 1.25 | 0.864 to 1.075 | `line`, −40 and 125 °C | transistors |
+| Falling minus rising delay of a segment | ≤ 10 ps | 89.2 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | transistors |
+| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.388 mA (2.50 mW from 1.8 V) | `loop`, supply probe | transistors |
+| Logic bench failures (230 cases at the tt, ss and ff tables and ss at −40 °C, calibration failures included) | 0 | 0 | `logic` | RTL (Verilator) around the C++ model |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
-| Drawn segment, DRC and LVS | no errors, a match | no errors in Magic's full rules and the kit's KLayout deck; 743 devices and 23 ports match in netgen | `signoff run signoff/yqs_segment.toml` | layout |
-| Fine range of the drawn segment | ≥ 1.3 coarse steps | not measured: the extracted register misses the segment bench's settle check, listed (with the whole path twice as wide, branch `regpick`, `signoff sim` read 1.611 at ss and 125 °C, but that design doubled the line's current and was not adopted) | `segment` bench of `yqs_segment` | extracted layout |
-| Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`) | schematic, mismatch |
-| Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% over the samples and corners: missed | quad bench | schematic |
+| Drawn segment, DRC and LVS | no errors, a match | DRC clean (Magic and the kit's KLayout deck); LVS does not match, since the drawing is the twelve-tap first cut: listed | `signoff run signoff/yqs_segment.toml` | layout |
+| Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps on the twelve-tap schematic, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`) | schematic, mismatch |
+| Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% on the twelve-tap schematic, 5.5% in one eight-tap sample at tt: missed | quad bench | schematic |
 
 ![Line delay against code](doc/plots/tuning.png)
 
 The tuning curves are the four-segment line's delay at every code, from the segment tables that the
 model bench of the same signoff run built at tt, ss and ff (schematic). Every count is measured at
-coarse 0; in the other bands the ends are measured and the coarse-0 profile is scaled between them. The grey lines are the
-limits on the lowest codes (1.818 ns, dashed) and on the highest (2.223 ns, dotted).
+coarse 0; in the other bands the ends are measured and the coarse-0 profile is scaled between them.
+The grey lines are the limits on the lowest codes (1.818 ns, dashed) and on the highest (2.223 ns,
+dotted).
 
 ![Typical lock transient](doc/plots/lock_tt.png)
 
@@ -72,9 +73,9 @@ to the tt table, transistor flip points).
 
 ![Drawn segment](doc/plots/segment_layout.png)
 
-The drawn segment is 104 x 129 um, with the register rows at the top, the tap select and fine loads
-in the middle and the delay chain and fine decode at the bottom (`layout/plot_segment.py` from the
-GDS that `layout/segment.py` writes).
+The drawn segment is the twelve-tap first cut, 104 x 129 um, with the register rows at the top, the
+tap select and fine loads in the middle and the delay chain and fine decode at the bottom
+(`layout/plot_segment.py` from the GDS that `layout/segment.py` writes).
 
 ## Set-up and use
 
@@ -90,7 +91,7 @@ make test     # every test: model and logic bench, block benches, then the signo
 
 `.ci/run` installs what is missing and calls `make test`, which also draws the segment (`make
 layout`) and runs its own sign-off (`signoff run signoff/yqs_segment.toml`). `make quad` runs the
-quad bench's ten mismatch samples at ss, about 600 CPU seconds and 2.9 GB each. `make model` builds the C++ loop model,
+quad bench's ten mismatch samples at ss, about 600 CPU seconds and 3 GB each. `make model` builds the C++ loop model,
 `make pd-aperture` measures both detectors in their full form at every corner, `make segment-load`
 sweeps code loads across the window, and `make plots` redraws the lock transient from the settling
 run of `make lock`. `make lock-whole` runs the whole loop on transistors from 100 ps off lock, which
