@@ -58,23 +58,16 @@ DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps",
 # ff. The falling table is built the same way from the falling delays.
 
 
-# A shorter table measures coarse 0 only at the cells' basis codes and builds the other counts by
-# superposition, d(8u + b) = d(8u) + d(b) - d(0), checked at two unary crossings. On the eight-tap
-# schematic this row missed the counts measured at coarse 0 by at most 0.85, 0.93 and 0.89 ps at
-# tt, ss and ff. It also reads the low counts too small at the higher unary codes, because a count
-# weighs more as the fine node slows: 33 to 34 at ff came out 2.44 ps against 2.66 ps measured.
-# Every table the model and the loop bench use therefore measures every count.
-BASIS_FINE = tuple(range(9)) + tuple(8 * u for u in range(2, 8)) + (63,)
-BASIS_CHECKS = ((0, 31), (0, 55))
+# Every count at coarse 0 is measured. Superposing the fine cells' basis codes instead,
+# d(8u + b) = d(8u) + d(b) - d(0), read the low counts too small at the higher unary codes on the
+# eight-tap schematic, because a count weighs more as the fine node slows: 33 to 34 at ff came out
+# 2.44 ps against 2.66 ps measured, which the loop bench's ten-cycle comparison sees.
 
 
-def table_codes(every_count=True):
-    """Codes of the table runs: every fine code at coarse 0 (or its basis and check codes),
-    then the band ends of coarse 1 to 7 with the check codes inside coarse 5 and 7."""
-    if every_count:
-        codes = segtable.fine_sweep(0)
-    else:
-        codes = sorted([(0, f) for f in BASIS_FINE] + list(BASIS_CHECKS))
+def table_codes():
+    """Codes of the table runs: every fine code at coarse 0, then the band ends of coarse 1 to 7
+    with the check codes inside coarse 5 and 7."""
+    codes = segtable.fine_sweep(0)
     for c in range(1, COARSE_CODES):
         ends = [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
         middle = [(c, f) for f in CHECK_CODES.get(c, ())]
@@ -99,21 +92,12 @@ def profile(delays):
     return (delays - delays[0]) / span
 
 
-def superpose(rise):
-    """The 64 fine delays at coarse 0 from the basis codes, d(8u + b) = d(8u) + d(b) - d(0)."""
-    require(rise, [(0, f) for f in BASIS_FINE])
-    return [rise[(0, 8 * (f // 8))] + rise[(0, f % 8)] - rise[(0, 0)] for f in range(FINE_CODES)]
-
-
-def build_table(delays, every_count=True):
-    """8 x 64 delays of one edge: the fine profile at coarse 0 (measured, or superposed from the
-    cells), and at every coarse code its own fine ends with that profile between them."""
+def build_table(delays):
+    """8 x 64 delays of one edge: the fine profile measured at coarse 0, and at every coarse code
+    its own fine ends with that profile between them."""
     require(delays, [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_CODES - 1)])
-    if every_count:
-        require(delays, [(0, f) for f in range(FINE_CODES)])
-        shares = profile([delays[(0, f)] for f in range(FINE_CODES)])
-    else:
-        shares = profile(superpose(delays))
+    require(delays, [(0, f) for f in range(FINE_CODES)])
+    shares = profile([delays[(0, f)] for f in range(FINE_CODES)])
     table = np.zeros((COARSE_CODES, FINE_CODES))
     for c in range(COARSE_CODES):
         table[c] = delays[(c, 0)] + (delays[(c, FINE_CODES - 1)] - delays[(c, 0)]) * shares
@@ -122,9 +106,8 @@ def build_table(delays, every_count=True):
     return table
 
 
-def check_codes(every_count=True):
-    codes = [(c, f) for c, fines in CHECK_CODES.items() for f in fines]
-    return codes if every_count else list(BASIS_CHECKS) + codes
+def check_codes():
+    return [(c, f) for c, fines in CHECK_CODES.items() for f in fines]
 
 
 def table_error(table, delays, codes=None):
@@ -136,13 +119,13 @@ def table_error(table, delays, codes=None):
     return max(abs(table[c][f] - delays[(c, f)]) for c, f in codes)
 
 
-def edge_tables(measured, every_count=True):
+def edge_tables(measured):
     """Rising and falling tables from {code: (rise, fall)}, and the worst check-code miss of
     each, as (rising, falling, (rise miss, fall miss))."""
     rise = {code: pair[0] for code, pair in measured.items()}
     fall = {code: pair[1] for code, pair in measured.items()}
-    rising, falling = build_table(rise, every_count), build_table(fall, every_count)
-    checks = check_codes(every_count)
+    rising, falling = build_table(rise), build_table(fall)
+    checks = check_codes()
     return rising, falling, (table_error(rising, rise, checks), table_error(falling, fall, checks))
 
 
@@ -355,16 +338,12 @@ def split_for_slots(codes, lead_periods):
 
     The detector takes two slots for lead_periods. Piece 0 starts at once in the third slot,
     piece 1 when the detector ends, and piece 2 after the window and calibration-load runs that
-    follow the detector. Every slot then ends at about the same time. Where that leaves piece 2
-    under MIN_PIECE codes, the detector's slot runs no table and pieces 0 and 1 end together."""
+    follow the detector. Every slot then ends at about the same time."""
     overhead = segtable.WARMUP + 1
     end = (len(codes) + 2 * lead_periods + WINDOW_PERIODS + CAL_LOAD_PERIODS + 3 * overhead) / 3
     first = round(end - overhead)
     second = round(end - lead_periods - overhead)
-    if len(codes) - first - second < MIN_PIECE:
-        first = round((len(codes) + lead_periods) / 2)
-        second = len(codes) - first
-    if min(first, second) < MIN_PIECE:
+    if min(first, second, len(codes) - first - second) < MIN_PIECE:
         raise BenchError(f"cannot split {len(codes)} codes for a {lead_periods}-period detector")
     return [codes[:first], codes[first:first + second], codes[first + second:]]
 
@@ -379,12 +358,11 @@ CAL_LOAD_PERIODS = 3
 MIN_PIECE = 4
 
 
-def measure_blocks(settings, folder, every_count=True):
+def measure_blocks(settings, folder):
     """Measure the blocks at the corner and write the model's input file.
 
     settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
-    (rising and falling delay of one segment, segtable; every fine code at coarse 0, or with
-    every_count False its cells' basis codes), both detectors with the offset DAC
+    (rising and falling delay of one segment, segtable, every fine code at coarse 0), both detectors with the offset DAC
     (pd_aperture.measure_offset, two runs at a time), the load window (a retime_dff run) and the
     calibration load (cal_load.measure_cal_load), at most WORKERS ngspice processes at once.
 
@@ -399,7 +377,7 @@ def measure_blocks(settings, folder, every_count=True):
     table runs, V) and runs (the table runs' results)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    codes = table_codes(every_count)
+    codes = table_codes()
     pieces = split_for_slots(codes, DETECTOR_PERIODS)
     folders = [folder / f"table{k}" for k in range(len(pieces))]
     detector_done = threading.Event()
@@ -439,7 +417,7 @@ def measure_blocks(settings, folder, every_count=True):
     window_ps, clock_ps = (delay * 1e12 for delay in window)
 
     measured = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
-    rising, falling, errors = edge_tables(measured, every_count)
+    rising, falling, errors = edge_tables(measured)
     values = dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
                   window_delay_ps=window_ps, logic_delay_ps=LOGIC_DELAY_PS,
                   cal_load_ps=float(loaded["cal_load_ps"]), **detected)

@@ -107,8 +107,8 @@ Registers
 Start-up and calibration
 ------------------------
 
-After reset the logic runs its own start-up, about 2.6 to 3.0 us in the model (the worst of 450, 500
-and 550 MHz at each corner). The coarse search steps one segment's coarse code at a time from zero
+After reset the logic runs its own start-up, 2.6 to 3.0 us in the model (the worst of 450, 500 and
+550 MHz at each corner, model bench of the signoff run of commit 5031647). The coarse search steps one segment's coarse code at a time from zero
 (segment 0, 1, 2, 3, then 0 again), about a hundred picoseconds a step, until the detector has read
 early and then late; that change is the crossing at one period, and every segment returns to the last
 code that all four shared and that read early. Beside it the offset DAC is set by successive

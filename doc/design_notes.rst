@@ -626,8 +626,9 @@ Falling table
 
 Table split with the calibration-load run
    With the calibration-load run added to the model bench's pool, the loop bench's short table (38
-   codes) left under eight codes for its third run and the split refused it. A piece may now hold
-   four codes, with two runs where even that does not fit.
+   basis codes) left under eight codes for its third run and the split refused it. The loop bench now
+   measures every count (below, "Correction ratio 1.18 at ff"), so its table has the model bench's 84
+   codes, and the shorter form is gone.
 
 Co-simulation
 -------------

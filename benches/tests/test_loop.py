@@ -380,24 +380,6 @@ def test_correction_ratio_signed():
     expect_error(loop.correction_ratio, float("nan"), 8.0)
 
 
-def test_table_measures_every_count():
-    # the ten-cycle comparison reads single counts, which the basis superposition misreads
-    asked = []
-
-    def measure_blocks(settings, folder, every_count=True):
-        asked.append(every_count)
-        raise yqsbench.BenchError("stopped after the table request")
-
-    original = loop.model.measure_blocks
-    loop.model.measure_blocks = measure_blocks
-    try:
-        with tempfile.TemporaryDirectory() as folder:
-            assert loop.main(["--corner", "tt", "--folder", folder]) == 1
-    finally:
-        loop.model.measure_blocks = original
-    assert asked == [True]
-
-
 def test_calibration_load_off_in_tracking():
     time = np.arange(0, 30e-9, 10e-12)
     quiet = {"time": time, "v(cal_en)": np.where(time < 1e-9, 0.3, 0.0)}

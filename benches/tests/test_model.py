@@ -66,8 +66,8 @@ def known_pairs():
     return {code: (rise[code], fall[code]) for code in rise}
 
 
-def measured_subset(delays, every_count=True):
-    return {code: delays[code] for code in model.table_codes(every_count)}
+def measured_subset(delays):
+    return {code: delays[code] for code in model.table_codes()}
 
 
 def test_build_table_matches_the_known_table():
@@ -94,9 +94,6 @@ def test_falling_table_from_the_falling_delays():
     # the falling ends with the rising profile between them miss the falling cells
     borrowed = falling[0][0] + (falling[0][63] - falling[0][0]) * model.profile(rising[0])
     assert max(abs(borrowed - falling[0])) > 1 * PS
-    # from the basis codes alone the same
-    rising, falling, errors = model.edge_tables(measured_subset(known_pairs(), False), every_count=False)
-    assert max(errors) < 1e-6 * PS and abs(falling[5][40] - fall[(5, 40)]) < 1e-6 * PS
 
 
 def test_table_codes_hold_the_sweep_checks_and_ends():
@@ -171,37 +168,8 @@ def test_split_for_slots_balances_three_slots():
              14 + 3 + 3 + len(pieces[2]) + overhead]
     assert all(abs(slot - 127 / 3) <= 1 for slot in slots), slots
     assert max(slots) - min(slots) <= 2, slots
-    # the basis form: 38 codes, 81 periods in all
-    codes = model.table_codes(every_count=False)
-    pieces = model.split_for_slots(codes, 14)
-    assert sum(pieces, []) == codes and min(len(piece) for piece in pieces) >= model.MIN_PIECE
-    slots = [len(pieces[0]) + overhead, 14 + len(pieces[1]) + overhead,
-             14 + 3 + 3 + len(pieces[2]) + overhead]
-    assert max(slots) - min(slots) <= 2, slots
-    # too few codes for a third piece: the detector's slot runs no table
-    pieces = model.split_for_slots(codes[:33], 14)
-    assert pieces[2] == [] and sum(pieces, []) == codes[:33]
-    assert abs(len(pieces[0]) + overhead - (14 + len(pieces[1]) + overhead)) <= 1
-    expect_failure(lambda: model.split_for_slots(codes[:12], 14))
-
-
-def test_superposed_table_from_the_cells():
-    # the cell table superposes exactly; a pairing read the wrong way (8b + u) misses by tens of ps
-    rise = known_rise()
-    measured = {code: rise[code] for code in model.table_codes(every_count=False)}
-    assert len(measured) == 38 and (0, 17) not in measured
-    row = model.superpose(measured)
-    assert max(abs(row[f] - rise[(0, f)]) for f in range(64)) < 1e-6 * PS
-    swapped = [rise[(0, 8 * (f % 8))] + rise[(0, f // 8)] - rise[(0, 0)] for f in range(64)]
-    assert max(abs(a - b) for a, b in zip(swapped, row)) > 50 * PS
-    table = model.build_table(measured, every_count=False)
-    assert max(abs(table[c][f] - rise[(c, f)]) for c in range(COARSE) for f in range(64)) < 1e-6 * PS
-    checks = model.check_codes(every_count=False)
-    assert (0, 31) in checks and (7, 56) in checks
-    measured[(0, 31)] += 1.5 * PS
-    assert abs(model.table_error(table, measured, checks) / PS - 1.5) < 1e-6
-    del measured[(0, 40)]
-    expect_failure(lambda: model.build_table(measured, every_count=False))
+    # too few codes for three pieces
+    expect_failure(lambda: model.split_for_slots(codes[:30], 14))
 
 
 def values():
@@ -460,16 +428,6 @@ def test_measure_blocks_assembles_the_input():
     assert fakes.most <= model.WORKERS and fakes.started.count("table") == 3
     # the window run, then the calibration load, then the last table piece, in one slot
     assert fakes.started.index("window") < fakes.started.index("cal_load")
-
-
-def test_measure_blocks_basis_form():
-    # the loop bench's form: basis codes at coarse 0, three table runs, fall table built too
-    fakes = FakeRuns()
-    with tempfile.TemporaryDirectory() as folder:
-        path, found = with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder, every_count=False))
-    assert fakes.started.count("table") == 3 and len(found["measured_ps"]) == 38
-    assert found["table_error_ps"] < 1e-6 and found["table_fall_error_ps"] < 1e-6
-    assert abs(found["segment_fall_ps"][2][45] - known_fall()[(2, 45)] / PS) < 1e-6
 
 
 def test_measure_blocks_detector_failure_stops():
