@@ -965,10 +965,15 @@ CI with the eight-tap segment
    The eight-tap tables are a third shorter than the twelve-tap ones, which pays for the every-count
    table and the 5 ps step in the loop bench and for the model bench's -40 C table at ss.
 
-   The last ``.ci/run``, on a clean clone of commit 0f8cdc5 (documents, plots and the pending list's
-   wording only since 5031647), took 1,265 s with the same figures and spec tables; both signoff runs
-   ended SIGNOFF OPEN. The line benches ran 227 to 300 s, the model benches 554 to 580 s, the loop
-   benches 688 to 749 s and the faults 274 s.
+   A run on a clean clone of commit 0f8cdc5 (documents, plots and the pending list's wording only
+   since 5031647) took 1,265 s with the same figures and spec tables; both signoff runs ended
+   SIGNOFF OPEN. The line benches ran 227 to 300 s, the model benches 554 to 580 s, the loop benches
+   688 to 749 s and the faults 274 s.
+
+   The last ``.ci/run`` on the schematic segment, on a clean clone of commit 1bbb72d (the model
+   bench's dead table code removed, documents), took 1,115 s with the same figures and spec table;
+   both signoff runs ended SIGNOFF OPEN. The line and model benches ran 206 to 555 s, the loop
+   benches 648 to 686 s and the faults 223 s.
 
 Layout
 ------

@@ -28,7 +28,8 @@ drawn (`layout/segment.py`, gdstk); the eight-tap segment is not drawn yet.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of commit 5031647, which took 1,178 s (a later
-run on commit 0f8cdc5, with only documents changed, gave the same figures in 1,265 s). Its
+run on commit 1bbb72d, with dead bench code removed and documents changed, gave the same figures in
+1,115 s). Its
 models configuration's signoff run (`signoff run signoff/yucquadspine.toml`, its `spec/table.md`)
 and the drawn segment's (`signoff run signoff/yqs_segment.toml`) both ended SIGNOFF OPEN. The
 benches simulate the schematic, with wire estimates taken from the first drawing's extraction, so
