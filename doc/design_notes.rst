@@ -980,42 +980,52 @@ Layout
 
 One segment is drawn by ``layout/segment.py`` (gdstk), which writes
 ``build/layout/segment.gds``. It is signed off on its own in ``signoff/yqs_segment.toml``, which
-extracts capacitance only. Its schematic for LVS is the segment's six files in ``ip/`` less their
-estimated wire capacitors (tap wires, fine node, group nodes, the pair's middle node and the
-register's clock phases), written to ``build/layout/segment_schematic.spice`` by
-``layout/lvs_schematic.py``. The estimates stay in ``ip/`` for the models configuration, which
-still simulates the schematic; they go when the extracted segment takes its place there.
+extracts capacitance only, and the models configuration lists it with its layout in place of its
+children, so the line, model and loop benches simulate the extracted segment in all four
+positions. The segment's files in ``ip/`` hold devices only: the wire estimates that stood in for
+the drawing were taken out when the extraction took their place. ``layout/lvs_schematic.py``
+joins the six files into ``build/layout/segment_schematic.spice`` for LVS and stops on any
+capacitor element left in them.
 
-The segment is 104 x 129 um (13,400 um²). It holds 753 drawn devices, which netgen merges to the
-schematic's 743: the clock gate's 1.68 um nfets and its 2.52/5.04 um drivers are split into 0.84 and
-1.68 um fingers that fit the register rows. The rows are, from the bottom:
+The eight-tap segment is 99 x 153 um (15,100 um²) with 768 drawn devices (parallel fingers and
+the capacitor units as drawn). The rows are, from the bottom:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Contents
-   * - fine decode
-     - the unary decode of f5..f3 and the seven cell drivers
-   * - delay chain
-     - the twelve pairs at 5.1 um, each tap's via under its mux input
-   * - fine loads
-     - 16 switch pairs on one lvt diffusion strip, two rows of unit capacitors above
-   * - tap select
-     - output stage, NAND3 and holds at the left, then the twelve mux inputs at 5.1 um
+   * - register, five rows
+     - the 13 bits at 28.05 um, three a row; f3, f4, f5 and f0 at the left ends, next to the risers
+       that take the fine code up the left side
+   * - clock gate
+     - the latch, the 3.36 um NAND, the gclkb predriver and both phases' drivers, in a taller row
+       of its own (1.68/3.36 um device heights)
    * - decode, two rows
-     - the enable decode for odd and even taps, and the group select
-   * - register, six rows
-     - the clock gate, then the 17 bits at 25.5 um
+     - the one-hot selects under their mux inputs, odd taps below and even ones above, with the
+       pairs' enable buffers and the thb7 inverter in the gaps
+   * - fine decode
+     - the unary decode of f5..f3 and the seven cell drivers, under the fine loads
+   * - fine loads
+     - 16 switch pairs on one lvt diffusion strip at 2.45 um, its metal 1 bus centred under the
+       NAND2; two rows of capacitor strips above, each strip three poly fingers over two 0.42 um
+       diffusion strips (six units; one finger for bit 0)
+   * - tap select
+     - mux inputs 0 to 3, the NAND2 with the output stage's first inverter between its halves,
+       then mux inputs 4 to 7, at 5.1 um
+   * - delay chain, two rows
+     - odd pairs next to the mux, even pairs above, each 10.2 um with its input and output over
+       the mux inputs of its taps; the output stage's second inverter over its first
 
-Every row except the fine loads uses one template. A slot is 2.55 um wide and holds an nfet
-below and a pfet above, each drawn alone with its gate contact on the band side and its source
-and drain taken out in local interconnect to strap columns 0.425 um apart. Metal 1 straps run to
-horizontal metal 2 tracks in the band between the devices, or to the rails. Nets between rows go
-up metal 3 risers and across metal 4 lanes, all at coordinates chosen in the script, which checks
-that no two risers or lanes of different nets come within 0.7 um. Sub-cells (delay pair, mux
-input, decode unit, register bit) are drawn once and referenced. ``layout/plot_segment.py`` draws
-``doc/plots/segment_layout.png`` from the GDS.
+A row is the first drawing's slot template: a 2.55 um slot holds an nfet below and a pfet above,
+their gate contacts on the band side, their sources and drains taken out in local interconnect to
+strap columns 0.425 um apart and up or down in metal 1 to horizontal metal 2 tracks in the band.
+Nets between rows go up metal 3 risers and across metal 4 lanes at coordinates chosen in the
+script, which refuses two risers of different nets closer than 0.7 um side by side or 0.3 um end
+to end, and two lanes closer than 0.7 um. The lowest path was drawn first: each group node runs
+over four mux inputs and half the NAND2, the fine node over the NAND2's drains and the first
+inverter's gates and down one riser into the middle of the fine bus. ``layout/plot_segment.py``
+draws ``doc/plots/segment_layout.png`` from the GDS.
 
 .. image:: plots/segment_layout.png
    :width: 60%
@@ -1023,39 +1033,143 @@ input, decode unit, register bit) are drawn once and referenced. ``layout/plot_s
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff extract signoff/yqs_segment.toml`` (Magic, C only), summed over every capacitor on
-the net, ground and coupling alike:
+From ``signoff extract signoff/yqs_segment.toml`` (Magic, C only) on the eight-tap drawing,
+summed over every capacitor on the net, ground and coupling alike, beside the wire estimates that
+``ip/`` held for it (taken from the first drawing) and the first drawing's own figures:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Extracted
+     - Eight-tap drawing
      - Estimate it replaces
+     - First drawing
    * - in (tap 0)
+     - 3.6 fF
      - 4.1 fF
-     - 2.0 fF
-   * - t1..t3
-     - 5.3 to 5.4 fF
-     - 2.0 fF
-   * - t4..t11
-     - 4.8 to 4.9 fF
-     - 2.0 fF
-   * - grp0, grp1, grp2
-     - 10.2, 17.8, 20.2 fF
-     - 2.0 fF each
+     - 4.1 fF
+   * - t1..t7
+     - 6.8 to 8.2 fF
+     - 5.4 fF
+     - 4.8 to 5.4 fF
+   * - a pair's middle node
+     - 2.9 fF
+     - 0.3 fF
+     - not read
+   * - grp0, grp1
+     - 11.6, 12.1 fF
+     - 10.2 fF each
+     - 10.2 fF (grp0), 17.8 and 20.2 fF (grp1, grp2)
    * - fine
+     - 12.9 fF
      - 12.5 fF
-     - 3.0 fF
-   * - out, out stage middle node
+     - 12.5 fF
+   * - out, output stage middle node
+     - 22.0, 5.4 fF
      - 13.2, 3.0 fF
-     - none
+     - 13.2, 3.0 fF
    * - gclk, gclkb
-     - 126, 136 fF
-     - 10 fF each
+     - 105, 118 fF
+     - 96, 104 fF
+     - 126, 136 fF (17 bits)
+   * - gn, gnb (clock gate)
+     - 12.4, 6.8 fF
+     - none
+     - not read
+   * - f0, f3, f4, f5
+     - 24, 36, 42, 41 fF
+     - none
+     - 34 to 42 fF (f3 to f5)
+
+The taps carry 2 to 3 fF more than estimated, since each tap's riser crosses both chain rows and
+runs beside the enable riser of the next pair, and the out node 9 fF more, from its riser from the
+chain rows down to the clock gate (about 45 um) and its track along the gate's reset and clock
+tracks.
 
 Layout failures
 ~~~~~~~~~~~~~~~
+
+The eight-tap drawing:
+
+Enable buffer drawn over a select
+   The buffer of pair 2 was placed at x = 1.8 um in the upper decode row, where the select of tap 2
+   starts at 4.35 um. LVS found two nets of the layout that match nothing (the buffer's input and
+   the next-tap inverse merged). The buffer now sits at -0.75 um, clear of it.
+
+Metal 3 risers end to end
+   Magic found 12 met3.2 errors and KLayout 4 m3.2: a riser ending 0.1 um below another's start,
+   0.44 um to the side. The script's check compared only overlapping spans; it now also refuses
+   ends within 0.3 um, and the two risers moved.
+
+Rails run into the far supply strap
+   The clock gate's second predriver finger made its row end at 84.65 um, past the vline strap at
+   84.6 um, and LVS found vline and vss shorted. The strap is now at 87.6 um.
+
+Register too slow on the drawn wires
+   The segment bench stopped at ss and both temperature ends ("register holds (1, 63) at
+   17.284 ns, (1, 0) intended" at 125 C). In a copy of the bench's deck at ss and 125 C, from the
+   segment's output edge, gn fell after 153 ps (97 on the schematic with its estimates), gclk rose
+   after 323 ps (231), gclkb fell after 553 ps (351), the slave node after 716 ps (441) and f0
+   after 926 ps (521), while the falling edge reached the mux about 850 ps after it. The wires that
+   the schematic had no estimate for did it: gn 16 fF, gnb 11 fF (each with 3 to 5 fF to the phase
+   it drives the other way), and 40 fF on f3 to f5, 12 to 15 fF of it from each other. Layout and
+   circuit changes, each read in the same deck, then in the segment bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - f0 falls after the output edge, ss 125 C
+        - Segment bench, ss
+      * - first eight-tap drawing
+        - 926 ps
+        - stops at 125 C and -40 C
+      * - gn and gnb moved to the top of the band, away from the phases
+        - 926 ps (gclkb 20 ps sooner)
+        - not run
+      * - f3 to f5 a track apart in the fine decode, f bits at the left of their rows, the bit's
+          output nfet doubled, gclkb predriver 3.36/1.68 um
+        - 869 ps
+        - not run
+      * - clock gate in its own taller row: NAND 3.36 um, both phases 13.44/6.72 um
+        - 715 ps
+        - stops at both ends ("not settled at 17.282 ns for (1, 0)")
+      * - slave gate 0.84 um, output inverter 3.36/2.52 um in three fingers
+        - 663 ps
+        - 125 C passes; -40 C stops on f5 after a load from (2, 63) to (3, 0)
+      * - the output inverter's nfets low-threshold
+        - not read
+        - passes at both ends, and at tt and ff
+
+   The larger NAND adds 3.4 um of gate to the segment's output; the lowest code moved from 411.5
+   to 413.6 ps in the deck. The register bit is eleven slots wide (28.05 um) for the output
+   inverter's third finger.
+
+Coarse step a fifth longer than on the schematic
+   In the same deck at ss and 125 C the coarse step at coarse 1 read 145 ps against 120 ps on the
+   schematic with its estimates. With the pair's inverter beyond its two enable fingers, the
+   NAND2's output ran 9 um and took 3.6 fF (0.3 fF estimated). The inverter now sits beside the
+   NAND2's devices, with one enable finger at each end, which brought it to 2.9 fF but left the
+   step at 145 ps: the taps' 2 to 3 fF over the estimate, and their coupling to the next pair's
+   enable riser, are the rest, and were not moved. The fine range grew too, from 188 to 227 ps at
+   coarse 0 (the fine cells' own wiring), so the range in coarse steps stays near the schematic's
+   (1.52 against 1.56 at ss and 125 C in the segment bench).
+
+Model tables on the extracted segment
+   With the extracted segment in the models configuration (``signoff run`` of the tree that
+   commits the drawing), the model bench at ss stopped on its own check: the table built from the
+   coarse-0 fine profile and each band's measured ends missed a measured code by 1.09 ps against
+   its 1 ps bound, in the -40 C table (falling: 5.40 ps against 3 ps). The drawn fine profile
+   changes more from band to band than the schematic's did (0.45 ps at most there). The update
+   step at tt and ff came out +4.90 to +12.72 ps and +7.02 to +12.53 ps, over the 12 ps limit: the
+   drawn fine cells' gate bars and local interconnect add to each unit, so a fine count is about a
+   fifth larger than on the schematic (fine range 227 against 188 ps at coarse 0, ss and 125 C, in
+   the register deck above). This is the first attempt at both on the extracted segment; the unit
+   capacitor (or the cells' count) must come down by about 6% while the fine range stays at 1.43
+   coarse steps or more at ss, where it is 1.52, and the table check needs a measured middle code
+   in each band. Neither is done yet; the three rows that the model bench gives at ss are listed.
+
+The twelve-tap first drawing:
 
 Unit capacitors tied to vss only through the substrate
    The first fine cells had their capacitors' sources and drains on a second vss rail above the
@@ -1306,14 +1420,28 @@ Whole path sized for the drawn wires (not adopted)
 What was run
 ~~~~~~~~~~~~
 
-The whole ``signoff run signoff/yqs_segment.toml`` ends SIGNOFF OPEN, with the fine-range row
-listed in ``signoff/pending``. DRC finds no violation in Magic's full rules or the kit's KLayout deck, netgen matches 743 devices
-and 23 ports, and pex gives 1,785 fF of wiring. The planted fault
-``tests/faults/layout_fine_contact.patch`` leaves out the fine node contact of one switch pair, and
-LVS catches it. The segment_fine_range row has no value: the segment bench stopped on the register
-check at all six corner-temperatures, as above. The block testbench figures above are one-off runs of
-``benches/blocks/segment_tb.sp`` at ss and 125 C with the extracted netlist in place of the
-schematic; they are not part of any bench.
+``signoff run signoff/yqs_segment.toml`` on the eight-tap drawing (7 min 13 s on this machine,
+beside the models configuration's run): DRC finds no violation in Magic's full rules or the
+kit's KLayout deck, netgen matches the schematic, and pex gives 1,765 fF of wiring on a
+15,110 um² cell. The segment bench gives ``segment_fine_range`` 1.518 coarse steps at ss and
+125 C, the least of the six corner-temperatures (2.281 the most), with the register settled at
+every code; its lowest code read 415.6 ps at ss and 125 C and 397.3 ps at ss and -40 C in
+``signoff sim`` runs of the same bench. The planted fault ``tests/faults/layout_fine_contact.patch``
+leaves out the fine node contact of one switch pair, and LVS catches it. The block testbench
+figures under the first drawing above are one-off runs of ``benches/blocks/segment_tb.sp``; the
+register figures under "Register too slow on the drawn wires" come from a copy of the segment
+bench's deck, not from a bench.
+
+The models configuration on the extracted segment (``signoff run signoff/yucquadspine.toml``,
+27 min of spec benches on this machine, beside the segment's run): the line benches give the
+lowest codes 1.663 ns at ss and 125 C (1.818 ns limit), the highest 4.094 ns at ff and -40 C
+(at least 2.223 ns), a fine range of 1.524 coarse steps and a band overlap of 34.4% (both at ss
+and 125 C), each fine count 0.672 to 1.169 of the mean, and falling minus rising 77.3 to
+108.2 ps (listed). The loop benches lock at tt, ss and ff with a static phase error of -3.57,
++3.27 and -2.34 ps, the model within 2.8 to 4.3% of the settling run and a correction ratio of
+0.970, 0.970 and 0.989; the whole loop draws 1.488 mA from vline at tt and 500 MHz (2.68 mW
+from 1.8 V, against the 2.4 mW that the plan gives line and reference buffer). The model bench
+is listed above under "Model tables on the extracted segment".
 
 Quad bench
 ----------

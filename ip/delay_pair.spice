@@ -12,13 +12,11 @@ X1e x en vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18
 * minimum: only holds mid high while the pair is stopped
 X1f mid en vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* second stage, drives the next pair, one mux input and 5.4 fF of wire, about 25 fF
+* second stage, drives the next pair, one mux input and, drawn, 7.1 to 8.5 fF of wire, about 27 fF
 * pfet 3.9 (3.2 before the enable) wins back most of the rise that the stack costs: against two
 * inverters the coarse step is 2.9% shorter to 2.6% longer over the corners, longest at ss and 125 C.
 * nfet 1.7 (1.4 before) then keeps each pair's fall within 3.4 ps of its rise at every corner and
 * both temperature ends; 1.6 with a 3.8 pfet left it 4 ps behind at ff and -40 C.
 X2n out mid vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 X2p out mid vline vline sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
-* internal wire, about 2 um of met1
-Cmid mid vss 0.3f
 .ends delay_pair

@@ -25,13 +25,18 @@ xmf_n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 xtk_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtk_p mf ckb m vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* slave, transparent while ck high (min)
-xts_n mb ck sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts_p mb ckb sb vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave, transparent while ck high (2x min: charges the output inverter's 5.9 um of gate; at
+* minimum the drawn sb rose 190 ps after gclkb fell, at ss and 125 C)
+xts_n mb ck sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xts_p mb ckb sb vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output inverter (4x/2x: a 30 fF fine_load gate within 0.1 ns)
-xq_p q sb vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xq_n q sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* output inverter (8x/6x min, drawn as three fingers): a bit drives up to 30 fF of fine_load gate,
+* and the drawn f3 to f5 carry 40 fF of wire across the register and the fine decode besides. At
+* 4x/2x min a falling f5 settled 0.35 ns after the slave at ss and 125 C, after the falling edge
+* had reached the mux. The nfet is low-threshold: at ss and -40 C a standard one left f5 at 17% of
+* vline when the falling edge reached the mux after a load from (2, 63) to (3, 0).
+xq_p q sb vline vline sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xq_n q sb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * slave keeper, closed while ck low (L = 0.5 um: weak, loses to the slave TG and to the reset pfet)
 xqf_p qf q vline vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,26 +65,25 @@ xen_n en lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xtf_n en clk l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtf_p en clkb l vline sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clk and en (4x min: drives the gclk driver and the gclkb predriver, 17.6 um of gate)
-xg_p1 gn clk vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xg_p2 gn en vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xg_n1 gn clk gx vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xg_n2 gx en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* clk and en (8x min: drives the gclk drivers and the gclkb predriver, 25 um of gate, and in the
+* drawing 14 fF of wire; at 4x min gn fell 170 ps after the output edge at ss and 125 C)
+xg_p1 gn clk vline vline sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xg_p2 gn en vline vline sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xg_n1 gn clk gx vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xg_n2 gx en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
-* gated clock pair, about 130 fF a phase with the wire and 13 bits' gates
-* 10.08/5.04: gclk rises 230 ps after the segment's output edge at ss and 125 C
-xgk_p gclk gn vline vline sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
-xgk_n gclk gn vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-* gclkb has its own predriver (4x/2x min). Driven from gclk it fell 520 ps after the output edge
-* at ss and 125 C, and the slave gate's pfet then held every rising sb back.
-xgp_p gnb gn vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xgp_n gnb gn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgb_p gclkb gnb vline vline sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
-xgb_n gclkb gnb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-
-* clock wires: the first drawing's 126 and 136 fF along 17 bits, scaled to 13 bits
-cgk gclk vss 96f
-cgb gclkb vss 104f
+* gated clock pair, about 110 fF a phase in the drawing with 13 bits' gates
+* 13.44/6.72: at 10.08/5.04 the drawn gclk rose 330 ps after the segment's output edge at ss and
+* 125 C (230 ps on the schematic with its wire estimate)
+xgk_p gclk gn vline vline sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xgk_n gclk gn vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+* gclkb has its own predriver. Driven from gclk it fell 520 ps after the output edge at ss and
+* 125 C, and the slave gate's pfet then held every rising sb back. 8x/4x min: at 4x/2x the drawn
+* gnb (9 fF of wire and 15 um of driver gates) rose 200 ps after gn fell, at ss and 125 C.
+xgp_p gnb gn vline vline sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xgp_n gnb gn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgb_p gclkb gnb vline vline sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xgb_n gclkb gnb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 .ends seg_register_gate
 
 .subckt seg_register clk win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7

@@ -1,4 +1,6 @@
 * yucquadspine segment: one quarter of the line
+* Its wires are those of the drawing (layout/segment.py), which the models configuration
+* simulates extracted; this netlist holds the devices only.
 
 .subckt segment in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 win rst_n vline vss
 
@@ -48,30 +50,11 @@ Xenb8p enb8 th7 vline vline sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xen8n en8 enb8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xen8p en8 enb8 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* Wire estimates from the first drawing's extraction, for a floorplan with the mux inputs at
-* 5.1 um under their taps and the NAND2 between the two groups.
-* tap 0: as extracted (4.1 fF)
-Ct0 in vss 4.1f
-* taps 1 to 7: the first drawing's t1 to t3 (5.3 to 5.4 fF), whose mux inputs had their group
-* node alongside, as both groups have here
-Ct1 t1 vss 5.4f
-Ct2 t2 vss 5.4f
-Ct3 t3 vss 5.4f
-Ct4 t4 vss 5.4f
-Ct5 t5 vss 5.4f
-Ct6 t6 vss 5.4f
-Ct7 t7 vss 5.4f
-
 * tap select and fine loads
 Xmux in t1 t2 t3 t4 t5 t6 t7 th1 th2 th3 th4 th5 th6 th7 fine vline vss tap_mux
 Xfine fine f0 f1 f2 f3 f4 f5 vline vss fine_load
-* fine node: as extracted (12.5 fF); the bus still spans 16 switch pairs, with the NAND2 and
-* the output stage beside it
-Cfine fine vss 12.5f
 
 * output and code register
 Xout fine out vline vss out_stage
-* output node: as extracted (13.2 fF), from the output stage to the clock gate and the edge
-Cout out vss 13.2f
 Xreg out win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 f0 f1 f2 f3 f4 f5 vline vss seg_register
 .ends segment

@@ -101,11 +101,6 @@ Xa7pe grp1 thb7 a7_p vline sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 Xa7ne grp1 th7 a7_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xa7nd a7_n t7 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* group nodes: the first drawing's grp0, 10.2 fF along four mux inputs to its NAND3; each group
-* here runs as far, to the NAND2 between the groups
-Cgrp0 grp0 vss 10.2f
-Cgrp1 grp1 vss 10.2f
-
 * idle group held high, so the second stage can be a NAND2
 * 1.68: the old group node is low when a load crosses groups and must be high before the
 * falling edge; a minimum pfet left that edge 35 ps late at ss and -40 C

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""The segment's schematic for LVS: its six files from ip/ without the estimated wire capacitors."""
+"""The segment's schematic for LVS: its six files from ip/, which hold devices only.
+
+The drawn wires are the segment's wiring, so a capacitor element in these files would be a wire
+estimate left behind; it stops the script."""
 
 import re
 import sys
@@ -9,36 +12,27 @@ ROOT = Path(__file__).resolve().parent.parent
 FILES = ["segment", "delay_pair", "tap_mux", "fine_load", "out_stage", "seg_register"]
 OUT = ROOT / "build" / "layout" / "segment_schematic.spice"
 
-# Every capacitor element in these files is a wire estimate; the drawn wires replace them, and
-# the kit's own capacitors are subcircuit instances, which stay.
-ESTIMATE = re.compile(r"^\s*c\S*\s+\S+\s+\S+\s+[\d.]+[a-z]*\s*$", re.IGNORECASE)
+# the kit's own capacitors are subcircuit instances (x...); a bare C element is an estimate
+CAPACITOR = re.compile(r"^\s*c", re.IGNORECASE)
 
 
-def strip(text, name):
-    kept, dropped = [], 0
+def check(text, name):
     for line in text.splitlines():
-        if ESTIMATE.match(line):
-            dropped += 1
-            continue
-        if line.lstrip()[:1] in ("c", "C"):
-            raise SystemExit(f"{name}: capacitor line not understood: {line.strip()}")
-        kept.append(line)
-    return "\n".join(kept) + "\n", dropped
+        if CAPACITOR.match(line):
+            raise SystemExit(f"{name}: wire estimate left in the segment's schematic: {line.strip()}")
+    return text
 
 
 def main():
-    parts = ["* segment schematic for LVS, written by layout/lvs_schematic.py from ip/; wire estimates dropped"]
-    total = 0
+    parts = ["* segment schematic for LVS, written by layout/lvs_schematic.py from ip/"]
     for name in FILES:
         source = ROOT / "ip" / f"{name}.spice"
         if not source.is_file():
             raise SystemExit(f"{source} is missing")
-        text, dropped = strip(source.read_text(), name)
-        parts.append(text)
-        total += dropped
+        parts.append(check(source.read_text(), name))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     OUT.write_text("\n".join(parts))
-    print(f"{OUT.relative_to(ROOT)}: {total} wire estimates dropped")
+    print(f"{OUT.relative_to(ROOT)}: {len(FILES)} files")
     return 0
 
 

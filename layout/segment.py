@@ -212,6 +212,15 @@ class RowCell:
     def track_y(self, net, index=None):
         return self.y + self.row.track_y(self.index[net] if index is None else index)
 
+    def tie_up(self, net, x):
+        """The net's track taken to the upper rail by a metal 1 strap at x."""
+        ty = self.row.track_y(self.index[net])
+        box(self.cell, MET1, x - 0.085, ty, x + 0.085, self.row.ytop + RAIL / 2)
+        square(self.cell, VIA1, x, ty, 0.075)
+        box(self.cell, MET1, x - 0.13, ty - 0.16, x + 0.13, ty + 0.16)
+        box(self.cell, MET2, x - 0.16, ty - 0.13, x + 0.16, ty + 0.13)
+        self.put(net, self.index[net], [x])
+
     def finish(self):
         for net, xs in self.wiring.vias.items():
             self.put(net, self.index[net], xs)
@@ -230,7 +239,7 @@ class RowCell:
         box(self.cell, MET1, self.x1, self.row.ytop, XR + 1.2, self.row.ytop + RAIL)
 
 
-XL, XR = -6.0, 92.0
+XL, XR = -6.0, 87.0
 
 
 class Routes:
@@ -288,7 +297,8 @@ class Routes:
             for i, a in enumerate(group):
                 for b in group[i + 1:]:
                     near = abs(a[0] - b[0]) < pitch - 0.01 and (a[3] != b[3] or abs(a[0] - b[0]) > 0.01)
-                    if near and a[1] < b[2] and b[1] < a[2]:
+                    # 0.3 um: metal 3 spacing, also between a riser's end and its neighbour's
+                    if near and a[1] < b[2] + 0.3 and b[1] < a[2] + 0.3:
                         bad.append(f"risers {a[3]} and {b[3]} at x {a[0]:.2f}/{b[0]:.2f}")
         for i, a in enumerate(self.lanes):
             for b in self.lanes[i + 1:]:
@@ -311,12 +321,15 @@ def tie(cell, y, x0, x1):
         x += 0.51
 
 
-def cap_strip(cell, x, y, fingers, pad):
-    """Unit gate capacitors over the vss rail above; the gate bar's contact sits at pad."""
+def cap_strip(cell, x, y, fingers, pad, top):
+    """Unit gate capacitors: poly fingers across two diffusion strips, so each finger is two
+    0.42 um units; the gate bar's contact sits at pad, the strips' contacts run up to the
+    rail at top in local interconnect."""
     centres = [x + 0.43 * (i - (fingers - 1) / 2) for i in range(fingers)]
-    box(cell, DIFF, centres[0] - 0.435, y, centres[-1] + 0.435, y + 0.42)
+    for yd in (y, y + STRIP_GAP):
+        box(cell, DIFF, centres[0] - 0.435, yd, centres[-1] + 0.435, yd + 0.42)
     for c in centres:
-        box(cell, POLY, c - 0.075, y - 0.33, c + 0.075, y + 0.55)
+        box(cell, POLY, c - 0.075, y - 0.33, c + 0.075, y + STRIP_GAP + 0.55)
     box(cell, POLY, min(centres[0] - 0.075, pad - 0.135), y - 0.33,
         max(centres[-1] + 0.075, pad + 0.135), y - 0.13)
     yc = y - 0.42
@@ -325,33 +338,41 @@ def cap_strip(cell, x, y, fingers, pad):
     square(cell, NPC, pad, yc, 0.185)
     box(cell, LI, pad - 0.085, yc - 0.165, pad + 0.085, yc + 0.165)
     for cx in [c - 0.215 for c in centres] + [centres[-1] + 0.215]:
-        square(cell, LICON, cx, y + 0.21, 0.085)
-        box(cell, LI, cx - 0.085, y + 0.045, cx + 0.085, y + 1.43)
+        for yd in (y, y + STRIP_GAP):
+            square(cell, LICON, cx, yd + 0.21, 0.085)
+        box(cell, LI, cx - 0.085, y + 0.045, cx + 0.085, top)
     return yc
 
 
+# second capacitor strip: 0.42 um of diffusion and the 0.27 um diffusion spacing
+STRIP_GAP = 0.69
+# capacitor region: two strips, then the poly end cap and the spacing to the rail's tap
+CAP_SPAN = STRIP_GAP + 0.42 + 0.77
+
+
 class FineRow:
-    """The fine loads: 16 switch pairs on one diffusion strip, each pair sharing its fine
+    """The fine loads: 16 switch pairs on one diffusion strip at x0, each pair sharing its fine
     node contact, with two rows of unit capacitors above. The fine node is one metal 1 bus
     along the strip, so its wire stays near 40 um with nothing beside it."""
 
-    PITCH = 2.45        # a 4-unit capacitor strip (2.16 um) and diffusion spacing
+    PITCH = 2.45        # a 3-finger capacitor strip (1.73 um) and diffusion spacing
     YS = 3.2            # switch diffusion; the staggered gate contacts and two control tracks below
 
-    def __init__(self, lib, controls):
+    def __init__(self, lib, controls, x0):
         self.cell = lib.new_cell("fine_load")
         self.index, self.segments, self.y = {"fine": None}, {}, 0.0
         ys = self.YS
-        y1, yr1 = ys + 1.6, ys + 2.79
+        y1 = ys + 1.6
+        yr1 = y1 + CAP_SPAN
         y2 = yr1 + 1.65
-        yr2 = y2 + 0.77 + 0.42
+        yr2 = y2 + CAP_SPAN
         self.height = yr2 + RAIL
         self.ybus = ys + 0.21
         self.tracks = (1.2, 1.7)
         cell = self.cell
         count = len(controls) // 2
         for i in range(count):
-            x = self.PITCH * i
+            x = x0 + self.PITCH * i
             ca, node, cb = x + 0.145, x + 0.575, x + 1.005
             box(cell, DIFF, x, ys, x + 1.15, ys + 0.42)
             for cx in (ca, node, cb):
@@ -372,27 +393,28 @@ class FineRow:
                 self.index[ctl] = index
                 self.segments.setdefault((index, ctl), []).append(gx)
             box(cell, NPC, x + 0.175, ys - 1.105, x + 0.975, ys - 0.235)
-            # lower capacitors: local interconnect straight up from the switch
-            yc1 = cap_strip(cell, node, y1, 1 if controls[2 * i] == "f0" else 4, ca)
+            # lower capacitors: local interconnect straight up from the switch; bit 0 is one
+            # finger (two units), every other cell three (six units)
+            yc1 = cap_strip(cell, node, y1, 1 if controls[2 * i] == "f0" else 3, ca, yr1 + 0.24)
             box(cell, LI, ca - 0.085, ys + 0.045, ca + 0.085, yc1)
             # upper capacitors: metal 1, metal 2 over the middle rail, metal 1 again
             box(cell, LI, cb - 0.085, ys + 0.045, cb + 0.085, ys + 1.065)
             square(cell, LI, cb, ys + 0.9, 0.165)
             square(cell, MCON, cb, ys + 0.9, 0.085)
             box(cell, MET1, cb - 0.13, ys + 0.725, cb + 0.13, yr1 - 0.19)
-            yc2 = cap_strip(cell, node, y2, 4, cb)
+            yc2 = cap_strip(cell, node, y2, 3, cb, yr2 + 0.24)
             square(cell, MCON, cb, yc2, 0.085)
             box(cell, LI, cb - 0.085, yc2 - 0.165, cb + 0.085, yc2 + 0.165)
             for yv in (yr1 - 0.35, yr1 + 0.83):
                 square(cell, VIA1, cb, yv, 0.075)
             box(cell, MET2, cb - 0.13, yr1 - 0.51, cb + 0.13, yr1 + 0.99)
             box(cell, MET1, cb - 0.13, yr1 + 0.67, cb + 0.13, yc2 + 0.175)
-        x1 = self.PITCH * (count - 1) + 1.15
-        box(cell, MET1, 0.575 - 0.2, self.ybus - 0.115, x1 - 0.575 + 0.2, self.ybus + 0.115)
-        box(cell, NSDM, -0.7, ys - 0.125, x1 + 0.7, ys + 0.545)
-        box(cell, LVTN, -0.3, ys - 0.18, x1 + 0.3, ys + 0.6)
+        x1 = x0 + self.PITCH * (count - 1) + 1.15
+        box(cell, MET1, x0 + 0.575 - 0.2, self.ybus - 0.115, x1 - 0.575 + 0.2, self.ybus + 0.115)
+        box(cell, NSDM, x0 - 0.7, ys - 0.125, x1 + 0.7, ys + 0.545)
+        box(cell, LVTN, x0 - 0.3, ys - 0.18, x1 + 0.3, ys + 0.6)
         for y in (y1, y2):
-            box(cell, NSDM, -0.7, y - 0.125, x1 + 0.7, y + 0.545)
+            box(cell, NSDM, x0 - 0.7, y - 0.125, x1 + 0.7, y + STRIP_GAP + 0.545)
         self.x1 = x1 + 1.0
         for y in (0.0, yr1, yr2):
             tie(cell, y, XL, self.x1)
@@ -425,33 +447,91 @@ def n(w, s, g, d, *flags):
 p = n
 
 
+def n(w, s, g, d, *flags):
+    return (w, s, g, d) + flags
+
+
+p = n
+
+# mux elements: two slots each, four a group, the NAND2 and the output stage's first inverter
+# (five slots) between the groups so that both group nodes run over four inputs only
+MIDDLE = 5 * SLOT
+
+
+def x_el(k):
+    """Left edge of mux input k."""
+    return 2 * SLOT * k + (MIDDLE if k >= 4 else 0.0)
+
+
+def x_tap(k):
+    """Riser of tap k, between the gates of its mux input's first slot."""
+    return x_el(k) + 1.26
+
+
+XM = x_el(3) + 2 * SLOT        # left edge of the middle slots
+# pair k takes tap k-1 at its second slot; pair 4 sits over the middle, between taps 3 and 4
+X_PAIR = {k: x_el(k - 1) - SLOT for k in range(1, 9)}
+X_PAIR[4] = 19.125
+# enable risers of the pairs, between the tap riser and the mux input's enable risers
+X_PEN = {k: x_el(k - 1) + 2.6 for k in range(2, 9)}
+X_PEN[4] = x_el(3) + 2.6
+X_PEN[8] = X_PAIR[8] + 8.65
+# the middle's risers: fine node down to the fine loads, output up from the chain row down to
+# the register's clock gate, the holds' gates, and the output stage's middle node
+X_THB4, X_OUT, X_FINE, X_MID, X_TH4 = XM + 0.45, XM + 3.1, XM + 5.9, XM + 7.2, XM + 10.9
+# the fine strip's bus centred under the fine riser
+# enable buffer of pair k: its decode row and left edge, in the gaps between the selects
+# and where its th input's riser lands, clear of the register's output risers
+BUFFERS = {2: ("decode_high", -0.75, 0.4), 3: ("decode_high", 14.55, 17.0), 4: ("decode_low", 22.2, 22.6),
+           5: ("decode_low", 27.3, 28.56), 6: ("decode_low", 45.15, 47.1), 7: ("decode_high", 47.7, 48.9),
+           8: ("decode_low", 50.25, 51.51)}
+X_FINE0 = round(X_FINE - 0.575 - 7.5 * FineRow.PITCH - 0.64, 3)
+
+
+# a register bit: eleven slots
+BIT = 11 * SLOT
+
+
 def build():
     lib = gdstk.Library("yucquadspine")
 
-    # delay chain: 1.6/3.2 um second inverter sets the n and p diffusion heights
-    chain_row = Row(1.6, 3.2, 2)
+    # delay pair: NAND2 of in and en, then the inverter. The 4.8 um enable nfet is two 2.4 um
+    # fingers, which set the row's n height; the pfet height is the output stage's 4 um fingers.
+    chain_row = Row(2.4, 4.0, 5)
+    pair_index = {"in": 0, "x": 1, "en": 2, "mid": 3, "out": 4}
+    # The NAND2's output (mid) and the inverter's gates sit in neighbouring slots, with the
+    # enable fingers at the ends: with the inverter beyond both fingers, mid ran 9 um and took
+    # 3.6 fF, which lengthened the coarse step by a quarter at ss.
     pair = Unit(lib, "delay_pair", chain_row, [
-        (n(0.96, "vss", "in", "mid"), p(1.92, "vline", "in", "mid")),
-        (n(1.6, "vss", "mid", "out"), p(3.2, "vline", "mid", "out")),
-    ], {"in": 0, "out": 0, "mid": 1}, ["mid"])
+        (n(2.4, "vss", "en", "x"), p(0.42, "vline", "en", "mid")),
+        (n(0.96, "x", "in", "mid"), p(1.92, "vline", "in", "mid")),
+        (n(1.7, "vss", "mid", "out"), p(3.9, "vline", "mid", "out")),
+        (n(2.4, "vss", "en", "x"), None),
+    ], pair_index, ["x", "mid"])
 
-    # tap select: 6 um output pfet sets the height; t, an/en, ap/enb and the three groups
-    mux_row = Row(3.0, 6.0, 6)
+    # mux input: 5 um tap pfet sets the row's p height
+    mux_row = Row(2.0, 5.0, 7)
     element = Unit(lib, "mux_element", mux_row, [
-        (n(1.26, "vss", "t", "an"), p(2.52, "vline", "t", "ap")),
-        (n(1.26, "an", "en", "grp"), p(2.52, "ap", "enb", "grp")),
+        (n(2.0, "vss", "t", "an", "lvt"), p(5.0, "vline", "t", "ap")),
+        (n(2.0, "an", "en", "grp", "lvt"), p(2.52, "ap", "enb", "grp")),
     ], {"t": 0, "an": 1, "ap": 2, "en": 1, "enb": 2, "grp": 4}, ["an", "ap"],
         {"t": [1.26], "en": [3.95], "enb": [4.7]})
 
-    # enable decode, one unit a tap: thb, enb = nand(th, next thb), en
-    decode_row = Row(0.42, 0.42, 6)
-    decode = Unit(lib, "decode_unit", decode_row, [
-        (n(0.42, "vss", "th", "thb"), p(0.42, "vline", "th", "thb")),
-        (n(0.42, "x", "th", "enb"), p(0.42, "vline", "th", "enb")),
-        (n(0.42, "vss", "thbn", "x"), p(0.42, "vline", "thbn", "enb")),
-        (n(0.42, "vss", "enb", "en"), p(0.42, "vline", "enb", "en")),
-    ], {"th": 0, "thb": 1, "x": 2, "enb": 3, "thbn": 4, "en": 5}, ["x"])
+    # one-hot select of tap k: thb, enb = nand(th, next thb), en
+    decode_row = Row(0.84, 1.68, 8)
     decode_index = {"th": 0, "thb": 1, "x": 2, "enb": 3, "thbn": 4, "en": 5}
+    decode = Unit(lib, "decode_unit", decode_row, [
+        (n(0.84, "vss", "th", "thb"), p(1.68, "vline", "th", "thb")),
+        (n(0.84, "x", "th", "enb"), p(0.84, "vline", "th", "enb")),
+        (n(0.84, "vss", "thbn", "x"), p(0.84, "vline", "thbn", "enb")),
+        (n(0.84, "vss", "enb", "en"), p(1.68, "vline", "enb", "en")),
+    ], decode_index, ["x"])
+    # a pair's enable buffer: a minimum inverter on th, then 2x for the enable gates
+    buffer_index = {"th": 6, "penb": 2, "pen": 7}
+    buffer = Unit(lib, "enable_buffer", decode_row, [
+        (n(0.42, "vss", "th", "penb"), p(0.84, "vline", "th", "penb")),
+        (n(0.84, "vss", "penb", "pen"), p(1.68, "vline", "penb", "pen")),
+    ], buffer_index, ["penb"])
 
     # code register bit; 0.5 um keepers
     reg_row = Row(0.84, 1.68, 8)
@@ -465,20 +545,24 @@ def build():
         (n(0.84, "vss", "rst_n", "mbx"), p(0.84, "vline", "rst_n", "mb")),
         (n(0.42, "vss", "mb", "mf", "long"), p(0.42, "vline", "mb", "mf", "long")),
         (n(0.42, "mf", "ck", "m"), p(0.42, "mf", "ckb", "m")),
-        (n(0.42, "mb", "ck", "sb"), p(0.42, "mb", "ckb", "sb")),
-        (n(0.84, "vss", "sb", "q"), p(1.68, "vline", "sb", "q")),
+        (n(0.84, "mb", "ck", "sb"), p(0.84, "mb", "ckb", "sb")),
+        (n(0.84, "vss", "sb", "q", "lvt"), p(1.68, "vline", "sb", "q")),
         (n(0.42, "vss", "q", "qf", "long"), p(0.42, "vline", "q", "qf", "long")),
         (n(0.42, "qf", "ckb", "sb"), p(0.42, "qf", "ck", "sb")),
-        (None, p(0.84, "vline", "rst_n", "sb")),
+        # the output inverter's other fingers, one under the reset pfet
+        (n(0.84, "vss", "sb", "q", "lvt"), p(0.84, "vline", "rst_n", "sb")),
+        (n(0.84, "vss", "sb", "q", "lvt"), p(1.68, "vline", "sb", "q")),
     ], reg_index, ["mbx", "qf", "m", "mb", "mf", "sb"])
 
     # fine decode: 3.36/1.68 drivers set the heights
     fd_row = Row(2.52, 3.36, 7)
-    fd_index = {"f3": 0, "f4": 1, "f5": 2, "u1": 6, "u2": 6, "u3": 6, "u4": 6, "u5": 6, "u6": 6, "u7": 6}
+    # f3, f4 and f5 run the whole row; the short local nets lie between them, since side by
+    # side the three took 12 to 15 fF from each other and switch together
+    fd_index = {"f3": 0, "f4": 2, "f5": 4, "u1": 6, "u2": 6, "u3": 6, "u4": 6, "u5": 6, "u6": 6, "u7": 6}
     for k in range(1, 8):
-        fd_index[f"ub{k}"] = 3
+        fd_index[f"ub{k}"] = 1
     for net in ("ub1a", "ub1b", "ub2a", "ub3a", "ub5a", "ub6a", "ub7a"):
-        fd_index[net] = 4
+        fd_index[net] = 3
     for net in ("ub3b", "ub5b", "ub7b"):
         fd_index[net] = 5
     fd_slots = [
@@ -508,98 +592,100 @@ def build():
         (n(1.68, "vss", "ub7", "u7"), p(3.36, "vline", "ub7", "u7")),
     ]
 
-    # rows, bottom to top
     rows = {}
-    fd = rows["fd"] = RowCell(lib, "fine_decode", fd_row, fd_index, 62.0)
-    fd.add_slots(fd_slots, 0.0)
+    # fine decode straight under the fine loads, so that u1..u7 stay short
+    fd = rows["fd"] = RowCell(lib, "fine_decode", fd_row, fd_index, X_FINE0 + 62.0)
+    fd.add_slots(fd_slots, X_FINE0)
 
     controls = ["f0", "f1", "f2", "f2"] + [f"u{k}" for k in range(1, 8) for _ in range(4)]
-    rows["fine"] = FineRow(lib, controls)
+    rows["fine"] = FineRow(lib, controls, X_FINE0)
 
-    # pair k drives tap k; its out via sits under mux element k's t landing
-    chain = rows["chain"] = RowCell(lib, "chain", chain_row, {}, 84.0)
-    taps = ["in"] + [f"t{k}" for k in range(1, 12)] + ["dummy"]
-    for k in range(12):
-        chain.add_unit(pair, 21.26 + 5.1 * k, {"in": taps[k], "out": taps[k + 1]})
-        chain.index[taps[k]] = 0
-    chain.index["dummy"] = 0
-
-    # tap select: output stage and NAND3 at the left so that grp0 and fine stay short
-    # one empty track on each side of the fine node and of the group nodes
-    mux_index = {"fine": 0, "th8": 1, "thb4": 1, "omid": 2, "bx1": 2, "bx0": 2, "gen1": 2, "out": 3,
-                 "grp0": 4, "grp1": 4, "grp2": 4, "grp1#l": 4, "grp2#l": 5}
-    mux = rows["mux"] = RowCell(lib, "mux", mux_row, mux_index, 84.0)
+    # tap select; one empty track on each side of the group nodes and below the fine node
+    taps = ["in"] + [f"t{k}" for k in range(1, 8)]
+    mux_index = {"bxa": 0, "bxb": 1, "thb4": 2, "th4": 2, "omid": 3, "grp0": 4, "grp1": 4, "fine": 6}
+    mux = rows["mux"] = RowCell(lib, "mux", mux_row, mux_index, x_el(7) + 2 * SLOT + 1.0)
     mux.add_slots([
-        (None, p(0.42, "vline", "th8", "grp2#l")),
-        (None, p(0.42, "vline", "gen1", "grp1#l")),
-        (n(3.0, "vss", "omid", "out"), p(6.0, "vline", "omid", "out")),
-        (n(1.0, "vss", "fine", "omid"), p(2.0, "vline", "fine", "omid")),
-        (n(2.0, "vss", "grp2#l", "bx1", "lvt"), p(3.0, "vline", "grp2#l", "fine")),
-        (n(2.0, "bx1", "grp1#l", "bx0", "lvt"), p(3.0, "vline", "grp1#l", "fine")),
-        (n(2.0, "bx0", "grp0", "fine", "lvt"), p(3.0, "vline", "grp0", "fine")),
-        (None, p(0.42, "vline", "thb4", "grp0")),
-    ], 0.0)
-    enables = [("thb1", "th1")] + [(f"en{k}", f"enb{k}") for k in range(1, 11)] + [("th11", "thb11")]
-    for k in range(12):
+        # NAND2; its pull-down is two half-width stacks in opposite order (bxa, bxb)
+        (n(1.5, "bxa", "grp0", "fine", "lvt"), p(3.5, "vline", "grp0", "fine")),
+        (n(1.5, "vss", "grp0", "bxb", "lvt"), p(1.68, "vline", "thb4", "grp0")),
+        # output stage, first inverter: its input is the fine node
+        (n(1.5, "vss", "fine", "omid"), p(3.0, "vline", "fine", "omid")),
+        (n(1.5, "bxb", "grp1", "fine", "lvt"), p(3.5, "vline", "grp1", "fine")),
+        (n(1.5, "vss", "grp1", "bxa", "lvt"), p(1.68, "vline", "th4", "grp1")),
+    ], XM)
+    enables = [("thb1", "th1")] + [(f"en{k}", f"enb{k}") for k in range(1, 7)] + [("th7", "thb7")]
+    for k in range(8):
         en, enb = enables[k]
-        grp = f"grp{k // 4}"
-        mux.add_unit(element, 20.4 + 5.1 * k, {"t": taps[k], "en": en, "enb": enb, "grp": grp})
+        mux.add_unit(element, x_el(k), {"t": taps[k], "en": en, "enb": enb, "grp": f"grp{k // 4}"})
         mux.index.update({taps[k]: 0, en: 1, enb: 2})
 
-    # decode units, odd taps in the lower row, even ones above; unit k's en lands on element k's riser
-    low = rows["decode_low"] = RowCell(lib, "decode_low", decode_row, {}, 84.0)
-    high = rows["decode_high"] = RowCell(lib, "decode_high", decode_row, {}, 84.0)
-    for k in range(1, 11):
+    # delay chain in two rows, odd pairs next to the mux; each tap's riser rises from its mux
+    # input through both rows
+    chain_a = rows["chain_a"] = RowCell(lib, "chain_a", chain_row, {"omid": 3, "out": 4}, X_PAIR[8] + 4 * SLOT + 1.0)
+    chain_b = rows["chain_b"] = RowCell(lib, "chain_b", chain_row, {}, X_PAIR[8] + 4 * SLOT + 1.0)
+    outs = taps[1:] + ["dummy"]
+    for k in range(1, 9):
+        row = chain_a if k % 2 else chain_b
+        en = "vline" if k == 1 else f"pen{k}"
+        row.add_unit(pair, X_PAIR[k], {"in": taps[k - 1], "out": outs[k - 1], "en": en})
+        row.index.update({taps[k - 1]: 0, outs[k - 1]: 4, en: 2})
+    # pair 1 runs always: its enable track goes up to the rail beside its second finger
+    chain_a.tie_up("vline", X_PAIR[1] + 3 * SLOT + UPPER_GATE)
+    # output stage, second inverter, over the first: 8/4 um as two 4/2 um fingers
+    chain_a.add_slots([(n(2.0, "vss", "omid", "out"), p(4.0, "vline", "omid", "out"))] * 2, XM + 2 * SLOT)
+
+    # one-hot selects: odd taps in the lower row, even ones above, each under its mux input;
+    # the pairs' enable buffers and thb7 fill the gaps
+    low = rows["decode_low"] = RowCell(lib, "decode_low", decode_row, {}, 62.0)
+    high = rows["decode_high"] = RowCell(lib, "decode_high", decode_row, {}, 62.0)
+    for k in range(1, 7):
         row = low if k % 2 else high
         nets = {"th": f"th{k}", "thb": f"thb{k}", "thbn": f"thb{k + 1}", "en": f"en{k}", "enb": f"enb{k}"}
-        row.add_unit(decode, 20.4 + 5.1 * k - 5.85, nets)
+        row.add_unit(decode, x_el(k) - 5.85, nets)
         for formal, net in nets.items():
             row.index[net] = decode_index[formal]
-    low.index.update({"th11": 0, "thb11": 1})
-    low.add_slots([(n(0.42, "vss", "th11", "thb11"), p(0.42, "vline", "th11", "thb11"))], 20.4 + 5.1 * 11 - 5.85)
-    # group select for the hold of taps 4-7; its inputs arrive on their own track pieces
-    high.index.update({"th4#g": 0, "genx": 2, "genb": 3, "thb8#g": 4, "gen1": 5})
-    high.add_slots([
-        (n(0.42, "genx", "th4#g", "genb"), p(0.42, "vline", "th4#g", "genb")),
-        (n(0.42, "vss", "thb8#g", "genx"), p(0.42, "vline", "thb8#g", "genb")),
-        (n(0.42, "vss", "genb", "gen1"), p(0.42, "vline", "genb", "gen1")),
-    ], 12.0)
+    low.index.update({"th7": 0, "thb7": 1})
+    low.add_slots([(n(0.84, "vss", "th7", "thb7"), p(1.68, "vline", "th7", "thb7"))], x_el(7) - 5.85)
+    for k, (name, x, _) in BUFFERS.items():
+        row = rows[name]
+        row.add_unit(buffer, x, {"th": f"th{k - 1}#b", "pen": f"pen{k}"})
+        row.index.update({f"th{k - 1}#b": 6, f"pen{k}": 7})
 
-    # code register: the clock gate shares the lowest row
+    # code register: the clock gate in a row of its own above the bits, tall enough for its
+    # 3.36 um NAND and the 13.44/6.72 um clock drivers as 3.36/1.68 um fingers
+    gate_row = Row(1.68, 3.36, 8)
     gate_slots = [
         (n(0.42, "vss", "out", "clkb"), p(0.84, "vline", "out", "clkb")),
         (n(0.42, "gl", "clkb", "win"), p(0.42, "gl", "out", "win")),
         (n(0.42, "vss", "gl", "glb"), p(0.42, "vline", "gl", "glb")),
         (n(0.42, "vss", "glb", "gen"), p(0.42, "vline", "glb", "gen")),
         (n(0.42, "gl", "out", "gen"), p(0.42, "gl", "clkb", "gen")),
-        # the 1.68 um nfets of the AND stack and the 2.52/5.04 um clock drivers are split into
-        # parallel devices that fit the register row
-        (n(0.84, "gx", "out", "gn"), p(1.68, "vline", "out", "gn")),
-        (n(0.84, "gx", "out", "gn"), p(1.68, "vline", "gen", "gn")),
-        (n(0.84, "vss", "gen", "gx"), None),
-        (n(0.84, "vss", "gen", "gx"), None),
-    ] + [(n(0.84, "vss", "gn", "gclk"), p(1.68, "vline", "gn", "gclk"))] * 3 \
-      + [(n(0.84, "vss", "gclk", "gclkb"), p(1.68, "vline", "gclk", "gclkb"))] * 3
-    gate_index = {"gclk": 0, "clkb": 1, "gn": 1, "rst_n": 2, "out": 3, "gclkb": 4, "win": 5, "glb": 5,
-                  "gx": 5, "gl": 6, "gen": 7}
-    # the fine code bits that drive the decode sit at the left, next to their risers
-    order = [["th1", "th2"], ["f3", "f0", "f1"], ["f4", "f2", "th3"], ["f5", "th4", "th5"],
-             ["th6", "th7", "th8"], ["th9", "th10", "th11"]]
+        (n(1.68, "gx", "out", "gn"), p(3.36, "vline", "out", "gn")),
+        (n(1.68, "gx", "out", "gn"), p(3.36, "vline", "gen", "gn")),
+        (n(1.68, "vss", "gen", "gx"), None),
+        (n(1.68, "vss", "gen", "gx"), None),
+    ] + [(n(1.68, "vss", "gn", "gclk"), p(3.36, "vline", "gn", "gclk"))] * 4 \
+      + [(n(1.68, "vss", "gn", "gnb"), p(3.36, "vline", "gn", "gnb"))] \
+      + [(n(1.68, "vss", "gnb", "gclkb"), p(3.36, "vline", "gnb", "gclkb"))] * 4
+    # gn and gnb run at the top of the band, away from the clock phases that they drive the
+    # other way: beside them (gn on 1, gnb on 3) they took 5.2 and 4.2 fF from gclk and gclkb
+    gate_index = {"gclk": 0, "clkb": 1, "rst_n": 2, "out": 3, "gclkb": 4, "win": 5,
+                  "glb": 5, "gx": 5, "gl": 6, "gn": 6, "gen": 7, "gnb": 7}
+    gate = rows["register1"] = RowCell(lib, "clock_gate", gate_row, gate_index, SLOT * len(gate_slots) + 0.5)
+    gate.add_slots(gate_slots, 0.0)
+    # bit rows below it, f3, f4, f5 and f0 at their left ends, next to the risers that take the
+    # fine code up
+    order = [["f3", "th1", "th2"], ["f4", "th3", "th5"], ["f5", "th6", "th7"], ["f0", "f1", "f2"], [None, "th4"]]
     registers = []
-    for r, names in enumerate(order):
-        row = rows[f"register{r + 1}"] = RowCell(lib, f"register{r + 1}", reg_row, dict(reg_index), 90.0)
+    for r, names in enumerate(order, start=1):
+        row = rows[f"register{r + 1}"] = RowCell(lib, f"register{r + 1}", reg_row, dict(reg_index),
+                                                 BIT * len(names) + 0.5)
         row.index.update({"gclk": 0, "gclkb": 4})
-        # the clock gate at the left of the lowest row, straight above the output stage
-        start = 0.0
-        if r == 0:
-            row.index.update(gate_index)
-            row.add_slots(gate_slots, 0.0)
-            start = SLOT * len(gate_slots)
         for i, q in enumerate(names):
             if q is None:
                 continue
             d = "d" + q
-            x = start + 25.5 * i
+            x = BIT * i
             row.add_unit(bit, x, {"d": d, "q": q, "ck": "gclk", "ckb": "gclkb"})
             row.index.update({d: 1, q: 6})
             registers.append((row, q, x, r))
@@ -609,69 +695,78 @@ def build():
 def assemble():
     lib, rows, registers = build()
     top = lib.new_cell("segment")
-    order = ["fd", "chain", "fine", "mux", "decode_low", "decode_high"] + \
-            [f"register{r}" for r in range(1, 7)]
+    regs = [rows[f"register{r}"] for r in range(1, 7)]
+    order = [f"register{r}" for r in range(6, 0, -1)] + \
+            ["decode_low", "decode_high", "fd", "fine", "mux", "chain_a", "chain_b"]
     y = 0.0
     for name in order:
         rows[name].y = y
         y += (rows[name].height if name == "fine" else rows[name].row.height) + 0.6
     height = y - 0.6
     routes = Routes(top)
-    fd, fine = rows["fd"], rows["fine"]
-    chain, mux, d1, d2 = rows["chain"], rows["mux"], rows["decode_low"], rows["decode_high"]
-    taps = ["in"] + [f"t{k}" for k in range(1, 12)]
+    fd, fine, mux = rows["fd"], rows["fine"], rows["mux"]
+    chain_a, chain_b = rows["chain_a"], rows["chain_b"]
+    low, high = rows["decode_low"], rows["decode_high"]
+    taps = ["in"] + [f"t{k}" for k in range(1, 8)]
 
-    # taps straight up into the mux, enables straight down from the decode
-    for k in range(12):
-        x = 20.4 + 5.1 * k
-        routes.connect(taps[k], [(chain, x + 1.26), (mux, x + 1.26)])
-        if 1 <= k <= 10:
-            row = d1 if k % 2 else d2
-            routes.connect(f"en{k}", [(mux, x + 3.95), (row, x + 3.95)])
-            routes.connect(f"enb{k}", [(mux, x + 4.7), (row, x + 4.7)])
-    routes.connect("thb1", [(mux, 24.35), (d1, 24.35)])
-    # groups 1 and 2 reach the NAND3 over metal 4, away from grp0
-    for grp, x, left, lane in (("grp1", 48.4, 14.9, 13.5), ("grp2", 68.8, 12.3, 14.2)):
-        routes.connect(grp, [((mux, grp), x), ((mux, grp + "#l"), left)], mux.y + lane)
-    routes.connect("thb11", [(mux, 81.2), (d1, 81.2)])
+    # taps: from the mux input up through the driving pair's row and the next pair's
+    for k in range(8):
+        points = [(mux, x_tap(k))]
+        if k >= 1:
+            points.append((chain_a if k % 2 else chain_b, x_tap(k)))
+        points.append((chain_b if k % 2 else chain_a, x_tap(k)))
+        routes.connect(taps[k], points)
+    # pair enables, from their buffers straight up through the mux
+    for k in range(2, 9):
+        row = chain_a if k % 2 else chain_b
+        routes.connect(f"pen{k}", [(rows[BUFFERS[k][0]], X_PEN[k]), (row, X_PEN[k])])
 
-    # next-tap inverse between the two decode rows
-    for k in range(1, 11):
-        x = 20.4 + 5.1 * k - 5.85 + 6.8 if k < 10 else 74.6
-        routes.connect(f"thb{k + 1}", [(d1 if k % 2 else d2, x), (d2 if k % 2 else d1, x)])
+    # one-hot selects straight up to their mux inputs
+    for k in range(1, 7):
+        row = low if k % 2 else high
+        routes.connect(f"en{k}", [(mux, x_el(k) + 3.95), (row, x_el(k) + 3.95)])
+        routes.connect(f"enb{k}", [(mux, x_el(k) + 4.7), (row, x_el(k) + 4.7)])
+    routes.connect("thb1", [(mux, x_el(0) + 3.95), (low, x_el(0) + 3.95)])
+    routes.connect("thb7", [(mux, x_el(7) + 4.7), (low, x_el(7) + 4.7)])
+    routes.connect("thb4", [(mux, X_THB4), (high, X_THB4)])
+    # next tap's inverse between the two decode rows
+    for k in range(1, 7):
+        x = x_el(k) - 5.85 + 6.8
+        routes.connect(f"thb{k + 1}", [(low if k % 2 else high, x), (high if k % 2 else low, x)])
 
-    # fine node: one riser from the NAND3 output through both fine rows
-    routes.connect("fine", [(mux, 15.9), (fine, 15.9)])
+    # fine node down into the middle of the fine bus; output stage's middle node up
+    routes.connect("fine", [(mux, X_FINE), (fine, X_FINE)])
+    routes.connect("omid", [(mux, X_MID), (chain_a, X_MID)])
+    # output: from the second inverter down to the clock gate
+    routes.connect("out", [(chain_a, X_OUT), (regs[0], X_OUT)])
 
-    # register outputs over the lowest register row; q risers step 0.75 um a row
+    # register outputs: q risers step 0.75 um a row, metal 4 lanes over the top register row
     reg = {q: (row, x + 18.6 + 0.75 * r) for row, q, x, r in registers}
-    reg["th11"] = (reg["th11"][0], 73.35)
-    lane = rows["register1"].y + 0.8
-    extra = {"th1": [(mux, 25.1)], "th4": [((d2, "th4#g"), 14.0)], "th8": [(mux, 2.0)],
-             "th11": [(mux, 80.45)]}
-    for k in range(1, 12):
+    lane = regs[0].y + 0.8
+    extra = {"th1": [(mux, x_el(0) + 4.7)], "th4": [(mux, X_TH4)], "th7": [(mux, x_el(7) + 3.95)]}
+    for k in range(1, 8):
         q = f"th{k}"
-        landing = (d1, 73.35) if k == 11 else (d1 if k % 2 else d2, 17.55 + 5.1 * k)
-        routes.connect(q, [reg[q], landing] + extra.get(q, []), lane)
+        points = [reg[q]]
+        if k <= 6:
+            points.append((low if k % 2 else high, x_el(k) - 5.85 + 2.4))
+        else:
+            points.append((low, x_el(7) - 5.85 + 0.6))
+        name, _, x = BUFFERS[k + 1]
+        points.append(((rows[name], f"{q}#b"), x))
+        routes.connect(q, points + extra.get(q, []), lane)
         lane += 0.7
-    routes.connect("out", [(mux, 7.9), (rows["register1"], 7.9)])
 
-    # hold gates and the group select, over the lower decode row
-    lane = d1.y + 1.0
-    routes.connect("gen1", [((d2, "gen1"), 18.5), (mux, 4.6)], lane)
-    routes.connect("thb4", [(d2, 36.65), (mux, 19.9)], lane + 0.7)
-    routes.connect("thb8", [(d2, 57.05), ((d2, "thb8#g"), 16.6)], d2.y + 5.5)
-
-    # fine controls over the fine decode; fine code bits come down the right side
-    lane = fd.y + 6.0
-    ends = {"u1": 10.55, "u2": 16.7, "u3": 28.4, "u4": 33.5, "u5": 43.7, "u6": 51.35, "u7": 61.55}
-    cells = {f"u{k}": (fine, 2.45 * (2 * k + 1) + 1.6) for k in range(1, 8)}
+    # fine controls over the fine decode; fine code bits come up the left side. Every riser
+    # here stands in a gap between the enable risers that pass up to the mux and the chain.
+    lane = fd.y + 0.8
+    ends = {"u1": 15.9, "u2": 24.6, "u3": 34.3, "u4": 39.7, "u5": 49.6, "u6": 57.2, "u7": 67.4}
+    cells = {"u1": 12.0, "u2": 16.9, "u3": 22.6, "u4": 28.1, "u5": 33.0, "u6": 38.9, "u7": 43.9}
     for u in ends:
-        routes.connect(u, [(fd, ends[u]), cells[u]], lane)
+        routes.connect(u, [(fd, ends[u]), (fine, cells[u])], lane)
         lane += 0.7
-    bottom = {"f0": (fine, -0.5), "f1": (fine, 1.6), "f2": (fine, 4.05),
-              "f3": (fd, 0.55), "f4": (fd, 2.8), "f5": (fd, 5.3)}
-    upper = rows["register2"].y + 0.8
+    bottom = {"f0": (fine, 6.3), "f1": (fine, 5.5), "f2": (fine, 10.6),
+              "f3": (fd, 1.15), "f4": (fd, 1.85), "f5": (fd, 2.55)}
+    upper = regs[1].y + 0.8
     for i, f in enumerate(bottom):
         # 1.4 um apart: the six bits switch together at a code load
         x = -3.6 - 1.4 * i
@@ -679,12 +774,13 @@ def assemble():
         routes.connect(f, [reg[f]], upper, reach=[x])
         routes.jog(f, x, lane, upper)
         lane += 0.7
-        upper += 0.7
+        # 1 um apart over the register, where the lanes of f1 and f2 run 50 to 75 um
+        upper += 1.0
 
     # clock and reset of the register rows at the left
-    regs = [rows[f"register{r}"] for r in range(1, 7)]
-    for net, x in (("gclk", -1.0), ("rst_n", -1.8), ("gclkb", -2.6)):
+    for net, x in (("gclk", -1.0), ("gclkb", -2.6)):
         routes.connect(net, [(row, x) for row in regs])
+    routes.connect("rst_n", [(row, -1.8) for row in regs[1:]])
     routes.check()
 
     for name in order:
@@ -696,14 +792,13 @@ def assemble():
     box(top, MET1, XL - 1.2, 0, XL - 0.6, height)
     box(top, MET1, XR + 0.6, 0, XR + 1.2, height)
     label(top, MET1, XL - 0.9, 0.24, "vss")
-    label(top, MET1, XR + 0.9, rows["fd"].row.ytop + 0.24, "vline")
+    label(top, MET1, XR + 0.9, regs[-1].row.ytop + 0.24, "vline")
 
     # ports
-    label(top, MET3, 21.66, chain.track_y("in"), "in")
-    label(top, MET3, 7.9, mux.track_y("out"), "out")
-    label(top, MET3, -1.8, regs[0].track_y("rst_n"), "rst_n")
-    r1 = rows["register1"]
-    label(top, MET2, 2.55 + 1.9 + 0.22, r1.track_y("win"), "win")
+    label(top, MET3, x_tap(0), chain_a.track_y("in"), "in")
+    label(top, MET3, X_OUT, chain_a.track_y("out"), "out")
+    label(top, MET3, -1.8, regs[1].track_y("rst_n"), "rst_n")
+    label(top, MET2, 2.55 + 1.9 + 0.22, regs[0].track_y("win"), "win")
     for row, q, x, r in registers:
         label(top, MET2, x + 0.4, row.track_y("d" + q), "d" + q)
     return lib

@@ -11,8 +11,8 @@ one on the 0° tap sets a small switched-load DAC at every start, so that the de
 calibrated out. The SystemVerilog sequencer searches the coarse code one segment at a time, counts
 the fine code up, measures the fine step (under a switched calibration load in the detector's clock
 branch when it must step up from coarse 0) and then tracks with an up/down decision counter, keeping
-the four segments within one fine step of each other. The segment's first cut, with twelve taps, is
-drawn (`layout/segment.py`, gdstk); the eight-tap segment is not drawn yet.
+the four segments within one fine step of each other. One segment is drawn (`layout/segment.py`,
+gdstk), and every transistor bench of the loop simulates it extracted, in all four positions.
 
 ```
  ref_in ─► ref_buf ─┬─ 0° (offset_dac) ─► seg ─ 90° ─► seg ─ 180° ─► seg ─ 270° ─► seg ─ 360° ─► detector data
@@ -27,57 +27,58 @@ drawn (`layout/segment.py`, gdstk); the eight-tap segment is not drawn yet.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5031647, which took 1,178 s (a later
-run on commit 1bbb72d, with dead bench code removed and documents changed, gave the same figures in
-1,115 s). Its
-models configuration's signoff run (`signoff run signoff/yucquadspine.toml`, its `spec/table.md`)
-and the drawn segment's (`signoff run signoff/yqs_segment.toml`) both ended SIGNOFF OPEN. The
-benches simulate the schematic, with wire estimates taken from the first drawing's extraction, so
-every transistor figure is from schematics. Rows not met, and those not built yet, are listed in
-`signoff/pending`.
+The figures below come from the signoff runs of the commit that put the drawn segment in the loop
+(`signoff run signoff/yucquadspine.toml`, its `spec/table.md`, and `signoff run
+signoff/yqs_segment.toml`), run on this machine before `.ci/run`; both list open rows, and the
+design notes ("CI with the drawn segment") give the `.ci/run` that repeats them on a clean clone.
+The segment is extracted from its layout (C only) in every line and loop bench; the other blocks
+are schematics. Model figures come from the C++ model on tables measured on the extracted segment.
+Rows not met, and those not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; ten-cycle run: transistors |
-| Static phase error | ±30 ps (plan ±15 ps) | −1.9 (tt), +1.3 (ss), −2.0 ps (ff) | `loop`, settling run | behavioural line fitted to transistor tables, transistor flip points |
-| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 3.57 (tt), 3.57 (ss, worst), 3.28% (ff) | `loop` | model and settling run |
-| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.986 (tt), 0.991 (ss), 1.060 (ff) | `loop` | transistors and model |
-| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz | 4 to 12 ps | +4.82 to +10.23 (tt), +4.88 to +10.96 (ss, both temperature ends), +7.28 to +10.67 ps (ff) | `model` | model on the corner's measured tables |
-| Reset to lock flag, worst of 450, 500 and 550 MHz | ≤ 10 us | 2.58 (tt), 3.03 (ss, worst), 2.66 us (ff) | `model` | model |
-| Detector flip point against the 0° tap after offset calibration | ±3 ps | +1.27 (tt), +0.47 (ss), +1.04 ps (ff) | `model` | transistors |
-| Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 176 (tt), 201 (ss), 149 ps (ff) | `model` | transistors |
-| Line delay at the lowest codes | ≤ 1.818 ns | 1.531 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
-| Line delay at the highest codes | ≥ 2.223 ns | 3.458 ns worst (ff, −40 °C) | `line`, −40 and 125 °C | transistors |
-| Fine range | ≥ 1.3 coarse steps | 1.558 worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
-| Band overlap | ≥ 30% of the fine range | 35.8% worst (ss, 125 °C) | `line`, −40 and 125 °C | transistors |
-| Each fine count against the mean count | 0.65 to 1.25 | 0.864 to 1.075 | `line`, −40 and 125 °C | transistors |
-| Falling minus rising delay of a segment | ≤ 10 ps | 89.2 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | transistors |
-| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.388 mA (2.50 mW from 1.8 V) | `loop`, supply probe | transistors |
-| Logic bench failures (230 cases at the tt, ss and ff tables and ss at −40 °C, calibration failures included) | 0 | 0 | `logic` | RTL (Verilator) around the C++ model |
+| Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; ten-cycle run: extracted segment, other blocks schematic |
+| Static phase error | ±30 ps (plan ±15 ps) | −3.57 (tt), +3.27 (ss), −2.34 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
+| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.8 to 4.3% | `loop` | model and settling run |
+| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.970 (tt), 0.970 (ss), 0.989 (ff) | `loop` | extracted segment and model |
+| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz | 4 to 12 ps | +4.90 to +12.72 (tt), +7.02 to +12.53 ps (ff): missed, listed; no value at ss, where the model bench stops on its own table check | `model` | model on the extracted segment's tables |
+| Reset to lock flag | ≤ 10 us | 2.29 (tt), 2.56 us (ff); no value at ss (as above) | `model` | model |
+| Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.55 (tt), +0.42 ps (ff); no value at ss (as above) | `model` | schematic |
+| Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 173 (tt), 199 (ss), 146 ps (ff) | `model` | schematic |
+| Line delay at the lowest codes | ≤ 1.818 ns | 1.663 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Line delay at the highest codes | ≥ 2.223 ns | 4.094 ns worst (ff, −40 °C) | `line`, −40 and 125 °C | extracted segment |
+| Fine range | ≥ 1.3 coarse steps | 1.524 worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Band overlap | ≥ 30% of the fine range | 34.4% worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Each fine count against the mean count | 0.65 to 1.25 | 0.672 to 1.169 | `line`, −40 and 125 °C | extracted segment |
+| Falling minus rising delay of a segment | ≤ 10 ps | 108.2 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
+| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.488 mA (2.68 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
+| Logic bench failures (230 cases at the tt, ss and ff tables and ss at −40 °C, calibration failures included) | 0 | 0 | `logic` | RTL (Verilator) around the C++ model, on the schematic segment's tables |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
-| Drawn segment, DRC and LVS | no errors, a match | DRC clean (Magic and the kit's KLayout deck); LVS does not match, since the drawing is the twelve-tap first cut: listed | `signoff run signoff/yqs_segment.toml` | layout |
+| Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,765 fF of wiring, 15,110 um² | `signoff run signoff/yqs_segment.toml` | layout |
+| Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.518 worst (ss, 125 °C); lowest code 415.6 ps there | `segment` | extracted segment |
 | Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps on the twelve-tap schematic, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`) | schematic, mismatch |
 | Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% on the twelve-tap schematic, 5.5% in one eight-tap sample at tt: missed | quad bench | schematic |
 
 ![Line delay against code](doc/plots/tuning.png)
 
 The tuning curves are the four-segment line's delay at every code, from the segment tables that the
-model bench of the same signoff run built at tt, ss and ff (schematic). Every count is measured at
+model bench of the signoff run of commit 5031647 built at tt, ss and ff (schematic segment, with
+the wire estimates that the drawing has since replaced; not yet redrawn from the extracted one). Every count is measured at
 coarse 0; in the other bands the ends are measured and the coarse-0 profile is scaled between them.
 The grey lines are the limits on the lowest codes (1.818 ns, dashed) and on the highest (2.223 ns,
 dotted).
 
 ![Typical lock transient](doc/plots/lock_tt.png)
 
-The lock transient is the tt settling run of the same signoff run: the 360° tap's error against the
+The lock transient is the tt settling run of that same signoff run of commit 5031647: the 360° tap's error against the
 reference and the total fine count F, from a preset 100 ps short of lock (behavioural line fitted
 to the tt table, transistor flip points).
 
 ![Drawn segment](doc/plots/segment_layout.png)
 
-The drawn segment is the twelve-tap first cut, 104 x 129 um, with the register rows at the top, the
-tap select and fine loads in the middle and the delay chain and fine decode at the bottom
-(`layout/plot_segment.py` from the GDS that `layout/segment.py` writes).
+The drawn segment is 99 x 153 um, with the register and its clock gate at the bottom, then the
+enable decode, the fine decode, the fine loads, the tap select and the two rows of the delay chain
+at the top (`layout/plot_segment.py` from the GDS that `layout/segment.py` writes).
 
 ## Set-up and use
 
