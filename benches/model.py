@@ -24,9 +24,15 @@ WORKERS = 3
 COARSE_CODES = segtable.COARSE_TOP + 1
 FINE_CODES = 64
 
-# The built tables are checked against codes measured directly at a middle and at the top coarse
-# code, at a binary carry and across the middle unary crossing.
-CHECK_CODES = {5: (32, 31, 8), segtable.COARSE_TOP: (56, 32, 31)}
+# Every band is measured at its ends and on both sides of the middle unary crossing (31 and 32),
+# and each half of the band takes its own half of the coarse-0 profile between its two measured
+# codes: on the drawn segment the crossing's count changes from band to band, which a profile
+# scaled between the band's ends alone missed by 1.09 ps rising and 5.62 ps falling at ss (at
+# fine 32 of coarse 5 and 7). The built tables are checked against codes measured directly at a
+# middle and at the top coarse code, inside each half: at binary carries and across the unary
+# crossings at 15 to 16 and 47 to 48.
+MIDDLE_CODES = (31, 32)
+CHECK_CODES = {5: (8, 16, 47), segtable.COARSE_TOP: (56, 48, 15)}
 CHECK_LIMIT_PS = 1.0
 # A falling delay sets only a tap's pulse width, which the search holds against a window of
 # hundreds of ps (T to 3T/2 - 4 fall-minus-rise). The falling profile also varies more with the
@@ -53,7 +59,8 @@ DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps",
 # segment table
 
 # The fine cells sit after the mux, so every coarse code shares the fine profile measured at
-# coarse 0; each coarse code's own fine ends scale it. On the twelve-tap segment the profile from a
+# coarse 0; each coarse code's own measured codes at the ends of each half scale it (above). On
+# the twelve-tap segment the profile from a
 # superposition of the cells at coarse 11 agreed with the coarse-0 one within 0.7 ps at tt, ss and
 # ff. The falling table is built the same way from the falling delays.
 
@@ -65,15 +72,15 @@ DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps",
 
 
 def table_codes():
-    """Codes of the table runs: every fine code at coarse 0, then the band ends of coarse 1 to 7
-    with the check codes inside coarse 5 and 7."""
+    """Codes of the table runs: every fine code at coarse 0, then coarse 1 to 7 each from one end
+    to the other through its middle codes and, inside coarse 5 and 7, the check codes."""
     codes = segtable.fine_sweep(0)
     for c in range(1, COARSE_CODES):
-        ends = [(c, 63), (c, 0)] if c % 2 else [(c, 0), (c, 63)]
-        middle = [(c, f) for f in CHECK_CODES.get(c, ())]
-        if middle and ends[0][1] == 0:
-            middle.reverse()
-        codes += [ends[0]] + middle + [ends[1]]
+        inside = sorted(set(MIDDLE_CODES) | set(CHECK_CODES.get(c, ())))
+        fines = [0] + inside + [FINE_CODES - 1]
+        if c % 2:
+            fines.reverse()
+        codes += [(c, f) for f in fines]
     return codes
 
 
@@ -94,13 +101,16 @@ def profile(delays):
 
 def build_table(delays):
     """8 x 64 delays of one edge: the fine profile measured at coarse 0, and at every coarse code
-    its own fine ends with that profile between them."""
-    require(delays, [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_CODES - 1)])
+    each half of it between that code's own measured ends of the half."""
+    low_end, high_start = MIDDLE_CODES
+    halves = ((0, low_end), (high_start, FINE_CODES - 1))
+    require(delays, [(c, f) for c in range(COARSE_CODES) for half in halves for f in half])
     require(delays, [(0, f) for f in range(FINE_CODES)])
-    shares = profile([delays[(0, f)] for f in range(FINE_CODES)])
     table = np.zeros((COARSE_CODES, FINE_CODES))
-    for c in range(COARSE_CODES):
-        table[c] = delays[(c, 0)] + (delays[(c, FINE_CODES - 1)] - delays[(c, 0)]) * shares
+    for first, last in halves:
+        shares = profile([delays[(0, f)] for f in range(first, last + 1)])
+        for c in range(COARSE_CODES):
+            table[c][first:last + 1] = delays[(c, first)] + (delays[(c, last)] - delays[(c, first)]) * shares
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise BenchError("built segment table holds a non-positive delay")
     return table

@@ -96,10 +96,31 @@ def test_falling_table_from_the_falling_delays():
     assert max(abs(borrowed - falling[0])) > 1 * PS
 
 
+def test_each_half_scales_to_its_own_band():
+    # a unary crossing (31 to 32) that grows by 1.5 ps a band, each half's cells unchanged: the
+    # halves built between their own measured codes match every code, where one profile scaled
+    # between the band's ends would miss by several ps
+    rise = known_rise()
+    for (c, f) in rise:
+        if f >= 32:
+            rise[(c, f)] += 1.5 * c * PS
+    table = model.build_table(measured_subset(rise))
+    worst = max(abs(table[c][f] - rise[(c, f)]) for c in range(COARSE) for f in range(64))
+    assert worst < 1e-6 * PS, worst
+    shares = model.profile([rise[(0, f)] for f in range(64)])
+    one_piece = rise[(7, 0)] + (rise[(7, 63)] - rise[(7, 0)]) * shares
+    assert max(abs(one_piece - np.array([rise[(7, f)] for f in range(64)]))) > 3 * PS
+    # a half whose measured codes give no range fails
+    flat = measured_subset(rise)
+    flat[(0, 31)] = flat[(0, 0)]
+    expect_failure(lambda: model.build_table(flat))
+
+
 def test_table_codes_hold_the_sweep_checks_and_ends():
     codes = model.table_codes()
     segtable.check_sequence(codes)
-    assert len(codes) == len(set(codes)) == 64 + 14 + 6
+    assert len(codes) == len(set(codes)) == 64 + 28 + 6
+    assert {(c, f) for c in range(COARSE) for f in (31, 32)} <= set(codes)
     assert {(c, f) for c in range(COARSE) for f in (0, 63)} <= set(codes)
     assert {(0, f) for f in range(64)} <= set(codes)
     assert set(model.check_codes()) <= set(codes)
@@ -112,8 +133,8 @@ def test_table_error_finds_a_miss_either_side():
     # below it: the worst is the larger, in both orders
     for top_ps, middle_ps in ((1.3, 0.7), (0.7, 1.3)):
         measured = measured_subset(known_rise())
-        measured[(7, 32)] += top_ps * PS
-        measured[(5, 31)] -= middle_ps * PS
+        measured[(7, 48)] += top_ps * PS
+        measured[(5, 16)] -= middle_ps * PS
         table = model.build_table(measured)
         error = model.table_error(table, measured) / PS
         assert abs(error - max(top_ps, middle_ps)) < 1e-6, error
@@ -124,15 +145,15 @@ def test_edge_tables_keep_each_edge_miss():
     # own edge's figure
     for rise_ps, fall_ps in ((0.4, 1.2), (1.2, 0.4)):
         measured = measured_subset(known_pairs())
-        rise, fall = measured[(7, 31)]
-        measured[(7, 31)] = (rise + rise_ps * PS, fall - fall_ps * PS)
+        rise, fall = measured[(7, 15)]
+        measured[(7, 15)] = (rise + rise_ps * PS, fall - fall_ps * PS)
         _, _, errors = model.edge_tables(measured)
         assert abs(errors[0] / PS - rise_ps) < 1e-6 and abs(errors[1] / PS - fall_ps) < 1e-6, errors
 
 
 def test_build_table_failures():
     rise = measured_subset(known_rise())
-    for code in ((0, 17), (6, 63), (7, 0)):
+    for code in ((0, 17), (6, 63), (7, 0), (3, 31), (4, 32)):
         missing = dict(rise)
         del missing[code]
         expect_failure(lambda: model.build_table(missing))
@@ -161,12 +182,12 @@ def test_split_for_slots_balances_three_slots():
     assert sum(pieces, []) == codes and len(pieces) == 3
     for piece in pieces:
         segtable.check_sequence(piece)
-    # 84 codes, 9 periods of warm-up, a 14-period detector, a 3-period window and a 3-period
-    # calibration-load run: each slot carries about 42 periods
+    # 98 codes, 9 periods of warm-up, a 14-period detector, a 3-period window and a 3-period
+    # calibration-load run: each slot carries about 47 periods
     overhead = segtable.WARMUP + 1
     slots = [len(pieces[0]) + overhead, 14 + len(pieces[1]) + overhead,
              14 + 3 + 3 + len(pieces[2]) + overhead]
-    assert all(abs(slot - 127 / 3) <= 1 for slot in slots), slots
+    assert all(abs(slot - 141 / 3) <= 1 for slot in slots), slots
     assert max(slots) - min(slots) <= 2, slots
     # too few codes for three pieces
     expect_failure(lambda: model.split_for_slots(codes[:30], 14))
