@@ -32,6 +32,11 @@ FINE_CODES = 64
 # middle and at the top coarse code, inside each half: at binary carries and across the unary
 # crossings at 15 to 16 and 47 to 48.
 MIDDLE_CODES = (31, 32)
+# Each table code is held two reference periods, and its falling delay read in the second: the
+# first falling edge after a load comes before a cell just switched on has charged, and read
+# there the falling table missed its check codes by up to 5.6 ps at ss (benches/segtable.py,
+# measure_waves). The rising delays agree either way.
+TABLE_HOLD = 2
 CHECK_CODES = {5: (8, 16, 47), segtable.COARSE_TOP: (56, 48, 15)}
 CHECK_LIMIT_PS = 1.0
 # A falling delay sets only a tap's pulse width, which the search holds against a window of
@@ -52,7 +57,7 @@ COLD_WORKERS = 2
 LOGIC_DELAY_PS = 2000.0
 
 MODEL = yqsbench.ROOT / "model" / "build" / "yqs_model"
-MODEL_FIGURES = ("update_step_ps", "lock_time_us")
+MODEL_FIGURES = ("update_step_ps", "lock_time_us", "exchanges")
 OFFSET_CODES = 32
 DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps", "code", "flip_after_cal_ps")
 
@@ -350,9 +355,9 @@ def split_for_slots(codes, lead_periods):
     piece 1 when the detector ends, and piece 2 after the window and calibration-load runs that
     follow the detector. Every slot then ends at about the same time."""
     overhead = segtable.WARMUP + 1
-    end = (len(codes) + 2 * lead_periods + WINDOW_PERIODS + CAL_LOAD_PERIODS + 3 * overhead) / 3
-    first = round(end - overhead)
-    second = round(end - lead_periods - overhead)
+    end = (TABLE_HOLD * len(codes) + 2 * lead_periods + WINDOW_PERIODS + CAL_LOAD_PERIODS + 3 * overhead) / 3
+    first = round((end - overhead) / TABLE_HOLD)
+    second = round((end - lead_periods - overhead) / TABLE_HOLD)
     if min(first, second, len(codes) - first - second) < MIN_PIECE:
         raise BenchError(f"cannot split {len(codes)} codes for a {lead_periods}-period detector")
     return [codes[:first], codes[first:first + second], codes[first + second:]]
@@ -403,19 +408,19 @@ def measure_blocks(settings, folder):
             detector_done.set()
         window = measure_window(settings, folder / "window")
         loaded = measure_cal_load(settings, folder / "cal_load")
-        last = segtable.run_sweep(settings, folders[2], pieces[2]) if pieces[2] else None
+        last = segtable.run_sweep(settings, folders[2], pieces[2], hold=TABLE_HOLD) if pieces[2] else None
         return found, window, loaded, last
 
     def after_detector():
         detector_done.wait()
         if failed:
             raise BenchError("detector runs failed")
-        return segtable.run_sweep(settings, folders[1], pieces[1])
+        return segtable.run_sweep(settings, folders[1], pieces[1], hold=TABLE_HOLD)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
             jobs = [pool.submit(detector_chain),
-                    pool.submit(segtable.run_sweep, settings, folders[0], pieces[0]),
+                    pool.submit(segtable.run_sweep, settings, folders[0], pieces[0], hold=TABLE_HOLD),
                     pool.submit(after_detector)]
             detected, window, loaded, last = jobs[0].result()
             runs = [jobs[1].result(), jobs[2].result()] + ([last] if last else [])
@@ -471,7 +476,7 @@ def sweep_at(settings, folder, codes):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     period = segtable.period_s(settings, codes)
-    text = segtable.build_deck(settings, folder, codes, settings["vdd"], period)
+    text = segtable.build_deck(settings, folder, codes, settings["vdd"], period, hold=TABLE_HOLD)
     header = header_at(folder, settings)
     corner_line = f".include {yqsbench.header(folder, settings)}\n"
     if text.count(corner_line) != 1:
@@ -483,7 +488,7 @@ def sweep_at(settings, folder, codes):
     started = time.time()
     log = yqsbench.run_ngspice(deck, folder)
     check_temperature(log, settings["temp"])
-    found = segtable.measure_waves(waves, codes, period)
+    found = segtable.measure_waves(waves, codes, period, TABLE_HOLD)
     found.update(segtable.run_cost(log), period=period, wall_s=time.time() - started)
     return found
 
@@ -555,8 +560,9 @@ def run_model(path, folder, output="model_output.txt"):
 
 
 def model_figures(text):
-    """update_step_ps twice (smallest, largest, each signed by the decision that made it) and
-    lock_time_us once, from the model's output."""
+    """update_step_ps twice (smallest, largest, each signed by the decision that made it),
+    lock_time_us once and exchanges (updates that carried one, over every ramp) once, from the
+    model's output."""
     found = {name: [] for name in MODEL_FIGURES}
     for line in text.splitlines():
         match = yqsbench.FIGURE.match(line)
@@ -565,12 +571,15 @@ def model_figures(text):
                 found[match.group(1)].append(float(match.group(2)))
             except ValueError as error:
                 raise BenchError(f"garbled model figure: {line.strip()!r}") from error
-    if len(found["update_step_ps"]) != 2 or len(found["lock_time_us"]) != 1:
-        raise BenchError("model output lacks update_step_ps twice and lock_time_us once")
+    if len(found["update_step_ps"]) != 2 or len(found["lock_time_us"]) != 1 or len(found["exchanges"]) != 1:
+        raise BenchError("model output lacks update_step_ps twice, lock_time_us once and exchanges once")
     low, high = found["update_step_ps"]
     if low > high:
         raise BenchError("model printed the largest update step first")
-    return dict(update_step_ps=(low, high), lock_time_us=found["lock_time_us"][0])
+    exchanges = found["exchanges"][0]
+    if exchanges < 0 or exchanges != int(exchanges):
+        raise BenchError(f"model printed {exchanges:g} exchanges")
+    return dict(update_step_ps=(low, high), lock_time_us=found["lock_time_us"][0], exchanges=int(exchanges))
 
 
 def table_misses(inputs):
@@ -589,12 +598,17 @@ def check_misses(rise_ps, fall_ps):
 
 
 def worst_figures(figures):
-    """The worse of each figure over several inputs: the smallest step, the largest, the longest lock."""
+    """The worse of each figure over several inputs: the smallest step, the largest, the longest
+    lock; and the exchanges of all of them, of which the corner must have one at least, so that
+    its update step includes an update that carries one."""
     if not figures:
         raise BenchError("no model figures")
+    exchanges = sum(f["exchanges"] for f in figures)
+    if exchanges == 0:
+        raise BenchError("no ramp at this corner crossed an exchange")
     return dict(update_step_ps=(min(f["update_step_ps"][0] for f in figures),
                                 max(f["update_step_ps"][1] for f in figures)),
-                lock_time_us=max(f["lock_time_us"] for f in figures))
+                lock_time_us=max(f["lock_time_us"] for f in figures), exchanges=exchanges)
 
 
 def main(argv=None):

@@ -196,10 +196,12 @@ def reference_edges(count, period):
     return LAUNCH_NS * 1e-9 + period * np.arange(count)
 
 
-def period_codes(codes):
-    """Code on the data pins in each reference period: warm-up at the first code, one a code, and
-    one more period so that the last code's rising edge comes through."""
-    return [codes[0]] * WARMUP + list(codes) + [codes[-1]]
+def period_codes(codes, hold=1):
+    """Code on the data pins in each reference period: warm-up at the first code, hold periods a
+    code, and one more period so that the last code's rising edge comes through."""
+    if hold < 1:
+        raise BenchError(f"a code must be held for at least one period, not {hold}")
+    return [codes[0]] * WARMUP + [code for code in codes for _ in range(hold)] + [codes[-1]]
 
 
 # deck
@@ -245,14 +247,14 @@ def saved_nodes():
             + [f"v({tap})" for tap in TAPS[1:]])
 
 
-def build_deck(settings, folder, codes, vddl, period, trtol=None):
+def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
     """Deck of one segment stepped through codes, one code a reference period."""
     folder = Path(folder)
     trtol = TRTOL if trtol is None else trtol
     head = yqsbench.header(folder, settings)
     cells = yqsbench.netlist(folder)
     high = settings["vdd"]
-    per_period = period_codes(codes)
+    per_period = period_codes(codes, hold)
     edges = reference_edges(len(per_period), period)
     stop = edges[-1] + 0.9 * period
     vline_guess = vddl - 0.03
@@ -373,14 +375,18 @@ def settle_margin(time_s, bit_waves, vline, starts, moments):
     return min(margins) if margins else float("inf")
 
 
-def measure_waves(path, codes, period):
+def measure_waves(path, codes, period, hold=1):
     """Rising and falling delay of each code in a run's waveform file, with the run's checks.
 
-    Code k (after the warm-up) is loaded on the rising output edge of its own period; that
-    period's falling edge and the next period's rising edge carry it."""
+    Code k (after the warm-up) is loaded on the rising output edge of the first of its hold
+    periods. Its falling delay is read in the last of them, its rising delay in the period after
+    them. The falling edge of a load's own period comes a few hundred ps after the fine cells
+    switch: at ss and 125 C on the extracted segment, (0, 8) after (0, 7) fell 3.4 ps sooner
+    there than in the next period at the same code, and (0, 16) after (0, 15) 4.0 ps sooner, as
+    a cell just switched on has not yet charged, while the rising delays agreed within 0.3 ps."""
     time_s, columns = read_waves(path, len(saved_nodes()))
     vin, vout, v_line, supply = columns[:4]
-    per_period = period_codes(codes)
+    per_period = period_codes(codes, hold)
     edges = reference_edges(len(per_period), period)
     if time_s[-1] < edges[-1] + period / 2:
         raise BenchError(f"{path} ends at {time_s[-1] * 1e9:.3f} ns, before its last period")
@@ -410,13 +416,15 @@ def measure_waves(path, codes, period):
     drift = (mean_over(time_s, v_line, edges[first], edges[first] + period)
              - mean_over(time_s, v_line, edges[-1], edges[-1] + period / 2))
     # vline while each measured edge runs through the segment
-    rise_vline = [mean_over(time_s, v_line, start, start + delay)
-                  for start, delay in zip(rise_in[first + 1:], rise[first + 1:])]
-    fall_vline = [mean_over(time_s, v_line, start, start + delay)
-                  for start, delay in zip(fall_in[first:], fall[first:])]
-    found = dict(codes=list(codes), rise=list(rise[first + 1:first + 1 + len(codes)]),
-                 fall=list(fall[first:first + len(codes)]), vline=vline,
-                 rise_vline=rise_vline[:len(codes)], fall_vline=fall_vline[:len(codes)],
+    rise_at = [first + hold * (k + 1) for k in range(len(codes))]
+    fall_at = [first + hold * (k + 1) - 1 for k in range(len(codes))]
+    if rise_at and rise_at[-1] >= len(rise):
+        raise BenchError(f"{path}: {len(rise)} rising edges for {len(codes)} codes held {hold} periods")
+    rise_vline = [mean_over(time_s, v_line, rise_in[k], rise_in[k] + rise[k]) for k in rise_at]
+    fall_vline = [mean_over(time_s, v_line, fall_in[k], fall_in[k] + fall[k]) for k in fall_at]
+    found = dict(codes=list(codes), rise=[rise[k] for k in rise_at],
+                 fall=[fall[k] for k in fall_at], vline=vline,
+                 rise_vline=rise_vline, fall_vline=fall_vline,
                  load=-mean_over(time_s, supply, edges[first], time_s[-1]),
                  span=time_s[-1] - edges[first], margin=margin, clearance=clearance, drift=drift, repeat=rise[first] - rise[first - 1])
     if len(found["rise"]) != len(codes):
@@ -440,7 +448,7 @@ def run_cost(log):
     return cost
 
 
-def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None):
+def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None, hold=1):
     """One run through codes; rise and fall in s per code, vline, load and cost."""
     check_sequence(codes)
     folder = Path(folder).resolve()
@@ -448,12 +456,12 @@ def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None):
     vddl = settings["vdd"] if vddl is None else vddl
     period = period_s(settings, codes) if period is None else period
     deck = folder / "segtable.sp"
-    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol))
+    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol, hold))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
     log = yqsbench.run_ngspice(deck, folder)
-    found = measure_waves(waves, codes, period)
+    found = measure_waves(waves, codes, period, hold)
     found.update(run_cost(log), period=period, wall_s=time.time() - started)
     return found
 

@@ -182,15 +182,16 @@ def test_split_for_slots_balances_three_slots():
     assert sum(pieces, []) == codes and len(pieces) == 3
     for piece in pieces:
         segtable.check_sequence(piece)
-    # 98 codes, 9 periods of warm-up, a 14-period detector, a 3-period window and a 3-period
-    # calibration-load run: each slot carries about 47 periods
+    # 98 codes held two periods each, 9 periods of warm-up, a 14-period detector, a 3-period
+    # window and a 3-period calibration-load run: each slot carries about 79 periods
     overhead = segtable.WARMUP + 1
-    slots = [len(pieces[0]) + overhead, 14 + len(pieces[1]) + overhead,
-             14 + 3 + 3 + len(pieces[2]) + overhead]
-    assert all(abs(slot - 141 / 3) <= 1 for slot in slots), slots
-    assert max(slots) - min(slots) <= 2, slots
+    hold = model.TABLE_HOLD
+    slots = [hold * len(pieces[0]) + overhead, 14 + hold * len(pieces[1]) + overhead,
+             14 + 3 + 3 + hold * len(pieces[2]) + overhead]
+    assert hold == 2 and sum(slots) == 2 * 98 + 14 + 14 + 3 + 3 + 3 * overhead
+    assert all(abs(slot - sum(slots) / 3) <= 2 for slot in slots), slots
     # too few codes for three pieces
-    expect_failure(lambda: model.split_for_slots(codes[:30], 14))
+    expect_failure(lambda: model.split_for_slots(codes[:12], 14))
 
 
 def values():
@@ -271,22 +272,26 @@ def test_write_model_input_refusals():
 
 def test_model_figures():
     text = ("run 450 MHz: update_step_ps = 3.1\nupdate_step_ps = 5.25\nupdate_step_ps = 9.5\n"
-            "lock_time_us = 6.75\n")
+            "lock_time_us = 6.75\nexchanges = 4\n")
     found = model.model_figures(text)
-    assert found == dict(update_step_ps=(5.25, 9.5), lock_time_us=6.75)
-    # a wrong-way correction reads negative and comes first
-    found = model.model_figures("update_step_ps = -4.5\nupdate_step_ps = 9.5\nlock_time_us = 2.25\n")
-    assert found == dict(update_step_ps=(-4.5, 9.5), lock_time_us=2.25)
-    expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = -4.5\n"
-                                               "lock_time_us = 6.75\n"))
-    expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = 5.25\n"
-                                               "lock_time_us = 6.75\n"))
-    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nlock_time_us = 6.75\n"))
-    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"))
+    assert found == dict(update_step_ps=(5.25, 9.5), lock_time_us=6.75, exchanges=4)
+    # a wrong-way correction reads negative and comes first; a corner input may cross none
+    found = model.model_figures("update_step_ps = -4.5\nupdate_step_ps = 9.5\nlock_time_us = 2.25\n"
+                                "exchanges = 0\n")
+    assert found == dict(update_step_ps=(-4.5, 9.5), lock_time_us=2.25, exchanges=0)
+    tail = "lock_time_us = 6.75\nexchanges = 4\n"
+    expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = -4.5\n" + tail))
+    expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = 5.25\n" + tail))
+    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\n" + tail))
+    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\nexchanges = 4\n"))
     expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"
-                                               "lock_time_us = 6.75\nlock_time_us = 7.0\n"))
-    expect_failure(lambda: model.model_figures("update_step_ps = 5.2.5\nupdate_step_ps = 9.5\n"
                                                "lock_time_us = 6.75\n"))
+    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"
+                                               "lock_time_us = 6.75\nlock_time_us = 7.0\nexchanges = 4\n"))
+    expect_failure(lambda: model.model_figures("update_step_ps = 5.2.5\nupdate_step_ps = 9.5\n" + tail))
+    for garbled in ("exchanges = -1\n", "exchanges = 2.5\n", "exchanges = four\n", "exchanges = 4\nexchanges = 4\n"):
+        expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"
+                                                   "lock_time_us = 6.75\n" + garbled))
     expect_failure(lambda: model.model_figures(""))
 
 
@@ -302,13 +307,16 @@ def test_table_misses_both_ends_and_edges():
 
 
 def test_worst_figures_both_orders():
-    hot = dict(update_step_ps=(5.0, 9.0), lock_time_us=2.0)
-    cold = dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5)
+    hot = dict(update_step_ps=(5.0, 9.0), lock_time_us=2.0, exchanges=0)
+    cold = dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5, exchanges=4)
     for figures in ([hot, cold], [cold, hot]):
-        assert model.worst_figures(figures) == dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5)
-    mixed = dict(update_step_ps=(4.5, 8.0), lock_time_us=1.0)
-    assert model.worst_figures([hot, mixed]) == dict(update_step_ps=(4.5, 9.0), lock_time_us=2.0)
+        assert model.worst_figures(figures) == dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5, exchanges=4)
+    mixed = dict(update_step_ps=(4.5, 8.0), lock_time_us=1.0, exchanges=2)
+    assert model.worst_figures([hot, mixed]) == dict(update_step_ps=(4.5, 9.0), lock_time_us=2.0, exchanges=2)
     expect_failure(lambda: model.worst_figures([]))
+    # a corner none of whose ramps crossed an exchange fails, in one input or two
+    expect_failure(lambda: model.worst_figures([hot]))
+    expect_failure(lambda: model.worst_figures([hot, dict(mixed, exchanges=0)]))
 
 
 def test_window_delays_known():
@@ -388,7 +396,8 @@ class FakeRuns:
                     fall=[self.pairs[c][1] + 2 * shift for c in codes], vline=1.77,
                     rise_vline=[1.77] * len(codes), fall_vline=[1.77] * len(codes))
 
-    def run_sweep(self, settings, folder, codes, vddl=None, period=None):
+    def run_sweep(self, settings, folder, codes, vddl=None, period=None, hold=1):
+        assert hold == model.TABLE_HOLD
         self.hold(1, "table")
         return self.run(codes, 0.0)
 

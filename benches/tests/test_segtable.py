@@ -40,9 +40,11 @@ RISE = {(0, 0): 300, (0, 1): 303, (1, 1): 370, (1, 63): 520, (2, 63): 590}
 FALL = {(0, 0): 340, (0, 1): 344, (1, 1): 405, (1, 63): 560, (2, 63): 640}
 
 
-def synthetic(codes=CODES, rise=RISE, fall=FALL, load_late=0.0, tap_step=70 * PS, skip_rise=None):
-    """Saved columns of a run in which each period's rising output edge loads that period's code."""
-    per_period = segtable.period_codes(codes)
+def synthetic(codes=CODES, rise=RISE, fall=FALL, load_late=0.0, tap_step=70 * PS, skip_rise=None, hold=1,
+              fresh_ps=0.0):
+    """Saved columns of a run in which each period's rising output edge loads that period's code;
+    a falling edge in the period that changed the code comes fresh_ps sooner."""
+    per_period = segtable.period_codes(codes, hold)
     edges = segtable.reference_edges(len(per_period), PERIOD)
     stop = edges[-1] + 0.9 * PERIOD
     time_s = np.arange(0, stop, 2 * PS)
@@ -50,7 +52,8 @@ def synthetic(codes=CODES, rise=RISE, fall=FALL, load_late=0.0, tap_step=70 * PS
     in_fall = edges + PERIOD / 2 + 60 * PS
     held = [per_period[0]] + per_period[:-1]
     out_rise = [t + rise[code] * PS for t, code in zip(in_rise, held)]
-    out_fall = [t + fall[code] * PS for t, code in zip(in_fall, per_period)]
+    out_fall = [t + (fall[code] - (fresh_ps if code != before else 0.0)) * PS
+                for t, code, before in zip(in_fall, per_period, held)]
     if skip_rise is not None:
         del out_rise[skip_rise]
     changes_in = [(t, 1) for t in in_rise] + [(t, 0) for t in in_fall]
@@ -155,6 +158,28 @@ def test_measure_waves_pairs_each_code():
     assert abs(found["load"] - 1.5e-3) < 1e-9
     assert abs(found["repeat"]) < 0.5 * PS
     assert found["margin"] > 0
+
+
+def test_measure_waves_held_codes_read_the_last_period():
+    # a falling edge 3 ps early in the period that loads a new code: held one period, the fall
+    # reads 3 ps short at every changed code; held two, it reads the steady value, and the rise
+    # is the same either way
+    with tempfile.TemporaryDirectory() as folder:
+        once = segtable.measure_waves(run_file(folder, fresh_ps=3.0), CODES, PERIOD)
+        twice = segtable.measure_waves(run_file(folder, fresh_ps=3.0, hold=2), CODES, PERIOD, hold=2)
+        # a file of one-period codes read as held two periods lacks edges, and the reverse reads
+        # the wrong codes
+        expect_failure(lambda: segtable.measure_waves(run_file(folder), CODES, PERIOD, hold=2))
+        expect_failure(lambda: segtable.measure_waves(run_file(folder, hold=2), CODES, PERIOD))
+    steady = [FALL[c] for c in CODES]
+    # the first code follows its own warm-up, so only the later ones changed
+    assert np.allclose(np.array(once["fall"]) / PS, [steady[0]] + [f - 3.0 for f in steady[1:]], atol=0.5)
+    assert np.allclose(np.array(twice["fall"]) / PS, steady, atol=0.5), twice["fall"]
+    assert np.allclose(np.array(twice["rise"]) / PS, [RISE[c] for c in CODES], atol=0.5)
+    assert np.allclose(np.array(once["rise"]) / PS, [RISE[c] for c in CODES], atol=0.5)
+    assert len(twice["rise_vline"]) == len(twice["fall_vline"]) == len(CODES)
+    expect_failure(lambda: segtable.period_codes(CODES, 0))
+    assert segtable.period_codes([(0, 1), (0, 2)], 2) == [(0, 1)] * segtable.WARMUP + [(0, 1), (0, 1), (0, 2), (0, 2), (0, 2)]
 
 
 def test_measure_waves_late_code_fails():
