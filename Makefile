@@ -38,7 +38,7 @@ test: model $(MODEL_BUILD)/test_model $(MODEL_BUILD)/logic_bench layout
 	$(MAKE) -j6 --output-sync=target unit logic-figures blocks loop-behavioural signoff signoff-segment
 	$(MAKE) -s pending
 
-unit: model-test
+unit: model-test logic-bench-test
 	@set -e; for t in benches/tests/test_*.py; do echo "== $$t"; $(PYTHON) $$t; done
 
 blocks:

@@ -12,7 +12,7 @@ MODEL_LIBS     := $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a $(MODEL_BUILD)/logic/li
 MODEL_SOURCES  := model/corner.cpp model/loop.cpp model/runs.cpp
 MODEL_HEADERS  := $(wildcard model/*.hpp)
 
-.PHONY: model model-test logic-bench logic-reset logic-synth
+.PHONY: model model-test logic-bench logic-bench-test logic-reset logic-synth
 
 # the logic, Verilated once for the model, its tests and the logic bench
 $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a: $(LOGIC_RTL)
@@ -40,13 +40,26 @@ model-test: $(MODEL_BUILD)/test_model $(MODEL_BUILD)/yqs_model
 	    echo "FAIL yqs_model exits 0 on $$input"; status=1; \
 	  else echo "ok   yqs_model refuses $$input"; fi; done; exit $$status
 
+# The logic bench's reader of listed misses: a missing, garbled or doubled list stops it, and a
+# listed check that passes counts as a failure.
+logic-bench-test: $(MODEL_BUILD)/logic_bench
+	@status=0; for list in $(MODEL_CASES)/no_such_pending.txt $(MODEL_CASES)/pending_garbled.txt \
+	  $(MODEL_CASES)/pending_twice.txt; do \
+	  if $(MODEL_BUILD)/logic_bench $(MODEL_CASES) $$list > /dev/null 2>&1; then \
+	    echo "FAIL logic_bench runs on $$list"; status=1; \
+	  else echo "ok   logic_bench refuses $$list"; fi; done; \
+	out=$$($(MODEL_BUILD)/logic_bench $(MODEL_CASES) $(MODEL_CASES)/pending_listed_passes.txt); \
+	if echo "$$out" | grep -q '^FAIL listed miss "registers tt 470 MHz" registers passes' \
+	  && ! echo "$$out" | grep -q '^failures = 0$$'; then echo "ok   logic_bench fails a listed check that passes"; \
+	else echo "FAIL logic_bench let a listed check that passes go"; status=1; fi; exit $$status
+
 # Closed loops around the model. The bench exits non-zero only when it cannot run; its failures
 # are counted in its last line.
 logic-bench:
 	@mkdir -p $(MODEL_BUILD)
 	@$(MAKE) -s $(MODEL_BUILD)/logic_bench > $(MODEL_BUILD)/bench-build.log 2>&1 \
 	  || { cat $(MODEL_BUILD)/bench-build.log; exit 1; }
-	@$(MODEL_BUILD)/logic_bench $(MODEL_CASES)
+	@$(MODEL_BUILD)/logic_bench $(MODEL_CASES) signoff/pending
 
 logic-reset:
 	@mkdir -p $(LOGIC_BUILD)

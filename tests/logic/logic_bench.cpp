@@ -4,9 +4,12 @@
 #include <cstdarg>
 #include <cstdio>
 #include <cstring>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <memory>
+#include <set>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -32,6 +35,33 @@ constexpr int kSeed = 7;
 std::string cases_folder;
 std::map<std::string, Corner> corners;
 int failures = 0;
+int listed_misses = 0;
+
+// Checks that fail on purpose of no bench fault but of the design, each listed in signoff/pending
+// under an own key that starts with logic_miss, its reason opening with the case in double quotes
+// and the check's name before a colon:
+//   logic_miss_name   "cold start ss_cold 460 MHz" update step: why it misses
+// A listed check that fails prints MISS and is counted apart; one that passes is a failure, so
+// that its row goes.
+std::map<std::pair<std::string, std::string>, bool> listed;
+
+void read_listed(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::string line;
+  while (std::getline(in, line)) {
+    if (line.rfind("logic_miss", 0) != 0) continue;
+    size_t open = line.find('"');
+    size_t close = open == std::string::npos ? open : line.find('"', open + 1);
+    size_t colon = close == std::string::npos ? close : line.find(':', close);
+    if (colon == std::string::npos) throw std::runtime_error("garbled logic_miss row: " + line);
+    std::string check = line.substr(close + 1, colon - close - 1);
+    check.erase(0, check.find_first_not_of(' '));
+    if (check.empty()) throw std::runtime_error("logic_miss row without a check: " + line);
+    if (!listed.emplace(std::make_pair(line.substr(open + 1, close - open - 1), check), false).second)
+      throw std::runtime_error("logic_miss row listed twice: " + line);
+  }
+}
 
 double period_of(double mhz) { return 1e6 / mhz; }
 
@@ -82,6 +112,14 @@ class Case {
 
   void fail(const std::string& check, double time_ps, const std::string& what) {
     if (seen_[check]++ == 0) {
+      auto it = listed.find({name_, check});
+      if (it != listed.end()) {
+        it->second = true;
+        ++listed_misses;
+        std::printf("MISS %s at %.3f us: %s: %s (listed in signoff/pending)\n", name_.c_str(), time_ps * 1e-6,
+                    check.c_str(), what.c_str());
+        return;
+      }
       ++failures;
       std::printf("FAIL %s at %.3f us: %s: %s\n", name_.c_str(), time_ps * 1e-6, check.c_str(), what.c_str());
     }
@@ -212,9 +250,15 @@ class Case {
   std::array<int, kSegments> loaded_{};
 };
 
-// the coarse step that calibration takes against the table, over the mean fine count at its codes
+// The coarse step that calibration takes against the table, over the mean fine count of the two
+// bands. An exchange moves a segment's fine code by round(r), some 25 to 45 counts, so r is right
+// when it spans a coarse step in the band's mean counts. On the drawn segment's tables two
+// neighbouring counts are 0.7 to 1.25 of the mean, so the mean of the counts beside the lock codes,
+// the first reference, moved r's target by up to 15% from one lock point to the next.
 double table_ratio(const Corner& corner, int from, int to, const Codes& codes) {
-  return std::fabs(corner.segment(from, codes.fine[0]) - corner.segment(to, codes.fine[0])) / mean_fine_lsb(corner, codes);
+  double lsb = 0.0;
+  for (int c : {from, to}) lsb += (corner.segment(c, kFineCodes - 1) - corner.segment(c, 0)) / (kFineCodes - 1) / 2;
+  return std::fabs(corner.segment(from, codes.fine[0]) - corner.segment(to, codes.fine[0])) / lsb;
 }
 
 // cold start
@@ -551,10 +595,15 @@ void stop_return_case(const std::string& c, double mhz, int state, int count) {
 
 // A period that ramps beyond the top of the line: tracking follows it to the highest codes, the
 // flag falls there, and the search that follows runs off the top.
-void saturation_case() {
-  Case k("saturation at the top", "ff", 450);
+// The period ramps to a tenth beyond the line at its highest code, so beyond its reach whatever
+// the table. On the drawn segment's ff table the top band ends near 4.1 ns (265 MHz), where an
+// update comes every 30 ns, and at 50 ps/us the decisions stay one-sided long enough for the flag
+// to fall at 7.36 7.36 7.36 6.62, short of the top; at 20 ps/us the line reaches it.
+void saturation_case(double ramp_ps_per_us) {
+  Case k(format("saturation at the top, %.0f ps/us", ramp_ps_per_us), "ff", 450);
   if (!k.start()) return;
   Loop& loop = k.loop;
+  const double beyond_ps = 1.1 * kSegments * corner("ff").segment(kCoarseTop, kFineCodes - 1);
   const Codes top = deal({kCoarseTop, kCoarseTop, kCoarseTop, kCoarseTop}, kSegments * (kFineCodes - 1), 0);
   bool searched = false, rose = false, fell_at_top = false;
   k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
@@ -562,8 +611,8 @@ void saturation_case() {
     rose |= locked;
     if (!locked) fell_at_top = same_line(loop.outputs(), top);
   };
-  loop.ramp_period(50.0, 3600.0);
-  loop.run_until([&] { return loop.state() == kFail; }, 40 * kUs);
+  loop.ramp_period(ramp_ps_per_us, beyond_ps);
+  loop.run_until([&] { return loop.state() == kFail; }, (beyond_ps - period_of(450) ) / ramp_ps_per_us * kUs + 10 * kUs);
   loop.run_for(2 * kUs);
   uint16_t status = loop.read(kStatus);
   k.expect(fell_at_top, "flag falls at the top", "codes " + loop.outputs().text());
@@ -704,11 +753,17 @@ void registers_case() {
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: logic_bench CASES_FOLDER\n");
+  if (argc != 3) {
+    std::fprintf(stderr, "usage: logic_bench CASES_FOLDER PENDING\n");
     return 2;
   }
   cases_folder = argv[1];
+  try {
+    read_listed(argv[2]);
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "logic_bench: %s\n", e.what());
+    return 2;
+  }
   Loop::randomize_initial_state(kSeed);
 
   const char* tables[] = {"tt", "ss", "ff", "ss_cold"};
@@ -747,6 +802,8 @@ int main(int argc, char** argv) {
   for (const char* c : all)
     for (double mhz : {450.0, 500.0, 550.0}) ripple_case(c, mhz);
   for (const char* c : all) band_crossing_case(c);
+  // at ss and 125 C the band lies inside coarse 0, so the -40 C table carries ss's exchanges
+  band_crossing_case("ss_cold");
   // only ff reaches the crossing inside the band
   supply_drift_case("ff");
   for (const char* c : all) {
@@ -759,7 +816,8 @@ int main(int argc, char** argv) {
   for (auto [c, mhz] : {std::pair<const char*, double>{"tt", 500}, {"ss", 550}, {"ff", 500}})
     for (int state : {kSearch, kAcquire, kCalibrate, kTrack, kRamp})
       for (int count = 0; count < 8; ++count) stop_return_case(c, mhz, state, count);
-  saturation_case();
+  saturation_case(50.0);
+  saturation_case(20.0);
   for (const char* c : all) {
     period_step_case(c, 480);
     period_step_case(c, 520);
@@ -772,6 +830,13 @@ int main(int argc, char** argv) {
   for (const char* c : all) manual_case(c);
   registers_case();
 
+  for (const auto& [key, missed] : listed)
+    if (!missed) {
+      ++failures;
+      std::printf("FAIL listed miss \"%s\" %s passes: its logic_miss row in signoff/pending must go\n",
+                  key.first.c_str(), key.second.c_str());
+    }
+  std::printf("listed misses: %d (signoff/pending)\n", listed_misses);
   std::printf("failures = %d\n", failures);
   return 0;
 }
