@@ -22,7 +22,8 @@ Operating conditions
    * - Logic clock (clk_logic)
      - reference / 8
    * - Drawn segment
-     - the twelve-tap first cut, 104 x 129 um (13,392 um2); the eight-tap segment is not drawn yet
+     - eight taps, 99 x 153 um (15,110 um2); every line and loop bench simulates it extracted
+       (C only) in all four positions
 
 Ports
 -----
@@ -107,9 +108,10 @@ Registers
 Start-up and calibration
 ------------------------
 
-After reset the logic runs its own start-up, 2.6 to 3.0 us in the model (the worst of 450, 500 and
-550 MHz at each corner, model bench of the signoff run of commit 5031647). The coarse search steps one segment's coarse code at a time from zero
-(segment 0, 1, 2, 3, then 0 again), about a hundred picoseconds a step, until the detector has read
+After reset the logic runs its own start-up, 2.29 us at tt to 3.25 us at ss in the model (the worst
+of 450, 500 and 550 MHz at each corner, on the extracted segment's tables; model bench of the
+``.ci/run`` named under Performance). The coarse search steps one segment's coarse code at a time from zero
+(segment 0, 1, 2, 3, then 0 again), 81 to 149 ps a step on the extracted segment, until the detector has read
 early and then late; that change is the crossing at one period, and every segment returns to the last
 code that all four shared and that read early. Beside it the offset DAC is set by successive
 approximation on the second detector, which samples the 0 degree tap on the detector's clock. The
@@ -132,11 +134,12 @@ Performance
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit 5031647, which ended SIGNOFF OPEN. Every transistor figure is from
-schematics with wire estimates taken from the first drawing's extraction; the update step and the
-lock time are from the C++ model on the tables that the same run measured (at ss both the 125 C and
-the -40 C tables, the worse of the two). The rows not yet met or measured are listed in
-``signoff/pending``.
+on a clean clone of commit a040ec7, which passed; the signoff run ended SIGNOFF OPEN, every open
+row on the pending list (design notes, "CI with the drawn segment"). The segment is the drawn one, extracted (C only), in all four positions of every line
+and loop bench; every other block is a schematic. signoff words a row "on the schematic" whenever
+any block of the run is one. The update step and the lock time are from the C++ model on the tables
+that the same run measured on the extracted segment (at ss both the 125 C and the -40 C tables,
+the worse of the two). The rows not yet met or measured are listed in ``signoff/pending``.
 
 .. list-table:: Signoff run of the models configuration (spec/table.md, copied into this page)
    :header-rows: 1
@@ -152,35 +155,35 @@ the -40 C tables, the worse of the two). The rows not yet met or measured are li
      - Status
    * - Line delay at the lowest codes, 550 MHz covered (transistors)
      - at most 1.818
-     - 1.531
+     - 1.669
      - ns
      - ss temp=125
-     - 0.8651
-     - 1.531
+     - 0.9532
+     - 1.669
      - met on the schematic
    * - Line delay at the highest codes, 450 MHz covered (transistors)
      - at least 2.223
-     - 3.458
+     - 4.124
      - ns
      - ff temp=-40
-     - 3.458
-     - 5.631
+     - 4.124
+     - 6.679
      - met on the schematic
    * - Fine range in coarse steps, least over the bands (transistors)
      - at least 1.3
-     - 1.558
+     - 1.572
      - steps
      - ss temp=125
-     - 1.558
-     - 2.333
+     - 1.572
+     - 2.362
      - met on the schematic
    * - Overlap of adjacent coarse bands, share of the fine range, least over the bands (transistors)
      - at least 30
-     - 35.8
+     - 36.38
      - %
      - ss temp=125
-     - 35.8
-     - 57.13
+     - 36.38
+     - 57.67
      - met on the schematic
    * - Quadrature spacing error at the far lane tap, worst of four, untrimmed (transistors; the segment extracted once drawn)
      - at least -25, at most 25
@@ -208,35 +211,35 @@ the -40 C tables, the worse of the two). The rows not yet met or measured are li
      - met on the schematic
    * - Static phase error of the 360 degree tap against the reference, mean in lock, untrimmed (transistors)
      - at least -30, at most 30
-     - -2.027
+     - 2.478
      - ps
-     - ff
-     - -2.027
-     - 1.288
+     - tt
+     - 0.09323
+     - 2.478
      - met on the schematic
    * - Model against transistors, time to recover within one correction step after a 100 ps step
      - at most 20
-     - 3.568
+     - 3.898
      - %
-     - ss
-     - 3.281
-     - 3.568
+     - ff
+     - 2.826
+     - 3.898
      - met on the schematic
    * - Correction per update at the 360 degree tap after calibration (model)
      - at least 4, at most 12
-     - 4.822
+     - 13.85
      - ps
-     - tt
-     - 4.822
-     - 10.96
-     - met on the schematic
+     - ss
+     - 4.952
+     - 13.85
+     - missed on the schematic
    * - Reset to lock flag (model)
      - at most 10
-     - 3.027
+     - 3.25
      - us
      - ss
-     - 2.575
-     - 3.027
+     - 2.29
+     - 3.25
      - met on the schematic
    * - Random jitter at the far lane tap, rms (ISF estimate from simulated waveforms and device noise)
      - at most 4
@@ -312,49 +315,50 @@ the -40 C tables, the worse of the two). The rows not yet met or measured are li
      - not measured
    * - Smallest and largest fine count against the mean count, low bits and unary crossings at coarse 0 (transistors)
      - at least 0.65, at most 1.25
-     - 1.075
+     - 0.7439
      - 
-     - ff temp=-40
-     - 0.8637
-     - 1.075
+     - ss temp=-40
+     - 0.7439
+     - 1.109
      - met on the schematic
    * - Falling minus rising delay of one segment, largest magnitude over the measured codes (transistors)
      - at most 10
-     - 89.21
+     - 107.3
      - ps
      - ss temp=-40
-     - 58.9
-     - 89.21
+     - 80.77
+     - 107.3
      - missed on the schematic
    * - Main detector's flip point against the 0 degree tap at the calibrated offset code (transistors)
      - at least -3, at most 3
-     - 1.274
+     - 1.775
      - ps
-     - tt
-     - 0.4744
-     - 1.274
+     - ss
+     - 0.4193
+     - 1.775
      - met on the schematic
    * - Ten-cycle transistor correction over the model's for the same codes (transistors and model)
      - at least 0.9, at most 1.1
-     - 1.06
+     - 0.9614
      - 
-     - ff
-     - 0.9855
-     - 1.06
+     - tt
+     - 0.9614
+     - 1.01
      - met on the schematic
    * - Static phase error after the offset calibration, the plan's budget (settling run)
      - at least -15, at most 15
-     - -2.027
+     - 2.478
      - ps
-     - ff
-     - -2.027
-     - 1.288
+     - tt
+     - 0.09323
+     - 2.478
      - met on the schematic
 
 The drawn segment has its own configuration (``signoff run signoff/yqs_segment.toml``, in the same
-``.ci/run``). The drawing is still the twelve-tap first cut: its DRC passes in Magic's full rules and
-the kit's KLayout deck, but its LVS no longer matches the eight-tap schematic, its planted layout
-fault cannot show, and its one row has no value; all three are listed in ``signoff/pending``.
+``.ci/run``, SIGNOFF PASS): DRC finds nothing in Magic's full rules or the kit's KLayout deck, netgen
+matches the schematic, extraction gives 1,775 fF of wiring, and its planted layout fault (one fine
+node contact left out) fails LVS. Its segment bench reads the lowest code at 417.1 ps at ss and
+125 C (399.4 ps at -40 C), against the 435 ps that the line's 1.75 ns budget gives a segment.
 
 .. list-table:: Signoff run of the drawn segment (spec/table.md, copied into this page)
    :header-rows: 1
@@ -370,12 +374,12 @@ fault cannot show, and its one row has no value; all three are listed in ``signo
      - Status
    * - Fine range of one drawn segment in its own coarse steps, least over the bands (extracted)
      - at least 1.3
-     - 
+     - 1.565
      - steps
-     - 
-     - 
-     - 
-     - not measured
+     - ss temp=125
+     - 1.565
+     - 2.36
+     - met
 
 The quadrature row and the duty stretch row are measured by the quad bench (``make quad``,
 ``signoff/quad.toml``), which is not yet part of CI. Its ten-sample run at ss on the twelve-tap
@@ -387,25 +391,33 @@ Notes on the figures:
 
 * The closed-loop rows come from the loop bench in its two-run form. The settling run has the line,
   divider and detectors behavioural, fitted to the corner's own transistor tables (rising and
-  falling) and flip points, with the offset DAC at the code that calibration chose, and starts 100 ps
-  short of lock. The ten-cycle run has every block on transistors with the logic in co-simulation,
-  starts from an operating point of the whole loop at rest at the lock codes, and must show the
-  divider's count and one correction of the right sign against a control run that holds its codes.
-  ``locked`` needs both. The corrections were -8.11 ps at tt, -8.53 ps at ss and -8.28 ps at ff; the
-  model gives -8.23, -8.61 and -7.81 ps for the same codes, the ratios in the correction-ratio row.
-  At ff about 0.08 of that ratio is the main detector's input pair pulling tap360, which the lanes do
-  not see.
-* Before calibration the main detector's flip point is +19.4 ps (tt), +34.6 ps (ss) and +10.6 ps (ff)
-  against the 0 degree tap. The offset DAC settled at codes 10, 17 and 6 (model bench, short detector
-  form, transistors).
-* The calibration load delays the detector clock by 176 ps at tt, 201 ps at ss and 149 ps at ff
-  (model bench, transistors), 1.7 to 2.1 coarse steps.
+  falling, measured on the extracted segment) and flip points, with the offset DAC at the code that
+  calibration chose, and starts 100 ps short of lock. The ten-cycle run has every block on
+  transistors, the segment extracted, with the logic in co-simulation, starts from an operating
+  point of the whole loop at rest at the lock codes, and must show the divider's count and one
+  correction of the right sign against a control run that holds its codes. ``locked`` needs both.
+  The corrections were -6.25 ps at tt, -7.73 ps at ss and -11.53 ps at ff; the model gives -6.50,
+  -7.83 and -11.41 ps for the same codes, the ratios in the correction-ratio row.
+* Before calibration the main detector's flip point is +19.5 ps (tt), +34.4 ps (ss) and +10.5 ps (ff)
+  against the 0 degree tap. The offset DAC settled at codes 9, 15 and 5 (model bench, short detector
+  form, transistors, schematic).
+* The calibration load delays the detector clock by 173 ps at tt, 199 ps at ss and 146 ps at ff
+  (model bench, transistors, schematic).
 * The update step is the smallest and largest correction at the 360 degree tap, signed by the
   decision that made it, over eleven lock points from 450 to 550 MHz after calibration, exchanges
   included; the lock time is the worst of a cold start at 450, 500 and 550 MHz. Both come from the
-  model on the corner's own tables.
+  model on the corner's own tables of the extracted segment. At ss and 125 C the band lies inside
+  coarse 0 and no ramp exchanges; ss's exchanges come from its -40 C table, and the one update over
+  12 ps is there (+13.85 ps, an exchange at 460 MHz; design notes, "Update step on the extracted
+  segment"). At 125 C ss reads +4.95 to +8.76 ps, tt +5.55 to +11.69 ps and ff +7.97 to +11.74 ps.
 * The fine-count ratio takes the counts 0 to 4 and every unary crossing at coarse 0, and the edge
-  balance every measured code of one segment (line bench).
-* The whole loop draws 1.388 mA from vline at tt and 500 MHz (the loop bench's supply probe). The power
-  row has no bench yet.
+  balance every measured code of one segment (line bench, extracted segment).
+* The logic bench's row counts failed checks over its cases on the extracted segment's tables (tt,
+  ss, ff and ss at -40 C). Five checks of the design fail there and are listed misses in
+  ``signoff/pending``, which the bench reads and prints apart (the update over 12 ps above and its
+  twin at ff across the group crossing, no exchange in ss's band-crossing ramps at 125 C, a 50 ps/us
+  saturation ramp at 265 MHz, and a preset two coarse codes above lock at ss).
+* The whole loop draws 1.566 mA from vline at tt and 500 MHz (the loop bench's supply probe,
+  extracted segment, other blocks schematic; 2.82 mW from 1.8 V, against the plan's 2.4 mW for line
+  and ref_buf). The power row has no bench yet.
 * Random jitter is not stated: the estimator is not built yet.

@@ -975,6 +975,48 @@ CI with the eight-tap segment
    both signoff runs ended SIGNOFF OPEN. The line and model benches ran 206 to 555 s, the loop
    benches 648 to 686 s and the faults 223 s.
 
+CI with the drawn segment
+   ``.ci/run`` on a clean clone of commit 8da727c (the drawn segment extracted in all four
+   positions, the matched fine cells, the model bench's held table codes, the logic bench on the
+   extracted tables), with an empty HOME, took 1,678 s (27 min 58 s). The drawn segment's run
+   ended SIGNOFF PASS; the models configuration's spec rows ended open on the pending list, but
+   its fault ``unary_cell_halved`` failed: the fault patches ``layout/segment.py``, and without a
+   ``build`` step its run extracted the drawing made before the patch, so the line bench's counts
+   did not move (0.744 to 1.109). The fault now rebuilds the drawing (``build = "make -s
+   layout"``); by hand, the patched drawing passed DRC and LVS and the line bench at tt read a count
+   of -2.92 of the mean. The wall times inside the run, from its run folders:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Wall time
+      * - line, each of six corner-temperatures
+        - 385 to 402 s
+      * - model, tt, ss and ff (ss with its -40 C table), table codes held two periods
+        - 762, 738 and 821 s
+      * - loop, tt, ss and ff
+        - 1,019, 860 and 1,088 s
+      * - logic bench (its cases and the listed misses' reader tests) and reset test
+        - about 10 s
+      * - spec check of the models configuration, in all
+        - 1,477 s
+      * - its two faults (the unary-cell fault at the six line corner-temperatures)
+        - 175 s
+      * - the drawn segment's run: DRC, LVS and pex, then its six segment benches
+        - under 15 s, then 368 s
+
+   The extracted segment makes every transistor run slower than the schematic without wires did
+   (loop benches 648 to 686 s there), and the held table codes double the model bench's periods.
+
+   ``.ci/run`` on a clean clone of commit a040ec7 (the fault's ``build`` step only since 8da727c),
+   with an empty HOME, took 1,966 s (32 min 46 s) and passed: the drawn segment's run ended SIGNOFF
+   PASS and the models configuration's SIGNOFF OPEN, with the same spec table as the run before and
+   both faults caught (206 s). The line benches ran 379 to 429 s, the model benches 1,046 to
+   1,132 s, the loop benches 1,221 s (tt), 1,055 s (ss) and 1,354 s (ff), the spec check 1,737 s
+   and the segment's benches 383 s: the same work as the run before took a fifth longer, with
+   nothing else of ours running. The 45 minutes that CI allows leave about 12 minutes over this.
+
 Layout
 ------
 
@@ -1155,19 +1197,89 @@ Coarse step a fifth longer than on the schematic
    coarse 0 (the fine cells' own wiring), so the range in coarse steps stays near the schematic's
    (1.52 against 1.56 at ss and 125 C in the segment bench).
 
-Model tables on the extracted segment
-   With the extracted segment in the models configuration (``signoff run`` of the tree that
-   commits the drawing), the model bench at ss stopped on its own check: the table built from the
-   coarse-0 fine profile and each band's measured ends missed a measured code by 1.09 ps against
-   its 1 ps bound, in the -40 C table (falling: 5.40 ps against 3 ps). The drawn fine profile
-   changes more from band to band than the schematic's did (0.45 ps at most there). The update
-   step at tt and ff came out +4.90 to +12.72 ps and +7.02 to +12.53 ps, over the 12 ps limit: the
-   drawn fine cells' gate bars and local interconnect add to each unit, so a fine count is about a
-   fifth larger than on the schematic (fine range 227 against 188 ps at coarse 0, ss and 125 C, in
-   the register deck above). This is the first attempt at both on the extracted segment; the unit
-   capacitor (or the cells' count) must come down by about 6% while the fine range stays at 1.43
-   coarse steps or more at ss, where it is 1.52, and the table check needs a measured middle code
-   in each band. Neither is done yet; the three rows that the model bench gives at ss are listed.
+Update step on the extracted segment
+   First attempt, the drawing as first committed: with the extracted segment in the models
+   configuration (``signoff run`` of that tree) the model bench read +4.90 to +12.72 ps at tt and
+   +7.02 to +12.53 ps at ff against 4 to 12 ps, and stopped at ss on its own table check (a built
+   rising table missed a measured code by 1.09 ps, a falling one by 5.40 ps). The largest update at
+   tt was three counts at a binary 1-to-2 carry, each 4.2 ps against a mean of 3.4 ps.
+
+   Cause: a least-squares fit of the cells' weights to the measured coarse-0 tables (in mean
+   counts, 1, 2, 4 and 8 wanted) read bit 0 at 0.98 to 1.01, bit 1 at 2.09 to 2.11, bit 2 at 3.95
+   and the unary cells at 7.7 to 8.2. Each switch pair feeds a lower cell by local interconnect
+   and an upper one by metal 1, metal 2 and metal 1 again, and the extraction put 0.65 fF of wire
+   on every lower cell's node against 1.33 to 1.47 fF on every upper one. Bit 1 is one upper cell,
+   bit 2 and every unary cell are half lower, so the count into bit 1 read 1.12 to 1.27 of the
+   mean and the count into bit 2 or a unary cell 0.72 to 0.84.
+
+   Second attempt: a metal 1 stub on every lower cell beside the upper cell's first run, 1.0 um
+   wide (1.16 um under unary cell 4, which sits under the fine node's riser and read 7.73), and a
+   short narrow one on bit 0 (``layout/segment.py``, ``STUB``). The lower cells now carry 1.49 to
+   1.64 fF and the upper 1.41 to 1.59 fF; the fine node gained 0.5 fF (13.4 fF), the lowest code
+   at ss and 125 C moved from 415.6 to 417.1 ps and the segment's fine range from 1.518 to 1.565
+   coarse steps (``signoff run signoff/yqs_segment.toml``). On the tables of the third attempt
+   below, the refit reads bit 0 at 0.97 to 1.04, bit 1 at 2.07 to 2.09 and the unary cells at 7.75
+   to 8.25 over tt, ss, ff and ss at -40 C (the later cells count more, as the node they load is
+   slower), the fitted counts run from 0.68 to 1.23 of the mean, and the measured ones, with 0.16
+   to 0.26 ps rms of table noise, from 0.67 to 1.23. The
+   model bench then read +5.46 to +9.01 ps at tt; at ss it still stopped on its falling-table
+   check.
+
+   The table check at ss: the falling misses sat at every check code whose fine code ends in a
+   unary step (8, 16, 48, 56). In a deck of the extracted segment at ss and 125 C, (0, 8) after
+   (0, 7) fell 3.4 ps sooner in the period that loads it than in the next one at the same code,
+   and (0, 16) after (0, 15) 4.0 ps sooner, while the rising delays agreed within 0.3 ps: the
+   falling edge of a load's own period arrives a few hundred ps after a unary cell switches on,
+   before its node has charged. The coarse-0 sweep reads every count in such a period, the check
+   codes follow other codes, so the falling table took the sweep's transient and the checks did
+   not. The model bench now holds every table code two periods and reads its falling delay in
+   the second (``TABLE_HOLD``), and builds each half of a band (0 to 31, 32 to 63) between that
+   band's own measured codes, since the unary crossing's count also changes from band to band.
+   Check codes moved inside the halves (8, 16 and 47 at coarse 5; 15, 48 and 56 at coarse 7). The
+   worst misses are now 0.23, 0.62 and 0.51 ps rising and 0.75, 1.83 and 0.41 ps falling (tt,
+   ss, ff). The tables cost twice the periods: the model bench took 432 to 491 s a corner with the
+   three corners side by side on this machine.
+
+   Third attempt, the tables as above on the second drawing (``signoff sim`` of the model bench
+   on the tree of commit 227dfb6, every corner): +5.55 to +11.69 ps at tt, +7.97 to +11.74 ps at
+   ff, +4.95 to +8.76 ps at ss and 125 C and +5.95 to +13.85 ps at ss and -40 C, lock within
+   3.25 us and the flip point after calibration within 1.78 ps at every corner. At ss and 125 C the
+   fine range holds the whole band inside coarse 0, so no ramp there exchanges; the model now
+   prints its exchanges and the bench requires them over a corner's inputs, which the -40 C
+   input gives (8). The one update over 12 ps is an exchange at 460 MHz and -40 C: calibration
+   read r = 34 where the band's coarse step is 35.0 mean counts, the exchange moved the fine code
+   by 34 counts across a step worth 35, and the error (about one count, 3.8 ps) added to the
+   update's two counts.
+
+   Why this is near the structure's limit: r comes from two values of F, each the mean of 16
+   tracking updates at k = 1, and in the model, which has no detector noise, the limit cycle is a
+   clean two-code dither, so each F is known to half a count and r to about one; on these tables r
+   came out 34, 35 or 36 at -40 C for a 35.0-count step. The bands' coarse steps themselves differ
+   by 33.7 to 35.7 counts (the last band short, the group crossing long), so even an exact r leaves
+   -1.2 to +1.1 counts of exchange error (``exchange error`` of round(r) against every band end).
+   With a count of 3.6 to 3.9 ps at ss and -40 C and k = 2, an update is 7.3 to 7.7 ps, and one
+   and a half counts of exchange error take it past 12 ps. Candidates weighed: smaller counts (the
+   fine range must stay 1.43 coarse steps or more, 1.565 now, so at most a tenth less; not enough);
+   a calibration that steps all four segments, so that r is read to a quarter of a count (a change
+   to the plan's calibration, RV19's load and the logic bench); equal coarse steps at the last band
+   and the group crossing (the dummy pair after tap 7 already loads it; the rest is drawn wire).
+   The drawing and tables of the third attempt are kept: they meet the row at tt, ff and ss at
+   125 C and every other model row at every corner; the row stays listed with its best figure.
+
+   The logic bench on these tables (``tests/cases/model_*.txt``, copied from that run): its
+   check of r took as the true ratio the coarse step over the mean of the two counts beside the
+   lock codes, which on the drawn tables moved by up to 15% from one lock point to the next
+   (0.7 to 1.25 a count); it now takes the mean count of the two bands, the span an exchange moves
+   across. Its saturation case ramped to 3600 ps, which the extracted ff line now reaches (top
+   4.12 ns); it ramps a tenth beyond the table's top, at 50 ps/us, where the flag falls at
+   7.36 7.36 7.36 6.62, short of the top, as the loop follows only with one-sided decisions at
+   265 MHz, and at 20 ps/us, where it falls at the top. Five checks fail on the extracted tables
+   and stay in as listed misses (``logic_miss`` rows in ``signoff/pending``, which the bench reads):
+   the -40 C update at 460 MHz above, the same exchange error at ff across the group crossing
+   (+12.07 ps), no exchange in the ss band-crossing ramps at 125 C (the case also runs on the
+   -40 C table, where it passes), the 50 ps/us saturation ramp, and a preset of two coarse codes
+   above lock at ss, which puts the line at 1.59 T (a coarse step is 583 ps of line there against
+   480 ps on the schematic), past the late window, so tracking walks it to 2 T.
 
 The twelve-tap first drawing:
 
@@ -1420,8 +1532,8 @@ Whole path sized for the drawn wires (not adopted)
 What was run
 ~~~~~~~~~~~~
 
-``signoff run signoff/yqs_segment.toml`` on the eight-tap drawing (7 min 13 s on this machine,
-beside the models configuration's run): DRC finds no violation in Magic's full rules or the
+``signoff run signoff/yqs_segment.toml`` on the first eight-tap drawing (7 min 13 s on this
+machine, beside the models configuration's run): DRC finds no violation in Magic's full rules or the
 kit's KLayout deck, netgen matches the schematic, and pex gives 1,765 fF of wiring on a
 15,110 um² cell. The segment bench gives ``segment_fine_range`` 1.518 coarse steps at ss and
 125 C, the least of the six corner-temperatures (2.281 the most), with the register settled at
@@ -1432,16 +1544,25 @@ figures under the first drawing above are one-off runs of ``benches/blocks/segme
 register figures under "Register too slow on the drawn wires" come from a copy of the segment
 bench's deck, not from a bench.
 
-The models configuration on the extracted segment (``signoff run signoff/yucquadspine.toml``,
-27 min of spec benches on this machine, beside the segment's run): the line benches give the
-lowest codes 1.663 ns at ss and 125 C (1.818 ns limit), the highest 4.094 ns at ff and -40 C
-(at least 2.223 ns), a fine range of 1.524 coarse steps and a band overlap of 34.4% (both at ss
-and 125 C), each fine count 0.672 to 1.169 of the mean, and falling minus rising 77.3 to
-108.2 ps (listed). The loop benches lock at tt, ss and ff with a static phase error of -3.57,
-+3.27 and -2.34 ps, the model within 2.8 to 4.3% of the settling run and a correction ratio of
-0.970, 0.970 and 0.989; the whole loop draws 1.488 mA from vline at tt and 500 MHz (2.68 mW
-from 1.8 V, against the 2.4 mW that the plan gives line and reference buffer). The model bench
-is listed above under "Model tables on the extracted segment".
+On the first eight-tap drawing the models configuration (``signoff run
+signoff/yucquadspine.toml``, 27 min of spec benches on this machine, beside the segment's run) gave
+the lowest codes 1.663 ns at ss and 125 C, the highest 4.094 ns at ff and -40 C, a fine range of
+1.524 coarse steps and a band overlap of 34.4%, each fine count 0.672 to 1.169 of the mean, and
+falling minus rising 77.3 to 108.2 ps; the loops locked at tt, ss and ff with the whole loop
+drawing 1.488 mA from vline at tt and 500 MHz.
+
+With the matched fine cells (the second drawing, under "Update step on the extracted segment"),
+in the ``.ci/run`` of commits 8da727c and a040ec7: the segment's own run passes DRC, LVS and pex (1,775 fF of
+wiring), ``segment_fine_range`` is 1.565 coarse steps at ss and 125 C (2.36 the most) and the
+lowest code 417.1 ps there and 399.4 ps at ss and -40 C. The models configuration gives the
+lowest codes 1.669 ns at ss and 125 C (1.818 ns limit), the highest 4.124 ns at ff and -40 C (at
+least 2.223 ns), a fine range of 1.572 coarse steps and a band overlap of 36.4% (both at ss and
+125 C), each fine count 0.744 to 1.109 of the mean, and falling minus rising 80.8 to 107.3 ps
+(listed). The loop benches lock at tt, ss and ff with a static phase error of +2.48, +0.09 and
++0.21 ps, the model within 2.8 to 3.9% of the settling run and a correction ratio of 0.961, 0.988
+and 1.010; the whole loop draws 1.566 mA from vline at tt and 500 MHz (2.82 mW from 1.8 V, against
+the 2.4 mW that the plan gives line and reference buffer; the power bench, not yet built, will
+split it by block). The model bench's rows are under "Update step on the extracted segment".
 
 Quad bench
 ----------

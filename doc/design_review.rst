@@ -180,7 +180,11 @@ tt, the figures below were worked from the notes or by hand.
      - Fine loads from one repeated unit capacitor, upper bits unary; the model's table carries every
        count at coarse 0.
      - Line bench ``fine_count_ratio`` (own row, 0.65 to 1.25) at every corner and both temperature
-       ends. Model ``update_step`` over 11 lock points at every corner.
+       ends. Model ``update_step`` over 11 lock points at every corner. On the drawn segment the
+       upper and lower cells of a switch pair carried unequal wire, which put the count into bit 1
+       at up to 1.27 of the mean; metal stubs on the lower cells even them (design notes, "Update
+       step on the extracted segment"). The row is met at tt, ff and ss at 125 C and missed at ss
+       and -40 C (+13.85 ps, one exchange), listed.
    * - RV2
      - Each segment's falling edge 66 ps behind its rising one at tt.
      - costs the duty row
@@ -267,11 +271,15 @@ not been run at. A second review then read the revised plan. The plan was fixed 
      - breaks range and lock once extracted; power
      - Eight taps in two groups of four with a NAND2 between them, seven pairs and a dummy, seven
        thermometer bits; wire estimates from the first drawing's extraction.
-     - Line bench at tt, ss and ff, both temperature ends, on the schematic with wire estimates from
-       the first drawing's extraction (``range_min_delay``, ``range_max_delay``, ``fine_range``,
-       ``band_overlap``; every coarse step printed and the group crossing named). Not covered yet: the
-       redrawn segment, extracted, in all four positions, and its ``segment_fine_range``; the drawn
-       segment is still the twelve-tap first cut (listed in ``signoff/pending``).
+     - The eight-tap segment is drawn (``layout/segment.py``) and ``signoff run
+       signoff/yqs_segment.toml`` signs it off alone: DRC in Magic and the kit's deck, LVS, C-only
+       extraction and ``segment_fine_range`` at every corner and both temperature ends (1.565 coarse
+       steps least, at ss and 125 C; lowest code 417.1 ps there against the 435 ps budget). In the
+       models configuration the extracted segment takes the place of its children, so the line,
+       model and loop benches simulate it in all four positions: ``range_min_delay``,
+       ``range_max_delay``, ``fine_range`` and ``band_overlap`` at tt, ss and ff, both temperature
+       ends (figures in the datasheet, from the ``.ci/run`` named there). The schematic keeps no wire
+       estimates.
    * - RV12
      - "Late" lasts only from T to 3T/2 - 4 delta. A shared step of four coarse codes, a first trial of
        128 fine counts, or a held line after the reference returns at another frequency can jump past
@@ -284,7 +292,11 @@ not been run at. A second review then read the revised plan. The plan was fixed 
        ss table at -40 C, cold starts at every 10 MHz from 450 to 550 MHz at each corner with the flag
        never up near 2T, and a stop at 450 MHz with a return at 550 MHz. Model bench at ss on both
        temperature ends. A single jump past the window is stepped back by the next decision in the
-       model, so the old search's mutants pass these cases (design notes).
+       model, so the old search's mutants pass these cases (design notes). The logic bench's tables
+       are the extracted segment's (tt, ss, ff and ss at -40 C, each with its measured fall minus
+       rise). One case fails there and is listed: a preset two coarse codes above lock at ss puts
+       the line at 1.59 T, past the window, and tracking walks it to 2T (a preset is taken as
+       written).
    * - RV13
      - After a reference stop the first clk_logic edge acts on a decision from before the stop, so a
        window can carry two updates.
@@ -326,10 +338,12 @@ not been run at. A second review then read the revised plan. The plan was fixed 
      - The line drew 1.58 mA from vline at tt (about 2.84 mW) against 2.6 mW for line and ref_buf.
      - puts the power row at risk
      - Eight taps; 2.4 mW for line and ref_buf at tt.
-     - Not covered yet: the power bench is not built. The loop bench's supply probe reads 1.388 mA
-       from vline at tt and 500 MHz on the schematic (2.50 mW from the 1.8 V vddl; signoff run of
-       commit 5031647), against 1.58 mA for the twelve-tap loop, after the chain stop; with ref_buf's
-       own share that is over the 2.4 mW budget (design notes, "Chain stopped past the tap in use").
+     - Not covered yet: the power bench is not built. The loop bench's supply probe on the extracted
+       segment reads the whole loop's vline current at tt and 500 MHz (the datasheet gives the figure
+       of the ``.ci/run`` it names; 1.488 mA, 2.68 mW from the 1.8 V vddl, in the signoff run of the
+       first drawing's commit), against 1.388 mA on the schematic without wires; the line and
+       ref_buf alone are over the 2.4 mW budget once ref_buf's own share is added (design notes,
+       "Chain stopped past the tap in use").
    * - RV19
      - Calibration at coarse 0 needs F >= r + 10, which ties it to the lowest line delay; with the
        extracted segment neither direction fits at ss and 550 MHz.
@@ -339,8 +353,11 @@ not been run at. A second review then read the revised plan. The plan was fixed 
      - Logic bench: a step-up calibration at ss and 550 MHz with the load, cal_en high exactly over
        both F measurements and r within 10% of the table's; model cold starts at every corner with the
        load's measured delay (``cal_load_ps`` in the model bench: 149, 176 and 201 ps at ff, tt and ss,
-       1.72 to 2.08 coarse steps over both temperature ends).
-       Not covered yet: the same on the extracted segment.
+       1.72 to 2.08 coarse steps over both temperature ends). The same on the extracted segment: the
+       logic bench's step-up calibration at ss and 550 MHz and its cold starts at ss from 450 to
+       550 MHz at 125 and -40 C run on the extracted segment's measured tables, with the load's
+       measured delay (199 ps at ss); at ss and 125 C every lock point is at coarse 0 and calibrates
+       upward through the load.
    * - RV20
      - With a NAND3 the taps of the group whose nfet sits low in the stack are about 10 ps slower, so one
        r misprices the exchange at the group crossing and the crossing sets the band overlap.
@@ -350,4 +367,6 @@ not been run at. A second review then read the revised plan. The plan was fixed 
      - Line bench: every coarse step at every corner and both temperature ends, the step into the
        second group within about 1% of the others; ``fine_over_largest_step`` printed beside
        ``band_overlap``. Logic bench: a supply drift at ff carrying exchanges across coarse 3 to 4 both
-       ways, every signed step 4 to 12 ps.
+       ways, every signed step 4 to 12 ps. On the extracted segment's ff table the group crossing's
+       step is still the longest (26.7 counts against 25.2 to 26.5 for the others), and one exchange across it makes
+       +12.07 ps: a listed miss of that case, with the update-step row's miss at ss and -40 C.

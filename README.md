@@ -27,50 +27,51 @@ gdstk), and every transistor bench of the loop simulates it extracted, in all fo
 
 ## Results
 
-The figures below come from the signoff runs of the commit that put the drawn segment in the loop
-(`signoff run signoff/yucquadspine.toml`, its `spec/table.md`, and `signoff run
-signoff/yqs_segment.toml`), run on this machine before `.ci/run`; both list open rows, and the
-design notes ("CI with the drawn segment") give the `.ci/run` that repeats them on a clean clone.
-The segment is extracted from its layout (C only) in every line and loop bench; the other blocks
-are schematics. Model figures come from the C++ model on tables measured on the extracted segment.
-Rows not met, and those not built yet, are listed in `signoff/pending`.
+The figures below come from the `.ci/run` on a clean clone of commit a040ec7, which passed (its
+signoff runs `signoff run signoff/yucquadspine.toml`, SIGNOFF OPEN with its `spec/table.md`, and
+`signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI with the drawn
+segment") give its wall times. The segment is extracted from its layout (C only) in every line and loop
+bench, in all four positions; the other blocks are schematics. Model figures come from the C++
+model on tables measured on the extracted segment. Rows not met, and those not built yet, are
+listed in `signoff/pending`.
 
 | Figure | Limit | Result | Bench | Source |
 |---|---|---|---|---|
 | Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; ten-cycle run: extracted segment, other blocks schematic |
-| Static phase error | ±30 ps (plan ±15 ps) | −3.57 (tt), +3.27 (ss), −2.34 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
-| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.8 to 4.3% | `loop` | model and settling run |
-| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.970 (tt), 0.970 (ss), 0.989 (ff) | `loop` | extracted segment and model |
-| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz | 4 to 12 ps | +4.90 to +12.72 (tt), +7.02 to +12.53 ps (ff): missed, listed; no value at ss, where the model bench stops on its own table check | `model` | model on the extracted segment's tables |
-| Reset to lock flag | ≤ 10 us | 2.29 (tt), 2.56 us (ff); no value at ss (as above) | `model` | model |
-| Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.55 (tt), +0.42 ps (ff); no value at ss (as above) | `model` | schematic |
+| Static phase error | ±30 ps (plan ±15 ps) | +2.48 (tt), +0.09 (ss), +0.21 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
+| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.8 to 3.9% | `loop` | model and settling run |
+| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.961 (tt), 0.988 (ss), 1.010 (ff) | `loop` | extracted segment and model |
+| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz | 4 to 12 ps | +5.55 to +11.69 (tt), +7.97 to +11.74 (ff), +4.95 to +8.76 (ss, 125 °C); +5.95 to +13.85 ps at ss and −40 °C: missed, listed | `model` | model on the extracted segment's tables |
+| Reset to lock flag | ≤ 10 us | 2.29 (tt) to 3.25 us (ss) | `model` | model on the extracted segment's tables |
+| Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.55 (tt), +1.78 (ss), +0.42 ps (ff) | `model` | schematic |
 | Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 173 (tt), 199 (ss), 146 ps (ff) | `model` | schematic |
-| Line delay at the lowest codes | ≤ 1.818 ns | 1.663 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
-| Line delay at the highest codes | ≥ 2.223 ns | 4.094 ns worst (ff, −40 °C) | `line`, −40 and 125 °C | extracted segment |
-| Fine range | ≥ 1.3 coarse steps | 1.524 worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
-| Band overlap | ≥ 30% of the fine range | 34.4% worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
-| Each fine count against the mean count | 0.65 to 1.25 | 0.672 to 1.169 | `line`, −40 and 125 °C | extracted segment |
-| Falling minus rising delay of a segment | ≤ 10 ps | 108.2 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
-| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.488 mA (2.68 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
-| Logic bench failures (230 cases at the tt, ss and ff tables and ss at −40 °C, calibration failures included) | 0 | 0 | `logic` | RTL (Verilator) around the C++ model, on the schematic segment's tables |
+| Line delay at the lowest codes | ≤ 1.818 ns | 1.669 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Line delay at the highest codes | ≥ 2.223 ns | 4.124 ns worst (ff, −40 °C) | `line`, −40 and 125 °C | extracted segment |
+| Fine range | ≥ 1.3 coarse steps | 1.572 worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Band overlap | ≥ 30% of the fine range | 36.4% worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Each fine count against the mean count | 0.65 to 1.25 | 0.744 to 1.109 | `line`, −40 and 125 °C | extracted segment |
+| Falling minus rising delay of a segment | ≤ 10 ps | 107.3 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
+| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.566 mA (2.82 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
+| Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, calibration failures included) | 0 | 0, with 5 listed misses of the design (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
-| Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,765 fF of wiring, 15,110 um² | `signoff run signoff/yqs_segment.toml` | layout |
-| Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.518 worst (ss, 125 °C); lowest code 415.6 ps there | `segment` | extracted segment |
+| Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,775 fF of wiring, 15,110 um² | `signoff run signoff/yqs_segment.toml` | layout |
+| Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.565 worst (ss, 125 °C); lowest code 417.1 ps there | `segment` | extracted segment |
 | Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps on the twelve-tap schematic, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`) | schematic, mismatch |
 | Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% on the twelve-tap schematic, 5.5% in one eight-tap sample at tt: missed | quad bench | schematic |
 
 ![Line delay against code](doc/plots/tuning.png)
 
 The tuning curves are the four-segment line's delay at every code, from the segment tables that the
-model bench of the signoff run of commit 5031647 built at tt, ss and ff (schematic segment, with
-the wire estimates that the drawing has since replaced; not yet redrawn from the extracted one). Every count is measured at
-coarse 0; in the other bands the ends are measured and the coarse-0 profile is scaled between them.
-The grey lines are the limits on the lowest codes (1.818 ns, dashed) and on the highest (2.223 ns,
-dotted).
+model bench measured on the extracted segment at tt, ss and ff (`signoff sim` of the model bench on
+the tree of commit 227dfb6, the tables in `tests/cases/model_*.txt`; drawn by
+`benches/plot_tuning.py`). Every count is measured at coarse 0; in the other bands both halves of
+the fine range are measured at their ends (fine 0, 31, 32 and 63) and the coarse-0 profile is
+scaled between them. The grey lines are the limits on the lowest codes (1.818 ns, dashed) and on
+the highest (2.223 ns, dotted).
 
 ![Typical lock transient](doc/plots/lock_tt.png)
 
-The lock transient is the tt settling run of that same signoff run of commit 5031647: the 360° tap's error against the
+The lock transient is the tt settling run of the signoff run of commit 5031647 (schematic segment with wire estimates; not yet redrawn on the extracted one): the 360° tap's error against the
 reference and the total fine count F, from a preset 100 ps short of lock (behavioural line fitted
 to the tt table, transistor flip points).
 
