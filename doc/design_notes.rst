@@ -1103,7 +1103,7 @@ summed over every capacitor on the net, ground and coupling alike, beside the wi
      - 10.2 fF each
      - 10.2 fF (grp0), 17.8 and 20.2 fF (grp1, grp2)
    * - fine
-     - 12.9 fF
+     - 13.4 fF (12.9 fF before the fine cells' matching stubs)
      - 12.5 fF
      - 12.5 fF
    * - out, output stage middle node
