@@ -248,7 +248,7 @@ def saved_nodes():
 
 
 def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
-    """Deck of one segment stepped through codes, one code a reference period."""
+    """Deck of one segment stepped through codes, each held hold reference periods."""
     folder = Path(folder)
     trtol = TRTOL if trtol is None else trtol
     head = yqsbench.header(folder, settings)

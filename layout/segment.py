@@ -348,14 +348,13 @@ def cap_strip(cell, x, y, fingers, pad, top):
 STRIP_GAP = 0.69
 # capacitor region: two strips, then the poly end cap and the spacing to the rail's tap
 CAP_SPAN = STRIP_GAP + 0.42 + 0.77
-# the stubs end where the upper cells' first run does, 0.19 um under the middle rail
-FINE_STUB_TOP = 1.6 + CAP_SPAN - 0.19
-# Lower cells' matching stubs: (half width, top above the switch diffusion). Fitted to the
+# Lower cells' matching stubs: (half width, top above the switch diffusion, or None to end where
+# the upper cell's first run does, 0.19 um under the middle rail). Fitted to the
 # extracted tables at tt and ss (weights in mean counts, 1, 2, 4 and 8 wanted): bit 0 read 0.98
 # to 1.00 against bit 1's 2.09 to 2.11, so its stub is short; unary cell 4, under the fine node's
 # riser, read 7.73 against 7.9 to 8.2 for the others, so its stubs are as wide as the spacing to
 # the upper cell's run allows.
-STUB = {None: (0.5, FINE_STUB_TOP), "f0": (0.13, 1.3), "u4": (0.58, FINE_STUB_TOP)}
+STUB = {None: (0.5, None), "f0": (0.13, 1.3), "u4": (0.58, None)}
 
 
 class FineRow:
@@ -409,15 +408,16 @@ class FineRow:
             # upper cell's wire was about 0.75 fF more, which made a bit 2 or unary count (one
             # lower and one upper cell) 0.72 to 0.84 of the mean step against 1.12 to 1.27 for
             # the count into bit 1 (extracted, tt and ss)
+            run_top = yr1 - 0.19
             half, top = STUB.get(controls[2 * i], STUB[None])
             square(cell, LI, ca, ys + 0.9, 0.165)
             square(cell, MCON, ca, ys + 0.9, 0.085)
-            box(cell, MET1, ca - half, ys + 0.725, ca + half, ys + top)
+            box(cell, MET1, ca - half, ys + 0.725, ca + half, run_top if top is None else ys + top)
             # upper capacitors: metal 1, metal 2 over the middle rail, metal 1 again
             box(cell, LI, cb - 0.085, ys + 0.045, cb + 0.085, ys + 1.065)
             square(cell, LI, cb, ys + 0.9, 0.165)
             square(cell, MCON, cb, ys + 0.9, 0.085)
-            box(cell, MET1, cb - 0.13, ys + 0.725, cb + 0.13, yr1 - 0.19)
+            box(cell, MET1, cb - 0.13, ys + 0.725, cb + 0.13, run_top)
             yc2 = cap_strip(cell, node, y2, 3, cb, yr2 + 0.24)
             square(cell, MCON, cb, yc2, 0.085)
             box(cell, LI, cb - 0.085, yc2 - 0.165, cb + 0.085, yc2 + 0.165)

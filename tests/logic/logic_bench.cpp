@@ -8,7 +8,6 @@
 #include <functional>
 #include <map>
 #include <memory>
-#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -612,7 +611,7 @@ void saturation_case(double ramp_ps_per_us) {
     if (!locked) fell_at_top = same_line(loop.outputs(), top);
   };
   loop.ramp_period(ramp_ps_per_us, beyond_ps);
-  loop.run_until([&] { return loop.state() == kFail; }, (beyond_ps - period_of(450) ) / ramp_ps_per_us * kUs + 10 * kUs);
+  loop.run_until([&] { return loop.state() == kFail; }, (beyond_ps - period_of(450)) / ramp_ps_per_us * kUs + 10 * kUs);
   loop.run_for(2 * kUs);
   uint16_t status = loop.read(kStatus);
   k.expect(fell_at_top, "flag falls at the top", "codes " + loop.outputs().text());
