@@ -381,7 +381,8 @@ node contact left out) fails LVS. Its segment bench reads the lowest code at 417
      - 2.36
      - met
 
-The quadrature row and the duty stretch row are measured by the quad bench (``make quad``,
+The quadrature row and the duty stretch row are measured by the quad bench (``make quad``, run
+outside CI on a commit that was not recorded; design notes, "Quadrature missed under mismatch";
 ``signoff/quad.toml``), which is not yet part of CI. Its ten-sample run at ss on the twelve-tap
 schematic (each sample re-locked by a code sweep in its own run) gave spacing errors of -30.8 to
 +53.4 ps at the far lane tap, six of ten outside 25 ps, and duty-cycle errors of 4.3 to 6.9%; on the

@@ -56,7 +56,7 @@ listed in `signoff/pending`.
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
 | Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,775 fF of wiring, 15,110 um² | `signoff run signoff/yqs_segment.toml` | layout |
 | Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.565 worst (ss, 125 °C); lowest code 417.1 ps there | `segment` | extracted segment |
-| Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps on the twelve-tap schematic, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`) | schematic, mismatch |
+| Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps on the twelve-tap schematic, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`, a run outside CI whose commit was not recorded; design notes, "Quadrature missed under mismatch") | schematic, mismatch |
 | Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% on the twelve-tap schematic, 5.5% in one eight-tap sample at tt: missed | quad bench | schematic |
 
 ![Line delay against code](doc/plots/tuning.png)
