@@ -1017,6 +1017,12 @@ CI with the drawn segment
    and the segment's benches 383 s: the same work as the run before took a fifth longer, with
    nothing else of ours running. The 45 minutes that CI allows leave about 12 minutes over this.
 
+   The last ``.ci/run``, on a clean clone of commit 522ccd9 (the drawing script's stub ends
+   taken from the upper run's own end, with the drawn geometry unchanged, the unary-cell fault
+   re-cut against it, documents), with an empty HOME, took 1,886 s (31 min 27 s) and passed with
+   the same spec table: the segment's run SIGNOFF PASS, the models configuration's SIGNOFF OPEN,
+   both faults caught (190 s).
+
 Layout
 ------
 
