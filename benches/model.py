@@ -57,7 +57,7 @@ COLD_WORKERS = 2
 LOGIC_DELAY_PS = 2000.0
 
 MODEL = yqsbench.ROOT / "model" / "build" / "yqs_model"
-MODEL_FIGURES = ("update_step_ps", "lock_time_us", "exchanges")
+MODEL_FIGURES = ("update_step_ps", "lock_time_us", "exchanges", "exchange_step_ps")
 OFFSET_CODES = 32
 DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps", "code", "flip_after_cal_ps")
 
@@ -561,8 +561,8 @@ def run_model(path, folder, output="model_output.txt"):
 
 def model_figures(text):
     """update_step_ps twice (smallest, largest, each signed by the decision that made it),
-    lock_time_us once and exchanges (updates that carried one, over every ramp) once, from the
-    model's output."""
+    lock_time_us once, exchanges (exchange windows over every ramp) once, and where there was one
+    exchange_step_ps twice (smallest, largest, signed as the updates), from the model's output."""
     found = {name: [] for name in MODEL_FIGURES}
     for line in text.splitlines():
         match = yqsbench.FIGURE.match(line)
@@ -579,7 +579,13 @@ def model_figures(text):
     exchanges = found["exchanges"][0]
     if exchanges < 0 or exchanges != int(exchanges):
         raise BenchError(f"model printed {exchanges:g} exchanges")
-    return dict(update_step_ps=(low, high), lock_time_us=found["lock_time_us"][0], exchanges=int(exchanges))
+    windows = found["exchange_step_ps"]
+    if len(windows) != (2 if exchanges else 0):
+        raise BenchError(f"model printed exchange_step_ps {len(windows)} times after {exchanges:g} exchanges")
+    if windows and windows[0] > windows[1]:
+        raise BenchError("model printed the largest exchange window first")
+    return dict(update_step_ps=(low, high), lock_time_us=found["lock_time_us"][0], exchanges=int(exchanges),
+                exchange_step_ps=tuple(windows) or None)
 
 
 def table_misses(inputs):
@@ -599,16 +605,18 @@ def check_misses(rise_ps, fall_ps):
 
 def worst_figures(figures):
     """The worse of each figure over several inputs: the smallest step, the largest, the longest
-    lock; and the exchanges of all of them, of which the corner must have one at least, so that
-    its update step includes an update that carries one."""
+    lock, the smallest and largest exchange window; and the exchanges of all of them, of which the
+    corner must have one at least, so that its exchange row is judged."""
     if not figures:
         raise BenchError("no model figures")
     exchanges = sum(f["exchanges"] for f in figures)
     if exchanges == 0:
         raise BenchError("no ramp at this corner crossed an exchange")
+    windows = [f["exchange_step_ps"] for f in figures if f["exchange_step_ps"]]
     return dict(update_step_ps=(min(f["update_step_ps"][0] for f in figures),
                                 max(f["update_step_ps"][1] for f in figures)),
-                lock_time_us=max(f["lock_time_us"] for f in figures), exchanges=exchanges)
+                lock_time_us=max(f["lock_time_us"] for f in figures), exchanges=exchanges,
+                exchange_step_ps=(min(w[0] for w in windows), max(w[1] for w in windows)))
 
 
 def main(argv=None):
@@ -652,13 +660,18 @@ def main(argv=None):
     figures = []
     for k, (temp, path, _) in enumerate(inputs):
         found = run_model(path, folder, "model_output.txt" if k == 0 else "model_output_cold.txt")
+        windows = found["exchange_step_ps"]
         print(f"model at {temp:g} C: update step {found['update_step_ps'][0]:+.2f} to "
-              f"{found['update_step_ps'][1]:+.2f} ps, lock in {found['lock_time_us']:.2f} us")
+              f"{found['update_step_ps'][1]:+.2f} ps, lock in {found['lock_time_us']:.2f} us, "
+              + (f"{found['exchanges']} exchange windows {windows[0]:+.2f} to {windows[1]:+.2f} ps"
+                 if windows else "no exchange"))
         figures.append(found)
     worst = worst_figures(figures)
     yqsbench.emit("update_step_ps", worst["update_step_ps"][0])
     yqsbench.emit("update_step_ps", worst["update_step_ps"][1])
     yqsbench.emit("lock_time_us", worst["lock_time_us"])
+    yqsbench.emit("exchange_step_ps", worst["exchange_step_ps"][0])
+    yqsbench.emit("exchange_step_ps", worst["exchange_step_ps"][1])
     print(f"runtime_s {time.time() - started:.0f}")
     return 0
 

@@ -103,7 +103,8 @@ Registers
      - [4:0] offset DAC code: present code when read, preset value when written
    * - 12
      - LOWEST
-     - lowest line delay in coarse steps, four fractional bits (reset 12.5), used for the fine step
+     - lowest line delay in coarse steps, four fractional bits (reset 181, 11.31 steps, from the
+       extracted segment's tables), used for the fine step
 
 Start-up and calibration
 ------------------------
@@ -117,17 +118,27 @@ code that all four shared and that read early. Beside it the offset DAC is set b
 approximation on the second detector, which samples the 0 degree tap on the detector's clock. The
 total fine count F is then counted up in steps of eight until it reads late, found inside the last
 step by successive approximation and averaged over 16 updates. One segment's coarse code is then
-stepped to measure r, the counts per coarse step: down from code 1 or more, else up. A step up
-switches on the calibration load in the detector's clock branch for both of its F measurements, so the
-loop locks later by the load's delay, F has room for the step, and the delay cancels out of r. The
-fine step follows from REF_PS, LOWEST and the codes at lock without the load:
+stepped to measure r, the counts per coarse step: down from code 1 or more, else up. F is taken
+three times, before the step (A), with it (B) and after stepping back (A'), and r = B - (A + A')/2,
+which cancels a steady drift of the line. Where A and A' differ by more than one count the line
+drifts too fast, and the step is made again from A'. A step up switches on the calibration load in
+the detector's clock branch for all three measurements, so the loop locks later by the load's
+delay, F has room for the step, and the delay cancels out of r. The fine step follows from REF_PS,
+LOWEST and the codes at lock without the load:
 
   fine step = REF_PS / (r (LOWEST + sum of the coarse codes) + F)
 
-k is the whole number nearest 8 ps / fine step. In tracking an up/down counter of decisions moves
-the line by k counts only at plus or minus N, and a segment that comes within k counts of a fine end
-exchanges one coarse step for round(r) counts beside the update. After a reference stop and return,
-or a loss of lock, the logic searches again from the held offset code.
+k is the whole number nearest 7.5 ps / fine step. Every count lies within 0.65 to 1.25 of the mean,
+so k times the mean count must stay between 6.2 and 9.6 ps for every update to land in 4 to 12 ps,
+and 7.5 ps leaves room for a fine step read a few percent off the band's mean near the lock point.
+
+In tracking an up/down counter of decisions moves the line by k counts only at plus or minus N. Where
+those counts would leave a segment within k counts of a fine end, that window instead exchanges the
+segment's coarse step for round(r) fine counts, and the k counts follow in the next window. The lock
+flag falls on a run of one-sided decisions (L) and rises again after a balanced window; tracking
+carries on either way. The logic searches again from the held offset code after a reference stop
+and return, when tracking saturates at either end of the line, or after a one-sided run of 128
+decisions, which no drift that tracking can follow gives.
 
 Performance
 -----------

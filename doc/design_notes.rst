@@ -579,6 +579,57 @@ Update step over 12 ps at tt
    line's; the eight-tap line's lowest code is 12.2 to 12.9 mean coarse steps (model bench). LOWEST
    now resets to 12.5 steps, and the same table gives 4.82 to 10.23 ps.
 
+Exchange riding on an update
+   The update-step row's miss at ss and -40 C (+13.85 ps at 460 MHz) and the ff drift case's
+   +12.07 ps were exchanges made in the same window as the update's k counts. The bands' coarse
+   steps differ by about a count from one rounded r, and that error rode on the update. A window
+   that would exchange now makes the exchange alone, and the counts follow in the next window in
+   the direction that asked for them. The model and the logic bench record exchange windows apart
+   from updates, and the model bench prints them as ``exchange_step_ps``.
+
+LOWEST from the extracted tables
+   LOWEST still reset to 12.5 coarse steps, the schematic's ratio, where the extracted tables read
+   11.30 to 11.46. The fine step then read about 5% low. It now resets to 181 (11.31 steps).
+
+k on its boundary at ff
+   The extracted ff table's mean count is 3.22 ps, just above the 3.20 ps boundary between k = 2
+   and k = 3 for an 8 ps aim. Calibration reads the counts near the lock point, which gave a fine
+   step of 3.13 to 3.24 ps, and chose k = 3 at five of eleven lock points. The largest count (1.23
+   of the mean) then made 11.41 ps in the model, and 12.4 to 12.8 ps in a first form of the logic
+   bench's band-end drifts, where the supply ran the line 3 to 4% slower than at calibration. Every
+   count lies within 0.65 to 1.25 of the mean, so an update stays inside 4 to 12 ps for k times the
+   mean between 6.2 and 9.6 ps. k is now the whole number nearest 7.5 ps over the fine step, which
+   gives k = 2 at every lock point of the four extracted tables.
+
+Loss of lock sent tracking to the search
+   A falling flag sent the sequencer back to the search. In the review's model runs a drift of half
+   the loop's slew rate at ss then cost a 590 ps phase hit, and because the search needed the flag up first, a preset or manual
+   exit at 1.59 T at ss tracked to 2 T and raised the flag there. The flag now only falls. The search
+   follows a reference return, saturation at an end of the line, or a one-sided run of 128
+   decisions, which is longer than any drift the loop can follow gives and enough to cross the
+   narrowest late window; that run is counted in tracking whether the flag is up or not.
+
+r under drift
+   r was B - A, two values of F about half a microsecond apart, so a supply still settling moved the
+   line between them. Calibration now takes A, B and A' (back at the first code), r = B - (A + A')/2,
+   and runs again from A' while A and A' differ by more than one count. A supply settling from 3%
+   off at 1% a microsecond repeats calibration three or four times in the logic bench.
+
+r checked against the counts crossed
+   The logic bench first held r within one count of the coarse step in the band's mean counts. It
+   failed in 12 cases (r 41.0 against 39.4 at ss and 550 MHz, 33.0 against 31.5 at tt and
+   480 MHz): calibration measures the step in the counts that F crosses near the lock point, and on
+   the extracted tables those run up to 5% off the band's mean. r is now held within one count of
+   the step in the counts crossed, found from the table, and within 10% of the band's mean step;
+   what the difference does to an exchange is judged by every exchange window's 12 ps bound.
+
+Listed misses without bounds
+   A listed check turned its first failure into a miss and dropped the later ones, so a wrong-way
+   update in a listed case would have passed. Each ``logic_miss`` row now gives the bound of its
+   figure, every failure of it is judged against the bound, and a row whose reason starts with
+   "premise" (a case whose premise the table does not hold) is counted apart from the design's
+   misses.
+
 Model
 -----
 

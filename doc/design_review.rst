@@ -224,7 +224,8 @@ tt, the figures below were worked from the notes or by hand.
    * - RV8
      - Counts within 0.5 to 1.5 of the mean still let k = 3 make 13.4 ps at ss.
      - breaks the update-step row
-     - Every count within 0.65 to 1.25 of the mean, k nearest 8 ps.
+     - Every count within 0.65 to 1.25 of the mean, k nearest 8 ps (now 7.5 ps, design notes, "k on
+       its boundary at ff").
      - As RV1.
    * - RV9
      - One switch a unit capacitor doubles the fine node's drain, about +25 ps a segment at ss, and
@@ -286,7 +287,8 @@ not been run at. A second review then read the revised plan. The plan was fixed 
        it, and the loop locks at two periods.
      - false lock at 2T
      - The search steps one segment at a time and returns to the last shared code that read early.
-       Acquisition counts F up by at most 8. After a stop or a loss of lock the logic searches again.
+       Acquisition counts F up by at most 8. After a stop the logic searches again, and in tracking
+       after a one-sided run of 128 decisions (RV23).
        The model and the settling run draw each tap's pulse with its measured fall minus rise.
      - Logic bench: 4 delta of 400 ps at ss and 550 MHz, a 261 ps late window at ss, the measured
        ss table at -40 C, cold starts at every 10 MHz from 450 to 550 MHz at each corner with the flag
@@ -294,9 +296,8 @@ not been run at. A second review then read the revised plan. The plan was fixed 
        temperature ends. A single jump past the window is stepped back by the next decision in the
        model, so the old search's mutants pass these cases (design notes). The logic bench's tables
        are the extracted segment's (tt, ss, ff and ss at -40 C, each with its measured fall minus
-       rise). One case fails there and is listed: a preset two coarse codes above lock at ss puts
-       the line at 1.59 T, past the window, and tracking walks it to 2T (a preset is taken as
-       written).
+       rise). A preset two coarse codes above lock at ss puts the line at 1.59 T, past the window;
+       since RV23 it ends locked at T (below).
    * - RV13
      - After a reference stop the first clk_logic edge acts on a decision from before the stop, so a
        window can carry two updates.
@@ -351,7 +352,7 @@ not been run at. A second review then read the revised plan. The plan was fixed 
      - A switched calibration load on the detector-clock branch for both F measurements of a step-up
        calibration; its delay cancels out of r.
      - Logic bench: a step-up calibration at ss and 550 MHz with the load, cal_en high exactly over
-       both F measurements and r within 10% of the table's; model cold starts at every corner with the
+       all three F measurements and r within one count of the step (RV22); model cold starts at every corner with the
        load's measured delay (``cal_load_ps`` in the model bench: 149, 176 and 201 ps at ff, tt and ss,
        1.72 to 2.08 coarse steps over both temperature ends). The same on the extracted segment: the
        logic bench's step-up calibration at ss and 550 MHz and its cold starts at ss from 450 to
@@ -366,7 +367,119 @@ not been run at. A second review then read the revised plan. The plan was fixed 
        largest coarse step.
      - Line bench: every coarse step at every corner and both temperature ends, the step into the
        second group within about 1% of the others; ``fine_over_largest_step`` printed beside
-       ``band_overlap``. Logic bench: a supply drift at ff carrying exchanges across coarse 3 to 4 both
-       ways, every signed step 4 to 12 ps. On the extracted segment's ff table the group crossing's
-       step is still the longest (26.7 counts against 25.2 to 26.5 for the others), and one exchange across it makes
-       +12.07 ps: a listed miss of that case, with the update-step row's miss at ss and -40 C.
+       ``band_overlap``. Logic bench: supply drifts carrying exchanges across every band end both
+       ways at each table (RV21). On the extracted segment's ff table the group crossing's step is
+       still the longest (26.7 counts against 25.2 to 26.5 for the others); since each exchange takes
+       a window of its own, its error no longer rides on an update.
+
+Review of the extracted loop
+----------------------------
+
+The loop with the drawn segment extracted into all four positions was reviewed by reading its
+netlists, logic, model, benches and pending list and the logs of a clean-clone ``.ci/run``, by
+runs of the loop model on the extracted tables (cold starts at nine frequencies, supply drifts in
+lock and during start-up, reference stops), and by transistor runs of the loop in its limit cycle.
+RV21 to RV25 and RV29 are logic, model and logic bench, and are covered below. RV26 to RV28 and
+RV30 need transistor runs and circuit changes, and no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV21
+     - The update-step row's miss (+13.85 ps at ss and -40 C, 460 MHz) and the ff drift case's
+       +12.07 ps are an exchange made in the same window as an update: the bands' steps differ by
+       about one count from one rounded r, and that error rides on the update.
+     - breaks the update-step row
+     - A window that would exchange makes the exchange alone (coarse +-1, fine -+round(r)); the k
+       counts follow in the next window, in the direction that asked for them.
+     - Model bench: ``update_step`` over updates alone and the ``exchange_step`` row (every exchange
+       window within +-12 ps) at tt, ss and ff, ss on both temperature ends. Logic bench: drifts
+       across every band end of each table, exchanges both ways, every exchange window within
+       +-12 ps, and in every case an exchange window that moves more than one segment fails.
+   * - RV22
+     - LOWEST reset to 12.5 coarse steps, the schematic's, where the extracted tables read about
+       11.3, so the fine step read about 5% low and k came out one high at ff; the logic bench took k
+       within one, r within 10% and LOWEST anywhere from 11 to 14 steps.
+     - thins update step at ff; hides calibration errors
+     - LOWEST resets to 181 (11.31 steps). The aim for k became 7.5 ps, since calibration reads the
+       counts near the lock point and the ff table's mean count lies on the 8 ps aim's boundary
+       (design notes, "k on its boundary at ff").
+     - Logic bench, every cold start and drift case: k as the table's mean count at the lock codes
+       gives it (either neighbour within 2% of a boundary), r within one count of the step in the
+       counts that calibration crosses and within 10% of the step in the band's mean counts, and
+       LOWEST's reset exactly 181.
+   * - RV23
+     - A drift of half the loop's slew rate at ss gives 16-decision one-sided runs, the flag falls and
+       the logic searches again (a 590 ps phase hit). The other way, a preset or a manual exit at
+       1.59 T at ss walks to 2 T with the flag up, since the search came only on a fall of a flag
+       that was up.
+     - phase hit in lock; false lock at 2 T
+     - The flag still falls on a 16-decision run, but tracking carries on and the flag rises after
+       the next balanced window. The logic searches again after a reference return, on saturation
+       at an end of the line, or on a one-sided run of 128 decisions counted in tracking whether the
+       flag is up or not.
+     - Logic bench: a supply drift at 0.8 of the loop's slew rate down and up at each table with no
+       search; period steps from 500 to 480 and 520 MHz with no search; a preset and a manual exit at
+       1.59 T at ss, each ending locked at T; the saturation cases, where the search starts at the
+       top.
+   * - RV24
+     - r came from two values of F taken about half a microsecond apart, so a supply still settling
+       after power-up moved the line between them: r up to 16% off and updates to 13.5 ps.
+     - breaks the update-step row after a drifting start
+     - Three values in the order A, B, A', r = B - (A + A')/2; where A and A' differ by more than one
+       count, calibration runs again from A'.
+     - Logic bench: cold starts with the supply settling from 3% fast or slow at 1% a microsecond and
+       drifting 1% at 0.1% a microsecond, at each table: r and k checked as for RV22, updates 4 to
+       12 ps, the flag within 10 us. Model ``lock_time``.
+   * - RV25
+     - Two of the five listed logic misses were cases whose premise the table does not hold, and a
+       listed check dropped every later failure of its case, whatever its size or sign.
+     - a listed miss hides any failure
+     - Each listed miss carries the bound of its figure and every failure of it is judged against
+       that bound; a row whose reason starts with "premise" is counted apart from the design's
+       misses.
+     - ``make logic-bench-test``: lists without a bound, with a reversed or garbled one, and a failure
+       outside its bound all fail; one inside its bound counts as a miss. The two premise rows are in
+       ``signoff/pending``; no miss of the design is listed.
+   * - RV26
+     - At the same codes the transistor loop's line is about 37 ps longer than the model's tables,
+       since the one-segment table bench loads its taps less than the loop does; the count row judges
+       11 of 63 counts.
+     - thins range and count margins unseen
+     - Taps loaded as in the loop in the table and line benches, a four-segment extracted line at the
+       two range corners, every count judged.
+     - Not covered yet.
+   * - RV27
+     - The static phase error row's figure comes from the behavioural settling run; no transistor run
+       dithers in lock.
+     - the binding row has no transistor figure
+     - A transistor run of the loop in its limit cycle at every corner, preset at the transistor
+       loop's own lock codes.
+     - Not covered yet.
+   * - RV28
+     - The ss -40 C model input takes its flip points, offset DAC table and calibration-load delay from
+       the 125 C runs.
+     - minor
+     - Measure them at -40 C, or say which are carried over and why.
+     - Not covered yet; the model input still says in its note which values come from 125 C.
+   * - RV29
+     - The planted search fault runs off the top in every case, so the two-period check has never been
+       seen to fail.
+     - the 2 T guard is untested
+     - A second search fault that ends at two periods.
+     - Fault ``search_shared_only`` (the crossing judged only at shared codes): the logic bench's
+       two-period case on the ss table with a 261 ps late window ends at 2 T with the flag up, and
+       the bench fails.
+   * - RV30
+     - Each load window's charge, drawn by the code registers through the line's supply filter, dips
+       vline by about 3 mV; the tap follows (7 ps pp at tt, 15 at ss) and the static phase error read
+       on transistors is about -10 ps.
+     - static phase error off by 10 ps; jitter at the logic rate
+     - The code registers and their clock gate supplied apart from vline.
+     - Not covered yet.

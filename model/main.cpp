@@ -74,7 +74,7 @@ void print_calibration(Loop& loop) {
 
 // cold start, tracking, then a slow ramp to the far end of the band
 int figures(const Corner& corner) {
-  std::vector<double> smallest, largest, lock_times;
+  std::vector<double> smallest, largest, lock_times, exchange_low, exchange_high;
   long exchanges = 0;
   bool failed = false;
 
@@ -108,13 +108,19 @@ int figures(const Corner& corner) {
       failed = true;
       continue;
     }
-    std::printf("  tracking and ramp to %.0f MHz: steps %+.2f%s to %+.2f%s ps over %ld updates, %ld with an exchange%s\n",
-                far_mhz, steps.stats.smallest, steps.stats.smallest_exchange ? " (exchange)" : "", steps.stats.largest,
-                steps.stats.largest_exchange ? " (exchange)" : "", steps.stats.updates, steps.stats.exchanges,
-                loop.locked() ? "" : ", lock flag low at the end");
+    std::printf("  tracking and ramp to %.0f MHz: steps %+.2f to %+.2f ps over %ld updates", far_mhz,
+                steps.stats.smallest, steps.stats.largest, steps.stats.updates);
+    if (steps.exchanges.updates)
+      std::printf(", exchange windows %+.2f to %+.2f ps over %ld", steps.exchanges.smallest, steps.exchanges.largest,
+                  steps.exchanges.updates);
+    std::printf("%s\n", loop.locked() ? "" : ", lock flag low at the end");
     smallest.push_back(steps.stats.smallest);
     largest.push_back(steps.stats.largest);
-    exchanges += steps.stats.exchanges;
+    if (steps.exchanges.updates) {
+      exchange_low.push_back(steps.exchanges.smallest);
+      exchange_high.push_back(steps.exchanges.largest);
+    }
+    exchanges += steps.exchanges.updates;
   }
 
   if (!smallest.empty()) {
@@ -127,7 +133,12 @@ int figures(const Corner& corner) {
   // corner's inputs: at ss and 125 C the eight-tap segment's fine range holds the whole band at
   // coarse 0, so the ramps there make none, while the -40 C input's do.
   std::printf("exchanges = %ld\n", exchanges);
-  if (exchanges == 0) std::printf("no ramp crossed an exchange\n");
+  if (exchanges == 0) {
+    std::printf("no ramp crossed an exchange\n");
+  } else {
+    std::printf("exchange_step_ps = %.3f\n", smallest_of(exchange_low));
+    std::printf("exchange_step_ps = %.3f\n", largest_of(exchange_high));
+  }
   return failed ? 1 : 0;
 }
 

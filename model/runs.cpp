@@ -6,29 +6,38 @@
 
 namespace yqs {
 
-void StepStats::add(double step_ps, bool exchange) {
-  if (updates == 0 || step_ps < smallest) {
-    smallest = step_ps;
-    smallest_exchange = exchange;
-  }
-  if (updates == 0 || step_ps > largest) {
-    largest = step_ps;
-    largest_exchange = exchange;
-  }
+void StepStats::add(double step_ps) {
+  if (updates == 0 || step_ps < smallest) smallest = step_ps;
+  if (updates == 0 || step_ps > largest) largest = step_ps;
   ++updates;
   total += step_ps;
-  if (exchange) ++exchanges;
+}
+
+bool exchanged(const Update& u) {
+  for (int s = 0; s < kSegments; ++s)
+    if (u.after.coarse(s) != u.before.coarse(s)) return true;
+  return false;
 }
 
 // An early decision asks for a longer line, so its correction counts positive when the tap moves
 // later, and a late decision's when it moves earlier. A wrong-way correction reads negative.
 void StepRecorder::take(const Update& u) {
-  if (!enabled || u.state_before != kTrack || u.state != kTrack || u.after == u.before) return;
+  if (u.state_before != kTrack || u.state != kTrack) {
+    pending_ = false;
+    return;
+  }
+  if (!enabled || u.after == u.before) return;
+  bool up = pending_ ? pending_up_ : u.decision;
   double moved = loop_.tap_error_ps(u.after) - loop_.tap_error_ps(u.before);
-  double step = u.decision ? moved : -moved;
-  bool exchange = false;
-  for (int s = 0; s < kSegments; ++s) exchange |= u.after.coarse(s) != u.before.coarse(s);
-  stats.add(step, exchange);
+  double step = up ? moved : -moved;
+  if (exchanged(u)) {
+    exchanges.add(step);
+    pending_ = true;
+    pending_up_ = up;
+  } else {
+    stats.add(step);
+    pending_ = false;
+  }
 }
 
 // The register file leaves reset through its synchroniser a few logic clocks after rst_n, and a

@@ -13,16 +13,13 @@ namespace yqs {
 constexpr double kResetHoldPs = 100000.0;
 constexpr long kRegisterResetClocks = 3;
 
-// correction of the 360 deg tap by each update in tracking, signed by the decision that made it
+// what each window in tracking moves the 360 deg tap, signed by the decision that asked for it
 struct StepStats {
   double smallest = 0.0;
   double largest = 0.0;
-  bool smallest_exchange = false;
-  bool largest_exchange = false;
   double total = 0.0;
   long updates = 0;
-  long exchanges = 0;
-  void add(double step_ps, bool exchange);
+  void add(double step_ps);
   double mean() const { return updates ? total / updates : 0.0; }
 };
 
@@ -42,17 +39,23 @@ struct Preset {
   double target_ps = 0.0;      // lock line plus the offset asked for
 };
 
-// a run's rising clk_logic edges, taken in tracking only
+// A run's rising clk_logic edges, taken in tracking only: the updates of k counts apart from the
+// exchange windows. The counts that follow an exchange window go the way its decision asked.
 class StepRecorder {
  public:
   explicit StepRecorder(Loop& loop) : loop_(loop) {}
   void take(const Update& u);
   StepStats stats;
+  StepStats exchanges;
   bool enabled = true;
 
  private:
   Loop& loop_;
+  bool pending_ = false;
+  bool pending_up_ = false;
 };
+
+bool exchanged(const Update& u);
 
 double release_reset(Loop& loop);
 ColdStart cold_start(Loop& loop, double limit_ps);

@@ -258,9 +258,12 @@ void test_linear_lock() {
     steps.take(u);
     if (u.state == kTrack && u.locked) lines.push_back(loop.line_ps(u.after));
   };
-  ColdStart start = cold_start(loop, 20e6);
-  check("straight line locks", start.locked, fmt("%.3f us", start.lock_time_ps * 1e-6));
-  if (!start.locked) return;
+  // the straight line's lowest delay is 1000 ps, 15.625 steps of 64 ps
+  double released = release_reset(loop);
+  loop.write(kLowest, 250);
+  bool locked = loop.run_until([&] { return loop.locked(); }, 20e6);
+  check("straight line locks", locked, fmt("%.3f us", (loop.now() - released) * 1e-6));
+  if (!locked) return;
 
   // offset: the largest code with 1.5 code < 18 ps is 11
   int offset = loop.read(kOffset) & 0x1f;
@@ -340,6 +343,31 @@ void test_loop_controls() {
         steps.stats.updates == 2 && near(steps.stats.largest, 8.0, 1e-9) && near(steps.stats.smallest, -8.0, 1e-9),
         fmt("%.3f to %.3f ps", steps.stats.smallest, steps.stats.largest));
 
+  // an exchange window of 64 - 31 x 2 = +2 ps on an early decision, then its counts on a late one
+  StepRecorder windows(loop);
+  u.before = deal({3, 3, 3, 3}, 240, 11);
+  u.after = u.before;
+  u.after.therm[0] = thermometer(4);
+  u.after.fine[0] -= 31;
+  u.decision = true;
+  windows.take(u);
+  u.before = u.after;
+  u.after.fine[1] += 1;
+  u.after.fine[2] += 1;
+  u.after.fine[3] += 1;
+  u.after.fine[0] += 1;
+  u.decision = false;
+  windows.take(u);
+  check("exchange window apart, +2 ps, and its counts +8 ps the way it asked",
+        windows.exchanges.updates == 1 && near(windows.exchanges.largest, 2.0, 1e-9) && windows.stats.updates == 1 &&
+            near(windows.stats.largest, 8.0, 1e-9),
+        fmt("exchange %.3f ps, update %.3f ps", windows.exchanges.largest, windows.stats.largest));
+  u.before = u.after;
+  u.after.fine[0] += 1;
+  windows.take(u);
+  check("the next update signed by its own decision", windows.stats.updates == 2 && near(windows.stats.smallest, -2.0, 1e-9),
+        fmt("%.3f ps", windows.stats.smallest));
+
   Codes codes = deal({3, 3, 3, 3}, 100, 11);
   double line = loop.line_ps(codes);
   loop.set_supply_scale(1.1);
@@ -395,10 +423,14 @@ void test_picking() {
         recovery_ps({{0, 60}, {1, 30}, {2, 0.4}, {3, 7.2}, {4, 0.4}, {5, 7.2}}, 3.8, 6.8, 4) == 2.0);
 
   StepStats s;
-  s.add(9.0, false);
-  s.add(5.0, true);
-  s.add(7.0, false);
-  check("step statistics", s.smallest == 5.0 && s.largest == 9.0 && s.updates == 3 && s.exchanges == 1);
+  s.add(9.0);
+  s.add(5.0);
+  s.add(7.0);
+  check("step statistics", s.smallest == 5.0 && s.largest == 9.0 && s.updates == 3 && near(s.mean(), 7.0, 1e-12));
+  StepStats t;
+  t.add(-3.0);
+  t.add(4.0);
+  check("step statistics in the other order", t.smallest == -3.0 && t.largest == 4.0 && t.updates == 2);
 }
 
 }  // namespace

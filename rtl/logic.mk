@@ -40,18 +40,28 @@ model-test: $(MODEL_BUILD)/test_model $(MODEL_BUILD)/yqs_model
 	    echo "FAIL yqs_model exits 0 on $$input"; status=1; \
 	  else echo "ok   yqs_model refuses $$input"; fi; done; exit $$status
 
-# The logic bench's reader of listed misses: a missing, garbled or doubled list stops it, and a
-# listed check that passes counts as a failure.
+# The logic bench's reader of listed misses: a missing, garbled, unbounded or doubled list stops
+# it; a listed check that passes, or fails with its figure outside the listed bound, counts as a
+# failure, and one that fails inside it as a miss.
 logic-bench-test: $(MODEL_BUILD)/logic_bench
 	@status=0; for list in $(MODEL_CASES)/no_such_pending.txt $(MODEL_CASES)/pending_garbled.txt \
-	  $(MODEL_CASES)/pending_twice.txt; do \
+	  $(MODEL_CASES)/pending_twice.txt $(MODEL_CASES)/pending_no_bound.txt \
+	  $(MODEL_CASES)/pending_reversed_bound.txt $(MODEL_CASES)/pending_garbled_bound.txt; do \
 	  if $(MODEL_BUILD)/logic_bench $(MODEL_CASES) $$list > /dev/null 2>&1; then \
 	    echo "FAIL logic_bench runs on $$list"; status=1; \
 	  else echo "ok   logic_bench refuses $$list"; fi; done; \
 	out=$$($(MODEL_BUILD)/logic_bench $(MODEL_CASES) $(MODEL_CASES)/pending_listed_passes.txt); \
 	if echo "$$out" | grep -q '^FAIL listed miss "registers tt 470 MHz" registers passes' \
 	  && ! echo "$$out" | grep -q '^failures = 0$$'; then echo "ok   logic_bench fails a listed check that passes"; \
-	else echo "FAIL logic_bench let a listed check that passes go"; status=1; fi; exit $$status
+	else echo "FAIL logic_bench let a listed check that passes go"; status=1; fi; \
+	out=$$($(MODEL_BUILD)/logic_bench $(MODEL_CASES) $(MODEL_CASES)/pending_outside_bound.txt); \
+	if echo "$$out" | grep -q '^FAIL band crossing ss 450 MHz .*exchange seen: .*figure 0 outside its listed bound \[1, 4\]$$' \
+	  && ! echo "$$out" | grep -q '^failures = 0$$'; then echo "ok   logic_bench fails a listed check outside its bound"; \
+	else echo "FAIL logic_bench let a listed check outside its bound go"; status=1; fi; \
+	out=$$($(MODEL_BUILD)/logic_bench $(MODEL_CASES) $(MODEL_CASES)/pending_inside_bound.txt); \
+	if echo "$$out" | grep -q '^MISS band crossing ss 450 MHz .*exchange seen: ' \
+	  && echo "$$out" | grep -q '^listed misses: 1 of the design, 0 whose'; then echo "ok   logic_bench counts a listed check inside its bound"; \
+	else echo "FAIL logic_bench did not count a listed check inside its bound"; status=1; fi; exit $$status
 
 # Closed loops around the model. The bench exits non-zero only when it cannot run; its failures
 # are counted in its last line.

@@ -1,7 +1,7 @@
 // Fine step in ps and update step k from the calibrated loop.
 // The line holds r * (LOWEST/16 + sum of coarse codes) + F fine counts at lock, so one count is
 // REF_PS divided by that. We multiply by shift and add, divide by restoring long division, one bit
-// a clock, and then count k up while (2k - 1) * step stays within 2 * 8 ps, the k nearest 8 ps.
+// a clock, and then count k up while (2k + 1) * step stays within 2 * 7.5 ps, the k nearest 7.5 ps.
 module yqs_fine_step_calc (
   input  logic        clk,
   input  logic        rst_n,
@@ -16,8 +16,10 @@ module yqs_fine_step_calc (
   output logic        done
 );
 
-  // 8 ps times 256, doubled for the rounding
-  localparam logic [17:0] TWICE_TARGET = 18'd4096;
+  // 7.5 ps times 256, doubled for the rounding. Every count lies within 0.65 to 1.25 of the mean,
+  // so k times the mean must stay within 6.2 to 9.6 ps; 7.5 ps rather than 8 keeps the smaller k
+  // where the fine step, read near the lock point, comes out a few percent under the band's mean.
+  localparam logic [17:0] TWICE_TARGET = 18'd3840;
 
   // one quotient bit a step, from 2^16 down
   localparam logic [4:0] DIVIDE_STEPS = 5'd17;

@@ -3,7 +3,8 @@
 // at lock, measures the fine counts per coarse step and from them sets the update step k, then
 // tracks with k counts an update, dealt round-robin over the four segments. The lock detector
 // watches the tracking updates. A stopped reference clears the flag at once and holds the codes,
-// and once it returns, or after a loss of lock, the sequence starts again from the search.
+// and once it returns, or when tracking saturates or runs one way far too long, the sequence
+// starts again from the search.
 module yqs_logic (
   input  logic              clk,
   input  logic              rst_n,
@@ -50,6 +51,7 @@ module yqs_logic (
   logic [4:0]       target_offset;
   logic [3:0]       state;
   logic             lost;
+  logic             runaway;
   logic             cal_failed;
   logic [2:0]       fail_cause;
   logic             offset_end;
@@ -96,7 +98,6 @@ module yqs_logic (
   logic decide;
   logic update;
   logic update_up;
-  logic saturated;
 
   yqs_sequencer u_sequencer (
     .clk           (clk),
@@ -104,7 +105,7 @@ module yqs_logic (
     .ref_ok        (ref_ok),
     .decision      (decision),
     .decision0     (decision0),
-    .lost          (lost),
+    .runaway       (runaway),
     .enable        (enable),
     .manual        (manual),
     .threshold     (threshold),
@@ -131,8 +132,7 @@ module yqs_logic (
     .tracking      (tracking),
     .decide        (decide),
     .update        (update),
-    .update_up     (update_up),
-    .saturated     (saturated)
+    .update_up     (update_up)
   );
 
   // lock
@@ -144,11 +144,11 @@ module yqs_logic (
     .early      (decision),
     .update     (update),
     .up         (update_up),
-    .saturated  (saturated),
     .window_sel (window_sel),
     .run_sel    (run_sel),
     .locked     (locked),
-    .lost       (lost)
+    .lost       (lost),
+    .runaway    (runaway)
   );
 
   // coarse select as a thermometer

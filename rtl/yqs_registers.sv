@@ -82,8 +82,8 @@ module yqs_registers (
       target_coarse <= '0;
       target_fine   <= '0;
       target_offset <= '0;
-      // 12.5 steps: the model bench reads 12.2 to 12.9 for the eight-tap line over the corners
-      lowest        <= 16'd200;
+      // 11.3 steps: the extracted segment's tables read 11.30 to 11.46 over the corners
+      lowest        <= 16'd181;
       loss_count    <= '0;
     end else begin
       if (cal_load) begin

@@ -1,17 +1,19 @@
 // Start-up sequence and code registers of the quadrature DLL.
 // From reset we search the coarse codes one segment at a time, with the detector offset
-// calibration beside it, and find the total fine count F. Segment 0 then steps by one coarse code
-// and F is found again, which gives r, the fine counts per coarse step, and from r and the locked
-// codes the fine step and k; a step up from coarse 0 takes both of its counts with the calibration
-// load on. Tracking follows, filtered by an up/down decision counter. A reference stop or a loss
-// of lock sends us back to the search, from the held offset code.
+// calibration beside it, and find the total fine count F. Calibration then takes F three times,
+// before segment 0's coarse step (A), with it (B) and after stepping back (A'), so that r, the
+// fine counts per coarse step, is B - (A + A')/2 whatever a linear drift of the line did; a step
+// up from coarse 0 takes all three with the calibration load on. From r and the locked codes come
+// the fine step and k. Tracking follows, filtered by an up/down decision counter. A reference
+// return, saturation at an end of the line or a one-sided run too long for any drift sends us back
+// to the search, from the held offset code; a falling lock flag alone does not.
 module yqs_sequencer (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             ref_ok,
   input  logic             decision,
   input  logic             decision0,
-  input  logic             lost,
+  input  logic             runaway,
 
   input  logic             enable,
   input  logic             manual,
@@ -42,8 +44,7 @@ module yqs_sequencer (
   output logic             tracking,
   output logic             decide,
   output logic             update,
-  output logic             update_up,
-  output logic             saturated
+  output logic             update_up
 );
 
   typedef enum logic [3:0] {
@@ -56,11 +57,13 @@ module yqs_sequencer (
     STATE_FAIL      = 4'd6
   } state_t;
 
-  // calibration: F_a with the load (step up only), F_b after segment 0's step, then the arithmetic
+  // calibration: A with the load (step up only; a step down takes F_0 as A), B after segment 0's
+  // step, A' after the step back, then the arithmetic
   typedef enum logic [1:0] {
-    CAL_LOADED  = 2'd0,
+    CAL_BEFORE  = 2'd0,
     CAL_STEPPED = 2'd1,
-    CAL_ARITH   = 2'd2
+    CAL_BACK    = 2'd2,
+    CAL_ARITH   = 2'd3
   } cal_phase_t;
 
   localparam logic [2:0] CAUSE_RAN_OFF  = 3'd1;
@@ -71,6 +74,10 @@ module yqs_sequencer (
   localparam logic [9:0] RATIO_LOW    = 10'd32;
   localparam logic [9:0] RATIO_HIGH   = 10'd252;
   localparam logic [9:0] UP_HEADROOM  = 10'd40;
+  // A and A' more than one count apart: the line drifts too fast for r, so calibrate again
+  localparam logic [9:0] DRIFT_LIMIT  = 10'd4;
+  // A' is counted up from this far below A, which reads early under any drift that passes
+  localparam logic [7:0] BACK_MARGIN  = 8'd16;
 
   state_t          state, state_next;
   cal_phase_t      cal_phase, cal_phase_next;
@@ -83,8 +90,11 @@ module yqs_sequencer (
   logic            ran, ran_next;             // active since the last restart or preset
   logic            step;
   logic [9:0]      total_0, total_0_next;     // F at lock without the load, times 4
-  logic [9:0]      total_a, total_a_next;     // F before segment 0's step, times 4
-  logic            clamped_a, clamped_a_next;
+  logic [9:0]      total_a, total_a_next;     // A, F before segment 0's step, times 4
+  logic [9:0]      total_b, total_b_next;     // B, F with segment 0 stepped, times 4
+  logic            clamped_a, clamped_a_next; // a clamp in any count of this calibration
+  logic            pending, pending_next;     // an exchange window's counts still to come
+  logic            pending_up, pending_up_next;
   logic            cal_en_next;
   logic            cal_failed_next;
   logic [2:0]      fail_cause_next;
@@ -177,14 +187,26 @@ module yqs_sequencer (
   // calibration arithmetic
   logic       arithmetic_start;
   logic       arithmetic_done;
-  logic [9:0] ratio_measured;
-  logic [7:0] restored;
-  logic [7:0] mean_rounded;
-  logic       step_down;
+  logic [11:0] ends_sum;
+  logic [11:0] twice_b;
+  logic [11:0] twice_ratio;
+  logic [9:0]  ratio_measured;
+  logic [9:0]  drift;
+  logic [7:0]  restored;
+  logic [7:0]  mean_rounded;
+  logic [7:0]  back_from;
+  logic        step_down;
 
-  assign ratio_measured = (total_mean > total_a) ? total_mean - total_a : total_a - total_mean;
+  // r = |B - (A + A')/2|, with A' the mean just taken; the halving rounds
+  assign ends_sum       = 12'(total_a) + 12'(total_mean);
+  assign twice_b        = {1'b0, total_b, 1'b0};
+  assign twice_ratio    = (twice_b > ends_sum) ? twice_b - ends_sum : ends_sum - twice_b;
+  assign ratio_measured = 10'((twice_ratio + 12'd1) >> 1);
+  assign drift          = (total_mean > total_a) ? total_mean - total_a : total_a - total_mean;
   assign restored       = 8'((total_0 + 10'd2) >> 2);
   assign mean_rounded   = 8'((total_mean + 10'd2) >> 2);
+  assign back_from      = (8'((total_a + 10'd2) >> 2) > BACK_MARGIN) ? 8'((total_a + 10'd2) >> 2) - BACK_MARGIN
+                                                                      : 8'd0;
   assign step_down      = coarse[1] != 3'd0;
   assign cal_ratio      = ratio_measured[7:0];
 
@@ -207,10 +229,15 @@ module yqs_sequencer (
   logic [3:0][2:0] track_coarse;
   logic [3:0][5:0] track_fine;
   logic [1:0]      track_pointer;
+  logic            track_exchange;
   logic            track_saturated;
+  logic            track_up;
+
+  // an exchange window's counts go the way of the decisions that asked for them
+  assign track_up = pending ? pending_up : decision;
 
   yqs_track_step u_track (
-    .up              (decision),
+    .up              (track_up),
     .pointer         (pointer),
     .step_k          (step_k),
     .exchange_counts (7'((9'(ratio) + 9'd2) >> 2)),
@@ -219,6 +246,7 @@ module yqs_sequencer (
     .coarse_next     (track_coarse),
     .fine_next       (track_fine),
     .pointer_next    (track_pointer),
+    .exchange        (track_exchange),
     .saturated       (track_saturated)
   );
 
@@ -243,7 +271,10 @@ module yqs_sequencer (
     ran_next         = ran | active;
     total_0_next     = total_0;
     total_a_next     = total_a;
+    total_b_next     = total_b;
     clamped_a_next   = clamped_a;
+    pending_next     = pending;
+    pending_up_next  = pending_up;
     cal_failed_next  = cal_failed;
     fail_cause_next  = fail_cause;
     search_start     = 1'b0;
@@ -256,7 +287,6 @@ module yqs_sequencer (
     cal_load         = 1'b0;
     decide           = 1'b0;
     update           = 1'b0;
-    saturated        = 1'b0;
 
     // A preset is taken even before the reference synchroniser has released, so that a write
     // straight after reset is not lost. Everything else is frozen while the reference is away, and
@@ -319,7 +349,7 @@ module yqs_sequencer (
         STATE_ACQUIRE: begin
           fine_next = deal(total_next);
           if (total_done) begin
-            // keep F_0, then step segment 0 down, or switch the load on to step it up from coarse 0
+            // keep F_0 as A and step segment 0 down, or switch the load on and take A with it
             state_next     = STATE_CALIBRATE;
             total_0_next   = total_mean;
             total_a_next   = total_mean;
@@ -330,15 +360,15 @@ module yqs_sequencer (
               cal_phase_next = CAL_STEPPED;
               coarse_next[0] = coarse[0] - 3'd1;
             end else begin
-              cal_phase_next = CAL_LOADED;
+              cal_phase_next = CAL_BEFORE;
             end
           end
         end
 
         STATE_CALIBRATE:
           case (cal_phase)
-            // F_a with the load, then segment 0 up, counted again from the bottom
-            CAL_LOADED: begin
+            // A with the load, then segment 0 up, counted again from the bottom
+            CAL_BEFORE: begin
               fine_next = deal(total_next);
               if (total_done) begin
                 cal_phase_next = CAL_STEPPED;
@@ -350,24 +380,54 @@ module yqs_sequencer (
               end
             end
 
+            // B, then segment 0 back
             CAL_STEPPED: begin
               fine_next = deal(total_next);
               if (total_done) begin
-                // restore segment 0 and F_0 whatever the outcome
+                cal_phase_next = CAL_BACK;
+                total_b_next   = total_mean;
+                clamped_a_next = clamped_a | total_clamped;
                 coarse_next[0] = coarse[1];
-                fine_next      = deal(restored);
-                cal_phase_next = CAL_ARITH;
+                measure_start  = 1'b1;
+                measure_from   = back_from;
+              end
+            end
+
+            // A', then r, or another round from A' where the line moved between A and A'
+            CAL_BACK: begin
+              fine_next = deal(total_next);
+              if (total_done) begin
+                if (step_down)
+                  total_0_next = total_mean;
                 if (clamped_a || total_clamped
                     || (!step_down && total_a < ratio_measured + UP_HEADROOM)) begin
                   state_next      = STATE_FAIL;
+                  cal_phase_next  = CAL_ARITH;
                   cal_failed_next = 1'b1;
                   fail_cause_next = CAUSE_NO_FIT;
+                  fine_next       = deal(restored);
+                end else if (drift > DRIFT_LIMIT) begin
+                  cal_phase_next = CAL_STEPPED;
+                  total_a_next   = total_mean;
+                  measure_start  = 1'b1;
+                  if (step_down) begin
+                    coarse_next[0] = coarse[0] - 3'd1;
+                    measure_from   = mean_rounded;
+                  end else begin
+                    coarse_next[0] = coarse[0] + 3'd1;
+                    measure_from   = 8'd0;
+                  end
                 end else if (ratio_measured < RATIO_LOW || ratio_measured > RATIO_HIGH) begin
                   state_next      = STATE_FAIL;
+                  cal_phase_next  = CAL_ARITH;
                   cal_failed_next = 1'b1;
                   fail_cause_next = CAUSE_RANGE;
+                  fine_next       = deal(restored);
                 end else begin
+                  // F_0 again, the last F without the load
+                  cal_phase_next   = CAL_ARITH;
                   arithmetic_start = 1'b1;
+                  fine_next        = step_down ? deal(mean_rounded) : deal(restored);
                 end
               end
             end
@@ -381,21 +441,32 @@ module yqs_sequencer (
               end
           endcase
 
+        // A run that long, or a line held at an end, may sit past the late window, where
+        // tracking would walk it to two periods, so we search again.
         STATE_TRACK:
-          if (lost) begin
-            // search again rather than walk a line that may sit past the late window
+          if (runaway) begin
             state_next     = STATE_SEARCH;
             search_restart = 1'b1;
             votes_next     = '0;
           end else if (step) begin
             decide = 1'b1;
-            if (threshold_reached) begin
-              update       = 1'b1;
-              votes_next   = '0;
-              coarse_next  = track_coarse;
-              fine_next    = track_fine;
-              pointer_next = track_pointer;
-              saturated    = track_saturated;
+            if (pending || threshold_reached) begin
+              votes_next = '0;
+              if (track_exchange) begin
+                coarse_next     = track_coarse;
+                fine_next       = track_fine;
+                pending_next    = 1'b1;
+                pending_up_next = track_up;
+              end else if (track_saturated) begin
+                state_next     = STATE_SEARCH;
+                search_restart = 1'b1;
+              end else begin
+                update       = 1'b1;
+                coarse_next  = track_coarse;
+                fine_next    = track_fine;
+                pointer_next = track_pointer;
+                pending_next = 1'b0;
+              end
             end else begin
               votes_next = votes_sum;
             end
@@ -405,8 +476,7 @@ module yqs_sequencer (
       endcase
 
     // the load is on for both counts of a step-up calibration and the step between them
-    cal_en_next = state_next == STATE_CALIBRATE && !step_down
-                  && (cal_phase_next == CAL_LOADED || cal_phase_next == CAL_STEPPED);
+    cal_en_next = state_next == STATE_CALIBRATE && !step_down && cal_phase_next != CAL_ARITH;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -420,7 +490,10 @@ module yqs_sequencer (
       ran        <= 1'b0;
       total_0    <= '0;
       total_a    <= '0;
+      total_b    <= '0;
       clamped_a  <= 1'b0;
+      pending    <= 1'b0;
+      pending_up <= 1'b0;
       cal_en     <= 1'b0;
       cal_failed <= 1'b0;
       fail_cause <= '0;
@@ -434,7 +507,10 @@ module yqs_sequencer (
       ran        <= ran_next;
       total_0    <= total_0_next;
       total_a    <= total_a_next;
+      total_b    <= total_b_next;
       clamped_a  <= clamped_a_next;
+      pending    <= state_next == STATE_TRACK && pending_next;
+      pending_up <= pending_up_next;
       cal_en     <= cal_en_next;
       cal_failed <= cal_failed_next;
       fail_cause <= fail_cause_next;
@@ -442,6 +518,6 @@ module yqs_sequencer (
 
   assign state_code = state;
   assign tracking   = state == STATE_TRACK && enable && !manual && !preset_write;
-  assign update_up  = decision;
+  assign update_up  = track_up;
 
 endmodule

@@ -1,8 +1,9 @@
-// One tracking update: k fine counts dealt round-robin, with at most one exchange.
+// One tracking window: k fine counts dealt round-robin, or an exchange alone.
 // An up update gives counts to the segments at pointer, pointer+1, ... and a down update takes
-// them from pointer-1, pointer-2, ... . The segment left closest to a fine end, once within k
-// counts of it, also exchanges one coarse step for round(r) fine counts, which leaves the line
-// delay unchanged. The update keeps its k counts, so the error of r enters once per exchange.
+// them from pointer-1, pointer-2, ... . Where the counts would leave a segment within k counts of
+// a fine end, the window makes that segment's exchange instead (one coarse step for round(r) fine
+// counts, which leaves the line delay nearly unchanged) and the counts wait for the next window.
+// An exchange's error, the band's step against round(r), then never rides on an update.
 module yqs_track_step (
   input  logic            up,
   input  logic [1:0]      pointer,
@@ -13,16 +14,16 @@ module yqs_track_step (
   output logic [3:0][2:0] coarse_next,
   output logic [3:0][5:0] fine_next,
   output logic [1:0]      pointer_next,
+  output logic            exchange,
   output logic            saturated
 );
 
   localparam logic [2:0] COARSE_TOP = 3'd7;
 
-  logic signed [7:0] moved [4];   // fine code after the counts, before any exchange
+  logic signed [7:0] moved [4];   // fine code after the counts
   logic signed [7:0] room [4];    // counts left to the end in the update's direction
   logic [3:0]        candidate;
   logic [1:0]        chosen;
-  logic              exchange;
 
   // deal and price
   always_comb
@@ -57,22 +58,23 @@ module yqs_track_step (
     chosen   = best;
   end
 
-  // exchange and clamp
+  // exchange or counts, then clamp
   always_comb begin
     logic [3:0] stuck;
     for (int s = 0; s < 4; s++) begin
       logic signed [7:0] code;
-      code     = moved[s];
-      stuck[s] = 1'b0;
-      if (exchange && chosen == 2'(s))
-        code = up ? moved[s] - 8'(exchange_counts) : moved[s] + 8'(exchange_counts);
-      else if (moved[s] > 8'sd63 || moved[s] < 8'sd0)
-        stuck[s] = up ? coarse[s] == COARSE_TOP : coarse[s] == 3'd0;
-
-      if (exchange && chosen == 2'(s))
+      stuck[s]       = 1'b0;
+      coarse_next[s] = coarse[s];
+      if (!exchange) begin
+        code = moved[s];
+        if (moved[s] > 8'sd63 || moved[s] < 8'sd0)
+          stuck[s] = up ? coarse[s] == COARSE_TOP : coarse[s] == 3'd0;
+      end else if (chosen == 2'(s)) begin
+        code           = up ? 8'(fine[s]) - 8'(exchange_counts) : 8'(fine[s]) + 8'(exchange_counts);
         coarse_next[s] = up ? coarse[s] + 3'd1 : coarse[s] - 3'd1;
-      else
-        coarse_next[s] = coarse[s];
+      end else begin
+        code = 8'(fine[s]);
+      end
 
       if (code > 8'sd63)
         fine_next[s] = 6'd63;
@@ -84,6 +86,10 @@ module yqs_track_step (
     saturated = |stuck;
   end
 
-  assign pointer_next = up ? pointer + step_k[1:0] : pointer - step_k[1:0];
+  always_comb
+    if (exchange)
+      pointer_next = pointer;
+    else
+      pointer_next = up ? pointer + step_k[1:0] : pointer - step_k[1:0];
 
 endmodule

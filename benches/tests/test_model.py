@@ -272,26 +272,34 @@ def test_write_model_input_refusals():
 
 def test_model_figures():
     text = ("run 450 MHz: update_step_ps = 3.1\nupdate_step_ps = 5.25\nupdate_step_ps = 9.5\n"
-            "lock_time_us = 6.75\nexchanges = 4\n")
+            "lock_time_us = 6.75\nexchanges = 4\nexchange_step_ps = -2.5\nexchange_step_ps = 3.75\n")
     found = model.model_figures(text)
-    assert found == dict(update_step_ps=(5.25, 9.5), lock_time_us=6.75, exchanges=4)
+    assert found == dict(update_step_ps=(5.25, 9.5), lock_time_us=6.75, exchanges=4, exchange_step_ps=(-2.5, 3.75))
     # a wrong-way correction reads negative and comes first; a corner input may cross none
     found = model.model_figures("update_step_ps = -4.5\nupdate_step_ps = 9.5\nlock_time_us = 2.25\n"
                                 "exchanges = 0\n")
-    assert found == dict(update_step_ps=(-4.5, 9.5), lock_time_us=2.25, exchanges=0)
-    tail = "lock_time_us = 6.75\nexchanges = 4\n"
+    assert found == dict(update_step_ps=(-4.5, 9.5), lock_time_us=2.25, exchanges=0, exchange_step_ps=None)
+    windows = "exchange_step_ps = -2.5\nexchange_step_ps = 3.75\n"
+    tail = "lock_time_us = 6.75\nexchanges = 4\n" + windows
     expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = -4.5\n" + tail))
     expect_failure(lambda: model.model_figures("update_step_ps = 9.5\nupdate_step_ps = 5.25\n" + tail))
     expect_failure(lambda: model.model_figures("update_step_ps = 5.25\n" + tail))
-    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\nexchanges = 4\n"))
+    expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\nexchanges = 4\n" + windows))
     expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"
-                                               "lock_time_us = 6.75\n"))
+                                               "lock_time_us = 6.75\n" + windows))
     expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"
-                                               "lock_time_us = 6.75\nlock_time_us = 7.0\nexchanges = 4\n"))
+                                               "lock_time_us = 6.75\nlock_time_us = 7.0\nexchanges = 4\n" + windows))
     expect_failure(lambda: model.model_figures("update_step_ps = 5.2.5\nupdate_step_ps = 9.5\n" + tail))
     for garbled in ("exchanges = -1\n", "exchanges = 2.5\n", "exchanges = four\n", "exchanges = 4\nexchanges = 4\n"):
         expect_failure(lambda: model.model_figures("update_step_ps = 5.25\nupdate_step_ps = 9.5\n"
-                                                   "lock_time_us = 6.75\n" + garbled))
+                                                   "lock_time_us = 6.75\n" + garbled + windows))
+    # the exchange windows: both after an exchange, none without one, smallest first, numbers
+    head = "update_step_ps = 5.25\nupdate_step_ps = 9.5\nlock_time_us = 6.75\n"
+    for broken in ("exchanges = 4\n", "exchanges = 4\nexchange_step_ps = 3.75\n",
+                   "exchanges = 4\nexchange_step_ps = 3.75\nexchange_step_ps = -2.5\n",
+                   "exchanges = 4\nexchange_step_ps = -2.5\nexchange_step_ps = 3.7.5\n",
+                   "exchanges = 0\n" + windows):
+        expect_failure(lambda: model.model_figures(head + broken))
     expect_failure(lambda: model.model_figures(""))
 
 
@@ -307,16 +315,20 @@ def test_table_misses_both_ends_and_edges():
 
 
 def test_worst_figures_both_orders():
-    hot = dict(update_step_ps=(5.0, 9.0), lock_time_us=2.0, exchanges=0)
-    cold = dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5, exchanges=4)
+    hot = dict(update_step_ps=(5.0, 9.0), lock_time_us=2.0, exchanges=0, exchange_step_ps=None)
+    cold = dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5, exchanges=4, exchange_step_ps=(-2.0, 5.5))
     for figures in ([hot, cold], [cold, hot]):
-        assert model.worst_figures(figures) == dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5, exchanges=4)
-    mixed = dict(update_step_ps=(4.5, 8.0), lock_time_us=1.0, exchanges=2)
-    assert model.worst_figures([hot, mixed]) == dict(update_step_ps=(4.5, 9.0), lock_time_us=2.0, exchanges=2)
+        assert model.worst_figures(figures) == dict(update_step_ps=(-1.5, 11.0), lock_time_us=3.5, exchanges=4,
+                                                    exchange_step_ps=(-2.0, 5.5))
+    mixed = dict(update_step_ps=(4.5, 8.0), lock_time_us=1.0, exchanges=2, exchange_step_ps=(-3.0, 1.0))
+    assert model.worst_figures([hot, mixed]) == dict(update_step_ps=(4.5, 9.0), lock_time_us=2.0, exchanges=2,
+                                                     exchange_step_ps=(-3.0, 1.0))
+    for figures in ([cold, mixed], [mixed, cold]):
+        assert model.worst_figures(figures)["exchange_step_ps"] == (-3.0, 5.5)
     expect_failure(lambda: model.worst_figures([]))
     # a corner none of whose ramps crossed an exchange fails, in one input or two
     expect_failure(lambda: model.worst_figures([hot]))
-    expect_failure(lambda: model.worst_figures([hot, dict(mixed, exchanges=0)]))
+    expect_failure(lambda: model.worst_figures([hot, dict(mixed, exchanges=0, exchange_step_ps=None)]))
 
 
 def test_window_delays_known():

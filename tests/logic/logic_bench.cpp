@@ -24,25 +24,47 @@ constexpr double kUs = 1e6;
 constexpr double kLockLimitPs = 10 * kUs;   // the specification's reset-to-lock limit
 constexpr double kStepLowPs = 4.0;
 constexpr double kStepHighPs = 12.0;
+constexpr double kExchangeLimitPs = 12.0;
+constexpr double kTargetStepPs = 7.5;       // calibration's aim for an update
+constexpr double kBoundaryShare = 0.02;     // a count this close to a k boundary takes either k
+constexpr double kRatioCounts = 1.0;        // calibrated r against the step in the counts it crosses
+constexpr double kRatioBandShare = 0.1;     // and against the step in the band's mean counts
+constexpr int kLowestReset = 181;
 constexpr double kRippleHz = 10e6;
 constexpr double kRipplePs = 20.0;          // peak, at the 360 deg tap
 constexpr double kWideDeltaPs = 100.0;      // falling behind rising in each segment, 4 delta of 400 ps
 constexpr double kNarrowDeltaPs = 162.0;    // late window of 261 ps at 550 MHz
-constexpr double kSupplyPerUs = 0.01;       // supply factor drift
+constexpr double kSlewShare = 0.8;          // drift in lock against the loop's slew rate
+constexpr double kSlewDriftSpan = 0.06;     // supply factor 1 to 0.94 to 1.06 to 1
+constexpr double kBandDriftShare = 0.3;     // drift across a band end against the slew rate
+constexpr double kBandDriftPast = 0.015;    // past the point where a segment needs the other band
+constexpr double kBandLockBelow = 0.01;     // lock line under four times the bottom of band + 1
+constexpr double kSettlingSpan = 0.03;      // a supply settling after power-up
+constexpr double kSettlingPerUs = 0.01;
+constexpr double kSlowSpan = 0.01;          // a slow drift through the whole start
+constexpr double kSlowPerUs = 0.001;
 constexpr int kSeed = 7;
 
 std::string cases_folder;
 std::map<std::string, Corner> corners;
 int failures = 0;
 int listed_misses = 0;
+int listed_premises = 0;
 
-// Checks that fail on purpose of no bench fault but of the design, each listed in signoff/pending
-// under an own key that starts with logic_miss, its reason opening with the case in double quotes
-// and the check's name before a colon:
-//   logic_miss_name   "cold start ss_cold 460 MHz" update step: why it misses
-// A listed check that fails prints MISS and is counted apart; one that passes is a failure, so
-// that its row goes.
-std::map<std::pair<std::string, std::string>, bool> listed;
+// Checks that fail of no bench fault, each listed in signoff/pending under an own key that starts
+// with logic_miss: the case in double quotes, the check's name, the bound of its recorded figure
+// in brackets and a colon before the reason. A reason that starts with "premise" marks a case
+// whose premise the table does not hold; any other is a miss of the design.
+//   logic_miss_name   "cold start ss_cold 460 MHz" update step [12.5, 14.5]: why it misses
+// Every failure of a listed check must carry a figure inside its bound, or it fails; a listed
+// check that never fails is a failure too, so that its row goes.
+struct Listed {
+  double low = 0.0;
+  double high = 0.0;
+  bool premise = false;
+  bool seen = false;
+};
+std::map<std::pair<std::string, std::string>, Listed> listed;
 
 void read_listed(const std::string& path) {
   std::ifstream in(path);
@@ -52,12 +74,33 @@ void read_listed(const std::string& path) {
     if (line.rfind("logic_miss", 0) != 0) continue;
     size_t open = line.find('"');
     size_t close = open == std::string::npos ? open : line.find('"', open + 1);
-    size_t colon = close == std::string::npos ? close : line.find(':', close);
-    if (colon == std::string::npos) throw std::runtime_error("garbled logic_miss row: " + line);
-    std::string check = line.substr(close + 1, colon - close - 1);
+    size_t bracket = close == std::string::npos ? close : line.find('[', close);
+    size_t shut = bracket == std::string::npos ? bracket : line.find(']', bracket);
+    if (shut == std::string::npos || shut + 1 >= line.size() || line[shut + 1] != ':')
+      throw std::runtime_error("garbled logic_miss row: " + line);
+    std::string check = line.substr(close + 1, bracket - close - 1);
     check.erase(0, check.find_first_not_of(' '));
+    check.erase(check.find_last_not_of(' ') + 1);
     if (check.empty()) throw std::runtime_error("logic_miss row without a check: " + line);
-    if (!listed.emplace(std::make_pair(line.substr(open + 1, close - open - 1), check), false).second)
+
+    Listed row;
+    std::string bound = line.substr(bracket + 1, shut - bracket - 1);
+    char* end = nullptr;
+    row.low = std::strtod(bound.c_str(), &end);
+    size_t comma = bound.find(',');
+    if (end == bound.c_str() || comma == std::string::npos || bound.find_first_not_of(' ', end - bound.c_str()) != comma)
+      throw std::runtime_error("logic_miss row without a bound: " + line);
+    const char* second = bound.c_str() + comma + 1;
+    row.high = std::strtod(second, &end);
+    if (end == second || bound.find_first_not_of(' ', end - bound.c_str()) != std::string::npos ||
+        !std::isfinite(row.low) || !std::isfinite(row.high) || row.low > row.high)
+      throw std::runtime_error("logic_miss row without a bound: " + line);
+    std::string reason = line.substr(shut + 2);
+    reason.erase(0, reason.find_first_not_of(' '));
+    if (reason.empty()) throw std::runtime_error("logic_miss row without a reason: " + line);
+    row.premise = reason.rfind("premise", 0) == 0;
+
+    if (!listed.emplace(std::make_pair(line.substr(open + 1, close - open - 1), check), row).second)
       throw std::runtime_error("logic_miss row listed twice: " + line);
   }
 }
@@ -109,22 +152,33 @@ class Case {
                 note_.empty() ? "" : (", " + note_).c_str(), extra.c_str());
   }
 
-  void fail(const std::string& check, double time_ps, const std::string& what) {
-    if (seen_[check]++ == 0) {
-      auto it = listed.find({name_, check});
-      if (it != listed.end()) {
-        it->second = true;
-        ++listed_misses;
-        std::printf("MISS %s at %.3f us: %s: %s (listed in signoff/pending)\n", name_.c_str(), time_ps * 1e-6,
-                    check.c_str(), what.c_str());
+  // figure: the failing value, judged against a listed check's bound
+  void fail(const std::string& check, double time_ps, const std::string& what, double figure = NAN) {
+    bool first = seen_[check]++ == 0;
+    auto it = listed.find({name_, check});
+    if (it != listed.end()) {
+      Listed& row = it->second;
+      if (!(figure >= row.low && figure <= row.high)) {
+        ++failures;
+        std::printf("FAIL %s at %.3f us: %s: %s, figure %g outside its listed bound [%g, %g]\n", name_.c_str(),
+                    time_ps * 1e-6, check.c_str(), what.c_str(), figure, row.low, row.high);
         return;
       }
+      if (!row.seen) {
+        ++(row.premise ? listed_premises : listed_misses);
+        std::printf("%s %s at %.3f us: %s: %s (listed in signoff/pending)\n", row.premise ? "PREMISE" : "MISS",
+                    name_.c_str(), time_ps * 1e-6, check.c_str(), what.c_str());
+      }
+      row.seen = true;
+      return;
+    }
+    if (first) {
       ++failures;
       std::printf("FAIL %s at %.3f us: %s: %s\n", name_.c_str(), time_ps * 1e-6, check.c_str(), what.c_str());
     }
   }
-  void expect(bool ok, const std::string& check, const std::string& what) {
-    if (!ok) fail(check, loop.now(), what);
+  void expect(bool ok, const std::string& check, const std::string& what, double figure = NAN) {
+    if (!ok) fail(check, loop.now(), what, figure);
   }
   void note(const std::string& text) { note_ += (note_.empty() ? "" : ", ") + text; }
 
@@ -169,15 +223,24 @@ class Case {
            format("mean line %.1f ps against %.1f ps, bound %.1f ps", count ? sum / count : NAN, target, bound));
   }
 
-  // every correction in tracking 4 to 12 ps in the direction its decision asked for
+  // every update in tracking 4 to 12 ps in the direction its decision asked for, and every
+  // exchange window within 12 ps either way
   void check_steps() {
     expect(steps.stats.updates > 0, "update step", "no update in tracking");
-    if (!steps.stats.updates) return;
-    expect(steps.stats.smallest >= kStepLowPs && steps.stats.largest <= kStepHighPs, "update step",
-           format("%+.2f%s to %+.2f%s ps over %ld updates, outside +4 to +12 ps", steps.stats.smallest,
-                  steps.stats.smallest_exchange ? " (exchange)" : "", steps.stats.largest,
-                  steps.stats.largest_exchange ? " (exchange)" : "", steps.stats.updates));
-    note(format("steps %+.1f to %+.1f ps", steps.stats.smallest, steps.stats.largest));
+    if (steps.stats.updates) {
+      expect(steps.stats.smallest >= kStepLowPs && steps.stats.largest <= kStepHighPs, "update step",
+             format("%+.2f to %+.2f ps over %ld updates, outside +4 to +12 ps", steps.stats.smallest,
+                    steps.stats.largest, steps.stats.updates),
+             steps.stats.largest > kStepHighPs ? steps.stats.largest : steps.stats.smallest);
+      note(format("steps %+.1f to %+.1f ps", steps.stats.smallest, steps.stats.largest));
+    }
+    if (steps.exchanges.updates) {
+      expect(steps.exchanges.smallest >= -kExchangeLimitPs && steps.exchanges.largest <= kExchangeLimitPs,
+             "exchange window", format("%+.2f to %+.2f ps over %ld exchange windows, outside 12 ps either way",
+                                       steps.exchanges.smallest, steps.exchanges.largest, steps.exchanges.updates),
+             steps.exchanges.largest > kExchangeLimitPs ? steps.exchanges.largest : steps.exchanges.smallest);
+      note(format("exchange windows %+.1f to %+.1f ps", steps.exchanges.smallest, steps.exchanges.largest));
+    }
   }
 
   std::string name_;
@@ -206,10 +269,12 @@ class Case {
     if ((loop.read(kOffset) & 0x1f) != u.after.offset)
       fail("code readback", t, format("OFFSET reads %d against %d", loop.read(kOffset) & 0x1f, u.after.offset));
 
-    if (u.state_before == kTrack && u.state == kTrack) {
-      int exchanged = 0;
-      for (int s = 0; s < kSegments; ++s) exchanged += u.after.coarse(s) != u.before.coarse(s);
-      if (exchanged > 1) fail("one exchange an update", t, format("%d segments changed coarse code", exchanged));
+    // an exchange window moves one segment's codes and nothing else
+    if (u.state_before == kTrack && u.state == kTrack && exchanged(u)) {
+      int touched = 0;
+      for (int s = 0; s < kSegments; ++s)
+        touched += u.after.coarse(s) != u.before.coarse(s) || u.after.fine[s] != u.before.fine[s];
+      if (touched > 1) fail("exchange window alone", t, format("%d segments changed codes with an exchange", touched));
     }
 
     if (u.state > kFail) fail("state", t, format("STATUS state %d", u.state));
@@ -260,6 +325,67 @@ double table_ratio(const Corner& corner, int from, int to, const Codes& codes) {
   return std::fabs(corner.segment(from, codes.fine[0]) - corner.segment(to, codes.fine[0])) / lsb;
 }
 
+// The k nearest 8 ps for the table's mean count at the lock codes, scaled by the supply at
+// calibration; where that count lies within 2% of a k boundary, either neighbour.
+bool k_fits(int step_k, double lsb) {
+  int nearest = std::clamp(static_cast<int>(std::lround(kTargetStepPs / lsb)), 1, 15);
+  if (step_k == nearest) return true;
+  int other = step_k < nearest ? step_k : nearest;   // boundary between other and other + 1
+  if (std::abs(step_k - nearest) != 1) return false;
+  double boundary = kTargetStepPs / (other + 0.5);
+  return std::fabs(lsb - boundary) <= kBoundaryShare * boundary;
+}
+
+double band_lsb(const Corner& corner, const Codes& codes, double scale) {
+  double sum = 0.0;
+  for (int s = 0; s < kSegments; ++s) sum += corner.fine_lsb(codes.coarse(s));
+  return scale * sum / kSegments;
+}
+
+// The total fine count, fractional, at which the line with these coarse codes is target_ps long,
+// F dealt round-robin as the logic deals it; NaN where no F reaches it.
+double count_at(const Loop& loop, std::array<int, kSegments> coarse, double target_ps) {
+  double below = loop.line_ps(deal(coarse, 0, 0));
+  for (int f = 0; f < kSegments * (kFineCodes - 1); ++f) {
+    double above = loop.line_ps(deal(coarse, f + 1, 0));
+    if (below <= target_ps && target_ps <= above && above > below) return f + (target_ps - below) / (above - below);
+    below = above;
+  }
+  return NAN;
+}
+
+// The coarse step that calibration takes, in the counts that F crosses at the codes it takes it
+// from: F at lock before and after segment 0 steps, with the calibration load where it is on.
+double local_ratio(const Loop& loop, int from, int to, const Codes& codes, bool loaded) {
+  std::array<int, kSegments> before{}, after{};
+  for (int s = 0; s < kSegments; ++s) before[s] = after[s] = codes.coarse(s);
+  before[0] = from;
+  after[0] = to;
+  double target = loop.lock_line_ps(codes.offset) + (loaded ? loop.corner().cal_load_ps : 0.0);
+  return std::fabs(count_at(loop, after, target) - count_at(loop, before, target));
+}
+
+// r within one count of the coarse step in the counts that calibration crosses, and within a
+// tenth of the step in the band's mean count, which an exchange moves across; k as above
+void check_calibration(Case& k, int from, int to, const Codes& step_codes, const Codes& lock_codes, double scale) {
+  Loop& loop = k.loop;
+  const Corner& corner = loop.corner();
+  double r = loop.read(kRatio) / 4.0;
+  k.expect(from >= 0, "calibration step", "no coarse step of segment 0 seen in calibration");
+  if (from >= 0) {
+    double r_local = local_ratio(loop, from, to, step_codes, from == 0 && to == 1);
+    double r_band = table_ratio(corner, from, to, step_codes);
+    k.expect(std::fabs(r - r_local) <= kRatioCounts, "calibrated r",
+             format("r %.2f against %.2f counts crossed (coarse %d to %d)", r, r_local, from, to), r - r_local);
+    k.expect(std::fabs(r - r_band) <= kRatioBandShare * r_band, "r against the band",
+             format("r %.2f against %.2f mean counts of the band (coarse %d to %d)", r, r_band, from, to),
+             (r - r_band) / r_band);
+  }
+  double lsb = band_lsb(corner, lock_codes, scale);
+  int step_k = loop.read(kStepK);
+  k.expect(k_fits(step_k, lsb), "calibrated k", format("k %d against a %.3f ps mean count", step_k, lsb), step_k);
+}
+
 // cold start
 
 void cold_start_case(const std::string& c, double mhz) {
@@ -294,19 +420,7 @@ void cold_start_case(const std::string& c, double mhz) {
 
   // r against the coarse step that calibration took: coarse steps differ at the tap group
   // crossing, so the step at the lock codes can be another one
-  Codes codes = loop.outputs();
-  double lsb = mean_fine_lsb(corner, codes);
-  double r = loop.read(kRatio) / 4.0;
-  k.expect(cal_from >= 0, "calibration step", "no coarse step of segment 0 seen in calibration");
-  if (cal_from >= 0) {
-    double r_true = table_ratio(corner, cal_from, cal_to, cal_codes);
-    k.expect(std::fabs(r - r_true) < 0.1 * r_true, "calibrated r",
-             format("r %.2f against %.2f from the table (coarse %d to %d)", r, r_true, cal_from, cal_to));
-  }
-  int k_true = std::clamp(static_cast<int>(std::lround(8.0 / lsb)), 1, 15);
-  int step_k = loop.read(kStepK);
-  k.expect(std::abs(step_k - k_true) <= 1, "calibrated k",
-           format("k %d against %d from a %.3f ps count", step_k, k_true, lsb));
+  check_calibration(k, cal_from, cal_to, cal_codes, loop.outputs(), 1.0);
 
   bool dropped = false;
   k.on_locked = [&](double, bool locked) { dropped |= !locked; };
@@ -315,13 +429,13 @@ void cold_start_case(const std::string& c, double mhz) {
   k.check_steps();
 }
 
-// RV19: the search ends at coarse 0, so calibration steps segment 0 up with the load on for both
-// of its counts; the load's delay drops out of r
+// RV19: the search ends at coarse 0, so calibration steps segment 0 up and back with the load on
+// for all three of its counts; the load's delay drops out of r
 void step_up_calibration_case(const std::string& c, double mhz) {
   Case k("step-up calibration", c, mhz);
   const Corner& corner = k.loop.corner();
-  int search_end = -1, rises = 0, falls = 0, steps_up = 0, unloaded_counts = 0;
-  bool rise_at_entry = false, fall_at_restore = false, was_on = false;
+  int search_end = -1, rises = 0, falls = 0, steps_up = 0, steps_back = 0, unloaded_counts = 0;
+  bool rise_at_entry = false, fall_at_end = false, was_on = false;
   int f0 = -1, fa = -1;
   Codes cal_codes;
   k.on_update = [&](const Update& u) {
@@ -333,27 +447,30 @@ void step_up_calibration_case(const std::string& c, double mhz) {
     }
     if (!u.cal_en && was_on) {
       ++falls;
-      fall_at_restore = u.before.coarse(0) == u.before.coarse(1) + 1 && u.after.coarse(0) == u.after.coarse(1);
+      fall_at_end = u.state_before == kCalibrate && u.before.coarse(0) == u.before.coarse(1) &&
+                    u.after.coarse(0) == u.after.coarse(1);
     }
     if (u.cal_en && u.after.coarse(0) > u.before.coarse(0)) {
       ++steps_up;
       fa = u.before.total_fine();
       cal_codes = u.before;
     }
-    // every count of the calibration, before segment 0 goes back, with the load on
-    bool restore = u.before.coarse(0) != u.before.coarse(1) && u.after.coarse(0) == u.after.coarse(1);
-    if (u.state_before == kCalibrate && u.state == kCalibrate && !same_line(u.after, u.before) && !restore && !u.cal_en)
+    if (u.cal_en && u.after.coarse(0) < u.before.coarse(0)) ++steps_back;
+    // every count of the calibration with the load on, up to the window that restores F_0
+    if (u.state_before == kCalibrate && u.state == kCalibrate && !same_line(u.after, u.before) && !u.cal_en && !was_on)
       ++unloaded_counts;
     was_on = u.cal_en;
   };
   bool locked = k.start();
   k.on_update = nullptr;
   k.expect(search_end == 0, "search end", format("search ended at shared coarse %d, the case needs 0", search_end));
-  k.expect(steps_up == 1, "calibration steps up", format("segment 0 stepped up %d times with the load on", steps_up));
-  k.expect(rises == 1 && falls == 1 && rise_at_entry && fall_at_restore, "load over both counts",
-           format("cal_en rose %d times (at the entry to calibration %d), fell %d times (at the restore %d)", rises,
-                  rise_at_entry, falls, fall_at_restore));
-  k.expect(unloaded_counts == 0, "load over both counts", format("%d calibration counts without the load", unloaded_counts));
+  k.expect(steps_up == 1 && steps_back == 1, "calibration steps up and back",
+           format("segment 0 stepped up %d and back %d times with the load on", steps_up, steps_back));
+  k.expect(rises == 1 && falls == 1 && rise_at_entry && fall_at_end, "load over the three counts",
+           format("cal_en rose %d times (at the entry to calibration %d), fell %d times (after the step back %d)",
+                  rises, rise_at_entry, falls, fall_at_end));
+  k.expect(unloaded_counts == 0, "load over the three counts",
+           format("%d calibration counts without the load", unloaded_counts));
 
   Codes codes = k.loop.outputs();
   double lsb = mean_fine_lsb(corner, codes);
@@ -361,10 +478,9 @@ void step_up_calibration_case(const std::string& c, double mhz) {
   k.expect(f0 >= 0 && fa >= 0 && std::fabs(fa - f0 - load_counts) <= 0.25 * load_counts + 2, "F with the load",
            format("F %d without the load, %d with it, against %.1f counts of load", f0, fa, load_counts));
   if (steps_up == 1) {
-    double r = k.loop.read(kRatio) / 4.0;
-    double r_true = table_ratio(corner, 0, 1, cal_codes);
-    k.expect(std::fabs(r - r_true) < 0.1 * r_true, "calibrated r", format("r %.2f against %.2f from the table", r, r_true));
-    k.note(format("F %d, %d with the load, r %.2f against %.2f", f0, fa, r, r_true));
+    check_calibration(k, 0, 1, cal_codes, codes, 1.0);
+    k.note(format("F %d, %d with the load, r %.2f against %.2f", f0, fa, k.loop.read(kRatio) / 4.0,
+                  table_ratio(corner, 0, 1, cal_codes)));
   }
   if (!locked) return;
   k.check_lock_point(2 * kUs);
@@ -389,9 +505,10 @@ void calibration_failure_case(const std::string& table, double mhz, int cause) {
 }
 
 // a line whose highest codes reach two periods: the search ends short of one period and the loop
-// locks at one
-void two_periods_case(double mhz) {
-  Case k("line reaching two periods", "two_periods", mhz);
+// locks at one; on the ss table whose late window is narrower than four segments' coarse steps, a
+// search that judged only shared codes would step past the window and lock at two periods
+void two_periods_case(const std::string& table, double mhz) {
+  Case k("line reaching two periods", table, mhz);
   Codes top = deal({kCoarseTop, kCoarseTop, kCoarseTop, kCoarseTop}, 4 * (kFineCodes - 1), 0);
   k.expect(k.loop.line_ps(top) > 2 * period_of(mhz), "case table", format("highest line %.0f ps", k.loop.line_ps(top)));
   double search_end = -1.0;
@@ -473,48 +590,122 @@ void band_crossing_case(const std::string& c) {
     loop.run_until([&] { return !loop.ramping(); }, 30 * kUs);
     loop.run_for(kUs);
   }
-  k.expect(k.steps.stats.exchanges > 0, "exchange seen", "no exchange over the ramps");
+  k.expect(k.steps.exchanges.updates > 0, "exchange seen", "no exchange over the ramps", k.steps.exchanges.updates);
   k.expect(worst <= 3 * kStepHighPs, "tracking error", format("tap error reached %.1f ps in the ramps", worst));
   k.check_steps();
-  k.note(format("%ld exchanges", k.steps.stats.exchanges));
+  k.note(format("%ld exchanges", k.steps.exchanges.updates));
 }
 
-// RV20: a supply drift in tracking carries exchanges across the tap group crossing (coarse 3 to
-// 4) both ways. The reference sits where a segment's delay is midway between the bottom of band 4
-// and the top of band 3, and the supply factor is ramped until a segment needs the one, then the
-// other, then the first again, so every segment has to exchange across the crossing both ways.
-void supply_drift_case(const std::string& c) {
+// The loop's slew rate in ps of line a us: k counts of the band's mean count every N decisions,
+// one a logic clock of eight reference periods
+double slew_ps_per_us(Loop& loop) {
+  int step_k = loop.read(kStepK);
+  int threshold = loop.read(kControl) >> 10 & 7;
+  double lsb = band_lsb(loop.corner(), loop.outputs(), loop.supply_scale());
+  return step_k * lsb / (threshold * 8.0 * loop.period()) * kUs;
+}
+
+// RV23: a supply drift at 0.8 of the loop's slew rate, down and up, in lock. Tracking follows it
+// and the logic never searches; the flag may fall on a one-sided run and rises again.
+void slew_drift_case(const std::string& c, double mhz) {
+  Case k("supply drift at 0.8 of the slew rate", c, mhz);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  double per_us = kSlewShare * slew_ps_per_us(loop) / loop.line_now_ps();
+  bool searched = false;
+  int falls = 0;
+  double worst = 0.0;
+  k.on_update = [&](const Update& u) {
+    searched |= u.state == kSearch;
+    if (u.state == kTrack) worst = std::max(worst, std::fabs(loop.tap_error_ps(u.after)));
+  };
+  k.on_locked = [&](double, bool locked) { falls += !locked; };
+  for (double target : {1.0 - kSlewDriftSpan, 1.0 + kSlewDriftSpan, 1.0}) {
+    loop.ramp_supply_scale(per_us, target);
+    loop.run_until([&] { return loop.supply_scale() == target; }, 40 * kUs);
+  }
+  loop.run_for(2 * kUs);
+  k.on_update = nullptr;
+  k.expect(!searched, "no search in the drift", "the logic searched again in a drift it can follow");
+  k.expect(loop.locked(), "flag up after the drift", "lock flag low 2 us after the drift");
+  k.check_lock_point(2 * kUs);
+  k.check_steps();
+  k.note(format("supply %.2f%%/us, tap error up to %.1f ps, flag fell %d times", 100 * per_us, worst, falls));
+}
+
+// RV20, RV21: a supply drift in tracking carries exchanges across one band end both ways. The
+// reference puts the lock a little below the bottom of band + 1, where the search ends in band,
+// and the supply factor ramps a little past the point where a segment needs band + 1, then band,
+// then band + 1 again, so that the segments have to exchange across the end both ways. The
+// search steps coarse codes only, so a lock above the bottom of the top band would run it off.
+// Where the reference lies outside 450 to 550 MHz the case still runs: it tests the logic's
+// exchanges at every band end of the table.
+void band_end_case(const std::string& c, int band) {
   const Corner& table = corner(c);
-  double middle = std::sqrt(table.segment(4, 0) * table.segment(3, kFineCodes - 1));
-  double mhz = std::clamp(1e6 / (kSegments * middle), 450.0, 550.0);
-  Case k("supply drift across coarse 3 to 4", c, mhz);
+  double top = table.segment(band, kFineCodes - 1), bottom = table.segment(band + 1, 0);
+  double mhz = 1e6 / (kSegments * bottom * (1 - kBandLockBelow) - (table.flip_main_ps - table.ck0_skew_ps));
+  Case k(format("drift across band end %d to %d", band, band + 1), c, mhz);
   if (!k.start()) return;
   Loop& loop = k.loop;
   loop.run_for(kUs);
   double needed = loop.lock_line_ps(loop.outputs().offset) / kSegments;
+  double per_us = kBandDriftShare * slew_ps_per_us(loop) / loop.line_now_ps();
 
   int up = 0, down = 0;
-  bool dropped = false;
+  bool searched = false;
   k.on_update = [&](const Update& u) {
+    searched |= u.state == kSearch;
     if (u.state_before != kTrack || u.state != kTrack) return;
     for (int s = 0; s < kSegments; ++s) {
-      up += u.before.coarse(s) == 3 && u.after.coarse(s) == 4;
-      down += u.before.coarse(s) == 4 && u.after.coarse(s) == 3;
+      up += u.before.coarse(s) == band && u.after.coarse(s) == band + 1;
+      down += u.before.coarse(s) == band + 1 && u.after.coarse(s) == band;
     }
   };
-  k.on_locked = [&](double, bool locked) { dropped |= !locked; };
-  const double targets[] = {table.segment(4, 0), table.segment(3, kFineCodes - 1), table.segment(4, 0)};
+  const double targets[] = {needed / bottom * (1 + kBandDriftPast), needed / top * (1 - kBandDriftPast),
+                            needed / bottom * (1 + kBandDriftPast)};
   for (double target : targets) {
-    double scale = needed / target;
-    loop.ramp_supply_scale(kSupplyPerUs, scale);
-    loop.run_until([&] { return loop.supply_scale() == scale; }, 40 * kUs);
+    loop.ramp_supply_scale(per_us, target);
+    loop.run_until([&] { return loop.supply_scale() == target; }, 60 * kUs);
     loop.run_for(2 * kUs);
   }
-  k.expect(down > 0 && up > 0, "exchanges across the crossing", format("%d down and %d up", down, up));
-  k.expect(!dropped && loop.locked(), "flag stays up", "lock flag fell in the drift");
+  k.on_update = nullptr;
+  k.expect(down > 0 && up > 0, "exchanges both ways", format("%d down and %d up", down, up), std::min(up, down));
+  k.expect(!searched, "no search in the drift", "the logic searched again in the drift");
   k.check_steps();
-  k.note(format("supply factor %.3f to %.3f, %d exchanges down and %d up across it", needed / targets[0],
-                needed / targets[1], down, up));
+  k.note(format("supply factor %.3f to %.3f, k %d, %d exchanges down and %d up across it", targets[0], targets[1],
+                loop.read(kStepK), down, up));
+}
+
+// RV24: a cold start with the supply drifting through calibration, from `from` to 1 at per_us.
+// A drift that A and A' see as more than a count apart repeats calibration until it slows; a
+// slower one cancels in B - (A + A')/2. Either way r, k and every update must come out as
+// without the drift, and the flag within the reset-to-lock limit.
+void drifting_start_case(const std::string& c, double mhz, double from, double per_us) {
+  Case k(format("cold start, supply %.3f to 1 at %.2f%%/us,", from, 100 * per_us), c, mhz);
+  Loop& loop = k.loop;
+  loop.set_supply_scale(from);
+  loop.ramp_supply_scale(per_us, 1.0);
+
+  int cal_from = -1, cal_to = -1, steps = 0;
+  double scale = 1.0;
+  Codes cal_codes;
+  k.on_update = [&](const Update& u) {
+    if (u.state == kCalibrate && u.after.coarse(0) != u.before.coarse(0) && u.before.coarse(0) == u.before.coarse(1)) {
+      ++steps;
+      cal_from = u.before.coarse(0);
+      cal_to = u.after.coarse(0);
+      cal_codes = u.before;
+    }
+    if (u.state_before == kCalibrate && u.state == kTrack) scale = loop.supply_scale();
+  };
+  if (!k.start()) return;
+  k.on_update = nullptr;
+  check_calibration(k, cal_from, cal_to, cal_codes, loop.outputs(), scale);
+  loop.run_until([&] { return loop.supply_scale() == 1.0; }, 20 * kUs);
+  k.check_lock_point(2 * kUs);
+  k.check_steps();
+  k.note(format("%d calibration rounds, r %.2f", steps, loop.read(kRatio) / 4.0));
 }
 
 // DR14: reference stop and return in lock, at the same period or another; the logic searches again
@@ -592,36 +783,39 @@ void stop_return_case(const std::string& c, double mhz, int state, int count) {
   k.check_lock_point(2 * kUs);
 }
 
-// A period that ramps beyond the top of the line: tracking follows it to the highest codes, the
-// flag falls there, and the search that follows runs off the top.
+// A period that ramps beyond the top of the line: tracking follows it to the highest codes, which
+// saturate there and send the logic to the search, and the search runs off the top. The flag may
+// fall on the way on a one-sided run, which does not search.
 // The period ramps to a tenth beyond the line at its highest code, so beyond its reach whatever
 // the table. On the drawn segment's ff table the top band ends near 4.1 ns (265 MHz), where an
-// update comes every 30 ns, and at 50 ps/us the decisions stay one-sided long enough for the flag
-// to fall at 7.36 7.36 7.36 6.62, short of the top; at 20 ps/us the line reaches it.
+// update comes every 30 ns.
 void saturation_case(double ramp_ps_per_us) {
   Case k(format("saturation at the top, %.0f ps/us", ramp_ps_per_us), "ff", 450);
   if (!k.start()) return;
   Loop& loop = k.loop;
   const double beyond_ps = 1.1 * kSegments * corner("ff").segment(kCoarseTop, kFineCodes - 1);
   const Codes top = deal({kCoarseTop, kCoarseTop, kCoarseTop, kCoarseTop}, kSegments * (kFineCodes - 1), 0);
-  bool searched = false, rose = false, fell_at_top = false;
-  k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
-  k.on_locked = [&](double, bool locked) {
-    rose |= locked;
-    if (!locked) fell_at_top = same_line(loop.outputs(), top);
+  bool searched = false, rose_in_search = false;
+  double short_of_top = NAN;
+  k.on_update = [&](const Update& u) {
+    if (u.state == kSearch && !searched) short_of_top = loop.line_ps(top) - loop.line_ps(u.before);
+    searched |= u.state == kSearch;
   };
+  k.on_locked = [&](double, bool locked) { rose_in_search |= locked && searched; };
   loop.ramp_period(ramp_ps_per_us, beyond_ps);
   loop.run_until([&] { return loop.state() == kFail; }, (beyond_ps - period_of(450)) / ramp_ps_per_us * kUs + 10 * kUs);
   loop.run_for(2 * kUs);
   uint16_t status = loop.read(kStatus);
-  k.expect(fell_at_top, "flag falls at the top", "codes " + loop.outputs().text());
+  k.expect(searched && short_of_top == 0.0, "search from the top",
+           format("the search began %.1f ps short of the top", short_of_top), short_of_top);
   k.expect(searched && (status & 0xf) == kFail && (status >> 10 & 7) == 1, "search runs off the top",
            format("searched %d, STATUS 0x%04x", searched, status));
-  k.expect(!rose && !loop.locked(), "flag low out of range", "lock flag up again beyond the line's reach");
+  k.expect(!rose_in_search && !loop.locked(), "flag low out of range", "lock flag up again beyond the line's reach");
 }
 
-// A step of some percent moves the lock point by tens of updates, so the flag may fall; once it
-// falls the logic searches again, and the flag must be up again within the reset-to-lock limit.
+// A step of some percent moves the lock point by tens of updates, which tracking follows: the flag
+// may fall on the one-sided run, the logic must not search, and the flag must be up again within
+// the reset-to-lock limit.
 void period_step_case(const std::string& c, double to_mhz) {
   Case k("period step", c, 500);
   if (!k.start()) return;
@@ -634,18 +828,17 @@ void period_step_case(const std::string& c, double to_mhz) {
     if (!locked && fell_at < 0.0) fell_at = t;
     if (locked && fell_at >= 0.0 && rose_at < 0.0) rose_at = t;
   };
-  k.on_update = [&](const Update& u) { searched |= fell_at >= 0.0 && u.state == kSearch; };
+  k.on_update = [&](const Update& u) { searched |= step_at >= 0.0 && u.state == kSearch; };
   loop.set_period(period_of(to_mhz));
   step_at = loop.now();
-  loop.run_until([&] { return rose_at >= 0.0; }, kLockLimitPs);
+  loop.run_until([&] { return fell_at >= 0.0 ? rose_at >= 0.0 : loop.now() - step_at > 2 * kUs; }, kLockLimitPs);
   k.expect(loop.locked(), "relock", format("lock flag low 10 us after the step to %.0f MHz", to_mhz));
-  if (fell_at >= 0.0) {
-    k.expect(searched, "search after the loss", "the logic did not search again after the flag fell");
+  k.expect(!searched, "no search after the step", "the logic searched again after the step");
+  if (fell_at >= 0.0)
     k.note(format("flag fell %.2f us after the step, up %.2f us after it", (fell_at - step_at) * 1e-6,
                   rose_at < 0.0 ? NAN : (rose_at - step_at) * 1e-6));
-  } else {
+  else
     k.note("flag stayed up");
-  }
   k.check_lock_point(2 * kUs);
 }
 
@@ -695,7 +888,26 @@ void preset_case(const std::string& c, double offset_ps, int coarse_shift) {
            "preset registers",
            format("R %d/%d FINE_STEP %d/%d K %d/%d", loop.read(kRatio), p.ratio, loop.read(kFineStep), p.fine_step,
                   loop.read(kStepK), p.step_k));
-  k.relock("the preset");
+  k.note(format("preset line %.2f T", loop.line_ps(p.codes) / loop.period()));
+  if (k.relock("the preset")) k.check_lock_point(2 * kUs);
+}
+
+// RV23: manual codes two coarse steps above lock, and the exit from manual there; at ss the line
+// is then past the late window, where tracking would walk it to two periods
+void manual_exit_case(const std::string& c, int coarse_shift) {
+  Case k(format("manual exit %+d coarse", coarse_shift), c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  uint16_t control = loop.read(kControl);
+  Codes away = loop.outputs();
+  for (int s = 0; s < kSegments; ++s) away.therm[s] = thermometer(std::clamp(away.coarse(s) + coarse_shift, 0, kCoarseTop));
+  for (int s = 0; s < kSegments; ++s) loop.write(kCode0 + s, code_register(away, s));
+  loop.write(kControl, control | 2);
+  loop.run_for(2 * kUs);
+  k.expect(same_line(loop.outputs(), away), "manual codes", "codes " + loop.outputs().text() + " against " + away.text());
+  k.note(format("manual line %.2f T", loop.line_ps(loop.outputs()) / loop.period()));
+  loop.write(kControl, control);
+  if (k.relock("manual mode")) k.check_lock_point(2 * kUs);
 }
 
 // manual codes far from lock and back: ramps of one coarse step an update, codes held, then tracking
@@ -734,7 +946,7 @@ void registers_case() {
   k.expect(control & 1, "enable reset", format("CONTROL 0x%04x", control));
   k.expect(loop.read(kRefPs) == 2128, "REF_PS written", format("REF_PS %d", loop.read(kRefPs)));
   int lowest = loop.read(kLowest);
-  k.expect(lowest >= 11 * 16 && lowest <= 14 * 16, "LOWEST reset", format("LOWEST %d", lowest));
+  k.expect(lowest == kLowestReset, "LOWEST reset", format("LOWEST %d against %d", lowest, kLowestReset), lowest);
   loop.write(kStepK, 0);
   loop.run_for(0.1 * kUs);
   k.expect(loop.read(kStepK) == 1, "K of 0", format("K reads %d after writing 0", loop.read(kStepK)));
@@ -796,15 +1008,22 @@ int main(int argc, char** argv) {
   calibration_failure_case("no_calibration", 550, 2);
   calibration_failure_case("ratio_out_of_range", 500, 3);
   calibration_failure_case("short_line", 450, 1);
-  for (double mhz : {450.0, 550.0}) two_periods_case(mhz);
+  for (double mhz : {450.0, 550.0}) two_periods_case("two_periods", mhz);
+  two_periods_case("ss_delta_648", 530);
   offset_range_case();
   for (const char* c : all)
     for (double mhz : {450.0, 500.0, 550.0}) ripple_case(c, mhz);
   for (const char* c : all) band_crossing_case(c);
   // at ss and 125 C the band lies inside coarse 0, so the -40 C table carries ss's exchanges
   band_crossing_case("ss_cold");
-  // only ff reaches the crossing inside the band
-  supply_drift_case("ff");
+  for (const char* c : tables) {
+    slew_drift_case(c, 500);
+    for (int band = 0; band < kCoarseTop; ++band) band_end_case(c, band);
+    for (double sign : {-1.0, 1.0}) {
+      drifting_start_case(c, 500, 1.0 - sign * kSettlingSpan, kSettlingPerUs);
+      drifting_start_case(c, 500, 1.0 - sign * kSlowSpan, kSlowPerUs);
+    }
+  }
   for (const char* c : all) {
     reference_stop_case(c, 500, 500);
     reference_stop_case(c, 500, 470);
@@ -827,15 +1046,17 @@ int main(int argc, char** argv) {
     preset_case(c, 0, 2);
   }
   for (const char* c : all) manual_case(c);
+  manual_exit_case("ss", 2);
   registers_case();
 
-  for (const auto& [key, missed] : listed)
-    if (!missed) {
+  for (const auto& [key, row] : listed)
+    if (!row.seen) {
       ++failures;
       std::printf("FAIL listed miss \"%s\" %s passes: its logic_miss row in signoff/pending must go\n",
                   key.first.c_str(), key.second.c_str());
     }
-  std::printf("listed misses: %d (signoff/pending)\n", listed_misses);
+  std::printf("listed misses: %d of the design, %d whose premise the table does not hold (signoff/pending)\n",
+              listed_misses, listed_premises);
   std::printf("failures = %d\n", failures);
   return 0;
 }
