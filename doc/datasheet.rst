@@ -109,7 +109,7 @@ Registers
 Start-up and calibration
 ------------------------
 
-After reset the logic runs its own start-up, 2.29 us at tt to 3.25 us at ss in the model (the worst
+After reset the logic runs its own start-up, 2.68 us at tt to 3.64 us at ss in the model (the worst
 of 450, 500 and 550 MHz at each corner, on the extracted segment's tables; model bench of the
 ``.ci/run`` named under Performance). The coarse search steps one segment's coarse code at a time from zero
 (segment 0, 1, 2, 3, then 0 again), 81 to 149 ps a step on the extracted segment, until the detector has read
@@ -145,10 +145,10 @@ Performance
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit a040ec7, which passed; the signoff run ended SIGNOFF OPEN, every open
-row on the pending list (design notes, "CI with the drawn segment"). The segment is the drawn one, extracted (C only), in all four positions of every line
+on a clean clone of commit 18fbf81, which passed; the signoff run ended SIGNOFF OPEN, every open
+row on the pending list (design notes, "CI with exchange windows and the drift repairs"). The segment is the drawn one, extracted (C only), in all four positions of every line
 and loop bench; every other block is a schematic. signoff words a row "on the schematic" whenever
-any block of the run is one. The update step and the lock time are from the C++ model on the tables
+any block of the run is one. The update step, the exchange window and the lock time are from the C++ model on the tables
 that the same run measured on the extracted segment (at ss both the 125 C and the -40 C tables,
 the worse of the two). The rows not yet met or measured are listed in ``signoff/pending``.
 
@@ -225,32 +225,32 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - 2.478
      - ps
      - tt
-     - 0.09323
+     - -0.5969
      - 2.478
      - met on the schematic
    * - Model against transistors, time to recover within one correction step after a 100 ps step
      - at most 20
-     - 3.898
+     - 3.03
      - %
-     - ff
-     - 2.826
-     - 3.898
+     - ss
+     - 2.638
+     - 3.03
      - met on the schematic
    * - Correction per update at the 360 degree tap after calibration (model)
      - at least 4, at most 12
-     - 13.85
+     - 4.952
      - ps
      - ss
      - 4.952
-     - 13.85
-     - missed on the schematic
+     - 9.25
+     - met on the schematic
    * - Reset to lock flag (model)
      - at most 10
-     - 3.25
+     - 3.641
      - us
      - ss
-     - 2.29
-     - 3.25
+     - 2.681
+     - 3.641
      - met on the schematic
    * - Random jitter at the far lane tap, rms (ISF estimate from simulated waveforms and device noise)
      - at most 4
@@ -348,20 +348,28 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - 0.4193
      - 1.775
      - met on the schematic
+   * - What an exchange window moves the 360 degree tap after calibration, signed by the decision that asked for it, worst of both signs over the corner's inputs (model)
+     - at least -12, at most 12
+     - 5.261
+     - ps
+     - ss
+     - -2.269
+     - 5.261
+     - met on the schematic
    * - Ten-cycle transistor correction over the model's for the same codes (transistors and model)
      - at least 0.9, at most 1.1
      - 0.9614
      - 
      - tt
      - 0.9614
-     - 1.01
+     - 0.9958
      - met on the schematic
    * - Static phase error after the offset calibration, the plan's budget (settling run)
      - at least -15, at most 15
      - 2.478
      - ps
      - tt
-     - 0.09323
+     - -0.5969
      - 2.478
      - met on the schematic
 
@@ -408,27 +416,30 @@ Notes on the figures:
   transistors, the segment extracted, with the logic in co-simulation, starts from an operating
   point of the whole loop at rest at the lock codes, and must show the divider's count and one
   correction of the right sign against a control run that holds its codes. ``locked`` needs both.
-  The corrections were -6.25 ps at tt, -7.73 ps at ss and -11.53 ps at ff; the model gives -6.50,
-  -7.83 and -11.41 ps for the same codes, the ratios in the correction-ratio row.
+  The corrections were -6.25 ps at tt, -7.73 ps at ss and -6.13 ps at ff; the model gives -6.50,
+  -7.83 and -6.16 ps for the same codes, the ratios in the correction-ratio row.
 * Before calibration the main detector's flip point is +19.5 ps (tt), +34.4 ps (ss) and +10.5 ps (ff)
   against the 0 degree tap. The offset DAC settled at codes 9, 15 and 5 (model bench, short detector
   form, transistors, schematic).
 * The calibration load delays the detector clock by 173 ps at tt, 199 ps at ss and 146 ps at ff
   (model bench, transistors, schematic).
 * The update step is the smallest and largest correction at the 360 degree tap, signed by the
-  decision that made it, over eleven lock points from 450 to 550 MHz after calibration, exchanges
-  included; the lock time is the worst of a cold start at 450, 500 and 550 MHz. Both come from the
-  model on the corner's own tables of the extracted segment. At ss and 125 C the band lies inside
-  coarse 0 and no ramp exchanges; ss's exchanges come from its -40 C table, and the one update over
-  12 ps is there (+13.85 ps, an exchange at 460 MHz; design notes, "Update step on the extracted
-  segment"). At 125 C ss reads +4.95 to +8.76 ps, tt +5.55 to +11.69 ps and ff +7.97 to +11.74 ps.
+  decision that made it, over eleven lock points from 450 to 550 MHz after calibration and the
+  ramps from each to the far end of the band; an exchange window is counted apart, in the exchange
+  row, signed the same way. The lock time is the worst of a cold start at 450, 500 and 550 MHz. All
+  three come from the model on the corner's own tables of the extracted segment. The updates read
+  +5.55 to +8.46 ps at tt, +5.31 to +7.61 ps at ff, +4.95 to +8.76 ps at ss and 125 C and +5.95 to
+  +9.25 ps at ss and -40 C. At ss and 125 C the band lies inside coarse 0 and no ramp exchanges, so
+  ss's exchange windows (-2.27 to +5.26 ps) come from its -40 C table; tt's read -0.77 ps and ff's
+  -0.97 to +2.20 ps.
 * The fine-count ratio takes the counts 0 to 4 and every unary crossing at coarse 0, and the edge
   balance every measured code of one segment (line bench, extracted segment).
 * The logic bench's row counts failed checks over its cases on the extracted segment's tables (tt,
-  ss, ff and ss at -40 C). Five checks of the design fail there and are listed misses in
-  ``signoff/pending``, which the bench reads and prints apart (the update over 12 ps above and its
-  twin at ff across the group crossing, no exchange in ss's band-crossing ramps at 125 C, a 50 ps/us
-  saturation ramp at 265 MHz, and a preset two coarse codes above lock at ss).
+  ss, ff and ss at -40 C). No check of the design fails there. Two cases whose premise the table
+  does not hold are listed in ``signoff/pending`` with the bounds of their figures, and the bench
+  reads and prints them apart: no exchange in ss's band-crossing ramps at 125 C, where the band lies
+  inside coarse 0, and a 50 ps/us ramp to a 4.5 ns period, about the loop's slew rate near the ff
+  line's top, where a one-sided run starts the search 210 ps short of the top.
 * The whole loop draws 1.566 mA from vline at tt and 500 MHz (the loop bench's supply probe,
   extracted segment, other blocks schematic; 2.82 mW from 1.8 V, against the plan's 2.4 mW for line
   and ref_buf). The power row has no bench yet.

@@ -1074,6 +1074,38 @@ CI with the drawn segment
    the same spec table: the segment's run SIGNOFF PASS, the models configuration's SIGNOFF OPEN,
    both faults caught (190 s).
 
+CI with exchange windows and the drift repairs
+   ``.ci/run`` on a clean clone of commit 18fbf81 (exchange windows, the search only on a return,
+   saturation or a 128-decision run, calibration from A, B and A', LOWEST 181, k nearest 7.5 ps,
+   the logic bench's new cases and bounded listed misses, the second search fault), with an empty
+   HOME, took 2,168 s (36 min 8 s) and passed. The drawn segment's run ended SIGNOFF PASS and the
+   models configuration's SIGNOFF OPEN, every open row on the pending list; the update-step row is
+   met at every corner and the new exchange row too. The wall times inside the run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Wall time
+      * - line, each of six corner-temperatures
+        - 525 to 557 s
+      * - model, tt, ss and ff (ss with its -40 C table)
+        - 1,037, 1,013 and 1,046 s
+      * - loop, tt, ss and ff
+        - 1,299, 1,155 and 1,309 s
+      * - logic bench (281 cases, about 3 s a run) with its reader tests, and the reset test
+        - about 15 s
+      * - spec check of the models configuration, in all
+        - 1,838 s
+      * - its three faults
+        - 306 s
+      * - the drawn segment's run: DRC, LVS and pex, then its segment benches
+        - under 20 s, then 522 s
+
+   The benches themselves are unchanged but for the logic bench; they ran about a third slower
+   than in the run of a040ec7, with nothing else of ours on the machine. The 50 minutes that CI
+   allows leave about 14 minutes over this.
+
 Layout
 ------
 
@@ -1322,6 +1354,12 @@ Update step on the extracted segment
    and the group crossing (the dummy pair after tap 7 already loads it; the rest is drawn wire).
    The drawing and tables of the third attempt are kept: they meet the row at tt, ff and ss at
    125 C and every other model row at every corner; the row stays listed with its best figure.
+
+   Fourth attempt, in the logic rather than the tables: an exchange now takes a window of its own
+   and k aims at 7.5 ps (above, under "Logic"). On the same tables, in the ``.ci/run`` of commit
+   18fbf81, the updates read +5.55 to +8.46 ps at tt, +5.31 to +7.61 ps at ff, +4.95 to +8.76 ps at
+   ss and 125 C and +5.95 to +9.25 ps at ss and -40 C, and the exchange windows -2.27 to +5.26 ps.
+   The row is met at every corner and has left the pending list.
 
    The logic bench on these tables (``tests/cases/model_*.txt``, copied from that run): its
    check of r took as the true ratio the coarse step over the mean of the two counts beside the

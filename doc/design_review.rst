@@ -183,8 +183,8 @@ tt, the figures below were worked from the notes or by hand.
        ends. Model ``update_step`` over 11 lock points at every corner. On the drawn segment the
        upper and lower cells of a switch pair carried unequal wire, which put the count into bit 1
        at up to 1.27 of the mean; metal stubs on the lower cells even them (design notes, "Update
-       step on the extracted segment"). The row is met at tt, ff and ss at 125 C and missed at ss
-       and -40 C (+13.85 ps, one exchange), listed.
+       step on the extracted segment"). Since each exchange takes a window of its own (RV21) the row
+       is met at every corner, ss at both temperature ends.
    * - RV2
      - Each segment's falling edge 66 ps behind its rising one at tt.
      - costs the duty row

@@ -125,7 +125,8 @@ const Corner& corner(const std::string& name) {
 bool same_line(const Codes& a, const Codes& b) { return a.therm == b.therm && a.fine == b.fine; }
 
 // One closed loop with the checks that hold in every case. A check that fails counts once in its
-// case; its first failure is printed with its time and later ones are only counted.
+// case; its first failure is printed with its time and later ones are only counted. A listed
+// check's every failure is held to its bound instead.
 class Case {
  public:
   Case(const std::string& name, const std::string& corner_name, double mhz)

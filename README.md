@@ -9,9 +9,11 @@ stop. Fine loads built from one repeated unit capacitor (three binary bits and s
 follow the mux. A StrongARM detector compares the 360° tap with the reference, and a second, identical
 one on the 0° tap sets a small switched-load DAC at every start, so that the detector's own offset is
 calibrated out. The SystemVerilog sequencer searches the coarse code one segment at a time, counts
-the fine code up, measures the fine step (under a switched calibration load in the detector's clock
-branch when it must step up from coarse 0) and then tracks with an up/down decision counter, keeping
-the four segments within one fine step of each other. One segment is drawn (`layout/segment.py`,
+the fine code up, and measures the fine step from three counts taken before, during and after one
+coarse step, so that a drifting line cancels (under a switched calibration load in the detector's
+clock branch when it must step up from coarse 0). It then tracks with an up/down decision counter,
+dealing the fine counts round-robin over the four segments, and a segment that reaches the end of
+its fine range exchanges a coarse step for fine counts in a window of its own. One segment is drawn (`layout/segment.py`,
 gdstk), and every transistor bench of the loop simulates it extracted, in all four positions.
 
 ```
@@ -27,10 +29,10 @@ gdstk), and every transistor bench of the loop simulates it extracted, in all fo
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit a040ec7, which passed (its
+The figures below come from the `.ci/run` on a clean clone of commit 18fbf81, which passed (its
 signoff runs `signoff run signoff/yucquadspine.toml`, SIGNOFF OPEN with its `spec/table.md`, and
-`signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI with the drawn
-segment") give its wall times. The segment is extracted from its layout (C only) in every line and loop
+`signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI with exchange
+windows and the drift repairs") give its wall times. The segment is extracted from its layout (C only) in every line and loop
 bench, in all four positions; the other blocks are schematics. Model figures come from the C++
 model on tables measured on the extracted segment. Rows not met, and those not built yet, are
 listed in `signoff/pending`.
@@ -38,11 +40,12 @@ listed in `signoff/pending`.
 | Figure | Limit | Result | Bench | Source |
 |---|---|---|---|---|
 | Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; ten-cycle run: extracted segment, other blocks schematic |
-| Static phase error | ±30 ps (plan ±15 ps) | +2.48 (tt), +0.09 (ss), +0.21 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
-| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.8 to 3.9% | `loop` | model and settling run |
-| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.961 (tt), 0.988 (ss), 1.010 (ff) | `loop` | extracted segment and model |
-| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz | 4 to 12 ps | +5.55 to +11.69 (tt), +7.97 to +11.74 (ff), +4.95 to +8.76 (ss, 125 °C); +5.95 to +13.85 ps at ss and −40 °C: missed, listed | `model` | model on the extracted segment's tables |
-| Reset to lock flag | ≤ 10 us | 2.29 (tt) to 3.25 us (ss) | `model` | model on the extracted segment's tables |
+| Static phase error | ±30 ps (plan ±15 ps) | +2.48 (tt), +0.09 (ss), −0.60 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
+| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.6 to 3.0% | `loop` | model and settling run |
+| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.961 (tt), 0.988 (ss), 0.996 (ff) | `loop` | extracted segment and model |
+| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz, updates alone | 4 to 12 ps | +5.55 to +8.46 (tt), +5.31 to +7.61 (ff), +4.95 to +8.76 (ss, 125 °C), +5.95 to +9.25 ps (ss, −40 °C) | `model` | model on the extracted segment's tables |
+| Exchange window, what it moves the 360° tap, signed | ±12 ps | −0.77 (tt), −0.97 to +2.20 (ff), −2.27 to +5.26 ps (ss, −40 °C; none at 125 °C, where the band lies inside coarse 0) | `model` | model on the extracted segment's tables |
+| Reset to lock flag | ≤ 10 us | 2.68 (tt) to 3.64 us (ss) | `model` | model on the extracted segment's tables |
 | Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.55 (tt), +1.78 (ss), +0.42 ps (ff) | `model` | schematic |
 | Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 173 (tt), 199 (ss), 146 ps (ff) | `model` | schematic |
 | Line delay at the lowest codes | ≤ 1.818 ns | 1.669 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
@@ -52,7 +55,7 @@ listed in `signoff/pending`.
 | Each fine count against the mean count | 0.65 to 1.25 | 0.744 to 1.109 | `line`, −40 and 125 °C | extracted segment |
 | Falling minus rising delay of a segment | ≤ 10 ps | 107.3 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
 | vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.566 mA (2.82 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
-| Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, calibration failures included) | 0 | 0, with 5 listed misses of the design (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
+| Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, drifts and calibration failures included) | 0 | 0, with no listed miss of the design; two listed cases whose premise the table does not hold (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
 | Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,775 fF of wiring, 15,110 um² | `signoff run signoff/yqs_segment.toml` | layout |
 | Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.565 worst (ss, 125 °C); lowest code 417.1 ps there | `segment` | extracted segment |
