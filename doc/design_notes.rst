@@ -1106,6 +1106,11 @@ CI with exchange windows and the drift repairs
    than in the run of a040ec7, with nothing else of ours on the machine. The 50 minutes that CI
    allows leave about 14 minutes over this.
 
+   The last ``.ci/run``, on a clean clone of commit 7a8c492 (documents and one bench comment since
+   18fbf81), with an empty HOME, took 1,689 s (28 min 9 s) and passed with the same spec table:
+   the segment's run SIGNOFF PASS, the models configuration's SIGNOFF OPEN, the three faults caught
+   (224 s), the spec check 1,441 s.
+
 Layout
 ------
 
