@@ -590,6 +590,8 @@ Exchange riding on an update
 LOWEST from the extracted tables
    LOWEST still reset to 12.5 coarse steps, the schematic's ratio, where the extracted tables read
    11.30 to 11.46. The fine step then read about 5% low. It now resets to 181 (11.31 steps).
+   The model's straight-line test had leaned on the old reset for its k of 4; it now writes that
+   line's own LOWEST (15.6 steps).
 
 k on its boundary at ff
    The extracted ff table's mean count is 3.22 ps, just above the 3.20 ps boundary between k = 2
@@ -622,6 +624,13 @@ r checked against the counts crossed
    the extracted tables those run up to 5% off the band's mean. r is now held within one count of
    the step in the counts crossed, found from the table, and within 10% of the band's mean step;
    what the difference does to an exchange is judged by every exchange window's 12 ps bound.
+
+Band-end drift at the top band
+   The logic bench's band-end cases first put the lock midway between the top of band c and the
+   bottom of band c + 1. For the top band end the search then ran off the top at every table: it
+   steps coarse codes only, and no shared code above the lock reads late. Each case now puts the
+   lock 1% under the bottom of band c + 1, so the search ends in band c, and the supply carries the
+   segments across the end both ways from there.
 
 Listed misses without bounds
    A listed check turned its first failure into a miss and dropped the later ones, so a wrong-way
