@@ -185,15 +185,15 @@ def code_bits(coarse, fine):
     return bits
 
 
-def register_start(segment, coarse, fine, vline):
+def register_start(segment, coarse, fine, vdd):
     """Clamps that start a segment's code register at its code.
 
     The window stays low, so the register never clocks and keeps this state. Only the slave
     node sb is set. The output follows sb, and the transparent master follows its data pin,
-    which carries the same code.
+    which carries the same code. The register is on vdd.
     """
     return yqsbench.start_clamps(
-        [(yqsbench.segment_net(f"xseg{segment}", f"xreg.xb_{name}.sb"), 0.0 if bit else vline)
+        [(yqsbench.segment_net(f"xseg{segment}", f"xreg.xb_{name}.sb"), 0.0 if bit else vdd)
          for name, bit in code_bits(coarse, fine).items()],
         tag=f"seg{segment}_")
 
@@ -220,7 +220,7 @@ def build_deck(settings, folder, codes, vddl, stop_ns):
     lines.append("* segments, window closed, reset released")
     for k, (coarse, fine) in enumerate(codes):
         pins = " ".join("vline" if bit else "vss" for bit in code_bits(coarse, fine).values())
-        lines.append(f"Xseg{k} {TAPS[k]} {TAPS[k + 1]} {pins} vss vdd vline vss segment")
+        lines.append(f"Xseg{k} {TAPS[k]} {TAPS[k + 1]} {pins} vss vdd vdd vline vss segment")
     lines.append("")
     lines += tap_load("tap0", "t0", dummy_register=True, dummy_segment=False)
     for k in range(1, SEGMENTS):
@@ -230,7 +230,7 @@ def build_deck(settings, folder, codes, vddl, stop_ns):
 
     lines.append("* codes and the loaded line supply")
     for k, (coarse, fine) in enumerate(codes):
-        lines += register_start(k, coarse, fine, vline)
+        lines += register_start(k, coarse, fine, high)
     lines.append(f".ic v(vline)={vline:.4f}")
     lines.append("")
 

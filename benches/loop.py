@@ -110,8 +110,8 @@ def correction_ratio(transistor_ps, model_ps):
 
 # transistor deck
 
-def register_levels(codes, vline):
-    """Each segment's code register at its preset code, its clock gate shut."""
+def register_levels(codes, vdd):
+    """Each segment's code register at its preset code, its clock gate shut; the register is on vdd."""
     levels = []
     for segment, (coarse, fine) in enumerate(codes):
         bits = {f"th{j}": int(coarse >= j) for j in THERMOMETER}
@@ -122,12 +122,12 @@ def register_levels(codes, vline):
             return yqsbench.segment_net(instance, path)
 
         for name, bit in bits.items():
-            high, low = (vline, 0.0) if bit else (0.0, vline)
+            high, low = (vdd, 0.0) if bit else (0.0, vdd)
             levels += [(net(f"xreg.xb_{name}.sb"), low), (net(f"xreg.xb_{name}.qf"), low),
                        (f"{instance}.{name}", high)]
-        levels += [(net("xreg.xgate.clkb"), vline), (net("xreg.xgate.l"), 0.0), (net("xreg.xgate.lb"), vline),
-                   (net("xreg.xgate.en"), 0.0), (net("xreg.xgate.gn"), vline), (net("xreg.gclk"), 0.0),
-                   (net("xreg.gclkb"), vline)]
+        levels += [(net("xreg.xgate.clkb"), vdd), (net("xreg.xgate.l"), 0.0), (net("xreg.xgate.lb"), vdd),
+                   (net("xreg.xgate.en"), 0.0), (net("xreg.xgate.gn"), vdd), (net("xreg.gclk"), 0.0),
+                   (net("xreg.gclkb"), vdd)]
     return levels
 
 
@@ -193,7 +193,7 @@ def rest_deck(settings, header, cells, codes, offset_code, vline):
     lane_loads = "\n".join(f"cl_{n} {n} vss {LANE_LOAD_FF:g}f" for n in LANES)
     drives = "\n".join(f"vd_{n} {n}_dac 0 {volts:g}\nxbuf_{n} {n}_dac vss vss vdd vdd {n} {buffers.BUFFER}"
                        for n, volts in code_levels(codes, offset_code, vdd))
-    clamps = "\n".join(yqsbench.start_clamps(register_levels(codes, vline) + clocking_levels(vdd)
+    clamps = "\n".join(yqsbench.start_clamps(register_levels(codes, vdd) + clocking_levels(vdd)
                                              + divider_levels(DIVIDER_START, vdd), tag="rest"))
     return f"""yucquadspine whole loop at rest, reference still
 .include {header}

@@ -217,7 +217,7 @@ def window_deck(settings, folder, period):
              f"Vd dsrc 0 pwl({points})", "Rd dsrc dwin_in 100",
              "Xwin dwin_in vdd ckdiv win vdd vss retime_dff", "",
              "* window net: four register clock gates, transparent, and its wire",
-             *[f"Xgate{k} vss win gclk{k} gclkb{k} vline vss seg_register_gate" for k in range(4)],
+             *[f"Xgate{k} vss win gclk{k} gclkb{k} vdd vss seg_register_gate" for k in range(4)],
              "Cwin win vss 15f", "",
              ".control", "set num_threads=1", "option klu", "save v(ckpd) v(ckdiv) v(win) v(vline)",
              f"tran 5p {stop:.6e}", "wrdata window.txt v(ckpd) v(ckdiv) v(win) v(vline)",

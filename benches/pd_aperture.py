@@ -162,7 +162,7 @@ def mux_load(text):
 
 def register_gate(node, tag):
     """A code register's clock gate, shut: segment 0's dummy on ck0, segment 3's own on tap360."""
-    return f"xgate_{tag} {node} 0 gk_{tag} gkb_{tag} vline 0 seg_register_gate"
+    return f"xgate_{tag} {node} 0 gk_{tag} gkb_{tag} vdd 0 seg_register_gate"
 
 
 def code_sources(tag, codes, period=PERIOD):

@@ -176,11 +176,12 @@ def window_source(codes, period, high):
     return [f"Vwin win_x 0 {segtable.pwl(history, high, DATA_EDGE_NS * 1e-9)}", "Rwin win_x win 100"]
 
 
-def register_start(coarse, total, vline):
-    """Clamps that start every segment's slave latch at the start code (sb holds the bit inverted)."""
+def register_start(coarse, total, vdd):
+    """Clamps that start every segment's slave latch at the start code (sb holds the bit inverted);
+    the register is on vdd."""
     levels = []
     for segment, fine in enumerate(deal(total)):
-        levels += [(yqsbench.segment_net(f"xtop.xseg{segment}", f"xreg.xb_{name}.sb"), 0.0 if bit else vline)
+        levels += [(yqsbench.segment_net(f"xtop.xseg{segment}", f"xreg.xb_{name}.sb"), 0.0 if bit else vdd)
                    for name, bit in zip(BITS, segtable.code_bits(coarse, fine))]
     return yqsbench.start_clamps(levels, tag="reg")
 
@@ -198,7 +199,6 @@ def build_deck(settings, folder, coarse, codes, period, offset_code, trtol=TRTOL
     top = folder / "yqs_top_quad.spice"
     top.write_text(derived_top((ROOT / "ip" / "yqs_top.spice").read_text()))
     high = settings["vdd"]
-    vline_guess = high - 0.03
     ports = " ".join(code_ports())
     offset = " ".join(f"o{b}" for b in range(5))
     lanes = " ".join(LANE_NODES)
@@ -232,7 +232,7 @@ def build_deck(settings, folder, coarse, codes, period, offset_code, trtol=TRTOL
     lines += window_source(codes, period, high)
     lines.append("")
     lines.append("* registers at the start code")
-    lines += register_start(coarse, codes[0], vline_guess)
+    lines += register_start(coarse, codes[0], high)
     lines.append("")
 
     saved = " ".join(saved_nodes())

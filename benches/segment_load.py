@@ -238,19 +238,19 @@ def register_instance(segment_text):
 def register_outputs(segment_text):
     """Segment nets on the register's th1..th7, f0..f5 outputs."""
     fields = register_line(segment_text)
-    # ports: clk win rst_n, 13 inputs, 13 outputs, vline vss
+    # ports: clk win rst_n, 13 inputs, 13 outputs, vdd vss
     if len(fields) != 1 + 3 + 2 * len(BITS) + 2 + 1:
         raise LoadError(f"seg_register instance has {len(fields) - 2} ports")
     return [net.lower() for net in fields[4 + len(BITS):4 + 2 * len(BITS)]]
 
 
-def startup_ic(instance, outputs, bits, vline):
+def startup_ic(instance, outputs, bits, vdd):
     """.ic lines presetting the register to `bits`, with the clock gate's latch closed."""
     if len(outputs) != len(BITS) or len(bits) != len(BITS):
         raise LoadError("one output net and one bit per register bit")
     nodes = []
     for name, net, bit in zip(BITS, outputs, bits):
-        high, low = (vline, 0.0) if bit else (0.0, vline)
+        high, low = (vdd, 0.0) if bit else (0.0, vdd)
         base = f"xseg.{instance}.xb_{name}"
         nodes += [(f"{base}.m", high), (f"{base}.mb", low), (f"{base}.sb", low), (f"xseg.{net}", high)]
     nodes.append((f"xseg.{instance}.xgate.l", 0.0))
@@ -300,7 +300,7 @@ def deck(settings, files, windows, changes, instance, waves, startup=None):
              f"vref refx 0 pulse(0 {vline:.3f} 1n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
              "rref refx refs 100", "xdrive refs in vline 0 out_stage",
              "* wire estimate: the input's 10 fF tap wire", "cin in 0 10f", "",
-             "xseg in out " + " ".join(INPUTS) + " win rst_n vline 0 segment", "",
+             "xseg in out " + " ".join(INPUTS) + " win rst_n vdd vline 0 segment", "",
              "* tap load: the next segment's pair and mux input, a spine repeater, 10 fF of wire",
              "xnext out next vline vline 0 delay_pair", "cnext next 0 5f",
              "xmux out " + " ".join(["0"] * 2 * COARSE_TOP) + " muxout vline 0 tap_mux",
@@ -455,7 +455,7 @@ def main(argv=None):
     # every case in a few long transients, the first one after a power-up with two boundaries
     cases = all_cases(args.phases)
     parts = split(cases, CHUNKS, head=round((STARTUP_WINDOW - FIRST_WINDOW) / SPACING))
-    startup = startup_ic(instance, outputs, STARTUP_BITS, settings["vdd"] - 0.03)
+    startup = startup_ic(instance, outputs, STARTUP_BITS, settings["vdd"])
     runs, initial = [], AFTER_RESET
     for number, part in enumerate(parts, start=1):
         runs.append(prepare(settings, files, folder, f"part{number}", initial, part, args.phases,

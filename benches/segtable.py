@@ -212,7 +212,7 @@ def tap_load(node, name, dummy_register, dummy_segment):
     lines.append(f"Xrep_{name} {node} rep_{name} reptap_{name} vdd vss spine_rep")
     lines.append(f"Cwire_{name} {node} vss 10f")
     if dummy_register:
-        lines.append(f"Xdgate_{name} {node} vss dgclk_{name} dgclkb_{name} vline vss seg_register_gate")
+        lines.append(f"Xdgate_{name} {node} vss dgclk_{name} dgclkb_{name} vdd vss seg_register_gate")
     if dummy_segment:
         lines.append(f"Xdpair_{name} {node} dpair_{name} vline vline vss delay_pair")
         lines.append(f"Xdmux_{name} {node} {' '.join(['vss'] * COARSE_TOP)} {' '.join(['vline'] * COARSE_TOP)} "
@@ -231,9 +231,9 @@ def pwl(points, high, edge):
     return "pwl(" + " ".join(tokens) + ")"
 
 
-def register_start(codes, vline):
+def register_start(codes, vdd):
     """Clamps that start the register's slave nodes at the first code (sb holds the bit inverted)."""
-    levels = [(yqsbench.segment_net("xseg", f"xreg.xb_{name}.sb"), 0.0 if bit else vline)
+    levels = [(yqsbench.segment_net("xseg", f"xreg.xb_{name}.sb"), 0.0 if bit else vdd)
               for name, bit in zip(BITS, code_bits(*codes[0]))]
     return yqsbench.start_clamps(levels, tag="reg")
 
@@ -257,7 +257,6 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
     per_period = period_codes(codes, hold)
     edges = reference_edges(len(per_period), period)
     stop = edges[-1] + 0.9 * period
-    vline_guess = vddl - 0.03
 
     lines = ["* yucquadspine segment table", f".include {head}", f".include {cells}",
              yqsbench.parents(["segment"]), ""]
@@ -275,7 +274,7 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
     lines.append("")
 
     lines += ["* segment, window open, reset released",
-              f"Xseg in out {' '.join(PINS)} vdd vdd vline vss segment"]
+              f"Xseg in out {' '.join(PINS)} vdd vdd vdd vline vss segment"]
     lines += tap_load("out", "out", dummy_register=False, dummy_segment=True)
     lines.append("")
 
@@ -291,7 +290,7 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
     lines.append("")
 
     lines.append("* register at the first code")
-    lines += register_start(codes, vline_guess)
+    lines += register_start(codes, high)
     lines.append("")
 
     saved = " ".join(saved_nodes())

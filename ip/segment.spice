@@ -2,7 +2,7 @@
 * Its wires are those of the drawing (layout/segment.py), which the models configuration
 * simulates extracted; this netlist holds the devices only.
 
-.subckt segment in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 win rst_n vline vss
+.subckt segment in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 win rst_n vdd vline vss
 
 * coarse chain: tap 0 is the input, taps 1 to 7 follow the pairs
 * Pair k runs while th(k-1) is high. The pair after the selected tap therefore still loads it
@@ -54,7 +54,7 @@ Xen8p en8 enb8 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 Xmux in t1 t2 t3 t4 t5 t6 t7 th1 th2 th3 th4 th5 th6 th7 fine vline vss tap_mux
 Xfine fine f0 f1 f2 f3 f4 f5 vline vss fine_load
 
-* output and code register
+* output and code register; the register is on vdd, so that a load window draws nothing from vline
 Xout fine out vline vss out_stage
-Xreg out win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 f0 f1 f2 f3 f4 f5 vline vss seg_register
+Xreg out win rst_n dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 th1 th2 th3 th4 th5 th6 th7 f0 f1 f2 f3 f4 f5 vdd vss seg_register
 .ends segment

@@ -30,19 +30,19 @@ xcal0 trim0 vss vline vss cal_load
 xseg0 ck0 tap90
 + th0_1 th0_2 th0_3 th0_4 th0_5 th0_6 th0_7
 + f0_0 f0_1 f0_2 f0_3 f0_4 f0_5
-+ win rst_n vline vss segment
++ win rst_n vdd vline vss segment
 xseg1 tap90 tap180
 + th1_1 th1_2 th1_3 th1_4 th1_5 th1_6 th1_7
 + f1_0 f1_1 f1_2 f1_3 f1_4 f1_5
-+ win rst_n vline vss segment
++ win rst_n vdd vline vss segment
 xseg2 tap180 tap270
 + th2_1 th2_2 th2_3 th2_4 th2_5 th2_6 th2_7
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5
-+ win rst_n vline vss segment
++ win rst_n vdd vline vss segment
 xseg3 tap270 tap360
 + th3_1 th3_2 th3_3 th3_4 th3_5 th3_6 th3_7
 + f3_0 f3_1 f3_2 f3_3 f3_4 f3_5
-+ win rst_n vline vss segment
++ win rst_n vdd vline vss segment
 
 * tap wires, estimate: 10 fF each
 cw0 ck0 vss 10f
@@ -52,7 +52,7 @@ cw270 tap270 vss 10f
 cw360 tap360 vss 10f
 
 * 0 deg tap: dummy register clock gate, since ck0 clocks no register of its own
-xdgate0 ck0 vss dgate0_clk dgate0_clkb vline vss seg_register_gate
+xdgate0 ck0 vss dgate0_clk dgate0_clkb vdd vss seg_register_gate
 
 * 360 deg tap: dummies for the next segment's input and its wire, and the spine repeater
 * Segment 3's own register is clocked from tap360, so it needs no register dummy.

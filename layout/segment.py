@@ -551,23 +551,26 @@ def build():
 
     # code register bit; 0.5 um keepers
     reg_row = Row(0.84, 1.68, 8)
+    # the register rows' upper rail is vdd, strapped apart from vline at the right: a load window
+    # then draws nothing from the line's filtered supply
+    reg_row.upper_rail = "vdd"
     # the clock phases and the reset run the length of every register row, so they lie
     # two tracks apart with short local nets between
     reg_index = {"ck": 0, "d": 1, "mbx": 1, "qf": 1, "rst_n": 2, "m": 3, "ckb": 4, "mb": 5,
                  "mf": 6, "q": 6, "sb": 7}
     bit = Unit(lib, "register_bit", reg_row, [
         (n(0.42, "d", "ckb", "m"), p(0.42, "d", "ck", "m")),
-        (n(0.84, "mbx", "m", "mb"), p(0.84, "vline", "m", "mb")),
-        (n(0.84, "vss", "rst_n", "mbx"), p(0.84, "vline", "rst_n", "mb")),
-        (n(0.42, "vss", "mb", "mf", "long"), p(0.42, "vline", "mb", "mf", "long")),
+        (n(0.84, "mbx", "m", "mb"), p(0.84, "vdd", "m", "mb")),
+        (n(0.84, "vss", "rst_n", "mbx"), p(0.84, "vdd", "rst_n", "mb")),
+        (n(0.42, "vss", "mb", "mf", "long"), p(0.42, "vdd", "mb", "mf", "long")),
         (n(0.42, "mf", "ck", "m"), p(0.42, "mf", "ckb", "m")),
         (n(0.84, "mb", "ck", "sb"), p(0.84, "mb", "ckb", "sb")),
-        (n(0.84, "vss", "sb", "q", "lvt"), p(1.68, "vline", "sb", "q")),
-        (n(0.42, "vss", "q", "qf", "long"), p(0.42, "vline", "q", "qf", "long")),
+        (n(0.84, "vss", "sb", "q", "lvt"), p(1.68, "vdd", "sb", "q")),
+        (n(0.42, "vss", "q", "qf", "long"), p(0.42, "vdd", "q", "qf", "long")),
         (n(0.42, "qf", "ckb", "sb"), p(0.42, "qf", "ck", "sb")),
         # the output inverter's other fingers, one under the reset pfet
-        (n(0.84, "vss", "sb", "q", "lvt"), p(0.84, "vline", "rst_n", "sb")),
-        (n(0.84, "vss", "sb", "q", "lvt"), p(1.68, "vline", "sb", "q")),
+        (n(0.84, "vss", "sb", "q", "lvt"), p(0.84, "vdd", "rst_n", "sb")),
+        (n(0.84, "vss", "sb", "q", "lvt"), p(1.68, "vdd", "sb", "q")),
     ], reg_index, ["mbx", "qf", "m", "mb", "mf", "sb"])
 
     # fine decode: 3.36/1.68 drivers set the heights
@@ -670,19 +673,20 @@ def build():
     # code register: the clock gate in a row of its own above the bits, tall enough for its
     # 3.36 um NAND and the 13.44/6.72 um clock drivers as 3.36/1.68 um fingers
     gate_row = Row(1.68, 3.36, 8)
+    gate_row.upper_rail = "vdd"
     gate_slots = [
-        (n(0.42, "vss", "out", "clkb"), p(0.84, "vline", "out", "clkb")),
+        (n(0.42, "vss", "out", "clkb"), p(0.84, "vdd", "out", "clkb")),
         (n(0.42, "gl", "clkb", "win"), p(0.42, "gl", "out", "win")),
-        (n(0.42, "vss", "gl", "glb"), p(0.42, "vline", "gl", "glb")),
-        (n(0.42, "vss", "glb", "gen"), p(0.42, "vline", "glb", "gen")),
+        (n(0.42, "vss", "gl", "glb"), p(0.42, "vdd", "gl", "glb")),
+        (n(0.42, "vss", "glb", "gen"), p(0.42, "vdd", "glb", "gen")),
         (n(0.42, "gl", "out", "gen"), p(0.42, "gl", "clkb", "gen")),
-        (n(1.68, "gx", "out", "gn"), p(3.36, "vline", "out", "gn")),
-        (n(1.68, "gx", "out", "gn"), p(3.36, "vline", "gen", "gn")),
+        (n(1.68, "gx", "out", "gn"), p(3.36, "vdd", "out", "gn")),
+        (n(1.68, "gx", "out", "gn"), p(3.36, "vdd", "gen", "gn")),
         (n(1.68, "vss", "gen", "gx"), None),
         (n(1.68, "vss", "gen", "gx"), None),
-    ] + [(n(1.68, "vss", "gn", "gclk"), p(3.36, "vline", "gn", "gclk"))] * 4 \
-      + [(n(1.68, "vss", "gn", "gnb"), p(3.36, "vline", "gn", "gnb"))] \
-      + [(n(1.68, "vss", "gnb", "gclkb"), p(3.36, "vline", "gnb", "gclkb"))] * 4
+    ] + [(n(1.68, "vss", "gn", "gclk"), p(3.36, "vdd", "gn", "gclk"))] * 4 \
+      + [(n(1.68, "vss", "gn", "gnb"), p(3.36, "vdd", "gn", "gnb"))] \
+      + [(n(1.68, "vss", "gnb", "gclkb"), p(3.36, "vdd", "gnb", "gclkb"))] * 4
     # gn and gnb run at the top of the band, away from the clock phases that they drive the
     # other way: beside them (gn on 1, gnb on 3) they took 5.2 and 4.2 fF from gclk and gclkb
     gate_index = {"gclk": 0, "clkb": 1, "rst_n": 2, "out": 3, "gclkb": 4, "win": 5,
@@ -804,11 +808,15 @@ def assemble():
         row.finish()
         top.add(gdstk.Reference(row.cell, (0, row.y)))
 
-    # supply straps joining the rails
+    # supply straps joining the rails: vss at the left; at the right vdd over the register rows
+    # and vline over the others, 0.6 um apart between the top register row and the decode row
     box(top, MET1, XL - 1.2, 0, XL - 0.6, height)
-    box(top, MET1, XR + 0.6, 0, XR + 1.2, height)
+    reg_top = regs[0].y + regs[0].row.height
+    box(top, MET1, XR + 0.6, 0, XR + 1.2, reg_top)
+    box(top, MET1, XR + 0.6, low.y, XR + 1.2, height)
     label(top, MET1, XL - 0.9, 0.24, "vss")
-    label(top, MET1, XR + 0.9, regs[-1].row.ytop + 0.24, "vline")
+    label(top, MET1, XR + 0.9, regs[-1].row.ytop + 0.24, "vdd")
+    label(top, MET1, XR + 0.9, low.y + low.row.ytop + 0.24, "vline")
 
     # ports
     label(top, MET3, x_tap(0), chain_a.track_y("in"), "in")

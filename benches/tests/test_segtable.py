@@ -297,7 +297,7 @@ def test_deck_codes_and_sink():
     assert f"{load - segtable.DECK_CHARGE_C / PERIOD:.5g})" in sink, sink
     assert "set num_threads=1" in lines
     clamps = [text for text in lines if text.startswith("Breg")]
-    assert len(clamps) == 13 and all("-1.7700)" in text for text in clamps)
+    assert len(clamps) == 13 and all("-1.8000)" in text for text in clamps)
 
 
 if __name__ == "__main__":
