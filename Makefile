@@ -15,7 +15,7 @@ all: logic-synth
 
 -include rtl/logic.mk
 
-# main job: the loop at the typical corner (settling run and ten-cycle transistor run)
+# main job: the loop at the typical corner (settling run and transistor limit-cycle run)
 lock:
 	$(PYTHON) benches/loop.py --corner tt --folder build/bench/loop_tt
 

@@ -11,27 +11,24 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
 import segtable  # noqa: E402
 import yqsbench  # noqa: E402
-from segtable import crossings, mean_over, read_waves, tap_load  # noqa: E402,F401
+from segtable import crossings, mean_over, read_waves, tap_load  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
 COARSE = range(segtable.COARSE_TOP + 1)
 FINE_ENDS = (0, 63)
-COUNT_COARSE = (0,)
+FINE_TOP = 63
 
 # coarse step from tap 3, the last of group 0, to tap 4, the first of group 1
 GROUP_CROSSING = 3
 
-# Counts judged at COUNT_COARSE: the low binary bits and every unary crossing 8u - 1 to 8u,
-# each against the mean count from fine 0 to 63
-COUNTS = [(0, 1), (1, 2), (2, 3), (3, 4)] + [(8 * u - 1, 8 * u) for u in range(1, 8)]
-COUNT_FINE = sorted({f for pair in COUNTS for f in pair} | set(FINE_ENDS))
 PERIOD_NS = 2.0
 SUPPLY_STEP_MV = 20.0
 TARGET_NS = 2.0
 SEGMENTS = 4
-WORKERS = 2
+WORKERS = 3
 
 # four-segment line runs: reference train from rest; the second rising edge is the one measured
 LAUNCH_NS = 0.2
@@ -43,6 +40,14 @@ TAPS = [f"tap{k}" for k in range(SEGMENTS + 1)]
 # The line draws no current at the operating point, so vline starts this far below vddl,
 # near its loaded value at 500 MHz, rather than at vddl.
 LOADED_DROP_V = 0.025
+
+# Four-segment runs at the two corner-temperatures that set the range, every segment at one code,
+# with the deck's own charge from vline a period. Their sink steps down by that charge, as the
+# table deck's does by its own, so that vline stays at the whole loop's loaded value. The charges
+# were read through a 0 V meter in the filter's output on the extracted segment; with all eight
+# pairs running at (7, 63) the deck takes 2.5 times what it takes at (0, 0).
+RANGE_RUNS = {("ss", 125.0): ("min", (0, 0), 1.70e-12),
+              ("ff", -40.0): ("max", (segtable.COARSE_TOP, FINE_TOP), 4.24e-12)}
 
 # Codes of the supply run, one above the other, at vddl raised by SUPPLY_STEP_MV. They bracket
 # a 0.5 ns segment (2 ns line) at every corner and temperature, and the table holds each of them
@@ -198,18 +203,21 @@ def register_start(segment, coarse, fine, vdd):
         tag=f"seg{segment}_")
 
 
-def build_deck(settings, folder, codes, vddl, stop_ns):
-    """Deck of the four-segment line, segment k held at codes[k]."""
+def build_deck(settings, folder, codes, vddl, stop_ns, charge):
+    """Deck of the four-segment line, segment k held at codes[k], drawing charge from vline a period."""
     folder = Path(folder)
     head = yqsbench.header(folder, settings)
     cells = yqsbench.netlist(folder)
     high = settings["vdd"]
-    vline = vddl - LOADED_DROP_V
+    load = segtable.loop_load_a(settings)
+    rest = load - charge / (PERIOD_NS * 1e-9)
     lines = ["* yucquadspine line bench", f".include {head}", f".include {cells}",
              yqsbench.parents(["segment"]), ""]
 
-    lines += ["* supplies", f"Vddl vddl 0 {vddl:.4f}", f"Vdd vdd 0 {high:.4f}",
-              "Vss vss 0 0", "Xbias vdd vddl vline vref vss ref_ok vss bias_ref", ""]
+    lines += ["* supplies and the line filter, loaded as by the whole loop",
+              f"Vddl vddl 0 {vddl:.4f}", f"Vdd vdd 0 {high:.4f}",
+              "Vss vss 0 0", "Xbias vdd vddl vline vref vss ref_ok vss bias_ref",
+              f"Isink vline vss pwl(0 {load:.5g} {LAUNCH_NS}n {load:.5g} {LAUNCH_NS + 0.1:.3f}n {rest:.5g})", ""]
 
     lines += ["* reference through 100 ohm into the 0 deg out_stage",
               f"Vref src 0 pulse(0 {high:.4f} {LAUNCH_NS}n {EDGE_NS}n {EDGE_NS}n "
@@ -222,16 +230,15 @@ def build_deck(settings, folder, codes, vddl, stop_ns):
         pins = " ".join("vline" if bit else "vss" for bit in code_bits(coarse, fine).values())
         lines.append(f"Xseg{k} {TAPS[k]} {TAPS[k + 1]} {pins} vss vdd vdd vline vss segment")
     lines.append("")
-    lines += tap_load("tap0", "t0", dummy_register=True, dummy_segment=False)
+    lines += tap_load(TAPS[0], "t0", register=True, sense=True)
     for k in range(1, SEGMENTS):
-        lines += tap_load(TAPS[k], f"t{k}", dummy_register=False, dummy_segment=False)
-    lines += tap_load(TAPS[-1], f"t{SEGMENTS}", dummy_register=False, dummy_segment=True)
+        lines += tap_load(TAPS[k], f"t{k}")
+    lines += tap_load(TAPS[-1], f"t{SEGMENTS}", segment=True, last=True, sense=True)
     lines.append("")
 
-    lines.append("* codes and the loaded line supply")
+    lines.append("* codes")
     for k, (coarse, fine) in enumerate(codes):
         lines += register_start(k, coarse, fine, high)
-    lines.append(f".ic v(vline)={vline:.4f}")
     lines.append("")
 
     saved = " ".join(f"v({node})" for node in TAPS + ["vline"])
@@ -240,7 +247,7 @@ def build_deck(settings, folder, codes, vddl, stop_ns):
     lines += [".control", "set num_threads=1", "option noinit", "option klu", "option trtol=1",
               f"save {saved}",
               f"tran {STEP_PS}p {stop_ns:.3f}n", f"wrdata waves.txt {saved}",
-              "quit", ".endc", ".end", ""]
+              "rusage time traniter tranpoints", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -259,44 +266,52 @@ def launch_s():
     return (LAUNCH_NS + (MEASURED_EDGE - 1) * PERIOD_NS) * 1e-9
 
 
-def run_line(settings, folder, codes, vddl):
+def run_line(settings, folder, codes, vddl, charge):
     """One transient of the line with segment k at codes[k]; see measure_run."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     stop_ns = launch_s() * 1e9 + max(sum(segment_bound(settings, c, f) for c, f in codes) + 0.3,
                                      PERIOD_NS + 0.1)
     deck = folder / "line.sp"
-    deck.write_text(build_deck(settings, folder, codes, vddl, stop_ns))
+    deck.write_text(build_deck(settings, folder, codes, vddl, stop_ns, charge))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
-    yqsbench.run_ngspice(deck, folder)
+    log = yqsbench.run_ngspice(deck, folder)
     found = measure_run(waves, launch_s())
-    found["wall_s"] = time.time() - started
+    found.update(segtable.run_cost(log), codes=list(codes), wall_s=time.time() - started)
     return found
 
 
+def range_run(settings):
+    """("min" or "max", code, charge) where the corner-temperature sets an end of the range, else None."""
+    for (process, temp), run in RANGE_RUNS.items():
+        if settings["process"] == process and abs(settings["temp"] - temp) < 0.01:
+            return run
+    return None
+
+
+def band_codes():
+    """Coarse 1 to 7 at both ends of the band and on both sides of its middle crossing, coarse
+    moving one step at a time."""
+    codes = []
+    for c in range(1, segtable.COARSE_TOP + 1):
+        fines = [0, *model.MIDDLE_CODES, FINE_TOP]
+        codes += [(c, f) for f in (fines[::-1] if c % 2 else fines)]
+    return codes
+
+
+def table_runs():
+    """The codes of each table run: every fine code at coarse 0, then the band codes.
+
+    Coarse 0 runs alone, so that it takes the short period, and whole, so that every count of its
+    profile comes from one run."""
+    return [segtable.fine_sweep(0), band_codes()]
+
+
 def table_codes():
-    """Every code the bench measures, in an order that moves coarse one step at a time: the
-    count codes at coarse 0, then the band ends of coarse 1 to 7.
-
-    The counts are judged at coarse 0 alone. The fine cells sit after the mux, so the coarse code
-    moves their counts little: in the signoff run of commit 121f339, which measured both, they
-    were 0.866 to 1.120 of the mean at coarse 0 and 0.855 to 1.135 at coarse 11 over the six
-    corner-temperatures. The count codes at coarse 11 took a third of the bench at ss, where
-    they need a 4.3 ns period."""
-    return [(0, f) for f in COUNT_FINE] + segtable.band_ends(1, segtable.COARSE_TOP)
-
-
-def balanced_split(codes, parts, tail):
-    """Contiguous pieces of codes such that the last piece with tail more periods (a run that
-    shares its slot) is as long as each of the others."""
-    overhead = segtable.WARMUP + 1
-    size = round((len(codes) + tail + overhead) / parts)
-    if parts < 2 or size * (parts - 1) >= len(codes):
-        raise BenchError(f"cannot split {len(codes)} codes into {parts} runs")
-    pieces = [codes[k * size:(k + 1) * size] for k in range(parts - 1)]
-    return pieces + [codes[size * (parts - 1):]]
+    """Every code the table runs measure, the model bench's table codes without its check codes."""
+    return [code for codes in table_runs() for code in codes]
 
 
 def segment_table(settings, folder):
@@ -307,21 +322,30 @@ def segment_table(settings, folder):
 
 
 def measure_line(settings, folder):
-    """The table runs and the supply run, at most WORKERS ngspice processes, the supply run last.
+    """The table runs, the supply run and at a range corner the four-segment run, at most
+    WORKERS ngspice processes at once.
 
-    Every run takes the period that its own codes need (segtable.period_s)."""
+    Every table run takes the period that its own codes need (segtable.period_s)."""
     folder = Path(folder)
-    supply_periods = len(SUPPLY_CODES) + segtable.WARMUP + 1
-    pieces = balanced_split(table_codes(), WORKERS, supply_periods)
     high = settings["vdd"] + SUPPLY_STEP_MV * 1e-3
+    end = range_run(settings)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
             jobs = [pool.submit(segtable.run_sweep, settings, folder / f"table{k}", codes)
-                    for k, codes in enumerate(pieces)]
+                    for k, codes in enumerate(table_runs())]
             supply = pool.submit(segtable.run_sweep, settings, folder / "supply", SUPPLY_CODES, high)
+            chained = pool.submit(segtable.chain_run, settings, folder / "chain")
+            four = None
+            if end:
+                four = pool.submit(run_line, settings, folder / "four_segment", [end[1]] * SEGMENTS,
+                                   settings["vdd"], end[2])
             runs = [job.result() for job in jobs]
-            table = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
-            return dict(table=table, runs=runs, supply=supply.result())
+            sensitivity = segtable.VLINE_SENSITIVITY[settings["process"]]
+            raw = segtable.merge(runs, sensitivity)
+            excess = segtable.chain_excess(raw, chained.result(), runs, sensitivity)
+            return dict(table=segtable.with_chain(raw, excess), raw=raw, excess=excess, runs=runs,
+                        chained=chained.result(), supply=supply.result(),
+                        four=dict(four.result(), end=end[0]) if four else None)
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
@@ -339,23 +363,26 @@ def require(table, codes):
         raise BenchError(f"table lacks codes {missing[:6]}{' ...' if len(missing) > 6 else ''}")
 
 
-def count_ratios(table, coarse_codes=COUNT_COARSE, counts=COUNTS):
-    """{(coarse, low, high): delay from low to high over the mean count at that coarse code}."""
+def count_ratios(table):
+    """{(coarse, fine): count from fine to fine + 1 over the band's mean count} of the rising
+    table that the model bench builds from the measured codes."""
+    built = model.build_table(table)
     ratios = {}
-    for c in coarse_codes:
-        require(table, [(c, f) for f in sorted({f for pair in counts for f in pair} | set(FINE_ENDS))])
-        mean = (table[(c, 63)] - table[(c, 0)]) / 63
-        if mean <= 0:
+    for c, row in enumerate(built):
+        mean = (row[FINE_TOP] - row[0]) / FINE_TOP
+        if not mean > 0:
             raise BenchError(f"fine range at coarse {c} is not positive")
-        for low, high in counts:
-            ratios[(c, low, high)] = (table[(c, high)] - table[(c, low)]) / mean
+        for f in range(FINE_TOP):
+            ratios[(c, f)] = (row[f + 1] - row[f]) / mean
     return ratios
 
 
-def fine_count_ratios(table, coarse_codes=COUNT_COARSE, counts=COUNTS):
-    """Smallest and largest judged count over the mean count of its coarse code."""
-    ratios = count_ratios(table, coarse_codes, counts).values()
-    return min(ratios), max(ratios)
+def fine_count_ratios(table):
+    """Smallest and largest count over its band's mean count, each as ((coarse, fine), ratio)."""
+    ratios = count_ratios(table)
+    smallest = min(ratios, key=ratios.get)
+    largest = max(ratios, key=ratios.get)
+    return (smallest, ratios[smallest]), (largest, ratios[largest])
 
 
 def edge_balance(table):
@@ -406,12 +433,13 @@ def main(argv=None):
               f"clearance {run['clearance'] * 1e12:.0f} ps, {run['analysis_s']:.0f} s analysis, "
               f"{run['points']:.0f} points, {run['wall_s']:.0f} s wall")
 
-    # Four times one segment stands for the line. The segment is driven and loaded as a tap in
-    # the line is. At tt and 125 C four-segment runs (run_line) read 1191.9 ps at (0, 0) and
-    # 5258.1 ps at (11, 63) with vline at 1.775 V. Four segments read 1204.1 and 5307.6 ps at
-    # 1.7666 V, which the supply run's sensitivity moves to 1195.3 and 5267.2 ps at 1.775 V:
-    # within 0.3%.
-    near, sensitivity = supply_sensitivity(table, found["supply"])
+    chained = found["chained"]
+    print("chained run: a segment before the measured one, driven segment over the table "
+          + ", ".join(f"fine {f}: {r * 1e12:+.2f} rise, {d * 1e12:+.2f} fall" for f, (r, d) in sorted(found["excess"].items()))
+          + f" ps, {segtable.CHAIN_SHARE:g} of it in every table entry; {chained['analysis_s']:.0f} s analysis, "
+          f"{chained['wall_s']:.0f} s wall")
+    # the supply run is driven as the table runs are, so it is compared with the table before the excess
+    near, sensitivity = supply_sensitivity(rising(found["raw"]), found["supply"])
     print(f"supply_code {near[0]} {near[1]} segment {table[near] * 1e9:.4f} ns nominal")
     steps = coarse_steps(table)
     for c, step in enumerate(steps):
@@ -419,17 +447,42 @@ def main(argv=None):
     print(f"group crossing {GROUP_CROSSING}->{GROUP_CROSSING + 1} {steps[GROUP_CROSSING] * 1e12:.2f} ps, "
           f"{crossing_share(steps):.3f} of the mean step inside the groups")
     ratios = count_ratios(table)
-    for (c, low, high), ratio in sorted(ratios.items()):
-        print(f"count {c} {low}->{high} {ratio:.3f} of the mean")
-    smallest, largest = min(ratios.values()), max(ratios.values())
-    runs_all = found["runs"] + [found["supply"]]
+    for c in COARSE:
+        band = {f: ratios[(c, f)] for f in range(FINE_TOP)}
+        low, high = min(band, key=band.get), max(band, key=band.get)
+        print(f"counts at coarse {c}: smallest {low}->{low + 1} {band[low]:.3f}, "
+              f"largest {high}->{high + 1} {band[high]:.3f} of the band's mean")
+    (low_code, smallest), (high_code, largest) = fine_count_ratios(table)
+    print(f"smallest count ({low_code[0]}, {low_code[1]}->{low_code[1] + 1}), "
+          f"largest ({high_code[0]}, {high_code[1]}->{high_code[1] + 1})")
+
+    # Four table entries stand for the line, as in the model (the first segment's drive, and three
+    # quarters of a driven segment's excess in each); at the range corners the four-segment line
+    # is run beside them.
+    four = found["four"]
+    if four:
+        code = four["codes"][0]
+        for k, delay in enumerate(four["segments"]):
+            print(f"four-segment line at {code}: segment {k} {delay * 1e12:.2f} ps, "
+                  f"one segment {table[code] * 1e12:.2f} ps")
+        reference = sum(run["vline"] for run in found["runs"]) / len(found["runs"])
+        scaled = four["line"] * (1 + segtable.VLINE_SENSITIVITY[settings["process"]] * (four["vline"] - reference))
+        print(f"four-segment line {four['line'] * 1e9:.4f} ns at vline {four['vline']:.4f} V "
+              f"(drift {four['drift'] * 1e3:+.2f} mV), four segments {SEGMENTS * table[code] * 1e9:.4f} ns "
+              f"at {reference:.4f} V: {(four['line'] - SEGMENTS * table[code]) * 1e12:+.2f} ps, "
+              f"{(scaled - SEGMENTS * table[code]) * 1e12:+.2f} ps at the table's vline; "
+              f"{four['analysis_s']:.0f} s analysis, {four['wall_s']:.0f} s wall")
+
+    runs_all = found["runs"] + [found["supply"], chained] + ([four] if four else [])
     print(f"cost {sum(run['analysis_s'] for run in runs_all):.0f} s analysis, "
           f"{sum(run['points'] for run in runs_all):.0f} points")
     runs = found["runs"]
     drop = settings["vdd"] - sum(run["vline"] for run in runs) / len(runs)
 
     yqsbench.emit("min_delay_ns", SEGMENTS * table[(0, 0)] * 1e9)
-    yqsbench.emit("max_delay_ns", SEGMENTS * table[(segtable.COARSE_TOP, 63)] * 1e9)
+    yqsbench.emit("max_delay_ns", SEGMENTS * table[(segtable.COARSE_TOP, FINE_TOP)] * 1e9)
+    if four:
+        yqsbench.emit(f"four_segment_{four['end']}_delay_ns", four["line"] * 1e9)
     yqsbench.emit("fine_per_coarse", fine_per_coarse(table))
     yqsbench.emit("band_overlap_pct", band_overlap_pct(table))
     yqsbench.emit("fine_over_largest_step", fine_over_largest_step(table))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop at a corner: block runs, the model, the settling run and the ten-cycle transistor run."""
+"""Closed loop at a corner: block runs, the model, the settling run and the transistor limit-cycle run."""
 
 import argparse
 import re
@@ -27,20 +27,18 @@ ROOT = yqsbench.ROOT
 START_NS = 4.0
 EDGE_PS = 50.0
 PRESET_CLOCK_PS = 100
-# reference cycles of the transistor run
-CYCLES = 13
-# Largest time step of the ten-cycle pair. On the same decks the tt pair read a correction of
-# 7.69 ps at 20 ps and 8.31 ps at 5 ps, and an ff pair 7.89 ps at 10 ps and 8.28 ps at 5 ps. At 20
-# and 10 ps one segment's delay scattered by up to 0.3 ps from edge to edge, at 5 ps by 0.03 ps.
-# 5 ps takes about 6200 time points a run, 1.5 to 2.4 times as many as 20 ps over the corners.
-# The supply probe reads currents and keeps the coarser step of --tmax-ps.
-TEN_CYCLE_TMAX_PS = 5.0
+# The limit-cycle run: the whole loop on transistors, preset at its lock codes, an update on every
+# decision. Windows load at edges 8 and 9 and every eight cycles after, so 42 cycles hold four
+# updates and a whole logic period after the last.
+LIMIT_CYCLES = 42
+LIMIT_UPDATES = 4
+# Largest time step of the limit-cycle run. On the eight-tap schematic a ten-cycle correction read
+# 7.69 ps at 20 ps and 8.31 ps at 10 and 5 ps at tt, and 7.89 ps at 10 ps against 8.28 ps at 5 ps
+# at ff, where one segment's delay scattered by up to 0.3 ps from edge to edge at 10 ps.
+LIMIT_TMAX_PS = 10.0
 # the settling run starts this far off lock, as the model's recovery does
 SETTLING_OFFSET_PS = -100.0
 SETTLING_UPDATES = 160
-# the transistor run starts this far early of the lock point, so its one
-# decision is clear of the detector's own uncertainty
-TEN_CYCLE_OFFSET_PS = -20.0
 # divider count before the first reference edge: the hold flop then takes a
 # decision at edge 2, clk_logic rises after edge 3 and the window loads the
 # new code at edges 8 and 9. At edge 1 the detector would see the first edge
@@ -54,17 +52,12 @@ PROBE_CYCLES = 6
 PROBE_RAMP_V = 0.010
 PROBE_DIVIDER_START = 1
 PROBE_WINDOW_CYCLES = (2, 5)
-# vline must be on its locked course once the first window, over the first traversal,
-# has closed
-SETTLED_CYCLES = 2
 UPDATE_CYCLES = 8
-# CONTROL[12:10], the decision count that makes an update in tracking. The transistor
-# run updates on every decision; its control run holds its codes, because two
-# decisions never reach the largest count.
+# CONTROL[12:10], the decision count that makes an update in tracking. The limit-cycle run
+# updates on every decision, as the loop does at N = 1.
 THRESHOLD_SHIFT = 10
 THRESHOLD_MASK = 7 << THRESHOLD_SHIFT
 THRESHOLD_UPDATE = 1
-THRESHOLD_HOLD = 7
 
 # The logic samples a decision that is steady for nanoseconds around its clock
 # edge and its outputs settle 2 ns later, so an event that the Icarus shim moves
@@ -300,18 +293,21 @@ SAVED = ["v(xtop.ck0)", "v(xtop.ckpd)", "v(xtop.tap360)", "v(xtop.vline)", "v(cl
 PROBE_SAVED = ["i(vvddl)", "i(vprobe)"]
 
 
-def build_deck(settings, header, cells, period_ps, stop_ns, tmax_ps, vline, rest, probe=False):
+def build_deck(settings, header, cells, period_ps, stop_ns, tmax_ps, vline, rest, probe=False, still_load=0.0):
     """The whole loop on transistors, every node started at the rest point and vline at vline;
-    with probe, a source holds vline there and then ramps it."""
+    with probe, a source holds vline there and then ramps it. still_load (A) is drawn from vline
+    while the reference is still, so that vline stays at its settled level until the line runs."""
     vdd = settings["vdd"]
     saved = SAVED + (PROBE_SAVED if probe else [])
+    still_line = (f"istill xtop.vline vss pwl(0 {still_load:.5g} {START_NS:.4f}n {still_load:.5g} "
+                  f"{START_NS + 0.05:.4f}n 0)") if still_load > 0 else ""
     ramp_ns = START_NS + PROBE_CYCLES * period_ps / 1000
     probe_line = (f"vprobe xtop.vline 0 pwl(0 {vline:.4f} {ramp_ns:.4f}n {vline:.4f} "
                   f"{ramp_ns + period_ps / 1000:.4f}n {vline + PROBE_RAMP_V:.4f})") if probe else ""
     ports = " ".join(code_ports())
     lanes = " ".join(LANES)
     lane_loads = "\n".join(f"cl_{n} {n} vss {LANE_LOAD_FF:g}f" for n in LANES)
-    return f"""yucquadspine ten reference cycles on transistors, logic in co-simulation
+    return f"""yucquadspine whole loop on transistors, logic in co-simulation
 .include {header}
 .include {cells}
 {yqsbench.parents()}
@@ -334,6 +330,7 @@ xtop ref_in rst_n clk_logic decision decision0 ref_ok win
 + vddl vdd vss yqs_top
 {lane_loads}
 {probe_line}
+{still_line}
 
 {buffers.cosim_lines(vvp="loop.vvp", vdd=vdd)}
 * start in lock: every node at the rest point with the preset codes, the divider held
@@ -393,112 +390,125 @@ def tap_errors(waves, period_s):
     return edges.phase_errors(reference, rising_edges(waves, "xtop.tap360"), period_s)
 
 
-def ten_cycle_figures(waves, period_s, flip_main_s, step_s, control=None):
-    """Count and correction of the transistor run.
+def windows_of(waves, after_s):
+    """(open, close) of every load window that opens after after_s."""
+    time_s = waves["time"]
+    vdd = float(np.max(waves["v(clk_logic)"]))
+    ups = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=True)
+    downs = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=False)
+    found = []
+    for up in ups[ups > after_s]:
+        later = downs[downs > up]
+        found.append((float(up), float(later[0]) if later.size else float(time_s[-1])))
+    return found
 
-    count_ok: clk_logic first rises half a cycle after the reference edge that the
-    divider's start count sets, and the window opens four reference cycles later and
-    stays open for two. The tap's error is taken over the traversals between the
-    first window and the update's window (the registers keep the preset codes until
-    then), and over those after the update's window. correction_ps: the change between the two, less the change over
-    the same edges in the control run (the same deck with codes held), which holds
-    whatever drifts on its own. sign_ok: the correction has the sign that the tap's
-    error against the main detector's flip point asked for, and is at least a third of
-    the update that the logic made. The flip point is flip_main_s after the detector's
-    clock, and the run's own ck0 to ckpd skew, offset DAC included, puts it in tap error
-    terms.
 
-    Note that the main detector's input pair pulls the 360 deg tap while ckpd rises, by an
-    amount that follows the tap's place against ckpd. On the eight-tap schematic the ten-cycle
-    correction read 0.74, 0.23 and 0.07 ps more at ff, tt and ss than with the detector's input
-    fed from an ideal copy of the tap, which matched one segment's measured counts within 0.6%."""
+def limit_cycle_figures(waves, period_s, flip_main_s, table, step_s):
+    """Figures of the loop in its limit cycle, an update on every decision.
+
+    count_ok: clk_logic first rises half a cycle after the reference edge that the divider's
+    start count sets, and the first window after it opens four reference cycles later and stays
+    open for two. A logic period runs from one window's opening to the next; the static phase
+    error is the mean 360 deg tap error over every edge of the whole periods from the first
+    update's window on, and pp the largest spread inside one of them. The preset error is the mean
+    over the clean traversals (none overlapping a window) before the first update, and
+    lock_offset is that error less the lock point, which the run's own ck0 to ckpd skew puts at
+    flip_main_s - skew. Each update's correction is the change of the mean clean error across its
+    window, against the model's change for the codes that the window loaded (table in ps);
+    the ratio sums both signed by the model's change, so a steady drift cancels between updates
+    of opposite sign. sign_ok: every update moved the tap the way the model does, by at least a
+    third of it."""
     time_s = waves["time"]
     vdd = float(np.max(waves["v(clk_logic)"]))
     start = START_NS * 1e-9
     clock = edges.crossings(time_s, waves["v(clk_logic)"], vdd / 2)
     clock = clock[clock > start]
-    window_up = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=True)
-    window_down = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=False)
-    # the window that loads the update; one opened over the first traversal (count 5 at the
-    # first edge) only reloads the preset codes
     if clock.size < 1:
         raise yqsbench.BenchError("clk_logic never rose")
-    window_up = window_up[window_up > clock[0]]
-    if window_up.size < 1:
-        raise yqsbench.BenchError("no window opened after clk_logic")
-    window_down = window_down[window_down > window_up[0]]
-    if window_down.size < 1:
-        raise yqsbench.BenchError("the window did not close")
-    opens = (window_up[0] - clock[0]) / period_s
-    width = (window_down[0] - window_up[0]) / period_s
-    # the divider's start count puts clk_logic on the falling edge after reference edge
-    # 7 - DIVIDER_START, counted from 0
+    updates = windows_of(waves, clock[0])
+    if len(updates) < LIMIT_UPDATES:
+        raise yqsbench.BenchError(f"{len(updates)} update windows, {LIMIT_UPDATES} needed")
     reference = rising_edges(waves, "xtop.ck0")
     reference = reference[reference > start]
     if reference.size < 1:
         raise yqsbench.BenchError("no reference edge after the preset")
+    opens = (updates[0][0] - clock[0]) / period_s
+    width = (updates[0][1] - updates[0][0]) / period_s
     clock_cycles = (clock[0] - reference[0]) / period_s
     first_update = 7 - DIVIDER_START
     count_ok = (abs(opens - 4) < 0.3 and abs(width - 2) < 0.1
                 and first_update + 0.5 < clock_cycles < first_update + 1)
 
-    # A register clock gate that the window enables loads its segment's output, so a
-    # traversal that overlaps any window reads a few ps late. Only clean traversals count.
-    every_up = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=True)
-    every_down = edges.crossings(time_s, waves["v(win)"], vdd / 2, rising=False)
-    windows = []
-    for up in every_up:
-        downs = every_down[every_down > up]
-        windows.append((up, downs[0] if downs.size else time_s[-1]))
+    # every edge, and the clean ones, from the second traversal on
+    times, errors = tap_errors(waves, period_s)
+    every = windows_of(waves, start)
+    clean = np.array([all(down < t - period_s or up > t for up, down in every) for t in times], dtype=bool)
 
-    def clean(times):
-        return np.array([all(down < t - period_s or up > t for up, down in windows) for t in times], dtype=bool)
+    # whole logic periods
+    bounds = [up for up, _ in updates]
+    if time_s[-1] >= bounds[-1] + UPDATE_CYCLES * period_s:
+        bounds.append(bounds[-1] + UPDATE_CYCLES * period_s)
+    periods = []
+    for low, high in zip(bounds, bounds[1:]):
+        inside = errors[(times >= low) & (times < high)]
+        if inside.size != UPDATE_CYCLES:
+            raise yqsbench.BenchError(f"{inside.size} tap edges in the logic period from {low * 1e9:.2f} ns, "
+                                      f"{UPDATE_CYCLES} expected")
+        periods.append(inside)
+    if not periods:
+        raise yqsbench.BenchError("no whole logic period in the run")
+    static = float(np.mean(np.concatenate(periods)))
+    spread = float(max(np.max(p) - np.min(p) for p in periods))
 
-    def change(run):
-        times, errors = tap_errors(run, period_s)
-        keep = clean(times)
-        before = errors[keep & (times < window_up[0])]
-        after = errors[keep & (times > window_down[0])]
-        if before.size < 1 or after.size < 1:
-            raise yqsbench.BenchError(f"{before.size} tap edges before the update and {after.size} after it")
-        return float(np.mean(before)), float(np.mean(after))
-
-    before, after = change(waves)
-    drift = 0.0
+    # corrections across each update's window
     threshold = vdd / 2
-    if control is not None:
-        control_before, control_after = change(control)
-        drift = control_after - control_before
-        first = int(np.searchsorted(control["time"], clock[0]))
-        held = codes_at(control, first, threshold), codes_at(control, len(control["time"]) - 1, threshold)
-        if held[0] != held[1]:
-            raise yqsbench.BenchError(f"the control run's codes moved: {held[0]} -> {held[1]}")
-    correction = after - before - drift
+    index = int(np.searchsorted(time_s, clock[0]))
+    loaded = [codes_at(waves, index, threshold)]
+    marks = [start] + [up for up, _ in updates] + [float(time_s[-1]) + period_s]
+    corrections = []
+    for k, (up, down) in enumerate(updates):
+        before = errors[clean & (times >= marks[k]) & (times < up)]
+        after = errors[clean & (times > down) & (times < marks[k + 2])]
+        loaded.append(codes_at(waves, int(np.searchsorted(time_s, up)), threshold))
+        if before.size < 1 or after.size < 1:
+            continue
+        model_s = model_correction_ps(table, loaded[-2], loaded[-1]) * 1e-12
+        corrections.append((float(np.mean(after) - np.mean(before)), model_s, loaded[-2], loaded[-1]))
+    preset = errors[clean & (times < updates[0][0])]
+    if preset.size < 1:
+        raise yqsbench.BenchError("no clean tap edge before the first update")
+    moving = [(run, model) for run, model, _, _ in corrections if model != 0]
+    if not moving:
+        raise yqsbench.BenchError("no update in the run moved the model's line")
+    signs = [np.sign(model) for _, model in moving]
+    sign_ok = all(np.sign(run) == sign and abs(run) > abs(model) / 3 for (run, model), sign in zip(moving, signs))
+    transistor = sum(sign * run for (run, _), sign in zip(moving, signs))
+    model = sum(sign * m for (_, m), sign in zip(moving, signs))
 
-    # codes the window loads; a second update may reach the logic's outputs before the end
-    index_before = int(np.searchsorted(time_s, clock[0]))
-    index_after = int(np.searchsorted(time_s, window_up[0]))
-    old, new = codes_at(waves, index_before, threshold), codes_at(waves, index_after, threshold)
-    moved = sum(c1 * 64 + f1 - c0 * 64 - f0 for (c0, f0), (c1, f1) in zip(old, new))
-    handover = any(c1 != c0 for (c0, _), (c1, _) in zip(old, new))
-    # the error of the tap edge on which the hold flop took the first decision, edge 2,
-    # whose traversal overlaps the first window
-    every_time, every_error = edges.phase_errors(reference, rising_edges(waves, "xtop.tap360"), period_s)
-    decided_at = reference[0] + (first_update - 1) * period_s
-    decided = float(every_error[np.argmin(np.abs(every_time - decided_at))])
-    clean_times, _ = tap_errors(waves, period_s)
-    skew = ck0_skew(waves, period_s, clean_times[clean(clean_times) & (clean_times < window_up[0])])
-    lock_error_s = flip_main_s - skew
-    early = before < lock_error_s
-    wanted = 1 if early else -1
-    sign_ok = (np.sign(correction) == wanted and (np.sign(moved) == wanted or handover)
-               and abs(correction) > abs(step_s) / 3)
-    return dict(count_ok=int(count_ok), window_opens_cycles=opens, window_cycles=width,
-                clock_cycles=clock_cycles,
-                correction_ps=correction * 1e12, before_ps=before * 1e12, after_ps=after * 1e12,
-                drift_ps=drift * 1e12, sign_ok=int(sign_ok), early=int(early),
-                skew_ps=skew * 1e12, run_lock_error_ps=lock_error_s * 1e12, decided_ps=decided * 1e12,
-                codes_before=old, codes_after=new)
+    # slope of the clean edges inside the logic periods
+    slopes = []
+    for low, high in zip(bounds, bounds[1:]):
+        keep = clean & (times >= low) & (times < high)
+        if np.count_nonzero(keep) >= 3:
+            slopes.append(np.polyfit(times[keep] / period_s, errors[keep], 1)[0])
+
+    skew = ck0_skew(waves, period_s, times[clean & (times < updates[0][0])])
+    lock_s = flip_main_s - skew
+    vline = np.asarray(waves["v(xtop.vline)"])
+    first = (time_s >= bounds[0]) & (time_s < bounds[1])
+    last = (time_s >= bounds[-2]) & (time_s < bounds[-1])
+    return dict(count_ok=int(count_ok), sign_ok=int(sign_ok), window_opens_cycles=opens, window_cycles=width,
+                clock_cycles=clock_cycles, static_ps=static * 1e12, pp_ps=spread * 1e12,
+                period_means_ps=[float(np.mean(p)) * 1e12 for p in periods],
+                preset_ps=float(np.mean(preset)) * 1e12, lock_ps=lock_s * 1e12, skew_ps=skew * 1e12,
+                lock_offset_ps=(float(np.mean(preset)) - lock_s) * 1e12,
+                lock_offset_updates=(float(np.mean(preset)) - lock_s) / step_s,
+                updates=len(moving), correction_ps=transistor / len(moving) * 1e12,
+                model_correction_ps=model / len(moving) * 1e12,
+                corrections=[(run * 1e12, m * 1e12, a, b) for run, m, a, b in corrections],
+                slope_ps=float(np.mean(slopes)) * 1e12 if slopes else float("nan"),
+                vline_change_mv=(float(np.mean(vline[last])) - float(np.mean(vline[first]))) * 1e3,
+                codes_before=loaded[0], codes_after=loaded[-1])
 
 
 def ck0_skew(waves, period_s, times):
@@ -539,7 +549,7 @@ def whole_run_figures(waves, period_s, update_s):
                 lock_time_ns=float((rises[-1] - START_NS * 1e-9) * 1e9) if rises.size else None)
 
 
-def simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, vline, rest, probe=False):
+def simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, vline, rest, probe=False, still_load=0.0):
     """One transient of the whole loop: its waves, wall time in s and time points."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -548,7 +558,7 @@ def simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, vline, re
     buffers.kit_cells(folder)
     compile_logic(folder, registers)
     deck = folder / "loop.sp"
-    deck.write_text(build_deck(settings, header, cells, period_ps, stop_ns, tmax_ps, vline, rest, probe))
+    deck.write_text(build_deck(settings, header, cells, period_ps, stop_ns, tmax_ps, vline, rest, probe, still_load))
     raw = folder / "loop.raw"
     raw.unlink(missing_ok=True)
     began = time.monotonic()
@@ -576,22 +586,15 @@ def check_load_off(waves, vdd):
 
 
 def loaded_vline(waves, vdd, hold_v, period_s):
-    """Start value of vline for a free run, from a probe run that held vline at hold_v.
+    """Settled vline of a free run, from a probe run that held vline at hold_v.
 
     The filter resistor carries I_R = -i(vvddl) and the probe supplies I_P = -i(vprobe), so
     the loop draws I_R + I_P. Over the cycle before the ramp the resistor is
     (vdd - hold_v) / I_R, and the load settles a free vline at V = vdd - R (I_R + I_P). Over
     the ramp the draw grows by C PROBE_RAMP_V / T, which gives the filter's capacitance C.
-    The window's register reload draws Q_w beyond the steady load.
-
-    In lock a window every update takes Q_w from the filter, so vline runs a sawtooth
-    below V. Just after a window it is D = (Q_w / C) / (1 - a) low, a = exp(-8 T / RC), and
-    that is where the run must be once its first window has closed (at settle, t). That
-    window covers one cycle, so it draws Q_w / 2. While the reference is still (S) the line
-    draws almost nothing and the resistor charges vline, which therefore starts u lower:
-    u (C - S / (2 R)) = Q_P - Q_w / 2 - t (V - D - hold_v) / R, with Q_P the charge that the
-    probe did not supply up to t. Returns the start, V, R in ohm, the steady load in A, C in F
-    and Q_w in C."""
+    The window's charge Q_w is what the two-cycle load window draws beyond the steady load;
+    with the code registers on vdd it is near zero and may come out of either sign. Returns
+    V, R in ohm, the steady load in A, C in F and Q_w in C."""
     for name in ("time", "i(vvddl)", "i(vprobe)"):
         if name not in waves:
             raise yqsbench.BenchError(f"probe run lacks {name}")
@@ -622,56 +625,29 @@ def loaded_vline(waves, vdd, hold_v, period_s):
 
     first, last = (still_s + k * period_s for k in PROBE_WINDOW_CYCLES)
     reload = (line.mean_over(time_s, total, first, last) - load) * (last - first)
-    if reload < 0:
-        raise yqsbench.BenchError(f"the window draws {reload * 1e12:.3g} pC")
-    orbit = reload / farads / (1 - np.exp(-UPDATE_CYCLES * period_s / (ohms * farads)))
-
-    settle_s = still_s + SETTLED_CYCLES * period_s
-    window = time_s <= settle_s
-    target = loaded - orbit
-    charge = (-np.trapezoid(supplied[window], time_s[window]) - reload / 2
-              - settle_s * (target - hold_v) / ohms)
-    rise = charge / (farads - still_s / (2 * ohms))
-    return target - rise, loaded, ohms, load, farads, reload
+    return loaded, ohms, load, farads, reload
 
 
 def probe_supply(settings, folder, registers, period_ps, tmax_ps, rest):
-    """The whole loop with vline held, then ramped: the start value of vline for the free runs."""
+    """The whole loop with vline held, then ramped: the settled vline and load for the free runs."""
     vdd = settings["vdd"]
     hold = vdd - line.LOADED_DROP_V
     stop_ns = START_NS + (PROBE_CYCLES + 1) * period_ps / 1000
     waves, wall, points, _ = simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, hold, rest,
                                       probe=True)
-    start, loaded, ohms, load, farads, reload = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
+    loaded, ohms, load, farads, reload = loaded_vline(waves, vdd, hold, period_ps * 1e-12)
     print(f"supply probe: vline held at {hold:.4f} V, filter {ohms:.2f} ohm and {farads * 1e9:.3f} nF, "
-          f"whole loop draws {load * 1e3:.3f} mA and {reload * 1e12:.2f} pC a window, vline settles at "
-          f"{loaded:.4f} V between windows, start at {start:.4f} V", file=sys.stderr)
-    return dict(start=start, settled=loaded, load=load, wall_s=wall, points=points)
+          f"whole loop draws {load * 1e3:.3f} mA, a load window {reload * 1e12:+.2f} pC more, vline "
+          f"settles at {loaded:.4f} V", file=sys.stderr)
+    return dict(settled=loaded, load=load, window_charge=reload, wall_s=wall, points=points)
 
 
-def run_ten_cycles(settings, folder, registers, period_ps, flip_main_ps, step_ps, tmax_ps, vline, rest,
-                   cycles=CYCLES):
-    stop_ns = START_NS + cycles * period_ps / 1000
-    if cycles > CYCLES:
-        waves, wall, points, reversals = simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps,
-                                                  vline, rest)
-        found = whole_run_figures(waves, period_ps * 1e-12, 8 * period_ps * 1e-12)
-        found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals)
-        return found
-    updating = dict(registers, CONTROL=with_threshold(registers["CONTROL"], THRESHOLD_UPDATE))
-    holding = dict(registers, CONTROL=with_threshold(registers["CONTROL"], THRESHOLD_HOLD))
-    control_folder = Path(folder).with_name(Path(folder).name + "_control")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        loop_job = pool.submit(simulate, settings, folder, updating, period_ps, stop_ns, tmax_ps, vline, rest)
-        control_job = pool.submit(simulate, settings, control_folder, holding, period_ps, stop_ns, tmax_ps,
-                                  vline, rest)
-        waves, wall, points, reversals = loop_job.result()
-        control, control_wall, control_points, _ = control_job.result()
-    check_load_off(waves, settings["vdd"])
-    check_load_off(control, settings["vdd"])
-    found = ten_cycle_figures(waves, period_ps * 1e-12, flip_main_ps * 1e-12, step_ps * 1e-12, control)
-    found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals,
-                 control_wall_s=control_wall, control_points=control_points)
+def run_whole(settings, folder, registers, period_ps, tmax_ps, vline, rest, updates):
+    """The whole loop on transistors for a number of updates, judged by its lock flag."""
+    stop_ns = START_NS + (UPDATE_CYCLES * updates + 2) * period_ps / 1000
+    waves, wall, points, reversals = simulate(settings, folder, registers, period_ps, stop_ns, tmax_ps, vline, rest)
+    found = whole_run_figures(waves, period_ps * 1e-12, UPDATE_CYCLES * period_ps * 1e-12)
+    found.update(wall_s=wall, stop_ns=stop_ns, points=points, reversals=reversals)
     return found
 
 
@@ -691,9 +667,9 @@ def whole_run(settings, folder, blocks_file, blocks, args):
     registers, codes = transistor_registers(blocks_file, args.period_ps, SETTLING_OFFSET_PS, folder)
     hold = settings["vdd"] - line.LOADED_DROP_V
     rest, _ = rest_point(settings, folder / "rest", codes, registers["OFFSET"], hold)
-    vline = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)["start"]
-    found = run_ten_cycles(settings, folder / "whole", registers, args.period_ps,
-                           blocks["flip_main_ps"], 0.0, args.tmax_ps, vline, rest, cycles=8 * args.whole + 2)
+    probe = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)
+    found = run_whole(settings, folder / "whole", registers, args.period_ps, args.tmax_ps, probe["settled"], rest,
+                      args.whole)
     print(f"whole transistor run: {found['stop_ns']:.0f} ns in {found['wall_s']:.0f} s, "
           f"{found['points']} points, preset {codes}", file=sys.stderr)
     yqsbench.emit("whole_locked", found["locked"])
@@ -704,26 +680,47 @@ def whole_run(settings, folder, blocks_file, blocks, args):
     return 0
 
 
-def transistor_run(settings, folder, blocks_file, blocks, args):
-    """Ten cycles on transistors from the model's preset, codes a little short of lock, every
-    node at rest and vline where the loop's load will hold it."""
-    registers, codes = transistor_registers(blocks_file, args.period_ps, TEN_CYCLE_OFFSET_PS, folder)
+def limit_cycle_run(settings, folder, blocks_file, blocks, period_ps, offset_ps, probe=None, tmax_ps=20.0):
+    """The loop on transistors in its limit cycle, preset offset_ps from the model's lock codes.
+
+    Every node starts at rest and vline at the level that the loop's load settles it to, with
+    that load drawn while the reference is still. Without probe, the supply probe runs first."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    registers, codes = transistor_registers(blocks_file, period_ps, offset_ps, folder)
+    registers = dict(registers, CONTROL=with_threshold(registers["CONTROL"], THRESHOLD_UPDATE))
     table = blocks["segment_ps"]
     step_ps = registers["K"] * loop_behavioural.mean_fine_step(table, codes)
     hold = settings["vdd"] - line.LOADED_DROP_V
     rest, rest_wall = rest_point(settings, folder / "rest", codes, registers["OFFSET"], hold)
-    probe = probe_supply(settings, folder / "probe", registers, args.period_ps, args.tmax_ps, rest)
-    vline = probe["start"]
-    target = lock_error_ps(blocks, registers["OFFSET"])
-    print("transistor run preset " + " ".join(f"{c}.{f}" for c, f in codes)
-          + f", offset code {registers['OFFSET']}, K {registers['K']}, lock point {target:+.2f} ps, "
-          f"vline {vline:.4f} V", file=sys.stderr)
-    found = run_ten_cycles(settings, folder / "transistors", registers, args.period_ps, blocks["flip_main_ps"],
-                           step_ps, TEN_CYCLE_TMAX_PS, vline, rest)
-    found.update(rest_wall_s=rest_wall, probe_wall_s=probe["wall_s"], probe_points=probe["points"],
-                 probe_vline=probe["settled"], probe_load=probe["load"], lock_error_ps=target,
-                 model_correction_ps=model_correction_ps(table, found["codes_before"], found["codes_after"]))
+    if probe is None:
+        probe = probe_supply(settings, folder / "probe", registers, period_ps, tmax_ps, rest)
+    print("limit-cycle run preset " + " ".join(f"{c}.{f}" for c, f in codes)
+          + f" ({offset_ps:+.1f} ps from the model's lock codes), offset code {registers['OFFSET']}, "
+          f"K {registers['K']}, update {step_ps:.2f} ps, vline {probe['settled']:.4f} V", file=sys.stderr)
+    stop_ns = START_NS + LIMIT_CYCLES * period_ps / 1000
+    waves, wall, points, reversals = simulate(settings, folder / "limit", registers, period_ps, stop_ns,
+                                              LIMIT_TMAX_PS, probe["settled"], rest, still_load=probe["load"])
+    check_load_off(waves, settings["vdd"])
+    found = limit_cycle_figures(waves, period_ps * 1e-12, blocks["flip_main_ps"] * 1e-12, table, step_ps * 1e-12)
+    found.update(wall_s=wall, points=points, reversals=reversals, rest_wall_s=rest_wall, step_ps=step_ps,
+                 offset_ps=offset_ps, preset=codes, probe=probe,
+                 block_lock_ps=lock_error_ps(blocks, registers["OFFSET"]))
     return found
+
+
+def report_limit_cycle(name, run):
+    print(f"{name}: preset {run['preset']}, error {run['preset_ps']:+.2f} ps at the preset against a lock point of "
+          f"{run['lock_ps']:+.2f} ps (ck0 {run['skew_ps']:+.1f} ps after ckpd in the run, {run['block_lock_ps']:+.2f} "
+          f"ps from the block runs): {run['lock_offset_ps']:+.2f} ps, {run['lock_offset_updates']:+.2f} updates; "
+          f"clk_logic {run['clock_cycles']:.2f} cycles after the first reference edge, window opens "
+          f"{run['window_opens_cycles']:.2f} cycles after clk_logic for {run['window_cycles']:.2f}", file=sys.stderr)
+    for moved, model, before, after in run["corrections"]:
+        print(f"  update {before} -> {after}: {moved:+.2f} ps, model {model:+.2f} ps", file=sys.stderr)
+    means = " ".join(f"{value:+.2f}" for value in run["period_means_ps"])
+    print(f"  logic period means {means} ps; mean {run['static_ps']:+.2f} ps, largest pp inside a period "
+          f"{run['pp_ps']:.2f} ps, clean-edge slope {run['slope_ps']:+.3f} ps a cycle, vline moved "
+          f"{run['vline_change_mv']:+.2f} mV from the first period to the last; {run['points']} points in "
+          f"{run['wall_s']:.0f} s", file=sys.stderr)
 
 
 def main(argv=None):
@@ -761,7 +758,16 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=1) as pool:
             settling_job = pool.submit(loop_behavioural.run, blocks, settling_registers, args.period_ps,
                                        args.updates, folder / "settling")
-            ten = transistor_run(settings, folder, blocks_file, blocks, args)
+            first = limit_cycle_run(settings, folder / "first", blocks_file, blocks, args.period_ps, 0.0,
+                                    tmax_ps=args.tmax_ps)
+            report_limit_cycle("limit-cycle run at the model's lock codes", first)
+            final = first
+            # a preset more than one update off the transistor loop's lock codes runs again from
+            # the codes that the measured error points to
+            if abs(first["lock_offset_updates"]) > 1:
+                final = limit_cycle_run(settings, folder / "second", blocks_file, blocks, args.period_ps,
+                                        -first["lock_offset_ps"], probe=first["probe"])
+                report_limit_cycle("limit-cycle run at the transistor loop's lock codes", final)
             settling = settling_job.result()
     except (yqsbench.BenchError, edges.EdgeError, OSError, subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
@@ -772,22 +778,17 @@ def main(argv=None):
           f"preset {settling['codes']} offset {settling['offset']}, final codes {settling['final_codes']}, "
           f"lock point {settling['lock_error_ps']:+.2f} ps, recovery band {settling['band_ps']} ps",
           file=sys.stderr)
-    print(f"transistor run: codes {ten['codes_before']} -> {ten['codes_after']}, error "
-          f"{ten['before_ps']:.1f} -> {ten['after_ps']:.1f} ps against a lock point of {ten['run_lock_error_ps']:+.1f} ps (ck0 "
-          f"{ten['skew_ps']:+.1f} ps after ckpd in the run, {ten['lock_error_ps']:+.1f} ps from the block "
-          f"runs), {ten['decided_ps']:.1f} ps at the first decision's edge, control run drift "
-          f"{ten['drift_ps']:+.2f} ps, clk_logic {ten['clock_cycles']:.2f} cycles after the first reference "
-          f"edge, window opens {ten['window_opens_cycles']:.2f} cycles after clk_logic for "
-          f"{ten['window_cycles']:.2f}", file=sys.stderr)
+    probe = first["probe"]
     table_vline = block_values["vline"]
     print(f"vline: table runs {table_vline:.4f} V (mean, sink {segtable.loop_load_a(settings) * 1e3:.3f} mA), "
-          f"supply probe settles at {ten['probe_vline']:.4f} V between windows with the whole loop drawing "
-          f"{ten['probe_load'] * 1e3:.3f} mA", file=sys.stderr)
-    print(f"run times: rest point {ten['rest_wall_s']:.0f} s, probe {ten['probe_wall_s']:.0f} s "
-          f"({ten['probe_points']} points), ten-cycle {ten['wall_s']:.0f} s ({ten['points']} points), control {ten['control_wall_s']:.0f} s "
-          f"({ten['control_points']} points), settling {settling['wall_s']:.0f} s ({settling['points']} points), "
+          f"supply probe settles at {probe['settled']:.4f} V with the whole loop drawing "
+          f"{probe['load'] * 1e3:.3f} mA", file=sys.stderr)
+    walls = f"probe {probe['wall_s']:.0f} s ({probe['points']} points), first limit-cycle run {first['wall_s']:.0f} s"
+    if final is not first:
+        walls += f", second {final['wall_s']:.0f} s"
+    print(f"run times: {walls}, settling {settling['wall_s']:.0f} s ({settling['points']} points), "
           f"bench {time.monotonic() - began:.0f} s", file=sys.stderr)
-    # the transistor run's report comes first, so that a settling run that failed still shows it
+    # the transistor runs' report comes first, so that a settling run that failed still shows it
     if settling["static_phase_error_ps"] is None:
         print("loop: the settling run's lock flag was low at the end", file=sys.stderr)
         return 1
@@ -799,26 +800,31 @@ def main(argv=None):
     except yqsbench.BenchError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    locked = int(settling["locked"] == 1 and ten["count_ok"] == 1 and ten["sign_ok"] == 1)
+    held = abs(final["static_ps"] - final["lock_ps"]) <= final["step_ps"]
+    locked = int(settling["locked"] == 1 and final["count_ok"] == 1 and final["sign_ok"] == 1 and held)
     yqsbench.emit("locked", locked)
-    yqsbench.emit("static_phase_error_ps", settling["static_phase_error_ps"])
+    yqsbench.emit("static_phase_error_ps", final["static_ps"])
+    yqsbench.emit("static_phase_error_pp_ps", final["pp_ps"])
+    yqsbench.emit("settling_static_phase_error_ps", settling["static_phase_error_ps"])
+    yqsbench.emit("model_lock_offset_ps", first["lock_offset_ps"])
+    yqsbench.emit("model_lock_offset_updates", first["lock_offset_updates"])
     yqsbench.emit("recovery_mismatch_pct", mismatch)
     yqsbench.emit("settling_recovery_ns", settling["recovery_ns"])
     yqsbench.emit("model_recovery_ns", model_ns)
     yqsbench.emit("settling_locked", settling["locked"])
-    yqsbench.emit("transistor_count_ok", ten["count_ok"])
-    yqsbench.emit("transistor_sign_ok", ten["sign_ok"])
-    yqsbench.emit("transistor_correction_ps", ten["correction_ps"])
-    yqsbench.emit("model_correction_ps", ten["model_correction_ps"])
-    yqsbench.emit("transistor_control_drift_ps", ten["drift_ps"])
-    yqsbench.emit("transistor_ck0_skew_ps", ten["skew_ps"])
-    yqsbench.emit("table_vline_offset_mv", (table_vline - ten["probe_vline"]) * 1e3)
-    yqsbench.emit("loop_load_ma", ten["probe_load"] * 1e3)
+    yqsbench.emit("transistor_count_ok", final["count_ok"])
+    yqsbench.emit("transistor_sign_ok", final["sign_ok"])
+    yqsbench.emit("transistor_correction_ps", final["correction_ps"])
+    yqsbench.emit("model_correction_ps", final["model_correction_ps"])
+    yqsbench.emit("limit_cycle_slope_ps_per_cycle", final["slope_ps"])
+    yqsbench.emit("window_charge_pc", probe["window_charge"] * 1e12)
+    yqsbench.emit("table_vline_offset_mv", (table_vline - probe["settled"]) * 1e3)
+    yqsbench.emit("loop_load_ma", probe["load"] * 1e3)
     yqsbench.emit("settling_run_s", settling["wall_s"])
-    yqsbench.emit("transistor_run_s", ten["wall_s"])
+    yqsbench.emit("transistor_run_s", first["wall_s"] + (final["wall_s"] if final is not first else 0.0))
     yqsbench.emit("loop_bench_s", time.monotonic() - began)
     try:
-        ratio = correction_ratio(ten["correction_ps"], ten["model_correction_ps"])
+        ratio = correction_ratio(final["correction_ps"], final["model_correction_ps"])
     except yqsbench.BenchError as error:
         print(f"loop: no correction ratio: {error}", file=sys.stderr)
         return 1

@@ -47,8 +47,11 @@ FALL_CHECK_LIMIT_PS = 3.0
 
 # On the first cut the segment's fall minus rise was about 40 ps larger at ss and -40 C than at
 # 125 C, which narrows the window in which the search reads late, so the model runs ss at both
-# temperature ends. The cold input takes its segment tables from runs at -40 C and every other
-# value from the corner's own runs.
+# temperature ends. Every measured value of the cold input comes from runs at -40 C. Taken from
+# the 125 C runs instead, the detectors' flip points read 2.9 ps early, which moved the offset code
+# by two (15 against 17), and the load window 10.7 ps and the calibration load 4.4 ps short; the
+# offset DAC moved by 1.2 ps at most over its codes (signoff sim of this bench at ss, extracted
+# segment). The logic delay is a fixed figure at both ends.
 COLD_TEMP = {"ss": -40.0}
 COLD_WORKERS = 2
 
@@ -73,7 +76,7 @@ DETECTOR_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "offset_dac_ps",
 # Every count at coarse 0 is measured. Superposing the fine cells' basis codes instead,
 # d(8u + b) = d(8u) + d(b) - d(0), read the low counts too small at the higher unary codes on the
 # eight-tap schematic, because a count weighs more as the fine node slows: 33 to 34 at ff came out
-# 2.44 ps against 2.66 ps measured, which the loop bench's ten-cycle comparison sees.
+# 2.44 ps against 2.66 ps measured, which the loop bench's correction ratio sees.
 
 
 def table_codes():
@@ -176,7 +179,7 @@ def junctions(width):
 
 def window_deck(settings, folder, period):
     """ref_buf's divider branch clocking the window flop, with the top level's loads."""
-    head = yqsbench.header(folder, settings)
+    head = header_at(folder, settings)
     cells = cell_netlist(folder)
     vdd = settings["vdd"]
     start = 1.0e-9
@@ -258,7 +261,7 @@ def measure_window(settings, folder, period=2e-9):
     deck.write_text(text)
     waves = folder / "window.txt"
     waves.unlink(missing_ok=True)
-    yqsbench.run_ngspice(deck, folder)
+    check_temperature(yqsbench.run_ngspice(deck, folder), settings["temp"])
     time_s, (ckpd, ckdiv, win, v_line) = segtable.read_waves(waves, 4)
     vline = float(np.median(v_line))
     return window_delays(time_s, ckpd, ckdiv, win, settings["vdd"], vline, start, period)
@@ -272,11 +275,11 @@ def measure_detector(settings, folder):
     if measure is None:
         raise BenchError("pd_aperture has no measure_offset: the second detector and the offset "
                          "DAC can't be measured")
-    # signoff's corner settings reach pd_aperture through the environment
-    if os.environ.get("SIGNOFF_CORNER"):
-        found = measure(None, folder)
-    else:
-        found = measure(settings["name"], folder, temp=settings["temp"])
+    # signoff's corner settings reach pd_aperture through the environment; its decks state the
+    # temperature after the corner's header, and the logs show which one ngspice took
+    corner = None if os.environ.get("SIGNOFF_CORNER") else settings["name"]
+    found = measure(corner, folder, temp=settings["temp"])
+    check_logs(folder, "run_*.log", settings["temp"])
     missing = [key for key in DETECTOR_KEYS if key not in found]
     if missing:
         raise BenchError(f"detector measurement lacks {', '.join(missing)}")
@@ -295,6 +298,7 @@ def measure_cal_load(settings, folder):
     value = found.get("cal_load_ps") if isinstance(found, dict) else None
     if value is None or not math.isfinite(float(value)) or not float(value) > 0:
         raise BenchError(f"calibration load measured {value} ps, not a positive delay")
+    check_logs(folder, "cal_load.log", settings["temp"])
     return found
 
 
@@ -348,15 +352,17 @@ def write_model_input(path, settings, values, note=None):
 
 # blocks
 
-def split_for_slots(codes, lead_periods):
+def split_for_slots(codes, lead_periods, tail_periods=0):
     """Three table pieces for three slots, in table periods of run time.
 
-    The detector takes two slots for lead_periods. Piece 0 starts at once in the third slot,
-    piece 1 when the detector ends, and piece 2 after the window and calibration-load runs that
-    follow the detector. Every slot then ends at about the same time."""
+    The detector takes two slots for lead_periods. Piece 0 starts at once in the third slot and
+    the chained run of tail_periods follows it there, piece 1 starts when the detector ends, and
+    piece 2 after the window and calibration-load runs that follow the detector. Every slot then
+    ends at about the same time."""
     overhead = segtable.WARMUP + 1
-    end = (TABLE_HOLD * len(codes) + 2 * lead_periods + WINDOW_PERIODS + CAL_LOAD_PERIODS + 3 * overhead) / 3
-    first = round((end - overhead) / TABLE_HOLD)
+    end = (TABLE_HOLD * len(codes) + 2 * lead_periods + WINDOW_PERIODS + CAL_LOAD_PERIODS + tail_periods
+           + 3 * overhead) / 3
+    first = round((end - overhead - tail_periods) / TABLE_HOLD)
     second = round((end - lead_periods - overhead) / TABLE_HOLD)
     if min(first, second, len(codes) - first - second) < MIN_PIECE:
         raise BenchError(f"cannot split {len(codes)} codes for a {lead_periods}-period detector")
@@ -371,6 +377,9 @@ DETECTOR_PERIODS = 14
 WINDOW_PERIODS = 3
 CAL_LOAD_PERIODS = 3
 MIN_PIECE = 4
+# The chained run (segtable.chain_run) holds nine periods of a deck with two segments, which
+# cost about 2.5 times a table period each at ss and 125 C (64 s of analysis for six periods).
+CHAIN_PERIODS = 22
 
 
 def measure_blocks(settings, folder):
@@ -393,7 +402,7 @@ def measure_blocks(settings, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     codes = table_codes()
-    pieces = split_for_slots(codes, DETECTOR_PERIODS)
+    pieces = split_for_slots(codes, DETECTOR_PERIODS, CHAIN_PERIODS)
     folders = [folder / f"table{k}" for k in range(len(pieces))]
     detector_done = threading.Event()
     failed = []
@@ -421,31 +430,22 @@ def measure_blocks(settings, folder):
         try:
             jobs = [pool.submit(detector_chain),
                     pool.submit(segtable.run_sweep, settings, folders[0], pieces[0], hold=TABLE_HOLD),
-                    pool.submit(after_detector)]
+                    pool.submit(after_detector),
+                    pool.submit(segtable.chain_run, settings, folder / "chain")]
             detected, window, loaded, last = jobs[0].result()
             runs = [jobs[1].result(), jobs[2].result()] + ([last] if last else [])
+            chained = jobs[3].result()
         except BaseException:
             failed.append(True)
             detector_done.set()
             pool.shutdown(cancel_futures=True)
             raise
-    window_ps, clock_ps = (delay * 1e12 for delay in window)
-
-    measured = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
-    rising, falling, errors = edge_tables(measured)
-    values = dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
-                  window_delay_ps=window_ps, logic_delay_ps=LOGIC_DELAY_PS,
-                  cal_load_ps=float(loaded["cal_load_ps"]), **detected)
-    values.update(measured_ps={code: (r * 1e12, f * 1e12) for code, (r, f) in measured.items()},
-                  table_error_ps=errors[0] * 1e12, table_fall_error_ps=errors[1] * 1e12,
-                  lowest_steps=lowest_steps(rising),
-                  clock_to_q_ps=clock_ps, cal_off_skew_ps=loaded.get("off_skew_ps"),
-                  vline=sum(run["vline"] for run in runs) / len(runs), runs=runs)
+    values = block_values(settings, runs, chained, window, loaded, detected)
     path = write_model_input(folder / "model_input.txt", settings, values)
     return path, values
 
 
-# segment table at the cold end
+# second temperature
 
 TEMP_LINE = re.compile(r"^\s*\.temp\b", re.IGNORECASE)
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
@@ -465,18 +465,47 @@ def header_at(folder, settings):
     if len(found) != 1:
         raise BenchError(f"signoff's header holds {len(found)} .temp lines, one expected")
     lines[found[0]] = f".temp {settings['temp']:g}"
-    path = Path(folder) / "header_cold.spice"
+    path = Path(folder) / f"header_{settings['temp']:g}C.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def sweep_at(settings, folder, codes):
+def block_values(settings, runs, chained, window, loaded, detected):
+    """The model input's values from the block runs, with what the bench prints beside them."""
+    window_ps, clock_ps = (delay * 1e12 for delay in window)
+    measured, excess = chained_table(settings, runs, chained)
+    rising, falling, errors = edge_tables(measured)
+    values = dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
+                  window_delay_ps=window_ps, logic_delay_ps=LOGIC_DELAY_PS,
+                  cal_load_ps=float(loaded["cal_load_ps"]), **detected)
+    values.update(measured_ps={code: (r * 1e12, f * 1e12) for code, (r, f) in measured.items()},
+                  table_error_ps=errors[0] * 1e12, table_fall_error_ps=errors[1] * 1e12,
+                  lowest_steps=lowest_steps(rising),
+                  clock_to_q_ps=clock_ps, cal_off_skew_ps=loaded.get("off_skew_ps"),
+                  vline=sum(run["vline"] for run in runs) / len(runs), runs=runs, chained=chained,
+                  chain_excess_ps={f: (r * 1e12, d * 1e12) for f, (r, d) in excess.items()})
+    return values
+
+
+CHAIN_SHARE_TEXT = f"{segtable.CHAIN_SHARE:g} of it in every table entry"
+
+
+def chained_table(settings, runs, chained):
+    """The merged table of the runs with the chained run's excess (segtable.with_chain), and the
+    excess."""
+    sensitivity = segtable.VLINE_SENSITIVITY[settings["process"]]
+    measured = segtable.merge(runs, sensitivity)
+    excess = segtable.chain_excess(measured, chained, runs, sensitivity)
+    return segtable.with_chain(measured, excess), excess
+
+
+def sweep_at(settings, folder, codes, hold=TABLE_HOLD, pre=False):
     """segtable.run_sweep at settings' own temperature, which may differ from the corner's."""
     segtable.check_sequence(codes)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     period = segtable.period_s(settings, codes)
-    text = segtable.build_deck(settings, folder, codes, settings["vdd"], period, hold=TABLE_HOLD)
+    text = segtable.build_deck(settings, folder, codes, settings["vdd"], period, hold=hold, pre=pre)
     header = header_at(folder, settings)
     corner_line = f".include {yqsbench.header(folder, settings)}\n"
     if text.count(corner_line) != 1:
@@ -488,7 +517,7 @@ def sweep_at(settings, folder, codes):
     started = time.time()
     log = yqsbench.run_ngspice(deck, folder)
     check_temperature(log, settings["temp"])
-    found = segtable.measure_waves(waves, codes, period, TABLE_HOLD)
+    found = segtable.measure_waves(waves, codes, period, hold)
     found.update(segtable.run_cost(log), period=period, wall_s=time.time() - started)
     return found
 
@@ -500,32 +529,91 @@ def check_temperature(log, temp):
         raise BenchError(f"the run was analysed at {sorted(seen) or 'no'} C, not {temp:g} C")
 
 
-def measure_cold(settings, folder):
-    """Rising and falling tables (ps) at settings' temperature, every count measured as at the
-    corner's own temperature, in COLD_WORKERS runs; also the worst check-code miss (ps) and the runs."""
-    codes = table_codes()
-    pieces = segtable.split(codes, COLD_WORKERS)
-    with ThreadPoolExecutor(max_workers=COLD_WORKERS) as pool:
-        jobs = [pool.submit(sweep_at, settings, Path(folder) / f"table{k}", piece)
-                for k, piece in enumerate(pieces)]
+def check_logs(folder, pattern, temp):
+    """check_temperature on every ngspice log of a block's runs; a block without one fails."""
+    logs = sorted(Path(folder).glob(pattern))
+    if not logs:
+        raise BenchError(f"no run log {pattern} in {folder}")
+    for log in logs:
         try:
-            runs = [job.result() for job in jobs]
+            check_temperature(log.read_text(), temp)
+        except BenchError as error:
+            raise BenchError(f"{log.name}: {error}") from None
+
+
+def split_cold(settings, codes):
+    """Two table pieces for the cold slots, cut where both end together in simulated time.
+
+    The first piece follows the window and calibration-load runs in its slot. The second holds
+    the high coarse codes, whose longer period makes each of its codes cost more, and the chained
+    run follows it."""
+    def span(piece):
+        return len(segtable.period_codes(piece, TABLE_HOLD)) * segtable.period_s(settings, piece)
+
+    lead = (WINDOW_PERIODS + CAL_LOAD_PERIODS) * segtable.period_s(settings)
+    tail = CHAIN_PERIODS * segtable.period_s(settings)
+    cuts = range(MIN_PIECE, len(codes) - MIN_PIECE + 1)
+    if not cuts:
+        raise BenchError(f"cannot split {len(codes)} codes into two pieces of {MIN_PIECE} at least")
+    cut = min(cuts, key=lambda k: abs(lead + span(codes[:k]) - span(codes[k:]) - tail))
+    return [codes[:cut], codes[cut:]]
+
+
+def measure_cold(settings, folder):
+    """Every measured value of the model input at settings' temperature, in COLD_WORKERS slots.
+
+    Both detectors with the offset DAC go first, two runs at a time. Then one slot takes the
+    window, the calibration load and a table piece, and the other the rest of the table. Returns
+    the values as measure_blocks does, without writing the input."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    detected = measure_detector(settings, folder / "detector")
+    pieces = split_cold(settings, table_codes())
+
+    def first_slot():
+        window = measure_window(settings, folder / "window")
+        loaded = measure_cal_load(settings, folder / "cal_load")
+        return window, loaded, sweep_at(settings, folder / "table0", pieces[0])
+
+    def second_slot():
+        table = sweep_at(settings, folder / "table1", pieces[1])
+        chained = sweep_at(settings, folder / "chain", segtable.chain_codes(), segtable.CHAIN_HOLD, pre=True)
+        return table, chained
+
+    with ThreadPoolExecutor(max_workers=COLD_WORKERS) as pool:
+        jobs = [pool.submit(first_slot), pool.submit(second_slot)]
+        try:
+            window, loaded, first = jobs[0].result()
+            second, chained = jobs[1].result()
+            runs = [first, second]
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    measured = segtable.merge(runs, segtable.VLINE_SENSITIVITY[settings["process"]])
-    rising, falling, errors = edge_tables(measured)
-    return dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
-                table_error_ps=errors[0] * 1e12, table_fall_error_ps=errors[1] * 1e12, runs=runs,
-                vline=sum(run["vline"] for run in runs) / len(runs))
+    values = block_values(settings, runs, chained, window, loaded, detected)
+    values["blocks_s"] = time.time() - started
+    return values
+
+
+# Every key of the input but the logic delay, a fixed figure that stands for the synthesised logic
+MEASURED_KEYS = TABLE_KEYS + ("offset_dac_ps",) + tuple(key for key in SCALAR_KEYS if key != "logic_delay_ps")
+
+
+def cold_note(cold, corner_temp):
+    """The cold input's note: what was measured at which temperature."""
+    return (f"measured at {cold:g} C: {', '.join(MEASURED_KEYS)}; logic_delay_ps is the fixed "
+            f"{LOGIC_DELAY_PS:g} ps, as at {corner_temp:g} C")
 
 
 def measure_both_ends(settings, folder):
-    """measure_blocks at the corner and, where COLD_TEMP names a second temperature, the cold
-    tables beside it. Returns the inputs as [(temperature, path, values)], the corner's first."""
+    """measure_blocks at the corner and, where COLD_TEMP names a second temperature, every block
+    again at that temperature beside it. Returns the inputs as [(temperature, path, values)], the
+    corner's first."""
     cold = COLD_TEMP.get(settings["process"])
+    started = time.time()
     if cold is None or abs(cold - settings["temp"]) < 0.01:
         path, values = measure_blocks(settings, folder)
+        values["blocks_s"] = time.time() - started
         return [(settings["temp"], path, values)]
     cold_settings = dict(settings, temp=cold)
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -535,12 +623,33 @@ def measure_both_ends(settings, folder):
         except BaseException:
             cold_job.cancel()
             raise
-        found = cold_job.result()
-    cold_values = dict(values, **found)
+        values["blocks_s"] = time.time() - started
+        cold_values = cold_job.result()
     cold_path = write_model_input(Path(folder).resolve() / "model_input_cold.txt", cold_settings, cold_values,
-                                  note=f"segment tables at {cold:g} C, every other value from the runs at "
-                                       f"{settings['temp']:g} C")
+                                  note=cold_note(cold, settings["temp"]))
     return [(settings["temp"], path, values), (cold, cold_path, cold_values)]
+
+
+# Figures besides the tables, compared between the two ends
+COMPARED_KEYS = ("flip_main_ps", "flip_zero_ps", "ck0_skew_ps", "code", "flip_after_cal_ps", "window_delay_ps",
+                 "clock_to_q_ps", "cal_load_ps", "cal_off_skew_ps")
+
+
+def end_differences(hot, cold):
+    """(name, corner's value, cold value) for each of COMPARED_KEYS and the offset DAC's top code,
+    and the DAC's largest change over its codes (cold minus corner, signed)."""
+    rows = []
+    for key in COMPARED_KEYS:
+        pair = [found.get(key) for found in (hot, cold)]
+        if any(value is None or not math.isfinite(float(value)) for value in pair):
+            raise BenchError(f"{key} is not measured at both ends")
+        rows.append((key, float(pair[0]), float(pair[1])))
+    tables = [np.asarray(found.get("offset_dac_ps", ()), dtype=float) for found in (hot, cold)]
+    if any(table.shape != (OFFSET_CODES,) or not np.all(np.isfinite(table)) for table in tables):
+        raise BenchError("the offset DAC table is not measured at both ends")
+    change = tables[1] - tables[0]
+    rows.append((f"offset_dac_ps[{OFFSET_CODES - 1}]", float(tables[0][-1]), float(tables[1][-1])))
+    return rows, float(change[np.argmax(np.abs(change))])
 
 
 # model
@@ -636,6 +745,10 @@ def main(argv=None):
                   f"vline {run['vline']:.4f} V, "
                   f"{run['analysis_s']:.0f} s analysis, {run['points']:.0f} points, {run['wall_s']:.0f} s wall")
         balance = np.asarray(found["segment_fall_ps"]) - np.asarray(found["segment_ps"])
+        chained = found["chained"]
+        print(f"chained run at {temp:g} C: a segment before the measured one, driven segment over the table "
+              + ", ".join(f"fine {f}: {r:+.2f} rise, {d:+.2f} fall" for f, (r, d) in sorted(found["chain_excess_ps"].items()))
+              + f" ps, {CHAIN_SHARE_TEXT}; {chained['analysis_s']:.0f} s analysis, {chained['wall_s']:.0f} s wall")
         print(f"tables at {temp:g} C: fall minus rise {balance.min():+.1f} to {balance.max():+.1f} ps, "
               f"worst check-code miss {found['table_error_ps']:.2f} ps rising and "
               f"{found['table_fall_error_ps']:.2f} ps falling, model input {path}")
@@ -646,6 +759,13 @@ def main(argv=None):
           + (f", {off_skew:+.2f} ps while off" if off_skew is not None else ""))
     print(f"table cost {sum(run['analysis_s'] for _, _, found in inputs for run in found['runs']):.0f} s analysis, "
           f"{sum(run['points'] for _, _, found in inputs for run in found['runs']):.0f} points")
+    print(", ".join(f"blocks at {temp:g} C in {found['blocks_s']:.0f} s" for temp, _, found in inputs))
+    for temp, _, found in inputs[1:]:
+        rows, dac_change = end_differences(values, found)
+        for name, hot, cold in rows:
+            print(f"{name} at {temp:g} C {cold:.3f}, at {inputs[0][0]:g} C {hot:.3f}, {cold - hot:+.3f}")
+        print(f"offset DAC at {temp:g} C against {inputs[0][0]:g} C: largest change over the codes "
+              f"{dac_change:+.3f} ps")
     worst_error, worst_fall_error = table_misses(inputs)
     yqsbench.emit("table_error_ps", worst_error)
     yqsbench.emit("table_fall_error_ps", worst_fall_error)
@@ -653,7 +773,8 @@ def main(argv=None):
     yqsbench.emit("flip_main_ps", values["flip_main_ps"])
     yqsbench.emit("flip_zero_ps", values["flip_zero_ps"])
     yqsbench.emit("offset_code", values["code"])
-    yqsbench.emit("flip_after_cal_ps", values["flip_after_cal_ps"])
+    for _, _, found in inputs:
+        yqsbench.emit("flip_after_cal_ps", found["flip_after_cal_ps"])
     yqsbench.emit("cal_load_ps", values["cal_load_ps"])
     check_misses(worst_error, worst_fall_error)
 

@@ -46,10 +46,12 @@ STEP_PS = 40
 
 # At trtol 1, the line bench's value, one code read four times in a run at ss scattered by up to
 # 0.6 ps, a fifth of a fine count. The count codes at coarse 11, swept up and then down at ss and
-# 125 C, gave counts that differ by 0.47 ps rms at trtol 1, 0.24 ps at 0.5 and 0.15 ps at 0.25,
-# which costs 35% more time points than 0.5. Part of what is left follows vline, which lags the
-# code's draw by several periods (1.5 ps a mV at coarse 11).
-TRTOL = 0.5
+# 125 C, gave counts that differ by 0.47 ps rms at trtol 1, 0.24 ps at 0.5 and 0.15 ps at 0.25.
+# Judged one by one against the mean, every count must hold a few hundredths: at tt and -40 C the
+# count 41 to 42 read 4.46 ps (1.27 of the mean) at 0.5 and 4.19 ps (1.19) at 0.25, a run of codes
+# 38 to 44 on the extracted segment, for 29% more time points and the same wall time. Part of what
+# is left follows vline, which lags the code's draw by several periods (1.5 ps a mV at coarse 11).
+TRTOL = 0.25
 WORKERS = 3
 
 # vline lags the deck's draw, which changes with the code, so it wanders by up to 0.5 mV over a
@@ -62,20 +64,18 @@ VLINE_SENSITIVITY = {"ss": 1.2, "tt": 1.1, "ff": 0.9}
 # The tables run at the vline that the whole loop settles to at the corner, so that the model's
 # corrections match the transistor loop's. A sink carries the whole loop's load on the line
 # filter at 500 MHz, as the loop bench's supply probe reads it ("whole loop draws X mA"), less
-# this deck's own mean draw; the loop bench prints the two vlines side by side. The loads below
-# were set from the loop bench at each corner on the eight-tap schematic (signoff sim, one corner
-# each) so that the two vlines agree within about half a millivolt.
-# The sink starts at the full load, so that the operating point puts vline at the loaded value,
-# and steps down by the deck's draw when the reference starts. The deck takes about 1.1 pC from
-# vline a period (register clocked every period, window open). That was set from tt runs at
-# 125 C: with 1.0 pC vline still fell 0.8 mV over a 140 ns run, which is 0.1 pC a period through
-# the 20 ohm filter.
+# this deck's own mean draw; the loop bench prints the two vlines side by side. The sink starts at
+# the full load, so that the operating point puts vline at the loaded value, and steps down by
+# the deck's draw when the reference starts. With the code registers on vdd the deck takes 0.6 to
+# 1.3 pC from vline a period, more at the higher coarse codes, whose running pairs draw. The loads
+# are the supply probe's with the registers on vdd (tt, ss and ff, probe runs on the extracted
+# segment).
 LOOP_LOAD_A = {
-    "tt": 1.380e-3,  # probe 1.396 mA; table vline 0.44 mV under the probe's
-    "ss": 1.230e-3,  # probe 1.255 mA; table vline 0.01 mV over
-    "ff": 1.461e-3,  # probe 1.518 mA; 1.575 mA left the table 1.88 mV under, 0.114 mA in 16.5 ohm
+    "tt": 1.177e-3,
+    "ss": 1.016e-3,
+    "ff": 1.399e-3,
 }
-DECK_CHARGE_C = 1.1e-12
+DECK_CHARGE_C = 0.8e-12
 
 
 def loop_load_a(settings):
@@ -206,18 +206,42 @@ def period_codes(codes, hold=1):
 
 # deck
 
-def tap_load(node, name, dummy_register, dummy_segment):
-    """Load every tap carries besides its own segment: spine_rep, wire, dummies it lacks."""
-    lines = [f"* {name} tap load"]
-    lines.append(f"Xrep_{name} {node} rep_{name} reptap_{name} vdd vss spine_rep")
+def spine_load(node, name, last=False):
+    """The spine repeater on a tap with the lane's 20 fF. Below the last tap it drives its
+    two-section wire and the next repeater; on the last tap it is a dummy with 8 fF on out."""
+    lines = [f"Xrep_{name} {node} rep_{name} lane_{name} vdd vss spine_rep",
+             f"Crep_{name} rep_{name} vss 8f", f"Clane_{name} lane_{name} vss 20f"]
+    if not last:
+        lines += [f"Rrep_{name} rep_{name} repmid_{name} 11.75", f"Crepmid_{name} repmid_{name} vss 16f",
+                  f"Rrepend_{name} repmid_{name} repend_{name} 11.75", f"Crepend_{name} repend_{name} vss 8f",
+                  f"Xnext_{name} repend_{name} next_{name} nextlane_{name} vdd vss spine_rep",
+                  f"Cnext_{name} next_{name} vss 8f", f"Cnextlane_{name} nextlane_{name} vss 20f"]
+    return lines
+
+
+def detector(node, name):
+    """A pd_strongarm with node on its input, against vref.
+
+    Its clock copies node through a controlled source, which loads nothing, so that it fires
+    as node crosses mid-supply, as the detector clock does at lock."""
+    return [f"Eck_{name} ck_{name} vss {node} vss 1",
+            f"Xpd_{name} ck_{name} {node} vref pdq_{name} pdqb_{name} vdd vss pd_strongarm"]
+
+
+def tap_load(node, name, register=False, segment=False, last=False, sense=False):
+    """What a tap carries at the top level besides the segment that drives it: the spine and 10 fF
+    of wire, and where named the register gate dummy, the next segment's dummies and a detector."""
+    lines = [f"* {name} tap load"] + spine_load(node, name, last)
     lines.append(f"Cwire_{name} {node} vss 10f")
-    if dummy_register:
+    if register:
         lines.append(f"Xdgate_{name} {node} vss dgclk_{name} dgclkb_{name} vdd vss seg_register_gate")
-    if dummy_segment:
-        lines.append(f"Xdpair_{name} {node} dpair_{name} vline vline vss delay_pair")
-        lines.append(f"Xdmux_{name} {node} {' '.join(['vss'] * COARSE_TOP)} {' '.join(['vline'] * COARSE_TOP)} "
-                     f"dmux_{name} vline vss tap_mux")
-        lines.append(f"Cdwire_{name} {node} vss 4.1f")
+    if segment:
+        lines += [f"Xdpair_{name} {node} dpair_{name} vline vline vss delay_pair",
+                  f"Cdpair_{name} dpair_{name} vss 2f",
+                  f"Xdmux_{name} {node} {' '.join(['vss'] * 2 * COARSE_TOP)} dmux_{name} vline vss tap_mux",
+                  f"Cdwire_{name} {node} vss 4.1f"]
+    if sense:
+        lines += detector(node, name)
     return lines
 
 
@@ -231,10 +255,14 @@ def pwl(points, high, edge):
     return "pwl(" + " ".join(tokens) + ")"
 
 
-def register_start(codes, vdd):
-    """Clamps that start the register's slave nodes at the first code (sb holds the bit inverted)."""
+def register_start(codes, vdd, pre=False):
+    """Clamps that start the registers' slave nodes at the first code (sb holds the bit inverted),
+    with pre also those of the segment before the measured one, at coarse 0."""
     levels = [(yqsbench.segment_net("xseg", f"xreg.xb_{name}.sb"), 0.0 if bit else vdd)
               for name, bit in zip(BITS, code_bits(*codes[0]))]
+    if pre:
+        levels += [(yqsbench.segment_net("xpre", f"xreg.xb_{name}.sb"), 0.0 if bit else vdd)
+                   for name, bit in zip(BITS, code_bits(0, codes[0][1]))]
     return yqsbench.start_clamps(levels, tag="reg")
 
 
@@ -247,8 +275,9 @@ def saved_nodes():
             + [f"v({tap})" for tap in TAPS[1:]])
 
 
-def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
-    """Deck of one segment stepped through codes, each held hold reference periods."""
+def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1, pre=False):
+    """Deck of one segment stepped through codes, each held hold reference periods: the line's
+    first segment, driven as the 0 deg tap is, or with pre the segment after it (chain_excess)."""
     folder = Path(folder)
     trtol = TRTOL if trtol is None else trtol
     head = yqsbench.header(folder, settings)
@@ -266,16 +295,25 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
               f"Isink vline vss pwl(0 {loop_load_a(settings):.5g} {LAUNCH_NS}n {loop_load_a(settings):.5g} "
               f"{LAUNCH_NS + 0.1:.3f}n {loop_load_a(settings) - DECK_CHARGE_C / period:.5g})", ""]
 
-    lines += ["* reference through 100 ohm into an out_stage, as the 0 deg tap",
-              f"Vref src 0 pulse(0 {high:.4f} {LAUNCH_NS}n {EDGE_NS}n {EDGE_NS}n "
-              f"{period * 1e9 / 2 - EDGE_NS:.4f}n {period * 1e9:.4f}n)",
-              "Rsrc src drv 100", "Xdrive drv in vline vss out_stage"]
-    lines += tap_load("in", "in", dummy_register=True, dummy_segment=False)
+    lines += [f"Vref src 0 pulse(0 {high:.4f} {LAUNCH_NS}n {EDGE_NS}n {EDGE_NS}n "
+              f"{period * 1e9 / 2 - EDGE_NS:.4f}n {period * 1e9:.4f}n)", "Rsrc src drv 100"]
+    if pre:
+        lines += ["* reference through 100 ohm into an out_stage, as the 0 deg tap, then the segment before",
+                  "* the measured one, at coarse 0 and the measured fine code",
+                  "Xdrive drv pre vline vss out_stage"]
+        lines += tap_load("pre", "pre", register=True, sense=True)
+        lines += [f"Xpre pre in {' '.join(['vss'] * COARSE_TOP)} {' '.join(PINS[COARSE_TOP:])} "
+                  "vdd vdd vdd vline vss segment"]
+        lines += tap_load("in", "in")
+    else:
+        lines += ["* reference through 100 ohm into an out_stage, as the 0 deg tap",
+                  "Xdrive drv in vline vss out_stage"]
+        lines += tap_load("in", "in", register=True, sense=True)
     lines.append("")
 
     lines += ["* segment, window open, reset released",
               f"Xseg in out {' '.join(PINS)} vdd vdd vdd vline vss segment"]
-    lines += tap_load("out", "out", dummy_register=False, dummy_segment=True)
+    lines += tap_load("out", "out", segment=True)
     lines.append("")
 
     # Each pin changes DATA_LEAD_NS before a reference edge, after the output edge that loaded
@@ -290,7 +328,7 @@ def build_deck(settings, folder, codes, vddl, period, trtol=None, hold=1):
     lines.append("")
 
     lines.append("* register at the first code")
-    lines += register_start(codes, high)
+    lines += register_start(codes, high, pre)
     lines.append("")
 
     saved = " ".join(saved_nodes())
@@ -447,7 +485,7 @@ def run_cost(log):
     return cost
 
 
-def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None, hold=1):
+def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None, hold=1, pre=False):
     """One run through codes; rise and fall in s per code, vline, load and cost."""
     check_sequence(codes)
     folder = Path(folder).resolve()
@@ -455,7 +493,7 @@ def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None, hold=
     vddl = settings["vdd"] if vddl is None else vddl
     period = period_s(settings, codes) if period is None else period
     deck = folder / "segtable.sp"
-    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol, hold))
+    deck.write_text(build_deck(settings, folder, codes, vddl, period, trtol, hold, pre))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
@@ -492,6 +530,53 @@ def merge(runs, sensitivity=None):
                                  f"{rise * 1e12:.2f} ps")
             table[code] = (rise, fall)
     return table
+
+
+# A segment inside the line is driven by the segment before it, whose output edge is slower than
+# that of an out_stage driven from the reference: at ss and 125 C, in a four-segment extracted
+# line at the lowest codes, segments 1 and 2 read 420.4 and 420.0 ps, segment 0 (driven as the
+# 0 deg tap) 414.7 ps and the one-segment table 416.2 ps, and the transistor loop at tt read
+# 14.4 ps later than the model's tables at the same codes. The previous segment's tail alone
+# (schematic tap select, fine loads and output stage, with the extracted wiring of the fine node,
+# the output stage's middle node and the output) moved the table by 0.3 ps only, and the whole
+# segment before it 4.9 ps, so the table runs carry the first segment's drive, and one short run
+# with a segment before the measured one (at coarse 0 and the measured fine code) gives the
+# excess of a driven segment at CHAIN_FINES. Three of the line's four segments are driven so,
+# the first by the 0 deg tap; each table entry takes CHAIN_SHARE of the excess at its fine code,
+# interpolated between CHAIN_FINES, so that four entries at one code add up to the line.
+CHAIN_FINES = (0, 32, 63)
+CHAIN_SHARE = 0.75
+CHAIN_HOLD = 2
+
+
+def chain_codes():
+    return [(0, f) for f in CHAIN_FINES]
+
+
+def chain_run(settings, folder):
+    """The run with a segment before the measured one, at chain_codes()."""
+    return run_sweep(settings, folder, chain_codes(), hold=CHAIN_HOLD, pre=True)
+
+
+def chain_excess(table, chained, runs, sensitivity):
+    """{fine: (rise, fall) excess} of the driven segment over the table at CHAIN_FINES, the chained
+    run scaled to the mean vline of the table runs."""
+    reference = sum(run["vline"] for run in runs) / len(runs)
+    scaled = normalise([chained], sensitivity, reference)[0]
+    found = dict(zip(scaled["codes"], zip(scaled["rise"], scaled["fall"])))
+    missing = [code for code in chain_codes() if code not in found or code not in table]
+    if missing:
+        raise BenchError(f"chained run or table lacks {missing}")
+    return {f: (found[(0, f)][0] - table[(0, f)][0], found[(0, f)][1] - table[(0, f)][1]) for f in CHAIN_FINES}
+
+
+def with_chain(table, excess, share=CHAIN_SHARE):
+    """table with share of the excess added to every entry at its fine code."""
+    fines = sorted(excess)
+    rise = [excess[f][0] for f in fines]
+    fall = [excess[f][1] for f in fines]
+    return {(c, f): (r + share * float(np.interp(f, fines, rise)), d + share * float(np.interp(f, fines, fall)))
+            for (c, f), (r, d) in table.items()}
 
 
 def measure(settings, folder, sequences, vddl=None, workers=WORKERS, period=None, trtol=None):

@@ -22,7 +22,7 @@ Operating conditions
    * - Logic clock (clk_logic)
      - reference / 8
    * - Drawn segment
-     - eight taps, 99 x 153 um (15,110 um2); every line and loop bench simulates it extracted
+     - eight taps, 100 x 153 um (15,293 um2); every line and loop bench simulates it extracted
        (C only) in all four positions
 
 Ports

@@ -201,6 +201,22 @@ First falling edge after a load
    falling counts of the loading period came out -1.4 to +0.1 of the mean at the unary crossings at
    ss. This happens once per update. The tables take their falling delays from a settled period.
 
+Unary cells lighter once the register left vline
+   With the code register moved to vdd (under "Code register", "Load windows drew from the line's
+   supply"), f0 to f2 drive the binary switches straight from the register at vdd, while the unary
+   decode and cell drivers still ran from vline, 25 mV lower at tt. The binary switches then passed
+   more than the unary ones, and every count into a unary cell fell by about 0.1 of the mean: the
+   line bench at tt (extracted segment) read 31 to 32 at 0.54 to 0.66, against the 0.65 limit of
+   the count row. First attempt: the fine decode and the seven drivers run from vdd
+   (``ip/fine_load.spice``; in the drawing the fine decode row's rail is vdd), so every switch gate
+   reaches the same level. At tt the counts came to 0.74 to 1.21, but at ss and 125 C the count 31
+   to 32 still read 0.70 to 0.74 at coarse 0 and 0.648 in one band (line bench), the other unary
+   crossings 0.83 to 1.13. Second attempt: unary cell 4, the one that 31 to 32 switches on, carries
+   more wire on its upper cells (``UPPER_RUN`` in ``layout/segment.py``, the first run widened to
+   the spacing to the next pair); the line bench at ss then read every count 0.783 to 1.208 at both
+   temperatures, the 31 to 32 count no longer the smallest at coarse 0 (``signoff sim`` of the line
+   bench at ss on the tree of this change, extracted segment).
+
 Falling edge behind the rising one
    The target is every segment's falling delay within 10 ps of its rising delay at every corner and
    temperature. It is not met after three recorded attempts. The committed circuit (the first
@@ -334,6 +350,52 @@ Counts at coarse 11 spread at ss
    than 0.25 ns. An up and a down sweep of the same codes then agree within 0.14 ps rms (worst
    0.40 ps), against 0.1 ps aimed for; trtol 0.25 reaches 0.08 ps rms for 35% more time points.
 
+Every count judged, and the time-step noise in them
+   The count row judged the low bits and the unary crossings at coarse 0, 11 of 63 counts. It now
+   judges every count of the table that the model builds: every count measured at coarse 0, and
+   in both halves of every other band the coarse-0 profile between that band's measured ends
+   (0, 31, 32 and 63), so the count 31 to 32 is measured in every band. One by one, a count holds
+   the table's time-step noise: at tt and -40 C the count 41 to 42 read 4.46 ps (1.27 of the
+   mean, over the 1.25 limit) at trtol 0.5 and 4.19 ps (1.19) at 0.25, in a run of codes 38 to 44
+   on the extracted segment with 29% more time points and the same wall time. The table runs now
+   use trtol 0.25 (``segtable.TRTOL``).
+
+Taps loaded as in the loop
+   The table and line benches loaded each tap with a spine repeater alone, no detector and no
+   next repeater. Each tap now carries what it carries at the top level: the spine's first
+   repeater with its lane's 20 fF, its two-section wire and the next repeater (a loaded dummy on
+   the last tap), 10 fF of wire, the register-gate dummy on the 0 degree tap, the next segment's
+   pair and mux dummies on the last tap, and a StrongARM detector on the 0 and 360 degree taps,
+   whose clock copies the tap through a controlled source, so that it fires as the tap crosses
+   mid-supply, as the detector clock does in lock. With the loads alone the transistor loop at tt
+   still read 14.4 ps (2.0 updates) later than the model's tables at the same codes (loop bench,
+   ``signoff sim`` at tt).
+
+Segments inside the line are driven by a segment
+   At ss and 125 C a four-segment extracted line at the lowest codes read 414.7, 420.4, 420.0 and
+   423.2 ps for its segments against 416.2 ps for one segment in the table deck: segment 0 is
+   driven as the table's segment is (an out_stage from the reference), segment 3 carries the
+   detector, and segments 1 and 2 are driven by a segment. A segment driven by an out_stage alone
+   read 410.5 ps where the same segment driven by segment 0 read 420.4 ps; segment 0's output edge
+   took 85 ps from 20 to 80% against 46 ps for the out_stage. Neither the 22.0 fF of wiring on
+   the segment's own output (moved the table by 1.2 ps) nor a schematic copy of the segment's tail
+   (tap select, fine loads at the same code and output stage, with the extracted wiring of the fine
+   node, the stage's middle node and the output: 0.3 ps) reproduced it; a whole extracted segment
+   before the measured one did (4.9 ps), at 2.5 times the cost of a table run. The table runs
+   therefore stay as they are, and one short run with a segment before the measured one (at coarse
+   0 and fine 0, 32 and 63, ``segtable.chain_run``) gives a driven segment's excess, of which every
+   table entry takes three quarters at its own fine code, since three of the four segments are
+   driven so. At ss and 125 C the excess read +5.8 ps rising and the four-segment line came to
+   1.6790 ns against 1.6824 ns from four table entries (-3.3 ps; +13.6 ps without the excess), in
+   ``signoff sim`` of the line bench at ss.
+
+Four-segment line at the range corners
+   The line bench runs the four-segment extracted line, every segment at one code, at the two
+   corner-temperatures that set the range, lowest codes at ss and 125 C and highest at ff and
+   -40 C, beside the rows' figure, which is four table entries. Its sink steps down by the deck's
+   own charge, as the table deck's does. At ss and 125 C it read 1.679 ns against 1.682 ns from the
+   table.
+
 Code register
 -------------
 
@@ -355,6 +417,16 @@ Two boundaries at power-up
    segment load bench (taps 3 and 8) the output kept toggling but was high for 1.47 of 2 ns at tt, so
    the segment registers reset asynchronously from rst_n to code 0. A 3 ns pulse clears them with the
    reference running.
+
+Load windows drew from the line's supply (RV30)
+   The code registers and their clock gate ran from vline. Each load window's clocking took 3 to
+   5 pC through the line filter (the loop bench's supply probe), vline dipped about 3 mV and
+   recovered over six cycles, and the tap followed it, 7 ps peak to peak at tt and 15 at ss at the
+   logic rate; transistor runs in the limit cycle read the static phase error at about -10 ps. The
+   registers and the clock gate now run from vdd (``ip/seg_register.spice``, the segment's new vdd
+   port), and in the drawing the register rows' rail is vdd, on a strap of its own at the right
+   (``layout/segment.py``). The probe now reads +0.07 to +0.09 pC a window at tt, ss and ff, and
+   the segment's own sign-off passes again (DRC, LVS, pex and the segment bench).
 
 Clocking
 --------
@@ -690,6 +762,17 @@ Table split with the calibration-load run
    measures every count (below, "Correction ratio 1.18 at ff"), so its table has the model bench's 84
    codes, and the shorter form is gone.
 
+The ss input at -40 C measured at -40 C (RV28)
+   The model's second ss input took its segment tables from runs at -40 C and its flip points,
+   offset DAC and calibration-load delay from the 125 C runs. Every measured value of it now comes
+   from runs at -40 C: both detectors with the offset DAC, the load window and the calibration
+   load run again there, and each run's log must show the analysis at -40 C. In ``signoff sim`` of
+   the model bench at ss (extracted segment) the cold runs moved the flip points by +2.9 ps, the
+   offset code from 15 to 17, the window by +10.7 ps, the clock to q by +21.5 ps and the
+   calibration load by +4.4 ps; the offset DAC moved by 1.2 ps at most over its codes, and the
+   flip point after calibration read +0.44 ps at -40 C against +1.76 ps at 125 C. The logic delay
+   is a fixed figure at both ends. The cold blocks take 848 s against 649 s at 125 C, side by side.
+
 Co-simulation
 -------------
 
@@ -834,6 +917,28 @@ Correction ratio 1.18 at ff
    ten-cycle pair at a 5 ps largest step; the ratios became 0.986, 0.991 and 1.060 (signoff sim, one
    corner each), the detector's pull still in the ff figure (about 0.08). The model bench's -40 C
    table at ss measures every count too.
+
+Limit-cycle run in place of the ten-cycle pair (RV27)
+   The static phase error row took its figure from the behavioural settling run, and the only
+   transistor runs of the loop, ten reference cycles with one update and a control run, did not
+   dither in lock. The loop bench now runs the whole loop on transistors in its limit cycle: 42
+   reference cycles from an operating point at rest, vline started at the level that the loop's
+   load settles it to (that load drawn by a sink while the reference is still), an update on every
+   decision, four updates, at a 10 ps largest step. The first run is preset at the model's lock
+   codes; where its mean error against the lock point that the run's own ck0 to ckpd skew and the
+   detector's flip point give is more than one update off, a second run starts from the codes
+   that the error points to. ``static_phase_error_ps`` is the mean 360 degree tap error over the
+   four whole logic periods after the first update, window traversals included, and
+   ``static_phase_error_pp_ps`` the largest peak to peak inside one of them; the correction ratio
+   is the signed sum of the four corrections over the model's for the same codes, which cancels a
+   slow drift of either sign; the settling run's figure is the plan's budget row (8 ps).
+   At tt, before the drive of the segments inside the line was in the tables (under "Line bench"),
+   the first run read +14.4 ps (2.0 updates) off and the second, preset 14.4 ps earlier, gave a
+   mean of -6.95 ps, 13.5 ps pp, and the bench took 2,254 s. With it, the first run read +3.43 ps
+   (0.48 updates) off, so no second run was needed: the mean -4.39 ps against a lock point of
+   -0.32 ps, 13.26 ps pp inside a logic period (window traversals and the update itself), the
+   correction ratio 1.013, vline moving -0.14 mV over the run, and the bench took 1,590 s
+   (``signoff sim`` of the loop bench at tt, extracted segment).
 
 Simulation cost
 ---------------
@@ -1132,7 +1237,8 @@ the drawing were taken out when the extraction took their place. ``layout/lvs_sc
 joins the six files into ``build/layout/segment_schematic.spice`` for LVS and stops on any
 capacitor element left in them.
 
-The eight-tap segment is 99 x 153 um (15,100 um²) with 768 drawn devices (parallel fingers and
+The eight-tap segment is 100 x 153 um (15,293 um²; 99 x 153 um before the register rows and the
+fine decode got a vdd strap of their own) with 768 drawn devices (parallel fingers and
 the capacitor units as drawn). The rows are, from the bottom:
 
 .. list-table::
@@ -1142,15 +1248,17 @@ the capacitor units as drawn). The rows are, from the bottom:
      - Contents
    * - register, five rows
      - the 13 bits at 28.05 um, three a row; f3, f4, f5 and f0 at the left ends, next to the risers
-       that take the fine code up the left side
+       that take the fine code up the left side; rail vdd
    * - clock gate
      - the latch, the 3.36 um NAND, the gclkb predriver and both phases' drivers, in a taller row
-       of its own (1.68/3.36 um device heights)
+       of its own (1.68/3.36 um device heights); rail vdd
    * - decode, two rows
      - the one-hot selects under their mux inputs, odd taps below and even ones above, with the
        pairs' enable buffers and the thb7 inverter in the gaps
    * - fine decode
-     - the unary decode of f5..f3 and the seven cell drivers, under the fine loads
+     - the unary decode of f5..f3 and the seven cell drivers, under the fine loads; its rail is vdd,
+       as the register rows' are, on an outer strap at the right, and vline's inner strap passes it
+       by a metal 2 bridge
    * - fine loads
      - 16 switch pairs on one lvt diffusion strip at 2.45 um, its metal 1 bus centred under the
        NAND2; two rows of capacitor strips above, each strip three poly fingers over two 0.42 um

@@ -380,7 +380,9 @@ netlists, logic, model, benches and pending list and the logs of a clean-clone `
 runs of the loop model on the extracted tables (cold starts at nine frequencies, supply drifts in
 lock and during start-up, reference stops), and by transistor runs of the loop in its limit cycle.
 RV21 to RV25 and RV29 are logic, model and logic bench, and are covered below. RV26 to RV28 and
-RV30 need transistor runs and circuit changes, and no run covers them yet.
+RV30 are covered by the models configuration's signoff run in ``.ci/run`` (its loop, line and model
+benches on the extracted segment) and by the segment's own sign-off (``signoff run
+signoff/yqs_segment.toml``), as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -452,22 +454,38 @@ RV30 need transistor runs and circuit changes, and no run covers them yet.
        since the one-segment table bench loads its taps less than the loop does; the count row judges
        11 of 63 counts.
      - thins range and count margins unseen
-     - Taps loaded as in the loop in the table and line benches, a four-segment extracted line at the
-       two range corners, every count judged.
-     - Not covered yet.
+     - Taps loaded as in the loop in the table and line benches (spine repeater with its wire and
+       the next repeater, detectors on the 0 and 360 degree taps, the next segment's dummies). The
+       loads alone left the transistor loop 14.4 ps late of the model at tt; the rest was the drive
+       of a segment by the segment before it, so a short run with a segment before the measured
+       one gives a driven segment's excess, three quarters of it in every table entry. A
+       four-segment extracted line at the two range corners, and every count judged.
+     - Loop bench at tt, ss and ff: ``model_lock_offset_ps`` and ``_updates``, the first
+       limit-cycle run's error at the model's lock codes against the transistor loop's lock point
+       (+3.43 ps, 0.48 updates, at tt in ``signoff sim``). Line bench: the count row on every
+       count of the model's table at the six corner-temperatures, the four-segment line at ss and
+       125 C and at ff and -40 C printed beside the rows' figure (``four_segment_min_delay_ns``,
+       ``four_segment_max_delay_ns``). Model bench: the chained run's excess at each input.
    * - RV27
      - The static phase error row's figure comes from the behavioural settling run; no transistor run
        dithers in lock.
      - the binding row has no transistor figure
      - A transistor run of the loop in its limit cycle at every corner, preset at the transistor
-       loop's own lock codes.
-     - Not covered yet.
+       loop's own lock codes (a second run where the first is more than one update off), four
+       updates; the settling run's figure is the plan's budget row.
+     - Loop bench at tt, ss and ff: ``static_phase_error`` (the limit-cycle run's mean over whole
+       logic periods, its pp inside a period printed beside it), ``correction_ratio`` from the
+       same run, ``static_phase_error_budget`` (settling run, 8 ps).
    * - RV28
      - The ss -40 C model input takes its flip points, offset DAC table and calibration-load delay from
        the 125 C runs.
      - minor
      - Measure them at -40 C, or say which are carried over and why.
-     - Not covered yet; the model input still says in its note which values come from 125 C.
+     - Model bench at ss: every measured value of the -40 C input (detectors, offset DAC, window,
+       calibration load, tables) from runs at -40 C, each run's log checked for that temperature;
+       the bench prints each value at both ends (flip points +2.9 ps, offset code 15 to 17, window
+       +10.7 ps, calibration load +4.4 ps at -40 C in ``signoff sim``). Its ``flip_after_cal_ps``
+       row takes both ends.
    * - RV29
      - The planted search fault runs off the top in every case, so the two-period check has never been
        seen to fail.
@@ -481,5 +499,10 @@ RV30 need transistor runs and circuit changes, and no run covers them yet.
        vline by about 3 mV; the tap follows (7 ps pp at tt, 15 at ss) and the static phase error read
        on transistors is about -10 ps.
      - static phase error off by 10 ps; jitter at the logic rate
-     - The code registers and their clock gate supplied apart from vline.
-     - Not covered yet.
+     - The code registers and their clock gate on vdd, the register rows' rail strapped apart in
+       the drawing; then the fine decode on vdd too, so that every fine switch gate reaches one
+       level.
+     - Segment sign-off (DRC, LVS, pex, segment bench) with the register rows and the fine decode
+       on vdd. Loop bench at tt, ss and ff: ``window_charge_pc``, what a load window draws from
+       vline over the steady load (+0.09 pC at tt against 3 to 5 pC before), and the limit-cycle
+       run's pp inside a logic period.

@@ -52,7 +52,7 @@ Xen8p en8 enb8 vline vline sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 
 * tap select and fine loads
 Xmux in t1 t2 t3 t4 t5 t6 t7 th1 th2 th3 th4 th5 th6 th7 fine vline vss tap_mux
-Xfine fine f0 f1 f2 f3 f4 f5 vline vss fine_load
+Xfine fine f0 f1 f2 f3 f4 f5 vdd vss fine_load
 
 * output and code register; the register is on vdd, so that a load window draws nothing from vline
 Xout fine out vline vss out_stage

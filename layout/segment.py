@@ -197,6 +197,8 @@ class RowCell:
         self.segments = {}
         self.wiring = Wiring(row, self.index)
         self.y = 0.0
+        # vline rows end on the inner strap at the right, vdd rows on the outer one
+        self.rail_end = XR + (2.4 if row.upper_rail == "vdd" else 1.2)
 
     def add_unit(self, unit, x, nets):
         self.cell.add(gdstk.Reference(unit.cell, (x, 0)))
@@ -236,7 +238,7 @@ class RowCell:
         rails(self.cell, self.row, XL, self.x1)
         # rails run out to the supply straps at both sides
         box(self.cell, MET1, XL - 1.2, 0, XL, RAIL)
-        box(self.cell, MET1, self.x1, self.row.ytop, XR + 1.2, self.row.ytop + RAIL)
+        box(self.cell, MET1, self.x1, self.row.ytop, self.rail_end, self.row.ytop + RAIL)
 
 
 XL, XR = -6.0, 87.0
@@ -355,6 +357,11 @@ CAP_SPAN = STRIP_GAP + 0.42 + 0.77
 # riser, read 7.73 against 7.9 to 8.2 for the others, so its stubs are as wide as the spacing to
 # the upper cell's run allows.
 STUB = {None: (0.5, None), "f0": (0.13, 1.3), "u4": (0.58, None)}
+# Upper cells' first run widened to the right, to this edge from the switch pair's origin: with
+# every switch gate on vdd the count into unary cell 4 (31 to 32) still read 0.70 to 0.74 of the
+# mean at ss at coarse 0 against 0.83 to 1.13 for the other unary crossings (line and model
+# benches, extracted), so its upper cells carry more wire too.
+UPPER_RUN = {"u4": 1.80}
 
 
 class FineRow:
@@ -417,7 +424,7 @@ class FineRow:
             box(cell, LI, cb - 0.085, ys + 0.045, cb + 0.085, ys + 1.065)
             square(cell, LI, cb, ys + 0.9, 0.165)
             square(cell, MCON, cb, ys + 0.9, 0.085)
-            box(cell, MET1, cb - 0.13, ys + 0.725, cb + 0.13, run_top)
+            box(cell, MET1, cb - 0.13, ys + 0.725, UPPER_RUN.get(controls[2 * i + 1], cb + 0.13 - x) + x, run_top)
             yc2 = cap_strip(cell, node, y2, 3, cb, yr2 + 0.24)
             square(cell, MCON, cb, yc2, 0.085)
             box(cell, LI, cb - 0.085, yc2 - 0.165, cb + 0.085, yc2 + 0.165)
@@ -573,8 +580,10 @@ def build():
         (n(0.84, "vss", "sb", "q", "lvt"), p(1.68, "vdd", "sb", "q")),
     ], reg_index, ["mbx", "qf", "m", "mb", "mf", "sb"])
 
-    # fine decode: 3.36/1.68 drivers set the heights
+    # fine decode: 3.36/1.68 drivers set the heights. Its upper rail is vdd, as the register's,
+    # so that the unary cells' switch gates reach the level of the binary ones (ip/fine_load.spice)
     fd_row = Row(2.52, 3.36, 7)
+    fd_row.upper_rail = "vdd"
     # f3, f4 and f5 run the whole row; the short local nets lie between them, since side by
     # side the three took 12 to 15 fF from each other and switch together
     fd_index = {"f3": 0, "f4": 2, "f5": 4, "u1": 6, "u2": 6, "u3": 6, "u4": 6, "u5": 6, "u6": 6, "u7": 6}
@@ -585,30 +594,30 @@ def build():
     for net in ("ub3b", "ub5b", "ub7b"):
         fd_index[net] = 5
     fd_slots = [
-        (n(0.84, "vss", "f5", "ub1"), p(2.52, "vline", "f5", "ub1a")),
+        (n(0.84, "vss", "f5", "ub1"), p(2.52, "vdd", "f5", "ub1a")),
         (n(0.84, "vss", "f4", "ub1"), p(2.52, "ub1a", "f4", "ub1b")),
         (n(0.84, "vss", "f3", "ub1"), p(2.52, "ub1b", "f3", "ub1")),
-        (n(1.68, "vss", "ub1", "u1"), p(3.36, "vline", "ub1", "u1")),
-        (n(0.84, "vss", "f5", "ub2"), p(1.68, "vline", "f5", "ub2a")),
+        (n(1.68, "vss", "ub1", "u1"), p(3.36, "vdd", "ub1", "u1")),
+        (n(0.84, "vss", "f5", "ub2"), p(1.68, "vdd", "f5", "ub2a")),
         (n(0.84, "vss", "f4", "ub2"), p(1.68, "ub2a", "f4", "ub2")),
-        (n(1.68, "vss", "ub2", "u2"), p(3.36, "vline", "ub2", "u2")),
-        (n(0.84, "vss", "f5", "ub3"), p(1.68, "vline", "f5", "ub3a")),
+        (n(1.68, "vss", "ub2", "u2"), p(3.36, "vdd", "ub2", "u2")),
+        (n(0.84, "vss", "f5", "ub3"), p(1.68, "vdd", "f5", "ub3a")),
         (n(1.68, "ub3b", "f4", "ub3"), p(1.68, "ub3a", "f4", "ub3")),
         (n(1.68, "vss", "f3", "ub3b"), p(1.68, "ub3a", "f3", "ub3")),
-        (n(1.68, "vss", "ub3", "u3"), p(3.36, "vline", "ub3", "u3")),
-        (n(0.84, "vss", "f5", "ub4"), p(0.84, "vline", "f5", "ub4")),
-        (n(1.68, "vss", "ub4", "u4"), p(3.36, "vline", "ub4", "u4")),
-        (n(1.68, "ub5b", "f5", "ub5"), p(0.84, "vline", "f5", "ub5")),
+        (n(1.68, "vss", "ub3", "u3"), p(3.36, "vdd", "ub3", "u3")),
+        (n(0.84, "vss", "f5", "ub4"), p(0.84, "vdd", "f5", "ub4")),
+        (n(1.68, "vss", "ub4", "u4"), p(3.36, "vdd", "ub4", "u4")),
+        (n(1.68, "ub5b", "f5", "ub5"), p(0.84, "vdd", "f5", "ub5")),
         (n(1.68, "vss", "f4", "ub5b"), p(1.68, "ub5a", "f4", "ub5")),
-        (n(1.68, "vss", "f3", "ub5b"), p(1.68, "vline", "f3", "ub5a")),
-        (n(1.68, "vss", "ub5", "u5"), p(3.36, "vline", "ub5", "u5")),
-        (n(1.68, "ub6a", "f4", "ub6"), p(0.84, "vline", "f4", "ub6")),
-        (n(1.68, "vss", "f5", "ub6a"), p(0.84, "vline", "f5", "ub6")),
-        (n(1.68, "vss", "ub6", "u6"), p(3.36, "vline", "ub6", "u6")),
-        (n(2.52, "ub7a", "f3", "ub7"), p(0.84, "vline", "f3", "ub7")),
-        (n(2.52, "ub7b", "f4", "ub7a"), p(0.84, "vline", "f4", "ub7")),
-        (n(2.52, "vss", "f5", "ub7b"), p(0.84, "vline", "f5", "ub7")),
-        (n(1.68, "vss", "ub7", "u7"), p(3.36, "vline", "ub7", "u7")),
+        (n(1.68, "vss", "f3", "ub5b"), p(1.68, "vdd", "f3", "ub5a")),
+        (n(1.68, "vss", "ub5", "u5"), p(3.36, "vdd", "ub5", "u5")),
+        (n(1.68, "ub6a", "f4", "ub6"), p(0.84, "vdd", "f4", "ub6")),
+        (n(1.68, "vss", "f5", "ub6a"), p(0.84, "vdd", "f5", "ub6")),
+        (n(1.68, "vss", "ub6", "u6"), p(3.36, "vdd", "ub6", "u6")),
+        (n(2.52, "ub7a", "f3", "ub7"), p(0.84, "vdd", "f3", "ub7")),
+        (n(2.52, "ub7b", "f4", "ub7a"), p(0.84, "vdd", "f4", "ub7")),
+        (n(2.52, "vss", "f5", "ub7b"), p(0.84, "vdd", "f5", "ub7")),
+        (n(1.68, "vss", "ub7", "u7"), p(3.36, "vdd", "ub7", "u7")),
     ]
 
     rows = {}
@@ -808,14 +817,22 @@ def assemble():
         row.finish()
         top.add(gdstk.Reference(row.cell, (0, row.y)))
 
-    # supply straps joining the rails: vss at the left; at the right vdd over the register rows
-    # and vline over the others, 0.6 um apart between the top register row and the decode row
+    # supply straps joining the rails: vss at the left. At the right, vdd on an outer strap from
+    # the register rows up to the fine decode, and vline on an inner one over the decode rows and
+    # again above the fine decode, whose vdd rail passes between; a metal 2 bridge over that rail
+    # joins the two vline pieces.
     box(top, MET1, XL - 1.2, 0, XL - 0.6, height)
-    reg_top = regs[0].y + regs[0].row.height
-    box(top, MET1, XR + 0.6, 0, XR + 1.2, reg_top)
-    box(top, MET1, XR + 0.6, low.y, XR + 1.2, height)
+    fd_top = fd.y + fd.row.height
+    box(top, MET1, XR + 1.8, 0, XR + 2.4, fd_top)
+    vline_low = high.y + high.row.height
+    box(top, MET1, XR + 0.6, low.y, XR + 1.2, vline_low)
+    box(top, MET1, XR + 0.6, fd_top + 0.6, XR + 1.2, height)
+    xb = XR + 0.9
+    for yv in (vline_low - 0.25, fd_top + 0.85):
+        square(top, VIA1, xb, yv, 0.075)
+    box(top, MET2, xb - 0.15, vline_low - 0.41, xb + 0.15, fd_top + 1.01)
     label(top, MET1, XL - 0.9, 0.24, "vss")
-    label(top, MET1, XR + 0.9, regs[-1].row.ytop + 0.24, "vdd")
+    label(top, MET1, XR + 2.1, regs[-1].row.ytop + 0.24, "vdd")
     label(top, MET1, XR + 0.9, low.y + low.row.ytop + 0.24, "vline")
 
     # ports

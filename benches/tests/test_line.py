@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import line  # noqa: E402
+import model  # noqa: E402
 import segtable  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
@@ -163,31 +164,48 @@ def test_measure_run_file_failures():
 
 def test_table_codes_cover_and_step_once():
     codes = line.table_codes()
-    assert len(codes) == len(set(codes)) == 20 + 14
+    assert len(codes) == len(set(codes)) == 64 + 7 * 4
     assert {(c, f) for c in line.COARSE for f in line.FINE_ENDS} <= set(codes)
+    assert {(0, f) for f in range(64)} <= set(codes)
+    assert {(c, f) for c in range(1, 8) for f in (31, 32)} <= set(codes)
     assert set(line.SUPPLY_CODES) <= set(codes)
-    segtable.check_sequence(codes)
-    for piece in line.balanced_split(codes, 2, 8):
-        segtable.check_sequence(piece)
+    for codes in line.table_runs():
+        segtable.check_sequence(codes)
 
 
-def test_count_codes_cover_the_named_counts():
-    named = [(0, 1), (1, 2), (2, 3), (3, 4), (7, 8), (15, 16), (23, 24), (31, 32), (39, 40),
-             (47, 48), (55, 56)]
-    assert sorted(line.COUNTS) == named
-    needed = {f for pair in named for f in pair} | {0, 63}
-    assert set(line.COUNT_FINE) == needed
-    codes = set(line.table_codes())
-    assert {(c, f) for c in line.COUNT_COARSE for f in needed} <= codes
+def test_table_runs_coarse_zero_alone():
+    first, bands = line.table_runs()
+    assert first == [(0, f) for f in range(64)]
+    assert {c for c, _ in bands} == set(range(1, 8))
+    assert len(bands) == 28
+    # the coarse-0 run keeps the short period, the band run needs a longer one at ss
+    settings = dict(process="ss")
+    assert segtable.period_s(settings, first) == segtable.PERIOD_NS["ss"] * 1e-9
+    assert segtable.period_s(settings, bands) > segtable.period_s(settings, first)
 
 
-def test_balanced_split_sizes():
-    codes = line.table_codes()
-    pieces = line.balanced_split(codes, 2, 8)
-    assert sum(pieces, []) == codes
-    # 34 codes, 3 periods of overhead a run, 8 periods after the last: 22 and 12
-    assert [len(p) for p in pieces] == [22, 12]
-    expect_failure(lambda: line.balanced_split(codes[:1], 2, 8))
+def test_table_codes_build_the_model_table():
+    # the measured codes are all the model bench's builder needs
+    table = {(c, f): (300 + 70 * c + 2 * f) * PS for c, f in line.table_codes()}
+    (low_code, low), (high_code, high) = line.fine_count_ratios(table)
+    assert abs(low - 1) < 1e-9 and abs(high - 1) < 1e-9
+    missing = dict(table)
+    del missing[(0, 17)]
+    expect_failure(lambda: line.fine_count_ratios(missing))
+
+
+def test_table_codes_are_the_model_codes():
+    # the model bench's order, less its check codes inside coarse 5 and 7
+    checks = set(model.check_codes())
+    assert line.table_codes() == [code for code in model.table_codes() if code not in checks]
+
+
+def test_range_runs():
+    assert line.range_run(dict(process="ss", temp=125))[:2] == ("min", (0, 0))
+    assert line.range_run(dict(process="ff", temp=-40.0))[:2] == ("max", (7, 63))
+    assert line.range_run(dict(process="ff", temp=-40.0))[2] > line.range_run(dict(process="ss", temp=125))[2]
+    for process, temp in (("tt", 25), ("ss", -40), ("ff", 125), ("tt", 125)):
+        assert line.range_run(dict(process=process, temp=temp)) is None
 
 
 def test_supply_sensitivity_known():
@@ -223,57 +241,75 @@ def test_supply_run_missing_or_wrong_fails():
     expect_failure(lambda: line.supply_sensitivity(table, dict(codes=line.SUPPLY_CODES, rise=raised)))
 
 
-def count_table(counts):
-    """Rising delays at coarse 0 built from the given fine counts in ps."""
-    table = {}
+def count_table(counts, middles=None, step_ps=70.0):
+    """Measured rising delays: every fine code at coarse 0 from the given counts in ps, and at
+    coarse 1 to 7 the same profile moved up by coarse steps. middles maps a coarse code to its
+    own 31->32 count in ps, which moves its codes 32 and 63 by the difference."""
+    table = {(0, 0): 300.0 * PS}
     delay = 300.0
-    table[(0, 0)] = delay * PS
     for f, count in enumerate(counts):
         delay += count
         table[(0, f + 1)] = delay * PS
+    for c in range(1, 8):
+        extra = ((middles or {}).get(c, counts[31]) - counts[31]) * PS
+        for f in (0, 31):
+            table[(c, f)] = table[(0, f)] + c * step_ps * PS
+        for f in (32, 63):
+            table[(c, f)] = table[(0, f)] + c * step_ps * PS + extra
     return table
 
 
 def test_fine_count_ratios_known():
+    # a 1.2 ps count at 31->32 and a 2.8 ps count at 10->11 keep the mean at 2 ps
     counts = [2.0] * 63
-    counts[0], counts[31] = 1.0, 4.0
-    # mean count (2 * 61 + 5) / 63
-    mean = 127 / 63
-    low, high = line.fine_count_ratios(count_table(counts))
-    assert abs(low - 1.0 / mean) < 1e-9 and abs(high - 4.0 / mean) < 1e-9
+    counts[31], counts[10] = 1.2, 2.8
+    (low_code, low), (high_code, high) = line.fine_count_ratios(count_table(counts))
+    assert abs(low - 0.6) < 1e-9 and abs(high - 1.4) < 1e-9
+    assert low_code[1] == 31 and high_code[1] == 10
+    ratios = line.count_ratios(count_table(counts))
+    assert len(ratios) == 8 * 63
+    assert all(abs(ratios[(c, 31)] - 0.6) < 1e-9 for c in range(8))
+
+
+def test_fine_count_ratios_in_a_band_middle():
+    # band 5's own 31->32 count, 1.2 ps against a 126 ps band, is 1.2 * 63 / 126 of its mean
+    # count; each half of band 5 takes the rest of the range over its 62 counts
+    (low_code, low), (high_code, high) = line.fine_count_ratios(count_table([2.0] * 63, {5: 1.2}))
+    mean = (126 - 0.8) / 63
+    assert low_code == (5, 31) and abs(low - 1.2 / mean) < 1e-9, (low_code, low)
+    assert abs(high - (124 / 62) / mean) < 1e-9 and high_code[0] == 5, (high_code, high)
 
 
 def test_fine_count_ratios_both_orders():
-    # a narrow 7->8 and a wide 55->56 count, then the same two values the other way round
+    # a narrow 7->8 and a wide 55->56 count at coarse 0, then the same two the other way round
     mean = (61 * 2.0 + 1.2 + 3.1) / 63
     for narrow_at, wide_at in ((7, 55), (55, 7)):
         counts = [2.0] * 63
         counts[narrow_at], counts[wide_at] = 1.2, 3.1
-        low, high = line.fine_count_ratios(count_table(counts))
-        assert abs(low - 1.2 / mean) < 1e-9, low
-        assert abs(high - 3.1 / mean) < 1e-9, high
-
-
-def test_fine_count_ratios_judge_only_the_named_counts():
-    # 19->20 is no named count: its 5 ps count is left out, while 39->40 at 3 ps is judged
-    counts = [2.0] * 63
-    counts[19], counts[39] = 5.0, 3.0
-    mean = (61 * 2.0 + 8.0) / 63
-    full = count_table(counts)
-    low, high = line.fine_count_ratios(full)
-    assert abs(high - 3.0 / mean) < 1e-9 and abs(low - 2.0 / mean) < 1e-9
-    # the measured code set alone gives the same answer
-    measured = {code: full[code] for code in line.table_codes() if code in full}
-    assert line.fine_count_ratios(measured) == (low, high)
-    ratios = line.count_ratios(measured)
-    assert len(ratios) == len(line.COUNTS) and abs(ratios[(0, 39, 40)] - 3.0 / mean) < 1e-9
+        (low_code, low), (high_code, high) = line.fine_count_ratios(count_table(counts))
+        assert abs(low - 1.2 / mean) < 1e-9 and low_code[1] == narrow_at, (low_code, low)
+        assert abs(high - 3.1 / mean) < 1e-9 and high_code[1] == wide_at, (high_code, high)
+    # a narrow middle count in band 2 and a wide one in band 6, then swapped
+    for narrow_at, wide_at in ((2, 6), (6, 2)):
+        (low_code, low), (high_code, high) = line.fine_count_ratios(
+            count_table([2.0] * 63, {narrow_at: 1.0, wide_at: 3.0}))
+        assert low_code == (narrow_at, 31) and high_code == (wide_at, 31), (low_code, high_code)
+        assert abs(low - 1.0 / (125 / 63)) < 1e-9 and abs(high - 3.0 / (127 / 63)) < 1e-9
 
 
 def test_fine_count_ratios_failures():
     table = count_table([2.0] * 63)
     del table[(0, 40)]
     expect_failure(lambda: line.fine_count_ratios(table))
+    table = count_table([2.0] * 63)
+    del table[(4, 32)]
+    expect_failure(lambda: line.fine_count_ratios(table))
+    expect_failure(lambda: line.fine_count_ratios({}))
     expect_failure(lambda: line.fine_count_ratios(count_table([-1.0] * 63)))
+    # a band whose top end sits below its bottom end
+    table = count_table([2.0] * 63)
+    table[(3, 63)] = table[(3, 0)] - 1 * PS
+    expect_failure(lambda: line.fine_count_ratios(table))
 
 
 def test_edge_balance_both_signs():
@@ -304,6 +340,37 @@ def test_register_start_code():
     assert levels["xseg2.xreg.xb_f1.sb"] == 1.775
     assert levels["xseg2.xreg.xb_f2.sb"] == 0.0
     assert levels["xseg2.xreg.xb_f5.sb"] == 1.775
+
+
+def deck_elements(deck):
+    return {text.split()[0]: text for text in deck.splitlines() if text and text[0] not in "*.+"}
+
+
+def test_deck_tap_loads_and_sink():
+    settings = dict(name="ss", process="ss", vdd=1.71, temp=125, res="high", cap="high",
+                    rescap="res_high__cap_high")
+    with tempfile.TemporaryDirectory() as folder:
+        deck = line.build_deck(settings, folder, [(0, 0)] * 4, 1.71, 7.0, 1.7e-12)
+    elements = deck_elements(deck)
+    # both detectors where the loop has them, each clocked by a copy of its own tap
+    for tap in ("t0", "t4"):
+        node = "tap" + tap[1]
+        assert elements[f"Xpd_{tap}"].split()[1:4] == [f"ck_{tap}", node, "vref"]
+        assert elements[f"Eck_{tap}"].split()[1:6] == [f"ck_{tap}", "vss", node, "vss", "1"]
+    assert sorted(name for name in elements if name.startswith("Xpd")) == ["Xpd_t0", "Xpd_t4"]
+    # the register gate dummy on tap 0, the next segment's dummies on tap 4
+    assert [name for name in elements if name.startswith("Xdgate")] == ["Xdgate_t0"]
+    assert sorted(name for name in elements if name.startswith(("Xdpair", "Xdmux"))) == ["Xdmux_t4", "Xdpair_t4"]
+    # the spine's chain on taps 0 to 3, its loaded dummy on tap 4, wire everywhere
+    for k in range(4):
+        assert f"Xnext_t{k}" in elements and f"Rrep_t{k}" in elements
+    assert "Xnext_t4" not in elements and "Crep_t4" in elements and "Clane_t4" in elements
+    assert all(f"Cwire_t{k}" in elements for k in range(5))
+    # the sink holds the loop's load at the operating point, less the deck's own after launch
+    load = segtable.loop_load_a(settings)
+    assert f"pwl(0 {load:.5g} " in elements["Isink"]
+    assert elements["Isink"].endswith(f" {load - 1.7e-12 / 2e-9:.5g})"), elements["Isink"]
+    assert ".ic" not in deck
 
 
 def test_code_bits_thermometer():

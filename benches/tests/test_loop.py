@@ -1,4 +1,4 @@
-"""Tests of the loop bench's preset tables, start state and ten-cycle figures."""
+"""Tests of the loop bench's preset tables, start state and limit-cycle figures."""
 
 import re
 import sys
@@ -33,23 +33,38 @@ def pulse(time, start, stop, high=1.8, edge=40e-12):
     return high * (np.clip((time - start) / edge, 0, 1) - np.clip((time - stop) / edge, 0, 1))
 
 
-def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-9, 23.4e-9),
-          second_step=0, first_window=(5.4e-9, 7.4e-9), skew=5e-12):
-    """A ten-cycle run: the logic's codes move 2 ns after clk_logic (and by second_step more
-    after the window), and the 360 deg tap moves from one error to another after the window."""
-    time = np.arange(0, 30e-9, 2e-12)
+FLIP = 5e-12
+TABLE = 250 + 70 * np.arange(8)[:, None] + 2.0 * np.arange(64)[None, :]
+
+
+def limit_waves(errors, fines, late=0.0, drift=0.0, skew=5e-12, clock_at=11.3e-9, stop=88e-9, width=4e-9):
+    """A limit-cycle run: clk_logic every 16 ns from clock_at, the logic's fine code (every segment)
+    moving to fines[k] 2 ns after clock k, window k opening 8.1 ns after clock k and loading it,
+    and the 360 deg tap at errors[k] after window k - 1 (errors[0] before the first window).
+    Tap edges whose traversal overlaps a window read late by late; drift is in s a cycle."""
+    time = np.arange(0, stop, 2e-12)
     start = loop.START_NS * 1e-9
-    reference = np.where(time > start, square(time, start + 0.2e-9), 0.0)
-    change = window[1] + 0.1e-9
-    tap = np.where(time < change, square(time, start + 0.2e-9 + error_before),
-                   square(time, start + 0.2e-9 + error_after))
-    fine = np.where(time < clock_at + 2e-9, 20, 20 + code_step)
-    fine = np.where(time < window[1] + 2e-9, fine, fine + second_step)
-    detector_clock = np.where(time > start, square(time, start + 0.2e-9 - skew), 0.0)
-    result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.ckpd)": detector_clock, "v(xtop.tap360)": tap,
-              "v(xtop.vline)": np.full_like(time, 1.775),
-              "v(clk_logic)": pulse(time, clock_at, clock_at + 8e-9),
-              "v(win)": pulse(time, *window) + (pulse(time, *first_window) if first_window else 0)}
+    first = start + 0.2e-9
+    reference = np.where(time > start, square(time, first), 0.0)
+    clocks = clock_at + 16e-9 * np.arange(len(fines))
+    opens = clocks + 8.1e-9
+    closes = opens + width
+    error = np.full_like(time, errors[0])
+    fine = np.full(time.shape, 20)
+    for k, (opened, closed) in enumerate(zip(opens, closes)):
+        error = np.where(time > closed + 0.1e-9, errors[k + 1], error)
+        fine = np.where(time > clocks[k] + 2e-9, fines[k], fine)
+    error = error + drift * np.clip(time - start, 0, None) / PERIOD
+    for opened, closed in zip(opens, closes):
+        error = np.where((time >= opened - 0.3e-9) & (time <= closed + PERIOD - 0.3e-9), error + late, error)
+    # each tap edge takes the error at its own time
+    phase = np.mod(time - first - error, PERIOD)
+    tap = 1.8 * (np.clip(phase / 40e-12, 0, 1) - np.clip((phase - PERIOD / 2) / 40e-12, 0, 1))
+    tap = np.where(time > start + PERIOD, tap, 0.0)
+    window = sum(pulse(time, opened, closed) for opened, closed in zip(opens, closes) if opened < stop)
+    result = {"time": time, "v(xtop.ck0)": reference, "v(xtop.ckpd)": np.where(time > start, square(time, first - skew), 0.0),
+              "v(xtop.tap360)": tap, "v(xtop.vline)": np.full_like(time, 1.775),
+              "v(clk_logic)": sum(pulse(time, c, c + 8e-9) for c in clocks if c < stop), "v(win)": window}
     for s in range(4):
         for b in range(6):
             result[f"v(f{s}_{b})"] = ((fine >> b) & 1) * 1.8
@@ -58,66 +73,82 @@ def waves(error_before, error_after, code_step, clock_at=11.3e-9, window=(19.4e-
     return result
 
 
-def test_correction_right_sign_when_early():
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
-    assert found["count_ok"] == 1
-    assert abs(found["correction_ps"] - 9.0) < 0.5
-    assert found["early"] == 1 and found["sign_ok"] == 1
+ALTERNATING = ([-4e-12, 4e-12, -4e-12, 4e-12, -4e-12, 4e-12], [21, 20, 21, 20, 21])
 
 
-def test_first_window_passed_over():
-    # the window over the first traversal reloads the preset; the update's window follows clk_logic
-    with_first = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
-    without = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, first_window=None), PERIOD, 20e-12, 9e-12)
-    for found in (with_first, without):
-        assert found["count_ok"] == 1 and abs(found["window_opens_cycles"] - 4.05) < 0.01
-        assert abs(found["correction_ps"] - 9.0) < 0.5
-    broken = waves(-20e-12, -11e-12, 1)
-    broken["v(win)"] = np.where(broken["time"] > 19e-9, 1.8, broken["v(win)"])
-    expect_error(loop.ten_cycle_figures, broken, PERIOD, 20e-12, 9e-12)
+def figures(run, step=8e-12):
+    return loop.limit_cycle_figures(run, PERIOD, FLIP, TABLE, step)
 
 
-def test_codes_read_at_the_window():
-    # a second update that reaches the logic's outputs after the window is not counted
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, second_step=-2), PERIOD, 20e-12, 9e-12)
-    assert found["codes_after"] == [(2, 21)] * 4 and found["sign_ok"] == 1
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, -1, second_step=2), PERIOD, 20e-12, 9e-12)
-    assert found["codes_after"] == [(2, 19)] * 4 and found["sign_ok"] == 0
+def test_limit_cycle_known_answer():
+    found = figures(limit_waves(*ALTERNATING))
+    assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["updates"] == 4
+    # two edges of each period keep the last period's error, six take the new one
+    assert [round(v, 2) for v in found["period_means_ps"]] == [2.0, -2.0, 2.0, -2.0]
+    assert abs(found["static_ps"]) < 0.05 and abs(found["pp_ps"] - 8.0) < 0.05
+    assert abs(found["correction_ps"] - 8.0) < 0.05 and abs(found["model_correction_ps"] - 8.0) < 1e-9
+    # ck0 5 ps after ckpd and a 5 ps flip point: the lock point is 0, the preset 4 ps early
+    assert abs(found["skew_ps"] - 5.0) < 0.1 and abs(found["lock_ps"]) < 0.1
+    assert abs(found["lock_offset_ps"] + 4.0) < 0.05 and abs(found["lock_offset_updates"] + 0.5) < 0.01
+    assert found["codes_before"] == [(2, 20)] * 4 and abs(found["slope_ps"]) < 0.01
 
 
-def test_first_traversal_left_out():
-    # the first edge through the line reads 15 ps late; the error before is the steady one
-    run = waves(-20e-12, -11e-12, 1)
-    time = run["time"]
-    first = (time > 5.9e-9) & (time < 6.6e-9)
-    start = loop.START_NS * 1e-9
-    run["v(xtop.tap360)"] = np.where(first, square(time, start + 0.2e-9 - 5e-12), run["v(xtop.tap360)"])
-    found = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12)
-    assert abs(found["before_ps"] + 20) < 0.5 and abs(found["correction_ps"] - 9.0) < 0.5
+def test_limit_cycle_offset_and_sign_of_the_lock_point():
+    errors, fines = ALTERNATING
+    found = figures(limit_waves([e + 3e-12 for e in errors], fines))
+    assert abs(found["static_ps"] - 3.0) < 0.05 and abs(found["lock_offset_ps"] + 1.0) < 0.05
+    # ckpd 20 ps after ck0 puts the lock point at +25 ps: the same preset is 29 ps early
+    found = figures(limit_waves(errors, fines, skew=-20e-12))
+    assert abs(found["lock_ps"] - 25.0) < 0.1 and abs(found["lock_offset_ps"] + 29.0) < 0.1
 
 
-def drifting(run, ps_per_ns):
-    """The same run with the tap drifting later by ps_per_ns after the reference starts."""
-    time = run["time"]
-    start = loop.START_NS * 1e-9
-    shifted = np.interp(time - np.clip(time - start, 0, None) * ps_per_ns * 1e-3, time, run["v(xtop.tap360)"])
-    return dict(run, **{"v(xtop.tap360)": shifted})
+def test_window_traversals_count_in_the_mean_only():
+    # three edges of every period overlap its window and read 3 ps late: 9/8 ps on the mean,
+    # nothing on the corrections
+    found = figures(limit_waves(*ALTERNATING, late=3e-12))
+    assert abs(found["static_ps"] - 1.125) < 0.05 and abs(found["correction_ps"] - 8.0) < 0.05
+    assert abs(found["pp_ps"] - 11.0) < 0.05 and abs(found["lock_offset_ps"] + 4.0) < 0.05
 
 
-def test_control_run_removes_drift():
-    # a drift of 0.5 ps/ns alone reads as about +6 ps; the control run, which holds its codes
-    # and drifts the same, takes it out again
-    run = drifting(waves(-20e-12, -11e-12, 1), 0.5)
-    control = drifting(waves(-20e-12, -20e-12, 0), 0.5)
-    alone = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12)
-    assert alone["correction_ps"] > 12
-    found = loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12, control)
-    assert abs(found["correction_ps"] - 9.0) < 0.6 and abs(found["drift_ps"] - alone["correction_ps"] + 9.0) < 0.6
-    # a drift that does all of the work is no correction
-    run = drifting(waves(-20e-12, -20e-12, 1), 0.5)
-    assert loop.ten_cycle_figures(run, PERIOD, 20e-12, 9e-12, control)["sign_ok"] == 0
-    # a control run whose codes moved is no control
-    expect_error(loop.ten_cycle_figures, run, PERIOD, 20e-12, 9e-12, waves(-20e-12, -11e-12, 1))
+def test_pp_is_the_largest_spread_either_order():
+    errors, fines = ALTERNATING
+    wide_first = figures(limit_waves([-4e-12, 8e-12, -4e-12, 4e-12, -4e-12, 4e-12], fines))
+    wide_last = figures(limit_waves([-4e-12, 4e-12, -4e-12, 4e-12, -8e-12, 4e-12], fines))
+    assert abs(wide_first["pp_ps"] - 12.0) < 0.05 and abs(wide_last["pp_ps"] - 12.0) < 0.05
+
+
+def test_drift_cancels_between_updates_of_both_signs():
+    # 0.25 ps a cycle moves each update's reading by about 2 ps, the signed sum by nothing
+    found = figures(limit_waves(*ALTERNATING, drift=0.25e-12))
+    moved = [run for run, _, _, _ in found["corrections"][:4]]
+    assert max(abs(abs(m) - 8.0) for m in moved) > 1.5
+    assert abs(found["correction_ps"] - 8.0) < 0.1 and abs(found["slope_ps"] - 0.25) < 0.02
+
+
+def test_wrong_or_small_correction_fails_the_sign():
+    errors, fines = ALTERNATING
+    found = figures(limit_waves([-4e-12, -12e-12, -4e-12, -12e-12, -4e-12, -12e-12], fines))
+    assert found["sign_ok"] == 0
+    found = figures(limit_waves([-4e-12, -2e-12, -4e-12, -2e-12, -4e-12, -2e-12], fines))
+    assert found["sign_ok"] == 0
+
+
+def test_limit_cycle_bad_runs_fail():
+    errors, fines = ALTERNATING
+    # a window three cycles wide, and the sequence a cycle early
+    assert figures(limit_waves(errors, fines, width=6e-9))["count_ok"] == 0
+    assert figures(limit_waves(errors, fines, clock_at=9.3e-9))["count_ok"] == 0
+    # too few updates, no clk_logic, no update that moves the model's line
+    expect_error(figures, limit_waves(errors, fines, stop=60e-9))
+    broken = limit_waves(*ALTERNATING)
+    broken["v(clk_logic)"] = np.zeros_like(broken["time"])
+    expect_error(figures, broken)
+    expect_error(figures, limit_waves(errors, [20, 20, 20, 20, 20]))
+    # a tap edge missing from a logic period
+    broken = limit_waves(*ALTERNATING)
+    gap = (broken["time"] > 41e-9) & (broken["time"] < 43e-9)
+    broken["v(xtop.tap360)"] = np.where(gap, 0.0, broken["v(xtop.tap360)"])
+    expect_error(figures, broken)
 
 
 OHMS = 20.0
@@ -136,10 +167,9 @@ def load_a(time, windows):
 
 
 PROBE_WINDOWS = [(9.4e-9, 13.4e-9, 1.0)]
-RUN_WINDOWS = [(5.4e-9, 7.4e-9, 0.5), (19.4e-9, 23.4e-9, 1.0)]
 
 
-def probe_waves(hold=1.775, vdd=1.8, span=None, step=1e-12):
+def probe_waves(hold=1.775, vdd=1.8, span=None, step=1e-12, windows=PROBE_WINDOWS):
     """The probe run: vline held at hold, then ramped by PROBE_RAMP_V over one period."""
     ramp = (loop.START_NS + loop.PROBE_CYCLES * PERIOD * 1e9) * 1e-9
     span = ramp + PERIOD if span is None else span
@@ -147,44 +177,21 @@ def probe_waves(hold=1.775, vdd=1.8, span=None, step=1e-12):
     vline = hold + loop.PROBE_RAMP_V * np.clip((time - ramp) / PERIOD, 0, 1)
     slope = np.where((time > ramp) & (time < ramp + PERIOD), loop.PROBE_RAMP_V / PERIOD, 0.0)
     resistor = (vdd - vline) / OHMS
-    supplied = load_a(time, PROBE_WINDOWS) + FARADS * slope - resistor
+    supplied = load_a(time, windows) + FARADS * slope - resistor
     return {"time": time, "i(vvddl)": -resistor, "i(vprobe)": -supplied}
 
 
-def free_vline(start, vdd=1.8, stop=30e-9, step=2e-12):
-    """vline of a free run from start with the run's load, by forward Euler."""
-    time = np.arange(0, stop, step)
-    volts = np.empty_like(time)
-    value = start
-    load = load_a(time, RUN_WINDOWS)
-    for index in range(time.size):
-        volts[index] = value
-        value += step * ((vdd - value) / OHMS - load[index]) / FARADS
-    return time, volts
-
-
-def traversal_mean(time, volts, ends):
-    return np.mean([np.mean(volts[(time > end - PERIOD) & (time <= end)]) for end in ends])
-
-
 def test_loaded_vline_known_answer():
-    # 1.25 mA through 20 ohm at 1.775 V; a 1.6 mA load settles at 1.768 V between windows
-    start, loaded, ohms, load, farads, reload = loop.loaded_vline(probe_waves(), 1.8, 1.775, PERIOD)
+    # 1.25 mA through 20 ohm at 1.775 V; a 1.6 mA load settles at 1.768 V
+    loaded, ohms, load, farads, reload = loop.loaded_vline(probe_waves(), 1.8, 1.775, PERIOD)
     assert abs(ohms - OHMS) < 0.05 and abs(load - 1.6e-3) < 2e-6 and abs(loaded - 1.768) < 1e-4
     assert abs(farads - FARADS) < 0.02e-9 and abs(reload - RELOAD) < 0.02e-12
-    # just after a window in lock, vline sits (Q / C) / (1 - exp(-16 / 24)) = 2.75 mV low
-    orbit = RELOAD / FARADS / (1 - np.exp(-16 / 24))
-    time, volts = free_vline(start)
-    assert abs(np.interp(8e-9, time, volts) - (loaded - orbit)) < 0.2e-3
-    # on that course the traversals before and after the update's window see the same vline
-    # within a quarter of a millivolt; started at the steady value, they would not
-    before, after = [10.2e-9 + 2e-9 * k for k in range(5)], [26.2e-9, 28.2e-9]
-    assert abs(traversal_mean(time, volts, after) - traversal_mean(time, volts, before)) < 0.25e-3
-    time, naive = free_vline(loaded)
-    assert abs(traversal_mean(time, naive, after) - traversal_mean(time, naive, before)) > 1e-3
     # held above the loaded value, the same answers
     high = loop.loaded_vline(probe_waves(hold=1.79), 1.8, 1.79, PERIOD)
-    assert abs(high[1] - loaded) < 1e-4 and abs(high[0] - start) < 0.3e-3
+    assert abs(high[0] - loaded) < 1e-4
+    # a window that draws less than the steady load reads negative
+    less = loop.loaded_vline(probe_waves(windows=[(9.4e-9, 13.4e-9, -0.2)]), 1.8, 1.775, PERIOD)
+    assert abs(less[4] + 0.2 * RELOAD) < 0.02e-12 and abs(less[0] - loaded) < 1e-4
 
 
 def test_loaded_vline_bad_input_fails():
@@ -199,49 +206,6 @@ def test_loaded_vline_bad_input_fails():
     flat = probe_waves()
     flat["i(vprobe)"] = -(load_a(flat["time"], PROBE_WINDOWS) + flat["i(vvddl)"])
     expect_error(loop.loaded_vline, flat, 1.8, 1.775, PERIOD)
-
-
-def test_correction_wrong_sign_fails():
-    found = loop.ten_cycle_figures(waves(-20e-12, -29e-12, -1), PERIOD, 20e-12, 9e-12)
-    assert found["early"] == 1 and found["sign_ok"] == 0
-    # late of the flip point, the same move is right
-    found = loop.ten_cycle_figures(waves(30e-12, 21e-12, -1), PERIOD, 20e-12, 9e-12)
-    assert found["early"] == 0 and found["sign_ok"] == 1
-
-
-def test_flip_point_from_the_run_skew():
-    # ck0 5 ps after ckpd and a 20 ps flip point put the lock point at +15 ps, so -20 ps is early
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1), PERIOD, 20e-12, 9e-12)
-    assert abs(found["skew_ps"] - 5.0) < 0.1 and abs(found["run_lock_error_ps"] - 15.0) < 0.1
-    assert found["early"] == 1 and abs(found["decided_ps"] + 20.0) < 0.5
-    # with ck0 45 ps after ckpd the lock point is -25 ps: the same tap is late, the move wrong
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, skew=45e-12), PERIOD, 20e-12, 9e-12)
-    assert abs(found["skew_ps"] - 45.0) < 0.1 and found["early"] == 0 and found["sign_ok"] == 0
-    # ckpd 45 ps after ck0
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, skew=-45e-12), PERIOD, 20e-12, 9e-12)
-    assert abs(found["skew_ps"] + 45.0) < 0.1 and found["early"] == 1
-
-
-def test_correction_too_small_fails():
-    found = loop.ten_cycle_figures(waves(-20e-12, -19e-12, 1), PERIOD, 20e-12, 9e-12)
-    assert found["sign_ok"] == 0
-
-
-def test_window_count_checked():
-    # a window three cycles wide
-    assert loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, window=(19.4e-9, 25.4e-9)),
-                                  PERIOD, 20e-12, 9e-12)["count_ok"] == 0
-    # the whole sequence one reference cycle early, as from a divider that started at a
-    # wrong count: the first decision would be the hold flop's start value
-    found = loop.ten_cycle_figures(waves(-20e-12, -11e-12, 1, clock_at=9.3e-9, window=(17.4e-9, 21.4e-9)),
-                                   PERIOD, 20e-12, 9e-12)
-    assert found["count_ok"] == 0 and abs(found["clock_cycles"] - 2.55) < 0.01
-
-
-def test_missing_edges_fail():
-    broken = waves(-20e-12, -11e-12, 1)
-    broken["v(clk_logic)"] = np.zeros_like(broken["time"])
-    expect_error(loop.ten_cycle_figures, broken, PERIOD, 20e-12, 9e-12)
 
 
 def test_whole_run_lock_and_error():
@@ -261,12 +225,12 @@ def test_whole_run_lock_and_error():
 
 
 def test_start_state():
-    levels = dict(loop.register_levels([(3, 5), (0, 0), (0, 0), (7, 63)], 1.775))
-    assert levels["xtop.xseg0.th3"] == 1.775 and levels["xtop.xseg0.th4"] == 0.0
-    assert levels["xtop.xseg0.xreg.xb_th4.sb"] == 1.775 and levels["xtop.xseg0.xreg.xb_th3.sb"] == 0.0
-    assert levels["xtop.xseg0.f0"] == 1.775 and levels["xtop.xseg0.f1"] == 0.0 and levels["xtop.xseg0.f2"] == 1.775
-    assert levels["xtop.xseg3.f5"] == 1.775 and levels["xtop.xseg3.xreg.gclk"] == 0.0
-    assert levels["xtop.xseg3.th7"] == 1.775 and levels["xtop.xseg3.xreg.xb_th7.sb"] == 0.0
+    levels = dict(loop.register_levels([(3, 5), (0, 0), (0, 0), (7, 63)], 1.8))
+    assert levels["xtop.xseg0.th3"] == 1.8 and levels["xtop.xseg0.th4"] == 0.0
+    assert levels["xtop.xseg0.xreg.xb_th4.sb"] == 1.8 and levels["xtop.xseg0.xreg.xb_th3.sb"] == 0.0
+    assert levels["xtop.xseg0.f0"] == 1.8 and levels["xtop.xseg0.f1"] == 0.0 and levels["xtop.xseg0.f2"] == 1.8
+    assert levels["xtop.xseg3.f5"] == 1.8 and levels["xtop.xseg3.xreg.gclk"] == 0.0
+    assert levels["xtop.xseg3.th7"] == 1.8 and levels["xtop.xseg3.xreg.xb_th7.sb"] == 0.0
     assert "xtop.xseg3.th8" not in levels and "xtop.xseg0.xreg.xb_th8.sb" not in levels
     drives = dict(loop.code_levels([(3, 5), (0, 0), (0, 0), (7, 63)], 19, 1.8))
     assert drives["th0_3"] == 1.8 and drives["th0_4"] == 0.0 and drives["f0_2"] == 1.8 and drives["f0_1"] == 0.0
@@ -345,7 +309,9 @@ def test_deck_ports_in_order():
     assert words[8 + 58] == "l0c0" and words[-3:] == ["vddl", "vdd", "vss"] and len(words) == 1 + 84
     assert "xbuf_cal_en cal_en_dac vss vss vdd vdd cal_en sky130_fd_sc_hd__buf_2" in deck
     assert "v(xtop.xseg0.xfine.c1)=0.2000" in deck and "v(xtop.vline)=1.7700" in deck
-    assert "uic" in deck and "vprobe" not in deck
+    assert "uic" in deck and "vprobe" not in deck and "istill" not in deck
+    still = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 30.0, 20.0, 1.77, rest, still_load=1.5e-3)
+    assert "istill xtop.vline vss pwl(0 0.0015 4.0000n 0.0015 4.0500n 0)" in still
     probe = loop.build_deck(settings, "header.spice", "cells.spice", 2000.0, 16.0, 20.0, 1.775, rest, probe=True)
     assert "vprobe xtop.vline 0 pwl(0 1.7750 16.0000n 1.7750 18.0000n 1.7850)" in probe
     assert "(3.5e-09+10e-12-time)" in probe and deck.count("xtop.xdiv.b1 ") == probe.count("xtop.xdiv.b1 ")

@@ -190,6 +190,14 @@ def test_split_for_slots_balances_three_slots():
              14 + 3 + 3 + hold * len(pieces[2]) + overhead]
     assert hold == 2 and sum(slots) == 2 * 98 + 14 + 14 + 3 + 3 + 3 * overhead
     assert all(abs(slot - sum(slots) / 3) <= 2 for slot in slots), slots
+    # the chained run of 22 periods after piece 0: each slot carries a third of it more, so piece 0
+    # gives up (22 - 22 / 3) / 2 = 7 codes
+    chained = model.split_for_slots(codes, 14, 22)
+    assert sum(chained, []) == codes
+    slots = [hold * len(chained[0]) + overhead + 22, 14 + hold * len(chained[1]) + overhead,
+             14 + 3 + 3 + hold * len(chained[2]) + overhead]
+    assert all(abs(slot - sum(slots) / 3) <= 2 for slot in slots), slots
+    assert len(pieces[0]) - len(chained[0]) == 7
     # too few codes for three pieces
     expect_failure(lambda: model.split_for_slots(codes[:12], 14))
 
@@ -382,15 +390,20 @@ def test_window_deck_loads():
 
 
 class FakeRuns:
-    """Stand-ins for the block runs: known delays, a count of runs going at once."""
+    """Stand-ins for the block runs: known delays, a count of runs going at once. At -40 C the
+    detectors flip 2.5 ps later and the offset code is two higher, the window opens 10 ps and the
+    calibration load adds 4.5 ps more."""
 
-    def __init__(self, detector_fails=False, load_ps=131.25, cold_shift_ps=-60.0):
+    def __init__(self, detector_fails=False, load_ps=131.25, cold_shift_ps=-60.0, cold_fails=False,
+                 load_log_temp=None):
         self.pairs = known_pairs()
         self.busy = 0
         self.most = 0
         self.started = []
         self.detector_fails = detector_fails
+        self.cold_fails = cold_fails
         self.load_ps = load_ps
+        self.load_log_temp = load_log_temp
         self.cold_shift = cold_shift_ps * PS
         self.lock = threading.Lock()
 
@@ -408,32 +421,62 @@ class FakeRuns:
                     fall=[self.pairs[c][1] + 2 * shift for c in codes], vline=1.77,
                     rise_vline=[1.77] * len(codes), fall_vline=[1.77] * len(codes))
 
-    def run_sweep(self, settings, folder, codes, vddl=None, period=None, hold=1):
+    @staticmethod
+    def chained(run):
+        """A run with a segment before the measured one: 4 ps later at fine 0 to 8 ps at fine 63
+        rising, 2 ps falling."""
+        fines = [f for _, f in run["codes"]]
+        return dict(run, rise=[r + (4 + 4 * f / 63) * PS for r, f in zip(run["rise"], fines)],
+                    fall=[d + 2 * PS for d in run["fall"]])
+
+    def run_sweep(self, settings, folder, codes, vddl=None, period=None, hold=1, pre=False):
+        if pre:
+            assert hold == segtable.CHAIN_HOLD and list(codes) == segtable.chain_codes()
+            self.hold(1, "chain")
+            return self.chained(self.run(codes, 0.0))
         assert hold == model.TABLE_HOLD
         self.hold(1, "table")
         return self.run(codes, 0.0)
 
-    def cold_sweep(self, settings, folder, codes):
+    def cold_sweep(self, settings, folder, codes, hold=model.TABLE_HOLD, pre=False):
         assert settings["temp"] == -40.0
+        if pre:
+            assert hold == segtable.CHAIN_HOLD and list(codes) == segtable.chain_codes()
+            self.hold(1, "cold chain")
+            return self.chained(self.run(codes, self.cold_shift))
+        assert hold == model.TABLE_HOLD
         self.hold(1, "cold")
         return self.run(codes, self.cold_shift)
 
+    @staticmethod
+    def cold(settings):
+        return settings["temp"] == -40.0
+
     def detector(self, settings, folder):
-        self.hold(2, "detector")
-        if self.detector_fails:
+        cold = self.cold(settings)
+        self.hold(2, "cold detector" if cold else "detector")
+        if self.detector_fails or cold and self.cold_fails:
             raise BenchError("no detector")
+        if cold:
+            return dict(flip_main_ps=15.0, flip_zero_ps=-0.5, ck0_skew_ps=2.25,
+                        offset_dac_ps=[1.2 * k for k in range(32)], code=11, flip_after_cal_ps=-0.6)
         return dict(flip_main_ps=12.5, flip_zero_ps=-3.0, ck0_skew_ps=1.5,
                     offset_dac_ps=[1.25 * k for k in range(32)], code=9, flip_after_cal_ps=0.4)
 
     def window(self, settings, folder):
-        self.hold(1, "window")
-        return 190e-12, 195e-12
+        cold = self.cold(settings)
+        self.hold(1, "cold window" if cold else "window")
+        return (200e-12, 215e-12) if cold else (190e-12, 195e-12)
 
     def measure_cal_load(self, settings, folder):
-        self.hold(1, "cal_load")
+        cold = self.cold(settings)
+        self.hold(1, "cold cal_load" if cold else "cal_load")
         if self.load_ps is None:
             raise BenchError("no calibration load")
-        return dict(cal_load_ps=self.load_ps, off_skew_ps=0.25)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        temp = settings["temp"] if self.load_log_temp is None else self.load_log_temp
+        (Path(folder) / "cal_load.log").write_text(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n")
+        return dict(cal_load_ps=self.load_ps + (4.5 if cold else 0.0), off_skew_ps=0.75 if cold else 0.25)
 
 
 def with_fakes(fakes, action):
@@ -462,12 +505,21 @@ def test_measure_blocks_assembles_the_input():
         text = Path(path).read_text()
     assert "flip_main_ps 12.500" in text and "window_delay_ps 190.000" in text
     assert "cal_load_ps 131.250" in text and "segment_fall_ps 8 64" in text
-    assert found["table_error_ps"] < 1e-6 and abs(found["clock_to_q_ps"] - 195) < 1e-9
-    assert abs(found["segment_ps"][7][40] - known_rise()[(7, 40)] / PS) < 1e-6
-    assert abs(found["segment_fall_ps"][7][40] - known_fall()[(7, 40)] / PS) < 1e-6
-    assert np.allclose(found["measured_ps"][(0, 0)], (300.0, 342.0), atol=1e-9)
+    # the chained excess, linear inside each half, leaves the built table under a thousandth of a
+    # ps off the measured check codes
+    assert found["table_error_ps"] < 1e-3 and abs(found["clock_to_q_ps"] - 195) < 1e-9
+    # the chained run reads 4 ps (fine 0) to 8 ps (fine 63) more rising and 2 ps falling; every
+    # entry takes three quarters of it at its fine code
+    excess = found["chain_excess_ps"]
+    assert np.allclose(excess[0], (4.0, 2.0)) and np.allclose(excess[63], (8.0, 2.0))
+    assert np.allclose(excess[32], (4 + 4 * 32 / 63, 2.0))
+    extra = 0.75 * (4 + 4 * 40 / 63)
+    assert abs(found["segment_ps"][7][40] - known_rise()[(7, 40)] / PS - extra) < 1e-3
+    assert abs(found["segment_fall_ps"][7][40] - known_fall()[(7, 40)] / PS - 1.5) < 1e-6
+    assert np.allclose(found["measured_ps"][(0, 0)], (303.0, 343.5), atol=1e-9)
     assert found["cal_load_ps"] == 131.25 and found["cal_off_skew_ps"] == 0.25
     assert fakes.most <= model.WORKERS and fakes.started.count("table") == 3
+    assert fakes.started.count("chain") == 1
     # the window run, then the calibration load, then the last table piece, in one slot
     assert fakes.started.index("window") < fakes.started.index("cal_load")
 
@@ -517,17 +569,113 @@ def test_both_ends_at_ss():
                                                                    (-40.0, "model_input_cold.txt")]
         hot_text, cold_text = (path.read_text() for _, path, _ in inputs)
     hot, cold = inputs[0][2], inputs[1][2]
-    assert "temp 125" in hot_text and "temp -40" in cold_text and "segment tables at -40 C" in cold_text
-    # the cold tables are the cold runs' (rise 60 ps, fall 120 ps shorter), the rest the corner's
+    assert "temp 125" in hot_text and "temp -40" in cold_text
+    assert cold_text.splitlines()[1] == "# " + model.cold_note(-40.0, 125)
+    # the cold tables are the cold runs' (rise 60 ps, fall 120 ps shorter)
     assert abs(cold["segment_ps"][3][17] - (hot["segment_ps"][3][17] - 60)) < 1e-6
     assert abs(cold["segment_fall_ps"][6][50] - (hot["segment_fall_ps"][6][50] - 120)) < 1e-6
-    assert cold["cal_load_ps"] == hot["cal_load_ps"] and cold["flip_main_ps"] == hot["flip_main_ps"]
-    assert "cal_load_ps 131.250" in cold_text and cold["table_error_ps"] < 1e-6
-    assert cold["table_fall_error_ps"] < 1e-6
+    assert cold["table_error_ps"] < 1e-3 and cold["table_fall_error_ps"] < 1e-3
+    # and every other measured value the cold blocks', the logic delay the same at both ends
+    assert (hot["flip_main_ps"], cold["flip_main_ps"]) == (12.5, 15.0)
+    assert (hot["flip_zero_ps"], cold["flip_zero_ps"]) == (-3.0, -0.5)
+    assert (hot["ck0_skew_ps"], cold["ck0_skew_ps"]) == (1.5, 2.25)
+    assert (hot["code"], cold["code"]) == (9, 11) and cold["flip_after_cal_ps"] == -0.6
+    assert (hot["cal_load_ps"], cold["cal_load_ps"]) == (131.25, 135.75) and cold["cal_off_skew_ps"] == 0.75
+    assert abs(cold["window_delay_ps"] - 200) < 1e-9 and abs(cold["clock_to_q_ps"] - 215) < 1e-9
+    assert abs(cold["offset_dac_ps"][31] - 37.2) < 1e-9 and abs(hot["offset_dac_ps"][31] - 38.75) < 1e-9
+    for line in ("flip_main_ps 15.000", "flip_zero_ps -0.500", "ck0_skew_ps 2.250", "window_delay_ps 200.000",
+                 "logic_delay_ps 2000.000", "cal_load_ps 135.750"):
+        assert line in cold_text.splitlines(), line
+    assert "cal_load_ps 131.250" in hot_text.splitlines() and "flip_main_ps 12.500" in hot_text.splitlines()
+    assert cold_text.splitlines()[24].startswith("0.000 1.200 2.400 ")
+    assert cold["lowest_steps"] != hot["lowest_steps"] and cold["blocks_s"] > 0 and hot["blocks_s"] > 0
     # the cold runs take every count, as the corner's own table does, in their own pieces
     assert fakes.started.count("cold") == model.COLD_WORKERS
     cold_codes = sum((run["codes"] for run in cold["runs"]), [])
     assert cold_codes == model.table_codes()
+    # each block once at either end, and the cold detector before the cold window, load and tables
+    for name in ("detector", "window", "cal_load"):
+        assert fakes.started.count(name) == 1 and fakes.started.count("cold " + name) == 1, name
+    cold_order = [name for name in fakes.started if name.startswith("cold")]
+    assert cold_order[0] == "cold detector"
+    assert cold_order.index("cold window") < cold_order.index("cold cal_load")
+    # the detector counts as two runs: three at most for the corner and two for the cold end
+    assert fakes.most <= model.WORKERS + model.COLD_WORKERS
+
+
+def test_cold_block_failures_stop():
+    # the cold detector fails, and the cold calibration load's log shows the corner's temperature
+    for fakes in (FakeRuns(cold_fails=True), FakeRuns(load_log_temp=125.0)):
+        with tempfile.TemporaryDirectory() as folder:
+            expect_failure(lambda: with_fakes(fakes, lambda: model.measure_both_ends(SS, folder)))
+            assert not (Path(folder) / "model_input_cold.txt").exists()
+    # a cold detector result without the offset DAC table gives no input
+    fakes = FakeRuns()
+    detector = fakes.detector
+
+    def short_detector(settings, folder):
+        found = detector(settings, folder)
+        if settings["temp"] == -40.0:
+            del found["offset_dac_ps"]
+        return found
+
+    fakes.detector = short_detector
+    with tempfile.TemporaryDirectory() as folder:
+        expect_failure(lambda: with_fakes(fakes, lambda: model.measure_both_ends(SS, folder)))
+        assert not (Path(folder) / "model_input_cold.txt").exists()
+
+
+def test_cold_note_names_what_is_measured_where():
+    note = model.cold_note(-40.0, 125)
+    assert note == ("measured at -40 C: segment_ps, segment_fall_ps, offset_dac_ps, flip_main_ps, flip_zero_ps, "
+                    "ck0_skew_ps, window_delay_ps, cal_load_ps; logic_delay_ps is the fixed 2000 ps, as at 125 C")
+    measured, fixed = note.split("; ")
+    named = set(measured.split(": ")[1].split(", "))
+    # every key of the input is named once, as measured at -40 C or as the fixed logic delay
+    keys = set(model.TABLE_KEYS + ("offset_dac_ps",) + model.SCALAR_KEYS)
+    assert named == keys - {"logic_delay_ps"} and fixed.startswith("logic_delay_ps ")
+    assert "\n" not in note and "125 C" not in measured
+
+
+def test_split_cold_ends_together():
+    codes = model.table_codes()
+    pieces = model.split_cold(SS, codes)
+    assert [len(piece) for piece in pieces] == [59, 39] and pieces[0] + pieces[1] == codes
+    # slot 0 takes 6 periods of 3.0 ns and 121 of the first piece, slot 1 81 periods of 3.9 ns and
+    # the chained run's 22 of 3.0 ns
+    period = [segtable.period_s(SS, piece) * 1e9 for piece in pieces]
+    assert abs(period[0] - 3.0) < 1e-9 and abs(period[1] - 3.9) < 1e-9
+    spans = [(6 + 2 * 59 + 3) * 3.0, (2 * 39 + 3) * 3.9 + 22 * 3.0]
+    assert abs(spans[0] - spans[1]) < 2 * 3.9, spans
+    for piece in pieces:
+        segtable.check_sequence(piece)
+    expect_failure(lambda: model.split_cold(SS, codes[:2 * model.MIN_PIECE - 1]))
+
+
+def test_end_differences():
+    hot, cold = values(), values()
+    hot.update(code=9, flip_after_cal_ps=0.4, clock_to_q_ps=195.0, cal_off_skew_ps=0.25)
+    cold.update(flip_main_ps=15.0, flip_zero_ps=-0.5, ck0_skew_ps=2.25, code=11, flip_after_cal_ps=-0.6,
+                window_delay_ps=256.0, clock_to_q_ps=215.0, cal_load_ps=135.75, cal_off_skew_ps=0.75,
+                offset_dac_ps=[1.2 * k for k in range(32)])
+    cold["offset_dac_ps"][16] += 0.3
+    rows, change = model.end_differences(hot, cold)
+    assert [name for name, _, _ in rows] == list(model.COMPARED_KEYS) + ["offset_dac_ps[31]"]
+    found = {name: (a, b) for name, a, b in rows}
+    assert found["flip_main_ps"] == (12.5, 15.0) and found["code"] == (9.0, 11.0)
+    assert found["window_delay_ps"] == (245.0, 256.0) and found["cal_load_ps"] == (131.25, 135.75)
+    assert abs(found["offset_dac_ps[31]"][1] - 37.2) < 1e-9 and found["offset_dac_ps[31]"][0] == 38.75
+    # the DAC's largest change is at the top code, -1.55 ps, though code 16 moved the other way
+    assert abs(change + 1.55) < 1e-9, change
+    # a figure missing or not finite at one end, or a short DAC table, fails
+    for key, value in (("flip_zero_ps", None), ("cal_off_skew_ps", float("nan")), ("code", None)):
+        expect_failure(lambda: model.end_differences(hot, dict(cold, **{key: value})))
+        expect_failure(lambda: model.end_differences(dict(hot, **{key: value}), cold))
+    broken = dict(cold)
+    del broken["clock_to_q_ps"]
+    expect_failure(lambda: model.end_differences(hot, broken))
+    expect_failure(lambda: model.end_differences(hot, dict(cold, offset_dac_ps=cold["offset_dac_ps"][:31])))
+    expect_failure(lambda: model.end_differences(hot, dict(cold, offset_dac_ps=None)))
 
 
 def test_one_end_elsewhere():
@@ -569,6 +717,97 @@ def test_run_temperature_checked():
     expect_failure(lambda: model.check_temperature(log.replace("-40.0", "125.0"), -40.0))
     expect_failure(lambda: model.check_temperature(log + log.replace("-40.0", "125.0"), -40.0))
     expect_failure(lambda: model.check_temperature("Circuit: table\n", -40.0))
+
+
+
+def analysis_log(temp):
+    return f"Circuit: run\nDoing analysis at TEMP = {temp:f} and TNOM = 27.000000\n"
+
+
+def test_run_logs_checked():
+    with tempfile.TemporaryDirectory() as folder:
+        expect_failure(lambda: model.check_logs(folder, "run_*.log", -40.0))
+        for k in (1, 2, 3):
+            (Path(folder) / f"run_0{k}.log").write_text(analysis_log(-40.0))
+        model.check_logs(folder, "run_*.log", -40.0)
+        (Path(folder) / "run_02.log").write_text(analysis_log(125.0))
+        try:
+            model.check_logs(folder, "run_*.log", -40.0)
+        except BenchError as error:
+            assert str(error).startswith("run_02.log: "), error
+        else:
+            raise AssertionError("a run at 125 C passed as -40 C")
+        (Path(folder) / "run_02.log").write_text("Circuit: run\n")
+        expect_failure(lambda: model.check_logs(folder, "run_*.log", -40.0))
+
+
+class Environment:
+    """Set environment variables for a test, None to remove one, and put the old ones back."""
+
+    def __init__(self, **values):
+        self.values = values
+
+    def __enter__(self):
+        self.saved = {name: os.environ.get(name) for name in self.values}
+        for name, value in self.values.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+    def __exit__(self, *_):
+        for name, value in self.saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
+def test_detector_runs_at_the_given_temperature():
+    # under signoff the corner comes from the environment and the temperature from settings,
+    # and every run log must show it
+    calls = []
+    keys = dict(flip_main_ps=15.0, flip_zero_ps=-0.5, ck0_skew_ps=2.25, offset_dac_ps=[1.2 * k for k in range(32)],
+                code=11, flip_after_cal_ps=-0.6, decision_ps=320.0)
+
+    def stand_in(log_temps):
+        def measure_offset(corner, folder, temp=None):
+            calls.append((corner, temp))
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            for k, logged in enumerate(log_temps):
+                (Path(folder) / f"run_{k + 1:02d}.log").write_text(analysis_log(logged))
+            return dict(keys)
+        return measure_offset
+
+    saved = model.pd_aperture.measure_offset
+    try:
+        with tempfile.TemporaryDirectory() as folder, Environment(SIGNOFF_CORNER="ss"):
+            model.pd_aperture.measure_offset = stand_in([-40.0] * 7)
+            found = model.measure_detector(dict(SS, temp=-40.0), Path(folder) / "good")
+            assert calls[-1] == (None, -40.0) and found["code"] == 11 and "decision_ps" not in found
+            model.pd_aperture.measure_offset = stand_in([-40.0] * 6 + [125.0])
+            expect_failure(lambda: model.measure_detector(dict(SS, temp=-40.0), Path(folder) / "mixed"))
+            model.pd_aperture.measure_offset = stand_in([])
+            expect_failure(lambda: model.measure_detector(dict(SS, temp=-40.0), Path(folder) / "none"))
+        with tempfile.TemporaryDirectory() as folder, Environment(SIGNOFF_CORNER=None):
+            model.pd_aperture.measure_offset = stand_in([-40.0])
+            model.measure_detector(dict(SS, temp=-40.0), folder)
+            assert calls[-1] == ("ss", -40.0)
+    finally:
+        model.pd_aperture.measure_offset = saved
+
+
+def test_window_deck_at_the_cold_end():
+    header = "* ss\n.include /kit/models.spice\n.temp 125\n.param vdd=1.71\n"
+    settings = dict(SS, temp=-40.0)
+    with tempfile.TemporaryDirectory() as folder:
+        given = Path(folder) / "given.spice"
+        given.write_text(header)
+        with Environment(SIGNOFF_HEADER=str(given)):
+            text, _ = model.window_deck(settings, folder, 2e-9)
+        included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+        assert str(given) not in included
+        assert Path(included[0]).read_text() == header.replace(".temp 125", ".temp -40")
 
 
 if __name__ == "__main__":

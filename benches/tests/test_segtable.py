@@ -300,6 +300,104 @@ def test_deck_codes_and_sink():
     assert len(clamps) == 13 and all("-1.8000)" in text for text in clamps)
 
 
+def names(lines):
+    return {text.split()[0]: text for text in lines if text.strip() and not text.startswith("*")}
+
+
+def test_tap_loads():
+    load = names(segtable.tap_load("in", "in", register=True, sense=True))
+    # the spine's repeater drives its wire, the next repeater and the lane
+    assert load["Xrep_in"].split()[1:4] == ["in", "rep_in", "lane_in"]
+    assert load["Rrep_in"].split()[1:] == ["rep_in", "repmid_in", "11.75"]
+    assert load["Xnext_in"].split()[1] == "repend_in"
+    assert load["Clane_in"].endswith("20f") and load["Cwire_in"].split()[1:] == ["in", "vss", "10f"]
+    assert load["Xdgate_in"].split()[1] == "in"
+    # the detector's clock copies the tap, so that it fires as the tap crosses mid-supply
+    assert load["Eck_in"].split()[1:] == ["ck_in", "vss", "in", "vss", "1"]
+    assert load["Xpd_in"].split()[1:4] == ["ck_in", "in", "vref"]
+    assert not any(name.startswith(("Xdpair", "Xdmux")) for name in load)
+
+    load = names(segtable.tap_load("out", "out", segment=True))
+    assert not any(name.startswith(("Xpd", "Eck", "Xdgate")) for name in load)
+    assert load["Xdmux_out"].split()[1:17] == ["out"] + ["vss"] * 14 + ["dmux_out"]
+    assert load["Cdpair_out"].split()[1:] == ["dpair_out", "vss", "2f"]
+    assert load["Cdwire_out"].endswith("4.1f")
+
+    last = names(segtable.tap_load("tap4", "t4", segment=True, last=True, sense=True))
+    assert "Xnext_t4" not in last and "Rrep_t4" not in last
+    assert last["Crep_t4"].split()[1:] == ["rep_t4", "vss", "8f"]
+    assert "Xpd_t4" in last
+
+
+def test_deck_detector_on_the_input_alone():
+    settings = dict(name="tt", process="tt", vdd=1.8, temp=25, res="nom", cap="nom",
+                    rescap="res_typical__cap_typical")
+    with tempfile.TemporaryDirectory() as folder:
+        deck = segtable.build_deck(settings, folder, [(0, 0), (0, 1)], 1.8, PERIOD)
+    elements = names(deck.splitlines())
+    assert [name for name in elements if name.startswith("Xpd")] == ["Xpd_in"]
+    assert "Xdgate_in" in elements and "Xdpair_out" in elements and "Xnext_out" in elements
+
+
+def test_deck_with_the_segment_before():
+    settings = dict(name="tt", process="tt", vdd=1.8, temp=25, res="nom", cap="nom",
+                    rescap="res_typical__cap_typical")
+    with tempfile.TemporaryDirectory() as folder:
+        deck = segtable.build_deck(settings, folder, segtable.chain_codes(), 1.8, PERIOD, hold=2, pre=True)
+    elements = names(deck.splitlines())
+    # the reference drives the segment before, as the 0 deg tap; it drives the measured one
+    assert elements["Xdrive"].split()[1:3] == ["drv", "pre"]
+    words = elements["Xpre"].split()
+    assert words[1:3] == ["pre", "in"] and words[3:10] == ["vss"] * 7
+    assert words[10:16] == [f"df{b}" for b in range(6)] and words[16:21] == ["vdd", "vdd", "vdd", "vline", "vss"]
+    assert words[21] == "segment"
+    # the detector and the register dummy sit on the segment before's input, the middle tap's load on in
+    assert sorted(name for name in elements if name.startswith("Xpd")) == ["Xpd_pre"]
+    assert "Xdgate_pre" in elements and "Xdgate_in" not in elements and "Xnext_in" in elements
+    # both registers start at the first code, the one before at coarse 0
+    assert "xpre.xreg.xb_f0.sb" in deck and "xseg.xreg.xb_th1.sb" in deck
+    plain = None
+    with tempfile.TemporaryDirectory() as folder:
+        plain = segtable.build_deck(settings, folder, segtable.chain_codes(), 1.8, PERIOD, hold=2)
+    assert "Xpre" not in plain and "xpre." not in plain
+
+
+def chain_runs(extra_rise, extra_fall, vline=1.77):
+    codes = segtable.chain_codes()
+    rise = [400 * PS + f * 3 * PS + extra_rise(f) for _, f in codes]
+    fall = [450 * PS + f * 2 * PS + extra_fall for _, f in codes]
+    return dict(codes=codes, rise=rise, fall=fall, vline=vline, rise_vline=[vline] * 3, fall_vline=[vline] * 3)
+
+
+def test_chain_excess_known_answer():
+    table = {(c, f): (400 * PS + f * 3 * PS + c * 70 * PS, 450 * PS + f * 2 * PS) for c in range(8) for f in range(64)}
+    runs = [dict(vline=1.77)]
+    chained = chain_runs(lambda f: (4 + 4 * f / 63) * PS, 2 * PS)
+    excess = segtable.chain_excess(table, chained, runs, 1.1)
+    assert abs(excess[0][0] - 4 * PS) < 1e-15 and abs(excess[63][0] - 8 * PS) < 1e-15
+    assert all(abs(fall - 2 * PS) < 1e-15 for _, fall in excess.values())
+    built = segtable.with_chain(table, excess)
+    # three quarters of the excess, at each entry's own fine code, whatever the coarse code
+    for c, f in ((0, 0), (5, 16), (7, 63)):
+        want = table[(c, f)][0] + 0.75 * (4 + 4 * f / 63) * PS
+        assert abs(built[(c, f)][0] - want) < 1e-15, (c, f)
+        assert abs(built[(c, f)][1] - table[(c, f)][1] - 1.5 * PS) < 1e-15
+    # a chained run 1 mV under the tables' vline is scaled up to it first
+    low = chain_runs(lambda f: 4 * PS, 2 * PS, vline=1.769)
+    excess = segtable.chain_excess(table, low, runs, 1.1)
+    assert abs(excess[0][0] - (404 * PS * (1 - 1.1e-3) - 400 * PS)) < 1e-15
+
+
+def test_chain_excess_missing_codes_fail():
+    table = {(0, f): (400 * PS, 450 * PS) for f in range(64)}
+    chained = chain_runs(lambda f: 4 * PS, 2 * PS)
+    short = dict(chained, codes=chained["codes"][:2], rise=chained["rise"][:2], fall=chained["fall"][:2],
+                 rise_vline=chained["rise_vline"][:2], fall_vline=chained["fall_vline"][:2])
+    expect_failure(lambda: segtable.chain_excess(table, short, [dict(vline=1.77)], 1.1))
+    del table[(0, 63)]
+    expect_failure(lambda: segtable.chain_excess(table, chained, [dict(vline=1.77)], 1.1))
+
+
 if __name__ == "__main__":
     from testrun import run_tests
     sys.exit(run_tests(globals()))

@@ -80,7 +80,7 @@ to the tt table, transistor flip points).
 
 ![Drawn segment](doc/plots/segment_layout.png)
 
-The drawn segment is 99 x 153 um, with the register and its clock gate at the bottom, then the
+The drawn segment is 100 x 153 um, with the register and its clock gate at the bottom, then the
 enable decode, the fine decode, the fine loads, the tap select and the two rows of the delay chain
 at the top (`layout/plot_segment.py` from the GDS that `layout/segment.py` writes).
 
@@ -92,7 +92,7 @@ judges the project against its locked limits. Only a last line of `SIGNOFF PASS`
 means signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 ```
-make lock     # the main job: the closed loop at tt (settling run and ten-cycle transistor run)
+make lock     # the main job: the closed loop at tt (settling run and transistor limit-cycle run)
 make test     # every test: model and logic bench, block benches, then the signoff run, side by side
 ```
 
