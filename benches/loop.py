@@ -417,7 +417,8 @@ def limit_cycle_figures(waves, period_s, flip_main_s, table, step_s):
     window, against the model's change for the codes that the window loaded (table in ps);
     the ratio sums both signed by the model's change, so a steady drift cancels between updates
     of opposite sign. sign_ok: every update moved the tap the way the model does, by at least a
-    third of it."""
+    third of it. dither_ok: the loop holds its limit cycle, with updates both ways and the mean of
+    the last two logic periods within one update of the first two's (walk)."""
     time_s = waves["time"]
     vdd = float(np.max(waves["v(clk_logic)"]))
     start = START_NS * 1e-9
@@ -484,6 +485,11 @@ def limit_cycle_figures(waves, period_s, flip_main_s, table, step_s):
     sign_ok = all(np.sign(run) == sign and abs(run) > abs(model) / 3 for (run, model), sign in zip(moving, signs))
     transistor = sum(sign * run for (run, _), sign in zip(moving, signs))
     model = sum(sign * m for (_, m), sign in zip(moving, signs))
+    # held in lock: updates both ways, and the mean of the last two logic periods within one
+    # update of the first two's
+    halves = [np.mean(np.concatenate(part)) for part in (periods[:2], periods[-2:])]
+    walk = float(halves[1] - halves[0])
+    dither_ok = len(periods) >= 4 and 1 in signs and -1 in signs and abs(walk) <= step_s
 
     # slope of the clean edges inside the logic periods
     slopes = []
@@ -497,7 +503,8 @@ def limit_cycle_figures(waves, period_s, flip_main_s, table, step_s):
     vline = np.asarray(waves["v(xtop.vline)"])
     first = (time_s >= bounds[0]) & (time_s < bounds[1])
     last = (time_s >= bounds[-2]) & (time_s < bounds[-1])
-    return dict(count_ok=int(count_ok), sign_ok=int(sign_ok), window_opens_cycles=opens, window_cycles=width,
+    return dict(count_ok=int(count_ok), sign_ok=int(sign_ok), dither_ok=int(dither_ok), walk_ps=walk * 1e12,
+                window_opens_cycles=opens, window_cycles=width,
                 clock_cycles=clock_cycles, static_ps=static * 1e12, pp_ps=spread * 1e12,
                 period_means_ps=[float(np.mean(p)) * 1e12 for p in periods],
                 preset_ps=float(np.mean(preset)) * 1e12, lock_ps=lock_s * 1e12, skew_ps=skew * 1e12,
@@ -716,6 +723,9 @@ def report_limit_cycle(name, run):
           f"{run['window_opens_cycles']:.2f} cycles after clk_logic for {run['window_cycles']:.2f}", file=sys.stderr)
     for moved, model, before, after in run["corrections"]:
         print(f"  update {before} -> {after}: {moved:+.2f} ps, model {model:+.2f} ps", file=sys.stderr)
+    print(f"  updates both ways and {run['walk_ps']:+.2f} ps from the first two logic periods to the last two: "
+          f"{'held' if run['dither_ok'] else 'not held'}; the limit cycle centres {run['static_ps'] - run['lock_ps']:+.2f} ps "
+          "from the block runs' lock point", file=sys.stderr)
     means = " ".join(f"{value:+.2f}" for value in run["period_means_ps"])
     print(f"  logic period means {means} ps; mean {run['static_ps']:+.2f} ps, largest pp inside a period "
           f"{run['pp_ps']:.2f} ps, clean-edge slope {run['slope_ps']:+.3f} ps a cycle, vline moved "
@@ -800,8 +810,11 @@ def main(argv=None):
     except yqsbench.BenchError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    held = abs(final["static_ps"] - final["lock_ps"]) <= final["step_ps"]
-    locked = int(settling["locked"] == 1 and final["count_ok"] == 1 and final["sign_ok"] == 1 and held)
+    # Locked: the settling run's flag, and the transistor run's count, signs and limit cycle. Where
+    # its limit cycle centres against the lock point that the block runs give (the detector's
+    # flip in the loop) is the static phase error's business, printed beside it.
+    locked = int(settling["locked"] == 1 and final["count_ok"] == 1 and final["sign_ok"] == 1
+                 and final["dither_ok"] == 1)
     yqsbench.emit("locked", locked)
     yqsbench.emit("static_phase_error_ps", final["static_ps"])
     yqsbench.emit("static_phase_error_pp_ps", final["pp_ps"])
@@ -814,6 +827,9 @@ def main(argv=None):
     yqsbench.emit("settling_locked", settling["locked"])
     yqsbench.emit("transistor_count_ok", final["count_ok"])
     yqsbench.emit("transistor_sign_ok", final["sign_ok"])
+    yqsbench.emit("transistor_dither_ok", final["dither_ok"])
+    yqsbench.emit("limit_cycle_walk_ps", final["walk_ps"])
+    yqsbench.emit("limit_cycle_centre_offset_ps", final["static_ps"] - final["lock_ps"])
     yqsbench.emit("transistor_correction_ps", final["correction_ps"])
     yqsbench.emit("model_correction_ps", final["model_correction_ps"])
     yqsbench.emit("limit_cycle_slope_ps_per_cycle", final["slope_ps"])

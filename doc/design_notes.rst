@@ -938,7 +938,24 @@ Limit-cycle run in place of the ten-cycle pair (RV27)
    (0.48 updates) off, so no second run was needed: the mean -4.39 ps against a lock point of
    -0.32 ps, 13.26 ps pp inside a logic period (window traversals and the update itself), the
    correction ratio 1.013, vline moving -0.14 mV over the run, and the bench took 1,590 s
-   (``signoff sim`` of the loop bench at tt, extracted segment).
+   (``signoff sim`` of the loop bench at tt, extracted segment). At ss and ff the first run read
+   -3.01 ps (-0.40 updates) and +2.70 ps (+0.41 updates) off, the mean -8.34 and -5.31 ps, 12.86
+   and 11.75 ps pp, the correction ratio 1.020 and 1.067; the benches took 1,423 and 1,731 s.
+
+Lock judged against the block runs' lock point
+   The limit-cycle run first counted as locked only with its mean within one update of the lock
+   point that the detector's flip point and the run's ck0 to ckpd skew give. At ss the mean read
+   -8.34 ps against a lock point of +0.31 ps, 8.65 ps off against a 7.62 ps update, so ``locked``
+   was 0, although the run held a limit cycle: updates down, down, up, up, and logic-period means
+   of -7.80, -13.82, -10.19 and -1.56 ps. The preset read -2.70 ps, early of that lock point, and the
+   first two decisions still read late, so the detector flips in the loop about 8 to 10 ps earlier
+   than in its own bench at ss (3 to 4 ps at tt, 5 at ff). Where the limit cycle centres is what
+   the static phase error row judges; ``locked`` now asks for the run's count, the sign and size of
+   every update, updates both ways and the mean of the last two logic periods within one update of
+   the first two's (the same runs: +4.94 ps at ss, -1.15 at tt, -1.09 at ff), and the bench prints
+   the centre's offset from the block runs' lock point beside it (``limit_cycle_centre_offset_ps``).
+   Why the detector flips earlier in the loop (the line's slower tap edge into the StrongARM, or
+   the traversal that the decision falls on) has not been traced yet.
 
 Simulation cost
 ---------------

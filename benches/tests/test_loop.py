@@ -125,6 +125,22 @@ def test_drift_cancels_between_updates_of_both_signs():
     assert abs(found["correction_ps"] - 8.0) < 0.1 and abs(found["slope_ps"] - 0.25) < 0.02
 
 
+def test_limit_cycle_held_or_not():
+    # alternating updates around a fixed point hold; the same run 4 ps off the lock point holds too
+    found = figures(limit_waves(*ALTERNATING))
+    assert found["dither_ok"] == 1 and abs(found["walk_ps"]) < 0.05
+    errors, fines = ALTERNATING
+    assert figures(limit_waves([e - 4e-12 for e in errors], fines))["dither_ok"] == 1
+    # every update one way: no limit cycle
+    walking = figures(limit_waves([4e-12, -4e-12, -12e-12, -20e-12, -28e-12, -36e-12], [19, 18, 17, 16, 15]))
+    assert walking["sign_ok"] == 1 and walking["dither_ok"] == 0
+    # both ways, but drifting 0.6 ps a cycle: the last two periods sit 16 cycles, 9.6 ps, from the
+    # first two, more than the 8 ps update
+    drifting = figures(limit_waves(*ALTERNATING, drift=0.6e-12))
+    assert drifting["dither_ok"] == 0 and abs(drifting["walk_ps"] - 9.6) < 0.3
+    assert figures(limit_waves(*ALTERNATING, drift=-0.6e-12))["dither_ok"] == 0
+
+
 def test_wrong_or_small_correction_fails_the_sign():
     errors, fines = ALTERNATING
     found = figures(limit_waves([-4e-12, -12e-12, -4e-12, -12e-12, -4e-12, -12e-12], fines))
