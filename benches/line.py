@@ -413,6 +413,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     settings = yqsbench.corner(args.corner)
+    # signoff starts its commands in the order of the locked rows, eight at a time, and the six line
+    # benches come first: every bench after them waits for them to end, so their runs share the
+    # first rank with the loop bench's
+    yqsbench.priority = yqsbench.PRIORITY_LOOP
     if args.temp is not None:
         settings["temp"] = args.temp
     label = f"line_{settings['name']}_{settings['temp']:g}"

@@ -382,7 +382,7 @@ MIN_PIECE = 4
 CHAIN_PERIODS = 22
 
 
-def measure_blocks(settings, folder):
+def measure_blocks(settings, folder, wide=False):
     """Measure the blocks at the corner and write the model's input file.
 
     settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
@@ -398,9 +398,12 @@ def measure_blocks(settings, folder):
     codes, rising and falling),
     lowest_steps (L = 4 d(0, 0) over the mean coarse step), clock_to_q_ps (the window flop's own
     clock to q), cal_off_skew_ps (the calibration load's skew while off), vline (mean of the
-    table runs, V) and runs (the table runs' results)."""
+    table runs, V) and runs (the table runs' results). With wide, every run starts at once
+    (measure_blocks_wide)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if wide:
+        return measure_blocks_wide(settings, folder)
     codes = table_codes()
     pieces = split_for_slots(codes, DETECTOR_PERIODS, CHAIN_PERIODS)
     folders = [folder / f"table{k}" for k in range(len(pieces))]
@@ -468,6 +471,39 @@ def header_at(folder, settings):
     path = Path(folder) / f"header_{settings['temp']:g}C.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# The loop bench waits on its block runs before its transistor runs, which follow one another;
+# it measures the same blocks with every run started at once: the detectors (two runs) and then
+# the window and the calibration load in one slot, the table in WIDE_PIECES pieces, and the
+# chained run, seven ngspice runs where the slots allow.
+WIDE_PIECES = 4
+
+
+def measure_blocks_wide(settings, folder):
+    """measure_blocks with every run started at once."""
+    pieces = segtable.split(table_codes(), WIDE_PIECES)
+
+    def detector_chain():
+        found = measure_detector(settings, folder / "detector")
+        window = measure_window(settings, folder / "window")
+        return found, window, measure_cal_load(settings, folder / "cal_load")
+
+    with ThreadPoolExecutor(max_workers=WIDE_PIECES + 2) as pool:
+        try:
+            first = pool.submit(detector_chain)
+            tables = [pool.submit(segtable.run_sweep, settings, folder / f"table{k}", piece, hold=TABLE_HOLD)
+                      for k, piece in enumerate(pieces)]
+            chain = pool.submit(segtable.chain_run, settings, folder / "chain")
+            detected, window, loaded = first.result()
+            runs = [job.result() for job in tables]
+            chained = chain.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    values = block_values(settings, runs, chained, window, loaded, detected)
+    path = write_model_input(folder / "model_input.txt", settings, values)
+    return path, values
 
 
 def block_values(settings, runs, chained, window, loaded, detected):

@@ -16,6 +16,19 @@ import yqsbench  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
 
+UNARY_CROSSING = ((0, 31), (0, 32))
+
+
+def unary_count_ratio(table):
+    """The count 31 to 32 at coarse 0 over the mean count from fine 0 to 63 there."""
+    line.require(table, [(0, 0), (0, 63), *UNARY_CROSSING])
+    mean = (table[(0, 63)] - table[(0, 0)]) / 63
+    if not mean > 0:
+        raise BenchError("fine range at coarse 0 is not positive")
+    low, high = UNARY_CROSSING
+    return (table[high] - table[low]) / mean
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(yqsbench.CORNERS))
@@ -32,7 +45,10 @@ def main(argv=None):
     started = time.time()
 
     top = segtable.COARSE_TOP
-    codes = segtable.band_ends(0, top)
+    # both ends of every band, and at coarse 0 the count 31 to 32, into unary cell 4, which the
+    # drawing weights apart from the other cells (layout/segment.py, STUB and UPPER_RUN)
+    ends = segtable.band_ends(0, top)
+    codes = ends[:1] + list(UNARY_CROSSING) + ends[1:]
     both, runs = segtable.measure(settings, folder, segtable.split(codes, 2))
     line.require(both, codes)
     table = line.rising(both)
@@ -47,6 +63,7 @@ def main(argv=None):
               f"fine range {line.fine_range(table, c) * 1e12:.2f} ps")
 
     yqsbench.emit("fine_per_coarse", line.fine_per_coarse(table))
+    yqsbench.emit("unary_count_ratio", unary_count_ratio(table))
     yqsbench.emit("lowest_delay_ps", table[(0, 0)] * 1e12)
     yqsbench.emit("highest_delay_ps", table[(top, 63)] * 1e12)
     print(f"runtime_s {time.time() - started:.0f}")

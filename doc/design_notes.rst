@@ -960,6 +960,21 @@ Lock judged against the block runs' lock point
 Simulation cost
 ---------------
 
+CI over its time with the limit-cycle runs
+   ``.ci/run`` on a clean clone of commit 2469e37 was stopped after 45 minutes: the block
+   testbench of the segment (``benches/blocks/segment_tb.sp``) had not been given the segment's
+   new vdd port and failed, and the models configuration would have taken about 55 minutes.
+   signoff starts its commands in the order of the locked rows, eight at a time: the six line
+   benches and the tt and ss loop benches started first, and with the loop's runs ahead of every
+   other in the ngspice slots the line benches took 1,303 to 1,465 s, so the model benches and the
+   ff loop bench started only after 22 minutes, and the ff loop bench alone takes about 29 minutes
+   (1,731 s in ``signoff sim``). The line benches' runs now share the first rank with the loop's;
+   the loop bench measures its blocks with every run started at once (the detectors, four table
+   pieces and the chained run, seven runs where the slots allow, ``model.measure_blocks_wide``);
+   and the planted unary-cell fault, which reran the line bench at six corner-temperatures, is
+   caught by the segment's own run instead, whose segment bench now also reads the count 31 to 32
+   (``segment_unary_count``, 0.65 to 1.25; 0.91 and 0.92 at tt in ``signoff sim``).
+
 Minutes to parse a few thousand devices
    The kit's transistors are subcircuits that carry every size bin as a model card, and ngspice's
    default mode copies all of them for each instance. A chain of 2,000 devices took 107 s to parse and

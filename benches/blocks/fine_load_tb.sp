@@ -8,6 +8,7 @@ fine_load testbench: delay against the fine code, codes stepped inside one run, 
 .include ../../ip/out_stage.spice
 
 vline vline 0 {vdd}
+vdd vdd 0 {vdd}
 vss vss 0 0
 
 * source: 500 MHz pulse through 100 ohm into an out_stage, as a segment input
@@ -46,7 +47,7 @@ rf5 fs5 fr5 100
 xf5 fr5 f5 vline vss bit_driver
 
 * device under test
-xdut fine f0 f1 f2 f3 f4 f5 vline vss fine_load
+xdut fine f0 f1 f2 f3 f4 f5 vdd vss fine_load
 cfine fine vss 12.5f
 
 * load: the output stage into a tap load

@@ -24,7 +24,7 @@ xdut a b vline vss out_stage
 * tap load: next segment input (pair and mux t0), a register clock pin, a spine_rep input, wire
 xpair b c vline vline vss delay_pair
 xmux b vss vss vss vss vss vss vss vline vline vline vline vline vline vline mux vline vss tap_mux
-xreg b vss vline vss vss vss vss vss vss vss vss vss vss vss vss vss q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vline vss seg_register
+xreg b vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vdd vss seg_register
 xrep b rep reptap vdd vss spine_rep
 cb b vss 10f
 * output wire inside the segment

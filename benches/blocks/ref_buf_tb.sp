@@ -34,7 +34,7 @@ xnext ck0 nx vline vline 0 delay_pair
 cnx nx 0 4f
 xmux ck0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mx vline 0 tap_mux
 cmx mx 0 4f
-xgate ck0 0 gk gkb vline 0 seg_register_gate
+xgate ck0 0 gk gkb vdd 0 seg_register_gate
 cin ck0 0 2f
 xsp ck0 sp st vdd 0 spine_rep
 csp sp 0 30f

@@ -23,7 +23,7 @@ rsrc src drv 100
 xdrive drv in vline vss out_stage
 
 * input tap load: a register clock pin, a spine_rep input, wire
-xdreg in vss vline vss vss vss vss vss vss vss vss vss vss vss vss vss dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 vline vss seg_register
+xdreg in vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 vdd vss seg_register
 xrepin in repin reptapin vdd vss spine_rep
 cin in vss 10f
 
@@ -41,7 +41,7 @@ vf2 df2 0 0
 vf3 df3 0 0
 vf4 df4 0 0
 vf5 df5 0 0
-xdut in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 vdd rst_n vline vss segment
+xdut in out dth1 dth2 dth3 dth4 dth5 dth6 dth7 df0 df1 df2 df3 df4 df5 vdd rst_n vdd vline vss segment
 
 * output tap load: next segment input (pair and mux t0), a spine_rep input, wire
 xpair out next vline vline vss delay_pair

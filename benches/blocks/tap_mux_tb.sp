@@ -8,6 +8,7 @@ tap_mux testbench: lowest and highest tap through the mux into the fine node, tt
 .include ../../ip/out_stage.spice
 
 vline vline 0 {vdd}
+vdd vdd 0 {vdd}
 vss vss 0 0
 
 * source: 500 MHz pulse through 100 ohm into an out_stage, as a segment input
@@ -44,7 +45,7 @@ vth7 th7 0 0
 xdut t0 t1 t2 t3 t4 t5 t6 t7 th1 th2 th3 th4 th5 th6 th7 fine vline vss tap_mux
 
 * load: fine loads switched out, the fine node's wire, the output stage
-xfine fine vss vss vss vss vss vss vline vss fine_load
+xfine fine vss vss vss vss vss vss vdd vss fine_load
 cfine fine vss 12.5f
 xout fine out vline vss out_stage
 cout out vss 30f

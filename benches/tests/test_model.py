@@ -524,6 +524,26 @@ def test_measure_blocks_assembles_the_input():
     assert fakes.started.index("window") < fakes.started.index("cal_load")
 
 
+def test_measure_blocks_wide_gives_the_same_input():
+    fakes = FakeRuns()
+    with tempfile.TemporaryDirectory() as folder:
+        _, narrow = with_fakes(FakeRuns(), lambda: model.measure_blocks(SETTINGS, folder))
+    with tempfile.TemporaryDirectory() as folder:
+        path, found = with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder, wide=True))
+        assert Path(path).name == "model_input.txt" and "flip_main_ps 12.500" in Path(path).read_text()
+    assert np.allclose(found["segment_ps"], narrow["segment_ps"]) and found["code"] == narrow["code"]
+    assert np.allclose(found["segment_fall_ps"], narrow["segment_fall_ps"])
+    # four table pieces and the chained run beside the detector, then the window and the load
+    assert fakes.started.count("table") == model.WIDE_PIECES and fakes.started.count("chain") == 1
+    assert fakes.started.index("detector") < fakes.started.index("window") < fakes.started.index("cal_load")
+    assert fakes.most > model.WORKERS
+    # a failed detector stops it too
+    with tempfile.TemporaryDirectory() as folder:
+        expect_failure(lambda: with_fakes(FakeRuns(detector_fails=True),
+                                          lambda: model.measure_blocks(SETTINGS, folder, wide=True)))
+        assert not (Path(folder) / "model_input.txt").exists()
+
+
 def test_measure_blocks_detector_failure_stops():
     fakes = FakeRuns(detector_fails=True)
     with tempfile.TemporaryDirectory() as folder:
