@@ -109,7 +109,7 @@ Registers
 Start-up and calibration
 ------------------------
 
-After reset the logic runs its own start-up, 2.68 us at tt to 3.64 us at ss in the model (the worst
+After reset the logic runs its own start-up, 2.66 us at tt to 3.61 us at ss in the model (the worst
 of 450, 500 and 550 MHz at each corner, on the extracted segment's tables; model bench of the
 ``.ci/run`` named under Performance). The coarse search steps one segment's coarse code at a time from zero
 (segment 0, 1, 2, 3, then 0 again), 81 to 149 ps a step on the extracted segment, until the detector has read
@@ -145,8 +145,8 @@ Performance
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit 18fbf81, which passed; the signoff run ended SIGNOFF OPEN, every open
-row on the pending list (design notes, "CI with exchange windows and the drift repairs"). The segment is the drawn one, extracted (C only), in all four positions of every line
+on a clean clone of commit 04e15c1, which passed in 2,670 s; the signoff run ended SIGNOFF OPEN,
+every open row on the pending list (design notes, "CI with the limit-cycle runs"). The segment is the drawn one, extracted (C only), in all four positions of every line
 and loop bench; every other block is a schematic. signoff words a row "on the schematic" whenever
 any block of the run is one. The update step, the exchange window and the lock time are from the C++ model on the tables
 that the same run measured on the extracted segment (at ss both the 125 C and the -40 C tables,
@@ -166,35 +166,35 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - Status
    * - Line delay at the lowest codes, 550 MHz covered (transistors)
      - at most 1.818
-     - 1.669
+     - 1.682
      - ns
      - ss temp=125
-     - 0.9532
-     - 1.669
+     - 0.9673
+     - 1.682
      - met on the schematic
    * - Line delay at the highest codes, 450 MHz covered (transistors)
      - at least 2.223
-     - 4.124
+     - 4.144
      - ns
      - ff temp=-40
-     - 4.124
-     - 6.679
+     - 4.144
+     - 6.682
      - met on the schematic
    * - Fine range in coarse steps, least over the bands (transistors)
      - at least 1.3
-     - 1.572
+     - 1.627
      - steps
      - ss temp=125
-     - 1.572
-     - 2.362
+     - 1.627
+     - 2.411
      - met on the schematic
    * - Overlap of adjacent coarse bands, share of the fine range, least over the bands (transistors)
      - at least 30
-     - 36.38
+     - 38.54
      - %
      - ss temp=125
-     - 36.38
-     - 57.67
+     - 38.54
+     - 58.52
      - met on the schematic
    * - Quadrature spacing error at the far lane tap, worst of four, untrimmed (transistors; the segment extracted once drawn)
      - at least -25, at most 25
@@ -222,11 +222,11 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met on the schematic
    * - Static phase error of the 360 degree tap against the reference, mean in lock, untrimmed (transistors)
      - at least -30, at most 30
-     - 2.478
+     - -8.344
      - ps
-     - tt
-     - -0.5969
-     - 2.478
+     - ss
+     - -8.344
+     - -4.39
      - met on the schematic
    * - Model against transistors, time to recover within one correction step after a 100 ps step
      - at most 20
@@ -238,19 +238,19 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met on the schematic
    * - Correction per update at the 360 degree tap after calibration (model)
      - at least 4, at most 12
-     - 4.952
+     - 5.824
      - ps
-     - ss
-     - 4.952
-     - 9.25
+     - ff
+     - 5.824
+     - 9.404
      - met on the schematic
    * - Reset to lock flag (model)
      - at most 10
-     - 3.641
+     - 3.606
      - us
      - ss
-     - 2.681
-     - 3.641
+     - 2.664
+     - 3.606
      - met on the schematic
    * - Random jitter at the far lane tap, rms (ISF estimate from simulated waveforms and device noise)
      - at most 4
@@ -324,60 +324,62 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - 
      - 
      - not measured
-   * - Smallest and largest fine count against the mean count, low bits and unary crossings at coarse 0 (transistors)
+   * - Smallest and largest fine count against its band's mean count, every count of the table that the model builds: measured at coarse 0, and in both halves of every other band the coarse-0 profile between that band's measured ends (transistors)
      - at least 0.65, at most 1.25
-     - 0.7439
+     - 1.218
      - 
-     - ss temp=-40
-     - 0.7439
-     - 1.109
+     - ff temp=125
+     - 0.7834
+     - 1.218
      - met on the schematic
    * - Falling minus rising delay of one segment, largest magnitude over the measured codes (transistors)
      - at most 10
-     - 107.3
+     - 103.3
      - ps
      - ss temp=-40
-     - 80.77
-     - 107.3
+     - 78.45
+     - 103.3
      - missed on the schematic
    * - Main detector's flip point against the 0 degree tap at the calibrated offset code (transistors)
      - at least -3, at most 3
-     - 1.775
+     - 1.755
      - ps
      - ss
-     - 0.4193
-     - 1.775
+     - 0.3985
+     - 1.755
      - met on the schematic
    * - What an exchange window moves the 360 degree tap after calibration, signed by the decision that asked for it, worst of both signs over the corner's inputs (model)
      - at least -12, at most 12
-     - 5.261
+     - 3.459
      - ps
-     - ss
-     - -2.269
-     - 5.261
+     - ff
+     - -1.59
+     - 3.459
      - met on the schematic
-   * - Ten-cycle transistor correction over the model's for the same codes (transistors and model)
+   * - Transistor correction per update over the model's for the same codes, limit-cycle run (transistors and model)
      - at least 0.9, at most 1.1
-     - 0.9614
+     - 1.066
      - 
-     - tt
-     - 0.9614
-     - 0.9958
+     - ff
+     - 1.014
+     - 1.066
      - met on the schematic
-   * - Static phase error after the offset calibration, the plan's budget (settling run)
-     - at least -15, at most 15
-     - 2.478
+   * - Static phase error after the offset calibration, the plan's budget (settling run, behavioural line)
+     - at least -8, at most 8
+     - 4.061
      - ps
      - tt
-     - -0.5969
-     - 2.478
+     - 2.088
+     - 4.061
      - met on the schematic
 
 The drawn segment has its own configuration (``signoff run signoff/yqs_segment.toml``, in the same
 ``.ci/run``, SIGNOFF PASS): DRC finds nothing in Magic's full rules or the kit's KLayout deck, netgen
-matches the schematic, extraction gives 1,775 fF of wiring, and its planted layout fault (one fine
-node contact left out) fails LVS. Its segment bench reads the lowest code at 417.1 ps at ss and
-125 C (399.4 ps at -40 C), against the 435 ps that the line's 1.75 ns budget gives a segment.
+matches the schematic, extraction gives 1,779 fF of wiring, its planted layout fault (one fine
+node contact left out) fails LVS, and its planted unary-cell fault (unary cell 4 drawn with a third
+of its units) fails the count row. Its segment bench reads the lowest code at 416.4 ps at ss and
+125 C (399.9 ps at -40 C), against the 435 ps that the line's 1.75 ns budget gives a segment. The
+register rows and the fine decode run from vdd, apart from the line's filtered vline.
 
 .. list-table:: Signoff run of the drawn segment (spec/table.md, copied into this page)
    :header-rows: 1
@@ -393,11 +395,19 @@ node contact left out) fails LVS. Its segment bench reads the lowest code at 417
      - Status
    * - Fine range of one drawn segment in its own coarse steps, least over the bands (extracted)
      - at least 1.3
-     - 1.565
+     - 1.626
      - steps
      - ss temp=125
-     - 1.565
-     - 2.36
+     - 1.626
+     - 2.41
+     - met
+   * - The count 31 to 32 at coarse 0, into unary cell 4, against the mean count from fine 0 to 63 (extracted)
+     - at least 0.65, at most 1.25
+     - 0.8275
+     - 
+     - ss temp=-40
+     - 0.8275
+     - 0.9731
      - met
 
 The quadrature row and the duty stretch row are measured by the quad bench (``make quad``, run
@@ -412,35 +422,47 @@ Notes on the figures:
 * The closed-loop rows come from the loop bench in its two-run form. The settling run has the line,
   divider and detectors behavioural, fitted to the corner's own transistor tables (rising and
   falling, measured on the extracted segment) and flip points, with the offset DAC at the code that
-  calibration chose, and starts 100 ps short of lock. The ten-cycle run has every block on
-  transistors, the segment extracted, with the logic in co-simulation, starts from an operating
-  point of the whole loop at rest at the lock codes, and must show the divider's count and one
-  correction of the right sign against a control run that holds its codes. ``locked`` needs both.
-  The corrections were -6.25 ps at tt, -7.73 ps at ss and -6.13 ps at ff; the model gives -6.50,
-  -7.83 and -6.16 ps for the same codes, the ratios in the correction-ratio row.
+  calibration chose, and starts 100 ps short of lock; its static phase error is the plan's budget
+  row. The limit-cycle run has every block on transistors, the segment extracted, with the logic in
+  co-simulation, starts from an operating point of the whole loop at rest at the model's lock codes
+  with vline at its settled level, and runs four updates over 42 reference cycles; the static phase
+  error row takes its mean 360 degree tap error over four whole logic periods (window traversals
+  included). ``locked`` needs the settling run's flag, the divider's count, every update of the
+  model's sign and at least a third of its size, updates both ways, and the last two logic periods'
+  mean within one update of the first two's. The model's codes read +3.43 ps (tt), -3.01 ps (ss)
+  and +2.70 ps (ff) from the transistor loop's lock point, under half an update, so no second run
+  was made. The limit cycle centres 4.1 (tt), 8.7 (ss) and 4.9 ps (ff) early of the lock point that
+  the block runs give: the detector flips earlier in the loop than in its own bench (design notes,
+  "Lock judged against the block runs' lock point").
 * Before calibration the main detector's flip point is +19.5 ps (tt), +34.4 ps (ss) and +10.5 ps (ff)
-  against the 0 degree tap. The offset DAC settled at codes 9, 15 and 5 (model bench, short detector
-  form, transistors, schematic).
-* The calibration load delays the detector clock by 173 ps at tt, 199 ps at ss and 146 ps at ff
-  (model bench, transistors, schematic).
+  against the 0 degree tap (+37.3 ps at ss and -40 C). The offset DAC settled at codes 9, 15 and 5
+  (17 at ss and -40 C; model bench, short detector form, transistors, schematic, each measured at
+  its own temperature).
+* The calibration load delays the detector clock by 173 ps at tt, 199 ps at ss (203 ps at -40 C)
+  and 146 ps at ff (model bench, transistors, schematic).
 * The update step is the smallest and largest correction at the 360 degree tap, signed by the
   decision that made it, over eleven lock points from 450 to 550 MHz after calibration and the
   ramps from each to the far end of the band; an exchange window is counted apart, in the exchange
   row, signed the same way. The lock time is the worst of a cold start at 450, 500 and 550 MHz. All
   three come from the model on the corner's own tables of the extracted segment. The updates read
-  +5.55 to +8.46 ps at tt, +5.31 to +7.61 ps at ff, +4.95 to +8.76 ps at ss and 125 C and +5.95 to
-  +9.25 ps at ss and -40 C. At ss and 125 C the band lies inside coarse 0 and no ramp exchanges, so
-  ss's exchange windows (-2.27 to +5.26 ps) come from its -40 C table; tt's read -0.77 ps and ff's
-  -0.97 to +2.20 ps.
-* The fine-count ratio takes the counts 0 to 4 and every unary crossing at coarse 0, and the edge
-  balance every measured code of one segment (line bench, extracted segment).
+  +6.02 to +8.38 ps at tt, +5.82 to +7.84 ps at ff, +5.93 to +8.69 ps at ss and 125 C and +6.48 to
+  +9.40 ps at ss and -40 C. At ss and 125 C the band lies inside coarse 0 and no ramp exchanges, so
+  ss's exchange windows (-1.59 ps) come from its -40 C table; tt's read -0.21 ps and ff's -0.05 to
+  +3.46 ps.
+* The fine-count ratio takes every count of the table that the model builds (every count measured
+  at coarse 0, both halves of the other bands between their measured ends), and the edge balance
+  every measured code of one segment (line bench, extracted segment).
+* The range rows' figure is four table entries at one code: one segment driven as the 0 degree tap
+  is, plus three quarters of the excess that a segment driven by the segment before it reads (line
+  bench, chained run). The four-segment extracted line read 1.679 ns at the lowest codes at ss and
+  125 C (four entries 1.682 ns) and 4.145 ns at the highest at ff and -40 C (4.144 ns).
 * The logic bench's row counts failed checks over its cases on the extracted segment's tables (tt,
   ss, ff and ss at -40 C). No check of the design fails there. Two cases whose premise the table
   does not hold are listed in ``signoff/pending`` with the bounds of their figures, and the bench
   reads and prints them apart: no exchange in ss's band-crossing ramps at 125 C, where the band lies
   inside coarse 0, and a 50 ps/us ramp to a 4.5 ns period, about the loop's slew rate near the ff
   line's top, where a one-sided run starts the search 210 ps short of the top.
-* The whole loop draws 1.566 mA from vline at tt and 500 MHz (the loop bench's supply probe,
-  extracted segment, other blocks schematic; 2.82 mW from 1.8 V, against the plan's 2.4 mW for line
-  and ref_buf). The power row has no bench yet.
+* The whole loop draws 1.173 mA from vline at tt and 500 MHz (the loop bench's supply probe,
+  extracted segment, other blocks schematic; 2.11 mW from 1.8 V, against the plan's 2.4 mW for line
+  and ref_buf), and a load window +0.09 pC more. The power row has no bench yet.
 * Random jitter is not stated: the estimator is not built yet.

@@ -975,6 +975,34 @@ CI over its time with the limit-cycle runs
    caught by the segment's own run instead, whose segment bench now also reads the count 31 to 32
    (``segment_unary_count``, 0.65 to 1.25; 0.91 and 0.92 at tt in ``signoff sim``).
 
+CI with the limit-cycle runs
+   ``.ci/run`` on a clean clone of commit 04e15c1, with an empty HOME, took 2,670 s (44 min 30 s)
+   and passed: the drawn segment's run ended SIGNOFF PASS (both faults caught) and the models
+   configuration's SIGNOFF OPEN, every open row on the pending list, its two faults caught. The
+   wall times inside the run, from its run folders:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Wall time
+      * - line, each of six corner-temperatures
+        - 805 to 945 s
+      * - model, tt, ss and ff (ss with its -40 C blocks)
+        - 1,695, 1,683 and 1,502 s
+      * - loop, tt, ss and ff (one limit-cycle run each)
+        - 2,035, 1,909 and 1,589 s
+      * - spec check of the models configuration, in all
+        - 2,634 s
+      * - its two faults (the logic bench's)
+        - 13 s
+      * - the drawn segment's run: its six segment benches, then its two faults
+        - 1,354 s, then 493 s
+
+   The 50 minutes that CI allows leave about 5 minutes over this. The loop benches at tt and ss
+   started with the line benches and took their block runs in 1,016 and 1,045 s; the ff loop
+   bench, which started after them, took its block runs all at once in 481 s.
+
 Minutes to parse a few thousand devices
    The kit's transistors are subcircuits that carry every size bin as a model card, and ngspice's
    default mode copies all of them for each instance. A chain of 2,000 devices took 107 s to parse and

@@ -381,7 +381,7 @@ runs of the loop model on the extracted tables (cold starts at nine frequencies,
 lock and during start-up, reference stops), and by transistor runs of the loop in its limit cycle.
 RV21 to RV25 and RV29 are logic, model and logic bench, and are covered below. RV26 to RV28 and
 RV30 are covered by the models configuration's signoff run in ``.ci/run`` (its loop, line and model
-benches on the extracted segment) and by the segment's own sign-off (``signoff run
+benches on the extracted segment; first passed on a clean clone of commit 04e15c1) and by the segment's own sign-off (``signoff run
 signoff/yqs_segment.toml``), as each row says.
 
 .. list-table::
@@ -462,7 +462,7 @@ signoff/yqs_segment.toml``), as each row says.
        four-segment extracted line at the two range corners, and every count judged.
      - Loop bench at tt, ss and ff: ``model_lock_offset_ps`` and ``_updates``, the first
        limit-cycle run's error at the model's lock codes against the transistor loop's lock point
-       (+3.43 ps, 0.48 updates, at tt in ``signoff sim``). Line bench: the count row on every
+       (+0.48, -0.40 and +0.41 updates at tt, ss and ff in the ``.ci/run`` of 04e15c1). Line bench: the count row on every
        count of the model's table at the six corner-temperatures, the four-segment line at ss and
        125 C and at ff and -40 C printed beside the rows' figure (``four_segment_min_delay_ns``,
        ``four_segment_max_delay_ns``). Model bench: the chained run's excess at each input.

@@ -29,36 +29,46 @@ gdstk), and every transistor bench of the loop simulates it extracted, in all fo
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 18fbf81, which passed (its
-signoff runs `signoff run signoff/yucquadspine.toml`, SIGNOFF OPEN with its `spec/table.md`, and
-`signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI with exchange
-windows and the drift repairs") give its wall times. The segment is extracted from its layout (C only) in every line and loop
-bench, in all four positions; the other blocks are schematics. Model figures come from the C++
-model on tables measured on the extracted segment. Rows not met, and those not built yet, are
-listed in `signoff/pending`.
+The figures below come from the `.ci/run` on a clean clone of commit 04e15c1, which passed in
+2,670 s (its signoff runs `signoff run signoff/yucquadspine.toml`, SIGNOFF OPEN with its
+`spec/table.md`, and `signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI
+with the limit-cycle runs") give its wall times. The segment is extracted from its layout (C only)
+in every line and loop bench, in all four positions; the other blocks are schematics. Model figures
+come from the C++ model on tables measured on the extracted segment. Rows not met, and those not
+built yet, are listed in `signoff/pending`.
+
+The range rows' figure is four table entries at one code: one segment driven as the 0° tap is,
+plus three quarters of the excess that a segment driven by the segment before it reads (the
+chained run), so four entries add up to the line. Beside it the line bench runs the four-segment
+extracted line at the two corner-temperatures that set the range.
 
 | Figure | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; ten-cycle run: extracted segment, other blocks schematic |
-| Static phase error | ±30 ps (plan ±15 ps) | +2.48 (tt), +0.09 (ss), −0.60 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
+| Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; limit-cycle run: the whole loop on transistors, four updates, updates both ways and no walk |
+| Static phase error, mean 360° tap error over whole logic periods in the limit cycle | ±30 ps (plan ±8 ps) | −4.39 (tt), −8.34 (ss), −5.31 ps (ff) | `loop`, limit-cycle run | extracted segment, other blocks schematic, logic in co-simulation |
+| Tap error peak to peak inside a logic period (printed beside it) | — | 13.26 (tt), 12.86 (ss), 11.75 ps (ff) | `loop`, limit-cycle run | as above |
+| Static phase error of the settling run, the plan's budget row | ±8 ps | +4.06 (tt), +3.66 (ss), +2.09 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
+| Model's lock codes against the transistor loop's line (printed) | (plan) within one update | +0.48 (tt), −0.40 (ss), +0.41 updates (ff) | `loop`, first limit-cycle run | extracted segment and model |
 | Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.6 to 3.0% | `loop` | model and settling run |
-| Ten-cycle correction over the model's, same codes | 0.9 to 1.1 | 0.961 (tt), 0.988 (ss), 0.996 (ff) | `loop` | extracted segment and model |
-| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz, updates alone | 4 to 12 ps | +5.55 to +8.46 (tt), +5.31 to +7.61 (ff), +4.95 to +8.76 (ss, 125 °C), +5.95 to +9.25 ps (ss, −40 °C) | `model` | model on the extracted segment's tables |
-| Exchange window, what it moves the 360° tap, signed | ±12 ps | −0.77 (tt), −0.97 to +2.20 (ff), −2.27 to +5.26 ps (ss, −40 °C; none at 125 °C, where the band lies inside coarse 0) | `model` | model on the extracted segment's tables |
-| Reset to lock flag | ≤ 10 us | 2.68 (tt) to 3.64 us (ss) | `model` | model on the extracted segment's tables |
-| Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.55 (tt), +1.78 (ss), +0.42 ps (ff) | `model` | schematic |
-| Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 173 (tt), 199 (ss), 146 ps (ff) | `model` | schematic |
-| Line delay at the lowest codes | ≤ 1.818 ns | 1.669 ns worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
-| Line delay at the highest codes | ≥ 2.223 ns | 4.124 ns worst (ff, −40 °C) | `line`, −40 and 125 °C | extracted segment |
-| Fine range | ≥ 1.3 coarse steps | 1.572 worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
-| Band overlap | ≥ 30% of the fine range | 36.4% worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
-| Each fine count against the mean count | 0.65 to 1.25 | 0.744 to 1.109 | `line`, −40 and 125 °C | extracted segment |
-| Falling minus rising delay of a segment | ≤ 10 ps | 107.3 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
-| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.566 mA (2.82 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
+| Limit-cycle correction over the model's, same codes, four updates | 0.9 to 1.1 | 1.014 (tt), 1.019 (ss), 1.066 (ff) | `loop` | extracted segment and model |
+| What a load window draws from vline over the steady load | (RV30) | +0.09 pC at tt, ss and ff | `loop`, supply probe | extracted segment, other blocks schematic |
+| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz, updates alone | 4 to 12 ps | +6.02 to +8.38 (tt), +5.82 to +7.84 (ff), +5.93 to +8.69 (ss, 125 °C), +6.48 to +9.40 ps (ss, −40 °C) | `model` | model on the extracted segment's tables |
+| Exchange window, what it moves the 360° tap, signed | ±12 ps | −0.21 (tt), −0.05 to +3.46 (ff), −1.59 ps (ss, −40 °C; none at 125 °C, where the band lies inside coarse 0) | `model` | model on the extracted segment's tables |
+| Reset to lock flag | ≤ 10 us | 2.66 (tt) to 3.61 us (ss) | `model` | model on the extracted segment's tables |
+| Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.53 (tt), +1.76 (ss, 125 °C), +0.44 (ss, −40 °C), +0.40 ps (ff) | `model` | schematic, measured at each temperature |
+| Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 173 (tt), 199 (ss, 125 °C), 203 (ss, −40 °C), 146 ps (ff) | `model` | schematic |
+| Line delay at the lowest codes | ≤ 1.818 ns | 1.682 ns worst (ss, 125 °C); four-segment line there 1.679 ns | `line`, −40 and 125 °C | extracted segment |
+| Line delay at the highest codes | ≥ 2.223 ns | 4.144 ns worst (ff, −40 °C); four-segment line there 4.145 ns | `line`, −40 and 125 °C | extracted segment |
+| Fine range | ≥ 1.3 coarse steps | 1.627 worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Band overlap | ≥ 30% of the fine range | 38.5% worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
+| Each fine count against its band's mean count, every count of the model's table | 0.65 to 1.25 | 0.783 to 1.218 | `line`, −40 and 125 °C | extracted segment |
+| Falling minus rising delay of a segment | ≤ 10 ps | 103.3 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
+| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.173 mA (2.11 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
 | Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, drifts and calibration failures included) | 0 | 0, with no listed miss of the design; two listed cases whose premise the table does not hold (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
-| Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,775 fF of wiring, 15,110 um² | `signoff run signoff/yqs_segment.toml` | layout |
-| Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.565 worst (ss, 125 °C); lowest code 417.1 ps there | `segment` | extracted segment |
+| Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,779 fF of wiring, 15,293 um² | `signoff run signoff/yqs_segment.toml` | layout |
+| Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.626 worst (ss, 125 °C); lowest code 416.4 ps there | `segment` | extracted segment |
+| Drawn segment's count 31 to 32 (into unary cell 4) against the mean | 0.65 to 1.25 | 0.828 to 0.973 | `segment` | extracted segment |
 | Quadrature spacing at the far lane tap, ten re-locked samples at ss | ±25 ps | −30.8 to +53.4 ps on the twelve-tap schematic, six samples outside: missed, listed; not yet in CI | quad bench (`make quad`, a run outside CI whose commit was not recorded; design notes, "Quadrature missed under mismatch") | schematic, mismatch |
 | Duty cycle at the lane taps (stretch) | ±3% | 4.3 to 6.9% on the twelve-tap schematic, 5.5% in one eight-tap sample at tt: missed | quad bench | schematic |
 
