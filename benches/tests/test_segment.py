@@ -4,18 +4,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import segment  # noqa: E402
-from yqsbench import BenchError  # noqa: E402
+from testrun import expect_failure  # noqa: E402
 
 PS = 1e-12
-
-
-def expect_failure(action):
-    try:
-        action()
-    except BenchError:
-        return
-    raise AssertionError("expected a BenchError")
 
 
 def table(crossing_ps):

@@ -1,5 +1,20 @@
 """Run a test module's test_ functions without pytest."""
 
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from yqsbench import BenchError  # noqa: E402
+
+
+def expect_failure(action):
+    """action must raise a BenchError."""
+    try:
+        action()
+    except BenchError:
+        return
+    raise AssertionError("expected a BenchError")
+
 
 def run_tests(namespace):
     """Call every test_ function in namespace, print each result, return the exit code."""
