@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import line  # noqa: E402
 import model  # noqa: E402
 import segtable  # noqa: E402
-from yqsbench import BenchError  # noqa: E402
+from testrun import expect_failure  # noqa: E402
 
 PS = 1e-12
 
@@ -22,14 +22,6 @@ def uniform_table(step_ps=70.0, span_ps=126.0, lowest_ps=1000.0):
         table[(c, 0)] = (lowest_ps + c * step_ps) * PS
         table[(c, 63)] = (lowest_ps + c * step_ps + span_ps) * PS
     return table
-
-
-def expect_failure(action):
-    try:
-        action()
-    except BenchError:
-        return
-    raise AssertionError("expected a BenchError")
 
 
 def square(time_s, period, delay, high=1.8, edge=50 * PS):

@@ -13,18 +13,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
 import segtable  # noqa: E402
+from testrun import expect_failure  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
 PS = 1e-12
 SETTINGS = dict(name="tt", process="tt", vdd=1.8, temp=25)
-
-
-def expect_failure(action):
-    try:
-        action()
-    except BenchError:
-        return
-    raise AssertionError("expected a BenchError")
 
 
 # fine cells: three binary bits and seven unary cells, none of them exact

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import quad  # noqa: E402
-from yqsbench import BenchError  # noqa: E402
+from testrun import expect_failure  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
@@ -18,14 +18,6 @@ VLINE = 1.68
 VDD = 1.71
 EDGE = 40 * PS
 STEP = 2 * PS
-
-
-def expect_failure(action):
-    try:
-        action()
-    except BenchError:
-        return
-    raise AssertionError("expected a BenchError")
 
 
 def square(time_s, rises, falls, high):

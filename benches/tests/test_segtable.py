@@ -8,21 +8,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import segtable  # noqa: E402
-from yqsbench import BenchError  # noqa: E402
+from testrun import expect_failure  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
 VLINE = 1.77
 PERIOD = 2.5 * NS
 EDGE = 40 * PS
-
-
-def expect_failure(action):
-    try:
-        action()
-    except BenchError:
-        return
-    raise AssertionError("expected a BenchError")
 
 
 def levels(time_s, changes, start):
