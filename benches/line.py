@@ -43,9 +43,11 @@ LOADED_DROP_V = 0.025
 
 # Four-segment runs at the two corner-temperatures that set the range, every segment at one code,
 # with the deck's own charge from vline a period. Their sink steps down by that charge, as the
-# table deck's does by its own, so that vline stays at the whole loop's loaded value. The charges
-# were read through a 0 V meter in the filter's output on the extracted segment; with all eight
-# pairs running at (7, 63) the deck takes 2.5 times what it takes at (0, 0).
+# table deck's does by its own, so that vline stays at the whole loop's loaded value; with all
+# eight pairs running at (7, 63) the deck takes 2.5 times what it takes at (0, 0). In the .ci/run
+# of commit 04e15c1 the ss run's vline matched the table runs' (1.6844 V) and the ff run's sat
+# 2.3 mV above them (1.8690 against 1.8667 V), so the ff charge is set somewhat high; the bench
+# prints the line at the table's vline beside the one read.
 RANGE_RUNS = {("ss", 125.0): ("min", (0, 0), 1.70e-12),
               ("ff", -40.0): ("max", (segtable.COARSE_TOP, FINE_TOP), 4.24e-12)}
 

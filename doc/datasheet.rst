@@ -455,7 +455,8 @@ Notes on the figures:
 * The range rows' figure is four table entries at one code: one segment driven as the 0 degree tap
   is, plus three quarters of the excess that a segment driven by the segment before it reads (line
   bench, chained run). The four-segment extracted line read 1.679 ns at the lowest codes at ss and
-  125 C (four entries 1.682 ns) and 4.145 ns at the highest at ff and -40 C (4.144 ns).
+  125 C (four entries 1.682 ns) and 4.145 ns at the highest at ff and -40 C (4.144 ns), there with
+  its vline 2.3 mV above the table runs'; scaled to their vline it reads 9.96 ps (0.24%) longer.
 * The logic bench's row counts failed checks over its cases on the extracted segment's tables (tt,
   ss, ff and ss at -40 C). No check of the design fails there. Two cases whose premise the table
   does not hold are listed in ``signoff/pending`` with the bounds of their figures, and the bench

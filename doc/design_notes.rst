@@ -394,7 +394,9 @@ Four-segment line at the range corners
    corner-temperatures that set the range, lowest codes at ss and 125 C and highest at ff and
    -40 C, beside the rows' figure, which is four table entries. Its sink steps down by the deck's
    own charge, as the table deck's does. At ss and 125 C it read 1.679 ns against 1.682 ns from the
-   table.
+   table. At ff and -40 C it read 4.145 ns against 4.144 ns, but its vline sat 2.3 mV above the
+   table runs' (the deck charge it assumes is somewhat high): at the table's vline it reads
+   +9.96 ps (0.24%) over four table entries (``.ci/run`` of commit 04e15c1).
 
 Code register
 -------------
