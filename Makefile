@@ -14,6 +14,7 @@ export TMPDIR ?= /tmp
 all: logic-synth
 
 -include rtl/logic.mk
+-include flow/flow.mk
 
 # main job: the loop at the typical corner (settling run and transistor limit-cycle run)
 lock:
@@ -35,7 +36,7 @@ plots:
 # for slots (benches/yqsbench.py). The segment-load sweep takes about 20 CPU minutes a corner, so
 # it stays a make target whose results are recorded.
 test: model $(MODEL_BUILD)/test_model $(MODEL_BUILD)/logic_bench layout
-	$(MAKE) -j6 --output-sync=target unit logic-figures blocks loop-behavioural signoff signoff-segment
+	$(MAKE) -j6 --output-sync=target unit logic-figures blocks loop-behavioural flow signoff signoff-segment
 	$(MAKE) -s pending
 
 unit: model-test logic-bench-test

@@ -579,6 +579,17 @@ Filter drop at ss
    30.5 mV against a 24 mV budget. A smaller resistor would put the ff corner above 8 MHz. The line
    bench carries the real drop.
 
+Filter corner above 5 MHz
+   With 80 gate fingers (1.26 nF) the filter's corner was 7.62 MHz at ff and -40 C, 6.64 at ff and
+   125 C and 5.02 at ss and 125 C (AC runs of bias_ref alone), where 5 MHz is needed at every corner
+   so that a 10 MHz ripple leaves room for one update of limit cycle. A larger resistor would have
+   added drop at ss, so we kept the 20 ohm resistor and raised the capacitance. The filter now has
+   100 gate fingers and two MIM layers stacked over them (50 capacitors of 100 x 40 um on each),
+   2.4 nF in 0.2 mm² of gate. The ``bias`` bench reads 4.19 MHz at ff and -40 C and 3.64 MHz at
+   ff and 125 C (``signoff sim``, schematic), and the drop is unchanged. The planted fault
+   ``filter_resistor_short`` draws the resistor at a third of its length, which gives 7.55 MHz at
+   ss and 125 C, the lowest corner, and the bench's ``filter_corner`` row catches it.
+
 Logic
 -----
 
@@ -958,6 +969,69 @@ Lock judged against the block runs' lock point
    the centre's offset from the block runs' lock point beside it (``limit_cycle_centre_offset_ps``).
    Why the detector flips earlier in the loop (the line's slower tap edge into the StrongARM, or
    the traversal that the decision falls on) has not been traced yet.
+
+Ripple, power and the logic's flow
+----------------------------------
+
+Ripple bench
+   The ripple bench runs at each corner in two parts. On transistors, the four-segment extracted
+   line is held at the model's lock codes for 500 MHz while 20 mV peak to peak at 10 MHz sits on
+   vddl, in front of bias_ref's filter. Two runs go side by side with the sine in opposite phase,
+   each half a ripple period long, and half their difference is the line's response to the sine
+   alone: the mean delay and vline's settling from its start level drop out of it. The model then
+   runs its tracking loop, the logic's decision counter at N = 4, for 2 us (twenty ripple periods)
+   with the line's delay moved by the sine that the transistor runs measured, and
+   ``tap360_pp_ps`` is the 360 degree tap's peak-to-peak error over that stretch. The lock codes
+   come from a short run of one segment at the ends of each band (16 codes) beside the detector,
+   window and calibration-load runs, with each band taken as straight between its ends, so they
+   are within a few fine counts of the full table's. In ``signoff sim`` runs the sine's peak was
+   6.34 ps at tt and 6.78 ps at ff, and the loop's figure 19.84 ps at tt and 20.11 ps at ff, against
+   35 ps; the quiet loop alone moves the tap 7.2 and 6.6 ps peak to peak.
+
+Ripple runs started off their steady state
+   The first form ran one whole ripple period and fitted a sine and the filter's settling. Its
+   fits left 17 to 23 ps of settling at the first edge, because ngspice solves the operating point
+   at the sine's value at time 0 rather than at the source's dc value, so vline started 9 mV off
+   its steady-state path. The sine now starts 90 degrees ahead of the filter's lag, where its value
+   equals the filter's steady-state output, and the opposite-phase pair takes the half-period
+   runs, which halved the wall time (ff took 1,501 s as one run, 817 s as the pair).
+
+Power bench
+   The power bench runs the whole top level on transistors at tt and 500 MHz, at the model's lock
+   codes, for three logic cycles, with every block's vdd and vline pins on nets of their own behind
+   a zero-volt probe (``benches/power.py`` derives that netlist from ``ip/yqs_top.spice``). The
+   last two logic cycles are averaged. The logic's power comes from OpenSTA on the routed netlist
+   and its SPEF, with the activity of a locked model run replayed into the gate-level netlist in
+   Icarus (``flow/logic_power.py``). The spine is probed and left out, as is the dummy spine
+   repeater on the 360 degree tap. In a first run of the deck at tt (schematic segment, outside
+   signoff) the line drew 1.57 mW (1.30 from vline, 0.27 from vdd for the code registers' clock
+   gates), ref_buf 0.46 mW, the detectors 0.05, the divider 0.04, the retime flops 0.06 and bias_ref
+   0.08 mW. Retime and bias together are over their 0.1 mW share: bias_ref's activity detector
+   (its input inverter, five long-channel stages and the pump, all switching at 500 MHz) takes
+   68 uW of its 85 uW, and the vref divider 17 uW. The spine drew 1.76 mW.
+
+Logic power
+   The routed logic draws 2.98 mW at tt with 250 locked clocks of activity, against 0.6 mW in the
+   plan, so the total comes to about 5.3 mW against the 4 mW row. Of it, 1.21 mW is the internal
+   power of 473 flip-flops clocked on every cycle (their outputs hardly move in lock) and 1.35 mW the
+   clock tree (63 clkbuf_16 among its buffers). Most of the registers (the search, the fine
+   measurement, the step calculation and the offset calibration) hold still in tracking, so gating
+   their clocks and building the tree from smaller buffers are the next steps. Until then the row
+   is listed in ``signoff/pending``.
+
+Decision timing into the logic
+   The flow first closed with every input given 20% of the period, which left -0.957 ns of setup
+   slack at the slow corner after three attempts (the kit's adder map, placement density and
+   footprint-free resizing). The divider's retime flops, however, change decision and decision0 on
+   the reference edge just before the one that raises clk_logic, because the hold flop takes the
+   last reference edge before the logic's clock edge. So the decisions arrive one reference period
+   (1.82 ns at 550 MHz) before clk rises, and they feed 127 registers, through the sequencer's
+   next-state logic (the tracking step, the search and the lock detector), in about 12.5 ns at the
+   slow corner. With the port delays set from the divider's timing the setup slack is about
+   -10 ns. Taking the decision earlier does not help, because an earlier reference edge sees the
+   codes from before the last window, which adds a logic cycle to the loop and breaks the search's
+   and calibration's assumptions. The logic must instead compute both outcomes of each decision from
+   its registers and let the decision only select between them. The row is listed until then.
 
 Simulation cost
 ---------------

@@ -81,12 +81,14 @@ First review
      - The line's supply sensitivity makes 20 mV of 10 MHz ripple worth 34 to 41 ps.
      - breaks the ripple row
      - RC filter on the line supply in bias_ref (about 20 ohm and 1 nF), its drop in the budget.
-     - Line bench prints the supply sensitivity and the filter drop. The ripple bench is not built yet.
+     - Line bench prints the supply sensitivity and the filter drop. The ripple bench (every corner,
+       tracking on) and the ``bias`` bench's ``filter_corner`` row.
    * - DR10
      - Pairs that always toggle and registers clocked on every edge put the total near 4.5 mW.
      - breaks the power row
      - 12 taps; registers clocked only in the load window.
-     - The power bench is not built yet.
+     - Power bench at tt, 500 MHz (``power.total_mw``); the row is missed on the logic's power and
+       listed.
    * - DR11
      - The impulse sensitivity form over a whole switching period diverges.
      - the jitter figure is meaningless
@@ -137,8 +139,8 @@ Second review
      - breaks the ripple row
      - Measure the ripple row with tracking running. The vote became an up/down decision counter to
        plus or minus N (RV6 below).
-     - Logic bench ripple case (decisions that follow 10 MHz ripple leave the line where it was). The
-       ripple bench is not built yet.
+     - Logic bench ripple case (decisions that follow 10 MHz ripple leave the line where it was), and
+       the ripple bench with tracking on.
    * - R3
      - A code register with no reset can power up with two thermometer boundaries, so two taps fight,
        the segment stops and never clocks its register again.
@@ -214,7 +216,8 @@ tt, the figures below were worked from the notes or by hand.
      - A vote over 16 reference cycles ties in lock and beats against 10 MHz ripple.
      - breaks the ripple row
      - Up/down decision counter to plus or minus N (N = 4 in tracking, 1 before).
-     - Logic bench ripple case. The ripple bench is not built yet.
+     - Logic bench ripple case; the ripple bench at every corner with the decision counter at N = 4;
+       the ``bias`` bench's ``filter_corner`` row (5 MHz at -40 and 125 C, every corner).
    * - RV7
      - Round-robin dealing brings all four fine codes to 63 together, and cutting the update there
        nets 1.3 to 4.5 ps.
@@ -339,8 +342,9 @@ not been run at. A second review then read the revised plan. The plan was fixed 
      - The line drew 1.58 mA from vline at tt (about 2.84 mW) against 2.6 mW for line and ref_buf.
      - puts the power row at risk
      - Eight taps; 2.4 mW for line and ref_buf at tt.
-     - Not covered yet: the power bench is not built. The loop bench's supply probe on the extracted
-       segment reads the whole loop's vline current at tt and 500 MHz (the datasheet gives the figure
+     - Power bench at tt, 500 MHz, on the extracted segment, each block's supply probed (the spine
+       left out), beside the plan's shares. Line and ref_buf came to 2.03 mW in its first run; the
+       logic is over its share and the row is listed. Before it, the loop bench's supply probe on the extracted segment read the whole loop's vline current at tt and 500 MHz (the datasheet gives the figure
        of the ``.ci/run`` it names; 1.488 mA, 2.68 mW from the 1.8 V vddl, in the signoff run of the
        first drawing's commit), against 1.388 mA on the schematic without wires; the line and
        ref_buf alone are over the 2.4 mW budget once ref_buf's own share is added (design notes,
@@ -506,3 +510,13 @@ signoff/yqs_segment.toml``), as each row says.
        on vdd. Loop bench at tt, ss and ff: ``window_charge_pc``, what a load window draws from
        vline over the steady load (+0.09 pC at tt against 3 to 5 pC before), and the limit-cycle
        run's pp inside a logic period.
+   * - RV31
+     - The hold flop takes the last reference edge before the logic's clock edge, so the decisions
+       reach the logic one reference period (1.82 ns at 550 MHz) before clk rises, while their paths
+       through the sequencer's next-state logic take about 12.5 ns at the slow corner.
+     - breaks the logic's setup row
+     - Not fixed yet. An earlier reference edge would see the codes from before the last window and
+       add a logic cycle to the loop, so the logic must compute both outcomes of each decision from
+       its registers and let the decision select between them.
+     - Flow bench (``flow.setup_slack_ns``) with the port delays set from the divider's timing;
+       listed in ``signoff/pending``.

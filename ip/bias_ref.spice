@@ -11,7 +11,8 @@ xcref vss vref vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.5
 * line-supply filter
 * 48 ohm/sq poly, 20 ohm: 24 mV at the line's 1.2 mA; 20 um wide for the current
 xrline vddl vline sky130_fd_pr__res_generic_po w=20 l=8.3
-* 80 x 15.7 pF = 1.26 nF, 0.16 mm2 of gate: corner under 8 MHz with ff's low resistor
+* 100 x 15.7 pF of gate, 0.2 mm2, with two MIM layers stacked over it: 2.4 nF, so the corner
+* stays near 4 MHz at ff and -40 C, where the resistor and the MIM are lowest
 xcline0 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xcline1 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xcline2 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
@@ -92,6 +93,127 @@ xcline76 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd
 xcline77 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xcline78 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xcline79 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline80 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline81 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline82 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline83 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline84 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline85 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline86 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline87 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline88 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline89 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline90 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline91 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline92 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline93 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline94 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline95 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline96 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline97 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline98 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xcline99 vss vline vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29.0 as=29.0 pd=200.58 ps=200.58
+* 8 pF each, over two gate rows
+xcmim0 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim1 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim2 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim3 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim4 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim5 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim6 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim7 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim8 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim9 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim10 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim11 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim12 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim13 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim14 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim15 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim16 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim17 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim18 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim19 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim20 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim21 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim22 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim23 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim24 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim25 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim26 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim27 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim28 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim29 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim30 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim31 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim32 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim33 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim34 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim35 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim36 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim37 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim38 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim39 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim40 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim41 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim42 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim43 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim44 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim45 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim46 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim47 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim48 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmim49 vline vss sky130_fd_pr__cap_mim_m3_1 w=100 l=40
+xcmimt0 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt1 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt2 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt3 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt4 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt5 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt6 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt7 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt8 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt9 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt10 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt11 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt12 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt13 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt14 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt15 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt16 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt17 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt18 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt19 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt20 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt21 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt22 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt23 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt24 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt25 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt26 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt27 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt28 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt29 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt30 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt31 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt32 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt33 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt34 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt35 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt36 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt37 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt38 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt39 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt40 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt41 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt42 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt43 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt44 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt45 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt46 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt47 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt48 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
+xcmimt49 vline vss sky130_fd_pr__cap_mim_m3_2 w=100 l=40
 
 * activity detector input
 * unit inverter: about 2 fF on ckref

@@ -377,6 +377,17 @@ void Loop::clock_edge(bool level) {
     logic_->reg_we = 1;
     writes_.pop_front();
   }
+  if (on_clock) {
+    LogicPins pins;
+    pins.rst_n = logic_->rst_n;
+    pins.decision = logic_->decision;
+    pins.decision0 = logic_->decision0;
+    pins.ref_ok = logic_->ref_ok;
+    pins.reg_we = logic_->reg_we;
+    pins.reg_addr = logic_->reg_addr;
+    pins.reg_wdata = logic_->reg_wdata;
+    on_clock(pins);
+  }
   logic_->clk = 1;
   settle();
   if (writing) {

@@ -59,6 +59,17 @@ struct Update {
   bool cal_en = false;
 };
 
+// the logic's input pins as it takes a rising clk_logic edge
+struct LogicPins {
+  bool rst_n = false;
+  bool decision = false;
+  bool decision0 = false;
+  bool ref_ok = false;
+  bool reg_we = false;
+  int reg_addr = 0;
+  uint16_t reg_wdata = 0;
+};
+
 class Loop {
  public:
   Loop(const Corner& corner, double period_ps);
@@ -128,6 +139,7 @@ class Loop {
   std::function<void(double time_ps, bool open)> on_window;
   std::function<void(double time_ps, const std::string& what)> on_fault;
   std::function<void(const char* signal, double time_ps, int value)> on_trace;
+  std::function<void(const LogicPins&)> on_clock;
 
  private:
   enum Kind { kAnnounce, kRefRise, kRefFall, kSegmentIn, kSegmentOut, kSampleMain, kSampleZero,

@@ -22,19 +22,27 @@ constexpr size_t kRecoverHoldEdges = 64;   // 8 updates of clk_logic
 constexpr double kBandLowMhz = 450.0;
 constexpr double kBandHighMhz = 550.0;
 constexpr int kLockPoints = 11;
+constexpr double kRippleHz = 10e6;
+constexpr double kRippleSettlePs = 1e6;     // ten ripple periods
+constexpr double kRippleWindowPs = 2e6;     // twenty
+constexpr double kTraceLockedPs = 4e6;      // locked stretch of the logic trace
 
 double period_of(double mhz) { return 1e6 / mhz; }
 
 struct Options {
   std::string input;
-  enum { kFigures, kPreset, kRecover } mode = kFigures;
+  enum { kFigures, kPreset, kRecover, kRipple, kTrace } mode = kFigures;
   double period_ps = NAN;
   double offset_ps = NAN;
+  double ripple_ps = NAN;
+  std::string trace;
 };
 
 [[noreturn]] void usage(const std::string& why) {
   std::fprintf(stderr, "yqs_model: %s\n", why.c_str());
-  std::fprintf(stderr, "usage: yqs_model INPUT [--preset|--recover --period-ps P --offset-ps O]\n");
+  std::fprintf(stderr, "usage: yqs_model INPUT [--preset|--recover --period-ps P --offset-ps O]\n"
+                       "       yqs_model INPUT --ripple-ps A --period-ps P\n"
+                       "       yqs_model INPUT --trace FILE --period-ps P\n");
   std::exit(2);
 }
 
@@ -54,15 +62,27 @@ Options parse(int argc, char** argv) {
     else if (a == "--recover") o.mode = Options::kRecover;
     else if (a == "--period-ps") o.period_ps = number_option(i, argc, argv);
     else if (a == "--offset-ps") o.offset_ps = number_option(i, argc, argv);
+    else if (a == "--ripple-ps") {
+      o.mode = Options::kRipple;
+      o.ripple_ps = number_option(i, argc, argv);
+    } else if (a == "--trace") {
+      if (i + 1 >= argc) usage("--trace needs a file");
+      o.mode = Options::kTrace;
+      o.trace = argv[++i];
+    }
     else if (a.rfind("--", 0) == 0) usage("unknown option " + a);
     else if (o.input.empty()) o.input = a;
     else usage("more than one input file");
   }
   if (o.input.empty()) usage("no input file");
-  if (o.mode != Options::kFigures) {
+  if (o.mode == Options::kPreset || o.mode == Options::kRecover) {
     if (std::isnan(o.period_ps) || std::isnan(o.offset_ps)) usage("--preset and --recover need --period-ps and --offset-ps");
+  }
+  if (o.mode != Options::kFigures) {
+    if (std::isnan(o.period_ps)) usage("--period-ps is needed");
     if (o.period_ps < 1000.0 || o.period_ps > 5000.0) usage("--period-ps out of 1000 to 5000");
   }
+  if (o.mode == Options::kRipple && !(o.ripple_ps >= 0.0 && o.ripple_ps < 200.0)) usage("--ripple-ps out of 0 to 200");
   return o;
 }
 
@@ -213,6 +233,104 @@ int recover(const Corner& corner, const Options& o) {
   return 0;
 }
 
+// Tap error under line ripple in tracking: a quiet stretch, then the same length with the line's
+// delay moved by a sine of the given peak. The logic's decision counter is at its lock setting.
+int ripple(const Corner& corner, const Options& o) {
+  Loop loop(corner, o.period_ps);
+  ColdStart start = cold_start(loop, kLockLimitPs);
+  if (!start.locked) {
+    std::fprintf(stderr, "yqs_model: no lock flag within %.0f us at %.1f ps\n", kLockLimitPs * 1e-6, o.period_ps);
+    return 1;
+  }
+  loop.run_for(kSettlePs);
+
+  double low = INFINITY, high = -INFINITY;
+  long edges = 0, updates = 0, unlocked = 0;
+  loop.on_tap = [&](long, double, double error) {
+    low = std::min(low, error);
+    high = std::max(high, error);
+    ++edges;
+  };
+  loop.on_update = [&](const Update& u) {
+    if (!(u.after == u.before)) ++updates;
+    if (!u.locked) ++unlocked;
+  };
+  loop.run_for(kRippleWindowPs);
+  double quiet = high - low;
+  long quiet_updates = updates;
+  if (edges == 0) {
+    std::fprintf(stderr, "yqs_model: no tap edge in the quiet stretch\n");
+    return 1;
+  }
+
+  loop.set_ripple(o.ripple_ps, kRippleHz);
+  loop.on_tap = nullptr;
+  loop.run_for(kRippleSettlePs);
+  low = INFINITY;
+  high = -INFINITY;
+  edges = updates = unlocked = 0;
+  loop.on_tap = [&](long, double, double error) {
+    low = std::min(low, error);
+    high = std::max(high, error);
+    ++edges;
+  };
+  loop.run_for(kRippleWindowPs);
+  if (edges == 0) {
+    std::fprintf(stderr, "yqs_model: no tap edge under ripple\n");
+    return 1;
+  }
+  std::printf("quiet: tap error %.2f ps pp over %.1f us, %ld code changes\n", quiet, kRippleWindowPs * 1e-6,
+              quiet_updates);
+  std::printf("ripple %.2f ps peak at %.0f MHz: tap error %.2f ps pp over %.1f us, %ld code changes, "
+              "lock flag low at %ld clocks\n", o.ripple_ps, kRippleHz * 1e-6, high - low, kRippleWindowPs * 1e-6,
+              updates, unlocked);
+  std::printf("quiet_pp_ps = %.3f\n", quiet);
+  std::printf("ripple_pp_ps = %.3f\n", high - low);
+  std::printf("ripple_code_changes = %ld\n", updates);
+  std::printf("ripple_unlocked_clocks = %ld\n", unlocked);
+  return 0;
+}
+
+// The logic's input pins at every rising clk_logic edge from reset, through lock and a locked
+// stretch, for a gate-level replay. The first line of the locked stretch is marked.
+int trace(const Corner& corner, const Options& o) {
+  std::FILE* out = std::fopen(o.trace.c_str(), "w");
+  if (!out) {
+    std::fprintf(stderr, "yqs_model: cannot write %s\n", o.trace.c_str());
+    return 2;
+  }
+  Loop loop(corner, o.period_ps);
+  long cycles = 0;
+  std::vector<LogicPins> pins;
+  loop.on_clock = [&](const LogicPins& p) {
+    pins.push_back(p);
+    ++cycles;
+  };
+  ColdStart start = cold_start(loop, kLockLimitPs);
+  if (!start.locked) {
+    std::fclose(out);
+    std::fprintf(stderr, "yqs_model: no lock flag within %.0f us at %.1f ps\n", kLockLimitPs * 1e-6, o.period_ps);
+    return 1;
+  }
+  loop.run_for(kSettlePs);
+  long locked_from = cycles;
+  long unlocked = 0;
+  loop.on_update = [&](const Update& u) { unlocked += !u.locked; };
+  loop.run_for(kTraceLockedPs);
+
+  std::fprintf(out, "# yqs_logic input pins at each rising clk edge, written by yqs_model --trace\n");
+  std::fprintf(out, "# period_ps %.1f, lock flag at %.3f us\n", o.period_ps, start.lock_time_ps * 1e-6);
+  std::fprintf(out, "# rst_n decision decision0 ref_ok reg_we reg_addr reg_wdata\n");
+  std::fprintf(out, "# locked_from %ld\n", locked_from);
+  for (const LogicPins& p : pins)
+    std::fprintf(out, "%d %d %d %d %d %d %u\n", p.rst_n, p.decision, p.decision0, p.ref_ok, p.reg_we, p.reg_addr,
+                 static_cast<unsigned>(p.reg_wdata));
+  std::fclose(out);
+  std::printf("trace: %ld clocks, locked from %ld, lock flag low at %ld of the last %ld\n", cycles, locked_from,
+              unlocked, cycles - locked_from);
+  return unlocked ? 1 : 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -227,6 +345,8 @@ int main(int argc, char** argv) {
   switch (o.mode) {
     case Options::kPreset: return preset(corner, o);
     case Options::kRecover: return recover(corner, o);
+    case Options::kRipple: return ripple(corner, o);
+    case Options::kTrace: return trace(corner, o);
     default: return figures(corner);
   }
 }

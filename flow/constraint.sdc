@@ -1,0 +1,43 @@
+# yqs_logic on clk_logic
+
+current_design yqs_logic
+
+# clock
+# clk_logic is the reference divided by 8, at the fastest reference of 550 MHz.
+set period [expr {8.0 / 0.55}]
+create_clock -name clk -period $period [get_ports clk]
+# Setup uncertainty covers the reference's jitter and the divider's, hold only the divider's.
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# drive and load
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+# each output drives one kit buffer beside the line's registers
+set_load 0.01 [all_outputs]
+
+# port delays
+# The divider's retime flops set every port's timing, one reference period apart (T/8). The hold
+# flops change decision and decision0 on the reference edge before the one that raises clk, so
+# they come 7/8 of a period after the clk edge that launched the last pair and hold until 7/8 of
+# a period after this one. The line's registers load the codes in the window, half a period after
+# clk rises. The register host and ref_ok keep 20% of the period.
+set reference [expr {$period / 8.0}]
+set decisions [get_ports {decision decision0}]
+set_input_delay -max [expr {$period - $reference}] -clock clk $decisions
+set_input_delay -min [expr {$period - $reference}] -clock clk $decisions
+set io_budget [expr {0.2 * $period}]
+set host_inputs [get_ports {ref_ok reg_we reg_addr[*] reg_wdata[*] rst_n}]
+set_input_delay -max $io_budget -clock clk $host_inputs
+# the retime flops and the divider switch on one reference edge, so data can come with the clock
+set_input_delay -min 0 -clock clk $host_inputs
+set_output_delay -max [expr {$period / 2.0}] -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]
+
+# reset
+# rst_n is released through the logic's own synchroniser, so its removal at the first stage is
+# not a timing check; its recovery stays bound by the input delay above.
+set_false_path -hold -from [get_ports rst_n]

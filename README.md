@@ -64,6 +64,11 @@ extracted line at the two corner-temperatures that set the range.
 | Each fine count against its band's mean count, every count of the model's table | 0.65 to 1.25 | 0.783 to 1.218 | `line`, −40 and 125 °C | extracted segment |
 | Falling minus rising delay of a segment | ≤ 10 ps | 103.3 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
 | vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.173 mA (2.11 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
+| 360° tap movement under 20 mV pp at 10 MHz on vddl, tracking on (N = 4) | ≤ 35 ps pp | 19.84 (tt), 20.11 ps (ff) in `signoff sim` runs; ss in the CI run | `ripple` | line on transistors (extracted segment, two opposite-phase runs, codes held), then the model's tracking loop with that response |
+| bias_ref's filter corner, −40 and 125 °C | ≤ 5 MHz | 4.19 MHz worst (ff, −40 °C) in a `signoff sim` run | `bias` | schematic |
+| Power at tt, 500 MHz, spine excluded | ≤ 4 mW | about 5.3 mW: blocks about 2.3 mW and logic 2.98 mW (a first run of the bench's deck and of its logic part outside signoff): missed, listed | `power` | whole top level on transistors, logic from OpenSTA on the routed netlist |
+| Logic setup slack, slow and fast corners, 5% derate | ≥ 0 ns | negative at the slow corner: missed, listed (design notes, "Decision timing into the logic") | `flow` | routed logic (OpenROAD, sky130hd) |
+| Logic hold slack and routing violations | ≥ 0 ns, 0 | in the CI run | `flow` | routed logic |
 | Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, drifts and calibration failures included) | 0 | 0, with no listed miss of the design; two listed cases whose premise the table does not hold (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
 | Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,779 fF of wiring, 15,293 um² | `signoff run signoff/yqs_segment.toml` | layout |
@@ -97,7 +102,8 @@ at the top (`layout/plot_segment.py` from the GDS that `layout/segment.py` write
 ## Set-up and use
 
 The machine needs ngspice 45, Icarus Verilog, Verilator, Yosys, Magic, netgen, KLayout, g++,
-Python 3 with NumPy and gdstk (and Matplotlib for the plots), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that
+Python 3 with NumPy and gdstk (and Matplotlib for the plots), the sky130A PDK under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, and `signoff`, the sign-off tool that
 judges the project against its locked limits. Only a last line of `SIGNOFF PASS` from `signoff`
 means signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
@@ -111,7 +117,9 @@ layout`) and runs its own sign-off (`signoff run signoff/yqs_segment.toml`). `ma
 quad bench's ten mismatch samples at ss, about 600 CPU seconds and 3 GB each. `make model` builds the C++ loop model,
 `make pd-aperture` measures both detectors in their full form at every corner, `make segment-load`
 sweeps code loads across the window, and `make plots` redraws the lock transient from the settling
-run of `make lock`. `make lock-whole` runs the whole loop on transistors from 100 ps off lock, which
+run of `make lock`. `make flow` takes the logic through OpenROAD-flow-scripts
+on sky130hd (about 16 minutes on two cores); LVS of the logic is not run, because the flow's own
+`make lvs` fails as installed. `make lock-whole` runs the whole loop on transistors from 100 ps off lock, which
 takes hours and has not been run for this release.
 
 ## Layout of the repository
