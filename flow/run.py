@@ -145,7 +145,9 @@ def make_command(work, *targets):
 
 
 def environment(**extra):
-    env = dict(os.environ)
+    # A parent make's jobserver would run the flow's own targets in parallel, which it does not
+    # support (a fresh run stopped on a missing floorplan SDC), so its flags are dropped.
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     # Yosys' abc needs a writable TMPDIR and a known terminal
     env.update(TMPDIR="/tmp", TERM="xterm", **extra)
     return env
