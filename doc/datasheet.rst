@@ -465,5 +465,5 @@ Notes on the figures:
   line's top, where a one-sided run starts the search 210 ps short of the top.
 * The whole loop draws 1.173 mA from vline at tt and 500 MHz (the loop bench's supply probe,
   extracted segment, other blocks schematic; 2.11 mW from 1.8 V, against the plan's 2.4 mW for line
-  and ref_buf), and a load window +0.09 pC more. The power bench splits the power by block (see the power row).
+  and ref_buf), and a load window +0.09 pC more. The power bench, which splits the power by block, is built but has not yet run in CI; its first figures are in the design notes ("Power bench").
 * Random jitter is not stated: the estimator is not built yet.

@@ -1036,6 +1036,13 @@ Decision timing into the logic
 Simulation cost
 ---------------
 
+Flow stopped under make -j6
+   The ``.ci/run`` of commit 6c1ad6e failed within five minutes. ``make test`` starts the flow beside
+   the other targets under ``make -j6``, the stock flow's own make inherited that jobserver, and a
+   fresh run stopped on a missing floorplan SDC, because its targets are not written to run in
+   parallel. ``flow/run.py`` now drops the parent's make flags. No ``.ci/run`` has passed since the
+   ripple, power, bias and flow benches went in, so their wall times inside CI are not known yet.
+
 CI over its time with the limit-cycle runs
    ``.ci/run`` on a clean clone of commit 2469e37 was stopped after 45 minutes: the block
    testbench of the segment (``benches/blocks/segment_tb.sp``) had not been given the segment's

@@ -264,16 +264,10 @@ int ripple(const Corner& corner, const Options& o) {
   }
 
   loop.set_ripple(o.ripple_ps, kRippleHz);
-  loop.on_tap = nullptr;
   loop.run_for(kRippleSettlePs);
   low = INFINITY;
   high = -INFINITY;
   edges = updates = unlocked = 0;
-  loop.on_tap = [&](long, double, double error) {
-    low = std::min(low, error);
-    high = std::max(high, error);
-    ++edges;
-  };
   loop.run_for(kRippleWindowPs);
   if (edges == 0) {
     std::fprintf(stderr, "yqs_model: no tap edge under ripple\n");
