@@ -388,6 +388,8 @@ void Loop::clock_edge(bool level) {
     pins.reg_wdata = logic_->reg_wdata;
     on_clock(pins);
   }
+  // the write's pins settle before the edge, as they do on the chip, so the clock gates see them
+  if (writing) logic_->eval();
   logic_->clk = 1;
   settle();
   if (writing) {

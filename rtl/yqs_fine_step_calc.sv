@@ -45,7 +45,17 @@ module yqs_fine_step_calc (
 
   assign fits = 42'(remainder) >= divisor;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // clock gate
+  // Idle and done hold every register, so the clock runs only from the start to the last round.
+  // It also runs in reset, because a simulator applies the reset only on an edge.
+  logic busy;
+  logic calc_clk;
+
+  assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
+
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(start || busy || !rst_n), .gated_clk(calc_clk));
+
+  always_ff @(posedge calc_clk or negedge rst_n)
     if (!rst_n) begin
       phase        <= PHASE_IDLE;
       steps_left   <= '0;

@@ -67,8 +67,16 @@ module yqs_registers (
   assign code_access  = reg_addr >= ADDR_CODE0 && reg_addr <= ADDR_CODE3;
   assign code_index   = 2'(reg_addr - ADDR_CODE0);
 
+  // clock gate
+  // Every register here changes only on a write, a calibrated load or a loss. The clock also
+  // runs in reset, because a simulator applies the reset only on an edge.
+  logic registers_clk;
+
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(reg_we || cal_load || lost || !rst_n),
+                               .gated_clk(registers_clk));
+
   // writes
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge registers_clk or negedge rst_n)
     if (!rst_n) begin
       enable        <= 1'b1;
       manual        <= 1'b0;
