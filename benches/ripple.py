@@ -79,13 +79,13 @@ def edge_delays(time_s, source, tap0, tap360, level, source_level, skip=START_CY
 
 
 def opposite_fit(at, first, second, hz=RIPPLE_HZ):
-    """The sine at hz in half the difference of two runs in opposite phase: its peak and the worst
-    residual, in s. The difference holds no constant, and over half a period a constant would take
-    part of the sine, so the fit has none."""
+    """The sine at hz in half the difference of two runs in opposite phase: its peak, the worst
+    residual and the constant beside it, in s. The constant takes what the two runs' start states
+    leave apart, which at ss is about 1.7 ps (their vline means 1.1 mV apart)."""
     half = (first - second) / 2
-    basis = np.column_stack([np.sin(2 * np.pi * hz * at), np.cos(2 * np.pi * hz * at)])
+    basis = np.column_stack([np.sin(2 * np.pi * hz * at), np.cos(2 * np.pi * hz * at), np.ones_like(at)])
     fit, *_ = np.linalg.lstsq(basis, half, rcond=None)
-    return float(np.hypot(fit[0], fit[1])), float(np.max(np.abs(half - basis @ fit)))
+    return float(np.hypot(fit[0], fit[1])), float(np.max(np.abs(half - basis @ fit))), float(fit[2])
 
 
 def tap_movement(first, second, hz=RIPPLE_HZ, periods=RUN_PERIODS):
@@ -101,12 +101,13 @@ def tap_movement(first, second, hz=RIPPLE_HZ, periods=RUN_PERIODS):
         raise BenchError(f"measured edges span {span * 1e9:.1f} ns, under {periods:g} ripple periods")
     found = dict(span_s=span, edges=count)
     for name, one, two in (("tap", tap_a, tap_b), ("line", line_a, line_b)):
-        peak, error = opposite_fit(at[:count], one[:count], two[:count], hz)
+        peak, error, offset = opposite_fit(at[:count], one[:count], two[:count], hz)
         if error > RESIDUAL_LIMIT_S:
             raise BenchError(f"the {name} delays leave {error * 1e12:.2f} ps off the fitted sine")
         found[f"{name}_peak_ps"] = peak * 1e12
         found[f"{name}_pp_ps"] = 2 * peak * 1e12
         found[f"{name}_residual_ps"] = error * 1e12
+        found[f"{name}_offset_ps"] = offset * 1e12
         even = (one[:count] + two[:count]) / 2
         found[f"{name}_settling_ps"] = float(even[-1] - even[0]) * 1e12
     return found
@@ -188,7 +189,8 @@ def main(argv=None):
           f"{run['vline_pp_mv'][0]:.2f} and {run['vline_pp_mv'][1]:.2f} mV pp; over {run['edges']} edges "
           f"({run['span_s'] * 1e9:.0f} ns) the 360 deg tap moves by a sine of {run['tap_peak_ps']:.2f} ps peak "
           f"({run['tap_pp_ps']:.2f} ps pp) against the reference source (worst residual "
-          f"{run['tap_residual_ps']:.2f} ps, settling shared by both runs {run['tap_settling_ps']:+.2f} ps), and "
+          f"{run['tap_residual_ps']:.2f} ps, runs' offset {run['tap_offset_ps']:+.2f} ps, settling shared by both "
+          f"runs {run['tap_settling_ps']:+.2f} ps), and "
           f"{run['line_peak_ps']:.2f} ps peak against the 0 deg tap; "
           f"{' and '.join(f'{s:.0f}' for s in run['analysis_s'])} s analysis")
 

@@ -996,6 +996,16 @@ Ripple runs started off their steady state
    equals the filter's steady-state output, and the opposite-phase pair takes the half-period
    runs, which halved the wall time (ff took 1,501 s as one run, 817 s as the pair).
 
+Ripple runs apart at ss
+   The first ``.ci/run`` with the ripple bench in (a clean clone of commit 30888d5) stopped the
+   bench at ss, where half the difference of the two runs left 2.11 ps off the fitted sine against
+   the bench's 2 ps. The residual was bowl-shaped, the sign of a constant: the two runs' vline
+   means were 1.1 mV apart and their start states left about 1.7 ps between them, which the
+   difference does not remove. The fit now takes a constant beside the sine. On that run's
+   waveforms it leaves 0.26 ps at ss, 0.48 ps at tt and 0.32 ps at ff, and the sine's peak reads
+   6.18, 6.68 and 6.72 ps (5.79, 6.34 and 6.78 without the constant). The model's loop with the ss
+   line gives 19.98 ps peak to peak against 35 ps.
+
 Power bench
    The power bench runs the whole top level on transistors at tt and 500 MHz, at the model's lock
    codes, for three logic cycles, with every block's vdd and vline pins on nets of their own behind

@@ -27,13 +27,14 @@ def pulses(time, rises):
     return np.interp(time, at, volts)
 
 
-def waves(cycles=30, peak=6e-12, on_zero=False, settling=0.0, tau=40e-9, phase=0.0):
+def waves(cycles=30, peak=6e-12, on_zero=False, settling=0.0, tau=40e-9, phase=0.0, offset=0.0):
     """Source, 0 deg tap and 360 deg tap; the 360 deg tap's delay moves by a 10 MHz sine of peak
-    starting at phase (radians) and a settling that decays from settling with tau, or with on_zero
-    the 0 deg tap's does and the 360 deg tap stays put."""
+    starting at phase (radians), a settling that decays from settling with tau and a constant
+    offset, or with on_zero the 0 deg tap's does and the 360 deg tap stays put."""
     time = np.arange(0, LAUNCH + (cycles + 2) * PERIOD, 2e-12)
     sent = LAUNCH + PERIOD * np.arange(cycles)
-    moved = peak * np.sin(2 * np.pi * ripple.RIPPLE_HZ * sent + phase) + settling * np.exp(-sent / tau)
+    moved = (peak * np.sin(2 * np.pi * ripple.RIPPLE_HZ * sent + phase) + settling * np.exp(-sent / tau)
+             + offset)
     zero = sent + 60e-12 + (moved if on_zero else 0.0)
     full = sent + 2.1e-9 + (0.0 if on_zero else moved)
     return time, pulses(time, sent), pulses(time, zero), pulses(time, full)
@@ -66,6 +67,16 @@ def test_settling_drops_out():
     found = ripple.tap_movement(*pair(settling=-20e-12, tau=60e-9))
     assert abs(found["tap_peak_ps"] - 6.0) < 0.05, found
     assert found["tap_settling_ps"] > 5.0, found
+
+
+def test_runs_apart_by_a_constant():
+    found = ripple.tap_movement(delays(*waves(offset=3e-12)), delays(*waves(phase=np.pi)))
+    assert abs(found["tap_peak_ps"] - 6.0) < 0.05, found
+    assert abs(found["tap_offset_ps"] - 1.5) < 0.05, found
+    assert found["tap_residual_ps"] < 0.05, found
+    found = ripple.tap_movement(delays(*waves(phase=np.pi)), delays(*waves(offset=3e-12)))
+    assert abs(found["tap_peak_ps"] - 6.0) < 0.05, found
+    assert abs(found["tap_offset_ps"] + 1.5) < 0.05, found
 
 
 def test_half_the_peak():
