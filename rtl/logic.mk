@@ -12,7 +12,7 @@ MODEL_LIBS     := $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a $(MODEL_BUILD)/logic/li
 MODEL_SOURCES  := model/corner.cpp model/loop.cpp model/runs.cpp
 MODEL_HEADERS  := $(wildcard model/*.hpp)
 
-.PHONY: model model-test logic-bench logic-bench-test logic-reset logic-synth
+.PHONY: model model-test logic-bench logic-bench-test logic-reset logic-synth logic-equivalence
 
 # the logic, Verilated once for the model, its tests and the logic bench
 $(MODEL_BUILD)/logic/Vyqs_logic__ALL.a: $(LOGIC_RTL)
@@ -81,3 +81,20 @@ logic-synth:
 	@TMPDIR=/tmp TERM=xterm yosys -q -l $(LOGIC_BUILD)/synth.log \
 	  -p "read_slang $(LOGIC_RTL) --top yqs_logic; synth -top yqs_logic; tee -o $(LOGIC_BUILD)/synth_stat.txt stat"
 	@grep -E "cells$$" $(LOGIC_BUILD)/synth_stat.txt | head -1
+
+# The logic against the rtl folder of an earlier commit, in Yosys. Every signal found by name in
+# both is asserted equal, so that the induction step holds over the matched registers, and the base
+# case starts from reset.
+EQUIVALENCE_BASE ?= HEAD
+
+logic-equivalence:
+	@rm -rf $(LOGIC_BUILD)/reference && mkdir -p $(LOGIC_BUILD)/reference
+	@git archive $(EQUIVALENCE_BASE) rtl | tar -x -C $(LOGIC_BUILD)/reference
+	@TMPDIR=/tmp TERM=xterm yosys -q -l $(LOGIC_BUILD)/equivalence.log \
+	  -p "read_slang $$(echo $(LOGIC_BUILD)/reference/rtl/*.sv) --top yqs_logic; proc; flatten" \
+	  -p "rename yqs_logic gold; design -stash gold" \
+	  -p "read_slang $(LOGIC_RTL) --top yqs_logic; proc; flatten; rename yqs_logic gate" \
+	  -p "design -copy-from gold -as gold gold; async2sync" \
+	  -p "equiv_make -make_assert gold gate equiv; hierarchy -top equiv" \
+	  -p "sat -verify -tempinduct -prove-asserts -set-init-zero -set-at 1 rst_n 0 -maxsteps 4 equiv"
+	@echo "yqs_logic equivalent to $(EQUIVALENCE_BASE)"

@@ -7,17 +7,17 @@
 // shared code at the final offset and step down while it reads late. A restart first walks the
 // held codes down to the bottom, one step a segment an update.
 module yqs_coarse_search (
-  input  logic            clk,
-  input  logic            rst_n,
-  input  logic            start,
-  input  logic            restart,
-  input  logic            step,
-  input  logic            early,
-  input  logic            offset_ready,
-  input  logic [3:0][2:0] coarse,
-  output logic [3:0][2:0] coarse_next,
-  output logic            found,
-  output logic            ran_off
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic                 start,
+  input  logic [1:0]           restart,       // by decision, late then early
+  input  logic                 step,
+  input  logic                 early,
+  input  logic                 offset_ready,
+  input  logic [3:0][2:0]      coarse,
+  output logic [1:0][3:0][2:0] coarse_next,   // by decision, late then early
+  output logic                 found,
+  output logic                 ran_off
 );
 
   localparam logic [2:0] COARSE_TOP = 3'd7;
@@ -32,10 +32,16 @@ module yqs_coarse_search (
     PHASE_RAN_OFF = 3'd6
   } phase_t;
 
-  phase_t     phase, phase_next;
-  logic [1:0] pointer, pointer_next;         // segment to step next
-  logic [2:0] base, base_next;               // last shared code that read early
-  logic       seen_early, seen_early_next;
+  phase_t          phase;
+  logic [1:0]      pointer;                  // segment to step next
+  logic [2:0]      base;                     // last shared code that read early
+  logic            seen_early;
+
+  // next values by decision, late then early
+  phase_t          phase_next [2];
+  logic [1:0][1:0] pointer_next;
+  logic [1:0][2:0] base_next;
+  logic [1:0]      seen_early_next;
 
   logic shared;
   logic at_base;
@@ -49,80 +55,93 @@ module yqs_coarse_search (
   assign at_top    = pointer == 2'd0 && coarse[0] == COARSE_TOP;
 
   // The decision at each step is about the codes put out at the step before, which are the present
-  // codes. coarse_next is written once per pass, as in the fine count.
-  always_comb begin
-    logic [3:0][2:0] coarse_value;
-    phase_next      = phase;
-    pointer_next    = pointer;
-    base_next       = base;
-    seen_early_next = seen_early;
-    coarse_value    = coarse;
+  // codes. Both outcomes are worked out from the registers, and the decision picks one at the
+  // flops. coarse_next is written once per pass, as in the fine count.
+  always_comb
+    for (int d = 0; d < 2; d++) begin
+      logic            reads_early;
+      phase_t          phase_value;
+      logic [1:0]      pointer_value;
+      logic [2:0]      base_value;
+      logic            seen_early_value;
+      logic [3:0][2:0] coarse_value;
+      reads_early      = d == 1;
+      phase_value      = phase;
+      pointer_value    = pointer;
+      base_value       = base;
+      seen_early_value = seen_early;
+      coarse_value     = coarse;
 
-    if (start || restart) begin
-      if (start)
-        phase_next = PHASE_FIRST;
-      else
-        phase_next = PHASE_DESCEND;
-      pointer_next    = 2'd0;
-      base_next       = 3'd0;
-      seen_early_next = 1'b0;
-    end else if (step)
-      case (phase)
-        PHASE_DESCEND:
-          if (at_bottom)
-            phase_next = PHASE_FIRST;
-          else
-            for (int s = 0; s < 4; s++)
-              if (coarse[s] != 3'd0)
-                coarse_value[s] = coarse[s] - 3'd1;
-
-        // the first decision after a start shows codes from before it
-        PHASE_FIRST:
-          phase_next = PHASE_RISE;
-
-        PHASE_RISE:
-          if (seen_early && !early) begin
-            phase_next = PHASE_CONFIRM;
-            for (int s = 0; s < 4; s++)
-              if (coarse[s] > base)
-                coarse_value[s] = coarse[s] - 3'd1;
-              else if (coarse[s] < base)
-                coarse_value[s] = coarse[s] + 3'd1;
-          end else begin
-            if (early && shared) begin
-              base_next       = coarse[0];
-              seen_early_next = 1'b1;
-            end
-            if (at_top) begin
-              phase_next = PHASE_RAN_OFF;
-            end else begin
+      if (start || restart[d]) begin
+        if (start)
+          phase_value = PHASE_FIRST;
+        else
+          phase_value = PHASE_DESCEND;
+        pointer_value    = 2'd0;
+        base_value       = 3'd0;
+        seen_early_value = 1'b0;
+      end else if (step)
+        case (phase)
+          PHASE_DESCEND:
+            if (at_bottom)
+              phase_value = PHASE_FIRST;
+            else
               for (int s = 0; s < 4; s++)
-                if (2'(s) == pointer)
+                if (coarse[s] != 3'd0)
+                  coarse_value[s] = coarse[s] - 3'd1;
+
+          // the first decision after a start shows codes from before it
+          PHASE_FIRST:
+            phase_value = PHASE_RISE;
+
+          PHASE_RISE:
+            if (seen_early && !reads_early) begin
+              phase_value = PHASE_CONFIRM;
+              for (int s = 0; s < 4; s++)
+                if (coarse[s] > base)
+                  coarse_value[s] = coarse[s] - 3'd1;
+                else if (coarse[s] < base)
                   coarse_value[s] = coarse[s] + 3'd1;
-              pointer_next = pointer + 2'd1;
-            end
-          end
-
-        PHASE_CONFIRM:
-          if (!at_base) begin
-            for (int s = 0; s < 4; s++)
-              if (coarse[s] > base)
-                coarse_value[s] = coarse[s] - 3'd1;
-              else if (coarse[s] < base)
-                coarse_value[s] = coarse[s] + 3'd1;
-          end else if (offset_ready) begin
-            if (early || base == 3'd0) begin
-              phase_next = PHASE_FOUND;
             end else begin
-              base_next    = base - 3'd1;
-              coarse_value = {4{base - 3'd1}};
+              if (reads_early && shared) begin
+                base_value       = coarse[0];
+                seen_early_value = 1'b1;
+              end
+              if (at_top) begin
+                phase_value = PHASE_RAN_OFF;
+              end else begin
+                for (int s = 0; s < 4; s++)
+                  if (2'(s) == pointer)
+                    coarse_value[s] = coarse[s] + 3'd1;
+                pointer_value = pointer + 2'd1;
+              end
             end
-          end
 
-        default: ;
-      endcase
-    coarse_next = coarse_value;
-  end
+          PHASE_CONFIRM:
+            if (!at_base) begin
+              for (int s = 0; s < 4; s++)
+                if (coarse[s] > base)
+                  coarse_value[s] = coarse[s] - 3'd1;
+                else if (coarse[s] < base)
+                  coarse_value[s] = coarse[s] + 3'd1;
+            end else if (offset_ready) begin
+              if (reads_early || base == 3'd0) begin
+                phase_value = PHASE_FOUND;
+              end else begin
+                base_value   = base - 3'd1;
+                coarse_value = {4{base - 3'd1}};
+              end
+            end
+
+          default: ;
+        endcase
+
+      phase_next[d]      = phase_value;
+      pointer_next[d]    = pointer_value;
+      base_next[d]       = base_value;
+      seen_early_next[d] = seen_early_value;
+      coarse_next[d]     = coarse_value;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -131,10 +150,10 @@ module yqs_coarse_search (
       base       <= 3'd0;
       seen_early <= 1'b0;
     end else begin
-      phase      <= phase_next;
-      pointer    <= pointer_next;
-      base       <= base_next;
-      seen_early <= seen_early_next;
+      phase      <= phase_next[early];
+      pointer    <= pointer_next[early];
+      base       <= base_next[early];
+      seen_early <= seen_early_next[early];
     end
 
   assign found   = phase == PHASE_FOUND;

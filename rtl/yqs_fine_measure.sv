@@ -1,16 +1,16 @@
 // Total fine count F: count up from an early count, split the last stride, then the mean of 16
 // tracking updates with k = 1
 module yqs_fine_measure (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       start,
-  input  logic       step,
-  input  logic       early,
-  input  logic [7:0] from,       // a count known to read early
-  output logic [7:0] total_next,
-  output logic [9:0] mean,       // two fractional bits
-  output logic       clamped,
-  output logic       done
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic            start,
+  input  logic            step,
+  input  logic            early,
+  input  logic [7:0]      from,         // a count known to read early
+  output logic [1:0][7:0] total_next,   // by decision, late then early
+  output logic [9:0]      mean,         // two fractional bits
+  output logic            clamped,
+  output logic            done
 );
 
   // A stride of 8 counts stays far inside the detector's late window, where a first trial of 128
@@ -24,15 +24,23 @@ module yqs_fine_measure (
     PHASE_TRACK = 2'd2
   } phase_t;
 
-  phase_t      phase, phase_next;
+  phase_t      phase;
   logic [7:0]  total;
-  logic [7:0]  low, low_next;        // highest count read early
-  logic [7:0]  high, high_next;      // lowest count read late
-  logic [7:0]  trial, trial_next;    // bit under test above low
-  logic [3:0]  updates, updates_next;
-  logic [11:0] sum, sum_next;
-  logic        clamped_next;
-  logic        done_next;
+  logic [7:0]  low;                  // highest count read early
+  logic [7:0]  high;                 // lowest count read late
+  logic [7:0]  trial;                // bit under test above low
+  logic [3:0]  updates;
+  logic [11:0] sum;
+
+  // next values by decision, late then early
+  phase_t           phase_next [2];
+  logic [1:0][7:0]  low_next;
+  logic [1:0][7:0]  high_next;
+  logic [1:0][7:0]  trial_next;
+  logic [1:0][3:0]  updates_next;
+  logic [1:0][11:0] sum_next;
+  logic [1:0]       clamped_next;
+  logic [1:0]       done_next;
 
   // largest of 4, 2 and 1 under `below` that still falls between the two counts, or 0
   function automatic logic [7:0] split(logic [7:0] early_at, logic [7:0] late_at,
@@ -46,89 +54,111 @@ module yqs_fine_measure (
       split = 8'd1;
   endfunction
 
-  // total_next feeds the sequencer's next-state logic and is written once per pass. Written twice,
-  // Icarus wakes the two blocks on each other's intermediate values and never leaves the time step.
-  always_comb begin
-    logic [7:0] total_value;
-    logic [7:0] bit_next;
-    total_value  = total;
-    phase_next   = phase;
-    low_next     = low;
-    high_next    = high;
-    trial_next   = trial;
-    updates_next = updates;
-    sum_next     = sum;
-    clamped_next = clamped;
-    done_next    = done;
-    bit_next     = 8'd0;
+  // Both outcomes of the decision are worked out from the registers, and the decision picks one at
+  // the flops. total_next feeds the sequencer's next-state logic and is written once per pass.
+  // Written twice, Icarus wakes the two blocks on each other's intermediate values and never leaves
+  // the time step.
+  always_comb
+    for (int d = 0; d < 2; d++) begin
+      logic        reads_early;
+      phase_t      phase_value;
+      logic [7:0]  total_value;
+      logic [7:0]  low_value;
+      logic [7:0]  high_value;
+      logic [7:0]  trial_value;
+      logic [3:0]  updates_value;
+      logic [11:0] sum_value;
+      logic        clamped_value;
+      logic        done_value;
+      logic [7:0]  bit_next;
+      reads_early   = d == 1;
+      phase_value   = phase;
+      total_value   = total;
+      low_value     = low;
+      high_value    = high;
+      trial_value   = trial;
+      updates_value = updates;
+      sum_value     = sum;
+      clamped_value = clamped;
+      done_value    = done;
+      bit_next      = 8'd0;
 
-    if (start) begin
-      // the start count reads early, so the first stride goes out at once
-      low_next     = from;
-      high_next    = TOTAL_TOP;
-      trial_next   = 8'd0;
-      updates_next = '0;
-      sum_next     = '0;
-      clamped_next = 1'b0;
-      done_next    = 1'b0;
-      if (from >= TOTAL_TOP) begin
-        phase_next  = PHASE_TRACK;
-        total_value = TOTAL_TOP;
-      end else begin
-        phase_next  = PHASE_COUNT;
-        total_value = (TOTAL_TOP - from < STRIDE) ? TOTAL_TOP : from + STRIDE;
-      end
-    end else if (step && !done)
-      case (phase)
-        PHASE_COUNT:
-          if (early) begin
-            low_next = total;
-            if (total == TOTAL_TOP)
-              phase_next = PHASE_TRACK;
-            else
-              total_value = (TOTAL_TOP - total < STRIDE) ? TOTAL_TOP : total + STRIDE;
-          end else begin
-            high_next = total;
-            bit_next  = split(low, total, 8'd8);
-            if (bit_next == 8'd0) begin
-              phase_next  = PHASE_TRACK;
-              total_value = low;
+      if (start) begin
+        // the start count reads early, so the first stride goes out at once
+        low_value     = from;
+        high_value    = TOTAL_TOP;
+        trial_value   = 8'd0;
+        updates_value = '0;
+        sum_value     = '0;
+        clamped_value = 1'b0;
+        done_value    = 1'b0;
+        if (from >= TOTAL_TOP) begin
+          phase_value = PHASE_TRACK;
+          total_value = TOTAL_TOP;
+        end else begin
+          phase_value = PHASE_COUNT;
+          total_value = (TOTAL_TOP - from < STRIDE) ? TOTAL_TOP : from + STRIDE;
+        end
+      end else if (step && !done)
+        case (phase)
+          PHASE_COUNT:
+            if (reads_early) begin
+              low_value = total;
+              if (total == TOTAL_TOP)
+                phase_value = PHASE_TRACK;
+              else
+                total_value = (TOTAL_TOP - total < STRIDE) ? TOTAL_TOP : total + STRIDE;
             end else begin
-              phase_next  = PHASE_SPLIT;
-              trial_next  = bit_next;
-              total_value = low + bit_next;
+              high_value = total;
+              bit_next   = split(low, total, 8'd8);
+              if (bit_next == 8'd0) begin
+                phase_value = PHASE_TRACK;
+                total_value = low;
+              end else begin
+                phase_value = PHASE_SPLIT;
+                trial_value = bit_next;
+                total_value = low + bit_next;
+              end
+            end
+
+          PHASE_SPLIT: begin
+            if (reads_early)
+              low_value = total;
+            else
+              high_value = total;
+            bit_next = split(low_value, high_value, trial);
+            if (bit_next == 8'd0) begin
+              phase_value = PHASE_TRACK;
+              total_value = low_value;
+            end else begin
+              trial_value = bit_next;
+              total_value = low_value + bit_next;
             end
           end
 
-        PHASE_SPLIT: begin
-          if (early)
-            low_next = total;
-          else
-            high_next = total;
-          bit_next = split(low_next, high_next, trial);
-          if (bit_next == 8'd0) begin
-            phase_next  = PHASE_TRACK;
-            total_value = low_next;
-          end else begin
-            trial_next  = bit_next;
-            total_value = low_next + bit_next;
+          default: begin
+            if (reads_early && total != TOTAL_TOP)
+              total_value = total + 8'd1;
+            else if (!reads_early && total != 8'd0)
+              total_value = total - 8'd1;
+            else
+              clamped_value = 1'b1;
+            sum_value     = sum + 12'(total_value);
+            updates_value = updates + 4'd1;
+            done_value    = updates == 4'd15;
           end
-        end
+        endcase
 
-        default: begin
-          if (early && total != TOTAL_TOP)
-            total_value = total + 8'd1;
-          else if (!early && total != 8'd0)
-            total_value = total - 8'd1;
-          else
-            clamped_next = 1'b1;
-          sum_next     = sum + 12'(total_value);
-          updates_next = updates + 4'd1;
-          done_next    = updates == 4'd15;
-        end
-      endcase
-    total_next = total_value;
-  end
+      phase_next[d]   = phase_value;
+      total_next[d]   = total_value;
+      low_next[d]     = low_value;
+      high_next[d]    = high_value;
+      trial_next[d]   = trial_value;
+      updates_next[d] = updates_value;
+      sum_next[d]     = sum_value;
+      clamped_next[d] = clamped_value;
+      done_next[d]    = done_value;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -142,15 +172,15 @@ module yqs_fine_measure (
       clamped <= 1'b0;
       done    <= 1'b0;
     end else begin
-      phase   <= phase_next;
-      total   <= total_next;
-      low     <= low_next;
-      high    <= high_next;
-      trial   <= trial_next;
-      updates <= updates_next;
-      sum     <= sum_next;
-      clamped <= clamped_next;
-      done    <= done_next;
+      phase   <= phase_next[early];
+      total   <= total_next[early];
+      low     <= low_next[early];
+      high    <= high_next[early];
+      trial   <= trial_next[early];
+      updates <= updates_next[early];
+      sum     <= sum_next[early];
+      clamped <= clamped_next[early];
+      done    <= done_next[early];
     end
 
   assign mean = sum[11:2];

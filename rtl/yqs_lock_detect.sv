@@ -13,8 +13,8 @@ module yqs_lock_detect (
   input  logic       clear,
   input  logic       decide,      // a decision counted in tracking
   input  logic       early,
-  input  logic       update,
-  input  logic       up,
+  input  logic [1:0] update,      // by decision, late then early
+  input  logic [1:0] up,          // by decision, late then early
   input  logic [3:0] window_sel,  // window of 4*(sel+1) updates
   input  logic [3:0] run_sel,     // loss run of 4*(sel+1) decisions
   output logic       locked,
@@ -24,7 +24,6 @@ module yqs_lock_detect (
 
   localparam logic [7:0] RUNAWAY_RUN = 8'd128;
 
-
   logic [5:0]        window_count;
   logic signed [7:0] balance;
   logic              spoiled;      // a one-sided run or saturation in this window
@@ -33,28 +32,83 @@ module yqs_lock_detect (
 
   logic [5:0]        window_last;
   logic [7:0]        run_limit;
-  logic signed [7:0] balance_next;
-  logic [7:0]        run_next;
-  logic              window_done;
-  logic              balanced;
-  logic              one_sided;
-  logic              falls;
 
-  assign window_last  = {window_sel, 2'b11};
-  assign run_limit    = {2'b0, run_sel, 2'b00} + 8'd4;
-  assign balance_next = balance + (up ? 8'sd1 : -8'sd1);
-  assign window_done  = update && window_count == window_last;
-  assign balanced     = balance_next >= -8'sd2 && balance_next <= 8'sd2;
+  // next values by decision, late then early
+  logic [1:0][5:0]   window_count_next;
+  logic [1:0][7:0]   balance_next;
+  logic [1:0]        spoiled_next;
+  logic [1:0][7:0]   run_next;
+  logic [1:0]        last_early_next;
+  logic [1:0]        locked_next;
+  logic [1:0]        lost_next;
+  logic [1:0]        runaway_next;
 
-  always_comb begin
-    if (run != 8'd0 && early == last_early)
-      run_next = (run == 8'd255) ? run : run + 8'd1;
-    else
-      run_next = 8'd1;
-  end
+  assign window_last = {window_sel, 2'b11};
+  assign run_limit   = {2'b0, run_sel, 2'b00} + 8'd4;
 
-  assign one_sided = decide && run_next >= run_limit;
-  assign falls     = one_sided;
+  // Both outcomes of the decision are worked out from the registers, clear included, so that the
+  // decision is the last select before the flops.
+  always_comb
+    for (int d = 0; d < 2; d++) begin
+      logic              reads_early;
+      logic signed [7:0] balance_moved;
+      logic [7:0]        run_counted;
+      logic              window_done;
+      logic              balanced;
+      logic              falls;
+      reads_early   = d == 1;
+      balance_moved = balance + (up[d] ? 8'sd1 : -8'sd1);
+      window_done   = update[d] && window_count == window_last;
+      balanced      = balance_moved >= -8'sd2 && balance_moved <= 8'sd2;
+      if (run != 8'd0 && reads_early == last_early)
+        run_counted = (run == 8'd255) ? run : run + 8'd1;
+      else
+        run_counted = 8'd1;
+      falls = decide && run_counted >= run_limit;
+
+      window_count_next[d] = window_count;
+      balance_next[d]      = balance;
+      spoiled_next[d]      = spoiled;
+      run_next[d]          = run;
+      last_early_next[d]   = last_early;
+      locked_next[d]       = locked;
+      lost_next[d]         = locked && falls;
+      runaway_next[d]      = decide && run_counted >= RUNAWAY_RUN;
+
+      if (decide) begin
+        run_next[d]        = run_counted;
+        last_early_next[d] = reads_early;
+      end
+
+      if (window_done) begin
+        window_count_next[d] = '0;
+        balance_next[d]      = '0;
+        spoiled_next[d]      = 1'b0;
+      end else begin
+        if (update[d]) begin
+          window_count_next[d] = window_count + 6'd1;
+          balance_next[d]      = balance_moved;
+        end
+        if (falls)
+          spoiled_next[d] = 1'b1;
+      end
+
+      if (falls)
+        locked_next[d] = 1'b0;
+      else if (window_done && balanced && !spoiled)
+        locked_next[d] = 1'b1;
+
+      if (clear) begin
+        window_count_next[d] = '0;
+        balance_next[d]      = '0;
+        spoiled_next[d]      = 1'b0;
+        run_next[d]          = '0;
+        last_early_next[d]   = 1'b0;
+        locked_next[d]       = 1'b0;
+        lost_next[d]         = 1'b0;
+        runaway_next[d]      = 1'b0;
+      end
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -66,41 +120,15 @@ module yqs_lock_detect (
       locked       <= 1'b0;
       lost         <= 1'b0;
       runaway      <= 1'b0;
-    end else if (clear) begin
-      window_count <= '0;
-      balance      <= '0;
-      spoiled      <= 1'b0;
-      run          <= '0;
-      last_early   <= 1'b0;
-      locked       <= 1'b0;
-      lost         <= 1'b0;
-      runaway      <= 1'b0;
     end else begin
-      lost    <= locked && falls;
-      runaway <= decide && run_next >= RUNAWAY_RUN;
-
-      if (decide) begin
-        run        <= run_next;
-        last_early <= early;
-      end
-
-      if (window_done) begin
-        window_count <= '0;
-        balance      <= '0;
-        spoiled      <= 1'b0;
-      end else begin
-        if (update) begin
-          window_count <= window_count + 6'd1;
-          balance      <= balance_next;
-        end
-        if (falls)
-          spoiled <= 1'b1;
-      end
-
-      if (falls)
-        locked <= 1'b0;
-      else if (window_done && balanced && !spoiled)
-        locked <= 1'b1;
+      window_count <= window_count_next[early];
+      balance      <= balance_next[early];
+      spoiled      <= spoiled_next[early];
+      run          <= run_next[early];
+      last_early   <= last_early_next[early];
+      locked       <= locked_next[early];
+      lost         <= lost_next[early];
+      runaway      <= runaway_next[early];
     end
 
 endmodule

@@ -94,10 +94,10 @@ module yqs_logic (
   );
 
   // sequencer
-  logic tracking;
-  logic decide;
-  logic update;
-  logic update_up;
+  logic       tracking;
+  logic       decide;
+  logic [1:0] update;      // by decision, late then early
+  logic [1:0] update_up;
 
   yqs_sequencer u_sequencer (
     .clk           (clk),

@@ -12,8 +12,27 @@ module yqs_offset_cal (
   output logic       at_end
 );
 
-  logic [4:0] trial_bit;   // bit under test, one-hot
-  logic       first;
+  logic [4:0]      trial_bit;   // bit under test, one-hot
+  logic            first;
+  logic [1:0][4:0] offset_next; // by decision0, late then early
+
+  // Both trial outcomes come from the registers, so that decision0 arrives at the last select
+  // before the flops.
+  always_comb
+    for (int d = 0; d < 2; d++) begin
+      offset_next[d] = offset;
+      if (load)
+        offset_next[d] = preset;
+      else if (start)
+        offset_next[d] = '0;
+      else if (step && !done) begin
+        // the first decision after the start shows codes from before it, so it only sets the MSB
+        if (first)
+          offset_next[d] = 5'b10000;
+        else
+          offset_next[d] = (d == 1 ? offset : offset & ~trial_bit) | (trial_bit >> 1);
+      end
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -21,26 +40,24 @@ module yqs_offset_cal (
       trial_bit <= '0;
       first     <= 1'b0;
       done      <= 1'b0;
-    end else if (load) begin
-      offset    <= preset;
-      trial_bit <= '0;
-      first     <= 1'b0;
-      done      <= 1'b1;
-    end else if (start) begin
-      offset    <= '0;
-      trial_bit <= '0;
-      first     <= 1'b1;
-      done      <= 1'b0;
-    end else if (step && !done) begin
-      // the first decision after the start shows codes from before it, so it only sets the MSB
-      if (first) begin
+    end else begin
+      offset <= offset_next[early];
+      if (load) begin
+        trial_bit <= '0;
         first     <= 1'b0;
-        trial_bit <= 5'b10000;
-        offset    <= 5'b10000;
-      end else begin
-        trial_bit <= trial_bit >> 1;
-        offset    <= (early ? offset : offset & ~trial_bit) | (trial_bit >> 1);
-        done      <= trial_bit[0];
+        done      <= 1'b1;
+      end else if (start) begin
+        trial_bit <= '0;
+        first     <= 1'b1;
+        done      <= 1'b0;
+      end else if (step && !done) begin
+        if (first) begin
+          first     <= 1'b0;
+          trial_bit <= 5'b10000;
+        end else begin
+          trial_bit <= trial_bit >> 1;
+          done      <= trial_bit[0];
+        end
       end
     end
 

@@ -43,8 +43,8 @@ module yqs_sequencer (
 
   output logic             tracking,
   output logic             decide,
-  output logic             update,
-  output logic             update_up
+  output logic [1:0]       update,       // by decision, late then early
+  output logic [1:0]       update_up
 );
 
   typedef enum logic [3:0] {
@@ -79,25 +79,38 @@ module yqs_sequencer (
   // A' is counted up from this far below A, which reads early under any drift that passes
   localparam logic [7:0] BACK_MARGIN  = 8'd16;
 
-  state_t          state, state_next;
-  cal_phase_t      cal_phase, cal_phase_next;
-  logic [3:0][2:0] coarse_next;
-  logic [3:0][5:0] fine_next;
-  logic [1:0]      pointer, pointer_next;
-  logic signed [3:0] votes, votes_next, votes_sum;
-  logic            active;
-  logic            settled;
-  logic            ran, ran_next;             // active since the last restart or preset
-  logic            step;
-  logic [9:0]      total_0, total_0_next;     // F at lock without the load, times 4
-  logic [9:0]      total_a, total_a_next;     // A, F before segment 0's step, times 4
-  logic [9:0]      total_b, total_b_next;     // B, F with segment 0 stepped, times 4
-  logic            clamped_a, clamped_a_next; // a clamp in any count of this calibration
-  logic            pending, pending_next;     // an exchange window's counts still to come
-  logic            pending_up, pending_up_next;
-  logic            cal_en_next;
-  logic            cal_failed_next;
-  logic [2:0]      fail_cause_next;
+  state_t            state;
+  cal_phase_t        cal_phase;
+  logic [1:0]        pointer;
+  logic signed [3:0] votes;
+  logic              active;
+  logic              settled;
+  logic              ran;         // active since the last restart or preset
+  logic              step;
+  logic [9:0]        total_0;     // F at lock without the load, times 4
+  logic [9:0]        total_a;     // A, F before segment 0's step, times 4
+  logic [9:0]        total_b;     // B, F with segment 0 stepped, times 4
+  logic              clamped_a;   // a clamp in any count of this calibration
+  logic              pending;     // an exchange window's counts still to come
+  logic              pending_up;
+
+  // next values by decision, late then early
+  state_t               state_next [2];
+  cal_phase_t           cal_phase_next [2];
+  logic [1:0][3:0][2:0] coarse_next;
+  logic [1:0][3:0][5:0] fine_next;
+  logic [1:0][1:0]      pointer_next;
+  logic [1:0][3:0]      votes_next;
+  logic [1:0]           ran_next;
+  logic [1:0][9:0]      total_0_next;
+  logic [1:0][9:0]      total_a_next;
+  logic [1:0][9:0]      total_b_next;
+  logic [1:0]           clamped_a_next;
+  logic [1:0]           pending_next;
+  logic [1:0]           pending_up_next;
+  logic [1:0]           cal_en_next;
+  logic [1:0]           cal_failed_next;
+  logic [1:0][2:0]      fail_cause_next;
 
   // reference activity
   // The clock stops with the reference, usually before ref_ok falls, so the stop is caught by a
@@ -140,11 +153,11 @@ module yqs_sequencer (
   );
 
   // coarse search
-  logic            search_start;
-  logic            search_restart;
-  logic [3:0][2:0] search_coarse_next;
-  logic            search_found;
-  logic            search_ran_off;
+  logic                 search_start;
+  logic [1:0]           search_restart;
+  logic [1:0][3:0][2:0] search_coarse_next;
+  logic                 search_found;
+  logic                 search_ran_off;
 
   yqs_coarse_search u_search (
     .clk          (clk),
@@ -161,13 +174,13 @@ module yqs_sequencer (
   );
 
   // total fine count
-  logic       measure_start;
-  logic [7:0] measure_from;
-  logic [7:0] total_next;
-  logic [9:0] total_mean;
-  logic       total_clamped;
-  logic       total_done;
-  logic       measuring;
+  logic            measure_start;
+  logic [7:0]      measure_from;
+  logic [1:0][7:0] total_next;
+  logic [9:0]      total_mean;
+  logic            total_clamped;
+  logic            total_done;
+  logic            measuring;
 
   assign measuring = state == STATE_ACQUIRE || (state == STATE_CALIBRATE && cal_phase != CAL_ARITH);
 
@@ -225,34 +238,38 @@ module yqs_sequencer (
   );
 
   // tracking step
-  logic            threshold_reached;
-  logic [3:0][2:0] track_coarse;
-  logic [3:0][5:0] track_fine;
-  logic [1:0]      track_pointer;
-  logic            track_exchange;
-  logic            track_saturated;
-  logic            track_up;
+  // The step and the vote count are built for both decisions. An exchange window's counts go the
+  // way of the decisions that asked for them.
+  logic [1:0]           track_up;
+  logic [1:0][3:0]      votes_sum;
+  logic [1:0]           threshold_reached;
+  logic [1:0][3:0][2:0] track_coarse;
+  logic [1:0][3:0][5:0] track_fine;
+  logic [1:0][1:0]      track_pointer;
+  logic [1:0]           track_exchange;
+  logic [1:0]           track_saturated;
 
-  // an exchange window's counts go the way of the decisions that asked for them
-  assign track_up = pending ? pending_up : decision;
+  for (genvar d = 0; d < 2; d++) begin : g_track
+    assign track_up[d] = pending ? pending_up : 1'(d);
 
-  yqs_track_step u_track (
-    .up              (track_up),
-    .pointer         (pointer),
-    .step_k          (step_k),
-    .exchange_counts (7'((9'(ratio) + 9'd2) >> 2)),
-    .coarse          (coarse),
-    .fine            (fine),
-    .coarse_next     (track_coarse),
-    .fine_next       (track_fine),
-    .pointer_next    (track_pointer),
-    .exchange        (track_exchange),
-    .saturated       (track_saturated)
-  );
+    yqs_track_step u_track (
+      .up              (track_up[d]),
+      .pointer         (pointer),
+      .step_k          (step_k),
+      .exchange_counts (7'((9'(ratio) + 9'd2) >> 2)),
+      .coarse          (coarse),
+      .fine            (fine),
+      .coarse_next     (track_coarse[d]),
+      .fine_next       (track_fine[d]),
+      .pointer_next    (track_pointer[d]),
+      .exchange        (track_exchange[d]),
+      .saturated       (track_saturated[d])
+    );
 
-  assign votes_sum         = votes + (decision ? 4'sd1 : -4'sd1);
-  assign threshold_reached = votes_sum == $signed({1'b0, threshold})
-                             || votes_sum == -$signed({1'b0, threshold});
+    assign votes_sum[d]         = votes + (d == 1 ? 4'sd1 : -4'sd1);
+    assign threshold_reached[d] = $signed(votes_sum[d]) == $signed({1'b0, threshold})
+                                  || $signed(votes_sum[d]) == -$signed({1'b0, threshold});
+  end
 
   // F dealt over the four segments, which then differ by at most one count
   function automatic logic [3:0][5:0] deal(logic [7:0] counts);
@@ -261,223 +278,234 @@ module yqs_sequencer (
   endfunction
 
   // next state and codes
-  always_comb begin
-    state_next       = state;
-    cal_phase_next   = cal_phase;
-    coarse_next      = coarse;
-    fine_next        = fine;
-    pointer_next     = pointer;
-    votes_next       = votes;
-    ran_next         = ran | active;
-    total_0_next     = total_0;
-    total_a_next     = total_a;
-    total_b_next     = total_b;
-    clamped_a_next   = clamped_a;
-    pending_next     = pending;
-    pending_up_next  = pending_up;
-    cal_failed_next  = cal_failed;
-    fail_cause_next  = fail_cause;
-    search_start     = 1'b0;
-    search_restart   = 1'b0;
-    offset_start     = 1'b0;
-    offset_load      = 1'b0;
-    measure_start    = 1'b0;
-    measure_from     = 8'd0;
-    arithmetic_start = 1'b0;
-    cal_load         = 1'b0;
-    decide           = 1'b0;
-    update           = 1'b0;
+  // Both outcomes of the decision are worked out from the registers, and the decision picks one at
+  // the flops. The controls of the search, the offset calibration, the fine count and the
+  // arithmetic do not depend on the decision, except the search's restart, and come out the same
+  // from both passes.
+  always_comb
+    for (int d = 0; d < 2; d++) begin
+      logic [3:0][2:0] coarse_value;
 
-    // A preset is taken even before the reference synchroniser has released, so that a write
-    // straight after reset is not lost. Everything else is frozen while the reference is away, and
-    // a stop seen after the sequence has run sends it back to the search with the codes held.
-    if (preset_write) begin
-      state_next   = STATE_RAMP;
-      pointer_next = 2'd0;
-      votes_next   = '0;
-      offset_load  = 1'b1;
-      ran_next     = active;
-    end else if (!active) begin
-      if (ran && enable && !manual && state != STATE_IDLE && state != STATE_FAIL) begin
-        state_next     = STATE_SEARCH;
-        search_restart = 1'b1;
-        votes_next     = '0;
-        ran_next       = 1'b0;
-      end
-    end else if (manual || state == STATE_RAMP) begin
-      // one coarse step per update towards the targets, fine codes at once
-      state_next   = STATE_RAMP;
-      pointer_next = 2'd0;
-      votes_next   = '0;
-      offset_load  = manual;
-      if (coarse == target_coarse && fine == target_fine) begin
-        if (!manual)
-          state_next = STATE_TRACK;
-      end else begin
-        for (int s = 0; s < 4; s++) begin
-          if (coarse[s] < target_coarse[s])
-            coarse_next[s] = coarse[s] + 3'd1;
-          else if (coarse[s] > target_coarse[s])
-            coarse_next[s] = coarse[s] - 3'd1;
-        end
-        fine_next = target_fine;
-      end
-    end else if (enable)
-      case (state)
-        STATE_IDLE: begin
-          state_next   = STATE_SEARCH;
-          search_start = 1'b1;
-          offset_start = 1'b1;
-          coarse_next  = '0;
-          fine_next    = '0;
-        end
+      coarse_value       = coarse;
+      state_next[d]      = state;
+      cal_phase_next[d]  = cal_phase;
+      fine_next[d]       = fine;
+      pointer_next[d]    = pointer;
+      votes_next[d]      = votes;
+      ran_next[d]        = ran | active;
+      total_0_next[d]    = total_0;
+      total_a_next[d]    = total_a;
+      total_b_next[d]    = total_b;
+      clamped_a_next[d]  = clamped_a;
+      pending_next[d]    = pending;
+      pending_up_next[d] = pending_up;
+      cal_failed_next[d] = cal_failed;
+      fail_cause_next[d] = fail_cause;
+      search_start       = 1'b0;
+      search_restart[d]  = 1'b0;
+      offset_start       = 1'b0;
+      offset_load        = 1'b0;
+      measure_start      = 1'b0;
+      measure_from       = 8'd0;
+      arithmetic_start   = 1'b0;
+      cal_load           = 1'b0;
+      decide             = 1'b0;
+      update[d]          = 1'b0;
 
-        STATE_SEARCH:
-          if (search_ran_off) begin
-            state_next      = STATE_FAIL;
-            cal_failed_next = 1'b1;
-            fail_cause_next = CAUSE_RAN_OFF;
-          end else if (search_found) begin
-            state_next    = STATE_ACQUIRE;
-            measure_start = 1'b1;
-            fine_next     = deal(total_next);
-          end else if (step) begin
-            coarse_next = search_coarse_next;
-            fine_next   = '0;
+      // A preset is taken even before the reference synchroniser has released, so that a write
+      // straight after reset is not lost. Everything else is frozen while the reference is away,
+      // and a stop seen after the sequence has run sends it back to the search with the codes
+      // held.
+      if (preset_write) begin
+        state_next[d]   = STATE_RAMP;
+        pointer_next[d] = 2'd0;
+        votes_next[d]   = '0;
+        offset_load     = 1'b1;
+        ran_next[d]     = active;
+      end else if (!active) begin
+        if (ran && enable && !manual && state != STATE_IDLE && state != STATE_FAIL) begin
+          state_next[d]     = STATE_SEARCH;
+          search_restart[d] = 1'b1;
+          votes_next[d]     = '0;
+          ran_next[d]       = 1'b0;
+        end
+      end else if (manual || state == STATE_RAMP) begin
+        // one coarse step per update towards the targets, fine codes at once
+        state_next[d]   = STATE_RAMP;
+        pointer_next[d] = 2'd0;
+        votes_next[d]   = '0;
+        offset_load     = manual;
+        if (coarse == target_coarse && fine == target_fine) begin
+          if (!manual)
+            state_next[d] = STATE_TRACK;
+        end else begin
+          for (int s = 0; s < 4; s++) begin
+            if (coarse[s] < target_coarse[s])
+              coarse_value[s] = coarse[s] + 3'd1;
+            else if (coarse[s] > target_coarse[s])
+              coarse_value[s] = coarse[s] - 3'd1;
+          end
+          fine_next[d] = target_fine;
+        end
+      end else if (enable)
+        case (state)
+          STATE_IDLE: begin
+            state_next[d] = STATE_SEARCH;
+            search_start  = 1'b1;
+            offset_start  = 1'b1;
+            coarse_value  = '0;
+            fine_next[d]  = '0;
           end
 
-        STATE_ACQUIRE: begin
-          fine_next = deal(total_next);
-          if (total_done) begin
-            // keep F_0 as A and step segment 0 down, or switch the load on and take A with it
-            state_next     = STATE_CALIBRATE;
-            total_0_next   = total_mean;
-            total_a_next   = total_mean;
-            clamped_a_next = total_clamped;
-            measure_start  = 1'b1;
-            measure_from   = mean_rounded;
-            if (step_down) begin
-              cal_phase_next = CAL_STEPPED;
-              coarse_next[0] = coarse[0] - 3'd1;
-            end else begin
-              cal_phase_next = CAL_BEFORE;
+          STATE_SEARCH:
+            if (search_ran_off) begin
+              state_next[d]      = STATE_FAIL;
+              cal_failed_next[d] = 1'b1;
+              fail_cause_next[d] = CAUSE_RAN_OFF;
+            end else if (search_found) begin
+              state_next[d] = STATE_ACQUIRE;
+              measure_start = 1'b1;
+              fine_next[d]  = deal(total_next[d]);
+            end else if (step) begin
+              coarse_value = search_coarse_next[d];
+              fine_next[d] = '0;
+            end
+
+          STATE_ACQUIRE: begin
+            fine_next[d] = deal(total_next[d]);
+            if (total_done) begin
+              // keep F_0 as A and step segment 0 down, or switch the load on and take A with it
+              state_next[d]     = STATE_CALIBRATE;
+              total_0_next[d]   = total_mean;
+              total_a_next[d]   = total_mean;
+              clamped_a_next[d] = total_clamped;
+              measure_start     = 1'b1;
+              measure_from      = mean_rounded;
+              if (step_down) begin
+                cal_phase_next[d] = CAL_STEPPED;
+                coarse_value[0]   = coarse[0] - 3'd1;
+              end else begin
+                cal_phase_next[d] = CAL_BEFORE;
+              end
             end
           end
-        end
 
-        STATE_CALIBRATE:
-          case (cal_phase)
-            // A with the load, then segment 0 up, counted again from the bottom
-            CAL_BEFORE: begin
-              fine_next = deal(total_next);
-              if (total_done) begin
-                cal_phase_next = CAL_STEPPED;
-                total_a_next   = total_mean;
-                clamped_a_next = clamped_a | total_clamped;
-                coarse_next[0] = coarse[0] + 3'd1;
-                measure_start  = 1'b1;
-                measure_from   = 8'd0;
-              end
-            end
-
-            // B, then segment 0 back
-            CAL_STEPPED: begin
-              fine_next = deal(total_next);
-              if (total_done) begin
-                cal_phase_next = CAL_BACK;
-                total_b_next   = total_mean;
-                clamped_a_next = clamped_a | total_clamped;
-                coarse_next[0] = coarse[1];
-                measure_start  = 1'b1;
-                measure_from   = back_from;
-              end
-            end
-
-            // A', then r, or another round from A' where the line moved between A and A'
-            CAL_BACK: begin
-              fine_next = deal(total_next);
-              if (total_done) begin
-                if (step_down)
-                  total_0_next = total_mean;
-                if (clamped_a || total_clamped
-                    || (!step_down && total_a < ratio_measured + UP_HEADROOM)) begin
-                  state_next      = STATE_FAIL;
-                  cal_phase_next  = CAL_ARITH;
-                  cal_failed_next = 1'b1;
-                  fail_cause_next = CAUSE_NO_FIT;
-                  fine_next       = deal(restored);
-                end else if (drift > DRIFT_LIMIT) begin
-                  cal_phase_next = CAL_STEPPED;
-                  total_a_next   = total_mean;
-                  measure_start  = 1'b1;
-                  if (step_down) begin
-                    coarse_next[0] = coarse[0] - 3'd1;
-                    measure_from   = mean_rounded;
-                  end else begin
-                    coarse_next[0] = coarse[0] + 3'd1;
-                    measure_from   = 8'd0;
-                  end
-                end else if (ratio_measured < RATIO_LOW || ratio_measured > RATIO_HIGH) begin
-                  state_next      = STATE_FAIL;
-                  cal_phase_next  = CAL_ARITH;
-                  cal_failed_next = 1'b1;
-                  fail_cause_next = CAUSE_RANGE;
-                  fine_next       = deal(restored);
-                end else begin
-                  // F_0 again, the last F without the load
-                  cal_phase_next   = CAL_ARITH;
-                  arithmetic_start = 1'b1;
-                  fine_next        = step_down ? deal(mean_rounded) : deal(restored);
+          STATE_CALIBRATE:
+            case (cal_phase)
+              // A with the load, then segment 0 up, counted again from the bottom
+              CAL_BEFORE: begin
+                fine_next[d] = deal(total_next[d]);
+                if (total_done) begin
+                  cal_phase_next[d] = CAL_STEPPED;
+                  total_a_next[d]   = total_mean;
+                  clamped_a_next[d] = clamped_a | total_clamped;
+                  coarse_value[0]   = coarse[0] + 3'd1;
+                  measure_start     = 1'b1;
+                  measure_from      = 8'd0;
                 end
               end
-            end
 
-            default:
-              if (arithmetic_done) begin
-                state_next   = STATE_TRACK;
-                cal_load     = 1'b1;
-                pointer_next = restored[1:0];
-                votes_next   = '0;
+              // B, then segment 0 back
+              CAL_STEPPED: begin
+                fine_next[d] = deal(total_next[d]);
+                if (total_done) begin
+                  cal_phase_next[d] = CAL_BACK;
+                  total_b_next[d]   = total_mean;
+                  clamped_a_next[d] = clamped_a | total_clamped;
+                  coarse_value[0]   = coarse[1];
+                  measure_start     = 1'b1;
+                  measure_from      = back_from;
+                end
               end
-          endcase
 
-        // A run that long, or a line held at an end, may sit past the late window, where
-        // tracking would walk it to two periods, so we search again.
-        STATE_TRACK:
-          if (runaway) begin
-            state_next     = STATE_SEARCH;
-            search_restart = 1'b1;
-            votes_next     = '0;
-          end else if (step) begin
-            decide = 1'b1;
-            if (pending || threshold_reached) begin
-              votes_next = '0;
-              if (track_exchange) begin
-                coarse_next     = track_coarse;
-                fine_next       = track_fine;
-                pending_next    = 1'b1;
-                pending_up_next = track_up;
-              end else if (track_saturated) begin
-                state_next     = STATE_SEARCH;
-                search_restart = 1'b1;
+              // A', then r, or another round from A' where the line moved between A and A'
+              CAL_BACK: begin
+                fine_next[d] = deal(total_next[d]);
+                if (total_done) begin
+                  if (step_down)
+                    total_0_next[d] = total_mean;
+                  if (clamped_a || total_clamped
+                      || (!step_down && total_a < ratio_measured + UP_HEADROOM)) begin
+                    state_next[d]      = STATE_FAIL;
+                    cal_phase_next[d]  = CAL_ARITH;
+                    cal_failed_next[d] = 1'b1;
+                    fail_cause_next[d] = CAUSE_NO_FIT;
+                    fine_next[d]       = deal(restored);
+                  end else if (drift > DRIFT_LIMIT) begin
+                    cal_phase_next[d] = CAL_STEPPED;
+                    total_a_next[d]   = total_mean;
+                    measure_start     = 1'b1;
+                    if (step_down) begin
+                      coarse_value[0] = coarse[0] - 3'd1;
+                      measure_from    = mean_rounded;
+                    end else begin
+                      coarse_value[0] = coarse[0] + 3'd1;
+                      measure_from    = 8'd0;
+                    end
+                  end else if (ratio_measured < RATIO_LOW || ratio_measured > RATIO_HIGH) begin
+                    state_next[d]      = STATE_FAIL;
+                    cal_phase_next[d]  = CAL_ARITH;
+                    cal_failed_next[d] = 1'b1;
+                    fail_cause_next[d] = CAUSE_RANGE;
+                    fine_next[d]       = deal(restored);
+                  end else begin
+                    // F_0 again, the last F without the load
+                    cal_phase_next[d] = CAL_ARITH;
+                    arithmetic_start  = 1'b1;
+                    fine_next[d]      = step_down ? deal(mean_rounded) : deal(restored);
+                  end
+                end
+              end
+
+              default:
+                if (arithmetic_done) begin
+                  state_next[d]   = STATE_TRACK;
+                  cal_load        = 1'b1;
+                  pointer_next[d] = restored[1:0];
+                  votes_next[d]   = '0;
+                end
+            endcase
+
+          // A run that long, or a line held at an end, may sit past the late window, where
+          // tracking would walk it to two periods, so we search again.
+          STATE_TRACK:
+            if (runaway) begin
+              state_next[d]     = STATE_SEARCH;
+              search_restart[d] = 1'b1;
+              votes_next[d]     = '0;
+            end else if (step) begin
+              decide = 1'b1;
+              if (pending || threshold_reached[d]) begin
+                votes_next[d] = '0;
+                if (track_exchange[d]) begin
+                  coarse_value       = track_coarse[d];
+                  fine_next[d]       = track_fine[d];
+                  pending_next[d]    = 1'b1;
+                  pending_up_next[d] = track_up[d];
+                end else if (track_saturated[d]) begin
+                  state_next[d]     = STATE_SEARCH;
+                  search_restart[d] = 1'b1;
+                end else begin
+                  update[d]       = 1'b1;
+                  coarse_value    = track_coarse[d];
+                  fine_next[d]    = track_fine[d];
+                  pointer_next[d] = track_pointer[d];
+                  pending_next[d] = 1'b0;
+                end
               end else begin
-                update       = 1'b1;
-                coarse_next  = track_coarse;
-                fine_next    = track_fine;
-                pointer_next = track_pointer;
-                pending_next = 1'b0;
+                votes_next[d] = votes_sum[d];
               end
-            end else begin
-              votes_next = votes_sum;
             end
-          end
 
-        default: ;
-      endcase
+          default: ;
+        endcase
 
-    // the load is on for both counts of a step-up calibration and the step between them
-    cal_en_next = state_next == STATE_CALIBRATE && !step_down && cal_phase_next != CAL_ARITH;
-  end
+      // the load is on for both counts of a step-up calibration and the step between them
+      cal_en_next[d]  = state_next[d] == STATE_CALIBRATE && !step_down
+                        && cal_phase_next[d] != CAL_ARITH;
+      pending_next[d] = state_next[d] == STATE_TRACK && pending_next[d];
+      coarse_next[d]  = coarse_value;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -498,22 +526,22 @@ module yqs_sequencer (
       cal_failed <= 1'b0;
       fail_cause <= '0;
     end else begin
-      state      <= state_next;
-      cal_phase  <= cal_phase_next;
-      coarse     <= coarse_next;
-      fine       <= fine_next;
-      pointer    <= pointer_next;
-      votes      <= votes_next;
-      ran        <= ran_next;
-      total_0    <= total_0_next;
-      total_a    <= total_a_next;
-      total_b    <= total_b_next;
-      clamped_a  <= clamped_a_next;
-      pending    <= state_next == STATE_TRACK && pending_next;
-      pending_up <= pending_up_next;
-      cal_en     <= cal_en_next;
-      cal_failed <= cal_failed_next;
-      fail_cause <= fail_cause_next;
+      state      <= state_next[decision];
+      cal_phase  <= cal_phase_next[decision];
+      coarse     <= coarse_next[decision];
+      fine       <= fine_next[decision];
+      pointer    <= pointer_next[decision];
+      votes      <= votes_next[decision];
+      ran        <= ran_next[decision];
+      total_0    <= total_0_next[decision];
+      total_a    <= total_a_next[decision];
+      total_b    <= total_b_next[decision];
+      clamped_a  <= clamped_a_next[decision];
+      pending    <= pending_next[decision];
+      pending_up <= pending_up_next[decision];
+      cal_en     <= cal_en_next[decision];
+      cal_failed <= cal_failed_next[decision];
+      fail_cause <= fail_cause_next[decision];
     end
 
   assign state_code = state;
