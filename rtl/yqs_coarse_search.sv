@@ -143,6 +143,7 @@ module yqs_coarse_search (
       coarse_next[d]     = coarse_value;
     end
 
+  // decision select in gates, as in the sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase      <= PHASE_IDLE;
@@ -150,10 +151,10 @@ module yqs_coarse_search (
       base       <= 3'd0;
       seen_early <= 1'b0;
     end else begin
-      phase      <= phase_next[early];
-      pointer    <= pointer_next[early];
-      base       <= base_next[early];
-      seen_early <= seen_early_next[early];
+      phase      <= phase_t'(phase_next[1] & {3{early}} | phase_next[0] & {3{!early}});
+      pointer    <= pointer_next[1] & {2{early}} | pointer_next[0] & {2{!early}};
+      base       <= base_next[1] & {3{early}} | base_next[0] & {3{!early}};
+      seen_early <= seen_early_next[1] & early | seen_early_next[0] & !early;
     end
 
   assign found   = phase == PHASE_FOUND;

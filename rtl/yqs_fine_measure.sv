@@ -160,6 +160,7 @@ module yqs_fine_measure (
       done_next[d]    = done_value;
     end
 
+  // decision select in gates, as in the sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase   <= PHASE_COUNT;
@@ -172,15 +173,15 @@ module yqs_fine_measure (
       clamped <= 1'b0;
       done    <= 1'b0;
     end else begin
-      phase   <= phase_next[early];
-      total   <= total_next[early];
-      low     <= low_next[early];
-      high    <= high_next[early];
-      trial   <= trial_next[early];
-      updates <= updates_next[early];
-      sum     <= sum_next[early];
-      clamped <= clamped_next[early];
-      done    <= done_next[early];
+      phase   <= phase_t'(phase_next[1] & {2{early}} | phase_next[0] & {2{!early}});
+      total   <= total_next[1] & {8{early}} | total_next[0] & {8{!early}};
+      low     <= low_next[1] & {8{early}} | low_next[0] & {8{!early}};
+      high    <= high_next[1] & {8{early}} | high_next[0] & {8{!early}};
+      trial   <= trial_next[1] & {8{early}} | trial_next[0] & {8{!early}};
+      updates <= updates_next[1] & {4{early}} | updates_next[0] & {4{!early}};
+      sum     <= sum_next[1] & {12{early}} | sum_next[0] & {12{!early}};
+      clamped <= clamped_next[1] & early | clamped_next[0] & !early;
+      done    <= done_next[1] & early | done_next[0] & !early;
     end
 
   assign mean = sum[11:2];

@@ -110,6 +110,7 @@ module yqs_lock_detect (
       end
     end
 
+  // decision select in gates, as in the sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       window_count <= '0;
@@ -121,14 +122,14 @@ module yqs_lock_detect (
       lost         <= 1'b0;
       runaway      <= 1'b0;
     end else begin
-      window_count <= window_count_next[early];
-      balance      <= balance_next[early];
-      spoiled      <= spoiled_next[early];
-      run          <= run_next[early];
-      last_early   <= last_early_next[early];
-      locked       <= locked_next[early];
-      lost         <= lost_next[early];
-      runaway      <= runaway_next[early];
+      window_count <= window_count_next[1] & {6{early}} | window_count_next[0] & {6{!early}};
+      balance      <= balance_next[1] & {8{early}} | balance_next[0] & {8{!early}};
+      spoiled      <= spoiled_next[1] & early | spoiled_next[0] & !early;
+      run          <= run_next[1] & {8{early}} | run_next[0] & {8{!early}};
+      last_early   <= last_early_next[1] & early | last_early_next[0] & !early;
+      locked       <= locked_next[1] & early | locked_next[0] & !early;
+      lost         <= lost_next[1] & early | lost_next[0] & !early;
+      runaway      <= runaway_next[1] & early | runaway_next[0] & !early;
     end
 
 endmodule

@@ -34,6 +34,7 @@ module yqs_offset_cal (
       end
     end
 
+  // decision select in gates, as in the sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       offset    <= '0;
@@ -41,7 +42,7 @@ module yqs_offset_cal (
       first     <= 1'b0;
       done      <= 1'b0;
     end else begin
-      offset <= offset_next[early];
+      offset <= offset_next[1] & {5{early}} | offset_next[0] & {5{!early}};
       if (load) begin
         trial_bit <= '0;
         first     <= 1'b0;

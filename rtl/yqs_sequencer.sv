@@ -507,6 +507,9 @@ module yqs_sequencer (
       coarse_next[d]  = coarse_value;
     end
 
+  // The decision picks between the two next values with gates rather than a mux. Synthesis folds
+  // a mux with hold terms under it into a clock enable, which the decision then reaches only
+  // through the enable's deepest gates.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state      <= STATE_IDLE;
@@ -526,22 +529,23 @@ module yqs_sequencer (
       cal_failed <= 1'b0;
       fail_cause <= '0;
     end else begin
-      state      <= state_next[decision];
-      cal_phase  <= cal_phase_next[decision];
-      coarse     <= coarse_next[decision];
-      fine       <= fine_next[decision];
-      pointer    <= pointer_next[decision];
-      votes      <= votes_next[decision];
-      ran        <= ran_next[decision];
-      total_0    <= total_0_next[decision];
-      total_a    <= total_a_next[decision];
-      total_b    <= total_b_next[decision];
-      clamped_a  <= clamped_a_next[decision];
-      pending    <= pending_next[decision];
-      pending_up <= pending_up_next[decision];
-      cal_en     <= cal_en_next[decision];
-      cal_failed <= cal_failed_next[decision];
-      fail_cause <= fail_cause_next[decision];
+      state      <= state_t'(state_next[1] & {4{decision}} | state_next[0] & {4{!decision}});
+      cal_phase  <= cal_phase_t'(cal_phase_next[1] & {2{decision}}
+                                 | cal_phase_next[0] & {2{!decision}});
+      coarse     <= coarse_next[1] & {12{decision}} | coarse_next[0] & {12{!decision}};
+      fine       <= fine_next[1] & {24{decision}} | fine_next[0] & {24{!decision}};
+      pointer    <= pointer_next[1] & {2{decision}} | pointer_next[0] & {2{!decision}};
+      votes      <= votes_next[1] & {4{decision}} | votes_next[0] & {4{!decision}};
+      ran        <= ran_next[1] & decision | ran_next[0] & !decision;
+      total_0    <= total_0_next[1] & {10{decision}} | total_0_next[0] & {10{!decision}};
+      total_a    <= total_a_next[1] & {10{decision}} | total_a_next[0] & {10{!decision}};
+      total_b    <= total_b_next[1] & {10{decision}} | total_b_next[0] & {10{!decision}};
+      clamped_a  <= clamped_a_next[1] & decision | clamped_a_next[0] & !decision;
+      pending    <= pending_next[1] & decision | pending_next[0] & !decision;
+      pending_up <= pending_up_next[1] & decision | pending_up_next[0] & !decision;
+      cal_en     <= cal_en_next[1] & decision | cal_en_next[0] & !decision;
+      cal_failed <= cal_failed_next[1] & decision | cal_failed_next[0] & !decision;
+      fail_cause <= fail_cause_next[1] & {3{decision}} | fail_cause_next[0] & {3{!decision}};
     end
 
   assign state_code = state;
