@@ -1031,7 +1031,26 @@ Decision timing into the logic
    -10 ns. Taking the decision earlier does not help, because an earlier reference edge sees the
    codes from before the last window, which adds a logic cycle to the loop and breaks the search's
    and calibration's assumptions. The logic must instead compute both outcomes of each decision from
-   its registers and let the decision only select between them. The row is listed until then.
+   its registers and let the decision only select between them.
+
+   The logic now does so. Every register whose next value depends on decision or decision0 has
+   both next values worked out from the registers, and the decision picks one at the flop. The
+   sequencer hands the lock detector and the search both versions of the signals they take from
+   it, and the tracking step is built twice. ``make logic-equivalence EQUIVALENCE_BASE=30888d5``
+   proves the logic equal to commit 30888d5's in Yosys, by induction over every signal of the same
+   name from reset, and the logic bench prints the same lines as before.
+
+   In the first run of ``python3 flow/run.py``, at commit 4e27877, the setup slack was -1.921 ns at
+   the slow corner and +0.826 ns at the fast one, hold +0.094 ns, with no routing violations and
+   7,881 cells. The decision paths were at -1.735 ns, because Yosys had folded each flop's select
+   and hold terms into a clock enable that the decision reached only through its deepest gates. At
+   commit 2437521 the select is written as gates, which keeps the enables out. That run gave
+   -2.327 ns and +0.681 ns, hold +0.119 ns, no routing violations and 8,434 cells, but ABC had
+   again put the decision several gates deep (-1.750 ns to the fine codes), since it times every
+   input from the clock edge. The worst paths now run between registers. These are the measured
+   means into the fine codes, the sequencer's state into the codes and the fine step calculation's
+   ripple adders, at about -2.3 ns, -1.7 ns and -1.7 ns. They were there at 30888d5 as well,
+   hidden behind the decision, at -1.15 ns, -0.97 ns and -0.53 ns. The row stays listed.
 
 Simulation cost
 ---------------
