@@ -36,3 +36,10 @@ export TNS_END_PERCENT    = 100
 
 # routing
 export OR_SEED = 1
+
+# clock tree
+# The clock is at most 68.75 MHz, so small clock buffers and larger sink clusters keep the tree's
+# switched capacitance down without costing skew that matters at this period.
+export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE     = 30
+export CTS_CLUSTER_DIAMETER = 100
