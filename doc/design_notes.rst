@@ -1021,13 +1021,34 @@ Power bench
    68 uW of its 85 uW, and the vref divider 17 uW. The spine drew 1.76 mW.
 
 Logic power
-   The routed logic draws 2.98 mW at tt with 250 locked clocks of activity, against 0.6 mW in the
-   plan, so the total comes to about 5.3 mW against the 4 mW row. Of it, 1.21 mW is the internal
-   power of 473 flip-flops clocked on every cycle (their outputs hardly move in lock) and 1.35 mW the
-   clock tree (63 clkbuf_16 among its buffers). Most of the registers (the search, the fine
-   measurement, the step calculation and the offset calibration) hold still in tracking, so gating
-   their clocks and building the tree from smaller buffers are the next steps. Until then the row
-   is listed in ``signoff/pending``.
+   The routed logic drew 2.98 mW at tt with 250 locked clocks of activity in a first run, and
+   3.08 mW in the power bench of the ``.ci/run`` of commit 30888d5, against 0.6 mW in the plan. Of
+   the first figure, 1.21 mW was the internal power of 473 flip-flops clocked on every cycle (their
+   outputs hardly move in lock) and 1.35 mW the clock tree (63 clkbuf_16 among its buffers). Most
+   registers hold still in tracking, so the fine step calculator (160 flops) and the register file
+   (118 flops) now have their clock gated by the kit's latch-and-AND cell, and the tree is built
+   from clkbuf_4 and clkbuf_8. The simulation model of the gate latches its enable while clk is
+   low, so the loop model now settles a register write's pins before the clock edge, as they are
+   on the chip. The logic bench prints the same lines with the gates as without them.
+
+   With the gates, the smaller clock tree and the decision select, all at commit c831403, the
+   routed logic drew 1.36 mW in OpenSTA with the same locked activity (sequential 0.52, logic
+   gates 0.41 and clock 0.42 mW), a run of ``python3 flow/run.py`` and ``flow/logic_power.py``
+   outside CI. The three changes went into one flow run, so their shares are not separated. With
+   the other blocks as in the power bench of commit 30888d5 that comes to about 4.7 mW against
+   4 mW. About 190 flops still see every clock, among them the fine measurement, the search and
+   the offset calibration, which hold still in tracking and are the next to gate.
+
+Line power
+   In the same power bench the line drew 1.88 mW from vline and 0.75 mW from vdd with the
+   extracted segment, against 1.30 and 0.27 mW for the schematic, so line and ref_buf took
+   3.10 mW against their 2.4 mW share. Of the line's vdd current, 94% flows in the three
+   reference periods of the load window. It is the code registers' clock gates and bits, which
+   load in every logic cycle's window whether or not the codes changed, with the drawn gclk and
+   gclkb wires of about 110 fF a phase in each segment. Only the codes' changes need a load, and in
+   tracking they change once in several cycles, so a load enable from the logic for each segment
+   would take most of that 0.70 mW away. It needs a new logic output and a gate on each segment's
+   window and is not built yet.
 
 Decision timing into the logic
    The flow first closed with every input given 20% of the period, which left -0.957 ns of setup
@@ -1071,6 +1092,14 @@ Flow stopped under make -j6
    fresh run stopped on a missing floorplan SDC, because its targets are not written to run in
    parallel. ``flow/run.py`` now drops the parent's make flags. No ``.ci/run`` has passed since the
    ripple, power, bias and flow benches went in, so their wall times inside CI are not known yet.
+
+CI with the ripple, power and flow benches
+   ``.ci/run`` on a clean clone of commit 30888d5 failed after 55 minutes. The ripple bench stopped
+   at ss on its own residual check (see "Ripple runs apart at ss"), and two flows and a helper
+   worktree's runs beside it took memory enough that the kernel stopped the ff loop bench's
+   ngspice (3.2 GB) for want of it, so ``.ci/run`` is run with nothing else on the machine. Of its
+   benches, the flow took 1,339 s, the power bench 906 s, the ripple bench 910 s at tt and
+   1,173 s at ff, and the tt loop bench 2,289 s. The signoff run's rows took 3,239 s in all.
 
 CI over its time with the limit-cycle runs
    ``.ci/run`` on a clean clone of commit 2469e37 was stopped after 45 minutes: the block
