@@ -343,8 +343,10 @@ not been run at. A second review then read the revised plan. The plan was fixed 
      - puts the power row at risk
      - Eight taps; 2.4 mW for line and ref_buf at tt.
      - Power bench at tt, 500 MHz, on the extracted segment, each block's supply probed (the spine
-       left out), beside the plan's shares. Line and ref_buf came to 2.03 mW in its first run; the
-       logic is over its share and the row is listed. Before it, the loop bench's supply probe on the extracted segment read the whole loop's vline current at tt and 500 MHz (the datasheet gives the figure
+       left out), beside the plan's shares. Line and ref_buf came to 2.03 mW in its first run on
+       the schematic segment and 3.10 mW with the extracted one in the ``.ci/run`` of commit
+       30888d5, where the code registers' loads in every window take 0.70 mW of vdd; the logic is
+       over its share too, and the row is listed. Before it, the loop bench's supply probe on the extracted segment read the whole loop's vline current at tt and 500 MHz (the datasheet gives the figure
        of the ``.ci/run`` it names; 1.488 mA, 2.68 mW from the 1.8 V vddl, in the signoff run of the
        first drawing's commit), against 1.388 mA on the schematic without wires; the line and
        ref_buf alone are over the 2.4 mW budget once ref_buf's own share is added (design notes,
@@ -515,8 +517,9 @@ signoff/yqs_segment.toml``), as each row says.
        reach the logic one reference period (1.82 ns at 550 MHz) before clk rises, while their paths
        through the sequencer's next-state logic take about 12.5 ns at the slow corner.
      - breaks the logic's setup row
-     - Not fixed yet. An earlier reference edge would see the codes from before the last window and
-       add a logic cycle to the loop, so the logic must compute both outcomes of each decision from
-       its registers and let the decision select between them.
+     - An earlier reference edge would see the codes from before the last window and add a logic
+       cycle to the loop, so the logic now computes both outcomes of each decision from its
+       registers and lets the decision select between them, proven equal to the earlier logic in
+       Yosys. The slack is still negative, on register paths and on the select's depth.
      - Flow bench (``flow.setup_slack_ns``) with the port delays set from the divider's timing;
        listed in ``signoff/pending``.
