@@ -143,7 +143,40 @@ module yqs_coarse_search (
       coarse_next[d]     = coarse_value;
     end
 
-  // decision select in gates, as in the sequencer
+  // decision select, as in the sequencer
+  logic [$bits(phase)-1:0] phase_selected;
+  logic [$bits(pointer)-1:0] pointer_selected;
+  logic [$bits(base)-1:0] base_selected;
+  logic [$bits(seen_early)-1:0] seen_early_selected;
+
+  yqs_decision_select #(.WIDTH($bits(phase))) u_phase_select (
+    .decision (early),
+    .late     (phase_next[0]),
+    .early    (phase_next[1]),
+    .selected (phase_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(pointer))) u_pointer_select (
+    .decision (early),
+    .late     (pointer_next[0]),
+    .early    (pointer_next[1]),
+    .selected (pointer_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(base))) u_base_select (
+    .decision (early),
+    .late     (base_next[0]),
+    .early    (base_next[1]),
+    .selected (base_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(seen_early))) u_seen_early_select (
+    .decision (early),
+    .late     (seen_early_next[0]),
+    .early    (seen_early_next[1]),
+    .selected (seen_early_selected)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase      <= PHASE_IDLE;
@@ -151,10 +184,10 @@ module yqs_coarse_search (
       base       <= 3'd0;
       seen_early <= 1'b0;
     end else begin
-      phase      <= phase_t'(phase_next[1] & {3{early}} | phase_next[0] & {3{!early}});
-      pointer    <= pointer_next[1] & {2{early}} | pointer_next[0] & {2{!early}};
-      base       <= base_next[1] & {3{early}} | base_next[0] & {3{!early}};
-      seen_early <= seen_early_next[1] & early | seen_early_next[0] & !early;
+      phase      <= phase_t'(phase_selected);
+      pointer    <= pointer_selected;
+      base       <= base_selected;
+      seen_early <= seen_early_selected;
     end
 
   assign found   = phase == PHASE_FOUND;

@@ -160,7 +160,80 @@ module yqs_fine_measure (
       done_next[d]    = done_value;
     end
 
-  // decision select in gates, as in the sequencer
+  // decision select, as in the sequencer
+  logic [$bits(phase)-1:0] phase_selected;
+  logic [$bits(total)-1:0] total_selected;
+  logic [$bits(low)-1:0] low_selected;
+  logic [$bits(high)-1:0] high_selected;
+  logic [$bits(trial)-1:0] trial_selected;
+  logic [$bits(updates)-1:0] updates_selected;
+  logic [$bits(sum)-1:0] sum_selected;
+  logic [$bits(clamped)-1:0] clamped_selected;
+  logic [$bits(done)-1:0] done_selected;
+
+  yqs_decision_select #(.WIDTH($bits(phase))) u_phase_select (
+    .decision (early),
+    .late     (phase_next[0]),
+    .early    (phase_next[1]),
+    .selected (phase_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(total))) u_total_select (
+    .decision (early),
+    .late     (total_next[0]),
+    .early    (total_next[1]),
+    .selected (total_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(low))) u_low_select (
+    .decision (early),
+    .late     (low_next[0]),
+    .early    (low_next[1]),
+    .selected (low_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(high))) u_high_select (
+    .decision (early),
+    .late     (high_next[0]),
+    .early    (high_next[1]),
+    .selected (high_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(trial))) u_trial_select (
+    .decision (early),
+    .late     (trial_next[0]),
+    .early    (trial_next[1]),
+    .selected (trial_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(updates))) u_updates_select (
+    .decision (early),
+    .late     (updates_next[0]),
+    .early    (updates_next[1]),
+    .selected (updates_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(sum))) u_sum_select (
+    .decision (early),
+    .late     (sum_next[0]),
+    .early    (sum_next[1]),
+    .selected (sum_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(clamped))) u_clamped_select (
+    .decision (early),
+    .late     (clamped_next[0]),
+    .early    (clamped_next[1]),
+    .selected (clamped_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(done))) u_done_select (
+    .decision (early),
+    .late     (done_next[0]),
+    .early    (done_next[1]),
+    .selected (done_selected)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase   <= PHASE_COUNT;
@@ -173,15 +246,15 @@ module yqs_fine_measure (
       clamped <= 1'b0;
       done    <= 1'b0;
     end else begin
-      phase   <= phase_t'(phase_next[1] & {2{early}} | phase_next[0] & {2{!early}});
-      total   <= total_next[1] & {8{early}} | total_next[0] & {8{!early}};
-      low     <= low_next[1] & {8{early}} | low_next[0] & {8{!early}};
-      high    <= high_next[1] & {8{early}} | high_next[0] & {8{!early}};
-      trial   <= trial_next[1] & {8{early}} | trial_next[0] & {8{!early}};
-      updates <= updates_next[1] & {4{early}} | updates_next[0] & {4{!early}};
-      sum     <= sum_next[1] & {12{early}} | sum_next[0] & {12{!early}};
-      clamped <= clamped_next[1] & early | clamped_next[0] & !early;
-      done    <= done_next[1] & early | done_next[0] & !early;
+      phase   <= phase_t'(phase_selected);
+      total   <= total_selected;
+      low     <= low_selected;
+      high    <= high_selected;
+      trial   <= trial_selected;
+      updates <= updates_selected;
+      sum     <= sum_selected;
+      clamped <= clamped_selected;
+      done    <= done_selected;
     end
 
   assign mean = sum[11:2];

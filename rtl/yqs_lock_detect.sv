@@ -110,7 +110,72 @@ module yqs_lock_detect (
       end
     end
 
-  // decision select in gates, as in the sequencer
+  // decision select, as in the sequencer
+  logic [$bits(window_count)-1:0] window_count_selected;
+  logic [$bits(balance)-1:0] balance_selected;
+  logic [$bits(spoiled)-1:0] spoiled_selected;
+  logic [$bits(run)-1:0] run_selected;
+  logic [$bits(last_early)-1:0] last_early_selected;
+  logic [$bits(locked)-1:0] locked_selected;
+  logic [$bits(lost)-1:0] lost_selected;
+  logic [$bits(runaway)-1:0] runaway_selected;
+
+  yqs_decision_select #(.WIDTH($bits(window_count))) u_window_count_select (
+    .decision (early),
+    .late     (window_count_next[0]),
+    .early    (window_count_next[1]),
+    .selected (window_count_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(balance))) u_balance_select (
+    .decision (early),
+    .late     (balance_next[0]),
+    .early    (balance_next[1]),
+    .selected (balance_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(spoiled))) u_spoiled_select (
+    .decision (early),
+    .late     (spoiled_next[0]),
+    .early    (spoiled_next[1]),
+    .selected (spoiled_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(run))) u_run_select (
+    .decision (early),
+    .late     (run_next[0]),
+    .early    (run_next[1]),
+    .selected (run_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(last_early))) u_last_early_select (
+    .decision (early),
+    .late     (last_early_next[0]),
+    .early    (last_early_next[1]),
+    .selected (last_early_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(locked))) u_locked_select (
+    .decision (early),
+    .late     (locked_next[0]),
+    .early    (locked_next[1]),
+    .selected (locked_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(lost))) u_lost_select (
+    .decision (early),
+    .late     (lost_next[0]),
+    .early    (lost_next[1]),
+    .selected (lost_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(runaway))) u_runaway_select (
+    .decision (early),
+    .late     (runaway_next[0]),
+    .early    (runaway_next[1]),
+    .selected (runaway_selected)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       window_count <= '0;
@@ -122,14 +187,14 @@ module yqs_lock_detect (
       lost         <= 1'b0;
       runaway      <= 1'b0;
     end else begin
-      window_count <= window_count_next[1] & {6{early}} | window_count_next[0] & {6{!early}};
-      balance      <= balance_next[1] & {8{early}} | balance_next[0] & {8{!early}};
-      spoiled      <= spoiled_next[1] & early | spoiled_next[0] & !early;
-      run          <= run_next[1] & {8{early}} | run_next[0] & {8{!early}};
-      last_early   <= last_early_next[1] & early | last_early_next[0] & !early;
-      locked       <= locked_next[1] & early | locked_next[0] & !early;
-      lost         <= lost_next[1] & early | lost_next[0] & !early;
-      runaway      <= runaway_next[1] & early | runaway_next[0] & !early;
+      window_count <= window_count_selected;
+      balance      <= balance_selected;
+      spoiled      <= spoiled_selected;
+      run          <= run_selected;
+      last_early   <= last_early_selected;
+      locked       <= locked_selected;
+      lost         <= lost_selected;
+      runaway      <= runaway_selected;
     end
 
 endmodule

@@ -34,7 +34,16 @@ module yqs_offset_cal (
       end
     end
 
-  // decision select in gates, as in the sequencer
+  // decision select, as in the sequencer
+  logic [$bits(offset)-1:0] offset_selected;
+
+  yqs_decision_select #(.WIDTH($bits(offset))) u_offset_select (
+    .decision (early),
+    .late     (offset_next[0]),
+    .early    (offset_next[1]),
+    .selected (offset_selected)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       offset    <= '0;
@@ -42,7 +51,7 @@ module yqs_offset_cal (
       first     <= 1'b0;
       done      <= 1'b0;
     end else begin
-      offset <= offset_next[1] & {5{early}} | offset_next[0] & {5{!early}};
+      offset <= offset_selected;
       if (load) begin
         trial_bit <= '0;
         first     <= 1'b0;

@@ -204,7 +204,6 @@ module yqs_sequencer (
   logic [11:0] twice_b;
   logic [11:0] twice_ratio;
   logic [9:0]  ratio_measured;
-  logic [9:0]  drift;
   logic [7:0]  restored;
   logic [7:0]  mean_rounded;
   logic [7:0]  back_from;
@@ -215,13 +214,38 @@ module yqs_sequencer (
   assign twice_b        = {1'b0, total_b, 1'b0};
   assign twice_ratio    = (twice_b > ends_sum) ? twice_b - ends_sum : ends_sum - twice_b;
   assign ratio_measured = 10'((twice_ratio + 12'd1) >> 1);
-  assign drift          = (total_mean > total_a) ? total_mean - total_a : total_a - total_mean;
   assign restored       = 8'((total_0 + 10'd2) >> 2);
   assign mean_rounded   = 8'((total_mean + 10'd2) >> 2);
   assign back_from      = (8'((total_a + 10'd2) >> 2) > BACK_MARGIN) ? 8'((total_a + 10'd2) >> 2) - BACK_MARGIN
                                                                       : 8'd0;
   assign step_down      = coarse[1] != 3'd0;
   assign cal_ratio      = ratio_measured[7:0];
+
+  // calibration checks
+  // The checks on r compare the signed 2B - A - A' with limits doubled, rather than r itself,
+  // which keeps the mean's path into the fine codes to two carry chains. The headroom check keeps
+  // the 10-bit wrap of r + UP_HEADROOM for r near the top of its range.
+  localparam logic signed [13:0] LOW_EDGE  = 14'(2 * RATIO_LOW - 1);
+  localparam logic signed [13:0] HIGH_EDGE = 14'(2 * RATIO_HIGH);
+  localparam logic signed [13:0] WRAP_EDGE = 14'(2 * (1024 - UP_HEADROOM) - 1);
+
+  logic signed [13:0] excess;        // 2B - A - A', r being half its magnitude, rounded
+  logic signed [13:0] headroom_edge;
+  logic signed [13:0] headroom_wrap;
+  logic               headroom_short;
+  logic               ratio_outside;
+  logic               drifted;
+
+  assign excess         = 14'(twice_b) - 14'(total_a) - 14'(total_mean);
+  assign headroom_edge  = 14'({total_a, 1'b0}) - 14'(2 * UP_HEADROOM - 1);
+  assign headroom_wrap  = 14'({total_a, 1'b0}) + 14'(2 * (1024 - UP_HEADROOM) + 1);
+  assign headroom_short = (excess > -WRAP_EDGE && excess < WRAP_EDGE)
+                          ? excess >= headroom_edge || excess <= -headroom_edge
+                          : excess >= headroom_wrap || excess <= -headroom_wrap;
+  assign ratio_outside  = (excess > -LOW_EDGE && excess < LOW_EDGE)
+                          || excess > HIGH_EDGE || excess < -HIGH_EDGE;
+  assign drifted        = 11'(total_mean) > 11'(total_a) + 11'(DRIFT_LIMIT)
+                          || 11'(total_a) > 11'(total_mean) + 11'(DRIFT_LIMIT);
 
   yqs_fine_step_calc u_calc (
     .clk        (clk),
@@ -424,14 +448,13 @@ module yqs_sequencer (
                 if (total_done) begin
                   if (step_down)
                     total_0_next[d] = total_mean;
-                  if (clamped_a || total_clamped
-                      || (!step_down && total_a < ratio_measured + UP_HEADROOM)) begin
+                  if (clamped_a || total_clamped || (!step_down && headroom_short)) begin
                     state_next[d]      = STATE_FAIL;
                     cal_phase_next[d]  = CAL_ARITH;
                     cal_failed_next[d] = 1'b1;
                     fail_cause_next[d] = CAUSE_NO_FIT;
                     fine_next[d]       = deal(restored);
-                  end else if (drift > DRIFT_LIMIT) begin
+                  end else if (drifted) begin
                     cal_phase_next[d] = CAL_STEPPED;
                     total_a_next[d]   = total_mean;
                     measure_start     = 1'b1;
@@ -442,7 +465,7 @@ module yqs_sequencer (
                       coarse_value[0] = coarse[0] + 3'd1;
                       measure_from    = 8'd0;
                     end
-                  end else if (ratio_measured < RATIO_LOW || ratio_measured > RATIO_HIGH) begin
+                  end else if (ratio_outside) begin
                     state_next[d]      = STATE_FAIL;
                     cal_phase_next[d]  = CAL_ARITH;
                     cal_failed_next[d] = 1'b1;
@@ -507,9 +530,138 @@ module yqs_sequencer (
       coarse_next[d]  = coarse_value;
     end
 
-  // The decision picks between the two next values with gates rather than a mux. Synthesis folds
-  // a mux with hold terms under it into a clock enable, which the decision then reaches only
-  // through the enable's deepest gates.
+  // decision select
+  // The decision picks between the two next values in the kit's mux cells, in front of the flops,
+  // so that synthesis can neither bury it in the next-state logic nor fold it into an enable.
+  logic [$bits(state)-1:0] state_selected;
+  logic [$bits(cal_phase)-1:0] cal_phase_selected;
+  logic [$bits(coarse)-1:0] coarse_selected;
+  logic [$bits(fine)-1:0] fine_selected;
+  logic [$bits(pointer)-1:0] pointer_selected;
+  logic [$bits(votes)-1:0] votes_selected;
+  logic [$bits(ran)-1:0] ran_selected;
+  logic [$bits(total_0)-1:0] total_0_selected;
+  logic [$bits(total_a)-1:0] total_a_selected;
+  logic [$bits(total_b)-1:0] total_b_selected;
+  logic [$bits(clamped_a)-1:0] clamped_a_selected;
+  logic [$bits(pending)-1:0] pending_selected;
+  logic [$bits(pending_up)-1:0] pending_up_selected;
+  logic [$bits(cal_en)-1:0] cal_en_selected;
+  logic [$bits(cal_failed)-1:0] cal_failed_selected;
+  logic [$bits(fail_cause)-1:0] fail_cause_selected;
+
+  yqs_decision_select #(.WIDTH($bits(state))) u_state_select (
+    .decision (decision),
+    .late     (state_next[0]),
+    .early    (state_next[1]),
+    .selected (state_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(cal_phase))) u_cal_phase_select (
+    .decision (decision),
+    .late     (cal_phase_next[0]),
+    .early    (cal_phase_next[1]),
+    .selected (cal_phase_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(coarse))) u_coarse_select (
+    .decision (decision),
+    .late     (coarse_next[0]),
+    .early    (coarse_next[1]),
+    .selected (coarse_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(fine))) u_fine_select (
+    .decision (decision),
+    .late     (fine_next[0]),
+    .early    (fine_next[1]),
+    .selected (fine_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(pointer))) u_pointer_select (
+    .decision (decision),
+    .late     (pointer_next[0]),
+    .early    (pointer_next[1]),
+    .selected (pointer_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(votes))) u_votes_select (
+    .decision (decision),
+    .late     (votes_next[0]),
+    .early    (votes_next[1]),
+    .selected (votes_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(ran))) u_ran_select (
+    .decision (decision),
+    .late     (ran_next[0]),
+    .early    (ran_next[1]),
+    .selected (ran_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(total_0))) u_total_0_select (
+    .decision (decision),
+    .late     (total_0_next[0]),
+    .early    (total_0_next[1]),
+    .selected (total_0_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(total_a))) u_total_a_select (
+    .decision (decision),
+    .late     (total_a_next[0]),
+    .early    (total_a_next[1]),
+    .selected (total_a_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(total_b))) u_total_b_select (
+    .decision (decision),
+    .late     (total_b_next[0]),
+    .early    (total_b_next[1]),
+    .selected (total_b_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(clamped_a))) u_clamped_a_select (
+    .decision (decision),
+    .late     (clamped_a_next[0]),
+    .early    (clamped_a_next[1]),
+    .selected (clamped_a_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(pending))) u_pending_select (
+    .decision (decision),
+    .late     (pending_next[0]),
+    .early    (pending_next[1]),
+    .selected (pending_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(pending_up))) u_pending_up_select (
+    .decision (decision),
+    .late     (pending_up_next[0]),
+    .early    (pending_up_next[1]),
+    .selected (pending_up_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(cal_en))) u_cal_en_select (
+    .decision (decision),
+    .late     (cal_en_next[0]),
+    .early    (cal_en_next[1]),
+    .selected (cal_en_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(cal_failed))) u_cal_failed_select (
+    .decision (decision),
+    .late     (cal_failed_next[0]),
+    .early    (cal_failed_next[1]),
+    .selected (cal_failed_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(fail_cause))) u_fail_cause_select (
+    .decision (decision),
+    .late     (fail_cause_next[0]),
+    .early    (fail_cause_next[1]),
+    .selected (fail_cause_selected)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state      <= STATE_IDLE;
@@ -529,23 +681,22 @@ module yqs_sequencer (
       cal_failed <= 1'b0;
       fail_cause <= '0;
     end else begin
-      state      <= state_t'(state_next[1] & {4{decision}} | state_next[0] & {4{!decision}});
-      cal_phase  <= cal_phase_t'(cal_phase_next[1] & {2{decision}}
-                                 | cal_phase_next[0] & {2{!decision}});
-      coarse     <= coarse_next[1] & {12{decision}} | coarse_next[0] & {12{!decision}};
-      fine       <= fine_next[1] & {24{decision}} | fine_next[0] & {24{!decision}};
-      pointer    <= pointer_next[1] & {2{decision}} | pointer_next[0] & {2{!decision}};
-      votes      <= votes_next[1] & {4{decision}} | votes_next[0] & {4{!decision}};
-      ran        <= ran_next[1] & decision | ran_next[0] & !decision;
-      total_0    <= total_0_next[1] & {10{decision}} | total_0_next[0] & {10{!decision}};
-      total_a    <= total_a_next[1] & {10{decision}} | total_a_next[0] & {10{!decision}};
-      total_b    <= total_b_next[1] & {10{decision}} | total_b_next[0] & {10{!decision}};
-      clamped_a  <= clamped_a_next[1] & decision | clamped_a_next[0] & !decision;
-      pending    <= pending_next[1] & decision | pending_next[0] & !decision;
-      pending_up <= pending_up_next[1] & decision | pending_up_next[0] & !decision;
-      cal_en     <= cal_en_next[1] & decision | cal_en_next[0] & !decision;
-      cal_failed <= cal_failed_next[1] & decision | cal_failed_next[0] & !decision;
-      fail_cause <= fail_cause_next[1] & {3{decision}} | fail_cause_next[0] & {3{!decision}};
+      state      <= state_t'(state_selected);
+      cal_phase  <= cal_phase_t'(cal_phase_selected);
+      coarse     <= coarse_selected;
+      fine       <= fine_selected;
+      pointer    <= pointer_selected;
+      votes      <= votes_selected;
+      ran        <= ran_selected;
+      total_0    <= total_0_selected;
+      total_a    <= total_a_selected;
+      total_b    <= total_b_selected;
+      clamped_a  <= clamped_a_selected;
+      pending    <= pending_selected;
+      pending_up <= pending_up_selected;
+      cal_en     <= cal_en_selected;
+      cal_failed <= cal_failed_selected;
+      fail_cause <= fail_cause_selected;
     end
 
   assign state_code = state;
