@@ -20,71 +20,97 @@ module yqs_track_step (
 
   localparam logic [2:0] COARSE_TOP = 3'd7;
 
-  logic signed [7:0] moved [4];   // fine code after the counts
-  logic signed [7:0] room [4];    // counts left to the end in the update's direction
-  logic [3:0]        candidate;
-  logic [1:0]        chosen;
+  // counts and candidate limits by distance from the pointer
+  // A segment is a candidate where fine + count + k passes 63 going up, or fine - count falls
+  // under k going down. Both limits depend on k alone, so the fine code meets a single compare.
+  logic [3:0][2:0] counts;
+  logic [3:0][6:0] up_limit;     // 63 - k - count
+  logic [3:0][6:0] down_limit;   // k + count
+
+  for (genvar j = 0; j < 4; j++) begin : g_distance
+    assign counts[j]     = 3'((5'(step_k) + 5'd3 - 5'(j)) >> 2);
+    assign up_limit[j]   = 7'd63 - 7'(step_k) - 7'(counts[j]);
+    assign down_limit[j] = 7'(step_k) + 7'(counts[j]);
+  end
 
   // deal and price
-  always_comb
-    for (int s = 0; s < 4; s++) begin
-      logic [1:0] distance;
-      logic [2:0] count;
-      distance     = up ? 2'(s) - pointer : pointer - 2'd1 - 2'(s);
-      count        = 3'((5'(step_k) + 5'd3 - 5'(distance)) >> 2);
-      moved[s]     = up ? 8'(fine[s]) + 8'(count) : 8'(fine[s]) - 8'(count);
-      room[s]      = up ? 8'sd63 - moved[s] : moved[s];
-      candidate[s] = room[s] < $signed({4'd0, step_k})
-                     && (up ? coarse[s] != COARSE_TOP : coarse[s] != 3'd0);
-    end
+  logic signed [7:0] moved [4];   // fine code after the counts
+  logic [3:0]        candidate;
+  logic [3:0]        at_end;
+  logic [3:0]        outside;
+
+  for (genvar s = 0; s < 4; s++) begin : g_segment
+    logic [1:0] distance;
+
+    assign distance     = up ? 2'(s) - pointer : pointer - 2'd1 - 2'(s);
+    assign moved[s]     = up ? 8'(fine[s]) + 8'(counts[distance]) : 8'(fine[s]) - 8'(counts[distance]);
+    assign at_end[s]    = up ? coarse[s] == COARSE_TOP : coarse[s] == 3'd0;
+    assign candidate[s] = !at_end[s] && (up ? 7'(fine[s]) > up_limit[distance]
+                                            : 7'(fine[s]) < down_limit[distance]);
+    assign outside[s]   = moved[s] > 8'sd63 || moved[s] < 8'sd0;
+  end
 
   // pick the candidate nearest its end
-  // The running choice is kept in block variables and the outputs are written once, as in the
-  // fine count, because Icarus wakes readers on intermediate values.
-  always_comb begin
-    logic              found;
-    logic [1:0]        best;
-    logic signed [7:0] best_room;
-    found     = 1'b0;
-    best      = 2'd0;
-    best_room = 8'sd0;
-    for (int s = 0; s < 4; s++)
-      if (candidate[s] && (!found || room[s] < best_room)) begin
-        found     = 1'b1;
-        best      = 2'(s);
-        best_room = room[s];
-      end
-    exchange = found;
-    chosen   = best;
+  // Every pair is compared at once. The first of the nearest candidates wins, as in a scan that
+  // takes only a strictly nearer one.
+  logic [3:0][3:0] nearer;   // segment s nearer its end than segment t
+  logic [3:0]      chosen;
+
+  for (genvar s = 0; s < 4; s++) begin : g_choice
+    logic [3:0] beaten;   // a candidate that keeps segment s from winning
+
+    for (genvar t = 0; t < 4; t++) begin : g_rival
+      assign nearer[s][t] = up ? moved[s] > moved[t] : moved[s] < moved[t];
+
+      if (t < s)
+        assign beaten[t] = candidate[t] && !nearer[s][t];
+      else if (t > s)
+        assign beaten[t] = candidate[t] && nearer[t][s];
+      else
+        assign beaten[t] = 1'b0;
+    end
+
+    assign chosen[s] = candidate[s] && !(|beaten);
   end
+
+  assign exchange  = |candidate;
+  assign saturated = !exchange && |(outside & at_end);
 
   // exchange or counts, then clamp
-  always_comb begin
-    logic [3:0] stuck;
+  // Both codes are clamped before the choice, which then comes last.
+  always_comb
     for (int s = 0; s < 4; s++) begin
-      logic signed [7:0] code;
-      stuck[s]       = 1'b0;
-      coarse_next[s] = coarse[s];
-      if (!exchange) begin
-        code = moved[s];
-        if (moved[s] > 8'sd63 || moved[s] < 8'sd0)
-          stuck[s] = up ? coarse[s] == COARSE_TOP : coarse[s] == 3'd0;
-      end else if (chosen == 2'(s)) begin
-        code           = up ? 8'(fine[s]) - 8'(exchange_counts) : 8'(fine[s]) + 8'(exchange_counts);
-        coarse_next[s] = up ? coarse[s] + 3'd1 : coarse[s] - 3'd1;
-      end else begin
-        code = 8'(fine[s]);
-      end
+      logic signed [7:0] swapped;
+      logic [5:0]        moved_code;
+      logic [5:0]        swapped_code;
+      swapped = up ? 8'(fine[s]) - 8'(exchange_counts) : 8'(fine[s]) + 8'(exchange_counts);
 
-      if (code > 8'sd63)
-        fine_next[s] = 6'd63;
-      else if (code < 8'sd0)
-        fine_next[s] = 6'd0;
+      if (moved[s] > 8'sd63)
+        moved_code = 6'd63;
+      else if (moved[s] < 8'sd0)
+        moved_code = 6'd0;
       else
-        fine_next[s] = code[5:0];
+        moved_code = moved[s][5:0];
+
+      if (swapped > 8'sd63)
+        swapped_code = 6'd63;
+      else if (swapped < 8'sd0)
+        swapped_code = 6'd0;
+      else
+        swapped_code = swapped[5:0];
+
+      if (!exchange)
+        fine_next[s] = moved_code;
+      else if (chosen[s])
+        fine_next[s] = swapped_code;
+      else
+        fine_next[s] = fine[s];
+
+      if (exchange && chosen[s])
+        coarse_next[s] = up ? coarse[s] + 3'd1 : coarse[s] - 3'd1;
+      else
+        coarse_next[s] = coarse[s];
     end
-    saturated = |stuck;
-  end
 
   always_comb
     if (exchange)
