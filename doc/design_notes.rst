@@ -1062,6 +1062,23 @@ Decision timing into the logic
    ripple adders, at about -2.3 ns, -1.7 ns and -1.7 ns. They were there at 30888d5 as well,
    hidden behind the decision, at -1.15 ns, -0.97 ns and -0.53 ns. The row stays listed.
 
+   Three changes followed, each proven equal to commit c831403 by ``make logic-equivalence
+   EQUIVALENCE_BASE=c831403``, and the logic bench prints the same lines as at c831403. The
+   decision now picks between the two next values in the kit's mux cells, one per flop (180 in
+   all), written under SYNTHESIS with a plain select for simulation, so that ABC can no longer bury
+   it. The calibration checks on r, the headroom and the drift compare the signed 2B - A - A' and
+   A' - A with doubled limits, instead of working out r first. The tracking step tests each
+   segment against limits that depend on k alone, compares every pair of segments at once and
+   clamps both codes before the choice. Since the clock gates came in, Yosys had no model for the
+   gate's cell and the proof no longer ran. It now reads stand-ins for the kit's cells, a gate that
+   passes the clock and a mux with its Liberty function, so it proves the next-state functions and
+   the gates' enables equal but not the gating itself.
+
+   In ``python3 flow/run.py`` at commit d8b4153 the setup slack was -0.638 ns at the slow corner
+   and +1.538 ns at the fast one, hold +0.114 ns, with no routing violations and 8,933 cells. The
+   worst path now runs from A (``total_a``) through the calibration checks into the fine codes.
+   The fine step calculator was not changed, and no second run was made.
+
 Simulation cost
 ---------------
 
