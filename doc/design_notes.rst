@@ -1072,7 +1072,8 @@ Decision timing into the logic
    clamps both codes before the choice. Since the clock gates came in, Yosys had no model for the
    gate's cell and the proof no longer ran. It now reads stand-ins for the kit's cells, a gate that
    passes the clock and a mux with its Liberty function, so it proves the next-state functions and
-   the gates' enables equal but not the gating itself.
+   the gates' enables equal but not the gating itself. With the stand-in mux's inputs swapped,
+   the same proof fails.
 
    In ``python3 flow/run.py`` at commit d8b4153 the setup slack was -0.638 ns at the slow corner
    and +1.538 ns at the fast one, hold +0.114 ns, with no routing violations and 8,933 cells. The
