@@ -76,10 +76,14 @@ logic-reset:
 	@iverilog -g2012 -s tb_reset -o $(LOGIC_BUILD)/reset.vvp $(LOGIC_RTL) tests/logic/tb_reset.sv 2> $(LOGIC_BUILD)/reset.log
 	@vvp -n $(LOGIC_BUILD)/reset.vvp
 
+# the kit's clock gate and mux cells come in as black boxes from its Liberty view
+LOGIC_LIBERTY := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 logic-synth:
 	@mkdir -p $(LOGIC_BUILD)
 	@TMPDIR=/tmp TERM=xterm yosys -q -l $(LOGIC_BUILD)/synth.log \
-	  -p "read_slang $(LOGIC_RTL) --top yqs_logic; synth -top yqs_logic; tee -o $(LOGIC_BUILD)/synth_stat.txt stat"
+	  -p "read_liberty -lib $(LOGIC_LIBERTY); read_slang $(LOGIC_RTL) --top yqs_logic; synth -top yqs_logic" \
+	  -p "tee -o $(LOGIC_BUILD)/synth_stat.txt stat"
 	@grep -E "cells$$" $(LOGIC_BUILD)/synth_stat.txt | head -1
 
 # The logic against the rtl folder of an earlier commit, in Yosys. Every signal found by name in
