@@ -145,8 +145,11 @@ Performance
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit 04e15c1, which passed in 2,670 s; the signoff run ended SIGNOFF OPEN,
-every open row on the pending list (design notes, "CI with the limit-cycle runs"). The segment is the drawn one, extracted (C only), in all four positions of every line
+on a clean clone of commit a170313. Its spec rows ended OPEN, every miss on the pending list, but
+the run failed, because two planted search faults no longer applied to the restructured logic, and
+it took 62 minutes (design notes, "CI with the decision select and the clock gates"). The power row
+splits as line and ref_buf 3.10 mW, detectors 0.06, divider 0.04, retime and bias 0.15 and the logic
+1.31 mW, and the spine, left out, drew 1.76 mW. The segment is the drawn one, extracted (C only), in all four positions of every line
 and loop bench; every other block is a schematic. signoff words a row "on the schematic" whenever
 any block of the run is one. The update step, the exchange window and the lock time are from the C++ model on the tables
 that the same run measured on the extracted segment (at ss both the 125 C and the -40 C tables,
@@ -169,7 +172,7 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - 1.682
      - ns
      - ss temp=125
-     - 0.9673
+     - 0.9672
      - 1.682
      - met on the schematic
    * - Line delay at the highest codes, 450 MHz covered (transistors)
@@ -178,7 +181,7 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - ns
      - ff temp=-40
      - 4.144
-     - 6.682
+     - 6.683
      - met on the schematic
    * - Fine range in coarse steps, least over the bands (transistors)
      - at least 1.3
@@ -186,15 +189,15 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - steps
      - ss temp=125
      - 1.627
-     - 2.411
+     - 2.41
      - met on the schematic
    * - Overlap of adjacent coarse bands, share of the fine range, least over the bands (transistors)
      - at least 30
-     - 38.54
+     - 38.55
      - %
      - ss temp=125
-     - 38.54
-     - 58.52
+     - 38.55
+     - 58.51
      - met on the schematic
    * - Quadrature spacing error at the far lane tap, worst of four, untrimmed (transistors; the segment extracted once drawn)
      - at least -25, at most 25
@@ -222,11 +225,11 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met on the schematic
    * - Static phase error of the 360 degree tap against the reference, mean in lock, untrimmed (transistors)
      - at least -30, at most 30
-     - -8.344
+     - -8.374
      - ps
      - ss
-     - -8.344
-     - -4.39
+     - -8.374
+     - -4.428
      - met on the schematic
    * - Model against transistors, time to recover within one correction step after a 100 ps step
      - at most 20
@@ -238,11 +241,11 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met on the schematic
    * - Correction per update at the 360 degree tap after calibration (model)
      - at least 4, at most 12
-     - 5.824
+     - 5.782
      - ps
      - ff
-     - 5.824
-     - 9.404
+     - 5.782
+     - 9.53
      - met on the schematic
    * - Reset to lock flag (model)
      - at most 10
@@ -262,20 +265,20 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - not measured
    * - 360 degree tap movement for 20 mV peak-to-peak at 10 MHz on the line supply (transistors)
      - at most 35
-     - 
+     - 20.52
      - ps
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 19.98
+     - 20.52
+     - met on the schematic
    * - Power of line, detector, divider and logic, spine excluded, 500 MHz (transistors and synthesised logic)
      - at most 4
-     - 
+     - 4.648
      - mW
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 4.648
+     - 4.648
+     - missed on the schematic
    * - Duty cycle error at the lane taps, worst, against 50% (transistors)
      - at least -3, at most 3
      - 
@@ -302,43 +305,43 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met
    * - Worst setup slack of the routed logic, slow and fast corners, 5% derate
      - at least 0
-     - 
+     - -0.638
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - -0.638
+     - -0.638
+     - missed
    * - Worst hold slack of the routed logic, slow and fast corners, 5% derate
      - at least 0
-     - 
+     - 0.114
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0.114
+     - 0.114
+     - met
    * - Violations left after detailed routing of the logic
      - at most 0
+     - 0
      - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Smallest and largest fine count against its band's mean count, every count of the table that the model builds: measured at coarse 0, and in both halves of every other band the coarse-0 profile between that band's measured ends (transistors)
      - at least 0.65, at most 1.25
-     - 1.218
+     - 1.217
      - 
      - ff temp=125
-     - 0.7834
-     - 1.218
+     - 0.7334
+     - 1.217
      - met on the schematic
    * - Falling minus rising delay of one segment, largest magnitude over the measured codes (transistors)
      - at most 10
-     - 103.3
+     - 103.2
      - ps
      - ss temp=-40
-     - 78.45
-     - 103.3
+     - 78.54
+     - 103.2
      - missed on the schematic
    * - Main detector's flip point against the 0 degree tap at the calibrated offset code (transistors)
      - at least -3, at most 3
@@ -350,27 +353,35 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met on the schematic
    * - What an exchange window moves the 360 degree tap after calibration, signed by the decision that asked for it, worst of both signs over the corner's inputs (model)
      - at least -12, at most 12
-     - 3.459
+     - 3.482
      - ps
      - ff
-     - -1.59
-     - 3.459
+     - -1.624
+     - 3.482
      - met on the schematic
    * - Transistor correction per update over the model's for the same codes, limit-cycle run (transistors and model)
      - at least 0.9, at most 1.1
-     - 1.066
+     - 1.073
      - 
      - ff
-     - 1.014
-     - 1.066
+     - 1.012
+     - 1.073
      - met on the schematic
    * - Static phase error after the offset calibration, the plan's budget (settling run, behavioural line)
      - at least -8, at most 8
-     - 4.061
+     - 3.801
      - ps
-     - tt
-     - 2.088
-     - 4.061
+     - ss
+     - 1.559
+     - 3.801
+     - met on the schematic
+   * - bias_ref's line-supply filter corner, -3 dB from vddl to vline (transistors)
+     - at most 5
+     - 4.1939
+     - MHz
+     - ff temp=-40
+     - 2.5526
+     - 4.1939
      - met on the schematic
 
 The drawn segment has its own configuration (``signoff run signoff/yqs_segment.toml``, in the same
@@ -395,19 +406,19 @@ register rows and the fine decode run from vdd, apart from the line's filtered v
      - Status
    * - Fine range of one drawn segment in its own coarse steps, least over the bands (extracted)
      - at least 1.3
-     - 1.626
+     - 1.625
      - steps
      - ss temp=125
-     - 1.626
-     - 2.41
+     - 1.625
+     - 2.409
      - met
    * - The count 31 to 32 at coarse 0, into unary cell 4, against the mean count from fine 0 to 63 (extracted)
      - at least 0.65, at most 1.25
-     - 0.8275
+     - 0.8377
      - 
      - ss temp=-40
-     - 0.8275
-     - 0.9731
+     - 0.8377
+     - 0.9727
      - met
 
 The quadrature row and the duty stretch row are measured by the quad bench (``make quad``, run
@@ -465,5 +476,5 @@ Notes on the figures:
   line's top, where a one-sided run starts the search 210 ps short of the top.
 * The whole loop draws 1.173 mA from vline at tt and 500 MHz (the loop bench's supply probe,
   extracted segment, other blocks schematic; 2.11 mW from 1.8 V, against the plan's 2.4 mW for line
-  and ref_buf), and a load window +0.09 pC more. The power bench, which splits the power by block, is built but has not yet run in CI; its first figures are in the design notes ("Power bench").
+  and ref_buf), and a load window +0.09 pC more. The power bench splits the power by block; its figures are under Performance.
 * Random jitter is not stated: the estimator is not built yet.

@@ -1111,6 +1111,20 @@ Flow stopped under make -j6
    parallel. ``flow/run.py`` now drops the parent's make flags. No ``.ci/run`` has passed since the
    ripple, power, bias and flow benches went in, so their wall times inside CI are not known yet.
 
+CI with the decision select and the clock gates
+   ``.ci/run`` on a clean clone of commit a170313, with nothing else running, took 62 minutes and
+   failed. Its spec rows came out OPEN, with power (4.648 mW), the logic's setup (-0.638 ns), edge
+   balance, quadrature and jitter listed, and hold (+0.114 ns), routing (0), ripple (19.98 to
+   20.52 ps) and the filter corner (4.19 MHz) met. The two planted search faults no longer applied,
+   because the search's next-state logic had been rewritten for the decision select; they are now
+   written against it. The wall times were 1,841 to 2,461 s for the loop benches, 2,488 to
+   2,710 s for the model benches, 874 to 1,068 s for the line benches, 871 to 933 s for the ripple
+   benches, 783 s for the power bench and 2,122 s for the flow, which comes near the flow's own
+   40-minute limit when it shares the machine. The signoff run's rows took 3,715 s. The model
+   benches and the loop benches are the long chains, and the run is two minutes over the
+   60 minutes allowed, so the next step is to start the model benches ahead of the line benches
+   or shorten them.
+
 CI with the ripple, power and flow benches
    ``.ci/run`` on a clean clone of commit 30888d5 failed after 55 minutes. The ripple bench stopped
    at ss on its own residual check (see "Ripple runs apart at ss"), and two flows and a helper

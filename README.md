@@ -32,7 +32,10 @@ gdstk), and every transistor bench of the loop simulates it extracted, in all fo
 The figures below come from the `.ci/run` on a clean clone of commit 04e15c1, which passed in
 2,670 s (its signoff runs `signoff run signoff/yucquadspine.toml`, SIGNOFF OPEN with its
 `spec/table.md`, and `signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI
-with the limit-cycle runs") give its wall times. The segment is extracted from its layout (C only)
+with the limit-cycle runs") give its wall times. Rows that name the `.ci/run` of commit a170313
+come from the last run instead. That run failed: its spec rows came out OPEN with every miss listed,
+but two planted search faults no longer applied to the restructured logic, and it took 62 minutes
+against 60 (design notes, "CI with the decision select and the clock gates"). The segment is extracted from its layout (C only)
 in every line and loop bench, in all four positions; the other blocks are schematics. Model figures
 come from the C++ model on tables measured on the extracted segment. Rows not met, and those not
 built yet, are listed in `signoff/pending`.
@@ -64,11 +67,11 @@ extracted line at the two corner-temperatures that set the range.
 | Each fine count against its band's mean count, every count of the model's table | 0.65 to 1.25 | 0.783 to 1.218 | `line`, −40 and 125 °C | extracted segment |
 | Falling minus rising delay of a segment | ≤ 10 ps | 103.3 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
 | vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.173 mA (2.11 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
-| 360° tap movement under 20 mV pp at 10 MHz on vddl, tracking on (N = 4) | ≤ 35 ps pp | 19.84 (tt), 20.11 ps (ff) in `signoff sim` runs; 18.8 ps at ss from the bench's earlier one-period form, not yet rerun | `ripple` | line on transistors (extracted segment, two opposite-phase runs, codes held), then the model's tracking loop with that response |
-| bias_ref's filter corner, −40 and 125 °C | ≤ 5 MHz | 4.19 MHz worst (ff, −40 °C) in a `signoff sim` run | `bias` | schematic |
-| Power at tt, 500 MHz, spine excluded | ≤ 4 mW | about 5.3 mW: blocks about 2.3 mW and logic 2.98 mW (a first run of the bench's deck and of its logic part outside signoff): missed, listed | `power` | whole top level on transistors, logic from OpenSTA on the routed netlist |
-| Logic setup slack, slow and fast corners, 5% derate | ≥ 0 ns | negative at the slow corner: missed, listed (design notes, "Decision timing into the logic") | `flow` | routed logic (OpenROAD, sky130hd) |
-| Logic hold slack and routing violations | ≥ 0 ns, 0 | +0.093 ns and 0 under the earlier 20% input budget (flow run outside CI); not yet measured under the port delays from the divider's timing | `flow` | routed logic |
+| 360° tap movement under 20 mV pp at 10 MHz on vddl, tracking on (N = 4) | ≤ 35 ps pp | 19.98 to 20.52 ps over tt, ss and ff (`.ci/run` of commit a170313) | `ripple` | line on transistors (extracted segment, two opposite-phase runs, codes held), then the model's tracking loop with that response |
+| bias_ref's filter corner, −40 and 125 °C | ≤ 5 MHz | 4.19 MHz worst (ff, −40 °C; `.ci/run` of commit a170313) | `bias` | schematic |
+| Power at tt, 500 MHz, spine excluded | ≤ 4 mW | 4.648 mW (`.ci/run` of commit a170313): line and ref_buf 3.10, detectors 0.06, divider 0.04, retime and bias 0.15, logic 1.31 mW; missed, listed | `power` | whole top level on transistors, logic from OpenSTA on the routed netlist |
+| Logic setup slack, slow and fast corners, 5% derate | ≥ 0 ns | −0.638 ns at the slow corner (`.ci/run` of commit a170313): missed, listed (design notes, "Decision timing into the logic") | `flow` | routed logic (OpenROAD, sky130hd) |
+| Logic hold slack and routing violations | ≥ 0 ns, 0 | +0.114 ns and 0 (`.ci/run` of commit a170313) | `flow` | routed logic |
 | Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, drifts and calibration failures included) | 0 | 0, with no listed miss of the design; two listed cases whose premise the table does not hold (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
 | Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,779 fF of wiring, 15,293 um² | `signoff run signoff/yqs_segment.toml` | layout |
