@@ -1116,8 +1116,9 @@ CI with the decision select and the clock gates
    failed. Its spec rows came out OPEN, with power (4.648 mW), the logic's setup (-0.638 ns), edge
    balance, quadrature and jitter listed, and hold (+0.114 ns), routing (0), ripple (19.98 to
    20.52 ps) and the filter corner (4.19 MHz) met. The two planted search faults no longer applied,
-   because the search's next-state logic had been rewritten for the decision select; they are now
-   written against it. The wall times were 1,841 to 2,461 s for the loop benches, 2,488 to
+   because the search's next-state logic had been rewritten for the decision select. They are now
+   written against it, and ``signoff run signoff/yucquadspine.toml --only faults`` caught all three
+   faults in 1,499 s, outside ``.ci/run``. The wall times were 1,841 to 2,461 s for the loop benches, 2,488 to
    2,710 s for the model benches, 874 to 1,068 s for the line benches, 871 to 933 s for the ripple
    benches, 783 s for the power bench and 2,122 s for the flow, which comes near the flow's own
    40-minute limit when it shares the machine. The signoff run's rows took 3,715 s. The model
