@@ -1111,6 +1111,12 @@ Flow stopped under make -j6
    parallel. ``flow/run.py`` now drops the parent's make flags. No ``.ci/run`` has passed since the
    ripple, power, bias and flow benches went in, so their wall times inside CI are not known yet.
 
+Kit cells in the plain synthesis
+   Once the clock gates and the decision select named the kit's cells under ``SYNTHESIS``,
+   ``make logic-synth`` stopped in elaboration, because Yosys read the RTL without any definition of
+   those cells. It now reads the kit's tt Liberty view as black boxes first (8,780 cells, 2 clock
+   gates and 180 mux cells). The flow was not affected, since it reads the kit's cells itself.
+
 CI with the decision select and the clock gates
    ``.ci/run`` on a clean clone of commit a170313, with nothing else running, took 62 minutes and
    failed. Its spec rows came out OPEN, with power (4.648 mW), the logic's setup (-0.638 ns), edge
