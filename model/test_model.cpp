@@ -258,9 +258,9 @@ void test_linear_lock() {
     steps.take(u);
     if (u.state == kTrack && u.locked) lines.push_back(loop.line_ps(u.after));
   };
-  // the straight line's lowest delay is 1000 ps, 15.625 steps of 64 ps
+  // the straight line's lowest delay is 1000 ps, 15.625 steps of 64 ps, and its fine count 2 ps
   double released = release_reset(loop);
-  loop.write(kLowest, 250);
+  describe_line(loop);
   bool locked = loop.run_until([&] { return loop.locked(); }, 20e6);
   check("straight line locks", locked, fmt("%.3f us", (loop.now() - released) * 1e-6));
   if (!locked) return;

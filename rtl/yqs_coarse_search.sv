@@ -5,7 +5,10 @@
 // two periods is never reached, and every segment goes back to that shared code. The offset
 // calibration still moves the 0 degree tap while we climb, so once it has finished we confirm the
 // shared code at the final offset and step down while it reads late. A restart first walks the
-// held codes down to the bottom, one step a segment an update.
+// held codes down to the bottom, one step a segment an update. Where REF_PS is short enough that the
+// line's lowest delay cannot lie under half a period, the first decision at the bottom must read
+// early: a late one means the lowest delay is already past one period, where the climb would end a
+// period late, so the search stops there and reports the reference out of the line's range.
 module yqs_coarse_search (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -14,10 +17,12 @@ module yqs_coarse_search (
   input  logic                 step,
   input  logic                 early,
   input  logic                 offset_ready,
+  input  logic                 ref_short,
   input  logic [3:0][2:0]      coarse,
   output logic [1:0][3:0][2:0] coarse_next,   // by decision, late then early
   output logic                 found,
-  output logic                 ran_off
+  output logic                 ran_off,
+  output logic                 out_range
 );
 
   localparam logic [2:0] COARSE_TOP = 3'd7;
@@ -29,7 +34,8 @@ module yqs_coarse_search (
     PHASE_RISE    = 3'd3,
     PHASE_CONFIRM = 3'd4,
     PHASE_FOUND   = 3'd5,
-    PHASE_RAN_OFF = 3'd6
+    PHASE_RAN_OFF = 3'd6,
+    PHASE_LATE    = 3'd7
   } phase_t;
 
   phase_t          phase;
@@ -95,7 +101,9 @@ module yqs_coarse_search (
             phase_value = PHASE_RISE;
 
           PHASE_RISE:
-            if (seen_early && !reads_early) begin
+            if (ref_short && !seen_early && at_bottom && !reads_early) begin
+              phase_value = PHASE_LATE;
+            end else if (seen_early && !reads_early) begin
               phase_value = PHASE_CONFIRM;
               for (int s = 0; s < 4; s++)
                 if (coarse[s] > base)
@@ -190,7 +198,8 @@ module yqs_coarse_search (
       seen_early <= seen_early_selected;
     end
 
-  assign found   = phase == PHASE_FOUND;
-  assign ran_off = phase == PHASE_RAN_OFF;
+  assign found     = phase == PHASE_FOUND;
+  assign ran_off   = phase == PHASE_RAN_OFF;
+  assign out_range = phase == PHASE_LATE;
 
 endmodule

@@ -1,5 +1,7 @@
 // Total fine count F: count up from an early count, split the last stride, then the mean of 16
-// tracking updates with k = 1
+// tracking updates with k = 1. Updates that all went one way, with no end of the count in the
+// way, found no lock point, which happens when the decisions lag the codes, as they do with the
+// line a period long.
 module yqs_fine_measure (
   input  logic            clk,
   input  logic            rst_n,
@@ -10,6 +12,7 @@ module yqs_fine_measure (
   output logic [1:0][7:0] total_next,   // by decision, late then early
   output logic [9:0]      mean,         // two fractional bits
   output logic            clamped,
+  output logic            one_sided,
   output logic            done
 );
 
@@ -31,6 +34,8 @@ module yqs_fine_measure (
   logic [7:0]  trial;                // bit under test above low
   logic [3:0]  updates;
   logic [11:0] sum;
+  logic        seen_early;           // in the tracking updates
+  logic        seen_late;
 
   // next values by decision, late then early
   phase_t           phase_next [2];
@@ -40,6 +45,8 @@ module yqs_fine_measure (
   logic [1:0][3:0]  updates_next;
   logic [1:0][11:0] sum_next;
   logic [1:0]       clamped_next;
+  logic [1:0]       seen_early_next;
+  logic [1:0]       seen_late_next;
   logic [1:0]       done_next;
 
   // largest of 4, 2 and 1 under `below` that still falls between the two counts, or 0
@@ -69,6 +76,8 @@ module yqs_fine_measure (
       logic [3:0]  updates_value;
       logic [11:0] sum_value;
       logic        clamped_value;
+      logic        seen_early_value;
+      logic        seen_late_value;
       logic        done_value;
       logic [7:0]  bit_next;
       reads_early   = d == 1;
@@ -80,6 +89,8 @@ module yqs_fine_measure (
       updates_value = updates;
       sum_value     = sum;
       clamped_value = clamped;
+      seen_early_value = seen_early;
+      seen_late_value  = seen_late;
       done_value    = done;
       bit_next      = 8'd0;
 
@@ -91,6 +102,8 @@ module yqs_fine_measure (
         updates_value = '0;
         sum_value     = '0;
         clamped_value = 1'b0;
+        seen_early_value = 1'b0;
+        seen_late_value  = 1'b0;
         done_value    = 1'b0;
         if (from >= TOTAL_TOP) begin
           phase_value = PHASE_TRACK;
@@ -143,6 +156,10 @@ module yqs_fine_measure (
               total_value = total - 8'd1;
             else
               clamped_value = 1'b1;
+            if (reads_early)
+              seen_early_value = 1'b1;
+            else
+              seen_late_value = 1'b1;
             sum_value     = sum + 12'(total_value);
             updates_value = updates + 4'd1;
             done_value    = updates == 4'd15;
@@ -157,6 +174,8 @@ module yqs_fine_measure (
       updates_next[d] = updates_value;
       sum_next[d]     = sum_value;
       clamped_next[d] = clamped_value;
+      seen_early_next[d] = seen_early_value;
+      seen_late_next[d]  = seen_late_value;
       done_next[d]    = done_value;
     end
 
@@ -169,6 +188,8 @@ module yqs_fine_measure (
   logic [$bits(updates)-1:0] updates_selected;
   logic [$bits(sum)-1:0] sum_selected;
   logic [$bits(clamped)-1:0] clamped_selected;
+  logic [$bits(seen_early)-1:0] seen_early_selected;
+  logic [$bits(seen_late)-1:0] seen_late_selected;
   logic [$bits(done)-1:0] done_selected;
 
   yqs_decision_select #(.WIDTH($bits(phase))) u_phase_select (
@@ -227,6 +248,20 @@ module yqs_fine_measure (
     .selected (clamped_selected)
   );
 
+  yqs_decision_select #(.WIDTH($bits(seen_early))) u_seen_early_select (
+    .decision (early),
+    .late     (seen_early_next[0]),
+    .early    (seen_early_next[1]),
+    .selected (seen_early_selected)
+  );
+
+  yqs_decision_select #(.WIDTH($bits(seen_late))) u_seen_late_select (
+    .decision (early),
+    .late     (seen_late_next[0]),
+    .early    (seen_late_next[1]),
+    .selected (seen_late_selected)
+  );
+
   yqs_decision_select #(.WIDTH($bits(done))) u_done_select (
     .decision (early),
     .late     (done_next[0]),
@@ -244,6 +279,8 @@ module yqs_fine_measure (
       updates <= '0;
       sum     <= '0;
       clamped <= 1'b0;
+      seen_early <= 1'b0;
+      seen_late  <= 1'b0;
       done    <= 1'b0;
     end else begin
       phase   <= phase_t'(phase_selected);
@@ -254,9 +291,12 @@ module yqs_fine_measure (
       updates <= updates_selected;
       sum     <= sum_selected;
       clamped <= clamped_selected;
+      seen_early <= seen_early_selected;
+      seen_late  <= seen_late_selected;
       done    <= done_selected;
     end
 
-  assign mean = sum[11:2];
+  assign mean      = sum[11:2];
+  assign one_sided = done && !clamped && !(seen_early && seen_late);
 
 endmodule

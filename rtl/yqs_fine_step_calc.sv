@@ -1,52 +1,94 @@
-// Fine step in ps and update step k from the calibrated loop.
-// The line holds r * (LOWEST/16 + sum of coarse codes) + F fine counts at lock, so one count is
-// REF_PS divided by that. We multiply by shift and add, divide by restoring long division, one bit
-// a clock, and then count k up while (2k + 1) * step stays within 2 * 7.5 ps, the k nearest 7.5 ps.
+// Fine step in ps, update step k and the line-length estimate, one shared datapath.
+// The line holds r * (LOWEST/16 + sum of coarse codes) + F fine counts at lock, so REF_PS over that
+// count is the step it implies. We multiply by shift and add and divide one quotient bit a clock.
+// A calibration then sets that step against the last one: a step under 3/4 of it puts the line past
+// 4/3 of REF_PS (lock a period late), and once a step is held from a calibration or a preset, one
+// over 4/3 of it means REF_PS is far from the line, and one more than 10% off keeps the last step.
+// A check pass sets the step implied at the present codes against FINE_STEP in the same way, for
+// the lock flag: the line by FINE_STEP must lie within 3/4 to 4/3 of REF_PS. k is counted up while (2k + 1) * step stays within 2 * 7.5 ps.
 module yqs_fine_step_calc (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic [1:0]  mode,
   input  logic [15:0] ref_ps,
   input  logic [15:0] lowest,      // lowest delay in coarse steps, times 16
   input  logic [7:0]  ratio,       // r times 4
-  input  logic [5:0]  coarse_sum,
+  input  logic [4:0]  coarse_sum,
   input  logic [9:0]  total,       // F times 4
+  input  logic [15:0] last_step,   // FINE_STEP, ps times 256
+  input  logic        held,        // last_step came from a calibration or a write
   output logic [15:0] fine_step,   // ps times 256
   output logic [3:0]  step_k,
+  output logic        kept,        // the last step was kept, REF_PS looks stale
+  output logic        outside,     // the line by the step over 4/3 REF_PS, or under 3/4 once held
+  output logic        estimate_ok, // check pass: present codes within 3/4 to 4/3 of REF_PS
   output logic        done
 );
+
+  localparam logic [1:0] MODE_CALIBRATE = 2'd0;
+  localparam logic [1:0] MODE_RERUN     = 2'd1;
+  localparam logic [1:0] MODE_CHECK     = 2'd2;
 
   // 7.5 ps times 256, doubled for the rounding. Every count lies within 0.65 to 1.25 of the mean,
   // so k times the mean must stay within 6.2 to 9.6 ps; 7.5 ps rather than 8 keeps the smaller k
   // where the fine step, read near the lock point, comes out a few percent under the band's mean.
   localparam logic [17:0] TWICE_TARGET = 18'd3840;
 
-  // one quotient bit a step, from 2^16 down
-  localparam logic [4:0] DIVIDE_STEPS = 5'd17;
-
   typedef enum logic [2:0] {
     PHASE_IDLE     = 3'd0,
     PHASE_MULTIPLY = 3'd1,
     PHASE_DIVIDE   = 3'd2,
-    PHASE_LOAD     = 3'd3,
-    PHASE_ROUND    = 3'd4,
-    PHASE_DONE     = 3'd5
+    PHASE_COMPARE  = 3'd3,
+    PHASE_LOAD     = 3'd4,
+    PHASE_ROUND    = 3'd5,
+    PHASE_DONE     = 3'd6
   } phase_t;
 
   phase_t      phase;
+  logic [1:0]  run_mode;
   logic [4:0]  steps_left;
   logic [16:0] span;           // LOWEST plus 16 times the coarse codes
   logic [7:0]  multiplier;
-  logic [41:0] divisor;        // line length in fine counts times 64, shifted up
-  logic [29:0] remainder;
-  logic [16:0] quotient;
+  logic [9:0]  total_held;
+  logic [25:0] divisor;        // line length in fine counts times 64
+  logic [26:0] remainder;
+  logic [16:0] numerator;      // REF_PS times 2, the bits still to bring down
+  logic [16:0] quotient;       // step implied by REF_PS, ps times 256
   logic [17:0] odd_multiple;   // (2k + 1) * fine_step
+
+  // restoring division of REF_PS * 2^14 by the divisor, one bit a clock from 2^16 down
+  logic [26:0] trial;
   logic        fits;
 
-  assign fits = 42'(remainder) >= divisor;
+  assign trial = {remainder[25:0], numerator[16]};
+  assign fits  = trial >= 27'(divisor);
+
+  // implied step q against the last step s
+  logic [15:0] implied;
+  logic [19:0] four_q;
+  logic [19:0] three_q;
+  logic [19:0] four_s;
+  logic [19:0] three_s;
+  logic [16:0] apart;
+  logic [20:0] ten_apart;
+  logic        long_line;
+  logic        short_line;
+  logic        off_tenth;
+
+  assign implied    = quotient[16] ? 16'hffff : quotient[15:0];
+  assign four_q     = {2'b0, implied, 2'b0};
+  assign three_q    = {3'b0, implied, 1'b0} + 20'(implied);
+  assign four_s     = {2'b0, last_step, 2'b0};
+  assign three_s    = {3'b0, last_step, 1'b0} + 20'(last_step);
+  assign long_line  = three_s > four_q;
+  assign short_line = four_s < three_q;
+  assign apart      = (implied > last_step) ? 17'(implied) - 17'(last_step) : 17'(last_step) - 17'(implied);
+  assign ten_apart  = {1'b0, apart, 3'b0} + {3'b0, apart, 1'b0};
+  assign off_tenth  = ten_apart > 21'(last_step);
 
   // clock gate
-  // Idle and done hold every register, so the clock runs only from the start to the last round.
+  // Idle and done hold every register, so the clock runs only from the start to the last step.
   // It also runs in reset, because a simulator applies the reset only on an edge.
   logic busy;
   logic calc_clk;
@@ -58,22 +100,31 @@ module yqs_fine_step_calc (
   always_ff @(posedge calc_clk or negedge rst_n)
     if (!rst_n) begin
       phase        <= PHASE_IDLE;
+      run_mode     <= MODE_CALIBRATE;
       steps_left   <= '0;
       span         <= '0;
       multiplier   <= '0;
+      total_held   <= '0;
       divisor      <= '0;
       remainder    <= '0;
+      numerator    <= '0;
       quotient     <= '0;
       odd_multiple <= '0;
       fine_step    <= '0;
       step_k       <= 4'd1;
+      kept         <= 1'b0;
+      outside      <= 1'b0;
+      estimate_ok  <= 1'b0;
     end else if (start) begin
       phase       <= PHASE_MULTIPLY;
+      run_mode    <= mode;
       steps_left  <= 5'd8;
-      span        <= 17'(lowest) + {7'd0, coarse_sum, 4'd0};
+      span        <= 17'(lowest) + {8'd0, coarse_sum, 4'd0};
       multiplier  <= ratio;
+      total_held  <= total;
       divisor     <= '0;
-      remainder   <= {ref_ps, 14'd0};
+      remainder   <= 27'(ref_ps[15:3]);
+      numerator   <= {ref_ps[2:0], 14'd0};
       quotient    <= '0;
       step_k      <= 4'd1;
     end else
@@ -81,29 +132,43 @@ module yqs_fine_step_calc (
         // span times r, MSB first, then 16 F
         PHASE_MULTIPLY:
           if (steps_left != 5'd0) begin
-            divisor[41:16] <= {divisor[40:16], 1'b0} + (multiplier[7] ? 26'(span) : 26'd0);
-            multiplier  <= multiplier << 1;
-            steps_left  <= steps_left - 5'd1;
+            divisor    <= {divisor[24:0], 1'b0} + (multiplier[7] ? 26'(span) : 26'd0);
+            multiplier <= multiplier << 1;
+            steps_left <= steps_left - 5'd1;
           end else begin
-            divisor[41:16] <= divisor[41:16] + {12'd0, total, 4'd0};
-            steps_left  <= DIVIDE_STEPS;
-            phase       <= PHASE_DIVIDE;
+            divisor    <= divisor + {12'd0, total_held, 4'd0};
+            steps_left <= 5'd17;
+            phase      <= PHASE_DIVIDE;
           end
 
-        PHASE_DIVIDE: begin
-          if (fits)
-            remainder <= 30'(42'(remainder) - divisor);
-          divisor    <= divisor >> 1;
-          quotient   <= {quotient[15:0], fits};
-          steps_left <= steps_left - 5'd1;
-          if (steps_left == 5'd1)
+        // A first remainder at or above the divisor means a quotient of 2^17 or more, read as the
+        // largest step; below it, the remainder stays under the divisor and fits its width.
+        PHASE_DIVIDE:
+          if (steps_left == 5'd17 && remainder >= 27'(divisor)) begin
+            quotient <= '1;
+            phase    <= PHASE_COMPARE;
+          end else begin
+            remainder  <= fits ? trial - 27'(divisor) : trial;
+            numerator  <= numerator << 1;
+            quotient   <= {quotient[15:0], fits};
+            steps_left <= steps_left - 5'd1;
+            if (steps_left == 5'd1)
+              phase <= PHASE_COMPARE;
+          end
+
+        PHASE_COMPARE: begin
+          estimate_ok <= !long_line && !short_line;
+          outside     <= long_line || (run_mode == MODE_CALIBRATE && held && short_line);
+          kept        <= run_mode == MODE_CALIBRATE && held && off_tenth;
+          if (run_mode == MODE_CHECK)
+            phase <= PHASE_DONE;
+          else
             phase <= PHASE_LOAD;
         end
 
-        // a step of 256 ps or more reads as the largest register value
         PHASE_LOAD: begin
-          fine_step    <= quotient[16] ? 16'hffff : quotient[15:0];
-          odd_multiple <= 18'(quotient[16] ? 16'hffff : quotient[15:0]) * 18'd3;
+          fine_step    <= kept ? last_step : implied;
+          odd_multiple <= 18'(kept ? last_step : implied) * 18'd3;
           phase        <= PHASE_ROUND;
         end
 

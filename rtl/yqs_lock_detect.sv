@@ -6,11 +6,13 @@
 // (16) is above 2N, since two updates the same way are normal tracking of drift. A fall only
 // lowers the flag, and the next balanced window raises it again. A run of 128 decisions, counted
 // whether the flag is up or not, is longer than any drift the loop can follow needs, and long
-// enough to cross the narrowest late window, so it flags a line heading for two periods.
+// enough to cross the narrowest late window, so it flags a line heading for two periods. The flag
+// rises only while the sequencer's estimate of the line's length agrees with REF_PS.
 module yqs_lock_detect (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       clear,
+  input  logic       estimate_ok,
   input  logic       decide,      // a decision counted in tracking
   input  logic       early,
   input  logic [1:0] update,      // by decision, late then early
@@ -18,6 +20,7 @@ module yqs_lock_detect (
   input  logic [3:0] window_sel,  // window of 4*(sel+1) updates
   input  logic [3:0] run_sel,     // loss run of 4*(sel+1) decisions
   output logic       locked,
+  output logic       settled,     // a balanced window has just ended
   output logic       lost,
   output logic       runaway      // a one-sided run of RUNAWAY_RUN decisions
 );
@@ -40,6 +43,7 @@ module yqs_lock_detect (
   logic [1:0][7:0]   run_next;
   logic [1:0]        last_early_next;
   logic [1:0]        locked_next;
+  logic [1:0]        settled_next;
   logic [1:0]        lost_next;
   logic [1:0]        runaway_next;
 
@@ -72,6 +76,7 @@ module yqs_lock_detect (
       run_next[d]          = run;
       last_early_next[d]   = last_early;
       locked_next[d]       = locked;
+      settled_next[d]      = window_done && balanced && !spoiled && !falls;
       lost_next[d]         = locked && falls;
       runaway_next[d]      = decide && run_counted >= RUNAWAY_RUN;
 
@@ -95,7 +100,7 @@ module yqs_lock_detect (
 
       if (falls)
         locked_next[d] = 1'b0;
-      else if (window_done && balanced && !spoiled)
+      else if (window_done && balanced && !spoiled && estimate_ok)
         locked_next[d] = 1'b1;
 
       if (clear) begin
@@ -105,6 +110,7 @@ module yqs_lock_detect (
         run_next[d]          = '0;
         last_early_next[d]   = 1'b0;
         locked_next[d]       = 1'b0;
+        settled_next[d]      = 1'b0;
         lost_next[d]         = 1'b0;
         runaway_next[d]      = 1'b0;
       end
@@ -117,6 +123,7 @@ module yqs_lock_detect (
   logic [$bits(run)-1:0] run_selected;
   logic [$bits(last_early)-1:0] last_early_selected;
   logic [$bits(locked)-1:0] locked_selected;
+  logic [$bits(settled)-1:0] settled_selected;
   logic [$bits(lost)-1:0] lost_selected;
   logic [$bits(runaway)-1:0] runaway_selected;
 
@@ -162,6 +169,13 @@ module yqs_lock_detect (
     .selected (locked_selected)
   );
 
+  yqs_decision_select #(.WIDTH($bits(settled))) u_settled_select (
+    .decision (early),
+    .late     (settled_next[0]),
+    .early    (settled_next[1]),
+    .selected (settled_selected)
+  );
+
   yqs_decision_select #(.WIDTH($bits(lost))) u_lost_select (
     .decision (early),
     .late     (lost_next[0]),
@@ -184,6 +198,7 @@ module yqs_lock_detect (
       run          <= '0;
       last_early   <= 1'b0;
       locked       <= 1'b0;
+      settled      <= 1'b0;
       lost         <= 1'b0;
       runaway      <= 1'b0;
     end else begin
@@ -193,6 +208,7 @@ module yqs_lock_detect (
       run          <= run_selected;
       last_early   <= last_early_selected;
       locked       <= locked_selected;
+      settled      <= settled_selected;
       lost         <= lost_selected;
       runaway      <= runaway_selected;
     end

@@ -40,11 +40,17 @@ module yqs_logic (
   logic [15:0]      ref_ps;
   logic [15:0]      lowest;
   logic             preset_write;
+  logic             arithmetic_write;
+  logic             step_write;
   logic             cal_load;
+  logic             step_load;
   logic [7:0]       cal_ratio;
   logic [15:0]      cal_fine_step;
   logic [3:0]       cal_step_k;
+  logic             cal_kept;
   logic [7:0]       ratio;
+  logic [15:0]      fine_step;
+  logic             step_held;
   logic [3:0]       step_k;
   logic [3:0][2:0]  target_coarse;
   logic [3:0][5:0]  target_fine;
@@ -72,11 +78,17 @@ module yqs_logic (
     .ref_ps        (ref_ps),
     .lowest        (lowest),
     .preset_write  (preset_write),
+    .arithmetic_write (arithmetic_write),
+    .step_write    (step_write),
     .cal_load      (cal_load),
+    .step_load     (step_load),
     .cal_ratio     (cal_ratio),
     .cal_fine_step (cal_fine_step),
     .cal_step_k    (cal_step_k),
+    .cal_kept      (cal_kept),
     .ratio         (ratio),
+    .fine_step     (fine_step),
+    .step_held     (step_held),
     .step_k        (step_k),
     .target_coarse (target_coarse),
     .target_fine   (target_fine),
@@ -95,6 +107,8 @@ module yqs_logic (
 
   // sequencer
   logic       tracking;
+  logic       estimate_ok;
+  logic       settled;
   logic       decide;
   logic [1:0] update;      // by decision, late then early
   logic [1:0] update_up;
@@ -106,13 +120,19 @@ module yqs_logic (
     .decision      (decision),
     .decision0     (decision0),
     .runaway       (runaway),
+    .locked        (locked),
+    .window_settled (settled),
     .enable        (enable),
     .manual        (manual),
     .threshold     (threshold),
     .preset_write  (preset_write),
+    .arithmetic_write (arithmetic_write),
+    .step_write    (step_write),
     .ref_ps        (ref_ps),
     .lowest        (lowest),
     .ratio         (ratio),
+    .fine_step     (fine_step),
+    .step_held     (step_held),
     .step_k        (step_k),
     .target_coarse (target_coarse),
     .target_fine   (target_fine),
@@ -123,13 +143,16 @@ module yqs_logic (
     .state_code    (state),
     .cal_en        (cal_en),
     .cal_load      (cal_load),
+    .step_load     (step_load),
     .cal_ratio     (cal_ratio),
     .cal_fine_step (cal_fine_step),
     .cal_step_k    (cal_step_k),
+    .cal_kept      (cal_kept),
     .cal_failed    (cal_failed),
     .fail_cause    (fail_cause),
     .offset_end    (offset_end),
     .tracking      (tracking),
+    .estimate_ok   (estimate_ok),
     .decide        (decide),
     .update        (update),
     .update_up     (update_up)
@@ -140,6 +163,7 @@ module yqs_logic (
     .clk        (clk),
     .rst_n      (ref_rst_n),
     .clear      (!tracking),
+    .estimate_ok (estimate_ok),
     .decide     (decide),
     .early      (decision),
     .update     (update),
@@ -147,6 +171,7 @@ module yqs_logic (
     .window_sel (window_sel),
     .run_sel    (run_sel),
     .locked     (locked),
+    .settled    (settled),
     .lost       (lost),
     .runaway    (runaway)
   );

@@ -17,13 +17,20 @@ module yqs_registers (
   output logic [15:0]      ref_ps,
   output logic [15:0]      lowest,
   output logic             preset_write,
+  output logic             arithmetic_write,   // REF_PS or LOWEST written
+  output logic             step_write,         // r, the step, k or a preset written
 
-  // calibrated values, written by software or by the calibration
+  // calibrated values, written by software or by the calibration; step_load takes the step and
+  // k of a rerun of the arithmetic alone
   input  logic             cal_load,
+  input  logic             step_load,
   input  logic [7:0]       cal_ratio,
   input  logic [15:0]      cal_fine_step,
   input  logic [3:0]       cal_step_k,
+  input  logic             cal_kept,
   output logic [7:0]       ratio,
+  output logic [15:0]      fine_step,
+  output logic             step_held,
   output logic [3:0]       step_k,
 
   // targets for preset and manual
@@ -58,12 +65,15 @@ module yqs_registers (
 
   localparam logic [3:0] COARSE_TOP = 4'd7;
 
-  logic [15:0] fine_step;
   logic [3:0]  loss_count;
+  logic        ref_stale;
   logic       code_access;
   logic [1:0] code_index;
 
-  assign preset_write = reg_we && reg_addr == ADDR_PRESET;
+  assign preset_write     = reg_we && reg_addr == ADDR_PRESET;
+  assign arithmetic_write = reg_we && (reg_addr == ADDR_REF_PS || reg_addr == ADDR_LOWEST);
+  assign step_write       = reg_we && (reg_addr == ADDR_R || reg_addr == ADDR_FINE_STEP
+                                       || reg_addr == ADDR_K || reg_addr == ADDR_PRESET);
   assign code_access  = reg_addr >= ADDR_CODE0 && reg_addr <= ADDR_CODE3;
   assign code_index   = 2'(reg_addr - ADDR_CODE0);
 
@@ -72,7 +82,7 @@ module yqs_registers (
   // runs in reset, because a simulator applies the reset only on an edge.
   logic registers_clk;
 
-  yqs_clock_gate u_clock_gate (.clk(clk), .enable(reg_we || cal_load || lost || !rst_n),
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(reg_we || cal_load || step_load || lost || !rst_n),
                                .gated_clk(registers_clk));
 
   // writes
@@ -85,7 +95,12 @@ module yqs_registers (
       threshold     <= 3'd4;
       ref_ps        <= 16'd2000;
       ratio         <= 8'd140;
-      fine_step     <= 16'd512;
+      // 3.33 ps. The extracted tables' steps run 3.1 to 4.0 ps at one period (2.8 ps with REF_PS
+      // 10% long) and 2.2 ps at most at two, so a first calibration that finds under 3/4 of this,
+      // 2.5 ps, has locked a period late.
+      fine_step     <= 16'd853;
+      step_held     <= 1'b0;
+      ref_stale     <= 1'b0;
       step_k        <= 4'd4;
       target_coarse <= '0;
       target_fine   <= '0;
@@ -94,10 +109,13 @@ module yqs_registers (
       lowest        <= 16'd181;
       loss_count    <= '0;
     end else begin
-      if (cal_load) begin
-        ratio     <= cal_ratio;
+      if (cal_load)
+        ratio <= cal_ratio;
+      if (cal_load || step_load) begin
         fine_step <= cal_fine_step;
         step_k    <= cal_step_k;
+        step_held <= 1'b1;
+        ref_stale <= cal_kept;
       end
 
       if (reg_we) begin
@@ -109,7 +127,10 @@ module yqs_registers (
             run_sel    <= reg_wdata[9:6];
             threshold  <= (reg_wdata[12:10] == 3'd0) ? 3'd1 : reg_wdata[12:10];
           end
-          ADDR_REF_PS:    ref_ps        <= reg_wdata;
+          ADDR_REF_PS: begin
+            ref_ps    <= reg_wdata;
+            ref_stale <= 1'b0;
+          end
           ADDR_R:         ratio         <= reg_wdata[7:0];
           ADDR_FINE_STEP: fine_step     <= reg_wdata;
           // k = 0 would stop the loop without any sign of it, so it is stored as 1
@@ -126,6 +147,11 @@ module yqs_registers (
         end
       end
 
+      // A preset stands for a calibrated loop, so its step is held like a calibration's. A plain
+      // write of the step only describes the line to the first calibration.
+      if (preset_write)
+        step_held <= 1'b1;
+
       if (lost && loss_count != 4'hf)
         loss_count <= loss_count + 4'd1;
     end
@@ -137,7 +163,7 @@ module yqs_registers (
     else case (reg_addr)
       ADDR_CONTROL:   reg_rdata = {3'd0, threshold, run_sel, window_sel, manual, enable};
       ADDR_REF_PS:    reg_rdata = ref_ps;
-      ADDR_STATUS:    reg_rdata = {1'b0, ref_stopped, offset_end, fail_cause, cal_failed,
+      ADDR_STATUS:    reg_rdata = {ref_stale, ref_stopped, offset_end, fail_cause, cal_failed,
                                    loss_count, locked, state};
       ADDR_R:         reg_rdata = {8'd0, ratio};
       ADDR_FINE_STEP: reg_rdata = fine_step;

@@ -6,7 +6,10 @@
 // up from coarse 0 takes all three with the calibration load on. From r and the locked codes come
 // the fine step and k. Tracking follows, filtered by an up/down decision counter. A reference
 // return, saturation at an end of the line or a one-sided run too long for any drift sends us back
-// to the search, from the held offset code; a falling lock flag alone does not.
+// to the search, from the held offset code; a falling lock flag alone does not. Two checks keep us
+// from a lock a period late: the search's first decision at the lowest codes must read early, and
+// the line's length in fine counts times the fine step must come within 25% of REF_PS, at the end
+// of calibration and, while the flag is low in tracking, at the present codes.
 module yqs_sequencer (
   input  logic             clk,
   input  logic             rst_n,
@@ -14,14 +17,20 @@ module yqs_sequencer (
   input  logic             decision,
   input  logic             decision0,
   input  logic             runaway,
+  input  logic             locked,
+  input  logic             window_settled,
 
   input  logic             enable,
   input  logic             manual,
   input  logic [2:0]       threshold,
   input  logic             preset_write,
+  input  logic             arithmetic_write,
+  input  logic             step_write,
   input  logic [15:0]      ref_ps,
   input  logic [15:0]      lowest,
   input  logic [7:0]       ratio,
+  input  logic [15:0]      fine_step,
+  input  logic             step_held,
   input  logic [3:0]       step_k,
   input  logic [3:0][2:0]  target_coarse,
   input  logic [3:0][5:0]  target_fine,
@@ -34,14 +43,17 @@ module yqs_sequencer (
   output logic             cal_en,
 
   output logic             cal_load,
+  output logic             step_load,
   output logic [7:0]       cal_ratio,
   output logic [15:0]      cal_fine_step,
   output logic [3:0]       cal_step_k,
+  output logic             cal_kept,
   output logic             cal_failed,
   output logic [2:0]       fail_cause,
   output logic             offset_end,
 
   output logic             tracking,
+  output logic             estimate_ok,
   output logic             decide,
   output logic [1:0]       update,       // by decision, late then early
   output logic [1:0]       update_up
@@ -58,17 +70,33 @@ module yqs_sequencer (
   } state_t;
 
   // calibration: A with the load (step up only; a step down takes F_0 as A), B after segment 0's
-  // step, A' after the step back, then the arithmetic
-  typedef enum logic [1:0] {
-    CAL_BEFORE  = 2'd0,
-    CAL_STEPPED = 2'd1,
-    CAL_BACK    = 2'd2,
-    CAL_ARITH   = 2'd3
+  // step, A' after the step back, the checks on them, then the arithmetic
+  typedef enum logic [2:0] {
+    CAL_BEFORE  = 3'd0,
+    CAL_STEPPED = 3'd1,
+    CAL_BACK    = 3'd2,
+    CAL_CHECK   = 3'd3,
+    CAL_ARITH   = 3'd4,
+    CAL_CLASSIFY = 3'd5
   } cal_phase_t;
 
-  localparam logic [2:0] CAUSE_RAN_OFF  = 3'd1;
-  localparam logic [2:0] CAUSE_NO_FIT   = 3'd2;
-  localparam logic [2:0] CAUSE_RANGE    = 3'd3;
+  localparam logic [2:0] CAUSE_RAN_OFF   = 3'd1;
+  localparam logic [2:0] CAUSE_NO_FIT    = 3'd2;
+  localparam logic [2:0] CAUSE_RANGE     = 3'd3;
+  localparam logic [2:0] CAUSE_OUT_RANGE = 3'd4;   // reference above the line's range
+
+  // what the checks on A, B and A' found
+  typedef enum logic [2:0] {
+    VERDICT_GOOD    = 3'd0,
+    VERDICT_NO_FIT  = 3'd1,
+    VERDICT_DRIFTED = 3'd2,
+    VERDICT_RANGE   = 3'd3,
+    VERDICT_LAGGED  = 3'd4
+  } verdict_t;
+
+  localparam logic [1:0] MODE_CALIBRATE = 2'd0;
+  localparam logic [1:0] MODE_RERUN     = 2'd1;
+  localparam logic [1:0] MODE_CHECK     = 2'd2;
 
   // ratio limits, times 4
   localparam logic [9:0] RATIO_LOW    = 10'd32;
@@ -158,6 +186,15 @@ module yqs_sequencer (
   logic [1:0][3:0][2:0] search_coarse_next;
   logic                 search_found;
   logic                 search_ran_off;
+  logic                 search_out_range;
+
+  // The range row holds the line's lowest delay to 1.818 ns, so for a longer REF_PS a late
+  // decision at the lowest codes means the line lies under half a period there, not past one.
+  localparam logic [15:0] LOWEST_REACH_PS = 16'd1818;
+
+  logic ref_short;
+
+  assign ref_short = ref_ps < LOWEST_REACH_PS;
 
   yqs_coarse_search u_search (
     .clk          (clk),
@@ -167,10 +204,12 @@ module yqs_sequencer (
     .step         (step && state == STATE_SEARCH),
     .early        (decision),
     .offset_ready (offset_done),
+    .ref_short    (ref_short),
     .coarse       (coarse),
     .coarse_next  (search_coarse_next),
     .found        (search_found),
-    .ran_off      (search_ran_off)
+    .ran_off      (search_ran_off),
+    .out_range    (search_out_range)
   );
 
   // total fine count
@@ -179,6 +218,7 @@ module yqs_sequencer (
   logic [1:0][7:0] total_next;
   logic [9:0]      total_mean;
   logic            total_clamped;
+  logic            total_one_sided;
   logic            total_done;
   logic            measuring;
 
@@ -194,12 +234,32 @@ module yqs_sequencer (
     .total_next (total_next),
     .mean       (total_mean),
     .clamped    (total_clamped),
+    .one_sided  (total_one_sided),
     .done       (total_done)
   );
 
   // calibration arithmetic
   logic       arithmetic_start;
+  logic       classify_start;
   logic       arithmetic_done;
+  logic       calc_start;
+  logic [1:0] calc_mode;
+  logic       calc_running;
+  logic [1:0] running_mode;
+  logic       calc_done;
+  logic       calc_outside;
+  logic       calc_estimate_ok;
+  logic [4:0] calc_coarse_sum;
+  logic [9:0] calc_total;
+  logic [7:0] calc_ratio;
+  logic       rerun_pending;
+  logic       rerun_armed;      // a balanced window has ended since the write
+  logic       rerun_start;
+  logic       check_start;
+  logic       check_failed;
+  verdict_t   verdict;
+  logic       lagged;           // a count of this calibration went one way throughout
+  logic       ramped;           // tracking from a preset or manual codes, not yet checked
   logic [11:0] ends_sum;
   logic [11:0] twice_b;
   logic [11:0] twice_ratio;
@@ -247,18 +307,46 @@ module yqs_sequencer (
   assign drifted        = 11'(total_mean) > 11'(total_a) + 11'(DRIFT_LIMIT)
                           || 11'(total_a) > 11'(total_mean) + 11'(DRIFT_LIMIT);
 
+  // One datapath serves the calibration, a rerun after a write to REF_PS or LOWEST, and the check
+  // passes that run while the flag is low in tracking. A rerun takes the present codes, the line's
+  // lock point at the present reference, since the calibration's own counts hold it at the
+  // calibration's reference, which a reference step since then has moved. It waits for the flag and
+  // for the second balanced window after the write, since the first may have begun before a step
+  // of the reference that came with the write.
+  assign calc_start      = arithmetic_start || rerun_start || check_start || classify_start;
+  assign calc_mode       = arithmetic_start ? MODE_CALIBRATE : rerun_start ? MODE_RERUN : MODE_CHECK;
+  assign calc_ratio      = arithmetic_start ? ratio_measured[7:0] : ratio;
+  assign calc_coarse_sum = arithmetic_start || classify_start ? {coarse[1], 2'b00}
+                         : 5'(coarse[0]) + 5'(coarse[1]) + 5'(coarse[2]) + 5'(coarse[3]);
+  assign calc_total      = arithmetic_start || classify_start ? total_0
+                         : {8'(fine[0]) + 8'(fine[1]) + 8'(fine[2]) + 8'(fine[3]), 2'b00};
+
+  assign calc_done       = calc_running && arithmetic_done;
+  assign rerun_start     = rerun_armed && state == STATE_TRACK && locked && window_settled && !calc_running
+                           && !step_write;
+  assign check_start     = state == STATE_TRACK && step && !locked && !calc_running && !rerun_armed
+                           && !step_write;
+  assign check_failed    = calc_done && running_mode == MODE_CHECK && !calc_estimate_ok && ramped;
+  assign step_load       = calc_done && running_mode == MODE_RERUN && state == STATE_TRACK && !step_write;
+
   yqs_fine_step_calc u_calc (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .start      (arithmetic_start),
-    .ref_ps     (ref_ps),
-    .lowest     (lowest),
-    .ratio      (ratio_measured[7:0]),
-    .coarse_sum ({1'b0, coarse[1], 2'b00}),
-    .total      (total_0),
-    .fine_step  (cal_fine_step),
-    .step_k     (cal_step_k),
-    .done       (arithmetic_done)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (calc_start),
+    .mode        (calc_mode),
+    .ref_ps      (ref_ps),
+    .lowest      (lowest),
+    .ratio       (calc_ratio),
+    .coarse_sum  (calc_coarse_sum),
+    .total       (calc_total),
+    .last_step   (fine_step),
+    .held        (step_held),
+    .fine_step   (cal_fine_step),
+    .step_k      (cal_step_k),
+    .kept        (cal_kept),
+    .outside     (calc_outside),
+    .estimate_ok (calc_estimate_ok),
+    .done        (arithmetic_done)
   );
 
   // tracking step
@@ -274,7 +362,8 @@ module yqs_sequencer (
   logic [1:0]           track_saturated;
 
   for (genvar d = 0; d < 2; d++) begin : g_track
-    assign track_up[d] = pending ? pending_up : 1'(d);
+    // the sign of the count, which a smaller N written in tracking can leave past N
+    assign track_up[d] = pending ? pending_up : !votes_sum[d][3];
 
     yqs_track_step u_track (
       .up              (track_up[d]),
@@ -291,8 +380,8 @@ module yqs_sequencer (
     );
 
     assign votes_sum[d]         = votes + (d == 1 ? 4'sd1 : -4'sd1);
-    assign threshold_reached[d] = $signed(votes_sum[d]) == $signed({1'b0, threshold})
-                                  || $signed(votes_sum[d]) == -$signed({1'b0, threshold});
+    assign threshold_reached[d] = $signed(votes_sum[d]) >= $signed({1'b0, threshold})
+                                  || $signed(votes_sum[d]) <= -$signed({1'b0, threshold});
   end
 
   // F dealt over the four segments, which then differ by at most one count
@@ -332,6 +421,7 @@ module yqs_sequencer (
       measure_start      = 1'b0;
       measure_from       = 8'd0;
       arithmetic_start   = 1'b0;
+      classify_start     = 1'b0;
       cal_load           = 1'b0;
       decide             = 1'b0;
       update[d]          = 1'b0;
@@ -347,11 +437,14 @@ module yqs_sequencer (
         offset_load     = 1'b1;
         ran_next[d]     = active;
       end else if (!active) begin
-        if (ran && enable && !manual && state != STATE_IDLE && state != STATE_FAIL) begin
-          state_next[d]     = STATE_SEARCH;
-          search_restart[d] = 1'b1;
-          votes_next[d]     = '0;
-          ran_next[d]       = 1'b0;
+        // a return after a failure searches again too, since the reference may now be in range
+        if (ran && enable && !manual && state != STATE_IDLE) begin
+          state_next[d]      = STATE_SEARCH;
+          search_restart[d]  = 1'b1;
+          votes_next[d]      = '0;
+          ran_next[d]        = 1'b0;
+          cal_failed_next[d] = 1'b0;
+          fail_cause_next[d] = '0;
         end
       end else if (manual || state == STATE_RAMP) begin
         // one coarse step per update towards the targets, fine codes at once
@@ -386,6 +479,10 @@ module yqs_sequencer (
               state_next[d]      = STATE_FAIL;
               cal_failed_next[d] = 1'b1;
               fail_cause_next[d] = CAUSE_RAN_OFF;
+            end else if (search_out_range) begin
+              state_next[d]      = STATE_FAIL;
+              cal_failed_next[d] = 1'b1;
+              fail_cause_next[d] = CAUSE_OUT_RANGE;
             end else if (search_found) begin
               state_next[d] = STATE_ACQUIRE;
               measure_start = 1'b1;
@@ -442,22 +539,32 @@ module yqs_sequencer (
                 end
               end
 
-              // A', then r, or another round from A' where the line moved between A and A'
+              // A', then its checks, which take a clock of their own
               CAL_BACK: begin
                 fine_next[d] = deal(total_next[d]);
                 if (total_done) begin
+                  cal_phase_next[d] = CAL_CHECK;
                   if (step_down)
                     total_0_next[d] = total_mean;
-                  if (clamped_a || total_clamped || (!step_down && headroom_short)) begin
-                    state_next[d]      = STATE_FAIL;
-                    cal_phase_next[d]  = CAL_ARITH;
-                    cal_failed_next[d] = 1'b1;
-                    fail_cause_next[d] = CAUSE_NO_FIT;
+                end
+              end
+
+              // r, or another round from A' where the line moved between A and A'
+              CAL_CHECK:
+                case (verdict)
+                  // a count at an end of its range, or too little room for a step up: a check
+                  // pass with the present r tells a line a period long from one that is short
+                  VERDICT_NO_FIT: begin
+                    cal_phase_next[d]  = CAL_CLASSIFY;
+                    classify_start     = 1'b1;
                     fine_next[d]       = deal(restored);
-                  end else if (drifted) begin
+                  end
+
+                  VERDICT_DRIFTED: begin
                     cal_phase_next[d] = CAL_STEPPED;
                     total_a_next[d]   = total_mean;
                     measure_start     = 1'b1;
+                    fine_next[d]      = deal(total_next[d]);
                     if (step_down) begin
                       coarse_value[0] = coarse[0] - 3'd1;
                       measure_from    = mean_rounded;
@@ -465,23 +572,49 @@ module yqs_sequencer (
                       coarse_value[0] = coarse[0] + 3'd1;
                       measure_from    = 8'd0;
                     end
-                  end else if (ratio_outside) begin
+                  end
+
+                  VERDICT_RANGE: begin
                     state_next[d]      = STATE_FAIL;
                     cal_phase_next[d]  = CAL_ARITH;
                     cal_failed_next[d] = 1'b1;
                     fail_cause_next[d] = CAUSE_RANGE;
                     fine_next[d]       = deal(restored);
-                  end else begin
+                  end
+
+                  // decisions that lag the codes: the line is a period long
+                  VERDICT_LAGGED: begin
+                    state_next[d]      = STATE_FAIL;
+                    cal_phase_next[d]  = CAL_ARITH;
+                    cal_failed_next[d] = 1'b1;
+                    fail_cause_next[d] = CAUSE_OUT_RANGE;
+                    fine_next[d]       = deal(restored);
+                  end
+
+                  default: begin
                     // F_0 again, the last F without the load
                     cal_phase_next[d] = CAL_ARITH;
                     arithmetic_start  = 1'b1;
                     fine_next[d]      = step_down ? deal(mean_rounded) : deal(restored);
                   end
-                end
-              end
+                endcase
 
+              CAL_CLASSIFY:
+                if (calc_done) begin
+                  state_next[d]      = STATE_FAIL;
+                  cal_phase_next[d]  = CAL_ARITH;
+                  cal_failed_next[d] = 1'b1;
+                  fail_cause_next[d] = calc_outside ? CAUSE_OUT_RANGE : CAUSE_NO_FIT;
+                end
+
+              // The step that REF_PS implies puts the line a quarter or more off REF_PS: the
+              // search has ended a period late, or REF_PS is far from the reference.
               default:
-                if (arithmetic_done) begin
+                if (calc_done && calc_outside) begin
+                  state_next[d]      = STATE_FAIL;
+                  cal_failed_next[d] = 1'b1;
+                  fail_cause_next[d] = CAUSE_OUT_RANGE;
+                end else if (calc_done) begin
                   state_next[d]   = STATE_TRACK;
                   cal_load        = 1'b1;
                   pointer_next[d] = restored[1:0];
@@ -491,8 +624,10 @@ module yqs_sequencer (
 
           // A run that long, or a line held at an end, may sit past the late window, where
           // tracking would walk it to two periods, so we search again.
+          // So does a line whose length in counts, at the fine step, is a quarter or more off
+          // REF_PS while the flag is low, as after a preset or a manual exit far from lock.
           STATE_TRACK:
-            if (runaway) begin
+            if (runaway || check_failed) begin
               state_next[d]     = STATE_SEARCH;
               search_restart[d] = 1'b1;
               votes_next[d]     = '0;
@@ -697,6 +832,73 @@ module yqs_sequencer (
       cal_en     <= cal_en_selected;
       cal_failed <= cal_failed_selected;
       fail_cause <= fail_cause_selected;
+    end
+
+  // checks on A, B and A', taken as A' is done and read a clock later
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      verdict <= VERDICT_GOOD;
+      lagged  <= 1'b0;
+    end else begin
+      if (state == STATE_SEARCH)
+        lagged <= 1'b0;
+      else if (total_one_sided)
+        lagged <= 1'b1;
+
+      if (state == STATE_CALIBRATE && cal_phase == CAL_BACK && total_done) begin
+        if (lagged || total_one_sided)
+          verdict <= VERDICT_LAGGED;
+        else if (clamped_a || total_clamped || (!step_down && headroom_short))
+          verdict <= VERDICT_NO_FIT;
+        else if (drifted)
+          verdict <= VERDICT_DRIFTED;
+        else if (ratio_outside)
+          verdict <= VERDICT_RANGE;
+        else
+          verdict <= VERDICT_GOOD;
+      end
+    end
+
+  // arithmetic runs and their results
+  // A write of the step, r, k or a preset is software's word on the step, so it drops any rerun
+  // and any result still to come.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      calc_running   <= 1'b0;
+      running_mode   <= MODE_CALIBRATE;
+      rerun_pending  <= 1'b0;
+      rerun_armed    <= 1'b0;
+      estimate_ok    <= 1'b0;
+      ramped         <= 1'b0;
+    end else begin
+      if (step_write) begin
+        calc_running <= 1'b0;
+      end else if (calc_start) begin
+        calc_running <= 1'b1;
+        running_mode <= calc_mode;
+      end else if (calc_done) begin
+        calc_running <= 1'b0;
+      end
+
+      if (step_write || arithmetic_start || rerun_start) begin
+        rerun_pending <= 1'b0;
+        rerun_armed   <= 1'b0;
+      end else if (arithmetic_write) begin
+        rerun_pending <= 1'b1;
+        rerun_armed   <= 1'b0;
+      end else if (rerun_pending && window_settled) begin
+        rerun_armed   <= 1'b1;
+      end
+
+      if (state != STATE_TRACK)
+        estimate_ok <= cal_load;
+      else if (calc_done && running_mode == MODE_CHECK)
+        estimate_ok <= calc_estimate_ok;
+
+      if (state == STATE_RAMP)
+        ramped <= 1'b1;
+      else if (state != STATE_TRACK || (calc_done && running_mode == MODE_CHECK))
+        ramped <= 1'b0;
     end
 
   assign state_code = state;

@@ -45,6 +45,14 @@ constexpr double kSlowSpan = 0.01;          // a slow drift through the whole st
 constexpr double kSlowPerUs = 0.001;
 constexpr int kSeed = 7;
 
+// tables written by tests/cases/make_synthetic.py, whose line the logic's LOWEST and FINE_STEP
+// reset values do not describe, so each case writes them first, as software would
+const char* const kSynthetic[] = {"no_calibration", "ratio_out_of_range", "short_line", "two_periods", "offset_range"};
+constexpr int kCauseRanOff = 1;
+constexpr int kCauseNoFit = 2;
+constexpr int kCauseOutOfRange = 4;
+constexpr double kEstimateShare = 0.25;     // the flag never up with the line further than this from T
+
 std::string cases_folder;
 std::map<std::string, Corner> corners;
 int failures = 0;
@@ -132,6 +140,7 @@ class Case {
   Case(const std::string& name, const std::string& corner_name, double mhz)
       : name_(name + " " + corner_name + format(" %.0f MHz", mhz)), loop(corner(corner_name), period_of(mhz)),
         steps(loop) {
+    for (const char* table : kSynthetic) synthetic_ |= corner_name == table;
     loaded_.fill(-1);
     loop.on_update = [this](const Update& u) {
       steps.take(u);
@@ -183,14 +192,21 @@ class Case {
   }
   void note(const std::string& text) { note_ += (note_.empty() ? "" : ", ") + text; }
 
+  // reset released, REF_PS written unless left at its reset, the line described where its table is
+  // synthetic
+  void release(bool write_ref_ps = true) {
+    release_ps = release_reset(loop, write_ref_ps);
+    if (synthetic_) describe_line(loop);
+  }
+
   // cold start to the lock flag, within the specification's limit
-  bool start() {
-    ColdStart run = cold_start(loop, kLockLimitPs);
-    release_ps = run.release_ps;
-    expect(run.locked, "lock", format("no lock flag within 10 us, state %d, codes %s", loop.state(),
-                                      loop.outputs().text().c_str()));
-    if (run.locked) note(format("lock %.2f us", run.lock_time_ps * 1e-6));
-    return run.locked;
+  bool start(bool write_ref_ps = true) {
+    release(write_ref_ps);
+    bool locked = loop.run_until([&] { return loop.locked(); }, kLockLimitPs);
+    expect(locked, "lock", format("no lock flag within 10 us, state %d, codes %s", loop.state(),
+                                  loop.outputs().text().c_str()));
+    if (locked) note(format("lock %.2f us", (loop.now() - release_ps) * 1e-6));
+    return locked;
   }
 
   // run until the lock flag is up again after a disturbance
@@ -282,8 +298,10 @@ class Case {
     if (((u.status >> 4) & 1) != u.locked) fail("status lock bit", t, format("STATUS 0x%04x, flag %d", u.status, u.locked));
     if (u.cal_en && u.state != kCalibrate) fail("load outside calibration", t, format("cal_en high in state %d", u.state));
     double longest = std::max(loop.line_ps(u.after), loop.line_now_ps());
-    if (u.locked && longest > 1.5 * loop.period())
-      fail("lock near two periods", t, format("flag up with the line at %.0f ps, period %.0f ps", longest, loop.period()));
+    double shortest = std::min(loop.line_ps(u.after), loop.line_now_ps());
+    if (u.locked && (longest > (1 + kEstimateShare) * loop.period() || shortest < (1 - kEstimateShare) * loop.period()))
+      fail("flag far from one period", t, format("flag up with the line at %.0f to %.0f ps, period %.0f ps", shortest,
+                                                 longest, loop.period()));
 
     if (!loop.in_reset() && loop.reference_running() && !same_line(u.after, u.before)) ++moves_since_window_;
   }
@@ -310,6 +328,7 @@ class Case {
   }
 
   std::map<std::string, int> seen_;
+  bool synthetic_ = false;
   std::string note_;
   int moves_since_window_ = 0;
   std::array<int, kSegments> loaded_{};
@@ -493,7 +512,7 @@ void calibration_failure_case(const std::string& table, double mhz, int cause) {
   Case k("calibration fails", table, mhz);
   bool flag = false;
   k.on_locked = [&](double, bool locked) { flag |= locked; };
-  release_reset(k.loop);
+  k.release();
   k.loop.run_until([&] { return k.loop.state() == kFail; }, 20 * kUs);
   k.loop.run_for(2 * kUs);
   uint16_t status = k.loop.read(kStatus);
@@ -936,6 +955,275 @@ void manual_case(const std::string& c) {
   k.relock("manual mode");
 }
 
+// RV32: where the main detector reads the lowest codes, from the tap's rise to the sampling
+// instant against the tap's high time (half a period plus four segments' falling-edge stretch), and
+// how far that lies from either edge of the high time
+struct BottomReading {
+  bool late = false;
+  double margin_ps = 0.0;
+};
+
+BottomReading bottom_reading(const Loop& loop, int offset) {
+  const Corner& table = loop.corner();
+  Codes low = deal({0, 0, 0, 0}, 0, offset);
+  double period = loop.period();
+  double since = std::fmod(-loop.tap_error_ps(low), period);
+  if (since < 0.0) since += period;
+  double high = 0.5 * period + loop.supply_scale() * kSegments * (table.segment_fall(0, 0) - table.segment(0, 0));
+  BottomReading reading;
+  reading.late = since >= high;
+  reading.margin_ps = std::min({std::fabs(since - high), since, period - since});
+  return reading;
+}
+
+// the reference that the lowest line no longer reaches, to the next 10 MHz
+double first_above(const std::string& c) {
+  double lowest = 0.0;
+  for (int s = 0; s < kSegments; ++s) lowest += corner(c).segment(0, 0);
+  return 10.0 * std::ceil(1e5 / lowest);
+}
+
+constexpr double kReachPs = 1818.0;         // REF_PS under which the lowest codes must read early
+constexpr double kAmbiguousPs = 25.0;       // the offset DAC's travel while the search starts
+constexpr int kFirstOffset = 16;            // the offset code of the search's first decision
+
+// Ends locked at one period, or in FAIL with the out-of-range cause and the flag low. Where
+// REF_PS is short of the line's reach and the lowest codes read late by more than the offset's
+// travel, the search itself must stop there, before any calibration.
+void expect_one_period_or_out_of_range(Case& k, bool calibrated) {
+  Loop& loop = k.loop;
+  uint16_t status = loop.read(kStatus);
+  int state = status & 0xf, cause = status >> 10 & 7;
+  bool at_one = std::fabs(loop.line_now_ps() - loop.period()) <= kEstimateShare * loop.period();
+  k.expect((loop.locked() && at_one) || (state == kFail && cause == kCauseOutOfRange && !loop.locked()),
+           "one period or out of range", format("STATUS 0x%04x, flag %d, line %.2f T", status, loop.locked(),
+                                                loop.line_now_ps() / loop.period()));
+  BottomReading bottom = bottom_reading(loop, kFirstOffset);
+  if (loop.read(kRefPs) < kReachPs && bottom.late && bottom.margin_ps > kAmbiguousPs)
+    k.expect(!calibrated, "search stops at the bottom", "the lowest codes read late, yet calibration ran");
+  k.note(format("STATUS 0x%04x, lowest codes read %s by %.0f ps%s", status, bottom.late ? "late" : "early",
+                bottom.margin_ps, calibrated ? ", calibrated" : ""));
+}
+
+// RV32: a cold start with the reference above the line's range
+void above_range_case(const std::string& c, double mhz) {
+  Case k("cold start above the range", c, mhz);
+  Loop& loop = k.loop;
+  bool calibrated = false;
+  k.on_update = [&](const Update& u) { calibrated |= u.state == kCalibrate; };
+  k.release();
+  loop.run_until([&] { return loop.state() == kFail; }, 20 * kUs);
+  loop.run_for(2 * kUs);
+  expect_one_period_or_out_of_range(k, calibrated);
+}
+
+// RV32: a supply drift that slows the line past the slow corner and back, in lock
+void slow_drift_case(const std::string& c, double mhz) {
+  constexpr double kSlowest = 1.27;
+  constexpr double kPerUs = 0.01;
+  Case k("supply drift past the slow corner and back", c, mhz);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  bool calibrated = false;
+  k.on_update = [&](const Update& u) { calibrated |= u.state == kCalibrate; };
+  for (double target : {kSlowest, 1.0}) {
+    loop.ramp_supply_scale(kPerUs, target);
+    loop.run_until([&] { return loop.supply_scale() == target; }, 40 * kUs);
+    loop.run_for(2 * kUs);
+  }
+  loop.run_until([&] { return loop.state() == kFail || loop.locked(); }, 10 * kUs);
+  loop.run_for(2 * kUs);
+  // the calibration of a new search may run, since the slowed line's lowest codes can read early
+  expect_one_period_or_out_of_range(k, false);
+  if (loop.locked()) k.check_lock_point(2 * kUs);
+}
+
+// the codes with one coarse code shared by the four segments, or one segment a step above it, and
+// the F that bring the line nearest target_ps
+Codes codes_near(const Loop& loop, double target_ps, int offset) {
+  Codes best;
+  double error = INFINITY;
+  for (int c = 0; c <= kCoarseTop; ++c)
+    for (int raised = 0; raised <= kSegments; ++raised) {
+      std::array<int, kSegments> coarse{};
+      for (int s = 0; s < kSegments; ++s) coarse[s] = std::min(c + (s < raised ? 1 : 0), kCoarseTop);
+      for (int f = 0; f <= kSegments * (kFineCodes - 1); ++f) {
+        Codes codes = deal(coarse, f, offset);
+        double e = std::fabs(loop.line_ps(codes) - target_ps);
+        if (e < error) {
+          error = e;
+          best = codes;
+        }
+      }
+    }
+  return best;
+}
+
+// RV32: a preset of the calibrated registers with the line near two periods; tracking would walk it
+// to two periods, so the logic must search again
+void preset_far_case(const std::string& c, double share) {
+  Case k(format("preset at %.2f T", share), c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  Preset p = make_preset(loop, 0.0);
+  p.codes = codes_near(loop, share * loop.period(), p.offset);
+  for (int s = 0; s < kSegments; ++s) p.code[s] = code_register(p.codes, s);
+  bool searched = false;
+  k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
+  write_preset(loop, p);
+  k.note(format("preset line %.2f T", loop.line_ps(p.codes) / loop.period()));
+  loop.run_until([&] { return !loop.writes_pending(); }, kUs);
+  loop.run_for(0.2 * kUs);
+  if (!k.relock("the preset", 15 * kUs)) return;
+  k.expect(searched, "search after the preset", "the logic tracked from the preset without searching");
+  k.check_lock_point(2 * kUs);
+}
+
+// RV32: manual codes with the line near two periods, then the exit from manual
+void manual_far_case(const std::string& c, double share) {
+  Case k(format("manual exit at %.2f T", share), c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  uint16_t control = loop.read(kControl);
+  Codes away = codes_near(loop, share * loop.period(), loop.outputs().offset);
+  for (int s = 0; s < kSegments; ++s) loop.write(kCode0 + s, code_register(away, s));
+  loop.write(kControl, control | 2);
+  loop.run_for(3 * kUs);
+  k.expect(same_line(loop.outputs(), away), "manual codes", "codes " + loop.outputs().text() + " against " + away.text());
+  k.note(format("manual line %.2f T", loop.line_ps(loop.outputs()) / loop.period()));
+  bool searched = false;
+  k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
+  loop.write(kControl, control);
+  loop.run_until([&] { return !loop.writes_pending(); }, kUs);
+  if (!k.relock("manual mode", 15 * kUs)) return;
+  k.expect(searched, "search after the exit", "the logic tracked from the manual codes without searching");
+  k.check_lock_point(2 * kUs);
+}
+
+// RV32: out of range, then the reference stops and returns in the band, with REF_PS written
+void return_after_out_of_range_case(const std::string& c) {
+  double above = first_above(c) + 50.0;
+  Case k(format("return to 500 MHz after FAIL at %.0f MHz,", above), c, above);
+  Loop& loop = k.loop;
+  k.release();
+  loop.run_until([&] { return loop.state() == kFail; }, 20 * kUs);
+  uint16_t status = loop.read(kStatus);
+  k.expect((status & 0xf) == kFail && (status >> 10 & 7) == kCauseOutOfRange, "out of range first",
+           format("STATUS 0x%04x", status));
+  loop.stop_reference();
+  loop.run_for(kUs);
+  loop.set_period(period_of(500));
+  loop.start_reference();
+  loop.write(kRefPs, static_cast<uint16_t>(std::lround(loop.period())));
+  if (!k.relock("the return", 15 * kUs)) return;
+  k.expect(!(loop.read(kStatus) >> 9 & 1), "failure cleared", format("STATUS 0x%04x in lock", loop.read(kStatus)));
+  k.check_lock_point(2 * kUs);
+  k.check_steps();
+}
+
+// RV33: N written in tracking; the count fires at N or more either way, so no one-sided run of
+// decisions outlasts the larger N by more than one, and the flag stays up
+void threshold_write_case(const std::string& c, int from, int to) {
+  Case k(format("N written from %d to %d", from, to), c, 500);
+  Loop& loop = k.loop;
+  k.release();
+  uint16_t control = loop.read(kControl);
+  auto with_n = [&](int n) { return static_cast<uint16_t>((control & ~(7 << 10)) | n << 10); };
+  loop.write(kControl, with_n(from));
+  bool locked = loop.run_until([&] { return loop.locked(); }, kLockLimitPs);
+  k.expect(locked, "lock", format("no lock flag within 10 us with N %d", from));
+  if (!locked) return;
+  loop.run_for(kUs);
+
+  int run = 0, longest = 0, falls = 0;
+  bool last = false;
+  k.on_update = [&](const Update& u) {
+    if (u.state_before != kTrack || u.state != kTrack) return;
+    run = (run && u.decision == last) ? run + 1 : 1;
+    last = u.decision;
+    longest = std::max(longest, run);
+  };
+  k.on_locked = [&](double, bool up) { falls += !up; };
+  loop.run_for(kUs);
+  loop.write(kControl, with_n(to));
+  loop.run_for(4 * kUs);
+  int bound = std::max(from, to) + 1;
+  k.expect(longest <= bound, "one-sided run", format("a run of %d decisions against %d", longest, bound), longest);
+  k.expect(falls == 0 && loop.locked(), "flag stays up", format("the flag fell %d times", falls));
+  k.check_steps();
+  k.note(format("longest run %d, N reads %d", longest, loop.read(kControl) >> 10 & 7));
+}
+
+// the k that a cold start with REF_PS written gives, as the reference for a rerun
+int written_k(const std::string& c, double mhz) {
+  Loop loop(corner(c), period_of(mhz));
+  ColdStart run = cold_start(loop, kLockLimitPs);
+  return run.locked ? loop.read(kStepK) : -1;
+}
+
+// RV34: REF_PS left at its reset through the cold start, then written in lock, which reruns the
+// arithmetic on the calibration's counts; every update stays in band throughout
+void ref_ps_reset_case(const std::string& c, double mhz) {
+  Case k("REF_PS at its reset, written in lock,", c, mhz);
+  if (!k.start(false)) return;
+  Loop& loop = k.loop;
+  loop.run_for(2 * kUs);
+  int before = loop.read(kStepK);
+  uint16_t step_before = loop.read(kFineStep);
+  loop.write(kRefPs, static_cast<uint16_t>(std::lround(loop.period())));
+  loop.run_for(2 * kUs);
+  int after = loop.read(kStepK), expected = written_k(c, mhz);
+  k.expect(after == expected, "k after the write", format("k %d, %d with REF_PS written at the start", after, expected),
+           after);
+  k.expect(!(loop.read(kStatus) >> 15 & 1), "stale bit", format("STATUS 0x%04x", loop.read(kStatus)));
+  k.check_lock_point(2 * kUs);
+  k.check_steps();
+  k.note(format("k %d then %d, FINE_STEP %.3f then %.3f ps", before, after, step_before / 256.0,
+                loop.read(kFineStep) / 256.0));
+}
+
+// RV34: a reference step in lock, with REF_PS written after it or left; tracking follows it
+void ref_step_case(const std::string& c, double to_mhz, bool write) {
+  Case k(format("reference step to %.0f MHz, REF_PS %s,", to_mhz, write ? "written" : "left"), c, 500);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  bool searched = false;
+  k.on_update = [&](const Update& u) { searched |= u.state == kSearch; };
+  loop.set_period(period_of(to_mhz));
+  if (write) loop.write(kRefPs, static_cast<uint16_t>(std::lround(loop.period())));
+  loop.run_for(4 * kUs);
+  k.relock("the step");
+  k.expect(!searched, "no search after the step", "the logic searched again after the step");
+  k.check_lock_point(2 * kUs);
+  k.check_steps();
+  k.note(format("k %d", loop.read(kStepK)));
+}
+
+// RV34: a stop at 550 MHz and a return at 450 MHz with REF_PS left: the fine step derived from it
+// is 18% off the last one, so the logic keeps the last, k stays, and STATUS[15] says REF_PS is stale
+void stale_return_case(const std::string& c) {
+  Case k("return at 450 MHz with REF_PS left,", c, 550);
+  if (!k.start()) return;
+  Loop& loop = k.loop;
+  loop.run_for(kUs);
+  int step_k = loop.read(kStepK);
+  uint16_t fine_step = loop.read(kFineStep);
+  loop.stop_reference();
+  loop.run_for(kUs);
+  loop.set_period(period_of(450));
+  loop.start_reference();
+  if (!k.relock("the return", 15 * kUs)) return;
+  uint16_t status = loop.read(kStatus);
+  k.expect(status >> 15 & 1, "stale bit", format("STATUS 0x%04x", status));
+  k.expect(loop.read(kStepK) == step_k && loop.read(kFineStep) == fine_step, "step kept",
+           format("k %d to %d, FINE_STEP %d to %d", step_k, loop.read(kStepK), fine_step, loop.read(kFineStep)));
+  k.check_lock_point(2 * kUs);
+  k.check_steps();
+}
+
 // register reset values and stored forms
 void registers_case() {
   Case k("registers", "tt", 470);
@@ -1006,9 +1294,9 @@ int main(int argc, char** argv) {
   step_up_calibration_case("ss", 550);
   step_up_calibration_case("ss_delta_400", 550);
   step_up_calibration_case("ss_delta_648", 550);
-  calibration_failure_case("no_calibration", 550, 2);
+  calibration_failure_case("no_calibration", 550, kCauseNoFit);
   calibration_failure_case("ratio_out_of_range", 500, 3);
-  calibration_failure_case("short_line", 450, 1);
+  calibration_failure_case("short_line", 450, kCauseRanOff);
   for (double mhz : {450.0, 550.0}) two_periods_case("two_periods", mhz);
   two_periods_case("ss_delta_648", 530);
   offset_range_case();
@@ -1049,6 +1337,23 @@ int main(int argc, char** argv) {
   for (const char* c : all) manual_case(c);
   manual_exit_case("ss", 2);
   registers_case();
+
+  // RV32 to RV34
+  for (const char* c : tables) {
+    for (double mhz = first_above(c); mhz <= 1000.0 || mhz == first_above(c); mhz += 50.0) above_range_case(c, mhz);
+    slow_drift_case(c, 471.3);
+    for (double share : {1.9, 1.95}) {
+      preset_far_case(c, share);
+      manual_far_case(c, share);
+    }
+    return_after_out_of_range_case(c);
+    for (auto [from, to] : {std::pair<int, int>{4, 2}, {2, 4}, {4, 1}, {1, 7}}) threshold_write_case(c, from, to);
+    for (double mhz : {450.0, 550.0}) ref_ps_reset_case(c, mhz);
+    for (double to : {460.0, 540.0})
+      for (bool write : {false, true}) ref_step_case(c, to, write);
+    stale_return_case(c);
+  }
+  calibration_failure_case("short_line", 560, kCauseOutOfRange);
 
   for (const auto& [key, row] : listed)
     if (!row.seen) {
