@@ -52,40 +52,40 @@ module yqs_fine_step_calc (
   logic [7:0]  multiplier;
   logic [9:0]  total_held;
   logic [25:0] divisor;        // line length in fine counts times 64
-  logic [26:0] remainder;
-  logic [16:0] numerator;      // REF_PS times 2, the bits still to bring down
-  logic [16:0] quotient;       // step implied by REF_PS, ps times 256
+  logic [25:0] remainder;
+  logic [11:0] quotient;       // step implied by REF_PS, ps times 256
   logic [17:0] odd_multiple;   // (2k + 1) * fine_step
 
-  // restoring division of REF_PS * 2^14 by the divisor, one bit a clock from 2^16 down
+  // Restoring division of REF_PS * 2^14 by the divisor, one bit a clock from 2^11 down. Steps of
+  // 16 ps or more are far outside any line, so the quotient stops at 12 bits and saturates.
   logic [26:0] trial;
+  logic [27:0] difference;
   logic        fits;
 
-  assign trial = {remainder[25:0], numerator[16]};
-  assign fits  = trial >= 27'(divisor);
+  assign trial      = {remainder, 1'b0};
+  assign difference = {1'b0, trial} - 28'(divisor);
+  assign fits       = !difference[27];
 
-  // implied step q against the last step s
-  logic [15:0] implied;
-  logic [19:0] four_q;
-  logic [19:0] three_q;
-  logic [19:0] four_s;
-  logic [19:0] three_s;
-  logic [16:0] apart;
-  logic [20:0] ten_apart;
+  // implied step q against the last step s, both saturated at 12 bits
+  logic [11:0] implied;
+  logic [11:0] last;
+  logic [14:0] three_q;
+  logic [14:0] three_s;
+  logic [12:0] apart;
+  logic [16:0] ten_apart;
   logic        long_line;
   logic        short_line;
   logic        off_tenth;
 
-  assign implied    = quotient[16] ? 16'hffff : quotient[15:0];
-  assign four_q     = {2'b0, implied, 2'b0};
-  assign three_q    = {3'b0, implied, 1'b0} + 20'(implied);
-  assign four_s     = {2'b0, last_step, 2'b0};
-  assign three_s    = {3'b0, last_step, 1'b0} + 20'(last_step);
-  assign long_line  = three_s > four_q;
-  assign short_line = four_s < three_q;
-  assign apart      = (implied > last_step) ? 17'(implied) - 17'(last_step) : 17'(last_step) - 17'(implied);
+  assign implied    = quotient;
+  assign last       = |last_step[15:12] ? 12'hfff : last_step[11:0];
+  assign three_q    = {2'b0, implied, 1'b0} + 15'(implied);
+  assign three_s    = {2'b0, last, 1'b0} + 15'(last);
+  assign long_line  = three_s > {1'b0, implied, 2'b0};
+  assign short_line = {1'b0, last, 2'b0} < three_q;
+  assign apart      = (implied > last) ? 13'(implied) - 13'(last) : 13'(last) - 13'(implied);
   assign ten_apart  = {1'b0, apart, 3'b0} + {3'b0, apart, 1'b0};
-  assign off_tenth  = ten_apart > 21'(last_step);
+  assign off_tenth  = ten_apart > 17'(last);
 
   // clock gate
   // Idle and done hold every register, so the clock runs only from the start to the last step.
@@ -107,7 +107,6 @@ module yqs_fine_step_calc (
       total_held   <= '0;
       divisor      <= '0;
       remainder    <= '0;
-      numerator    <= '0;
       quotient     <= '0;
       odd_multiple <= '0;
       fine_step    <= '0;
@@ -123,8 +122,7 @@ module yqs_fine_step_calc (
       multiplier  <= ratio;
       total_held  <= total;
       divisor     <= '0;
-      remainder   <= 27'(ref_ps[15:3]);
-      numerator   <= {ref_ps[2:0], 14'd0};
+      remainder   <= {8'd0, ref_ps, 2'b00};
       quotient    <= '0;
       step_k      <= 4'd1;
     end else
@@ -137,20 +135,19 @@ module yqs_fine_step_calc (
             steps_left <= steps_left - 5'd1;
           end else begin
             divisor    <= divisor + {12'd0, total_held, 4'd0};
-            steps_left <= 5'd17;
+            steps_left <= 5'd12;
             phase      <= PHASE_DIVIDE;
           end
 
-        // A first remainder at or above the divisor means a quotient of 2^17 or more, read as the
+        // A first remainder at or above the divisor means a quotient of 2^12 or more, read as the
         // largest step; below it, the remainder stays under the divisor and fits its width.
         PHASE_DIVIDE:
-          if (steps_left == 5'd17 && remainder >= 27'(divisor)) begin
+          if (steps_left == 5'd12 && remainder >= divisor) begin
             quotient <= '1;
             phase    <= PHASE_COMPARE;
           end else begin
-            remainder  <= fits ? trial - 27'(divisor) : trial;
-            numerator  <= numerator << 1;
-            quotient   <= {quotient[15:0], fits};
+            remainder  <= fits ? difference[25:0] : trial[25:0];
+            quotient   <= {quotient[10:0], fits};
             steps_left <= steps_left - 5'd1;
             if (steps_left == 5'd1)
               phase <= PHASE_COMPARE;
@@ -167,8 +164,8 @@ module yqs_fine_step_calc (
         end
 
         PHASE_LOAD: begin
-          fine_step    <= kept ? last_step : implied;
-          odd_multiple <= 18'(kept ? last_step : implied) * 18'd3;
+          fine_step    <= kept ? last_step : 16'(implied);
+          odd_multiple <= 18'(kept ? last_step : 16'(implied)) * 18'd3;
           phase        <= PHASE_ROUND;
         end
 

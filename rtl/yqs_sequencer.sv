@@ -281,29 +281,13 @@ module yqs_sequencer (
   assign step_down      = coarse[1] != 3'd0;
   assign cal_ratio      = ratio_measured[7:0];
 
-  // calibration checks
-  // The checks on r compare the signed 2B - A - A' with limits doubled, rather than r itself,
-  // which keeps the mean's path into the fine codes to two carry chains. The headroom check keeps
-  // the 10-bit wrap of r + UP_HEADROOM for r near the top of its range.
-  localparam logic signed [13:0] LOW_EDGE  = 14'(2 * RATIO_LOW - 1);
-  localparam logic signed [13:0] HIGH_EDGE = 14'(2 * RATIO_HIGH);
-  localparam logic signed [13:0] WRAP_EDGE = 14'(2 * (1024 - UP_HEADROOM) - 1);
+  // calibration checks, registered into the verdict as A' is done
+  logic headroom_short;
+  logic ratio_outside;
+  logic drifted;
 
-  logic signed [13:0] excess;        // 2B - A - A', r being half its magnitude, rounded
-  logic signed [13:0] headroom_edge;
-  logic signed [13:0] headroom_wrap;
-  logic               headroom_short;
-  logic               ratio_outside;
-  logic               drifted;
-
-  assign excess         = 14'(twice_b) - 14'(total_a) - 14'(total_mean);
-  assign headroom_edge  = 14'({total_a, 1'b0}) - 14'(2 * UP_HEADROOM - 1);
-  assign headroom_wrap  = 14'({total_a, 1'b0}) + 14'(2 * (1024 - UP_HEADROOM) + 1);
-  assign headroom_short = (excess > -WRAP_EDGE && excess < WRAP_EDGE)
-                          ? excess >= headroom_edge || excess <= -headroom_edge
-                          : excess >= headroom_wrap || excess <= -headroom_wrap;
-  assign ratio_outside  = (excess > -LOW_EDGE && excess < LOW_EDGE)
-                          || excess > HIGH_EDGE || excess < -HIGH_EDGE;
+  assign headroom_short = 11'(ratio_measured) + 11'(UP_HEADROOM) > 11'(total_a);
+  assign ratio_outside  = ratio_measured < RATIO_LOW || ratio_measured > RATIO_HIGH;
   assign drifted        = 11'(total_mean) > 11'(total_a) + 11'(DRIFT_LIMIT)
                           || 11'(total_a) > 11'(total_mean) + 11'(DRIFT_LIMIT);
 
@@ -361,23 +345,37 @@ module yqs_sequencer (
   logic [1:0]           track_exchange;
   logic [1:0]           track_saturated;
 
-  for (genvar d = 0; d < 2; d++) begin : g_track
-    // the sign of the count, which a smaller N written in tracking can leave past N
-    assign track_up[d] = pending ? pending_up : !votes_sum[d][3];
+  // One step each way, indexed by direction, down then up; each decision then takes the one its
+  // count's sign asks for.
+  logic [1:0][3:0][2:0] way_coarse;
+  logic [1:0][3:0][5:0] way_fine;
+  logic [1:0][1:0]      way_pointer;
+  logic [1:0]           way_exchange;
+  logic [1:0]           way_saturated;
 
-    yqs_track_step u_track (
-      .up              (track_up[d]),
+  for (genvar w = 0; w < 2; w++) begin : g_way
+    yqs_track_step #(.UP(w)) u_track (
       .pointer         (pointer),
       .step_k          (step_k),
       .exchange_counts (7'((9'(ratio) + 9'd2) >> 2)),
       .coarse          (coarse),
       .fine            (fine),
-      .coarse_next     (track_coarse[d]),
-      .fine_next       (track_fine[d]),
-      .pointer_next    (track_pointer[d]),
-      .exchange        (track_exchange[d]),
-      .saturated       (track_saturated[d])
+      .coarse_next     (way_coarse[w]),
+      .fine_next       (way_fine[w]),
+      .pointer_next    (way_pointer[w]),
+      .exchange        (way_exchange[w]),
+      .saturated       (way_saturated[w])
     );
+  end
+
+  for (genvar d = 0; d < 2; d++) begin : g_track
+    // the sign of the count, which a smaller N written in tracking can leave past N
+    assign track_up[d]        = pending ? pending_up : !votes_sum[d][3];
+    assign track_coarse[d]    = way_coarse[track_up[d]];
+    assign track_fine[d]      = way_fine[track_up[d]];
+    assign track_pointer[d]   = way_pointer[track_up[d]];
+    assign track_exchange[d]  = way_exchange[track_up[d]];
+    assign track_saturated[d] = way_saturated[track_up[d]];
 
     assign votes_sum[d]         = votes + (d == 1 ? 4'sd1 : -4'sd1);
     assign threshold_reached[d] = $signed(votes_sum[d]) >= $signed({1'b0, threshold})

@@ -4,8 +4,9 @@
 // a fine end, the window makes that segment's exchange instead (one coarse step for round(r) fine
 // counts, which leaves the line delay nearly unchanged) and the counts wait for the next window.
 // An exchange's error, the band's step against round(r), then never rides on an update.
-module yqs_track_step (
-  input  logic            up,
+module yqs_track_step #(
+  parameter bit UP = 1'b1
+) (
   input  logic [1:0]      pointer,
   input  logic [3:0]      step_k,
   input  logic [6:0]      exchange_counts,   // round(r)
@@ -19,6 +20,10 @@ module yqs_track_step (
 );
 
   localparam logic [2:0] COARSE_TOP = 3'd7;
+
+  logic up;
+
+  assign up = UP;
 
   // counts and candidate limits by distance from the pointer
   // A segment is a candidate where fine + count + k passes 63 going up, or fine - count falls
