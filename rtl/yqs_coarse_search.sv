@@ -185,7 +185,16 @@ module yqs_coarse_search (
     .selected (seen_early_selected)
   );
 
-  always_ff @(posedge clk or negedge rst_n)
+  // clock gate
+  // The registers move only on a start, a restart or a step of the search, so the clock stops
+  // outside the search. It also runs in reset, because a simulator applies the reset only on an
+  // edge.
+  logic search_clk;
+
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(start || |restart || step || !rst_n),
+                               .gated_clk(search_clk));
+
+  always_ff @(posedge search_clk or negedge rst_n)
     if (!rst_n) begin
       phase      <= PHASE_IDLE;
       pointer    <= 2'd0;

@@ -269,7 +269,16 @@ module yqs_fine_measure (
     .selected (done_selected)
   );
 
-  always_ff @(posedge clk or negedge rst_n)
+  // clock gate
+  // The registers move only on a start or a step of an unfinished count, so the clock stops once
+  // the count is done and in tracking. It also runs in reset, because a simulator applies the
+  // reset only on an edge.
+  logic measure_clk;
+
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(start || (step && !done) || !rst_n),
+                               .gated_clk(measure_clk));
+
+  always_ff @(posedge measure_clk or negedge rst_n)
     if (!rst_n) begin
       phase   <= PHASE_COUNT;
       total   <= '0;

@@ -44,7 +44,16 @@ module yqs_offset_cal (
     .selected (offset_selected)
   );
 
-  always_ff @(posedge clk or negedge rst_n)
+  // clock gate
+  // The registers move only on a load, a start or a step of an unfinished calibration, so the
+  // clock stops once the code is set. It also runs in reset, because a simulator applies the reset
+  // only on an edge.
+  logic offset_clk;
+
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(load || start || (step && !done) || !rst_n),
+                               .gated_clk(offset_clk));
+
+  always_ff @(posedge offset_clk or negedge rst_n)
     if (!rst_n) begin
       offset    <= '0;
       trial_bit <= '0;

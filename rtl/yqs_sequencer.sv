@@ -798,16 +798,11 @@ module yqs_sequencer (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state      <= STATE_IDLE;
-      cal_phase  <= CAL_ARITH;
       coarse     <= '0;
       fine       <= '0;
       pointer    <= 2'd0;
       votes      <= '0;
       ran        <= 1'b0;
-      total_0    <= '0;
-      total_a    <= '0;
-      total_b    <= '0;
-      clamped_a  <= 1'b0;
       pending    <= 1'b0;
       pending_up <= 1'b0;
       cal_en     <= 1'b0;
@@ -815,16 +810,11 @@ module yqs_sequencer (
       fail_cause <= '0;
     end else begin
       state      <= state_t'(state_selected);
-      cal_phase  <= cal_phase_t'(cal_phase_selected);
       coarse     <= coarse_selected;
       fine       <= fine_selected;
       pointer    <= pointer_selected;
       votes      <= votes_selected;
       ran        <= ran_selected;
-      total_0    <= total_0_selected;
-      total_a    <= total_a_selected;
-      total_b    <= total_b_selected;
-      clamped_a  <= clamped_a_selected;
       pending    <= pending_selected;
       pending_up <= pending_up_selected;
       cal_en     <= cal_en_selected;
@@ -832,8 +822,34 @@ module yqs_sequencer (
       fail_cause <= fail_cause_selected;
     end
 
+  // calibration registers
+  // They move only in the search, the fine acquisition and the calibration, so their clock stops
+  // in tracking. It also runs in reset, because a simulator applies the reset only on an edge.
+  logic cal_clk;
+
+  yqs_clock_gate u_cal_clock_gate (
+    .clk       (clk),
+    .enable    (state == STATE_SEARCH || state == STATE_ACQUIRE || state == STATE_CALIBRATE || !rst_n),
+    .gated_clk (cal_clk)
+  );
+
+  always_ff @(posedge cal_clk or negedge rst_n)
+    if (!rst_n) begin
+      cal_phase <= CAL_ARITH;
+      total_0   <= '0;
+      total_a   <= '0;
+      total_b   <= '0;
+      clamped_a <= 1'b0;
+    end else begin
+      cal_phase <= cal_phase_t'(cal_phase_selected);
+      total_0   <= total_0_selected;
+      total_a   <= total_a_selected;
+      total_b   <= total_b_selected;
+      clamped_a <= clamped_a_selected;
+    end
+
   // checks on A, B and A', taken as A' is done and read a clock later
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge cal_clk or negedge rst_n)
     if (!rst_n) begin
       verdict <= VERDICT_GOOD;
       lagged  <= 1'b0;
