@@ -1,6 +1,13 @@
 # yucquadspine: build, benches and sign-off
 SHELL := /bin/bash
 
+# Python runs from a virtual environment under build/, on the system's site packages, with gdstk
+# installed into it: a system Python that is externally managed refuses pip's installs. The bench
+# commands of the sign-off configurations call python3, which the PATH below finds there.
+VENV := $(CURDIR)/build/venv
+VENV_READY := $(VENV)/.ready
+export PATH := $(VENV)/bin:$(PATH)
+export VIRTUAL_ENV := $(VENV)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
@@ -8,7 +15,7 @@ CORNERS := tt ss ff
 CONFIG := signoff/yucquadspine.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all lock lock-whole plots test unit blocks pd-aperture segment-load loop-behavioural \
+.PHONY: all venv lock lock-whole plots test unit blocks pd-aperture segment-load loop-behavioural \
         signoff signoff-segment layout layout-plot quad pending logic-figures clean
 
 all: logic-synth
@@ -16,8 +23,17 @@ all: logic-synth
 -include rtl/logic.mk
 -include flow/flow.mk
 
+venv: $(VENV_READY)
+
+$(VENV_READY):
+	rm -rf $(VENV)
+	PATH=$(subst $(VENV)/bin:,,$(PATH)) python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -c 'import numpy' 2>/dev/null || $(VENV)/bin/python3 -m pip install --quiet numpy
+	$(VENV)/bin/python3 -c 'import gdstk' 2>/dev/null || $(VENV)/bin/python3 -m pip install --quiet gdstk
+	touch $@
+
 # main job: the loop at the typical corner (settling run and transistor limit-cycle run)
-lock:
+lock: venv
 	$(PYTHON) benches/loop.py --corner tt --folder build/bench/loop_tt
 
 # the whole loop on transistors at tt from 100 ps off lock, about ten hours; its result is
@@ -35,7 +51,7 @@ plots:
 # tests, the block benches and the signoff run then share the cores, with the ngspice runs queued
 # for slots (benches/yqsbench.py). The segment-load sweep takes about 20 CPU minutes a corner, so
 # it stays a make target whose results are recorded.
-test: model $(MODEL_BUILD)/test_model $(MODEL_BUILD)/logic_bench layout
+test: venv model $(MODEL_BUILD)/test_model $(MODEL_BUILD)/logic_bench layout
 	$(MAKE) -j6 --output-sync=target unit logic-figures blocks loop-behavioural flow signoff signoff-segment
 	$(MAKE) -s pending
 
