@@ -74,19 +74,25 @@ Registers
        L = 4(n+1) one-sided decisions, [12:10] decision threshold N in tracking (0 reads as 1; reset 4)
    * - 1
      - REF_PS
-     - reference period in ps (reset 2000)
+     - reference period in ps (reset 2000); written before enable and after every change of the
+       reference. A write in lock reruns the fine-step arithmetic on the present codes once the
+       flag is up and a balanced window has passed, and sets FINE_STEP and K
    * - 2
      - STATUS
      - [3:0] state (0 idle, 1 search, 2 acquire, 3 calibrate, 4 track, 5 ramp, 6 fail), [4] locked,
        [8:5] loss-of-lock count, [9] calibration failed, [12:10] cause (1 search ran off the top,
-       2 neither calibration direction fits, 3 r out of range), [13] offset at a DAC end,
-       [14] reference stopped
+       2 neither calibration direction fits, 3 r out of range, 4 reference outside the line's
+       range: the lowest codes read late, a count went one way throughout, or the line by the fine
+       step lies outside 3/4 to 4/3 of REF_PS), [13] offset at a DAC end, [14] reference stopped,
+       [15] REF_PS looks stale (a calibration found a step more than 10% off the held one and kept
+       the held one)
    * - 3
      - R
      - fine counts per coarse step r, two fractional bits
    * - 4
      - FINE_STEP
-     - fine step in ps, eight fractional bits
+     - fine step in ps, eight fractional bits (reset 853, 3.33 ps, for the extracted segment's
+       line; a line with other tables needs it and LOWEST written before enable)
    * - 5
      - K
      - update step in fine counts
@@ -97,14 +103,16 @@ Registers
    * - 10
      - PRESET
      - a write loads R, FINE_STEP, K and OFFSET, ramps the codes to their targets one coarse step
-       per update and starts tracking
+       per update and starts tracking; where the line by FINE_STEP then lies outside 3/4 to 4/3 of
+       REF_PS, the logic searches again
    * - 11
      - OFFSET
      - [4:0] offset DAC code: present code when read, preset value when written
    * - 12
      - LOWEST
      - lowest line delay in coarse steps, four fractional bits (reset 181, 11.31 steps, from the
-       extracted segment's tables), used for the fine step
+       extracted segment's tables), used for the fine step; a write in lock reruns the arithmetic
+       as a REF_PS write does
 
 Start-up and calibration
 ------------------------
@@ -132,7 +140,27 @@ k is the whole number nearest 7.5 ps / fine step. Every count lies within 0.65 t
 so k times the mean count must stay between 6.2 and 9.6 ps for every update to land in 4 to 12 ps,
 and 7.5 ps leaves room for a fine step read a few percent off the band's mean near the lock point.
 
-In tracking an up/down counter of decisions moves the line by k counts only at plus or minus N. Where
+The fine step belongs to the line, so the calibration sets the one that REF_PS implies against the
+one held in FINE_STEP. At the first calibration after reset FINE_STEP holds 3.33 ps, and a step
+under 3/4 of it (2.5 ps) ends in FAIL with cause 4: the extracted tables give 3.1 to 4.0 ps at one
+period, 2.8 ps with REF_PS 10% long, and at most 2.2 ps with the line locked a period late. Once
+a calibration or a preset has set the step, a new step more than 10% off is not taken. The held one
+stays, with k, and STATUS[15] says that REF_PS looks stale (a return at 450 MHz after a lock at
+550 MHz with REF_PS left). A step that puts the line outside 3/4 to 4/3 of REF_PS fails with
+cause 4 either way.
+
+A reference above the line's range would otherwise end a period late, where the detector reads
+exactly as at one period. Three checks stop it. Where REF_PS is under 1.818 ns, which the range row
+holds the line's lowest delay to, the search's first decision at the lowest codes must read early;
+a late one ends the search in FAIL with cause 4. A count of the calibration whose 16 updates all go
+one way has found no lock point, as happens when the decisions lag the codes with the line a period
+long, and also ends in cause 4. Last, the step check above. In tracking the lock flag rises only
+while the line by FINE_STEP at the present codes lies within 3/4 to 4/3 of REF_PS; check passes of
+the arithmetic run while the flag is low, and after a preset or a manual exit a failed one sends
+the logic to the search. A reference stop and return searches again, also from FAIL.
+
+In tracking an up/down counter of decisions moves the line by k counts once it reaches N or more
+either way, in the direction of its sign, so that a smaller N written in lock never wraps it. Where
 those counts would leave a segment within k counts of a fine end, that window instead exchanges the
 segment's coarse step for round(r) fine counts, and the k counts follow in the next window. The lock
 flag falls on a run of one-sided decisions (L) and rises again after a balanced window; tracking

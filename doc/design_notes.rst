@@ -724,6 +724,71 @@ Listed misses without bounds
    "premise" (a case whose premise the table does not hold) is counted apart from the design's
    misses.
 
+Lock a period late from a reference above the range (RV32)
+   On the committed extracted tables the model locked at two periods with the flag up from cold
+   starts at tt 800 to 1,000 MHz, ss 600 to 1,000 MHz and ss at -40 C 640 to 1,000 MHz (a sweep in
+   20 MHz steps; ff's lowest line of 953 ps reaches 1 GHz). The search took its lowest codes to
+   read early, which only the range row holds, and the fine-step arithmetic took REF_PS for the
+   line's length, so nothing noticed. Three checks now stop it, since no one check covers every
+   case.
+
+   - The search's first decision at the lowest codes must read early where REF_PS is under
+     1.818 ns; a late one ends it in FAIL with a new cause (4, reference outside the line's range).
+     The check first applied at every REF_PS. It then failed the logic bench's band-end cases at
+     234 to 335 MHz and the line-reaching-two-periods table at 450 and 550 MHz, whose lowest codes
+     read late because the line lies under half a period there, not past one. Under 1.818 ns the
+     range row keeps the lowest line under a period, so a late decision can only mean that. At
+     550 MHz the margin is wide (ff, 953 ps against T/2 - 4 delta = 719 ps); at 450 MHz the check
+     does not apply, where ff's margin would be 32 ps and would rest on the falling-edge stretch.
+   - Above about 800 MHz at ss and 750 MHz at ss and -40 C the lowest codes read early again
+     (the line lies between 3T/2 - 4 delta and 2T), and the search climbs to two periods. At ss
+     calibration then found the true r, so the step that REF_PS implies came out at half the true
+     one, 2.0 to 2.2 ps. At ss and -40 C it found r = 16 against 35. There the first decision after
+     segment 0's step was stale, since at two periods the sampled edge passed segment 0 before its
+     register loaded, so the count's strides stopped early and its 16 tracking updates all went one
+     way. A count that goes one way throughout, with no end of its range in the way, now ends
+     calibration with cause 4. The step that REF_PS implies must come to 3/4 of FINE_STEP or more,
+     whose reset is now 3.33 ps: the extracted tables give 3.1 to 4.0 ps at one period and
+     2.8 ps with REF_PS 10% long.
+   - At ss and 800 MHz the line locked at two periods on coarse 0 with F = 226, so the step-up
+     calibration's count with the load clamped (cause 2). A clamp or too little headroom now runs
+     a check pass with the held r and step before it ends in FAIL, and reports cause 4 where that
+     puts the line past 4/3 of REF_PS.
+
+   Every cold start above the range, from the first reference above each table's lowest line to
+   1 GHz in 50 MHz steps, now ends in FAIL with cause 4 and the flag low; every one at 450 to
+   550 MHz locks as before. Synthetic tables need LOWEST and FINE_STEP written for their own line
+   (the bench's ``describe_line``), as a line with other tables would.
+
+The drift round lost its first stride
+   With the calibration's checks moved a clock later (below), the round that repeats calibration
+   after a drift stepped segment 0 and restarted the count without putting the count's first
+   stride on the fine codes. The first decision then read late, so the count split at once and
+   went one way, and the supply-settling starts at ss ended in FAIL. The round now puts the
+   count's first value out with the step, as the other rounds do.
+
+The estimate's band, 3/4 to 4/3 of REF_PS
+   The plan asked for the line's length by the fine step within 25% of REF_PS. A return at
+   450 MHz after a lock at 550 MHz with REF_PS left (tt) keeps the held step, which puts the line at
+   1.22 times REF_PS, and the step held from the 550 MHz codes is 3% larger than the one at the
+   450 MHz codes, so the estimate read 1.26 and the logic could not lock. The band is now 3/4 to
+   4/3 of REF_PS, the same ratio either way. A line a period late reads 1.6 or more.
+
+REF_PS written after a reference step
+   A REF_PS write first reran the arithmetic on the calibration's own counts. After a step from
+   500 to 540 MHz at ff those counts belong to the old reference, so the new step came out 7% short,
+   k went from 2 to 3 and updates reached +11.4 ps. The rerun now takes the present codes, the
+   line's lock point at the present reference, once the flag is up and the second balanced window
+   after the write has ended (the first can begin before a step that comes with the write). k then
+   stays 2 there, and with REF_PS left at its reset through a cold start and written in lock, k
+   becomes what a cold start with REF_PS written gives, at every table at 450 and 550 MHz.
+
+Decision counter past N after a write (RV33)
+   The counter fired only at exactly plus or minus N, so a count already past a smaller N written in
+   lock wrapped through -8 first. It now fires at N or more either way, in the direction of its sign.
+   With N written 4 to 2, 2 to 4, 4 to 1 and 1 to 7 in lock at every table, no one-sided run of
+   decisions is longer than the larger N plus one and the flag stays up.
+
 Model
 -----
 
