@@ -17,12 +17,14 @@ export SDC_FILE           = $(FLOW_DESIGN_DIR)/constraint.sdc
 export ADDER_MAP_FILE :=
 
 # corners
-# Of the two slow views the flow can read, ss at -40 C is the slower: at 1.60 V the kit's cells
-# are slower cold than hot, and the synthesised logic's longest path is 13% longer there than at
-# ss 100 C. The kit has no view at the specification's 1.71 V, so 1.60 V is the nearest below it.
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Setup is timed at both of the kit's 1.60 V slow views, ss at -40 C and at 100 C, and hold at the
+# fast view. The kit has no view at the specification's lowest supply of 1.71 V, and its 1.76 V
+# views lie above it, so 1.60 V is the nearest view below. The hottest slow view is 100 C, not the
+# specification's 125 C.
+export CORNERS             = slow_cold slow_hot fast
+export SLOW_COLD_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES  = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES      = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
 export CORE_UTILIZATION = 40
@@ -30,9 +32,24 @@ export PLACE_DENSITY    = 0.60
 
 # repair
 # Hold is repaired 0.1 ns past zero, for sign-off's own extraction at each corner where the flow
-# times both corners on one.
-export HOLD_SLACK_MARGIN  = 0.1
-export TNS_END_PERCENT    = 100
+# times every corner on one.
+export HOLD_SLACK_MARGIN = 0.1
+
+# repair effort
+# repair_timing leaves an endpoint only after 50 passes without a gain and checks its overall
+# progress only after 1000 passes, so a slow, steady gain can hold it for thousands of passes. We
+# cap it at 200 passes an endpoint and 1500 a call, on the worst half of the failing endpoints,
+# since sign-off reads the worst slack alone. Repaired from one placement without caps, the logic
+# took at most 84 passes on one endpoint and 1,141 in one call (87 s, after global routing), and
+# these caps left the worst slack no worse. A cap of 50 stopped the first endpoint while it was
+# still gaining and cost 1 ns. repair_effort.tcl hands the counts to every call.
+export TNS_END_PERCENT          = 50
+export REPAIR_TIMING_MAX_PASSES = 200
+export MAX_REPAIR_TIMING_ITER   = 1500
+export PRE_FLOORPLAN_TCL                = $(FLOW_DESIGN_DIR)/repair_effort.tcl
+export PRE_CTS_TCL                      = $(FLOW_DESIGN_DIR)/repair_effort.tcl
+export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DESIGN_DIR)/repair_effort.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DESIGN_DIR)/repair_effort.tcl
 
 # routing
 export OR_SEED = 1

@@ -4,9 +4,13 @@ set results $::env(RESULTS_DIR)
 set out $::env(FIGURES_DIR)
 
 # libraries and design
-define_corners slow fast
-read_liberty -corner slow $::env(SLOW_LIB_FILES)
-read_liberty -corner fast $::env(FAST_LIB_FILES)
+set corners $::env(CORNERS)
+define_corners {*}$corners
+foreach corner $corners {
+  foreach library $::env([string toupper $corner]_LIB_FILES) {
+    read_liberty -corner $corner $library
+  }
+}
 read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
 # The flow extracts one parasitic set and times every corner with it, and so does this report.
@@ -14,7 +18,7 @@ read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
 # slack
-foreach corner {slow fast} {
+foreach corner $corners {
   report_checks -path_delay max -corner $corner -group_path_count 1 \
     -format full_clock_expanded -fields {slew cap fanout} -digits 3 > $out/setup_$corner.rpt
   report_checks -path_delay min -corner $corner -group_path_count 1 \

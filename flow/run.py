@@ -1,9 +1,11 @@
 """The tracking logic through the stock OpenROAD flow on sky130hd, and its figures."""
 
 import argparse
+import ctypes
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -17,12 +19,27 @@ FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 PLATFORM = "sky130hd"
 DESIGN = "yqs_logic"
-CORNERS = ("slow", "fast")
-FLOW_MINUTES = 40
+CORNERS = ("slow_cold", "slow_hot", "fast")
+WALL_FILE = "flow_wall.txt"
+# A run takes about 30 minutes on two cores (1,805 s, 23 minutes of it in detailed routing).
+# Repair is bounded by pass counts in config.mk, so this limit only guards against a hang.
+FLOW_MINUTES = 120
+FIGURES_MINUTES = 10
+GRACE_S = 30
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+PR_SET_PDEATHSIG = 1
 LVS_NOTE = "LVS of the logic is not run: the flow's own `make lvs` fails as installed on this machine"
 
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\b")
+WALL = re.compile(r"^flow_wall_s = (\d+)$")
+REPAIR_LOGS = {"floorplan": "2_1_floorplan.log", "cts": "4_1_cts.log", "grt": "5_1_grt.log"}
+REPAIR_CALL = re.compile(r"^repair_timing\s+-")
+REPAIR_LIMITS = "repair_timing limited to "
+PASS_HEADER = re.compile(r"^\s*Iter\s*\|")
+PASS_ROW = re.compile(r"^\s*(\d+)[*+]?\s*\|")
+PASS_FINAL = re.compile(r"^\s*final\s*\|")
+PASS_OTHER = re.compile(r"^(\s*\||-+$|\[)")
 CELL_KEYS = ("cells", "fill_tap_decap_cells", "cell_area_um2", "core_area_um2")
 
 
@@ -102,6 +119,37 @@ def read_cells(path):
     return figures
 
 
+def read_repair_passes(path):
+    """Setup-repair passes in a stage log, over its repair_timing calls; every call must carry the limits."""
+    calls = limited = passes = 0
+    table = None
+    for line in read_text(path, "stage log").splitlines():
+        if table is not None:
+            match = PASS_ROW.match(line)
+            if match:
+                table.append(int(match.group(1)))
+            elif PASS_FINAL.match(line):
+                if not table:
+                    raise BenchError(f"{path}: a repair table without passes")
+                passes += max(table)
+                table = None
+            elif not PASS_OTHER.match(line):
+                raise BenchError(f"{path}: unreadable repair table line {line.strip()!r}")
+        elif REPAIR_CALL.match(line) and "-recover_power" not in line:
+            calls += 1
+        elif line.startswith(REPAIR_LIMITS):
+            limited += 1
+        elif PASS_HEADER.match(line):
+            table = []
+    if table is not None:
+        raise BenchError(f"{path}: a repair table without its final line")
+    if not calls:
+        raise BenchError(f"{path}: no repair_timing call")
+    if limited != calls:
+        raise BenchError(f"{path}: {calls - limited} of {calls} repair_timing calls ran without the pass limits")
+    return passes
+
+
 def figures(work=WORK):
     """Every figure of a finished run, from its reports and logs."""
     folder = figures_folder(work)
@@ -114,12 +162,24 @@ def figures(work=WORK):
         result[f"hold_slack_{corner}_ns"] = hold[corner]
     result["setup_slack_ns"] = setup_worst
     result["hold_slack_ns"] = hold_worst
-    result["route_violations"] = read_violations(stage_folders(work)["logs"] / "5_2_route.log")
+    logs = stage_folders(work)["logs"]
+    result["route_violations"] = read_violations(logs / "5_2_route.log")
     result["cells"] = int(cells["cells"])
     result["fill_tap_decap_cells"] = int(cells["fill_tap_decap_cells"])
     result["area_um2"] = cells["cell_area_um2"]
     result["core_area_um2"] = cells["core_area_um2"]
+    for stage, log in REPAIR_LOGS.items():
+        result[f"repair_passes_{stage}"] = read_repair_passes(logs / log)
     return result
+
+
+def read_wall(path):
+    """Wall time in s of the run that wrote path."""
+    lines = [line.strip() for line in read_text(path, "wall time record").splitlines() if line.strip()]
+    match = WALL.match(lines[0]) if len(lines) == 1 else None
+    if not match:
+        raise BenchError(f"{path}: not a single 'flow_wall_s = N' line")
+    return int(match.group(1))
 
 
 def format_figures(result):
@@ -153,15 +213,98 @@ def environment(**extra):
     return env
 
 
-def run_logged(command, log, what, minutes, **extra):
+# process groups
+# Every run goes into a session of its own, led by this script in --lead mode, so that a time-out
+# or an interrupt ends the whole group. Ending only the direct child once left the detailed router
+# running for twenty minutes.
+
+def signal_group(group, number):
+    try:
+        os.killpg(group, number)
+    except ProcessLookupError:
+        pass
+
+
+def group_alive(group):
+    try:
+        os.killpg(group, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+def end_group(process, grace):
+    """SIGTERM to the process's group, then SIGKILL to whatever is left after grace seconds."""
+    previous = {number: signal.signal(number, signal.SIG_IGN) for number in STOP_SIGNALS}
+    try:
+        signal_group(process.pid, signal.SIGTERM)
+        deadline = time.monotonic() + grace
+        while time.monotonic() < deadline:
+            process.poll()
+            if not group_alive(process.pid):
+                break
+            time.sleep(0.1)
+        signal_group(process.pid, signal.SIGKILL)
+        process.wait()
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def follow_parent(parent):
+    # signoff ends a bench that runs over with SIGKILL to the bench's process group, which no
+    # longer holds the flow, so the leader is told of its parent's death and ends its own group.
+    def arrange():
+        ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGTERM)
+        if os.getppid() != parent:
+            os.kill(os.getpid(), signal.SIGTERM)
+    return arrange
+
+
+def lead(grace, command):
+    """Run command as this session's only job; on a stop signal, end the session's group."""
+    child = None
+
+    def stop(number, frame):
+        for each in STOP_SIGNALS:
+            signal.signal(each, signal.SIG_IGN)
+        signal_group(0, signal.SIGTERM)
+        deadline = time.monotonic() + grace
+        while child is not None and child.poll() is None and time.monotonic() < deadline:
+            time.sleep(0.1)
+        signal_group(0, signal.SIGKILL)
+
+    for number in STOP_SIGNALS:
+        signal.signal(number, stop)
+    child = subprocess.Popen(command)
+    return child.wait()
+
+
+def stop_on_signals():
+    """Turn SIGINT, SIGTERM and SIGHUP into a BenchError, so that a running group is ended."""
+    def stop(number, frame):
+        raise BenchError(f"stopped by {signal.Signals(number).name}")
+    for number in STOP_SIGNALS:
+        signal.signal(number, stop)
+
+
+def run_logged(command, log, what, seconds, grace=GRACE_S, **extra):
+    leader = [sys.executable, str(Path(__file__).resolve()), "--lead", str(grace), *command]
     with open(log, "w") as output:
         try:
-            status = subprocess.run(command, cwd=ROOT, env=environment(**extra), stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=minutes * 60).returncode
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{what} did not finish in {minutes} minutes; see {log}") from None
+            process = subprocess.Popen(leader, cwd=ROOT, env=environment(**extra), stdin=subprocess.DEVNULL,
+                                       stdout=output, stderr=subprocess.STDOUT, start_new_session=True,
+                                       preexec_fn=follow_parent(os.getpid()))
         except OSError as error:
             raise BenchError(f"{what} could not start: {error}") from None
+        try:
+            status = process.wait(timeout=seconds)
+        except subprocess.TimeoutExpired:
+            end_group(process, grace)
+            raise BenchError(f"{what} did not finish in {seconds / 60:.3g} minutes and was ended; see {log}") from None
+        except BaseException:
+            end_group(process, grace)
+            raise
     if status != 0:
         tail = "\n".join(Path(log).read_text(errors="replace").splitlines()[-15:])
         raise BenchError(f"{what} failed with status {status}; see {log}\n{tail}")
@@ -189,8 +332,13 @@ def run_flow(work=WORK):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
+    names = ["CORNERS", *(f"{corner.upper()}_LIB_FILES" for corner in CORNERS)]
+    variables = flow_variables(work, names)
+    if tuple(variables["CORNERS"].split()) != CORNERS:
+        raise BenchError(f"the flow's CORNERS are {variables['CORNERS']!r}, not {' '.join(CORNERS)!r}")
+
     start = time.monotonic()
-    run_logged(make_command(work), work / "flow.log", "the flow", FLOW_MINUTES)
+    run_logged(make_command(work), work / "flow.log", "the flow", FLOW_MINUTES * 60)
     wall = time.monotonic() - start
 
     results = stage_folders(work)["results"]
@@ -200,9 +348,8 @@ def run_flow(work=WORK):
 
     folder = figures_folder(work)
     folder.mkdir()
-    variables = flow_variables(work, ["SLOW_LIB_FILES", "FAST_LIB_FILES"])
     command = ["openroad", "-no_splash", "-no_init", "-exit", str(FLOW / "figures.tcl")]
-    run_logged(command, folder / "figures.log", "the figures' timing run", 10,
+    run_logged(command, folder / "figures.log", "the figures' timing run", FIGURES_MINUTES * 60,
                RESULTS_DIR=str(results), FIGURES_DIR=str(folder), **variables)
     return wall
 
@@ -211,19 +358,25 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--figures", action="store_true",
                         help="print the figures of the last run without running the flow")
+    parser.add_argument("--lead", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
     args = parser.parse_args()
+    if args.lead:
+        return lead(float(args.lead[0]), args.lead[1:])
+
+    stop_on_signals()
     try:
         wall = None if args.figures else run_flow()
         result = figures()
+        if wall is None:
+            wall = read_wall(WORK / WALL_FILE)
     except BenchError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    text = format_figures(result)
-    if wall is not None:
+    text = format_figures(result) + f"\nflow_wall_s = {wall:.0f}"
+    if not args.figures:
+        (WORK / WALL_FILE).write_text(f"flow_wall_s = {wall:.0f}\n")
         (WORK / "figures.txt").write_text(text + "\n")
     print(text)
-    if wall is not None:
-        print(f"flow_wall_s = {wall:.0f}")
     print(LVS_NOTE)
     return 0
 
