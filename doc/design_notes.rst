@@ -1101,6 +1101,34 @@ Decision timing into the logic
    worst path now runs from A (``total_a``) through the calibration checks into the fine codes.
    The fine step calculator was not changed, and no second run was made.
 
+   The flow now times setup at both of the kit's 1.60 V slow views, ss at -40 C and at 100 C, and
+   hold at ff, -40 C and 1.95 V, and repairs at all three. The kit has no view at 1.71 V, and its
+   1.76 V views lie above that supply. With the logic of commit baa4fdb, ``python3 flow/run.py``
+   gave these figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - View
+        - Setup slack
+        - Hold slack
+        - Worst setup path
+      * - ss, -40 C
+        - -0.659 ns
+        - +0.167 ns
+        - ``total_a[1]`` to ``fine[6]``
+      * - ss, 100 C
+        - +0.324 ns
+        - +0.272 ns
+        - ``reg_addr[0]`` to ``reg_rdata[2]``
+      * - ff, -40 C
+        - +1.475 ns
+        - +0.099 ns
+        - ``decision`` to ``votes[2]``
+
+   Routing left no violations, with 8,715 cells and 68,608 um2 of cell area. The cold slow view
+   still sets the worst slack, through the same calibration path as before.
+
 Simulation cost
 ---------------
 
@@ -1110,6 +1138,26 @@ Flow stopped under make -j6
    fresh run stopped on a missing floorplan SDC, because its targets are not written to run in
    parallel. ``flow/run.py`` now drops the parent's make flags. No ``.ci/run`` has passed since the
    ripple, power, bias and flow benches went in, so their wall times inside CI are not known yet.
+
+Flow held in repair
+   A ``.ci/run`` on a clean clone failed when the flow reached its 40-minute limit inside
+   ``repair_timing``, which had run hundreds of passes on a -0.46 ns path. The time-out ended only
+   make, and the detailed router ran on for twenty minutes. The stock scripts give
+   ``repair_timing`` no pass limit, and it leaves an endpoint only after 50 passes without a gain.
+   ``flow/repair_effort.tcl``, sourced before every stage that repairs, now limits each call to
+   200 passes on one endpoint and 1,500 in all, on the worst half of the failing endpoints, and
+   the flow script prints the passes of each stage (``repair_passes_cts`` and so on). Repaired
+   from one placement without limits, the logic took at most 84 passes on one endpoint and 1,141
+   in one call (87 s, after global routing), and the limits left the worst slack no worse. A first
+   try at 50 passes on one endpoint stopped the first endpoint while it was still gaining. That
+   run ended at -1.388 ns, on the register read from ``reg_addr[0]`` to ``reg_rdata[12]``.
+
+   With the limits, the run above took 315, 362 and 1,039 passes in the floorplan, clock tree and
+   global routing stages, and 1,805 s in all, 23 minutes of it in detailed routing. The flow
+   script starts the flow in a session of its own and ends the whole process group, SIGTERM and
+   then SIGKILL after 30 s, on an interrupt or on its time-out, now 120 minutes. The session's
+   leader also ends the group when the script itself is killed, because signoff ends a bench that
+   runs over with SIGKILL to the bench's own group, which no longer holds the flow.
 
 Kit cells in the plain synthesis
    Once the clock gates and the decision select named the kit's cells under ``SYNTHESIS``,

@@ -121,7 +121,7 @@ quad bench's ten mismatch samples at ss, about 600 CPU seconds and 3 GB each. `m
 `make pd-aperture` measures both detectors in their full form at every corner, `make segment-load`
 sweeps code loads across the window, and `make plots` redraws the lock transient from the settling
 run of `make lock`. `make flow` takes the logic through OpenROAD-flow-scripts
-on sky130hd (about 16 minutes on two cores); LVS of the logic is not run, because the flow's own
+on sky130hd (about 30 minutes on two cores, most of it in detailed routing); LVS of the logic is not run, because the flow's own
 `make lvs` fails as installed. `make lock-whole` runs the whole loop on transistors from 100 ps off lock, which
 takes hours and has not been run for this release.
 
