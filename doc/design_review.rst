@@ -497,9 +497,10 @@ signoff/yqs_segment.toml``), as each row says.
        seen to fail.
      - the 2 T guard is untested
      - A second search fault that ends at two periods.
-     - Fault ``search_shared_only`` (the crossing judged only at shared codes): the logic bench's
-       two-period case on the ss table with a 261 ps late window ends at 2 T with the flag up, and
-       the bench fails.
+     - Fault ``search_shared_only`` (the crossing judged only at shared codes): on the ss table
+       with a 261 ps late window the search ends past one period. Once the checks of RV32 came in,
+       calibration ends those cases in FAIL, so the bench fails on their missing lock flag rather
+       than on a flag at 2 T.
    * - RV30
      - Each load window's charge, drawn by the code registers through the line's supply filter, dips
        vline by about 3 mV; the tap follows (7 ps pp at tt, 15 at ss) and the static phase error read
@@ -523,3 +524,99 @@ signoff/yqs_segment.toml``), as each row says.
        Yosys. The slack is still negative, on register paths and on the select's depth.
      - Flow bench (``flow.setup_slack_ns``) with the port delays set from the divider's timing;
        listed in ``signoff/pending``.
+
+Review of the locked loop with its flow, power and ripple benches
+-----------------------------------------------------------------
+
+The loop after the drift, window-charge and flow, power and ripple work was reviewed from a
+clean-clone ``.ci/run`` of baa4fdb, by reading the sequencer, the search, the fine count,
+bias_ref and parts of the benches and configurations, and by model runs on the committed extracted
+tables: cold starts in and above the range, drifts, presets, stops and returns. RV32 to RV34 are
+logic and logic bench, RV38 is the flow. RV35's circuit half, RV37 and RV39 are for the next work
+on the loop, which also adds the quad and jitter benches; the rows say what stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - RV32
+     - Cold starts above the line's range (ss 600 to 700 MHz, tt 800 MHz), a supply drift that slows
+       the line 27% at 471.3 MHz, and presets at 1.95 T all end with the flag up and the line near
+       two periods. The search assumed that its lowest codes read early, and the fine-step
+       arithmetic took REF_PS for the line's length.
+     - a lock a period late with the flag up
+     - Where REF_PS is under 1.818 ns the search's first decision at the lowest codes must read
+       early, else FAIL with cause 4 (reference outside the line's range). Above about 800 MHz the
+       lowest codes read early again, so calibration also ends in cause 4 on a count that goes one
+       way throughout, or on a step under 3/4 of the held one (3.33 ps from reset). The flag rises
+       only while the line by FINE_STEP at the present codes lies within 3/4 to 4/3 of REF_PS
+       (the plan's 25% could not hold a return across the band with REF_PS left; design notes,
+       "The estimate's band"). A preset or manual exit that fails it searches again; a stop and
+       return searches again from FAIL too.
+     - Logic bench at the tt, ss, ff and ss -40 C tables: cold starts from the first reference
+       above each lowest line to 1 GHz in 50 MHz steps, a supply drift past the slow corner and
+       back, presets and manual exits at 1.9 and 1.95 T, a return to 500 MHz after a FAIL of this
+       kind; the flag never up with the line more than 25% from T. Fault
+       ``search_skips_bottom_check``, caught by the cold starts above the range (the search must
+       stop before calibration where the lowest codes read late).
+   * - RV33
+     - The decision counter fired only at exactly plus or minus N, so a smaller N written in lock
+       wrapped a count past it (one-sided runs of 14 against 4).
+     - a register write nearly drops the flag
+     - The counter fires at N or more either way, in the direction of its sign.
+     - Logic bench at every table: N written 4 to 2, 2 to 4, 4 to 1 and 1 to 7 in lock; no run
+       longer than the larger N plus one, the flag stays up.
+   * - RV34
+     - A REF_PS write never reran the arithmetic, and a search after a return calibrated with a
+       stale REF_PS (k = 3 and updates to +13.11 ps at tt after 550 to 450 MHz).
+     - updates out of band after a reference change
+     - A REF_PS or LOWEST write reruns the arithmetic on the present codes once the flag is up and
+       the second balanced window after the write has ended (on the calibration's own counts a
+       reference step since then put k 7% off at ff). A calibration that finds a step more than 10%
+       off the held one keeps the held one and sets STATUS[15].
+     - Logic bench at every table: REF_PS left at its reset through cold starts at 450 and
+       550 MHz and written in lock (k as with REF_PS written from the start), reference steps to
+       460 and 540 MHz with and without a write, a return at 450 MHz after 550 MHz with REF_PS
+       left (STATUS[15], the step kept); every update 4 to 12 ps.
+   * - RV35
+     - Power 4.648 mW against 4 mW; the logic drew 1.31 mW, about 190 flops holding still in
+       tracking seeing every clock; the code registers load in every window.
+     - breaks the power row
+     - Logic half: clock gates on the fine count, the search, the offset calibration and the
+       calibration registers, beside the fine-step datapath and the register file, proven equal to
+       the logic before them (``make logic-equivalence``). Circuit half, a load enable for each
+       segment and a power bench driven from a locked trace: not built yet.
+     - Power bench at tt (logic from OpenSTA on the routed netlist with a locked model run's
+       activity); the power row stays listed in ``signoff/pending``.
+   * - RV36
+     - ``.ci/run`` started as a new user stops before any test: pip refuses to install into the
+       system's externally managed Python.
+     - a fresh machine cannot run the tests
+     - ``make`` builds a virtual environment under build/ on the system's site packages and puts it
+       first on the PATH of every bench; ``.ci/run`` installs python3-venv where it is missing.
+     - ``.ci/run`` on a clean clone with an empty HOME and the system PATH (design notes, CI).
+   * - RV37
+     - CI took 3,572 s with the quad and jitter benches still to come.
+     - CI cannot take the last benches
+     - Not built yet: cheaper model and loop benches. ``.ci/run`` now prints its children's CPU
+       time beside its wall time.
+     - ``.ci/run`` wall and CPU time in the design notes.
+   * - RV38
+     - The flow stopped at its 40-minute limit inside repair_timing, and its router ran on after
+       the time-out.
+     - CI passes or fails with the machine's load
+     - repair_timing capped at 200 passes an endpoint and 1,500 a call on the worst half of the
+       failing endpoints; the flow runs in its own process group, ended whole on a time-out far
+       above its wall time; setup timed at both 1.60 V slow views.
+     - Flow bench: ``repair_passes_*`` and the wall time printed; its time-out test on a command
+       that leaves a child behind.
+   * - RV39
+     - The detector flips 4.1 to 8.7 ps earlier in the loop than in its bench.
+     - thins the quadrature budget
+     - Not traced yet.
+     - Loop bench's ``limit_cycle_centre_offset_ps``, printed at tt, ss and ff.
