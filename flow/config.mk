@@ -12,6 +12,7 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DESIGN_DIR)/constraint.sdc
+export CONSTRAINT_FILE    = $(SDC_FILE)
 # The kit's adder map builds every adder as a ripple of full-adder cells, which left the
 # sequencer's fine-code path twice the period at the slow corner; Yosys' own adders are faster.
 export ADDER_MAP_FILE :=
@@ -55,6 +56,11 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DESIGN_DIR)/repair_effort.tcl
 export OR_SEED = 1
 
 # clock tree
+# The port delays count from the mean clock arrival at the registers, which is known only once the
+# tree is built. The stage's own repair is skipped, and after_clock_tree.tcl reads the constraints
+# again and repairs against them.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DESIGN_DIR)/after_clock_tree.tcl
 # The clock is at most 68.75 MHz, so small clock buffers and larger sink clusters keep the tree's
 # switched capacitance down without costing skew that matters at this period.
 export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8

@@ -20,6 +20,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # port delays
+# Each budget counts from the mean clock arrival at the registers, as sign-off times it. Before
+# the tree that is the clock port, and once the flow reads this file again after the tree, it is
+# the register nearest the mean. Counted from the port, hold repair put the tree's insertion delay
+# on every input in delay cells.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
 # The divider's retime flops set every port's timing, one reference period apart (T/8). The hold
 # flops change decision and decision0 on the reference edge before the one that raises clk, so
 # they come 7/8 of a period after the clk edge that launched the last pair and hold until 7/8 of
@@ -27,15 +33,15 @@ set_load 0.01 [all_outputs]
 # clk rises. The register host and ref_ok keep 20% of the period.
 set reference [expr {$period / 8.0}]
 set decisions [get_ports {decision decision0}]
-set_input_delay -max [expr {$period - $reference}] -clock clk $decisions
-set_input_delay -min [expr {$period - $reference}] -clock clk $decisions
+set_input_delay -max [expr {$period - $reference}] {*}$outside $decisions
+set_input_delay -min [expr {$period - $reference}] {*}$outside $decisions
 set io_budget [expr {0.2 * $period}]
 set host_inputs [get_ports {ref_ok reg_we reg_addr[*] reg_wdata[*] rst_n}]
-set_input_delay -max $io_budget -clock clk $host_inputs
+set_input_delay -max $io_budget {*}$outside $host_inputs
 # the retime flops and the divider switch on one reference edge, so data can come with the clock
-set_input_delay -min 0 -clock clk $host_inputs
-set_output_delay -max [expr {$period / 2.0}] -clock clk [all_outputs]
-set_output_delay -min 0 -clock clk [all_outputs]
+set_input_delay -min 0 {*}$outside $host_inputs
+set_output_delay -max [expr {$period / 2.0}] {*}$outside [all_outputs]
+set_output_delay -min 0 {*}$outside [all_outputs]
 
 # reset
 # rst_n is released through the logic's own synchroniser, so its removal at the first stage is

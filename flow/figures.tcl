@@ -12,6 +12,24 @@ foreach corner $corners {
   }
 }
 read_db $results/6_final.odb
+
+# port references
+# The flow chose each port delay's reference pin once the tree was built, and the final SDC names
+# it, so this run times every corner against the same register. A port delay without one would be
+# timed from the clock port, as before the tree.
+set sdc [open $results/6_final.sdc]
+set port_delays 0
+set referenced 0
+foreach line [split [read $sdc] \n] {
+  if {[regexp {^set_(input|output)_delay } $line]} {
+    incr port_delays
+    if {[string match {* -reference_pin *} $line]} { incr referenced }
+  }
+}
+close $sdc
+if {$port_delays == 0 || $referenced != $port_delays} {
+  error "$results/6_final.sdc: [expr {$port_delays - $referenced}] of $port_delays port delays have no reference pin"
+}
 read_sdc $results/6_final.sdc
 # The flow extracts one parasitic set and times every corner with it, and so does this report.
 read_spef $results/6_final.spef
