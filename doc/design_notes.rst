@@ -1194,6 +1194,49 @@ Decision timing into the logic
    Routing left no violations, with 8,715 cells and 68,608 um2 of cell area. The cold slow view
    still sets the worst slack, through the same calibration path as before.
 
+   The port delays now count from the mean clock arrival at the registers, as sign-off times them,
+   and each budget is kept. Before this change a run on the logic of commit b5be4c5 gave -0.085 ns
+   of setup slack at ss and -40 C, on the register read from ``reg_addr[3]`` to ``reg_rdata[1]``.
+   The inputs were timed from the clock port while the registers see the clock after the tree's
+   insertion delay, about 2 ns at the slow views, so hold repair had put delay cells of 0.5 to
+   1.5 ns each on ``reg_addr`` and ``ref_ok``. The constraints take each port delay's reference
+   from sign-off's own Tcl helper, which gives the clock before the tree and the register nearest
+   the mean arrival at every view after it. The flow skips the clock tree stage's own repair, reads
+   the constraints again once the tree is built, and then repairs and legalises. The figures' run
+   reads the final SDC and stops if a port delay has no reference pin. A run of ``python3
+   flow/run.py`` with the logic of commit b5be4c5 gave these figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - View
+        - Setup slack
+        - Hold slack
+        - Worst setup path
+      * - ss, -40 C
+        - -1.046 ns
+        - +0.480 ns
+        - ``decision`` to ``u_measure.total[6]``
+      * - ss, 100 C
+        - -0.641 ns
+        - +0.475 ns
+        - ``decision`` to ``fine[3]``
+      * - ff, -40 C
+        - +0.770 ns
+        - +0.161 ns
+        - ``decision`` to ``coarse[10]``
+
+   Routing left no violations, with 8,082 cells and 62,385 um2 of cell area. Setup repair took
+   320 passes at the floorplan, 1,188 after the clock tree and 1,049 after global routing, and the
+   run took 2,202 s on two cores. Hold repair added four delay cells, on the two reset
+   synchronisers' outputs and on ``ref_ok``, and the register read now meets with +0.023 ns. The
+   decisions set the slack instead. Their budget of one reference period, 1.82 ns, used to count
+   from the clock port and so gained the tree's insertion delay, but now counts from the
+   registers' clock. At ss and -40 C the clock uncertainty and the flop's setup take 0.60 ns of it,
+   the buffer tree to the decision muxes 1.15 ns and the mux's select 0.92 ns, and the reference
+   register's clock comes 0.20 ns after the capturing flop's. The paths between registers are at
+   -0.017 ns at that view.
+
 Simulation cost
 ---------------
 

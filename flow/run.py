@@ -21,7 +21,7 @@ PLATFORM = "sky130hd"
 DESIGN = "yqs_logic"
 CORNERS = ("slow_cold", "slow_hot", "fast")
 WALL_FILE = "flow_wall.txt"
-# A run takes about 30 minutes on two cores (1,805 s, 23 minutes of it in detailed routing).
+# A run takes about 37 minutes on two cores (2,202 s, 25 minutes of it in detailed routing).
 # Repair is bounded by pass counts in config.mk, so this limit only guards against a hang.
 FLOW_MINUTES = 120
 FIGURES_MINUTES = 10
