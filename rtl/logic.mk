@@ -90,18 +90,25 @@ logic-synth:
 # both is asserted equal, so that the induction step holds over the matched registers, and the base
 # case starts from reset. Both sides read the synthesis branch of the RTL, with the kit's cells
 # taken from a stand-in file, since sat cannot step a gated clock. The proof therefore holds the
-# next-state functions and the clock gates' enables equal, not the gating itself.
+# next-state functions and the clock gates' enables equal, not the gating itself. The decision
+# selects' own select inputs are left unmatched, since a block may take the decision only while it
+# moves, when the two next values differ; the values they select are still matched.
 EQUIVALENCE_BASE ?= HEAD
 EQUIVALENCE_CELLS := rtl/equivalence/kit_cells.sv
 
 logic-equivalence:
 	@rm -rf $(LOGIC_BUILD)/reference && mkdir -p $(LOGIC_BUILD)/reference
 	@git archive $(EQUIVALENCE_BASE) rtl | tar -x -C $(LOGIC_BUILD)/reference
+	@TMPDIR=/tmp TERM=xterm yosys -q \
+	  -p "read_slang $(LOGIC_RTL) $(EQUIVALENCE_CELLS) --top yqs_logic; proc; flatten" \
+	  -p "tee -q -o $(LOGIC_BUILD)/select_inputs.list select -list w:*_select.decision w:*.u_mux.S"
+	@sed 's|^yqs_logic/||' $(LOGIC_BUILD)/select_inputs.list > $(LOGIC_BUILD)/select_inputs.txt
+	@test -s $(LOGIC_BUILD)/select_inputs.txt
 	@TMPDIR=/tmp TERM=xterm yosys -q -l $(LOGIC_BUILD)/equivalence.log \
 	  -p "read_slang $$(echo $(LOGIC_BUILD)/reference/rtl/*.sv) $(EQUIVALENCE_CELLS) --top yqs_logic; proc; flatten" \
 	  -p "rename yqs_logic gold; design -stash gold" \
 	  -p "read_slang $(LOGIC_RTL) $(EQUIVALENCE_CELLS) --top yqs_logic; proc; flatten; rename yqs_logic gate" \
 	  -p "design -copy-from gold -as gold gold; async2sync" \
-	  -p "equiv_make -make_assert gold gate equiv; hierarchy -top equiv" \
+	  -p "equiv_make -blacklist $(LOGIC_BUILD)/select_inputs.txt -make_assert gold gate equiv; hierarchy -top equiv" \
 	  -p "sat -verify -tempinduct -prove-asserts -set-init-zero -set-at 1 rst_n 0 -maxsteps 4 equiv"
 	@echo "yqs_logic equivalent to $(EQUIVALENCE_BASE)"

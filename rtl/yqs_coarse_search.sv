@@ -152,34 +152,42 @@ module yqs_coarse_search (
     end
 
   // decision select, as in the sequencer
+  // The decision reaches the selects only while the search moves, so that in tracking it toggles
+  // neither them nor their buffer tree; held, both next values are the present ones.
+  logic active;
+  logic early_active;
+
+  assign active       = start || |restart || step;
+  assign early_active = early && active;
+
   logic [$bits(phase)-1:0] phase_selected;
   logic [$bits(pointer)-1:0] pointer_selected;
   logic [$bits(base)-1:0] base_selected;
   logic [$bits(seen_early)-1:0] seen_early_selected;
 
   yqs_decision_select #(.WIDTH($bits(phase))) u_phase_select (
-    .decision (early),
+    .decision (early_active),
     .late     (phase_next[0]),
     .early    (phase_next[1]),
     .selected (phase_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(pointer))) u_pointer_select (
-    .decision (early),
+    .decision (early_active),
     .late     (pointer_next[0]),
     .early    (pointer_next[1]),
     .selected (pointer_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(base))) u_base_select (
-    .decision (early),
+    .decision (early_active),
     .late     (base_next[0]),
     .early    (base_next[1]),
     .selected (base_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(seen_early))) u_seen_early_select (
-    .decision (early),
+    .decision (early_active),
     .late     (seen_early_next[0]),
     .early    (seen_early_next[1]),
     .selected (seen_early_selected)
@@ -191,7 +199,7 @@ module yqs_coarse_search (
   // edge.
   logic search_clk;
 
-  yqs_clock_gate u_clock_gate (.clk(clk), .enable(start || |restart || step || !rst_n),
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(active || !rst_n),
                                .gated_clk(search_clk));
 
   always_ff @(posedge search_clk or negedge rst_n)

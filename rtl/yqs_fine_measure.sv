@@ -180,6 +180,14 @@ module yqs_fine_measure (
     end
 
   // decision select, as in the sequencer
+  // The decision reaches the selects only while the count moves, so that in tracking it toggles
+  // neither them nor their buffer tree; held, both next values are the present ones.
+  logic active;
+  logic early_active;
+
+  assign active       = start || (step && !done);
+  assign early_active = early && active;
+
   logic [$bits(phase)-1:0] phase_selected;
   logic [$bits(total)-1:0] total_selected;
   logic [$bits(low)-1:0] low_selected;
@@ -193,77 +201,77 @@ module yqs_fine_measure (
   logic [$bits(done)-1:0] done_selected;
 
   yqs_decision_select #(.WIDTH($bits(phase))) u_phase_select (
-    .decision (early),
+    .decision (early_active),
     .late     (phase_next[0]),
     .early    (phase_next[1]),
     .selected (phase_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(total))) u_total_select (
-    .decision (early),
+    .decision (early_active),
     .late     (total_next[0]),
     .early    (total_next[1]),
     .selected (total_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(low))) u_low_select (
-    .decision (early),
+    .decision (early_active),
     .late     (low_next[0]),
     .early    (low_next[1]),
     .selected (low_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(high))) u_high_select (
-    .decision (early),
+    .decision (early_active),
     .late     (high_next[0]),
     .early    (high_next[1]),
     .selected (high_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(trial))) u_trial_select (
-    .decision (early),
+    .decision (early_active),
     .late     (trial_next[0]),
     .early    (trial_next[1]),
     .selected (trial_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(updates))) u_updates_select (
-    .decision (early),
+    .decision (early_active),
     .late     (updates_next[0]),
     .early    (updates_next[1]),
     .selected (updates_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(sum))) u_sum_select (
-    .decision (early),
+    .decision (early_active),
     .late     (sum_next[0]),
     .early    (sum_next[1]),
     .selected (sum_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(clamped))) u_clamped_select (
-    .decision (early),
+    .decision (early_active),
     .late     (clamped_next[0]),
     .early    (clamped_next[1]),
     .selected (clamped_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(seen_early))) u_seen_early_select (
-    .decision (early),
+    .decision (early_active),
     .late     (seen_early_next[0]),
     .early    (seen_early_next[1]),
     .selected (seen_early_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(seen_late))) u_seen_late_select (
-    .decision (early),
+    .decision (early_active),
     .late     (seen_late_next[0]),
     .early    (seen_late_next[1]),
     .selected (seen_late_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(done))) u_done_select (
-    .decision (early),
+    .decision (early_active),
     .late     (done_next[0]),
     .early    (done_next[1]),
     .selected (done_selected)
@@ -275,7 +283,7 @@ module yqs_fine_measure (
   // reset only on an edge.
   logic measure_clk;
 
-  yqs_clock_gate u_clock_gate (.clk(clk), .enable(start || (step && !done) || !rst_n),
+  yqs_clock_gate u_clock_gate (.clk(clk), .enable(active || !rst_n),
                                .gated_clk(measure_clk));
 
   always_ff @(posedge measure_clk or negedge rst_n)

@@ -665,7 +665,15 @@ module yqs_sequencer (
 
   // decision select
   // The decision picks between the two next values in the kit's mux cells, in front of the flops,
-  // so that synthesis can neither bury it in the next-state logic nor fold it into an enable.
+  // so that synthesis can neither bury it in the next-state logic nor fold it into an enable. The
+  // calibration registers see it only while their clock runs, so that it toggles neither their
+  // selects nor its buffer tree to them in tracking.
+  logic cal_active;
+  logic decision_cal;
+
+  assign cal_active   = state == STATE_SEARCH || state == STATE_ACQUIRE || state == STATE_CALIBRATE;
+  assign decision_cal = decision && cal_active;
+
   logic [$bits(state)-1:0] state_selected;
   logic [$bits(cal_phase)-1:0] cal_phase_selected;
   logic [$bits(coarse)-1:0] coarse_selected;
@@ -691,7 +699,7 @@ module yqs_sequencer (
   );
 
   yqs_decision_select #(.WIDTH($bits(cal_phase))) u_cal_phase_select (
-    .decision (decision),
+    .decision (decision_cal),
     .late     (cal_phase_next[0]),
     .early    (cal_phase_next[1]),
     .selected (cal_phase_selected)
@@ -733,28 +741,28 @@ module yqs_sequencer (
   );
 
   yqs_decision_select #(.WIDTH($bits(total_0))) u_total_0_select (
-    .decision (decision),
+    .decision (decision_cal),
     .late     (total_0_next[0]),
     .early    (total_0_next[1]),
     .selected (total_0_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(total_a))) u_total_a_select (
-    .decision (decision),
+    .decision (decision_cal),
     .late     (total_a_next[0]),
     .early    (total_a_next[1]),
     .selected (total_a_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(total_b))) u_total_b_select (
-    .decision (decision),
+    .decision (decision_cal),
     .late     (total_b_next[0]),
     .early    (total_b_next[1]),
     .selected (total_b_selected)
   );
 
   yqs_decision_select #(.WIDTH($bits(clamped_a))) u_clamped_a_select (
-    .decision (decision),
+    .decision (decision_cal),
     .late     (clamped_a_next[0]),
     .early    (clamped_a_next[1]),
     .selected (clamped_a_selected)
@@ -829,7 +837,7 @@ module yqs_sequencer (
 
   yqs_clock_gate u_cal_clock_gate (
     .clk       (clk),
-    .enable    (state == STATE_SEARCH || state == STATE_ACQUIRE || state == STATE_CALIBRATE || !rst_n),
+    .enable    (cal_active || !rst_n),
     .gated_clk (cal_clk)
   );
 
