@@ -63,6 +63,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DESIGN_DIR)/after_clock_tree.tcl
 # The clock is at most 68.75 MHz, so small clock buffers and larger sink clusters keep the tree's
 # switched capacitance down without costing skew that matters at this period.
-export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 export CTS_CLUSTER_SIZE     = 30
 export CTS_CLUSTER_DIAMETER = 100

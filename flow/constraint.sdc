@@ -20,28 +20,34 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # port delays
-# Each budget counts from the mean clock arrival at the registers, as sign-off times it. Before
-# the tree that is the clock port, and once the flow reads this file again after the tree, it is
-# the register nearest the mean. Counted from the port, hold repair put the tree's insertion delay
-# on every input in delay cells.
+# The divider's retime flops set the timing of the decisions and of the line's code registers,
+# and they switch on the reference edges that also raise clk at its port, so those budgets count
+# from the clock port. The register host and ref_ok sit on the logic's own clock, so theirs count
+# from the mean clock arrival at the registers, as sign-off times them. Counted from the port,
+# hold repair put the tree's insertion delay on every host input in delay cells.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-# The divider's retime flops set every port's timing, one reference period apart (T/8). The hold
-# flops change decision and decision0 on the reference edge before the one that raises clk, so
-# they come 7/8 of a period after the clk edge that launched the last pair and hold until 7/8 of
-# a period after this one. The line's registers load the codes in the window, half a period after
-# clk rises. The register host and ref_ok keep 20% of the period.
+
+# The hold flops change decision and decision0 on the reference edge before the one that raises
+# clk, so they come 7/8 of a period after the clk edge that launched the last pair and hold until
+# 7/8 of a period after this one. The line's registers load the codes in the window, half a
+# period after clk rises. The register host and ref_ok keep 20% of the period.
 set reference [expr {$period / 8.0}]
 set decisions [get_ports {decision decision0}]
-set_input_delay -max [expr {$period - $reference}] {*}$outside $decisions
-set_input_delay -min [expr {$period - $reference}] {*}$outside $decisions
+set_input_delay -max [expr {$period - $reference}] -clock clk $decisions
+set_input_delay -min [expr {$period - $reference}] -clock clk $decisions
+set line_outputs [get_ports {coarse_therm[*] fine[*] offset[*] cal_en}]
+set_output_delay -max [expr {$period / 2.0}] -clock clk $line_outputs
+set_output_delay -min 0 -clock clk $line_outputs
+
 set io_budget [expr {0.2 * $period}]
 set host_inputs [get_ports {ref_ok reg_we reg_addr[*] reg_wdata[*] rst_n}]
 set_input_delay -max $io_budget {*}$outside $host_inputs
-# the retime flops and the divider switch on one reference edge, so data can come with the clock
+# the host's flops and the logic's switch on one clock edge, so data can come with the clock
 set_input_delay -min 0 {*}$outside $host_inputs
-set_output_delay -max [expr {$period / 2.0}] {*}$outside [all_outputs]
-set_output_delay -min 0 {*}$outside [all_outputs]
+set host_outputs [get_ports {reg_rdata[*] locked}]
+set_output_delay -max [expr {$period / 2.0}] {*}$outside $host_outputs
+set_output_delay -min 0 {*}$outside $host_outputs
 
 # reset
 # rst_n is released through the logic's own synchroniser, so its removal at the first stage is

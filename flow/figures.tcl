@@ -14,21 +14,25 @@ foreach corner $corners {
 read_db $results/6_final.odb
 
 # port references
-# The flow chose each port delay's reference pin once the tree was built, and the final SDC names
-# it, so this run times every corner against the same register. A port delay without one would be
-# timed from the clock port, as before the tree.
+# The flow chose the host ports' reference pin once the tree was built, and the final SDC names
+# it, so this run times every corner against the same register. The decisions and the line's
+# codes count from the clock port and name none.
 set sdc [open $results/6_final.sdc]
-set port_delays 0
-set referenced 0
+set host_delays 0
+set wrong {}
 foreach line [split [read $sdc] \n] {
-  if {[regexp {^set_(input|output)_delay } $line]} {
-    incr port_delays
-    if {[string match {* -reference_pin *} $line]} { incr referenced }
+  if {![regexp {^set_(input|output)_delay } $line]} continue
+  set referenced [string match {* -reference_pin *} $line]
+  if {[regexp {reg_|ref_ok|rst_n|locked} $line]} {
+    incr host_delays
+    if {!$referenced} { lappend wrong $line }
+  } elseif {$referenced} {
+    lappend wrong $line
   }
 }
 close $sdc
-if {$port_delays == 0 || $referenced != $port_delays} {
-  error "$results/6_final.sdc: [expr {$port_delays - $referenced}] of $port_delays port delays have no reference pin"
+if {$host_delays == 0 || [llength $wrong]} {
+  error "$results/6_final.sdc: $host_delays host port delays, [llength $wrong] with the wrong reference: [lindex $wrong 0]"
 }
 read_sdc $results/6_final.sdc
 # The flow extracts one parasitic set and times every corner with it, and so does this report.
