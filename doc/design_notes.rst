@@ -757,8 +757,9 @@ Lock a period late from a reference above the range (RV32)
 
    Every cold start above the range, from the first reference above each table's lowest line to
    1 GHz in 50 MHz steps, now ends in FAIL with cause 4 and the flag low; every one at 450 to
-   550 MHz locks as before. Synthetic tables need LOWEST and FINE_STEP written for their own line
-   (the bench's ``describe_line``), as a line with other tables would.
+   550 MHz locks as before. The synthetic tables now give LOWEST and FINE_STEP for their own line
+   (``line_lowest_steps``, ``line_fine_step_ps``), which the model writes after reset as a driver
+   would for a line with other tables; their 2 ps fine steps read as a line a period late.
 
 The drift round lost its first stride
    With the calibration's checks moved a clock later (below), the round that repeats calibration

@@ -98,6 +98,8 @@ class Reader {
         {"window_delay_ps", &corner.window_delay_ps},
         {"logic_delay_ps", &corner.logic_delay_ps},
         {"cal_load_ps", &corner.cal_load_ps},
+        {"line_lowest_steps", &corner.line_lowest_steps},
+        {"line_fine_step_ps", &corner.line_fine_step_ps},
     };
 
     for (size_t at = 0; at < lines_.size(); ++at) {
@@ -140,6 +142,8 @@ class Reader {
         if (!(corner.segment_fall_ps[c][f] > 0.0)) fail(seen["segment_fall_ps"], "falling segment delay" + code);
       }
     if (corner.offset_dac_ps[0] != 0.0) fail(seen["offset_dac_ps"], "offset DAC code 0 must add 0 ps");
+    for (const char* key : {"line_lowest_steps", "line_fine_step_ps"})
+      if (seen.count(key) && !(*scalars.at(key) > 0.0)) fail(seen[key], std::string(key) + " is not positive");
     for (int code = 1; code < kOffsetCodes; ++code)
       if (corner.offset_dac_ps[code] < 0.0) fail(seen["offset_dac_ps"], "offset DAC delay below 0 at code " + std::to_string(code));
     if (!(corner.window_delay_ps >= 0.0)) fail(seen["window_delay_ps"], "window_delay_ps is negative");

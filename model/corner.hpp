@@ -28,6 +28,10 @@ struct Corner {
   double window_delay_ps = 0.0;
   double logic_delay_ps = 0.0;
   double cal_load_ps = 0.0;
+  // LOWEST and FINE_STEP as a driver writes them for this line, where their reset values, which
+  // describe the drawn segment's line, do not; 0 where the table gives none
+  double line_lowest_steps = 0.0;
+  double line_fine_step_ps = 0.0;
 
   double segment(int coarse, int fine) const { return segment_ps.at(coarse).at(fine); }
   double segment_fall(int coarse, int fine) const { return segment_fall_ps.at(coarse).at(fine); }

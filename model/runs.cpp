@@ -53,16 +53,10 @@ double release_reset(Loop& loop, bool write_ref_ps) {
   uint16_t control = loop.read(kControl);
   if (!(control & 1)) loop.write(kControl, control | 1);
   if (write_ref_ps) loop.write(kRefPs, static_cast<uint16_t>(std::lround(loop.period())));
-  return released;
-}
-
-// LOWEST is the lowest line in mean coarse steps, 4 d(0, 0) over (d(7, 0) - d(0, 0)) / 7, times 16,
-// and FINE_STEP the mean fine count at coarse 0 in ps times 256.
-void describe_line(Loop& loop) {
   const Corner& c = loop.corner();
-  double coarse_step = (c.segment(kCoarseTop, 0) - c.segment(0, 0)) / kCoarseTop;
-  loop.write(kLowest, static_cast<uint16_t>(std::lround(16.0 * kSegments * c.segment(0, 0) / coarse_step)));
-  loop.write(kFineStep, static_cast<uint16_t>(std::lround(256.0 * c.fine_lsb(0))));
+  if (c.line_lowest_steps > 0.0) loop.write(kLowest, static_cast<uint16_t>(std::lround(16.0 * c.line_lowest_steps)));
+  if (c.line_fine_step_ps > 0.0) loop.write(kFineStep, static_cast<uint16_t>(std::lround(256.0 * c.line_fine_step_ps)));
+  return released;
 }
 
 ColdStart cold_start(Loop& loop, double limit_ps) {

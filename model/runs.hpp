@@ -57,10 +57,8 @@ class StepRecorder {
 
 bool exchanged(const Update& u);
 
+// Also writes LOWEST and FINE_STEP where the table describes its own line.
 double release_reset(Loop& loop, bool write_ref_ps = true);
-// LOWEST and FINE_STEP written for the loop's own table, as software does for a line other than
-// the one their reset values come from
-void describe_line(Loop& loop);
 ColdStart cold_start(Loop& loop, double limit_ps);
 uint16_t code_register(const Codes& codes, int segment);
 Codes deal(const std::array<int, kSegments>& coarse, int total_fine, int offset);

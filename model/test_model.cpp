@@ -260,7 +260,6 @@ void test_linear_lock() {
   };
   // the straight line's lowest delay is 1000 ps, 15.625 steps of 64 ps, and its fine count 2 ps
   double released = release_reset(loop);
-  describe_line(loop);
   bool locked = loop.run_until([&] { return loop.locked(); }, 20e6);
   check("straight line locks", locked, fmt("%.3f us", (loop.now() - released) * 1e-6));
   if (!locked) return;

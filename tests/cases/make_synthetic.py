@@ -69,6 +69,11 @@ def write(name, corner, rows, falls, dac, flip_main, flip_zero, ck0_skew, window
     lines += [f"offset_dac_ps {OFFSET_CODES}", " ".join(f"{v:.3f}" for v in dac),
               f"flip_main_ps {flip_main}", f"flip_zero_ps {flip_zero}", f"ck0_skew_ps {ck0_skew}",
               f"window_delay_ps {window}", "logic_delay_ps 2000", f"cal_load_ps {cal_load}"]
+    # LOWEST and FINE_STEP for this line: 4 d(0, 0) over the mean coarse step, and the mean fine
+    # count at coarse 0, since the logic's reset values describe the drawn segment's line
+    coarse_step = (rows[-1][0] - rows[0][0]) / (COARSE_CODES - 1)
+    lines += [f"line_lowest_steps {4 * rows[0][0] / coarse_step:.4f}",
+              f"line_fine_step_ps {(rows[0][-1] - rows[0][0]) / (FINE_CODES - 1):.4f}"]
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 

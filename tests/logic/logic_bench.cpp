@@ -45,9 +45,6 @@ constexpr double kSlowSpan = 0.01;          // a slow drift through the whole st
 constexpr double kSlowPerUs = 0.001;
 constexpr int kSeed = 7;
 
-// tables written by tests/cases/make_synthetic.py, whose line the logic's LOWEST and FINE_STEP
-// reset values do not describe, so each case writes them first, as software would
-const char* const kSynthetic[] = {"no_calibration", "ratio_out_of_range", "short_line", "two_periods", "offset_range"};
 constexpr int kCauseRanOff = 1;
 constexpr int kCauseNoFit = 2;
 constexpr int kCauseOutOfRange = 4;
@@ -140,7 +137,6 @@ class Case {
   Case(const std::string& name, const std::string& corner_name, double mhz)
       : name_(name + " " + corner_name + format(" %.0f MHz", mhz)), loop(corner(corner_name), period_of(mhz)),
         steps(loop) {
-    for (const char* table : kSynthetic) synthetic_ |= corner_name == table;
     loaded_.fill(-1);
     loop.on_update = [this](const Update& u) {
       steps.take(u);
@@ -192,12 +188,8 @@ class Case {
   }
   void note(const std::string& text) { note_ += (note_.empty() ? "" : ", ") + text; }
 
-  // reset released, REF_PS written unless left at its reset, the line described where its table is
-  // synthetic
-  void release(bool write_ref_ps = true) {
-    release_ps = release_reset(loop, write_ref_ps);
-    if (synthetic_) describe_line(loop);
-  }
+  // reset released, REF_PS written unless left at its reset
+  void release(bool write_ref_ps = true) { release_ps = release_reset(loop, write_ref_ps); }
 
   // cold start to the lock flag, within the specification's limit
   bool start(bool write_ref_ps = true) {
@@ -328,7 +320,6 @@ class Case {
   }
 
   std::map<std::string, int> seen_;
-  bool synthetic_ = false;
   std::string note_;
   int moves_since_window_ = 0;
   std::array<int, kSegments> loaded_{};
