@@ -31,7 +31,8 @@ set outside [at_mean_arrival clk]
 # The hold flops change decision and decision0 on the reference edge before the one that raises
 # clk, so they come 7/8 of a period after the clk edge that launched the last pair and hold until
 # 7/8 of a period after this one. The line's registers load the codes in the window, half a
-# period after clk rises. The register host and ref_ok keep 20% of the period.
+# period after clk rises. The register host keeps 20% of the period on each side, for its inputs
+# and ref_ok as for reg_rdata and locked, which it takes at its own next clock edge.
 set reference [expr {$period / 8.0}]
 set decisions [get_ports {decision decision0}]
 set_input_delay -max [expr {$period - $reference}] -clock clk $decisions
@@ -46,7 +47,7 @@ set_input_delay -max $io_budget {*}$outside $host_inputs
 # the host's flops and the logic's switch on one clock edge, so data can come with the clock
 set_input_delay -min 0 {*}$outside $host_inputs
 set host_outputs [get_ports {reg_rdata[*] locked}]
-set_output_delay -max [expr {$period / 2.0}] {*}$outside $host_outputs
+set_output_delay -max $io_budget {*}$outside $host_outputs
 set_output_delay -min 0 {*}$outside $host_outputs
 
 # reset
