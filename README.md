@@ -115,7 +115,10 @@ make lock     # the main job: the closed loop at tt (settling run and transistor
 make test     # every test: model and logic bench, block benches, then the signoff run, side by side
 ```
 
-`.ci/run` installs what is missing and calls `make test`, which also draws the segment (`make
+Both commands first build a Python virtual environment under `build/venv` on the system's site
+packages and install gdstk into it (`make venv`), since a system Python may refuse pip's installs;
+every bench then runs with it. `.ci/run` installs what is missing (python3-venv among it), calls
+`make test`, and prints its wall time and its children's CPU time. `make test` also draws the segment (`make
 layout`) and runs its own sign-off (`signoff run signoff/yqs_segment.toml`). `make quad` runs the
 quad bench's ten mismatch samples at ss, about 600 CPU seconds and 3 GB each. `make model` builds the C++ loop model,
 `make pd-aperture` measures both detectors in their full form at every corner, `make segment-load`
