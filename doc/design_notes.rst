@@ -1238,6 +1238,36 @@ Decision timing into the logic
    register's clock comes 0.20 ns after the capturing flop's. The paths between registers are at
    -0.017 ns at that view.
 
+   The decisions and the line's codes are set by the divider's retime flops, which switch on the
+   reference edges that also raise clk at its port, so their budgets now count from the clock port
+   again. Only the register host and ref_ok, which sit on the logic's own clock, count from the
+   mean arrival. With that, the register read from ``reg_addr`` to ``reg_rdata`` set the slack
+   (-0.048 ns at ss and -40 C), since its inputs and outputs took 20% and 50% of the period and left
+   the logic 30%. The half period was the line's window; the host takes reg_rdata and locked at
+   its own next clock edge, so those outputs now keep the host's 20% as its inputs do.
+
+   The logic changed too. The calibration's checks on A, B and A' are registered a clock before
+   they act, which takes the calibration arithmetic off the path into the fine codes. The
+   division keeps 12 quotient bits, the tracking step is built once each way and chosen by the
+   count's sign, the checks on r work on r itself, and the fine count, the search, the offset
+   calibration and the calibration registers have their clocks gated, so that in lock only the
+   decision counter, the tracking step's registers and the lock detector see every edge. The
+   decision reaches the selects of the fine count, the search and the calibration registers only
+   while they move. The logic bench prints the same lines with every gate as without it, and
+   ``make logic-equivalence`` proves each gating step equal to the logic before it. The proof now
+   leaves the selects' own select inputs unmatched, since they differ by design where a block is
+   not moving; with the fine count's selects wrongly shut while it steps, it fails. The clock
+   tree is built from clkbuf_2 and clkbuf_4.
+
+   A run of ``python3 flow/run.py`` on commit 2ff71ee, outside CI, gave setup slack of +0.143 ns
+   at ss and -40 C (``coarse[2]`` to the output ``coarse_therm[4]``), +0.998 ns at ss and 100 C and
+   +1.694 ns at ff, hold +0.102 ns worst, no routing violations, 8,020 cells and 61,549 um2 of
+   cell area (8,933 cells and 71,187 um2 before), in 1,564 s with 322, 51 and 94 repair passes.
+   ``flow/logic_power.py`` on that netlist with a locked model run at tt and 500 MHz gave
+   0.848 mW (1.31 mW before): 0.27 mW in the clock network. Of the runs between, the clock gates
+   and the fixed-direction tracking step alone gave 0.921 mW with a tree of clkbuf_4 and
+   clkbuf_8, whose eleven delay buffers for balancing the gated subtrees drew 85 uW.
+
 Simulation cost
 ---------------
 
