@@ -47,11 +47,11 @@ EXCLUDED = ("spine",)
 
 # budget of each share in mW, and the blocks that it covers
 BUDGET_MW = {
-    "line and ref_buf": (2.4, ("line", "ref_buf")),
-    "detectors": (0.2, ("detectors",)),
-    "divider": (0.1, ("divider",)),
-    "retime and bias": (0.1, ("retime", "bias")),
-    "logic": (0.6, ("logic",)),
+    "line and ref_buf": (2.5, ("line", "ref_buf")),
+    "detectors": (0.1, ("detectors",)),
+    "divider": (0.05, ("divider",)),
+    "retime and bias": (0.15, ("retime", "bias")),
+    "logic": (0.8, ("logic",)),
 }
 
 

@@ -6,10 +6,11 @@
 // up from coarse 0 takes all three with the calibration load on. From r and the locked codes come
 // the fine step and k. Tracking follows, filtered by an up/down decision counter. A reference
 // return, saturation at an end of the line or a one-sided run too long for any drift sends us back
-// to the search, from the held offset code; a falling lock flag alone does not. Two checks keep us
-// from a lock a period late: the search's first decision at the lowest codes must read early, and
-// the line's length in fine counts times the fine step must come within 25% of REF_PS, at the end
-// of calibration and, while the flag is low in tracking, at the present codes.
+// to the search, from the held offset code; a falling lock flag alone does not. Three checks keep
+// us from a lock a period late: the search's first decision at the lowest codes must read early
+// where REF_PS is short, no count of the calibration may go one way throughout, and the line's
+// length in fine counts times the fine step must come within 3/4 to 4/3 of REF_PS, at the end of
+// calibration and, while the flag is low in tracking, at the present codes.
 module yqs_sequencer (
   input  logic             clk,
   input  logic             rst_n,
@@ -83,7 +84,7 @@ module yqs_sequencer (
   localparam logic [2:0] CAUSE_RAN_OFF   = 3'd1;
   localparam logic [2:0] CAUSE_NO_FIT    = 3'd2;
   localparam logic [2:0] CAUSE_RANGE     = 3'd3;
-  localparam logic [2:0] CAUSE_OUT_RANGE = 3'd4;   // reference above the line's range
+  localparam logic [2:0] CAUSE_OUT_RANGE = 3'd4;   // reference outside the line's range
 
   // what the checks on A, B and A' found
   typedef enum logic [2:0] {
