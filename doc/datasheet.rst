@@ -117,7 +117,7 @@ Registers
 Start-up and calibration
 ------------------------
 
-After reset the logic runs its own start-up, 2.66 us at tt to 3.61 us at ss in the model (the worst
+After reset the logic runs its own start-up, 2.61 us at tt to 3.55 us at ss in the model (the worst
 of 450, 500 and 550 MHz at each corner, on the extracted segment's tables; model bench of the
 ``.ci/run`` named under Performance). The coarse search steps one segment's coarse code at a time from zero
 (segment 0, 1, 2, 3, then 0 again), 81 to 149 ps a step on the extracted segment, until the detector has read
@@ -173,11 +173,11 @@ Performance
 
 The table gives the rows of the specification and of the project's own configuration as measured by
 the signoff run (``signoff run signoff/yucquadspine.toml``, its ``spec/table.md``) inside ``.ci/run``
-on a clean clone of commit a170313. Its spec rows ended OPEN, every miss on the pending list, but
-the run failed, because two planted search faults no longer applied to the restructured logic, and
-it took 62 minutes (design notes, "CI with the decision select and the clock gates"). The power row
-splits as line and ref_buf 3.10 mW, detectors 0.06, divider 0.04, retime and bias 0.15 and the logic
-1.31 mW, and the spine, left out, drew 1.76 mW. The segment is the drawn one, extracted (C only), in all four positions of every line
+on a clean clone of commit 70ddc72, started as a new user, which passed in 4,328 s with every open
+row on the pending list and its four planted faults caught. The power row splits as line and
+ref_buf 3.10 mW, detectors 0.06, divider 0.04, retime and bias 0.15 and the logic 0.85 mW (from
+OpenSTA on the routed logic with a locked model run's activity), and the spine, left out, drew
+1.76 mW. The segment is the drawn one, extracted (C only), in all four positions of every line
 and loop bench; every other block is a schematic. signoff words a row "on the schematic" whenever
 any block of the run is one. The update step, the exchange window and the lock time are from the C++ model on the tables
 that the same run measured on the extracted segment (at ss both the 125 C and the -40 C tables,
@@ -277,11 +277,11 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met on the schematic
    * - Reset to lock flag (model)
      - at most 10
-     - 3.606
+     - 3.552
      - us
      - ss
-     - 2.664
-     - 3.606
+     - 2.61
+     - 3.552
      - met on the schematic
    * - Random jitter at the far lane tap, rms (ISF estimate from simulated waveforms and device noise)
      - at most 4
@@ -301,11 +301,11 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met on the schematic
    * - Power of line, detector, divider and logic, spine excluded, 500 MHz (transistors and synthesised logic)
      - at most 4
-     - 4.648
+     - 4.184
      - mW
      - tt
-     - 4.648
-     - 4.648
+     - 4.184
+     - 4.184
      - missed on the schematic
    * - Duty cycle error at the lane taps, worst, against 50% (transistors)
      - at least -3, at most 3
@@ -333,19 +333,19 @@ the worse of the two). The rows not yet met or measured are listed in ``signoff/
      - met
    * - Worst setup slack of the routed logic, slow and fast corners, 5% derate
      - at least 0
-     - -0.638
+     - 0.143
      - ns
      - tt
-     - -0.638
-     - -0.638
-     - missed
+     - 0.143
+     - 0.143
+     - met
    * - Worst hold slack of the routed logic, slow and fast corners, 5% derate
      - at least 0
-     - 0.114
+     - 0.102
      - ns
      - tt
-     - 0.114
-     - 0.114
+     - 0.102
+     - 0.102
      - met
    * - Violations left after detailed routing of the logic
      - at most 0
@@ -468,8 +468,8 @@ Notes on the figures:
   error row takes its mean 360 degree tap error over four whole logic periods (window traversals
   included). ``locked`` needs the settling run's flag, the divider's count, every update of the
   model's sign and at least a third of its size, updates both ways, and the last two logic periods'
-  mean within one update of the first two's. The model's codes read +3.43 ps (tt), -3.01 ps (ss)
-  and +2.70 ps (ff) from the transistor loop's lock point, under half an update, so no second run
+  mean within one update of the first two's. The model's codes read +3.63 ps (tt), -2.76 ps (ss)
+  and +2.84 ps (ff) from the transistor loop's lock point, under half an update, so no second run
   was made. The limit cycle centres 4.1 (tt), 8.7 (ss) and 4.9 ps (ff) early of the lock point that
   the block runs give: the detector flips earlier in the loop than in its own bench (design notes,
   "Lock judged against the block runs' lock point").

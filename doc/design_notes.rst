@@ -1319,6 +1319,40 @@ CI with the decision select and the clock gates
    60 minutes allowed, so the next step is to start the model benches ahead of the line benches
    or shorten them.
 
+CI with the logic's checks and gates
+   ``.ci/run`` on a clean clone of commit 70ddc72, started as a new user (``env -i`` with the
+   system's PATH and an empty HOME), passed in 4,328 s: SIGNOFF PASS for the drawn segment (both
+   faults caught) and SIGNOFF OPEN for the models configuration, every open row on the pending
+   list and its four faults caught in 26 s. Its children took 530 minutes of user and 8 of system
+   time, about 9.0 CPU-hours. That is over the 70 minutes and 3.5 CPU-hours that CI is to keep
+   to with every bench in, and the quad and jitter benches are still to come. Cutting the model
+   and loop benches (RV37) is not done yet. A first run of commit 5974012 the same way took
+   3,889 s and gave the same table, but stopped after ``make test``: its new CPU-time line read
+   the output of ``times`` through ``tr``, so ``read`` met no newline and ``set -e`` ended the
+   script with a failure. It now reads the second line of that output as it stands.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Wall time in the run of 70ddc72
+      * - line, each of six corner-temperatures
+        - 1,216 to 1,454 s
+      * - model, tt, ss and ff
+        - 2,769, 2,924 and 2,729 s
+      * - loop, tt, ss and ff
+        - 2,905, 2,773 and 1,997 s
+      * - ripple, tt, ss and ff
+        - 1,008, 920 and 1,026 s
+      * - power, tt
+        - 877 s
+      * - flow (its own wall time inside the bench)
+        - 1,886 s
+      * - spec check of the models configuration, in all
+        - 4,257 s
+      * - the drawn segment's faults
+        - 914 s
+
 CI with the ripple, power and flow benches
    ``.ci/run`` on a clean clone of commit 30888d5 failed after 55 minutes. The ripple bench stopped
    at ss on its own residual check (see "Ripple runs apart at ss"), and two flows and a helper

@@ -605,7 +605,8 @@ on the loop, which also adds the quad and jitter benches; the rows say what stan
      - CI cannot take the last benches
      - Not built yet: cheaper model and loop benches. ``.ci/run`` now prints its children's CPU
        time beside its wall time.
-     - ``.ci/run`` wall and CPU time in the design notes.
+     - ``.ci/run`` wall and CPU time in the design notes: 4,328 s and about 9.0 CPU-hours on a
+       clean clone of 70ddc72, over both aims; still open.
    * - RV38
      - The flow stopped at its 40-minute limit inside repair_timing, and its router ran on after
        the time-out.

@@ -29,13 +29,11 @@ gdstk), and every transistor bench of the loop simulates it extracted, in all fo
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 04e15c1, which passed in
-2,670 s (its signoff runs `signoff run signoff/yucquadspine.toml`, SIGNOFF OPEN with its
-`spec/table.md`, and `signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI
-with the limit-cycle runs") give its wall times. Rows that name the `.ci/run` of commit a170313
-come from the last run instead. That run failed: its spec rows came out OPEN with every miss listed,
-but two planted search faults no longer applied to the restructured logic, and it took 62 minutes
-against 60 (design notes, "CI with the decision select and the clock gates"). The segment is extracted from its layout (C only)
+The figures below come from the `.ci/run` on a clean clone of commit 70ddc72, started as a new user
+(an empty HOME and the system's PATH), which passed in 4,328 s (its signoff runs `signoff run
+signoff/yucquadspine.toml`, SIGNOFF OPEN with its `spec/table.md` and its four faults caught, and
+`signoff run signoff/yqs_segment.toml`, SIGNOFF PASS); the design notes ("CI with the logic's
+checks and gates") give its wall and CPU times. Rows that name another run say so. The segment is extracted from its layout (C only)
 in every line and loop bench, in all four positions; the other blocks are schematics. Model figures
 come from the C++ model on tables measured on the extracted segment. Rows not met, and those not
 built yet, are listed in `signoff/pending`.
@@ -48,31 +46,31 @@ extracted line at the two corner-temperatures that set the range.
 | Figure | Limit | Result | Bench | Source |
 |---|---|---|---|---|
 | Closed loop locks at tt, ss and ff | locked = 1 | 1 at every corner | `loop` | settling run: behavioural line, detector and divider fitted to the corner's tables; limit-cycle run: the whole loop on transistors, four updates, updates both ways and no walk |
-| Static phase error, mean 360° tap error over whole logic periods in the limit cycle | ±30 ps (plan ±8 ps) | −4.39 (tt), −8.34 (ss), −5.31 ps (ff) | `loop`, limit-cycle run | extracted segment, other blocks schematic, logic in co-simulation |
-| Tap error peak to peak inside a logic period (printed beside it) | — | 13.26 (tt), 12.86 (ss), 11.75 ps (ff) | `loop`, limit-cycle run | as above |
-| Static phase error of the settling run, the plan's budget row | ±8 ps | +4.06 (tt), +3.66 (ss), +2.09 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
-| Model's lock codes against the transistor loop's line (printed) | (plan) within one update | +0.48 (tt), −0.40 (ss), +0.41 updates (ff) | `loop`, first limit-cycle run | extracted segment and model |
-| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.6 to 3.0% | `loop` | model and settling run |
-| Limit-cycle correction over the model's, same codes, four updates | 0.9 to 1.1 | 1.014 (tt), 1.019 (ss), 1.066 (ff) | `loop` | extracted segment and model |
+| Static phase error, mean 360° tap error over whole logic periods in the limit cycle | ±30 ps (plan ±8 ps) | −4.43 (tt), −8.37 (ss), −5.35 ps (ff) | `loop`, limit-cycle run | extracted segment, other blocks schematic, logic in co-simulation |
+| Tap error peak to peak inside a logic period (printed beside it) | — | 13.28 (tt), 12.84 (ss), 11.75 ps (ff) | `loop`, limit-cycle run | as above |
+| Static phase error of the settling run, the plan's budget row | ±8 ps | +3.24 (tt), +3.80 (ss), +1.56 ps (ff) | `loop`, settling run | behavioural line fitted to the extracted segment's tables, transistor flip points |
+| Model's lock codes against the transistor loop's line (printed) | (plan) within one update | +0.51 (tt), −0.36 (ss), +0.43 updates (ff) | `loop`, first limit-cycle run | extracted segment and model |
+| Model against the settling run, recovery from a 100 ps step | ≤ 20% | 2.6 to 3.0% (2.83 tt, 3.03 ss, 2.64 ff) | `loop` | model and settling run |
+| Limit-cycle correction over the model's, same codes, four updates | 0.9 to 1.1 | 1.023 (tt), 1.012 (ss), 1.073 (ff) | `loop` | extracted segment and model |
 | What a load window draws from vline over the steady load | (RV30) | +0.09 pC at tt, ss and ff | `loop`, supply probe | extracted segment, other blocks schematic |
-| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz, updates alone | 4 to 12 ps | +6.02 to +8.38 (tt), +5.82 to +7.84 (ff), +5.93 to +8.69 (ss, 125 °C), +6.48 to +9.40 ps (ss, −40 °C) | `model` | model on the extracted segment's tables |
-| Exchange window, what it moves the 360° tap, signed | ±12 ps | −0.21 (tt), −0.05 to +3.46 (ff), −1.59 ps (ss, −40 °C; none at 125 °C, where the band lies inside coarse 0) | `model` | model on the extracted segment's tables |
-| Reset to lock flag | ≤ 10 us | 2.66 (tt) to 3.61 us (ss) | `model` | model on the extracted segment's tables |
+| Correction per update after calibration, signed, 11 lock points 450 to 550 MHz, updates alone | 4 to 12 ps | +6.03 to +8.38 (tt), +5.78 to +7.85 (ff), +6.11 to +9.53 ps (ss, 125 and −40 °C) | `model` | model on the extracted segment's tables |
+| Exchange window, what it moves the 360° tap, signed | ±12 ps | −0.33 (tt), −0.06 to +3.48 (ff), −1.62 ps (ss, −40 °C; none at 125 °C, where the band lies inside coarse 0) | `model` | model on the extracted segment's tables |
+| Reset to lock flag | ≤ 10 us | 2.61 (tt), 2.84 (ff), 3.55 us (ss) | `model` | model on the extracted segment's tables |
 | Detector flip point against the 0° tap after offset calibration | ±3 ps | +0.53 (tt), +1.76 (ss, 125 °C), +0.44 (ss, −40 °C), +0.40 ps (ff) | `model` | schematic, measured at each temperature |
 | Calibration load, detector clock delay | (plan) r + 10 fine counts or more | 173 (tt), 199 (ss, 125 °C), 203 (ss, −40 °C), 146 ps (ff) | `model` | schematic |
 | Line delay at the lowest codes | ≤ 1.818 ns | 1.682 ns worst (ss, 125 °C); four-segment line there 1.679 ns | `line`, −40 and 125 °C | extracted segment |
 | Line delay at the highest codes | ≥ 2.223 ns | 4.144 ns worst (ff, −40 °C); four-segment line there 4.145 ns | `line`, −40 and 125 °C | extracted segment |
 | Fine range | ≥ 1.3 coarse steps | 1.627 worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
 | Band overlap | ≥ 30% of the fine range | 38.5% worst (ss, 125 °C) | `line`, −40 and 125 °C | extracted segment |
-| Each fine count against its band's mean count, every count of the model's table | 0.65 to 1.25 | 0.783 to 1.218 | `line`, −40 and 125 °C | extracted segment |
-| Falling minus rising delay of a segment | ≤ 10 ps | 103.3 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
-| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.4 mW) | 1.173 mA (2.11 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
-| 360° tap movement under 20 mV pp at 10 MHz on vddl, tracking on (N = 4) | ≤ 35 ps pp | 19.98 to 20.52 ps over tt, ss and ff (`.ci/run` of commit a170313) | `ripple` | line on transistors (extracted segment, two opposite-phase runs, codes held), then the model's tracking loop with that response |
-| bias_ref's filter corner, −40 and 125 °C | ≤ 5 MHz | 4.19 MHz worst (ff, −40 °C; `.ci/run` of commit a170313) | `bias` | schematic |
-| Power at tt, 500 MHz, spine excluded | ≤ 4 mW | 4.648 mW (`.ci/run` of commit a170313): line and ref_buf 3.10, detectors 0.06, divider 0.04, retime and bias 0.15, logic 1.31 mW; missed, listed | `power` | whole top level on transistors, logic from OpenSTA on the routed netlist |
-| Logic setup slack, slow and fast corners, 5% derate | ≥ 0 ns | −0.638 ns at the slow corner (`.ci/run` of commit a170313): missed, listed (design notes, "Decision timing into the logic") | `flow` | routed logic (OpenROAD, sky130hd) |
-| Logic hold slack and routing violations | ≥ 0 ns, 0 | +0.114 ns and 0 (`.ci/run` of commit a170313) | `flow` | routed logic |
-| Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, drifts and calibration failures included) | 0 | 0, with no listed miss of the design; two listed cases whose premise the table does not hold (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
+| Each fine count against its band's mean count, every count of the model's table | 0.65 to 1.25 | 0.733 to 1.217 | `line`, −40 and 125 °C | extracted segment |
+| Falling minus rising delay of a segment | ≤ 10 ps | 103.2 ps worst (ss, −40 °C): missed, listed | `line`, −40 and 125 °C | extracted segment |
+| vline current of the whole loop, tt, 500 MHz | (plan: line and ref_buf 2.5 mW) | 1.173 mA (2.11 mW from 1.8 V) | `loop`, supply probe | extracted segment, other blocks schematic |
+| 360° tap movement under 20 mV pp at 10 MHz on vddl, tracking on (N = 4) | ≤ 35 ps pp | 19.98 to 20.52 ps over tt, ss and ff | `ripple` | line on transistors (extracted segment, two opposite-phase runs, codes held), then the model's tracking loop with that response |
+| bias_ref's filter corner, −40 and 125 °C | ≤ 5 MHz | 4.19 MHz worst (ff, −40 °C) | `bias` | schematic |
+| Power at tt, 500 MHz, spine excluded | ≤ 4 mW | 4.184 mW: line and ref_buf 3.10, detectors 0.06, divider 0.04, retime and bias 0.15, logic 0.85 mW (plan 0.8 mW, its best figure); missed, listed (4.648 mW in the `.ci/run` of a170313) | `power` | whole top level on transistors, logic from OpenSTA on the routed netlist |
+| Logic setup slack at ss 1.60 V, −40 and 100 °C, and ff, 5% derate | ≥ 0 ns | +0.143 ns (ss, −40 °C), +0.998 (ss, 100 °C), +1.694 ns (ff); 8,020 cells and 61,549 um² of cells (8,933 and 71,187 before) | `flow` | routed logic (OpenROAD, sky130hd) |
+| Logic hold slack and routing violations | ≥ 0 ns, 0 | +0.102 ns (ff) and 0 | `flow` | routed logic |
+| Logic bench failures (cases at the tt, ss and ff tables and ss at −40 °C, drifts, calibration failures, references above the range, presets and manual exits near two periods, register writes in lock included) | 0 | 0, with no listed miss of the design; two listed cases whose premise the table does not hold (`logic_miss` rows in `signoff/pending`) | `logic` | RTL (Verilator) around the C++ model, on the extracted segment's tables |
 | Unknown outputs after reset | 0 | 0 | `logic` | RTL (Icarus) |
 | Drawn segment, DRC, LVS and pex | no errors, a match | DRC clean (Magic and the kit's KLayout deck), LVS match, 1,779 fF of wiring, 15,293 um² | `signoff run signoff/yqs_segment.toml` | layout |
 | Drawn segment's fine range alone, every corner at −40 and 125 °C | ≥ 1.3 coarse steps | 1.626 worst (ss, 125 °C); lowest code 416.4 ps there | `segment` | extracted segment |
