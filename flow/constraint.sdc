@@ -22,9 +22,10 @@ set_load 0.01 [all_outputs]
 # port delays
 # The divider's retime flops set the timing of the decisions and of the line's code registers,
 # and they switch on the reference edges that also raise clk at its port, so those budgets count
-# from the clock port. The register host and ref_ok sit on the logic's own clock, so theirs count
-# from the mean clock arrival at the registers, as sign-off times them. Counted from the port,
-# hold repair put the tree's insertion delay on every host input in delay cells.
+# from the clock port. The register host sits on the logic's own clock, and ref_ok from bias_ref
+# is taken through a synchroniser, so theirs count from the mean clock arrival at the registers,
+# as sign-off times them. Counted from the port, hold repair put the tree's insertion delay on
+# every host input in delay cells.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
