@@ -40,6 +40,8 @@ Ports
    * - rst_n
      - in
      - reset, asserted asynchronously (the segment code registers too), released on clk_logic
+       through two flops: the register port takes writes from the third rising clk_logic edge
+       after rst_n rises and drops earlier ones, with no sign in STATUS
    * - reg_addr[3:0], reg_wdata[15:0], reg_we
      - in
      - register port, clk_logic domain
@@ -70,13 +72,19 @@ Registers
      - Contents
    * - 0
      - CONTROL
-     - [0] enable, [1] manual codes, [5:2] lock window W = 4(n+1) updates, [9:6] loss run
-       L = 4(n+1) one-sided decisions, [12:10] decision threshold N in tracking (0 reads as 1; reset 4)
+     - [0] enable (reset 1, so the search starts at reset release), [1] manual codes (reset 0),
+       [5:2] lock window W = 4(n+1) updates (reset 1, 8 updates), [9:6] loss run L = 4(n+1)
+       one-sided decisions (reset 3, 16 decisions), [12:10] decision threshold N in tracking
+       (0 reads as 1; reset 4)
    * - 1
      - REF_PS
-     - reference period in ps (reset 2000); written before enable and after every change of the
-       reference. A write in lock reruns the fine-step arithmetic on the present codes once the
-       flag is up and a balanced window has passed, and sets FINE_STEP and K
+     - reference period in ps (reset 2000); written after reset release, as under rst_n, and
+       after every change of the reference. With ref_ok high at reset release, the search's first
+       decision at the lowest codes, at the eighth rising clk_logic edge after rst_n rises, checks
+       it against the line's range, so a write at the third to seventh edge reaches that check; a
+       write during the search is used by the calibration. A write in lock reruns the fine-step
+       arithmetic on the present codes once the flag is up and a balanced window has passed, and
+       sets FINE_STEP and K
    * - 2
      - STATUS
      - [3:0] state (0 idle, 1 search, 2 acquire, 3 calibrate, 4 track, 5 ramp, 6 fail), [4] locked,
@@ -92,7 +100,8 @@ Registers
    * - 4
      - FINE_STEP
      - fine step in ps, eight fractional bits (reset 853, 3.33 ps, for the extracted segment's
-       line; a line with other tables needs it and LOWEST written before enable)
+       line; a line with other tables needs it and LOWEST written after reset release and before
+       the calibration, that is by the end of the search)
    * - 5
      - K
      - update step in fine counts

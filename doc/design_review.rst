@@ -621,3 +621,22 @@ on the loop, which also adds the quad and jitter benches; the rows say what stan
      - thins the quadrature budget
      - Not traced yet.
      - Loop bench's ``limit_cycle_centre_offset_ps``, printed at tt, ss and ff.
+
+Found later
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - Writes at the first two clk_logic edges after rst_n are dropped; the datasheet said to
+       write REF_PS before enable, which resets to 1.
+     - step and k 10% off, unseen
+     - Datasheet rows corrected.
+     - RTL read; one Icarus run.
