@@ -1319,20 +1319,6 @@ CI with the decision select and the clock gates
    60 minutes allowed, so the next step is to start the model benches ahead of the line benches
    or shorten them.
 
-CI on a machine about twice as slow
-   ``.ci/run`` on a clean clone of commit 327f4a5, whose sources differ from 70ddc72's only in
-   documents and comments, started as a new user, failed after 6,573 s. The machine ran the same
-   benches about twice as slowly: the line benches, which start first, took 2,568 to 2,769 s
-   against 1,216 to 1,454 s, and the flow 3,875 s against 1,886 s. The three model benches passed
-   their 60-minute limit and gave no value, so the update step, lock time, flip after calibration
-   and exchange step rows had none. The drawn segment's bench, waiting for ngspice slots behind
-   the models configuration's runs, passed its own 60 minutes at all six corner-temperatures, so
-   its fine range and unary count had no value and its unary-cell fault was reported as able to
-   catch nothing; the layout fault was caught. The tt loop bench took 5,380 s of its 120 minutes.
-   Every row that gave a value read as in the run of 70ddc72. The ``ci cpu`` line was not printed,
-   because ``make test`` failed before it. At about 9 CPU-hours the benches fit CI's two hours
-   only on the faster machine; the cuts that RV37 asks for are not made yet.
-
 CI with the logic's checks and gates
    ``.ci/run`` on a clean clone of commit 70ddc72, started as a new user (``env -i`` with the
    system's PATH and an empty HOME), passed in 4,328 s: SIGNOFF PASS for the drawn segment (both
@@ -1366,6 +1352,21 @@ CI with the logic's checks and gates
         - 4,257 s
       * - the drawn segment's faults
         - 914 s
+
+CI on a machine about twice as slow
+   ``.ci/run`` on a clean clone of commit 327f4a5, which differs from 70ddc72 only in documents,
+   comments and the pending list's text, started as a new user, failed after 6,573 s. The machine
+   ran the same benches about twice as slowly: the line benches, which start first, took 2,568 to
+   2,769 s against 1,216 to 1,454 s, and the flow 3,875 s against 1,886 s. The three model benches
+   passed their 60-minute limit and gave no value, so the update step, lock time, flip after
+   calibration and exchange step rows had none. The drawn segment's bench passed its own
+   60 minutes at all six corner-temperatures, so its fine range and unary count had no value and
+   its unary-cell fault was reported as able to catch nothing; the layout fault was caught. Its
+   ngspice runs share the machine's slots with the models configuration's and left no log, so
+   whether they waited or ran was not read. The tt loop bench took 5,380 s of its 120 minutes.
+   Every row that gave a value read as in the run of 70ddc72. The ``ci cpu`` line was not printed,
+   because ``make test`` failed before it. At about 9 CPU-hours the benches fit CI's two hours
+   only on the faster machine; the cuts that RV37 asks for are not made yet.
 
 CI with the ripple, power and flow benches
    ``.ci/run`` on a clean clone of commit 30888d5 failed after 55 minutes. The ripple bench stopped
