@@ -210,7 +210,7 @@ def measure_cal_load(settings, folder):
     # The deck states the temperature itself: under signoff the header is the corner's, and the
     # model bench also measures ss at -40 C. The last .temp of a deck is the one ngspice uses.
     path.write_text(deck(header, cells(folder), waves.name, settings["temp"]))
-    yqsbench.run_ngspice(path, folder)
+    yqsbench.run_ngspice(path, folder, cached=True)
     found = load_figures(read_waves(waves))
     return dict(cal_load_ps=found["cal_load"] * 1e12, off_skew_ps=found["off_skew"] * 1e12,
                 on_skew_ps=found["on_skew"] * 1e12, ckpd_ps=found["ckpd_off"] * 1e12,

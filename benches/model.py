@@ -261,7 +261,7 @@ def measure_window(settings, folder, period=2e-9):
     deck.write_text(text)
     waves = folder / "window.txt"
     waves.unlink(missing_ok=True)
-    check_temperature(yqsbench.run_ngspice(deck, folder), settings["temp"])
+    check_temperature(yqsbench.run_ngspice(deck, folder, cached=True), settings["temp"])
     time_s, (ckpd, ckdiv, win, v_line) = segtable.read_waves(waves, 4)
     vline = float(np.median(v_line))
     return window_delays(time_s, ckpd, ckdiv, win, settings["vdd"], vline, start, period)
@@ -551,7 +551,7 @@ def sweep_at(settings, folder, codes, hold=TABLE_HOLD, pre=False):
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
-    log = yqsbench.run_ngspice(deck, folder)
+    log = yqsbench.run_ngspice(deck, folder, cached=True)
     check_temperature(log, settings["temp"])
     found = segtable.measure_waves(waves, codes, period, hold)
     found.update(segtable.run_cost(log), period=period, wall_s=time.time() - started)
@@ -648,14 +648,14 @@ def measure_both_ends(settings, folder):
     cold = COLD_TEMP.get(settings["process"])
     started = time.time()
     if cold is None or abs(cold - settings["temp"]) < 0.01:
-        path, values = measure_blocks(settings, folder)
+        path, values = measure_blocks(settings, folder, wide=True)
         values["blocks_s"] = time.time() - started
         return [(settings["temp"], path, values)]
     cold_settings = dict(settings, temp=cold)
     with ThreadPoolExecutor(max_workers=1) as pool:
         cold_job = pool.submit(measure_cold, cold_settings, Path(folder).resolve() / "cold")
         try:
-            path, values = measure_blocks(settings, folder)
+            path, values = measure_blocks(settings, folder, wide=True)
         except BaseException:
             cold_job.cancel()
             raise

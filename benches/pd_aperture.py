@@ -597,7 +597,7 @@ class Bench:
         text = deck(self.header, self.cells, waves.name, temp=self.temp, step=step or self.step,
                     mux=self.mux, **settings)
         (self.folder / f"{name}.sp").write_text(text)
-        log = yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder)
+        log = yqsbench.run_ngspice(self.folder / f"{name}.sp", self.folder, cached=True)
         cost = run_cost(log)
         cost["run"] = name
         with self.lock:

@@ -178,9 +178,9 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    path, _, table = lockpoint.measure(settings, folder / "blocks")
+    path, values, runs = lockpoint.measure(settings, folder / "blocks")
     codes, _ = lockpoint.lock_codes(path, folder)
-    print(f"band ends: {table['analysis_s']:.0f} s analysis, vline {table['vline']:.4f} V; "
+    print(f"table runs: {sum(run['analysis_s'] for run in runs):.0f} s analysis, vline {values['vline']:.4f} V; "
           f"model lock codes at 500 MHz {' '.join(f'{c}.{f}' for c, f in codes)} ({lockpoint.NOTE})")
 
     run = line_response(settings, folder / "line", codes)

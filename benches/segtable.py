@@ -497,7 +497,7 @@ def run_sweep(settings, folder, codes, vddl=None, period=None, trtol=None, hold=
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     started = time.time()
-    log = yqsbench.run_ngspice(deck, folder)
+    log = yqsbench.run_ngspice(deck, folder, cached=True)
     found = measure_waves(waves, codes, period, hold)
     found.update(run_cost(log), period=period, wall_s=time.time() - started)
     return found

@@ -3,10 +3,13 @@
 import contextlib
 import fcntl
 import functools
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -297,9 +300,22 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
 
-def run_ngspice(deck, cwd, timeout=3600, heavy=False):
-    """Run one deck in batch mode; any ngspice error is fatal to the bench."""
+def check_log(log, deck):
+    """A run's log must hold no ngspice error and no failed measure."""
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "measure" in low and "failed" in low:
+            raise BenchError(f"{Path(deck).name}: {line.strip()}")
+
+
+def run_ngspice(deck, cwd, timeout=3600, heavy=False, cached=False):
+    """Run one deck in batch mode; any ngspice error is fatal to the bench.
+
+    With cached, a deck that an earlier run has already simulated, with the same text and the
+    same included files, takes that run's log and wrdata files from the run cache instead."""
     deck = Path(deck)
+    if cached:
+        return _run_cached(deck, cwd, timeout, heavy)
     spiceinit(cwd)
     name = deck.name if deck.resolve().parent == Path(cwd).resolve() else str(deck.resolve())
     with ngspice_slot(heavy=heavy):
@@ -309,10 +325,105 @@ def run_ngspice(deck, cwd, timeout=3600, heavy=False):
     (Path(cwd) / (deck.stem + ".log")).write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck}")
-    for line in log.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "fatal" in low or "measure" in low and "failed" in low:
-            raise BenchError(f"{deck.name}: {line.strip()}")
+    check_log(log, deck)
+    return log
+
+
+# run cache
+# The benches of one corner measure the same blocks: the model and loop benches the whole table,
+# the ripple and power benches the same table for their lock codes. A run is keyed by what
+# ngspice reads, the deck and every file it includes, so a changed cell, bench or fault patch
+# is a new key and runs again. Files of the kit are keyed by path, size and time, the others by
+# their text, comment lines left out.
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
+WRDATA = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE)
+CACHE_NOTE = "yqsbench: log and waveforms of an identical earlier run, from the run cache"
+
+
+def cache_folder():
+    return Path(os.environ.get("YQS_RUN_CACHE") or Path(tempfile.gettempdir()) / "yqs_run_cache")
+
+
+def _identity(path):
+    stat = path.stat()
+    return f"{path}:{stat.st_size}:{stat.st_mtime_ns}"
+
+
+@functools.lru_cache(maxsize=256)
+def _file_key(path, size, mtime):
+    """Key of an included file: its text without comments, each include replaced by its key."""
+    path = Path(path)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    if kit in path.parents:
+        return _identity(path)
+    digest = hashlib.sha256()
+    for line in path.read_text().splitlines():
+        digest.update(_line_key(line, path.parent, None).encode() + b"\n")
+    return digest.hexdigest()
+
+
+def _resolve(name, folder, cwd):
+    for base in (folder, cwd):
+        if base is None:
+            continue
+        path = (Path(base) / name).resolve()
+        if path.is_file():
+            return path
+    raise BenchError(f"included file {name} not found")
+
+
+def _line_key(line, folder, cwd):
+    stripped = line.strip()
+    if not stripped or stripped.startswith("*"):
+        return ""
+    match = INCLUDE.match(line)
+    if match:
+        path = _resolve(match.group(2), folder, cwd)
+        stat = path.stat()
+        return f".{match.group(1).lower()} {_file_key(str(path), stat.st_size, stat.st_mtime_ns)}{match.group(3)}"
+    return stripped
+
+
+def run_key(deck, cwd):
+    """The cache key of a deck run in cwd and the names of its wrdata files, in deck order."""
+    lines = Path(deck).read_text().splitlines()
+    digest = hashlib.sha256()
+    digest.update(SPICEINIT.encode())
+    digest.update(_identity(Path(shutil.which("ngspice") or "ngspice").resolve()).encode())
+    outputs = []
+    # the first line is the deck's title, which ngspice does not read as a statement
+    for line in lines[1:]:
+        match = WRDATA.match(line)
+        if match:
+            outputs.append(match.group(1))
+            line = line.replace(match.group(1), f"output{len(outputs) - 1}", 1)
+        digest.update(_line_key(line, Path(deck).resolve().parent, cwd).encode() + b"\n")
+    return digest.hexdigest(), outputs
+
+
+def _run_cached(deck, cwd, timeout, heavy):
+    cwd = Path(cwd)
+    key, outputs = run_key(deck, cwd)
+    entry = cache_folder() / key
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    with open(entry.parent / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (entry / "done").exists():
+            log = run_ngspice(deck, cwd, timeout, heavy)
+            staging = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=entry.parent))
+            for k, name in enumerate(outputs):
+                shutil.copyfile(cwd / name, staging / f"output{k}")
+            (staging / "log").write_text(log)
+            (staging / "done").write_text(f"{deck.resolve()}\n")
+            shutil.rmtree(entry, ignore_errors=True)
+            staging.rename(entry)
+            return log
+    for k, name in enumerate(outputs):
+        shutil.copyfile(entry / f"output{k}", cwd / name)
+    log = (entry / "log").read_text() + f"\n{CACHE_NOTE} {key} ({(entry / 'done').read_text().strip()})\n"
+    (cwd / (deck.stem + ".log")).write_text(log)
+    check_log(log, deck)
     return log
 
 

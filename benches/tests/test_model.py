@@ -612,8 +612,9 @@ def test_both_ends_at_ss():
     cold_order = [name for name in fakes.started if name.startswith("cold")]
     assert cold_order[0] == "cold detector"
     assert cold_order.index("cold window") < cold_order.index("cold cal_load")
-    # the detector counts as two runs: three at most for the corner and two for the cold end
-    assert fakes.most <= model.WORKERS + model.COLD_WORKERS
+    # the corner's runs start at once, as the loop bench's do (the detector counts as two runs),
+    # beside the cold end's detector or its two slots
+    assert fakes.most <= model.WIDE_PIECES + 3 + max(2, model.COLD_WORKERS)
 
 
 def test_cold_block_failures_stop():

@@ -233,6 +233,59 @@ def test_netlist_missing_file_fails():
             os.environ["SIGNOFF_NETLIST"] = saved
 
 
+
+def cached_run(folder, cache, name, value, include_value, waves="waves.txt"):
+    """An RC deck that includes a file holding R1, run through the run cache; its log and the
+    last value it wrote."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "part.spice").write_text(f"* part\nR1 a n {include_value}\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {name}", f".include {folder / 'part.spice'}", f"V1 a 0 {value}", "C1 n 0 1p",
+        ".control", "tran 10p 10n uic", f"wrdata {waves} v(n)", "quit", ".endc", ".end", ""]))
+    saved = os.environ.get("YQS_RUN_CACHE")
+    os.environ["YQS_RUN_CACHE"] = str(cache)
+    try:
+        log = yqsbench.run_ngspice(deck, folder, cached=True)
+    finally:
+        if saved is None:
+            os.environ.pop("YQS_RUN_CACHE")
+        else:
+            os.environ["YQS_RUN_CACHE"] = saved
+    last = (folder / waves).read_text().split()[-1]
+    return log, float(last)
+
+
+def test_run_cache_hits_identical_runs_only():
+    # from 0 V, 1 V into 1 kohm and 1 pF settles to 1 V in 10 ns, 2 V to 2 V, and through 1 Mohm
+    # reaches only 10 mV
+    with tempfile.TemporaryDirectory() as root:
+        root, cache = Path(root), Path(root) / "cache"
+        log, last = cached_run(root / "first", cache, "rc", 1.0, "1k")
+        assert yqsbench.CACHE_NOTE not in log and abs(last - 1.0) < 1e-3
+        # same deck text and included text in another folder, another title and output name
+        log, last = cached_run(root / "second", cache, "rc_again", 1.0, "1k", waves="other.txt")
+        assert yqsbench.CACHE_NOTE in log and abs(last - 1.0) < 1e-3
+        assert "ngspice-45 done" in log or "done" in log
+        # a changed source or a changed included file runs again
+        log, last = cached_run(root / "third", cache, "rc", 2.0, "1k")
+        assert yqsbench.CACHE_NOTE not in log and abs(last - 2.0) < 1e-3
+        log, last = cached_run(root / "fourth", cache, "rc", 1.0, "1meg")
+        assert yqsbench.CACHE_NOTE not in log and last < 0.1
+
+
+def test_run_cache_missing_include_fails():
+    with tempfile.TemporaryDirectory() as root:
+        deck = Path(root) / "broken.sp"
+        deck.write_text("* broken\n.include nowhere.spice\nV1 a 0 1\n.end\n")
+        os.environ["YQS_RUN_CACHE"] = str(Path(root) / "cache")
+        try:
+            expect_error(yqsbench.run_ngspice, deck, root, 60, False, True)
+        finally:
+            os.environ.pop("YQS_RUN_CACHE")
+
+
 if __name__ == "__main__":
     from testrun import run_tests
     sys.exit(run_tests(globals()))
