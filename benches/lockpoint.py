@@ -16,7 +16,7 @@ def measure(settings, folder):
     """The model bench's block runs at the corner and the model input built from them. The runs
     are the model and loop benches' own, so where one of them has run, the run cache holds them.
     Returns the input's path, the values and the table runs."""
-    path, values = model.measure_blocks(settings, folder, wide=True)
+    path, values = model.measure_blocks(settings, folder)
     return path, values, values["runs"]
 
 

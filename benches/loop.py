@@ -752,7 +752,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     try:
-        blocks_file, block_values = model.measure_blocks(settings, folder / "blocks", wide=True)
+        blocks_file, block_values = model.measure_blocks(settings, folder / "blocks")
         blocks = loop_behavioural.read_model_input(blocks_file)
         print(f"block runs: {time.monotonic() - began:.0f} s", file=sys.stderr)
         if args.whole:

@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,7 +19,6 @@ import segtable  # noqa: E402
 import yqsbench  # noqa: E402
 from yqsbench import BenchError  # noqa: E402
 
-WORKERS = 3
 COARSE_CODES = segtable.COARSE_TOP + 1
 FINE_CODES = 64
 
@@ -352,100 +350,15 @@ def write_model_input(path, settings, values, note=None):
 
 # blocks
 
-def split_for_slots(codes, lead_periods, tail_periods=0):
-    """Three table pieces for three slots, in table periods of run time.
-
-    The detector takes two slots for lead_periods. Piece 0 starts at once in the third slot and
-    the chained run of tail_periods follows it there, piece 1 starts when the detector ends, and
-    piece 2 after the window and calibration-load runs that follow the detector. Every slot then
-    ends at about the same time."""
-    overhead = segtable.WARMUP + 1
-    end = (TABLE_HOLD * len(codes) + 2 * lead_periods + WINDOW_PERIODS + CAL_LOAD_PERIODS + tail_periods
-           + 3 * overhead) / 3
-    first = round((end - overhead - tail_periods) / TABLE_HOLD)
-    second = round((end - lead_periods - overhead) / TABLE_HOLD)
-    if min(first, second, len(codes) - first - second) < MIN_PIECE:
-        raise BenchError(f"cannot split {len(codes)} codes for a {lead_periods}-period detector")
-    return [codes[:first], codes[first:first + second], codes[first + second:]]
-
-
-# Run time of the detector's runs, which go two at a time, in table periods. The offset bench's
-# CI form took 186 s of analysis at ss (six runs), about 95 s a slot, which is some 14 table
-# periods at ss. The window run takes about three, and the calibration load's run, a ref_buf
-# deck of the same size, is taken as three until it has been timed.
-DETECTOR_PERIODS = 14
+# Run time of the window and calibration-load runs and of the chained run, in table periods, by
+# which the cold pieces are balanced. The window run takes about three, and the calibration load's
+# run, a ref_buf deck of the same size, is taken as three until it has been timed. The chained run
+# (segtable.chain_run) holds nine periods of a deck with two segments, which cost about 2.5 times a
+# table period each at ss and 125 C (64 s of analysis for six periods).
 WINDOW_PERIODS = 3
 CAL_LOAD_PERIODS = 3
 MIN_PIECE = 4
-# The chained run (segtable.chain_run) holds nine periods of a deck with two segments, which
-# cost about 2.5 times a table period each at ss and 125 C (64 s of analysis for six periods).
 CHAIN_PERIODS = 22
-
-
-def measure_blocks(settings, folder, wide=False):
-    """Measure the blocks at the corner and write the model's input file.
-
-    settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
-    (rising and falling delay of one segment, segtable, every fine code at coarse 0), both detectors with the offset DAC
-    (pd_aperture.measure_offset, two runs at a time), the load window (a retime_dff run) and the
-    calibration load (cal_load.measure_cal_load), at most WORKERS ngspice processes at once.
-
-    Returns (path of model_input.txt, values), values holding every key of the file, all in ps:
-    segment_ps and segment_fall_ps (8 x 64 lists, rising and falling delay at coarse, fine),
-    offset_dac_ps (32), flip_main_ps, flip_zero_ps, ck0_skew_ps, window_delay_ps, logic_delay_ps,
-    cal_load_ps; and beside them measured_ps ({(coarse, fine): (rise, fall)} of the measured
-    codes), table_error_ps and table_fall_error_ps (worst built against measured at the check
-    codes, rising and falling),
-    lowest_steps (L = 4 d(0, 0) over the mean coarse step), clock_to_q_ps (the window flop's own
-    clock to q), cal_off_skew_ps (the calibration load's skew while off), vline (mean of the
-    table runs, V) and runs (the table runs' results). With wide, every run starts at once
-    (measure_blocks_wide)."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if wide:
-        return measure_blocks_wide(settings, folder)
-    codes = table_codes()
-    pieces = split_for_slots(codes, DETECTOR_PERIODS, CHAIN_PERIODS)
-    folders = [folder / f"table{k}" for k in range(len(pieces))]
-    detector_done = threading.Event()
-    failed = []
-
-    def detector_chain():
-        try:
-            found = measure_detector(settings, folder / "detector")
-        except BaseException:
-            failed.append(True)
-            raise
-        finally:
-            detector_done.set()
-        window = measure_window(settings, folder / "window")
-        loaded = measure_cal_load(settings, folder / "cal_load")
-        last = segtable.run_sweep(settings, folders[2], pieces[2], hold=TABLE_HOLD) if pieces[2] else None
-        return found, window, loaded, last
-
-    def after_detector():
-        detector_done.wait()
-        if failed:
-            raise BenchError("detector runs failed")
-        return segtable.run_sweep(settings, folders[1], pieces[1], hold=TABLE_HOLD)
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        try:
-            jobs = [pool.submit(detector_chain),
-                    pool.submit(segtable.run_sweep, settings, folders[0], pieces[0], hold=TABLE_HOLD),
-                    pool.submit(after_detector),
-                    pool.submit(segtable.chain_run, settings, folder / "chain")]
-            detected, window, loaded, last = jobs[0].result()
-            runs = [jobs[1].result(), jobs[2].result()] + ([last] if last else [])
-            chained = jobs[3].result()
-        except BaseException:
-            failed.append(True)
-            detector_done.set()
-            pool.shutdown(cancel_futures=True)
-            raise
-    values = block_values(settings, runs, chained, window, loaded, detected)
-    path = write_model_input(folder / "model_input.txt", settings, values)
-    return path, values
 
 
 # second temperature
@@ -473,15 +386,32 @@ def header_at(folder, settings):
     return path
 
 
-# The loop bench waits on its block runs before its transistor runs, which follow one another;
-# it measures the same blocks with every run started at once: the detectors (two runs) and then
-# the window and the calibration load in one slot, the table in WIDE_PIECES pieces, and the
-# chained run, seven ngspice runs where the slots allow.
+# The benches wait on their block runs before their transistor runs, so every block run starts at
+# once: the detectors (two runs) and then the window and the calibration load in one slot, the
+# table in WIDE_PIECES pieces, and the chained run, seven ngspice runs where the slots allow.
 WIDE_PIECES = 4
 
 
-def measure_blocks_wide(settings, folder):
-    """measure_blocks with every run started at once."""
+def measure_blocks(settings, folder):
+    """Measure the blocks at the corner and write the model's input file.
+
+    settings is a yqsbench.corner() dict and folder the run folder. Runs: the segment table
+    (rising and falling delay of one segment, segtable, every fine code at coarse 0), both
+    detectors with the offset DAC (pd_aperture.measure_offset), the load window (a retime_dff run)
+    and the calibration load (cal_load.measure_cal_load). The model, loop, ripple and power benches
+    all call it, and the run cache (yqsbench.run_ngspice) gives each run once a corner.
+
+    Returns (path of model_input.txt, values), values holding every key of the file, all in ps:
+    segment_ps and segment_fall_ps (8 x 64 lists, rising and falling delay at coarse, fine),
+    offset_dac_ps (32), flip_main_ps, flip_zero_ps, ck0_skew_ps, window_delay_ps, logic_delay_ps,
+    cal_load_ps; and beside them measured_ps ({(coarse, fine): (rise, fall)} of the measured
+    codes), table_error_ps and table_fall_error_ps (worst built against measured at the check
+    codes, rising and falling),
+    lowest_steps (L = 4 d(0, 0) over the mean coarse step), clock_to_q_ps (the window flop's own
+    clock to q), cal_off_skew_ps (the calibration load's skew while off), vline (mean of the
+    table runs, V) and runs (the table runs' results)."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     pieces = segtable.split(table_codes(), WIDE_PIECES)
 
     def detector_chain():
@@ -648,14 +578,14 @@ def measure_both_ends(settings, folder):
     cold = COLD_TEMP.get(settings["process"])
     started = time.time()
     if cold is None or abs(cold - settings["temp"]) < 0.01:
-        path, values = measure_blocks(settings, folder, wide=True)
+        path, values = measure_blocks(settings, folder)
         values["blocks_s"] = time.time() - started
         return [(settings["temp"], path, values)]
     cold_settings = dict(settings, temp=cold)
     with ThreadPoolExecutor(max_workers=1) as pool:
         cold_job = pool.submit(measure_cold, cold_settings, Path(folder).resolve() / "cold")
         try:
-            path, values = measure_blocks(settings, folder, wide=True)
+            path, values = measure_blocks(settings, folder)
         except BaseException:
             cold_job.cancel()
             raise

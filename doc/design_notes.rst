@@ -1386,7 +1386,7 @@ CI over its time with the limit-cycle runs
    ff loop bench started only after 22 minutes, and the ff loop bench alone takes about 29 minutes
    (1,731 s in ``signoff sim``). The line benches' runs now share the first rank with the loop's;
    the loop bench measures its blocks with every run started at once (the detectors, four table
-   pieces and the chained run, seven runs where the slots allow, ``model.measure_blocks_wide``);
+   pieces and the chained run, seven runs where the slots allow, ``model.measure_blocks``);
    and the planted unary-cell fault, which reran the line bench at six corner-temperatures, is
    caught by the segment's own run instead, whose segment bench now also reads the count 31 to 32
    (``segment_unary_count``, 0.65 to 1.25; 0.91 and 0.92 at tt in ``signoff sim``).

@@ -169,32 +169,6 @@ def test_lowest_steps():
     expect_failure(lambda: model.lowest_steps(flat))
 
 
-def test_split_for_slots_balances_three_slots():
-    codes = model.table_codes()
-    pieces = model.split_for_slots(codes, 14)
-    assert sum(pieces, []) == codes and len(pieces) == 3
-    for piece in pieces:
-        segtable.check_sequence(piece)
-    # 98 codes held two periods each, 9 periods of warm-up, a 14-period detector, a 3-period
-    # window and a 3-period calibration-load run: each slot carries about 79 periods
-    overhead = segtable.WARMUP + 1
-    hold = model.TABLE_HOLD
-    slots = [hold * len(pieces[0]) + overhead, 14 + hold * len(pieces[1]) + overhead,
-             14 + 3 + 3 + hold * len(pieces[2]) + overhead]
-    assert hold == 2 and sum(slots) == 2 * 98 + 14 + 14 + 3 + 3 + 3 * overhead
-    assert all(abs(slot - sum(slots) / 3) <= 2 for slot in slots), slots
-    # the chained run of 22 periods after piece 0: each slot carries a third of it more, so piece 0
-    # gives up (22 - 22 / 3) / 2 = 7 codes
-    chained = model.split_for_slots(codes, 14, 22)
-    assert sum(chained, []) == codes
-    slots = [hold * len(chained[0]) + overhead + 22, 14 + hold * len(chained[1]) + overhead,
-             14 + 3 + 3 + hold * len(chained[2]) + overhead]
-    assert all(abs(slot - sum(slots) / 3) <= 2 for slot in slots), slots
-    assert len(pieces[0]) - len(chained[0]) == 7
-    # too few codes for three pieces
-    expect_failure(lambda: model.split_for_slots(codes[:12], 14))
-
-
 def values():
     rising, falling, _ = model.edge_tables(measured_subset(known_pairs()))
     return dict(segment_ps=(rising * 1e12).tolist(), segment_fall_ps=(falling * 1e12).tolist(),
@@ -511,30 +485,17 @@ def test_measure_blocks_assembles_the_input():
     assert abs(found["segment_fall_ps"][7][40] - known_fall()[(7, 40)] / PS - 1.5) < 1e-6
     assert np.allclose(found["measured_ps"][(0, 0)], (303.0, 343.5), atol=1e-9)
     assert found["cal_load_ps"] == 131.25 and found["cal_off_skew_ps"] == 0.25
-    assert fakes.most <= model.WORKERS and fakes.started.count("table") == 3
-    assert fakes.started.count("chain") == 1
-    # the window run, then the calibration load, then the last table piece, in one slot
-    assert fakes.started.index("window") < fakes.started.index("cal_load")
+    assert fakes.started.count("table") == model.WIDE_PIECES and fakes.started.count("chain") == 1
+    # the window run, then the calibration load, after the detector
+    assert fakes.started.index("detector") < fakes.started.index("window") < fakes.started.index("cal_load")
 
 
-def test_measure_blocks_wide_gives_the_same_input():
+def test_measure_blocks_starts_every_run_at_once():
     fakes = FakeRuns()
     with tempfile.TemporaryDirectory() as folder:
-        _, narrow = with_fakes(FakeRuns(), lambda: model.measure_blocks(SETTINGS, folder))
-    with tempfile.TemporaryDirectory() as folder:
-        path, found = with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder, wide=True))
-        assert Path(path).name == "model_input.txt" and "flip_main_ps 12.500" in Path(path).read_text()
-    assert np.allclose(found["segment_ps"], narrow["segment_ps"]) and found["code"] == narrow["code"]
-    assert np.allclose(found["segment_fall_ps"], narrow["segment_fall_ps"])
-    # four table pieces and the chained run beside the detector, then the window and the load
-    assert fakes.started.count("table") == model.WIDE_PIECES and fakes.started.count("chain") == 1
-    assert fakes.started.index("detector") < fakes.started.index("window") < fakes.started.index("cal_load")
-    assert fakes.most > model.WORKERS
-    # a failed detector stops it too
-    with tempfile.TemporaryDirectory() as folder:
-        expect_failure(lambda: with_fakes(FakeRuns(detector_fails=True),
-                                          lambda: model.measure_blocks(SETTINGS, folder, wide=True)))
-        assert not (Path(folder) / "model_input.txt").exists()
+        with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder))
+    # the detector (two runs), four table pieces and the chained run together
+    assert fakes.most == model.WIDE_PIECES + 3, fakes.most
 
 
 def test_measure_blocks_detector_failure_stops():
@@ -542,8 +503,8 @@ def test_measure_blocks_detector_failure_stops():
     with tempfile.TemporaryDirectory() as folder:
         expect_failure(lambda: with_fakes(fakes, lambda: model.measure_blocks(SETTINGS, folder)))
         assert not (Path(folder) / "model_input.txt").exists()
-    # the piece that waits for the detector never starts
-    assert fakes.started.count("table") <= 1 and "window" not in fakes.started
+    # the window and the calibration load, which follow the detector, never start
+    assert "window" not in fakes.started and "cal_load" not in fakes.started
 
 
 def test_calibration_load_failures_stop():
