@@ -316,6 +316,22 @@ def table_codes():
     return [code for codes in table_runs() for code in codes]
 
 
+def model_pieces(settings):
+    """The model bench's table pieces where it measures at this corner and temperature, else None.
+
+    There the table runs are the model bench's own, held two periods, and the run cache gives
+    them once to both benches. In the signoff run of 327f4a5 the line figures that the loop bench's
+    runs gave at ss and 125 C and at ff and -40 C matched this bench's own runs within 0.002 ns
+    of range, 0.003 of fine range, 0.03% of overlap and 0.02 of the fine count ratios."""
+    corner_temp = yqsbench.CORNERS[settings["process"]]["temp"]
+    cold = model.COLD_TEMP.get(settings["process"])
+    if abs(settings["temp"] - corner_temp) < 0.01:
+        return segtable.split(model.table_codes(), model.WIDE_PIECES)
+    if cold is not None and abs(settings["temp"] - cold) < 0.01:
+        return model.split_cold(settings, model.table_codes())
+    return None
+
+
 def segment_table(settings, folder):
     """Rising delay in seconds of one segment at each (coarse, fine) of COARSE x FINE_ENDS."""
     codes = [code for code in table_codes() if code[1] in FINE_ENDS]
@@ -325,16 +341,19 @@ def segment_table(settings, folder):
 
 def measure_line(settings, folder):
     """The table runs, the supply run and at a range corner the four-segment run, at most
-    WORKERS ngspice processes at once.
+    WORKERS ngspice processes at once. The table runs are the model bench's where it measures
+    (model_pieces), else table_runs().
 
     Every table run takes the period that its own codes need (segtable.period_s)."""
     folder = Path(folder)
     high = settings["vdd"] + SUPPLY_STEP_MV * 1e-3
     end = range_run(settings)
+    shared = model_pieces(settings)
+    pieces, hold = (shared, model.TABLE_HOLD) if shared else (table_runs(), 1)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            jobs = [pool.submit(segtable.run_sweep, settings, folder / f"table{k}", codes)
-                    for k, codes in enumerate(table_runs())]
+            jobs = [pool.submit(segtable.run_sweep, settings, folder / f"table{k}", codes, hold=hold)
+                    for k, codes in enumerate(pieces)]
             supply = pool.submit(segtable.run_sweep, settings, folder / "supply", SUPPLY_CODES, high)
             chained = pool.submit(segtable.chain_run, settings, folder / "chain")
             four = None

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import line  # noqa: E402
 import model  # noqa: E402
 import segtable  # noqa: E402
+import yqsbench  # noqa: E402
 from testrun import expect_failure  # noqa: E402
 
 PS = 1e-12
@@ -190,6 +191,22 @@ def test_table_codes_are_the_model_codes():
     # the model bench's order, less its check codes inside coarse 5 and 7
     checks = set(model.check_codes())
     assert line.table_codes() == [code for code in model.table_codes() if code not in checks]
+
+
+def test_model_pieces_where_the_model_measures():
+    def at(name, temp):
+        settings = dict(yqsbench.CORNERS[name], name=name, temp=temp)
+        return line.model_pieces(settings)
+
+    wide = segtable.split(model.table_codes(), model.WIDE_PIECES)
+    # the corner's own temperature takes the model bench's pieces, ss at -40 C its cold pieces
+    assert at("ss", 125.0) == wide and at("ff", -40.0) == wide and at("tt", 25.0) == wide
+    cold = at("ss", -40.0)
+    assert cold == model.split_cold(dict(yqsbench.CORNERS["ss"], name="ss", temp=-40.0), model.table_codes())
+    assert cold != wide and sum(cold, []) == model.table_codes()
+    # the other corner-temperatures run the line's own
+    for name, temp in (("tt", -40.0), ("tt", 125.0), ("ff", 125.0)):
+        assert at(name, temp) is None, (name, temp)
 
 
 def test_range_runs():
