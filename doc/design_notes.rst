@@ -1368,6 +1368,62 @@ CI on a machine about twice as slow
    because ``make test`` failed before it. At about 9 CPU-hours the benches fit CI's two hours
    only on the faster machine; the cuts that RV37 asks for are not made yet.
 
+Benches that measured the same blocks again
+   The workplace's CI stopped the run of 327f4a5 at its two hours, with the flow alone at 6,903 s;
+   its segment benches, whose runs wait behind the loop's and the line's, had not finished after
+   60 minutes. On a machine of two cores the whole run must stay near 3.5 CPU-hours. The run folders
+   of the local run of 327f4a5 hold each ngspice run's own analysis time, 46,700 s in all with
+   the model benches cut off at their time-out. The line benches took 13,150 s, the loop benches
+   17,680 s, the ripple benches 8,200 s, the power bench 1,850 s and the drawn segment's run about
+   4,300 s; the model benches, run whole, take about what the loop's block runs take, 4,300 s a
+   corner and twice that at ss. Much of it was one measurement made over again. The model, loop,
+   ripple and power benches of a corner each measured the detectors, the window and the
+   calibration load, and the model and loop benches the same table in different pieces. The line
+   bench measured the segment at the model's own corner-temperatures too.
+
+   The block runs now go through a run cache (``yqsbench.run_ngspice``). A run is keyed by its
+   deck and the text of every file that it includes, comment lines left out, and the kit's files by
+   path, size and time. The second bench to ask for a run waits for the first and takes its log and
+   waveforms. A changed cell, deck or planted fault is a new key and runs again, and ``.ci/run``
+   starts with an empty cache. The model bench measures its corner in the loop bench's four table
+   pieces, and the ripple and power benches take their lock codes from the whole table in place of
+   a table of band ends. The line bench lists the model bench's cells and, at ss and 125 C, ss and
+   -40 C and ff and -40 C, runs the model bench's table pieces, held two periods. Decoded from the
+   loop bench's runs of 327f4a5 at ss and 125 C and at ff and -40 C, those pieces gave the line's
+   range within 0.002 ns, its fine range within 0.003 steps, its overlap within 0.03% and its fine
+   count ratios within 0.02 of the line bench's own runs. From the analysis times above, the
+   shared runs leave about 40,000 s of the 62,000 s that the benches would take whole.
+
+Holding a code one period with a late falling edge
+   Each table code is held two periods because the falling edge of a code's first period comes a
+   few hundred ps after a fine cell has switched on. Holding one period, with the falling input
+   edge moved to 1.2 ns after the run's slowest rising output edge, took 0.55 of the time points.
+   Against the hold-2 pieces of the run of 327f4a5 its rising delays agreed within 0.22 ps at tt
+   and 0.17 ps at ff, but reached 0.44 ps at (7, 15) at ss. Its falling delays read 2 to 6.6 ps
+   longer, growing with the fine code and with the high time. The falling delay itself follows the
+   time for which the input stays high: at tt, (7, 63) settled at 1,248.0, 1,251.6 and 1,253.7 ps
+   for 1.65, 2.6 and 3.4 ns high, while the rising delays moved under 0.1 ps. Both forms passed the
+   model bench's check codes, but the late fall measures another condition, so the tables keep two
+   periods. The hold-2 pieces themselves run at 1.25 to 1.95 ns high against the loop's 1 ns, so
+   the falling table stands for a pulse some 1 to 3 ps longer than the loop's. That only moves a
+   tap's pulse width, which the search holds against a window of hundreds of ps.
+
+Detailed routing of the logic
+   In the run of 327f4a5 the flow took 6,800 CPU s, 5,600 of them in detailed routing. Its first
+   pass opened with 6,783 violations, most of them met1 shorts, and needed 13 iterations, and seven
+   diodes added after it brought a second pin access and five more. Global routing had left met1
+   and met2 at 52 and 55% and met3 and met4 at 10 and 16%. The kit's own FASTROUTE_TCL takes a
+   fifth off every layer and makes ROUTING_LAYER_ADJUSTMENT do nothing, so ``flow/fastroute.tcl``
+   replaces it and keeps 80% of met1 and half of met2 from global routing. With placement density
+   0.50 in place of 0.60 and antennas repaired at global routing against ratios 50% below the
+   rule's, the first pass opened with 2,795 violations, and routing took 3,260 CPU s and the whole
+   flow 4,260 s, each run alone on two cores. Setup slack at the slow cold view fell from +0.143 to
+   +0.106 ns, hold stayed at +0.107 ns or more, and three diodes still came after detailed routing.
+   Keeping only half of met1 and 40% of met2 from global routing, with a 20% margin, routed in
+   4,080 s with setup slack +0.192 ns, and the larger cut was taken for CI's time. Leaving one free
+   site beside every cell cut routing to 2,280 s but took setup slack to -0.018 ns, so it is not
+   used.
+
 CI with the ripple, power and flow benches
    ``.ci/run`` on a clean clone of commit 30888d5 failed after 55 minutes. The ripple bench stopped
    at ss on its own residual check (see "Ripple runs apart at ss"), and two flows and a helper

@@ -29,7 +29,9 @@ export FAST_LIB_FILES      = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# We spread the cells over the whole core rather than packing them at the kit's 0.60, which eases
+# met1 for the detailed router at no cost in core area.
+export PLACE_DENSITY    = 0.50
 
 # repair
 # Hold is repaired 0.1 ns past zero, for sign-off's own extraction at each corner where the flow
@@ -49,11 +51,17 @@ export REPAIR_TIMING_MAX_PASSES = 200
 export MAX_REPAIR_TIMING_ITER   = 1500
 export PRE_FLOORPLAN_TCL                = $(FLOW_DESIGN_DIR)/repair_effort.tcl
 export PRE_CTS_TCL                      = $(FLOW_DESIGN_DIR)/repair_effort.tcl
-export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DESIGN_DIR)/repair_effort.tcl
+export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DESIGN_DIR)/before_global_route.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DESIGN_DIR)/repair_effort.tcl
 
 # routing
 export OR_SEED = 1
+# The kit sets the layer capacities in its own FASTROUTE_TCL, which makes ROUTING_LAYER_ADJUSTMENT
+# a silent no-op, so fastroute.tcl replaces that script.
+export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)/fastroute.tcl
+# Antenna ratio margin in percent for the repair after global routing, applied by
+# before_global_route.tcl
+export ANTENNA_RATIO_MARGIN = 50
 
 # clock tree
 # The port delays count from the mean clock arrival at the registers, which is known only once the
