@@ -1392,7 +1392,7 @@ Benches that measured the same blocks again
    loop bench's runs of 327f4a5 at ss and 125 C and at ff and -40 C, those pieces gave the line's
    range within 0.002 ns, its fine range within 0.003 steps, its overlap within 0.03% and its fine
    count ratios within 0.02 of the line bench's own runs. From the analysis times above, the
-   shared runs leave about 40,000 s of the 62,000 s that the benches would take whole.
+   shared runs should leave about 40,000 s of the 62,000 s that the benches would take whole.
 
 Holding a code one period with a late falling edge
    Each table code is held two periods because the falling edge of a code's first period comes a
@@ -1423,6 +1423,55 @@ Detailed routing of the logic
    4,080 s with setup slack +0.192 ns, and the larger cut was taken for CI's time. Leaving one free
    site beside every cell cut routing to 2,280 s but took setup slack to -0.018 ns, so it is not
    used.
+
+CI with the run cache
+   ``.ci/run`` on a clean clone of commit 07a19c9, started as a new user, was stopped after
+   100 minutes, once the line bench at ss and -40 C had passed its 60 minutes and given no value.
+   That bench had asked first for the model bench's cold table pieces, held two periods, and its
+   59-code piece was still running; the model bench at ss, which asked for the same piece after its
+   cold detector runs, would have passed its own 60 minutes too. The model and line benches now
+   have 120 minutes and the ripple bench 90. The loop benches at ss and ff and the line benches at
+   tt and at ff and 125 C gave the figures of the run of 327f4a5. The line benches at ss and 125 C
+   and at ff and -40 C gave those decoded above (fine count ratios 0.790 to 1.175 and 0.886 to
+   1.201). The model benches at tt and ff, now on the loop bench's four pieces, moved by up to
+   0.13 ps (update step +6.03 to +8.32 ps at tt and +5.80 to +7.87 ps at ff, against +6.03 to
+   +8.38 and +5.78 to +7.85 ps in the run of 70ddc72). With lock codes from the whole table the
+   ripple bench read 21.70, 19.45 and 21.12 ps at tt, ss and ff and the power bench 4.199 mW. The
+   flow's setup slack was +0.106 ns and its hold slack +0.107 ns. The drawn segment's run ended
+   SIGNOFF PASS, its faults caught in 1,623 s. The ngspice runs' own analysis time, from the run folders,
+   was 38,570 s with about 3,300 s more still to run, against some 62,000 s without the cache:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Analysis time of its own runs
+        - Runs taken from the cache
+      * - line, six corner-temperatures
+        - 2,080 to 4,760 s (ss at -40 C cut off)
+        - 2 at ss and 125 C
+      * - loop, tt, ss and ff
+        - 4,860 (tt, not ended), 3,220 and 2,570 s
+        - 1, 6 and 5
+      * - model, tt, ss and ff
+        - 80, 590 (not ended) and 0 s
+        - 11, 11 and 12
+      * - ripple, tt, ss and ff
+        - 1,780, 1,350 and 2,250 s
+        - 12 each
+      * - power, tt
+        - 890 s
+        - 12
+      * - the drawn segment's run: segment benches, then the unary-cell fault
+        - 2,420 s, then 2,200 s
+        - none
+
+   The shared runs land on whichever bench asks first, mostly the line benches, which signoff
+   starts first. The flow took 3,216 s inside the run, 4,250 CPU s of it in detailed routing. On a
+   machine of two cores these 42,000 s of analysis and the flow are still about twice the
+   3.5 CPU-hours that CI is to keep to. What is left is mostly the segment table, held two periods
+   at four corner-temperatures and one period at three more, the limit-cycle and ripple runs on the
+   whole loop and line, and the drawn segment's benches with their fault.
 
 CI with the ripple, power and flow benches
    ``.ci/run`` on a clean clone of commit 30888d5 failed after 55 minutes. The ripple bench stopped

@@ -603,8 +603,10 @@ on the loop, which also adds the quad and jitter benches; the rows say what stan
    * - RV37
      - CI took 3,572 s with the quad and jitter benches still to come.
      - CI cannot take the last benches
-     - Not built yet: cheaper model and loop benches. ``.ci/run`` now prints its children's CPU
-       time beside its wall time.
+     - Block runs go through a run cache, so the model, ripple and power benches take the loop
+       bench's and the line bench takes the model bench's at its corner-temperatures; global
+       routing keeps met1 and met2 for pin access. Not built yet: cheaper table and loop runs.
+       ``.ci/run`` prints its children's CPU time beside its wall time.
      - ``.ci/run`` wall and CPU time in the design notes: 4,328 s and about 9.0 CPU-hours on a
        clean clone of 70ddc72, over both aims; still open.
    * - RV38

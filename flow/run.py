@@ -21,8 +21,8 @@ PLATFORM = "sky130hd"
 DESIGN = "yqs_logic"
 CORNERS = ("slow_cold", "slow_hot", "fast")
 WALL_FILE = "flow_wall.txt"
-# A run takes 26 to 32 minutes on two cores (1,564 s alone, 1,886 s inside CI), most of it in
-# detailed routing.
+# A run takes 40 to 55 minutes on two cores (2,361 s beside another flow, 3,216 s inside CI), most
+# of it in detailed routing.
 # Repair is bounded by pass counts in config.mk, so this limit only guards against a hang.
 FLOW_MINUTES = 120
 FIGURES_MINUTES = 10
