@@ -1473,6 +1473,13 @@ CI with the run cache
    at four corner-temperatures and one period at three more, the limit-cycle and ripple runs on the
    whole loop and line, and the drawn segment's benches with their fault.
 
+   A second ``.ci/run``, on a clean clone of commit 95ffe8e with the longer time-outs, was still
+   running when these notes were last written, 77 minutes in, so its end and verdict were not
+   read. By then the drawn segment's run had ended SIGNOFF PASS, and every line bench had ended
+   within 2,470 to 3,453 s, the one at ss and -40 C in 2,769 s on the model bench's cold pieces,
+   with fine count ratios of 0.783 to 1.172 there (0.733 to 1.207 on its own runs in the run of
+   327f4a5). The other line benches read as in the stopped run.
+
 CI with the ripple, power and flow benches
    ``.ci/run`` on a clean clone of commit 30888d5 failed after 55 minutes. The ripple bench stopped
    at ss on its own residual check (see "Ripple runs apart at ss"), and two flows and a helper
