@@ -326,7 +326,7 @@ def model_pieces(settings):
     corner_temp = yqsbench.CORNERS[settings["process"]]["temp"]
     cold = model.COLD_TEMP.get(settings["process"])
     if abs(settings["temp"] - corner_temp) < 0.01:
-        return segtable.split(model.table_codes(), model.WIDE_PIECES)
+        return model.corner_pieces()
     if cold is not None and abs(settings["temp"] - cold) < 0.01:
         return model.split_cold(settings, model.table_codes())
     return None

@@ -392,6 +392,11 @@ def header_at(folder, settings):
 WIDE_PIECES = 4
 
 
+def corner_pieces():
+    """The table codes in the WIDE_PIECES pieces that the corner's block runs take."""
+    return segtable.split(table_codes(), WIDE_PIECES)
+
+
 def measure_blocks(settings, folder):
     """Measure the blocks at the corner and write the model's input file.
 
@@ -412,7 +417,7 @@ def measure_blocks(settings, folder):
     table runs, V) and runs (the table runs' results)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    pieces = segtable.split(table_codes(), WIDE_PIECES)
+    pieces = corner_pieces()
 
     def detector_chain():
         found = measure_detector(settings, folder / "detector")
